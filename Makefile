@@ -1,0 +1,57 @@
+# ==============================================================================
+# Makefile   Minocta netlists, benches, budget, plots and sign-off
+# ==============================================================================
+
+PYTHON  ?= python3
+CORNER  ?= tt
+SPICE   := build/spice
+LEAVES  := $(wildcard xschem/*.sch)
+UPPERS  := $(wildcard spice/*.sp)
+
+.PHONY: all netlist ring divider loop budget plots test signoff clean
+
+all: netlist test
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+netlist: $(SPICE)/.stamp
+
+$(SPICE)/.stamp: $(LEAVES) $(UPPERS) xschem/xschemrc $(wildcard xschem/symbols/*.sym) scripts/netlist.py
+	$(PYTHON) scripts/netlist.py $(SPICE)
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Benches at one corner (CORNER=tt|ss|ff, WIRE_SCALE=1|2)
+# ------------------------------------------------------------------------------
+
+BENCH_ENV = MINOCTA_CORNER=$(CORNER) $(if $(WIRE_SCALE),MINOCTA_WIRE_SCALE=$(WIRE_SCALE))
+
+ring divider loop: netlist
+	$(BENCH_ENV) $(PYTHON) benches/$@.py | tee build/$@_$(CORNER).log
+
+# ------------------------------------------------------------------------------
+# Noise budget and plots
+# ------------------------------------------------------------------------------
+
+budget: netlist
+	$(PYTHON) model/noise_budget.py
+
+plots:
+	$(PYTHON) scripts/plot_lock.py build/runs/loop/tt/lock_history.json doc/plots/lock_transient.png
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/minocta.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,493 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# phases.py   Phase spacing and duty at 4.0 GHz under mismatch
+# ==============================================================================
+"""The clock generator (ring, eight dts, sixteen phase buffers, every output
+into 10 fF) runs at the band and vctrl that the calibration search finds for
+4.0 GHz.  One nominal transient settles it, and every mismatch sample starts
+from that state with its own threshold shifts.
+"""
+
+import concurrent.futures
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from minocta import measure, ringsim, spice  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+TARGET_HZ       = 4.0e9
+SERIALIZER_LOAD = "10f"
+LOAD_FACTOR     = 0.15          # vload as a fraction of vdd, as in the ring bench
+SETTLE_CYCLES   = 20            # nominal start-up, from one differential state
+SAMPLE_CYCLES   = 7             # each sample, from the settled state
+MEASURE_CYCLES  = 4             # last cycles of a sample that are measured
+TUNE_STEPS      = 6             # vctrl steps after the band search
+TUNE_TOLERANCE  = 0.002         # relative frequency error that ends the tuning
+SEED_BASE       = 1000
+JOBS            = int(os.environ.get("MINOCTA_JOBS", "2"))
+PHASES          = 8
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def _edges(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"{name}: edge times must be a finite 1-D array")
+    if np.any(np.diff(values) <= 0):
+        raise measure.MeasureError(f"{name}: edge times are not increasing")
+    return values
+
+
+def duty_pct(rises, falls):
+    """Mean duty cycle in % over every whole cycle between rising edges.
+
+    Each cycle must hold exactly one falling edge.
+    """
+    rises = _edges(rises, "rises")
+    falls = _edges(falls, "falls")
+    if rises.size < 2:
+        raise measure.MeasureError("need two rising edges for a duty cycle")
+    duties = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise measure.MeasureError(
+                f"{inside.size} falling edges between rises at {start:.4g} and {stop:.4g} s")
+        duties.append((inside[0] - start) / (stop - start))
+    return 100.0 * float(np.mean(duties))
+
+
+def spacing_ps(rises, later_rises):
+    """Mean delay in ps from each rise of one phase to the next rise of the
+    following phase.
+
+    The following phase must have a rise within one period of each rise
+    measured, except after the last one.
+    """
+    rises = _edges(rises, "rises")
+    later_rises = _edges(later_rises, "later rises")
+    if rises.size < 2:
+        raise measure.MeasureError("need two rising edges for a period")
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    delays = []
+    for start in rises:
+        index = np.searchsorted(later_rises, start, side="right")
+        if index == later_rises.size:
+            continue
+        delay = later_rises[index] - start
+        if delay > period:
+            raise measure.MeasureError(f"no rise of the following phase within a period of {start:.4g} s")
+        delays.append(delay)
+    if len(delays) < rises.size - 1:
+        raise measure.MeasureError("the following phase is missing edges")
+    return 1e12 * float(np.mean(delays))
+
+
+def transition_ps(time, value, low, high, edge):
+    """Longest low-to-high (rise) or high-to-low (fall) crossing time in ps."""
+    if not low < high:
+        raise measure.MeasureError("low level must lie below high level")
+    first, second = (low, high) if edge == "rise" else (high, low)
+    starts = measure.crossings(time, value, first, edge)
+    ends = measure.crossings(time, value, second, edge)
+    times = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            times.append(later[0] - start)
+    if not times:
+        raise measure.MeasureError(f"no complete {edge} transition")
+    return 1e12 * float(np.max(times))
+
+
+def phase_figures(data, level, start):
+    """Spacing of each adjacent pair and duty of each phase after START."""
+    rises, falls = [], []
+    time = data["time"]
+    keep = time >= start
+    for k in range(PHASES):
+        trace = data.get(f"v(ph{k})")
+        if trace is None:
+            raise measure.MeasureError(f"no trace of ph{k}")
+        rises.append(measure.crossings(time[keep], trace[keep], level, "rise"))
+        falls.append(measure.crossings(time[keep], trace[keep], level, "fall"))
+    spacings = [spacing_ps(rises[k], rises[(k + 1) % PHASES]) for k in range(PHASES)]
+    duties = [duty_pct(rises[k], falls[k]) for k in range(PHASES)]
+    return spacings, duties
+
+
+# ------------------------------------------------------------------------------
+# Netlist hierarchy and mismatch
+# ------------------------------------------------------------------------------
+
+NODE_COUNT = {"n": 4, "m": 4, "r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "e": 4, "g": 4}
+
+
+class Subckt:
+    def __init__(self, name, ports, extra):
+        self.name = name
+        self.ports = ports
+        self.extra = extra
+        self.body = []
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_library(paths):
+    """Subcircuit definitions of the given netlist files, by lower-case name."""
+    library = {}
+    current = None
+    for path in paths:
+        for line in logical_lines(pathlib.Path(path).read_text()):
+            word = line.split()[0].lower()
+            if word == ".subckt":
+                tokens = line.split()
+                ports = [t for t in tokens[2:] if "=" not in t]
+                extra = [t for t in tokens[2:] if "=" in t]
+                current = Subckt(tokens[1].lower(), ports, extra)
+                library[current.name] = current
+            elif word == ".ends":
+                current = None
+            elif current is not None:
+                current.body.append(line)
+    return library
+
+
+def instance_parts(line):
+    """Nodes and subcircuit name of an X line."""
+    tokens = line.split()
+    names = [t for t in tokens[1:] if "=" not in t]
+    return names[:-1], names[-1].lower()
+
+
+def element_nodes(line):
+    tokens = line.split()
+    letter = tokens[0][0].lower()
+    if letter == "x":
+        return instance_parts(line)[0]
+    count = NODE_COUNT.get(letter)
+    if count is None:
+        raise ValueError(f"unknown element: {line}")
+    return tokens[1:1 + count]
+
+
+def fins(line):
+    match = re.search(r"\bnfin=([0-9.eE+-]+)(\s|$)", line)
+    if not match:
+        raise ValueError(f"device without a numeric nfin: {line}")
+    return float(match.group(1))
+
+
+def internal_nodes(library, name, prefix):
+    """Hierarchical names of every internal node below subcircuit NAME."""
+    sub = library[name]
+    ports = set(sub.ports) | {"0"}
+    nodes = []
+    for line in sub.body:
+        if line.startswith("."):
+            continue
+        for node in element_nodes(line):
+            full = f"{prefix}.{node}".lower()
+            if node not in ports and full not in nodes:
+                nodes.append(full)
+        if line[0].lower() == "x":
+            child = instance_parts(line)[1]
+            nodes += internal_nodes(library, child, f"{prefix}.{line.split()[0]}".lower())
+    return nodes
+
+
+def with_mismatch(library, name, tag, rng, sigma, definitions):
+    """Copy subcircuit NAME and its children as NAME_TAG, every device with
+    its own delvtrand.  Returns the new name; the copies go to DEFINITIONS.
+    """
+    sub = library[name]
+    body = []
+    for line in sub.body:
+        letter = line[0].lower()
+        if letter == "n":
+            shift = rng.normal(0.0, sigma / np.sqrt(fins(line)))
+            body.append(f"{line} delvtrand={shift:.6f}")
+        elif letter == "x":
+            child = instance_parts(line)[1]
+            copy = with_mismatch(library, child, f"{tag}_{line.split()[0].lower()}",
+                                 rng, sigma, definitions)
+            tokens = line.split()
+            index = max(i for i, t in enumerate(tokens) if t.lower() == child)
+            tokens[index] = copy
+            body.append(" ".join(tokens))
+        else:
+            body.append(line)
+    new = f"{name}_{tag}"
+    header = " ".join([".subckt", new] + sub.ports + sub.extra)
+    definitions.append("\n".join([header] + body + [".ends"]))
+    return new
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+class Bench:
+    """Clock generator netlist, flattened one level so that the converters
+    and buffers get their own supply.
+    """
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = folder
+        include_text = spice.includes(folder, corner)
+        paths = re.findall(r"^\.include (\S+)$", include_text, re.M)
+        self.header = paths[0]
+        self.paths = paths[1:]
+        self.library = read_library(self.paths)
+        for cell in ("clockgen", "ring", "ring_cell", "dts", "phase_buffer"):
+            if cell not in self.library:
+                raise spice.SimulationError(f"no subcircuit {cell} in the netlists")
+        self.top = self.top_lines()
+        self.nodes = self.state_nodes()
+
+    def top_lines(self):
+        lines = []
+        for line in self.library["clockgen"].body:
+            tokens = ["0" if t == "vss" else t for t in line.split()]
+            if line[0].lower() == "x" and instance_parts(line)[1] in ("dts", "phase_buffer"):
+                tokens = ["vconv" if t == "vdd" else t for t in tokens]
+            lines.append(" ".join(tokens))
+        return lines
+
+    def state_nodes(self):
+        driven = {"vdd", "vconv", "vctrl", "vload", "0"} | {f"band{b}" for b in range(5)}
+        nodes = []
+        for line in self.top:
+            for node in element_nodes(line):
+                if node not in driven and node.lower() not in nodes:
+                    nodes.append(node.lower())
+            if line[0].lower() == "x":
+                cell = instance_parts(line)[1]
+                nodes += internal_nodes(self.library, cell, line.split()[0].lower())
+        return nodes
+
+    def deck(self, name, band, vctrl, stop, start=None, seed=None, keep_from=0.0):
+        corner = self.corner
+        definitions = []
+        top = list(self.top)
+        if seed is not None:
+            rng = np.random.default_rng(seed)
+            sigma = float(corner["sigma_vt_1fin"])
+            for index, line in enumerate(top):
+                if line[0].lower() != "x":
+                    continue
+                tokens = line.split()
+                cell = instance_parts(line)[1]
+                copy = with_mismatch(self.library, cell, f"s{seed}_{tokens[0].lower()}",
+                                     rng, sigma, definitions)
+                position = max(i for i, t in enumerate(tokens) if t.lower() == cell)
+                tokens[position] = copy
+                top[index] = " ".join(tokens)
+        loads = [f"Cph{k} ph{k} 0 {SERIALIZER_LOAD}" for k in range(PHASES)]
+        loads += [f"Ctap{k} tap{k} 0 {SERIALIZER_LOAD}" for k in range(PHASES)]
+        if start is None:
+            vdd = corner.vdd
+            initial = f".ic v(r0)={vdd:g} v(r4)=0 v(r2)={vdd:g} v(r6)=0"
+            analysis = f"tran 1p {stop:.5e} {keep_from:.5e} {spice.MAX_STEP} uic"
+        else:
+            initial = "\n".join(f".ic v({node})={value:.6g}" for node, value in start.items())
+            analysis = f"tran 1p {stop:.5e} {keep_from:.5e} {spice.MAX_STEP}"
+        traces = " ".join([f"v(ph{k})" for k in range(PHASES)] + [f"v(tap{k})" for k in range(PHASES)])
+        return f"""* phases {name}
+.include {self.header}
+{chr(10).join(definitions)}
+{chr(10).join(f'.include {p}' for p in self.paths)}
+Vdd vdd 0 {{vdd}}
+Vconv vconv 0 {{vdd}}
+Vvctrl vctrl 0 {vctrl:.6g}
+Evload vload 0 vdd 0 {LOAD_FACTOR}
+{ringsim.band_sources(corner, band)}
+{chr(10).join(top)}
+{chr(10).join(loads)}
+{initial}
+.control
+set wr_singlescale
+set wr_vecnames
+{analysis}
+wrdata {name}.dat {traces} i(Vconv) i(Vdd)
+.endc
+.end
+"""
+
+    def state_deck(self, name, band, vctrl, stop, keep_from):
+        """Nominal start-up that writes the final voltage of every node."""
+        deck = self.deck(name, band, vctrl, stop, keep_from=keep_from)
+        chunks = [self.nodes[i:i + 40] for i in range(0, len(self.nodes), 40)]
+        writes = "\n".join(f"wrdata {name}_state{i}.dat " + " ".join(f"v({n})" for n in chunk)
+                           for i, chunk in enumerate(chunks))
+        return deck.replace(".endc", writes + "\n.endc")
+
+    def read_state(self, name):
+        state = {}
+        index = 0
+        while (self.folder / f"{name}_state{index}.dat").exists():
+            data = spice.read_data(self.folder / f"{name}_state{index}.dat")
+            for key, values in data.items():
+                if key != "time":
+                    state[key[2:-1]] = float(values[-1])
+            index += 1
+        missing = [n for n in self.nodes if n not in state]
+        if missing:
+            raise spice.SimulationError(f"settled state lacks {len(missing)} nodes, first {missing[0]}")
+        return state
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def settle(bench, band, vctrl):
+    """Nominal start-up; returns the settled state and the ph0 frequency."""
+    period = 1.0 / TARGET_HZ
+    stop = SETTLE_CYCLES * period
+    name = f"settle_b{band:02d}_{vctrl * 1e4:.0f}"
+    deck = bench.state_deck(name, band, vctrl, stop, keep_from=stop - (MEASURE_CYCLES + 1) * period)
+    spice.run(deck, bench.folder, name, end_time=stop)
+    state = bench.read_state(name)
+    data = spice.read_data(bench.folder / f"{name}.dat")
+    edges = measure.crossings(data["time"], data["v(ph0)"], bench.corner.vdd / 2, "rise")
+    return state, measure.mean_frequency(edges)
+
+
+def tune(bench):
+    """Band and vctrl for TARGET_HZ from settled runs.
+
+    A five-step binary search on the band at the middle preset, then secant
+    steps on vctrl inside the control window, moving one band when the window
+    edge is reached.
+    """
+    corner = bench.corner
+    low, high = ringsim.window(corner)
+    middle = ringsim.presets(corner)[1]
+    band, step = 16, 8
+    for _ in range(5):
+        _, frequency = settle(bench, band, middle)
+        print(f"* search band {band} vctrl {middle:.4f} V: {frequency / 1e9:.4f} GHz")
+        band = min(ringsim.BANDS - 1, band + step) if frequency < TARGET_HZ else max(0, band - step)
+        step = max(1, step // 2)
+
+    vctrl, slope, previous = middle, -1.0e9, None
+    for _ in range(TUNE_STEPS):
+        state, frequency = settle(bench, band, vctrl)
+        print(f"* tune band {band} vctrl {vctrl:.4f} V: {frequency / 1e9:.4f} GHz")
+        if abs(frequency / TARGET_HZ - 1) < TUNE_TOLERANCE:
+            return band, vctrl, state, frequency
+        if previous and previous[0] == band and vctrl != previous[1]:
+            slope = min(-1e8, (frequency - previous[2]) / (vctrl - previous[1]))
+        previous = (band, vctrl, frequency)
+        wanted = vctrl + (TARGET_HZ - frequency) / slope
+        if wanted < low and vctrl == low:
+            band, vctrl = min(ringsim.BANDS - 1, band + 1), middle
+        elif wanted > high and vctrl == high:
+            band, vctrl = max(0, band - 1), middle
+        else:
+            vctrl = min(high, max(low, wanted))
+    return band, vctrl, state, frequency
+
+
+def sample_job(args):
+    bench, band, vctrl, state, seed = args
+    period = 1.0 / TARGET_HZ
+    stop = SAMPLE_CYCLES * period
+    name = f"sample{seed}"
+    spice.run(bench.deck(name, band, vctrl, stop, start=state, seed=seed), bench.folder, name,
+              end_time=stop)
+    data = spice.read_data(bench.folder / f"{name}.dat")
+    start = stop - (MEASURE_CYCLES + 0.5) * period
+    spacings, duties = phase_figures(data, bench.corner.vdd / 2, start)
+    return seed, spacings, duties
+
+
+def nominal_figures(bench, band, vctrl, state):
+    """Converter and buffer power and the slowest 20-80 edge, no mismatch."""
+    period = 1.0 / TARGET_HZ
+    stop = SAMPLE_CYCLES * period
+    spice.run(bench.deck("nominal", band, vctrl, stop, start=state), bench.folder, "nominal",
+              end_time=stop)
+    data = spice.read_data(bench.folder / "nominal.dat")
+    stop = data["time"][-1]
+    start = stop - MEASURE_CYCLES * period
+    vdd = bench.corner.vdd
+    power = measure.average_power(data["time"], data["i(Vconv)"], vdd, start, stop)
+    ring_power = measure.average_power(data["time"], data["i(Vdd)"], vdd, start, stop)
+    keep = data["time"] >= start - period
+    edges = []
+    for k in range(PHASES):
+        for trace in (f"v(ph{k})", f"v(tap{k})"):
+            for edge in ("rise", "fall"):
+                edges.append(transition_ps(data["time"][keep], data[trace][keep],
+                                           0.2 * vdd, 0.8 * vdd, edge))
+    spacings, duties = phase_figures(data, vdd / 2, stop - (MEASURE_CYCLES + 0.5) * period)
+    return power, ring_power, max(edges), spacings, duties
+
+
+def main():
+    corner = spice.corner_from_env()
+    folder = spice.run_dir("phases")
+    bench = Bench(corner, folder)
+
+    # Band and vctrl for 4.0 GHz
+    band, vctrl, state, frequency = tune(bench)
+    if abs(frequency / TARGET_HZ - 1) > 0.01:
+        raise measure.MeasureError(f"ring tuned to {frequency / 1e9:.4f} GHz, not 4.0 GHz")
+
+    power, ring_power, edge, spacings, duties = nominal_figures(bench, band, vctrl, state)
+    print(f"* nominal spacing ps: {' '.join(f'{s:.2f}' for s in spacings)}")
+    print(f"* nominal duty %: {' '.join(f'{d:.2f}' for d in duties)}")
+    print(f"* ring power {ring_power * 1e3:.3f} mW")
+    print(f"converter_power_mw = {power * 1e3:.4f}")
+    print(f"buffer_edge_ps = {edge:.2f}")
+
+    # Mismatch samples
+    count = int(float(corner["mismatch_seeds"]))
+    jobs = [(bench, band, vctrl, state, SEED_BASE + index) for index in range(count)]
+    with concurrent.futures.ProcessPoolExecutor(JOBS) as pool:
+        for seed, spacings, duties in pool.map(sample_job, jobs):
+            print(f"* sample {seed}")
+            for k, value in enumerate(spacings):
+                print(f"spacing_ps = {value:.3f}")
+            for k, value in enumerate(duties):
+                print(f"duty_pct = {value:.3f}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"* ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, ValueError, KeyError) as error:
+        print(f"phases bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

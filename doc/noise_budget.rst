@@ -1,0 +1,212 @@
+.. ==============================================================================
+.. noise_budget.rst   Phase-noise budget and loop-filter sizing
+.. ==============================================================================
+
+1. Noise budget
+===============
+
+The loop bandwidth of Minocta is set by a phase-noise budget. Every block's
+noise is estimated from device noise (ngspice .noise on the schematic
+netlists) and, for the ring, from its impulse sensitivity function (ISF).
+Each source is carried to the output through its own loop transfer, and the
+jitter is integrated from 10 kHz to 100 MHz. The crossover is then chosen
+within the range that the loop's stability limits allow. No figure here comes
+from the jitter of a noiseless transient.
+
+``model/noise_budget.py`` runs the whole budget at one corner and mode
+(default tt, mode 0: N = 16, 4.0 GHz). It writes ``model/filter.spice``, which
+the loop filter and bias read, ``model/budget.json``, and the two plots in
+``doc/plots``. Its runs are kept in ``build/runs/noise/<corner>``.
+
+All figures below are estimates from device noise of the schematic netlists at
+tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
+``model/budget.json``.
+
+2. Method
+=========
+
+2.1 Oscillator
+--------------
+
+The band and lock vctrl are found as the calibration finds them: a binary
+search on the frequency at the middle preset, then both bracketing bands over
+the control window, each level a separate clock generator run. The oscillator
+gain Kvco is the slope over plus and minus 20 mV about the lock vctrl. The
+ring's sensitivity to vload is measured the same way, with vload moved by
+plus and minus 10 mV.
+
+One transient of the running clock generator at 4.0 GHz carries 32 charge
+kicks into ring node r0, six periods apart and spread evenly over the cycle.
+Each kick is a 4 ps current pulse of 2% of q_max, where q_max is the node's
+small-signal capacitance at mid-swing times vdd. A second run, identical but
+with zero kick charge, has the same source breakpoints and maximum step
+(``MAX_STEP`` of minocta/spice.py). The step in edge time across each kick,
+read three periods after it, gives Gamma = 2 pi dt / T q_max / dq.
+
+At 32 points of one cycle of the unkicked run, every ring node and every bank
+node is held at its instantaneous voltage. The ring nodes are held through
+zero-volt sense sources, whose current a CCCS copies into a noiseless 1 ohm
+resistor, so .noise reads each node's injected noise current directly. Each
+spectrum is fitted as A + B/f (thermal floor and flicker). The eight nodes
+are computed separately. Node k's Gamma is r0's, delayed by the lag of node k
+behind r0 measured in the same run.
+
+The free-running phase noise (one-sided S_phi, rad^2/Hz) then follows from
+
+- thermal: S_phi(f) = sum over nodes of mean(Gamma^2 A) / (4 pi^2 q_max^2 f^2),
+- flicker: S_phi(f) = sum over nodes of mean(Gamma sqrt(B))^2 / (4 pi^2 q_max^2 f^3),
+
+where the mean is over one cycle. The flicker term treats each node's flicker
+as one slow source whose strength follows the cycle, so only the part of
+Gamma that it weights with a non-zero mean upconverts.
+
+2.2 Other sources
+-----------------
+
+The following table lists the other sources and how each is obtained.
+
+=================  =============================================================  ==========================
+Source             Obtained from                                                  Transfer to output
+=================  =============================================================  ==========================
+Charge pump        .noise of the pump output current, both branches on, with      N^2 abs(H)^2 (2 pi / Icp)^2
+                   follower and bias, vctrl held at the lock level; weighted by
+                   the on-time of both branches in lock over the 4 ns period
+vload (bias)       .noise of bias's vload node, times the ring's vload gain       abs(1 - H)^2
+Filter resistor    4kTR in series with R                                          through C1, C2 and the loop
+Reference          -150 dBc/Hz floor at 250 MHz                                   N^2 abs(H)^2
+Refbuf and PFD     kT/C over edge rate, every logic node from ref to up           N^2 abs(H)^2
+Retimer            kT/C over edge rate, every logic node of the flip-flop         N^2 abs(H)^2
+Converters and     kT/C over edge rate, every logic node from r0 to ph0           none, white at 4 GHz
+phase buffers
+=================  =============================================================  ==========================
+
+The edge-rate estimates take each node's small-signal capacitance with every
+node of the cell held at vdd/2, and its median slew at mid-rail in a
+transient, and add sqrt(kT/C) / slew in quadrature. Only nodes that drive a
+gate count. The divider is not included, because the retimer takes its edge
+from a ring tap.
+
+The pump on-time and the loop delay come from one transient of the reference
+buffer, PFD, pump, follower and bias: the width of the up and down pulses with
+the edges aligned, and the time from the PFD's reference input to half the
+pump current with the feedback edge 100 ps late.
+
+2.3 Loop
+--------
+
+The loop is type II and third order. The filter is sized for its largest
+phase margin at the crossover fc: C1/C2 = 19.4, so that the zero and the pole
+lie sqrt(20.4) = 4.52 times below and above fc. Then
+
+- C1 + C2 = Icp abs(Kvco) 4.52 / (N (2 pi fc)^2),
+- R = 4.52 / (2 pi fc C1).
+
+The margin includes reference sampling as exp(-s T/2) with T = 4 ns and the
+measured loop delay. Without them the sized loop has 65.0 degrees.
+
+The crossover must stay within 6 to 20 MHz with 55 degrees of margin for a
+loop gain of 0.56 to 1.8 times nominal (the trim budget) at every corner's
+rscale and cscale. The pump current follows 1/R through the bias block, so a
+corner's R spread moves only the zero and pole. The trim holds Icp Kvco / N,
+so the modes add no further spread. The budget sweeps the nominal crossover
+in 0.1 MHz steps, and finds where the jitter of the low-pass group
+(reference, pump, PFD, retimer) equals that of the high-pass group (ring and
+vload). Where that point lies outside the allowed range, the pump current is
+moved between 10 and 67 uA (the highest the pump delivers) to bring it inside,
+and if no current does, the range edge nearest to it is taken.
+
+3. Results
+==========
+
+3.1 Oscillator and loop
+-----------------------
+
+The following table gives the oscillator and loop figures.
+
+==============================  ==============  ======================================
+Figure                          Value           Run (build/runs/noise/tt)
+==============================  ==============  ======================================
+Band, lock vctrl                25, 0.366 V     search, curves, slope
+Ring frequency in the ISF run   4.007 GHz       ring_plain
+Kvco                            -2.93 GHz/V     slope
+Ring gain from vload            -17.1 GHz/V     load_low, load_high
+r0 capacitance, q_max           2.52 fF, 1.76 fC  ring_cap
+Gamma rms, Gamma mean           0.302, 0.066    ring_plain, ring_kicked
+Free-running L(1 MHz)           -73.4 dBc/Hz    ring_kicked, held00 to held31
+Pump current (code 32)          20.0 uA         pump_20u_up, pump_20u_dn
+Pump noise floor, 1/f corner    4.37 pA/rtHz, 15 kHz  pump_20u_noise
+Pump on-time in lock            44.6 ps         front_end
+Loop delay                      41.0 ps         front_end
+==============================  ==============  ======================================
+
+3.2 Crossover
+-------------
+
+With reference sampling and the measured delay, no nominal crossover keeps 55
+degrees over the whole gain spread: the margin at 1.8 times the gain is the
+limit. Without the margin limit, 10.5 to 11.3 MHz keeps the crossover within 6
+to 20 MHz at every corner and gain, with 46.0 degrees at best in the worst
+case. The budget sweeps this range.
+
+The ring and vload noise exceed the low-pass group at every crossover up to
+60 MHz, so the two never meet inside the range, and no pump current from 10
+to 67 uA changes that. The upper edge, 11.3 MHz, is taken, with the pump at
+20 uA. The following table gives the loop there.
+
+==============================  ==============
+Figure                          Value
+==============================  ==============
+Crossover fc                    11.3 MHz
+Phase margin, nominal           56.7 degrees
+Phase margin, worst case        45.1 degrees
+Crossover, worst case           6.5 to 19.9 MHz
+R                               20.36 kohm
+C1, C2                          3.124 pF, 161 fF
+Zero, pole                      2.50 MHz, 51.0 MHz
+Icp, Icp R                      20 uA, 0.407 V
+==============================  ==============
+
+Note that the bias block sets Icp R near 1.06 V (20 uA across 53 kohm). At
+20.36 kohm the pump would give 52 uA at code 32, so its current-setting
+fraction must scale to hold 20 uA.
+
+3.3 Jitter by block
+-------------------
+
+The following table gives the jitter of each source at the output, integrated
+from 10 kHz to 100 MHz at fc = 11.3 MHz, against the first-cut budget.
+
+===================================  ============  ============
+Source                               Jitter (ps)   Budget (ps)
+===================================  ============  ============
+Ring, 4 cells with band loads        5.04          1.5
+vload from bias                      3.12          (in bias)
+Charge pump, follower, bias          0.48          0.8
+Refbuf and PFD                       0.08          (with pump)
+Loop filter resistor                 0.85          0.8
+Reference                            0.15          0.2
+Retimer                              0.07          0.3
+Converters and phase buffers         0.02          0.3
+Total, root sum of squares           6.01          2.0
+===================================  ============  ============
+
+The total of 6.0 ps exceeds the 5 ps limit. The ring alone is over it, and
+the vload noise from the bias divider adds 3.1 ps, because the ring's gain
+from vload is six times its gain from vctrl and the divider's 1 pF passes its
+noise up to 8.5 MHz.
+
+.. image:: plots/phase_noise_by_source.png
+
+.. image:: plots/jitter_vs_crossover.png
+
+4. Limitations
+==============
+
+- The ISF is taken at r0 only. The other nodes use it delayed by their
+  measured lag, which holds for a ring of identical stages and loads.
+- Holding the bank nodes puts each band switch's whole channel noise into the
+  ring node, which overstates it above a few GHz.
+- Edge-rate estimates count kT/C at every logic node of the path and are
+  upper bounds of the order of the result, not .noise results.
+- The supplies and the reference source are ideal. Supply noise is not in the
+  budget.

@@ -1,0 +1,129 @@
+# ==============================================================================
+# measure.py   Edge, frequency, phase, spur and power measurements
+# ==============================================================================
+"""Measurements on sampled waveforms, shared by every bench."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that can't give the asked figure."""
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two or more points")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise MeasureError("waveform holds a non-finite value")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which VALUE crosses LEVEL, by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    time, value = _checked(time, value)
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mean_frequency(edges):
+    """Mean frequency from a run of same-direction edge times."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("need two or more edges for a frequency")
+    span = edges[-1] - edges[0]
+    if span <= 0:
+        raise MeasureError("edges are not increasing")
+    return (edges.size - 1) / span
+
+
+def ppm_error(frequency, target):
+    """|frequency - target| in parts per million of target."""
+    if target <= 0:
+        raise MeasureError("target frequency must be positive")
+    return abs(frequency - target) / target * 1e6
+
+
+def phase_errors(reference, feedback):
+    """Reference minus feedback edge time, for each reference edge.
+
+    Each reference edge is paired with the nearest feedback edge.  A positive
+    value means the feedback edge comes first (reference lagging).
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasureError("no reference or feedback edges")
+    index = np.searchsorted(feedback, reference)
+    before = feedback[np.clip(index - 1, 0, feedback.size - 1)]
+    after = feedback[np.clip(index, 0, feedback.size - 1)]
+    nearest = np.where(np.abs(reference - before) <= np.abs(after - reference), before, after)
+    return reference - nearest
+
+
+def worst_abs(values):
+    """Largest magnitude of a set of values."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    return float(np.max(np.abs(values)))
+
+
+def spur_dbc(edges, ref_period, harmonics=4):
+    """Largest reference spur of a clock, in dBc, from its rising-edge times.
+
+    The edges must span a whole number of reference periods.  Each edge's
+    deviation from a straight line is a sample of the phase modulation; its
+    component at k / ref_period (k = 1..harmonics) of amplitude A seconds
+    gives a peak phase deviation beta = 2 pi f0 A and a spur of 20 log10(beta/2).
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 8:
+        raise MeasureError("too few edges for a spur")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    index = np.arange(edges.size)
+    slope, offset = np.polyfit(index, edges, 1)
+    deviation = edges - (slope * index + offset)
+    cycles = (edges[-1] - edges[0]) / ref_period
+    if abs(cycles - round(cycles)) > 0.05 or round(cycles) < 1:
+        raise MeasureError("edges do not span a whole number of reference periods")
+    f0 = 1.0 / period
+    times = edges - edges[0]
+    worst = -np.inf
+    for k in range(1, harmonics + 1):
+        phase = 2 * np.pi * k * times / ref_period
+        # Least-squares sine and cosine fit at this offset frequency
+        basis = np.column_stack([np.cos(phase), np.sin(phase)])
+        coeff, *_ = np.linalg.lstsq(basis, deviation, rcond=None)
+        amplitude = float(np.hypot(*coeff))
+        beta = 2 * np.pi * f0 * amplitude
+        level = 20 * np.log10(max(beta / 2, 1e-12))
+        worst = max(worst, level)
+    return float(worst)
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply of VDD over [start, stop].
+
+    CURRENT is the supply source's branch current, which ngspice gives as
+    negative when the source delivers power.
+    """
+    time, current = _checked(time, current)
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError("power window lies outside the waveform")
+    mask = (time >= start) & (time <= stop)
+    t = np.concatenate([[start], time[mask], [stop]])
+    i = np.interp(t, time, current)
+    charge = np.trapezoid(i, t)
+    return float(-charge / (stop - start) * vdd)

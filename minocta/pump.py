@@ -1,0 +1,239 @@
+# ==============================================================================
+# pump.py   Phase detector, pump and follower measurements
+# ==============================================================================
+"""Measurements and deck helpers shared by the pfdcp and pump_dev benches."""
+
+import os
+import pathlib
+import re
+
+import numpy as np
+
+from minocta import spice
+from minocta.measure import MeasureError, crossings
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FILTER = ROOT / "model" / "filter.spice"
+
+# Pump and filter nominal values
+NOMINAL_CURRENT = 20e-6
+NOMINAL_VDD = 0.70
+WINDOW_MARGIN = 0.20
+REF_PERIOD = 4e-9
+
+
+# ------------------------------------------------------------------------------
+# Waveform measurements
+# ------------------------------------------------------------------------------
+
+def pulse_widths(time, value, level):
+    """Widths of the high pulses of VALUE that start and end inside the record."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    widths = []
+    for start in rises:
+        later = falls[falls > start]
+        if later.size:
+            widths.append(later[0] - start)
+    if not widths:
+        raise MeasureError("no complete high pulse")
+    return np.array(widths)
+
+
+def charge(time, current, start, stop):
+    """Integral of CURRENT over [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise MeasureError("time and current must be equal 1-D arrays")
+    if not np.all(np.isfinite(current)):
+        raise MeasureError("current holds a non-finite value")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError("charge window lies outside the waveform")
+    mask = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[mask], [stop]])
+    return float(np.trapezoid(np.interp(t, time, current), t))
+
+
+def zero_offset(offsets, charges):
+    """Offset at which the charge crosses zero, by linear interpolation.
+
+    OFFSETS must increase.  The charge must change sign exactly once over
+    them, else the zero is not bracketed and the figure can't be given.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 2 or offsets.shape != charges.shape:
+        raise MeasureError("need two or more offsets with one charge each")
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("offsets must increase")
+    if not np.all(np.isfinite(charges)):
+        raise MeasureError("charge holds a non-finite value")
+    sign = np.sign(charges)
+    change = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    if change.size != 1:
+        raise MeasureError("zero charge is not bracketed once by the offsets")
+    k = change[0]
+    if charges[k] == charges[k + 1]:
+        return float(offsets[k])
+    return float(offsets[k] - charges[k] * (offsets[k + 1] - offsets[k]) / (charges[k + 1] - charges[k]))
+
+
+def worst_deviation(values, nominal):
+    """Largest |value / nominal - 1| of a set of values."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no values or a non-finite value")
+    if nominal <= 0:
+        raise MeasureError("nominal must be positive")
+    return float(np.max(np.abs(values / nominal - 1)))
+
+
+def bandwidth(frequency, magnitude):
+    """First frequency at which MAGNITUDE falls 3 dB below its first point."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.size < 2 or frequency.shape != magnitude.shape:
+        raise MeasureError("frequency and magnitude must be equal arrays")
+    if np.any(np.diff(frequency) <= 0) or np.any(magnitude <= 0):
+        raise MeasureError("frequency must increase and magnitude be positive")
+    level = magnitude[0] / np.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0:
+        raise MeasureError("magnitude never falls 3 dB")
+    k = below[0]
+    if k == 0:
+        raise MeasureError("magnitude starts below its own 3 dB level")
+    # interpolate in log frequency
+    f0, f1 = np.log10(frequency[k - 1]), np.log10(frequency[k])
+    m0, m1 = magnitude[k - 1], magnitude[k]
+    return float(10 ** (f0 + (level - m0) * (f1 - f0) / (m1 - m0)))
+
+
+# ------------------------------------------------------------------------------
+# Corner and window
+# ------------------------------------------------------------------------------
+
+def window(vdd):
+    """Low, middle and high control voltages of the window."""
+    return (WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN)
+
+
+def nominal_current(corner):
+    """Pump current that bias sets at this corner: I R holds with vdd."""
+    return NOMINAL_CURRENT * (corner.vdd / NOMINAL_VDD) / float(corner.params.get("rscale", 1))
+
+
+def filter_include():
+    """Include line for the filter parameters written by the noise budget.
+
+    MINOCTA_FILTER names another file while the budget has not run.
+    """
+    path = pathlib.Path(os.environ.get("MINOCTA_FILTER", FILTER))
+    if not path.exists():
+        raise FileNotFoundError(f"no filter parameters at {path}")
+    return f".include {path}\n"
+
+
+# ------------------------------------------------------------------------------
+# Mismatch copies of cell netlists
+# ------------------------------------------------------------------------------
+
+def cell_text(cells):
+    """Subcircuit text of CELLS from the signoff netlist or build/spice."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        sources = [pathlib.Path(os.environ["SIGNOFF_NETLIST"])]
+    else:
+        sources = [spice.SPICE_BUILD / f"{cell}.sp" for cell in cells]
+    found = {}
+    for source in sources:
+        if not source.exists():
+            raise FileNotFoundError(f"no netlist {source}")
+        text = source.read_text()
+        for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.S | re.M | re.I):
+            found[match.group(1).lower()] = match.group(0)
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        raise ValueError(f"netlist lacks {', '.join(missing)}")
+    return {cell: found[cell] for cell in cells}
+
+
+def with_mismatch(text, suffix, rng, sigma_1fin):
+    """Copy of one subcircuit renamed CELL_SUFFIX, with delvtrand on every device.
+
+    Each device gets a threshold shift drawn from RNG with a standard
+    deviation of sigma_1fin / sqrt(nfin).
+    """
+    lines = []
+    devices = 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = f"{words[1]}_{suffix}"
+            line = " ".join(words)
+        elif words and words[0][0].lower() == "n":
+            fins = re.search(r"\bnfin=([0-9.eE+-]+)", line)
+            if fins is None:
+                raise ValueError(f"device without nfin: {line}")
+            shift = rng.normal(0.0, sigma_1fin / np.sqrt(float(fins.group(1))))
+            line = f"{line} delvtrand={shift:.6e}"
+            devices += 1
+        lines.append(line)
+    if devices == 0:
+        raise ValueError("subcircuit holds no device")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Front-end decks
+# ------------------------------------------------------------------------------
+
+FRONT_CELLS = ["refbuf", "pfd", "charge_pump", "follower", "bias"]
+EDGE = 30e-12
+SOURCE_OHMS = 50
+
+
+def clock_pwl(name, node, edges, vdd, period=REF_PERIOD):
+    """PWL clock through SOURCE_OHMS: rising at each edge, high for half a period."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        for t, v in ((edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd),
+                     (edge + period / 2 - EDGE / 2, vdd), (edge + period / 2 + EDGE / 2, 0.0)):
+            points.append((t, v))
+    body = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return f"v{name} {name}_src 0 pwl({body})\nr{name} {name}_src {node} {SOURCE_OHMS}\n"
+
+
+def front_end(tag, vctrl, vdd, suffix="", enable="vdd", code=(1, 0, 0, 0, 0, 0), supplies=None,
+              fb_suffix=None):
+    """One reference buffer, PFD, pump, follower and bias copy holding vctrl.
+
+    Clocks come from the nets ref_in and fb_in, fb through a second reference
+    buffer in place of the retimer, on vdd.  vctrl is held by the source
+    vc_TAG, whose branch current is the pump's output.  VDD sets the PFD start
+    state.  CODE lists icp5 first.  Cell names take _SUFFIX, and the fb
+    buffer _FB_SUFFIX where given.
+    """
+    s = f"_{suffix}" if suffix else ""
+    fb = f"_{fb_suffix}" if fb_suffix else s
+    supply = {cell: "vdd" for cell in FRONT_CELLS}
+    supply.update(supplies or {})
+    bits = " ".join("vdd" if bit else "vss" for bit in code)
+    lines = [
+        f"vc_{tag} vctrl_{tag} 0 {vctrl:.6g}",
+        f"xra_{tag} ref_in ref_{tag} {supply['refbuf']} vss refbuf{s}",
+        f"xrb_{tag} fb_in fb_{tag} vdd vss refbuf{fb}",
+        f"xpfd_{tag} ref_{tag} fb_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} {supply['pfd']} vss pfd{s}",
+        f"xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} {enable} {bits} ib_{tag} vctrl_{tag} vrep_{tag} "
+        f"{supply['charge_pump']} vss charge_pump{s}",
+        f"xf_{tag} vctrl_{tag} vrep_{tag} ibf_{tag} {supply['follower']} vss follower{s}",
+        f"xb_{tag} ib_{tag} vload_{tag} vp2_{tag} vp1_{tag} vp0_{tag} ibf_{tag} {supply['bias']} vss bias{s}",
+    ]
+    for net in ("ref", "fb", "up", "upb", "dn", "dnb", "ib", "ibf", "vrep"):
+        lines.append(f"cw_{net}_{tag} {net}_{tag} vss {{1f*wire_scale}}")
+
+    # With both clocks low, one PFD output high is also a DC solution, so
+    # the operating point is steered to the reset state.
+    lines.append(f".nodeset v(xpfd_{tag}.q_up)=0 v(xpfd_{tag}.q_dn)=0 "
+                 f"v(xpfd_{tag}.x_up)={vdd:g} v(xpfd_{tag}.x_dn)={vdd:g}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,186 @@
+# ==============================================================================
+# spice.py   ngspice runs for the Minocta benches
+# ==============================================================================
+"""Corner setup, deck assembly and checked ngspice runs.
+
+Under signoff a bench gets its corner from SIGNOFF_* variables, its models and
+parameters from $SIGNOFF_HEADER and its cells from $SIGNOFF_NETLIST.  Outside
+signoff (make targets) the same header is written here from the locked limits
+file, and the cells come from build/spice.
+"""
+
+import os
+import pathlib
+import subprocess
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "minocta.limits.toml"
+SPICE_BUILD = pathlib.Path(os.environ.get("MINOCTA_SPICE_BUILD", ROOT / "build" / "spice"))
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+FILTER = pathlib.Path(os.environ.get("MINOCTA_FILTER", ROOT / "model" / "filter.spice"))
+
+# Leaf cells in netlist order, then the levels above them
+LEAVES = ["ring_cell", "dts", "phase_buffer", "divider", "retimer", "refbuf",
+          "pfd", "charge_pump", "follower", "loop_filter", "bias"]
+UPPER = ["ring", "clockgen", "core"]
+
+# One maximum step for the ring, the blocks that feed the model and the loop.
+# The ASAP7 models can stop with "timestep too small" at 2 ps and more.
+MAX_STEP = "1p"
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed, stopped early or gave no data."""
+
+
+class Corner:
+    """One process, supply and temperature corner with its parameters."""
+
+    def __init__(self, name, process, vdd, temp, params):
+        self.name = name
+        self.process = process
+        self.vdd = float(vdd)
+        self.temp = float(temp)
+        self.params = dict(params)
+
+    def __getitem__(self, key):
+        return self.params[key]
+
+    @property
+    def wire_scale(self):
+        return float(self.params.get("wire_scale", 1))
+
+    def header_text(self):
+        model = PDK_ROOT / "asap7" / "models" / "ngspice" / f"7nm_{self.process.upper()}.pm"
+        lines = [f"* {self.name}", f".include {model}", ".option seed=1 method=trap",
+                 f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]
+        lines += [f".param {key}={value}" for key, value in self.params.items()]
+        return "\n".join(lines) + "\n"
+
+
+def locked_corners():
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    return {c["name"]: Corner(c["name"], c["process"], c["vdd"], c["temp"], c.get("params", {}))
+            for c in limits["corner"]}
+
+
+def corner_from_env(default="tt"):
+    """The corner of a signoff run, or a locked corner by name outside one."""
+    if "SIGNOFF_CORNER" not in os.environ:
+        name = os.environ.get("MINOCTA_CORNER", default)
+        corner = locked_corners()[name]
+        if "MINOCTA_WIRE_SCALE" in os.environ:
+            corner.params["wire_scale"] = float(os.environ["MINOCTA_WIRE_SCALE"])
+        return corner
+    base = locked_corners().get(os.environ["SIGNOFF_CORNER"])
+    params = dict(base.params) if base else {}
+    for key in list(params) + ["wire_scale", "rscale", "cscale"]:
+        value = os.environ.get(f"SIGNOFF_{key.upper()}")
+        if value is not None and value != "":
+            params[key] = float(value)
+    return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                  os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"], params)
+
+
+def run_dir(name):
+    """The run folder: $SIGNOFF_DIR under signoff, build/runs/NAME/CORNER outside."""
+    if "SIGNOFF_DIR" in os.environ:
+        path = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    else:
+        corner = corner_from_env()
+        suffix = f"_w{corner.wire_scale:g}" if corner.wire_scale != 1 else ""
+        path = ROOT / "build" / "runs" / name / f"{corner.name}{suffix}"
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def includes(folder, corner):
+    """Header and cell include lines for a deck in FOLDER."""
+    if "SIGNOFF_HEADER" in os.environ:
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        cells = [netlist]
+    else:
+        header = folder / "header.spice"
+        header.write_text(corner.header_text())
+        cells = [SPICE_BUILD / f"{cell}.sp" for cell in LEAVES]
+        cells = [c for c in cells if c.exists()]
+    uppers = [SPICE_BUILD / f"{name}.sp" for name in UPPER]
+    lines = [f".include {header}"]
+    if FILTER.exists():
+        lines.append(f".include {FILTER}")
+    lines += [f".include {c}" for c in cells]
+    lines += [f".include {u}" for u in uppers if u.exists()]
+    return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(folder):
+    """Write .spiceinit once; parallel runs in one folder must not see it half written."""
+    path = folder / ".spiceinit"
+    text = f"set num_threads=1\nosdi {OSDI}\n"
+    if path.exists() and path.read_text() == text:
+        return
+    temporary = folder / f".spiceinit.{os.getpid()}"
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+def run(deck, folder, name, end_time=None, timeout=3600):
+    """Run DECK (text) as FOLDER/NAME.cir and return the log text.
+
+    The deck writes its own data.  When END_TIME is given, the run must have
+    written NAME.dat whose first column reaches it, because ngspice can stop
+    early on a time-step error and still exit with code 0.
+    """
+    folder = pathlib.Path(folder)
+    write_spiceinit(folder)
+    path = folder / f"{name}.cir"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=timeout, check=False)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exit {result.returncode}, see {log}")
+    for marker in ("Error:", "error:", "doAnalyses", "Timestep too small", "simulation(s) aborted"):
+        if marker in text:
+            raise SimulationError(f"{path}: '{marker}' in {log}")
+    if end_time is not None:
+        data = read_data(folder / f"{name}.dat")
+        reached = data["time"][-1]
+        # wrdata keeps about six digits
+        if reached < end_time - max(1e-12, 1e-5 * end_time):
+            raise SimulationError(f"{path}: stopped at {reached:.4g} s of {end_time:.4g} s")
+    return text
+
+
+def read_data(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"no data file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        values = np.loadtxt(handle, ndmin=2)
+    if values.size == 0 or values.shape[1] != len(names):
+        raise SimulationError(f"{path}: garbled or empty data")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def measures(text):
+    """Values of .meas results in a log, as name -> float."""
+    found = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) >= 3 and parts[1] == "=":
+            try:
+                found[parts[0].lower()] = float(parts[2])
+            except ValueError:
+                continue
+    return found

@@ -1,0 +1,884 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# noise_budget.py   Phase-noise budget and loop-filter sizing
+# ==============================================================================
+
+import argparse
+import concurrent.futures
+import json
+import os
+import pathlib
+import re
+import resource
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from minocta import loopmodel, measure, noisesim, phasenoise, pump, ringsim, spice  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Plan values
+# ------------------------------------------------------------------------------
+
+F_REF = 250e6
+DIVIDE = {0: 16, 1: 14, 2: 12}
+BAND = (10e3, 100e6)
+REFERENCE_DBC = -150.0
+FC_LIMITS = (6e6, 20e6)
+MARGIN_MIN = 55.0
+GAINS = (0.56, 0.75, 1.0, 1.35, 1.8)
+PUMP_NOMINAL = 20e-6
+PUMP_LIMITS = (10e-6, 80e-6)
+PLANNED_R = 53e3                        # filter_r at which code 32 gives 20 uA
+
+NOISE_POINTS = 32
+KICKS = 32
+KICK_SPACING = 6                        # periods between kicks
+KICK_SETTLE = 3                         # periods before the shift is read
+KICK_FRACTION = 0.02                    # of q_max
+KICK_WIDTH = 4e-12
+WARMUP = 16                             # periods before the first kick
+SLOPE_STEP = 0.02                       # V either side of the lock vctrl
+FREQUENCY_CYCLES = 32                   # per frequency run; the second half is counted
+
+PUMP_CURRENTS = (10e-6, 20e-6, 40e-6, 80e-6)
+RING_FIT_MAX = 1e10
+PUMP_FIT_MAX = 1e8
+
+SPECTRUM = np.logspace(3, np.log10(2e9), 500)
+OUTPUT = ROOT / "model"
+PLOTS = ROOT / "doc" / "plots"
+GENERATED = "model/noise_budget.py"
+
+WORKERS = 2
+
+
+def pool():
+    return concurrent.futures.ThreadPoolExecutor(WORKERS)
+
+
+def note(text):
+    print(f"* {text}", flush=True)
+
+
+def run_all(folder, decks, stop=None):
+    """Run DECKS (name -> text) two at a time, each in FOLDER/name.
+
+    Every run gets its own folder because spice.run rewrites .spiceinit where
+    it runs, which a run starting beside it may be reading.
+    """
+    places = {}
+    for name in decks:
+        places[name] = folder / name
+        places[name].mkdir(exist_ok=True)
+    with pool() as workers:
+        jobs = [workers.submit(spice.run, deck, places[name], name, stop) for name, deck in decks.items()]
+        for job in jobs:
+            job.result()
+    return places
+
+
+# ------------------------------------------------------------------------------
+# Oscillator: band, lock vctrl and gain
+# ------------------------------------------------------------------------------
+
+def spice_number(text):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([0-9.eE+-]+)(meg|[fpnumkg])?", text.strip().lower())
+    if match is None:
+        raise ValueError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
+
+
+def load_fraction(deck):
+    """vload as a fraction of vdd, from the divider or source in a clock generator deck."""
+    top = re.search(r"^Rload_top\s+vdd\s+vload\s+(\S+)", deck, re.M | re.I)
+    bottom = re.search(r"^Rload_bottom\s+vload\s+0\s+(\S+)", deck, re.M | re.I)
+    if top and bottom:
+        upper, lower = spice_number(top.group(1)), spice_number(bottom.group(1))
+        return lower / (upper + lower)
+    source = re.search(r"^Evload\s+vload\s+0\s+vdd\s+0\s+(\S+)", deck, re.M | re.I)
+    if source:
+        return spice_number(source.group(1))
+    raise ValueError("clock generator deck sets vload in an unknown way")
+
+
+def oscillator(corner, folder, target):
+    low, high = ringsim.window(corner)
+    middle = ringsim.presets(corner)[1]
+    search = folder / "search"
+    search.mkdir(exist_ok=True)
+
+    # Binary search at the middle preset, as the logic does
+    lowest, highest = 0, ringsim.BANDS - 1
+    while highest - lowest > 1:
+        band = (lowest + highest) // 2
+        freq = ringsim.tuning_curve(corner, search, band, [middle])[0]
+        note(f"band {band:2d} at {middle:.3f} V: {freq / 1e9:.4f} GHz")
+        if freq <= target:
+            lowest = band
+        else:
+            highest = band
+
+    # Both bracketing bands over the window
+    curves_folder = folder / "curves"
+    curves_folder.mkdir(exist_ok=True)
+    levels = [low, *ringsim.presets(corner), high]
+    places = {band: curves_folder / f"band{band:02d}" for band in (lowest, highest)}
+    for place in places.values():
+        place.mkdir(exist_ok=True)
+    with pool() as workers:
+        jobs = {band: workers.submit(ringsim.tuning_curve, corner, places[band], band, levels)
+                for band in (lowest, highest)}
+        curves = {band: (levels, job.result()) for band, job in jobs.items()}
+    for band, (_, freqs) in curves.items():
+        note(f"band {band:2d} GHz: " + " ".join(f"{f / 1e9:.4f}" for f in freqs))
+    band = ringsim.band_for(curves, target, corner)
+    vctrl = ringsim.vctrl_for(*curves[band], target)
+
+    # Local slope at the lock point, in the deck of the kick runs
+    load = load_fraction(ringsim.clockgen_deck(corner, folder, band, vctrl, 1e-9, "probe"))
+    slope_folder = folder / "slope"
+    slope_folder.mkdir(exist_ok=True)
+    freqs = ring_frequencies(corner, slope_folder, band, target,
+                             {"slope_low": (vctrl - SLOPE_STEP, load), "slope_high": (vctrl + SLOPE_STEP, load)})
+    kvco = (freqs["slope_high"] - freqs["slope_low"]) / (2 * SLOPE_STEP)
+    if kvco >= 0:
+        raise measure.MeasureError(f"band {band}: oscillator gain {kvco:.3g} Hz/V is not negative")
+    vctrl += (target - (freqs["slope_high"] + freqs["slope_low"]) / 2) / kvco
+    note(f"band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, vload {load:.3f} vdd")
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "load": load,
+            "curve_runs": [str(places[b]) for b in curves],
+            "slope_run": str(slope_folder)}
+
+
+# ------------------------------------------------------------------------------
+# Ring: impulse sensitivity and held-node noise
+# ------------------------------------------------------------------------------
+
+def subckt_nodes(cell, gates_only=False):
+    """Ports and internal nodes of CELL's subcircuit in build/spice.
+
+    With GATES_ONLY, only internal nodes that drive a transistor gate are
+    given: the logic nodes, not the nodes inside series stacks.
+    """
+    text = pump.cell_text([cell])[cell]
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    header = lines[0].split()
+    ports = header[2:]
+    nodes, gates = [], set()
+    for line in lines[1:]:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "n":
+            found = words[1:5]
+            gates.add(words[2])
+        elif kind in "rc":
+            found = words[1:3]
+        else:
+            continue
+        for node in found:
+            if node not in ports and node not in nodes:
+                nodes.append(node)
+    if gates_only:
+        nodes = [node for node in nodes if node in gates]
+    return ports, nodes
+
+
+def buffer_path_nodes():
+    """Switching nodes from ring node r0 to ph0, as named in the clock generator."""
+    _, dts_inner = subckt_nodes("dts", gates_only=True)
+    _, buffer_inner = subckt_nodes("phase_buffer", gates_only=True)
+    return ([f"xclk.xdts0.{n}" for n in dts_inner] + ["xclk.d0"]
+            + [f"xclk.xout0.{n}" for n in buffer_inner] + ["ph0"])
+
+
+def ring_runs(corner, folder, osc, target):
+    vdd = corner.vdd
+    period = 1 / target
+    band, vctrl = osc["band"], osc["vctrl"]
+
+    # Node capacitance sets the kick size
+    load = osc["load"]
+    spice.run(noisesim.ring_capacitance_deck(corner, folder, band, vctrl, load, "ring_cap"),
+              folder, "ring_cap")
+    capacitance = noisesim.read_capacitance(folder / "ring_cap.dat")
+    q_max = capacitance * vdd
+    charge = KICK_FRACTION * q_max
+
+    kicks = np.array([(WARMUP + k * KICK_SPACING + k / KICKS) * period for k in range(KICKS)])
+    stop = kicks[-1] + KICK_SPACING * period
+    node = noisesim.ring_node("r0")
+    plain_saves = ([noisesim.ring_node(n) for n in noisesim.RING_NODES]
+                   + noisesim.all_bank_nodes() + buffer_path_nodes())
+    kicked_saves = [noisesim.ring_node("r0"), noisesim.ring_node("r4")]
+    decks = {
+        "ring_plain": noisesim.oscillator_deck(corner, folder, band, vctrl, stop, kicks, 0.0,
+                                               KICK_WIDTH, node, "ring_plain", plain_saves, load),
+        "ring_kicked": noisesim.oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge,
+                                                KICK_WIDTH, node, "ring_kicked", kicked_saves, load),
+    }
+    run_all(folder, decks, stop)
+    plain = spice.read_data(folder / "ring_plain" / "ring_plain.dat")
+    kicked = spice.read_data(folder / "ring_kicked" / "ring_kicked.dat")
+
+    def edges(data):
+        diff = data["v(xclk.r0)"] - data["v(xclk.r4)"]
+        found = measure.crossings(data["time"], diff, 0.0, "rise")
+        return found[found > (WARMUP - 4) * period]
+
+    plain_edges, kicked_edges = edges(plain), edges(kicked)
+    count = min(plain_edges.size, kicked_edges.size)
+    if count < KICKS * KICK_SPACING:
+        raise measure.MeasureError(f"only {count} ring periods in the kick run")
+    plain_edges, kicked_edges = plain_edges[:count], kicked_edges[:count]
+    measured_period = float(np.mean(np.diff(plain_edges)))
+    frequency = 1 / measured_period
+    note(f"ring at {frequency / 1e9:.4f} GHz, r0 capacitance {capacitance * 1e15:.2f} fF, "
+         f"kick {charge * 1e15:.3f} fC")
+    isf_phases, isf = phasenoise.isf_from_edges(plain_edges, kicked_edges, kicks, measured_period,
+                                                charge, q_max, KICK_SETTLE * measured_period)
+
+    # Bias points of one cycle
+    origin = plain_edges[plain_edges > kicks[KICKS // 2]][0]
+    instants = origin + measured_period * np.arange(NOISE_POINTS) / NOISE_POINTS
+    noise_phases = 2 * np.pi * np.arange(NOISE_POINTS) / NOISE_POINTS
+    decks = {}
+    for index, instant in enumerate(instants):
+        levels = {}
+        for name in noisesim.RING_NODES:
+            levels[name] = float(np.interp(instant, plain["time"], plain[f"v({noisesim.ring_node(name)})"]))
+        for full, local in zip(noisesim.all_bank_nodes(), noisesim.all_bank_nodes("xring")):
+            levels[local] = float(np.interp(instant, plain["time"], plain[f"v({full})"]))
+        name = f"held{index:02d}"
+        decks[name] = noisesim.held_ring_deck(corner, folder, band, vctrl, load, levels, name)
+    places = run_all(folder, decks)
+    floors = np.zeros((len(noisesim.RING_NODES), NOISE_POINTS))
+    flickers = np.zeros_like(floors)
+    for index in range(NOISE_POINTS):
+        for row, name in enumerate(noisesim.RING_NODES):
+            freq, density = noisesim.noise_table(places[f"held{index:02d}"] / f"held{index:02d}_{name}.dat")
+            keep = freq <= RING_FIT_MAX
+            floors[row, index], flickers[row, index] = phasenoise.fit_flicker(freq[keep], density[keep])
+    if not np.any(flickers > 0):
+        note("the models give no flicker noise at any ring node")
+    else:
+        corners = flickers / floors
+        note(f"ring node flicker corners {corners.min() / 1e3:.3g} kHz to {corners.max() / 1e6:.3g} MHz, "
+             f"median {np.median(corners) / 1e6:.3g} MHz")
+
+    # Node k's Gamma is r0's delayed by its measured lag behind r0
+    cycle = (plain["time"] > origin - 2 * measured_period) & (plain["time"] < origin + 2 * measured_period)
+    zero = measure.crossings(plain["time"][cycle], plain["v(xclk.r0)"][cycle], vdd / 2, "rise")
+    if zero.size == 0:
+        raise measure.MeasureError("r0 does not rise near the noise cycle")
+    shifts = []
+    for name in noisesim.RING_NODES:
+        rises = measure.crossings(plain["time"][cycle], plain[f"v({noisesim.ring_node(name)})"][cycle],
+                                  vdd / 2, "rise")
+        if rises.size == 0:
+            raise measure.MeasureError(f"{name} does not rise near the noise cycle")
+        lag = (rises - zero[0]) % measured_period
+        shifts.append(float(2 * np.pi * lag.min() / measured_period))
+    note("node lags behind r0 (deg): " + " ".join(f"{np.degrees(v):.1f}" for v in shifts))
+    c2, c3, per_node = phasenoise.ring_coefficients(isf_phases, isf, noise_phases, floors, flickers,
+                                                    shifts, q_max)
+    swing = plain["v(xclk.r0)"][plain["time"] > WARMUP * period]
+    gamma_dc = float(np.mean(phasenoise.periodic_interp(noise_phases, isf_phases, isf)))
+    return {
+        "frequency": frequency, "capacitance": capacitance, "q_max": q_max, "charge": charge,
+        "swing": (float(swing.min()), float(swing.max())),
+        "isf_phases": isf_phases, "isf": isf, "gamma_rms": float(np.sqrt(np.mean(isf ** 2))),
+        "gamma_dc": gamma_dc, "noise_phases": noise_phases, "floors": floors, "flickers": flickers,
+        "c2": c2, "c3": c3, "per_node": per_node, "plain": plain, "shifts": shifts,
+        "runs": {"capacitance": "ring_cap", "plain": "ring_plain", "kicked": "ring_kicked",
+                 "held": f"held00..held{NOISE_POINTS - 1:02d}"},
+    }
+
+
+def ring_frequencies(corner, folder, band, target, settings):
+    """Ring frequency for each name -> (vctrl, vload fraction), from r0 - r4 edges."""
+    period = 1 / target
+    stop = FREQUENCY_CYCLES * period
+    node = noisesim.ring_node("r0")
+    saves = [noisesim.ring_node("r0"), noisesim.ring_node("r4")]
+    decks = {name: noisesim.oscillator_deck(corner, folder, band, vctrl, stop, [2 * stop], 0.0,
+                                            KICK_WIDTH, node, name, saves, load)
+             for name, (vctrl, load) in settings.items()}
+    places = run_all(folder, decks, stop)
+    freqs = {}
+    for name in decks:
+        data = spice.read_data(places[name] / f"{name}.dat")
+        diff = data["v(xclk.r0)"] - data["v(xclk.r4)"]
+        edges = measure.crossings(data["time"], diff, 0.0, "rise")
+        freqs[name] = measure.mean_frequency(edges[edges > stop / 2])
+    return freqs
+
+
+def load_gain(corner, folder, osc, target):
+    """Ring frequency change per volt of vload at the lock point, in Hz/V."""
+    step = 0.01 / corner.vdd
+    settings = {"load_low": (osc["vctrl"], osc["load"] - step), "load_high": (osc["vctrl"], osc["load"] + step)}
+    freqs = ring_frequencies(corner, folder, osc["band"], target, settings)
+    gain = (freqs["load_high"] - freqs["load_low"]) / (2 * step * corner.vdd)
+    note(f"ring gain from vload {gain / 1e6:.1f} MHz/V")
+    return gain
+
+
+# ------------------------------------------------------------------------------
+# Pump, reference front end, retimer and buffers
+# ------------------------------------------------------------------------------
+
+def pump_runs(corner, folder, vctrl):
+    decks = {}
+    for current in PUMP_CURRENTS:
+        filter_r = PLANNED_R * PUMP_NOMINAL / current
+        tag = f"pump_{current * 1e6:.0f}u"
+        decks[f"{tag}_up"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, True, False, "op", f"{tag}_up")
+        decks[f"{tag}_dn"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, False, True, "op", f"{tag}_dn")
+        decks[f"{tag}_noise"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, True, True, "noise",
+                                                   f"{tag}_noise")
+    places = run_all(folder, decks)
+    table = []
+    for current in PUMP_CURRENTS:
+        tag = f"pump_{current * 1e6:.0f}u"
+        sink = noisesim.read_current(places[f"{tag}_up"] / f"{tag}_up.dat")
+        source = -noisesim.read_current(places[f"{tag}_dn"] / f"{tag}_dn.dat")
+        if sink <= 0 or source <= 0:
+            raise measure.MeasureError(f"{tag}: pump currents {sink:.3g} A, {source:.3g} A have the wrong sign")
+        freq, density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise.dat")
+        keep = freq <= PUMP_FIT_MAX
+        floor, flicker = phasenoise.fit_flicker(freq[keep], density[keep])
+        icp = (sink + source) / 2
+        load_freq, load_density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise_vload.dat")
+        table.append({"set_current": current, "sink": sink, "source": source, "icp": icp,
+                      "floor": floor, "flicker": flicker, "run": f"{tag}_noise",
+                      "vload_noise": (load_freq.tolist(), load_density.tolist())})
+        note(f"pump {icp * 1e6:.2f} uA (sink {sink * 1e6:.2f}, source {source * 1e6:.2f}): "
+             f"{np.sqrt(floor) * 1e12:.3f} pA/rtHz floor, flicker corner {flicker / floor / 1e3:.1f} kHz")
+    return table
+
+
+def pump_noise_at(table, icp):
+    """Floor and flicker of the pump output noise at ICP, from the measured table."""
+    currents = np.array([row["icp"] for row in table])
+    order = np.argsort(currents)
+    currents = currents[order]
+    if not currents[0] * 0.999 <= icp <= currents[-1] * 1.001:
+        raise measure.MeasureError(f"pump current {icp * 1e6:.1f} uA outside the measured "
+                                   f"{currents[0] * 1e6:.1f}..{currents[-1] * 1e6:.1f} uA")
+    floors = np.array([table[k]["floor"] for k in order])
+    flickers = np.array([max(table[k]["flicker"], 1e-40) for k in order])
+    x = np.log(icp)
+    floor = np.exp(np.interp(x, np.log(currents), np.log(floors)))
+    flicker = np.exp(np.interp(x, np.log(currents), np.log(flickers)))
+    return float(floor), float(flicker)
+
+
+def front_end_runs(corner, folder, vctrl, icp):
+    """On-time of both pump branches in lock, loop delay and PFD edge rates."""
+    offsets = [0.0, 0.0, 100e-12, 100e-12]
+    nodes = (["xra_a.mid", "ref_a"]
+             + [f"xpfd_a.{n}" for n in subckt_nodes("pfd", gates_only=True)[1] if n.endswith("_up")]
+             + ["up_a"])
+    deck, ref, stop = noisesim.front_end_deck(corner, folder, vctrl, PLANNED_R, offsets, "front_end",
+                                              [n for n in nodes if n not in ("ref_a", "up_a")])
+    spice.run(deck, folder, "front_end", stop)
+    data = spice.read_data(folder / "front_end.dat")
+    t = data["time"]
+    period = pump.REF_PERIOD
+    half = corner.vdd / 2
+
+    window = (t > ref[1] - period / 4) & (t < ref[1] + period / 2)
+    up = pump.pulse_widths(t[window], data["v(up_a)"][window], half)
+    dn = pump.pulse_widths(t[window], data["v(dn_a)"][window], half)
+    on_time = float(np.mean([up[0], dn[0]]))
+
+    edge = measure.crossings(t, data["v(ref_a)"], half, "rise")
+    edge = edge[(edge > ref[3] - period / 4) & (edge < ref[3] + period / 4)]
+    if edge.size != 1:
+        raise measure.MeasureError("no single reference edge in the delay cycle")
+    current = data["i(vc_a)"]
+    before = (t > edge[0] - 150e-12) & (t < edge[0] - 50e-12)
+    baseline = float(np.mean(current[before]))
+    moved = np.nonzero((t > edge[0]) & (np.abs(current - baseline) >= icp / 2))[0]
+    if moved.size == 0:
+        raise measure.MeasureError("pump current never reaches half its step")
+    delay = float(t[moved[0]] - edge[0])
+
+    return {"on_time": on_time, "up_width": float(up[0]), "dn_width": float(dn[0]), "delay": delay,
+            "data": data, "nodes": nodes, "run": "front_end"}
+
+
+def retimer_run(corner, folder):
+    stop = 16e-9
+    _, inner = subckt_nodes("retimer", gates_only=True)
+    nodes = [f"xrt.{n}" for n in inner] + ["q"]
+    spice.run(noisesim.retimer_deck(corner, folder, "retimer", stop, nodes), folder, "retimer", stop)
+    return spice.read_data(folder / "retimer.dat"), nodes
+
+
+def capacitances(corner, folder, fixtures):
+    """Node capacitance of every (fixture, node) with all of the fixture's nodes at vdd/2."""
+    decks = {}
+    for fixture, (body, held, nodes) in fixtures.items():
+        for node in nodes:
+            name = "cap_" + re.sub(r"[^a-z0-9]+", "_", f"{fixture}_{node}".lower())
+            decks[(fixture, node)] = (name, noisesim.node_capacitance_deck(corner, folder, body, held, node, name))
+    places = run_all(folder, dict(decks.values()))
+    return {key: noisesim.read_capacitance(places[name] / f"{name}.dat") for key, (name, _) in decks.items()}
+
+
+def held_fixture(corner, instances):
+    """Deck body of INSTANCES (name, cell, port nets) with every net held at vdd/2."""
+    vdd = corner.vdd
+    lines, held = [f"Vdd vdd 0 {vdd:g}"], {}
+    for name, cell, nets in instances:
+        lines.append(f"{name} {' '.join(nets)} vdd 0 {cell}")
+        ports, inner = subckt_nodes(cell)
+        for net in nets:
+            held.setdefault(net, vdd / 2)
+        for node in inner:
+            held[f"{name.lower()}.{node}"] = vdd / 2
+    return "\n".join(lines) + "\n", held
+
+
+def edge_estimates(corner, folder, ring, front, retimer):
+    """White timing noise per edge of the buffers, reference front end and retimer."""
+    period = 1 / ring["frequency"]
+    start = WARMUP * period
+
+    # Fixtures with the nets named as in the transients
+    buffer_nodes = buffer_path_nodes()
+    _, dts_inner = subckt_nodes("dts", gates_only=True)
+    _, buffer_inner = subckt_nodes("phase_buffer", gates_only=True)
+    body, held = held_fixture(corner, [("Xdts0", "dts", ["r0", "r4", "d0"]),
+                                       ("Xout0", "phase_buffer", ["d0", "ph0"]),
+                                       ("Xtap0", "phase_buffer", ["d0", "tap0"])])
+    body += f"Cph0 ph0 0 {ringsim.SERIALIZER_LOAD}\n"
+    buffer_local = [f"xdts0.{n}" for n in dts_inner] + ["d0"] + [f"xout0.{n}" for n in buffer_inner] + ["ph0"]
+    fixtures = {"buffer": (body, held, buffer_local)}
+
+    _, pfd_inner = subckt_nodes("pfd", gates_only=True)
+    body, held = held_fixture(corner, [("Xra", "refbuf", ["ref_in", "ref_a"]),
+                                       ("Xpfd", "pfd", ["ref_a", "fb_a", "up_a", "upb_a", "dn_a", "dnb_a"])])
+    front_local = ["xra.mid", "ref_a"] + [f"xpfd.{n}" for n in pfd_inner if n.endswith("_up")] + ["up_a"]
+    fixtures["front"] = (body, held, front_local)
+
+    _, retimer_inner = subckt_nodes("retimer", gates_only=True)
+    body, held = held_fixture(corner, [("Xrt", "retimer", ["d", "clk", "q"]),
+                                       ("Xload", "refbuf", ["q", "qload"])])
+    retimer_local = [f"xrt.{n}" for n in retimer_inner] + ["q"]
+    fixtures["retimer"] = (body, held, retimer_local)
+
+    caps = capacitances(corner, folder, fixtures)
+    half = corner.vdd / 2
+    result = {}
+    sources = {
+        "buffer": (ring["plain"], buffer_nodes, buffer_local, start),
+        "front": (front["data"], front["nodes"], front_local, 0.0),
+        "retimer": (retimer[0], retimer[1], retimer_local, 1e-9),
+    }
+    for fixture, (data, run_nodes, local_nodes, begin) in sources.items():
+        caps_used, rates = [], []
+        for run_node, local in zip(run_nodes, local_nodes):
+            key = f"v({run_node})"
+            if key not in data:
+                raise measure.MeasureError(f"{fixture}: node {run_node} not saved")
+            try:
+                slew = noisesim.slew_rates(data["time"], data[key], half, begin)
+            except measure.MeasureError:
+                continue
+            caps_used.append(caps[(fixture, local)])
+            rates.append(float(np.median(slew)))
+        if not rates:
+            raise measure.MeasureError(f"{fixture}: no switching node")
+        sigma = phasenoise.edge_jitter(caps_used, rates, corner.temp)
+        result[fixture] = {"sigma": sigma, "nodes": len(rates),
+                           "capacitance_ff": [c * 1e15 for c in caps_used],
+                           "slew_v_per_ps": [r * 1e-12 for r in rates]}
+        note(f"{fixture}: {len(rates)} switching nodes, {sigma * 1e15:.1f} fs rms per edge")
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------------------
+
+def source_spectra(loop, ring, pump_table, edges, carrier, temperature, on_fraction, f=SPECTRUM):
+    """Output phase noise S_phi (rad^2/Hz) of each source at F."""
+    kelvin = temperature + 273.15
+    floor, flicker = pump_noise_at(pump_table, loop.icp)
+    reference_gain = loop.reference_gain(f)
+    oscillator_gain = loop.oscillator_gain(f)
+    reference = 2 * 10 ** (REFERENCE_DBC / 10)
+    nominal = min(pump_table, key=lambda row: abs(row["set_current"] - PUMP_NOMINAL))
+    load_freq, load_density = (np.asarray(v) for v in nominal["vload_noise"])
+    load_power = np.exp(np.interp(np.log(f), np.log(load_freq), np.log(load_density ** 2)))
+    return {
+        "ring": (ring["c2"] / f ** 2 + ring["c3"] / f ** 3) * oscillator_gain,
+        "vload": load_power * ring["load_gain"] ** 2 / f ** 2 * oscillator_gain,
+        "pump": (floor + flicker / f) * on_fraction * loop.pump_gain(f),
+        "resistor": 4 * phasenoise.BOLTZMANN * kelvin * loop.r * loop.resistor_gain(f),
+        "reference": reference * reference_gain,
+        "front_end": phasenoise.white_jitter_psd(edges["front"]["sigma"], F_REF) * reference_gain,
+        "retimer": phasenoise.white_jitter_psd(edges["retimer"]["sigma"], F_REF) * reference_gain,
+        "buffers": phasenoise.white_jitter_psd(edges["buffer"]["sigma"], carrier) * np.ones_like(f),
+    }
+
+
+LOW_PASS = ("pump", "reference", "front_end", "retimer")
+HIGH_PASS = ("ring", "vload")
+
+
+def jitters(spectra, carrier, f=SPECTRUM):
+    values = {name: phasenoise.jitter(f, s, carrier, *BAND) for name, s in spectra.items()}
+    values["total"] = phasenoise.jitter(f, sum(spectra.values()), carrier, *BAND)
+    values["low_pass"] = phasenoise.jitter(f, sum(spectra[n] for n in LOW_PASS), carrier, *BAND)
+    values["oscillator"] = phasenoise.jitter(f, sum(spectra[n] for n in HIGH_PASS), carrier, *BAND)
+    return values
+
+
+def corner_spreads():
+    corners = spice.locked_corners()
+    return sorted({(float(c["rscale"]), float(c["cscale"])) for c in corners.values()})
+
+
+def budget(corner, n, osc, ring, pump_table, front, edges):
+    carrier = ring["frequency"]
+    kvco = abs(osc["kvco"])
+    on_fraction = front["on_time"] / pump.REF_PERIOD
+    delay = front["delay"]
+
+    def build(fc, icp=PUMP_NOMINAL):
+        return loopmodel.Loop.sized(fc, icp, kvco, n, 1 / F_REF, delay)
+
+    # Crossovers every corner and gain allows
+    candidates = np.round(np.arange(4.0, 30.0 + 1e-9, 0.1), 1) * 1e6
+    spreads = corner_spreads()
+    passing, cases = loopmodel.allowed_range(candidates, build, GAINS, spreads, FC_LIMITS, MARGIN_MIN)
+    meets_margin = bool(passing)
+    if meets_margin:
+        sweep_range = (min(passing), max(passing))
+        note(f"crossovers meeting {FC_LIMITS[0] / 1e6:g}-{FC_LIMITS[1] / 1e6:g} MHz and {MARGIN_MIN:g} deg "
+             f"for gains {GAINS[0]}-{GAINS[-1]} at every corner: "
+             f"{sweep_range[0] / 1e6:.1f} to {sweep_range[1] / 1e6:.1f} MHz")
+    else:
+        keeping = [fc for fc, (low, high, _) in zip(candidates, cases)
+                   if low >= FC_LIMITS[0] and high <= FC_LIMITS[1]]
+        if not keeping:
+            raise measure.MeasureError("no nominal crossover keeps the crossover limits over the gain spread")
+        sweep_range = (min(keeping), max(keeping))
+        best = max(case[2] for fc, case in zip(candidates, cases) if sweep_range[0] <= fc <= sweep_range[1])
+        note(f"no crossover keeps {MARGIN_MIN:g} deg over gains {GAINS[0]}-{GAINS[-1]} at every corner; "
+             f"{sweep_range[0] / 1e6:.1f} to {sweep_range[1] / 1e6:.1f} MHz keeps the crossover limits, "
+             f"with {best:.1f} deg at best")
+
+    crossing_grid = np.geomspace(1e6, 60e6, 60)
+
+    def crossing_for(icp):
+        """Crossover where the low-pass group's jitter equals the ring's, or the side it lies on."""
+        low_pass, ring_part = [], []
+        for value in crossing_grid:
+            part = jitters(source_spectra(build(value, icp), ring, pump_table, edges, carrier,
+                                          corner.temp, on_fraction), carrier)
+            low_pass.append(part["low_pass"])
+            ring_part.append(part["oscillator"])
+        low_pass, ring_part = np.array(low_pass), np.array(ring_part)
+        if np.all(ring_part > low_pass):
+            return None, "above"
+        if np.all(ring_part < low_pass):
+            return None, "below"
+        return phasenoise.crossing(crossing_grid, low_pass, ring_part), "at"
+
+    icp = PUMP_NOMINAL
+    nominal_crossing, side = crossing_for(icp)
+    inside = nominal_crossing is not None and sweep_range[0] <= nominal_crossing <= sweep_range[1]
+    fc = nominal_crossing
+    if not inside:
+        measured = [row["icp"] for row in pump_table]
+        trial = np.geomspace(max(PUMP_LIMITS[0], min(measured)), min(PUMP_LIMITS[1], max(measured)), 25)
+        found = []
+        for current in trial:
+            at, _ = crossing_for(current)
+            if at is not None and sweep_range[0] <= at <= sweep_range[1]:
+                found.append((abs(np.log(current / PUMP_NOMINAL)), current, at))
+        if found:
+            _, icp, fc = min(found)
+            inside = True
+            note(f"noise crossing moved inside the range with Icp = {icp * 1e6:.1f} uA")
+        else:
+            if side == "at":
+                fc = sweep_range[0] if nominal_crossing < sweep_range[0] else sweep_range[1]
+                where = f"at {nominal_crossing / 1e6:.1f} MHz"
+            else:
+                fc = sweep_range[1] if side == "above" else sweep_range[0]
+                where = f"{side} {crossing_grid[-1 if side == 'above' else 0] / 1e6:.0f} MHz"
+            note(f"the noise crossing lies {where}, outside the range for every pump current from "
+                 f"{trial[0] * 1e6:.1f} to {trial[-1] * 1e6:.1f} uA; the range edge nearest to it is taken")
+    fc = float(np.round(fc / 1e5) * 1e5)
+
+    loop = build(fc, icp)
+    spectra = source_spectra(loop, ring, pump_table, edges, carrier, corner.temp, on_fraction)
+    values = jitters(spectra, carrier)
+    worst = loopmodel.worst_case(loop, GAINS, spreads)
+
+    # Total jitter over the swept crossovers, for the plot
+    curve_fc = np.array([c for c in candidates if 3e6 <= c <= 30e6])
+    curve = {"fc": curve_fc, "total": [], "low_pass": [], "oscillator": []}
+    for value in curve_fc:
+        part = jitters(source_spectra(build(value, icp), ring, pump_table, edges, carrier,
+                                      corner.temp, on_fraction), carrier)
+        for key in ("total", "low_pass", "oscillator"):
+            curve[key].append(part[key])
+    return {"loop": loop, "fc": fc, "icp": icp, "spectra": spectra, "jitter": values, "worst": worst,
+            "crossing": nominal_crossing, "crossing_side": side, "crossing_inside": inside,
+            "sweep_range": sweep_range, "meets_margin": meets_margin, "curve": curve,
+            "on_fraction": on_fraction, "cases": list(zip(candidates, cases))}
+
+
+# ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+
+def plain_value(value):
+    """numpy scalars and arrays for json."""
+    if hasattr(value, "tolist"):
+        return value.tolist()
+    raise TypeError(f"{type(value).__name__} is not JSON serializable")
+
+
+def spice_value(value):
+    for suffix, scale in (("meg", 1e6), ("k", 1e3), ("", 1.0), ("m", 1e-3), ("u", 1e-6),
+                          ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)):
+        if abs(value) >= scale * 0.9999:
+            return f"{value / scale:.4g}{suffix}"
+    return f"{value:.4g}"
+
+
+def write_filter(loop, icp):
+    text = (f"* Generated by {GENERATED}; do not edit.\n"
+            f".param filter_r={spice_value(loop.r)} filter_c1={spice_value(loop.c1)} "
+            f"filter_c2={spice_value(loop.c2)} icp_nominal={spice_value(icp)}\n")
+    (OUTPUT / "filter.spice").write_text(text)
+
+
+def plot_sources(result, path, corner, mode):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=80)
+    f = SPECTRUM
+    for name, s in result["spectra"].items():
+        axes.semilogx(f, phasenoise.dbc(np.maximum(s, 1e-30)), lw=1.2, label=name.replace("_", " "))
+    total = sum(result["spectra"].values())
+    axes.semilogx(f, phasenoise.dbc(total), "k", lw=2, label="total")
+    axes.axvspan(*BAND, color="0.93", zorder=0)
+    axes.set_ylim(-180, -60)
+    axes.set_xlim(f[0], f[-1])
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Output phase noise by source, {corner} mode {mode}, fc {result['fc'] / 1e6:.1f} MHz, "
+                   f"{result['jitter']['total'] * 1e12:.2f} ps", fontsize=9)
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=7, ncol=2, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_sweep(result, path, corner, mode):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    curve = result["curve"]
+    fc = np.asarray(curve["fc"]) / 1e6
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=80)
+    axes.plot(fc, np.asarray(curve["total"]) * 1e12, "k", lw=2, label="total")
+    axes.plot(fc, np.asarray(curve["low_pass"]) * 1e12, lw=1.2, label="reference, pump, PFD, retimer")
+    axes.plot(fc, np.asarray(curve["oscillator"]) * 1e12, lw=1.2, label="ring and vload")
+    low, high = result["sweep_range"]
+    label = "allowed crossover" if result["meets_margin"] else "crossover limits kept (margin not)"
+    axes.axvspan(low / 1e6, high / 1e6, color="tab:green", alpha=0.15, label=label)
+    axes.axvline(result["fc"] / 1e6, color="tab:red", lw=1, ls="--", label="chosen")
+    axes.set_xlabel("nominal crossover fc (MHz)")
+    axes.set_ylabel("jitter 10 kHz-100 MHz (ps rms)")
+    axes.set_title(f"Jitter against crossover, {corner} mode {mode}, Icp {result['icp'] * 1e6:.1f} uA",
+                   fontsize=9)
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Noise budget and loop filter")
+    parser.add_argument("--mode", type=int, default=int(os.environ.get("MINOCTA_MODE", 0)),
+                        choices=sorted(DIVIDE))
+    parser.add_argument("--no-write", action="store_true", help="print figures only")
+    args = parser.parse_args()
+
+    started = time.time()
+    mode = args.mode
+    corner = spice.corner_from_env()
+    n = DIVIDE[mode]
+    target = F_REF * n
+    folder = spice.run_dir("noise")
+    if mode:
+        folder = folder / f"mode{mode}"
+        folder.mkdir(exist_ok=True)
+    note(f"corner {corner.name}, wire scale {corner.wire_scale:g}, mode {mode}, N {n}, "
+         f"{target / 1e9:.2f} GHz, runs in {folder}")
+
+    netlists = freeze_netlists(folder)
+    measured = measure_all(corner, folder, target)
+    return report(corner, mode, n, folder, measured, started, not args.no_write, netlists)
+
+
+def freeze_netlists(folder):
+    """Run from a copy of build/spice taken now, so every run sees one design.
+
+    Under signoff the netlist is already fixed.  Returns the copied files' hashes.
+    """
+    import hashlib
+    import shutil
+    if "SIGNOFF_NETLIST" in os.environ:
+        path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        return {path.name: hashlib.sha256(path.read_bytes()).hexdigest()}
+    copy = folder / "netlists"
+    copy.mkdir(exist_ok=True)
+    hashes = {}
+    for path in sorted(spice.SPICE_BUILD.glob("*.sp")):
+        shutil.copyfile(path, copy / path.name)
+        hashes[path.name] = hashlib.sha256((copy / path.name).read_bytes()).hexdigest()
+    spice.SPICE_BUILD = copy
+    return hashes
+
+
+def measure_all(corner, folder, target):
+    osc = oscillator(corner, folder, target)
+    ring = ring_runs(corner, folder, osc, target)
+    ring["load_gain"] = load_gain(corner, folder, osc, target)
+    pump_table = pump_runs(corner, folder, osc["vctrl"])
+    nominal_icp = min(pump_table, key=lambda row: abs(row["set_current"] - PUMP_NOMINAL))["icp"]
+    front = front_end_runs(corner, folder, osc["vctrl"], nominal_icp)
+    note(f"pump on-time {front['on_time'] * 1e12:.1f} ps, loop delay {front['delay'] * 1e12:.1f} ps")
+    retimer = retimer_run(corner, folder)
+    edges = edge_estimates(corner, folder, ring, front, retimer)
+    return osc, ring, pump_table, front, edges
+
+
+def report(corner, mode, n, folder, measured, started, write, netlists=None):
+    osc, ring, pump_table, front, edges = measured
+    result = budget(corner, n, osc, ring, pump_table, front, edges)
+    loop = result["loop"]
+
+    # Figures
+    jitter = result["jitter"]
+    crossover = loop.crossover()
+    margin = loop.phase_margin(crossover)
+    low_fc, high_fc, worst_margin = result["worst"]
+    print(f"ring_frequency_ghz = {ring['frequency'] / 1e9:.4f}")
+    print(f"band = {osc['band']}")
+    print(f"vctrl_v = {osc['vctrl']:.4f}")
+    print(f"kvco_mhz_per_v = {osc['kvco'] / 1e6:.2f}")
+    print(f"gamma_rms = {ring['gamma_rms']:.4f}")
+    print(f"gamma_dc = {ring['gamma_dc']:.4f}")
+    print(f"ring_dbc_at_1mhz = {phasenoise.dbc(ring['c2'] / 1e12 + ring['c3'] / 1e18):.2f}")
+    print(f"pump_on_time_ps = {front['on_time'] * 1e12:.2f}")
+    print(f"loop_delay_ps = {front['delay'] * 1e12:.2f}")
+    print(f"fc_range_low_mhz = {result['sweep_range'][0] / 1e6:.2f}")
+    print(f"fc_range_high_mhz = {result['sweep_range'][1] / 1e6:.2f}")
+    print(f"fc_range_meets_margin = {int(result['meets_margin'])}")
+    if result["crossing"] is not None:
+        print(f"noise_crossing_mhz = {result['crossing'] / 1e6:.2f}")
+    else:
+        note(f"the noise crossing lies {result['crossing_side']} the 1-60 MHz search")
+    print(f"icp_ua = {result['icp'] * 1e6:.2f}")
+    for name in ("ring", "vload", "pump", "resistor", "reference", "front_end", "retimer", "buffers"):
+        print(f"jitter_{name}_ps = {jitter[name] * 1e12:.4f}")
+    print(f"worst_crossover_low_mhz = {low_fc / 1e6:.2f}")
+    print(f"worst_crossover_high_mhz = {high_fc / 1e6:.2f}")
+    print(f"worst_phase_margin_deg = {worst_margin:.2f}")
+    print(f"jitter_ps = {jitter['total'] * 1e12:.4f}")
+    print(f"bandwidth_mhz = {crossover / 1e6:.3f}")
+    print(f"phase_margin_deg = {margin:.2f}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_seconds = cpu.ru_utime + cpu.ru_stime
+    note(f"ngspice CPU {cpu_seconds:.0f} s, wall {time.time() - started:.0f} s")
+    if not write:
+        return 0
+    write_filter(loop, result["icp"])
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    plot_sources(result, PLOTS / "phase_noise_by_source.png", corner.name, mode)
+    plot_sweep(result, PLOTS / "jitter_vs_crossover.png", corner.name, mode)
+    def relative(path):
+        return os.path.relpath(path, ROOT)
+
+    runs = {
+        "oscillator_search": relative(folder / "search"),
+        "tuning_curves": [relative(p) for p in osc["curve_runs"]],
+        "oscillator_gain": relative(osc["slope_run"]),
+        **{f"ring_{k}": relative(folder / v) for k, v in ring["runs"].items()},
+        "pump": [relative(folder / row["run"]) for row in pump_table],
+        "front_end": relative(folder / front["run"]),
+        "retimer": relative(folder / "retimer"),
+        "vload_gain": [relative(folder / "load_low"), relative(folder / "load_high")],
+        "vload_noise": relative(folder / "pump_20u_noise"),
+        "node_capacitance": relative(folder / "cap_*"),
+    }
+    summary = {
+        "generated_by": f"{GENERATED}; do not edit",
+        "corner": corner.name, "wire_scale": corner.wire_scale, "mode": mode, "divide": n,
+        "schematic": "xschem netlists copied from build/spice at the start, ideal supplies",
+        "netlists_sha256": netlists,
+        "estimate": "from device noise (.noise) and impulse sensitivity, not from a noiseless transient",
+        "crossover_mhz": crossover / 1e6,
+        "phase_margin_deg": margin,
+        "phase_margin_includes": {"reference_sampling": "exp(-s T/2), T = 4 ns", "loop_delay_ps": front["delay"] * 1e12},
+        "worst_case": {"gains": list(GAINS), "rscale_cscale": corner_spreads(),
+                       "crossover_low_mhz": low_fc / 1e6, "crossover_high_mhz": high_fc / 1e6,
+                       "phase_margin_deg": worst_margin},
+        "crossover_range_mhz": [result["sweep_range"][0] / 1e6, result["sweep_range"][1] / 1e6],
+        "noise_crossing_mhz": None if result["crossing"] is None else result["crossing"] / 1e6,
+        "noise_crossing_side": result["crossing_side"],
+        "noise_crossing_inside_range": result["crossing_inside"],
+        "crossover_range_meets_margin": result["meets_margin"],
+        "filter": {"r_ohm": loop.r, "c1_f": loop.c1, "c2_f": loop.c2,
+                   "zero_mhz": loop.zero_hz / 1e6, "pole_mhz": loop.pole_hz / 1e6},
+        "icp_a": result["icp"],
+        "icp_r_v": result["icp"] * loop.r,
+        "kvco_hz_per_v": osc["kvco"],
+        "vload_gain_hz_per_v": ring["load_gain"],
+        "vload_fraction": osc["load"],
+        "band": osc["band"], "vctrl_v": osc["vctrl"],
+        "ring": {"frequency_hz": ring["frequency"], "node_capacitance_f": ring["capacitance"],
+                 "q_max_c": ring["q_max"], "kick_c": ring["charge"], "gamma_rms": ring["gamma_rms"],
+                 "gamma_dc": ring["gamma_dc"], "s_phi_f2": ring["c2"], "s_phi_f3": ring["c3"],
+                 "isf": [[float(p), float(g)] for p, g in zip(ring["isf_phases"], ring["isf"])]},
+        "pump": {"on_time_ps": front["on_time"] * 1e12, "on_fraction": result["on_fraction"],
+                 "table": [{k: v for k, v in row.items()} for row in pump_table]},
+        "edges": edges,
+        "jitter_ps": {k: v * 1e12 for k, v in jitter.items()},
+        "band_hz": list(BAND),
+        "reference_floor_dbc": REFERENCE_DBC,
+        "runs": runs,
+        "wall_seconds": time.time() - started,
+        "ngspice_cpu_seconds": cpu_seconds,
+    }
+    (OUTPUT / "budget.json").write_text(json.dumps(summary, indent=2, default=plain_value) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, FileNotFoundError, ValueError) as error:
+        print(f"noise budget failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,246 @@
+# ==============================================================================
+# test_noise_budget.py   Known answers for the loop model and noise budget
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import noise_budget  # noqa: E402
+from minocta import loopmodel, noisesim, phasenoise, spice  # noqa: E402
+from minocta.measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
+
+def test_filter_matches_the_planned_starting_point():
+    r, c1, c2 = loopmodel.filter_values(10e6, 20e-6, 1e9, 16)
+    assert r == pytest.approx(53e3, rel=0.01)
+    assert c1 == pytest.approx(1.36e-12, rel=0.01)
+    assert c2 == pytest.approx(0.07e-12, rel=0.03)
+    assert c1 / c2 == pytest.approx(19.4)
+
+
+def test_sized_loop_crosses_at_fc_with_65_degrees():
+    loop = loopmodel.Loop.sized(10e6, 20e-6, 1e9, 16)
+    assert loop.crossover() == pytest.approx(10e6, rel=1e-6)
+    assert loop.phase_margin() == pytest.approx(65.03, abs=0.05)
+    assert loop.zero_hz * loop.pole_hz == pytest.approx(1e14, rel=1e-6)
+
+
+def test_sampling_and_delay_take_their_lag_from_the_margin():
+    plain = loopmodel.Loop.sized(10e6, 20e-6, 1e9, 16)
+    sampled = loopmodel.Loop.sized(10e6, 20e-6, 1e9, 16, t_ref=4e-9, delay=50e-12)
+    lag = 360 * 10e6 * (2e-9 + 50e-12)
+    assert sampled.crossover() == pytest.approx(10e6, rel=1e-6)
+    assert plain.phase_margin() - sampled.phase_margin() == pytest.approx(lag, abs=0.01)
+
+
+def test_crossover_scales_with_gain_and_not_with_capacitor_spread():
+    loop = loopmodel.Loop.sized(10e6, 20e-6, 1e9, 16)
+    assert loop.scaled(gain=1.8).crossover() > 1.6 * 10e6
+    assert loop.scaled(gain=0.56).crossover() < 0.62 * 10e6
+    assert loop.scaled(cscale=1.1).crossover() == pytest.approx(10e6, rel=0.02)
+
+
+def test_worst_case_ignores_the_order_of_cases():
+    loop = loopmodel.Loop.sized(10e6, 20e-6, 1e9, 16, t_ref=4e-9)
+    first = loopmodel.worst_case(loop, (0.56, 1.8), [(0.8, 0.9), (1.2, 1.1)])
+    second = loopmodel.worst_case(loop, (1.8, 0.56), [(1.2, 1.1), (0.8, 0.9)])
+    assert first == pytest.approx(second)
+    low, high, margin = first
+    assert low < 10e6 < high
+    assert margin < loop.phase_margin()
+
+
+def test_allowed_range_without_sampling_brackets_ten_megahertz():
+    def build(fc):
+        return loopmodel.Loop.sized(fc, 20e-6, 1e9, 16)
+    candidates = np.arange(6e6, 16e6, 0.5e6)
+    passing, _ = loopmodel.allowed_range(candidates, build, (0.56, 1.8), [(1.0, 1.0)], (6e6, 20e6), 55)
+    assert passing
+    assert min(passing) <= 10.5e6 <= max(passing)
+    assert max(passing) <= 11.5e6
+
+
+def test_loop_rejects_garbled_values():
+    with pytest.raises(MeasureError):
+        loopmodel.Loop(20e-6, -1e9, 16, 53e3, 1.36e-12, 0.07e-12)
+    with pytest.raises(MeasureError):
+        loopmodel.filter_values(float("nan"), 20e-6, 1e9, 16)
+
+
+def test_transfers_pass_reference_in_band_and_ring_out_of_band():
+    loop = loopmodel.Loop.sized(10e6, 20e-6, 1e9, 16)
+    assert loop.reference_gain(1e4) == pytest.approx(256, rel=1e-3)
+    assert loop.oscillator_gain(1e9) == pytest.approx(1, rel=1e-3)
+    assert loop.oscillator_gain(1e4) < 1e-6
+
+
+# ------------------------------------------------------------------------------
+# Spectra and jitter
+# ------------------------------------------------------------------------------
+
+def test_flat_plateau_integrates_to_the_closed_form():
+    f = np.logspace(3, 9, 400)
+    s_phi = np.full_like(f, 2 * 10 ** (-100 / 10))
+    expected = np.sqrt(2e-10 * (1e8 - 1e4)) / (2 * np.pi * 4e9)
+    assert phasenoise.jitter(f, s_phi, 4e9, 1e4, 1e8) == pytest.approx(expected, rel=1e-6)
+
+
+def test_one_over_f_squared_integrates_to_the_closed_form():
+    f = np.logspace(3, 9, 400)
+    c = 1e4
+    expected = np.sqrt(c * (1 / 1e4 - 1 / 1e8)) / (2 * np.pi * 4e9)
+    assert phasenoise.jitter(f, c / f ** 2, 4e9, 1e4, 1e8) == pytest.approx(expected, rel=1e-4)
+
+
+def test_jitter_rejects_a_band_outside_the_spectrum():
+    f = np.logspace(5, 9, 50)
+    with pytest.raises(MeasureError):
+        phasenoise.jitter(f, np.ones_like(f), 4e9, 1e4, 1e8)
+    with pytest.raises(MeasureError):
+        phasenoise.jitter(f, -np.ones_like(f), 4e9, 1e6, 1e8)
+
+
+def test_crossing_of_two_known_spectra_in_both_orders():
+    x = np.logspace(0, 3, 61)
+    falling, rising = 1 / x, x / 100
+    assert phasenoise.crossing(x, falling, rising) == pytest.approx(10, rel=1e-6)
+    assert phasenoise.crossing(x, rising, falling) == pytest.approx(10, rel=1e-6)
+    with pytest.raises(MeasureError):
+        phasenoise.crossing(x, falling, falling + 1)
+
+
+def test_white_jitter_psd_integrates_back_to_the_edge_jitter():
+    sigma, rate = 100e-15, 250e6
+    density = phasenoise.white_jitter_psd(sigma, rate)
+    assert density * rate / 2 == pytest.approx((2 * np.pi * rate * sigma) ** 2)
+
+
+def test_edge_jitter_of_one_node():
+    sigma = phasenoise.edge_jitter([1e-15], [1e10], 25.0)
+    expected = np.sqrt(phasenoise.BOLTZMANN * 298.15 / 1e-15) / 1e10
+    assert sigma == pytest.approx(expected)
+    two = phasenoise.edge_jitter([1e-15, 1e-15], [1e10, -1e10], 25.0)
+    assert two == pytest.approx(np.sqrt(2) * expected)
+
+
+# ------------------------------------------------------------------------------
+# Noise fits and impulse sensitivity
+# ------------------------------------------------------------------------------
+
+def test_flicker_fit_recovers_floor_and_corner():
+    f = np.logspace(3, 10, 22)
+    floor, flicker = 1e-23, 1e-23 * 3e6
+    got = phasenoise.fit_flicker(f, np.sqrt(floor + flicker / f))
+    assert got[0] == pytest.approx(floor, rel=1e-3)
+    assert got[1] == pytest.approx(flicker, rel=1e-3)
+
+
+def test_flicker_fit_rejects_other_shapes_and_garbage():
+    f = np.logspace(3, 10, 22)
+    with pytest.raises(MeasureError):
+        phasenoise.fit_flicker(f, np.sqrt(1e-23 * (1 + (f / 1e8) ** 2)))
+    with pytest.raises(MeasureError):
+        phasenoise.fit_flicker(f, -np.ones_like(f))
+    with pytest.raises(MeasureError):
+        phasenoise.fit_flicker(f[::-1], np.ones_like(f))
+
+
+def synthetic_kicks(gamma, kicks=24, spacing=6, period=250e-12, charge=0.3e-15, q_max=15e-15):
+    edges = np.arange(200) * period + 37e-12
+    times = np.array([(8 + k * spacing + k / kicks + 0.3 / kicks) * period for k in range(kicks)])
+    kicked = edges.copy()
+    for time in times:
+        phase = 2 * np.pi * (time - kicked[kicked < time][-1]) / period
+        advance = gamma(phase) * charge / q_max * period / (2 * np.pi)
+        kicked[kicked > time + period / 2] -= advance
+    return edges, kicked, times, period, charge, q_max
+
+
+def test_isf_extraction_recovers_a_known_function():
+    def gamma(phase):
+        return 0.3 + np.cos(phase) - 0.5 * np.sin(2 * phase)
+    edges, kicked, times, period, charge, q_max = synthetic_kicks(gamma)
+    phases, values = phasenoise.isf_from_edges(edges, kicked, times, period, charge, q_max, 3 * period)
+    assert np.all(np.diff(phases) > 0)
+    assert values == pytest.approx(gamma(phases), abs=1e-6)
+
+
+def test_isf_sign_follows_the_edge_shift():
+    edges, kicked, times, period, charge, q_max = synthetic_kicks(lambda phase: np.ones_like(phase))
+    _, advanced = phasenoise.isf_from_edges(edges, kicked, times, period, charge, q_max, 3 * period)
+    _, delayed = phasenoise.isf_from_edges(edges, 2 * edges - kicked, times, period, charge, q_max,
+                                           3 * period)
+    assert np.allclose(advanced, 1.0) and np.allclose(delayed, -1.0)
+
+
+def test_isf_rejects_unpaired_runs():
+    edges, kicked, times, period, charge, q_max = synthetic_kicks(np.cos)
+    with pytest.raises(MeasureError):
+        phasenoise.isf_from_edges(edges, kicked[:-1], times, period, charge, q_max, 3 * period)
+    with pytest.raises(MeasureError):
+        phasenoise.isf_from_edges(edges, kicked + period / 2, times, period, charge, q_max, 3 * period)
+
+
+def test_ring_coefficients_of_flat_sources():
+    phases = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+    floors = np.full((8, 16), 1e-23)
+    flickers = np.full((8, 16), 1e-17)
+    shifts = [k * np.pi / 4 for k in range(8)]
+    q_max = 10e-15
+    c2, c3, _ = phasenoise.ring_coefficients(phases, np.full(16, 0.5), phases, floors, flickers, shifts, q_max)
+    assert c2 == pytest.approx(8 * 0.25 * 1e-23 / (4 * np.pi ** 2 * q_max ** 2))
+    assert c3 == pytest.approx(8 * 0.25 * 1e-17 / (4 * np.pi ** 2 * q_max ** 2))
+    _, c3, _ = phasenoise.ring_coefficients(phases, np.cos(phases), phases, floors, flickers, shifts, q_max)
+    assert c3 == pytest.approx(0, abs=1e-12 * c2)
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+def test_garbled_noise_file_fails():
+    with pytest.raises(spice.SimulationError):
+        noisesim.noise_table(CASES / "noise_garbled.dat")
+    with pytest.raises(spice.SimulationError):
+        noisesim.noise_table(CASES / "noise_three_columns.dat")
+    with pytest.raises(spice.SimulationError):
+        noisesim.noise_table(CASES / "no_such_file.dat")
+
+
+def test_spice_values_carry_suffixes():
+    assert noise_budget.spice_value(53e3) == "53k"
+    assert noise_budget.spice_value(1.36e-12) == "1.36p"
+    assert noise_budget.spice_value(70e-15) == "70f"
+    assert noise_budget.spice_value(20e-6) == "20u"
+
+
+def test_pump_noise_is_interpolated_inside_the_measured_currents_only():
+    table = [{"icp": 10e-6, "floor": 1e-23, "flicker": 1e-19},
+             {"icp": 40e-6, "floor": 4e-23, "flicker": 4e-19}]
+    floor, flicker = noise_budget.pump_noise_at(table, 20e-6)
+    assert floor == pytest.approx(2e-23, rel=1e-6)
+    assert flicker == pytest.approx(2e-19, rel=1e-6)
+    with pytest.raises(MeasureError):
+        noise_budget.pump_noise_at(table, 80e-6)
+
+
+def test_load_fraction_from_divider_or_source():
+    deck = "Rload_top vdd vload 85k\nRload_bottom vload 0 15k\n"
+    assert noise_budget.load_fraction(deck) == pytest.approx(0.15)
+    assert noise_budget.load_fraction("Evload vload 0 vdd 0 0.25\n") == pytest.approx(0.25)
+    with pytest.raises(ValueError):
+        noise_budget.load_fraction("Vload vload 0 0.1\n")
+    with pytest.raises(ValueError):
+        noise_budget.spice_number("12kohm")

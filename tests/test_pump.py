@@ -1,0 +1,231 @@
+# ==============================================================================
+# test_pump.py   Pump-side measurements and mismatch copies
+# ==============================================================================
+
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from minocta import pump, spice
+from minocta.measure import MeasureError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ------------------------------------------------------------------------------
+# Pulse widths
+# ------------------------------------------------------------------------------
+
+def square(time, edges):
+    """1 V between each (rise, fall) pair, with 1 ps ramps."""
+    value = np.zeros_like(time)
+    for rise, fall in edges:
+        value = np.maximum(value, np.clip((time - rise) / 1e-12, 0, 1) * np.clip((fall - time) / 1e-12, 0, 1))
+    return value
+
+
+def test_pulse_widths_known():
+    time = np.linspace(0, 1e-9, 10001)
+    widths = pump.pulse_widths(time, square(time, [(100e-12, 145e-12), (500e-12, 563e-12)]), 0.5)
+    assert widths == pytest.approx([44e-12, 62e-12], abs=0.2e-12)
+
+
+def test_pulse_widths_skip_open_pulse():
+    time = np.linspace(0, 1e-9, 10001)
+    value = square(time, [(100e-12, 140e-12), (900e-12, 2e-9)])
+    assert pump.pulse_widths(time, value, 0.5).size == 1
+
+
+def test_pulse_widths_none():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        pump.pulse_widths(time, np.zeros_like(time), 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Charge and zero-charge offset
+# ------------------------------------------------------------------------------
+
+def test_charge_of_pulse():
+    time = np.linspace(0, 4e-9, 4001)
+    current = np.where((time > 1e-9) & (time < 1.05e-9), -20e-6, 0.0)
+    assert pump.charge(time, current, 0, 4e-9) == pytest.approx(-1e-15, rel=0.03)
+    assert pump.charge(time, current, 2e-9, 4e-9) == 0.0
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 1e-9), (2e-9, 1e-9), (0, 5e-9)])
+def test_charge_bad_window(start, stop):
+    time = np.linspace(0, 4e-9, 11)
+    with pytest.raises(MeasureError):
+        pump.charge(time, np.zeros_like(time), start, stop)
+
+
+def test_charge_garbled():
+    time = np.linspace(0, 4e-9, 11)
+    current = np.zeros_like(time)
+    current[3] = np.nan
+    with pytest.raises(MeasureError):
+        pump.charge(time, current, 0, 4e-9)
+
+
+def test_zero_offset_positive_and_negative():
+    offsets = np.array([-40e-12, 0.0, 40e-12])
+    # sink slope 20 uA for a late feedback, source slope 18 uA for an early one
+    charges = np.array([18e-6 * 40e-12 + 0.14e-15, 0.14e-15, 0.14e-15 - 20e-6 * 40e-12])
+    assert pump.zero_offset(offsets, charges) == pytest.approx(7e-12, rel=1e-6)
+    charges = np.array([18e-6 * 40e-12 - 0.18e-15, -0.18e-15, -0.18e-15 - 20e-6 * 40e-12])
+    assert pump.zero_offset(offsets, charges) == pytest.approx(-10e-12, rel=1e-6)
+
+
+def test_zero_offset_not_bracketed():
+    with pytest.raises(MeasureError):
+        pump.zero_offset([-40e-12, 0.0, 40e-12], [3e-15, 2e-15, 1e-15])
+
+
+def test_zero_offset_order_and_shape():
+    with pytest.raises(MeasureError):
+        pump.zero_offset([40e-12, 0.0, -40e-12], [-1e-15, 0.1e-15, 1e-15])
+    with pytest.raises(MeasureError):
+        pump.zero_offset([0.0, 40e-12], [1e-15])
+
+
+def test_cycle_charges_adds_quiet_time():
+    pfdcp = load_bench("pfdcp")
+    time = np.linspace(0, 4e-9, 40001)
+    ref = [(k + 0.25) * pfdcp.SPACING for k in range(4)]
+    current = np.full_like(time, 1e-9)
+    for edge, amount in zip(ref, (0.0, -20e-6, 5e-6, 10e-6)):
+        current = current + np.where((time > edge) & (time < edge + 50e-12), amount, 0.0)
+    charges = pfdcp.cycle_charges({"time": time, "i(vc_mid)": current}, ref, "mid")
+    quiet = 1e-9 * pump.REF_PERIOD
+    assert charges == pytest.approx([-1e-15 + quiet, 0.25e-15 + quiet, 0.5e-15 + quiet], rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Window deviation and bandwidth
+# ------------------------------------------------------------------------------
+
+def test_worst_deviation_both_orders():
+    assert pump.worst_deviation([18e-6, 21e-6], 20e-6) == pytest.approx(0.1)
+    assert pump.worst_deviation([21e-6, 18e-6], 20e-6) == pytest.approx(0.1)
+
+
+def test_worst_deviation_bad():
+    with pytest.raises(MeasureError):
+        pump.worst_deviation([], 20e-6)
+    with pytest.raises(MeasureError):
+        pump.worst_deviation([20e-6], 0)
+
+
+def test_bandwidth_single_pole():
+    frequency = np.logspace(6, 11, 401)
+    for corner in (1e9, 2e9):
+        gain = np.abs(1 / (1 + 1j * frequency / corner))
+        assert pump.bandwidth(frequency, gain) == pytest.approx(corner, rel=0.01)
+
+
+def test_bandwidth_never_falls():
+    frequency = np.logspace(6, 9, 31)
+    with pytest.raises(MeasureError):
+        pump.bandwidth(frequency, np.ones_like(frequency))
+
+
+# ------------------------------------------------------------------------------
+# Corner values
+# ------------------------------------------------------------------------------
+
+class FakeCorner:
+    def __init__(self, vdd, rscale):
+        self.vdd = vdd
+        self.params = {"rscale": rscale}
+
+
+def test_nominal_current_follows_vdd_over_r():
+    assert pump.nominal_current(FakeCorner(0.70, 1.0)) == pytest.approx(20e-6)
+    assert pump.nominal_current(FakeCorner(0.665, 1.2)) == pytest.approx(20e-6 * 0.95 / 1.2)
+
+
+def test_window():
+    assert pump.window(0.7) == pytest.approx((0.2, 0.35, 0.5))
+
+
+def test_filter_include_missing(monkeypatch, tmp_path):
+    monkeypatch.setenv("MINOCTA_FILTER", str(tmp_path / "none.spice"))
+    with pytest.raises(FileNotFoundError):
+        pump.filter_include()
+
+
+# ------------------------------------------------------------------------------
+# Mismatch copies
+# ------------------------------------------------------------------------------
+
+def test_cell_text_from_signoff_netlist(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pump_cells.sp"))
+    texts = pump.cell_text(["inverter"])
+    assert texts["inverter"].startswith(".subckt inverter")
+    with pytest.raises(ValueError):
+        pump.cell_text(["inverter", "nokit_cell"])
+
+
+def test_with_mismatch_renames_and_scales(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pump_cells.sp"))
+    text = pump.cell_text(["inverter"])["inverter"]
+    four, one = [], []
+    for seed in range(400):
+        copy = pump.with_mismatch(text, "s1", np.random.default_rng(seed), 0.015)
+        assert copy.startswith(".subckt inverter_s1 a y vdd vss")
+        shifts = [float(line.split("delvtrand=")[1]) for line in copy.splitlines() if "delvtrand=" in line]
+        assert len(shifts) == 2
+        four.append(shifts[0])
+        one.append(shifts[1])
+    assert np.std(one) == pytest.approx(0.015, rel=0.15)
+    assert np.std(four) == pytest.approx(0.0075, rel=0.15)
+
+
+def test_with_mismatch_fixed_seed():
+    text = (CASES / "pump_cells.sp").read_text().split(".subckt divider_stub")[0].split("\n", 1)[1]
+    first = pump.with_mismatch(text, "a", np.random.default_rng(5), 0.015)
+    again = pump.with_mismatch(text, "a", np.random.default_rng(5), 0.015)
+    other = pump.with_mismatch(text, "a", np.random.default_rng(6), 0.015)
+    assert first == again
+    assert first != other
+
+
+def test_with_mismatch_needs_devices():
+    text = ".subckt divider_stub a y vdd vss\nR1 a y 1k\n.ends\n"
+    with pytest.raises(ValueError):
+        pump.with_mismatch(text, "a", np.random.default_rng(1), 0.015)
+    with pytest.raises(ValueError):
+        pump.with_mismatch(".subckt x a\nN1 a a a a nmos_lvt l=20n\n.ends\n", "a",
+                           np.random.default_rng(1), 0.015)
+
+
+# ------------------------------------------------------------------------------
+# Nodesets from a printed operating point
+# ------------------------------------------------------------------------------
+
+def test_nodesets_keep_node_voltages_only():
+    pfdcp = load_bench("pfdcp")
+    text = pfdcp.nodesets(CASES / "pump_op.txt")
+    assert text.startswith(".nodeset ")
+    assert "v(dn_low)=9.62431e-07" in text
+    assert "v(xcp_low.ns)=0.18125" in text
+    assert "#" not in text and "v(vdd)" not in text
+
+
+def test_nodesets_empty(tmp_path):
+    pfdcp = load_bench("pfdcp")
+    empty = tmp_path / "op.txt"
+    empty.write_text("no operating point\n")
+    with pytest.raises(spice.SimulationError):
+        pfdcp.nodesets(empty)

@@ -8,9 +8,17 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all netlist ring divider loop budget plots test signoff clean
+.PHONY: all setup netlist ring phases divider pfdcp loop budget plots test signoff check clean
 
 all: netlist test
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p $(HOME)/.xschem
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -28,7 +36,7 @@ $(SPICE)/.stamp: $(LEAVES) $(UPPERS) xschem/xschemrc $(wildcard xschem/symbols/*
 
 BENCH_ENV = MINOCTA_CORNER=$(CORNER) $(if $(WIRE_SCALE),MINOCTA_WIRE_SCALE=$(WIRE_SCALE))
 
-ring divider loop: netlist
+ring phases divider pfdcp loop: netlist
 	$(BENCH_ENV) $(PYTHON) benches/$@.py | tee build/$@_$(CORNER).log
 
 # ------------------------------------------------------------------------------

@@ -4,7 +4,6 @@
 # ==============================================================================
 import concurrent.futures
 import math
-import os
 import pathlib
 import resource
 import sys
@@ -15,7 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from minocta import measure, spice  # noqa: E402
+from minocta import measure, ringsim, spice  # noqa: E402
 
 # Clock driver (a phase_buffer stand-in) and the loads of the divider and retimer
 DRIVE = ROOT / "benches" / "divider" / "drive.sp"
@@ -129,16 +128,7 @@ def edge_position(output_edges, time, period):
 # ------------------------------------------------------------------------------
 
 def fastest_hz(corner, folder):
-    """MINOCTA_FASTEST_HZ when set (design runs), else the ring's own run."""
-    if os.environ.get("MINOCTA_FASTEST_HZ"):
-        return float(os.environ["MINOCTA_FASTEST_HZ"])
-    try:
-        from minocta import ringsim
-    except ImportError:
-        ringsim = None
-    if ringsim is None or not hasattr(ringsim, "fastest_frequency"):
-        raise measure.MeasureError("no fastest band frequency: minocta.ringsim.fastest_frequency "
-                                   "is missing and MINOCTA_FASTEST_HZ is not set")
+    """Highest frequency of the fastest band at this corner, from the ring."""
     ring = folder / "ring"
     ring.mkdir(exist_ok=True)
     return float(ringsim.fastest_frequency(corner, ring))

@@ -28,7 +28,7 @@ TRANSISTOR_CYCLES = 32
 SMALL_STEP = 20e-12
 FB_START = 4e-9
 RELEASE = 3e-9
-FIRST_EDGE_SEARCH = 14e-9
+FIRST_EDGE_SEARCH = 9e-9
 
 
 def bias_point(corner, folder, vctrl):
@@ -244,10 +244,12 @@ wrdata {name}.dat v(xcore.ref) v(fb) v(vctrl) v(xcore.xfilter.vz) v(theta)
 """
 
 
-def settling_history(data, corner):
+def settling_history(data, corner, first_edge):
+    """Phase error and vctrl at every reference edge from FIRST_EDGE on."""
     vdd = corner.vdd
     time = data["time"]
     ref = measure.crossings(time, data["v(xcore.ref)"], vdd / 2, "rise")
+    ref = ref[ref >= first_edge - REF_PERIOD / 4]
     fb = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
     errors = measure.phase_errors(ref, fb)
     vctrl = np.interp(ref, time, data["v(vctrl)"])
@@ -255,11 +257,12 @@ def settling_history(data, corner):
             for t, e, v in zip(ref, errors, vctrl)]
 
 
-def history(data, corner):
-    """Phase error and vctrl at every reference edge."""
+def history(data, corner, first_edge):
+    """Phase error and vctrl at every reference edge from FIRST_EDGE on."""
     vdd = corner.vdd
     time = data["time"]
     ref = measure.crossings(time, data["v(xcore.ref)"], vdd / 2, "rise")
+    ref = ref[ref >= first_edge - REF_PERIOD / 4]
     fb = measure.crossings(time, data["v(xcore.fb)"], vdd / 2, "rise")
     errors = measure.phase_errors(ref, fb)
     vctrl = np.interp(ref, time, data["v(vctrl)"])
@@ -283,7 +286,7 @@ def main():
     deck = settling_deck(corner, folder, "settling", levels, freqs, vctrl, step, stop, start)
     spice.run(deck, folder, "settling", end_time=stop, timeout=3 * 3600)
     settled = spice.read_data(folder / "settling.dat")
-    settling_edges = settling_history(settled, corner)
+    settling_edges = settling_history(settled, corner, FB_START + step)
     tail = [edge["phase_error_ps"] for edge in settling_edges[-COUNTED:]]
     vctrl_lock = float(settled["v(vctrl)"][-1])
     vz_lock = float(settled["v(xcore.xfilter.vz)"][-1])
@@ -304,7 +307,8 @@ def main():
     result = figures(data, corner, stop)
     (folder / "lock_history.json").write_text(json.dumps(
         {"corner": corner.name, "band": band, "vctrl_start": vctrl,
-         "settling": settling_edges, "transistor": history(data, corner)}, indent=1))
+         "settling": settling_edges, "transistor": history(data, corner, ref_edge)},
+        indent=1))
     for key, value in result.items():
         print(f"{key} = {value:.4f}")
     return 0

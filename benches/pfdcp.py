@@ -153,7 +153,7 @@ def main():
     corner = spice.corner_from_env()
     folder = spice.run_dir("pump") / "pfdcp"
     folder.mkdir(exist_ok=True)
-    seeds = int(float(os.environ.get("MINOCTA_MISMATCH_SEEDS", corner["mismatch_seeds"])))
+    seeds = int(float(corner["mismatch_seeds"]))
     if seeds < 1:
         raise ValueError("mismatch_seeds must be one or more")
     texts = pump.cell_text(pump.FRONT_CELLS)

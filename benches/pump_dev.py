@@ -4,9 +4,9 @@
 # ==============================================================================
 """Design checks of the pump-side blocks at one corner.
 
-Run after `python3 scripts/netlist.py build/spice`, with MINOCTA_CORNER set
-and MINOCTA_FILTER naming the filter parameters until model/filter.spice is
-written.  Each check prints `name = number` lines.
+Run after `python3 scripts/netlist.py build/spice`, with MINOCTA_CORNER set.
+The filter parameters come from model/filter.spice.  Each check prints
+`name = number` lines.
 """
 
 import argparse

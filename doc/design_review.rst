@@ -135,8 +135,10 @@ The three cases of the second review are listed in the following table.
      - The tail-less ring can latch in a common-mode state at power-up, and
        no bench would show it.
      - major
-     - Cross-coupled pair sized to break the common-mode state. No start
-       switch was needed.
+     - The case held: at ff, -40 C with doubled wires and the low preset the
+       ring stayed in both common-mode states. The cross-coupled pair was
+       raised from 3 to 4 fins, which breaks them, so no start switch was
+       needed.
      - ring bench row ring_start: the slowest and fastest bands at the low
        and high presets, started from both common-mode states and from a
        supply ramp, at every corner.

@@ -112,7 +112,7 @@ so the modes add no further spread. The budget sweeps the nominal crossover
 in 0.1 MHz steps, and finds where the jitter of the low-pass group
 (reference, pump, PFD, retimer) equals that of the high-pass group (ring and
 vload). Where that point lies outside the allowed range, the pump current is
-moved between 10 and 67 uA (the highest the pump delivers) to bring it inside,
+moved between 10 and 67 uA (the most the pump delivers) to bring it inside,
 and if no current does, the range edge nearest to it is taken.
 
 3. Results
@@ -121,53 +121,56 @@ and if no current does, the range edge nearest to it is taken.
 3.1 Oscillator and loop
 -----------------------
 
-The following table gives the oscillator and loop figures.
+The following table gives the oscillator and pump figures. The BSIM-CMG
+models carry flicker noise: the ring nodes' 1/f corners lie between 10 kHz and
+6 MHz over the cycle (median 2.9 MHz), and the pump's near 4 kHz.
 
-==============================  ==============  ======================================
-Figure                          Value           Run (build/runs/noise/tt)
-==============================  ==============  ======================================
-Band, lock vctrl                25, 0.366 V     search, curves, slope
-Ring frequency in the ISF run   4.007 GHz       ring_plain
-Kvco                            -2.93 GHz/V     slope
-Ring gain from vload            -17.1 GHz/V     load_low, load_high
-r0 capacitance, q_max           2.52 fF, 1.76 fC  ring_cap
-Gamma rms, Gamma mean           0.302, 0.066    ring_plain, ring_kicked
-Free-running L(1 MHz)           -73.4 dBc/Hz    ring_kicked, held00 to held31
-Pump current (code 32)          20.0 uA         pump_20u_up, pump_20u_dn
-Pump noise floor, 1/f corner    4.37 pA/rtHz, 15 kHz  pump_20u_noise
-Pump on-time in lock            44.6 ps         front_end
-Loop delay                      41.0 ps         front_end
-==============================  ==============  ======================================
+==============================  =====================  =======================================
+Figure                          Value                  Run (build/runs/noise/tt)
+==============================  =====================  =======================================
+Band, lock vctrl                20, 0.404 V            search, curves, slope
+Ring frequency in the ISF run   3.9995 GHz             ring_plain
+Kvco                            -1.78 GHz/V            slope
+Ring gain from vload            -18.1 GHz/V            load_low, load_high
+r0 capacitance, q_max           6.04 fF, 4.23 fC       ring_cap
+Gamma rms, Gamma mean           0.545, 0.097           ring_plain, ring_kicked
+Free-running L(1 MHz)           -73.8 dBc/Hz           ring_kicked, held00 to held31
+Free-running 1/f^3 corner       118 kHz                held00 to held31
+Pump current (code 32)          20.1 uA                pump_20u_up, pump_20u_dn
+Pump noise floor, 1/f corner    8.75 pA/rtHz, 4.3 kHz  pump_20u_noise
+Pump on-time in lock            44.5 ps                front_end
+Loop delay                      40.5 ps                front_end
+==============================  =====================  =======================================
 
 3.2 Crossover
 -------------
 
 With reference sampling and the measured delay, no nominal crossover keeps 55
-degrees over the whole gain spread: the margin at 1.8 times the gain is the
-limit. Without the margin limit, 10.5 to 11.3 MHz keeps the crossover within 6
-to 20 MHz at every corner and gain, with 46.0 degrees at best in the worst
-case. The budget sweeps this range.
+degrees over the whole gain spread, because the margin at 1.8 times the gain
+is the limit. Without the margin limit, 10.5 to 11.3 MHz keeps the crossover
+within 6 to 20 MHz at every corner and gain, with 46.0 degrees at best in the
+worst case. The budget sweeps this range.
 
-The ring and vload noise exceed the low-pass group at every crossover up to
-60 MHz, so the two never meet inside the range, and no pump current from 10
-to 67 uA changes that. The upper edge, 11.3 MHz, is taken, with the pump at
-20 uA. The following table gives the loop there.
+The jitter of the ring and vload equals that of the low-pass group at a
+crossover of 58.3 MHz, far above the range, and no pump current from 10 to 67
+uA brings that point inside. The upper edge, 11.3 MHz, is taken, with the pump
+at 20 uA. The following table gives the loop there.
 
-==============================  ==============
+==============================  ====================
 Figure                          Value
-==============================  ==============
+==============================  ====================
 Crossover fc                    11.3 MHz
 Phase margin, nominal           56.7 degrees
 Phase margin, worst case        45.1 degrees
 Crossover, worst case           6.5 to 19.9 MHz
-R                               20.36 kohm
-C1, C2                          3.124 pF, 161 fF
+R                               33.61 kohm
+C1, C2                          1.892 pF, 97.55 fF
 Zero, pole                      2.50 MHz, 51.0 MHz
-Icp, Icp R                      20 uA, 0.407 V
-==============================  ==============
+Icp, Icp R                      20 uA, 0.672 V
+==============================  ====================
 
 Note that the bias block sets Icp R near 1.06 V (20 uA across 53 kohm). At
-20.36 kohm the pump would give 52 uA at code 32, so its current-setting
+33.61 kohm the pump would give 32 uA at code 32, so its current-setting
 fraction must scale to hold 20 uA.
 
 3.3 Jitter by block
@@ -179,21 +182,21 @@ from 10 kHz to 100 MHz at fc = 11.3 MHz, against the first-cut budget.
 ===================================  ============  ============
 Source                               Jitter (ps)   Budget (ps)
 ===================================  ============  ============
-Ring, 4 cells with band loads        5.04          1.5
-vload from bias                      3.12          (in bias)
-Charge pump, follower, bias          0.48          0.8
+Ring, 4 cells with band loads        4.93          1.5
+vload from bias                      3.18          (in bias)
+Charge pump, follower, bias          0.96          0.8
 Refbuf and PFD                       0.08          (with pump)
-Loop filter resistor                 0.85          0.8
+Loop filter resistor                 0.67          0.8
 Reference                            0.15          0.2
 Retimer                              0.07          0.3
 Converters and phase buffers         0.02          0.3
-Total, root sum of squares           6.01          2.0
+Total, root sum of squares           5.99          2.0
 ===================================  ============  ============
 
-The total of 6.0 ps exceeds the 5 ps limit. The ring alone is over it, and
-the vload noise from the bias divider adds 3.1 ps, because the ring's gain
-from vload is six times its gain from vctrl and the divider's 1 pF passes its
-noise up to 8.5 MHz.
+The total of 6.0 ps exceeds the 5 ps limit. The ring alone is near it, and
+the vload noise from the bias divider adds 3.2 ps, because the ring's gain
+from vload is ten times its gain from vctrl and the divider's 1 pF passes its
+noise up to 12.5 MHz.
 
 .. image:: plots/phase_noise_by_source.png
 
@@ -206,7 +209,9 @@ noise up to 8.5 MHz.
   measured lag, which holds for a ring of identical stages and loads.
 - Holding the bank nodes puts each band switch's whole channel noise into the
   ring node, which overstates it above a few GHz.
-- Edge-rate estimates count kT/C at every logic node of the path and are
-  upper bounds of the order of the result, not .noise results.
+- Edge-rate estimates count kT/C at every logic node of the path. They are
+  estimates of the order of the result, not .noise results.
+- The runs read a copy of build/spice taken when the budget starts, kept in
+  the run folder as netlists.
 - The supplies and the reference source are ideal. Supply noise is not in the
   budget.

@@ -13,7 +13,7 @@ from minocta import spice
 from minocta.measure import MeasureError, crossings
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FILTER = ROOT / "model" / "filter.spice"
+FILTER = spice.FILTER
 
 # Pump and filter nominal values
 NOMINAL_CURRENT = 20e-6
@@ -125,11 +125,8 @@ def nominal_current(corner):
 
 
 def filter_include():
-    """Include line for the filter parameters written by the noise budget.
-
-    MINOCTA_FILTER names another file while the budget has not run.
-    """
-    path = pathlib.Path(os.environ.get("MINOCTA_FILTER", FILTER))
+    """Include line for the filter parameters written by the noise budget."""
+    path = FILTER
     if not path.exists():
         raise FileNotFoundError(f"no filter parameters at {path}")
     return f".include {path}\n"

@@ -21,7 +21,7 @@ LIMITS = ROOT / "signoff" / "minocta.limits.toml"
 SPICE_BUILD = pathlib.Path(os.environ.get("MINOCTA_SPICE_BUILD", ROOT / "build" / "spice"))
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-FILTER = pathlib.Path(os.environ.get("MINOCTA_FILTER", ROOT / "model" / "filter.spice"))
+FILTER = ROOT / "model" / "filter.spice"
 
 # Leaf cells in netlist order, then the levels above them
 LEAVES = ["ring_cell", "dts", "phase_buffer", "divider", "retimer", "refbuf",
@@ -111,9 +111,9 @@ def includes(folder, corner):
         cells = [SPICE_BUILD / f"{cell}.sp" for cell in LEAVES]
         cells = [c for c in cells if c.exists()]
     uppers = [SPICE_BUILD / f"{name}.sp" for name in UPPER]
-    lines = [f".include {header}"]
-    if FILTER.exists():
-        lines.append(f".include {FILTER}")
+    if not FILTER.exists():
+        raise SimulationError(f"no filter parameters at {FILTER}: run the noise budget")
+    lines = [f".include {header}", f".include {FILTER}"]
     lines += [f".include {c}" for c in cells]
     lines += [f".include {u}" for u in uppers if u.exists()]
     return "\n".join(lines) + "\n"

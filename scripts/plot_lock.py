@@ -11,28 +11,34 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+RUNS = (("settling", "Settling run: behavioural ring and divider"),
+        ("transistor", "Transistor loop, started in lock"))
+
 
 def main(source, target):
     with open(source) as handle:
         run = json.load(handle)
-    edges = run["edges"]
-    if not edges:
-        raise SystemExit(f"{source}: no reference edges")
-    time = [e["time_ns"] for e in edges]
-    error = [e["phase_error_ps"] for e in edges]
-    vctrl = [e["vctrl_v"] for e in edges]
+    for key, _ in RUNS:
+        if not run.get(key):
+            raise SystemExit(f"{source}: no reference edges in the {key} run")
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=90)
-    top.plot(time, vctrl, ".-", markersize=3)
-    top.set_ylabel("vctrl (V)")
-    top.set_title(f"Transistor loop at {run['corner']}, band {run['band']}, 4.0 GHz")
-    bottom.plot(time, error, ".-", markersize=3, color="tab:red")
-    bottom.axhspan(-25, 25, color="tab:green", alpha=0.15, label="lock limit")
-    bottom.set_ylabel("phase error (ps)")
-    bottom.set_xlabel("time (ns)")
-    bottom.legend(loc="upper right")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
+    figure, axes = plt.subplots(2, 2, sharex="col", figsize=(8, 4.6), dpi=80)
+    for column, (key, title) in enumerate(RUNS):
+        edges = run[key]
+        time = [e["time_ns"] for e in edges]
+        top, bottom = axes[0][column], axes[1][column]
+        top.plot(time, [e["vctrl_v"] for e in edges], ".-", markersize=3)
+        top.set_title(title, fontsize=9)
+        bottom.plot(time, [e["phase_error_ps"] for e in edges], ".-", markersize=3,
+                    color="tab:red")
+        bottom.axhspan(-25, 25, color="tab:green", alpha=0.15)
+        bottom.set_xlabel("time (ns)")
+        for axis in (top, bottom):
+            axis.grid(alpha=0.3)
+    axes[0][0].set_ylabel("vctrl at ref edge (V)")
+    axes[1][0].set_ylabel("phase error (ps)")
+    figure.suptitle(f"Minocta at {run['corner']}, band {run['band']}, 4.0 GHz "
+                    f"(green: 25 ps lock limit)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target)
 

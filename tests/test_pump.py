@@ -160,7 +160,7 @@ def test_window():
 
 
 def test_filter_include_missing(monkeypatch, tmp_path):
-    monkeypatch.setenv("MINOCTA_FILTER", str(tmp_path / "none.spice"))
+    monkeypatch.setattr(pump, "FILTER", tmp_path / "none.spice")
     with pytest.raises(FileNotFoundError):
         pump.filter_include()
 

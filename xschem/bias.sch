@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {bias.sch   Pump current, preset levels and ring load bias} 0 -260 0 0 0.4 0.4 {}
-C {code.sym} -400 -200 0 0 {name=params only_toplevel=false value=".param ladder_r=40k load_r=100k load_fraction=0.15 cp_fraction=0.1893"}
+C {code.sym} -400 -200 0 0 {name=params only_toplevel=false value=".param ladder_r=40k load_r=100k load_fraction=0.15
+.param cp_fraction=\{icp_nominal*filter_r/5.6\}"}
 T {preset ladder} 0 -100 0 0 0.25 0.25 {}
 C {res.sym} 100 0 0 0 {name=R1 value="\{ladder_r*0.32*rscale\}"}
 T {top 0.32 of vdd} 160 -40 0 0 0.15 0.15 {}
@@ -24,7 +25,7 @@ T {down to the pump set level} 1360 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1300 -30 0 0 {name=l7 lab=vpreset0}
 C {lab_pin.sym} 1300 30 0 0 {name=l8 lab=vset}
 C {res.sym} 100 200 0 0 {name=R5 value="\{ladder_r*cp_fraction*rscale\}"}
-T {pump set level, cp_fraction of vdd} 160 160 0 0 0.15 0.15 {}
+T {pump set level: pump current times filter_r is 8 cp_fraction vdd, so cp_fraction follows the noise budget} 160 160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 100 170 0 0 {name=l9 lab=vset}
 C {lab_pin.sym} 100 230 0 0 {name=l10 lab=vss}
 T {ring load bias} 0 500 0 0 0.25 0.25 {}

@@ -31,26 +31,26 @@ C {lab_pin.sym} -20 120 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 20 150 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l8 lab=vss}
 T {matches Nin1} 110 100 0 0 0.15 0.15 {}
-C {nfet.sym} 0 240 0 0 {name=Nx1 model=nmos_rvt nfin=3 l=20n}
+C {nfet.sym} 0 240 0 0 {name=Nx1 model=nmos_rvt nfin=4 l=20n}
 C {lab_pin.sym} 20 210 0 0 {name=l9 lab=outn}
 C {lab_pin.sym} -20 240 0 0 {name=l10 lab=outp}
 C {lab_pin.sym} 20 270 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 240 0 0 {name=l12 lab=vss}
-T {3 fins: half the input pair, regeneration without a common-mode latch} 110 220 0 0 0.15 0.15 {}
-C {nfet.sym} 0 360 0 0 {name=Nx2 model=nmos_rvt nfin=3 l=20n}
+T {4 fins: 3 left a stable common-mode state at ff, -40 C, doubled wires, low preset} 110 220 0 0 0.15 0.15 {}
+C {nfet.sym} 0 360 0 0 {name=Nx2 model=nmos_rvt nfin=4 l=20n}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} -20 360 0 0 {name=l14 lab=outn}
 C {lab_pin.sym} 20 390 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 20 360 0 0 {name=l16 lab=vss}
 T {matches Nx1} 110 340 0 0 0.15 0.15 {}
 T {Loads} 600 -240 0 0 0.25 0.25 {}
-C {pfet.sym} 600 0 0 0 {name=Npl1 model=pmos_rvt nfin=5 l=20n}
+C {pfet.sym} 600 0 0 0 {name=Npl1 model=pmos_rvt nfin=6 l=20n}
 C {lab_pin.sym} 620 -30 0 0 {name=l17 lab=outn}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=vload}
 C {lab_pin.sym} 620 30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l20 lab=vdd}
-T {5 fins on vload at 0.15 vdd: fixed part, fastest band near 5 GHz at ss with doubled wires} 710 -20 0 0 0.15 0.15 {}
-C {pfet.sym} 600 120 0 0 {name=Npl2 model=pmos_rvt nfin=5 l=20n}
+T {6 fins on vload at 0.15 vdd: fixed part, fastest band near 5 GHz at ss with doubled wires} 710 -20 0 0 0.15 0.15 {}
+C {pfet.sym} 600 120 0 0 {name=Npl2 model=pmos_rvt nfin=6 l=20n}
 C {lab_pin.sym} 620 90 0 0 {name=l21 lab=outp}
 C {lab_pin.sym} 580 120 0 0 {name=l22 lab=vload}
 C {lab_pin.sym} 620 150 0 0 {name=l23 lab=vdd}

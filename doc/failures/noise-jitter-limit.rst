@@ -6,18 +6,19 @@ What failed
 
 The budget estimates 6.0 ps of jitter (10 kHz to 100 MHz) at tt, mode 0,
 against a limit of 5 ps (model/noise_budget.py, build/runs/noise/tt). The
-ring gives 5.0 ps and the noise of vload from the bias divider 3.1 ps, against
+ring gives 4.9 ps and the noise of vload from the bias divider 3.2 ps, against
 a first-cut budget of 1.5 ps for the ring.
 
 Cause
 -----
 
-The ring nodes carry 2.5 fF, so q_max is 1.8 fC, and the free-running phase
-noise is -73 dBc/Hz at 1 MHz, mostly thermal. The ring's frequency moves by
-17 GHz per volt of vload, six times its gain from vctrl, and bias filters
-vload with 1 pF behind 18.75 kohm, a pole at 8.5 MHz, so the divider's noise
+The ring nodes carry 6.0 fF, so q_max is 4.2 fC, and the free-running phase
+noise is -74 dBc/Hz at 1 MHz, mostly thermal (the 1/f^3 corner is 118 kHz).
+The ring's frequency moves by 18 GHz per volt of vload, ten times its gain
+from vctrl, and bias filters
+vload with 1 pF behind 12.75 kohm, a pole at 12.5 MHz, so the divider's noise
 reaches the ring above the loop bandwidth. The loop can't remove either,
-because the noise crossing lies above 60 MHz.
+because the noise crossing lies at 58 MHz.
 
 Fix
 ---

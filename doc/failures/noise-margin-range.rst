@@ -13,10 +13,10 @@ The crossover limits alone allow 10.5 to 11.3 MHz, where the worst margin is
 Cause
 -----
 
-Reference sampling (exp(-s T/2) at 250 MHz) and the 41 ps loop delay take
-0.75 degrees per MHz of crossover. At 1.8 times the gain the crossover moves
+Reference sampling (exp(-s T/2) at 250 MHz) and the 40.5 ps loop delay take
+0.73 degrees per MHz of crossover. At 1.8 times the gain the crossover moves
 up 1.7 times, where the filter itself gives 62 degrees, so that case needs a
-crossover under 9.4 MHz, which is a nominal crossover under 5.6 MHz. At 0.56
+crossover under 9.5 MHz, which is a nominal crossover under 5.6 MHz. At 0.56
 times the gain the crossover falls to 0.6 times, which needs a nominal
 crossover of at least 10 MHz to stay above 6 MHz. The plan's range of about
 9 to 12 MHz came from the margin without sampling.

@@ -20,6 +20,7 @@ settles with a time constant of 12.75 ns, far longer than a level.
 Fix
 ---
 
-The budget starts vload at its divider level through the deck's own start
-list (``settled_curve``), and its own oscillator runs drive vload at the same
-level. The search and the curves then agree to 0.1%.
+The clock generator deck now starts vload at its divider level
+(``VLOAD_FRACTION`` in its .ic), and the budget's own oscillator runs drive
+vload from a source at the same level. The search and the curves then agree
+to 0.1% (build/runs/noise/tt, search and curves).

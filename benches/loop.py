@@ -138,13 +138,14 @@ wrdata {name}.dat v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) i(Vdd)
 """
 
 
-def first_edges(corner, folder, band, vctrl, start, vz=None):
-    """First feedback edge, and the reference buffer's delay, with the pump off.
+def first_edges(corner, folder, band, vctrl, start, vz=None, name="first_edge"):
+    """First feedback edge, reference buffer delay and oscillator frequency,
+    with the pump off.
 
     The pump is disabled, so vctrl and the feedback timing are those of the
-    closed-loop run up to its first feedback edge.
+    closed-loop run up to its first feedback edge.  The frequency is that of
+    ph0 after the release, at the held vctrl.
     """
-    name = "first_edge"
     probe = 1e-9
     deck = core_deck(corner, folder, name, band, vctrl, probe, FIRST_EDGE_SEARCH, start,
                      pump_on=False, vz=vz)
@@ -156,12 +157,18 @@ def first_edges(corner, folder, band, vctrl, start, vz=None):
     if edges.size == 0 or ref.size == 0:
         raise measure.MeasureError("no feedback or reference edge in the first-edge run")
     ref_delay = float(ref[0]) - probe
-    return float(edges[0]), ref_delay
+    out = measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2, "rise")
+    frequency = measure.mean_frequency(out[out > RELEASE])
+    return float(edges[0]), ref_delay, frequency
 
 
 def figures(data, corner, stop):
     vdd = corner.vdd
     time = data["time"]
+    # wrdata keeps about six digits, so the last point can fall short of stop
+    if time[-1] < stop - 1e-12:
+        raise measure.MeasureError(f"run ends at {time[-1]:.6e} s, before {stop:.6e} s")
+    stop = min(stop, float(time[-1]))
     ref = measure.crossings(time, data["v(xcore.ref)"], vdd / 2, "rise")
     fb = measure.crossings(time, data["v(xcore.fb)"], vdd / 2, "rise")
     start = stop - COUNTED * REF_PERIOD
@@ -293,9 +300,19 @@ def main():
     print(f"settling_phase_error_ps = {measure.worst_abs(tail):.4f}")
     print(f"* settled vctrl {vctrl_lock:.4f} V, C1 at {vz_lock:.4f} V")
 
-    # Transistor run, started in lock with a small phase step
+    # Transistor run, started in lock with a small phase step. The transistor
+    # ring's frequency at the settled vctrl is measured, and vctrl and C1 are
+    # moved along the band's slope to its lock point before the run.
     start = bias_point(corner, folder, vctrl_lock)
-    fb_first, buffer_delay = first_edges(corner, folder, band, vctrl_lock, start, vz_lock)
+    _, _, frequency = first_edges(corner, folder, band, vctrl_lock, start, vz_lock,
+                                  name="lock_point")
+    slope = float(np.interp(vctrl_lock, levels[1:], np.diff(freqs) / np.diff(levels)))
+    shift = (TARGET - frequency) / slope
+    print(f"* transistor ring at {frequency / 1e9:.5f} GHz at the settled vctrl, "
+          f"moved by {shift * 1e3:.2f} mV")
+    vctrl_lock += shift
+    vz_lock += shift
+    fb_first, buffer_delay, _ = first_edges(corner, folder, band, vctrl_lock, start, vz_lock)
     ref_edge = fb_first + SMALL_STEP
     stop = ref_edge + TRANSISTOR_CYCLES * REF_PERIOD
     print(f"* first feedback edge {fb_first * 1e9:.4f} ns, reference "

@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases divider pfdcp loop budget plots test signoff check clean
+.PHONY: all setup netlist ring phases divider pfdcp loop loop-long budget plots test signoff check clean
 
 all: netlist test
 
@@ -38,6 +38,10 @@ BENCH_ENV = MINOCTA_CORNER=$(CORNER) $(if $(WIRE_SCALE),MINOCTA_WIRE_SCALE=$(WIR
 
 ring phases divider pfdcp loop: netlist
 	$(BENCH_ENV) $(PYTHON) benches/$@.py | tee build/$@_$(CORNER).log
+
+# The transistor run of the loop bench over 64 cycles, outside sign-off
+loop-long: netlist
+	$(BENCH_ENV) $(PYTHON) benches/loop.py --cycles 64 | tee build/$@_$(CORNER).log
 
 # ------------------------------------------------------------------------------
 # Noise budget and plots

@@ -3,6 +3,7 @@
 # loop.py   Closed loop on transistors from a phase step
 # ==============================================================================
 
+import argparse
 import json
 import pathlib
 import sys
@@ -179,10 +180,10 @@ def figures(data, corner, stop):
     out = measure.crossings(time, data["v(ph0)"], vdd / 2, "rise")
     first, last = counted_ref[0], counted_ref[-1]
     counted_out = out[(out >= first - 125e-12) & (out <= last + 125e-12)]
-    cycles = round((counted_out[-1] - counted_out[0]) / REF_PERIOD)
     # whole reference periods of output edges for the spur
     per_ref = round(TARGET * REF_PERIOD)
-    spur_edges = counted_out[: cycles * per_ref + 1]
+    periods = (counted_out.size - 1) // per_ref
+    spur_edges = counted_out[: periods * per_ref + 1]
     return {
         "phase_error_ps": measure.worst_abs(errors) * 1e12,
         "freq_error_ppm": measure.ppm_error(measure.mean_frequency(counted_out), TARGET),
@@ -251,26 +252,13 @@ wrdata {name}.dat v(xcore.ref) v(fb) v(vctrl) v(xcore.xfilter.vz) v(theta)
 """
 
 
-def settling_history(data, corner, first_edge):
+def history(data, corner, first_edge, feedback="v(xcore.fb)"):
     """Phase error and vctrl at every reference edge from FIRST_EDGE on."""
     vdd = corner.vdd
     time = data["time"]
     ref = measure.crossings(time, data["v(xcore.ref)"], vdd / 2, "rise")
     ref = ref[ref >= first_edge - REF_PERIOD / 4]
-    fb = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
-    errors = measure.phase_errors(ref, fb)
-    vctrl = np.interp(ref, time, data["v(vctrl)"])
-    return [{"time_ns": t * 1e9, "phase_error_ps": e * 1e12, "vctrl_v": v}
-            for t, e, v in zip(ref, errors, vctrl)]
-
-
-def history(data, corner, first_edge):
-    """Phase error and vctrl at every reference edge from FIRST_EDGE on."""
-    vdd = corner.vdd
-    time = data["time"]
-    ref = measure.crossings(time, data["v(xcore.ref)"], vdd / 2, "rise")
-    ref = ref[ref >= first_edge - REF_PERIOD / 4]
-    fb = measure.crossings(time, data["v(xcore.fb)"], vdd / 2, "rise")
+    fb = measure.crossings(time, data[feedback], vdd / 2, "rise")
     errors = measure.phase_errors(ref, fb)
     vctrl = np.interp(ref, time, data["v(vctrl)"])
     return [{"time_ns": t * 1e9, "phase_error_ps": e * 1e12, "vctrl_v": v}
@@ -278,6 +266,12 @@ def history(data, corner, first_edge):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES,
+                        help="reference cycles of the transistor run (make loop-long: 64)")
+    args = parser.parse_args()
+    if args.cycles < 2 * COUNTED:
+        parser.error(f"the transistor run needs {2 * COUNTED} cycles or more")
     corner = spice.corner_from_env()
     folder = spice.run_dir("loop")
     step = float(corner.params.get("phase_step_ps", 250)) * 1e-12
@@ -293,7 +287,7 @@ def main():
     deck = settling_deck(corner, folder, "settling", levels, freqs, vctrl, step, stop, start)
     spice.run(deck, folder, "settling", end_time=stop, timeout=3 * 3600)
     settled = spice.read_data(folder / "settling.dat")
-    settling_edges = settling_history(settled, corner, FB_START + step)
+    settling_edges = history(settled, corner, FB_START + step, feedback="v(fb)")
     tail = [edge["phase_error_ps"] for edge in settling_edges[-COUNTED:]]
     vctrl_lock = float(settled["v(vctrl)"][-1])
     vz_lock = float(settled["v(xcore.xfilter.vz)"][-1])
@@ -314,7 +308,7 @@ def main():
     vz_lock += shift
     fb_first, buffer_delay, _ = first_edges(corner, folder, band, vctrl_lock, start, vz_lock)
     ref_edge = fb_first + SMALL_STEP
-    stop = ref_edge + TRANSISTOR_CYCLES * REF_PERIOD
+    stop = ref_edge + args.cycles * REF_PERIOD
     print(f"* first feedback edge {fb_first * 1e9:.4f} ns, reference "
           f"{SMALL_STEP * 1e12:.0f} ps later")
     deck = core_deck(corner, folder, "loop", band, vctrl_lock, ref_edge - buffer_delay, stop,

@@ -163,7 +163,7 @@ def read_library(paths):
     library = {}
     current = None
     for path in paths:
-        for line in logical_lines(pathlib.Path(path).read_text()):
+        for line in logical_lines(spice.netlist_text(path)):
             word = line.split()[0].lower()
             if word == ".subckt":
                 tokens = line.split()

@@ -114,7 +114,89 @@ current the pump can give. Both are unmet and listed in signoff/pending.
 5. Results
 ----------
 
-RESULTS_SECTION
+The following tables give the figures of the last whole sign-off run
+(``signoff run signoff/minocta.toml``), except where a row names another run.
+The loop bench uses the two-run form at every corner, because the whole loop
+on transistors takes over 30 CPU minutes a corner (doc/failures/
+loop-cpu-time.rst). Its settling run has the ring and dividers behavioural,
+fitted to the corner's transistor tuning curve. Its transistor run starts in
+lock with a 20 ps phase step and runs 32 reference cycles, and its last 16
+cycles give the lock, frequency, spur and power figures.
+
+5.1 Closed loop
+^^^^^^^^^^^^^^^
+
+The closed-loop figures are given in the following table. All are from the
+schematic netlists, the ss wire scale 2 column from doubled wires.
+
+============================  ========  ========  ========  ==============  =======
+Figure                        tt        ss        ff        ss, wires x2    Limit
+============================  ========  ========  ========  ==============  =======
+Band for 4.0 GHz              19        25        9         29
+Settling run, phase error ps  2.91      1.34      3.72      1.85
+Transistor run, phase err ps  23.2      27.1      20.8      36.5            25
+Frequency error ppm           260       256       296       276             100
+Reference spur dBc            -50.2     -50.3     -50.6     -50.5           -32
+Power mW                      1.16      0.86      1.64      0.89            12 (tt)
+============================  ========  ========  ========  ==============  =======
+
+The ss column's transistor figures were computed from that run's waveforms
+after a fault in the spur window was fixed; the bench had stopped before
+printing them. The transistor runs have not settled to 100 ppm in 32 cycles
+(doc/failures/loop-frequency-settling.rst). The lock transient at tt is in
+doc/plots/lock_transient.png.
+
+5.2 Oscillator bands
+^^^^^^^^^^^^^^^^^^^^
+
+The ring bench runs every band at the two window ends and the middle preset,
+with the converters and buffers as loads. Its figures are given in the
+following table (schematic, wire scale 1 and 2).
+
+=============  ===========  ============  ===========  ========  ============
+Corner         Cover low    Cover high    Least        Largest   Start
+               (GHz)        (GHz)         overlap (%)  gain      failures
+                                                       ratio
+=============  ===========  ============  ===========  ========  ============
+tt             1.66         9.74          14.4         1.24      0
+tt, wires x2   1.50         7.17          21.3         1.23      0
+ss             0.98         4.42          -9.3         1.07      0
+ss, wires x2   3.92         5.01          -0.1         1.07      0
+ff             2.79         13.80         30.9         1.40      0
+ff, wires x2   2.50         10.41         35.5         1.40      0
+=============  ===========  ============  ===========  ========  ============
+
+The limits are a cover low of at most 3.0 GHz, a cover high of at least
+4.0 GHz, an overlap of at least 10% and no start failure. At ss the bands
+span only 9 to 10% and a gap opens at the fast end of the code
+(doc/failures/ring-band-overlap-ss.rst). With doubled wires at ss the gap
+falls at 3.92 GHz, so coverage down to 3.0 GHz is broken there. Each band's
+gain ratio and reach above and below the middle preset are printed in the
+bench log.
+
+5.3 Divider, phases and pump
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The following table gives the block benches' figures (schematic).
+
+===================================  ==================  ===================  =============
+Figure                               Value               Run                  Limit
+===================================  ==================  ===================  =============
+Divider headroom                     at least 12.5%      divider, tt ss ff    at least 5%
+Divider wrong-ratio starts           0                   divider, tt ss ff    0
+Fastest band, low window end         9.74, 6.93, 13.8    divider, tt ss ff
+                                     GHz
+Retimer setup, tap7                  50 to 66% period    divider, tt ss ff    at least 25%
+Phase spacing, 30 samples            26.6 to 38.2 ps     phases, tt           28.25 to 34.25
+Duty cycle, 30 samples               46.7 to 52.7%       phases, tt           48 to 52%
+Static phase error, 30 samples       20.5 ps             pfdcp, ss            at most 25
+===================================  ==================  ===================  =============
+
+The divider sweep stops at 12.5% above the fastest band, so its figure is a
+lower bound. The phases and pfdcp figures come from ``signoff sim`` runs of
+those benches at one corner, made after the whole run, because the whole run
+found a fault in how the two benches read the cell netlist. The pfdcp bench
+at tt stops on mismatch samples that have no operating point.
 
 6. Jitter budget
 ----------------
@@ -164,7 +246,27 @@ refbuf, pfd, charge pump, follower, bias      0.18
 8. CPU time
 -----------
 
-CPU_SECTION
+The following table gives the wall time and time points of each bench in the
+last whole sign-off run, on 8 cores shared by every bench and corner (a load
+of about 12). Time points are the data rows of all the bench's transient
+runs. The maximum step is 1 ps, which the ASAP7 models need
+(doc/failures/tool-asap7-timestep.rst). The whole run took 60 minutes and
+390 CPU minutes.
+
+=========================  ============  =====================  ========================
+Bench and corner           Wall (min)    Time points            Note
+=========================  ============  =====================  ========================
+ring, tt / ss / ff         25 / 32 / 19  0.35M / 0.51M / 0.27M  two parallel runs each
+ring, wires x2             28 / 28 / 16  0.40M / 0.58M / 0.30M
+divider, tt / ss / ff      2 / 2 / 1     0.11M / 0.14M / 0.08M
+loop, tt / ss / ff         57 / 57 / 59  0.51M each             settling 21, transistor 26
+loop, ss wires x2          55            0.52M
+=========================  ============  =====================  ========================
+
+The phases bench took about 5 CPU minutes a corner and wire scale at 2 ps in
+its own development runs, and the pfdcp bench 12 to 24 CPU minutes a corner.
+The whole transistor loop of the plan (80 cycles on transistors) would take
+over an hour a corner, which is why the two-run form is used.
 
 9. Bring-up
 -----------

@@ -146,7 +146,7 @@ def cell_text(cells):
     for source in sources:
         if not source.exists():
             raise FileNotFoundError(f"no netlist {source}")
-        text = source.read_text()
+        text = spice.netlist_text(source)
         for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.S | re.M | re.I):
             found[match.group(1).lower()] = match.group(0)
     missing = [cell for cell in cells if cell not in found]

@@ -119,6 +119,27 @@ def includes(folder, corner):
     return "\n".join(lines) + "\n"
 
 
+def netlist_text(path):
+    """Text of a netlist file with its .include lines expanded in place.
+
+    signoff's cell netlist is a list of .include lines, one for each cell.
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"no netlist {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = pathlib.Path(line.split(None, 1)[1].strip().strip('"').strip("'"))
+            if not target.is_absolute():
+                target = path.parent / target
+            lines.append(netlist_text(target))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def write_spiceinit(folder):
     """Write .spiceinit once; parallel runs in one folder must not see it half written."""
     path = folder / ".spiceinit"

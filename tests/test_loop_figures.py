@@ -1,0 +1,75 @@
+# ==============================================================================
+# test_loop_figures.py   Known answers for the loop bench's figures
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+from minocta import measure, spice  # noqa: E402
+
+VDD = 0.7
+
+
+def square(time, frequency, delay):
+    """Clock with rising edges at delay + k / frequency and smooth edges."""
+    phase = 2 * np.pi * (time - delay) * frequency
+    return VDD / 2 * (1 + np.tanh(8 * np.sin(phase)))
+
+
+def waveforms(fb_delay, ppm, stop=80e-9, out_delay=0.1e-12):
+    time = np.arange(0, stop + 0.5e-12, 1e-12)
+    return {
+        "time": time,
+        "v(xcore.ref)": square(time, 250e6, 1e-9),
+        "v(xcore.fb)": square(time, 250e6, 1e-9 + fb_delay),
+        "v(ph0)": square(time, 4e9 * (1 + ppm * 1e-6), out_delay),
+        "v(vctrl)": np.full_like(time, 0.3),
+        "i(Vdd)": np.full_like(time, -1.5e-3),
+    }
+
+
+@pytest.fixture
+def corner():
+    return spice.locked_corners()["tt"]
+
+
+def test_known_phase_frequency_and_power(corner):
+    data = waveforms(fb_delay=12e-12, ppm=80)
+    result = loop.figures(data, corner, 80e-9)
+    assert result["phase_error_ps"] == pytest.approx(12.0, abs=0.5)
+    assert result["freq_error_ppm"] == pytest.approx(80.0, abs=5.0)
+    assert result["power_mw"] == pytest.approx(1.05, rel=1e-3)
+    assert result["spur_dbc"] < -60
+
+
+def test_feedback_leading_and_lagging_read_the_same_size(corner):
+    late = loop.figures(waveforms(fb_delay=20e-12, ppm=0), corner, 80e-9)
+    early = loop.figures(waveforms(fb_delay=-20e-12, ppm=0), corner, 80e-9)
+    assert late["phase_error_ps"] == pytest.approx(20.0, abs=0.5)
+    assert early["phase_error_ps"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_history_sign(corner):
+    edges = loop.history(waveforms(fb_delay=20e-12, ppm=0), corner, 1e-9)
+    assert edges[0]["phase_error_ps"] == pytest.approx(-20.0, abs=0.5)
+    assert len(edges) == 20
+
+
+def test_output_phase_does_not_matter(corner):
+    # edges 130 ps after the reference leave one edge fewer in the window
+    for delay in (0.1e-12, 60e-12, 130e-12, 200e-12):
+        result = loop.figures(waveforms(fb_delay=5e-12, ppm=0, out_delay=delay), corner, 80e-9)
+        assert result["freq_error_ppm"] < 5
+        assert result["spur_dbc"] < -60
+
+
+def test_short_run_fails(corner):
+    data = waveforms(fb_delay=0, ppm=0, stop=70e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.figures(data, corner, 80e-9)

@@ -32,6 +32,12 @@ RELEASE = 3e-9
 FIRST_EDGE_SEARCH = 9e-9
 
 
+def code_sources(vdd):
+    """Static pump code, as the calibration would leave it."""
+    return "\n".join(f"Vicp{bit} icp{bit} 0 {vdd if (ICP_CODE >> bit) & 1 else 0:g}"
+                     for bit in range(6))
+
+
 def bias_point(corner, folder, vctrl):
     """DC node voltages of bias, pump, follower and filter with vctrl held.
 
@@ -41,8 +47,7 @@ def bias_point(corner, folder, vctrl):
     """
     vdd = corner.vdd
     name = "bias_point"
-    codes = "\n".join(f"Vicp{bit} icp{bit} 0 {vdd if (ICP_CODE >> bit) & 1 else 0:g}"
-                      for bit in range(6))
+    codes = code_sources(vdd)
     deck = f"""* bias point of the analog blocks
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
@@ -99,8 +104,7 @@ def core_deck(corner, folder, name, band, vctrl, ref_delay, stop, start, pump_on
     bits = []
     for bit in range(5):
         bits.append(f"Vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0:g}")
-    for bit in range(6):
-        bits.append(f"Vicp{bit} icp{bit} 0 {vdd if (ICP_CODE >> bit) & 1 else 0:g}")
+    bits.append(code_sources(vdd))
     controls = "\n".join(bits)
     phases = " ".join(f"ph{k}" for k in range(8))
     loads = "\n".join(f"Cph{k} ph{k} 0 {ringsim.SERIALIZER_LOAD}" for k in range(8))
@@ -209,8 +213,7 @@ def settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start)
                       for i in order)
     sharpness = 2.197 / (2 * np.pi / REF_PERIOD * 30e-12)
     enable = f"0.5*(1+tanh((time-{FB_START - REF_PERIOD / 4:.6e})/50p))"
-    codes = "\n".join(f"Vicp{bit} icp{bit} 0 {vdd if (ICP_CODE >> bit) & 1 else 0:g}"
-                      for bit in range(6))
+    codes = code_sources(vdd)
     initial = f"v(vctrl)={vctrl:.5f} v(xcore.xfilter.vz)={vctrl:.5f} v(theta)=0"
     initial += "".join(f" v({node})={value:.6g}" for node, value in start.items())
     release = f"0.5*(1+tanh((time-{RELEASE:.3e})/10p))"

@@ -39,6 +39,20 @@ def band_sources(corner, band):
     return "\n".join(lines)
 
 
+def clockgen_body(corner, band, vctrl):
+    """vctrl, the vload divider, band bits and the clock generator with its loads."""
+    loads = "\n".join(f"Cph{k} ph{k} 0 {SERIALIZER_LOAD}" for k in range(8))
+    phases = " ".join(f"ph{k}" for k in range(8))
+    taps = " ".join(f"tap{k}" for k in range(8))
+    return f"""Vvctrl vctrl 0 {vctrl:g}
+Rload_top vdd vload 85k
+Rload_bottom vload 0 15k
+Cload vload 0 1p
+{band_sources(corner, band)}
+Xclk vctrl vload band4 band3 band2 band1 band0 {phases} {taps} vdd 0 clockgen
+{loads}"""
+
+
 def clockgen_deck(corner, folder, band, vctrl, stop, name):
     """Deck of the clock generator at BAND with vctrl held at VCTRL.
 
@@ -52,19 +66,10 @@ def clockgen_deck(corner, folder, band, vctrl, stop, name):
     start = {"xclk.r0": vdd, "xclk.r4": 0.0, "xclk.r2": vdd, "xclk.r6": 0.0,
              "vload": VLOAD_FRACTION * vdd}
     initial = " ".join(f"v({node})={value:g}" for node, value in start.items())
-    loads = "\n".join(f"Cph{k} ph{k} 0 {SERIALIZER_LOAD}" for k in range(8))
-    phases = " ".join(f"ph{k}" for k in range(8))
-    taps = " ".join(f"tap{k}" for k in range(8))
     return f"""* clock generator, band {band}, vctrl {vctrl:.4f} V
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
-Vvctrl vctrl 0 {vctrl:g}
-Rload_top vdd vload 85k
-Rload_bottom vload 0 15k
-Cload vload 0 1p
-{band_sources(corner, band)}
-Xclk vctrl vload band4 band3 band2 band1 band0 {phases} {taps} vdd 0 clockgen
-{loads}
+{clockgen_body(corner, band, vctrl)}
 .ic {initial}
 .tran {spice.MAX_STEP} {stop:.4e} 0 {spice.MAX_STEP} uic
 .control
@@ -187,9 +192,6 @@ def start_deck(corner, folder, band, vctrl, mode, name):
         supply = None
     else:
         raise ValueError(f"unknown start mode {mode}")
-    loads = "\n".join(f"Cph{k} ph{k} 0 {SERIALIZER_LOAD}" for k in range(8))
-    phases = " ".join(f"ph{k}" for k in range(8))
-    taps = " ".join(f"tap{k}" for k in range(8))
     if supply is None:
         # smooth ramp, 10-90% in about 0.3 ns, with no breakpoint
         source = f"Bdd vdd 0 v={vdd:g}*0.5*(1+tanh((time-1n)/0.15n))"
@@ -200,13 +202,7 @@ def start_deck(corner, folder, band, vctrl, mode, name):
     return f"""* clock generator start-up, band {band}, {mode}
 {spice.includes(folder, corner)}
 {source}
-Vvctrl vctrl 0 {vctrl:g}
-Rload_top vdd vload 85k
-Rload_bottom vload 0 15k
-Cload vload 0 1p
-{band_sources(corner, band)}
-Xclk vctrl vload band4 band3 band2 band1 band0 {phases} {taps} vdd 0 clockgen
-{loads}
+{clockgen_body(corner, band, vctrl)}
 {initial}
 {analysis}
 .control

@@ -86,7 +86,7 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l41 lab=outn}
 C {lab_pin.sym} 1280 0 0 0 {name=l42 lab=band0}
 C {lab_pin.sym} 1320 30 0 0 {name=l43 lab=bankn0}
 C {lab_pin.sym} 1320 0 0 0 {name=l44 lab=vdd}
-T {PMOS, on while band0 is low, so a higher band code is a faster band. 1 fin per unit keeps RC near 5 ps} 1410 -20 0 0 0.15 0.15 {}
+T {PMOS, on while band0 is low, so a higher band code is a faster band. One fin per unit keeps RC near 5 ps} 1410 -20 0 0 0.15 0.15 {}
 C {cap.sym} 1360 120 0 0 {name=Cbn0 value=\{0.4f*cscale\}}
 C {lab_pin.sym} 1360 90 0 0 {name=l45 lab=bankn0}
 C {lab_pin.sym} 1360 150 0 0 {name=l46 lab=vss}
@@ -96,71 +96,88 @@ C {lab_pin.sym} 1320 210 0 0 {name=l47 lab=outn}
 C {lab_pin.sym} 1280 240 0 0 {name=l48 lab=band1}
 C {lab_pin.sym} 1320 270 0 0 {name=l49 lab=bankn1}
 C {lab_pin.sym} 1320 240 0 0 {name=l50 lab=vdd}
+T {2 fins for 2 units, same RC as bit 0} 1410 220 0 0 0.15 0.15 {}
 C {cap.sym} 1360 360 0 0 {name=Cbn1 value=\{0.8f*cscale\}}
 C {lab_pin.sym} 1360 330 0 0 {name=l51 lab=bankn1}
 C {lab_pin.sym} 1360 390 0 0 {name=l52 lab=vss}
+T {binary weight 2} 1470 340 0 0 0.15 0.15 {}
 C {pfet.sym} 1300 480 0 0 {name=Nswn2 model=pmos_rvt nfin=4 l=20n}
 C {lab_pin.sym} 1320 450 0 0 {name=l53 lab=outn}
 C {lab_pin.sym} 1280 480 0 0 {name=l54 lab=band2}
 C {lab_pin.sym} 1320 510 0 0 {name=l55 lab=bankn2}
 C {lab_pin.sym} 1320 480 0 0 {name=l56 lab=vdd}
+T {4 fins for 4 units, same RC as bit 0} 1410 460 0 0 0.15 0.15 {}
 C {cap.sym} 1360 600 0 0 {name=Cbn2 value=\{1.6f*cscale\}}
 C {lab_pin.sym} 1360 570 0 0 {name=l57 lab=bankn2}
 C {lab_pin.sym} 1360 630 0 0 {name=l58 lab=vss}
+T {binary weight 4} 1470 580 0 0 0.15 0.15 {}
 C {pfet.sym} 1300 720 0 0 {name=Nswn3 model=pmos_rvt nfin=8 l=20n}
 C {lab_pin.sym} 1320 690 0 0 {name=l59 lab=outn}
 C {lab_pin.sym} 1280 720 0 0 {name=l60 lab=band3}
 C {lab_pin.sym} 1320 750 0 0 {name=l61 lab=bankn3}
 C {lab_pin.sym} 1320 720 0 0 {name=l62 lab=vdd}
+T {8 fins for 8 units, same RC as bit 0} 1410 700 0 0 0.15 0.15 {}
 C {cap.sym} 1360 840 0 0 {name=Cbn3 value=\{3.2f*cscale\}}
 C {lab_pin.sym} 1360 810 0 0 {name=l63 lab=bankn3}
 C {lab_pin.sym} 1360 870 0 0 {name=l64 lab=vss}
+T {binary weight 8} 1470 820 0 0 0.15 0.15 {}
 C {pfet.sym} 1300 960 0 0 {name=Nswn4 model=pmos_rvt nfin=16 l=20n}
 C {lab_pin.sym} 1320 930 0 0 {name=l65 lab=outn}
 C {lab_pin.sym} 1280 960 0 0 {name=l66 lab=band4}
 C {lab_pin.sym} 1320 990 0 0 {name=l67 lab=bankn4}
 C {lab_pin.sym} 1320 960 0 0 {name=l68 lab=vdd}
+T {16 fins for 16 units, same RC as bit 0} 1410 940 0 0 0.15 0.15 {}
 C {cap.sym} 1360 1080 0 0 {name=Cbn4 value=\{6.4f*cscale\}}
 C {lab_pin.sym} 1360 1050 0 0 {name=l69 lab=bankn4}
 C {lab_pin.sym} 1360 1110 0 0 {name=l70 lab=vss}
+T {binary weight 16} 1470 1060 0 0 0.15 0.15 {}
 C {pfet.sym} 2000 0 0 0 {name=Nswp0 model=pmos_rvt nfin=1 l=20n}
 C {lab_pin.sym} 2020 -30 0 0 {name=l71 lab=outp}
 C {lab_pin.sym} 1980 0 0 0 {name=l72 lab=band0}
 C {lab_pin.sym} 2020 30 0 0 {name=l73 lab=bankp0}
 C {lab_pin.sym} 2020 0 0 0 {name=l74 lab=vdd}
-T {PMOS, on while band0 is low, so a higher band code is a faster band. 1 fin per unit keeps RC near 5 ps} 2110 -20 0 0 0.15 0.15 {}
+T {PMOS, on while band0 is low, so a higher band code is a faster band. One fin per unit keeps RC near 5 ps} 2110 -20 0 0 0.15 0.15 {}
 C {cap.sym} 2060 120 0 0 {name=Cbp0 value=\{0.4f*cscale\}}
 C {lab_pin.sym} 2060 90 0 0 {name=l75 lab=bankp0}
 C {lab_pin.sym} 2060 150 0 0 {name=l76 lab=vss}
+T {0.4 fF unit: 31 units bring the slowest band under 2.85 GHz at ff, -40 C} 2170 100 0 0 0.15 0.15 {}
 C {pfet.sym} 2000 240 0 0 {name=Nswp1 model=pmos_rvt nfin=2 l=20n}
 C {lab_pin.sym} 2020 210 0 0 {name=l77 lab=outp}
 C {lab_pin.sym} 1980 240 0 0 {name=l78 lab=band1}
 C {lab_pin.sym} 2020 270 0 0 {name=l79 lab=bankp1}
 C {lab_pin.sym} 2020 240 0 0 {name=l80 lab=vdd}
+T {2 fins for 2 units, same RC as bit 0} 2110 220 0 0 0.15 0.15 {}
 C {cap.sym} 2060 360 0 0 {name=Cbp1 value=\{0.8f*cscale\}}
 C {lab_pin.sym} 2060 330 0 0 {name=l81 lab=bankp1}
 C {lab_pin.sym} 2060 390 0 0 {name=l82 lab=vss}
+T {binary weight 2} 2170 340 0 0 0.15 0.15 {}
 C {pfet.sym} 2000 480 0 0 {name=Nswp2 model=pmos_rvt nfin=4 l=20n}
 C {lab_pin.sym} 2020 450 0 0 {name=l83 lab=outp}
 C {lab_pin.sym} 1980 480 0 0 {name=l84 lab=band2}
 C {lab_pin.sym} 2020 510 0 0 {name=l85 lab=bankp2}
 C {lab_pin.sym} 2020 480 0 0 {name=l86 lab=vdd}
+T {4 fins for 4 units, same RC as bit 0} 2110 460 0 0 0.15 0.15 {}
 C {cap.sym} 2060 600 0 0 {name=Cbp2 value=\{1.6f*cscale\}}
 C {lab_pin.sym} 2060 570 0 0 {name=l87 lab=bankp2}
 C {lab_pin.sym} 2060 630 0 0 {name=l88 lab=vss}
+T {binary weight 4} 2170 580 0 0 0.15 0.15 {}
 C {pfet.sym} 2000 720 0 0 {name=Nswp3 model=pmos_rvt nfin=8 l=20n}
 C {lab_pin.sym} 2020 690 0 0 {name=l89 lab=outp}
 C {lab_pin.sym} 1980 720 0 0 {name=l90 lab=band3}
 C {lab_pin.sym} 2020 750 0 0 {name=l91 lab=bankp3}
 C {lab_pin.sym} 2020 720 0 0 {name=l92 lab=vdd}
+T {8 fins for 8 units, same RC as bit 0} 2110 700 0 0 0.15 0.15 {}
 C {cap.sym} 2060 840 0 0 {name=Cbp3 value=\{3.2f*cscale\}}
 C {lab_pin.sym} 2060 810 0 0 {name=l93 lab=bankp3}
 C {lab_pin.sym} 2060 870 0 0 {name=l94 lab=vss}
+T {binary weight 8} 2170 820 0 0 0.15 0.15 {}
 C {pfet.sym} 2000 960 0 0 {name=Nswp4 model=pmos_rvt nfin=16 l=20n}
 C {lab_pin.sym} 2020 930 0 0 {name=l95 lab=outp}
 C {lab_pin.sym} 1980 960 0 0 {name=l96 lab=band4}
 C {lab_pin.sym} 2020 990 0 0 {name=l97 lab=bankp4}
 C {lab_pin.sym} 2020 960 0 0 {name=l98 lab=vdd}
+T {16 fins for 16 units, same RC as bit 0} 2110 940 0 0 0.15 0.15 {}
 C {cap.sym} 2060 1080 0 0 {name=Cbp4 value=\{6.4f*cscale\}}
 C {lab_pin.sym} 2060 1050 0 0 {name=l99 lab=bankp4}
 C {lab_pin.sym} 2060 1110 0 0 {name=l100 lab=vss}
+T {binary weight 16} 2170 1060 0 0 0.15 0.15 {}

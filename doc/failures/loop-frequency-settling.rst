@@ -15,21 +15,27 @@ about 0.7 ps a cycle to 7.6 ps at cycle 32 (doc/plots/lock_transient.png).
 2. Cause
 --------
 
-The run does not start at the transistor loop's own lock point. vctrl at the
-reference edges rose from 0.294 V to 0.300 V over the run, while the
-behavioural settling run and a pump-off transistor run both put 4.0 GHz at
-0.293 V. With the pump running, the transistor ring runs about 14 MHz faster
-at the same vctrl than with the pump disabled. Where this comes from (vctrl
-ripple at the ring's gates, charge injection, or bias coupling) has not been
-found. The slow tail then follows the filter zero at 2.5 MHz, a time
-constant of about 16 reference cycles.
+The run does not start at the loop's settled lock point, because vload is
+not settled when the lock point is measured. vload comes from the bias
+block's 100 kohm ladder with 1 pF, a time constant of about 13 ns, and the
+switching ring gates pull its running average about 0.5 mV below the DC
+operating point that the run starts from. The ring moves 16.8 GHz/V with
+vload, so its frequency rises by about 8 MHz (0.2%) over the first 40 ns. A
+pump-off run at a fixed vctrl of 0.2930 V showed 4.0016, 4.0067 and
+4.0097 GHz over 4 to 12, 12 to 24 and 24 to 44 ns while vload fell from
+105.54 to 105.08 mV (build/runs/offset, tt, schematic). The lock point is
+measured in the first 9 ns, so the transistor loop starts about 0.2% fast
+and then moves vctrl up by 6 mV, with the slow tail of the 2.5 MHz filter
+zero, a time constant of about 16 reference cycles.
 
 3. Fix, not yet made
 --------------------
 
-Either find the pump-on offset and start the transistor run at the true lock
-point, or run the transistor loop for about 64 cycles, which costs another
-20 CPU minutes a corner. This is the first recorded attempt on the rows
+In the design, give vload a lower source impedance (a ladder of about
+20 kohm) so that the ring's gate current moves it far less. That also cuts
+the vload jitter of the noise budget. In the bench, measure the lock point
+after vload has settled, or run the transistor loop for about 64 cycles,
+which costs another 20 CPU minutes a corner. This is the first recorded attempt on the rows
 lock_typical_frequency, lock_frequency and lock_frequency_wires2. The first
 transistor runs (one from an earlier ring sizing that ran at 3.5 GHz, and one
 started at the pump-off lock point) are described in the datasheet's

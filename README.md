@@ -29,9 +29,9 @@ The following table gives the figures of the last whole sign-off run. Each names
 | Ring start from common-mode states (0) | 0 | ring bench, every corner and wire scale | schematic | met |
 | Divider headroom (5%) | at least 12.5% | divider bench, every corner | schematic | met |
 | Divider wrong-ratio starts (0) | 0 | divider bench, every corner | schematic | met |
-| Phase spacing (31.25 +- 3 ps) | 26.6 to 38.2 ps | phases bench, tt, 30 mismatch samples | schematic | missed |
-| Duty cycle (48 to 52%) | 46.7 to 52.7% | phases bench, tt, 30 mismatch samples | schematic | missed |
-| Static phase error (25 ps) | 20.5 ps ss | pfdcp bench, 30 mismatch samples | schematic | tt not measured |
+| Phase spacing (31.25 +- 3 ps) | 26.6 to 38.2 ps | phases bench (signoff sim), tt, 30 mismatch samples | schematic | missed |
+| Duty cycle (48 to 52%) | 46.7 to 52.7% | phases bench (signoff sim), tt, 30 mismatch samples | schematic | missed |
+| Static phase error (25 ps) | 20.5 ps at ss | pfdcp bench (signoff sim), ss, 30 mismatch samples | schematic | tt not measured |
 | Jitter, 10 kHz to 100 MHz (5 ps) | 5.69 ps | noise budget, tt, mode 0 | model estimate from device noise | missed |
 | Crossover and phase margin | 11.3 MHz, 56.7 deg nominal | noise budget, tt, mode 0 | model estimate | model bench not built |
 

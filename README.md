@@ -11,20 +11,20 @@ Minocta is an integer-N charge-pump PLL on ASAP7 FinFETs at 0.7 V that generates
 
 ## Results
 
-The following table gives the figures of the last whole sign-off run. Each names its run and its source: schematic means the xschem netlists with estimated wire loads (wire_scale 1), doubled wires means wire_scale 2, and model estimate means the noise budget. The transistor loop takes over 30 CPU minutes a corner, so the loop bench uses two runs: a settling run from the 250 ps step with the ring and dividers behavioural, and 32 cycles on transistors started in lock. The datasheet (doc/datasheet.rst) has the full tables and the CPU time of each bench.
+The following table gives the figures of the last whole sign-off run, except where a row names another run. Each names its run and its source: schematic means the xschem netlists with estimated wire loads (wire_scale 1), doubled wires means wire_scale 2, and model estimate means the noise budget. The transistor loop takes over 30 CPU minutes a corner, so the loop bench uses two runs: a settling run from the 250 ps step with the ring and dividers behavioural, and 32 cycles on transistors started in lock. The datasheet (doc/datasheet.rst) has the full tables and the CPU time of each bench.
 
 | Row (limit) | Figure | Run | Source | Status |
 |---|---|---|---|---|
 | Lock at tt, phase error (25 ps) | 23.2 ps | loop bench, transistor run started in lock, tt | schematic | met |
 | Lock at tt, frequency error (100 ppm) | 260 ppm | loop bench, transistor run, tt | schematic | missed |
-| Lock at every corner, phase error (25 ps) | 20.8 ps ff, 27.1 ps ss | loop bench, transistor run | schematic | missed at ss |
+| Lock at every corner, phase error (25 ps) | 20.8 ps ff, 27.1 ps ss | loop bench, transistor run (ss recomputed from its waveforms) | schematic | missed at ss |
 | Lock at ss, doubled wires (25 ps) | 36.5 ps | loop bench, transistor run, ss | doubled wires | missed |
 | Settling from a 250 ps step | 1.3 to 3.7 ps after 80 cycles | loop bench, settling run, every corner | schematic, behavioural ring and divider | information |
 | Reference spur (-32 dBc) | -50.2 to -50.6 dBc | loop bench, transistor run, every corner | schematic | met |
 | Power at tt (12 mW, stretch 8 mW) | 1.16 mW | loop bench, transistor run, tt | schematic | met |
 | Band coverage, low end (3.0 GHz) | 0.98 to 2.79 GHz | ring bench, every corner | schematic | met |
 | Band coverage, high end (4.0 GHz) | 4.42 to 13.8 GHz | ring bench, every corner | schematic | met |
-| Band coverage with doubled wires | 3.92 to 4.0 GHz broken at ss | ring bench, ss | doubled wires | missed at ss |
+| Band coverage with doubled wires, low end (3.0 GHz) | 3.92 GHz at ss, 1.50 tt, 2.50 ff | ring bench, every corner | doubled wires | missed at ss |
 | Band overlap (10%) | -9.3% at ss, 14.4% tt, 30.9% ff | ring bench | schematic | missed at ss |
 | Ring start from common-mode states (0) | 0 | ring bench, every corner and wire scale | schematic | met |
 | Divider headroom (5%) | at least 12.5% | divider bench, every corner | schematic | met |
@@ -49,7 +49,7 @@ The tests, then the whole sign-off:
 
     make setup check
 
-`.ci/run` installs what is missing and runs the second command. Other targets: `make netlist`, `make ring|divider|loop CORNER=ss WIRE_SCALE=2`, `make budget` (noise budget, writes model/filter.spice and the plots) and `make plots`.
+`.ci/run` installs what is missing and runs the second command. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make budget` (noise budget, writes model/filter.spice and the plots) and `make plots`.
 
 ## Layout of the repository
 

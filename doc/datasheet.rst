@@ -140,6 +140,9 @@ Reference spur dBc            -50.2     -50.3     -50.6     -50.5           -32
 Power mW                      1.16      0.86      1.64      0.89            12 (tt)
 ============================  ========  ========  ========  ==============  =======
 
+A longer transistor run of 64 cycles at tt (``make loop-long``, schematic)
+gave 2.3 ps, 14.7 ppm, -74.3 dBc and 1.16 mW over its last 16 cycles.
+
 The ss column's transistor figures were computed from that run's waveforms
 after a fault in the spur window was fixed; the bench had stopped before
 printing them. The transistor runs have not settled to 100 ppm in 32 cycles

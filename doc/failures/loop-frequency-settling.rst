@@ -40,3 +40,14 @@ lock_typical_frequency, lock_frequency and lock_frequency_wires2. The first
 transistor runs (one from an earlier ring sizing that ran at 3.5 GHz, and one
 started at the pump-off lock point) are described in the datasheet's
 bring-up section.
+
+4. Longer run
+-------------
+
+``make loop-long CORNER=tt`` ran the same bench with 64 transistor cycles
+(schematic, 62 CPU minutes on an unloaded machine). Over its last 16 cycles
+the phase error stayed within 2.3 ps and the frequency was 14.7 ppm off
+4.0 GHz, with a spur of -74.3 dBc and 1.16 mW. Both lock rows are met at tt
+by the longer run. The sign-off bench keeps 32 cycles until the vload fix is
+made, because 64 cycles at every corner would take the whole CI run to about
+100 minutes.

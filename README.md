@@ -17,6 +17,7 @@ The following table gives the figures of the last whole sign-off run, except whe
 |---|---|---|---|---|
 | Lock at tt, phase error (25 ps) | 23.2 ps | loop bench, transistor run started in lock, tt | schematic | met |
 | Lock at tt, frequency error (100 ppm) | 260 ppm | loop bench, transistor run, tt | schematic | missed |
+| Lock at tt over 64 transistor cycles | 2.3 ps, 14.7 ppm | make loop-long, tt | schematic | met, outside sign-off |
 | Lock at every corner, phase error (25 ps) | 20.8 ps ff, 27.1 ps ss | loop bench, transistor run (ss recomputed from its waveforms) | schematic | missed at ss |
 | Lock at ss, doubled wires (25 ps) | 36.5 ps | loop bench, transistor run, ss | doubled wires | missed |
 | Settling from a 250 ps step | 1.3 to 3.7 ps after 80 cycles | loop bench, settling run, every corner | schematic, behavioural ring and divider | information |

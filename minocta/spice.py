@@ -107,7 +107,7 @@ def includes(folder, corner):
         cells = [netlist]
     else:
         header = folder / "header.spice"
-        header.write_text(corner.header_text())
+        write_once(header, corner.header_text())
         cells = [SPICE_BUILD / f"{cell}.sp" for cell in LEAVES]
         cells = [c for c in cells if c.exists()]
     uppers = [SPICE_BUILD / f"{name}.sp" for name in UPPER]
@@ -140,15 +140,18 @@ def netlist_text(path):
     return "\n".join(lines)
 
 
-def write_spiceinit(folder):
-    """Write .spiceinit once; parallel runs in one folder must not see it half written."""
-    path = folder / ".spiceinit"
-    text = f"set num_threads=1\nosdi {OSDI}\n"
+def write_once(path, text):
+    """Write PATH unless it holds TEXT already; parallel runs in one folder
+    must never see it half written."""
     if path.exists() and path.read_text() == text:
         return
-    temporary = folder / f".spiceinit.{os.getpid()}"
+    temporary = path.with_name(f"{path.name}.{os.getpid()}")
     temporary.write_text(text)
     os.replace(temporary, path)
+
+
+def write_spiceinit(folder):
+    write_once(folder / ".spiceinit", f"set num_threads=1\nosdi {OSDI}\n")
 
 
 def run(deck, folder, name, end_time=None, timeout=3600):

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import json
 import pathlib
 import sys
@@ -28,8 +29,18 @@ SETTLE_CYCLES = 80
 TRANSISTOR_CYCLES = 32
 SMALL_STEP = 20e-12
 FB_START = 4e-9
-RELEASE = 3e-9
-FIRST_EDGE_SEARCH = 9e-9
+SETTLE_RELEASE = 3e-9
+
+# Transistor runs restart from the end state of one pump-off run
+PUMP_OFF_TIME = 70e-9
+RELEASE = 0.5e-9
+FREQUENCY_RUN = 3.5e-9
+FIRST_EDGE_SEARCH = 7e-9
+REFERENCE_PROBE = 1e-9
+
+# Nodes that the deck's own sources drive, never restarted by .ic
+DRIVEN = {"vdd", "refsrc", "cp_en", "preset", "psel1", "psel0", "div_rst", "div_sel1",
+          "div_sel0"} | {f"band{bit}" for bit in range(5)} | {f"icp{bit}" for bit in range(6)}
 
 
 def code_sources(vdd):
@@ -98,8 +109,18 @@ def reference_source(vdd, first_edge):
             f"{2 * np.pi / REF_PERIOD:.6e}*(time-{first_edge:.6e}))))*{enable}")
 
 
-def core_deck(corner, folder, name, band, vctrl, ref_delay, stop, start, pump_on=True,
-              vz=None):
+def core_deck(corner, folder, name, band, stop, initial, restart=False, release=True,
+              pump_on=True, ref_edge=None, snapshot=False):
+    """Deck of the whole core on transistors.
+
+    INITIAL holds node voltages for .ic. A first run starts from them with
+    uic; a restart (RESTART) gives every node, so the operating point with
+    the nodes held fixes the devices' inner nodes too. RELEASE lets the
+    divider out of reset and, with PUMP_ON, enables the pump at RELEASE.
+    REF_EDGE is the first reference edge at the source, None for a
+    reference held low. SNAPSHOT stores only the last points and writes
+    every vector of them to NAME.raw.
+    """
     vdd = corner.vdd
     bits = []
     for bit in range(5):
@@ -108,52 +129,110 @@ def core_deck(corner, folder, name, band, vctrl, ref_delay, stop, start, pump_on
     controls = "\n".join(bits)
     phases = " ".join(f"ph{k}" for k in range(8))
     loads = "\n".join(f"Cph{k} ph{k} 0 {ringsim.SERIALIZER_LOAD}" for k in range(8))
-    reference = reference_source(vdd, ref_delay)
-    ring_start = {"r0": vdd, "r4": 0.0, "r2": vdd, "r6": 0.0}
-    initial = " ".join(f"v(xcore.xclockgen.xring.{node})={value:g}"
-                       for node, value in ring_start.items())
-    initial += f" v(vctrl)={vctrl:.5f} v(xcore.xfilter.vz)={vctrl if vz is None else vz:.5f}"
-    initial += "".join(f" v({node})={value:.6g}" for node, value in start.items())
-    release = f"0.5*(1+tanh((time-{RELEASE:.3e})/10p))"
+    if ref_edge is None:
+        reference = "Vref refsrc 0 0"
+    else:
+        reference = reference_source(vdd, ref_edge)
+    step = f"0.5*(1+tanh((time-{RELEASE:.3e})/10p))"
+    pump = f"{vdd if pump_on and release else 0:g}*{step}"
+    divider = f"{vdd:g}*(1-{step})" if release else f"{vdd:g}"
+    entries = [f"v({node})={value:.7g}" for node, value in initial.items()]
+    initial = "\n+ ".join(" ".join(entries[k:k + 6]) for k in range(0, len(entries), 6))
+    first = f"{stop - 10e-12:.6e}" if snapshot else "0"
+    analysis = f".tran {spice.MAX_STEP} {stop:.6e} {first} {spice.MAX_STEP}"
+    analysis += "" if restart else " uic"
+    write = f"set filetype=ascii\nwrite {name}.raw\n" if snapshot else ""
     return f"""* Minocta loop, band {band}, mode 0
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
 {reference}
 Rref refsrc ref_in 50
 {controls}
-Bcp_en cp_en 0 v={vdd if pump_on else 0:g}*{release}
+Bcp_en cp_en 0 v={pump}
 Vpreset preset 0 0
 Vpsel1 psel1 0 0
 Vpsel0 psel0 0 0
-Bdiv_rst div_rst 0 v={vdd:g}*(1-{release})
+Bdiv_rst div_rst 0 v={divider}
 Vdiv_sel1 div_sel1 0 0
 Vdiv_sel0 div_sel0 0 0
 Xcore ref_in band4 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 cp_en
 + preset psel1 psel0 div_rst div_sel1 div_sel0 {phases} vctrl vdd 0 core
 {loads}
 .ic {initial}
-.tran {spice.MAX_STEP} {stop:.6e} 0 {spice.MAX_STEP} uic
+{analysis}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.dat v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) i(Vdd)
-.endc
+wrdata {name}.dat v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) v(xcore.vload) i(Vdd)
+{write}.endc
 .end
 """
 
 
-def first_edges(corner, folder, band, vctrl, start, vz=None, name="first_edge"):
+def settled_state(corner, folder, band, vctrl, start):
+    """Node voltages at the end of a pump-off run of PUMP_OFF_TIME.
+
+    The divider is held in reset and the reference low, as the sequencer
+    leaves them before the release, so every bias and the ring settle at
+    the held vctrl. The inner nodes of the devices are left out; a restart
+    solves them from the rest.
+    """
+    ring_start = {"r0": corner.vdd, "r4": 0.0, "r2": corner.vdd, "r6": 0.0}
+    initial = {f"xcore.xclockgen.xring.{node}": value for node, value in ring_start.items()}
+    initial.update({"vctrl": vctrl, "xcore.xfilter.vz": vctrl})
+    initial.update(start)
+    name = "pump_off"
+    deck = core_deck(corner, folder, name, band, PUMP_OFF_TIME, initial, release=False,
+                     pump_on=False, snapshot=True)
+    spice.run(deck, folder, name, end_time=PUMP_OFF_TIME, timeout=3 * 3600)
+    return restart_state(spice.read_raw_final(folder / f"{name}.raw"))
+
+
+def restart_state(vectors):
+    """Node voltages for a restart from the final point of a run."""
+    state = {}
+    for vector, value in vectors.items():
+        if not (vector.startswith("v(") and vector.endswith(")")):
+            continue
+        node = vector[2:-1]
+        if "#" in node or node in DRIVEN:
+            continue
+        state[node] = value
+    for node in ("vctrl", "xcore.xfilter.vz", "xcore.vload"):
+        if node not in state:
+            raise measure.MeasureError(f"pump-off run gave no {node}")
+    return state
+
+
+def moved(state, shift):
+    """STATE with vctrl and C1 moved together by SHIFT volts."""
+    state = dict(state)
+    state["vctrl"] += shift
+    state["xcore.xfilter.vz"] += shift
+    return state
+
+
+def restart_frequency(corner, folder, band, state, name):
+    """Ring frequency from STATE, pump off and divider held, in Hz."""
+    deck = core_deck(corner, folder, name, band, FREQUENCY_RUN, state, restart=True,
+                     release=False, pump_on=False)
+    spice.run(deck, folder, name, end_time=FREQUENCY_RUN)
+    data = spice.read_data(folder / f"{name}.dat")
+    out = measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2, "rise")
+    return measure.mean_frequency(out[out > RELEASE])
+
+
+def first_edges(corner, folder, band, state, name="first_edge"):
     """First feedback edge, reference buffer delay and oscillator frequency,
-    with the pump off.
+    with the pump off, restarted from STATE.
 
     The pump is disabled, so vctrl and the feedback timing are those of the
-    closed-loop run up to its first feedback edge.  The frequency is that of
-    ph0 after the release, at the held vctrl.
+    closed-loop run up to its first feedback edge. A reference edge at
+    REFERENCE_PROBE gives the buffer delay.
     """
-    probe = 1e-9
-    deck = core_deck(corner, folder, name, band, vctrl, probe, FIRST_EDGE_SEARCH, start,
-                     pump_on=False, vz=vz)
+    deck = core_deck(corner, folder, name, band, FIRST_EDGE_SEARCH, state, restart=True,
+                     pump_on=False, ref_edge=REFERENCE_PROBE)
     spice.run(deck, folder, name, end_time=FIRST_EDGE_SEARCH)
     data = spice.read_data(folder / f"{name}.dat")
     edges = measure.crossings(data["time"], data["v(xcore.fb)"], corner.vdd / 2, "rise")
@@ -161,7 +240,7 @@ def first_edges(corner, folder, band, vctrl, start, vz=None, name="first_edge"):
     ref = measure.crossings(data["time"], data["v(xcore.ref)"], corner.vdd / 2, "rise")
     if edges.size == 0 or ref.size == 0:
         raise measure.MeasureError("no feedback or reference edge in the first-edge run")
-    ref_delay = float(ref[0]) - probe
+    ref_delay = float(ref[0]) - REFERENCE_PROBE
     out = measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2, "rise")
     frequency = measure.mean_frequency(out[out > RELEASE])
     return float(edges[0]), ref_delay, frequency
@@ -216,7 +295,7 @@ def settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start)
     codes = code_sources(vdd)
     initial = f"v(vctrl)={vctrl:.5f} v(xcore.xfilter.vz)={vctrl:.5f} v(theta)=0"
     initial += "".join(f" v({node})={value:.6g}" for node, value in start.items())
-    release = f"0.5*(1+tanh((time-{RELEASE:.3e})/10p))"
+    release = f"0.5*(1+tanh((time-{SETTLE_RELEASE:.3e})/10p))"
     return f"""* Minocta loop settling run, behavioural oscillator and dividers
 {spice.includes(folder, corner)}
 .subckt settle_core ref_in fb icp5 icp4 icp3 icp2 icp1 icp0 cp_en preset psel1 psel0 vctrl vdd vss
@@ -268,6 +347,51 @@ def history(data, corner, first_edge, feedback="v(xcore.fb)"):
             for t, e, v in zip(ref, errors, vctrl)]
 
 
+def settling_run(corner, folder, band, levels, freqs, vctrl, step, start):
+    """Phase error at every reference edge of the settling run."""
+    stop = FB_START + step + SETTLE_CYCLES * REF_PERIOD
+    deck = settling_deck(corner, folder, "settling", levels, freqs, vctrl, step, stop, start)
+    spice.run(deck, folder, "settling", end_time=stop, timeout=3 * 3600)
+    settled = spice.read_data(folder / "settling.dat")
+    return history(settled, corner, FB_START + step, feedback="v(fb)")
+
+
+def transistor_run(corner, folder, band, levels, freqs, vctrl, start, cycles):
+    """Whole loop on transistors, started in lock from a settled pump-off run.
+
+    The ring's frequency is measured from the settled state and vctrl and
+    C1 are moved to the lock point, first along the band's tuning curve and
+    then along the slope between the two measured points.
+    """
+    state = settled_state(corner, folder, band, vctrl, start)
+    settled = state["vctrl"]
+    found = restart_frequency(corner, folder, band, state, "lock_point0")
+    slope = float(np.interp(settled, levels[1:], np.diff(freqs) / np.diff(levels)))
+    shift = (TARGET - found) / slope
+    print(f"* pump-off run of {PUMP_OFF_TIME * 1e9:.0f} ns: vctrl {settled:.5f} V, "
+          f"ring at {found / 1e9:.5f} GHz")
+    again = restart_frequency(corner, folder, band, moved(state, shift), "lock_point1")
+    if again == found:
+        raise measure.MeasureError("vctrl shift did not move the ring")
+    shift += (TARGET - again) * shift / (again - found)
+    state = moved(state, shift)
+    fb_first, buffer_delay, frequency = first_edges(corner, folder, band, state)
+    print(f"* vctrl and C1 moved by {shift * 1e3:.3f} mV to {state['vctrl']:.5f} V, "
+          f"ring at {frequency / 1e9:.5f} GHz with the divider running")
+
+    ref_edge = fb_first + SMALL_STEP
+    stop = ref_edge + cycles * REF_PERIOD
+    print(f"* first feedback edge {fb_first * 1e9:.4f} ns, reference "
+          f"{SMALL_STEP * 1e12:.0f} ps later")
+    deck = core_deck(corner, folder, "loop", band, stop, state, restart=True,
+                     ref_edge=ref_edge - buffer_delay)
+    spice.run(deck, folder, "loop", end_time=stop, timeout=3 * 3600)
+    data = spice.read_data(folder / "loop.dat")
+    vload = data["v(xcore.vload)"]
+    print(f"* vload moved {(vload[-1] - vload[0]) * 1e6:.1f} uV over the transistor run")
+    return figures(data, corner, stop), history(data, corner, ref_edge)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES,
@@ -285,44 +409,20 @@ def main():
     print(f"* band {band}, vctrl {vctrl:.4f} V for 4.0 GHz from the ring's tuning curve")
     start = bias_point(corner, folder, vctrl)
 
-    # Settling run: behavioural oscillator and dividers, from the phase step
-    stop = FB_START + step + SETTLE_CYCLES * REF_PERIOD
-    deck = settling_deck(corner, folder, "settling", levels, freqs, vctrl, step, stop, start)
-    spice.run(deck, folder, "settling", end_time=stop, timeout=3 * 3600)
-    settled = spice.read_data(folder / "settling.dat")
-    settling_edges = history(settled, corner, FB_START + step, feedback="v(fb)")
-    tail = [edge["phase_error_ps"] for edge in settling_edges[-COUNTED:]]
-    vctrl_lock = float(settled["v(vctrl)"][-1])
-    vz_lock = float(settled["v(xcore.xfilter.vz)"][-1])
-    print(f"settling_phase_error_ps = {measure.worst_abs(tail):.4f}")
-    print(f"* settled vctrl {vctrl_lock:.4f} V, C1 at {vz_lock:.4f} V")
+    # The settling run and the transistor run share no state, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, corner, folder, band, levels, freqs, vctrl,
+                               step, start)
+        transistor = pool.submit(transistor_run, corner, folder, band, levels, freqs,
+                                 vctrl, start, args.cycles)
+        settling_edges = settling.result()
+        result, transistor_edges = transistor.result()
 
-    # Transistor run, started in lock with a small phase step. The transistor
-    # ring's frequency at the settled vctrl is measured, and vctrl and C1 are
-    # moved along the band's slope to its lock point before the run.
-    start = bias_point(corner, folder, vctrl_lock)
-    _, _, frequency = first_edges(corner, folder, band, vctrl_lock, start, vz_lock,
-                                  name="lock_point")
-    slope = float(np.interp(vctrl_lock, levels[1:], np.diff(freqs) / np.diff(levels)))
-    shift = (TARGET - frequency) / slope
-    print(f"* transistor ring at {frequency / 1e9:.5f} GHz at the settled vctrl, "
-          f"moved by {shift * 1e3:.2f} mV")
-    vctrl_lock += shift
-    vz_lock += shift
-    fb_first, buffer_delay, _ = first_edges(corner, folder, band, vctrl_lock, start, vz_lock)
-    ref_edge = fb_first + SMALL_STEP
-    stop = ref_edge + args.cycles * REF_PERIOD
-    print(f"* first feedback edge {fb_first * 1e9:.4f} ns, reference "
-          f"{SMALL_STEP * 1e12:.0f} ps later")
-    deck = core_deck(corner, folder, "loop", band, vctrl_lock, ref_edge - buffer_delay, stop,
-                     start, vz=vz_lock)
-    spice.run(deck, folder, "loop", end_time=stop, timeout=3 * 3600)
-    data = spice.read_data(folder / "loop.dat")
-    result = figures(data, corner, stop)
+    tail = [edge["phase_error_ps"] for edge in settling_edges[-COUNTED:]]
+    print(f"settling_phase_error_ps = {measure.worst_abs(tail):.4f}")
     (folder / "lock_history.json").write_text(json.dumps(
         {"corner": corner.name, "band": band, "vctrl_start": vctrl,
-         "settling": settling_edges, "transistor": history(data, corner, ref_edge)},
-        indent=1))
+         "settling": settling_edges, "transistor": transistor_edges}, indent=1))
     for key, value in result.items():
         print(f"{key} = {value:.4f}")
     return 0

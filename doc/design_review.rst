@@ -7,7 +7,8 @@
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults they could show.
-A second review of the plan added three cases. The table below gives, for each
+A second review of the plan added three cases, and a review of the first loop
+as built added five. The table below gives, for each
 fault, the failing case, its severity, the fix and the test or run that covers
 it. A fault whose test is not built yet is written as not yet covered, and its
 row in signoff/pending says so.
@@ -152,3 +153,65 @@ The three cases of the second review are listed in the following table.
        0.50 and 0.68 of vdd.
      - Not yet covered: the logic and model are not built. Listed in
        signoff/pending.
+
+1.3 Review of the first loop
+----------------------------
+
+The five faults found in the first closed loop as built are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The four ring cells draw 0.25 mW and give 4.71 ps of the 5.69 ps
+       jitter estimate at tt, and most of the spacing and duty spread under
+       mismatch.
+     - critical
+     - Ring resized for noise (about 2 mW), converters and buffers for
+       matching.
+     - Not yet covered: the ring is not resized. The noise budget gives the
+       ring's share, and the jitter, phase_spacing and duty_cycle rows are in
+       signoff/pending.
+   * - 13
+     - vload is a resistive tap with 1 pF that the ring follows at
+       16.8 GHz/V. Its noise gives 3.0 ps at tt, and its slow settling was
+       the whole lock-frequency miss.
+     - critical
+     - Load gates to vss and the vload net removed.
+     - Not yet fixed: vload remains, and the noise budget carries its share.
+       The loop bench no longer measures its settling (finding 16).
+   * - 14
+     - At ss the binary band step is as large as a band's span, so only one
+       band brackets 4.0 GHz and a slightly slow die has none.
+     - major
+     - A half-unit sixth band bit (64 bands), overlap checked at the presets
+       as well as at the window ends.
+     - Not yet covered: the bank is unchanged. Rows band_overlap,
+       band_overlap_wires2 and range_low_wires2 are in signoff/pending.
+   * - 15
+     - The filter leaves 45 degrees at the worst gain of the trim budget,
+       and the pump mirrors take most of the static phase error at ss.
+     - major
+     - Crossover 7.75 to 8.75 MHz, trim factors budgeted to 0.8 to 1.25,
+       larger bias replica voltage and mirrors, wider pump mirrors.
+     - Not yet covered: rows loop_bandwidth, phase_margin and
+       static_phase_error are in signoff/pending.
+   * - 16
+     - The 32-cycle transistor run started from a lock point measured while
+       vload was still settling, so its frequency figure measured the
+       bench's start, not lock.
+     - major
+     - The transistor run restarts from the end state of a 70 ns pump-off
+       run of the whole core, with vctrl and C1 moved to the lock point
+       found by two frequency runs from that state.
+     - loop bench rows lock_typical, lock_typical_frequency, lock,
+       lock_frequency and the wires2 rows at ss; the bench prints how far
+       vload moves during the transistor run. The pull-in run from the
+       250 ps step on transistors is not built yet.

@@ -197,6 +197,39 @@ def read_data(path):
     return {name: values[:, index] for index, name in enumerate(names)}
 
 
+def read_raw_final(path):
+    """Last point of an ASCII raw file, as vector name -> float."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"no raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    count = points = None
+    names = []
+    for index, line in enumerate(lines):
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":", 1)[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":", 1)[1])
+        elif line.strip() == "Variables:" and count is not None:
+            names = [entry.split()[1] for entry in lines[index + 1:index + 1 + count]]
+        elif line.strip() == "Values:":
+            values = " ".join(lines[index + 1:]).split()
+            break
+    else:
+        raise SimulationError(f"{path}: no values")
+    if not count or not points or len(names) != count or len(values) != points * (count + 1):
+        raise SimulationError(f"{path}: garbled raw file")
+    try:
+        final = [float(value) for value in values[-count:]]
+    except ValueError as error:
+        raise SimulationError(f"{path}: garbled value ({error})") from None
+    if not all(np.isfinite(final)):
+        raise SimulationError(f"{path}: non-finite value in the last point")
+    if int(values[-count - 1]) != points - 1:
+        raise SimulationError(f"{path}: points out of order")
+    return dict(zip(names, final))
+
+
 def measures(text):
     """Values of .meas results in a log, as name -> float."""
     found = {}

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 RUNS = (("settling", "Settling run: behavioural ring and divider"),
-        ("transistor", "Transistor loop, started in lock"))
+        ("transistor", "Transistor loop, from a settled pump-off state"))
 
 
 def main(source, target):

@@ -2,6 +2,8 @@
 # test_spice_netlist.py   Include expansion of cell netlists
 # ==============================================================================
 
+import pathlib
+
 import pytest
 
 from minocta import spice
@@ -22,3 +24,33 @@ def test_missing_include_fails(tmp_path):
     top.write_text('.include "nowhere.sp"\n')
     with pytest.raises(spice.SimulationError):
         spice.netlist_text(top)
+
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def test_raw_final_point_is_the_last():
+    final = spice.read_raw_final(CASES / "pump_off_final.raw")
+    assert final["time"] == pytest.approx(70e-9)
+    assert final["v(vctrl)"] == pytest.approx(0.293)
+    assert final["v(xcore.vload)"] == pytest.approx(0.105)
+    assert final["i(vdd)"] == pytest.approx(-1.6e-3)
+    assert len(final) == 7
+
+
+def test_raw_cut_short_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw_final(CASES / "pump_off_cut.raw")
+
+
+def test_raw_missing_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw_final(tmp_path / "none.raw")
+
+
+@pytest.mark.parametrize("value", ["0.29.3", "nan"])
+def test_raw_garbled_value_fails(tmp_path, value):
+    text = (CASES / "pump_off_final.raw").read_text().replace("2.930000000000000e-01", value)
+    (tmp_path / "garbled.raw").write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw_final(tmp_path / "garbled.raw")

@@ -21,6 +21,7 @@ ring, converters, buffers, divider, PFD and pump.
 The loop bench uses the two-run form at every corner. The settling run keeps
 the PFD, pump, follower, bias, filter and reference buffer on transistors,
 with the oscillator and dividers behavioural and fitted to the corner's
-transistor tuning curve. The transistor run then starts from its settled
-vctrl and C1 voltage with a 20 ps phase step, and its last 16 of 32 cycles
-give the lock, frequency, spur and power figures.
+transistor tuning curve. The transistor run starts in lock from the end
+state of its own 70 ns pump-off run with a 20 ps phase step, and its last 16
+of 32 cycles give the lock, frequency, spur and power figures. The two runs
+share no state and run side by side.

@@ -28,26 +28,52 @@ measured in the first 9 ns, so the transistor loop starts about 0.2% fast
 and then moves vctrl up by 6 mV, with the slow tail of the 2.5 MHz filter
 zero, a time constant of about 16 reference cycles.
 
-3. Fix, not yet made
---------------------
+3. Fix in the bench
+-------------------
 
-In the design, give vload a lower source impedance (a ladder of about
-20 kohm) so that the ring's gate current moves it far less. That also cuts
-the vload jitter of the noise budget. In the bench, measure the lock point
-after vload has settled, or run the transistor loop for about 64 cycles,
-which costs another 20 CPU minutes a corner. This is the first recorded attempt on the rows
-lock_typical_frequency, lock_frequency and lock_frequency_wires2. The first
-transistor runs (one from an earlier ring sizing that ran at 3.5 GHz, and one
-started at the pump-off lock point) are described in the datasheet's
-bring-up section.
+The transistor run now starts from a settled state. A pump-off run of the
+whole core, 70 ns long with the divider held in reset and the reference held
+low, settles vload (five of its time constants), the bias and the ring at
+the vctrl of the tuning curve. Every node voltage at its end is written out,
+and each later run restarts from it with .ic on every node and no uic, so
+the operating point with those nodes held also fixes the devices' inner
+nodes. A restart reproduced the continuing run's ring edges to 0.004 ps at
+tt. Two 3.5 ns frequency runs from that state find the lock point, first
+along the band's tuning curve and then along the slope between the two
+measured points, and vctrl and C1 are moved there together. The first-edge
+run and the transistor run start from the moved state. The settling run
+with the behavioural ring no longer feeds the transistor run, so the two
+run side by side.
 
-4. Longer run
+This is the second recorded attempt on lock_typical_frequency,
+lock_frequency and lock_frequency_wires2, and the first one that changed
+the cause. The design fix of vload itself (load gates to vss, no vload net)
+is not made yet.
+
+4. Result
+---------
+
+The loop bench with this start (``make loop`` at each corner, schematic, and
+doubled wires at ss) gave the following figures over the last 16 of 32
+transistor cycles. vload moved by less than 14 uV during each transistor
+run, and the ring ran within 5 ppm of 4.0 GHz at the moved vctrl before the
+pump was enabled.
+
+==============  ==========  ========  ==========  ========
+Corner          Phase (ps)  ppm       Spur (dBc)  Power mW
+==============  ==========  ========  ==========  ========
+tt              1.12        25.9      -70.0       1.16
+ss              2.19        20.6      -72.7       0.86
+ff              1.38        37.1      -67.8       1.64
+ss, wires x2    3.19        14.2      -73.9       0.89
+==============  ==========  ========  ==========  ========
+
+Every lock row is met at every corner it names.
+
+5. Longer run
 -------------
 
-``make loop-long CORNER=tt`` ran the same bench with 64 transistor cycles
-(schematic, 62 CPU minutes on an unloaded machine). Over its last 16 cycles
-the phase error stayed within 2.3 ps and the frequency was 14.7 ppm off
-4.0 GHz, with a spur of -74.3 dBc and 1.16 mW. Both lock rows are met at tt
-by the longer run. The sign-off bench keeps 32 cycles until the vload fix is
-made, because 64 cycles at every corner would take the whole CI run to about
-100 minutes.
+Before the fix, ``make loop-long CORNER=tt`` ran the same bench with 64
+transistor cycles (schematic, 62 CPU minutes on an unloaded machine). Over
+its last 16 cycles the phase error stayed within 2.3 ps and the frequency was
+14.7 ppm off 4.0 GHz, with a spur of -74.3 dBc and 1.16 mW.

@@ -121,7 +121,12 @@ on transistors takes over 30 CPU minutes a corner (doc/failures/
 loop-cpu-time.rst). Its settling run has the ring and dividers behavioural,
 fitted to the corner's transistor tuning curve. Its transistor run starts in
 lock with a 20 ps phase step and runs 32 reference cycles, and its last 16
-cycles give the lock, frequency, spur and power figures.
+cycles give the lock, frequency, spur and power figures. That run restarts
+from the end state of a 70 ns pump-off run of the whole core, in which the
+divider is held in reset and the reference low, so that vload, the bias and
+the ring have settled. Two short frequency runs from that state find the
+lock point, and vctrl and C1 are moved there together before the release.
+The two runs share no state and run side by side.
 
 5.1 Closed loop
 ^^^^^^^^^^^^^^^
@@ -134,20 +139,23 @@ Figure                        tt        ss        ff        ss, wires x2    Limi
 ============================  ========  ========  ========  ==============  =======
 Band for 4.0 GHz              19        25        9         29
 Settling run, phase error ps  2.91      1.34      3.72      1.85
-Transistor run, phase err ps  23.2      27.1      20.8      36.5            25
-Frequency error ppm           260       256       296       276             100
-Reference spur dBc            -50.2     -50.3     -50.6     -50.5           -32
+Lock vctrl, transistors V     0.2999    0.2362    0.3581    0.4145
+Transistor run, phase err ps  1.12      2.19      1.38      3.19            25
+Frequency error ppm           25.9      20.6      37.1      14.2            100
+Reference spur dBc            -70.0     -72.7     -67.8     -73.9           -32
 Power mW                      1.16      0.86      1.64      0.89            12 (tt)
 ============================  ========  ========  ========  ==============  =======
 
-A longer transistor run of 64 cycles at tt (``make loop-long``, schematic)
-gave 2.3 ps, 14.7 ppm, -74.3 dBc and 1.16 mW over its last 16 cycles.
-
-The ss column's transistor figures were computed from that run's waveforms
-after a fault in the spur window was fixed; the bench had stopped before
-printing them. The transistor runs have not settled to 100 ppm in 32 cycles
-(doc/failures/loop-frequency-settling.rst). The lock transient at tt is in
-doc/plots/lock_transient.png.
+The settled pump-off state put the ring 0.26 to 0.35% above 4.0 GHz at the
+vctrl of the tuning curve. The curve's runs last a few cycles from vload's DC
+value, while the running ring pulls vload about 0.5 mV lower, which at
+16.8 GHz/V accounts for about 0.2% of the difference. After the move the
+ring ran within 5 ppm of 4.0 GHz with the divider running, and vload moved by
+less than 14 uV over each transistor run. The lock transient at tt (vctrl and
+phase error at each reference edge of both runs) is in
+doc/plots/lock_transient.png. Before this start was used, the transistor run
+began at a lock point measured while vload was settling and missed the
+frequency rows by 256 to 296 ppm (doc/failures/loop-frequency-settling.rst).
 
 5.2 Oscillator bands
 ^^^^^^^^^^^^^^^^^^^^
@@ -190,16 +198,17 @@ Divider wrong-ratio starts           0                   divider, tt ss ff    0
 Fastest band, low window end         9.74, 6.93, 13.8    divider, tt ss ff
                                      GHz
 Retimer setup, tap7                  50 to 66% period    divider, tt ss ff    at least 25%
-Phase spacing, 30 samples            26.6 to 38.2 ps     phases, tt           28.25 to 34.25
-Duty cycle, 30 samples               46.7 to 52.7%       phases, tt           48 to 52%
-Static phase error, 30 samples       20.5 ps             pfdcp, ss            at most 25
+Phase spacing, 30 samples            26.1 to 38.2 ps     phases, tt ss ff     28.25 to 34.25
+Phase spacing, doubled wires         26.5 to 37.7 ps     phases, tt ss ff     28.25 to 34.25
+Duty cycle, 30 samples               46.1 to 53.0%       phases, tt ss ff     48 to 52%
+Duty cycle, doubled wires            44.3 to 52.3%       phases, tt ss ff     48 to 52%
+Static phase error, 30 samples       20.45 ps            pfdcp, ss            at most 25
 ===================================  ==================  ===================  =============
 
 The divider sweep stops at 12.5% above the fastest band, so its figure is a
-lower bound. The phases and pfdcp figures come from ``signoff sim`` runs of
-those benches at one corner, made after the whole run, because the whole run
-found a fault in how the two benches read the cell netlist. The pfdcp bench
-at tt stops on mismatch samples that have no operating point.
+lower bound. The pfdcp bench stops at tt on mismatch sample 12 and at ff on
+sample 14, which have no operating point, so static phase error is measured
+at ss alone.
 
 6. Jitter budget
 ----------------
@@ -250,26 +259,35 @@ refbuf, pfd, charge pump, follower, bias      0.18
 -----------
 
 The following table gives the wall time and time points of each bench in the
-last whole sign-off run, on 8 cores shared by every bench and corner (a load
-of about 12). Time points are the data rows of all the bench's transient
-runs. The maximum step is 1 ps, which the ASAP7 models need
-(doc/failures/tool-asap7-timestep.rst). The whole run took 60 minutes and
-390 CPU minutes.
+last whole sign-off run (``.ci/run`` on a clean clone), on 8 cores shared by
+every bench and corner, with a load of 10 to 15 for most of the run. Time
+points are the stored data rows of all the bench's transient runs. The loop
+bench's pump-off run stores only its last points, so its 70 000 or more
+steps are not counted. The maximum step is 1 ps, which the ASAP7 models need
+(doc/failures/tool-asap7-timestep.rst). The whole run took 115 minutes and
+784 CPU minutes.
 
-=========================  ============  =====================  ========================
+=========================  ============  =====================  ==========================
 Bench and corner           Wall (min)    Time points            Note
-=========================  ============  =====================  ========================
-ring, tt / ss / ff         25 / 32 / 19  0.35M / 0.51M / 0.27M  two parallel runs each
-ring, wires x2             28 / 28 / 16  0.40M / 0.58M / 0.30M
-divider, tt / ss / ff      2 / 2 / 1     0.11M / 0.14M / 0.08M
-loop, tt / ss / ff         57 / 57 / 59  0.51M each             settling 21, transistor 26
-loop, ss wires x2          55            0.52M
-=========================  ============  =====================  ========================
+=========================  ============  =====================  ==========================
+ring, tt / ss / ff         35 / 44 / 30  0.35M / 0.51M / 0.27M  two parallel runs each
+ring, wires x2             34 / 43 / 28  0.40M / 0.58M / 0.30M
+phases, tt / ss / ff       13 / 14 / 13  0.10M each             30 samples
+phases, wires x2           12 / 11 / 10  0.10M each
+divider, tt / ss / ff      3 / 5 / 3     0.11M / 0.15M / 0.08M
+pfdcp, tt / ss / ff        29 / 33 / 40  0.06M / 0.13M / 0.07M  tt and ff stop early
+loop, tt / ss / ff         94 / 92 / 100 0.51M each             settling and transistor
+                                                                runs side by side
+loop, ss wires x2          78            0.51M                  started 36 min into the run
+=========================  ============  =====================  ==========================
 
-The phases bench took about 5 CPU minutes a corner and wire scale at 2 ps in
-its own development runs, and the pfdcp bench 12 to 24 CPU minutes a corner.
-The whole transistor loop of the plan (80 cycles on transistors) would take
-over an hour a corner, which is why the two-run form is used.
+The loop bench's transistor path at tt, run alone with the other corners
+(``make loop``, 8 runs on 8 cores), took 4.5 minutes for the band search,
+19.5 for the 70 ns pump-off run, 5 for the two frequency runs and the
+first-edge run, and 42 for the 32-cycle transistor run. Its settling run took
+17 minutes beside it. The whole transistor loop of the plan (80 cycles on
+transistors) would take over an hour a corner, which is why the two-run form
+is used.
 
 9. Bring-up
 -----------

@@ -68,7 +68,8 @@ ff              1.38        37.1      -67.8       1.64
 ss, wires x2    3.19        14.2      -73.9       0.89
 ==============  ==========  ========  ==========  ========
 
-Every lock row is met at every corner it names.
+The whole sign-off run gave the same figures. Every lock row is met at every
+corner it names.
 
 5. Longer run
 -------------

@@ -11,17 +11,17 @@ Minocta is an integer-N charge-pump PLL on ASAP7 FinFETs at 0.7 V that generates
 
 ## Results
 
-The following table gives the figures of the last whole sign-off run, except where a row names another run. Each names its run and its source: schematic means the xschem netlists with estimated wire loads (wire_scale 1), doubled wires means wire_scale 2, and model estimate means the noise budget. The transistor loop takes over 30 CPU minutes a corner, so the loop bench uses two runs: a settling run from the 250 ps step with the ring and dividers behavioural, and 32 cycles on transistors started in lock. The datasheet (doc/datasheet.rst) has the full tables and the CPU time of each bench.
+The following table gives the figures of the last whole sign-off run, except where a row names another run. Each names its run and its source: schematic means the xschem netlists with estimated wire loads (wire_scale 1), doubled wires means wire_scale 2, and model estimate means the noise budget. The transistor loop takes over 30 CPU minutes a corner, so the loop bench uses two runs: a settling run from the 250 ps step with the ring and dividers behavioural, and 32 cycles on transistors started in lock from the end state of a 70 ns pump-off run. The datasheet (doc/datasheet.rst) has the full tables and the CPU time of each bench.
 
 | Row (limit) | Figure | Run | Source | Status |
 |---|---|---|---|---|
-| Lock at tt, phase error (25 ps) | 23.2 ps | loop bench, transistor run started in lock, tt | schematic | met |
-| Lock at tt, frequency error (100 ppm) | 260 ppm | loop bench, transistor run, tt | schematic | missed |
-| Lock at tt over 64 transistor cycles | 2.3 ps, 14.7 ppm | make loop-long, tt | schematic | met, outside sign-off |
-| Lock at every corner, phase error (25 ps) | 20.8 ps ff, 27.1 ps ss | loop bench, transistor run (ss recomputed from its waveforms) | schematic | missed at ss |
-| Lock at ss, doubled wires (25 ps) | 36.5 ps | loop bench, transistor run, ss | doubled wires | missed |
+| Lock at tt, phase error (25 ps) | 1.12 ps | loop bench, transistor run started in lock, tt | schematic | met |
+| Lock at tt, frequency error (100 ppm) | 25.9 ppm | loop bench, transistor run, tt | schematic | met |
+| Lock at every corner, phase error (25 ps) | 1.12 ps tt, 2.19 ss, 1.38 ff | loop bench, transistor run | schematic | met |
+| Lock at every corner, frequency error (100 ppm) | 25.9 ppm tt, 20.6 ss, 37.1 ff | loop bench, transistor run | schematic | met |
+| Lock at ss, doubled wires (25 ps, 100 ppm) | 3.19 ps, 14.2 ppm | loop bench, transistor run, ss | doubled wires | met |
 | Settling from a 250 ps step | 1.3 to 3.7 ps after 80 cycles | loop bench, settling run, every corner | schematic, behavioural ring and divider | information |
-| Reference spur (-32 dBc) | -50.2 to -50.6 dBc | loop bench, transistor run, every corner | schematic | met |
+| Reference spur (-32 dBc) | -67.8 to -73.9 dBc | loop bench, transistor run, every corner | schematic, doubled wires at ss | met |
 | Power at tt (12 mW, stretch 8 mW) | 1.16 mW | loop bench, transistor run, tt | schematic | met |
 | Band coverage, low end (3.0 GHz) | 0.98 to 2.79 GHz | ring bench, every corner | schematic | met |
 | Band coverage, high end (4.0 GHz) | 4.42 to 13.8 GHz | ring bench, every corner | schematic | met |
@@ -30,9 +30,11 @@ The following table gives the figures of the last whole sign-off run, except whe
 | Ring start from common-mode states (0) | 0 | ring bench, every corner and wire scale | schematic | met |
 | Divider headroom (5%) | at least 12.5% | divider bench, every corner | schematic | met |
 | Divider wrong-ratio starts (0) | 0 | divider bench, every corner | schematic | met |
-| Phase spacing (31.25 +- 3 ps) | 26.6 to 38.2 ps | phases bench (signoff sim), tt, 30 mismatch samples | schematic | missed |
-| Duty cycle (48 to 52%) | 46.7 to 52.7% | phases bench (signoff sim), tt, 30 mismatch samples | schematic | missed |
-| Static phase error (25 ps) | 20.5 ps at ss | pfdcp bench (signoff sim), ss, 30 mismatch samples | schematic | tt not measured |
+| Phase spacing (31.25 +- 3 ps) | 26.1 to 38.2 ps | phases bench, tt, ss and ff, 30 mismatch samples each | schematic | missed |
+| Phase spacing with doubled wires | 26.5 to 37.7 ps | phases bench, every corner | doubled wires | missed |
+| Duty cycle (48 to 52%) | 46.1 to 53.0% | phases bench, tt, ss and ff, 30 mismatch samples each | schematic | missed |
+| Duty cycle with doubled wires | 44.3 to 52.3% | phases bench, every corner | doubled wires | missed |
+| Static phase error (25 ps) | 20.45 ps at ss | pfdcp bench, ss, 30 mismatch samples | schematic | tt and ff not measured |
 | Jitter, 10 kHz to 100 MHz (5 ps) | 5.69 ps | noise budget, tt, mode 0 | model estimate from device noise | missed |
 | Crossover and phase margin | 11.3 MHz, 56.7 deg nominal | noise budget, tt, mode 0 | model estimate | model bench not built |
 

@@ -221,11 +221,12 @@ def read_raw_final(path):
         raise SimulationError(f"{path}: garbled raw file")
     try:
         final = [float(value) for value in values[-count:]]
+        last = int(values[-count - 1])
     except ValueError as error:
         raise SimulationError(f"{path}: garbled value ({error})") from None
     if not all(np.isfinite(final)):
         raise SimulationError(f"{path}: non-finite value in the last point")
-    if int(values[-count - 1]) != points - 1:
+    if last != points - 1:
         raise SimulationError(f"{path}: points out of order")
     return dict(zip(names, final))
 

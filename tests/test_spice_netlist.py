@@ -54,3 +54,10 @@ def test_raw_garbled_value_fails(tmp_path, value):
     (tmp_path / "garbled.raw").write_text(text)
     with pytest.raises(spice.SimulationError):
         spice.read_raw_final(tmp_path / "garbled.raw")
+
+
+def test_raw_garbled_point_index_fails(tmp_path):
+    text = (CASES / "pump_off_final.raw").read_text().replace(" 1\t7.000e-08", " 1x\t7.000e-08")
+    (tmp_path / "index.raw").write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw_final(tmp_path / "index.raw")

@@ -218,7 +218,11 @@ def restart_frequency(corner, folder, band, state, name):
     deck = core_deck(corner, folder, name, band, FREQUENCY_RUN, state, restart=True,
                      release=False, pump_on=False)
     spice.run(deck, folder, name, end_time=FREQUENCY_RUN)
-    data = spice.read_data(folder / f"{name}.dat")
+    return released_frequency(spice.read_data(folder / f"{name}.dat"), corner)
+
+
+def released_frequency(data, corner):
+    """Mean frequency of ph0 after RELEASE."""
     out = measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2, "rise")
     return measure.mean_frequency(out[out > RELEASE])
 
@@ -241,9 +245,7 @@ def first_edges(corner, folder, band, state, name="first_edge"):
     if edges.size == 0 or ref.size == 0:
         raise measure.MeasureError("no feedback or reference edge in the first-edge run")
     ref_delay = float(ref[0]) - REFERENCE_PROBE
-    out = measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2, "rise")
-    frequency = measure.mean_frequency(out[out > RELEASE])
-    return float(edges[0]), ref_delay, frequency
+    return float(edges[0]), ref_delay, released_frequency(data, corner)
 
 
 def figures(data, corner, stop):

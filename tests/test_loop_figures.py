@@ -95,3 +95,19 @@ def test_vctrl_and_c1_move_together():
     assert shifted["xcore.xfilter.vz"] == pytest.approx(0.2891)
     assert shifted["xcore.vload"] == 0.105
     assert state["vctrl"] == 0.293
+
+
+def test_released_frequency_counts_only_after_release(corner):
+    time = np.arange(0, 3.5e-9, 1e-12)
+    # 2 GHz before the release, 4.004 GHz after it
+    slow = square(time, 2e9, 0.1e-12)
+    fast = square(time, 4.004e9, 0.1e-12)
+    data = {"time": time, "v(ph0)": np.where(time < loop.RELEASE, slow, fast)}
+    assert loop.released_frequency(data, corner) == pytest.approx(4.004e9, rel=1e-4)
+
+
+def test_released_frequency_without_edges_fails(corner):
+    time = np.arange(0, 3.5e-9, 1e-12)
+    data = {"time": time, "v(ph0)": np.zeros_like(time)}
+    with pytest.raises(measure.MeasureError):
+        loop.released_frequency(data, corner)

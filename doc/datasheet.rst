@@ -231,11 +231,16 @@ Converters and phase buffers      0.02
 Total                             5.69
 ================================  ==============
 
-The ring and vload together exceed the plan's 1.5 ps for the oscillator.
-The vload divider (85 kohm and 15 kohm, 1 pF) passes its noise above the loop
-bandwidth, and the ring's frequency moves 16.8 GHz/V with vload. A larger
-decoupling capacitor or a filter in series with vload, and a ring with more
-current, are the next steps.
+Against the jitter budget of the architecture (typical corner, mode 0), the
+ring misses its 1.8 ps share with 4.71 ps, and vload, which the budget no
+longer has, adds 2.97 ps. The pump side (charge pump, follower, bias,
+reference buffer and PFD) gives 1.04 ps against 0.8 ps, and the filter
+resistor 0.63 ps against 0.6 ps. The divider and retimer, the converters and
+buffers, and the reference are inside their shares. The vload divider
+(85 kohm and 15 kohm, 1 pF) passes its noise above the loop bandwidth, and
+the ring's frequency moves 16.8 GHz/V with vload. The budget's repair is a
+ring of about 2 mW with its load gates on vss and no vload net, which is not
+built yet.
 
 7. Power
 --------
@@ -254,6 +259,11 @@ dts and phase buffers, 16 buffers             0.66
 Divider and retimer                           0.007
 refbuf, pfd, charge pump, follower, bias      0.18
 ============================================  ==========
+
+Every block is under its power share of the architecture's budget (ring
+2.0 mW, converters and buffers 1.5, divider and retimer 0.2, pump side 0.5).
+The ring's 0.25 mW is far under its share, and that shortfall is the cause
+of its jitter miss in section 6.
 
 8. CPU time
 -----------

@@ -234,7 +234,8 @@ Total                             5.69
 Against the jitter budget of the architecture (typical corner, mode 0), the
 ring misses its 1.8 ps share with 4.71 ps, and vload, which the budget no
 longer has, adds 2.97 ps. The pump side (charge pump, follower, bias,
-reference buffer and PFD) gives 1.04 ps against 0.8 ps, and the filter
+reference buffer and PFD) gives 0.96 ps as a root sum of squares against
+0.8 ps, and the filter
 resistor 0.63 ps against 0.6 ps. The divider and retimer, the converters and
 buffers, and the reference are inside their shares. The vload divider
 (85 kohm and 15 kohm, 1 pF) passes its noise above the loop bandwidth, and

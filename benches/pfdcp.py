@@ -11,6 +11,10 @@ feedback edge 40 ps early, on time and 40 ps late, one reference cycle each.
 The net charge per cycle is piecewise linear in the offset with its knee at
 zero, so the zero-charge offset is interpolated from these three points.
 
+Each deck starts from the end state of a supply ramp with both clocks low,
+held by .ic for its operating point, so no sample rests on the convergence of
+a free operating point.
+
 The edges are SPACING apart rather than a whole reference period, to keep
 the run short.  The quiet rest of each 4 ns period is added as the current
 over the last quarter of the cycle times the missing time.
@@ -69,48 +73,65 @@ def transient(name, stop):
     return f"tran 1p {stop:.6e} 0 {spice.MAX_STEP}\nwrdata {name}.dat {currents}"
 
 
-# Tolerances for a first operating point, tried in turn; None runs the deck
-# from scratch at the default tolerances
-LOOSE_OPTIONS = ["vntol=1e-4", None, "reltol=1e-2 vntol=1e-4", "vntol=1e-3", "reltol=1e-2 vntol=1e-3"]
+# The start: the supply ramps up with both clocks held low, and the end
+# state of that run is held by .ic for the operating point of the measured
+# deck. Found this way, a sample's start never rests on the convergence of
+# a free operating point, which fails on some mismatch samples.
+RAMP_TIME = 10e-9
+RAMP_STEP = "10p"
 
 
-def settled_run(text, folder, name, stop):
-    """Run a deck from an operating point found at a looser tolerance.
+def ramp_deck(text, name, vdd):
+    """The measured deck TEXT turned into the supply-ramp run of NAME.
 
-    The operating point of many mismatch samples does not converge at the
-    default tolerances from scratch, more so at ff.  It is found at a looser
-    tolerance first and given as nodesets to the same deck, whose transient
-    runs at the default tolerances.  The tolerances are tried in turn.
+    The supply rises with a smooth 0.1 ns edge centred at 0.3 ns (ASAP7 runs
+    can fail just after a breakpoint of a PWL source), the clock sources
+    hold 0 and only the last points are kept, written as an ASCII raw file.
     """
-    found = folder / f"{name}_op.txt"
-    failure = None
-    for options in LOOSE_OPTIONS:
-        try:
-            if options is None:
-                spice.run(text.replace("{analysis}", transient(name, stop)), folder, name, stop)
-                return
-            found.unlink(missing_ok=True)
-            loose = text.replace(".option rshunt=1e12", f".option rshunt=1e12 {options}")
-            spice.run(loose.replace("{analysis}", f"op\nprint all > {found.name}"), folder, f"{name}_op")
-            start = nodesets(found)
-            spice.run(text.replace(".control", start + ".control", 1).replace("{analysis}", transient(name, stop)),
-                      folder, name, stop)
-            return
-        except spice.SimulationError as error:
-            failure = error
-    raise failure
+    supply = f"vdd vdd 0 {vdd}\n"
+    if supply not in text:
+        raise ValueError("deck has no supply line to ramp")
+    lines = []
+    for line in text.replace(supply, f"Bvdd vdd 0 v={vdd:g}*0.5*(1+tanh((time-0.3n)/0.1n))\n").splitlines():
+        words = line.split()
+        if len(words) > 3 and words[0].lower() in ("vref_in", "vfb_in"):
+            line = f"{words[0]} {words[1]} {words[2]} 0"
+        lines.append(line)
+    analysis = (f"tran {RAMP_STEP} {RAMP_TIME:.4e} {RAMP_TIME - 20e-12:.4e} {RAMP_STEP} uic\n"
+                f"set filetype=ascii\nwrite {name}.raw")
+    return "\n".join(lines).replace("{analysis}", analysis) + "\n"
 
 
-def nodesets(path):
-    """Nodeset lines from an operating point printed by ngspice."""
+def held_start(vectors, text):
+    """.ic lines holding every node of VECTORS that no source drives in TEXT."""
+    driven = {"0"}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0][0].lower() in "vb":
+            driven.update(word.lower() for word in words[1:3])
     values = []
-    for line in pathlib.Path(path).read_text().splitlines():
-        parts = line.split()
-        if len(parts) == 3 and parts[1] == "=" and "#" not in parts[0] and parts[0] not in ("vdd", "vss"):
-            values.append(f"v({parts[0]})={float(parts[2]):.6g}")
+    for vector, value in vectors.items():
+        if not (vector.startswith("v(") and vector.endswith(")")):
+            continue
+        node = vector[2:-1]
+        if "#" in node or node.lower() in driven:
+            continue
+        values.append(f"v({node})={value:.7g}")
     if not values:
-        raise spice.SimulationError(f"no node voltages in {path}")
-    return "".join(".nodeset " + " ".join(values[k:k + 8]) + "\n" for k in range(0, len(values), 8))
+        raise spice.SimulationError("the supply-ramp run gave no node voltage")
+    return "".join(".ic " + " ".join(values[k:k + 8]) + "\n" for k in range(0, len(values), 8))
+
+
+def settled_run(text, folder, name, stop, vdd):
+    """Run the deck TEXT from the end state of a supply ramp of RAMP_TIME."""
+    ramp = f"{name}_ramp"
+    spice.run(ramp_deck(text, ramp, vdd), folder, ramp)
+    final = spice.read_raw_final(folder / f"{ramp}.raw")
+    if final.get("time", 0.0) < RAMP_TIME * (1 - 1e-6):
+        raise spice.SimulationError(f"{ramp}: the supply-ramp run stopped before {RAMP_TIME:.3g} s")
+    start = held_start(final, text)
+    spice.run(text.replace(".control", start + ".control", 1).replace("{analysis}", transient(name, stop)),
+              folder, name, stop)
 
 
 def cycle_charges(data, ref, level):
@@ -138,7 +159,7 @@ def run_sample(corner, folder, seed, texts):
         cells += pump.with_mismatch(texts["refbuf"], fb_suffix, rng, sigma)
         name = f"seed{seed}"
     text, ref, stop = deck(corner, folder, name, OFFSETS, cells, suffix, fb_suffix, "vdd")
-    settled_run(text, folder, name, stop)
+    settled_run(text, folder, name, stop, corner.vdd)
     data = spice.read_data(folder / f"{name}.dat")
     measured = np.array(OFFSETS[1:])
     order = np.argsort(measured)
@@ -174,7 +195,7 @@ def main():
 
     # cp_en low: nothing reaches vctrl whatever the offset
     text, ref, stop = deck(corner, folder, "idle", IDLE_OFFSETS, "", "", "", "vss")
-    settled_run(text, folder, "idle", stop)
+    settled_run(text, folder, "idle", stop, corner.vdd)
     data = spice.read_data(folder / "idle.dat")
     currents = np.concatenate([cycle_charges(data, ref, level) / pump.REF_PERIOD for level in LEVELS])
     print(f"idle_current_na = {worst_abs(currents) * 1e9:.4g}")

@@ -202,13 +202,15 @@ Phase spacing, 30 samples            26.1 to 38.2 ps     phases, tt ss ff     28
 Phase spacing, doubled wires         26.5 to 37.7 ps     phases, tt ss ff     28.25 to 34.25
 Duty cycle, 30 samples               46.1 to 53.0%       phases, tt ss ff     48 to 52%
 Duty cycle, doubled wires            44.3 to 52.3%       phases, tt ss ff     48 to 52%
-Static phase error, 30 samples       20.45 ps            pfdcp, ss            at most 25
+Static phase error, 30 samples       15.7 to 20.45 ps    pfdcp, tt ss ff      at most 25
 ===================================  ==================  ===================  =============
 
 The divider sweep stops at 12.5% above the fastest band, so its figure is a
-lower bound. The pfdcp bench stops at tt on mismatch sample 12 and at ff on
-sample 14, which have no operating point, so static phase error is measured
-at ss alone.
+lower bound. Static phase error is the worst sample: 17.69 ps at tt,
+20.45 ps at ss and 15.73 ps at ff (sample 17 at each), with a sample sigma of
+5.2 to 6.5 ps; the nominal devices give at most 4.09 ps. With cp_en low the
+pump leaks at most 0.57 nA (ss). Each pfdcp deck starts from a supply ramp
+held by .ic (doc/failures/pfdcp-operating-point.rst).
 
 6. Jitter budget
 ----------------

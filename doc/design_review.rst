@@ -201,8 +201,10 @@ following table.
      - major
      - Crossover 7.75 to 8.75 MHz, trim factors budgeted to 0.8 to 1.25,
        larger bias replica voltage and mirrors, wider pump mirrors.
-     - Not yet covered: rows loop_bandwidth, phase_margin and
-       static_phase_error are in signoff/pending.
+     - Not yet covered: the filter, bias and pump are unchanged, and rows
+       loop_bandwidth and phase_margin are in signoff/pending.
+       static_phase_error is met untrimmed by the first pump at every
+       corner (worst 20.45 ps at ss, pfdcp bench), 4.5 ps inside its limit.
    * - 16
      - The 32-cycle transistor run started from a lock point measured while
        vload was still settling, so its frequency figure measured the

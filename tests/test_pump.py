@@ -211,21 +211,56 @@ def test_with_mismatch_needs_devices():
 
 
 # ------------------------------------------------------------------------------
-# Nodesets from a printed operating point
+# Start of the pfdcp decks: supply ramp, then .ic from its end state
 # ------------------------------------------------------------------------------
 
-def test_nodesets_keep_node_voltages_only():
-    pfdcp = load_bench("pfdcp")
-    text = pfdcp.nodesets(CASES / "pump_op.txt")
-    assert text.startswith(".nodeset ")
-    assert "v(dn_low)=9.62431e-07" in text
-    assert "v(xcp_low.ns)=0.18125" in text
-    assert "#" not in text and "v(vdd)" not in text
+RAMP_TEXT = """* sample
+vdd vdd 0 0.7
+vss vss 0 0
+vref_in ref_in_src 0 pwl(0 0 1.235e-09 0 1.265e-09 0.7)
+rref_in ref_in_src ref_in 50
+vfb_in fb_in_src 0 pwl(0 0 1.2e-09 0 1.23e-09 0.7)
+vc_mid vctrl_mid 0 0.35
+.nodeset v(xpfd_mid.q_up)=0
+.control
+{analysis}
+.endc
+.end
+"""
 
 
-def test_nodesets_empty(tmp_path):
+def test_ramp_deck_ramps_supply_and_holds_clocks():
     pfdcp = load_bench("pfdcp")
-    empty = tmp_path / "op.txt"
-    empty.write_text("no operating point\n")
+    text = pfdcp.ramp_deck(RAMP_TEXT, "s_ramp", 0.7)
+    assert "vdd vdd 0 0.7" not in text
+    assert "Bvdd vdd 0 v=0.7*0.5*(1+tanh((time-0.3n)/0.1n))" in text
+    assert "vref_in ref_in_src 0 0\n" in text and "vfb_in fb_in_src 0 0\n" in text
+    assert "pwl" not in text and "{analysis}" not in text
+    assert " uic\n" in text and "write s_ramp.raw" in text
+    # the vctrl source is kept as it is
+    assert "vc_mid vctrl_mid 0 0.35" in text
+
+
+def test_ramp_deck_without_supply_line():
+    pfdcp = load_bench("pfdcp")
+    with pytest.raises(ValueError):
+        pfdcp.ramp_deck(RAMP_TEXT.replace("vdd vdd 0 0.7\n", ""), "s_ramp", 0.7)
+
+
+def test_held_start_keeps_free_nodes_only():
+    pfdcp = load_bench("pfdcp")
+    vectors = {"time": 1e-8, "v(vdd)": 0.7, "v(vctrl_mid)": 0.35, "v(ref_in_src)": 0.0,
+               "v(ref_in)": 1.2e-6, "v(xpfd_mid.q_up)": 0.0012, "v(xcp_mid.ns)": 0.18125,
+               "v(xcp_mid.n1#dbody)": 0.1, "i(vdd)": -2e-5}
+    text = pfdcp.held_start(vectors, RAMP_TEXT)
+    assert text.startswith(".ic ")
+    assert "v(ref_in)=1.2e-06" in text
+    assert "v(xpfd_mid.q_up)=0.0012" in text and "v(xcp_mid.ns)=0.18125" in text
+    for held in ("v(vdd)", "v(vctrl_mid)", "v(ref_in_src)", "#", "i(vdd)", "time"):
+        assert held not in text
+
+
+def test_held_start_empty():
+    pfdcp = load_bench("pfdcp")
     with pytest.raises(spice.SimulationError):
-        pfdcp.nodesets(empty)
+        pfdcp.held_start({"time": 1e-8, "v(vdd)": 0.7}, RAMP_TEXT)

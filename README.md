@@ -34,7 +34,7 @@ The following table gives the figures of the last whole sign-off run, except whe
 | Phase spacing with doubled wires | 26.5 to 37.7 ps | phases bench, every corner | doubled wires | missed |
 | Duty cycle (48 to 52%) | 46.1 to 53.0% | phases bench, tt, ss and ff, 30 mismatch samples each | schematic | missed |
 | Duty cycle with doubled wires | 44.3 to 52.3% | phases bench, every corner | doubled wires | missed |
-| Static phase error (25 ps) | 20.45 ps at ss | pfdcp bench, ss, 30 mismatch samples | schematic | tt and ff not measured |
+| Static phase error (25 ps) | 20.45 ps at ss, 17.69 tt, 15.73 ff | pfdcp bench, tt, ss and ff, 30 mismatch samples each | schematic | met |
 | Jitter, 10 kHz to 100 MHz (5 ps) | 5.69 ps | noise budget, tt, mode 0 | model estimate from device noise | missed |
 | Crossover and phase margin | 11.3 MHz, 56.7 deg nominal | noise budget, tt, mode 0 | model estimate | model bench not built |
 

@@ -277,21 +277,21 @@ every bench and corner, with a load of 10 to 15 for most of the run. Time
 points are the stored data rows of all the bench's transient runs. The loop
 bench's pump-off run stores only its last points, so its 70 000 or more
 steps are not counted. The maximum step is 1 ps, which the ASAP7 models need
-(doc/failures/tool-asap7-timestep.rst). The whole run took 115 minutes and
-784 CPU minutes.
+(doc/failures/tool-asap7-timestep.rst). The whole run took 112 minutes and
+798 CPU minutes.
 
 =========================  ============  =====================  ==========================
 Bench and corner           Wall (min)    Time points            Note
 =========================  ============  =====================  ==========================
-ring, tt / ss / ff         35 / 44 / 30  0.35M / 0.51M / 0.27M  two parallel runs each
-ring, wires x2             34 / 43 / 28  0.40M / 0.58M / 0.30M
-phases, tt / ss / ff       13 / 14 / 13  0.10M each             30 samples
-phases, wires x2           12 / 11 / 10  0.10M each
-divider, tt / ss / ff      3 / 5 / 3     0.11M / 0.15M / 0.08M
-pfdcp, tt / ss / ff        29 / 33 / 40  0.06M / 0.13M / 0.07M  tt and ff stop early
-loop, tt / ss / ff         94 / 92 / 100 0.51M each             settling and transistor
+ring, tt / ss / ff         42 / 48 / 36  0.35M / 0.51M / 0.27M  two parallel runs each
+ring, wires x2             33 / 37 / 25  0.40M / 0.58M / 0.30M
+phases, tt / ss / ff       13 / 13 / 20  0.10M each             30 samples
+phases, wires x2           11 / 10 / 10  0.10M each
+divider, tt / ss / ff      6 / 7 / 3     0.11M / 0.15M / 0.08M
+pfdcp, tt / ss / ff        36 / 35 / 35  0.13M each             32 runs, ramp starts  
+loop, tt / ss / ff         97 / 95 / 101 0.51M each             settling and transistor
                                                                 runs side by side
-loop, ss wires x2          78            0.51M                  started 36 min into the run
+loop, ss wires x2          70            0.51M                  started 42 min into the run
 =========================  ============  =====================  ==========================
 
 The loop bench's transistor path at tt, run alone with the other corners

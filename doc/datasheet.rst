@@ -288,7 +288,7 @@ ring, wires x2             33 / 37 / 25  0.40M / 0.58M / 0.30M
 phases, tt / ss / ff       13 / 13 / 20  0.10M each             30 samples
 phases, wires x2           11 / 10 / 10  0.10M each
 divider, tt / ss / ff      6 / 7 / 3     0.11M / 0.15M / 0.08M
-pfdcp, tt / ss / ff        36 / 35 / 35  0.13M each             32 runs, ramp starts  
+pfdcp, tt / ss / ff        36 / 35 / 35  0.13M each             32 runs, ramp starts
 loop, tt / ss / ff         97 / 95 / 101 0.51M each             settling and transistor
                                                                 runs side by side
 loop, ss wires x2          70            0.51M                  started 42 min into the run

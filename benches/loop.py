@@ -191,14 +191,7 @@ def settled_state(corner, folder, band, vctrl, start):
 
 def restart_state(vectors):
     """Node voltages for a restart from the final point of a run."""
-    state = {}
-    for vector, value in vectors.items():
-        if not (vector.startswith("v(") and vector.endswith(")")):
-            continue
-        node = vector[2:-1]
-        if "#" in node or node in DRIVEN:
-            continue
-        state[node] = value
+    state = spice.free_node_voltages(vectors, DRIVEN)
     for node in ("vctrl", "xcore.xfilter.vz", "xcore.vload"):
         if node not in state:
             raise measure.MeasureError(f"pump-off run gave no {node}")

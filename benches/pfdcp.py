@@ -109,14 +109,7 @@ def held_start(vectors, text):
         words = line.split()
         if len(words) > 2 and words[0][0].lower() in "vb":
             driven.update(word.lower() for word in words[1:3])
-    values = []
-    for vector, value in vectors.items():
-        if not (vector.startswith("v(") and vector.endswith(")")):
-            continue
-        node = vector[2:-1]
-        if "#" in node or node.lower() in driven:
-            continue
-        values.append(f"v({node})={value:.7g}")
+    values = [f"v({node})={value:.7g}" for node, value in spice.free_node_voltages(vectors, driven).items()]
     if not values:
         raise spice.SimulationError("the supply-ramp run gave no node voltage")
     return "".join(".ic " + " ".join(values[k:k + 8]) + "\n" for k in range(0, len(values), 8))

@@ -231,6 +231,23 @@ def read_raw_final(path):
     return dict(zip(names, final))
 
 
+def free_node_voltages(vectors, driven):
+    """Node name -> voltage of the v(...) VECTORS a restart can hold by .ic.
+
+    The devices' inner nodes (with '#') and the nodes in DRIVEN, which
+    sources of the deck drive, are left out; names compare in lower case.
+    """
+    state = {}
+    for vector, value in vectors.items():
+        if not (vector.startswith("v(") and vector.endswith(")")):
+            continue
+        node = vector[2:-1]
+        if "#" in node or node.lower() in driven:
+            continue
+        state[node] = value
+    return state
+
+
 def measures(text):
     """Values of .meas results in a log, as name -> float."""
     found = {}

@@ -273,7 +273,7 @@ of its jitter miss in section 6.
 
 The following table gives the wall time and time points of each bench in the
 last whole sign-off run (``.ci/run`` on a clean clone), on 8 cores shared by
-every bench and corner, with a load of 10 to 15 for most of the run. Time
+every bench and corner, with a load of 10 to 16 for most of the run. Time
 points are the stored data rows of all the bench's transient runs. The loop
 bench's pump-off run stores only its last points, so its 70 000 or more
 steps are not counted. The maximum step is 1 ps, which the ASAP7 models need

@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases divider pfdcp loop loop-long budget plots test signoff check clean
+.PHONY: all setup netlist ring phases divider pfdcp loop loop-long lint logic budget plots test signoff check clean
 
 all: netlist test
 
@@ -42,6 +42,19 @@ ring phases divider pfdcp loop: netlist
 # The transistor run of the loop bench over 64 cycles, outside sign-off
 loop-long: netlist
 	$(BENCH_ENV) $(PYTHON) benches/loop.py --cycles 64 | tee build/$@_$(CORNER).log
+
+# ------------------------------------------------------------------------------
+# Control logic
+# ------------------------------------------------------------------------------
+
+lint:
+	verilator --lint-only -Wall --top-module minocta_ctrl rtl/*.sv
+
+# No tee, so a failed bench stops make
+logic:
+	mkdir -p build/logic
+	$(PYTHON) benches/logic.py > build/logic_tt.log
+	cat build/logic_tt.log
 
 # ------------------------------------------------------------------------------
 # Noise budget and plots

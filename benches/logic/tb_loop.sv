@@ -1,0 +1,702 @@
+// ==============================================================================
+// tb_loop.sv   Closed-loop self-checking bench of minocta_ctrl
+// ==============================================================================
+`timescale 1ps/1fs
+
+module tb_loop;
+  import model_params::*;
+
+  // Reference cycles
+  localparam int LOCK_LIMIT    = 6250;    // 25 us at 250 MHz
+  localparam int FAIL_LIMIT    = 20000;
+  localparam int WINDOW        = 64;
+  localparam int TRACK_WINDOWS = 16;
+
+  // Register addresses
+  localparam logic [2:0] CTRL     = 3'd0;
+  localparam logic [2:0] MODE     = 3'd1;
+  localparam logic [2:0] BAND_OVR = 3'd2;
+  localparam logic [2:0] TRIM     = 3'd3;
+  localparam logic [2:0] STATUS   = 3'd4;
+
+  // ----------------------------------------------------------------------------
+  // Loop and reference
+  // ----------------------------------------------------------------------------
+
+  logic        clk_ref = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        reg_we = 1'b0;
+  logic [2:0]  reg_addr = STATUS;
+  logic [15:0] reg_wdata = '0;
+  logic [15:0] reg_rdata;
+  logic [5:0]  band, icp;
+  logic [1:0]  div_sel, psel;
+  logic        div_rst, preset, cp_en, lock, cal_fail;
+
+  loop_model loop (.*);
+
+  real fref_hz, half_ps, preset_low, preset_mid, preset_high, vdd;
+
+  initial begin
+    fref_hz     = value("fref_hz");
+    vdd         = value("vdd");
+    preset_low  = value("preset_low_v");
+    preset_mid  = value("preset_mid_v");
+    preset_high = value("preset_high_v");
+    half_ps     = 0.5e12 / fref_hz;
+    forever #(half_ps) clk_ref = ~clk_ref;
+  end
+
+  // ----------------------------------------------------------------------------
+  // Feedback clock driven by the testbench
+  // ----------------------------------------------------------------------------
+
+  // Fixed frequency (forced_hz), or a stand-in oscillator that follows the
+  // logic's outputs (follow). swallow drops the next rising edge.
+  real  forced_hz = 0.0;
+  bit   follow = 1'b0;
+  bit   swallow = 1'b0;
+  bit   aligned = 1'b0;
+  logic forced_fb = 1'b0;
+
+  // Stand-in: 0.4% a band at the middle preset, 3% at the gain presets,
+  // exactly the reference once the pump runs
+  function automatic real stand_in_hz();
+    if (cp_en)
+      return fref_hz;
+    if (psel == 2'd0)
+      return fref_hz * 1.03;
+    if (psel == 2'd2)
+      return fref_hz * 0.97;
+    return fref_hz * (1.0 + 0.004 * (real'(band) - 40.0));
+  endfunction
+
+  initial forever begin
+    real hz;
+    if (!follow && forced_hz <= 0.0) begin
+      forced_fb = 1'b0;
+      @(forced_hz or follow);
+    end else begin
+      // Stand-in edges 100 ps after the reference edge once the pump runs
+      if (follow && cp_en && !aligned) begin
+        @(posedge clk_ref);
+        #100;
+        aligned = 1'b1;
+      end
+      if (!cp_en) aligned = 1'b0;
+      hz = follow ? stand_in_hz() : forced_hz;
+      if (swallow)
+        swallow = 1'b0;
+      else
+        forced_fb = 1'b1;
+      #(0.5e12 / hz) forced_fb = 1'b0;
+      #(0.5e12 / hz);
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Monitors
+  // ----------------------------------------------------------------------------
+
+  int cycle;
+  int starts;
+  int lock_rises;
+  int band_changes;
+  int band_change_cycle [0:15];
+  int psel_low_cycle, psel_high_cycle, pump_code_cycle, release_cycle, lock_cycle;
+
+  always @(posedge clk_ref) cycle++;
+  always @(posedge div_rst) if (rst_n) starts++;
+  always @(posedge lock) begin
+    lock_rises++;
+    lock_cycle = cycle;
+  end
+  always @(band) if (rst_n && !div_rst && band_changes < 16) begin
+    band_change_cycle[band_changes] = cycle;
+    band_changes++;
+  end
+  always @(psel) begin
+    if (psel == 2'd0) psel_low_cycle = cycle;
+    if (psel == 2'd2) psel_high_cycle = cycle;
+    if (psel == 2'd1 && preset && psel_high_cycle > psel_low_cycle && pump_code_cycle < psel_high_cycle)
+      pump_code_cycle = cycle;
+  end
+  always @(posedge cp_en) release_cycle = cycle;
+
+  // Watchdog case: the ring falls 10% slow whenever the pump runs
+  bit slow_when_released = 1'b0;
+  always @(cp_en) if (slow_when_released) loop.ring.scale = cp_en ? 0.9 : 1.0;
+
+  // ----------------------------------------------------------------------------
+  // Steps
+  // ----------------------------------------------------------------------------
+
+  int failures = 0;
+
+  task automatic result(string name, bit ok, string reason);
+    if (ok)
+      $display("case %s: pass", name);
+    else begin
+      $display("case %s: FAIL %s", name, reason);
+      failures++;
+    end
+  endtask
+
+  task automatic cycles(int count);
+    repeat (count) @(posedge clk_ref);
+  endtask
+
+  // Reset with the ring scaled, every testbench drive removed
+  task automatic start(real scale, bit drive = 1'b0, bit stand_in = 1'b0);
+    @(negedge clk_ref);
+    rst_n = 1'b0;
+    reg_we = 1'b0;
+    slow_when_released = 1'b0;
+    forced_hz = 0.0;
+    follow = stand_in;
+    swallow = 1'b0;
+    loop.ring.scale = scale;
+    loop.ring.park = drive;
+    if (drive)
+      force loop.clk_fb_logic = forced_fb;
+    else
+      release loop.clk_fb_logic;
+    cycles(8);
+    @(negedge clk_ref);
+    cycle = 0;
+    starts = 1;
+    lock_rises = 0;
+    band_changes = 0;
+    psel_low_cycle = -1;
+    psel_high_cycle = -1;
+    pump_code_cycle = -1;
+    release_cycle = -1;
+    lock_cycle = -1;
+    rst_n = 1'b1;
+    cycles(4);
+  endtask
+
+  task automatic write(logic [2:0] address, logic [15:0] data);
+    @(negedge clk_ref);
+    reg_we = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
+    @(negedge clk_ref);
+    reg_we = 1'b0;
+    reg_addr = STATUS;
+  endtask
+
+  // Waits for lock or cal_fail, whichever comes first
+  task automatic settle(int limit, output bit locked, output bit failed);
+    int waited = 0;
+    while (!lock && !cal_fail && waited < limit) begin
+      @(posedge clk_ref);
+      waited++;
+    end
+    locked = lock;
+    failed = cal_fail;
+  endtask
+
+  // Waits for lock to fall, returns the cycles taken or -1
+  task automatic lock_lost(int limit, output int taken);
+    taken = -1;
+    for (int k = 1; k <= limit; k++) begin
+      @(posedge clk_ref);
+      if (!lock) begin
+        taken = k;
+        return;
+      end
+    end
+  endtask
+
+  // Outputs of the sequence's first state, checked for a few cycles
+  task automatic restarted(logic [1:0] mode, output bit ok);
+    ok = 1'b0;
+    for (int k = 0; k < 4 && !ok; k++) begin
+      @(posedge clk_ref);
+      #1;
+      ok = div_rst && preset && psel == 2'd1 && !cp_en && !lock && !cal_fail &&
+           band == 6'd32 && div_sel == mode;
+    end
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Expected values from the ring table
+  // ----------------------------------------------------------------------------
+
+  function automatic int ratio_of(logic [1:0] mode);
+    return mode == 2'd1 ? 14 : (mode == 2'd2 ? 12 : 16);
+  endfunction
+
+  function automatic real band_hz(int code, real v);
+    return loop.ring.scale * loop.ring.tuning(code, v);
+  endfunction
+
+  // Every count may read one low or one high, so delta has three candidates
+  task automatic pump_code_allowed(int code, int kept, logic [1:0] mode, int target,
+                                  output bit allowed, output string expected);
+    real low, high, rounded;
+    int floor_low, floor_high, delta, candidate;
+    allowed = 1'b0;
+    low  = band_hz(kept, preset_low)  / ratio_of(mode) / fref_hz * 1024.0;
+    high = band_hz(kept, preset_high) / ratio_of(mode) / fref_hz * 1024.0;
+    floor_low  = int'($floor(low));
+    floor_high = int'($floor(high));
+    expected = "";
+    for (int error = -1; error <= 1; error++) begin
+      delta = floor_low - floor_high + error;
+      if (delta <= 0) continue;
+      rounded = $floor(16.0 * target / delta + 0.5);
+      candidate = rounded < 1.0 ? 1 : (rounded > 63.0 ? 63 : int'(rounded));
+      expected = {expected, $sformatf(" %0d", candidate)};
+      if (candidate == code) allowed = 1'b1;
+    end
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Cases
+  // ----------------------------------------------------------------------------
+
+  // Lock from reset in one mode, with the pump code against the rule
+  task automatic case_mode_lock(logic [1:0] mode, int target);
+    bit locked, failed, allowed;
+    string name, expected, reason;
+    int kept, code, rises;
+    name = $sformatf("lock_mode%0d", mode);
+    start(1.0);
+    if (mode != 2'd0) write(MODE, {14'd0, mode});
+    if (target != 128) begin
+      write(TRIM, 16'(target));
+      name = $sformatf("pump_code_trim%0d", target);
+    end
+    settle(LOCK_LIMIT, locked, failed);
+    if (!locked) begin
+      result(name, 1'b0, failed ? "cal_fail, no lock" : "no lock in 25 us");
+      return;
+    end
+    kept = band;
+    code = icp;
+    rises = lock_rises;
+    cycles(TRACK_WINDOWS * WINDOW);
+    pump_code_allowed(code, kept, mode, target, allowed, expected);
+    reason = "";
+    if (div_sel != mode)
+      reason = $sformatf("div_sel %0d", div_sel);
+    else if (!lock || lock_rises != rises)
+      reason = "lock lost in 16 windows";
+    else if (reg_rdata != {1'b1, 1'b0, 6'(kept), 2'b00, 6'(code)})
+      reason = $sformatf("STATUS reads %h", reg_rdata);
+    else if (!allowed)
+      reason = $sformatf("icp %0d in band %0d, rule gives%s", code, kept, expected);
+    if (mode == 2'd0 && target == 128)
+      $display("* mode 0: lock %0.2f us after reset, band %0d, icp %0d, vctrl %0.4f V",
+               lock_cycle / fref_hz * 1.0e6, kept, code, loop.vctrl);
+    result(name, reason == "", reason);
+  endtask
+
+  task automatic case_band_override(int code);
+    bit locked, failed, stayed;
+    string reason;
+    start(1.0);
+    write(BAND_OVR, 16'h0040 | 16'(code));
+    band_changes = 0;
+    settle(LOCK_LIMIT, locked, failed);
+    stayed = band == code;
+    cycles(4 * WINDOW);
+    reason = "";
+    if (!locked)
+      reason = failed ? "cal_fail, no lock" : "no lock in 25 us";
+    else if (!stayed || band != code)
+      reason = $sformatf("band %0d in place of %0d", band, code);
+    else if (band_changes > 2)
+      reason = $sformatf("%0d band changes, a search ran", band_changes);
+    result($sformatf("band_override_%0d", code), reason == "", reason);
+  endtask
+
+  // Target placed at fraction x of the widest band step at the middle preset
+  task automatic case_band_step(string name, real x);
+    bit locked, failed;
+    string reason;
+    real step, widest, target, point;
+    int lower;
+    widest = 0.0;
+    lower = 0;
+    for (int b = 0; b < 63; b++) begin
+      step = loop.ring.tuning(b + 1, preset_mid) / loop.ring.tuning(b, preset_mid);
+      if (step > widest) begin
+        widest = step;
+        lower = b;
+      end
+    end
+    target = 16.0 * fref_hz;
+    point = loop.ring.tuning(lower, preset_mid) +
+            x * (loop.ring.tuning(lower + 1, preset_mid) - loop.ring.tuning(lower, preset_mid));
+    start(target / point);
+    settle(LOCK_LIMIT, locked, failed);
+    reason = "";
+    if (!locked)
+      reason = failed ? "cal_fail, no lock" : "no lock in 25 us";
+    else if (x < 0.3 && band != lower)
+      reason = $sformatf("band %0d kept, band %0d is nearer", band, lower);
+    else if (x > 0.7 && band != lower + 1)
+      reason = $sformatf("band %0d kept, band %0d is nearer", band, lower + 1);
+    else if (band != lower && band != lower + 1)
+      reason = $sformatf("band %0d kept, outside bands %0d and %0d", band, lower, lower + 1);
+    result(name, reason == "", reason);
+  endtask
+
+  // Target at the fast end of band 63 (outside) or just under its middle preset
+  task automatic case_top_edge(string name, real target_over_band);
+    bit locked, failed, reachable;
+    string reason;
+    real target, scale;
+    target = 16.0 * fref_hz;
+    scale = target_over_band < 0.0 ? target / loop.ring.tuning(63, 0.0)
+                                    : target / (target_over_band * loop.ring.tuning(63, preset_mid));
+    reachable = scale * loop.ring.tuning(63, preset_mid) >= target;
+    start(scale);
+    settle(FAIL_LIMIT, locked, failed);
+    reason = "";
+    if (locked && failed)
+      reason = "lock and cal_fail together";
+    else if (reachable && !locked)
+      reason = "no lock";
+    else if (reachable && band != 6'd63)
+      reason = $sformatf("lock in band %0d", band);
+    else if (!reachable && locked)
+      reason = "lock with the target outside band 63";
+    else if (!reachable && !failed)
+      reason = "neither lock nor cal_fail";
+    result(name, reason == "", reason);
+  endtask
+
+  // MODE write at a cycle after reset, in the state named
+  task automatic case_mode_write(string state, int at, logic [1:0] mode);
+    bit locked, failed, ok, in_state;
+    string reason;
+    start(1.0);
+    cycles(at - cycle);
+    if (state == "divider_reset")
+      in_state = div_rst;
+    else if (state == "search" || state == "bracket_low" || state == "bracket_high")
+      in_state = preset && psel == 2'd1 && !div_rst && !cp_en;
+    else if (state == "gain_low")
+      in_state = preset && psel == 2'd0;
+    else if (state == "gain_high")
+      in_state = preset && psel == 2'd2;
+    else if (state == "pump_code")
+      in_state = preset && psel == 2'd1 && !cp_en && pump_code_cycle > 0;
+    else if (state == "track")
+      in_state = cp_en && !lock;
+    else
+      in_state = lock;
+    write(MODE, {14'd0, mode});
+    restarted(mode, ok);
+    settle(LOCK_LIMIT, locked, failed);
+    reason = "";
+    if (!in_state)
+      reason = $sformatf("not in state %s at cycle %0d", state, at);
+    else if (!ok)
+      reason = "sequence did not restart";
+    else if (!locked)
+      reason = $sformatf("no lock in mode %0d after the write", mode);
+    else if (div_sel != mode)
+      reason = $sformatf("div_sel %0d", div_sel);
+    result($sformatf("mode_write_%s", state), reason == "", reason);
+  endtask
+
+  task automatic case_mode_write_failed();
+    bit locked, failed, stopped, ok;
+    string reason;
+    start(0.35);
+    settle(FAIL_LIMIT, locked, stopped);
+    loop.ring.scale = 1.0;
+    write(MODE, 16'd2);
+    restarted(2'd2, ok);
+    settle(LOCK_LIMIT, locked, failed);
+    reason = "";
+    if (!stopped)
+      reason = "no cal_fail before the write";
+    else if (!ok)
+      reason = "sequence did not restart from cal_fail";
+    else if (!locked)
+      reason = "no lock in mode 2 after the write";
+    result("mode_write_failed", reason == "", reason);
+  endtask
+
+  // With the loop disabled a write restarts into the idle state
+  task automatic case_mode_write_idle();
+    bit locked, failed, ok;
+    string reason;
+    start(1.0);
+    write(CTRL, 16'd0);
+    cycles(100);
+    write(MODE, 16'd1);
+    restarted(2'd1, ok);
+    cycles(2 * TRACK_WINDOWS * WINDOW);
+    reason = "";
+    if (!ok)
+      reason = "sequence did not restart";
+    else if (lock || cp_en || !preset || psel != 2'd1 || band != 6'd32 || cal_fail)
+      reason = "outputs left the idle state";
+    write(CTRL, 16'd1);
+    settle(LOCK_LIMIT, locked, failed);
+    if (reason == "" && !(locked && div_sel == 2'd1))
+      reason = "no lock in mode 1 after enable";
+    result("mode_write_idle", reason == "", reason);
+  endtask
+
+  // Feedback clock replaced after lock: a constant error or a stop
+  task automatic case_after_lock(string name, real ratio);
+    bit locked, failed;
+    string reason;
+    int taken, limit, starts_before;
+    start(1.0);
+    settle(LOCK_LIMIT, locked, failed);
+    if (!locked) begin
+      result(name, 1'b0, "no lock before the change");
+      return;
+    end
+    // Taken over at a feedback edge, held high, so no edge is added or lost
+    @(posedge loop.clk_fb);
+    forced_fb = 1'b1;
+    force loop.clk_fb_logic = forced_fb;
+    forced_hz = ratio * fref_hz;
+    starts_before = starts;
+
+    // A slip every 333 cycles reads 63 in one window of about six
+    limit = ratio > 0.0 ? 10 * WINDOW : 2 * WINDOW + 8;
+    lock_lost(limit, taken);
+    cycles(4);
+    reason = "";
+    if (taken < 0)
+      reason = $sformatf("lock held %0d cycles", limit);
+    else if (starts == starts_before || !preset || cp_en)
+      reason = "lock lost, sequence not restarted";
+    else if (ratio == 0.0) begin
+      // A zero count reads slow, so the first search step goes up
+      for (int k = 0; k < 4 * WINDOW && band == 6'd32; k++)
+        @(posedge clk_ref);
+      if (band != 6'd48)
+        reason = $sformatf("first search step gave band %0d, not 48", band);
+    end
+    if (taken > 0)
+      $display("* %s: lock lost %0d cycles after the change", name, taken);
+    result(name, reason == "", reason);
+  endtask
+
+  task automatic case_phase_kick();
+    bit locked, failed;
+    string reason;
+    int taken;
+    start(1.0);
+    settle(LOCK_LIMIT, locked, failed);
+    if (!locked) begin
+      result("phase_kick", 1'b0, "no lock before the kick");
+      return;
+    end
+    // Four feedback cycles, more than the loop can win back in one window
+    loop.ring.kick_cycles = 4.0 * ratio_of(div_sel);
+    lock_lost(2 * WINDOW + 8, taken);
+    settle(LOCK_LIMIT, locked, failed);
+    reason = "";
+    if (taken < 0)
+      reason = "four feedback cycles slipped, lock held";
+    else if (!locked)
+      reason = "no lock again";
+    result("phase_kick", reason == "", reason);
+  endtask
+
+  // Counts held at one value from reset: no lock, cal_fail after three restarts
+  task automatic case_stuck(int count);
+    bit locked, failed;
+    string reason;
+    start(1.0, 1'b1);
+    forced_hz = fref_hz * count / 64.0;
+    settle(FAIL_LIMIT, locked, failed);
+    cycles(2 * WINDOW);
+    reason = "";
+    if (lock_rises != 0)
+      reason = "lock declared";
+    else if (!cal_fail)
+      reason = "no cal_fail";
+    else if (starts != 4)
+      reason = $sformatf("%0d sequence starts before cal_fail, not 4", starts);
+    else if (cp_en || !preset || psel != 2'd1)
+      reason = "not stopped with the pump off at the middle preset";
+    result($sformatf("stuck_%0d", count), reason == "", reason);
+  endtask
+
+  // Calibration that cannot succeed: every band slow, or a slow override band
+  task automatic case_impossible(string name, real scale, int override);
+    bit locked, failed;
+    string reason;
+    start(scale);
+    if (override >= 0) write(BAND_OVR, 16'h0040 | 16'(override));
+    settle(FAIL_LIMIT, locked, failed);
+    cycles(4 * WINDOW);
+    reason = "";
+    if (lock_rises != 0)
+      reason = "lock declared";
+    else if (!cal_fail)
+      reason = "no cal_fail";
+    else if (starts != 4)
+      reason = $sformatf("%0d sequence starts before cal_fail, not 4", starts);
+    result(name, reason == "", reason);
+  endtask
+
+  task automatic case_watchdog();
+    bit locked, failed;
+    string reason;
+    int first_release, first_restart;
+    bit released;
+    start(1.0);
+    slow_when_released = 1'b1;
+    while (!cp_en && cycle < LOCK_LIMIT) @(posedge clk_ref);
+    first_release = cycle;
+    released = cp_en;
+    while (cp_en && cycle < first_release + 2 * TRACK_WINDOWS * WINDOW) @(posedge clk_ref);
+    first_restart = cycle;
+    settle(FAIL_LIMIT, locked, failed);
+    slow_when_released = 1'b0;
+    reason = "";
+    if (lock_rises != 0)
+      reason = "lock declared";
+    else if (!released)
+      reason = "pump never released";
+    else if (first_restart - first_release < TRACK_WINDOWS * WINDOW ||
+             first_restart - first_release > TRACK_WINDOWS * WINDOW + 40)
+      reason = $sformatf("restart %0d cycles after the release", first_restart - first_release);
+    else if (!cal_fail)
+      reason = "no cal_fail";
+    else if (starts != 4)
+      reason = $sformatf("%0d sequence starts before cal_fail, not 4", starts);
+    result("watchdog", reason == "", reason);
+  endtask
+
+  task automatic case_disable();
+    bit locked, failed;
+    string reason;
+    start(1.0);
+    settle(LOCK_LIMIT, locked, failed);
+    write(CTRL, 16'd0);
+    cycles(2 * TRACK_WINDOWS * WINDOW);
+    reason = "";
+    if (!locked)
+      reason = "no lock before the write";
+    else if (lock || cp_en || !preset || psel != 2'd1 || band != 6'd32 || cal_fail)
+      reason = "outputs not at the idle state";
+    write(CTRL, 16'd1);
+    settle(LOCK_LIMIT, locked, failed);
+    if (reason == "" && !locked)
+      reason = "no lock after enable";
+    result("ctrl_disable", reason == "", reason);
+  endtask
+
+  // One dropped feedback edge at every cycle of a window must clear lock
+  task automatic case_gapless();
+    bit locked, failed;
+    int taken, missed;
+    string reason;
+    missed = 0;
+    reason = "";
+    for (int offset = 0; offset < WINDOW; offset++) begin
+      start(1.0, 1'b1, 1'b1);
+      settle(LOCK_LIMIT, locked, failed);
+      if (!locked) begin
+        reason = $sformatf("no lock with the stand-in oscillator at offset %0d", offset);
+        break;
+      end
+      cycles(offset);
+      swallow = 1'b1;
+      lock_lost(2 * WINDOW + 8, taken);
+      if (taken < 0) begin
+        if (missed == 0)
+          reason = $sformatf("edge dropped %0d cycles after lock went uncounted", offset);
+        missed++;
+      end
+    end
+    if (missed > 1)
+      reason = {reason, $sformatf(", %0d offsets in all", missed)};
+    result("windows_gapless", reason == "", reason);
+  endtask
+
+  // ----------------------------------------------------------------------------
+  // Run
+  // ----------------------------------------------------------------------------
+
+  // Cycles after reset release at which each state is entered in mode 0
+  int search_at, bracket_low_at, bracket_high_at, gain_low_at, gain_high_at;
+  int pump_code_at, track_at, locked_at;
+
+  // A hung case ends the run without a total, which the runner counts as a failure
+  initial begin
+    #(10.0e9);
+    $display("tb_loop: simulation time limit of 10 ms reached");
+    $fatal(1);
+  end
+
+  initial begin
+    #1;
+
+    // Lock in every mode, pump code against the rule
+    case_mode_lock(2'd0, 128);
+    search_at       = band_changes > 1 ? band_change_cycle[1] + 8 : -1;
+    bracket_low_at  = psel_low_cycle - 105;
+    bracket_high_at = psel_low_cycle - 24;
+    gain_low_at     = psel_low_cycle + 300;
+    gain_high_at    = psel_high_cycle + 300;
+    pump_code_at    = pump_code_cycle + 2;
+    track_at        = release_cycle + 100;
+    locked_at       = lock_cycle + 100;
+    case_mode_lock(2'd1, 128);
+    case_mode_lock(2'd2, 128);
+    case_mode_lock(2'd0, 200);
+    case_mode_lock(2'd2, 60);
+
+    // Bands
+    case_band_override(38);
+    case_band_step("band_midway", 0.5);
+    case_band_step("band_near_lower", 0.15);
+    case_band_step("band_near_upper", 0.85);
+    case_top_edge("top_edge_outside", -1.0);
+    case_top_edge("top_edge_inside", 0.999);
+
+    // MODE write in every state of the sequence
+    case_mode_write("divider_reset", 2, 2'd1);
+    case_mode_write("search", search_at, 2'd2);
+    case_mode_write("bracket_low", bracket_low_at, 2'd1);
+    case_mode_write("bracket_high", bracket_high_at, 2'd2);
+    case_mode_write("gain_low", gain_low_at, 2'd2);
+    case_mode_write("gain_high", gain_high_at, 2'd1);
+    case_mode_write("pump_code", pump_code_at, 2'd2);
+    case_mode_write("track", track_at, 2'd1);
+    case_mode_write("locked", locked_at, 2'd2);
+    case_mode_write_failed();
+    case_mode_write_idle();
+
+    // Loss of lock
+    case_after_lock("frequency_error_0p3pct", 0.997);
+    case_after_lock("stopped_feedback", 0.0);
+    case_phase_kick();
+
+    // Failed calibration
+    case_stuck(63);
+    case_stuck(65);
+    case_impossible("calibration_impossible", 0.35, -1);
+    case_impossible("calibration_slow_override", 1.0, 20);
+    case_watchdog();
+    case_disable();
+
+    // Windows and assertions
+    case_gapless();
+    result("assert_no_lock_with_cal_fail", loop.checks.lock_with_cal_fail == 0,
+           $sformatf("%0d cycles", loop.checks.lock_with_cal_fail));
+    result("assert_vctrl_in_window", loop.checks.lock_outside_window == 0,
+           $sformatf("%0d cycles", loop.checks.lock_outside_window));
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,88 @@
+// ==============================================================================
+// loop_filter.sv   Series R and C1 with C2, and the preset switches
+// ==============================================================================
+`timescale 1ps/1fs
+
+module filter_model #(
+  parameter real STEP_S = 100e-12
+) (
+  input  real        current,
+  input  logic       preset,
+  input  logic [1:0] psel,
+  output real        vctrl
+);
+  import model_params::*;
+
+  real vdd;
+  real r, c1, c2, tau;
+  real level [0:2];
+
+  // State: total charge on C1 and C2, and the voltage across R
+  real charge;
+  real across;
+  real flowing;
+  real since;
+  bit  ready = 1'b0;
+  bit  railed = 1'b0;
+
+  function automatic real preset_level(logic [1:0] select);
+    return select == 2'd0 ? level[0] : (select == 2'd2 ? level[2] : level[1]);
+  endfunction
+
+  // Exact for a constant current since the last event
+  task automatic advance();
+    real now, dt, settled, v1;
+    now = $realtime * 1.0e-12;
+    dt = now - since;
+    since = now;
+    if (preset) begin
+      charge = (c1 + c2) * preset_level(psel);
+      across = 0.0;
+    end else begin
+      settled = flowing * tau / c2;
+      charge = charge + flowing * dt;
+      across = settled + (across - settled) * $exp(-dt / tau);
+    end
+    vctrl = (charge + c1 * across) / (c1 + c2);
+
+    // Pump out of compliance at the rails
+    railed = vctrl <= 0.0 || vctrl >= vdd;
+    if (vctrl < 0.0 || vctrl > vdd) begin
+      v1 = (charge - c2 * across) / (c1 + c2);
+      vctrl = vctrl < 0.0 ? 0.0 : vdd;
+      across = vctrl - v1;
+      charge = c1 * v1 + c2 * vctrl;
+    end
+  endtask
+
+  initial begin
+    vdd = value("vdd");
+    r   = value("filter_r");
+    c1  = value("filter_c1");
+    c2  = value("filter_c2");
+    tau = r * c1 * c2 / (c1 + c2);
+    level[0] = value("preset_low_v");
+    level[1] = value("preset_mid_v");
+    level[2] = value("preset_high_v");
+    since   = 0.0;
+    flowing = 0.0;
+    charge  = (c1 + c2) * level[1];
+    across  = 0.0;
+    vctrl   = level[1];
+    ready   = 1'b1;
+  end
+
+  always @(current, preset, psel) begin
+    railed = 1'b0;
+    if (ready) advance();
+    flowing = preset ? 0.0 : current;
+  end
+
+  // Output refreshed between events for the ring, which reads it at its edges
+  initial forever begin
+    #(STEP_S * 1.0e12);
+    if (ready && !preset && !railed && (flowing != 0.0 || across > 1.0e-7 || across < -1.0e-7))
+      advance();
+  end
+
+endmodule

@@ -59,16 +59,21 @@ module tb_loop;
   bit   aligned = 1'b0;
   logic forced_fb = 1'b0;
 
-  // Stand-in: 0.4% a band at the middle preset, 3% at the gain presets,
-  // exactly the reference once the pump runs
+  // Stand-in counts: 64 + slope (band - center) in a search window, and fixed
+  // counts over the gain window at the low and the high preset
+  real stand_in_center;
+  real stand_in_slope;
+  int  stand_in_low;
+  int  stand_in_high;
+
   function automatic real stand_in_hz();
     if (cp_en)
       return fref_hz;
     if (psel == 2'd0)
-      return fref_hz * 1.03;
+      return fref_hz * stand_in_low / 1024.0;
     if (psel == 2'd2)
-      return fref_hz * 0.97;
-    return fref_hz * (1.0 + 0.004 * (real'(band) - 40.0));
+      return fref_hz * stand_in_high / 1024.0;
+    return fref_hz * (64.0 + stand_in_slope * (real'(band) - stand_in_center)) / 64.0;
   endfunction
 
   initial forever begin
@@ -155,6 +160,10 @@ module tb_loop;
     forced_hz = 0.0;
     follow = stand_in;
     swallow = 1'b0;
+    stand_in_center = 40.0;
+    stand_in_slope = 0.256;
+    stand_in_low = 1054;
+    stand_in_high = 993;
     loop.ring.scale = scale;
     loop.ring.park = drive;
     if (drive)
@@ -593,6 +602,41 @@ module tb_loop;
     result("ctrl_disable", reason == "", reason);
   endtask
 
+  // Stand-in with exact counts: bracket choice, gain margins and the pump code
+  task automatic case_exact(string name, real center, real slope, int low, int high,
+                            int target, int kept, int code);
+    bit locked, failed;
+    string reason;
+    int chosen;
+    start(1.0, 1'b1, 1'b1);
+    stand_in_center = center;
+    stand_in_slope = slope;
+    stand_in_low = low;
+    stand_in_high = high;
+    if (target != 128) write(TRIM, 16'(target));
+    chosen = -1;
+    while (!lock && !cal_fail && cycle < FAIL_LIMIT) begin
+      @(posedge clk_ref);
+      if (psel == 2'd0 && preset) chosen = band;
+    end
+    reason = "";
+    if (code < 0) begin
+      if (lock_rises != 0)
+        reason = "lock with the target outside the gain counts";
+      else if (!cal_fail)
+        reason = "no cal_fail";
+    end else if (!lock)
+      reason = cal_fail ? "cal_fail, no lock" : "no lock";
+    else if (kept >= 0 && chosen != kept)
+      reason = $sformatf("band %0d kept, not %0d", chosen, kept);
+    else if (icp != code)
+      reason = $sformatf("icp %0d, not %0d", icp, code);
+    else if (lock_cycle - release_cycle < 4 * WINDOW)
+      reason = $sformatf("lock %0d cycles after the release, before four windows",
+                         lock_cycle - release_cycle);
+    result(name, reason == "", reason);
+  endtask
+
   // One dropped feedback edge at every cycle of a window must clear lock
   task automatic case_gapless();
     bit locked, failed;
@@ -687,6 +731,20 @@ module tb_loop;
     case_impossible("calibration_slow_override", 1.0, 20);
     case_watchdog();
     case_disable();
+
+    // Exact counts from the stand-in oscillator
+    // Columns: center, slope, low and high gain counts, TRIM, band and icp
+    // expected (-1 band: not checked, -1 icp: cal_fail expected)
+    case_exact("bracket_tie_keeps_higher", 40.5,    2.0,   1054, 993,  128,  41,   34);
+    case_exact("bracket_nearer_lower",     40.25,   4.0,   1054, 993,  128,  40,   34);
+    case_exact("bracket_nearer_upper",     40.75,   4.0,   1054, 993,  128,  41,   34);
+    case_exact("pump_code_exact",          40.0,    0.256, 1064, 1000, 128,  -1,   32);
+    case_exact("pump_code_rounds_up",      40.0,    0.256, 1055, 994,  128,  -1,   34);
+    case_exact("pump_code_clamp_high",     40.0,    0.256, 1034, 1014, 255,  -1,   63);
+    case_exact("pump_code_clamp_low",      40.0,    0.256, 1074, 974,  1,    -1,   1);
+    case_exact("gain_margin_met",          40.0,    0.256, 1025, 1023, 1,    -1,   8);
+    case_exact("gain_margin_low_short",    40.0,    0.256, 1024, 993,  128,  -1,   -1);
+    case_exact("gain_margin_high_short",   40.0,    0.256, 1054, 1024, 128,  -1,   -1);
 
     // Windows and assertions
     case_gapless();

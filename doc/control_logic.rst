@@ -1,66 +1,256 @@
 .. ==============================================================================
-.. control_logic.rst   Rules for minocta_ctrl, not yet built
+.. control_logic.rst   Control logic minocta_ctrl
 .. ==============================================================================
 
-1. Control logic
-================
+Control logic
+=============
 
-The control logic, minocta_ctrl, is not built yet. Its outputs are static during
-a transistor loop run, which starts from preset codes, so the first closed loop
-does not need it. This page holds the rules that it must follow when it is
-written, including those added after the second review of the plan. Each rule
-is listed in signoff/pending until the logic bench covers it.
+1. Description
+--------------
 
-1.1 Sequence
+The control logic, minocta_ctrl, finds the oscillator band, measures the gain
+of that band, sets the pump current from it and watches lock. It is
+synthesisable SystemVerilog in rtl/ (minocta_ctrl.sv and its parts
+rtl/ctrl_*.sv) and has two clock domains. Everything runs on the reference
+clock clk_ref except a free-running 12-bit Gray counter, which is clocked by
+the retimed divider output clk_fb. The Gray code is sampled through two
+flip-flops on the falling edge of clk_ref, because in lock that edge lies half
+a reference period from every feedback edge. Nothing else crosses between the
+domains.
+
+A window count is the difference of two samples of the converted count, modulo
+4096, so the counter needs no reset or enable from the reference domain and a
+stopped feedback clock reads as a count of zero. Windows that follow one
+another share their boundary sample and leave no gap. Each domain has its
+own reset synchroniser, which asserts asynchronously with rst_n and releases on
+its own clock. Every flip-flop has an asynchronous active-low reset, and every
+output is registered or a multiplexer of registered values.
+
+2. Ports
+--------
+
+The following table lists the ports of minocta_ctrl.
+
+================  =========  ====================================================
+Port              Direction  Function
+================  =========  ====================================================
+clk_ref           in         Reference clock, 250 MHz
+rst_n             in         Asynchronous reset, active low
+clk_fb            in         Retimed divider output, may stop
+reg_we            in         Register write strobe, sampled on the rising clk_ref
+reg_addr[2:0]     in         Register address
+reg_wdata[15:0]   in         Write data
+reg_rdata[15:0]   out        Read data of reg_addr
+band[5:0]         out        Oscillator band, higher code faster
+icp[5:0]          out        Pump current code, current = code x unit
+div_sel[1:0]      out        Ratio: 00 16, 01 14, 10 12
+div_rst           out        Divider reset, high while asserted
+preset            out        Holds vctrl at the level that psel picks
+psel[1:0]         out        Preset: 0 low (0.32 vdd), 1 middle, 2 high (0.68 vdd)
+cp_en             out        Pump enable
+lock              out        Lock detected
+cal_fail          out        Calibration failed after three restarts
+================  =========  ====================================================
+
+3. Registers
 ------------
 
-After reset, and after any write to CTRL, MODE, BAND_OVR or TRIM, the sequencer
-resets the divider in the new ratio, disables the pump (cp_en low), holds vctrl
-at the middle preset and sets band 16. Band search is a five-step binary search
-at the middle preset that counts feedback cycles in windows of 64 reference
-cycles. The two bands that bracket the target are both measured, and the one
-whose frequency at the middle preset lies nearer the target is kept.
+The register port is synchronous to clk_ref. The following table lists the
+registers. Read data is a multiplexer of registered values, and addresses 5 to
+7 read as zero.
 
-1.2 Gain measurement and pump code
-----------------------------------
+=======  ========  ==========  =======  ============================================
+Address  Register  Bits        Reset    Function
+=======  ========  ==========  =======  ============================================
+0        CTRL      [0]         1        enable, so the loop calibrates out of reset
+0        CTRL      [1]         0        restart, clears itself in the next cycle
+1        MODE      [1:0]       0        Mode 0, 1 or 2 (divide by 16, 14, 12)
+2        BAND_OVR  [6]         0        Band override enable
+2        BAND_OVR  [5:0]       0        Override band
+3        TRIM      [7:0]       128      gain_target, the design value of
+                                        Icp Kvco / N as a code
+4        STATUS    [15]        0        lock (read only)
+4        STATUS    [14]        0        cal_fail (read only)
+4        STATUS    [13:8]      32       band (read only)
+4        STATUS    [5:0]       32       icp (read only)
+=======  ========  ==========  =======  ============================================
 
-The kept band is counted over 512 reference cycles at the low and at the high
-preset. The presets are fixed fractions of vdd (0.32, 0.50 and 0.68), so their
-spacing is known to the logic as 0.36 vdd and the count difference maps to a
-gain without a supply-dependent error. Calibration succeeds only if the target
-count lies between the two counts with at least one count of margin at each
-end. The pump code is then set to hold Icp Kvco / N at the TRIM target.
+A write of 3 to MODE is stored as 0. Any write to CTRL, MODE, BAND_OVR or
+TRIM restarts the sequence, clears cal_fail and the restart count, and drives
+div_sel from the new MODE at once. Writes to STATUS and to addresses 5 to 7
+are ignored.
 
-Each count can be off by almost one, so a difference can be off by almost two.
-Over 512 cycles an 8% band span is 41 counts, and the count error moves the
-measured gain by at most 5%. The model's bandwidth and phase-margin rows must
-include this worst count error on top of the spread of the other trim factors.
+4. Sequence
+-----------
 
-1.3 Lock and loss of lock
--------------------------
+4.1 Start
+~~~~~~~~~
 
-Lock is declared after four consecutive gapless windows of exactly 64 counts.
-While lock is declared, any single window that is not exactly 64 is a loss of
-lock. This catches a loop that slips one cycle every few hundred reference
-cycles, such as a ring held 0.3% slow with vctrl at its limit, which reads 63
-in only one window of about five. Loss of lock restarts the sequence. A
-watchdog restarts the sequence if lock is not declared within 16 windows of the
-release, and after three restarts it sets cal_fail. Lock is never declared
-while cal_fail is set.
+After reset and after every restart, div_rst is high for 8 reference cycles,
+cp_en is low, preset is high with psel at the middle level, and band is 32.
+The sequencer then waits 16 reference cycles before its first count, and it
+waits 16 cycles again after every change of band or preset. With CTRL enable
+low it stays in the idle state at these outputs with lock low.
 
-1.4 Cases the logic bench must hold
------------------------------------
+4.2 Band search
+~~~~~~~~~~~~~~~
 
-The following cases must be in the self-checking bench when the logic is built.
+The band search is a six-step binary search at the middle preset over the 64
+bands, starting at band 32. Each step counts feedback cycles over a window of
+64 reference cycles. A step clears its bit when the count is above 64, which
+means that the band is too fast, and keeps it otherwise. The search ends on the
+highest band that counted 64 or less. That band and the one above it (bands 62
+and 63 when the search ends at 63) bracket the target, and both are measured
+again over 64 cycles. The band whose count lies nearer 64 is kept, and on a
+tie the higher band is kept. A search that ends at band 0 with band 0 still
+too fast, or at band 63 with band 63 still too slow, is a failed calibration.
 
-========================================================  ==========================
-Case                                                      Expected
-========================================================  ==========================
-Constant 0.3% frequency error after lock                  lock lost, sequence restarts
-Target midway between the two most widely spaced bands    nearer band kept, lock
-Target at the top edge of the fastest band at ss          lock, or cal_fail if outside
-MODE write in every sequencer state                       sequence restarts
-Stopped feedback clock                                    count zero, lock lost
-Counts stuck at 63 and at 65                              no lock, cal_fail after 3
-Calibration that cannot succeed                           cal_fail, no lock
-========================================================  ==========================
+With BAND_OVR enabled the search is skipped and the override band is used. The
+gain measurement and lock detection run as usual.
+
+4.3 Gain measurement and pump code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kept band is counted over 1024 reference cycles at the low preset
+(count_low) and at the high preset (count_high). The target over 1024 cycles
+is 1024. Calibration succeeds only if count_high is at most 1023 and
+count_low is at least 1025, which leaves one count of margin at each end.
+
+The presets are fixed fractions of vdd, so their spacing is known and the
+difference delta = count_low - count_high is proportional to the band's gain.
+Because the counts are of feedback cycles, delta already includes the divide
+ratio, and one rule holds Icp Kvco / N in every mode:
+
+    icp = round(16 x gain_target / delta), limited to 1 ... 63
+
+With gain_target = 128 and delta = 64 this gives 32. A restoring divider
+computes (32 x gain_target + delta) / (2 x delta) in 14 cycles, which rounds
+halves up.
+
+The window is 1024 cycles because the loop-gain budget allows the count error
+of the gain measurement only 0.97 to 1.03. Each count can be off by almost
+one, so delta can be off by up to 2 counts. A band that spans 8% between the
+presets gives a delta of only about 41 counts over 512 cycles, where 2 counts
+are about 5%. Over 1024 cycles delta is about 82 counts and the same error is
+2.4%.
+
+4.4 Lock and loss of lock
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the pump code is set, preset goes low and cp_en high. Lock is declared
+after four consecutive gapless windows of 64 reference cycles that each count
+exactly 64. While lock is declared, any window that does not count exactly 64
+clears lock and restarts the sequence. This catches a loop that slips one
+cycle in several hundred, such as a ring held 0.3% slow with vctrl at its
+limit, which reads 63 in only one window of about five.
+
+A watchdog restarts the sequence if lock is not declared within 16 windows of
+the release. A failed calibration, in the band search or in the gain
+measurement, restarts the sequence in the same way. The restart count is
+cleared when lock is declared, and a loss of lock restarts without adding to
+it. When an attempt fails after three restarts, cal_fail is set and the
+sequencer stops with cp_en low and preset high at the middle level. A failing
+part therefore makes four attempts in all. Lock is never declared while cal_fail
+is set, and cal_fail clears only on reset or on a write to CTRL, MODE,
+BAND_OVR or TRIM.
+
+5. States
+---------
+
+The sequencer has the states in the following table. Its outputs are
+registered from the next state and change on the clock edge that enters the
+state.
+
+==============  ======  =====  =============  ==========================================
+State           band    cp_en  preset, psel   Leaves when
+==============  ======  =====  =============  ==========================================
+DIVIDER_RESET   32      0      1, middle      8 cycles with div_rst high have passed
+IDLE            32      0      1, middle      a register write
+SEARCH          trial   0      1, middle      the sixth window is counted
+BRACKET_LOW     lower   0      1, middle      its window is counted
+BRACKET_HIGH    upper   0      1, middle      its window is counted
+GAIN_LOW        kept    0      1, low         its window is counted
+GAIN_HIGH       kept    0      1, high        its window is counted
+PUMP_CODE       kept    0      1, middle      the divider is done
+TRACK           kept    1      0, middle      lock, or the 16th window without it
+LOCKED          kept    1      0, middle      a window that does not count 64
+FAILED          last    0      1, middle      a register write
+==============  ======  =====  =============  ==========================================
+
+A register write leads from every state to DIVIDER_RESET. A failed
+calibration leaves BRACKET_HIGH or GAIN_HIGH, and the watchdog leaves TRACK,
+for DIVIDER_RESET or, after three restarts, for FAILED.
+
+The following table gives the length of each step in reference cycles. A
+window step holds 16 settle cycles, one cycle to take the start sample, the
+window and one cycle to act on the count. The lock windows follow the
+release with no settle cycles.
+
+=============================  ======  ==========
+Step                           Cycles  Time (us)
+=============================  ======  ==========
+Reset synchroniser             2       0.01
+Divider reset                  8       0.03
+Band search, 6 windows         492     1.97
+Bracketing pair, 2 windows     164     0.66
+Gain, 2 windows                2084    8.34
+Pump code                      15      0.06
+Four lock windows              258     1.03
+Total, reset release to lock   3023    12.09
+=============================  ======  ==========
+
+The shortest time from reset release to lock is therefore 12.1 us, above the
+specification's stretch limit of 10 us for cold start. The two gain windows
+alone take 8.3 us.
+
+6. Verification
+---------------
+
+The logic bench (benches/logic.py) runs the self-checking loop bench
+benches/logic/tb_loop.sv, which closes the real-number model around
+minocta_ctrl with the tt parameter file, and the reset test
+benches/logic/tb_reset.sv in Icarus. The reset test holds rst_n low for four
+reference cycles with every input known, releases it and checks every output
+bit, with reg_rdata read at all eight addresses, both in reset and four cycles
+after the release. It prints the number of bits that were unknown (x or z) at
+either check, and it must print 0. The lint is ``verilator --lint-only -Wall``
+with no waiver other than the unused upper write bits of the register block.
+tests/test_logic_rtl.py runs the lint and the reset test.
+
+The following table lists the cases that the loop bench holds, the first seven
+as they were set before the logic was built. The bench has only the tt
+parameter file, so the cases at the top edge of the fastest band scale its ring
+table until the target lies just inside or just outside band 63, in place of a
+run at ss.
+
+=========================================================  =============================  ================================
+Case                                                       Expected                       Bench case
+=========================================================  =============================  ================================
+Constant 0.3% frequency error after lock                   lock lost, sequence restarts   frequency_error_0p3pct
+Target midway between the two most widely spaced bands     nearer band kept, lock         band_midway
+Target near either band of the widest step                 nearer band kept, lock         band_near_lower,
+                                                                                          band_near_upper
+Target at the top edge of the fastest band                 lock, or cal_fail if outside   top_edge_inside, top_edge_outside
+MODE write in every sequencer state                        sequence restarts              mode_write_* (11 cases)
+Stopped feedback clock                                     count zero, lock lost          stopped_feedback
+Counts stuck at 63 and at 65                               no lock, cal_fail after 3      stuck_63, stuck_65
+Calibration that cannot succeed                            cal_fail, no lock              calibration_impossible,
+                                                                                          calibration_slow_override
+Lock in every mode and at other TRIM codes                 lock, pump code by the rule    lock_mode0 to lock_mode2,
+                                                                                          pump_code_trim200,
+                                                                                          pump_code_trim60
+Band override                                              override band kept, lock       band_override_38
+Phase step of four feedback cycles in lock                 lock lost                      phase_kick
+No lock within 16 windows                                  restart, cal_fail after 3      watchdog
+CTRL enable cleared and set again                          idle outputs, then lock        ctrl_disable
+Bracketing pair with a tie and with either band nearer     tie keeps the higher band      bracket_*
+Pump code exact, rounded, limited at 63 and at 1           icp by the rule                pump_code_*
+Gain counts at 1023/1025 and one count short at each end   lock, or cal_fail              gain_margin_*
+One feedback edge dropped at each cycle of a window        lock lost                      windows_gapless
+Lock while cal_fail is set, lock with vctrl off window     never                          assert_*
+=========================================================  =============================  ================================
+
+The planted fault tests/faults/logic_window_short.patch shortens the
+lock-detect window to 63 cycles, so the feedback counts 63 in every window in
+lock. With it applied to a copy of the repository, the loop bench reported 27
+of its 44 cases as failed.

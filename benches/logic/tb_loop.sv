@@ -669,7 +669,7 @@ module tb_loop;
   // Run
   // ----------------------------------------------------------------------------
 
-  // Cycles after reset release at which each state is entered in mode 0
+  // Write cycles inside each state, taken from the mode 0 lock run
   int search_at, bracket_low_at, bracket_high_at, gain_low_at, gain_high_at;
   int pump_code_at, track_at, locked_at;
 
@@ -685,6 +685,8 @@ module tb_loop;
 
     // Lock in every mode, pump code against the rule
     case_mode_lock(2'd0, 128);
+    // Each bracket window takes 81 cycles (16 settle, 1 start, 64 counted),
+    // so the two bracket states lie 105 and 24 cycles before the low preset
     search_at       = band_changes > 1 ? band_change_cycle[1] + 8 : -1;
     bracket_low_at  = psel_low_cycle - 105;
     bracket_high_at = psel_low_cycle - 24;

@@ -45,8 +45,8 @@ module filter_model #(
     end
     vctrl = (charge + c1 * across) / (c1 + c2);
 
-    // Pump out of compliance at the rails
-    railed = vctrl <= 0.0 || vctrl >= vdd;
+    // Pump out of compliance at the rails, where updates stop until the current changes
+    railed = (vctrl <= 0.0 && flowing < 0.0) || (vctrl >= vdd && flowing > 0.0);
     if (vctrl < 0.0 || vctrl > vdd) begin
       v1 = (charge - c2 * across) / (c1 + c2);
       vctrl = vctrl < 0.0 ? 0.0 : vdd;

@@ -252,5 +252,5 @@ Lock while cal_fail is set, lock with vctrl off window     never                
 
 The planted fault tests/faults/logic_window_short.patch shortens the
 lock-detect window to 63 cycles, so the feedback counts 63 in every window in
-lock. With it applied to a copy of the repository, the loop bench reported 27
-of its 44 cases as failed.
+lock. With it applied to a copy of the repository, the loop bench failed 35 of
+its 44 cases, every case that expects lock among them.

@@ -212,6 +212,33 @@ lower bound. Static phase error is the worst sample: 17.69 ps at tt,
 pump leaks at most 0.57 nA (ss). Each pfdcp deck starts from a supply ramp
 held by .ic (doc/failures/pfdcp-operating-point.rst).
 
+5.4 Control logic and model
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The control logic (rtl/minocta_ctrl.sv, doc/control_logic.rst) is judged by
+the logic bench, which closes the loop around the real-number model in
+Icarus with the RTL as it is. The following table gives its figures and the
+model's lock times.
+
+===================================  ==================  ===================================  ============
+Figure                               Value               Run                                  Limit
+===================================  ==================  ===================================  ============
+Logic bench failures                 0 of 44 cases       logic bench (RTL in the model)       0
+Unknown outputs after reset          0                   logic bench, Icarus reset test       0
+Cold start                           12.09 us            model/run_model.py, model_tt.params  stretch 10
+Relock after a 4-cycle kick          12.34 us            model/run_model.py, model_tt.params  stretch 10
+Mode change                          12.09 us            model/run_model.py, model_tt.params  stretch 10
+===================================  ==================  ===================================  ============
+
+The model's parameters for these times come from tests/cases/model_tt.params,
+whose ring table is typed from the ring bench at tt (32 bands mapped onto the
+even codes of the 64-band logic). They are model figures, not yet fitted at
+every corner by a model bench. The two gain windows of 1024 reference cycles
+take 8.3 us of each time, so the stretch limit is missed by the calibration
+sequence itself. The loop settles in about 0.3 us after the release. With
+the planted fault that shortens the lock window to 63 cycles, 35 of the 44
+cases fail.
+
 6. Jitter budget
 ----------------
 

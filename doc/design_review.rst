@@ -43,8 +43,10 @@ The eleven faults of the first review are listed in the following table.
      - critical
      - 32 bands, both bracketing bands measured and the nearer kept,
        acceptance by bracketing with one count of margin.
-     - Not yet covered: the logic and its bench are not built. The loop bench
-       chooses its band by the same bracketing rule on transistor runs.
+     - logic bench (row logic_bench): cases band_midway, band_near_lower,
+       band_near_upper, bracket_tie_keeps_higher and the exact gain-margin
+       cases. The loop bench chooses its band by the same bracketing rule on
+       transistor runs.
    * - 3
      - With PMOS loads on vctrl alone, the load left strong inversion at the
        top of the window, the band gain varied about 30:1, and a slipping loop
@@ -54,7 +56,8 @@ The eleven faults of the first review are listed in the following table.
        steal, whose gains peak at opposite ends of the window. The fixed part
        sits on vload. Lock is lost on any window that is not exactly 64.
      - ring bench prints each band's gain ratio and reach above and below the
-       middle preset. The logic case is not yet covered.
+       middle preset. The logic bench's frequency_error_0p3pct case covers
+       the loss rule.
    * - 4
      - One trim code per band could not hold bandwidth and margin over
        corners (loop gain 0.45 to 2.06 of nominal).
@@ -96,13 +99,15 @@ The eleven faults of the first review are listed in the following table.
      - major
      - Any write to CTRL, MODE, BAND_OVR or TRIM restarts the sequence, and a
        watchdog restarts it after 16 windows without lock.
-     - Not yet covered: the logic is not built.
+     - logic bench: a MODE write in each of the eleven sequencer states, and
+       the watchdog case.
    * - 10
      - The multi-bit count crossing failed with a slow or stopped feedback
        clock.
      - major
      - Free-running Gray counter sampled through two flip-flops.
-     - Not yet covered: the logic is not built.
+     - logic bench cases stopped_feedback, stuck_63 and stuck_65. The
+       crossing's timing in the flow is not run yet.
    * - 11
      - The divider had no reset and could divide by 4. Its ratio changed
        mid-cycle.
@@ -131,7 +136,9 @@ The three cases of the second review are listed in the following table.
      - major
      - While locked, any single window that is not exactly 64 is a loss of
        lock (doc/control_logic.rst).
-     - Not yet covered: the logic is not built. Listed in signoff/pending.
+     - logic bench case frequency_error_0p3pct (a ring 0.3% slow after
+       lock loses lock and restarts), and the planted fault that shortens
+       the lock window to 63 cycles.
    * - A2
      - The tail-less ring can latch in a common-mode state at power-up, and
        no bench would show it.
@@ -147,11 +154,15 @@ The three cases of the second review are listed in the following table.
      - The gain trim budget omitted the count error of the gain measurement,
        so the product of factors could leave 0.56 to 1.8.
      - major
-     - Count 512 cycles at each preset, presets at fixed fractions of vdd,
+     - Count 1024 cycles at each preset, presets at fixed fractions of vdd,
        and the worst count error included in the bandwidth and margin rows
        (doc/control_logic.rst). The bias block places the presets at 0.32,
        0.50 and 0.68 of vdd.
-     - Not yet covered: the logic and model are not built. Listed in
+     - The logic counts 1024 cycles at each preset, so a count difference
+       of about 82 is known within 2.4% (doc/control_logic.rst). The logic
+       bench checks the acceptance margins and the pump-code rounding. The
+       count error in the model's bandwidth and margin rows is not yet
+       covered, because the model bench is not built. Listed in
        signoff/pending.
 
 1.3 Review of the first loop

@@ -37,12 +37,15 @@ The following table gives the figures of the last whole sign-off run, except whe
 | Static phase error (25 ps) | 20.45 ps at ss, 17.69 tt, 15.73 ff | pfdcp bench, tt, ss and ff, 30 mismatch samples each | schematic | met |
 | Jitter, 10 kHz to 100 MHz (5 ps) | 5.69 ps | noise budget, tt, mode 0 | model estimate from device noise | missed |
 | Crossover and phase margin | 11.3 MHz, 56.7 deg nominal | noise budget, tt, mode 0 | model estimate | model bench not built |
+| Logic bench failures (0) | 0 of 44 cases | logic bench, minocta_ctrl around the real-number model | model with the RTL | met |
+| Unknown outputs after reset (0) | 0 | logic bench, Icarus reset test | RTL | met |
+| Cold start, relock, mode change (stretch 10 us) | 12.09, 12.34, 12.09 us | `model/run_model.py` with tests/cases/model_tt.params (ring table typed from the ring bench at tt) | model with the RTL | stretch missed |
 
-Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons. The control logic (minocta_ctrl), the real-number model and the planted faults are not built yet.
+Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons. The control logic (minocta_ctrl) and its real-number model are built and run in the logic bench. The model bench that fits the model at every corner, three of the four planted faults and the logic's OpenROAD flow are not built yet.
 
 ## Set-up and use
 
-The project needs ngspice 45 with OSDI, xschem, Python 3.11 with NumPy, SciPy, Matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` judges the project: only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
+The project needs ngspice 45 with OSDI, xschem, Icarus Verilog 13, Verilator 5, Python 3.11 with NumPy, SciPy, Matplotlib and pytest, the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command. `signoff` judges the project: only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending.
 
 The main job, the closed loop at the typical corner:
 
@@ -52,7 +55,7 @@ The tests, then the whole sign-off:
 
     make setup check
 
-`.ci/run` installs what is missing and runs the second command. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make budget` (noise budget, writes model/filter.spice and the plots) and `make plots`.
+`.ci/run` installs what is missing and runs the second command. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/), `make logic` (the logic bench) and `make plots`. `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
 
 ## Layout of the repository
 
@@ -61,9 +64,10 @@ The tests, then the whole sign-off:
 | xschem/ | Leaf cells as xschem schematics, the project's ASAP7 device symbols and xschemrc |
 | spice/ | Upper levels as SPICE subcircuits: ring, clockgen (ring, converters, buffers) and core |
 | scripts/netlist.py | Netlisting with the wire loads, into build/spice |
-| benches/ | Command benches: ring, phases, divider, pfdcp, loop |
+| rtl/ | Control logic minocta_ctrl in SystemVerilog |
+| benches/ | Command benches: ring, phases, divider, pfdcp, loop, logic (its testbenches in benches/logic) |
 | minocta/ | Shared bench code: corners and runs, measurements, oscillator runs |
-| model/ | Noise budget and the generated filter values |
+| model/ | Real-number SystemVerilog model of the loop, noise budget and the generated filter values |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet, noise budget, design review, control-logic rules and design failure notes |
-| tests/ | pytest tests of the measurement code; test inputs in tests/cases |
+| tests/ | pytest tests of the measurement code and the logic; test inputs in tests/cases, planted faults in tests/faults |

@@ -399,7 +399,12 @@ def main():
     # Figures
     figures = retimer_figures(spice.read_data(folder / "retimer.dat"), vdd)
     print(f"fastest_band_ghz = {f_fast / 1e9:.4f}")
-    print(f"headroom_pct = {headroom(HEADROOM_PCT, passed):g}")
+    # A divider that fails at the lowest point has no headroom figure, and
+    # its row fails for the missing figure; the start count is still printed.
+    try:
+        print(f"headroom_pct = {headroom(HEADROOM_PCT, passed):g}")
+    except measure.MeasureError as error:
+        print(f"no headroom figure: {error}", file=sys.stderr)
     print(f"wrong_ratio_starts = {wrong}")
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")

@@ -239,6 +239,21 @@ sequence itself. The loop settles in about 0.3 us after the release. With
 the planted fault that shortens the lock window to 63 cycles, 35 of the 44
 cases fail.
 
+5.5 Planted faults
+^^^^^^^^^^^^^^^^^^
+
+Each planted fault is a patch in tests/faults that the sign-off applies to a
+copy of the project, and the row named in the following table must fail on
+that copy. The figures come from one bench run on a patched copy at tt.
+
+==============================  ====================================  ================  ==========================
+Patch                           Slip                                  Row               Figure with the patch
+==============================  ====================================  ================  ==========================
+logic_window_short.patch        Lock window 63 reference cycles       logic_bench       35 of 44 cases fail
+divider_select_swapped.patch    Second select latch wired to sel0     divider_start     11 wrong starts and ratio
+                                                                                        changes
+==============================  ====================================  ================  ==========================
+
 6. Jitter budget
 ----------------
 

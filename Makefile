@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases divider pfdcp loop loop-long budget plots test signoff check clean
+.PHONY: all setup netlist ring phases divider pfdcp loop loop-long model budget plots test signoff check clean
 
 all: netlist test
 
@@ -36,7 +36,7 @@ $(SPICE)/.stamp: $(LEAVES) $(UPPERS) xschem/xschemrc $(wildcard xschem/symbols/*
 
 BENCH_ENV = MINOCTA_CORNER=$(CORNER) $(if $(WIRE_SCALE),MINOCTA_WIRE_SCALE=$(WIRE_SCALE))
 
-ring phases divider pfdcp loop: netlist
+ring phases divider pfdcp loop model: netlist
 	$(BENCH_ENV) $(PYTHON) benches/$@.py | tee build/$@_$(CORNER).log
 
 # The transistor run of the loop bench over 64 cycles, outside sign-off

@@ -70,11 +70,29 @@ def kick_pwl(times, charge, width):
     return " ".join(points)
 
 
+STEP_WIDTH = 20e-12
+
+
+def stepped(initial, steps, width=STEP_WIDTH):
+    """Expression that starts at INITIAL and moves to each (time, level) of STEPS.
+
+    Each move is a tanh edge of WIDTH, because ASAP7 runs can stop with
+    "timestep too small" just after the breakpoint of a PWL corner.
+    """
+    terms = [f"{initial:.6g}"]
+    level = initial
+    for time, target in steps:
+        terms.append(f"{target - level:+.6g}*0.5*(1+tanh((time-{time:.6e})/{width:.3e}))")
+        level = target
+    return "".join(terms)
+
+
 def oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge, width, node, name, saves, load):
     """Clock generator at BAND and VCTRL with current kicks into NODE.
 
     The kick source is present with zero charge in the unkicked run, so both
-    runs share its breakpoints.  LOAD is vload as a fraction of vdd.
+    runs share its breakpoints.  LOAD is vload as a fraction of vdd.  VCTRL
+    and LOAD can also be expressions of time from stepped().
     """
     vdd = corner.vdd
     start = {"xclk.r0": vdd, "xclk.r4": 0.0, "xclk.r2": vdd, "xclk.r6": 0.0}
@@ -86,8 +104,8 @@ def oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge, width, nod
     return f"""* clock generator with charge kicks, band {band}
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
-Vvctrl vctrl 0 {vctrl:.6g}
-Evload vload 0 vdd 0 {load:.6g}
+{_level_source("vctrl", vctrl)}
+{_level_source("vload", load, "v(vdd)*")}
 {ringsim.band_sources(corner, band)}
 Xclk vctrl vload band4 band3 band2 band1 band0 {phases} {taps} vdd 0 clockgen
 {loads}
@@ -102,6 +120,14 @@ wrdata {name}.dat {vectors}
 .endc
 .end
 """
+
+
+def _level_source(net, level, scale=""):
+    if isinstance(level, str):
+        return f"B{net} {net} 0 v={scale}({level})"
+    if scale:
+        return f"E{net} {net} 0 vdd 0 {level:.6g}"
+    return f"V{net} {net} 0 {level:.6g}"
 
 
 # ------------------------------------------------------------------------------
@@ -187,14 +213,15 @@ def read_capacitance(path):
 PUMP_CODE = (1, 0, 0, 0, 0, 0)
 
 
-def pump_deck(corner, folder, vctrl, filter_r, up, dn, analysis, name):
+def pump_deck(corner, folder, vctrl, filter_r, up, dn, analysis, name, code=PUMP_CODE):
     """Pump, follower and bias with vctrl held; UP and DN are static levels.
 
-    ANALYSIS is "op" (writes the held source's current) or "noise" (the
-    pump's output current noise, then the noise of bias's vload).
+    ANALYSIS is "op" (writes the held source's current and the bias outputs)
+    or "noise" (the pump's output current noise, then the noise of bias's
+    vload).  CODE lists icp5 first.
     """
     vdd = corner.vdd
-    bits = " ".join("vdd" if bit else "0" for bit in PUMP_CODE)
+    bits = " ".join("vdd" if bit else "0" for bit in code)
     lines = [
         "* charge pump with static steering",
         spice.includes(folder, corner),
@@ -215,7 +242,8 @@ def pump_deck(corner, folder, vctrl, filter_r, up, dn, analysis, name):
         lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale}}")
     control = ["set wr_singlescale", "set wr_vecnames"]
     if analysis == "op":
-        control += ["op", "let current = i(Vsense_vctrl)", f"wrdata {name}.dat current"]
+        control += ["op", "let current = i(Vsense_vctrl)", f"wrdata {name}.dat current",
+                    f"wrdata {name}_bias.dat v(vload) v(vp0) v(vp1) v(vp2)"]
     elif analysis == "noise":
         control.append(_noise_control("vctrl", 1, f"{name}.dat"))
         control += [f"noise v(vload) vvctrl {NOISE_SWEEP}", "setplot noise3",

@@ -79,6 +79,24 @@ def zero_offset(offsets, charges):
     return float(offsets[k] - charges[k] * (offsets[k + 1] - offsets[k]) / (charges[k + 1] - charges[k]))
 
 
+def line_zero(offsets, charges):
+    """Offset at which the least-squares line through the charges is zero.
+
+    Unlike zero_offset, the zero may lie outside the offsets, because the
+    charge of a pump with both branches on is linear on both sides of it.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 2 or offsets.shape != charges.shape or np.unique(offsets).size < 2:
+        raise MeasureError("need two or more distinct offsets with one charge each")
+    if not np.all(np.isfinite(charges)):
+        raise MeasureError("charge holds a non-finite value")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if slope == 0:
+        raise MeasureError("charge does not change with the offset")
+    return float(-intercept / slope)
+
+
 def worst_deviation(values, nominal):
     """Largest |value / nominal - 1| of a set of values."""
     values = np.asarray(values, dtype=float)

@@ -133,6 +133,23 @@ def fastest_frequency(corner, folder):
     return tuning_curve(corner, folder, BANDS - 1, [low])[0]
 
 
+def segment_frequencies(time, diff, windows):
+    """Frequency in each (start, end) window from rising zero crossings of DIFF.
+
+    A window needs three crossings, two whole periods, to count.
+    """
+    edges = measure.crossings(time, diff, 0.0, "rise")
+    freqs = []
+    for start, end in windows:
+        if not start < end:
+            raise measure.MeasureError(f"window {start:.4g}..{end:.4g} s is empty")
+        inside = edges[(edges >= start) & (edges <= end)]
+        if inside.size < 3:
+            raise measure.MeasureError(f"{inside.size} edges in {start * 1e9:.3f}..{end * 1e9:.3f} ns")
+        freqs.append(measure.mean_frequency(inside))
+    return freqs
+
+
 def band_for(curves, target, corner):
     """The band whose frequency at the middle preset lies nearest TARGET.
 

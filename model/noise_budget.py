@@ -243,48 +243,10 @@ def ring_runs(corner, folder, osc, target):
     isf_phases, isf = phasenoise.isf_from_edges(plain_edges, kicked_edges, kicks, measured_period,
                                                 charge, q_max, KICK_SETTLE * measured_period)
 
-    # Bias points of one cycle
     origin = plain_edges[plain_edges > kicks[KICKS // 2]][0]
-    instants = origin + measured_period * np.arange(NOISE_POINTS) / NOISE_POINTS
-    noise_phases = 2 * np.pi * np.arange(NOISE_POINTS) / NOISE_POINTS
-    decks = {}
-    for index, instant in enumerate(instants):
-        levels = {}
-        for name in noisesim.RING_NODES:
-            levels[name] = float(np.interp(instant, plain["time"], plain[f"v({noisesim.ring_node(name)})"]))
-        for full, local in zip(noisesim.all_bank_nodes(), noisesim.all_bank_nodes("xring")):
-            levels[local] = float(np.interp(instant, plain["time"], plain[f"v({full})"]))
-        name = f"held{index:02d}"
-        decks[name] = noisesim.held_ring_deck(corner, folder, band, vctrl, load, levels, name)
-    places = run_all(folder, decks)
-    floors = np.zeros((len(noisesim.RING_NODES), NOISE_POINTS))
-    flickers = np.zeros_like(floors)
-    for index in range(NOISE_POINTS):
-        for row, name in enumerate(noisesim.RING_NODES):
-            freq, density = noisesim.noise_table(places[f"held{index:02d}"] / f"held{index:02d}_{name}.dat")
-            keep = freq <= RING_FIT_MAX
-            floors[row, index], flickers[row, index] = phasenoise.fit_flicker(freq[keep], density[keep])
-    if not np.any(flickers > 0):
-        note("the models give no flicker noise at any ring node")
-    else:
-        corners = flickers / floors
-        note(f"ring node flicker corners {corners.min() / 1e3:.3g} kHz to {corners.max() / 1e6:.3g} MHz, "
-             f"median {np.median(corners) / 1e6:.3g} MHz")
-
-    # Node k's Gamma is r0's delayed by its measured lag behind r0
-    cycle = (plain["time"] > origin - 2 * measured_period) & (plain["time"] < origin + 2 * measured_period)
-    zero = measure.crossings(plain["time"][cycle], plain["v(xclk.r0)"][cycle], vdd / 2, "rise")
-    if zero.size == 0:
-        raise measure.MeasureError("r0 does not rise near the noise cycle")
-    shifts = []
-    for name in noisesim.RING_NODES:
-        rises = measure.crossings(plain["time"][cycle], plain[f"v({noisesim.ring_node(name)})"][cycle],
-                                  vdd / 2, "rise")
-        if rises.size == 0:
-            raise measure.MeasureError(f"{name} does not rise near the noise cycle")
-        lag = (rises - zero[0]) % measured_period
-        shifts.append(float(2 * np.pi * lag.min() / measured_period))
-    note("node lags behind r0 (deg): " + " ".join(f"{np.degrees(v):.1f}" for v in shifts))
+    noise_phases, floors, flickers = held_noise(corner, folder, band, vctrl, load, plain, origin,
+                                                measured_period)
+    shifts = node_shifts(plain, origin, measured_period, vdd)
     c2, c3, per_node = phasenoise.ring_coefficients(isf_phases, isf, noise_phases, floors, flickers,
                                                     shifts, q_max)
     swing = plain["v(xclk.r0)"][plain["time"] > WARMUP * period]
@@ -298,6 +260,58 @@ def ring_runs(corner, folder, osc, target):
         "runs": {"capacitance": "ring_cap", "plain": "ring_plain", "kicked": "ring_kicked",
                  "held": f"held00..held{NOISE_POINTS - 1:02d}"},
     }
+
+
+def held_noise(corner, folder, band, vctrl, load, data, origin, period, points=NOISE_POINTS):
+    """Floor and flicker of each ring node's noise at POINTS instants of the
+    cycle that starts at ORIGIN in the transient DATA."""
+    instants = origin + period * np.arange(points) / points
+    noise_phases = 2 * np.pi * np.arange(points) / points
+    decks = {}
+    for index, instant in enumerate(instants):
+        levels = {}
+        for name in noisesim.RING_NODES:
+            levels[name] = float(np.interp(instant, data["time"], data[f"v({noisesim.ring_node(name)})"]))
+        for full, local in zip(noisesim.all_bank_nodes(), noisesim.all_bank_nodes("xring")):
+            levels[local] = float(np.interp(instant, data["time"], data[f"v({full})"]))
+        name = f"held{index:02d}"
+        decks[name] = noisesim.held_ring_deck(corner, folder, band, vctrl, load, levels, name)
+    places = run_all(folder, decks)
+    floors = np.zeros((len(noisesim.RING_NODES), points))
+    flickers = np.zeros_like(floors)
+    for index in range(points):
+        for row, name in enumerate(noisesim.RING_NODES):
+            freq, density = noisesim.noise_table(places[f"held{index:02d}"] / f"held{index:02d}_{name}.dat")
+            keep = freq <= RING_FIT_MAX
+            floors[row, index], flickers[row, index] = phasenoise.fit_flicker(freq[keep], density[keep])
+    if not np.any(flickers > 0):
+        note("the models give no flicker noise at any ring node")
+    else:
+        corners = flickers / floors
+        note(f"ring node flicker corners {corners.min() / 1e3:.3g} kHz to {corners.max() / 1e6:.3g} MHz, "
+             f"median {np.median(corners) / 1e6:.3g} MHz")
+    return noise_phases, floors, flickers
+
+
+def node_shifts(data, origin, period, vdd):
+    """Lag of each ring node behind r0 in radians, near ORIGIN.
+
+    Node k's Gamma is r0's delayed by this lag.
+    """
+    cycle = (data["time"] > origin - 2 * period) & (data["time"] < origin + 2 * period)
+    zero = measure.crossings(data["time"][cycle], data["v(xclk.r0)"][cycle], vdd / 2, "rise")
+    if zero.size == 0:
+        raise measure.MeasureError("r0 does not rise near the noise cycle")
+    shifts = []
+    for name in noisesim.RING_NODES:
+        rises = measure.crossings(data["time"][cycle], data[f"v({noisesim.ring_node(name)})"][cycle],
+                                  vdd / 2, "rise")
+        if rises.size == 0:
+            raise measure.MeasureError(f"{name} does not rise near the noise cycle")
+        lag = (rises - zero[0]) % period
+        shifts.append(float(2 * np.pi * lag.min() / period))
+    note("node lags behind r0 (deg): " + " ".join(f"{np.degrees(v):.1f}" for v in shifts))
+    return shifts
 
 
 def ring_frequencies(corner, folder, band, target, settings):
@@ -379,13 +393,13 @@ def pump_noise_at(table, icp):
     return float(floor), float(flicker)
 
 
-def front_end_runs(corner, folder, vctrl, icp):
+def front_end_runs(corner, folder, vctrl, icp, filter_r=PLANNED_R):
     """On-time of both pump branches in lock, loop delay and PFD edge rates."""
     offsets = [0.0, 0.0, 100e-12, 100e-12]
     nodes = (["xra_a.mid", "ref_a"]
              + [f"xpfd_a.{n}" for n in subckt_nodes("pfd", gates_only=True)[1] if n.endswith("_up")]
              + ["up_a"])
-    deck, ref, stop = noisesim.front_end_deck(corner, folder, vctrl, PLANNED_R, offsets, "front_end",
+    deck, ref, stop = noisesim.front_end_deck(corner, folder, vctrl, filter_r, offsets, "front_end",
                                               [n for n in nodes if n not in ("ref_a", "up_a")])
     spice.run(deck, folder, "front_end", stop)
     data = spice.read_data(folder / "front_end.dat")

@@ -1,0 +1,686 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py   Block measurements, trim and noise budget in every mode
+# ==============================================================================
+
+import argparse
+import concurrent.futures
+import pathlib
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+
+import noise_budget as budget  # noqa: E402
+from minocta import (calibration, loopmodel, measure, modelfile, noisesim, phasenoise,  # noqa: E402
+                     pump, ringsim, spice)
+
+MODES = {0: 16, 1: 14, 2: 12}
+F_REF = calibration.F_REF
+FC_LIMITS = (6e6, 20e6)
+MARGIN_MIN = 55.0
+NOMINAL_WINDOW = (7.75e6, 8.75e6)
+RUN_MODEL = ROOT / "model" / "run_model.py"
+MODEL_FIGURES = ("cold_start_us", "relock_us", "mode_change_us")
+
+# Stepped oscillator runs, in periods of the guessed frequency
+START_PERIODS = 1.0
+SETTLE_PERIODS = 0.8
+SEGMENT_PERIODS = 3.9
+SLOPE_STEP = 0.02                       # V of vctrl either side of lock
+LOAD_STEP = 0.01                        # V of vload either side
+
+# Kicks for the impulse sensitivity, in mode 0 only
+KICKS = 10
+KICK_SPACING = 4
+KICK_SETTLE = 2
+KICK_WARMUP = 1
+
+PUMP_CODES = (8, 16, 32, 63)
+WORKERS = 2
+
+
+def note(text):
+    print(f"* {text}", flush=True)
+
+
+# ------------------------------------------------------------------------------
+# Stepped oscillator runs
+# ------------------------------------------------------------------------------
+
+def segment_plan(settings, guess, hold=0.0):
+    """Step times, measuring windows and stop time of a stepped run."""
+    period = 1 / guess
+    starts = [0.0] + [(START_PERIODS + k * SEGMENT_PERIODS) * period for k in range(1, len(settings))]
+    ends = [(START_PERIODS + (k + 1) * SEGMENT_PERIODS) * period for k in range(len(settings))]
+    windows = [(end - (SEGMENT_PERIODS - SETTLE_PERIODS) * period, end) for end in ends]
+    return starts, windows, ends[-1] + hold * period
+
+
+def stepped_run(corner, folder, name, band, settings, guess, hold=0.0, kicks=None, saves=()):
+    """Frequency at each (vctrl, vload fraction) of SETTINGS, one run.
+
+    GUESS must not lie above the slowest setting's frequency.  KICKS is
+    (times, charge) for kicks into r0 during the HOLD periods after the
+    last setting, given in periods from the start of the hold.  A run too
+    short for its band is repeated once at half the guess.
+    """
+    place = folder / name
+    place.mkdir(exist_ok=True)
+    for attempt in range(2):
+        starts, windows, stop = segment_plan(settings, guess, hold)
+        vctrl = noisesim.stepped(settings[0][0], list(zip(starts[1:], [s[0] for s in settings[1:]])))
+        load = noisesim.stepped(settings[0][1], list(zip(starts[1:], [s[1] for s in settings[1:]])))
+        hold_start = windows[-1][1]
+        settled = windows[-1][0]
+        times, charge = [2 * stop], 0.0
+        if kicks is not None:
+            times = [hold_start + t / guess for t in kicks[0]]
+            charge = kicks[1]
+        vectors = [noisesim.ring_node("r0"), noisesim.ring_node("r4"), *saves]
+        deck = noisesim.oscillator_deck(corner, place, band, vctrl, stop, times, charge,
+                                        budget.KICK_WIDTH, noisesim.ring_node("r0"), name,
+                                        list(dict.fromkeys(vectors)), load)
+        spice.run(deck, place, name, stop)
+        data = spice.read_data(place / f"{name}.dat")
+        try:
+            freqs = ringsim.segment_frequencies(data["time"], ring_difference(data), windows)
+            break
+        except measure.MeasureError:
+            if attempt:
+                raise
+            guess /= 2
+    return freqs, {"data": data, "settled": settled, "stop": stop, "kicks": times, "guess": guess}
+
+
+def ring_difference(data):
+    return data[f"v({noisesim.ring_node('r0')})"] - data[f"v({noisesim.ring_node('r4')})"]
+
+
+def parallel(jobs):
+    """Run each (function, args) of JOBS, two at a time; results in order."""
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as workers:
+        futures = [workers.submit(function, *args) for function, args in jobs]
+        return [future.result() for future in futures]
+
+
+# ------------------------------------------------------------------------------
+# Bias, pump and filter
+# ------------------------------------------------------------------------------
+
+def design_filter():
+    """filter_r of the design, from the filter parameters that the decks include."""
+    for line in spice.FILTER.read_text().splitlines():
+        for word in line.split():
+            if word.lower().startswith("filter_r="):
+                return budget.spice_number(word.split("=", 1)[1])
+    raise measure.MeasureError(f"no filter_r in {spice.FILTER}")
+
+
+def code_bits(code):
+    return tuple((code >> bit) & 1 for bit in range(5, -1, -1))
+
+
+def pump_currents(corner, folder, vctrl, codes, filter_r, noise=False):
+    """Sink, source and mean current of each pump code with vctrl held.
+
+    With NOISE, each code's output noise floor and flicker and the noise of
+    bias's vload are added, as model/noise_budget.py tables them.
+    """
+    decks = {}
+    for code in codes:
+        tag = f"code{code:02d}_{vctrl * 1000:.0f}mv"
+        decks[f"{tag}_up"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, True, False, "op",
+                                                f"{tag}_up", code_bits(code))
+        decks[f"{tag}_dn"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, False, True, "op",
+                                                f"{tag}_dn", code_bits(code))
+        if noise:
+            decks[f"{tag}_noise"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, True, True, "noise",
+                                                       f"{tag}_noise", code_bits(code))
+    places = budget.run_all(folder, decks)
+    table, bias = [], None
+    for code in codes:
+        tag = f"code{code:02d}_{vctrl * 1000:.0f}mv"
+        sink = noisesim.read_current(places[f"{tag}_up"] / f"{tag}_up.dat")
+        source = -noisesim.read_current(places[f"{tag}_dn"] / f"{tag}_dn.dat")
+        if sink <= 0 or source <= 0:
+            raise measure.MeasureError(f"code {code}: pump currents {sink:.3g} A, {source:.3g} A "
+                                       "have the wrong sign")
+        row = {"code": code, "sink": sink, "source": source, "icp": (sink + source) / 2,
+               "set_current": (sink + source) / 2}
+        if noise:
+            freq, density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise.dat")
+            keep = freq <= budget.PUMP_FIT_MAX
+            row["floor"], row["flicker"] = phasenoise.fit_flicker(freq[keep], density[keep])
+            load_freq, load_density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise_vload.dat")
+            row["vload_noise"] = (load_freq.tolist(), load_density.tolist())
+        table.append(row)
+        if bias is None:
+            bias = spice.read_data(places[f"{tag}_up"] / f"{tag}_up_bias.dat")
+    return table, {name: float(values[-1]) for name, values in bias.items()}
+
+
+def unit_current(table):
+    """Pump current per code, a least-squares line through the origin."""
+    codes = np.array([row["code"] for row in table], dtype=float)
+    currents = np.array([row["icp"] for row in table])
+    if codes.size < 2 or np.any(currents <= 0):
+        raise measure.MeasureError("need two or more codes with positive currents")
+    return float(np.sum(codes * currents) / np.sum(codes ** 2))
+
+
+def filter_deck(corner, folder, presets, name):
+    vdd = corner.vdd
+    return f"""* loop filter admittance with the preset switch open
+{spice.includes(folder, corner)}
+Vdd vdd 0 {vdd:g}
+Vt vctrl 0 dc {presets[1]:.6g} ac 1
+Vpreset preset 0 0
+Vpsel1 psel1 0 0
+Vpsel0 psel0 0 0
+Vp2 vp2 0 {presets[2]:.6g}
+Vp1 vp1 0 {presets[1]:.6g}
+Vp0 vp0 0 {presets[0]:.6g}
+Xfilter vctrl preset psel1 psel0 vp2 vp1 vp0 vdd 0 loop_filter
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 10 1e4 1e10
+let yre = -real(i(Vt))
+let yim = -imag(i(Vt))
+wrdata {name}.dat yre yim
+.endc
+.end
+"""
+
+
+def fit_filter(freq, admittance):
+    """R, C1, C2 of a series R-C1 branch with C2 across it, from its admittance."""
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if freq.size < 4 or freq.shape != admittance.shape or not np.all(np.isfinite(admittance)):
+        raise measure.MeasureError("need four or more finite admittance points")
+    omega = 2 * np.pi * freq
+    total = float(np.median(admittance.imag[:3] / omega[:3]))
+    high = float(admittance.imag[-1] / omega[-1])
+    if total <= 0 or high <= 0 or high >= total:
+        raise measure.MeasureError("admittance is not that of the loop filter")
+    corner = freq[np.argmax(admittance.real > 0.5 * admittance.real.max())]
+
+    def model(logs):
+        r, c1, c2 = np.exp(logs)
+        s = 1j * omega
+        return s * c2 + s * c1 / (1 + s * r * c1)
+
+    def residual(logs):
+        error = (model(logs) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([1 / (2 * np.pi * corner * (total - high)), total - high, high])
+    fit = least_squares(residual, start)
+    if np.max(np.abs(residual(fit.x))) > 0.02:
+        raise measure.MeasureError("admittance does not fit R with C1 and C2 within 2%")
+    return tuple(float(v) for v in np.exp(fit.x))
+
+
+# ------------------------------------------------------------------------------
+# Oscillator: bands, counts and lock in each mode
+# ------------------------------------------------------------------------------
+
+def predicted(mid, band):
+    """Frequency of BAND at the middle preset, from the bands measured so far."""
+    bands = sorted(mid)
+    return float(np.exp(modelfile._log_line(bands, [mid[b] for b in bands], band)))
+
+
+def search_bands(corner, folder, presets, load):
+    """Middle-preset frequency of the bands the search needs in every mode."""
+    middle = presets[1]
+    mid = {}
+
+    def measure_mid(bands):
+        jobs = []
+        for band in bands:
+            guess = 0.9 * predicted(mid, band) if len(mid) >= 2 else ringsim.rough_frequency(band, corner)
+            jobs.append((stepped_run, (corner, folder, f"mid_b{band:02d}", band, [(middle, load)], guess)))
+        for band, (freqs, _) in zip(bands, parallel(jobs)):
+            mid[band] = freqs[0]
+            note(f"band {band:2d} at {middle:.3f} V: {freqs[0] / 1e9:.4f} GHz")
+
+    measure_mid([ringsim.BANDS // 2, ringsim.BANDS - 1])
+    pairs = {}
+    for _ in range(6):
+        wanted = set()
+        for mode, divide in MODES.items():
+            counts = {b: calibration.count(f, divide, calibration.SEARCH_CYCLES) for b, f in mid.items()}
+            try:
+                pairs[mode] = calibration.bracket(counts)
+                continue
+            except measure.MeasureError:
+                pass
+            target = divide * F_REF
+            guess = max([b for b in range(ringsim.BANDS) if predicted(mid, b) <= target] or [0])
+            guess = min(guess, ringsim.BANDS - 2)
+            missing = {guess, guess + 1} - set(mid)
+            if not missing:
+                lower = max([b for b in mid if counts[b] <= calibration.SEARCH_CYCLES] or [0])
+                missing = {lower + 1} - set(mid)
+            if not missing:
+                raise measure.MeasureError(f"mode {mode}: no band pair brackets the target")
+            wanted |= missing
+        if not wanted:
+            return mid, pairs
+        measure_mid(sorted(wanted))
+    raise measure.MeasureError("band search did not settle")
+
+
+def kept_curves(corner, folder, presets, load, mid, kept):
+    """Frequency of each kept band at the three presets."""
+    levels = list(presets)
+    outer = [presets[0], presets[2]]
+    bands = sorted(set(kept.values()))
+    jobs = []
+    for band in bands:
+        guess = 0.92 * mid[band]
+        jobs.append((stepped_run, (corner, folder, f"curve_b{band:02d}", band, [(v, load) for v in outer], guess)))
+    curves = {}
+    for band, (freqs, _) in zip(bands, parallel(jobs)):
+        curves[band] = dict(zip(outer, freqs))
+        curves[band][presets[1]] = mid[band]
+        note(f"band {band:2d} GHz: " + " ".join(f"{curves[band][v] / 1e9:.4f}" for v in levels))
+    return curves
+
+
+def lock_runs(corner, folder, kept, curves, presets, load, q_max, kicked):
+    """Local gains from vctrl and vload at lock, then a hold at lock.
+
+    The hold of mode KICKED carries the kicks for the impulse sensitivity.
+    """
+    levels = list(presets)
+    jobs, vctrls = [], {}
+    for mode, band in kept.items():
+        target = MODES[mode] * F_REF
+        freqs = [curves[band][v] for v in levels]
+        vctrl = ringsim.vctrl_for(levels, freqs, target)
+        step = LOAD_STEP / corner.vdd
+        settings = [(vctrl - SLOPE_STEP, load), (vctrl + SLOPE_STEP, load), (vctrl, load - step),
+                    (vctrl, load + step), (vctrl, load)]
+        guess = 0.9 * min(target, float(np.interp(vctrl + SLOPE_STEP, levels, freqs)))
+        saves = ([noisesim.ring_node(n) for n in noisesim.RING_NODES] + noisesim.all_bank_nodes())
+        hold, kicks = 0.0, None
+        if mode == kicked:
+            hold = KICK_WARMUP + KICKS * KICK_SPACING + 1
+            times = [KICK_WARMUP + k * KICK_SPACING + k / KICKS for k in range(KICKS)]
+            kicks = (times, budget.KICK_FRACTION * q_max[mode])
+            saves += budget.buffer_path_nodes()
+        vctrls[mode] = vctrl
+        jobs.append((stepped_run, (corner, folder, f"lock_m{mode}", band, settings, guess, hold, kicks, saves)))
+    result = {}
+    for mode, (freqs, run) in zip(kept, parallel(jobs)):
+        vctrl = vctrls[mode]
+        kvco = (freqs[1] - freqs[0]) / (2 * SLOPE_STEP)
+        load_gain = (freqs[3] - freqs[2]) / (2 * LOAD_STEP)
+        if kvco >= 0:
+            raise measure.MeasureError(f"mode {mode}: oscillator gain {kvco:.3g} Hz/V is not negative")
+        result[mode] = {"vctrl": vctrl, "kvco": kvco, "load_gain": load_gain, "frequency": freqs[4], **run}
+        note(f"mode {mode}: band {kept[mode]}, vctrl {vctrl:.4f} V, {freqs[4] / 1e9:.4f} GHz, "
+             f"Kvco {kvco / 1e6:.0f} MHz/V, vload gain {load_gain / 1e6:.0f} MHz/V")
+    return result
+
+
+def ring_capacitance(corner, folder, band, vctrl, load, name):
+    place = folder / name
+    place.mkdir(exist_ok=True)
+    spice.run(noisesim.ring_capacitance_deck(corner, place, band, vctrl, load, name), place, name)
+    return noisesim.read_capacitance(place / f"{name}.dat")
+
+
+def ring_noise(corner, folder, mode, band, lock, load):
+    """Free-running phase noise coefficients of the ring at lock in MODE.
+
+    The impulse sensitivity is measured in mode 0 and used in every mode;
+    the node noise, capacitance and lags are each mode's own.
+    """
+    # Only the settled lock segment, so no lag is read across a step
+    keep = lock["data"]["time"] >= lock["settled"]
+    data = {name: values[keep] for name, values in lock["data"].items()}
+    period = 1 / lock["frequency"]
+    settled = measure.crossings(data["time"], ring_difference(data), 0.0, "rise")
+    if settled.size < 2 or settled[0] + period > lock["stop"]:
+        raise measure.MeasureError(f"mode {mode}: no settled cycle at lock")
+    origin = float(settled[0])
+    place = folder / f"noise_m{mode}"
+    place.mkdir(exist_ok=True)
+    phases, floors, flickers = budget.held_noise(corner, place, band, lock["vctrl"], load, data, origin, period)
+    shifts = budget.node_shifts(data, origin, period, corner.vdd)
+    return {"origin": origin, "noise_phases": phases, "floors": floors, "flickers": flickers, "shifts": shifts}
+
+
+def impulse_sensitivity(lock, q_max):
+    data = lock["data"]
+    period = 1 / lock["frequency"]
+    edges = measure.crossings(data["time"], ring_difference(data), 0.0, "rise")
+    edges = edges[edges > lock["settled"]]
+    charge = budget.KICK_FRACTION * q_max
+    return phasenoise.isf_from_kicked_run(edges, lock["kicks"], charge, q_max, KICK_SETTLE * period)
+
+
+# ------------------------------------------------------------------------------
+# Front end: delay, on-time and static offset
+# ------------------------------------------------------------------------------
+
+def front_end(corner, folder, vctrl, icp, filter_r):
+    front = budget.front_end_runs(corner, folder, vctrl, icp, filter_r)
+    data = front["data"]
+    charges = []
+    for cycle in (1, 2):
+        start = (cycle + 0.25) * pump.REF_PERIOD
+        charges.append(pump.charge(data["time"], data["i(vc_a)"], start, start + pump.REF_PERIOD))
+    front["offset"] = pump.line_zero([0.0, 100e-12], charges)
+    return front
+
+
+# ------------------------------------------------------------------------------
+# Loop after trim
+# ------------------------------------------------------------------------------
+
+def trimmed_loop(mode, counts, icp, unit, kvco, filter_values, delay):
+    """The nominal loop after trim, and the loops of every trim-factor case."""
+    divide = MODES[mode]
+    r, c1, c2 = filter_values
+    _, _, delta, vdd = counts
+    code, exact = calibration.pump_code(delta)
+    slope = calibration.counted_slope(delta, divide, vdd)
+    nominal = loopmodel.Loop(icp, abs(kvco), divide, r, c1, c2, 1 / F_REF, delay)
+    measured = {"local_gain": abs(kvco) / slope, "rounding": code / exact,
+                "count_error": [delta / (delta + 2), delta / (delta - 2)]}
+    ranges = calibration.factor_ranges(measured)
+    cases = [(nominal.crossover(), nominal.phase_margin())]
+    for gain in calibration.gain_cases(ranges):
+        loop = loopmodel.Loop(unit * exact * gain, slope, divide, r, c1, c2, 1 / F_REF, delay)
+        fc = loop.crossover()
+        cases.append((fc, loop.phase_margin(fc)))
+    return nominal, cases, measured, ranges
+
+
+def noise_crossing(loop, ring, pump_table, edges, carrier, temperature, on_fraction, icp):
+    """Nominal crossover where the low-pass sources' jitter meets the ring's at ICP.
+
+    The filter is resized for each crossover with its zero and pole ratio.
+    """
+    grid = np.geomspace(1e6, 60e6, 40)
+    low_pass, ring_part = [], []
+    for fc in grid:
+        sized = loopmodel.Loop.sized(fc, icp, loop.kvco, loop.n, loop.t_ref, loop.delay)
+        part = budget.jitters(budget.source_spectra(sized, ring, pump_table, edges, carrier, temperature,
+                                                    on_fraction), carrier)
+        low_pass.append(part["low_pass"])
+        ring_part.append(part["oscillator"])
+    try:
+        return phasenoise.crossing(grid, np.array(low_pass), np.array(ring_part))
+    except measure.MeasureError:
+        return None
+
+
+def current_for_crossover(loop, crossover):
+    """Pump current at which LOOP, with its filter and gain, crosses at CROSSOVER."""
+    def excess(log_icp):
+        moved = loopmodel.Loop(np.exp(log_icp), loop.kvco, loop.n, loop.r, loop.c1, loop.c2, loop.t_ref,
+                               loop.delay)
+        return np.log(moved.crossover() / crossover)
+    low, high = np.log(loop.icp / 20), np.log(loop.icp * 20)
+    if excess(low) > 0 or excess(high) < 0:
+        raise measure.MeasureError(f"no pump current within 20 times {loop.icp:.3g} A crosses at {crossover:.3g} Hz")
+    return float(np.exp(brentq(excess, low, high, xtol=1e-9)))
+
+
+def current_for(sweep, crossover):
+    """Pump current whose noise crossing lies at CROSSOVER, from (current, crossing) pairs.
+
+    Log interpolation between the two neighbouring pairs that bracket it;
+    None where no pair of the sweep does.
+    """
+    points = sorted((i, fc) for i, fc in sweep if fc is not None)
+    for (i0, f0), (i1, f1) in zip(points, points[1:]):
+        if min(f0, f1) <= crossover <= max(f0, f1):
+            if f0 == f1:
+                return float(i0)
+            fraction = np.log(crossover / f0) / np.log(f1 / f0)
+            return float(np.exp(np.log(i0) + fraction * np.log(i1 / i0)))
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Model bench at one corner")
+    parser.parse_args()
+    started = time.time()
+    corner = spice.corner_from_env()
+    folder = spice.run_dir("model")
+    note(f"corner {corner.name}, wire scale {corner.wire_scale:g}, runs in {folder}")
+    budget.freeze_netlists(folder)
+    filter_r = design_filter()
+
+    # Bias, presets and pump current against code
+    common = folder / "blocks"
+    common.mkdir(exist_ok=True)
+    code_table, bias = pump_currents(corner, common, corner.vdd / 2, PUMP_CODES, filter_r, noise=True)
+    presets = (bias["v(vp0)"], bias["v(vp1)"], bias["v(vp2)"])
+    load = bias["v(vload)"] / corner.vdd
+    unit = unit_current(code_table)
+    note("presets " + " ".join(f"{v:.4f}" for v in presets) + f" V, vload {load:.4f} vdd, "
+         f"pump {unit * 1e6:.4f} uA per code")
+    spice.run(filter_deck(corner, common, presets, "filter"), common, "filter")
+    admittance = spice.read_data(common / "filter.dat")
+    frequency_column = next(iter(admittance))
+    filter_values = fit_filter(admittance[frequency_column], admittance["yre"] + 1j * admittance["yim"])
+    note("filter R {:.4g} ohm, C1 {:.4g} F, C2 {:.4g} F".format(*filter_values))
+
+    # Band search, gain counts and trim code in each mode
+    mid, pairs = search_bands(corner, folder, presets, load)
+    kept = {}
+    counts = {}
+    for mode, divide in MODES.items():
+        search = {b: calibration.count(f, divide, calibration.SEARCH_CYCLES) for b, f in mid.items()}
+        kept[mode] = calibration.keep(search, pairs[mode])
+        note(f"mode {mode}: bands {pairs[mode]} count {[search[b] for b in pairs[mode]]}, band {kept[mode]} kept")
+    curves = kept_curves(corner, folder, presets, load, mid, kept)
+    codes, calibrated, failures = {}, {}, {}
+    for mode, band in kept.items():
+        try:
+            low, high, delta = calibration.gain_counts(curves[band][presets[0]], curves[band][presets[2]],
+                                                       MODES[mode])
+        except measure.MeasureError as error:
+            failures[mode] = str(error)
+            note(f"mode {mode}: {error}")
+            continue
+        calibrated[mode] = band
+        counts[mode] = (low, high, delta, corner.vdd)
+        codes[mode] = calibration.pump_code(delta)[0]
+        note(f"mode {mode}: counts {low} and {high}, difference {delta}, pump code {codes[mode]}")
+    if not calibrated:
+        raise measure.MeasureError("no mode calibrates")
+    first = min(calibrated)
+
+    # Lock point, gains and ring noise
+    q_max = {}
+    caps = parallel([(ring_capacitance, (corner, folder, band, ringsim.vctrl_for(
+        list(presets), [curves[band][v] for v in presets], MODES[mode] * F_REF), load, f"ring_cap_m{mode}"))
+        for mode, band in calibrated.items()])
+    for mode, capacitance in zip(calibrated, caps):
+        q_max[mode] = capacitance * corner.vdd
+    locks = lock_runs(corner, folder, calibrated, curves, presets, load, q_max, first)
+    isf_phases, isf = impulse_sensitivity(locks[first], q_max[first])
+    note(f"Gamma rms {np.sqrt(np.mean(isf ** 2)):.3f}, mean {np.mean(isf):.3f}")
+    rings = {}
+    for mode, band in calibrated.items():
+        held = ring_noise(corner, folder, mode, band, locks[mode], load)
+        c2, c3, _ = phasenoise.ring_coefficients(isf_phases, isf, held["noise_phases"], held["floors"],
+                                                 held["flickers"], held["shifts"], q_max[mode])
+        rings[mode] = {"c2": c2, "c3": c3, "load_gain": locks[mode]["load_gain"]}
+
+    # Pump at each mode's code and lock point, front end, retimer
+    pumps = {}
+    for mode in calibrated:
+        table, _ = pump_currents(corner, common, locks[mode]["vctrl"], [codes[mode]], filter_r, noise=True)
+        pumps[mode] = table
+    icp32 = next(row["icp"] for row in code_table if row["code"] == 32)
+    front = front_end(corner, common, locks[first]["vctrl"], icp32, filter_r)
+    note(f"pump on-time {front['on_time'] * 1e12:.1f} ps, loop delay {front['delay'] * 1e12:.1f} ps, "
+         f"offset {front['offset'] * 1e12:.2f} ps")
+    retimer = budget.retimer_run(corner, common)
+    edges = budget.edge_estimates(corner, common, {"plain": locks[first]["data"],
+                                                   "frequency": locks[first]["frequency"]}, front, retimer)
+
+    # Loop and jitter in each mode
+    on_fraction = front["on_time"] / pump.REF_PERIOD
+    every_case, figures = [], {}
+    for mode in calibrated:
+        icp = pumps[mode][0]["icp"]
+        nominal, cases, measured, ranges = trimmed_loop(mode, counts[mode], icp, unit, locks[mode]["kvco"],
+                                                        filter_values, front["delay"])
+        carrier = MODES[mode] * F_REF
+        spectra = budget.source_spectra(nominal, rings[mode], pumps[mode], edges, carrier, corner.temp,
+                                        on_fraction)
+        jitter = budget.jitters(spectra, carrier)
+        crossing = noise_crossing(nominal, rings[mode], pumps[mode], edges, carrier, corner.temp, on_fraction, icp)
+        currents = [row["icp"] for row in code_table]
+        sweep = [(i, noise_crossing(nominal, rings[mode], code_table, edges, carrier, corner.temp, on_fraction, i))
+                 for i in np.geomspace(min(currents), max(currents), 9)]
+        centre = current_for(sweep, np.sqrt(NOMINAL_WINDOW[0] * NOMINAL_WINDOW[1]))
+        low, high, margin = calibration.worst_figures(cases)
+        every_case += cases
+        figures[mode] = {"jitter": jitter, "crossing": crossing, "nominal": cases[0]}
+        print(f"band_mode{mode} = {kept[mode]}")
+        print(f"icp_code_mode{mode} = {codes[mode]}")
+        print(f"gain_count_difference_mode{mode} = {counts[mode][2]}")
+        print(f"icp_ua_mode{mode} = {icp * 1e6:.3f}")
+        print(f"kvco_local_mhz_per_v_mode{mode} = {abs(locks[mode]['kvco']) / 1e6:.1f}")
+        print(f"local_to_counted_gain_mode{mode} = {measured['local_gain']:.4f}")
+        print(f"code_rounding_mode{mode} = {measured['rounding']:.4f}")
+        print(f"crossover_nominal_mhz_mode{mode} = {cases[0][0] / 1e6:.3f}")
+        centre_fc = np.sqrt(NOMINAL_WINDOW[0] * NOMINAL_WINDOW[1])
+        print(f"icp_for_window_centre_ua_mode{mode} = {current_for_crossover(nominal, centre_fc) * 1e6:.3f}")
+        print(f"phase_margin_nominal_deg_mode{mode} = {cases[0][1]:.2f}")
+        print(f"crossover_low_mhz_mode{mode} = {low / 1e6:.3f}")
+        print(f"crossover_high_mhz_mode{mode} = {high / 1e6:.3f}")
+        print(f"phase_margin_worst_deg_mode{mode} = {margin:.2f}")
+        print(f"jitter_ps_mode{mode} = {jitter['total'] * 1e12:.4f}")
+        if crossing is None:
+            note(f"mode {mode}: the noise crossing lies outside 1 to 60 MHz")
+        else:
+            print(f"noise_crossing_mhz_mode{mode} = {crossing / 1e6:.2f}")
+        note(f"mode {mode} noise crossing against pump current: "
+             + ", ".join(f"{i * 1e6:.1f} uA {'-' if fc is None else f'{fc / 1e6:.1f} MHz'}" for i, fc in sweep))
+        if centre is None:
+            note(f"mode {mode}: no pump current from {min(currents) * 1e6:.1f} to {max(currents) * 1e6:.1f} uA "
+                 f"puts the noise crossing at {np.sqrt(NOMINAL_WINDOW[0] * NOMINAL_WINDOW[1]) / 1e6:.2f} MHz")
+        else:
+            print(f"noise_crossing_icp_ua_mode{mode} = {centre * 1e6:.2f}")
+
+    # Figures over modes and cases, only where every mode calibrates
+    low, high, margin = calibration.worst_figures(every_case)
+    worst = max(calibrated, key=lambda m: figures[m]["jitter"]["total"])
+    jitter = figures[worst]["jitter"]
+    print(f"calibration_failures = {len(failures)}")
+    label = "" if not failures else "_calibrated_modes"
+    print(f"bandwidth_low_mhz{label} = {low / 1e6:.3f}")
+    print(f"bandwidth_high_mhz{label} = {high / 1e6:.3f}")
+    if not failures:
+        bandwidth, side = calibration.nearer_limit(low, high, FC_LIMITS)
+        note(f"bandwidth_mhz is the {side} end, the one nearer its limit")
+        print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
+        print(f"phase_margin_deg = {margin:.2f}")
+    print(f"jitter_worst_mode = {worst}")
+    names = {"ring": "ring", "vload": "vload", "pump": "pump", "reference": "reference",
+             "front_end": "front_end", "retimer": "retimer", "resistor": "filter_resistor", "buffers": "buffers"}
+    for key, name in names.items():
+        print(f"jitter_{name}_ps = {jitter[key] * 1e12:.4f}")
+    print(f"jitter{label}_ps = {jitter['total'] * 1e12:.4f}")
+
+    # Parameter file of the real-number model
+    levels = list(presets)
+    measured_bands = {b: {presets[1]: f} for b, f in mid.items()}
+    for band, curve in curves.items():
+        measured_bands[band].update(curve)
+    table, complete = modelfile.fit_bank(measured_bands, levels, presets[1], ringsim.BANDS)
+    scalars = {"vdd": corner.vdd, "fref_hz": F_REF, "filter_r": filter_values[0],
+               "filter_c1": filter_values[1], "filter_c2": filter_values[2], "icp_unit_a": unit,
+               "pump_offset_s": front["offset"], "pfd_reset_s": front["on_time"],
+               "preset_low_v": presets[0], "preset_mid_v": presets[1], "preset_high_v": presets[2]}
+    notes = [f"Minocta model parameters, corner {corner.name}, wire scale {corner.wire_scale:g}, "
+             "written by benches/model.py",
+             "filter values at this corner from the loop filter's admittance; pump_offset_s is the",
+             "feedback edge delay for zero net pump charge; pfd_reset_s the up and down width in lock",
+             f"ring: {ringsim.BANDS} bands measured as codes 2b; odd codes are the geometric mean of",
+             "their neighbours and code 63 half a step above 62",
+             "bands measured at the middle preset: " + " ".join(str(b) for b in sorted(mid)),
+             "bands measured at every level: " + " ".join(str(b) for b in sorted(complete)),
+             "other points fitted: log frequency between measured bands at the middle preset, and",
+             "each level's ratio to the middle preset between the bands measured there"]
+    params = folder / f"model_{corner.name}.params"
+    modelfile.write(params, scalars, levels, modelfile.codes_from_bands(table), notes)
+    modelfile.read(params)
+    note(f"model parameters in {params}")
+    status = run_model(params)
+    for mode, reason in failures.items():
+        print(f"mode {mode} does not calibrate: {reason}", file=sys.stderr)
+        status = 1
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu_seconds = cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime
+    print(f"cpu_minutes = {cpu_seconds / 60:.2f}")
+    note(f"wall {time.time() - started:.0f} s")
+    return status
+
+
+def run_model(params):
+    """Cold start, relock and mode change of the real-number model with the logic.
+
+    Each figure is the longest over the modes.
+    """
+    if not RUN_MODEL.exists():
+        note(f"no {RUN_MODEL.relative_to(ROOT)}: the model's lock times are not run")
+        return 0
+    longest = {}
+    for mode in MODES:
+        place = params.parent / f"run_model_m{mode}"
+        result = subprocess.run([sys.executable, str(RUN_MODEL), "--params", str(params), "--mode", str(mode),
+                                 "--folder", str(place)], capture_output=True, text=True, check=False)
+        place.mkdir(exist_ok=True)
+        (place / "run_model.log").write_text(result.stdout + result.stderr)
+        found = {}
+        for line in result.stdout.splitlines():
+            words = line.split()
+            if len(words) == 3 and words[0] in MODEL_FIGURES and words[1] == "=":
+                found[words[0]] = float(words[2])
+        if result.returncode != 0 or set(found) != set(MODEL_FIGURES):
+            print(f"model run in mode {mode} failed (exit {result.returncode}), see {place / 'run_model.log'}",
+                  file=sys.stderr)
+            return 1
+        for name, value in found.items():
+            print(f"{name}_mode{mode} = {value:.3f}")
+            longest[name] = max(longest.get(name, 0.0), value)
+    for name in MODEL_FIGURES:
+        print(f"{name} = {longest[name]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError, FileNotFoundError, ValueError,
+            subprocess.TimeoutExpired) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

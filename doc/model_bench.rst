@@ -1,0 +1,124 @@
+.. ==============================================================================
+.. model_bench.rst   Model bench: trim, loop and jitter in every mode
+.. ==============================================================================
+
+1. Model bench
+==============
+
+The model bench, ``benches/model.py``, measures the blocks that the loop
+model needs at one corner, applies the calibration of minocta_ctrl to them,
+and gives the loop bandwidth, phase margin and jitter after trim in modes 0,
+1 and 2. It writes the parameter file of the real-number model and runs the
+model's lock times when ``model/run_model.py`` is present. Under sign-off it
+reads the corner from the SIGNOFF variables and the cells from
+$SIGNOFF_NETLIST, and works only in $SIGNOFF_DIR. By hand, ``make model
+CORNER=tt`` runs it in ``build/runs/model/<corner>``. Every figure comes from
+transistor runs of the present netlists, and nothing is read from an earlier
+run. Any failed run or measurement ends the bench with a non-zero exit.
+
+2. Method
+=========
+
+2.1 Oscillator and calibration
+------------------------------
+
+The presets, vload and the pump current against code come from operating
+points of the pump, follower and bias. Each oscillator run holds the clock
+generator at one band and steps vctrl and vload through a list of settings,
+with tanh edges of 20 ps. Each setting is held for 3.9 periods of a low guess
+of its frequency, and the frequency is read from the last 3.1 periods, so
+every window holds three rising edges of r0 - r4.
+
+Band search is taken from its outcome. For a monotonic bank, the six-step
+search of the logic ends on the fastest band that counts 64 or less in 64
+reference cycles at the middle preset, and measures it with the next band
+up. The bench measures bands 16 and 31 at the middle preset, predicts each
+mode's pair from them, and measures more bands until both bands of every
+pair are known. The band whose count lies nearer 64 is kept, and a tie keeps
+the higher band. The ring has 32 bands, so band b stands for code 2b, and
+the unused half-unit bit does not change the pair.
+
+The kept band is run at the low and high preset. Its counts over 1024
+reference cycles give the difference delta and the pump code
+icp = round(16 gain_target / delta), clamped to 1 to 63, with gain_target
+= 128. Calibration fails, and so does the bench, unless the low-preset count
+is at least 1025 and the high-preset count at most 1023.
+
+The lock vctrl is interpolated from the three preset points. A second run of
+the kept band steps vctrl 20 mV either side of lock, then vload 10 mV either
+side, then holds lock. The steps give the local oscillator gain and the
+ring's gain from vload.
+
+2.2 Noise
+---------
+
+The noise sources are those of ``model/noise_budget.py`` (doc/noise_budget.rst),
+with these differences. The impulse sensitivity is measured once, in mode 0,
+from ten kicks of 2% of q_max spaced four periods apart in the hold at lock.
+Each kick's time shift is taken against the settled edges on both sides of
+it in the same run, so no unkicked run is needed. Modes 1 and 2 use the same
+impulse sensitivity with their own node capacitance, held-node noise and
+node lags. The pump noise is taken at each mode's code and lock vctrl. The
+edge jitter of the converters, buffers, front end and retimer is taken in
+mode 0 and used in every mode.
+
+2.3 Loop after trim
+-------------------
+
+The filter values at the corner are fitted to the admittance of the
+loop_filter cell from 10 kHz to 10 GHz. The loop delay, the pump on-time and
+the static offset come from one transient of the reference buffer, PFD,
+pump, follower and bias. The nominal loop of each mode uses the measured
+pump current at its code, the local gain at lock, the corner's filter, the
+reference sampling and the loop delay.
+
+The worst cases multiply the gain that the trim intends (the unit current
+times the unrounded code, with the counted slope) by every combination of
+the ends of the trim factors in the following table. Where a factor's value
+in this run lies outside its budget, its range is widened to hold it.
+
+==========================================  ==============  ==================================
+Factor                                      Budget          Value in this run
+==========================================  ==============  ==================================
+Local gain against the counted slope        0.90 to 1.10    local gain / counted slope
+Icp R with the bias amplifier's offset      0.95 to 1.05    none (mismatch)
+Pump mirrors                                0.97 to 1.03    none (mismatch)
+Code rounding                               0.985 to 1.015  code / unrounded code
+Count error                                 0.97 to 1.03    delta / (delta +- 2)
+==========================================  ==============  ==================================
+
+The rscale and cscale of the corner are in the measured filter and pump
+current. The bench prints the lowest and highest crossover over every mode
+and case, and gives as ``bandwidth_mhz`` the one nearer its limit of 6 or
+20 MHz in log terms. ``phase_margin_deg`` is the lowest margin, and
+``jitter_ps`` the highest jitter of the three nominal loops, with its
+sources. The noise crossing of each mode is found as in the noise budget,
+with the filter resized for each crossover, and the pump current that puts
+it at 8.23 MHz (the geometric middle of 7.75 to 8.75 MHz) is interpolated
+from a sweep over the measured range of pump currents. The pump current at
+which each mode's nominal loop, with the built filter, would cross at
+8.23 MHz is given as well.
+
+2.4 Parameter file
+------------------
+
+The parameter file ``model_<corner>.params`` in the run folder follows the
+model's format. The ring table gives the 64 codes at the three presets.
+Bands that the bench has not measured are fitted: at the middle preset in
+log frequency between the measured bands, and at the low and high preset as
+a ratio to the middle preset, interpolated between the kept bands and held
+beyond them. Odd codes are the geometric mean of their neighbours and code
+63 lies half a step above code 62. The file's comments list the measured
+bands.
+
+3. Limitations
+==============
+
+- One impulse sensitivity, from mode 0, serves every mode.
+- The converters' and buffers' edge jitter is taken at 4.0 GHz in every mode.
+- The search is taken from its outcome on a monotonic bank, not stepped
+  through.
+- Counts are taken with the first sample at the phase of a feedback edge.
+  The count error of up to one count on each sample is in the count-error
+  factor.
+- The decks still drive vload, as the present ring and bias have it.

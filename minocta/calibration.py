@@ -1,0 +1,136 @@
+# ==============================================================================
+# calibration.py   Band search, gain counts and pump trim of minocta_ctrl
+# ==============================================================================
+"""The logic's counting and trim rules, applied to measured frequencies.
+
+A window count is the number of feedback edges in a window of reference
+cycles.  The Gray counter is sampled on the falling reference edge, so a
+count is the whole number of feedback periods that fit the window; the
+phase of the first sample is taken as zero here and the error of up to one
+count is covered by the count-error factor of the trim.
+"""
+
+import itertools
+
+import numpy as np
+
+from minocta.measure import MeasureError
+
+F_REF = 250e6
+SEARCH_CYCLES = 64
+GAIN_CYCLES = 1024
+GAIN_TARGET = 128
+CODE_LIMITS = (1, 63)
+PRESET_SPAN = 0.36                      # high minus low preset, in vdd
+
+# Trim factors as (low, high), multiplying the loop gain
+TRIM_FACTORS = {
+    "local_gain":   (0.90, 1.10),
+    "bias_offset":  (0.95, 1.05),
+    "pump_mirrors": (0.97, 1.03),
+    "rounding":     (0.985, 1.015),
+    "count_error":  (0.97, 1.03),
+}
+
+
+def count(frequency, divide, cycles, f_ref=F_REF):
+    """Feedback edges of an oscillator at FREQUENCY in CYCLES reference cycles."""
+    if not np.isfinite(frequency) or frequency < 0 or divide <= 0 or cycles <= 0:
+        raise MeasureError(f"no count for {frequency} Hz, N {divide}, {cycles} cycles")
+    return int(np.floor(frequency / divide * cycles / f_ref + 1e-9))
+
+
+def bracket(mid_counts):
+    """Band pair that the binary search leaves for a monotonic bank.
+
+    MID_COUNTS maps band -> count at the middle preset over SEARCH_CYCLES.
+    The search ends on the fastest band that counts SEARCH_CYCLES or less,
+    paired with the next band up.  Returns (lower, upper), or raises when the
+    counts given do not settle the pair.
+    """
+    if not mid_counts:
+        raise MeasureError("no band counts")
+    bands = sorted(mid_counts)
+    counts = [mid_counts[b] for b in bands]
+    if any(later < earlier for earlier, later in zip(counts, counts[1:])):
+        raise MeasureError("band counts do not rise with the band")
+    slow = [b for b in bands if mid_counts[b] <= SEARCH_CYCLES]
+    if not slow:
+        raise MeasureError(f"band {bands[0]} already counts over {SEARCH_CYCLES}")
+    lower = max(slow)
+    if lower + 1 not in mid_counts:
+        raise MeasureError(f"band {lower + 1} not counted")
+    return lower, lower + 1
+
+
+def keep(mid_counts, pair):
+    """The band of PAIR whose count lies nearer the target; a tie keeps the higher."""
+    lower, upper = pair
+    low_distance = abs(mid_counts[lower] - SEARCH_CYCLES)
+    high_distance = abs(mid_counts[upper] - SEARCH_CYCLES)
+    return lower if low_distance < high_distance else upper
+
+
+def gain_counts(f_low_preset, f_high_preset, divide):
+    """Counts over GAIN_CYCLES at the low and high preset, and their difference."""
+    low = count(f_low_preset, divide, GAIN_CYCLES)
+    high = count(f_high_preset, divide, GAIN_CYCLES)
+    if not (high <= GAIN_CYCLES - 1 and low >= GAIN_CYCLES + 1):
+        raise MeasureError(f"calibration fails: counts {low} and {high} do not bracket {GAIN_CYCLES}")
+    return low, high, low - high
+
+
+def pump_code(delta, gain_target=GAIN_TARGET):
+    """icp = round(16 gain_target / delta), clamped to the code range."""
+    if delta <= 0:
+        raise MeasureError(f"gain count difference {delta} is not positive")
+    exact = 16 * gain_target / delta
+    # round half up, as an integer divider with a half-divisor offset does
+    code = int(np.floor(exact + 0.5))
+    return min(max(code, CODE_LIMITS[0]), CODE_LIMITS[1]), exact
+
+
+def counted_slope(delta, divide, vdd):
+    """Oscillator gain magnitude in Hz/V that a count difference stands for."""
+    return delta * divide * F_REF / GAIN_CYCLES / (PRESET_SPAN * vdd)
+
+
+def factor_ranges(measured):
+    """Each trim factor's range, widened to hold its measured value.
+
+    MEASURED maps factor name -> value or list of values found in this run.
+    """
+    ranges = {}
+    for name, (low, high) in TRIM_FACTORS.items():
+        values = np.atleast_1d(np.asarray(measured.get(name, []), dtype=float))
+        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise MeasureError(f"trim factor {name}: bad value {values}")
+        ranges[name] = (min([low, *values]), max([high, *values]))
+    return ranges
+
+
+def gain_cases(ranges):
+    """Loop-gain products of every combination of factor ends."""
+    ends = [ranges[name] for name in TRIM_FACTORS]
+    return sorted({float(np.prod(choice)) for choice in itertools.product(*ends)})
+
+
+def worst_figures(cases):
+    """Lowest and highest crossover and lowest margin over (crossover, margin) CASES."""
+    if not cases:
+        raise MeasureError("no loop cases")
+    crossovers = [c for c, _ in cases]
+    margins = [m for _, m in cases]
+    if not np.all(np.isfinite(crossovers + margins)):
+        raise MeasureError("loop case with a non-finite figure")
+    return min(crossovers), max(crossovers), min(margins)
+
+
+def nearer_limit(low, high, limits):
+    """Of LOW and HIGH, the crossover nearer its limit in log terms, and which."""
+    floor, ceiling = limits
+    if not 0 < low <= high or not 0 < floor < ceiling:
+        raise MeasureError("crossovers and limits must be positive and ordered")
+    if np.log(low / floor) <= np.log(ceiling / high):
+        return low, "low"
+    return high, "high"

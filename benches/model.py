@@ -18,6 +18,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
+# No compiled copies in the source tree
+sys.dont_write_bytecode = True
+
 import noise_budget as budget  # noqa: E402
 from minocta import (calibration, loopmodel, measure, modelfile, noisesim, phasenoise,  # noqa: E402
                      pump, ringsim, spice)
@@ -33,13 +36,13 @@ MODEL_FIGURES = ("cold_start_us", "relock_us", "mode_change_us")
 # Stepped oscillator runs, in periods of the guessed frequency
 START_PERIODS = 1.0
 SETTLE_PERIODS = 0.8
-SEGMENT_PERIODS = 3.9
+SEGMENT_PERIODS = 2.9
 SLOPE_STEP = 0.02                       # V of vctrl either side of lock
 LOAD_STEP = 0.01                        # V of vload either side
 
-# Kicks for the impulse sensitivity, in mode 0 only
-KICKS = 10
-KICK_SPACING = 4
+# Kicks for the impulse sensitivity, in one mode
+KICKS = 16
+KICK_SPACING = 3.25
 KICK_SETTLE = 2
 KICK_WARMUP = 1
 
@@ -69,8 +72,8 @@ def stepped_run(corner, folder, name, band, settings, guess, hold=0.0, kicks=Non
 
     GUESS must not lie above the slowest setting's frequency.  KICKS is
     (times, charge) for kicks into r0 during the HOLD periods after the
-    last setting, given in periods from the start of the hold.  A run too
-    short for its band is repeated once at half the guess.
+    last setting, with times in seconds from the start of the hold.  A run
+    too short for its band is repeated once at half the guess.
     """
     place = folder / name
     place.mkdir(exist_ok=True)
@@ -82,7 +85,7 @@ def stepped_run(corner, folder, name, band, settings, guess, hold=0.0, kicks=Non
         settled = windows[-1][0]
         times, charge = [2 * stop], 0.0
         if kicks is not None:
-            times = [hold_start + t / guess for t in kicks[0]]
+            times = [hold_start + t for t in kicks[0]]
             charge = kicks[1]
         vectors = [noisesim.ring_node("r0"), noisesim.ring_node("r4"), *saves]
         deck = noisesim.oscillator_deck(corner, place, band, vctrl, stop, times, charge,
@@ -237,7 +240,7 @@ def fit_filter(freq, admittance):
 def predicted(mid, band):
     """Frequency of BAND at the middle preset, from the bands measured so far."""
     bands = sorted(mid)
-    return float(np.exp(modelfile._log_line(bands, [mid[b] for b in bands], band)))
+    return float(modelfile.period_line(bands, [mid[b] for b in bands], band))
 
 
 def search_bands(corner, folder, presets, load):
@@ -317,7 +320,8 @@ def lock_runs(corner, folder, kept, curves, presets, load, q_max, kicked):
         hold, kicks = 0.0, None
         if mode == kicked:
             hold = KICK_WARMUP + KICKS * KICK_SPACING + 1
-            times = [KICK_WARMUP + k * KICK_SPACING + k / KICKS for k in range(KICKS)]
+            # evenly over the cycle, at the target period that lock holds within 0.5%
+            times = [(KICK_WARMUP + k * KICK_SPACING + k / KICKS) / target for k in range(KICKS)]
             kicks = (times, budget.KICK_FRACTION * q_max[mode])
             saves += budget.buffer_path_nodes()
         vctrls[mode] = vctrl
@@ -365,11 +369,11 @@ def ring_noise(corner, folder, mode, band, lock, load):
 
 def impulse_sensitivity(lock, q_max):
     data = lock["data"]
-    period = 1 / lock["frequency"]
     edges = measure.crossings(data["time"], ring_difference(data), 0.0, "rise")
     edges = edges[edges > lock["settled"]]
+    period = 1 / measure.mean_frequency(edges[edges < lock["kicks"][0]])
     charge = budget.KICK_FRACTION * q_max
-    return phasenoise.isf_from_kicked_run(edges, lock["kicks"], charge, q_max, KICK_SETTLE * period)
+    return phasenoise.isf_from_kicked_run(edges, lock["kicks"], charge, q_max, KICK_SETTLE * period, period)
 
 
 # ------------------------------------------------------------------------------
@@ -626,8 +630,8 @@ def main():
              "their neighbours and code 63 half a step above 62",
              "bands measured at the middle preset: " + " ".join(str(b) for b in sorted(mid)),
              "bands measured at every level: " + " ".join(str(b) for b in sorted(complete)),
-             "other points fitted: log frequency between measured bands at the middle preset, and",
-             "each level's ratio to the middle preset between the bands measured there"]
+             "other points fitted: period straight in band between measured bands at the middle",
+             "preset, and each level's ratio to the middle preset between the bands measured there"]
     params = folder / f"model_{corner.name}.params"
     modelfile.write(params, scalars, levels, modelfile.codes_from_bands(table), notes)
     modelfile.read(params)

@@ -25,24 +25,30 @@ run. Any failed run or measurement ends the bench with a non-zero exit.
 The presets, vload and the pump current against code come from operating
 points of the pump, follower and bias. Each oscillator run holds the clock
 generator at one band and steps vctrl and vload through a list of settings,
-with tanh edges of 20 ps. Each setting is held for 3.9 periods of a low guess
-of its frequency, and the frequency is read from the last 3.1 periods, so
-every window holds three rising edges of r0 - r4.
+with tanh edges of 20 ps. Each setting is held for 2.9 periods of a low guess
+of its frequency, and the frequency is read from the last 2.1 periods, so
+every window holds at least one whole period between rising edges of
+r0 - r4. The noiseless runs repeat a period within a few femtoseconds, so
+one period is enough.
 
 Band search is taken from its outcome. For a monotonic bank, the six-step
 search of the logic ends on the fastest band that counts 64 or less in 64
 reference cycles at the middle preset, and measures it with the next band
 up. The bench measures bands 16 and 31 at the middle preset, predicts each
-mode's pair from them, and measures more bands until both bands of every
-pair are known. The band whose count lies nearer 64 is kept, and a tie keeps
-the higher band. The ring has 32 bands, so band b stands for code 2b, and
-the unused half-unit bit does not change the pair.
+mode's pair from them with the period straight in the band, and measures
+more bands until both bands of every pair are known. The band whose count
+lies nearer 64 is kept, and a tie keeps the higher band. The ring has 32
+bands, so band b stands for code 2b, and the unused half-unit bit does not
+change the pair.
 
 The kept band is run at the low and high preset. Its counts over 1024
 reference cycles give the difference delta and the pump code
 icp = round(16 gain_target / delta), clamped to 1 to 63, with gain_target
-= 128. Calibration fails, and so does the bench, unless the low-preset count
-is at least 1025 and the high-preset count at most 1023.
+= 128. A mode calibrates only if the low-preset count is at least 1025 and
+the high-preset count at most 1023. Where a mode does not, the bench goes on
+with the other modes and prints their figures, but it leaves out
+``bandwidth_mhz`` and ``phase_margin_deg``, names the jitter
+``jitter_calibrated_modes_ps`` and exits non-zero.
 
 The lock vctrl is interpolated from the three preset points. A second run of
 the kept band steps vctrl 20 mV either side of lock, then vload 10 mV either
@@ -53,14 +59,18 @@ ring's gain from vload.
 ---------
 
 The noise sources are those of ``model/noise_budget.py`` (doc/noise_budget.rst),
-with these differences. The impulse sensitivity is measured once, in mode 0,
-from ten kicks of 2% of q_max spaced four periods apart in the hold at lock.
-Each kick's time shift is taken against the settled edges on both sides of
-it in the same run, so no unkicked run is needed. Modes 1 and 2 use the same
+with these differences. The impulse sensitivity is measured once, in the
+first mode that calibrates (mode 0 where it does), from 16 kicks of 2% of
+q_max in the hold at lock. The kicks lie 3.25 periods apart and step by a
+sixteenth of a cycle, so they sample the cycle evenly. Each kick's time
+shift is the gap between the last edge before it and the first edge two
+periods after it, less whole periods of the settled period measured before
+the first kick. The noiseless run holds its period within a few femtoseconds
+between kicks, so no unkicked run is needed. The other modes use the same
 impulse sensitivity with their own node capacitance, held-node noise and
 node lags. The pump noise is taken at each mode's code and lock vctrl. The
 edge jitter of the converters, buffers, front end and retimer is taken in
-mode 0 and used in every mode.
+the kicked mode and used in every mode.
 
 2.3 Loop after trim
 -------------------
@@ -104,18 +114,26 @@ which each mode's nominal loop, with the built filter, would cross at
 
 The parameter file ``model_<corner>.params`` in the run folder follows the
 model's format. The ring table gives the 64 codes at the three presets.
-Bands that the bench has not measured are fitted: at the middle preset in
-log frequency between the measured bands, and at the low and high preset as
-a ratio to the middle preset, interpolated between the kept bands and held
-beyond them. Odd codes are the geometric mean of their neighbours and code
-63 lies half a step above code 62. The file's comments list the measured
-bands.
+Bands that the bench has not measured are fitted. At the middle preset the
+period is taken as straight in the band between measured bands and beyond
+them, as a bank of switched capacitors makes it. At the low and high preset
+each band takes a ratio to the middle preset, interpolated between the kept
+bands and held beyond them. Odd codes are the geometric mean of their
+neighbours and code 63 lies half a step above code 62. The file's comments
+list the measured bands.
+
+``model/run_model.py`` is run with the file in each mode. Each of
+``cold_start_us``, ``relock_us`` and ``mode_change_us`` is the longest of
+the three modes.
 
 3. Limitations
 ==============
 
-- One impulse sensitivity, from mode 0, serves every mode.
-- The converters' and buffers' edge jitter is taken at 4.0 GHz in every mode.
+- One impulse sensitivity, from one mode, serves every mode. It has 16
+  points over the cycle against 32 in the noise budget, and its narrow peaks
+  make the ring's noise the least certain figure.
+- The converters' and buffers' edge jitter is taken in one mode and used in
+  every mode.
 - The search is taken from its outcome on a monotonic bank, not stepped
   through.
 - Counts are taken with the first sample at the phase of a feedback edge.

@@ -15,26 +15,31 @@ SCALARS = ("vdd", "fref_hz", "filter_r", "filter_c1", "filter_c2", "icp_unit_a",
 # Band table
 # ------------------------------------------------------------------------------
 
-def _log_line(bands, values, at):
-    """log(values) against band, straight between points and beyond the ends."""
+def period_line(bands, freqs, at):
+    """Frequency at band AT, with the period straight between measured bands
+    and beyond the ends, as a bank of switched capacitors gives it."""
     bands = np.asarray(bands, dtype=float)
-    logs = np.log(np.asarray(values, dtype=float))
-    if bands.size == 1:
-        return np.full(np.shape(at), logs[0])
-    inside = np.interp(at, bands, logs)
-    below = logs[0] + (np.asarray(at) - bands[0]) * (logs[1] - logs[0]) / (bands[1] - bands[0])
-    above = logs[-1] + (np.asarray(at) - bands[-1]) * (logs[-1] - logs[-2]) / (bands[-1] - bands[-2])
-    return np.where(at < bands[0], below, np.where(at > bands[-1], above, inside))
+    periods = 1 / np.asarray(freqs, dtype=float)
+    if bands.size < 2 or np.any(np.diff(bands) <= 0):
+        raise MeasureError("need two or more rising bands")
+    at = np.asarray(at, dtype=float)
+    inside = np.interp(at, bands, periods)
+    below = periods[0] + (at - bands[0]) * (periods[1] - periods[0]) / (bands[1] - bands[0])
+    above = periods[-1] + (at - bands[-1]) * (periods[-1] - periods[-2]) / (bands[-1] - bands[-2])
+    period = np.where(at < bands[0], below, np.where(at > bands[-1], above, inside))
+    if np.any(period <= 0):
+        raise MeasureError("the band line runs to a period of zero")
+    return 1 / period
 
 
 def fit_bank(measured, levels, middle, bands):
     """Frequency of every ring band at every level, from the bands measured.
 
     MEASURED maps band -> {level: Hz}.  Every measured band holds MIDDLE.  The
-    middle-level frequency is interpolated in log frequency between measured
-    bands, and each other level as a ratio to the middle level, interpolated
-    between the bands measured there and held beyond them.  Returns an array
-    [band, level] and the set of bands measured at every level.
+    middle-level frequency follows period_line, and each other level a ratio
+    to the middle level, interpolated between the bands measured there and
+    held beyond them.  Returns an array [band, level] and the set of bands
+    measured at every level.
     """
     levels = list(levels)
     if middle not in levels or any(b >= a for a, b in zip(levels[1:], levels)):
@@ -48,7 +53,7 @@ def fit_bank(measured, levels, middle, bands):
     if len(mids) < 2:
         raise MeasureError("need two or more measured bands")
     every = np.arange(bands)
-    at_middle = np.exp(_log_line(mids, [measured[b][middle] for b in mids], every))
+    at_middle = period_line(mids, [measured[b][middle] for b in mids], every)
     table = np.empty((bands, len(levels)))
     for column, level in enumerate(levels):
         known = sorted(b for b in measured if level in measured[b])

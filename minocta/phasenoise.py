@@ -94,21 +94,20 @@ def isf_from_edges(plain_edges, kicked_edges, kicks, period, charge, q_max, sett
     return np.asarray(phases)[order], np.asarray(gammas)[order]
 
 
-def isf_from_kicked_run(edges, kicks, charge, q_max, settle):
+def isf_from_kicked_run(edges, kicks, charge, q_max, settle, period):
     """Gamma at the phase of each kick from the edges of one kicked run.
 
-    Between kicks the run is periodic.  The period on each side of a kick
-    is taken from the settled edges there, and the kick's time shift is the
-    gap between the last edge before it and the first settled edge after
-    it, less the whole periods in between; a positive shift is an advance.
-    Every kick needs two settled edges on each side, and up to three are used.
-    Returns phases in [0, 2 pi) and Gamma, sorted by phase.
+    Between kicks the run is periodic with PERIOD, measured where it has
+    settled before the first kick.  A kick's time shift is the gap between
+    the last edge before it and the first edge SETTLE after it, less the
+    whole periods in between; a positive shift is an advance.  Returns
+    phases in [0, 2 pi) and Gamma, sorted by phase.
     """
     edges = _array(edges, "edges")
     kicks = _array(kicks, "kick times")
     if np.any(np.diff(edges) <= 0) or np.any(np.diff(kicks) <= 0):
         raise MeasureError("edge and kick times must rise")
-    for value, name in ((q_max, "q_max"), (settle, "settle")):
+    for value, name in ((q_max, "q_max"), (settle, "settle"), (period, "period")):
         if not np.isfinite(value) or value <= 0:
             raise MeasureError(f"{name} must be positive")
     if not np.isfinite(charge) or charge == 0:
@@ -117,11 +116,10 @@ def isf_from_kicked_run(edges, kicks, charge, q_max, settle):
     for index, kick in enumerate(kicks):
         start = kicks[index - 1] + settle if index else -np.inf
         end = kicks[index + 1] if index + 1 < kicks.size else np.inf
-        before = edges[(edges >= start) & (edges < kick)][-3:]
-        after = edges[(edges >= kick + settle) & (edges < end)][:3]
-        if before.size < 2 or after.size < 2:
-            raise MeasureError(f"kick {index}: needs two settled edges on each side")
-        period = (before[-1] - before[0] + after[-1] - after[0]) / (before.size - 1 + after.size - 1)
+        before = edges[(edges >= start) & (edges < kick)]
+        after = edges[(edges >= kick + settle) & (edges < end)]
+        if before.size == 0 or after.size == 0:
+            raise MeasureError(f"kick {index}: no settled edge on one side")
         gap = after[0] - before[-1]
         shift = np.round(gap / period) * period - gap
         phases.append(2 * np.pi * ((kick - before[-1]) / period % 1.0))

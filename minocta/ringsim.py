@@ -136,7 +136,7 @@ def fastest_frequency(corner, folder):
 def segment_frequencies(time, diff, windows):
     """Frequency in each (start, end) window from rising zero crossings of DIFF.
 
-    A window needs three crossings, two whole periods, to count.
+    A window needs two crossings, one whole period, to count.
     """
     edges = measure.crossings(time, diff, 0.0, "rise")
     freqs = []
@@ -144,7 +144,7 @@ def segment_frequencies(time, diff, windows):
         if not start < end:
             raise measure.MeasureError(f"window {start:.4g}..{end:.4g} s is empty")
         inside = edges[(edges >= start) & (edges <= end)]
-        if inside.size < 3:
+        if inside.size < 2:
             raise measure.MeasureError(f"{inside.size} edges in {start * 1e9:.3f}..{end * 1e9:.3f} ns")
         freqs.append(measure.mean_frequency(inside))
     return freqs

@@ -145,27 +145,28 @@ def kicked_edges(period, kicks, shifts, count):
 
 def test_isf_of_one_run_recovers_known_shifts_and_sign():
     period, q_max, charge = 250e-12, 4e-15, 0.08e-15
-    kicks = np.array([(4 + 4 * k + (k + 0.5) / 10) * period for k in range(10)])
-    gamma = 0.5 * np.sin(2 * np.pi * np.arange(10) / 10) + 0.1
+    kicks = np.array([(1.5 + 3.25 * k + k / 16) * period for k in range(16)])
+    gamma = 0.5 * np.sin(2 * np.pi * np.arange(16) / 16) + 0.1
     shifts = gamma * period / (2 * np.pi) * charge / q_max
-    edges = kicked_edges(period, kicks, shifts, 50)
-    phases, found = phasenoise.isf_from_kicked_run(edges, kicks, charge, q_max, 2 * period)
+    edges = kicked_edges(period, kicks, shifts, 60)
+    phases, found = phasenoise.isf_from_kicked_run(edges, kicks, charge, q_max, 2 * period, period)
     expected = [2 * np.pi * (kick - edges[edges < kick][-1]) / period for kick in kicks]
-    assert phases == pytest.approx(expected, abs=1e-6)
-    assert np.ptp(np.diff(phases)) < 0.1
-    assert found == pytest.approx(gamma, abs=1e-6)
-    _, negative = phasenoise.isf_from_kicked_run(edges, kicks, -charge, q_max, 2 * period)
-    assert negative == pytest.approx(-gamma, abs=1e-6)
+    assert np.sort(phases) == pytest.approx(np.sort(np.mod(expected, 2 * np.pi)), abs=1e-6)
+    order = np.argsort(np.mod(expected, 2 * np.pi))
+    assert found == pytest.approx(gamma[order], abs=1e-6)
+    _, negative = phasenoise.isf_from_kicked_run(edges, kicks, -charge, q_max, 2 * period, period)
+    assert negative == pytest.approx(-gamma[order], abs=1e-6)
 
 
 def test_isf_of_one_run_needs_settled_edges_on_each_side():
     period = 250e-12
-    kicks = np.array([4 * period, 6 * period])
     edges = np.arange(20) * period
     with pytest.raises(MeasureError):
-        phasenoise.isf_from_kicked_run(edges, kicks, 1e-16, 4e-15, 2 * period)
+        phasenoise.isf_from_kicked_run(edges, np.array([4.5, 5.5]) * period, 1e-16, 4e-15, 2 * period, period)
     with pytest.raises(MeasureError):
-        phasenoise.isf_from_kicked_run(edges[::-1], kicks[:1], 1e-16, 4e-15, 2 * period)
+        phasenoise.isf_from_kicked_run(edges[::-1], np.array([4.5]) * period, 1e-16, 4e-15, 2 * period, period)
+    with pytest.raises(MeasureError):
+        phasenoise.isf_from_kicked_run(edges, np.array([4.5]) * period, 1e-16, 4e-15, 2 * period, 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -180,16 +181,16 @@ def test_segment_frequencies_of_a_stepped_tone():
     assert found[0] == pytest.approx(4e9, rel=1e-3)
     assert found[1] == pytest.approx(3.5e9, rel=1e-3)
     with pytest.raises(MeasureError):
-        ringsim.segment_frequencies(time, np.sin(phase), [(1e-9, 1.3e-9)])
+        ringsim.segment_frequencies(time, np.sin(phase), [(1e-9, 1.2e-9)])
 
 
 def test_segment_plan_gives_each_setting_its_window():
     starts, windows, stop = model.segment_plan([(0.3, 0.15), (0.35, 0.15), (0.4, 0.15)], 4e9, hold=2)
     period = 250e-12
-    assert starts == pytest.approx([0, 4.9 * period, 8.8 * period])
-    assert [w[1] for w in windows] == pytest.approx([4.9 * period, 8.8 * period, 12.7 * period])
-    assert all(end - start == pytest.approx(3.1 * period) for start, end in windows)
-    assert stop == pytest.approx(14.7 * period)
+    assert starts == pytest.approx([0, 3.9 * period, 6.8 * period])
+    assert [w[1] for w in windows] == pytest.approx([3.9 * period, 6.8 * period, 9.7 * period])
+    assert all(end - start == pytest.approx(2.1 * period) for start, end in windows)
+    assert stop == pytest.approx(11.7 * period)
 
 
 def test_stepped_expression_reaches_each_level():
@@ -259,10 +260,20 @@ LEVELS = [0.2, 0.224, 0.35, 0.476, 0.5]
 
 
 def bank(band, level):
-    return 2.0e9 * 1.04 ** band * (1 - 0.4 * (level - 0.35))
+    return 1 / (500e-12 - 12e-12 * band) * (1 - 0.4 * (level - 0.35))
 
 
-def test_bank_fit_is_exact_for_a_geometric_bank():
+def test_period_line_interpolates_and_extends_the_period():
+    assert modelfile.period_line([10, 20], [2e9, 4e9], 15) == pytest.approx(1 / 375e-12)
+    assert modelfile.period_line([10, 20], [2e9, 4e9], 0) == pytest.approx(1 / 750e-12)
+    assert modelfile.period_line([10, 20], [2e9, 4e9], 25) == pytest.approx(8e9)
+    with pytest.raises(MeasureError):
+        modelfile.period_line([10, 20], [2e9, 4e9], 30)
+    with pytest.raises(MeasureError):
+        modelfile.period_line([20, 10], [2e9, 4e9], 15)
+
+
+def test_bank_fit_is_exact_for_a_linear_period_bank():
     measured = {b: {0.35: bank(b, 0.35)} for b in (0, 16, 19, 20, 31)}
     for b in (19, 20):
         measured[b].update({v: bank(b, v) for v in LEVELS})

@@ -126,7 +126,43 @@ list the measured bands.
 ``cold_start_us``, ``relock_us`` and ``mode_change_us`` is the longest of
 the three modes.
 
-3. Limitations
+3. Results
+==========
+
+The following table gives the figures of one run at each corner
+(``make model CORNER=<corner>``, wire scale 1), with the schematic netlists
+of this branch and the filter of ``model/filter.spice``. The crossovers and
+margins are over every calibrated mode and trim case, the jitter is that of
+the worst mode.
+
+===============================  ==========  ===============  ==========
+Figure                           tt          ss               ff
+===============================  ==========  ===============  ==========
+Pump code, modes 0, 1, 2         20, 21, 21  fails, 22, 22    21, 20, 20
+Nominal crossover (MHz)          6.61 to     7.40 to 7.50     6.64 to
+                                 7.64                         8.16
+Crossover, all cases (MHz)       5.97 to     6.00 to 9.04     5.94 to
+                                 9.05                         9.37
+Lowest phase margin (degrees)    56.2        58.3             50.5
+Jitter, worst mode (ps)          7.54 (0)    9.16 (2)         6.19 (1)
+Ring                             5.87        7.81             4.91
+vload                            4.64        4.61             3.69
+Pump                             0.66        0.83             0.52
+Filter resistor                  0.71        0.91             0.52
+Reference                        0.11        0.12             0.12
+Front end                        0.06        0.12             0.04
+Retimer                          0.05        0.10             0.04
+CPU time (minutes)               6.06        5.80             6.93
+===============================  ==========  ===============  ==========
+
+At ss, mode 0 does not calibrate. Bands 25 and 26 count 61 and 67 at the
+middle preset, the tie keeps band 26, and band 26 still runs at 4.049 GHz at
+the high preset (count 1036). The noise crossing lies above 60 MHz in every
+mode at every corner, and no pump current within the measured range moves
+it into 7.75 to 8.75 MHz. CPU time depends on the load of the machine, and
+the three runs shared it with other work.
+
+4. Limitations
 ==============
 
 - One impulse sensitivity, from one mode, serves every mode. It has 16

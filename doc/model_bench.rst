@@ -14,7 +14,8 @@ reads the corner from the SIGNOFF variables and the cells from
 $SIGNOFF_NETLIST, and works only in $SIGNOFF_DIR. By hand, ``make model
 CORNER=tt`` runs it in ``build/runs/model/<corner>``. Every figure comes from
 transistor runs of the present netlists, and nothing is read from an earlier
-run. Any failed run or measurement ends the bench with a non-zero exit.
+run. Any failed run or measurement ends the bench with a non-zero exit,
+except a mode that does not calibrate (section 2.1).
 
 2. Method
 =========
@@ -48,7 +49,8 @@ icp = round(16 gain_target / delta), clamped to 1 to 63, with gain_target
 the high-preset count at most 1023. Where a mode does not, the bench goes on
 with the other modes and prints their figures, but it leaves out
 ``bandwidth_mhz`` and ``phase_margin_deg``, names the jitter
-``jitter_calibrated_modes_ps`` and exits non-zero.
+``jitter_calibrated_modes_ps``. Those rows then fail for the missing
+figure. The bench still exits 0, because no run failed.
 
 The lock vctrl is interpolated from the three preset points. A second run of
 the kept band steps vctrl 20 mV either side of lock, then vload 10 mV either
@@ -131,7 +133,7 @@ the three modes.
 
 The following table gives the figures of one run at each corner
 (``make model CORNER=<corner>``, wire scale 1), with the schematic netlists
-of this branch and the filter of ``model/filter.spice``. The crossovers and
+and the filter of ``model/filter.spice`` as built. The crossovers and
 margins are over every calibrated mode and trim case, the jitter is that of
 the worst mode.
 

@@ -11,7 +11,7 @@ Minocta is an integer-N charge-pump PLL on ASAP7 FinFETs at 0.7 V that generates
 
 ## Results
 
-The following table gives the figures of the last whole sign-off run, except where a row names another run. Each names its run and its source: schematic means the xschem netlists with estimated wire loads (wire_scale 1), doubled wires means wire_scale 2, and model estimate means the noise budget. The transistor loop takes over 30 CPU minutes a corner, so the loop bench uses two runs: a settling run from the 250 ps step with the ring and dividers behavioural, and 32 cycles on transistors started in lock from the end state of a 70 ns pump-off run. The datasheet (doc/datasheet.rst) has the full tables and the CPU time of each bench.
+The following table gives the figures of the last whole sign-off run, except where a row names another run. Each names its run and its source: schematic means the xschem netlists with estimated wire loads (wire_scale 1), doubled wires means wire_scale 2, model estimate means an estimate from device noise (model bench or noise budget), and model means the loop model after trim. The transistor loop takes over 30 CPU minutes a corner, so the loop bench uses two runs: a settling run from the 250 ps step with the ring and dividers behavioural, and 32 cycles on transistors started in lock from the end state of a 70 ns pump-off run. The datasheet (doc/datasheet.rst) has the full tables and the CPU time of each bench.
 
 | Row (limit) | Figure | Run | Source | Status |
 |---|---|---|---|---|
@@ -35,13 +35,14 @@ The following table gives the figures of the last whole sign-off run, except whe
 | Duty cycle (48 to 52%) | 46.1 to 53.0% | phases bench, tt, ss and ff, 30 mismatch samples each | schematic | missed |
 | Duty cycle with doubled wires | 44.3 to 52.3% | phases bench, every corner | doubled wires | missed |
 | Static phase error (25 ps) | 20.45 ps at ss, 17.69 tt, 15.73 ff | pfdcp bench, tt, ss and ff, 30 mismatch samples each | schematic | met |
-| Jitter, 10 kHz to 100 MHz (5 ps) | 5.69 ps | noise budget, tt, mode 0 | model estimate from device noise | missed |
-| Crossover and phase margin | 11.3 MHz, 56.7 deg nominal | noise budget, tt, mode 0 | model estimate | model bench not built |
+| Jitter, 10 kHz to 100 MHz (5 ps) | 7.54 ps tt, 9.16 ss, 6.19 ff (worst mode) | model bench, every corner | model estimate from device noise | missed |
+| Crossover after trim (6 to 20 MHz) | 5.97 to 9.05 MHz tt, 5.94 to 9.37 ff; none at ss (mode 0 does not calibrate) | model bench, every mode and trim case | model | missed |
+| Phase margin after trim (55 deg) | 56.2 deg tt, 50.5 ff; none at ss | model bench, every mode and trim case | model | missed at ff |
 | Logic bench failures (0) | 0 of 44 cases | logic bench, minocta_ctrl around the real-number model | model with the RTL | met |
 | Unknown outputs after reset (0) | 0 | logic bench, Icarus reset test | RTL | met |
-| Cold start, relock, mode change (stretch 10 us) | 12.09, 12.34, 12.09 us | `model/run_model.py` with tests/cases/model_tt.params (ring table typed from the ring bench at tt) | model with the RTL | stretch missed |
+| Cold start, relock, mode change (stretch 10 us) | at most 12.36, 12.60, 12.35 us | model bench, every corner, longest of the three modes | model with the RTL | stretch missed |
 
-Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons. The control logic (minocta_ctrl) and its real-number model are built and run in the logic bench. The model bench that fits the model at every corner, three of the four planted faults and the logic's OpenROAD flow are not built yet.
+Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons. The control logic (minocta_ctrl) and its real-number model are built. The logic bench runs them together, and the model bench fits the model to block runs at every corner (doc/model_bench.rst). The comparison of the model with the transistor loop, two of the four planted faults and the logic's OpenROAD flow are not built yet.
 
 ## Set-up and use
 
@@ -55,7 +56,7 @@ The tests, then the whole sign-off:
 
     make setup check
 
-`.ci/run` installs what is missing and runs the second command. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/), `make logic` (the logic bench) and `make plots`. `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
+`.ci/run` installs what is missing and runs the second command. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/), `make logic` (the logic bench), `make model CORNER=ss` (the model bench) and `make plots`. `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
 
 ## Layout of the repository
 
@@ -65,7 +66,7 @@ The tests, then the whole sign-off:
 | spice/ | Upper levels as SPICE subcircuits: ring, clockgen (ring, converters, buffers) and core |
 | scripts/netlist.py | Netlisting with the wire loads, into build/spice |
 | rtl/ | Control logic minocta_ctrl in SystemVerilog |
-| benches/ | Command benches: ring, phases, divider, pfdcp, loop, logic (its testbenches in benches/logic) |
+| benches/ | Command benches: ring, phases, divider, pfdcp, model, loop, logic (its testbenches in benches/logic) |
 | minocta/ | Shared bench code: corners and runs, measurements, oscillator runs |
 | model/ | Real-number SystemVerilog model of the loop, noise budget and the generated filter values |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |

@@ -287,6 +287,31 @@ the ring's frequency moves 16.8 GHz/V with vload. The budget's repair is a
 ring of about 2 mW with its load gates on vss and no vload net, which is not
 built yet.
 
+The model bench (doc/model_bench.rst) gives the jitter after trim at every
+corner and mode, with the crossover that the trim sets rather than the
+noise budget's. The following table gives its sources in the worst mode of
+each corner, from one run of the bench at each corner (model estimate from
+device noise of the schematic netlists, wire scale 1). The worst case is ss
+in mode 2, at 9.16 ps.
+
+================================  ==========  ==========  ==========
+Source (ps rms)                   tt, mode 0  ss, mode 2  ff, mode 1
+================================  ==========  ==========  ==========
+Ring                              5.87        7.81        4.91
+vload                             4.64        4.61        3.69
+Charge pump, follower and bias    0.66        0.83        0.52
+Filter resistor                   0.71        0.91        0.52
+Reference                         0.11        0.12        0.12
+Reference buffer and PFD          0.06        0.12        0.04
+Retimer                           0.05        0.10        0.04
+Total                             7.54        9.16        6.19
+================================  ==========  ==========  ==========
+
+The bench's ring figure is above the noise budget's at tt because the trim
+sets a lower crossover (6.6 to 7.6 MHz nominal against 11.3 MHz), so more
+of the ring's noise reaches the output. Its impulse sensitivity has 16
+points against the budget's 32.
+
 7. Power
 --------
 

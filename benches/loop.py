@@ -40,7 +40,7 @@ REFERENCE_PROBE = 1e-9
 
 # Nodes that the deck's own sources drive, never restarted by .ic
 DRIVEN = {"vdd", "refsrc", "cp_en", "preset", "psel1", "psel0", "div_rst", "div_sel1",
-          "div_sel0"} | {f"band{bit}" for bit in range(5)} | {f"icp{bit}" for bit in range(6)}
+          "div_sel0"} | {f"band{bit}" for bit in range(ringsim.BAND_BITS)} | {f"icp{bit}" for bit in range(6)}
 
 
 def code_sources(vdd):
@@ -92,8 +92,8 @@ print all > {name}.txt
         if node in driven or "#" in node or node.startswith("i("):
             continue
         start[f"xcore.{node}"] = value
-    if "xcore.vload" not in start:
-        raise measure.MeasureError("bias point run gave no vload")
+    if "xcore.ibias" not in start:
+        raise measure.MeasureError("bias point run gave no ibias")
     return start
 
 
@@ -123,8 +123,8 @@ def core_deck(corner, folder, name, band, stop, initial, restart=False, release=
     """
     vdd = corner.vdd
     bits = []
-    for bit in range(5):
-        bits.append(f"Vband{bit} band{bit} 0 {vdd if (band >> bit) & 1 else 0:g}")
+    for bit, value in enumerate(ringsim.band_bits(band)):
+        bits.append(f"Vband{bit} band{bit} 0 {vdd if value else 0:g}")
     bits.append(code_sources(vdd))
     controls = "\n".join(bits)
     phases = " ".join(f"ph{k}" for k in range(8))
@@ -155,7 +155,7 @@ Vpsel0 psel0 0 0
 Bdiv_rst div_rst 0 v={divider}
 Vdiv_sel1 div_sel1 0 0
 Vdiv_sel0 div_sel0 0 0
-Xcore ref_in band4 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 cp_en
+Xcore ref_in band5 band4 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 cp_en
 + preset psel1 psel0 div_rst div_sel1 div_sel0 {phases} vctrl vdd 0 core
 {loads}
 .ic {initial}
@@ -164,7 +164,7 @@ Xcore ref_in band4 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 cp_en
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.dat v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) v(xcore.vload) i(Vdd)
+wrdata {name}.dat v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) i(Vdd)
 {write}.endc
 .end
 """
@@ -192,7 +192,7 @@ def settled_state(corner, folder, band, vctrl, start):
 def restart_state(vectors):
     """Node voltages for a restart from the final point of a run."""
     state = spice.free_node_voltages(vectors, DRIVEN)
-    for node in ("vctrl", "xcore.xfilter.vz", "xcore.vload"):
+    for node in ("vctrl", "xcore.xfilter.vz"):
         if node not in state:
             raise measure.MeasureError(f"pump-off run gave no {node}")
     return state
@@ -382,8 +382,6 @@ def transistor_run(corner, folder, band, levels, freqs, vctrl, start, cycles):
                      ref_edge=ref_edge - buffer_delay)
     spice.run(deck, folder, "loop", end_time=stop, timeout=3 * 3600)
     data = spice.read_data(folder / "loop.dat")
-    vload = data["v(xcore.vload)"]
-    print(f"* vload moved {(vload[-1] - vload[0]) * 1e6:.1f} uV over the transistor run")
     return figures(data, corner, stop), history(data, corner, ref_edge)
 
 

@@ -28,7 +28,6 @@ from minocta import measure, ringsim, spice  # noqa: E402
 
 TARGET_HZ       = 4.0e9
 SERIALIZER_LOAD = "10f"
-LOAD_FACTOR     = 0.15          # vload as a fraction of vdd, as in the ring bench
 SETTLE_CYCLES   = 20            # nominal start-up, from one differential state
 SAMPLE_CYCLES   = 7             # each sample, from the settled state
 MEASURE_CYCLES  = 4             # last cycles of a sample that are measured
@@ -281,7 +280,7 @@ class Bench:
         return lines
 
     def state_nodes(self):
-        driven = {"vdd", "vconv", "vctrl", "vload", "0"} | {f"band{b}" for b in range(5)}
+        driven = {"vdd", "vconv", "vctrl", "0"} | {f"band{b}" for b in range(ringsim.BAND_BITS)}
         nodes = []
         for line in self.top:
             for node in element_nodes(line):
@@ -326,7 +325,6 @@ class Bench:
 Vdd vdd 0 {{vdd}}
 Vconv vconv 0 {{vdd}}
 Vvctrl vctrl 0 {vctrl:.6g}
-Evload vload 0 vdd 0 {LOAD_FACTOR}
 {ringsim.band_sources(corner, band)}
 {chr(10).join(top)}
 {chr(10).join(loads)}
@@ -383,15 +381,15 @@ def settle(bench, band, vctrl):
 def tune(bench):
     """Band and vctrl for TARGET_HZ from settled runs.
 
-    A five-step binary search on the band at the middle preset, then secant
+    A six-step binary search on the band at the middle preset, then secant
     steps on vctrl inside the control window, moving one band when the window
     edge is reached.
     """
     corner = bench.corner
     low, high = ringsim.window(corner)
     middle = ringsim.presets(corner)[1]
-    band, step = 16, 8
-    for _ in range(5):
+    band, step = ringsim.BANDS // 2, ringsim.BANDS // 4
+    for _ in range(ringsim.BAND_BITS):
         _, frequency = settle(bench, band, middle)
         print(f"* search band {band} vctrl {middle:.4f} V: {frequency / 1e9:.4f} GHz")
         band = min(ringsim.BANDS - 1, band + step) if frequency < TARGET_HZ else max(0, band - step)

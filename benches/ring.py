@@ -4,67 +4,148 @@
 # ==============================================================================
 
 import concurrent.futures
+import json
 import os
 import pathlib
+import resource
 import sys
+
+import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from minocta import measure, ringsim, spice  # noqa: E402
-from minocta.bands import coverage, least_overlap, band_shape  # noqa: E402
+from minocta.bands import band_shape, coverage, least_overlap  # noqa: E402
 
-
-def levels_for(corner):
-    low, high = ringsim.window(corner)
-    middle = ringsim.presets(corner)[1]
-    return [low, middle, high]
-
-
-def curve_job(args):
-    corner, folder, band, levels = args
-    return band, ringsim.tuning_curve(corner, folder, band, levels)
-
-
-def start_job(args):
-    corner, folder, band, vctrl, mode = args
-    return (band, vctrl, mode), ringsim.starts(corner, folder, band, vctrl, mode)
+TARGET = 4.0e9
+ANCHORS = (ringsim.BANDS - 1, ringsim.BANDS // 2 - 1, 0)
+# Bands in one stepped run, and the margin on the period guesses
+CHUNK = 11
+GUESS_MARGIN = 1.1
 
 
 def workers():
+    if "MINOCTA_JOBS" in os.environ:
+        return max(1, int(os.environ["MINOCTA_JOBS"]))
     return max(1, (os.cpu_count() or 1) // 4)
+
+
+def curve_job(args):
+    corner, folder, bands, levels, periods, name = args
+    return ringsim.tuning_curves(corner, folder, bands, levels, periods, name)
+
+
+def start_job(args):
+    corner, folder, band, vctrl, mode, frequency = args
+    return (band, vctrl, mode), ringsim.starts(corner, folder, band, vctrl, mode, frequency)
+
+
+def guessed_periods(anchors, band):
+    """Period guesses of BAND at each level, linear in the band code between anchors."""
+    codes = sorted(anchors)
+    periods = np.array([[1.0 / f for f in anchors[code]] for code in codes])
+    return [GUESS_MARGIN * float(np.interp(band, codes, periods[:, index]))
+            for index in range(periods.shape[1])]
+
+
+def measure_curves(corner, folder, levels, pool):
+    """Tuning curves of every band: anchor bands first, then the rest in chunks."""
+    jobs = []
+    for band in ANCHORS:
+        periods = {band: [1.0 / ringsim.rough_frequency(band, corner)] * len(levels)}
+        jobs.append((corner, folder, [band], levels, periods, f"anchor{band:02d}"))
+    curves = {}
+    for result in pool.map(curve_job, jobs):
+        curves.update(result)
+
+    rest = [band for band in reversed(range(ringsim.BANDS)) if band not in curves]
+    jobs = []
+    for first in range(0, len(rest), CHUNK):
+        bands = rest[first:first + CHUNK]
+        periods = {band: guessed_periods(curves, band) for band in bands}
+        jobs.append((corner, folder, bands, levels, periods, f"bands{bands[0]:02d}"))
+    for result in pool.map(curve_job, jobs):
+        curves.update(result)
+    return curves
+
+
+def preset_figures(curves, corner):
+    """Least overlap between the low and high presets, and the largest step at the middle.
+
+    The step is the frequency change from one band to the next at the middle
+    preset, in % of the narrower of the two bands' spans between the presets.
+    """
+    edges = {band: (freqs[3], freqs[1]) for band, freqs in curves.items()}
+    overlap = least_overlap(edges)
+    worst = 0.0
+    for band in range(ringsim.BANDS - 1):
+        span = min(edges[band][1] - edges[band][0], edges[band + 1][1] - edges[band + 1][0])
+        step = abs(curves[band + 1][2] - curves[band][2])
+        worst = max(worst, 100.0 * step / span)
+    return overlap, worst
+
+
+def lock_point(curves, levels, corner):
+    """Band and vctrl that the calibration picks for 4.0 GHz."""
+    table = {band: (levels, freqs) for band, freqs in curves.items()}
+    band = ringsim.band_for(table, TARGET, corner)
+    return band, ringsim.vctrl_for(levels, curves[band], TARGET)
 
 
 def main():
     corner = spice.corner_from_env()
     folder = spice.run_dir("ring")
-    levels = levels_for(corner)
+    levels = ringsim.levels_for(corner)
 
     # Tuning curves of every band
-    jobs = [(corner, folder, band, levels) for band in range(ringsim.BANDS)]
-    curves = {}
     with concurrent.futures.ProcessPoolExecutor(workers()) as pool:
-        for band, freqs in pool.map(curve_job, jobs):
-            curves[band] = freqs
+        curves = measure_curves(corner, folder, levels, pool)
+    missing = [band for band in range(ringsim.BANDS) if band not in curves]
+    if missing:
+        raise measure.MeasureError(f"no tuning curve for bands {missing}")
 
     edges = {band: (min(f), max(f)) for band, f in curves.items()}
-    low, high = coverage(edges, 4.0e9)
+    low, high = coverage(edges, TARGET)
     print(f"cover_low_ghz = {low / 1e9:.4f}")
     print(f"cover_high_ghz = {high / 1e9:.4f}")
     print(f"band_overlap_pct = {least_overlap(edges):.2f}")
+    overlap, step = preset_figures(curves, corner)
+    print(f"preset_overlap_pct = {overlap:.2f}")
+    print(f"middle_step_pct = {step:.2f}")
+
+    lock_band, lock_vctrl = lock_point(curves, levels, corner)
+    window_low, window_high = ringsim.window(corner)
+    quarter = (window_high - window_low) / 4
+    inside = window_low + quarter <= lock_vctrl <= window_high - quarter
+    print(f"* 4.0 GHz: band {lock_band}, vctrl {lock_vctrl:.4f} V, "
+          f"{'inside' if inside else 'OUTSIDE'} the middle half of the window")
+    print(f"lock_band = {lock_band}")
+    print(f"lock_vctrl = {lock_vctrl:.4f}")
+    print(f"lock_middle_half = {int(inside)}")
+
+    ratios = []
+    volts = ", ".join(f"{v:.3f}" for v in levels)
     for band in range(ringsim.BANDS):
-        shape = band_shape(levels, curves[band], middle_index=1)
-        freqs = " ".join(f"{f / 1e9:.3f}" for f in curves[band])
-        print(f"* band {band:2d} GHz at {', '.join(f'{v:.3f}' for v in levels)} V: {freqs}")
+        shape = band_shape(levels, curves[band], middle_index=2)
+        ratios.append(shape["gain_ratio"])
+        freqs = " ".join(f"{f / 1e9:.4f}" for f in curves[band])
+        print(f"* band {band:2d} GHz at {volts} V: {freqs}")
         print(f"band{band:02d}_gain_ratio = {shape['gain_ratio']:.3f}")
         print(f"band{band:02d}_reach_above_pct = {shape['reach_above_pct']:.2f}")
         print(f"band{band:02d}_reach_below_pct = {shape['reach_below_pct']:.2f}")
+    print(f"gain_ratio_max = {max(ratios):.3f}")
+    summary = {"corner": corner.name, "process": corner.process, "vdd": corner.vdd,
+               "temp": corner.temp, "wire_scale": corner.wire_scale, "levels_v": levels,
+               "bands_hz": {str(band): [float(f) for f in curves[band]] for band in range(ringsim.BANDS)},
+               "lock": {"band": lock_band, "vctrl_v": lock_vctrl}}
+    (folder / "tuning_curves.json").write_text(json.dumps(summary, indent=1) + "\n")
 
     # Start-up from both common-mode states and from a supply ramp
-    preset_low, _, preset_high = ringsim.presets(corner)
-    jobs = [(corner, folder, band, vctrl, mode)
-            for band in (0, ringsim.BANDS - 1)
-            for vctrl in (preset_low, preset_high)
-            for mode in ringsim.START_MODES]
+    jobs = []
+    for band in (0, ringsim.BANDS - 1):
+        for index in (1, 3):
+            for mode in ringsim.START_MODES:
+                jobs.append((corner, folder, band, levels[index], mode, curves[band][index]))
     failures = 0
     with concurrent.futures.ProcessPoolExecutor(workers()) as pool:
         for (band, vctrl, mode), ok in pool.map(start_job, jobs):
@@ -72,6 +153,9 @@ def main():
                   f"{'oscillates' if ok else 'NO OSCILLATION'}")
             failures += 0 if ok else 1
     print(f"start_failures = {failures}")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"* ngspice CPU time {(used.ru_utime + used.ru_stime) / 60:.1f} min")
     return 0
 
 

@@ -13,7 +13,7 @@ import numpy as np
 from minocta import measure, pump, ringsim, spice
 
 STAGES = 4
-BANK_NODES = [f"bank{side}{bit}" for side in "np" for bit in range(5)]
+BANK_NODES = [f"bank{side}{bit}" for side in "np" for bit in range(ringsim.BAND_BITS)]
 RING_NODES = [f"r{k}" for k in range(8)]
 NOISE_SWEEP = "dec 3 1e3 1e10"
 
@@ -70,11 +70,11 @@ def kick_pwl(times, charge, width):
     return " ".join(points)
 
 
-def oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge, width, node, name, saves, load):
+def oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge, width, node, name, saves):
     """Clock generator at BAND and VCTRL with current kicks into NODE.
 
     The kick source is present with zero charge in the unkicked run, so both
-    runs share its breakpoints.  LOAD is vload as a fraction of vdd.
+    runs share its breakpoints.
     """
     vdd = corner.vdd
     start = {"xclk.r0": vdd, "xclk.r4": 0.0, "xclk.r2": vdd, "xclk.r6": 0.0}
@@ -87,9 +87,8 @@ def oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge, width, nod
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
 Vvctrl vctrl 0 {vctrl:.6g}
-Evload vload 0 vdd 0 {load:.6g}
 {ringsim.band_sources(corner, band)}
-Xclk vctrl vload band4 band3 band2 band1 band0 {phases} {taps} vdd 0 clockgen
+Xclk vctrl band5 band4 band3 band2 band1 band0 {phases} {taps} vdd 0 clockgen
 {loads}
 Ikick 0 {node} pwl({kick_pwl(kicks, charge, width)})
 .ic {initial}
@@ -108,22 +107,21 @@ wrdata {name}.dat {vectors}
 # Ring held at one point of its cycle
 # ------------------------------------------------------------------------------
 
-def _ring_fixture(corner, band, vctrl, load, ac=" ac 1"):
+def _ring_fixture(corner, band, vctrl, ac=" ac 1"):
     return (f"Vdd vdd 0 {corner.vdd:g}\n"
             f"Vvctrl vctrl 0 dc {vctrl:.6g}{ac}\n"
-            f"Vvload vload 0 {load * corner.vdd:.6g}\n"
             f"{ringsim.band_sources(corner, band)}\n"
-            f"Xring vctrl vload band4 band3 band2 band1 band0 {' '.join(RING_NODES)} vdd 0 ring\n")
+            f"Xring vctrl band5 band4 band3 band2 band1 band0 {' '.join(RING_NODES)} vdd 0 ring\n")
 
 
-def held_ring_deck(corner, folder, band, vctrl, load, levels, name):
+def held_ring_deck(corner, folder, band, vctrl, levels, name):
     """.noise of the short-circuit current into each ring node at LEVELS.
 
     LEVELS maps every ring node (r0..r7) and every bank node (xring.xstageK.NAME)
     to its voltage.  Writes NAME_<node>.dat for each ring node.
     """
     lines = [f"* ring held at one point of its cycle", spice.includes(folder, corner),
-             _ring_fixture(corner, band, vctrl, load)]
+             _ring_fixture(corner, band, vctrl)]
     for node in RING_NODES:
         lines.append(_sense(node, node, levels[node]))
     for index, node in enumerate(all_bank_nodes("xring")):
@@ -135,7 +133,7 @@ def held_ring_deck(corner, folder, band, vctrl, load, levels, name):
     return "\n".join(lines)
 
 
-def ring_capacitance_deck(corner, folder, band, vctrl, load, name):
+def ring_capacitance_deck(corner, folder, band, vctrl, name):
     """Small-signal capacitance of r0 with every ring node at vdd/2.
 
     Banks switched in are left free, so their capacitors count; banks
@@ -143,7 +141,7 @@ def ring_capacitance_deck(corner, folder, band, vctrl, load, name):
     """
     mid = corner.vdd / 2
     lines = [f"* ring node capacitance at mid-swing", spice.includes(folder, corner),
-             _ring_fixture(corner, band, vctrl, load, ac="")]
+             _ring_fixture(corner, band, vctrl, ac="")]
     for node in RING_NODES:
         lines.append(_sense(node, node, mid, " ac 1" if node == "r0" else ""))
     for index, node in enumerate(all_bank_nodes("xring")):
@@ -191,7 +189,7 @@ def pump_deck(corner, folder, vctrl, filter_r, up, dn, analysis, name):
     """Pump, follower and bias with vctrl held; UP and DN are static levels.
 
     ANALYSIS is "op" (writes the held source's current) or "noise" (the
-    pump's output current noise, then the noise of bias's vload).
+    pump's output current noise).
     """
     vdd = corner.vdd
     bits = " ".join("vdd" if bit else "0" for bit in PUMP_CODE)
@@ -218,8 +216,6 @@ def pump_deck(corner, folder, vctrl, filter_r, up, dn, analysis, name):
         control += ["op", "let current = i(Vsense_vctrl)", f"wrdata {name}.dat current"]
     elif analysis == "noise":
         control.append(_noise_control("vctrl", 1, f"{name}.dat"))
-        control += [f"noise v(vload) vvctrl {NOISE_SWEEP}", "setplot noise3",
-                    f"wrdata {name}_vload.dat onoise_spectrum"]
     else:
         raise ValueError(f"unknown analysis {analysis}")
     lines.append(".control\n" + "\n".join(control) + "\n.endc\n.end\n")

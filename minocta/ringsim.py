@@ -3,20 +3,31 @@
 # ==============================================================================
 """Transient runs of the clock generator (ring, converters, phase buffers).
 
-Every run holds one band at one vctrl level.  Its frequency comes from the
-rising edges of ph0 in the second half of the run.
+One run holds a sequence of bands, each stepped through a list of vctrl
+levels.  The ring settles within half a cycle of a step, so each
+level is held for about one and a quarter cycles, and its frequency is read
+from the rising edges of the eight phases over the last half cycle.
 """
 
 import numpy as np
 
 from minocta import measure, spice
 
-BANDS = 32
-VLOAD_FRACTION = 0.15
+BANDS = 64
+BAND_BITS = 6
 SERIALIZER_LOAD = "10f"
+PHASES = 8
 
-# Cycles of a run at the guessed frequency; the second half is counted
-RUN_CYCLES = 7
+# Hold of each level in periods: settle 5/8, then the reading of 4/8 and its first edge
+LEVEL_HOLD = 1.25
+SETTLE_FRACTION = 0.625
+# Extra hold after the run starts and after a band change, in periods
+START_HOLD = 1.5
+BAND_HOLD = 0.5
+# Step edges of the band and vctrl sources: smooth, so the run has no breakpoint
+EDGE = 3e-12
+# Largest spread of the four phase intervals of one reading
+INTERVAL_SPREAD = 0.01
 
 
 def window(corner):
@@ -29,28 +40,59 @@ def presets(corner):
     return tuple(fraction * corner.vdd for fraction in (0.32, 0.50, 0.68))
 
 
-def band_sources(corner, band):
+def levels_for(corner):
+    """Window ends and the three presets, rising."""
+    low, high = window(corner)
+    return [low, *presets(corner), high]
+
+
+def band_bits(band):
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} out of range")
+    return [(band >> bit) & 1 for bit in range(BAND_BITS)]
+
+
+def band_sources(corner, band):
     lines = []
-    for bit in range(5):
-        level = corner.vdd if (band >> bit) & 1 else 0.0
+    for bit, value in enumerate(band_bits(band)):
+        level = corner.vdd if value else 0.0
         lines.append(f"Vband{bit} band{bit} 0 {level:g}")
     return "\n".join(lines)
 
 
-def clockgen_body(corner, band, vctrl):
-    """vctrl, the vload divider, band bits and the clock generator with its loads."""
-    loads = "\n".join(f"Cph{k} ph{k} 0 {SERIALIZER_LOAD}" for k in range(8))
-    phases = " ".join(f"ph{k}" for k in range(8))
-    taps = " ".join(f"tap{k}" for k in range(8))
-    return f"""Vvctrl vctrl 0 {vctrl:g}
-Rload_top vdd vload 85k
-Rload_bottom vload 0 15k
-Cload vload 0 1p
-{band_sources(corner, band)}
-Xclk vctrl vload band4 band3 band2 band1 band0 {phases} {taps} vdd 0 clockgen
+def stepped_source(name, node, steps):
+    """B source through the (time, value) STEPS, with smooth edges."""
+    first = steps[0][1]
+    terms = [f"{first:.6g}"]
+    for (_, before), (time, after) in zip(steps, steps[1:]):
+        if after != before:
+            terms.append(f"{after - before:+.6g}*0.5*(1+tanh((time-{time:.6e})/{EDGE:.1e}))")
+    return f"B{name} {node} 0 v=" + "".join(terms)
+
+
+def clockgen_load(band_lines, vctrl_line):
+    """Band bits, vctrl and the clock generator with its loads."""
+    loads = "\n".join(f"Cph{k} ph{k} 0 {SERIALIZER_LOAD}" for k in range(PHASES))
+    phases = " ".join(f"ph{k}" for k in range(PHASES))
+    taps = " ".join(f"tap{k}" for k in range(PHASES))
+    bits = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
+    return f"""{vctrl_line}
+{band_lines}
+Xclk vctrl {bits} {phases} {taps} vdd 0 clockgen
 {loads}"""
+
+
+def clockgen_body(corner, band, vctrl):
+    """Fixed band and vctrl, and the clock generator with its loads."""
+    return clockgen_load(band_sources(corner, band), f"Vvctrl vctrl 0 {vctrl:g}")
+
+
+RING_START = {"xclk.r0": 1.0, "xclk.r4": 0.0, "xclk.r2": 1.0, "xclk.r6": 0.0}
+
+
+def ring_start(corner):
+    """.ic of one differential state of the ring, as fractions of vdd."""
+    return ".ic " + " ".join(f"v({node})={value * corner.vdd:g}" for node, value in RING_START.items())
 
 
 def clockgen_deck(corner, folder, band, vctrl, stop, name):
@@ -61,16 +103,12 @@ def clockgen_deck(corner, folder, band, vctrl, stop, name):
     source with corners: ASAP7 runs can stop with "timestep too small" just
     after a breakpoint.
     """
-    vdd = corner.vdd
-    # vload starts settled: its divider and decoupling take about 13 ns
-    start = {"xclk.r0": vdd, "xclk.r4": 0.0, "xclk.r2": vdd, "xclk.r6": 0.0,
-             "vload": VLOAD_FRACTION * vdd}
-    initial = " ".join(f"v({node})={value:g}" for node, value in start.items())
     return f"""* clock generator, band {band}, vctrl {vctrl:.4f} V
 {spice.includes(folder, corner)}
-Vdd vdd 0 {vdd:g}
+Vdd vdd 0 {corner.vdd:g}
 {clockgen_body(corner, band, vctrl)}
-.ic {initial}
+{ring_start(corner)}
+.options klu
 .tran {spice.MAX_STEP} {stop:.4e} 0 {spice.MAX_STEP} uic
 .control
 set wr_singlescale
@@ -82,53 +120,141 @@ wrdata {name}.dat v(ph0) i(Vdd)
 """
 
 
-def settled_frequency(data, corner, stop):
-    """Frequency of ph0 over the second half of a run."""
-    edges = measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2, "rise")
-    inside = edges[edges >= stop / 2]
-    if inside.size < 3:
-        raise measure.MeasureError(f"{inside.size} edges in the second half, no oscillation")
-    return measure.mean_frequency(inside)
+# ------------------------------------------------------------------------------
+# Stepped runs
+# ------------------------------------------------------------------------------
+
+def schedule(bands, levels, periods):
+    """Time plan of a stepped run.
+
+    BANDS are run in order; each band steps through LEVELS, rising for the
+    first band and in the other direction for the next, so a band change
+    never moves vctrl.  PERIODS maps band -> period guess at each level.
+    Returns the points as (band, level index, read start, hold end) and the
+    stop time.
+    """
+    points = []
+    time = 0.0
+    for position, band in enumerate(bands):
+        order = range(len(levels)) if position % 2 == 0 else reversed(range(len(levels)))
+        for step, index in enumerate(order):
+            period = periods[band][index]
+            hold = LEVEL_HOLD * period
+            if step == 0:
+                hold += (START_HOLD if position == 0 else BAND_HOLD) * period
+            start = time + hold - (LEVEL_HOLD - SETTLE_FRACTION) * period
+            points.append((band, index, start, time + hold))
+            time += hold
+    return points, time
+
+
+def stepped_deck(corner, folder, bands, levels, points, stop, name):
+    vdd = corner.vdd
+    vctrl_steps, bit_steps = [], [[] for _ in range(BAND_BITS)]
+    begin = 0.0
+    for band, index, _, end in points:
+        vctrl_steps.append((begin, levels[index]))
+        for bit, value in enumerate(band_bits(band)):
+            bit_steps[bit].append((begin, value * vdd))
+        begin = end
+    band_lines = "\n".join(stepped_source(f"band{bit}", f"band{bit}", steps)
+                           for bit, steps in enumerate(bit_steps))
+    phases = " ".join(f"v(ph{k})" for k in range(PHASES))
+    return f"""* clock generator, bands {' '.join(str(b) for b in bands)}, stepped vctrl
+{spice.includes(folder, corner)}
+Vdd vdd 0 {vdd:g}
+{clockgen_load(band_lines, stepped_source("vctrl", "vctrl", vctrl_steps))}
+{ring_start(corner)}
+.options klu
+.tran {spice.MAX_STEP} {stop:.4e} 0 {spice.MAX_STEP} uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat {phases}
+.endc
+.end
+"""
+
+
+def phase_frequency(time, phases, vdd, start, end):
+    """Frequency from the rising edges of the eight phases between START and END.
+
+    The first five edges after START must come from five successive phases
+    (ph k to ph k+4, modulo eight), whose four intervals are each an eighth
+    of the period in a settled ring.  Their spread must stay within
+    INTERVAL_SPREAD of the mean.
+    """
+    if len(phases) != PHASES:
+        raise measure.MeasureError(f"need {PHASES} phases, got {len(phases)}")
+    edges = []
+    for index, wave in enumerate(phases):
+        for edge in measure.crossings(time, wave, vdd / 2, "rise"):
+            if start <= edge <= end:
+                edges.append((edge, index))
+    edges.sort()
+    if len(edges) < 5:
+        raise measure.MeasureError(f"{len(edges)} phase edges between {start:.4g} and {end:.4g} s")
+    first = edges[:5]
+    order = [index for _, index in first]
+    if any((later - earlier) % PHASES != 1 for earlier, later in zip(order, order[1:])):
+        raise measure.MeasureError(f"phases out of order: {order}")
+    intervals = np.diff([edge for edge, _ in first])
+    mean = intervals.mean()
+    if mean <= 0 or (intervals.max() - intervals.min()) > INTERVAL_SPREAD * mean:
+        raise measure.MeasureError(f"phase intervals not settled: {intervals}")
+    return 1.0 / (PHASES * mean)
+
+
+def stepped_run(corner, folder, bands, levels, periods, name):
+    """Frequencies of BANDS at LEVELS from one run, as band -> list in Hz."""
+    points, stop = schedule(bands, levels, periods)
+    deck = stepped_deck(corner, folder, bands, levels, points, stop, name)
+    spice.run(deck, folder, name, end_time=stop)
+    data = spice.read_data(folder / f"{name}.dat")
+    phases = [data[f"v(ph{k})"] for k in range(PHASES)]
+    result = {band: [None] * len(levels) for band in bands}
+    for band, index, start, end in points:
+        try:
+            result[band][index] = phase_frequency(data["time"], phases, corner.vdd, start, end)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{name}, band {band}, vctrl {levels[index]:.3f} V: {error}")
+    return result
 
 
 # Low guesses of the frequency by process, to size the first run of a band
-PROCESS_GUESS = {"ss": 0.5, "tt": 0.75, "ff": 1.0}
+PROCESS_GUESS = {"ss": 0.5, "tt": 0.8, "ff": 1.1}
 
 
 def rough_frequency(band, corner):
     """A low guess of a band's frequency, to size its first run."""
-    scale = PROCESS_GUESS.get(corner.process, 0.5) / (1 + 0.25 * (corner.wire_scale - 1))
-    return scale * 9.5e9 / (1 + 4.0 * (BANDS - 1 - band) / (BANDS - 1))
+    scale = PROCESS_GUESS.get(corner.process, 0.5) / (1 + 0.1 * (corner.wire_scale - 1))
+    return scale * 7.0e9 / (1 + 3.6 * (BANDS - 1 - band) / (BANDS - 1))
+
+
+def tuning_curves(corner, folder, bands, levels, periods, name):
+    """Frequencies of BANDS at LEVELS, with one longer retry of the whole run.
+
+    PERIODS gives the period guess of each band at each level; a guess that
+    is too short leaves no settled reading, and the retry doubles it.
+    """
+    try:
+        return stepped_run(corner, folder, bands, levels, periods, name)
+    except measure.MeasureError:
+        longer = {band: [2 * p for p in periods[band]] for band in bands}
+        return stepped_run(corner, folder, bands, levels, longer, f"{name}_long")
 
 
 def tuning_curve(corner, folder, band, levels, guess_hz=None):
-    """Frequencies of BAND at each vctrl level, in Hz, one run a level.
-
-    Each run is sized from the frequency of the level before (levels rise, so
-    frequencies fall).  A run too short for the band is repeated once at
-    twice the length.
-    """
+    """Frequencies of BAND at each vctrl level, in Hz, from one run."""
     guess = guess_hz or rough_frequency(band, corner)
-    result = []
-    for index, level in enumerate(levels):
-        name = f"band{band:02d}_{index}"
-        for attempt in range(2):
-            stop = RUN_CYCLES / guess * (2 ** attempt)
-            deck = clockgen_deck(corner, folder, band, level, stop, name)
-            spice.run(deck, folder, name, end_time=stop)
-            data = spice.read_data(folder / f"{name}.dat")
-            try:
-                result.append(settled_frequency(data, corner, stop))
-                break
-            except measure.MeasureError:
-                if attempt:
-                    raise
-        guess = 0.85 * result[-1]
-    return result
+    periods = {band: [1.0 / guess] * len(levels)}
+    name = f"band{band:02d}_{len(levels)}l_{int(levels[0] * 1e4)}"
+    return tuning_curves(corner, folder, [band], list(levels), periods, name)[band]
 
 
 def fastest_frequency(corner, folder):
-    """Highest frequency of the fastest band (band 31 at the low window end)."""
+    """Highest frequency of the fastest band (band 63 at the low window end)."""
     low, _ = window(corner)
     return tuning_curve(corner, folder, BANDS - 1, [low])[0]
 
@@ -168,14 +294,20 @@ def vctrl_for(levels, freqs, target):
 # ramped from zero.  A common-mode state gets a 2 mV differential offset on
 # the first stage, as noise would, so that only a stable latch stays put.
 START_MODES = ("common_mode_high_low", "common_mode_low_high", "supply_ramp")
-START_TIME = 8e-9
+START_SETTLE = 1.5e-9
+START_PERIODS = 3
 START_OFFSET = 0.002
+# A start counts when the tail runs within this fraction of the tuning curve
+START_TOLERANCE = 0.05
 
 
-def start_deck(corner, folder, band, vctrl, mode, name):
+def start_time(frequency):
+    return START_SETTLE + START_PERIODS / frequency
+
+
+def start_deck(corner, folder, band, vctrl, mode, stop, name):
     vdd = corner.vdd
-    analysis = f".tran {spice.MAX_STEP} {START_TIME:.3e} 0 {spice.MAX_STEP} uic"
-    supply = f"{vdd:g}"
+    analysis = f".tran {spice.MAX_STEP} {stop:.4e} 0 {spice.MAX_STEP} uic"
     if mode in ("common_mode_high_low", "common_mode_low_high"):
         first_high = mode == "common_mode_high_low"
         levels = {}
@@ -185,25 +317,22 @@ def start_deck(corner, folder, band, vctrl, mode, name):
             levels[f"xclk.r{stage}"] = level
             levels[f"xclk.r{stage + 4}"] = level
         levels["xclk.r0"] += -START_OFFSET if first_high else START_OFFSET
-        levels["vload"] = VLOAD_FRACTION * vdd
         initial = ".ic " + " ".join(f"v({node})={value:g}" for node, value in levels.items())
+        source = f"Vdd vdd 0 {vdd:g}"
+        current = "i(Vdd)"
     elif mode == "supply_ramp":
         initial = ""
-        supply = None
-    else:
-        raise ValueError(f"unknown start mode {mode}")
-    if supply is None:
         # smooth ramp, 10-90% in about 0.3 ns, with no breakpoint
-        source = f"Bdd vdd 0 v={vdd:g}*0.5*(1+tanh((time-1n)/0.15n))"
+        source = f"Bdd vdd 0 v={vdd:g}*0.5*(1+tanh((time-0.6n)/0.15n))"
         current = "i(Bdd)"
     else:
-        source = f"Vdd vdd 0 {supply}"
-        current = "i(Vdd)"
+        raise ValueError(f"unknown start mode {mode}")
     return f"""* clock generator start-up, band {band}, {mode}
 {spice.includes(folder, corner)}
 {source}
 {clockgen_body(corner, band, vctrl)}
 {initial}
+.options klu
 {analysis}
 .control
 set wr_singlescale
@@ -215,29 +344,44 @@ wrdata {name}.dat v(ph0) v(xclk.r0) v(xclk.r4) {current}
 """
 
 
-def starts(corner, folder, band, vctrl, mode):
-    """True if ph0 toggles three times or more in the second half of the run."""
+def started(time, ph0, vdd, stop, frequency):
+    """True if ph0 runs at FREQUENCY at the end of the run.
+
+    The last START_PERIODS periods must hold three rising edges or more, and
+    the last three must give a frequency within START_TOLERANCE of the
+    tuning curve's.
+    """
+    tail = time >= stop - START_PERIODS / frequency
+    edges = measure.crossings(time[tail], ph0[tail], vdd / 2, "rise")
+    if edges.size < 3:
+        return False
+    return abs(measure.mean_frequency(edges[-3:]) / frequency - 1) <= START_TOLERANCE
+
+
+def starts(corner, folder, band, vctrl, mode, frequency):
+    """True if the clock generator at BAND and VCTRL starts from MODE.
+
+    FREQUENCY is the band's frequency at VCTRL from its tuning curve.
+    """
     name = f"start_b{band:02d}_{vctrl * 1000:.0f}mv_{mode}"
-    spice.run(start_deck(corner, folder, band, vctrl, mode, name), folder, name,
-              end_time=START_TIME)
+    stop = start_time(frequency)
+    spice.run(start_deck(corner, folder, band, vctrl, mode, stop, name), folder, name,
+              end_time=stop)
     data = spice.read_data(folder / f"{name}.dat")
-    tail = data["time"] >= START_TIME / 2
-    edges = measure.crossings(data["time"][tail], data["v(ph0)"][tail], corner.vdd / 2, "rise")
-    return edges.size >= 3
+    return started(data["time"], data["v(ph0)"], corner.vdd, stop, frequency)
 
 
 def search_band(corner, folder, target):
     """Band and lock vctrl for TARGET, as the calibration would find them.
 
-    A five-step binary search on the frequency at the middle preset, then the
-    two bracketing bands measured over the window and the nearer kept.
+    A six-step binary search on the frequency at the middle preset, then the
+    bracketing bands measured over the window and the nearer kept.
     """
-    low, high = window(corner)
-    preset_low, middle, preset_high = presets(corner)
-    levels = [low, preset_low, middle, preset_high, high]
-    band, step = 16, 8
+    levels = levels_for(corner)
+    middle = presets(corner)[1]
+    band, step = BANDS // 2, BANDS // 4
     seen = {}
-    for _ in range(5):
+    for _ in range(BAND_BITS):
         seen[band] = tuning_curve(corner, folder, band, [middle])[0]
         if seen[band] < target:
             band = min(BANDS - 1, band + step)

@@ -86,27 +86,6 @@ def run_all(folder, decks, stop=None):
 # Oscillator: band, lock vctrl and gain
 # ------------------------------------------------------------------------------
 
-def spice_number(text):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([0-9.eE+-]+)(meg|[fpnumkg])?", text.strip().lower())
-    if match is None:
-        raise ValueError(f"not a SPICE number: {text}")
-    return float(match.group(1)) * scales.get(match.group(2), 1.0)
-
-
-def load_fraction(deck):
-    """vload as a fraction of vdd, from the divider or source in a clock generator deck."""
-    top = re.search(r"^Rload_top\s+vdd\s+vload\s+(\S+)", deck, re.M | re.I)
-    bottom = re.search(r"^Rload_bottom\s+vload\s+0\s+(\S+)", deck, re.M | re.I)
-    if top and bottom:
-        upper, lower = spice_number(top.group(1)), spice_number(bottom.group(1))
-        return lower / (upper + lower)
-    source = re.search(r"^Evload\s+vload\s+0\s+vdd\s+0\s+(\S+)", deck, re.M | re.I)
-    if source:
-        return spice_number(source.group(1))
-    raise ValueError("clock generator deck sets vload in an unknown way")
-
-
 def oscillator(corner, folder, target):
     low, high = ringsim.window(corner)
     middle = ringsim.presets(corner)[1]
@@ -141,17 +120,16 @@ def oscillator(corner, folder, target):
     vctrl = ringsim.vctrl_for(*curves[band], target)
 
     # Local slope at the lock point, in the deck of the kick runs
-    load = load_fraction(ringsim.clockgen_deck(corner, folder, band, vctrl, 1e-9, "probe"))
     slope_folder = folder / "slope"
     slope_folder.mkdir(exist_ok=True)
     freqs = ring_frequencies(corner, slope_folder, band, target,
-                             {"slope_low": (vctrl - SLOPE_STEP, load), "slope_high": (vctrl + SLOPE_STEP, load)})
+                             {"slope_low": vctrl - SLOPE_STEP, "slope_high": vctrl + SLOPE_STEP})
     kvco = (freqs["slope_high"] - freqs["slope_low"]) / (2 * SLOPE_STEP)
     if kvco >= 0:
         raise measure.MeasureError(f"band {band}: oscillator gain {kvco:.3g} Hz/V is not negative")
     vctrl += (target - (freqs["slope_high"] + freqs["slope_low"]) / 2) / kvco
-    note(f"band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, vload {load:.3f} vdd")
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "load": load,
+    note(f"band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V")
+    return {"band": band, "vctrl": vctrl, "kvco": kvco,
             "curve_runs": [str(places[b]) for b in curves],
             "slope_run": str(slope_folder)}
 
@@ -203,8 +181,7 @@ def ring_runs(corner, folder, osc, target):
     band, vctrl = osc["band"], osc["vctrl"]
 
     # Node capacitance sets the kick size
-    load = osc["load"]
-    spice.run(noisesim.ring_capacitance_deck(corner, folder, band, vctrl, load, "ring_cap"),
+    spice.run(noisesim.ring_capacitance_deck(corner, folder, band, vctrl, "ring_cap"),
               folder, "ring_cap")
     capacitance = noisesim.read_capacitance(folder / "ring_cap.dat")
     q_max = capacitance * vdd
@@ -218,9 +195,9 @@ def ring_runs(corner, folder, osc, target):
     kicked_saves = [noisesim.ring_node("r0"), noisesim.ring_node("r4")]
     decks = {
         "ring_plain": noisesim.oscillator_deck(corner, folder, band, vctrl, stop, kicks, 0.0,
-                                               KICK_WIDTH, node, "ring_plain", plain_saves, load),
+                                               KICK_WIDTH, node, "ring_plain", plain_saves),
         "ring_kicked": noisesim.oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge,
-                                                KICK_WIDTH, node, "ring_kicked", kicked_saves, load),
+                                                KICK_WIDTH, node, "ring_kicked", kicked_saves),
     }
     run_all(folder, decks, stop)
     plain = spice.read_data(folder / "ring_plain" / "ring_plain.dat")
@@ -255,7 +232,7 @@ def ring_runs(corner, folder, osc, target):
         for full, local in zip(noisesim.all_bank_nodes(), noisesim.all_bank_nodes("xring")):
             levels[local] = float(np.interp(instant, plain["time"], plain[f"v({full})"]))
         name = f"held{index:02d}"
-        decks[name] = noisesim.held_ring_deck(corner, folder, band, vctrl, load, levels, name)
+        decks[name] = noisesim.held_ring_deck(corner, folder, band, vctrl, levels, name)
     places = run_all(folder, decks)
     floors = np.zeros((len(noisesim.RING_NODES), NOISE_POINTS))
     flickers = np.zeros_like(floors)
@@ -301,14 +278,14 @@ def ring_runs(corner, folder, osc, target):
 
 
 def ring_frequencies(corner, folder, band, target, settings):
-    """Ring frequency for each name -> (vctrl, vload fraction), from r0 - r4 edges."""
+    """Ring frequency for each name -> vctrl, from r0 - r4 edges."""
     period = 1 / target
     stop = FREQUENCY_CYCLES * period
     node = noisesim.ring_node("r0")
     saves = [noisesim.ring_node("r0"), noisesim.ring_node("r4")]
     decks = {name: noisesim.oscillator_deck(corner, folder, band, vctrl, stop, [2 * stop], 0.0,
-                                            KICK_WIDTH, node, name, saves, load)
-             for name, (vctrl, load) in settings.items()}
+                                            KICK_WIDTH, node, name, saves)
+             for name, vctrl in settings.items()}
     places = run_all(folder, decks, stop)
     freqs = {}
     for name in decks:
@@ -317,16 +294,6 @@ def ring_frequencies(corner, folder, band, target, settings):
         edges = measure.crossings(data["time"], diff, 0.0, "rise")
         freqs[name] = measure.mean_frequency(edges[edges > stop / 2])
     return freqs
-
-
-def load_gain(corner, folder, osc, target):
-    """Ring frequency change per volt of vload at the lock point, in Hz/V."""
-    step = 0.01 / corner.vdd
-    settings = {"load_low": (osc["vctrl"], osc["load"] - step), "load_high": (osc["vctrl"], osc["load"] + step)}
-    freqs = ring_frequencies(corner, folder, osc["band"], target, settings)
-    gain = (freqs["load_high"] - freqs["load_low"]) / (2 * step * corner.vdd)
-    note(f"ring gain from vload {gain / 1e6:.1f} MHz/V")
-    return gain
 
 
 # ------------------------------------------------------------------------------
@@ -354,10 +321,8 @@ def pump_runs(corner, folder, vctrl):
         keep = freq <= PUMP_FIT_MAX
         floor, flicker = phasenoise.fit_flicker(freq[keep], density[keep])
         icp = (sink + source) / 2
-        load_freq, load_density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise_vload.dat")
         table.append({"set_current": current, "sink": sink, "source": source, "icp": icp,
-                      "floor": floor, "flicker": flicker, "run": f"{tag}_noise",
-                      "vload_noise": (load_freq.tolist(), load_density.tolist())})
+                      "floor": floor, "flicker": flicker, "run": f"{tag}_noise"})
         note(f"pump {icp * 1e6:.2f} uA (sink {sink * 1e6:.2f}, source {source * 1e6:.2f}): "
              f"{np.sqrt(floor) * 1e12:.3f} pA/rtHz floor, flicker corner {flicker / floor / 1e3:.1f} kHz")
     return table
@@ -516,12 +481,8 @@ def source_spectra(loop, ring, pump_table, edges, carrier, temperature, on_fract
     reference_gain = loop.reference_gain(f)
     oscillator_gain = loop.oscillator_gain(f)
     reference = 2 * 10 ** (REFERENCE_DBC / 10)
-    nominal = min(pump_table, key=lambda row: abs(row["set_current"] - PUMP_NOMINAL))
-    load_freq, load_density = (np.asarray(v) for v in nominal["vload_noise"])
-    load_power = np.exp(np.interp(np.log(f), np.log(load_freq), np.log(load_density ** 2)))
     return {
         "ring": (ring["c2"] / f ** 2 + ring["c3"] / f ** 3) * oscillator_gain,
-        "vload": load_power * ring["load_gain"] ** 2 / f ** 2 * oscillator_gain,
         "pump": (floor + flicker / f) * on_fraction * loop.pump_gain(f),
         "resistor": 4 * phasenoise.BOLTZMANN * kelvin * loop.r * loop.resistor_gain(f),
         "reference": reference * reference_gain,
@@ -532,7 +493,7 @@ def source_spectra(loop, ring, pump_table, edges, carrier, temperature, on_fract
 
 
 LOW_PASS = ("pump", "reference", "front_end", "retimer")
-HIGH_PASS = ("ring", "vload")
+HIGH_PASS = ("ring",)
 
 
 def jitters(spectra, carrier, f=SPECTRUM):
@@ -700,7 +661,7 @@ def plot_sweep(result, path, corner, mode):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     axes.plot(fc, np.asarray(curve["total"]) * 1e12, "k", lw=2, label="total")
     axes.plot(fc, np.asarray(curve["low_pass"]) * 1e12, lw=1.2, label="reference, pump, PFD, retimer")
-    axes.plot(fc, np.asarray(curve["oscillator"]) * 1e12, lw=1.2, label="ring and vload")
+    axes.plot(fc, np.asarray(curve["oscillator"]) * 1e12, lw=1.2, label="ring")
     low, high = result["sweep_range"]
     label = "allowed crossover" if result["meets_margin"] else "crossover limits kept (margin not)"
     axes.axvspan(low / 1e6, high / 1e6, color="tab:green", alpha=0.15, label=label)
@@ -763,7 +724,6 @@ def freeze_netlists(folder):
 def measure_all(corner, folder, target):
     osc = oscillator(corner, folder, target)
     ring = ring_runs(corner, folder, osc, target)
-    ring["load_gain"] = load_gain(corner, folder, osc, target)
     pump_table = pump_runs(corner, folder, osc["vctrl"])
     nominal_icp = min(pump_table, key=lambda row: abs(row["set_current"] - PUMP_NOMINAL))["icp"]
     front = front_end_runs(corner, folder, osc["vctrl"], nominal_icp)
@@ -800,7 +760,7 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
     else:
         note(f"the noise crossing lies {result['crossing_side']} the 1-60 MHz search")
     print(f"icp_ua = {result['icp'] * 1e6:.2f}")
-    for name in ("ring", "vload", "pump", "resistor", "reference", "front_end", "retimer", "buffers"):
+    for name in ("ring", "pump", "resistor", "reference", "front_end", "retimer", "buffers"):
         print(f"jitter_{name}_ps = {jitter[name] * 1e12:.4f}")
     print(f"worst_crossover_low_mhz = {low_fc / 1e6:.2f}")
     print(f"worst_crossover_high_mhz = {high_fc / 1e6:.2f}")
@@ -829,8 +789,6 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
         "pump": [relative(folder / row["run"]) for row in pump_table],
         "front_end": relative(folder / front["run"]),
         "retimer": relative(folder / "retimer"),
-        "vload_gain": [relative(folder / "load_low"), relative(folder / "load_high")],
-        "vload_noise": relative(folder / "pump_20u_noise"),
         "node_capacitance": relative(folder / "cap_*"),
     }
     summary = {
@@ -855,8 +813,6 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
         "icp_a": result["icp"],
         "icp_r_v": result["icp"] * loop.r,
         "kvco_hz_per_v": osc["kvco"],
-        "vload_gain_hz_per_v": ring["load_gain"],
-        "vload_fraction": osc["load"],
         "band": osc["band"], "vctrl_v": osc["vctrl"],
         "ring": {"frequency_hz": ring["frequency"], "node_capacitance_f": ring["capacitance"],
                  "q_max_c": ring["q_max"], "kick_c": ring["charge"], "gamma_rms": ring["gamma_rms"],

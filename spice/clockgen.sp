@@ -4,9 +4,9 @@
 * ph(k) is the serializer phase at 45k degrees. tap(k) is its twin buffer, so every
 * ring phase sees the same load; tap0 clocks the divider and the retimer takes its
 * clock from a later tap.
-.subckt clockgen vctrl vload band4 band3 band2 band1 band0
+.subckt clockgen vctrl band5 band4 band3 band2 band1 band0
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss
-Xring vctrl vload band4 band3 band2 band1 band0 r0 r1 r2 r3 r4 r5 r6 r7 vdd vss ring
+Xring vctrl band5 band4 band3 band2 band1 band0 r0 r1 r2 r3 r4 r5 r6 r7 vdd vss ring
 
 Xdts0 r0 r4 d0 vdd vss dts
 Xdts1 r1 r5 d1 vdd vss dts

@@ -3,7 +3,7 @@
 * ==============================================================================
 * The retimer samples the divider output on tap7, a later ring phase than
 * the divider's own clock (tap0), so the feedback edge is an oscillator edge.
-.subckt core ref_in band4 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 cp_en
+.subckt core ref_in band5 band4 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 cp_en
 + preset psel1 psel0 div_rst div_sel1 div_sel0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl vdd vss
 
 * Reference and phase detector
@@ -17,7 +17,7 @@ Xbias ibias vload vpreset2 vpreset1 vpreset0 ibias_follower vdd vss bias
 Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd vss loop_filter
 
 * Oscillator and phases
-Xclockgen vctrl vload band4 band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+Xclockgen vctrl band5 band4 band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss clockgen
 
 * Feedback path

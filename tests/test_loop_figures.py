@@ -77,23 +77,23 @@ def test_short_run_fails(corner):
 
 def test_restart_state_keeps_circuit_nodes_only():
     vectors = {"time": 7e-8, "v(cp_en)": 0.0, "v(n.xcore.xbias.n1#di)": 0.09,
-               "v(vctrl)": 0.293, "v(xcore.vload)": 0.105, "v(xcore.xfilter.vz)": 0.2931,
+               "v(vctrl)": 0.293, "v(xcore.ibias)": 0.105, "v(xcore.xfilter.vz)": 0.2931,
                "i(vdd)": -1.6e-3}
     state = loop.restart_state(vectors)
-    assert state == {"vctrl": 0.293, "xcore.vload": 0.105, "xcore.xfilter.vz": 0.2931}
+    assert state == {"vctrl": 0.293, "xcore.ibias": 0.105, "xcore.xfilter.vz": 0.2931}
 
 
 def test_restart_state_without_vctrl_fails():
     with pytest.raises(measure.MeasureError):
-        loop.restart_state({"v(xcore.vload)": 0.105, "v(xcore.xfilter.vz)": 0.29})
+        loop.restart_state({"v(xcore.ibias)": 0.105, "v(xcore.xfilter.vz)": 0.29})
 
 
 def test_vctrl_and_c1_move_together():
-    state = {"vctrl": 0.293, "xcore.xfilter.vz": 0.2931, "xcore.vload": 0.105}
+    state = {"vctrl": 0.293, "xcore.xfilter.vz": 0.2931, "xcore.ibias": 0.105}
     shifted = loop.moved(state, -0.004)
     assert shifted["vctrl"] == pytest.approx(0.289)
     assert shifted["xcore.xfilter.vz"] == pytest.approx(0.2891)
-    assert shifted["xcore.vload"] == 0.105
+    assert shifted["xcore.ibias"] == 0.105
     assert state["vctrl"] == 0.293
 
 

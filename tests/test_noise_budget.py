@@ -235,12 +235,3 @@ def test_pump_noise_is_interpolated_inside_the_measured_currents_only():
     with pytest.raises(MeasureError):
         noise_budget.pump_noise_at(table, 80e-6)
 
-
-def test_load_fraction_from_divider_or_source():
-    deck = "Rload_top vdd vload 85k\nRload_bottom vload 0 15k\n"
-    assert noise_budget.load_fraction(deck) == pytest.approx(0.15)
-    assert noise_budget.load_fraction("Evload vload 0 vdd 0 0.25\n") == pytest.approx(0.25)
-    with pytest.raises(ValueError):
-        noise_budget.load_fraction("Vload vload 0 0.1\n")
-    with pytest.raises(ValueError):
-        noise_budget.spice_number("12kohm")

@@ -61,3 +61,13 @@ def test_raw_garbled_point_index_fails(tmp_path):
     (tmp_path / "index.raw").write_text(text)
     with pytest.raises(spice.SimulationError):
         spice.read_raw_final(tmp_path / "index.raw")
+
+
+def test_write_once_from_parallel_threads(tmp_path):
+    import concurrent.futures
+    target = tmp_path / ".spiceinit"
+    with concurrent.futures.ThreadPoolExecutor(8) as pool:
+        for _ in pool.map(lambda _: spice.write_once(target, "set num_threads=1\n"), range(64)):
+            pass
+    assert target.read_text() == "set num_threads=1\n"
+    assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]

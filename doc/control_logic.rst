@@ -16,7 +16,7 @@ is listed in signoff/pending until the logic bench covers it.
 
 After reset, and after any write to CTRL, MODE, BAND_OVR or TRIM, the sequencer
 resets the divider in the new ratio, disables the pump (cp_en low), holds vctrl
-at the middle preset and sets band 16. Band search is a five-step binary search
+at the middle preset and sets band 32. Band search is a six-step binary search
 at the middle preset that counts feedback cycles in windows of 64 reference
 cycles. The two bands that bracket the target are both measured, and the one
 whose frequency at the middle preset lies nearer the target is kept.

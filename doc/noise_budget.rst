@@ -31,9 +31,7 @@ tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
 The band and lock vctrl are found as the calibration finds them: a binary
 search on the frequency at the middle preset, then both bracketing bands over
 the control window, each level a separate clock generator run. The oscillator
-gain Kvco is the slope over plus and minus 20 mV about the lock vctrl. The
-ring's sensitivity to vload is measured the same way, with vload moved by
-plus and minus 10 mV.
+gain Kvco is the slope over plus and minus 20 mV about the lock vctrl.
 
 One transient of the running clock generator at 4.0 GHz carries 32 charge
 kicks into ring node r0, six periods apart and spread evenly over the cycle.
@@ -71,7 +69,6 @@ Source             Obtained from                                                
 Charge pump        .noise of the pump output current, both branches on, with      N^2 abs(H)^2 (2 pi / Icp)^2
                    follower and bias, vctrl held at the lock level; weighted by
                    the on-time of both branches in lock over the 4 ns period
-vload (bias)       .noise of bias's vload node, times the ring's vload gain       abs(1 - H)^2
 Filter resistor    4kTR in series with R                                          through C1, C2 and the loop
 Reference          -150 dBc/Hz floor at 250 MHz                                   N^2 abs(H)^2
 Refbuf and PFD     kT/C over edge rate, every logic node from ref to up           N^2 abs(H)^2
@@ -110,8 +107,8 @@ rscale and cscale. The pump current follows 1/R through the bias block, so a
 corner's R spread moves only the zero and pole. The trim holds Icp Kvco / N,
 so the modes add no further spread. The budget sweeps the nominal crossover
 in 0.1 MHz steps, and finds where the jitter of the low-pass group
-(reference, pump, PFD, retimer) equals that of the high-pass group (ring and
-vload). Where that point lies outside the allowed range, the pump current is
+(reference, pump, PFD, retimer) equals that of the high-pass group (the
+ring). Where that point lies outside the allowed range, the pump current is
 moved between 10 and 67 uA (the most the pump delivers) to bring it inside,
 and if no current does, the range edge nearest to it is taken.
 

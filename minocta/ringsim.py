@@ -95,31 +95,6 @@ def ring_start(corner):
     return ".ic " + " ".join(f"v({node})={value * corner.vdd:g}" for node, value in RING_START.items())
 
 
-def clockgen_deck(corner, folder, band, vctrl, stop, name):
-    """Deck of the clock generator at BAND with vctrl held at VCTRL.
-
-    The eight phases drive the serializer load and the eight taps their own
-    wire.  The ring starts from one differential state.  The deck has no
-    source with corners: ASAP7 runs can stop with "timestep too small" just
-    after a breakpoint.
-    """
-    return f"""* clock generator, band {band}, vctrl {vctrl:.4f} V
-{spice.includes(folder, corner)}
-Vdd vdd 0 {corner.vdd:g}
-{clockgen_body(corner, band, vctrl)}
-{ring_start(corner)}
-.options klu
-.tran {spice.MAX_STEP} {stop:.4e} 0 {spice.MAX_STEP} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.dat v(ph0) i(Vdd)
-.endc
-.end
-"""
-
-
 # ------------------------------------------------------------------------------
 # Stepped runs
 # ------------------------------------------------------------------------------
@@ -294,8 +269,8 @@ def vctrl_for(levels, freqs, target):
 # ramped from zero.  A common-mode state gets a 2 mV differential offset on
 # the first stage, as noise would, so that only a stable latch stays put.
 START_MODES = ("common_mode_high_low", "common_mode_low_high", "supply_ramp")
-START_SETTLE = 1.5e-9
-START_PERIODS = 3
+START_SETTLE = 2.0e-9
+START_PERIODS = 4
 START_OFFSET = 0.002
 # A start counts when the tail runs within this fraction of the tuning curve
 START_TOLERANCE = 0.05

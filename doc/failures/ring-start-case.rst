@@ -36,3 +36,20 @@ pull an output pair out of the high state. The pair is now 4 fins, with the
 fixed loads raised from 5 to 6 fins to keep the band plan. Both cases then
 oscillated at ff with doubled wires, and band 20 at tt still ran at 4.10 GHz
 at the middle preset. The ring bench at every corner carries the check.
+
+6. Third failure
+----------------
+
+When the start-up runs were shortened to a settling time plus a few periods
+of the band, the check counted every rising edge of ph0 in the last three
+periods. At tt the slowest band at the high preset, started by the supply
+ramp, gave one short first cycle there (0.34 ns against 0.63 ns) and was
+counted as not oscillating, although it ran at its tuning-curve frequency
+from the next edge on. The check then took the frequency from the last three
+rising edges, which must lie within 5% of the tuning curve. At ss with
+doubled wires the slowest band at the low preset, started by the supply
+ramp, still read as a failure: the ring left the symmetric state of the ramp
+only at about 2 ns and ran at 1.0 GHz from 2.5 ns on, so the last three
+periods of a 4.5 ns run held two rising edges. The runs now settle for 2 ns
+and then run four periods of the band, and the last three edges inside those
+four periods decide.

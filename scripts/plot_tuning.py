@@ -49,7 +49,7 @@ def main():
                     "wire scale 1; green: 3.0 to 4.0 GHz", fontsize=9)
     figure.tight_layout()
     TARGET.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(TARGET)
+    figure.savefig(TARGET, metadata={"Software": "scripts/plot_tuning.py from build/runs/ring"})
     print(f"wrote {TARGET.relative_to(ROOT)}")
 
 

@@ -41,7 +41,21 @@ near 2 against 1.5 to 1.7 for their neighbours. The reading now starts 5/8
 of a cycle after each step, and the intervals must agree within 1% instead
 of 3%.
 
-The first version ran in 17.1 CPU minutes at tt. The CPU time of the final
-bench at each corner is printed by the bench itself. It stays above the
-plan's 3 minutes, because the 64 bands at five levels alone hold about 130 ns
-of simulated time at tt at the 1 ps step.
+The following table gives the ngspice CPU time of the final bench, as the
+bench prints it, on a machine shared with other runs.
+
+============  =============  ===============================
+Corner        CPU (min)      Simulated time (curves, starts)
+============  =============  ===============================
+tt            18.6           167 ns, 41 ns
+ss            35.7           297 ns, 56 ns
+ss, wires 2   39.7 + 3.3     307 ns, 56 ns
+ff            15.8           99 ns, 34 ns
+ff, wires 2   20.6           103 ns, 34 ns
+============  =============  ===============================
+
+At ss with doubled wires the curves and a first set of start-up runs took
+39.7 minutes, and the start-up runs alone were run again (3.3 minutes) after
+their window was corrected (ring-start-case.rst). The bench stays above the
+plan's 3 minutes, because the 64 bands at five levels hold about 170 ns of
+simulated time at tt and 300 ns at ss at the 1 ps step.

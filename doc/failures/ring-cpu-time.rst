@@ -48,6 +48,7 @@ bench prints it, on a machine shared with other runs.
 Corner        CPU (min)      Simulated time (curves, starts)
 ============  =============  ===============================
 tt            18.6           167 ns, 41 ns
+tt, wires 2   26.0           173 ns, 42 ns
 ss            35.7           297 ns, 56 ns
 ss, wires 2   39.7 + 3.3     307 ns, 56 ns
 ff            15.8           99 ns, 34 ns

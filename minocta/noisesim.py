@@ -13,7 +13,7 @@ import numpy as np
 from minocta import measure, pump, ringsim, spice
 
 STAGES = 4
-BANK_NODES = [f"bank{side}{bit}" for side in "np" for bit in range(5)]
+BANK_NODES = [f"bank{side}{bit}" for side in "np" for bit in range(ringsim.BAND_BITS)]
 RING_NODES = [f"r{k}" for k in range(8)]
 NOISE_SWEEP = "dec 3 1e3 1e10"
 
@@ -87,12 +87,12 @@ def stepped(initial, steps, width=STEP_WIDTH):
     return "".join(terms)
 
 
-def oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge, width, node, name, saves, load):
+def oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge, width, node, name, saves):
     """Clock generator at BAND and VCTRL with current kicks into NODE.
 
     The kick source is present with zero charge in the unkicked run, so both
-    runs share its breakpoints.  LOAD is vload as a fraction of vdd.  VCTRL
-    and LOAD can also be expressions of time from stepped().
+    runs share its breakpoints.  VCTRL can also be an expression of time
+    from stepped().
     """
     vdd = corner.vdd
     start = {"xclk.r0": vdd, "xclk.r4": 0.0, "xclk.r2": vdd, "xclk.r6": 0.0}
@@ -105,9 +105,8 @@ def oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge, width, nod
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
 {_level_source("vctrl", vctrl)}
-{_level_source("vload", load, "v(vdd)*")}
 {ringsim.band_sources(corner, band)}
-Xclk vctrl vload band4 band3 band2 band1 band0 {phases} {taps} vdd 0 clockgen
+Xclk vctrl band5 band4 band3 band2 band1 band0 {phases} {taps} vdd 0 clockgen
 {loads}
 Ikick 0 {node} pwl({kick_pwl(kicks, charge, width)})
 .ic {initial}
@@ -122,11 +121,9 @@ wrdata {name}.dat {vectors}
 """
 
 
-def _level_source(net, level, scale=""):
+def _level_source(net, level):
     if isinstance(level, str):
-        return f"B{net} {net} 0 v={scale}({level})"
-    if scale:
-        return f"E{net} {net} 0 vdd 0 {level:.6g}"
+        return f"B{net} {net} 0 v={level}"
     return f"V{net} {net} 0 {level:.6g}"
 
 
@@ -134,22 +131,21 @@ def _level_source(net, level, scale=""):
 # Ring held at one point of its cycle
 # ------------------------------------------------------------------------------
 
-def _ring_fixture(corner, band, vctrl, load, ac=" ac 1"):
+def _ring_fixture(corner, band, vctrl, ac=" ac 1"):
     return (f"Vdd vdd 0 {corner.vdd:g}\n"
             f"Vvctrl vctrl 0 dc {vctrl:.6g}{ac}\n"
-            f"Vvload vload 0 {load * corner.vdd:.6g}\n"
             f"{ringsim.band_sources(corner, band)}\n"
-            f"Xring vctrl vload band4 band3 band2 band1 band0 {' '.join(RING_NODES)} vdd 0 ring\n")
+            f"Xring vctrl band5 band4 band3 band2 band1 band0 {' '.join(RING_NODES)} vdd 0 ring\n")
 
 
-def held_ring_deck(corner, folder, band, vctrl, load, levels, name):
+def held_ring_deck(corner, folder, band, vctrl, levels, name):
     """.noise of the short-circuit current into each ring node at LEVELS.
 
     LEVELS maps every ring node (r0..r7) and every bank node (xring.xstageK.NAME)
     to its voltage.  Writes NAME_<node>.dat for each ring node.
     """
     lines = [f"* ring held at one point of its cycle", spice.includes(folder, corner),
-             _ring_fixture(corner, band, vctrl, load)]
+             _ring_fixture(corner, band, vctrl)]
     for node in RING_NODES:
         lines.append(_sense(node, node, levels[node]))
     for index, node in enumerate(all_bank_nodes("xring")):
@@ -161,7 +157,7 @@ def held_ring_deck(corner, folder, band, vctrl, load, levels, name):
     return "\n".join(lines)
 
 
-def ring_capacitance_deck(corner, folder, band, vctrl, load, name):
+def ring_capacitance_deck(corner, folder, band, vctrl, name):
     """Small-signal capacitance of r0 with every ring node at vdd/2.
 
     Banks switched in are left free, so their capacitors count; banks
@@ -169,7 +165,7 @@ def ring_capacitance_deck(corner, folder, band, vctrl, load, name):
     """
     mid = corner.vdd / 2
     lines = [f"* ring node capacitance at mid-swing", spice.includes(folder, corner),
-             _ring_fixture(corner, band, vctrl, load, ac="")]
+             _ring_fixture(corner, band, vctrl, ac="")]
     for node in RING_NODES:
         lines.append(_sense(node, node, mid, " ac 1" if node == "r0" else ""))
     for index, node in enumerate(all_bank_nodes("xring")):
@@ -217,8 +213,7 @@ def pump_deck(corner, folder, vctrl, filter_r, up, dn, analysis, name, code=PUMP
     """Pump, follower and bias with vctrl held; UP and DN are static levels.
 
     ANALYSIS is "op" (writes the held source's current and the bias outputs)
-    or "noise" (the pump's output current noise, then the noise of bias's
-    vload).  CODE lists icp5 first.
+    or "noise" (the pump's output current noise).  CODE lists icp5 first.
     """
     vdd = corner.vdd
     bits = " ".join("vdd" if bit else "0" for bit in code)
@@ -246,8 +241,6 @@ def pump_deck(corner, folder, vctrl, filter_r, up, dn, analysis, name, code=PUMP
                     f"wrdata {name}_bias.dat v(vload) v(vp0) v(vp1) v(vp2)"]
     elif analysis == "noise":
         control.append(_noise_control("vctrl", 1, f"{name}.dat"))
-        control += [f"noise v(vload) vvctrl {NOISE_SWEEP}", "setplot noise3",
-                    f"wrdata {name}_vload.dat onoise_spectrum"]
     else:
         raise ValueError(f"unknown analysis {analysis}")
     lines.append(".control\n" + "\n".join(control) + "\n.endc\n.end\n")

@@ -226,6 +226,18 @@ def test_spice_values_carry_suffixes():
     assert noise_budget.spice_value(20e-6) == "20u"
 
 
+def test_spice_numbers_read_back_their_suffixes():
+    assert noise_budget.spice_number("53k") == pytest.approx(53e3)
+    assert noise_budget.spice_number("1.36p") == pytest.approx(1.36e-12)
+    assert noise_budget.spice_number("2MEG") == pytest.approx(2e6)
+    assert noise_budget.spice_number("0.2") == pytest.approx(0.2)
+    for value in (53e3, 1.36e-12, 70e-15, 20e-6):
+        assert noise_budget.spice_number(noise_budget.spice_value(value)) == pytest.approx(value)
+    for text in ("12kohm", "", "k", "1.5x"):
+        with pytest.raises(ValueError):
+            noise_budget.spice_number(text)
+
+
 def test_pump_noise_is_interpolated_inside_the_measured_currents_only():
     table = [{"icp": 10e-6, "floor": 1e-23, "flicker": 1e-19},
              {"icp": 40e-6, "floor": 4e-23, "flicker": 4e-19}]
@@ -235,12 +247,3 @@ def test_pump_noise_is_interpolated_inside_the_measured_currents_only():
     with pytest.raises(MeasureError):
         noise_budget.pump_noise_at(table, 80e-6)
 
-
-def test_load_fraction_from_divider_or_source():
-    deck = "Rload_top vdd vload 85k\nRload_bottom vload 0 15k\n"
-    assert noise_budget.load_fraction(deck) == pytest.approx(0.15)
-    assert noise_budget.load_fraction("Evload vload 0 vdd 0 0.25\n") == pytest.approx(0.25)
-    with pytest.raises(ValueError):
-        noise_budget.load_fraction("Vload vload 0 0.1\n")
-    with pytest.raises(ValueError):
-        noise_budget.spice_number("12kohm")

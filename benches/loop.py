@@ -74,7 +74,7 @@ Vpsel0 psel0 0 0
 {codes}
 Xpump up upb dn dnb cp_en icp5 icp4 icp3 icp2 icp1 icp0 ibias vctrl vrep vdd 0 charge_pump
 Xfollower vctrl vrep ibias_follower vdd 0 follower
-Xbias ibias vload vpreset2 vpreset1 vpreset0 ibias_follower vdd 0 bias
+Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vdd 0 bias
 Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd 0 loop_filter
 .control
 op
@@ -92,8 +92,6 @@ print all > {name}.txt
         if node in driven or "#" in node or node.startswith("i("):
             continue
         start[f"xcore.{node}"] = value
-    if "xcore.vload" not in start:
-        raise measure.MeasureError("bias point run gave no vload")
     return start
 
 
@@ -298,7 +296,7 @@ Xrefbuf ref_in ref vdd vss refbuf
 Xpfd ref fb up upb dn dnb vdd vss pfd
 Xpump up upb dn dnb cp_en icp5 icp4 icp3 icp2 icp1 icp0 ibias vctrl vrep vdd vss charge_pump
 Xfollower vctrl vrep ibias_follower vdd vss follower
-Xbias ibias vload vpreset2 vpreset1 vpreset0 ibias_follower vdd vss bias
+Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vdd vss bias
 Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd vss loop_filter
 .ends
 Vdd vdd 0 {vdd:g}

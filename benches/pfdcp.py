@@ -53,7 +53,7 @@ def deck(corner, folder, name, offsets, cells_text, suffix, fb_suffix, enable):
     copies = "".join(pump.front_end(level, value, vdd, suffix=suffix, fb_suffix=fb_suffix, enable=enable)
                      for level, value in zip(LEVELS, pump.window(vdd)))
     text = f"""* {name}
-{spice.includes(folder, corner)}{pump.filter_include()}{cells_text}
+{spice.includes(folder, corner)}{cells_text}
 vdd vdd 0 {vdd}
 vss vss 0 0
 * 1 Tohm on every node helps the operating point converge
@@ -77,8 +77,9 @@ def transient(name, stop):
 # state of that run is held by .ic for the operating point of the measured
 # deck. Found this way, a sample's start never rests on the convergence of
 # a free operating point, which fails on some mismatch samples.
-RAMP_TIME = 10e-9
-RAMP_STEP = "10p"
+# The long-channel pump and bias mirrors take about 15 ns to settle at ss.
+RAMP_TIME = 20e-9
+RAMP_STEP = "20p"
 
 
 def ramp_deck(text, name, vdd):
@@ -97,7 +98,7 @@ def ramp_deck(text, name, vdd):
         if len(words) > 3 and words[0].lower() in ("vref_in", "vfb_in"):
             line = f"{words[0]} {words[1]} {words[2]} 0"
         lines.append(line)
-    analysis = (f"tran {RAMP_STEP} {RAMP_TIME:.4e} {RAMP_TIME - 20e-12:.4e} {RAMP_STEP} uic\n"
+    analysis = (f"tran {RAMP_STEP} {RAMP_TIME:.4e} {RAMP_TIME - 40e-12:.4e} {RAMP_STEP} uic\n"
                 f"set filetype=ascii\nwrite {name}.raw")
     return "\n".join(lines).replace("{analysis}", analysis) + "\n"
 
@@ -127,6 +128,70 @@ def settled_run(text, folder, name, stop, vdd):
               folder, name, stop)
 
 
+# ------------------------------------------------------------------------------
+# Pump current at code 32 from the sample's own bias
+# ------------------------------------------------------------------------------
+
+ICP_TIME = 40e-9
+ICP_STEP = "20p"
+ICP_CELLS = ["charge_pump", "follower", "bias"]
+
+
+def icp_deck(corner, folder, name, cells_text, suffix):
+    """Bias, follower and pump held sinking (up) and sourcing (dn) at mid window.
+
+    The supply ramps up as in the pfdcp start and the run goes on until every
+    mirror has settled, so no operating point is solved from scratch.
+    """
+    vdd = corner.vdd
+    s = f"_{suffix}" if suffix else ""
+    lines = [f"* {name}", spice.includes(folder, corner) + cells_text.rstrip("\n"),
+             f"Bvdd vdd 0 v={vdd:g}*0.5*(1+tanh((time-0.3n)/0.1n))", "vss vss 0 0"]
+    for tag, (up, dn) in (("up", ("vdd", "vss")), ("dn", ("vss", "vdd"))):
+        upb = "vss" if up == "vdd" else "vdd"
+        dnb = "vss" if dn == "vdd" else "vdd"
+        lines += [f"vc_{tag} vctrl_{tag} 0 {vdd / 2:.6g}",
+                  f"xb_{tag} ib_{tag} vp2_{tag} vp1_{tag} vp0_{tag} ibf_{tag} vdd vss bias{s}",
+                  f"xf_{tag} vctrl_{tag} vrep_{tag} ibf_{tag} vdd vss follower{s}",
+                  f"xcp_{tag} {up} {upb} {dn} {dnb} vdd vdd vss vss vss vss vss ib_{tag} vctrl_{tag} "
+                  f"vrep_{tag} vdd vss charge_pump{s}"]
+    lines += [".control", "set filetype=ascii",
+              f"tran {ICP_STEP} {ICP_TIME:.4e} {ICP_TIME - 40e-12:.4e} {ICP_STEP} uic",
+              f"write {name}.raw i(vc_up) i(vc_dn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_currents(final):
+    """Sink (up) and source (dn) current from the last point of the icp run.
+
+    i(vc_TAG) is the current into the pump's output: negative while sinking.
+    """
+    if final.get("time", 0.0) < ICP_TIME * (1 - 1e-6):
+        raise spice.SimulationError(f"the icp run stopped before {ICP_TIME:.3g} s")
+    try:
+        up, dn = -final["i(vc_up)"], final["i(vc_dn)"]
+    except KeyError as error:
+        raise spice.SimulationError(f"the icp run gave no {error.args[0]}") from None
+    if not up > 0 or not dn > 0:
+        raise spice.SimulationError(f"pump current of the wrong sign: up {up:.4g} A, dn {dn:.4g} A")
+    return up, dn
+
+
+def icp_spread(nominal, samples):
+    """Sigma of the up and dn currents of SAMPLES in percent of NOMINAL's, and the larger."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[1] != 2 or len(nominal) != 2:
+        raise pump.MeasureError("need (up, dn) pairs")
+    up = pump.sigma_percent(samples[:, 0], nominal[0])
+    dn = pump.sigma_percent(samples[:, 1], nominal[1])
+    return {"icp_up_sigma_pct": up, "icp_dn_sigma_pct": dn, "icp_sigma_pct": max(up, dn)}
+
+
+def run_icp(corner, folder, name, cells_text, suffix):
+    spice.run(icp_deck(corner, folder, name, cells_text, suffix), folder, name)
+    return pump_currents(spice.read_raw_final(folder / f"{name}.raw"))
+
+
 def cycle_charges(data, ref, level):
     """Net charge into vctrl in each measured reference cycle."""
     time = data["time"]
@@ -141,16 +206,23 @@ def cycle_charges(data, ref, level):
 
 
 def run_sample(corner, folder, seed, texts):
-    """Zero-charge offsets of one mismatch sample (None: nominal devices)."""
+    """Zero-charge offsets and code-32 pump currents of one mismatch sample.
+
+    SEED None gives the nominal devices.
+    """
     if seed is None:
-        name, cells, suffix, fb_suffix = "nominal", "", "", ""
+        name, mismatched, suffix, fb_suffix = "nominal", {}, "", ""
     else:
         rng = np.random.default_rng(SEED_BASE + seed)
         sigma = float(corner["sigma_vt_1fin"])
         suffix, fb_suffix = f"s{seed}", f"s{seed}fb"
-        cells = "".join(pump.with_mismatch(texts[cell], suffix, rng, sigma) for cell in pump.FRONT_CELLS)
-        cells += pump.with_mismatch(texts["refbuf"], fb_suffix, rng, sigma)
+        mismatched = {cell: pump.with_mismatch(texts[cell], suffix, rng, sigma) for cell in pump.FRONT_CELLS}
         name = f"seed{seed}"
+    cells = "".join(mismatched.values())
+    if seed is not None:
+        cells += pump.with_mismatch(texts["refbuf"], fb_suffix, rng, sigma)
+    currents = run_icp(corner, folder, f"{name}_icp", "".join(mismatched.get(cell, "") for cell in ICP_CELLS),
+                       suffix)
     text, ref, stop = deck(corner, folder, name, OFFSETS, cells, suffix, fb_suffix, "vdd")
     settled_run(text, folder, name, stop, corner.vdd)
     data = spice.read_data(folder / f"{name}.dat")
@@ -160,7 +232,7 @@ def run_sample(corner, folder, seed, texts):
     for level in LEVELS:
         charges = cycle_charges(data, ref, level)
         zeros.append(pump.zero_offset(measured[order], charges[order]))
-    return zeros
+    return zeros, currents
 
 
 def main():
@@ -177,7 +249,7 @@ def main():
     samples = [None] + list(range(seeds))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda seed: run_sample(corner, folder, seed, texts), samples))
-    nominal, mismatch = results[0], results[1:]
+    nominal, mismatch = results[0][0], [zeros for zeros, _ in results[1:]]
     for level, value in zip(LEVELS, nominal):
         print(f"static_phase_error_nominal_ps_{level} = {value * 1e12:.4g}")
     worst_seed = max(range(seeds), key=lambda k: worst_abs(mismatch[k]))
@@ -185,6 +257,17 @@ def main():
     print(f"static_phase_error_sigma_ps = {np.std(spread) * 1e12:.4g}")
     print(f"static_phase_error_worst_seed = {worst_seed}")
     print(f"static_phase_error_ps = {worst_abs(spread) * 1e12:.4g}")
+
+    # code 32 at mid window, sink (up) and source (dn)
+    nominal_currents = results[0][1]
+    sample_currents = [currents for _, currents in results[1:]]
+    print(f"icp_up_ua_nominal = {nominal_currents[0] * 1e6:.4g}")
+    print(f"icp_dn_ua_nominal = {nominal_currents[1] * 1e6:.4g}")
+    for seed, (up, dn) in enumerate(sample_currents):
+        print(f"icp_up_ua_seed{seed} = {up * 1e6:.4g}")
+        print(f"icp_dn_ua_seed{seed} = {dn * 1e6:.4g}")
+    for name, value in icp_spread(nominal_currents, sample_currents).items():
+        print(f"{name} = {value:.3g}")
 
     # cp_en low: nothing reaches vctrl whatever the offset
     text, ref, stop = deck(corner, folder, "idle", IDLE_OFFSETS, "", "", "", "vss")

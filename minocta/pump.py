@@ -13,7 +13,6 @@ from minocta import spice
 from minocta.measure import MeasureError, crossings
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-FILTER = spice.FILTER
 
 # Pump and filter nominal values
 NOMINAL_CURRENT = 20e-6
@@ -89,6 +88,18 @@ def worst_deviation(values, nominal):
     return float(np.max(np.abs(values / nominal - 1)))
 
 
+def sigma_percent(values, nominal):
+    """Standard deviation of VALUES in percent of NOMINAL."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError("need two or more values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    if not np.isfinite(nominal) or nominal <= 0:
+        raise MeasureError("nominal must be positive")
+    return float(100 * np.std(values) / nominal)
+
+
 def bandwidth(frequency, magnitude):
     """First frequency at which MAGNITUDE falls 3 dB below its first point."""
     frequency = np.asarray(frequency, dtype=float)
@@ -122,14 +133,6 @@ def window(vdd):
 def nominal_current(corner):
     """Pump current that bias sets at this corner: I R holds with vdd."""
     return NOMINAL_CURRENT * (corner.vdd / NOMINAL_VDD) / float(corner.params.get("rscale", 1))
-
-
-def filter_include():
-    """Include line for the filter parameters written by the noise budget."""
-    path = FILTER
-    if not path.exists():
-        raise FileNotFoundError(f"no filter parameters at {path}")
-    return f".include {path}\n"
 
 
 # ------------------------------------------------------------------------------
@@ -224,7 +227,7 @@ def front_end(tag, vctrl, vdd, suffix="", enable="vdd", code=(1, 0, 0, 0, 0, 0),
         f"xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} {enable} {bits} ib_{tag} vctrl_{tag} vrep_{tag} "
         f"{supply['charge_pump']} vss charge_pump{s}",
         f"xf_{tag} vctrl_{tag} vrep_{tag} ibf_{tag} {supply['follower']} vss follower{s}",
-        f"xb_{tag} ib_{tag} vload_{tag} vp2_{tag} vp1_{tag} vp0_{tag} ibf_{tag} {supply['bias']} vss bias{s}",
+        f"xb_{tag} ib_{tag} vp2_{tag} vp1_{tag} vp0_{tag} ibf_{tag} {supply['bias']} vss bias{s}",
     ]
     for net in ("ref", "fb", "up", "upb", "dn", "dnb", "ib", "ibf", "vrep"):
         lines.append(f"cw_{net}_{tag} {net}_{tag} vss {{1f*wire_scale}}")

@@ -12,6 +12,7 @@ file, and the cells come from build/spice.
 import os
 import pathlib
 import subprocess
+import threading
 import tomllib
 
 import numpy as np
@@ -145,7 +146,7 @@ def write_once(path, text):
     must never see it half written."""
     if path.exists() and path.read_text() == text:
         return
-    temporary = path.with_name(f"{path.name}.{os.getpid()}")
+    temporary = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
     temporary.write_text(text)
     os.replace(temporary, path)
 

@@ -127,6 +127,26 @@ def test_worst_deviation_bad():
         pump.worst_deviation([20e-6], 0)
 
 
+def test_sigma_percent_known():
+    assert pump.sigma_percent([19e-6, 21e-6], 20e-6) == pytest.approx(5.0)
+    assert pump.sigma_percent([19e-6, 21e-6], 10e-6) == pytest.approx(10.0)
+    assert pump.sigma_percent([20e-6, 20e-6, 20e-6], 20e-6) == 0.0
+
+
+@pytest.mark.parametrize("values, nominal", [
+    ([20e-6], 20e-6),
+    ([], 20e-6),
+    ([20e-6, float("nan")], 20e-6),
+    ([[19e-6, 21e-6]], 20e-6),
+    ([19e-6, 21e-6], 0.0),
+    ([19e-6, 21e-6], -20e-6),
+    ([19e-6, 21e-6], float("nan")),
+])
+def test_sigma_percent_garbled(values, nominal):
+    with pytest.raises(MeasureError):
+        pump.sigma_percent(values, nominal)
+
+
 def test_bandwidth_single_pole():
     frequency = np.logspace(6, 11, 401)
     for corner in (1e9, 2e9):
@@ -157,12 +177,6 @@ def test_nominal_current_follows_vdd_over_r():
 
 def test_window():
     assert pump.window(0.7) == pytest.approx((0.2, 0.35, 0.5))
-
-
-def test_filter_include_missing(monkeypatch, tmp_path):
-    monkeypatch.setattr(pump, "FILTER", tmp_path / "none.spice")
-    with pytest.raises(FileNotFoundError):
-        pump.filter_include()
 
 
 # ------------------------------------------------------------------------------
@@ -264,3 +278,81 @@ def test_held_start_empty():
     pfdcp = load_bench("pfdcp")
     with pytest.raises(spice.SimulationError):
         pfdcp.held_start({"time": 1e-8, "v(vdd)": 0.7}, RAMP_TEXT)
+
+
+# ------------------------------------------------------------------------------
+# Pump current at code 32 in the pfdcp bench
+# ------------------------------------------------------------------------------
+
+def test_icp_spread_picks_the_larger_in_both_orders():
+    pfdcp = load_bench("pfdcp")
+    samples = [(19e-6, 19.8e-6), (21e-6, 20.2e-6)]
+    spread = pfdcp.icp_spread((20e-6, 20e-6), samples)
+    assert spread["icp_up_sigma_pct"] == pytest.approx(5.0)
+    assert spread["icp_dn_sigma_pct"] == pytest.approx(1.0)
+    assert spread["icp_sigma_pct"] == pytest.approx(5.0)
+    swapped = pfdcp.icp_spread((20e-6, 20e-6), [(dn, up) for up, dn in samples])
+    assert swapped["icp_up_sigma_pct"] == pytest.approx(1.0)
+    assert swapped["icp_sigma_pct"] == pytest.approx(5.0)
+
+
+def test_icp_spread_against_each_own_nominal():
+    pfdcp = load_bench("pfdcp")
+    spread = pfdcp.icp_spread((10e-6, 20e-6), [(19e-6, 19e-6), (21e-6, 21e-6)])
+    assert spread["icp_up_sigma_pct"] == pytest.approx(10.0)
+    assert spread["icp_dn_sigma_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("nominal, samples", [
+    ((20e-6, 20e-6), [(19e-6, 20e-6, 1e-6), (21e-6, 20e-6, 1e-6)]),
+    ((20e-6,), [(19e-6, 20e-6), (21e-6, 20e-6)]),
+    ((20e-6, 20e-6), [(19e-6, 20e-6)]),
+    ((20e-6, 20e-6), [(19e-6, float("nan")), (21e-6, 20e-6)]),
+])
+def test_icp_spread_garbled(nominal, samples):
+    pfdcp = load_bench("pfdcp")
+    with pytest.raises(MeasureError):
+        pfdcp.icp_spread(nominal, samples)
+
+
+def test_pump_currents_known():
+    pfdcp = load_bench("pfdcp")
+    final = {"time": pfdcp.ICP_TIME, "i(vc_up)": -2.0e-5, "i(vc_dn)": 1.9e-5, "v(vdd)": 0.7}
+    assert pfdcp.pump_currents(final) == pytest.approx((2.0e-5, 1.9e-5))
+
+
+@pytest.mark.parametrize("change", [
+    {"i(vc_up)": 2.0e-5},
+    {"i(vc_dn)": -1.9e-5},
+    {"i(vc_up)": 0.0},
+    {"time": 1e-9},
+])
+def test_pump_currents_bad(change):
+    pfdcp = load_bench("pfdcp")
+    final = {"time": pfdcp.ICP_TIME, "i(vc_up)": -2.0e-5, "i(vc_dn)": 1.9e-5}
+    final.update(change)
+    with pytest.raises(spice.SimulationError):
+        pfdcp.pump_currents(final)
+
+
+@pytest.mark.parametrize("missing", ["i(vc_up)", "i(vc_dn)", "time"])
+def test_pump_currents_missing(missing):
+    pfdcp = load_bench("pfdcp")
+    final = {"time": pfdcp.ICP_TIME, "i(vc_up)": -2.0e-5, "i(vc_dn)": 1.9e-5}
+    del final[missing]
+    with pytest.raises(spice.SimulationError):
+        pfdcp.pump_currents(final)
+
+
+def test_icp_deck_holds_sink_and_source(tmp_path):
+    pfdcp = load_bench("pfdcp")
+    corner = spice.locked_corners()["tt"]
+    text = pfdcp.icp_deck(corner, tmp_path, "seed3_icp", ".subckt bias_s3 a\n.ends\n", "s3")
+    assert text.startswith("* seed3_icp\n")
+    assert "Bvdd vdd 0 v=0.7*0.5*(1+tanh((time-0.3n)/0.1n))" in text
+    assert "xb_up ib_up vp2_up vp1_up vp0_up ibf_up vdd vss bias_s3" in text
+    assert "xcp_up vdd vss vss vdd vdd vdd vss vss vss vss vss ib_up" in text
+    assert "xcp_dn vss vdd vdd vss vdd vdd vss vss vss vss vss ib_dn" in text
+    assert "vc_up vctrl_up 0 0.35" in text and "vc_dn vctrl_dn 0 0.35" in text
+    assert "follower_s3" in text and "charge_pump_s3" in text
+    assert " uic\n" in text and "write seed3_icp.raw i(vc_up) i(vc_dn)" in text

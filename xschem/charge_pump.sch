@@ -6,27 +6,27 @@ S {}
 E {}
 T {charge_pump.sch   Current-steering charge pump, 6-bit current code} 0 -260 0 0 0.4 0.4 {}
 T {reference mirrors} 0 -100 0 0 0.25 0.25 {}
-C {nfet.sym} 100 0 0 0 {name=N1 model=nmos_lvt nfin=16 l=160n}
-T {16 fins take 10 uA, 0.625 uA a fin} 160 -40 0 0 0.15 0.15 {}
+C {nfet.sym} 100 0 0 0 {name=N1 model=nmos_lvt nfin=128 l=640n}
+T {128 fins take 20 uA; 640n: low gm/Id for matching} 160 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 120 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 120 0 0 0 {name=l4 lab=vss}
-C {nfet.sym} 500 0 0 0 {name=N3 model=nmos_lvt nfin=16 l=160n}
-T {copies 10 uA into the PMOS reference} 560 -40 0 0 0.15 0.15 {}
+C {nfet.sym} 500 0 0 0 {name=N3 model=nmos_lvt nfin=128 l=640n}
+T {copies 20 uA into the PMOS reference} 560 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=vbp}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=vss}
-C {pfet.sym} 900 0 0 0 {name=N5 model=pmos_lvt nfin=16 l=160n}
-T {PMOS reference, 0.625 uA a fin} 960 -40 0 0 0.15 0.15 {}
+C {pfet.sym} 900 0 0 0 {name=N5 model=pmos_lvt nfin=128 l=640n}
+T {PMOS reference, 4 fins a unit} 960 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 -30 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 920 30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 920 0 0 0 {name=l12 lab=vdd}
 T {sink legs, icp code} 0 500 0 0 0.25 0.25 {}
-C {nfet.sym} 100 600 0 0 {name=N10 model=nmos_lvt nfin=1 l=160n}
-T {1 fin: 0.625 uA} 160 560 0 0 0.15 0.15 {}
+C {nfet.sym} 100 600 0 0 {name=N10 model=nmos_lvt nfin=4 l=640n}
+T {4 fins: 0.625 uA} 160 560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 570 0 0 {name=l13 lab=ns}
 C {lab_pin.sym} 80 600 0 0 {name=l14 lab=gn0}
 C {lab_pin.sym} 120 630 0 0 {name=l15 lab=vss}
@@ -43,8 +43,8 @@ C {lab_pin.sym} 920 570 0 0 {name=l21 lab=gn0}
 C {lab_pin.sym} 880 600 0 0 {name=l22 lab=icpb0}
 C {lab_pin.sym} 920 630 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l24 lab=vss}
-C {nfet.sym} 1300 600 0 0 {name=N11 model=nmos_lvt nfin=2 l=160n}
-T {2 fins: 1.25 uA} 1360 560 0 0 0.15 0.15 {}
+C {nfet.sym} 1300 600 0 0 {name=N11 model=nmos_lvt nfin=8 l=640n}
+T {8 fins: 1.25 uA} 1360 560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 570 0 0 {name=l25 lab=ns}
 C {lab_pin.sym} 1280 600 0 0 {name=l26 lab=gn1}
 C {lab_pin.sym} 1320 630 0 0 {name=l27 lab=vss}
@@ -61,8 +61,8 @@ C {lab_pin.sym} 520 770 0 0 {name=l33 lab=gn1}
 C {lab_pin.sym} 480 800 0 0 {name=l34 lab=icpb1}
 C {lab_pin.sym} 520 830 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 520 800 0 0 {name=l36 lab=vss}
-C {nfet.sym} 900 800 0 0 {name=N12 model=nmos_lvt nfin=4 l=160n}
-T {4 fins: 2.5 uA} 960 760 0 0 0.15 0.15 {}
+C {nfet.sym} 900 800 0 0 {name=N12 model=nmos_lvt nfin=16 l=640n}
+T {16 fins: 2.5 uA} 960 760 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 770 0 0 {name=l37 lab=ns}
 C {lab_pin.sym} 880 800 0 0 {name=l38 lab=gn2}
 C {lab_pin.sym} 920 830 0 0 {name=l39 lab=vss}
@@ -79,8 +79,8 @@ C {lab_pin.sym} 120 970 0 0 {name=l45 lab=gn2}
 C {lab_pin.sym} 80 1000 0 0 {name=l46 lab=icpb2}
 C {lab_pin.sym} 120 1030 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 120 1000 0 0 {name=l48 lab=vss}
-C {nfet.sym} 500 1000 0 0 {name=N13 model=nmos_lvt nfin=8 l=160n}
-T {8 fins: 5 uA} 560 960 0 0 0.15 0.15 {}
+C {nfet.sym} 500 1000 0 0 {name=N13 model=nmos_lvt nfin=32 l=640n}
+T {32 fins: 5 uA} 560 960 0 0 0.15 0.15 {}
 C {lab_pin.sym} 520 970 0 0 {name=l49 lab=ns}
 C {lab_pin.sym} 480 1000 0 0 {name=l50 lab=gn3}
 C {lab_pin.sym} 520 1030 0 0 {name=l51 lab=vss}
@@ -97,8 +97,8 @@ C {lab_pin.sym} 1320 970 0 0 {name=l57 lab=gn3}
 C {lab_pin.sym} 1280 1000 0 0 {name=l58 lab=icpb3}
 C {lab_pin.sym} 1320 1030 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1320 1000 0 0 {name=l60 lab=vss}
-C {nfet.sym} 100 1200 0 0 {name=N14 model=nmos_lvt nfin=16 l=160n}
-T {16 fins: 10 uA} 160 1160 0 0 0.15 0.15 {}
+C {nfet.sym} 100 1200 0 0 {name=N14 model=nmos_lvt nfin=64 l=640n}
+T {64 fins: 10 uA} 160 1160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 1170 0 0 {name=l61 lab=ns}
 C {lab_pin.sym} 80 1200 0 0 {name=l62 lab=gn4}
 C {lab_pin.sym} 120 1230 0 0 {name=l63 lab=vss}
@@ -115,8 +115,8 @@ C {lab_pin.sym} 920 1170 0 0 {name=l69 lab=gn4}
 C {lab_pin.sym} 880 1200 0 0 {name=l70 lab=icpb4}
 C {lab_pin.sym} 920 1230 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 920 1200 0 0 {name=l72 lab=vss}
-C {nfet.sym} 1300 1200 0 0 {name=N15 model=nmos_lvt nfin=32 l=160n}
-T {32 fins: 20 uA} 1360 1160 0 0 0.15 0.15 {}
+C {nfet.sym} 1300 1200 0 0 {name=N15 model=nmos_lvt nfin=128 l=640n}
+T {128 fins: 20 uA} 1360 1160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 1170 0 0 {name=l73 lab=ns}
 C {lab_pin.sym} 1280 1200 0 0 {name=l74 lab=gn5}
 C {lab_pin.sym} 1320 1230 0 0 {name=l75 lab=vss}
@@ -134,8 +134,8 @@ C {lab_pin.sym} 480 1400 0 0 {name=l82 lab=icpb5}
 C {lab_pin.sym} 520 1430 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 520 1400 0 0 {name=l84 lab=vss}
 T {source legs, icp code} 0 1700 0 0 0.25 0.25 {}
-C {pfet.sym} 100 1800 0 0 {name=N30 model=pmos_lvt nfin=1 l=160n}
-T {1 fin: 0.625 uA} 160 1760 0 0 0.15 0.15 {}
+C {pfet.sym} 100 1800 0 0 {name=N30 model=pmos_lvt nfin=4 l=640n}
+T {4 fins: 0.625 uA} 160 1760 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 1770 0 0 {name=l85 lab=ps}
 C {lab_pin.sym} 80 1800 0 0 {name=l86 lab=gp0}
 C {lab_pin.sym} 120 1830 0 0 {name=l87 lab=vdd}
@@ -152,8 +152,8 @@ C {lab_pin.sym} 920 1770 0 0 {name=l93 lab=gp0}
 C {lab_pin.sym} 880 1800 0 0 {name=l94 lab=icp0}
 C {lab_pin.sym} 920 1830 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 920 1800 0 0 {name=l96 lab=vdd}
-C {pfet.sym} 1300 1800 0 0 {name=N31 model=pmos_lvt nfin=2 l=160n}
-T {2 fins: 1.25 uA} 1360 1760 0 0 0.15 0.15 {}
+C {pfet.sym} 1300 1800 0 0 {name=N31 model=pmos_lvt nfin=8 l=640n}
+T {8 fins: 1.25 uA} 1360 1760 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 1770 0 0 {name=l97 lab=ps}
 C {lab_pin.sym} 1280 1800 0 0 {name=l98 lab=gp1}
 C {lab_pin.sym} 1320 1830 0 0 {name=l99 lab=vdd}
@@ -170,8 +170,8 @@ C {lab_pin.sym} 520 1970 0 0 {name=l105 lab=gp1}
 C {lab_pin.sym} 480 2000 0 0 {name=l106 lab=icp1}
 C {lab_pin.sym} 520 2030 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 520 2000 0 0 {name=l108 lab=vdd}
-C {pfet.sym} 900 2000 0 0 {name=N32 model=pmos_lvt nfin=4 l=160n}
-T {4 fins: 2.5 uA} 960 1960 0 0 0.15 0.15 {}
+C {pfet.sym} 900 2000 0 0 {name=N32 model=pmos_lvt nfin=16 l=640n}
+T {16 fins: 2.5 uA} 960 1960 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 1970 0 0 {name=l109 lab=ps}
 C {lab_pin.sym} 880 2000 0 0 {name=l110 lab=gp2}
 C {lab_pin.sym} 920 2030 0 0 {name=l111 lab=vdd}
@@ -188,8 +188,8 @@ C {lab_pin.sym} 120 2170 0 0 {name=l117 lab=gp2}
 C {lab_pin.sym} 80 2200 0 0 {name=l118 lab=icp2}
 C {lab_pin.sym} 120 2230 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 120 2200 0 0 {name=l120 lab=vdd}
-C {pfet.sym} 500 2200 0 0 {name=N33 model=pmos_lvt nfin=8 l=160n}
-T {8 fins: 5 uA} 560 2160 0 0 0.15 0.15 {}
+C {pfet.sym} 500 2200 0 0 {name=N33 model=pmos_lvt nfin=32 l=640n}
+T {32 fins: 5 uA} 560 2160 0 0 0.15 0.15 {}
 C {lab_pin.sym} 520 2170 0 0 {name=l121 lab=ps}
 C {lab_pin.sym} 480 2200 0 0 {name=l122 lab=gp3}
 C {lab_pin.sym} 520 2230 0 0 {name=l123 lab=vdd}
@@ -206,8 +206,8 @@ C {lab_pin.sym} 1320 2170 0 0 {name=l129 lab=gp3}
 C {lab_pin.sym} 1280 2200 0 0 {name=l130 lab=icp3}
 C {lab_pin.sym} 1320 2230 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 1320 2200 0 0 {name=l132 lab=vdd}
-C {pfet.sym} 100 2400 0 0 {name=N34 model=pmos_lvt nfin=16 l=160n}
-T {16 fins: 10 uA} 160 2360 0 0 0.15 0.15 {}
+C {pfet.sym} 100 2400 0 0 {name=N34 model=pmos_lvt nfin=64 l=640n}
+T {64 fins: 10 uA} 160 2360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 2370 0 0 {name=l133 lab=ps}
 C {lab_pin.sym} 80 2400 0 0 {name=l134 lab=gp4}
 C {lab_pin.sym} 120 2430 0 0 {name=l135 lab=vdd}
@@ -224,8 +224,8 @@ C {lab_pin.sym} 920 2370 0 0 {name=l141 lab=gp4}
 C {lab_pin.sym} 880 2400 0 0 {name=l142 lab=icp4}
 C {lab_pin.sym} 920 2430 0 0 {name=l143 lab=vdd}
 C {lab_pin.sym} 920 2400 0 0 {name=l144 lab=vdd}
-C {pfet.sym} 1300 2400 0 0 {name=N35 model=pmos_lvt nfin=32 l=160n}
-T {32 fins: 20 uA} 1360 2360 0 0 0.15 0.15 {}
+C {pfet.sym} 1300 2400 0 0 {name=N35 model=pmos_lvt nfin=128 l=640n}
+T {128 fins: 20 uA} 1360 2360 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 2370 0 0 {name=l145 lab=ps}
 C {lab_pin.sym} 1280 2400 0 0 {name=l146 lab=gp5}
 C {lab_pin.sym} 1320 2430 0 0 {name=l147 lab=vdd}

@@ -15,6 +15,9 @@ Each deck starts from the end state of a supply ramp with both clocks low,
 held by .ic for its operating point, so no sample rests on the convergence of
 a free operating point.
 
+The bias, follower and pump of each sample also run alone at code 32 with
+the switches held, for the sink and source current that the bias sets.
+
 The edges are SPACING apart rather than a whole reference period, to keep
 the run short.  The quiet rest of each 4 ns period is added as the current
 over the last quarter of the cycle times the missing time.
@@ -78,8 +81,10 @@ def transient(name, stop):
 # deck. Found this way, a sample's start never rests on the convergence of
 # a free operating point, which fails on some mismatch samples.
 # The long-channel pump and bias mirrors take about 15 ns to settle at ss.
+# A 20 ps maximum step stopped one sample on "timestep too small" just after
+# the supply edge, so the step stays at 10 ps.
 RAMP_TIME = 20e-9
-RAMP_STEP = "20p"
+RAMP_STEP = "10p"
 
 
 def ramp_deck(text, name, vdd):
@@ -98,7 +103,7 @@ def ramp_deck(text, name, vdd):
         if len(words) > 3 and words[0].lower() in ("vref_in", "vfb_in"):
             line = f"{words[0]} {words[1]} {words[2]} 0"
         lines.append(line)
-    analysis = (f"tran {RAMP_STEP} {RAMP_TIME:.4e} {RAMP_TIME - 40e-12:.4e} {RAMP_STEP} uic\n"
+    analysis = (f"tran {RAMP_STEP} {RAMP_TIME:.4e} {RAMP_TIME - 20e-12:.4e} {RAMP_STEP} uic\n"
                 f"set filetype=ascii\nwrite {name}.raw")
     return "\n".join(lines).replace("{analysis}", analysis) + "\n"
 
@@ -133,7 +138,7 @@ def settled_run(text, folder, name, stop, vdd):
 # ------------------------------------------------------------------------------
 
 ICP_TIME = 40e-9
-ICP_STEP = "20p"
+ICP_STEP = "10p"
 ICP_CELLS = ["charge_pump", "follower", "bias"]
 
 

@@ -26,7 +26,7 @@ C {lab_pin.sym} 1300 -30 0 0 {name=l7 lab=vpreset0}
 C {lab_pin.sym} 1300 30 0 0 {name=l8 lab=vss}
 T {pump set level} 0 200 0 0 0.25 0.25 {}
 C {res.sym} 100 300 0 0 {name=R5 value="\{set_r*(1-cp_fraction)*rscale\}"}
-T {own divider: vset lies inside the preset range} 160 260 0 0 0.15 0.15 {}
+T {own divider: 0.40 vdd lies between two presets} 160 260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 100 270 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 100 330 0 0 {name=l10 lab=vset}
 C {res.sym} 500 300 0 0 {name=R6 value="\{set_r*cp_fraction*rscale\}"}
@@ -49,7 +49,7 @@ T {dominant pole of the regulation loop} 960 660 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 670 0 0 {name=l19 lab=gate}
 C {lab_pin.sym} 900 730 0 0 {name=l20 lab=vdd}
 C {nfet.sym} 100 900 0 0 {name=N2 model=nmos_slvt nfin=32 l=40n}
-T {slvt, 32 fins: weak inversion, 2.7 mV offset sigma} 160 860 0 0 0.15 0.15 {}
+T {slvt, 32 fins: weak inversion, pair offset 3.8 mV sigma} 160 860 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 870 0 0 {name=l21 lab=oa}
 C {lab_pin.sym} 80 900 0 0 {name=l22 lab=vr}
 C {lab_pin.sym} 120 930 0 0 {name=l23 lab=tail}

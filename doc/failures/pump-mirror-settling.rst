@@ -25,6 +25,8 @@ Fix
 
 The bias mirrors use 1 um and the pump mirrors 640 nm with 4 fins a unit.
 At ss these settle to 15.41 uA at 10 ns and 15.51 uA at 20 ns and after.
-The pfdcp supply ramp now runs for 20 ns with a 20 ps maximum step, the
-same number of steps as before, and the code-32 current run goes on to
-40 ns. The remaining spread is given in pump-current-spread.rst.
+The pfdcp supply ramp now runs for 20 ns, and the code-32 current run goes
+on to 40 ns, both with a 10 ps maximum step. A 20 ps step, which would have
+kept the ramp's step count, stopped the ramp run of sample 0 at tt with
+"timestep too small" at 0.34 ns, just after the supply edge. The remaining
+spread is given in pump-current-spread.rst.

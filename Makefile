@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases divider pfdcp loop loop-long lint logic budget plots test signoff check clean
+.PHONY: all setup netlist ring phases phases-sensitivity divider pfdcp loop loop-long lint logic budget plots test signoff check clean
 
 all: netlist test
 
@@ -38,6 +38,11 @@ BENCH_ENV = MINOCTA_CORNER=$(CORNER) $(if $(WIRE_SCALE),MINOCTA_WIRE_SCALE=$(WIR
 
 ring phases divider pfdcp loop: netlist
 	$(BENCH_ENV) $(PYTHON) benches/$@.py | tee build/$@_$(CORNER).log
+
+# One-sigma shift of each device in turn, compared with BENCH_LOG when given
+phases-sensitivity: netlist
+	$(BENCH_ENV) $(PYTHON) scripts/phases_sensitivity.py $(if $(BENCH_LOG),--bench-log $(BENCH_LOG)) > build/$@_$(CORNER).log
+	cat build/$@_$(CORNER).log
 
 # The transistor run of the loop bench over 64 cycles, outside sign-off
 loop-long: netlist

@@ -225,17 +225,29 @@ def with_mismatch(library, name, tag, rng, sigma, definitions):
     """Copy subcircuit NAME and its children as NAME_TAG, every device with
     its own delvtrand.  Returns the new name; the copies go to DEFINITIONS.
     """
+    def draw(path, nfin):
+        return rng.normal(0.0, sigma / np.sqrt(nfin))
+
+    return with_shifts(library, name, tag, draw, definitions)
+
+
+def with_shifts(library, name, tag, draw, definitions, path=""):
+    """Copy subcircuit NAME and its children as NAME_TAG, each device with
+    delvtrand=DRAW(path, nfin), the path relative to the copied instance
+    (for example xstage1.nin1).
+    """
     sub = library[name]
     body = []
     for line in sub.body:
         letter = line[0].lower()
+        device = f"{path}{line.split()[0].lower()}"
         if letter == "n":
-            shift = rng.normal(0.0, sigma / np.sqrt(fins(line)))
+            shift = draw(device, fins(line))
             body.append(f"{line} delvtrand={shift:.6f}")
         elif letter == "x":
             child = instance_parts(line)[1]
-            copy = with_mismatch(library, child, f"{tag}_{line.split()[0].lower()}",
-                                 rng, sigma, definitions)
+            copy = with_shifts(library, child, f"{tag}_{line.split()[0].lower()}",
+                               draw, definitions, f"{device}.")
             tokens = line.split()
             index = max(i for i, t in enumerate(tokens) if t.lower() == child)
             tokens[index] = copy
@@ -292,23 +304,40 @@ class Bench:
                 nodes += internal_nodes(self.library, cell, line.split()[0].lower())
         return nodes
 
-    def deck(self, name, band, vctrl, stop, start=None, seed=None, keep_from=0.0):
+    def deck(self, name, band, vctrl, stop, start=None, seed=None, keep_from=0.0, shifts=None):
+        """Deck of the clock generator.  SEED draws mismatch on every device;
+        SHIFTS maps device paths below the top (xdts0.n1) to threshold shifts
+        in V and leaves every other device nominal.
+        """
         corner = self.corner
         definitions = []
         top = list(self.top)
-        if seed is not None:
+        used = set()
+        if seed is not None or shifts:
             rng = np.random.default_rng(seed)
             sigma = float(corner["sigma_vt_1fin"])
             for index, line in enumerate(top):
                 if line[0].lower() != "x":
                     continue
                 tokens = line.split()
+                instance = tokens[0].lower()
                 cell = instance_parts(line)[1]
-                copy = with_mismatch(self.library, cell, f"s{seed}_{tokens[0].lower()}",
-                                     rng, sigma, definitions)
+                if seed is not None:
+                    copy = with_mismatch(self.library, cell, f"s{seed}_{instance}",
+                                         rng, sigma, definitions)
+                elif any(path.startswith(instance + ".") for path in shifts):
+                    def draw(path, nfin, prefix=instance + "."):
+                        used.add(prefix + path)
+                        return shifts.get(prefix + path, 0.0)
+                    copy = with_shifts(self.library, cell, f"v_{instance}", draw, definitions)
+                else:
+                    continue
                 position = max(i for i, t in enumerate(tokens) if t.lower() == cell)
                 tokens[position] = copy
                 top[index] = " ".join(tokens)
+        unknown = sorted(set(shifts or {}) - used)
+        if unknown:
+            raise ValueError(f"no device {unknown[0]} in the clock generator")
         loads = [f"Cph{k} ph{k} 0 {SERIALIZER_LOAD}" for k in range(PHASES)]
         loads += [f"Ctap{k} tap{k} 0 {SERIALIZER_LOAD}" for k in range(PHASES)]
         if start is None:
@@ -416,16 +445,20 @@ def tune(bench):
     return band, vctrl, state, frequency
 
 
-def sample_job(args):
-    bench, band, vctrl, state, seed = args
+def sample_figures(bench, band, vctrl, state, name, seed=None, shifts=None):
+    """Spacings and duties of one run from the settled state."""
     period = 1.0 / TARGET_HZ
     stop = SAMPLE_CYCLES * period
-    name = f"sample{seed}"
-    spice.run(bench.deck(name, band, vctrl, stop, start=state, seed=seed), bench.folder, name,
-              end_time=stop)
+    deck = bench.deck(name, band, vctrl, stop, start=state, seed=seed, shifts=shifts)
+    spice.run(deck, bench.folder, name, end_time=stop)
     data = spice.read_data(bench.folder / f"{name}.dat")
     start = stop - (MEASURE_CYCLES + 0.5) * period
-    spacings, duties = phase_figures(data, bench.corner.vdd / 2, start)
+    return phase_figures(data, bench.corner.vdd / 2, start)
+
+
+def sample_job(args):
+    bench, band, vctrl, state, seed = args
+    spacings, duties = sample_figures(bench, band, vctrl, state, f"sample{seed}", seed=seed)
     return seed, spacings, duties
 
 

@@ -152,3 +152,20 @@ def test_internal_nodes_and_missing_fins():
     library["leaf"].body[0] = "N1 y a vdd vdd pmos_rvt l=20n"
     with pytest.raises(ValueError):
         phases.with_mismatch(library, "leaf", "s1", np.random.default_rng(1), 0.015, [])
+
+
+def test_shifts_reach_only_the_named_device_with_its_path():
+    library = phases.read_library([CASES / "phases_library.sp"])
+    definitions = []
+    seen = []
+
+    def draw(path, nfin):
+        seen.append((path, nfin))
+        return 0.0075 if path == "xsecond.n1" else 0.0
+
+    phases.with_shifts(library, "pair", "v", draw, definitions)
+    assert seen == [("xfirst.n1", 4), ("xfirst.n2", 1), ("xsecond.n1", 4), ("xsecond.n2", 1)]
+    text = "\n".join(definitions)
+    assert text.count("delvtrand=0.007500") == 1
+    second = next(d for d in definitions if d.startswith(".subckt leaf_v_xsecond"))
+    assert "N1 y a vdd vdd pmos_rvt nfin=4 l=20n delvtrand=0.007500" in second

@@ -6,39 +6,39 @@ S {}
 E {}
 T {phase_buffer.sch   Four-inverter phase buffer, non-inverting} 0 -260 0 0 0.4 0.4 {}
 T {input stage} 0 -200 0 0 0.25 0.25 {}
-C {pfet.sym} 100 -100 0 0 {name=N1 model=pmos_rvt nfin=2 l=20n}
-T {2 fins: threshold offset small against the input edge} 160 -140 0 0 0.15 0.15 {}
+C {pfet.sym} 100 -100 0 0 {name=N1 model=pmos_rvt nfin=4 l=20n}
+T {4 fins: threshold offset small against the input edge} 160 -140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 -130 0 0 {name=l1 lab=s1}
 C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=a}
 C {lab_pin.sym} 120 -70 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 120 -100 0 0 {name=l4 lab=vdd}
-C {nfet.sym} 100 0 0 0 {name=N2 model=nmos_rvt nfin=2 l=20n}
-T {2 fins} 160 -40 0 0 0.15 0.15 {}
+C {nfet.sym} 100 0 0 0 {name=N2 model=nmos_rvt nfin=4 l=20n}
+T {4 fins: senses the rising edge, largest buffer term} 160 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 -30 0 0 {name=l5 lab=s1}
 C {lab_pin.sym} 80 0 0 0 {name=l6 lab=a}
 C {lab_pin.sym} 120 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 120 0 0 0 {name=l8 lab=vss}
 T {predrivers} 400 -200 0 0 0.25 0.25 {}
-C {pfet.sym} 500 -100 0 0 {name=N3 model=pmos_rvt nfin=5 l=20n}
-T {fan-out of 2.5} 560 -140 0 0 0.15 0.15 {}
+C {pfet.sym} 500 -100 0 0 {name=N3 model=pmos_rvt nfin=8 l=20n}
+T {fan-out of 2, fast edge into the next stage} 560 -140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 520 -130 0 0 {name=l9 lab=s2}
 C {lab_pin.sym} 480 -100 0 0 {name=l10 lab=s1}
 C {lab_pin.sym} 520 -70 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 520 -100 0 0 {name=l12 lab=vdd}
-C {nfet.sym} 500 0 0 0 {name=N4 model=nmos_rvt nfin=5 l=20n}
-T {fan-out of 2.5} 560 -40 0 0 0.15 0.15 {}
+C {nfet.sym} 500 0 0 0 {name=N4 model=nmos_rvt nfin=8 l=20n}
+T {fan-out of 2} 560 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 520 -30 0 0 {name=l13 lab=s2}
 C {lab_pin.sym} 480 0 0 0 {name=l14 lab=s1}
 C {lab_pin.sym} 520 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 520 0 0 0 {name=l16 lab=vss}
-C {pfet.sym} 800 -100 0 0 {name=N5 model=pmos_rvt nfin=13 l=20n}
-T {fan-out of 2.5, P a fin up for equal edges} 860 -140 0 0 0.15 0.15 {}
+C {pfet.sym} 800 -100 0 0 {name=N5 model=pmos_rvt nfin=16 l=20n}
+T {fan-out of 2, P a fin up for equal edges} 860 -140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -130 0 0 {name=l17 lab=s3}
 C {lab_pin.sym} 780 -100 0 0 {name=l18 lab=s2}
 C {lab_pin.sym} 820 -70 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 820 -100 0 0 {name=l20 lab=vdd}
-C {nfet.sym} 800 0 0 0 {name=N6 model=nmos_rvt nfin=12 l=20n}
-T {fan-out of 2.5} 860 -40 0 0 0.15 0.15 {}
+C {nfet.sym} 800 0 0 0 {name=N6 model=nmos_rvt nfin=15 l=20n}
+T {fan-out of 2} 860 -40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l21 lab=s3}
 C {lab_pin.sym} 780 0 0 0 {name=l22 lab=s2}
 C {lab_pin.sym} 820 30 0 0 {name=l23 lab=vss}

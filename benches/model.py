@@ -37,8 +37,8 @@ MODEL_FIGURES = ("cold_start_us", "relock_us", "mode_change_us")
 START_PERIODS = 1.0
 SETTLE_PERIODS = 0.8
 SEGMENT_PERIODS = 2.9
+STEP_EDGE = 20e-12
 SLOPE_STEP = 0.02                       # V of vctrl either side of lock
-LOAD_STEP = 0.01                        # V of vload either side
 
 # Kicks for the impulse sensitivity, in one mode
 KICKS = 16
@@ -58,29 +58,28 @@ def note(text):
 # Stepped oscillator runs
 # ------------------------------------------------------------------------------
 
-def segment_plan(settings, guess, hold=0.0):
+def segment_plan(levels, guess, hold=0.0):
     """Step times, measuring windows and stop time of a stepped run."""
     period = 1 / guess
-    starts = [0.0] + [(START_PERIODS + k * SEGMENT_PERIODS) * period for k in range(1, len(settings))]
-    ends = [(START_PERIODS + (k + 1) * SEGMENT_PERIODS) * period for k in range(len(settings))]
+    starts = [0.0] + [(START_PERIODS + k * SEGMENT_PERIODS) * period for k in range(1, len(levels))]
+    ends = [(START_PERIODS + (k + 1) * SEGMENT_PERIODS) * period for k in range(len(levels))]
     windows = [(end - (SEGMENT_PERIODS - SETTLE_PERIODS) * period, end) for end in ends]
     return starts, windows, ends[-1] + hold * period
 
 
-def stepped_run(corner, folder, name, band, settings, guess, hold=0.0, kicks=None, saves=()):
-    """Frequency at each (vctrl, vload fraction) of SETTINGS, one run.
+def stepped_run(corner, folder, name, band, levels, guess, hold=0.0, kicks=None, saves=()):
+    """Frequency at each vctrl of LEVELS, one run.
 
-    GUESS must not lie above the slowest setting's frequency.  KICKS is
+    GUESS must not lie above the slowest level's frequency.  KICKS is
     (times, charge) for kicks into r0 during the HOLD periods after the
-    last setting, with times in seconds from the start of the hold.  A run
+    last level, with times in seconds from the start of the hold.  A run
     too short for its band is repeated once at half the guess.
     """
     place = folder / name
     place.mkdir(exist_ok=True)
     for attempt in range(2):
-        starts, windows, stop = segment_plan(settings, guess, hold)
-        vctrl = noisesim.stepped(settings[0][0], list(zip(starts[1:], [s[0] for s in settings[1:]])))
-        load = noisesim.stepped(settings[0][1], list(zip(starts[1:], [s[1] for s in settings[1:]])))
+        starts, windows, stop = segment_plan(levels, guess, hold)
+        vctrl = ringsim.stepped(levels[0], list(zip(starts[1:], levels[1:])), STEP_EDGE)
         hold_start = windows[-1][1]
         settled = windows[-1][0]
         times, charge = [2 * stop], 0.0
@@ -90,7 +89,7 @@ def stepped_run(corner, folder, name, band, settings, guess, hold=0.0, kicks=Non
         vectors = [noisesim.ring_node("r0"), noisesim.ring_node("r4"), *saves]
         deck = noisesim.oscillator_deck(corner, place, band, vctrl, stop, times, charge,
                                         budget.KICK_WIDTH, noisesim.ring_node("r0"), name,
-                                        list(dict.fromkeys(vectors)), load)
+                                        list(dict.fromkeys(vectors)))
         spice.run(deck, place, name, stop)
         data = spice.read_data(place / f"{name}.dat")
         try:
@@ -134,8 +133,9 @@ def code_bits(code):
 def pump_currents(corner, folder, vctrl, codes, filter_r, noise=False):
     """Sink, source and mean current of each pump code with vctrl held.
 
-    With NOISE, each code's output noise floor and flicker and the noise of
-    bias's vload are added, as model/noise_budget.py tables them.
+    With NOISE, each code's output noise floor and flicker are added, as
+    model/noise_budget.py tables them.  The bias outputs are those of the
+    first code's sinking run.
     """
     decks = {}
     for code in codes:
@@ -162,12 +162,22 @@ def pump_currents(corner, folder, vctrl, codes, filter_r, noise=False):
             freq, density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise.dat")
             keep = freq <= budget.PUMP_FIT_MAX
             row["floor"], row["flicker"] = phasenoise.fit_flicker(freq[keep], density[keep])
-            load_freq, load_density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise_vload.dat")
-            row["vload_noise"] = (load_freq.tolist(), load_density.tolist())
         table.append(row)
         if bias is None:
             bias = spice.read_data(places[f"{tag}_up"] / f"{tag}_up_bias.dat")
     return table, {name: float(values[-1]) for name, values in bias.items()}
+
+
+def preset_levels(bias, vdd):
+    """Low, middle and high preset from the bias outputs of an operating point."""
+    try:
+        levels = tuple(float(bias[f"v(vp{k})"]) for k in range(3))
+    except KeyError as error:
+        raise measure.MeasureError(f"bias point gave no {error.args[0]}") from None
+    if not 0 < levels[0] < levels[1] < levels[2] < vdd:
+        raise measure.MeasureError("presets " + " ".join(f"{v:.4g}" for v in levels)
+                                   + f" V do not rise inside 0 to {vdd:g} V")
+    return levels
 
 
 def unit_current(table):
@@ -243,7 +253,7 @@ def predicted(mid, band):
     return float(modelfile.period_line(bands, [mid[b] for b in bands], band))
 
 
-def search_bands(corner, folder, presets, load):
+def search_bands(corner, folder, presets):
     """Middle-preset frequency of the bands the search needs in every mode."""
     middle = presets[1]
     mid = {}
@@ -252,7 +262,7 @@ def search_bands(corner, folder, presets, load):
         jobs = []
         for band in bands:
             guess = 0.9 * predicted(mid, band) if len(mid) >= 2 else ringsim.rough_frequency(band, corner)
-            jobs.append((stepped_run, (corner, folder, f"mid_b{band:02d}", band, [(middle, load)], guess)))
+            jobs.append((stepped_run, (corner, folder, f"mid_b{band:02d}", band, [middle], guess)))
         for band, (freqs, _) in zip(bands, parallel(jobs)):
             mid[band] = freqs[0]
             note(f"band {band:2d} at {middle:.3f} V: {freqs[0] / 1e9:.4f} GHz")
@@ -284,7 +294,7 @@ def search_bands(corner, folder, presets, load):
     raise measure.MeasureError("band search did not settle")
 
 
-def kept_curves(corner, folder, presets, load, mid, kept):
+def kept_curves(corner, folder, presets, mid, kept):
     """Frequency of each kept band at the three presets."""
     levels = list(presets)
     outer = [presets[0], presets[2]]
@@ -292,7 +302,7 @@ def kept_curves(corner, folder, presets, load, mid, kept):
     jobs = []
     for band in bands:
         guess = 0.92 * mid[band]
-        jobs.append((stepped_run, (corner, folder, f"curve_b{band:02d}", band, [(v, load) for v in outer], guess)))
+        jobs.append((stepped_run, (corner, folder, f"curve_b{band:02d}", band, outer, guess)))
     curves = {}
     for band, (freqs, _) in zip(bands, parallel(jobs)):
         curves[band] = dict(zip(outer, freqs))
@@ -301,8 +311,8 @@ def kept_curves(corner, folder, presets, load, mid, kept):
     return curves
 
 
-def lock_runs(corner, folder, kept, curves, presets, load, q_max, kicked):
-    """Local gains from vctrl and vload at lock, then a hold at lock.
+def lock_runs(corner, folder, kept, curves, presets, q_max, kicked):
+    """Local gain from vctrl at lock, then a hold at lock.
 
     The hold of mode KICKED carries the kicks for the impulse sensitivity.
     """
@@ -312,9 +322,7 @@ def lock_runs(corner, folder, kept, curves, presets, load, q_max, kicked):
         target = MODES[mode] * F_REF
         freqs = [curves[band][v] for v in levels]
         vctrl = ringsim.vctrl_for(levels, freqs, target)
-        step = LOAD_STEP / corner.vdd
-        settings = [(vctrl - SLOPE_STEP, load), (vctrl + SLOPE_STEP, load), (vctrl, load - step),
-                    (vctrl, load + step), (vctrl, load)]
+        settings = [vctrl - SLOPE_STEP, vctrl + SLOPE_STEP, vctrl]
         guess = 0.9 * min(target, float(np.interp(vctrl + SLOPE_STEP, levels, freqs)))
         saves = ([noisesim.ring_node(n) for n in noisesim.RING_NODES] + noisesim.all_bank_nodes())
         hold, kicks = 0.0, None
@@ -330,23 +338,22 @@ def lock_runs(corner, folder, kept, curves, presets, load, q_max, kicked):
     for mode, (freqs, run) in zip(kept, parallel(jobs)):
         vctrl = vctrls[mode]
         kvco = (freqs[1] - freqs[0]) / (2 * SLOPE_STEP)
-        load_gain = (freqs[3] - freqs[2]) / (2 * LOAD_STEP)
         if kvco >= 0:
             raise measure.MeasureError(f"mode {mode}: oscillator gain {kvco:.3g} Hz/V is not negative")
-        result[mode] = {"vctrl": vctrl, "kvco": kvco, "load_gain": load_gain, "frequency": freqs[4], **run}
-        note(f"mode {mode}: band {kept[mode]}, vctrl {vctrl:.4f} V, {freqs[4] / 1e9:.4f} GHz, "
-             f"Kvco {kvco / 1e6:.0f} MHz/V, vload gain {load_gain / 1e6:.0f} MHz/V")
+        result[mode] = {"vctrl": vctrl, "kvco": kvco, "frequency": freqs[2], **run}
+        note(f"mode {mode}: band {kept[mode]}, vctrl {vctrl:.4f} V, {freqs[2] / 1e9:.4f} GHz, "
+             f"Kvco {kvco / 1e6:.0f} MHz/V")
     return result
 
 
-def ring_capacitance(corner, folder, band, vctrl, load, name):
+def ring_capacitance(corner, folder, band, vctrl, name):
     place = folder / name
     place.mkdir(exist_ok=True)
-    spice.run(noisesim.ring_capacitance_deck(corner, place, band, vctrl, load, name), place, name)
+    spice.run(noisesim.ring_capacitance_deck(corner, place, band, vctrl, name), place, name)
     return noisesim.read_capacitance(place / f"{name}.dat")
 
 
-def ring_noise(corner, folder, mode, band, lock, load):
+def ring_noise(corner, folder, mode, band, lock):
     """Free-running phase noise coefficients of the ring at lock in MODE.
 
     The impulse sensitivity is measured in mode 0 and used in every mode;
@@ -362,7 +369,7 @@ def ring_noise(corner, folder, mode, band, lock, load):
     origin = float(settled[0])
     place = folder / f"noise_m{mode}"
     place.mkdir(exist_ok=True)
-    phases, floors, flickers = budget.held_noise(corner, place, band, lock["vctrl"], load, data, origin, period)
+    phases, floors, flickers = budget.held_noise(corner, place, band, lock["vctrl"], data, origin, period)
     shifts = budget.node_shifts(data, origin, period, corner.vdd)
     return {"origin": origin, "noise_phases": phases, "floors": floors, "flickers": flickers, "shifts": shifts}
 
@@ -479,11 +486,9 @@ def main():
     common = folder / "blocks"
     common.mkdir(exist_ok=True)
     code_table, bias = pump_currents(corner, common, corner.vdd / 2, PUMP_CODES, filter_r, noise=True)
-    presets = (bias["v(vp0)"], bias["v(vp1)"], bias["v(vp2)"])
-    load = bias["v(vload)"] / corner.vdd
+    presets = preset_levels(bias, corner.vdd)
     unit = unit_current(code_table)
-    note("presets " + " ".join(f"{v:.4f}" for v in presets) + f" V, vload {load:.4f} vdd, "
-         f"pump {unit * 1e6:.4f} uA per code")
+    note("presets " + " ".join(f"{v:.4f}" for v in presets) + f" V, pump {unit * 1e6:.4f} uA per code")
     spice.run(filter_deck(corner, common, presets, "filter"), common, "filter")
     admittance = spice.read_data(common / "filter.dat")
     frequency_column = next(iter(admittance))
@@ -491,14 +496,14 @@ def main():
     note("filter R {:.4g} ohm, C1 {:.4g} F, C2 {:.4g} F".format(*filter_values))
 
     # Band search, gain counts and trim code in each mode
-    mid, pairs = search_bands(corner, folder, presets, load)
+    mid, pairs = search_bands(corner, folder, presets)
     kept = {}
     counts = {}
     for mode, divide in MODES.items():
         search = {b: calibration.count(f, divide, calibration.SEARCH_CYCLES) for b, f in mid.items()}
         kept[mode] = calibration.keep(search, pairs[mode])
         note(f"mode {mode}: bands {pairs[mode]} count {[search[b] for b in pairs[mode]]}, band {kept[mode]} kept")
-    curves = kept_curves(corner, folder, presets, load, mid, kept)
+    curves = kept_curves(corner, folder, presets, mid, kept)
     codes, calibrated, failures = {}, {}, {}
     for mode, band in kept.items():
         try:
@@ -519,19 +524,19 @@ def main():
     # Lock point, gains and ring noise
     q_max = {}
     caps = parallel([(ring_capacitance, (corner, folder, band, ringsim.vctrl_for(
-        list(presets), [curves[band][v] for v in presets], MODES[mode] * F_REF), load, f"ring_cap_m{mode}"))
+        list(presets), [curves[band][v] for v in presets], MODES[mode] * F_REF), f"ring_cap_m{mode}"))
         for mode, band in calibrated.items()])
     for mode, capacitance in zip(calibrated, caps):
         q_max[mode] = capacitance * corner.vdd
-    locks = lock_runs(corner, folder, calibrated, curves, presets, load, q_max, first)
+    locks = lock_runs(corner, folder, calibrated, curves, presets, q_max, first)
     isf_phases, isf = impulse_sensitivity(locks[first], q_max[first])
     note(f"Gamma rms {np.sqrt(np.mean(isf ** 2)):.3f}, mean {np.mean(isf):.3f}")
     rings = {}
     for mode, band in calibrated.items():
-        held = ring_noise(corner, folder, mode, band, locks[mode], load)
+        held = ring_noise(corner, folder, mode, band, locks[mode])
         c2, c3, _ = phasenoise.ring_coefficients(isf_phases, isf, held["noise_phases"], held["floors"],
                                                  held["flickers"], held["shifts"], q_max[mode])
-        rings[mode] = {"c2": c2, "c3": c3, "load_gain": locks[mode]["load_gain"]}
+        rings[mode] = {"c2": c2, "c3": c3}
 
     # Pump at each mode's code and lock point, front end, retimer
     pumps = {}
@@ -606,7 +611,7 @@ def main():
         print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
         print(f"phase_margin_deg = {margin:.2f}")
     print(f"jitter_worst_mode = {worst}")
-    names = {"ring": "ring", "vload": "vload", "pump": "pump", "reference": "reference",
+    names = {"ring": "ring", "pump": "pump", "reference": "reference",
              "front_end": "front_end", "retimer": "retimer", "resistor": "filter_resistor", "buffers": "buffers"}
     for key, name in names.items():
         print(f"jitter_{name}_ps = {jitter[key] * 1e12:.4f}")
@@ -626,14 +631,13 @@ def main():
              "written by benches/model.py",
              "filter values at this corner from the loop filter's admittance; pump_offset_s is the",
              "feedback edge delay for zero net pump charge; pfd_reset_s the up and down width in lock",
-             f"ring: {ringsim.BANDS} bands measured as codes 2b; odd codes are the geometric mean of",
-             "their neighbours and code 63 half a step above 62",
+             f"ring: {ringsim.BANDS} bands, band b is code b",
              "bands measured at the middle preset: " + " ".join(str(b) for b in sorted(mid)),
              "bands measured at every level: " + " ".join(str(b) for b in sorted(complete)),
              "other points fitted: period straight in band between measured bands at the middle",
              "preset, and each level's ratio to the middle preset between the bands measured there"]
     params = folder / f"model_{corner.name}.params"
-    modelfile.write(params, scalars, levels, modelfile.codes_from_bands(table), notes)
+    modelfile.write(params, scalars, levels, table, notes)
     modelfile.read(params)
     note(f"model parameters in {params}")
     # A mode that does not calibrate is a result, not a failed run: its rows

@@ -68,22 +68,6 @@ def fit_bank(measured, levels, middle, bands):
     return table, complete
 
 
-def codes_from_bands(table):
-    """Table of the 64 codes from one of 32 bands.
-
-    Band b sits at code 2b.  An odd code lies midway between its neighbours
-    (geometric mean), and code 63 half a step above code 62.
-    """
-    table = np.asarray(table, dtype=float)
-    if table.ndim != 2 or table.shape[0] * 2 != CODES or np.any(table <= 0):
-        raise MeasureError(f"need {CODES // 2} bands of positive frequencies")
-    codes = np.empty((CODES, table.shape[1]))
-    codes[0::2] = table
-    codes[1:-1:2] = np.sqrt(table[:-1] * table[1:])
-    codes[-1] = table[-1] * np.sqrt(table[-1] / table[-2])
-    return codes
-
-
 # ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
@@ -95,6 +79,8 @@ def write(path, scalars, levels, codes, notes):
     codes = np.asarray(codes, dtype=float)
     if codes.shape != (CODES, len(levels)):
         raise MeasureError(f"ring table must be {CODES} codes by {len(levels)} levels")
+    if not np.all(np.isfinite(codes)) or np.any(codes <= 0):
+        raise MeasureError("ring table holds a frequency that is not positive")
     lines = [f"# {line}" for line in notes]
     lines += [f"{name:<14} {scalars[name]:.6g}" for name in SCALARS]
     lines.append("# ring <band> <vctrl_V> <freq_Hz>")

@@ -70,29 +70,12 @@ def kick_pwl(times, charge, width):
     return " ".join(points)
 
 
-STEP_WIDTH = 20e-12
-
-
-def stepped(initial, steps, width=STEP_WIDTH):
-    """Expression that starts at INITIAL and moves to each (time, level) of STEPS.
-
-    Each move is a tanh edge of WIDTH, because ASAP7 runs can stop with
-    "timestep too small" just after the breakpoint of a PWL corner.
-    """
-    terms = [f"{initial:.6g}"]
-    level = initial
-    for time, target in steps:
-        terms.append(f"{target - level:+.6g}*0.5*(1+tanh((time-{time:.6e})/{width:.3e}))")
-        level = target
-    return "".join(terms)
-
-
 def oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge, width, node, name, saves):
     """Clock generator at BAND and VCTRL with current kicks into NODE.
 
     The kick source is present with zero charge in the unkicked run, so both
     runs share its breakpoints.  VCTRL can also be an expression of time
-    from stepped().
+    from ringsim.stepped().
     """
     vdd = corner.vdd
     start = {"xclk.r0": vdd, "xclk.r4": 0.0, "xclk.r2": vdd, "xclk.r6": 0.0}

@@ -60,14 +60,24 @@ def band_sources(corner, band):
     return "\n".join(lines)
 
 
+def stepped(initial, steps, width=EDGE):
+    """Expression that starts at INITIAL and moves to each (time, level) of STEPS.
+
+    Each move is a tanh edge of WIDTH, because ASAP7 runs can stop with
+    "timestep too small" just after the breakpoint of a PWL corner.
+    """
+    terms = [f"{initial:.6g}"]
+    level = initial
+    for time, target in steps:
+        if target != level:
+            terms.append(f"{target - level:+.6g}*0.5*(1+tanh((time-{time:.6e})/{width:.3e}))")
+        level = target
+    return "".join(terms)
+
+
 def stepped_source(name, node, steps):
-    """B source through the (time, value) STEPS, with smooth edges."""
-    first = steps[0][1]
-    terms = [f"{first:.6g}"]
-    for (_, before), (time, after) in zip(steps, steps[1:]):
-        if after != before:
-            terms.append(f"{after - before:+.6g}*0.5*(1+tanh((time-{time:.6e})/{EDGE:.1e}))")
-    return f"B{name} {node} 0 v=" + "".join(terms)
+    """B source through the (time, value) STEPS, the first at time zero."""
+    return f"B{name} {node} 0 v=" + stepped(steps[0][1], steps[1:])
 
 
 def clockgen_load(band_lines, vctrl_line):

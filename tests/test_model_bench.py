@@ -12,7 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
-from minocta import calibration, modelfile, noisesim, phasenoise, pump, ringsim  # noqa: E402
+from minocta import calibration, modelfile, noisesim, phasenoise, pump, ringsim, spice  # noqa: E402
 from minocta.measure import MeasureError  # noqa: E402
 
 
@@ -185,7 +185,7 @@ def test_segment_frequencies_of_a_stepped_tone():
 
 
 def test_segment_plan_gives_each_setting_its_window():
-    starts, windows, stop = model.segment_plan([(0.3, 0.15), (0.35, 0.15), (0.4, 0.15)], 4e9, hold=2)
+    starts, windows, stop = model.segment_plan([0.3, 0.35, 0.4], 4e9, hold=2)
     period = 250e-12
     assert starts == pytest.approx([0, 3.9 * period, 6.8 * period])
     assert [w[1] for w in windows] == pytest.approx([3.9 * period, 6.8 * period, 9.7 * period])
@@ -194,13 +194,40 @@ def test_segment_plan_gives_each_setting_its_window():
 
 
 def test_stepped_expression_reaches_each_level():
-    text = noisesim.stepped(0.3, [(1e-9, 0.35), (2e-9, 0.25)])
+    text = ringsim.stepped(0.3, [(1e-9, 0.35), (2e-9, 0.25), (3e-9, 0.25)], model.STEP_EDGE)
 
     def value(t):
         return eval(text.replace("tanh", "np.tanh").replace("time", repr(t)))
     assert value(0.0) == pytest.approx(0.3, abs=1e-9)
     assert value(1.5e-9) == pytest.approx(0.35, abs=1e-9)
-    assert value(3e-9) == pytest.approx(0.25, abs=1e-9)
+    assert value(3.5e-9) == pytest.approx(0.25, abs=1e-9)
+    # the 20 ps edge is half way at its step time, and an unchanged level adds no edge
+    assert value(1e-9) == pytest.approx(0.325, abs=1e-9)
+    assert text.count("tanh") == 2 and "/2.000e-11" in text
+    assert ringsim.stepped(0.35, []) == "0.35"
+
+
+def test_kick_deck_drives_only_vdd_vctrl_and_the_band(tmp_path):
+    corner = spice.locked_corners()["tt"]
+    vctrl = ringsim.stepped(0.3, [(1e-9, 0.35)], model.STEP_EDGE)
+    deck = noisesim.oscillator_deck(corner, tmp_path, 40, vctrl, 2e-9, [1e-9], 0.0, 4e-12,
+                                    noisesim.ring_node("r0"), "lock", [noisesim.ring_node("r0")])
+    assert f"Bvctrl vctrl 0 v={vctrl}" in deck
+    assert "Vband5 band5 0 0.7" in deck and "Vband3 band3 0 0.7" in deck and "Vband0 band0 0 0" in deck
+    assert "Xclk vctrl band5 band4 band3 band2 band1 band0 " in deck
+    driven = {line.split()[1] for line in deck.splitlines() if line and line[0] in "VBE"}
+    assert driven == {"vdd", "vctrl", *(f"band{bit}" for bit in range(ringsim.BAND_BITS))}
+
+
+def test_preset_levels_from_the_bias_outputs():
+    bias = {"v(vp0)": 0.224, "v(vp1)": 0.35, "v(vp2)": 0.476}
+    assert model.preset_levels(bias, 0.7) == pytest.approx((0.224, 0.35, 0.476))
+    with pytest.raises(MeasureError):
+        model.preset_levels({"v(vp0)": 0.224, "v(vp2)": 0.476}, 0.7)
+    with pytest.raises(MeasureError):
+        model.preset_levels({"v(vp0)": 0.476, "v(vp1)": 0.35, "v(vp2)": 0.224}, 0.7)
+    with pytest.raises(MeasureError):
+        model.preset_levels({"v(vp0)": 0.224, "v(vp1)": 0.35, "v(vp2)": 0.75}, 0.7)
 
 
 def test_filter_fit_recovers_r_c1_c2():
@@ -260,7 +287,7 @@ LEVELS = [0.2, 0.224, 0.35, 0.476, 0.5]
 
 
 def bank(band, level):
-    return 1 / (500e-12 - 12e-12 * band) * (1 - 0.4 * (level - 0.35))
+    return 1 / (500e-12 - 6e-12 * band) * (1 - 0.4 * (level - 0.35))
 
 
 def test_period_line_interpolates_and_extends_the_period():
@@ -274,13 +301,42 @@ def test_period_line_interpolates_and_extends_the_period():
 
 
 def test_bank_fit_is_exact_for_a_linear_period_bank():
-    measured = {b: {0.35: bank(b, 0.35)} for b in (0, 16, 19, 20, 31)}
-    for b in (19, 20):
+    # the bands that the search measures first (32, 63) and one kept pair
+    measured = {b: {0.35: bank(b, 0.35)} for b in (32, 40, 41, 63)}
+    for b in (40, 41):
         measured[b].update({v: bank(b, v) for v in LEVELS})
-    table, complete = modelfile.fit_bank(measured, LEVELS, 0.35, 32)
-    expected = np.array([[bank(b, v) for v in LEVELS] for b in range(32)])
+    table, complete = modelfile.fit_bank(measured, LEVELS, 0.35, ringsim.BANDS)
+    expected = np.array([[bank(b, v) for v in LEVELS] for b in range(64)])
+    assert table.shape == (modelfile.CODES, len(LEVELS))
     assert table == pytest.approx(expected, rel=1e-9)
-    assert complete == {19, 20}
+    assert table[0, 2] == pytest.approx(2e9) and table[63, 2] == pytest.approx(1 / 122e-12)
+    assert complete == {40, 41}
+
+
+def fake_bank(calls):
+    def run(corner, folder, name, band, levels, guess, *rest):
+        calls.append(band)
+        return [bank(band, level) for level in levels], {}
+    return run
+
+
+def test_band_search_over_64_codes_finds_each_mode_pair(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(model, "stepped_run", fake_bank(calls))
+    corner = spice.locked_corners()["tt"]
+    mid, pairs = model.search_bands(corner, tmp_path, (0.224, 0.35, 0.476))
+    assert calls[:2] == [32, 63]
+    assert len(calls) == len(set(calls)) < 16
+    for mode, divide in model.MODES.items():
+        counts = {b: calibration.count(bank(b, 0.35), divide, calibration.SEARCH_CYCLES) for b in range(64)}
+        assert pairs[mode] == calibration.bracket(counts)
+    # 4.0 GHz lies between bands 41 (3.94 GHz) and 43 (4.13 GHz); band 42 counts 64
+    assert pairs[0] == (42, 43)
+    assert mid[42] == pytest.approx(1 / 248e-12)
+
+
+def test_every_band_is_a_code_of_the_model():
+    assert modelfile.CODES == ringsim.BANDS == 2 ** ringsim.BAND_BITS
 
 
 def test_bank_fit_rejects_missing_or_bad_points():
@@ -294,17 +350,6 @@ def test_bank_fit_rejects_missing_or_bad_points():
         modelfile.fit_bank({3: {0.35: 3e9}, 4: {0.35: 3.1e9}}, LEVELS[::-1], 0.35, 32)
 
 
-def test_codes_put_bands_on_even_codes_and_halves_between():
-    table = np.array([[1e9 * 1.04 ** b] for b in range(32)])
-    codes = modelfile.codes_from_bands(table)
-    assert codes.shape == (64, 1)
-    assert codes[40, 0] == pytest.approx(table[20, 0])
-    assert codes[41, 0] == pytest.approx(1e9 * 1.04 ** 20.5)
-    assert codes[63, 0] == pytest.approx(1e9 * 1.04 ** 31.5)
-    with pytest.raises(MeasureError):
-        modelfile.codes_from_bands(table[:16])
-
-
 def scalars():
     return {"vdd": 0.7, "fref_hz": 250e6, "filter_r": 37.47e3, "filter_c1": 1.698e-12, "filter_c2": 87.5e-15,
             "icp_unit_a": 0.625e-6, "pump_offset_s": 2e-12, "pfd_reset_s": 44e-12, "preset_low_v": 0.224,
@@ -312,14 +357,15 @@ def scalars():
 
 
 def test_parameter_file_reads_back(tmp_path):
-    codes = np.array([[bank(b / 2, v) for v in LEVELS] for b in range(64)])
+    codes = np.array([[bank(b, v) for v in LEVELS] for b in range(64)])
     path = tmp_path / "model.params"
     modelfile.write(path, scalars(), LEVELS, codes, ["test table"])
     values, ring = modelfile.read(path)
     assert values["filter_r"] == pytest.approx(37.47e3)
     assert values["pump_offset_s"] == pytest.approx(2e-12)
     assert [v for v, _ in ring[63]] == pytest.approx(LEVELS)
-    assert ring[40][2][1] == pytest.approx(bank(20, 0.35), rel=1e-6)
+    assert ring[40][2][1] == pytest.approx(bank(40, 0.35), rel=1e-6)
+    assert ring[41][2][1] == pytest.approx(bank(41, 0.35), rel=1e-6)
     lines = path.read_text().splitlines()
     assert lines[1].split() == ["vdd", "0.7"]
 
@@ -330,6 +376,15 @@ def test_parameter_file_missing_or_garbled_fails(tmp_path):
     del incomplete["icp_unit_a"]
     with pytest.raises(MeasureError):
         modelfile.write(tmp_path / "a.params", incomplete, LEVELS, codes, [])
+    with pytest.raises(MeasureError):
+        modelfile.write(tmp_path / "a.params", scalars(), LEVELS, codes[:32], [])
+    bad = codes.copy()
+    bad[17, 1] = 0.0
+    with pytest.raises(MeasureError):
+        modelfile.write(tmp_path / "a.params", scalars(), LEVELS, bad, [])
+    bad[17, 1] = np.nan
+    with pytest.raises(MeasureError):
+        modelfile.write(tmp_path / "a.params", scalars(), LEVELS, bad, [])
     path = tmp_path / "b.params"
     modelfile.write(path, scalars(), LEVELS, codes, [])
     path.write_text(path.read_text().replace("ring 12 0.2240", "ring 12 zero"))

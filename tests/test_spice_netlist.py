@@ -33,7 +33,7 @@ def test_raw_final_point_is_the_last():
     final = spice.read_raw_final(CASES / "pump_off_final.raw")
     assert final["time"] == pytest.approx(70e-9)
     assert final["v(vctrl)"] == pytest.approx(0.293)
-    assert final["v(xcore.vload)"] == pytest.approx(0.105)
+    assert final["v(xcore.ibias)"] == pytest.approx(0.105)
     assert final["i(vdd)"] == pytest.approx(-1.6e-3)
     assert len(final) == 7
 

@@ -1,0 +1,144 @@
+# ==============================================================================
+# test_deck_ports.py   Bench deck instances against the cells' ports
+# ==============================================================================
+
+import importlib.util
+import pathlib
+import re
+
+import pytest
+
+from minocta import noisesim, pump, ringsim, spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PIN = re.compile(r"^C \{(?:ipin|opin|iopin)\.sym\}.*\blab=([^\s}]+)")
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_ports(text):
+    ports = {}
+    for line in joined(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [w for w in words[2:] if "=" not in w]
+    return ports
+
+
+def cell_ports():
+    """Ports of every leaf schematic and every upper-level cell, by name."""
+    ports = {}
+    for schematic in sorted((ROOT / "xschem").glob("*.sch")):
+        pins = [match.group(1) for line in schematic.read_text().splitlines() if (match := PIN.match(line))]
+        if pins:
+            ports[schematic.stem] = pins
+    for upper in sorted((ROOT / "spice").glob("*.sp")):
+        ports.update(subckt_ports(upper.read_text()))
+    return ports
+
+
+PORTS = cell_ports()
+
+
+def instances(text, ports):
+    """(cell, node count) of each subcircuit instance; a cell copy NAME_TAG counts as NAME."""
+    found = []
+    for line in joined(text):
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        name = words[-1].lower()
+        if name in ports:
+            found.append((name, len(words) - 2))
+            continue
+        copies = [cell for cell in ports if name.startswith(cell + "_")]
+        if not copies:
+            raise AssertionError(f"instance of an unknown cell: {line}")
+        found.append((max(copies, key=len), len(words) - 2))
+    return found
+
+
+def check(text):
+    ports = {**PORTS, **subckt_ports(text)}
+    found = instances(text, ports)
+    assert found, "no instance in the deck"
+    for cell, count in found:
+        assert count == len(ports[cell]), f"{cell}: {count} nodes against ports {ports[cell]}"
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+def test_bias_and_ring_ports():
+    assert {"bias", "ring_cell", "ring", "clockgen", "core", "charge_pump"} <= set(PORTS)
+    bits = [f"band{bit}" for bit in reversed(range(ringsim.BAND_BITS))]
+    assert PORTS["bias"] == ["ibias", "vpreset2", "vpreset1", "vpreset0", "ibias_follower", "vdd", "vss"]
+    assert PORTS["ring_cell"] == ["inp", "inn", "outp", "outn", "vctrl", *bits, "vdd", "vss"]
+    assert PORTS["ring"][:7] == ["vctrl", *bits]
+    assert PORTS["clockgen"][:7] == ["vctrl", *bits]
+
+
+def test_upper_levels_match_their_cells():
+    for upper in sorted((ROOT / "spice").glob("*.sp")):
+        check(upper.read_text())
+
+
+def test_a_stale_node_is_caught():
+    with pytest.raises(AssertionError):
+        check("Xb ib vspare vp2 vp1 vp0 ibf vdd 0 bias\n")
+    with pytest.raises(AssertionError):
+        check("Xq a b c nosuchcell\n")
+
+
+# ------------------------------------------------------------------------------
+# Bench decks
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def corner():
+    return spice.locked_corners()["tt"]
+
+
+def test_block_decks(corner, tmp_path):
+    check(noisesim.pump_deck(corner, tmp_path, 0.35, 53e3, True, False, "op", "up"))
+    check(noisesim.pump_deck(corner, tmp_path, 0.35, 53e3, True, True, "noise", "both"))
+    check(noisesim.front_end_deck(corner, tmp_path, 0.35, 53e3, [0.0, 100e-12], "front")[0])
+    check(noisesim.ring_capacitance_deck(corner, tmp_path, 40, 0.35, "cap"))
+    check(noisesim.oscillator_deck(corner, tmp_path, 63, 0.35, 2e-9, [1e-9], 0.0, 4e-12,
+                                   noisesim.ring_node("r0"), "kick", [noisesim.ring_node("r0")]))
+    check(pump.front_end("a", 0.35, corner.vdd))
+
+
+def test_ring_decks(corner, tmp_path):
+    levels = ringsim.levels_for(corner)
+    periods = {63: [250e-12] * len(levels), 62: [255e-12] * len(levels)}
+    points, stop = ringsim.schedule([63, 62], levels, periods)
+    check(ringsim.stepped_deck(corner, tmp_path, [63, 62], levels, points, stop, "bands"))
+    check(ringsim.start_deck(corner, tmp_path, 0, levels[1], "supply_ramp", 3e-9, "start"))
+
+
+def test_loop_and_pump_bench_decks(corner, tmp_path):
+    loop = load_bench("loop")
+    check(loop.core_deck(corner, tmp_path, "core", 40, 1e-8, {"vctrl": 0.3}))
+    check(loop.settling_deck(corner, tmp_path, "settle", [0.2, 0.5], [4.2e9, 3.8e9], 0.35, 1e-9, 2e-8,
+                             {"xcore.ibias": 0.1}))
+    pfdcp = load_bench("pfdcp")
+    check(pfdcp.icp_deck(corner, tmp_path, "nominal_icp", "", ""))
+    pump_dev = load_bench("pump_dev")
+    check(pump_dev.static_block(corner.vdd, True, False, "vdd"))

@@ -23,24 +23,23 @@ except a mode that does not calibrate (section 2.1).
 2.1 Oscillator and calibration
 ------------------------------
 
-The presets, vload and the pump current against code come from operating
-points of the pump, follower and bias. Each oscillator run holds the clock
-generator at one band and steps vctrl and vload through a list of settings,
-with tanh edges of 20 ps. Each setting is held for 2.9 periods of a low guess
-of its frequency, and the frequency is read from the last 2.1 periods, so
-every window holds at least one whole period between rising edges of
-r0 - r4. The noiseless runs repeat a period within a few femtoseconds, so
-one period is enough.
+The presets and the pump current against code come from operating points of
+the pump, follower and bias. Each oscillator run holds the clock generator at
+one band and steps vctrl through a list of levels, with tanh edges of 20 ps.
+Each level is held for 2.9 periods of a low guess of its frequency, and the
+frequency is read from the last 2.1 periods, so every window holds at least
+one whole period between rising edges of r0 - r4. The noiseless runs repeat a
+period within a few femtoseconds, so one period is enough.
 
 Band search is taken from its outcome. For a monotonic bank, the six-step
 search of the logic ends on the fastest band that counts 64 or less in 64
 reference cycles at the middle preset, and measures it with the next band
-up. The bench measures bands 16 and 31 at the middle preset, predicts each
-mode's pair from them with the period straight in the band, and measures
-more bands until both bands of every pair are known. The band whose count
-lies nearer 64 is kept, and a tie keeps the higher band. The ring has 32
-bands, so band b stands for code 2b, and the unused half-unit bit does not
-change the pair.
+up. The ring has 64 bands, one for each code of band[5:0], so the search
+runs over the codes themselves. The bench measures bands 32 and 63 at the
+middle preset, predicts each mode's pair from them with the period straight
+in the band, and measures more bands until both bands of every pair are
+known. The band whose count lies nearer 64 is kept, and a tie keeps the
+higher band.
 
 The kept band is run at the low and high preset. Its counts over 1024
 reference cycles give the difference delta and the pump code
@@ -53,9 +52,8 @@ with the other modes and prints their figures, but it leaves out
 figure. The bench still exits 0, because no run failed.
 
 The lock vctrl is interpolated from the three preset points. A second run of
-the kept band steps vctrl 20 mV either side of lock, then vload 10 mV either
-side, then holds lock. The steps give the local oscillator gain and the
-ring's gain from vload.
+the kept band steps vctrl 20 mV either side of lock, then holds lock. The
+steps give the local oscillator gain.
 
 2.2 Noise
 ---------
@@ -115,13 +113,12 @@ which each mode's nominal loop, with the built filter, would cross at
 ------------------
 
 The parameter file ``model_<corner>.params`` in the run folder follows the
-model's format. The ring table gives the 64 codes at the three presets.
-Bands that the bench has not measured are fitted. At the middle preset the
-period is taken as straight in the band between measured bands and beyond
-them, as a bank of switched capacitors makes it. At the low and high preset
-each band takes a ratio to the middle preset, interpolated between the kept
-bands and held beyond them. Odd codes are the geometric mean of their
-neighbours and code 63 lies half a step above code 62. The file's comments
+model's format. The ring table gives the 64 codes at the three presets, each
+code being the band of that number. Bands that the bench has not measured are
+fitted. At the middle preset the period is taken as straight in the band
+between measured bands and beyond them, as a bank of switched capacitors makes
+it. At the low and high preset each band takes a ratio to the middle preset,
+interpolated between the kept bands and held beyond them. The file's comments
 list the measured bands.
 
 ``model/run_model.py`` is run with the file in each mode. Each of
@@ -131,38 +128,9 @@ the three modes.
 3. Results
 ==========
 
-The following table gives the figures of one run at each corner
-(``make model CORNER=<corner>``, wire scale 1), with the schematic netlists
-and the filter of ``model/filter.spice`` as built. The crossovers and
-margins are over every calibrated mode and trim case, the jitter is that of
-the worst mode.
-
-===============================  ==========  ===============  ==========
-Figure                           tt          ss               ff
-===============================  ==========  ===============  ==========
-Pump code, modes 0, 1, 2         20, 21, 21  fails, 22, 22    21, 20, 20
-Nominal crossover (MHz)          6.61 to     7.40 to 7.50     6.64 to
-                                 7.64                         8.16
-Crossover, all cases (MHz)       5.97 to     6.00 to 9.04     5.94 to
-                                 9.05                         9.37
-Lowest phase margin (degrees)    56.2        58.3             50.5
-Jitter, worst mode (ps)          7.54 (0)    9.16 (2)         6.19 (1)
-Ring                             5.87        7.81             4.91
-vload                            4.64        4.61             3.69
-Pump                             0.66        0.83             0.52
-Filter resistor                  0.71        0.91             0.52
-Reference                        0.11        0.12             0.12
-Front end                        0.06        0.12             0.04
-Retimer                          0.05        0.10             0.04
-CPU time (minutes)               6.06        5.80             6.93
-===============================  ==========  ===============  ==========
-
-At ss, mode 0 does not calibrate. Bands 25 and 26 count 61 and 67 at the
-middle preset, the tie keeps band 26, and band 26 still runs at 4.049 GHz at
-the high preset (count 1036). The noise crossing lies above 60 MHz in every
-mode at every corner, and no pump current within the measured range moves
-it into 7.75 to 8.75 MHz. CPU time depends on the load of the machine, and
-the three runs shared it with other work.
+The bench has not yet been run on the present ring and bias. The figures of
+its last run, on the 32-band ring, are kept in
+doc/failures/model-jitter-32-band-ring.rst.
 
 4. Limitations
 ==============
@@ -177,4 +145,3 @@ the three runs shared it with other work.
 - Counts are taken with the first sample at the phase of a feedback edge.
   The count error of up to one count on each sample is in the count-error
   factor.
-- The decks still drive vload, as the present ring and bias have it.

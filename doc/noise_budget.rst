@@ -18,9 +18,12 @@ from the jitter of a noiseless transient.
 the loop filter and bias read, ``model/budget.json``, and the two plots in
 ``doc/plots``. Its runs are kept in ``build/runs/noise/<corner>``.
 
-All figures below are estimates from device noise of the schematic netlists at
-tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
-``model/budget.json``.
+The figures in section 3 are estimates from device noise of the schematic
+netlists at tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
+``model/budget.json``. That run was made on the ring with 32 bands, before it
+was resized for noise, and on the bias before its repair. The budget has not
+been run on the present ring and bias, so ``model/filter.spice`` still holds
+the filter that the earlier run sized.
 
 2. Method
 =========
@@ -128,7 +131,6 @@ Figure                          Value                  Run (build/runs/noise/tt)
 Band, lock vctrl                20, 0.404 V            search, curves, slope
 Ring frequency in the ISF run   3.9995 GHz             ring_plain
 Kvco                            -1.78 GHz/V            slope
-Ring gain from vload            -18.1 GHz/V            load_low, load_high
 r0 capacitance, q_max           6.04 fF, 4.23 fC       ring_cap
 Gamma rms, Gamma mean           0.545, 0.097           ring_plain, ring_kicked
 Free-running L(1 MHz)           -73.8 dBc/Hz           ring_kicked, held00 to held31
@@ -148,10 +150,10 @@ is the limit. Without the margin limit, 10.5 to 11.3 MHz keeps the crossover
 within 6 to 20 MHz at every corner and gain, with 46.0 degrees at best in the
 worst case. The budget sweeps this range.
 
-The jitter of the ring and vload equals that of the low-pass group at a
-crossover of 58.3 MHz, far above the range, and no pump current from 10 to 67
-uA brings that point inside. The upper edge, 11.3 MHz, is taken, with the pump
-at 20 uA. The following table gives the loop there.
+In that run the jitter of the oscillator's sources equals that of the
+low-pass group at a crossover of 58.3 MHz, far above the range, and no pump
+current from 10 to 67 uA brings that point inside. The upper edge, 11.3 MHz,
+is taken, with the pump at 20 uA. The following table gives the loop there.
 
 ==============================  ====================
 Figure                          Value
@@ -173,27 +175,9 @@ fraction must scale to hold 20 uA.
 3.3 Jitter by block
 -------------------
 
-The following table gives the jitter of each source at the output, integrated
-from 10 kHz to 100 MHz at fc = 11.3 MHz, against the first-cut budget.
-
-===================================  ============  ============
-Source                               Jitter (ps)   Budget (ps)
-===================================  ============  ============
-Ring, 4 cells with band loads        4.93          1.5
-vload from bias                      3.18          (in bias)
-Charge pump, follower, bias          0.96          0.8
-Refbuf and PFD                       0.08          (with pump)
-Loop filter resistor                 0.67          0.8
-Reference                            0.15          0.2
-Retimer                              0.07          0.3
-Converters and phase buffers         0.02          0.3
-Total, root sum of squares           5.99          2.0
-===================================  ============  ============
-
-The total of 6.0 ps exceeds the 5 ps limit. The ring alone is near it, and
-the vload noise from the bias divider adds 3.2 ps, because the ring's gain
-from vload is ten times its gain from vctrl and the divider's 1 pF passes its
-noise up to 12.5 MHz.
+The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 11.3 MHz,
+was 6.0 ps in total against the 5 ps limit. Its sources are listed in
+doc/failures/noise-jitter-limit.rst, and the plots below are of the same run.
 
 .. image:: plots/phase_noise_by_source.png
 

@@ -253,8 +253,9 @@ def predicted(mid, band):
     return float(modelfile.period_line(bands, [mid[b] for b in bands], band))
 
 
-def search_bands(corner, folder, presets):
-    """Middle-preset frequency of the bands the search needs in every mode."""
+def search_bands(corner, folder, presets, extra=()):
+    """Middle-preset frequency of the bands the search needs in every mode,
+    and of the bands in EXTRA."""
     middle = presets[1]
     mid = {}
 
@@ -267,7 +268,7 @@ def search_bands(corner, folder, presets):
             mid[band] = freqs[0]
             note(f"band {band:2d} at {middle:.3f} V: {freqs[0] / 1e9:.4f} GHz")
 
-    measure_mid([ringsim.BANDS // 2, ringsim.BANDS - 1])
+    measure_mid(sorted({ringsim.BANDS // 2, ringsim.BANDS - 1} | set(extra)))
     pairs = {}
     for _ in range(6):
         wanted = set()
@@ -294,11 +295,11 @@ def search_bands(corner, folder, presets):
     raise measure.MeasureError("band search did not settle")
 
 
-def kept_curves(corner, folder, presets, mid, kept):
-    """Frequency of each kept band at the three presets."""
+def kept_curves(corner, folder, presets, mid, kept, extra=()):
+    """Frequency of each kept band and each band of EXTRA at the three presets."""
     levels = list(presets)
     outer = [presets[0], presets[2]]
-    bands = sorted(set(kept.values()))
+    bands = sorted(set(kept.values()) | set(extra))
     jobs = []
     for band in bands:
         guess = 0.92 * mid[band]
@@ -311,6 +312,11 @@ def kept_curves(corner, folder, presets, mid, kept):
     return curves
 
 
+def lock_vctrl(presets, curves, band, mode):
+    """vctrl at which BAND gives MODE's target, from its three preset points."""
+    return ringsim.vctrl_for(list(presets), [curves[band][v] for v in presets], MODES[mode] * F_REF)
+
+
 def lock_runs(corner, folder, kept, curves, presets, q_max, kicked):
     """Local gain from vctrl at lock, then a hold at lock.
 
@@ -321,7 +327,7 @@ def lock_runs(corner, folder, kept, curves, presets, q_max, kicked):
     for mode, band in kept.items():
         target = MODES[mode] * F_REF
         freqs = [curves[band][v] for v in levels]
-        vctrl = ringsim.vctrl_for(levels, freqs, target)
+        vctrl = lock_vctrl(presets, curves, band, mode)
         settings = [vctrl - SLOPE_STEP, vctrl + SLOPE_STEP, vctrl]
         guess = 0.9 * min(target, float(np.interp(vctrl + SLOPE_STEP, levels, freqs)))
         saves = ([noisesim.ring_node(n) for n in noisesim.RING_NODES] + noisesim.all_bank_nodes())
@@ -469,23 +475,22 @@ def current_for(sweep, crossover):
 
 
 # ------------------------------------------------------------------------------
-# Bench
+# Blocks and parameter file of the real-number model
 # ------------------------------------------------------------------------------
 
-def main():
-    parser = argparse.ArgumentParser(description="Model bench at one corner")
-    parser.parse_args()
-    started = time.time()
-    corner = spice.corner_from_env()
-    folder = spice.run_dir("model")
-    note(f"corner {corner.name}, wire scale {corner.wire_scale:g}, runs in {folder}")
-    budget.freeze_netlists(folder)
+def measured_blocks(corner, folder, noise=True, bands=()):
+    """Blocks measured at the corner for the model, and the trim in each mode.
+
+    NOISE adds each pump code's output noise for the budget.  BANDS are
+    measured at the three presets beside the kept ones.  The front end is
+    run at the lock vctrl of the first mode that calibrates.
+    """
     filter_r = design_filter()
 
     # Bias, presets and pump current against code
     common = folder / "blocks"
     common.mkdir(exist_ok=True)
-    code_table, bias = pump_currents(corner, common, corner.vdd / 2, PUMP_CODES, filter_r, noise=True)
+    code_table, bias = pump_currents(corner, common, corner.vdd / 2, PUMP_CODES, filter_r, noise=noise)
     presets = preset_levels(bias, corner.vdd)
     unit = unit_current(code_table)
     note("presets " + " ".join(f"{v:.4f}" for v in presets) + f" V, pump {unit * 1e6:.4f} uA per code")
@@ -496,14 +501,14 @@ def main():
     note("filter R {:.4g} ohm, C1 {:.4g} F, C2 {:.4g} F".format(*filter_values))
 
     # Band search, gain counts and trim code in each mode
-    mid, pairs = search_bands(corner, folder, presets)
+    mid, pairs = search_bands(corner, folder, presets, bands)
     kept = {}
     counts = {}
     for mode, divide in MODES.items():
         search = {b: calibration.count(f, divide, calibration.SEARCH_CYCLES) for b, f in mid.items()}
         kept[mode] = calibration.keep(search, pairs[mode])
         note(f"mode {mode}: bands {pairs[mode]} count {[search[b] for b in pairs[mode]]}, band {kept[mode]} kept")
-    curves = kept_curves(corner, folder, presets, mid, kept)
+    curves = kept_curves(corner, folder, presets, mid, kept, bands)
     codes, calibrated, failures = {}, {}, {}
     for mode, band in kept.items():
         try:
@@ -519,13 +524,71 @@ def main():
         note(f"mode {mode}: counts {low} and {high}, difference {delta}, pump code {codes[mode]}")
     if not calibrated:
         raise measure.MeasureError("no mode calibrates")
+
+    # Front end at the first calibrated mode's lock point
+    first = min(calibrated)
+    icp32 = next(row["icp"] for row in code_table if row["code"] == 32)
+    front = front_end(corner, common, lock_vctrl(presets, curves, kept[first], first), icp32, filter_r)
+    note(f"pump on-time {front['on_time'] * 1e12:.1f} ps, loop delay {front['delay'] * 1e12:.1f} ps, "
+         f"offset {front['offset'] * 1e12:.2f} ps")
+    return {"common": common, "filter_r": filter_r, "code_table": code_table, "presets": presets,
+            "unit": unit, "filter": filter_values, "mid": mid, "kept": kept, "curves": curves,
+            "codes": codes, "counts": counts, "calibrated": calibrated, "failures": failures,
+            "front": front}
+
+
+def parameter_file(corner, folder, blocks):
+    """Write the model's parameter file from BLOCKS into FOLDER and return its path."""
+    presets, mid, curves = blocks["presets"], blocks["mid"], blocks["curves"]
+    filter_values, front = blocks["filter"], blocks["front"]
+    levels = list(presets)
+    measured_bands = {b: {presets[1]: f} for b, f in mid.items()}
+    for band, curve in curves.items():
+        measured_bands[band].update(curve)
+    table, complete = modelfile.fit_bank(measured_bands, levels, presets[1], ringsim.BANDS)
+    scalars = {"vdd": corner.vdd, "fref_hz": F_REF, "filter_r": filter_values[0],
+               "filter_c1": filter_values[1], "filter_c2": filter_values[2], "icp_unit_a": blocks["unit"],
+               "pump_offset_s": front["offset"], "pfd_reset_s": front["on_time"],
+               "preset_low_v": presets[0], "preset_mid_v": presets[1], "preset_high_v": presets[2]}
+    notes = [f"Minocta model parameters, corner {corner.name}, wire scale {corner.wire_scale:g}, "
+             "written by benches/model.py",
+             "filter values at this corner from the loop filter's admittance; pump_offset_s is the",
+             "feedback edge delay for zero net pump charge; pfd_reset_s the up and down width in lock",
+             f"ring: {ringsim.BANDS} bands, band b is code b",
+             "bands measured at the middle preset: " + " ".join(str(b) for b in sorted(mid)),
+             "bands measured at every level: " + " ".join(str(b) for b in sorted(complete)),
+             "other points fitted: period straight in band between measured bands at the middle",
+             "preset, and each level's ratio to the middle preset between the bands measured there"]
+    params = folder / f"model_{corner.name}.params"
+    modelfile.write(params, scalars, levels, table, notes)
+    modelfile.read(params)
+    note(f"model parameters in {params}")
+    return params
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Model bench at one corner")
+    parser.parse_args()
+    started = time.time()
+    corner = spice.corner_from_env()
+    folder = spice.run_dir("model")
+    note(f"corner {corner.name}, wire scale {corner.wire_scale:g}, runs in {folder}")
+    budget.freeze_netlists(folder)
+    blocks = measured_blocks(corner, folder, noise=True)
+    common, filter_r, code_table = blocks["common"], blocks["filter_r"], blocks["code_table"]
+    presets, unit, filter_values = blocks["presets"], blocks["unit"], blocks["filter"]
+    kept, curves, front = blocks["kept"], blocks["curves"], blocks["front"]
+    codes, counts, calibrated, failures = blocks["codes"], blocks["counts"], blocks["calibrated"], blocks["failures"]
     first = min(calibrated)
 
     # Lock point, gains and ring noise
     q_max = {}
-    caps = parallel([(ring_capacitance, (corner, folder, band, ringsim.vctrl_for(
-        list(presets), [curves[band][v] for v in presets], MODES[mode] * F_REF), f"ring_cap_m{mode}"))
-        for mode, band in calibrated.items()])
+    caps = parallel([(ring_capacitance, (corner, folder, band, lock_vctrl(presets, curves, band, mode),
+                                         f"ring_cap_m{mode}")) for mode, band in calibrated.items()])
     for mode, capacitance in zip(calibrated, caps):
         q_max[mode] = capacitance * corner.vdd
     locks = lock_runs(corner, folder, calibrated, curves, presets, q_max, first)
@@ -538,15 +601,11 @@ def main():
                                                  held["flickers"], held["shifts"], q_max[mode])
         rings[mode] = {"c2": c2, "c3": c3}
 
-    # Pump at each mode's code and lock point, front end, retimer
+    # Pump at each mode's code and lock point, retimer
     pumps = {}
     for mode in calibrated:
         table, _ = pump_currents(corner, common, locks[mode]["vctrl"], [codes[mode]], filter_r, noise=True)
         pumps[mode] = table
-    icp32 = next(row["icp"] for row in code_table if row["code"] == 32)
-    front = front_end(corner, common, locks[first]["vctrl"], icp32, filter_r)
-    note(f"pump on-time {front['on_time'] * 1e12:.1f} ps, loop delay {front['delay'] * 1e12:.1f} ps, "
-         f"offset {front['offset'] * 1e12:.2f} ps")
     retimer = budget.retimer_run(corner, common)
     edges = budget.edge_estimates(corner, common, {"plain": locks[first]["data"],
                                                    "frequency": locks[first]["frequency"]}, front, retimer)
@@ -618,28 +677,7 @@ def main():
     print(f"jitter{label}_ps = {jitter['total'] * 1e12:.4f}")
 
     # Parameter file of the real-number model
-    levels = list(presets)
-    measured_bands = {b: {presets[1]: f} for b, f in mid.items()}
-    for band, curve in curves.items():
-        measured_bands[band].update(curve)
-    table, complete = modelfile.fit_bank(measured_bands, levels, presets[1], ringsim.BANDS)
-    scalars = {"vdd": corner.vdd, "fref_hz": F_REF, "filter_r": filter_values[0],
-               "filter_c1": filter_values[1], "filter_c2": filter_values[2], "icp_unit_a": unit,
-               "pump_offset_s": front["offset"], "pfd_reset_s": front["on_time"],
-               "preset_low_v": presets[0], "preset_mid_v": presets[1], "preset_high_v": presets[2]}
-    notes = [f"Minocta model parameters, corner {corner.name}, wire scale {corner.wire_scale:g}, "
-             "written by benches/model.py",
-             "filter values at this corner from the loop filter's admittance; pump_offset_s is the",
-             "feedback edge delay for zero net pump charge; pfd_reset_s the up and down width in lock",
-             f"ring: {ringsim.BANDS} bands, band b is code b",
-             "bands measured at the middle preset: " + " ".join(str(b) for b in sorted(mid)),
-             "bands measured at every level: " + " ".join(str(b) for b in sorted(complete)),
-             "other points fitted: period straight in band between measured bands at the middle",
-             "preset, and each level's ratio to the middle preset between the bands measured there"]
-    params = folder / f"model_{corner.name}.params"
-    modelfile.write(params, scalars, levels, table, notes)
-    modelfile.read(params)
-    note(f"model parameters in {params}")
+    params = parameter_file(corner, folder, blocks)
     # A mode that does not calibrate is a result, not a failed run: its rows
     # lose their figures and fail, and the bench still exits 0
     status = run_model(params)

@@ -335,6 +335,42 @@ def test_band_search_over_64_codes_finds_each_mode_pair(monkeypatch, tmp_path):
     assert mid[42] == pytest.approx(1 / 248e-12)
 
 
+def test_blocks_and_parameter_file_hold_an_extra_band(monkeypatch, tmp_path):
+    calls, fronts = [], []
+    monkeypatch.setattr(model, "stepped_run", fake_bank(calls))
+    table = [{"code": code, "icp": code * 0.625e-6} for code in model.PUMP_CODES]
+    bias = {"v(vp0)": 0.224, "v(vp1)": 0.35, "v(vp2)": 0.476}
+    monkeypatch.setattr(model, "pump_currents", lambda *args, **kwargs: (table, bias))
+    freq = np.geomspace(1e4, 1e10, 61)
+    s = 2j * np.pi * freq
+    admittance = s * 87.5e-15 + s * 1.698e-12 / (1 + s * 37.47e3 * 1.698e-12)
+    monkeypatch.setattr(model.spice, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(model.spice, "read_data",
+                        lambda path: {"frequency": freq, "yre": admittance.real, "yim": admittance.imag})
+
+    def front_end(corner, folder, vctrl, icp, filter_r):
+        fronts.append((vctrl, icp))
+        return {"on_time": 44e-12, "delay": 60e-12, "offset": 2e-12}
+    monkeypatch.setattr(model, "front_end", front_end)
+    corner = spice.locked_corners()["tt"]
+
+    blocks = model.measured_blocks(corner, tmp_path, noise=False, bands=(20,))
+    assert calls[:3] == [20, 32, 63]
+    assert blocks["kept"][0] == 42
+    assert sorted(blocks["curves"]) == sorted({20} | set(blocks["kept"].values()))
+    # band 42 gives 4.0 GHz at 0.37 V, and the front end runs at code 32
+    assert fronts == [(pytest.approx(0.37, abs=1e-9), pytest.approx(20e-6))]
+
+    path = model.parameter_file(corner, tmp_path, blocks)
+    values, ring = modelfile.read(path)
+    assert values["pump_offset_s"] == pytest.approx(2e-12)
+    assert values["filter_c1"] == pytest.approx(1.698e-12, rel=1e-3)
+    assert [v for v, _ in ring[20]] == pytest.approx([0.224, 0.35, 0.476])
+    assert [f for _, f in ring[20]] == pytest.approx([bank(20, v) for v in (0.224, 0.35, 0.476)], rel=1e-6)
+    every = next(line for line in path.read_text().splitlines() if "measured at every level" in line)
+    assert "20" in every.split(":")[1].split()
+
+
 def test_every_band_is_a_code_of_the_model():
     assert modelfile.CODES == ringsim.BANDS == 2 ** ringsim.BAND_BITS
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py   Closed loop on transistors from a phase step
+# loop.py   Closed loop on transistors from a phase step, and the model
 # ==============================================================================
 
 import argparse
@@ -11,8 +11,13 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+BENCHES = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES.parent))
+sys.path.insert(0, str(BENCHES.parent / "model"))
+sys.path.insert(0, str(BENCHES))
 
+import model as model_bench  # noqa: E402
+import run_model  # noqa: E402
 from minocta import measure, ringsim, spice  # noqa: E402
 
 TARGET = 4.0e9
@@ -382,7 +387,47 @@ def transistor_run(corner, folder, band, levels, freqs, vctrl, start, cycles):
                      ref_edge=ref_edge - buffer_delay)
     spice.run(deck, folder, "loop", end_time=stop, timeout=3 * 3600)
     data = spice.read_data(folder / "loop.dat")
-    return figures(data, corner, stop), history(data, corner, ref_edge)
+    start = {"band": band, "code": ICP_CODE, "divide": DIVIDE, "vctrl": state["vctrl"],
+             "c1": state["xcore.xfilter.vz"], "frequency": frequency, "stop": stop}
+    return figures(data, corner, stop), history(data, corner, ref_edge), start
+
+
+# ------------------------------------------------------------------------------
+# Comparison with the real-number model
+# ------------------------------------------------------------------------------
+
+def model_parameters(corner, folder, band):
+    """The model's parameter file at this corner, with BAND measured at every preset."""
+    folder.mkdir(exist_ok=True)
+    blocks = model_bench.measured_blocks(corner, folder, noise=False, bands=(band,))
+    return model_bench.parameter_file(corner, folder, blocks)
+
+
+def compared_edges(edges, stop):
+    """Transistor edges as (time, error) pairs, each with its feedback edge inside the run.
+
+    An edge within half a reference period of STOP may lack the feedback
+    edge that follows it, so it is left out.
+    """
+    pairs = [(edge["time_ns"] * 1e-9, edge["phase_error_ps"] * 1e-12) for edge in edges
+             if edge["time_ns"] * 1e-9 <= stop - REF_PERIOD / 2]
+    if len(pairs) < 2:
+        raise measure.MeasureError(f"{len(pairs)} reference edges of the transistor run to compare")
+    return pairs
+
+
+def model_step(params, folder, start, transistor):
+    """Model's (time, error) pairs from START with the step of the TRANSISTOR pairs.
+
+    The step is the transistor run's error at its first reference edge.
+    """
+    step = transistor[0][1]
+    print(f"* model from the transistor start: band {start['band']}, code {start['code']}, "
+          f"vctrl {start['vctrl']:.5f} V, C1 {start['c1']:.5f} V, ring {start['frequency'] / 1e9:.5f} GHz, "
+          f"step {step * 1e12:.3f} ps")
+    return run_model.step_response(params, folder, start["band"], start["code"], start["divide"],
+                                   start["vctrl"], start["c1"], start["frequency"], step,
+                                   len(transistor))
 
 
 def main():
@@ -402,28 +447,39 @@ def main():
     print(f"* band {band}, vctrl {vctrl:.4f} V for 4.0 GHz from the ring's tuning curve")
     start = bias_point(corner, folder, vctrl)
 
-    # The settling run and the transistor run share no state, so they run side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # The settling run, the transistor run and the model's block measurements
+    # share no state, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         settling = pool.submit(settling_run, corner, folder, band, levels, freqs, vctrl,
                                step, start)
         transistor = pool.submit(transistor_run, corner, folder, band, levels, freqs,
                                  vctrl, start, args.cycles)
+        parameters = pool.submit(model_parameters, corner, folder / "model", band)
         settling_edges = settling.result()
-        result, transistor_edges = transistor.result()
+        result, transistor_edges, lock_start = transistor.result()
 
-    tail = [edge["phase_error_ps"] for edge in settling_edges[-COUNTED:]]
-    print(f"settling_phase_error_ps = {measure.worst_abs(tail):.4f}")
-    (folder / "lock_history.json").write_text(json.dumps(
-        {"corner": corner.name, "band": band, "vctrl_start": vctrl,
-         "settling": settling_edges, "transistor": transistor_edges}, indent=1))
-    for key, value in result.items():
-        print(f"{key} = {value:.4f}")
+        tail = [edge["phase_error_ps"] for edge in settling_edges[-COUNTED:]]
+        print(f"settling_phase_error_ps = {measure.worst_abs(tail):.4f}")
+        history_file = folder / "lock_history.json"
+        recorded = {"corner": corner.name, "band": band, "vctrl_start": vctrl,
+                    "settling": settling_edges, "transistor": transistor_edges}
+        history_file.write_text(json.dumps(recorded, indent=1))
+        for key, value in result.items():
+            print(f"{key} = {value:.4f}", flush=True)
+        params = parameters.result()
+
+    # Model from the transistor run's own start
+    compared = compared_edges(transistor_edges, lock_start["stop"])
+    model_edges = model_step(params, folder / "model" / "step", lock_start, compared)
+    recorded["model"] = [{"time_ns": t * 1e9, "phase_error_ps": e * 1e12} for t, e in model_edges]
+    history_file.write_text(json.dumps(recorded, indent=1))
+    print(f"model_error_pct = {measure.model_error_pct(model_edges, compared, compared[0][1]):.2f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, run_model.ModelError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -125,12 +125,58 @@ list the measured bands.
 ``cold_start_us``, ``relock_us`` and ``mode_change_us`` is the longest of
 the three modes.
 
+2.5 Agreement with the transistor loop
+--------------------------------------
+
+The loop bench, ``benches/loop.py``, makes the block measurements of
+sections 2.1 and 2.3 with the functions of the model bench, without the noise
+runs, and writes its own parameter file. Its own band is measured at the
+three presets beside the kept bands. These runs go beside the transistor
+runs. After the transistor run, which starts in lock with a small phase step,
+the model's ring, divider, PFD and pump, and filter are run in Icarus
+without the logic (``model/step_bench.sv``, the command ``step`` of
+``model/run_model.py``). The logic's outputs are static, as in the
+transistor run. The following table lists how the model's start is set.
+
+====================  ================================================================
+Model input           Value
+====================  ================================================================
+band, icp, div_sel    The loop bench's band, code 32 and divide by 16
+preset, cp_en         Low and high
+vctrl, C1 voltage     vctrl and vz of the transistor run's restart state
+Ring frequency        Frequency of ph0 from that state with the pump off. The band's
+                      table is scaled to give it at the start vctrl.
+Divider               One count before its output edge, so the first feedback cycle
+                      is a whole one
+First reference edge  After the first feedback edge by the step, the transistor run's
+                      phase error at its first reference edge
+====================  ================================================================
+
+In both runs the phase error e(k) at reference edge k is the reference edge
+time minus that of the nearest feedback edge, with k = 0 at the edge of the
+step. Edge k of the model is compared with edge k of the transistor run, and
+their times from edge 0 must agree within 100 ps. The figure is taken over
+k >= 1, because edge 0 is equal in both by construction::
+
+    model_error_pct = 100 max |e_model(k) - e_transistor(k)| / |e_transistor(0)|
+
+A transistor edge within half a reference period of the end of the run is
+left out, because its feedback edge can lie after the run.
+
 3. Results
 ==========
 
 The bench has not yet been run on the present ring and bias. The figures of
 its last run, on the 32-band ring, are kept in
 doc/failures/model-jitter-32-band-ring.rst.
+
+``model_error_pct`` has not been run, because the loop bench has not yet run
+with the comparison. The model's step runs have been run in Icarus only,
+from made-up starts in tests/test_model_agreement.py, with the filter and
+pump of tests/cases/model_tt.params and a bank of 1 GHz/V. There, a start in
+lock with no step holds a phase error of zero, and the response to a 20 ps
+step differs from that of the continuous-time loop by at most 1.5 ps (7.5%
+of the step).
 
 4. Limitations
 ==============
@@ -145,3 +191,5 @@ doc/failures/model-jitter-32-band-ring.rst.
 - Counts are taken with the first sample at the phase of a feedback edge.
   The count error of up to one count on each sample is in the count-error
   factor.
+- In the step run the ring's table is scaled at the start only. Its gain is
+  the table's slope between presets, not the local gain at lock.

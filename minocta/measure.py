@@ -80,6 +80,40 @@ def worst_abs(values):
     return float(np.max(np.abs(values)))
 
 
+def edge_pairs(pairs, name):
+    """(time, error) pairs at reference edges as an n x 2 array, times rising."""
+    try:
+        pairs = np.asarray(pairs, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} edges are not (time, error) numbers") from None
+    if pairs.ndim != 2 or pairs.shape[1] != 2 or pairs.shape[0] < 2:
+        raise MeasureError(f"{name} needs two or more (time, error) pairs")
+    if not np.all(np.isfinite(pairs)) or np.any(np.diff(pairs[:, 0]) <= 0):
+        raise MeasureError(f"{name} edges are not finite and rising in time")
+    return pairs
+
+
+def model_error_pct(model, transistor, step, tolerance=100e-12):
+    """Largest |model - transistor| phase error after a phase step, in % of STEP.
+
+    MODEL and TRANSISTOR hold (time, error) at every reference edge from the
+    edge of the step on, so edge k of one is edge k of the other.  Each
+    sequence's times from its own first edge must agree within TOLERANCE.
+    The edge of the step itself is left out.
+    """
+    model = edge_pairs(model, "model")
+    transistor = edge_pairs(transistor, "transistor")
+    if not np.isfinite(step) or step == 0:
+        raise MeasureError(f"step {step} is not a finite, non-zero time")
+    if model.shape != transistor.shape:
+        raise MeasureError(f"{len(model)} model edges against {len(transistor)} transistor edges")
+    slip = np.abs((model[:, 0] - model[0, 0]) - (transistor[:, 0] - transistor[0, 0]))
+    if np.max(slip) > tolerance:
+        edge = int(np.argmax(slip > tolerance))
+        raise MeasureError(f"reference edge {edge} lies {slip[edge] * 1e12:.1f} ps apart in the two runs")
+    return float(100 * np.max(np.abs(model[1:, 1] - transistor[1:, 1])) / abs(step))
+
+
 def spur_dbc(edges, ref_period, harmonics=4):
     """Largest reference spur of a clock, in dBc, from its rising-edge times.
 

@@ -72,6 +72,14 @@ module filter_model #(
     ready   = 1'b1;
   end
 
+  // Start from vctrl and the voltage on C1, for runs that begin in lock
+  task automatic start_from(real vctrl_v, real c1_v);
+    since  = $realtime * 1.0e-12;
+    charge = c1 * c1_v + c2 * vctrl_v;
+    across = vctrl_v - c1_v;
+    vctrl  = vctrl_v;
+  endtask
+
   always @(current, preset, psel) begin
     railed = 1'b0;
     if (ready) advance();

@@ -20,12 +20,14 @@ package model_params;
     return fd;
   endfunction
 
-  // One named value, the first line that holds it
-  function automatic real value(string name);
+  // One named value of a file, the first line that holds it
+  function automatic real value_in(string file, string name);
     int fd, items, status;
     string line, key;
     real number;
-    fd = open();
+    fd = $fopen(file, "r");
+    if (fd == 0)
+      $fatal(1, "model: cannot open %s", file);
     while (!$feof(fd)) begin
       line = "";
       status = $fgets(line, fd);
@@ -36,8 +38,12 @@ package model_params;
       end
     end
     $fclose(fd);
-    $fatal(1, "model: %s has no value for %s", path(), name);
+    $fatal(1, "model: %s has no value for %s", file, name);
     return 0.0;
+  endfunction
+
+  function automatic real value(string name);
+    return value_in(path(), name);
   endfunction
 
 endpackage

@@ -3,7 +3,9 @@
 // ==============================================================================
 `timescale 1ps/1fs
 
-module ring_model (
+module ring_model #(
+  parameter bit PARKED = 1'b0
+) (
   input  logic [5:0] band,
   input  real        vctrl,
   output logic       tap0
@@ -19,10 +21,11 @@ module ring_model (
   int  points;
 
   // Testbench controls: frequency factor, a pending phase retard in cycles,
-  // and a halt for runs that drive the feedback clock from the testbench
+  // and a halt for runs that drive the feedback clock from the testbench.
+  // PARKED holds the ring from time zero, so a testbench can start it later.
   real scale = 1.0;
   real kick_cycles = 0.0;
-  bit  park = 1'b0;
+  bit  park = PARKED;
 
   real frequency_hz;
 

@@ -1,0 +1,314 @@
+# ==============================================================================
+# test_model_agreement.py   Model step runs and the model-transistor comparison
+# ==============================================================================
+
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy import signal
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop  # noqa: E402
+import run_model  # noqa: E402
+from minocta import measure, modelfile  # noqa: E402
+from minocta.measure import MeasureError  # noqa: E402
+from run_model import ModelError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+STEP = 20e-12
+PERIOD = 4e-9
+KVCO = -1.0e9                           # Hz/V of the linear test bank
+CODE = 32
+BAND = 40
+
+
+def decay(edges=33, step=STEP):
+    return [(1e-9 + k * PERIOD, step * np.exp(-k / 4)) for k in range(edges)]
+
+
+# ------------------------------------------------------------------------------
+# Comparison
+# ------------------------------------------------------------------------------
+
+def test_known_difference_in_percent_of_step():
+    transistor = decay()
+    model = [(t + 0.3e-9, e) for t, e in transistor]
+    model[5] = (model[5][0], model[5][1] + 1e-12)
+    model[9] = (model[9][0], model[9][1] - 3e-12)
+    assert measure.model_error_pct(model, transistor, STEP) == pytest.approx(15.0, rel=1e-9)
+
+
+def test_either_order_and_either_step_sign_give_the_same_figure():
+    transistor = decay(step=-STEP)
+    model = [(t, e + 2e-12) for t, e in transistor]
+    forward = measure.model_error_pct(model, transistor, -STEP)
+    assert forward == pytest.approx(10.0, rel=1e-9)
+    assert measure.model_error_pct(transistor, model, -STEP) == pytest.approx(forward, rel=1e-12)
+
+
+def test_edge_of_the_step_is_left_out():
+    transistor = decay()
+    model = list(transistor)
+    model[0] = (model[0][0], 0.0)
+    assert measure.model_error_pct(model, transistor, STEP) == 0.0
+
+
+def test_unequal_lengths_fail_in_both_orders():
+    with pytest.raises(MeasureError):
+        measure.model_error_pct(decay(33), decay(32), STEP)
+    with pytest.raises(MeasureError):
+        measure.model_error_pct(decay(32), decay(33), STEP)
+
+
+def test_missing_reference_edge_fails():
+    transistor = decay()
+    skipped = transistor[:3] + [(t + PERIOD, e) for t, e in transistor[3:]]
+    with pytest.raises(MeasureError, match="edge 3"):
+        measure.model_error_pct(skipped, transistor, STEP)
+
+
+@pytest.mark.parametrize("model, step", [
+    ([(0.0, 20e-12), (4e-9, float("nan"))], STEP),
+    ([(0.0, 20e-12), (4e-9, "none")], STEP),
+    ([(0.0, 20e-12)], STEP),
+    ([(4e-9, 20e-12), (0.0, 1e-12)], STEP),
+    ([(0.0, 20e-12, 1.0), (4e-9, 1e-12, 1.0)], STEP),
+    ([(0.0, 20e-12), (4e-9, 1e-12)], 0.0),
+    ([(0.0, 20e-12), (4e-9, 1e-12)], float("nan")),
+])
+def test_garbled_input_fails(model, step):
+    with pytest.raises(MeasureError):
+        measure.model_error_pct(model, [(0.0, 20e-12), (4e-9, 1e-12)], step)
+
+
+# ------------------------------------------------------------------------------
+# Step bench output
+# ------------------------------------------------------------------------------
+
+OUTPUT = """fb 1343.750000
+ref 1363.750000
+fb 5344.163000
+ref 5363.750000
+fb 9344.656000
+step bench done: 2 reference edges
+"""
+
+
+def test_edges_parse_and_pair():
+    reference, feedback = run_model.parse_edges(OUTPUT, 2)
+    assert reference == pytest.approx([1363.75e-12, 5363.75e-12])
+    assert len(feedback) == 3
+    errors = run_model.step_errors(reference, feedback, 20e-12)
+    assert [e for _, e in errors] == pytest.approx([20e-12, 19.587e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("text", [
+    OUTPUT.replace("step bench done: 2 reference edges\n", ""),
+    OUTPUT.replace("ref 5363.750000", "ref 5363.75.0"),
+    OUTPUT.replace("ref 5363.750000", "ref"),
+    OUTPUT.replace("ref 5363.750000\n", ""),
+    "\n".join(line for line in OUTPUT.splitlines() if not line.startswith("fb")),
+    OUTPUT.replace("step bench done: 2", "step bench done: two"),
+    OUTPUT + "step bench done: 2 reference edges\n",
+])
+def test_missing_or_garbled_output_fails(text):
+    with pytest.raises(ModelError):
+        run_model.parse_edges(text, 2)
+
+
+def test_first_edge_away_from_the_step_fails():
+    reference, feedback = run_model.parse_edges(OUTPUT, 2)
+    with pytest.raises(ModelError):
+        run_model.step_errors(reference, feedback, -20e-12)
+
+
+# ------------------------------------------------------------------------------
+# Model runs in Icarus
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def linear(tmp_path):
+    """Parameter file of tt with no pump offset and a bank of exactly KVCO."""
+    values, _ = modelfile.read(CASES / "model_tt.params")
+    values["pump_offset_s"] = 0.0
+    levels = [values["preset_low_v"], values["preset_mid_v"], values["preset_high_v"]]
+    table = [[4e9 + KVCO * (v - levels[1]) for v in levels] for _ in range(modelfile.CODES)]
+    path = tmp_path / "linear.params"
+    modelfile.write(path, values, levels, table, ["linear bank for the step tests"])
+    return path, values
+
+
+def run(params, folder, step, vctrl=None, c1=None, frequency=4e9, edges=33, band=BAND, divide=16):
+    values, _ = modelfile.read(params)
+    middle = values["preset_mid_v"]
+    vctrl = middle if vctrl is None else vctrl
+    c1 = vctrl if c1 is None else c1
+    return run_model.step_response(params, folder, band, CODE, divide, vctrl, c1, frequency, step, edges)
+
+
+def linear_response(values, times, step, gain=1.0):
+    """Continuous-time phase error after a reference step of STEP, Icp R Kvco times GAIN."""
+    n, r, c1, c2 = 16, values["filter_r"], values["filter_c1"], values["filter_c2"]
+    k = CODE * values["icp_unit_a"] * abs(KVCO) * gain
+    error = signal.lti([n * r * c1 * c2, n * (c1 + c2), 0, 0], [n * r * c1 * c2, n * (c1 + c2), k * r * c1, k])
+    _, response = signal.step(error, T=np.asarray(times) - times[0])
+    return step * response
+
+
+def test_start_in_lock_with_zero_step_stays_at_zero(linear, tmp_path):
+    errors = run(linear[0], tmp_path, 0.0)
+    assert len(errors) == 33
+    assert max(abs(e) for _, e in errors) < 10e-15
+
+
+def test_lock_with_the_pump_offset_holds_the_offset(tmp_path):
+    params = CASES / "model_tt.params"
+    offset = modelfile.read(params)[0]["pump_offset_s"]
+    errors = run(params, tmp_path, offset, edges=17)
+    assert [e for _, e in errors] == pytest.approx([offset] * 17, abs=20e-15)
+
+
+def test_step_decays_as_the_linear_loop(linear, tmp_path):
+    params, values = linear
+    errors = run(params, tmp_path, STEP)
+    times = [t for t, _ in errors]
+    assert errors[0][1] == pytest.approx(STEP, abs=10e-15)
+    assert errors[4][1] < STEP / 2
+    nominal = list(zip(times, linear_response(values, times, STEP)))
+    doubled = list(zip(times, linear_response(values, times, STEP, gain=2.0)))
+    assert measure.model_error_pct(errors, nominal, STEP) < 10
+    assert measure.model_error_pct(errors, doubled, STEP) > 20
+
+
+def test_negative_step_mirrors_the_positive_one(linear, tmp_path):
+    late = run(linear[0], tmp_path / "late", STEP)
+    early = run(linear[0], tmp_path / "early", -STEP)
+    assert early[0][1] == pytest.approx(-STEP, abs=10e-15)
+    assert max(abs(a + b) for (_, a), (_, b) in zip(late, early)) < 0.01 * STEP
+
+
+def test_ring_frequency_at_the_start_is_the_given_one(linear, tmp_path):
+    # 16 ring periods at 4.004 GHz end 3.996 ps before the next reference edge
+    errors = run(linear[0], tmp_path, 0.0, frequency=4.004e9, edges=3)
+    assert errors[1][1] == pytest.approx(PERIOD * (1 - 1 / 1.001), abs=0.01e-12)
+
+
+def test_c1_voltage_sets_the_filter_start(linear, tmp_path):
+    params, values = linear
+    middle = values["preset_mid_v"]
+    r, c1, c2 = values["filter_r"], values["filter_c1"], values["filter_c2"]
+    tau = r * c1 * c2 / (c1 + c2)
+    # vctrl relaxes towards the charge-weighted mean over the first feedback cycle
+    first, second = 0.125e-9, 0.125e-9 + PERIOD
+    for vctrl, held in ((middle, middle + 0.01), (middle + 0.01, middle)):
+        settled = (c1 * held + c2 * vctrl) / (c1 + c2)
+        area = (settled - vctrl) * (second - first - tau * (np.exp(-first / tau) - np.exp(-second / tau)))
+        expected = KVCO / (4e9 + KVCO * (vctrl - middle)) * area
+        errors = run(params, tmp_path / f"{vctrl:.3f}", 0.0, vctrl=vctrl, c1=held, edges=3)
+        assert errors[1][1] == pytest.approx(expected, rel=0.06)
+
+
+def test_other_divide_ratio_runs_its_own_cycle(linear, tmp_path):
+    # 14 ring periods at 3.5 GHz are one reference period, each half period
+    # rounded to the femtosecond
+    errors = run(linear[0], tmp_path, 0.0, frequency=3.5e9, divide=14, edges=5)
+    assert max(abs(e) for _, e in errors) < 50e-15
+
+
+@pytest.mark.parametrize("change", [{"band": 64}, {"step": -2e-9}, {"frequency": -4e9}])
+def test_bad_start_fails(linear, tmp_path, change):
+    with pytest.raises(ModelError):
+        run(linear[0], tmp_path, **{"step": STEP, **change})
+
+
+def test_missing_parameter_file_or_ratio_fails(linear, tmp_path):
+    with pytest.raises(ModelError):
+        run_model.step_response(tmp_path / "none.params", tmp_path, BAND, CODE, 16, 0.35, 0.35, 4e9, STEP, 5)
+    with pytest.raises(ModelError):
+        run_model.step_response(linear[0], tmp_path, BAND, CODE, 15, 0.35, 0.35, 4e9, STEP, 5)
+
+
+def test_step_command_prints_every_edge(linear, tmp_path):
+    command = [sys.executable, str(ROOT / "model" / "run_model.py"), "step", "--params", str(linear[0]),
+               "--folder", str(tmp_path), "--band", str(BAND), "--icp", str(CODE), "--vctrl", "0.35",
+               "--c1", "0.35", "--ring-hz", "4e9", "--step-ps", "20", "--edges", "4"]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    lines = [line.split() for line in done.stdout.splitlines()]
+    assert [words[0] for words in lines] == ["edge"] * 4
+    assert float(lines[0][4]) == pytest.approx(20.0, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Loop bench: model from the transistor start
+# ------------------------------------------------------------------------------
+
+def test_compared_edges_leave_out_an_edge_at_the_end():
+    edges = [{"time_ns": 1.0 + 4 * k, "phase_error_ps": 20.0 * 0.8 ** k, "vctrl_v": 0.3} for k in range(34)]
+    compared = loop.compared_edges(edges, stop=1e-9 + 33 * PERIOD)
+    assert len(compared) == 33
+    assert compared[1] == pytest.approx((5e-9, 16e-12))
+
+
+def test_too_few_transistor_edges_fail():
+    edges = [{"time_ns": 1.0, "phase_error_ps": 20.0, "vctrl_v": 0.3}]
+    with pytest.raises(MeasureError):
+        loop.compared_edges(edges, stop=1e-9 + 32 * PERIOD)
+
+
+def test_model_runs_from_the_transistor_start(linear, tmp_path, monkeypatch):
+    params, values = linear
+    start = {"band": BAND, "code": CODE, "divide": 16, "vctrl": values["preset_mid_v"],
+             "c1": values["preset_mid_v"], "frequency": 4e9, "stop": 1e-9 + 32 * PERIOD}
+    times = [1e-9 + k * PERIOD for k in range(33)]
+    transistor = list(zip(times, linear_response(values, times, STEP)))
+    calls = []
+    step_response = run_model.step_response
+
+    def recorded(*args):
+        calls.append(args)
+        return step_response(*args)
+    monkeypatch.setattr(run_model, "step_response", recorded)
+    model = loop.model_step(params, tmp_path, start, transistor)
+    assert calls[0][2:] == (BAND, CODE, 16, start["vctrl"], start["c1"], 4e9, transistor[0][1], 33)
+    assert measure.model_error_pct(model, transistor, transistor[0][1]) < 10
+
+
+def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, monkeypatch, capsys):
+    params, values = linear
+    middle = values["preset_mid_v"]
+    stop = 1e-9 + 32 * PERIOD
+    times = [1e-9 + k * PERIOD for k in range(33)]
+    transistor = [{"time_ns": t * 1e9, "phase_error_ps": e * 1e12, "vctrl_v": middle}
+                  for t, e in zip(times, linear_response(values, times, STEP))]
+    start = {"band": BAND, "code": CODE, "divide": 16, "vctrl": middle, "c1": middle,
+             "frequency": 4e9, "stop": stop}
+    figures = {"phase_error_ps": 1.0, "freq_error_ppm": 2.0, "spur_dbc": -70.0, "power_mw": 1.2}
+    folders = []
+
+    def parameters(corner, folder, band):
+        folders.append((folder, band))
+        return params
+    monkeypatch.setattr(sys, "argv", ["loop.py"])
+    monkeypatch.setattr(loop.spice, "run_dir", lambda name: tmp_path)
+    monkeypatch.setattr(loop.ringsim, "search_band",
+                        lambda corner, folder, target: (BAND, middle, {BAND: ([0.2, 0.5], [4.1e9, 3.9e9])}))
+    monkeypatch.setattr(loop, "bias_point", lambda corner, folder, vctrl: {})
+    monkeypatch.setattr(loop, "settling_run", lambda *args: transistor)
+    monkeypatch.setattr(loop, "transistor_run", lambda *args: (figures, transistor, start))
+    monkeypatch.setattr(loop, "model_parameters", parameters)
+
+    assert loop.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert folders == [(tmp_path / "model", BAND)]
+    assert {name: float(printed[name]) for name in figures} == figures
+    assert 0 < float(printed["model_error_pct"]) < 10
+    # the edge at the end of the run is left out
+    recorded = loop.json.loads((tmp_path / "lock_history.json").read_text())
+    assert len(recorded["model"]) == 32

@@ -176,6 +176,9 @@ def step_response(params, folder, band, code, divide, vctrl, c1, frequency, step
     text = run_bench(program, [f"+params={params.resolve()}", f"+start={start.resolve()}"],
                      folder / "step.log")
     reference, feedback = parse_edges(text, edges)
+    for line in text.splitlines():
+        if line.startswith("* "):
+            print(line, flush=True)
     return step_errors(reference, feedback, step)
 
 

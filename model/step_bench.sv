@@ -106,6 +106,7 @@ module step_bench;
     filter.start_from(vctrl_v, c1_v);
     ring.scale = ring_hz / ring.tuning(band, vctrl_v);
     ring.park = 1'b0;
+    $display("* band %0d table scaled by %0.6f to %0.6f GHz at %0.5f V", band, ring.scale, ring_hz * 1.0e-9, vctrl_v);
     first_fb_ps = $realtime + 0.5e12 / ring_hz + divider.RETIME_S * 1.0e12;
     first_ref_ps = first_fb_ps + step_s * 1.0e12;
     if (first_ref_ps <= $realtime)

@@ -240,8 +240,9 @@ def test_step_command_prints_every_edge(linear, tmp_path):
                "--c1", "0.35", "--ring-hz", "4e9", "--step-ps", "20", "--edges", "4"]
     done = subprocess.run(command, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stderr
-    lines = [line.split() for line in done.stdout.splitlines()]
+    lines = [line.split() for line in done.stdout.splitlines() if not line.startswith("* ")]
     assert [words[0] for words in lines] == ["edge"] * 4
+    assert f"* band {BAND} table scaled by" in done.stdout
     assert float(lines[0][4]) == pytest.approx(20.0, abs=1e-3)
 
 

@@ -32,6 +32,11 @@ def main(source, target):
         bottom.plot(time, [e["phase_error_ps"] for e in edges], ".-", markersize=3,
                     color="tab:red")
         bottom.axhspan(-25, 25, color="tab:green", alpha=0.15)
+        # Model edge k beside transistor edge k, from the edge of the step
+        if key == "transistor" and run.get("model"):
+            model = [e["phase_error_ps"] for e in run["model"]]
+            bottom.plot(time[:len(model)], model, "x", markersize=3, color="black", label="model")
+            bottom.legend(fontsize=7)
         bottom.set_xlabel("time (ns)")
         for axis in (top, bottom):
             axis.grid(alpha=0.3)

@@ -47,7 +47,11 @@ FREQUENCY_CYCLES = 32                   # per frequency run; the second half is 
 
 PUMP_CURRENTS = (10e-6, 20e-6, 40e-6, 80e-6)
 RING_FIT_MAX = 1e10
-PUMP_FIT_MAX = 1e8
+
+# The 640 nm pump mirrors and the bias filter roll the pump's noise off from
+# about 50 MHz, which A + B/f cannot follow. The fit stops at 30 MHz, well
+# above the crossover, and so overstates the pump's noise above it.
+PUMP_FIT_MAX = 3e7
 
 SPECTRUM = np.logspace(3, np.log10(2e9), 500)
 OUTPUT = ROOT / "model"

@@ -275,7 +275,7 @@ def search_bands(corner, folder, presets, extra=()):
         for mode, divide in MODES.items():
             counts = {b: calibration.count(f, divide, calibration.SEARCH_CYCLES) for b, f in mid.items()}
             try:
-                pairs[mode] = calibration.bracket(counts)
+                pairs[mode] = calibration.bracket(counts, ringsim.BANDS - 1)
                 continue
             except measure.MeasureError:
                 pass
@@ -285,7 +285,7 @@ def search_bands(corner, folder, presets, extra=()):
             missing = {guess, guess + 1} - set(mid)
             if not missing:
                 lower = max([b for b in mid if counts[b] <= calibration.SEARCH_CYCLES] or [0])
-                missing = {lower + 1} - set(mid)
+                missing = {min(lower + 1, ringsim.BANDS - 1), lower - 1} - set(mid)
             if not missing:
                 raise measure.MeasureError(f"mode {mode}: no band pair brackets the target")
             wanted |= missing

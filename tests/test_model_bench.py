@@ -42,6 +42,13 @@ def test_bracket_is_the_fastest_slow_band_and_the_next():
         calibration.bracket({4: 65, 5: 60})
 
 
+def test_bracket_at_the_top_band_takes_the_band_below():
+    assert calibration.bracket({61: 58, 62: 61, 63: 63}, 63) == (62, 63)
+    assert calibration.bracket({62: 60, 63: 66}, 63) == (62, 63)
+    with pytest.raises(MeasureError):
+        calibration.bracket({60: 58, 63: 63}, 63)
+
+
 def test_keep_takes_the_nearer_count_and_the_higher_band_on_a_tie():
     assert calibration.keep({19: 62, 20: 65}, (19, 20)) == 20
     assert calibration.keep({19: 63, 20: 66}, (19, 20)) == 19
@@ -329,7 +336,7 @@ def test_band_search_over_64_codes_finds_each_mode_pair(monkeypatch, tmp_path):
     assert len(calls) == len(set(calls)) < 16
     for mode, divide in model.MODES.items():
         counts = {b: calibration.count(bank(b, 0.35), divide, calibration.SEARCH_CYCLES) for b in range(64)}
-        assert pairs[mode] == calibration.bracket(counts)
+        assert pairs[mode] == calibration.bracket(counts, 63)
     # 4.0 GHz lies between bands 41 (3.94 GHz) and 43 (4.13 GHz); band 42 counts 64
     assert pairs[0] == (42, 43)
     assert mid[42] == pytest.approx(1 / 248e-12)

@@ -285,7 +285,7 @@ def search_bands(corner, folder, presets, extra=()):
             missing = {guess, guess + 1} - set(mid)
             if not missing:
                 lower = max([b for b in mid if counts[b] <= calibration.SEARCH_CYCLES] or [0])
-                missing = {min(lower + 1, ringsim.BANDS - 1), lower - 1} - set(mid)
+                missing = {lower - 1 if lower == ringsim.BANDS - 1 else lower + 1} - set(mid)
             if not missing:
                 raise measure.MeasureError(f"mode {mode}: no band pair brackets the target")
             wanted |= missing

@@ -212,8 +212,10 @@ following table.
      - major
      - Crossover 7.75 to 8.75 MHz, trim factors budgeted to 0.8 to 1.25,
        larger bias replica voltage and mirrors, wider pump mirrors.
-     - Not yet covered: the filter, bias and pump are unchanged, and rows
-       loop_bandwidth and phase_margin are in signoff/pending.
+     - Not yet covered: the filter, bias and pump are unchanged. The model
+       bench applies every trim factor at its worst at each corner and mode,
+       and its rows loop_bandwidth (lowest 5.94 MHz, ff) and phase_margin
+       (lowest 50.5 degrees, ff) are in signoff/pending.
        static_phase_error is met untrimmed by the first pump at every
        corner (worst 20.45 ps at ss, pfdcp bench), 4.5 ps inside its limit.
    * - 16

@@ -347,6 +347,14 @@ steps are not counted. The maximum step is 1 ps, which the ASAP7 models need
 (doc/failures/tool-asap7-timestep.rst). The whole run took 112 minutes and
 798 CPU minutes.
 
+The last whole run, with the model and logic benches and the two planted
+faults added, took 140 minutes and 842 CPU minutes, on a machine that other
+simulations shared for its first 40 minutes. Its spec check took 136
+minutes, the model bench 6.7 to 8.3 CPU minutes a corner, the logic bench
+under a minute, and the two faults 194 s. The loop bench at ss with doubled
+wires was again the last bench to finish. Its bench walls were not recorded
+one by one, so the table above is that of the run before.
+
 =========================  ============  =====================  ==========================
 Bench and corner           Wall (min)    Time points            Note
 =========================  ============  =====================  ==========================

@@ -137,36 +137,16 @@ def pump_currents(corner, folder, vctrl, codes, filter_r, noise=False):
     With NOISE, each code's output noise floor and flicker and the noise of
     bias's vload are added, as model/noise_budget.py tables them.
     """
+    tags = {code: f"code{code:02d}_{vctrl * 1000:.0f}mv" for code in codes}
     decks = {}
-    for code in codes:
-        tag = f"code{code:02d}_{vctrl * 1000:.0f}mv"
-        decks[f"{tag}_up"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, True, False, "op",
-                                                f"{tag}_up", code_bits(code))
-        decks[f"{tag}_dn"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, False, True, "op",
-                                                f"{tag}_dn", code_bits(code))
-        if noise:
-            decks[f"{tag}_noise"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, True, True, "noise",
-                                                       f"{tag}_noise", code_bits(code))
+    for code, tag in tags.items():
+        decks.update(budget.pump_decks(corner, folder, vctrl, filter_r, tag, code_bits(code), noise))
     places = budget.run_all(folder, decks)
-    table, bias = [], None
-    for code in codes:
-        tag = f"code{code:02d}_{vctrl * 1000:.0f}mv"
-        sink = noisesim.read_current(places[f"{tag}_up"] / f"{tag}_up.dat")
-        source = -noisesim.read_current(places[f"{tag}_dn"] / f"{tag}_dn.dat")
-        if sink <= 0 or source <= 0:
-            raise measure.MeasureError(f"code {code}: pump currents {sink:.3g} A, {source:.3g} A "
-                                       "have the wrong sign")
-        row = {"code": code, "sink": sink, "source": source, "icp": (sink + source) / 2,
-               "set_current": (sink + source) / 2}
-        if noise:
-            freq, density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise.dat")
-            keep = freq <= budget.PUMP_FIT_MAX
-            row["floor"], row["flicker"] = phasenoise.fit_flicker(freq[keep], density[keep])
-            load_freq, load_density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise_vload.dat")
-            row["vload_noise"] = (load_freq.tolist(), load_density.tolist())
-        table.append(row)
-        if bias is None:
-            bias = spice.read_data(places[f"{tag}_up"] / f"{tag}_up_bias.dat")
+    table = [{"code": code, **budget.pump_point(places, tag, noise)} for code, tag in tags.items()]
+    for row in table:
+        row["set_current"] = row["icp"]
+    first = tags[codes[0]]
+    bias = spice.read_data(places[f"{first}_up"] / f"{first}_up_bias.dat")
     return table, {name: float(values[-1]) for name, values in bias.items()}
 
 

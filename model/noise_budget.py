@@ -347,33 +347,49 @@ def load_gain(corner, folder, osc, target):
 # Pump, reference front end, retimer and buffers
 # ------------------------------------------------------------------------------
 
+def pump_decks(corner, folder, vctrl, filter_r, tag, code=noisesim.PUMP_CODE, noise=True):
+    """Sink and source operating points of one pump point, and its noise with NOISE."""
+    decks = {f"{tag}_up": noisesim.pump_deck(corner, folder, vctrl, filter_r, True, False, "op",
+                                             f"{tag}_up", code),
+             f"{tag}_dn": noisesim.pump_deck(corner, folder, vctrl, filter_r, False, True, "op",
+                                             f"{tag}_dn", code)}
+    if noise:
+        decks[f"{tag}_noise"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, True, True, "noise",
+                                                   f"{tag}_noise", code)
+    return decks
+
+
+def pump_point(places, tag, noise=True):
+    """Sink, source and mean current of one pump point, and with NOISE its
+    output noise floor and flicker and the noise of bias's vload."""
+    sink = noisesim.read_current(places[f"{tag}_up"] / f"{tag}_up.dat")
+    source = -noisesim.read_current(places[f"{tag}_dn"] / f"{tag}_dn.dat")
+    if sink <= 0 or source <= 0:
+        raise measure.MeasureError(f"{tag}: pump currents {sink:.3g} A, {source:.3g} A have the wrong sign")
+    point = {"sink": sink, "source": source, "icp": (sink + source) / 2}
+    if noise:
+        freq, density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise.dat")
+        keep = freq <= PUMP_FIT_MAX
+        point["floor"], point["flicker"] = phasenoise.fit_flicker(freq[keep], density[keep])
+        load_freq, load_density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise_vload.dat")
+        point["vload_noise"] = (load_freq.tolist(), load_density.tolist())
+    return point
+
+
 def pump_runs(corner, folder, vctrl):
     decks = {}
     for current in PUMP_CURRENTS:
         filter_r = PLANNED_R * PUMP_NOMINAL / current
-        tag = f"pump_{current * 1e6:.0f}u"
-        decks[f"{tag}_up"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, True, False, "op", f"{tag}_up")
-        decks[f"{tag}_dn"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, False, True, "op", f"{tag}_dn")
-        decks[f"{tag}_noise"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, True, True, "noise",
-                                                   f"{tag}_noise")
+        decks.update(pump_decks(corner, folder, vctrl, filter_r, f"pump_{current * 1e6:.0f}u"))
     places = run_all(folder, decks)
     table = []
     for current in PUMP_CURRENTS:
         tag = f"pump_{current * 1e6:.0f}u"
-        sink = noisesim.read_current(places[f"{tag}_up"] / f"{tag}_up.dat")
-        source = -noisesim.read_current(places[f"{tag}_dn"] / f"{tag}_dn.dat")
-        if sink <= 0 or source <= 0:
-            raise measure.MeasureError(f"{tag}: pump currents {sink:.3g} A, {source:.3g} A have the wrong sign")
-        freq, density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise.dat")
-        keep = freq <= PUMP_FIT_MAX
-        floor, flicker = phasenoise.fit_flicker(freq[keep], density[keep])
-        icp = (sink + source) / 2
-        load_freq, load_density = noisesim.noise_table(places[f"{tag}_noise"] / f"{tag}_noise_vload.dat")
-        table.append({"set_current": current, "sink": sink, "source": source, "icp": icp,
-                      "floor": floor, "flicker": flicker, "run": f"{tag}_noise",
-                      "vload_noise": (load_freq.tolist(), load_density.tolist())})
-        note(f"pump {icp * 1e6:.2f} uA (sink {sink * 1e6:.2f}, source {source * 1e6:.2f}): "
-             f"{np.sqrt(floor) * 1e12:.3f} pA/rtHz floor, flicker corner {flicker / floor / 1e3:.1f} kHz")
+        point = pump_point(places, tag)
+        table.append({"set_current": current, **point, "run": f"{tag}_noise"})
+        note(f"pump {point['icp'] * 1e6:.2f} uA (sink {point['sink'] * 1e6:.2f}, "
+             f"source {point['source'] * 1e6:.2f}): {np.sqrt(point['floor']) * 1e12:.3f} pA/rtHz floor, "
+             f"flicker corner {point['flicker'] / point['floor'] / 1e3:.1f} kHz")
     return table
 
 

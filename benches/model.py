@@ -244,7 +244,7 @@ def search_bands(corner, folder, presets, load):
         for mode, divide in MODES.items():
             counts = {b: calibration.count(f, divide, calibration.SEARCH_CYCLES) for b, f in mid.items()}
             try:
-                pairs[mode] = calibration.bracket(counts)
+                pairs[mode] = calibration.bracket(counts, ringsim.BANDS - 1)
                 continue
             except measure.MeasureError:
                 pass
@@ -254,7 +254,7 @@ def search_bands(corner, folder, presets, load):
             missing = {guess, guess + 1} - set(mid)
             if not missing:
                 lower = max([b for b in mid if counts[b] <= calibration.SEARCH_CYCLES] or [0])
-                missing = {lower + 1} - set(mid)
+                missing = {lower - 1 if lower == ringsim.BANDS - 1 else lower + 1} - set(mid)
             if not missing:
                 raise measure.MeasureError(f"mode {mode}: no band pair brackets the target")
             wanted |= missing

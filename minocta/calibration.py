@@ -40,13 +40,14 @@ def count(frequency, divide, cycles, f_ref=F_REF):
     return int(np.floor(frequency / divide * cycles / f_ref + 1e-9))
 
 
-def bracket(mid_counts):
+def bracket(mid_counts, top=None):
     """Band pair that the binary search leaves for a monotonic bank.
 
     MID_COUNTS maps band -> count at the middle preset over SEARCH_CYCLES.
     The search ends on the fastest band that counts SEARCH_CYCLES or less,
-    paired with the next band up.  Returns (lower, upper), or raises when the
-    counts given do not settle the pair.
+    paired with the next band up, or with the band below when it is TOP.
+    Returns (lower, upper), or raises when the counts given do not settle
+    the pair.
     """
     if not mid_counts:
         raise MeasureError("no band counts")
@@ -58,6 +59,13 @@ def bracket(mid_counts):
     if not slow:
         raise MeasureError(f"band {bands[0]} already counts over {SEARCH_CYCLES}")
     lower = max(slow)
+
+    # A search that ends on the top band measures it with the band below
+    if top is not None and lower == top:
+        lower = top - 1
+        if lower not in mid_counts:
+            raise MeasureError(f"band {lower} not counted")
+        return lower, top
     if lower + 1 not in mid_counts:
         raise MeasureError(f"band {lower + 1} not counted")
     return lower, lower + 1

@@ -42,6 +42,13 @@ def test_bracket_is_the_fastest_slow_band_and_the_next():
         calibration.bracket({4: 65, 5: 60})
 
 
+def test_bracket_at_the_top_band_takes_the_band_below():
+    assert calibration.bracket({29: 58, 30: 61, 31: 63}, 31) == (30, 31)
+    assert calibration.bracket({30: 60, 31: 66}, 31) == (30, 31)
+    with pytest.raises(MeasureError):
+        calibration.bracket({28: 58, 31: 63}, 31)
+
+
 def test_keep_takes_the_nearer_count_and_the_higher_band_on_a_tie():
     assert calibration.keep({19: 62, 20: 65}, (19, 20)) == 20
     assert calibration.keep({19: 63, 20: 66}, (19, 20)) == 19

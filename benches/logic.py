@@ -93,14 +93,8 @@ def reset_test(run):
     rtl = sorted((ROOT / "rtl").glob("*.sv"))
     if not rtl:
         raise ModelError("no logic files in rtl/")
-    command = ["iverilog", "-g2012", "-s", "tb_reset", "-o", str(program)] + \
-        [str(path) for path in rtl] + [str(RESET_BENCH)]
-    log = run / "tb_reset_compile.log"
-    done = run_model.subprocess.run(command, capture_output=True, text=True,
-                                    timeout=run_model.RUN_SECONDS)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ModelError(f"iverilog for tb_reset failed, see {log}")
+    run_model.compile_bench(RESET_BENCH, "tb_reset", program, run / "tb_reset_compile.log",
+                            files=rtl + [RESET_BENCH])
     return run_model.run_bench(program, [], run / "tb_reset.log")
 
 

@@ -43,8 +43,10 @@ def sources(bench):
     return files
 
 
-def compile_bench(bench, top, output, log):
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(p) for p in sources(bench)]
+def compile_bench(bench, top, output, log, files=None):
+    """Compile BENCH with FILES, by default the model and the logic."""
+    files = sources(bench) if files is None else files
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(p) for p in files]
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=RUN_SECONDS)
     except (OSError, subprocess.TimeoutExpired) as error:

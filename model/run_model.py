@@ -63,8 +63,10 @@ def sources(bench, logic=True):
     return files
 
 
-def compile_bench(bench, top, output, log, logic=True):
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(p) for p in sources(bench, logic)]
+def compile_bench(bench, top, output, log, logic=True, files=None):
+    """Compile BENCH with FILES, by default the model blocks and, with LOGIC, the logic."""
+    files = sources(bench, logic) if files is None else files
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(p) for p in files]
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=RUN_SECONDS)
     except (OSError, subprocess.TimeoutExpired) as error:

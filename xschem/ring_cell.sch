@@ -80,11 +80,11 @@ C {lab_pin.sym} 580 600 0 0 {name=l38 lab=vctrl}
 C {lab_pin.sym} 620 630 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l40 lab=vss}
 T {matches Nsn1} 710 580 0 0 0.15 0.15 {}
-C {cap.sym} 600 760 0 0 {name=Cfn value=\{9f*cscale\}}
+C {cap.sym} 600 760 0 0 {name=Cfn value=\{6f*cscale\}}
 C {lab_pin.sym} 600 730 0 0 {name=l41 lab=outn}
 C {lab_pin.sym} 600 790 0 0 {name=l42 lab=vss}
-T {9 fF fixed: sets the fastest band, 4.0 GHz inside the middle half of the window at ss with doubled wires} 710 740 0 0 0.15 0.15 {}
-C {cap.sym} 600 880 0 0 {name=Cfp value=\{9f*cscale\}}
+T {6 fF fixed: with the dts load, the fastest band reaches 4.2 GHz at the fast end at ss with doubled wires} 710 740 0 0 0.15 0.15 {}
+C {cap.sym} 600 880 0 0 {name=Cfp value=\{6f*cscale\}}
 C {lab_pin.sym} 600 850 0 0 {name=l43 lab=outp}
 C {lab_pin.sym} 600 910 0 0 {name=l44 lab=vss}
 T {matches Cfn} 710 860 0 0 0.15 0.15 {}

@@ -192,11 +192,12 @@ def read_capacitance(path):
 PUMP_CODE = (1, 0, 0, 0, 0, 0)
 
 
-def pump_deck(corner, folder, vctrl, filter_r, up, dn, analysis, name, code=PUMP_CODE):
+def pump_deck(corner, folder, vctrl, filter_r, up, dn, analysis, name, code=PUMP_CODE, icp_nominal=None):
     """Pump, follower and bias with vctrl held; UP and DN are static levels.
 
     ANALYSIS is "op" (writes the held source's current and the bias outputs)
     or "noise" (the pump's output current noise).  CODE lists icp5 first.
+    ICP_NOMINAL, when given, replaces the filter file's code-32 current.
     """
     vdd = corner.vdd
     bits = " ".join("vdd" if bit else "0" for bit in code)
@@ -204,6 +205,7 @@ def pump_deck(corner, folder, vctrl, filter_r, up, dn, analysis, name, code=PUMP
         "* charge pump with static steering",
         spice.includes(folder, corner),
         f".param filter_r={filter_r:.6g}",
+        *([f".param icp_nominal={icp_nominal:.6g}"] if icp_nominal is not None else []),
         f"Vdd vdd 0 {vdd:g}",
         f"Vup up 0 {vdd if up else 0:g}",
         f"Vupb upb 0 {0 if up else vdd:g}",

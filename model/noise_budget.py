@@ -18,7 +18,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from minocta import loopmodel, measure, noisesim, phasenoise, pump, ringsim, spice  # noqa: E402
+from minocta import calibration, loopmodel, measure, noisesim, phasenoise, pump, ringsim, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Plan values
@@ -30,10 +30,15 @@ BAND = (10e3, 100e6)
 REFERENCE_DBC = -150.0
 FC_LIMITS = (6e6, 20e6)
 MARGIN_MIN = 55.0
-GAINS = (0.56, 0.75, 1.0, 1.35, 1.8)
+
+# Loop gain after trim: the ends of the trim budget's product, and nominal
+_TRIM_CASES = calibration.gain_cases(calibration.factor_ranges({}))
+GAINS = (_TRIM_CASES[0], 1.0, _TRIM_CASES[-1])
 PUMP_NOMINAL = 20e-6
 PUMP_LIMITS = (10e-6, 80e-6)
-PLANNED_R = 53e3                        # filter_r at which code 32 gives 20 uA
+# Pump runs keep Icp times filter_r at the planned 0.3 V, which the bias sets
+# as a fraction of vdd, and move the current and the resistor together
+PLANNED_R = 15e3
 
 NOISE_POINTS = 32
 KICKS = 32
@@ -317,15 +322,15 @@ def ring_frequencies(corner, folder, band, target, settings):
 # Pump, reference front end, retimer and buffers
 # ------------------------------------------------------------------------------
 
-def pump_decks(corner, folder, vctrl, filter_r, tag, code=noisesim.PUMP_CODE, noise=True):
+def pump_decks(corner, folder, vctrl, filter_r, tag, code=noisesim.PUMP_CODE, noise=True, icp_nominal=None):
     """Sink and source operating points of one pump point, and its noise with NOISE."""
     decks = {f"{tag}_up": noisesim.pump_deck(corner, folder, vctrl, filter_r, True, False, "op",
-                                             f"{tag}_up", code),
+                                             f"{tag}_up", code, icp_nominal),
              f"{tag}_dn": noisesim.pump_deck(corner, folder, vctrl, filter_r, False, True, "op",
-                                             f"{tag}_dn", code)}
+                                             f"{tag}_dn", code, icp_nominal)}
     if noise:
         decks[f"{tag}_noise"] = noisesim.pump_deck(corner, folder, vctrl, filter_r, True, True, "noise",
-                                                   f"{tag}_noise", code)
+                                                   f"{tag}_noise", code, icp_nominal)
     return decks
 
 
@@ -348,7 +353,8 @@ def pump_runs(corner, folder, vctrl):
     decks = {}
     for current in PUMP_CURRENTS:
         filter_r = PLANNED_R * PUMP_NOMINAL / current
-        decks.update(pump_decks(corner, folder, vctrl, filter_r, f"pump_{current * 1e6:.0f}u"))
+        decks.update(pump_decks(corner, folder, vctrl, filter_r, f"pump_{current * 1e6:.0f}u",
+                                icp_nominal=current))
     places = run_all(folder, decks)
     table = []
     for current in PUMP_CURRENTS:
@@ -559,7 +565,7 @@ def budget(corner, n, osc, ring, pump_table, front, edges):
     if meets_margin:
         sweep_range = (min(passing), max(passing))
         note(f"crossovers meeting {FC_LIMITS[0] / 1e6:g}-{FC_LIMITS[1] / 1e6:g} MHz and {MARGIN_MIN:g} deg "
-             f"for gains {GAINS[0]}-{GAINS[-1]} at every corner: "
+             f"for gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner: "
              f"{sweep_range[0] / 1e6:.1f} to {sweep_range[1] / 1e6:.1f} MHz")
     else:
         keeping = [fc for fc, (low, high, _) in zip(candidates, cases)
@@ -568,7 +574,7 @@ def budget(corner, n, osc, ring, pump_table, front, edges):
             raise measure.MeasureError("no nominal crossover keeps the crossover limits over the gain spread")
         sweep_range = (min(keeping), max(keeping))
         best = max(case[2] for fc, case in zip(candidates, cases) if sweep_range[0] <= fc <= sweep_range[1])
-        note(f"no crossover keeps {MARGIN_MIN:g} deg over gains {GAINS[0]}-{GAINS[-1]} at every corner; "
+        note(f"no crossover keeps {MARGIN_MIN:g} deg over gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner; "
              f"{sweep_range[0] / 1e6:.1f} to {sweep_range[1] / 1e6:.1f} MHz keeps the crossover limits, "
              f"with {best:.1f} deg at best")
 

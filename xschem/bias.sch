@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias.sch   Pump current and preset levels} 0 -260 0 0 0.4 0.4 {}
 C {code.sym} -400 -200 0 0 {name=params only_toplevel=false value=".param ladder_r=40k set_r=80k
-.param cp_fraction=\{0.375*icp_nominal*filter_r/0.7\}"}
+.param cp_fraction=\{icp_nominal*filter_r/0.7\}"}
 T {preset ladder} 0 -100 0 0 0.25 0.25 {}
 C {res.sym} 100 0 0 0 {name=R1 value="\{ladder_r*0.32*rscale\}"}
 T {top 0.32 of vdd} 160 -40 0 0 0.15 0.15 {}
@@ -30,12 +30,12 @@ T {own divider: 0.40 vdd lies between two presets} 160 260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 100 270 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 100 330 0 0 {name=l10 lab=vset}
 C {res.sym} 500 300 0 0 {name=R6 value="\{set_r*cp_fraction*rscale\}"}
-T {pump current times filter_r is 8/3 cp_fraction vdd, so cp_fraction follows the noise budget} 560 260 0 0 0.15 0.15 {}
+T {pump current times filter_r is cp_fraction vdd, so cp_fraction follows the noise budget} 560 260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 500 270 0 0 {name=l11 lab=vset}
 C {lab_pin.sym} 500 330 0 0 {name=l12 lab=vss}
 T {current set by the filter resistor replica} 0 600 0 0 0.25 0.25 {}
-C {res.sym} 100 700 0 0 {name=R7 value="\{filter_r*0.75*rscale\}"}
-T {replica: three quarters of the filter resistor, 0.28 V at 10 uA} 160 660 0 0 0.15 0.15 {}
+C {res.sym} 100 700 0 0 {name=R7 value="\{filter_r*2*rscale\}"}
+T {replica: two filter resistors in series, so the replica voltage is Icp times filter_r} 160 660 0 0 0.15 0.15 {}
 C {lab_pin.sym} 100 670 0 0 {name=l13 lab=vr}
 C {lab_pin.sym} 100 730 0 0 {name=l14 lab=vss}
 C {pfet.sym} 500 700 0 0 {name=N1 model=pmos_lvt nfin=32 l=1u}

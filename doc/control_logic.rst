@@ -67,7 +67,7 @@ Address  Register  Bits        Reset    Function
 1        MODE      [1:0]       0        Mode 0, 1 or 2 (divide by 16, 14, 12)
 2        BAND_OVR  [6]         0        Band override enable
 2        BAND_OVR  [5:0]       0        Override band
-3        TRIM      [7:0]       128      gain_target, the design value of
+3        TRIM      [7:0]       190      gain_target, the design value of
                                         Icp Kvco / N as a code
 4        STATUS    [15]        0        lock (read only)
 4        STATUS    [14]        0        cal_fail (read only)
@@ -111,10 +111,10 @@ gain measurement and lock detection run as usual.
 4.3 Gain measurement and pump code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The kept band is counted over 1024 reference cycles at the low preset
-(count_low) and at the high preset (count_high). The target over 1024 cycles
-is 1024. Calibration succeeds only if count_high is at most 1023 and
-count_low is at least 1025, which leaves one count of margin at each end.
+The kept band is counted over 512 reference cycles at the low preset
+(count_low) and at the high preset (count_high). The target over 512 cycles
+is 512. Calibration succeeds only if count_high is at most 511 and
+count_low is at least 513, which leaves one count of margin at each end.
 
 The presets are fixed fractions of vdd, so their spacing is known and the
 difference delta = count_low - count_high is proportional to the band's gain.

@@ -18,8 +18,8 @@ from minocta.measure import MeasureError
 
 F_REF = 250e6
 SEARCH_CYCLES = 64
-GAIN_CYCLES = 1024
-GAIN_TARGET = 128
+GAIN_CYCLES = 512
+GAIN_TARGET = 190
 CODE_LIMITS = (1, 63)
 PRESET_SPAN = 0.36                      # high minus low preset, in vdd
 

@@ -46,7 +46,7 @@ module ctrl_registers (
             mode            <= 2'd0;
             override_enable <= 1'b0;
             override_band   <= 6'd0;
-            gain_target     <= 8'd128;
+            gain_target     <= 8'd190;
         end else begin
             restart_bit <= 1'b0;
             if (reg_we) begin

@@ -33,11 +33,11 @@ module ctrl_sequencer (
 
     localparam int          SEARCH_WINDOW        = 64;
     localparam int          LOCK_WINDOW          = 64;
-    localparam int          GAIN_CYCLES          = 1024;
+    localparam int          GAIN_CYCLES          = 512;
     localparam logic [11:0] TARGET_COUNT         = 12'd64;
     localparam logic [11:0] LOCK_COUNT           = 12'd64;
-    localparam logic [11:0] GAIN_COUNT_HIGH_MAX  = 12'd1023;
-    localparam logic [11:0] GAIN_COUNT_LOW_MIN   = 12'd1025;
+    localparam logic [11:0] GAIN_COUNT_HIGH_MAX  = 12'd511;
+    localparam logic [11:0] GAIN_COUNT_LOW_MIN   = 12'd513;
     localparam logic [4:0]  DIVIDER_RESET_LAST   = 5'd7;
     localparam logic [4:0]  SETTLED              = 5'd16;
     localparam logic [5:0]  START_BAND           = 6'd32;

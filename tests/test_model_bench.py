@@ -56,10 +56,12 @@ def test_keep_takes_the_nearer_count_and_the_higher_band_on_a_tie():
 
 
 def test_gain_counts_and_code_of_the_contract_example():
-    low, high, delta = calibration.gain_counts(4.125e9, 3.875e9, 16)
-    assert (low, high, delta) == (1056, 992, 64)
-    assert calibration.pump_code(delta) == (32, 32.0)
-    assert calibration.pump_code(100)[0] == 20
+    low, high, delta = calibration.gain_counts(4.25e9, 3.78125e9, 16)
+    assert (low, high, delta) == (544, 484, 60)
+    assert calibration.pump_code(95) == (32, 32.0)
+    assert calibration.pump_code(64) == (48, 47.5)
+    assert calibration.pump_code(delta)[0] == 51
+    assert calibration.pump_code(100)[0] == 30
     assert calibration.pump_code(2)[0] == 63
     assert calibration.pump_code(5000)[0] == 1
     with pytest.raises(MeasureError):
@@ -80,8 +82,8 @@ def test_counted_slope_holds_icp_kvco_over_n_in_every_mode():
             code = 16 * 128 / delta
             products.append(code * calibration.counted_slope(delta, divide, 0.7) / divide)
     assert np.allclose(products, products[0])
-    # 64 counts of 1024 at 0.36 vdd is 4.0 GHz * 64/1024 over 0.252 V
-    assert calibration.counted_slope(64, 16, 0.7) == pytest.approx(250e6 / 0.252, rel=1e-9)
+    # 64 counts of 512 at 0.36 vdd is 4.0 GHz * 64/512 over 0.252 V
+    assert calibration.counted_slope(64, 16, 0.7) == pytest.approx(500e6 / 0.252, rel=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -124,10 +126,12 @@ def test_nearer_limit_in_log_terms_both_ways():
 
 
 def test_trimmed_loop_of_a_linear_band_lands_on_the_design_gain():
-    r, c1, c2 = model.loopmodel.filter_values(8e6, 20e-6, 1.0e9 * 0.25 / 0.252, 16)
-    counts = (1056, 992, 64, 0.7)
-    slope = calibration.counted_slope(64, 16, 0.7)
-    nominal, cases, measured, _ = model.trimmed_loop(0, counts, 20e-6, 20e-6 / 32, -slope, (r, c1, c2), 0.0)
+    # delta 95 gives code 32 exactly with the reset gain target
+    unit = 20e-6 / 32
+    slope = calibration.counted_slope(95, 16, 0.7)
+    r, c1, c2 = model.loopmodel.filter_values(8e6, 32 * unit, slope, 16)
+    counts = (560, 465, 95, 0.7)
+    nominal, cases, measured, _ = model.trimmed_loop(0, counts, 32 * unit, unit, -slope, (r, c1, c2), 0.0)
     assert measured["local_gain"] == pytest.approx(1.0)
     assert measured["rounding"] == pytest.approx(1.0)
     # no sampling lag at t_ref = 4 ns is left out, so the crossover moves a little
@@ -135,7 +139,7 @@ def test_trimmed_loop_of_a_linear_band_lands_on_the_design_gain():
     crossovers = [fc for fc, _ in cases]
     assert min(crossovers) < 0.85 * 8e6 and max(crossovers) > 1.18 * 8e6
     # a doubled pump current doubles the gain
-    doubled, _, _, _ = model.trimmed_loop(0, counts, 40e-6, 20e-6 / 32, -slope, (r, c1, c2), 0.0)
+    doubled, _, _, _ = model.trimmed_loop(0, counts, 64 * unit, unit, -slope, (r, c1, c2), 0.0)
     assert doubled.crossover() > 1.6 * nominal.crossover()
 
 

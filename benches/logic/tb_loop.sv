@@ -11,6 +11,8 @@ module tb_loop;
   localparam int FAIL_LIMIT    = 20000;
   localparam int WINDOW        = 64;
   localparam int TRACK_WINDOWS = 16;
+  localparam int GAIN_WINDOW   = 512;
+  localparam int TRIM_RESET    = 190;
 
   // Register addresses
   localparam logic [2:0] CTRL     = 3'd0;
@@ -70,9 +72,9 @@ module tb_loop;
     if (cp_en)
       return fref_hz;
     if (psel == 2'd0)
-      return fref_hz * stand_in_low / 1024.0;
+      return fref_hz * stand_in_low / real'(GAIN_WINDOW);
     if (psel == 2'd2)
-      return fref_hz * stand_in_high / 1024.0;
+      return fref_hz * stand_in_high / real'(GAIN_WINDOW);
     return fref_hz * (64.0 + stand_in_slope * (real'(band) - stand_in_center)) / 64.0;
   endfunction
 
@@ -162,8 +164,8 @@ module tb_loop;
     swallow = 1'b0;
     stand_in_center = 40.0;
     stand_in_slope = 0.256;
-    stand_in_low = 1054;
-    stand_in_high = 993;
+    stand_in_low = 560;
+    stand_in_high = 465;
     loop.ring.scale = scale;
     loop.ring.park = drive;
     if (drive)
@@ -247,8 +249,8 @@ module tb_loop;
     real low, high, rounded;
     int floor_low, floor_high, delta, candidate;
     allowed = 1'b0;
-    low  = band_hz(kept, preset_low)  / ratio_of(mode) / fref_hz * 1024.0;
-    high = band_hz(kept, preset_high) / ratio_of(mode) / fref_hz * 1024.0;
+    low  = band_hz(kept, preset_low)  / ratio_of(mode) / fref_hz * real'(GAIN_WINDOW);
+    high = band_hz(kept, preset_high) / ratio_of(mode) / fref_hz * real'(GAIN_WINDOW);
     floor_low  = int'($floor(low));
     floor_high = int'($floor(high));
     expected = "";
@@ -274,7 +276,7 @@ module tb_loop;
     name = $sformatf("lock_mode%0d", mode);
     start(1.0);
     if (mode != 2'd0) write(MODE, {14'd0, mode});
-    if (target != 128) begin
+    if (target != TRIM_RESET) begin
       write(TRIM, 16'(target));
       name = $sformatf("pump_code_trim%0d", target);
     end
@@ -297,7 +299,7 @@ module tb_loop;
       reason = $sformatf("STATUS reads %h", reg_rdata);
     else if (!allowed)
       reason = $sformatf("icp %0d in band %0d, rule gives%s", code, kept, expected);
-    if (mode == 2'd0 && target == 128)
+    if (mode == 2'd0 && target == TRIM_RESET)
       $display("* mode 0: lock %0.2f us after reset, band %0d, icp %0d, vctrl %0.4f V",
                lock_cycle / fref_hz * 1.0e6, kept, code, loop.vctrl);
     result(name, reason == "", reason);
@@ -613,7 +615,7 @@ module tb_loop;
     stand_in_slope = slope;
     stand_in_low = low;
     stand_in_high = high;
-    if (target != 128) write(TRIM, 16'(target));
+    if (target != TRIM_RESET) write(TRIM, 16'(target));
     chosen = -1;
     while (!lock && !cal_fail && cycle < FAIL_LIMIT) begin
       @(posedge clk_ref);
@@ -684,7 +686,7 @@ module tb_loop;
     #1;
 
     // Lock in every mode, pump code against the rule
-    case_mode_lock(2'd0, 128);
+    case_mode_lock(2'd0, TRIM_RESET);
     // Each bracket window takes 81 cycles (16 settle, 1 start, 64 counted),
     // so the two bracket states lie 105 and 24 cycles before the low preset
     search_at       = band_changes > 1 ? band_change_cycle[1] + 8 : -1;
@@ -695,8 +697,8 @@ module tb_loop;
     pump_code_at    = pump_code_cycle + 2;
     track_at        = release_cycle + 100;
     locked_at       = lock_cycle + 100;
-    case_mode_lock(2'd1, 128);
-    case_mode_lock(2'd2, 128);
+    case_mode_lock(2'd1, TRIM_RESET);
+    case_mode_lock(2'd2, TRIM_RESET);
     case_mode_lock(2'd0, 200);
     case_mode_lock(2'd2, 60);
 
@@ -737,16 +739,16 @@ module tb_loop;
     // Exact counts from the stand-in oscillator
     // Columns: center, slope, low and high gain counts, TRIM, band and icp
     // expected (-1 band: not checked, -1 icp: cal_fail expected)
-    case_exact("bracket_tie_keeps_higher", 40.5,    2.0,   1054, 993,  128,  41,   34);
-    case_exact("bracket_nearer_lower",     40.25,   4.0,   1054, 993,  128,  40,   34);
-    case_exact("bracket_nearer_upper",     40.75,   4.0,   1054, 993,  128,  41,   34);
-    case_exact("pump_code_exact",          40.0,    0.256, 1064, 1000, 128,  -1,   32);
-    case_exact("pump_code_rounds_up",      40.0,    0.256, 1055, 994,  128,  -1,   34);
-    case_exact("pump_code_clamp_high",     40.0,    0.256, 1034, 1014, 255,  -1,   63);
-    case_exact("pump_code_clamp_low",      40.0,    0.256, 1074, 974,  1,    -1,   1);
-    case_exact("gain_margin_met",          40.0,    0.256, 1025, 1023, 1,    -1,   8);
-    case_exact("gain_margin_low_short",    40.0,    0.256, 1024, 993,  128,  -1,   -1);
-    case_exact("gain_margin_high_short",   40.0,    0.256, 1054, 1024, 128,  -1,   -1);
+    case_exact("bracket_tie_keeps_higher", 40.5,    2.0,   560,  465,  TRIM_RESET, 41, 32);
+    case_exact("bracket_nearer_lower",     40.25,   4.0,   560,  465,  TRIM_RESET, 40, 32);
+    case_exact("bracket_nearer_upper",     40.75,   4.0,   560,  465,  TRIM_RESET, 41, 32);
+    case_exact("pump_code_exact",          40.0,    0.256, 560,  465,  TRIM_RESET, -1, 32);
+    case_exact("pump_code_rounds_up",      40.0,    0.256, 544,  480,  TRIM_RESET, -1, 48);
+    case_exact("pump_code_clamp_high",     40.0,    0.256, 522,  502,  255,        -1, 63);
+    case_exact("pump_code_clamp_low",      40.0,    0.256, 562,  462,  1,          -1, 1);
+    case_exact("gain_margin_met",          40.0,    0.256, 513,  511,  1,          -1, 8);
+    case_exact("gain_margin_low_short",    40.0,    0.256, 512,  468,  TRIM_RESET, -1, -1);
+    case_exact("gain_margin_high_short",   40.0,    0.256, 556,  512,  TRIM_RESET, -1, -1);
 
     // Windows and assertions
     case_gapless();

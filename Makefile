@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases phases-sensitivity divider pfdcp loop loop-long model lint logic budget plots test signoff check clean
+.PHONY: all setup netlist ring phases phases-sensitivity divider pfdcp loop loop-long loop-pullin model lint logic budget plots test signoff check clean
 
 all: netlist test
 
@@ -47,6 +47,14 @@ phases-sensitivity: netlist
 # The transistor run of the loop bench over 64 cycles, outside sign-off
 loop-long: netlist
 	$(BENCH_ENV) $(PYTHON) benches/loop.py --cycles 64 | tee build/$@_$(CORNER).log
+
+# The whole loop on transistors from the middle preset with the phase step,
+# about 100 reference cycles, outside sign-off
+loop-pullin: netlist
+	mkdir -p build
+	MINOCTA_CORNER=tt $(PYTHON) benches/loop.py --pullin --cycles 100 > build/loop-pullin_tt.log
+	cat build/loop-pullin_tt.log
+	$(PYTHON) scripts/plot_lock.py --pullin build/runs/loop_pullin/tt/pullin_history.json doc/plots/lock_pullin.png
 
 # ------------------------------------------------------------------------------
 # Control logic

@@ -7,6 +7,7 @@ import argparse
 import concurrent.futures
 import json
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -33,6 +34,7 @@ ICP_CODE = 32
 SETTLE_CYCLES = 80
 TRANSISTOR_CYCLES = 32
 SMALL_STEP = 20e-12
+LOCK_LIMIT = 25e-12                     # the lock rows' phase error
 FB_START = 4e-9
 SETTLE_RELEASE = 3e-9
 
@@ -392,6 +394,62 @@ def transistor_run(corner, folder, band, levels, freqs, vctrl, start, cycles):
     return figures(data, corner, stop), history(data, corner, ref_edge), start
 
 
+def pullin_run(corner, folder, band, middle, start, cycles, step):
+    """Whole loop on transistors from the middle preset with a phase STEP.
+
+    The pump-off run settles every node at the middle preset, as the
+    sequencer leaves the loop after calibration, and the reference then
+    arrives STEP after the first feedback edge.
+    """
+    state = settled_state(corner, folder, band, middle, start)
+    fb_first, buffer_delay, frequency = first_edges(corner, folder, band, state)
+    print(f"* pump-off run of {PUMP_OFF_TIME * 1e9:.0f} ns at the middle preset {middle:.4f} V: "
+          f"ring at {frequency / 1e9:.5f} GHz")
+    ref_edge = fb_first + step
+    stop = ref_edge + cycles * REF_PERIOD
+    deck = core_deck(corner, folder, "pullin", band, stop, state, restart=True,
+                     ref_edge=ref_edge - buffer_delay)
+    spice.run(deck, folder, "pullin", end_time=stop, timeout=12 * 3600)
+    data = spice.read_data(folder / "pullin.dat")
+    return figures(data, corner, stop), history(data, corner, ref_edge), frequency
+
+
+def lock_in_time(edges, limit):
+    """Time from the first reference edge to the first edge after which
+    every phase error stays within LIMIT, in seconds; None if it never does."""
+    errors = [abs(edge["phase_error_ps"]) * 1e-12 for edge in edges]
+    if not errors or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("no finite phase errors to time the lock by")
+    outside = [k for k, error in enumerate(errors) if error > limit]
+    first = outside[-1] + 1 if outside else 0
+    if first >= len(edges):
+        return None
+    return (edges[first]["time_ns"] - edges[0]["time_ns"]) * 1e-9
+
+
+def pullin(args, corner):
+    folder = spice.run_dir("loop_pullin")
+    step = float(corner.params.get("phase_step_ps", 250)) * 1e-12
+    middle = ringsim.presets(corner)[1]
+    band, vctrl, _ = ringsim.search_band(corner, folder, TARGET)
+    print(f"* band {band} (4.0 GHz at {vctrl:.4f} V), loop released at the middle preset")
+    start = bias_point(corner, folder, middle)
+    result, edges, frequency = pullin_run(corner, folder, band, middle, start, args.cycles, step)
+    recorded = {"corner": corner.name, "band": band, "vctrl_start": middle, "step_ps": step * 1e12,
+                "ring_start_hz": frequency, "transistor": edges}
+    (folder / "pullin_history.json").write_text(json.dumps(recorded, indent=1))
+    for key, value in result.items():
+        print(f"{key} = {value:.4f}")
+    settled = lock_in_time(edges, LOCK_LIMIT)
+    if settled is None:
+        print(f"* the phase error does not stay within {LOCK_LIMIT * 1e12:.0f} ps")
+    else:
+        print(f"lock_in_ns = {settled * 1e9:.1f}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.1f}")
+    return 0
+
+
 # ------------------------------------------------------------------------------
 # Comparison with the real-number model
 # ------------------------------------------------------------------------------
@@ -434,10 +492,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES,
                         help="reference cycles of the transistor run (make loop-long: 64)")
+    parser.add_argument("--pullin", action="store_true",
+                        help="one transistor run from the middle preset with the phase step (make loop-pullin)")
     args = parser.parse_args()
     if args.cycles < 2 * COUNTED:
         parser.error(f"the transistor run needs {2 * COUNTED} cycles or more")
     corner = spice.corner_from_env()
+    if args.pullin:
+        return pullin(args, corner)
     folder = spice.run_dir("loop")
     step = float(corner.params.get("phase_step_ps", 250)) * 1e-12
 

@@ -11,19 +11,21 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-RUNS = (("settling", "Settling run: behavioural ring and divider"),
-        ("transistor", "Transistor loop, from a settled pump-off state"))
+TWO_RUNS = (("settling", "Settling run: behavioural ring and divider"),
+            ("transistor", "Transistor loop, from a settled pump-off state"))
+PULLIN = (("transistor", "Whole loop on transistors from the middle preset"),)
 
 
-def main(source, target):
+def main(source, target, runs=TWO_RUNS):
     with open(source) as handle:
         run = json.load(handle)
-    for key, _ in RUNS:
+    for key, _ in runs:
         if not run.get(key):
             raise SystemExit(f"{source}: no reference edges in the {key} run")
 
-    figure, axes = plt.subplots(2, 2, sharex="col", figsize=(8, 4.6), dpi=80)
-    for column, (key, title) in enumerate(RUNS):
+    figure, axes = plt.subplots(2, len(runs), sharex="col", figsize=(4 * len(runs), 4.6), dpi=80,
+                                squeeze=False)
+    for column, (key, title) in enumerate(runs):
         edges = run[key]
         time = [e["time_ns"] for e in edges]
         top, bottom = axes[0][column], axes[1][column]
@@ -49,6 +51,10 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_lock.py HISTORY.json OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    arguments = sys.argv[1:]
+    pullin = arguments[:1] == ["--pullin"]
+    if pullin:
+        arguments = arguments[1:]
+    if len(arguments) != 2:
+        raise SystemExit("usage: plot_lock.py [--pullin] HISTORY.json OUT.png")
+    main(arguments[0], arguments[1], PULLIN if pullin else TWO_RUNS)

@@ -111,3 +111,37 @@ def test_released_frequency_without_edges_fails(corner):
     data = {"time": time, "v(ph0)": np.zeros_like(time)}
     with pytest.raises(measure.MeasureError):
         loop.released_frequency(data, corner)
+
+
+# ------------------------------------------------------------------------------
+# Pull-in lock time
+# ------------------------------------------------------------------------------
+
+def edges_of(errors_ps):
+    return [{"time_ns": 4.0 * k, "phase_error_ps": e, "vctrl_v": 0.35} for k, e in enumerate(errors_ps)]
+
+
+def test_lock_in_time_is_the_first_edge_of_the_last_stretch_within_the_limit():
+    edges = edges_of([250, -120, 60, 10, -30, 8, -5, 3, 1])
+    assert loop.lock_in_time(edges, 25e-12) == pytest.approx(20e-9)
+    assert loop.lock_in_time(edges, 10e-12) == pytest.approx(20e-9)
+    assert loop.lock_in_time(edges, 7e-12) == pytest.approx(24e-9)
+    # a late excursion moves the time, either sign
+    assert loop.lock_in_time(edges_of([250, 5, 5, 40, 5]), 25e-12) == pytest.approx(16e-9)
+    assert loop.lock_in_time(edges_of([250, 5, 5, -40, 5]), 25e-12) == pytest.approx(16e-9)
+
+
+def test_lock_in_time_of_a_run_that_never_settles_is_none():
+    assert loop.lock_in_time(edges_of([250, 120, 60, 30]), 25e-12) is None
+    assert loop.lock_in_time(edges_of([3, 2, 1]), 25e-12) == 0.0
+
+
+def test_lock_in_time_of_garbled_edges_fails():
+    with pytest.raises((KeyError, TypeError)):
+        loop.lock_in_time([{"time_ns": 0.0}], 25e-12)
+    with pytest.raises(TypeError):
+        loop.lock_in_time(edges_of(["x", 1]), 25e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.lock_in_time(edges_of([250, float("nan"), 1]), 25e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.lock_in_time([], 25e-12)

@@ -95,27 +95,27 @@ C {lab_pin.sym} 1280 0 0 0 {name=l46 lab=band0}
 C {lab_pin.sym} 1320 30 0 0 {name=l47 lab=bankn0}
 C {lab_pin.sym} 1320 0 0 0 {name=l48 lab=vdd}
 T {PMOS, on while its band bit is low, so a higher band code is a faster band. 4 fins a unit keep RC near 6 ps} 1410 -20 0 0 0.15 0.15 {}
-C {cap.sym} 1360 120 0 0 {name=Cbn0 value=\{1.15f*cscale\}}
+C {cap.sym} 1360 120 0 0 {name=Cbn0 value=\{1.3f*cscale\}}
 C {lab_pin.sym} 1360 90 0 0 {name=l49 lab=bankn0}
 C {lab_pin.sym} 1360 150 0 0 {name=l50 lab=vss}
-T {1.15 fF, half the unit: the step at the fast end stays under half the narrowest band span} 1470 100 0 0 0.15 0.15 {}
+T {1.3 fF, half the unit: the step at the fast end stays under half the narrowest band span} 1470 100 0 0 0.15 0.15 {}
 C {pfet.sym} 1300 240 0 0 {name=Nswn1 model=pmos_rvt nfin=4 l=20n}
 C {lab_pin.sym} 1320 210 0 0 {name=l51 lab=outn}
 C {lab_pin.sym} 1280 240 0 0 {name=l52 lab=band1}
 C {lab_pin.sym} 1320 270 0 0 {name=l53 lab=bankn1}
 C {lab_pin.sym} 1320 240 0 0 {name=l54 lab=vdd}
 T {4 fins, same RC as bit 0} 1410 220 0 0 0.15 0.15 {}
-C {cap.sym} 1360 360 0 0 {name=Cbn1 value=\{2.3f*cscale\}}
+C {cap.sym} 1360 360 0 0 {name=Cbn1 value=\{2.6f*cscale\}}
 C {lab_pin.sym} 1360 330 0 0 {name=l55 lab=bankn1}
 C {lab_pin.sym} 1360 390 0 0 {name=l56 lab=vss}
-T {2.3 fF unit: 31.5 units bring the slowest band under 3.0 GHz at ff, -40 C} 1470 340 0 0 0.15 0.15 {}
+T {2.6 fF unit: 31.5 units bring the slowest band to 2.9 GHz at the middle preset at ff, -40 C, so mode 2 calibrates there} 1470 340 0 0 0.15 0.15 {}
 C {pfet.sym} 1300 480 0 0 {name=Nswn2 model=pmos_rvt nfin=8 l=20n}
 C {lab_pin.sym} 1320 450 0 0 {name=l57 lab=outn}
 C {lab_pin.sym} 1280 480 0 0 {name=l58 lab=band2}
 C {lab_pin.sym} 1320 510 0 0 {name=l59 lab=bankn2}
 C {lab_pin.sym} 1320 480 0 0 {name=l60 lab=vdd}
 T {8 fins, same RC as bit 0} 1410 460 0 0 0.15 0.15 {}
-C {cap.sym} 1360 600 0 0 {name=Cbn2 value=\{4.6f*cscale\}}
+C {cap.sym} 1360 600 0 0 {name=Cbn2 value=\{5.2f*cscale\}}
 C {lab_pin.sym} 1360 570 0 0 {name=l61 lab=bankn2}
 C {lab_pin.sym} 1360 630 0 0 {name=l62 lab=vss}
 T {binary weight 4} 1470 580 0 0 0.15 0.15 {}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1280 720 0 0 {name=l64 lab=band3}
 C {lab_pin.sym} 1320 750 0 0 {name=l65 lab=bankn3}
 C {lab_pin.sym} 1320 720 0 0 {name=l66 lab=vdd}
 T {16 fins, same RC as bit 0} 1410 700 0 0 0.15 0.15 {}
-C {cap.sym} 1360 840 0 0 {name=Cbn3 value=\{9.2f*cscale\}}
+C {cap.sym} 1360 840 0 0 {name=Cbn3 value=\{10.4f*cscale\}}
 C {lab_pin.sym} 1360 810 0 0 {name=l67 lab=bankn3}
 C {lab_pin.sym} 1360 870 0 0 {name=l68 lab=vss}
 T {binary weight 8} 1470 820 0 0 0.15 0.15 {}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1280 960 0 0 {name=l70 lab=band4}
 C {lab_pin.sym} 1320 990 0 0 {name=l71 lab=bankn4}
 C {lab_pin.sym} 1320 960 0 0 {name=l72 lab=vdd}
 T {32 fins, same RC as bit 0} 1410 940 0 0 0.15 0.15 {}
-C {cap.sym} 1360 1080 0 0 {name=Cbn4 value=\{18.4f*cscale\}}
+C {cap.sym} 1360 1080 0 0 {name=Cbn4 value=\{20.8f*cscale\}}
 C {lab_pin.sym} 1360 1050 0 0 {name=l73 lab=bankn4}
 C {lab_pin.sym} 1360 1110 0 0 {name=l74 lab=vss}
 T {binary weight 16} 1470 1060 0 0 0.15 0.15 {}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1280 1200 0 0 {name=l76 lab=band5}
 C {lab_pin.sym} 1320 1230 0 0 {name=l77 lab=bankn5}
 C {lab_pin.sym} 1320 1200 0 0 {name=l78 lab=vdd}
 T {64 fins, same RC as bit 0} 1410 1180 0 0 0.15 0.15 {}
-C {cap.sym} 1360 1320 0 0 {name=Cbn5 value=\{36.8f*cscale\}}
+C {cap.sym} 1360 1320 0 0 {name=Cbn5 value=\{41.6f*cscale\}}
 C {lab_pin.sym} 1360 1290 0 0 {name=l79 lab=bankn5}
 C {lab_pin.sym} 1360 1350 0 0 {name=l80 lab=vss}
 T {binary weight 32} 1470 1300 0 0 0.15 0.15 {}
@@ -155,27 +155,27 @@ C {lab_pin.sym} 1980 0 0 0 {name=l82 lab=band0}
 C {lab_pin.sym} 2020 30 0 0 {name=l83 lab=bankp0}
 C {lab_pin.sym} 2020 0 0 0 {name=l84 lab=vdd}
 T {PMOS, on while its band bit is low, so a higher band code is a faster band. 4 fins a unit keep RC near 6 ps} 2110 -20 0 0 0.15 0.15 {}
-C {cap.sym} 2060 120 0 0 {name=Cbp0 value=\{1.15f*cscale\}}
+C {cap.sym} 2060 120 0 0 {name=Cbp0 value=\{1.3f*cscale\}}
 C {lab_pin.sym} 2060 90 0 0 {name=l85 lab=bankp0}
 C {lab_pin.sym} 2060 150 0 0 {name=l86 lab=vss}
-T {1.15 fF, half the unit: the step at the fast end stays under half the narrowest band span} 2170 100 0 0 0.15 0.15 {}
+T {1.3 fF, half the unit: the step at the fast end stays under half the narrowest band span} 2170 100 0 0 0.15 0.15 {}
 C {pfet.sym} 2000 240 0 0 {name=Nswp1 model=pmos_rvt nfin=4 l=20n}
 C {lab_pin.sym} 2020 210 0 0 {name=l87 lab=outp}
 C {lab_pin.sym} 1980 240 0 0 {name=l88 lab=band1}
 C {lab_pin.sym} 2020 270 0 0 {name=l89 lab=bankp1}
 C {lab_pin.sym} 2020 240 0 0 {name=l90 lab=vdd}
 T {4 fins, same RC as bit 0} 2110 220 0 0 0.15 0.15 {}
-C {cap.sym} 2060 360 0 0 {name=Cbp1 value=\{2.3f*cscale\}}
+C {cap.sym} 2060 360 0 0 {name=Cbp1 value=\{2.6f*cscale\}}
 C {lab_pin.sym} 2060 330 0 0 {name=l91 lab=bankp1}
 C {lab_pin.sym} 2060 390 0 0 {name=l92 lab=vss}
-T {2.3 fF unit: 31.5 units bring the slowest band under 3.0 GHz at ff, -40 C} 2170 340 0 0 0.15 0.15 {}
+T {2.6 fF unit: 31.5 units bring the slowest band to 2.9 GHz at the middle preset at ff, -40 C, so mode 2 calibrates there} 2170 340 0 0 0.15 0.15 {}
 C {pfet.sym} 2000 480 0 0 {name=Nswp2 model=pmos_rvt nfin=8 l=20n}
 C {lab_pin.sym} 2020 450 0 0 {name=l93 lab=outp}
 C {lab_pin.sym} 1980 480 0 0 {name=l94 lab=band2}
 C {lab_pin.sym} 2020 510 0 0 {name=l95 lab=bankp2}
 C {lab_pin.sym} 2020 480 0 0 {name=l96 lab=vdd}
 T {8 fins, same RC as bit 0} 2110 460 0 0 0.15 0.15 {}
-C {cap.sym} 2060 600 0 0 {name=Cbp2 value=\{4.6f*cscale\}}
+C {cap.sym} 2060 600 0 0 {name=Cbp2 value=\{5.2f*cscale\}}
 C {lab_pin.sym} 2060 570 0 0 {name=l97 lab=bankp2}
 C {lab_pin.sym} 2060 630 0 0 {name=l98 lab=vss}
 T {binary weight 4} 2170 580 0 0 0.15 0.15 {}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 1980 720 0 0 {name=l100 lab=band3}
 C {lab_pin.sym} 2020 750 0 0 {name=l101 lab=bankp3}
 C {lab_pin.sym} 2020 720 0 0 {name=l102 lab=vdd}
 T {16 fins, same RC as bit 0} 2110 700 0 0 0.15 0.15 {}
-C {cap.sym} 2060 840 0 0 {name=Cbp3 value=\{9.2f*cscale\}}
+C {cap.sym} 2060 840 0 0 {name=Cbp3 value=\{10.4f*cscale\}}
 C {lab_pin.sym} 2060 810 0 0 {name=l103 lab=bankp3}
 C {lab_pin.sym} 2060 870 0 0 {name=l104 lab=vss}
 T {binary weight 8} 2170 820 0 0 0.15 0.15 {}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 1980 960 0 0 {name=l106 lab=band4}
 C {lab_pin.sym} 2020 990 0 0 {name=l107 lab=bankp4}
 C {lab_pin.sym} 2020 960 0 0 {name=l108 lab=vdd}
 T {32 fins, same RC as bit 0} 2110 940 0 0 0.15 0.15 {}
-C {cap.sym} 2060 1080 0 0 {name=Cbp4 value=\{18.4f*cscale\}}
+C {cap.sym} 2060 1080 0 0 {name=Cbp4 value=\{20.8f*cscale\}}
 C {lab_pin.sym} 2060 1050 0 0 {name=l109 lab=bankp4}
 C {lab_pin.sym} 2060 1110 0 0 {name=l110 lab=vss}
 T {binary weight 16} 2170 1060 0 0 0.15 0.15 {}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l112 lab=band5}
 C {lab_pin.sym} 2020 1230 0 0 {name=l113 lab=bankp5}
 C {lab_pin.sym} 2020 1200 0 0 {name=l114 lab=vdd}
 T {64 fins, same RC as bit 0} 2110 1180 0 0 0.15 0.15 {}
-C {cap.sym} 2060 1320 0 0 {name=Cbp5 value=\{36.8f*cscale\}}
+C {cap.sym} 2060 1320 0 0 {name=Cbp5 value=\{41.6f*cscale\}}
 C {lab_pin.sym} 2060 1290 0 0 {name=l115 lab=bankp5}
 C {lab_pin.sym} 2060 1350 0 0 {name=l116 lab=vss}
 T {binary weight 32} 2170 1300 0 0 0.15 0.15 {}

@@ -256,6 +256,10 @@ def search_bands(corner, folder, presets, extra=()):
         wanted = set()
         for mode, divide in MODES.items():
             counts = {b: calibration.count(f, divide, calibration.SEARCH_CYCLES) for b, f in mid.items()}
+            # The logic fails a search that ends on band 0 with band 0 still too fast
+            if counts.get(0, 0) > calibration.SEARCH_CYCLES:
+                pairs[mode] = None
+                continue
             try:
                 pairs[mode] = calibration.bracket(counts, ringsim.BANDS - 1)
                 continue
@@ -486,12 +490,16 @@ def measured_blocks(corner, folder, noise=True, bands=()):
     mid, pairs = search_bands(corner, folder, presets, bands)
     kept = {}
     counts = {}
+    codes, calibrated, failures = {}, {}, {}
     for mode, divide in MODES.items():
         search = {b: calibration.count(f, divide, calibration.SEARCH_CYCLES) for b, f in mid.items()}
+        if pairs[mode] is None:
+            failures[mode] = f"band 0 counts {search[0]} at the middle preset, over {calibration.SEARCH_CYCLES}"
+            note(f"mode {mode}: {failures[mode]}")
+            continue
         kept[mode] = calibration.keep(search, pairs[mode])
         note(f"mode {mode}: bands {pairs[mode]} count {[search[b] for b in pairs[mode]]}, band {kept[mode]} kept")
     curves = kept_curves(corner, folder, presets, mid, kept, bands)
-    codes, calibrated, failures = {}, {}, {}
     for mode, band in kept.items():
         try:
             low, high, delta = calibration.gain_counts(curves[band][presets[0]], curves[band][presets[2]],

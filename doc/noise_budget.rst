@@ -113,7 +113,7 @@ in 0.1 MHz steps, and finds where the jitter of the low-pass group
 (reference, pump, PFD, retimer) equals that of the high-pass group (the
 ring). Where that point lies outside the allowed range, the pump current is
 moved between 10 and 67 uA (the most the pump delivers) to bring it inside,
-and if no current does, the range edge nearest to it is taken.
+and if no current does, the middle of the range (in log terms) is taken, because its edges leave no margin for gain errors outside the trim budget.
 
 3. Results
 ==========

@@ -612,14 +612,15 @@ def budget(corner, n, osc, ring, pump_table, front, edges):
             inside = True
             note(f"noise crossing moved inside the range with Icp = {icp * 1e6:.1f} uA")
         else:
+            # The range's edges leave no margin for gain errors outside the
+            # trim budget, so the middle of the range is taken
+            fc = float(np.sqrt(sweep_range[0] * sweep_range[1]))
             if side == "at":
-                fc = sweep_range[0] if nominal_crossing < sweep_range[0] else sweep_range[1]
                 where = f"at {nominal_crossing / 1e6:.1f} MHz"
             else:
-                fc = sweep_range[1] if side == "above" else sweep_range[0]
                 where = f"{side} {crossing_grid[-1 if side == 'above' else 0] / 1e6:.0f} MHz"
             note(f"the noise crossing lies {where}, outside the range for every pump current from "
-                 f"{trial[0] * 1e6:.1f} to {trial[-1] * 1e6:.1f} uA; the range edge nearest to it is taken")
+                 f"{trial[0] * 1e6:.1f} to {trial[-1] * 1e6:.1f} uA; the middle of the range is taken")
     fc = float(np.round(fc / 1e5) * 1e5)
 
     loop = build(fc, icp)

@@ -123,16 +123,19 @@ ratio, and one rule holds Icp Kvco / N in every mode:
 
     icp = round(16 x gain_target / delta), limited to 1 ... 63
 
-With gain_target = 128 and delta = 64 this gives 32. A restoring divider
+With the reset gain_target of 190 and delta = 95, the count difference of
+the tt lock band in mode 0, this gives 32, the middle of the code range, so
+code rounding stays within 1.6%. A restoring divider
 computes (32 x gain_target + delta) / (2 x delta) in 14 cycles, which rounds
 halves up.
 
-The window is 1024 cycles because the loop-gain budget allows the count error
-of the gain measurement only 0.97 to 1.03. Each count can be off by almost
-one, so delta can be off by up to 2 counts. A band that spans 8% between the
-presets gives a delta of only about 41 counts over 512 cycles, where 2 counts
-are about 5%. Over 1024 cycles delta is about 82 counts and the same error is
-2.4%.
+The loop-gain budget allows the count error of the gain measurement only
+0.97 to 1.03. Each count can be off by almost one, so delta can be off by up
+to 2 counts. The ring's lock bands span about 18% between the presets, which
+gives a delta of 92 to 101 counts over 512 cycles at tt and ss in every mode
+(model bench), where 2 counts are at most 2.2%. A band that spanned only the
+8% minimum of the oscillator plan would give about 41 counts and a 5% error,
+so the window must grow to 1024 cycles if the ring's gain falls that far.
 
 4.4 Lock and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -193,15 +196,15 @@ Reset synchroniser             2       0.01
 Divider reset                  8       0.03
 Band search, 6 windows         492     1.97
 Bracketing pair, 2 windows     164     0.66
-Gain, 2 windows                2084    8.34
+Gain, 2 windows                1060    4.24
 Pump code                      15      0.06
 Four lock windows              258     1.03
-Total, reset release to lock   3023    12.09
+Total, reset release to lock   1999    8.00
 =============================  ======  ==========
 
-The shortest time from reset release to lock is therefore 12.1 us, above the
+The shortest time from reset release to lock is therefore 8.0 us, inside the
 specification's stretch limit of 10 us for cold start. The two gain windows
-alone take 8.3 us.
+take 4.2 us of it.
 
 6. Verification
 ---------------

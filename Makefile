@@ -78,6 +78,7 @@ budget: netlist
 
 plots:
 	$(PYTHON) scripts/plot_lock.py build/runs/loop/tt/lock_history.json doc/plots/lock_transient.png
+	$(PYTHON) scripts/plot_worst_jitter.py doc/plots/phase_noise_by_source.png build/runs/model/tt build/runs/model/ss build/runs/model/ff
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

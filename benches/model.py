@@ -5,6 +5,7 @@
 
 import argparse
 import concurrent.futures
+import json
 import pathlib
 import resource
 import subprocess
@@ -618,7 +619,7 @@ def main():
         centre = current_for(sweep, np.sqrt(NOMINAL_WINDOW[0] * NOMINAL_WINDOW[1]))
         low, high, margin = calibration.worst_figures(cases)
         every_case += cases
-        figures[mode] = {"jitter": jitter, "crossing": crossing, "nominal": cases[0]}
+        figures[mode] = {"jitter": jitter, "crossing": crossing, "nominal": cases[0], "spectra": spectra}
         print(f"band_mode{mode} = {kept[mode]}")
         print(f"icp_code_mode{mode} = {codes[mode]}")
         print(f"gain_count_difference_mode{mode} = {counts[mode][2]}")
@@ -650,6 +651,7 @@ def main():
     low, high, margin = calibration.worst_figures(every_case)
     worst = max(calibrated, key=lambda m: figures[m]["jitter"]["total"])
     jitter = figures[worst]["jitter"]
+    worst_plot(folder, corner, worst, figures[worst])
     print(f"calibration_failures = {len(failures)}")
     label = "" if not failures else "_calibrated_modes"
     print(f"bandwidth_low_mhz{label} = {low / 1e6:.3f}")
@@ -680,6 +682,15 @@ def main():
     print(f"cpu_minutes = {cpu_seconds / 60:.2f}")
     note(f"wall {time.time() - started:.0f} s")
     return status
+
+
+def worst_plot(folder, corner, mode, figure):
+    """Phase noise by source in the worst mode, and its jitter, in FOLDER."""
+    result = {"spectra": figure["spectra"], "jitter": figure["jitter"], "fc": figure["nominal"][0]}
+    budget.plot_sources(result, folder / "phase_noise_by_source.png", corner.name, mode)
+    summary = {"generated_by": "benches/model.py", "corner": corner.name, "wire_scale": corner.wire_scale,
+               "mode": mode, "jitter_ps": figure["jitter"]["total"] * 1e12}
+    (folder / "jitter_worst.json").write_text(json.dumps(summary, indent=1))
 
 
 def run_model(params):

@@ -179,7 +179,7 @@ The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 11.3 MHz,
 was 6.0 ps in total against the 5 ps limit. Its sources are listed in
 doc/failures/noise-jitter-limit.rst, and the plots below are of the same run.
 
-.. image:: plots/phase_noise_by_source.png
+.. image:: plots/noise_budget_sources.png
 
 .. image:: plots/jitter_vs_crossover.png
 

@@ -824,7 +824,7 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
         return 0
     write_filter(loop, result["icp"])
     PLOTS.mkdir(parents=True, exist_ok=True)
-    plot_sources(result, PLOTS / "phase_noise_by_source.png", corner.name, mode)
+    plot_sources(result, PLOTS / "noise_budget_sources.png", corner.name, mode)
     plot_sweep(result, PLOTS / "jitter_vs_crossover.png", corner.name, mode)
     def relative(path):
         return os.path.relpath(path, ROOT)

@@ -56,8 +56,8 @@ C {lab_pin.sym} 1080 0 0 0 {name=l30 lab=bn}
 C {lab_pin.sym} 1120 30 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1120 0 0 0 {name=l32 lab=vss}
 T {output and dummy} 1400 -200 0 0 0.25 0.25 {}
-C {pfet.sym} 1500 -100 0 0 {name=N9 model=pmos_rvt nfin=9 l=20n}
-T {9 fins: two 8-fin buffers and 1 fF, weak enough to centre the duty} 1560 -140 0 0 0.15 0.15 {}
+C {pfet.sym} 1500 -100 0 0 {name=N9 model=pmos_rvt nfin=14 l=20n}
+T {14 fins: sets the duty to 49.9 to 50.0% on the resized ring at tt, ss and ff} 1560 -140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 -130 0 0 {name=l33 lab=y}
 C {lab_pin.sym} 1480 -100 0 0 {name=l34 lab=an}
 C {lab_pin.sym} 1520 -70 0 0 {name=l35 lab=vdd}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l37 lab=y}
 C {lab_pin.sym} 1480 0 0 0 {name=l38 lab=an}
 C {lab_pin.sym} 1520 30 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1520 0 0 0 {name=l40 lab=vss}
-C {pfet.sym} 1800 -100 0 0 {name=N11 model=pmos_rvt nfin=9 l=20n}
+C {pfet.sym} 1800 -100 0 0 {name=N11 model=pmos_rvt nfin=14 l=20n}
 T {dummy: loads bn exactly as N9 loads an} 1860 -140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1820 -130 0 0 {name=l41 lab=dummy}
 C {lab_pin.sym} 1780 -100 0 0 {name=l42 lab=bn}

@@ -198,3 +198,50 @@ N9 fins     N10 fins     Duty (%)
 8           20           49.88
 9           24           49.99
 ==========  ===========  ==============
+
+9. Third attempt: the resized ring
+----------------------------------
+
+On the resized ring (48-fin input pair, 2.09 mW for the four cells at tt) the whole sign-off run
+of commit 85201a1 gave the phases figures in the following table, 30 samples at each corner, wire
+scale 1, with the converter output at 9 fins.
+
+======  ==================  ==============  ===============
+Corner  Spacing (ps)        Duty (%)        Nominal duty (%)
+======  ==================  ==============  ===============
+tt      29.07 to 33.66      48.05 to 50.36  49.16
+ss      29.00 to 33.72      47.76 to 49.98  48.74
+ff      29.50 to 33.30      48.47 to 50.48  49.32
+======  ==================  ==============  ===============
+
+The spacing row was met at every corner. The duty row missed at ss by 0.24%, because the
+converter's output skew had been set on the first ring's edges and left the nominal duty at
+48.74%. Nominal runs at tt, ss and ff (the bench's tune and nominal steps, with the converter
+output PMOS and its dummy changed in the deck only) gave the duties in the following table.
+
+==========  ==========  ==========  ==========
+N9 fins     tt (%)      ss (%)      ff (%)
+==========  ==========  ==========  ==========
+9           49.16       48.74       49.32
+12          49.73       49.58       49.71
+13          49.87       49.79       49.80
+14          50.00       49.98       49.89
+==========  ==========  ==========  ==========
+
+N9 and N11 went to 14 fins. The phases bench on that sizing gave the figures in the following
+table, 30 samples at each corner and wire scale (benches/phases.py, one ngspice process each).
+
+=============  ==================  ==============  ===============
+Corner         Spacing (ps)        Duty (%)        Nominal duty (%)
+=============  ==================  ==============  ===============
+tt             29.12 to 33.73      48.90 to 51.16  50.00
+tt, wires x2   29.02 to 33.68      48.73 to 50.94  49.77
+ss             29.24 to 33.76      48.98 to 51.18  49.98
+ss, wires x2   29.02 to 33.67      48.66 to 50.82  49.65
+ff             29.48 to 33.27      49.02 to 51.03  49.89
+ff, wires x2   29.54 to 33.15      48.94 to 50.94  49.81
+=============  ==================  ==============  ===============
+
+Both rows are met at every corner and wire scale, the closest at 29.02 ps (tt and ss with doubled
+wires) against 28.25 ps and 48.66% (ss with doubled wires) against 48%. The converters and
+buffers draw 0.87 mW at tt.

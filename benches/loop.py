@@ -257,8 +257,10 @@ def figures(data, corner, stop):
     stop = min(stop, float(time[-1]))
     ref = measure.crossings(time, data["v(xcore.ref)"], vdd / 2, "rise")
     fb = measure.crossings(time, data["v(xcore.fb)"], vdd / 2, "rise")
+    # A reference edge within half a period of the end may lack the feedback
+    # edge after it, and would be paired with the one a period before
     start = stop - COUNTED * REF_PERIOD
-    counted_ref = ref[ref >= start]
+    counted_ref = ref[(ref >= start) & (ref <= stop - REF_PERIOD / 2)]
     if counted_ref.size < COUNTED - 1:
         raise measure.MeasureError(f"{counted_ref.size} reference edges in the counted window")
     errors = measure.phase_errors(counted_ref, fb)

@@ -55,6 +55,14 @@ def test_feedback_leading_and_lagging_read_the_same_size(corner):
     assert early["phase_error_ps"] == pytest.approx(20.0, abs=0.5)
 
 
+def test_reference_edge_at_the_end_of_the_run_is_left_out(corner):
+    # the run stops just after a reference edge, before its lagging feedback edge
+    for fb_delay in (2e-12, -2e-12):
+        data = waveforms(fb_delay=fb_delay, ppm=0, stop=77.0005e-9)
+        result = loop.figures(data, corner, 77.0005e-9)
+        assert result["phase_error_ps"] == pytest.approx(2.0, abs=0.5)
+
+
 def test_history_sign(corner):
     edges = loop.history(waveforms(fb_delay=20e-12, ppm=0), corner, 1e-9)
     assert edges[0]["phase_error_ps"] == pytest.approx(-20.0, abs=0.5)

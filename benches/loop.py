@@ -343,7 +343,7 @@ def history(data, corner, first_edge, feedback="v(xcore.fb)"):
     vdd = corner.vdd
     time = data["time"]
     ref = measure.crossings(time, data["v(xcore.ref)"], vdd / 2, "rise")
-    ref = ref[ref >= first_edge - REF_PERIOD / 4]
+    ref = ref[(ref >= first_edge - REF_PERIOD / 4) & (ref <= time[-1] - REF_PERIOD / 2)]
     fb = measure.crossings(time, data[feedback], vdd / 2, "rise")
     errors = measure.phase_errors(ref, fb)
     vctrl = np.interp(ref, time, data["v(vctrl)"])

@@ -63,6 +63,12 @@ def test_reference_edge_at_the_end_of_the_run_is_left_out(corner):
         assert result["phase_error_ps"] == pytest.approx(2.0, abs=0.5)
 
 
+def test_history_leaves_out_a_reference_edge_at_the_end(corner):
+    edges = loop.history(waveforms(fb_delay=2e-12, ppm=0, stop=77.0005e-9), corner, 1e-9)
+    assert len(edges) == 19
+    assert max(abs(edge["phase_error_ps"]) for edge in edges) == pytest.approx(2.0, abs=0.5)
+
+
 def test_history_sign(corner):
     edges = loop.history(waveforms(fb_delay=20e-12, ppm=0), corner, 1e-9)
     assert edges[0]["phase_error_ps"] == pytest.approx(-20.0, abs=0.5)

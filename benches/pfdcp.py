@@ -248,7 +248,7 @@ def main():
     if seeds < 1:
         raise ValueError("mismatch_seeds must be one or more")
     texts = pump.cell_text(pump.FRONT_CELLS)
-    jobs = max(1, int(os.environ.get("MINOCTA_JOBS", "1")))
+    jobs = max(1, int(os.environ.get("MINOCTA_JOBS", "2")))
 
     # nominal devices, then each mismatch sample
     samples = [None] + list(range(seeds))

@@ -7,6 +7,7 @@ import argparse
 import concurrent.futures
 import json
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -33,6 +34,8 @@ MARGIN_MIN = 55.0
 NOMINAL_WINDOW = (7.75e6, 8.75e6)
 RUN_MODEL = ROOT / "model" / "run_model.py"
 MODEL_FIGURES = ("cold_start_us", "relock_us", "mode_change_us")
+# A model run that ends without lock is a result of the design, not a failed run
+NO_LOCK = re.compile(r"^run_model failed: timing bench: (.+): (cal_fail|no lock in [0-9.]+ us)$", re.MULTILINE)
 
 # Stepped oscillator runs, in periods of the guessed frequency
 START_PERIODS = 1.0
@@ -701,13 +704,18 @@ def run_model(params):
     if not RUN_MODEL.exists():
         note(f"no {RUN_MODEL.relative_to(ROOT)}: the model's lock times are not run")
         return 0
-    longest = {}
+    longest, unlocked = {}, []
     for mode in MODES:
         place = params.parent / f"run_model_m{mode}"
         result = subprocess.run([sys.executable, str(RUN_MODEL), "--params", str(params), "--mode", str(mode),
                                  "--folder", str(place)], capture_output=True, text=True, check=False)
         place.mkdir(exist_ok=True)
         (place / "run_model.log").write_text(result.stdout + result.stderr)
+        no_lock = NO_LOCK.search(result.stderr)
+        if result.returncode != 0 and no_lock:
+            note(f"mode {mode}: the model with the logic ends in {no_lock.group(2)} at {no_lock.group(1)}")
+            unlocked.append(mode)
+            continue
         found = {}
         for line in result.stdout.splitlines():
             words = line.split()
@@ -720,8 +728,11 @@ def run_model(params):
         for name, value in found.items():
             print(f"{name}_mode{mode} = {value:.3f}")
             longest[name] = max(longest.get(name, 0.0), value)
-    for name in MODEL_FIGURES:
-        print(f"{name} = {longest[name]:.3f}")
+    print(f"model_unlocked_modes = {len(unlocked)}")
+    # The longest time is not known while a mode has no lock, so its rows get no figure
+    if not unlocked:
+        for name in MODEL_FIGURES:
+            print(f"{name} = {longest[name]:.3f}")
     return 0
 
 

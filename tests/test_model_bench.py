@@ -440,3 +440,50 @@ def test_parameter_file_missing_or_garbled_fails(tmp_path):
     path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("ring 63")))
     with pytest.raises(MeasureError):
         modelfile.read(path)
+
+
+# ------------------------------------------------------------------------------
+# Lock times of the model with the logic
+# ------------------------------------------------------------------------------
+
+FAKE_RUN = """import sys
+mode = sys.argv[sys.argv.index("--mode") + 1]
+if mode in {unlocked!r}:
+    print("run_model failed: timing bench: cold start: cal_fail", file=sys.stderr)
+    sys.exit(1)
+if mode in {broken!r}:
+    print("run_model failed: iverilog for timing_bench failed", file=sys.stderr)
+    sys.exit(1)
+print("cold_start_us = " + str(8.0 + int(mode)))
+print("relock_us = 8.5")
+print("mode_change_us = " + str(9.0 - int(mode)))
+"""
+
+
+def fake_runs(tmp_path, monkeypatch, unlocked=(), broken=()):
+    script = tmp_path / "run_model.py"
+    script.write_text(FAKE_RUN.format(unlocked=set(unlocked), broken=set(broken)))
+    monkeypatch.setattr(model, "RUN_MODEL", script)
+    params = tmp_path / "model_tt.params"
+    params.write_text("")
+    return params
+
+
+def test_model_lock_times_take_the_longest_mode(tmp_path, monkeypatch, capsys):
+    assert model.run_model(fake_runs(tmp_path, monkeypatch)) == 0
+    out = capsys.readouterr().out
+    assert "cold_start_us = 10.000" in out
+    assert "mode_change_us = 9.000" in out
+    assert "model_unlocked_modes = 0" in out
+
+
+def test_a_mode_without_lock_leaves_the_times_out(tmp_path, monkeypatch, capsys):
+    assert model.run_model(fake_runs(tmp_path, monkeypatch, unlocked={"1"})) == 0
+    out = capsys.readouterr().out
+    assert "model_unlocked_modes = 1" in out
+    assert "cold_start_us =" not in out
+    assert "cold_start_us_mode2 = 10.000" in out
+
+
+def test_a_model_run_that_breaks_fails_the_bench(tmp_path, monkeypatch):
+    assert model.run_model(fake_runs(tmp_path, monkeypatch, broken={"2"})) == 1

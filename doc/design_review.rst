@@ -64,8 +64,10 @@ The eleven faults of the first review are listed in the following table.
      - major
      - Pump current set as a fraction of vdd across a replica of the filter
        resistor. Pump code from the measured gain.
-     - bias and charge_pump schematics. The model rows loop_bandwidth and
-       phase_margin are not yet covered.
+     - model bench at tt, ss and ff, every mode and every trim-factor end
+       (rows loop_bandwidth and phase_margin: lowest crossover 6.57 MHz and
+       lowest margin 55.5 degrees, both at ss). The planted fault
+       bias_pump_mirror_half.patch must fail loop_bandwidth.
    * - 5
      - The noise-optimal crossover sat at the top of the allowed range, and
        corner spread took it past 20 MHz with 48 degrees.
@@ -73,14 +75,19 @@ The eleven faults of the first review are listed in the following table.
      - The noise budget sweeps only the crossovers that keep every corner
        inside 6 to 20 MHz and 55 degrees, and changes the pump current until
        the noise crossing lies there.
-     - noise budget and its plots (doc/plots). The model rows are not yet
-       covered.
+     - noise budget and its plots (doc/plots). It sweeps the trim budget's
+       gain ends (0.79 to 1.24) over the filter spreads of every corner and
+       takes the middle of the allowed range, 8.3 MHz, because the noise
+       crossing (25 MHz) lies above it. The model bench's rows
+       loop_bandwidth and phase_margin cover the result.
    * - 6
      - CI time did not add up (about 320 CPU minutes).
      - major
      - Benches measure only what they need. The loop with doubled wires runs
        at ss alone. CPU time is recorded.
-     - CPU time per bench in the datasheet.
+     - CPU time per bench in the datasheet. A whole run still takes about
+       two hours on 8 cores (the spec check of the last whole run took 130 minutes), against 75 minutes; listed in
+       signoff/pending.
    * - 7
      - Ten transistor cycles cannot give the lock rows after a 250 ps step.
      - major
@@ -154,16 +161,15 @@ The three cases of the second review are listed in the following table.
      - The gain trim budget omitted the count error of the gain measurement,
        so the product of factors could leave 0.56 to 1.8.
      - major
-     - Count 1024 cycles at each preset, presets at fixed fractions of vdd,
+     - Count 512 cycles at each preset, presets at fixed fractions of vdd,
        and the worst count error included in the bandwidth and margin rows
        (doc/control_logic.rst). The bias block places the presets at 0.32,
        0.50 and 0.68 of vdd.
-     - The logic counts 1024 cycles at each preset, so a count difference
-       of about 82 is known within 2.4% (doc/control_logic.rst). The logic
-       bench checks the acceptance margins and the pump-code rounding. The
-       count error in the model's bandwidth and margin rows is not yet
-       covered, because the model bench is not built. Listed in
-       signoff/pending.
+     - On the resized ring the count difference over 512 cycles is 91 to
+       102 at tt, ss and ff in every mode (model bench), so 2 counts are at
+       most 2.2%. The logic bench checks the acceptance margins and the
+       pump-code rounding, and the model bench takes the count error at its
+       worst in rows loop_bandwidth and phase_margin.
 
 1.3 Review of the first loop
 ----------------------------
@@ -187,37 +193,42 @@ following table.
      - critical
      - Ring resized for noise (about 2 mW), converters and buffers for
        matching.
-     - Not yet covered: the ring is not resized. The noise budget gives the
-       ring's share, and the jitter, phase_spacing and duty_cycle rows are in
-       signoff/pending.
+     - model bench (row jitter: 2.92 ps worst, ss mode 0, with the ring at
+       2.5 ps) and noise budget at tt (ring 2.45 ps against its 1.8 ps
+       share); phases bench at every corner and wire scale (rows
+       phase_spacing and duty_cycle: 29.02 to 33.76 ps and 48.66 to 51.18% over 30 samples at every corner and wire scale, met).
    * - 13
      - vload is a resistive tap with 1 pF that the ring follows at
        16.8 GHz/V. Its noise gives 3.0 ps at tt, and its slow settling was
        the whole lock-frequency miss.
      - critical
      - Load gates to vss and the vload net removed.
-     - Not yet fixed: vload remains, and the noise budget carries its share.
-       The loop bench no longer measures its settling (finding 16).
+     - The vload net, its ladder and its port are gone from ring_cell, ring,
+       clockgen, bias and core; tests/test_deck_ports.py checks every bench
+       deck's instances against the ports. The loop bench's frequency rows
+       (18.2 to 39.7 ppm at tt, ss and ff, 14.3 ppm at ss with doubled wires) cover the lock frequency without it.
    * - 14
      - At ss the binary band step is as large as a band's span, so only one
        band brackets 4.0 GHz and a slightly slow die has none.
      - major
      - A half-unit sixth band bit (64 bands), overlap checked at the presets
        as well as at the window ends.
-     - Not yet covered: the bank is unchanged. Rows band_overlap,
-       band_overlap_wires2 and range_low_wires2 are in signoff/pending.
+     - ring bench at every corner and wire scale: rows band_overlap and
+       band_overlap_wires2 (83.8 to 88.4%, 82.0 to 85.3% at the presets), range_low, range_high and their
+       wires2 rows; the bench prints the overlap at the presets and where
+       4.0 GHz lands in the window.
    * - 15
      - The filter leaves 45 degrees at the worst gain of the trim budget,
        and the pump mirrors take most of the static phase error at ss.
      - major
      - Crossover 7.75 to 8.75 MHz, trim factors budgeted to 0.8 to 1.25,
        larger bias replica voltage and mirrors, wider pump mirrors.
-     - Not yet covered: the filter, bias and pump are unchanged. The model
-       bench applies every trim factor at its worst at each corner and mode,
-       and its rows loop_bandwidth (lowest 5.94 MHz, ff) and phase_margin
-       (lowest 50.5 degrees, ff) are in signoff/pending.
-       static_phase_error is met untrimmed by the first pump at every
-       corner (worst 20.45 ps at ss, pfdcp bench), 4.5 ps inside its limit.
+     - model bench at tt, ss and ff with every trim factor at its worst:
+       rows loop_bandwidth (lowest 6.57 MHz, ss) and phase_margin (lowest
+       55.5 degrees, ss). pfdcp bench at every corner: row
+       static_phase_error (worst 14.67 ps at ss) and the printed code-32
+       current sigma (3.6 to 5.1%, against the 3% of the plan, listed in
+       doc/failures/pump-current-spread.rst).
    * - 16
      - The 32-cycle transistor run started from a lock point measured while
        vload was still settling, so its frequency figure measured the
@@ -227,6 +238,8 @@ following table.
        run of the whole core, with vctrl and C1 moved to the lock point
        found by two frequency runs from that state.
      - loop bench rows lock_typical, lock_typical_frequency, lock,
-       lock_frequency and the wires2 rows at ss; the bench prints how far
-       vload moves during the transistor run. The pull-in run from the
-       250 ps step on transistors is not built yet.
+       lock_frequency and the wires2 rows at ss. ``make loop-pullin`` runs
+       the whole loop on transistors at tt from the middle preset with the
+       250 ps step for 100 reference cycles: within 25 ps from 172 ns after
+       the step, 2.41 ps and 11.6 ppm over the last 16 cycles, 112 CPU
+       minutes.

@@ -166,12 +166,25 @@ left out, because its feedback edge can lie after the run.
 3. Results
 ==========
 
-The bench has not yet been run on the present ring and bias. The figures of
-its last run, on the 32-band ring, are kept in
-doc/failures/model-jitter-32-band-ring.rst.
+The bench's figures are given in the following table, one run at each corner
+(``make model CORNER=...``, schematic netlists, wire scale 1). Each is the
+worst over modes 0, 1 and 2 and, for the crossover and margin, over every
+end of the trim factors. The figures of its last run on the 32-band ring
+are kept in doc/failures/model-jitter-32-band-ring.rst.
 
-``model_error_pct`` has not been run, because the loop bench has not yet run
-with the comparison. The model's step runs have been run in Icarus only,
+======  ==================  ============  ==========  ==========  ==========  ===========
+Corner  Crossover (MHz)     Margin (deg)  Jitter      Cold start  Relock      Mode change
+                                          (ps)        (us)        (us)        (us)
+======  ==================  ============  ==========  ==========  ==========  ===========
+tt      6.81 to 10.28       56.97         2.82        8.01        8.24        8.00
+ss      6.57 to 9.88        55.48         2.92        8.25        8.50        8.25
+ff      7.09 to 10.65       57.17         2.16        8.27        8.50        8.25
+======  ==================  ============  ==========  ==========  ==========  ===========
+
+In the whole sign-off run of 85201a1 the loop bench's comparison gave
+``model_error_pct`` of 2.52 at tt, 4.20 at ss, 13.07 at ff and 14.50 at ss
+with doubled wires, against the limit of 20. doc/plots/lock_transient.png
+shows both responses at tt. The model's step runs were first run in Icarus only,
 from made-up starts in tests/test_model_agreement.py, with the filter and
 pump of tests/cases/model_tt.params and a bank of 1 GHz/V. There, a start in
 lock with no step holds a phase error of zero, and the response to a 20 ps

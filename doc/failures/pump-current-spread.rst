@@ -49,3 +49,8 @@ the pfdcp bench's 20 ns ramp and keep the pump current within 10% of nominal
 over the window. A further step needs the pump's PMOS reference fed from the
 bias directly (one mirror fewer on the source side) or more gate area with a
 longer start.
+
+With the bias replica of two filter resistors in series (0.30 V across it at
+tt, the filter resized to 15.21 kohm), the pfdcp bench gave 4.34% at tt,
+3.61% at ss and 5.13% at ff over 30 samples each, about as before, because
+the replica voltage is about the same.

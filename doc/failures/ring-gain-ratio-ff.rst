@@ -27,3 +27,15 @@ The current steal should take a larger share (for example 10 fins against
 the pull-up's 8, or a shorter length), which raises the gain at the high end
 at every corner. The change needs the ring bench at every corner and wire
 scale again, and it was not made in this round.
+
+4. On the final ring
+--------------------
+
+With the 6 fF fixed capacitors, the 2.6 fF band unit and the wider
+converters, the sign-off run of 85201a1 gave a largest gain ratio of 2.29 at
+ff (2.18 with doubled wires), 1.85 at tt (1.79) and 1.43 at ss (1.39). The
+smaller fixed capacitance leaves the vctrl devices a larger share of the
+fast bands' load, so the ratio at ff grew. The model bench takes the local
+gain at the lock point against the slope between the presets as a trim
+factor, and its rows loop_bandwidth and phase_margin are met at ff. The fix
+of section 3 is still not made.

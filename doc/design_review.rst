@@ -41,8 +41,8 @@ The eleven faults of the first review are listed in the following table.
      - A plain binary search over 16 bands ended a band step off, and a
        2-count acceptance rejected good bands.
      - critical
-     - 32 bands, both bracketing bands measured and the nearer kept,
-       acceptance by bracketing with one count of margin.
+     - 32 bands (64 since finding 14), both bracketing bands measured and
+       the nearer kept, acceptance by bracketing with one count of margin.
      - logic bench (row logic_bench): cases band_midway, band_near_lower,
        band_near_upper, bracket_tie_keeps_higher and the exact gain-margin
        cases. The loop bench chooses its band by the same bracketing rule on
@@ -54,7 +54,8 @@ The eleven faults of the first review are listed in the following table.
      - critical
      - The vctrl load is a slvt PMOS pull-up together with a long NMOS current
        steal, whose gains peak at opposite ends of the window. The fixed part
-       sits on vload. Lock is lost on any window that is not exactly 64.
+       sat on vload, and its gates are on vss since finding 13. Lock is lost
+       on any window that is not exactly 64.
      - ring bench prints each band's gain ratio and reach above and below the
        middle preset. The logic bench's frequency_error_0p3pct case covers
        the loss rule.

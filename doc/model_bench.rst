@@ -41,11 +41,12 @@ in the band, and measures more bands until both bands of every pair are
 known. The band whose count lies nearer 64 is kept, and a tie keeps the
 higher band.
 
-The kept band is run at the low and high preset. Its counts over 1024
+The kept band is run at the low and high preset. Its counts over 512
 reference cycles give the difference delta and the pump code
 icp = round(16 gain_target / delta), clamped to 1 to 63, with gain_target
-= 128. A mode calibrates only if the low-preset count is at least 1025 and
-the high-preset count at most 1023. Where a mode does not, the bench goes on
+= 190. A mode calibrates only if the low-preset count is at least 513 and
+the high-preset count at most 511, and a search that ends on band 0 with
+band 0 still too fast fails it, as in the logic. Where a mode does not, the bench goes on
 with the other modes and prints their figures, but it leaves out
 ``bandwidth_mhz`` and ``phase_margin_deg``, names the jitter
 ``jitter_calibrated_modes_ps``. Those rows then fail for the missing
@@ -123,7 +124,10 @@ list the measured bands.
 
 ``model/run_model.py`` is run with the file in each mode. Each of
 ``cold_start_us``, ``relock_us`` and ``mode_change_us`` is the longest of
-the three modes.
+the three modes. A mode in which the model with the logic ends in cal_fail
+or without lock is counted in ``model_unlocked_modes``, and the three times
+are then left out, so their rows fail, while the bench still prints its
+other figures.
 
 2.5 Agreement with the transistor loop
 --------------------------------------

@@ -20,10 +20,10 @@ the loop filter and bias read, ``model/budget.json``, and the two plots in
 
 The figures in section 3 are estimates from device noise of the schematic
 netlists at tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
-``model/budget.json``. That run was made on the ring with 32 bands, before it
-was resized for noise, and on the bias before its repair. The budget has not
-been run on the present ring and bias, so ``model/filter.spice`` still holds
-the filter that the earlier run sized.
+``model/budget.json``, on the resized 64-band ring with no vload and the
+repaired bias. That run wrote the present ``model/filter.spice``. The
+converter output was at 9 fins then (the re-skew to 14 fins moves only the
+converters' own noise, 0.01 ps here).
 
 2. Method
 =========
@@ -105,14 +105,16 @@ The margin includes reference sampling as exp(-s T/2) with T = 4 ns and the
 measured loop delay. Without them the sized loop has 65.0 degrees.
 
 The crossover must stay within 6 to 20 MHz with 55 degrees of margin for a
-loop gain of 0.56 to 1.8 times nominal (the trim budget) at every corner's
-rscale and cscale. The pump current follows 1/R through the bias block, so a
+loop gain from the low to the high end of the trim budget's product (0.79 to
+1.24 times nominal) at every corner's rscale and cscale. The pump current
+follows 1/R through the bias block, so a
 corner's R spread moves only the zero and pole. The trim holds Icp Kvco / N,
 so the modes add no further spread. The budget sweeps the nominal crossover
 in 0.1 MHz steps, and finds where the jitter of the low-pass group
 (reference, pump, PFD, retimer) equals that of the high-pass group (the
 ring). Where that point lies outside the allowed range, the pump current is
-moved between 10 and 67 uA (the most the pump delivers) to bring it inside,
+moved between 10 and 59 uA, with the resistor moved against it so that the
+bias keeps Icp R, to bring it inside,
 and if no current does, the middle of the range (in log terms) is taken, because its edges leave no margin for gain errors outside the trim budget.
 
 3. Results
@@ -122,21 +124,21 @@ and if no current does, the middle of the range (in log terms) is taken, because
 -----------------------
 
 The following table gives the oscillator and pump figures. The BSIM-CMG
-models carry flicker noise: the ring nodes' 1/f corners lie between 10 kHz and
-6 MHz over the cycle (median 2.9 MHz), and the pump's near 4 kHz.
+models carry flicker noise: the ring nodes' 1/f corners lie between 14 kHz and
+3.8 MHz over the cycle (median 1.1 MHz), and the pump's near 0.2 kHz.
 
 ==============================  =====================  =======================================
 Figure                          Value                  Run (build/runs/noise/tt)
 ==============================  =====================  =======================================
-Band, lock vctrl                20, 0.404 V            search, curves, slope
-Ring frequency in the ISF run   3.9995 GHz             ring_plain
-Kvco                            -1.78 GHz/V            slope
-r0 capacitance, q_max           6.04 fF, 4.23 fC       ring_cap
-Gamma rms, Gamma mean           0.545, 0.097           ring_plain, ring_kicked
-Free-running L(1 MHz)           -73.8 dBc/Hz           ring_kicked, held00 to held31
-Free-running 1/f^3 corner       118 kHz                held00 to held31
-Pump current (code 32)          20.1 uA                pump_20u_up, pump_20u_dn
-Pump noise floor, 1/f corner    8.75 pA/rtHz, 4.3 kHz  pump_20u_noise
+Band, lock vctrl                41, 0.368 V            search, curves, slope
+Ring frequency in the ISF run   3.9988 GHz             ring_plain
+Kvco                            -2.88 GHz/V            slope
+r0 capacitance, q_max           41.9 fF, 29.3 fC       ring_cap
+Gamma rms, Gamma mean           0.794, 0.126           ring_plain, ring_kicked
+Free-running L(1 MHz)           -81.4 dBc/Hz           ring_kicked, held00 to held31
+Free-running 1/f^3 corner       32 kHz                 held00 to held31
+Pump current (code 32)          19.95 uA               pump_20u_up, pump_20u_dn
+Pump noise floor                8.50 pA/rtHz           pump_20u_noise
 Pump on-time in lock            44.5 ps                front_end
 Loop delay                      40.5 ps                front_end
 ==============================  =====================  =======================================
@@ -144,40 +146,53 @@ Loop delay                      40.5 ps                front_end
 3.2 Crossover
 -------------
 
-With reference sampling and the measured delay, no nominal crossover keeps 55
-degrees over the whole gain spread, because the margin at 1.8 times the gain
-is the limit. Without the margin limit, 10.5 to 11.3 MHz keeps the crossover
-within 6 to 20 MHz at every corner and gain, with 46.0 degrees at best in the
-worst case. The budget sweeps this range.
-
-In that run the jitter of the oscillator's sources equals that of the
-low-pass group at a crossover of 58.3 MHz, far above the range, and no pump
-current from 10 to 67 uA brings that point inside. The upper edge, 11.3 MHz,
-is taken, with the pump at 20 uA. The following table gives the loop there.
+With reference sampling and the measured delay, nominal crossovers from 7.7
+to 8.9 MHz keep 6 to 20 MHz and 55 degrees over the trim budget's gain ends
+at every corner's filter spread. The jitter of the oscillator's sources
+equals that of the low-pass group at a crossover of 25.2 MHz, above the
+range, and no pump current from 10 to 59 uA brings that point inside. The
+middle of the range, 8.3 MHz, is taken with the pump at 20 uA. The following
+table gives the loop there.
 
 ==============================  ====================
 Figure                          Value
 ==============================  ====================
-Crossover fc                    11.3 MHz
-Phase margin, nominal           56.7 degrees
-Phase margin, worst case        45.1 degrees
-Crossover, worst case           6.5 to 19.9 MHz
-R                               33.61 kohm
-C1, C2                          1.892 pF, 97.55 fF
-Zero, pole                      2.50 MHz, 51.0 MHz
-Icp, Icp R                      20 uA, 0.672 V
+Crossover fc                    8.3 MHz
+Phase margin, nominal           58.9 degrees
+Phase margin, worst case        55.6 degrees
+Crossover, worst case           6.55 to 10.42 MHz
+R                               15.21 kohm
+C1, C2                          5.695 pF, 293.6 fF
+Zero, pole                      1.84 MHz, 37.5 MHz
+Icp, Icp R                      20 uA, 0.304 V
 ==============================  ====================
 
-Note that the bias block sets Icp R near 1.06 V (20 uA across 53 kohm). At
-33.61 kohm the pump would give 32 uA at code 32, so its current-setting
-fraction must scale to hold 20 uA.
+The bias sets Icp R as a fraction of vdd from the same file, so the pump
+gives 20 uA at code 32 with this resistor.
 
 3.3 Jitter by block
 -------------------
 
-The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 11.3 MHz,
-was 6.0 ps in total against the 5 ps limit. Its sources are listed in
-doc/failures/noise-jitter-limit.rst, and the plots below are of the same run.
+The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 8.3 MHz,
+is 2.70 ps in total against the 5 ps limit. Its sources are given in the
+following table.
+
+================================  ==============
+Source                            ps rms
+================================  ==============
+Ring (thermal and flicker)        2.45
+Filter resistor                   0.83
+Charge pump, follower and bias    0.78
+Reference (-150 dBc/Hz floor)     0.12
+Reference buffer and PFD          0.07
+Retimer                           0.06
+Converters and phase buffers      0.01
+Total                             2.70
+================================  ==============
+
+The model bench gives the jitter after trim at every corner and mode
+(doc/model_bench.rst); its worst case is 2.92 ps at ss in mode 0. The plots
+below are of the budget's run.
 
 .. image:: plots/noise_budget_sources.png
 

@@ -380,21 +380,21 @@ minutes. A make-loop-pullin run shared the machine throughout. The pfdcp
 bench ran one ngspice process at a time then and timed out; run alone with
 two at a time it took about 15 minutes a corner.
 
-=========================  ==============  ==================  ==========================
-Bench and corner           Wall (min)      CPU (min)           Note
-=========================  ==============  ==================  ==========================
-ring, tt / ss / ff         34 / 50 / 23    29.3 / 45.4 / 20.5  three runs at a time
-ring, wires x2             25 / 29 / 15    25.7 / 39.5 / 18.6
-phases, tt / ss / ff       22 / 20 / 23    13.3 / 12.6 / 13.6  30 samples, two at a time
-phases, wires x2           11 / 12 / 9     10.6 / 11.0 / 10.9
-divider, tt / ss / ff      6 / 8 / 4       5.5 / 6.8 / 3.8
-pfdcp, tt / ss / ff        60 each         not printed         timed out at 27 of 31 runs
-model, tt / ss / ff        8 each          7.0 / 7.4 / 7.5
-loop, tt / ss / ff         118 / 113 / 119                     settling, transistor and
-                                                               model runs side by side
-loop, ss wires x2          70                                  started 60 min into the run
-logic                      under 1         0.4
-=========================  ==============  ==================  ==========================
+=========================  ================  ==================  ===========================
+Bench and corner           Wall (min)        CPU (min)           Note
+=========================  ================  ==================  ===========================
+ring, tt / ss / ff         34 / 50 / 23      29.3 / 45.4 / 20.5  three runs at a time
+ring, wires x2             25 / 29 / 15      25.7 / 39.5 / 18.6
+phases, tt / ss / ff       22 / 20 / 23      13.3 / 12.6 / 13.6  30 samples, two at a time
+phases, wires x2           11 / 12 / 9       10.6 / 11.0 / 10.9
+divider, tt / ss / ff      6 / 8 / 4         5.5 / 6.8 / 3.8
+pfdcp, tt / ss / ff        60 each           not printed         timed out at 27 of 31 runs
+model, tt / ss / ff        8 each            7.0 / 7.4 / 7.5
+loop, tt / ss / ff         118 / 113 / 119                       settling, transistor and
+                                                                 model runs side by side
+loop, ss wires x2          70                                    started 60 min into the run
+logic                      under 1           0.4
+=========================  ================  ==================  ===========================
 
 The loop bench's transistor path is the longest: the band search, the 70 ns
 pump-off run, the two frequency runs and the first-edge run, then the

@@ -256,7 +256,8 @@ Icarus with the RTL as it is. The model bench (doc/model_bench.rst) measures
 the blocks at its corner, applies the logic's search and trim, takes every
 trim factor at its worst, and runs the noise budget and the model with the
 logic in modes 0, 1 and 2. The following table gives their figures, each the
-worst over the corners and modes it names.
+worst over the corners and modes it names, from one model-bench run at each
+corner on commit 2cb64b6 (``signoff sim``).
 
 ===================================  =========================  ===============================  ============
 Figure                               Value                      Run                              Limit
@@ -265,7 +266,7 @@ Logic bench failures                 0 of 44 cases              logic bench (RTL
 Unknown outputs after reset          0                          logic bench, Icarus reset test   0
 Crossover after trim                 6.57 to 10.65 MHz          model bench, tt ss ff, model     6 to 20
 Phase margin after trim              55.5 deg (ss)              model bench, tt ss ff, model     at least 55
-Jitter, worst mode                   2.92 ps (ss, mode 0)       model bench, model estimate      5, stretch 4
+Jitter, worst mode                   2.93 ps (ss, mode 0)       model bench, model estimate      5, stretch 4
 Cold start                           8.27 us                    model bench, model with the RTL  stretch 10
 Relock after a 4-cycle kick          8.50 us                    model bench, model with the RTL  stretch 10
 Mode change                          8.25 us                    model bench, model with the RTL  stretch 10
@@ -278,9 +279,9 @@ difference is over 512 reference cycles between the low and the high preset.
 Corner  Band    Count        Pump code  Icp uA   Nominal crossover  Jitter
                 difference                       MHz                ps
 ======  ======  ===========  =========  =======  =================  ===========
-tt      41      96           32         19.97    8.28               2.64
-ss      56      93           33         16.10    8.13               2.92
-ff      20      93           33         27.22    8.18               1.99
+tt      41      96           32         19.97    8.26               2.63
+ss      56      93           33         16.10    8.12               2.93
+ff      20      93           33         27.22    8.18               1.98
 ======  ======  ===========  =========  =======  =================  ===========
 
 The pump current at code 32 follows vdd and the filter resistor's spread,
@@ -315,22 +316,22 @@ bias_pump_mirror_half.patch     Bias output mirror to the pump at     loop_bandw
 
 The model bench gives the jitter after trim at every corner and mode, with
 the crossover that the trim sets. The following table gives its sources in
-the worst mode of each corner, from one run of the bench at each corner
-(model estimate from device noise of the schematic netlists, wire scale 1).
-The worst case is ss in mode 0, at 2.92 ps, and doc/plots/
+the worst mode of each corner, from one run of the bench at each corner on
+commit 2cb64b6 (model estimate from device noise of the schematic netlists,
+wire scale 1). The worst case is ss in mode 0, at 2.93 ps, and doc/plots/
 phase_noise_by_source.png gives its phase noise by source.
 
 ================================  ==========  ==========  ==========
 Source (ps rms)                   tt, mode 2  ss, mode 0  ff, mode 2
 ================================  ==========  ==========  ==========
-Ring                              2.63        2.53        1.98
-Charge pump, follower and bias    0.53        0.95        0.60
-Filter resistor                   0.84        1.08        0.59
+Ring                              2.65        2.54        1.97
+Charge pump, follower and bias    0.54        0.95        0.59
+Filter resistor                   0.85        1.08        0.59
 Reference                         0.12        0.12        0.13
-Reference buffer and PFD          0.07        0.12        0.05
+Reference buffer and PFD          0.06        0.12        0.05
 Retimer                           0.06        0.10        0.03
 Converters and phase buffers      0.01        0.02        0.01
-Total                             2.82        2.92        2.16
+Total                             2.84        2.93        2.15
 ================================  ==========  ==========  ==========
 
 The noise budget at tt, mode 0 (section 4, model estimate) gives 2.70 ps

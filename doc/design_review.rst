@@ -194,7 +194,7 @@ following table.
      - critical
      - Ring resized for noise (about 2 mW), converters and buffers for
        matching.
-     - model bench (row jitter: 2.92 ps worst, ss mode 0, with the ring at
+     - model bench (row jitter: 2.93 ps worst, ss mode 0, with the ring at
        2.5 ps) and noise budget at tt (ring 2.45 ps against its 1.8 ps
        share); phases bench at every corner and wire scale (rows
        phase_spacing and duty_cycle: 29.02 to 33.76 ps and 48.66 to 51.18% over 30 samples at every corner and wire scale, met).

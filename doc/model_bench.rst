@@ -171,7 +171,8 @@ left out, because its feedback edge can lie after the run.
 ==========
 
 The bench's figures are given in the following table, one run at each corner
-(``make model CORNER=...``, schematic netlists, wire scale 1). Each is the
+on commit 2cb64b6 (``signoff sim signoff/minocta.toml model --corner ...``,
+schematic netlists, wire scale 1). Each is the
 worst over modes 0, 1 and 2 and, for the crossover and margin, over every
 end of the trim factors. The figures of its last run on the 32-band ring
 are kept in doc/failures/model-jitter-32-band-ring.rst.
@@ -180,9 +181,9 @@ are kept in doc/failures/model-jitter-32-band-ring.rst.
 Corner  Crossover (MHz)     Margin (deg)  Jitter      Cold start  Relock      Mode change
                                           (ps)        (us)        (us)        (us)
 ======  ==================  ============  ==========  ==========  ==========  ===========
-tt      6.81 to 10.28       56.97         2.82        8.01        8.24        8.00
-ss      6.57 to 9.88        55.48         2.92        8.25        8.50        8.25
-ff      7.09 to 10.65       57.17         2.16        8.27        8.50        8.25
+tt      6.81 to 10.28       56.97         2.84        8.27        8.50        8.25
+ss      6.57 to 9.88        55.48         2.93        8.01        8.24        8.00
+ff      7.09 to 10.65       57.17         2.15        8.25        8.50        8.25
 ======  ==================  ============  ==========  ==========  ==========  ===========
 
 In the whole sign-off run of 85201a1 the loop bench's comparison gave

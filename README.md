@@ -36,12 +36,12 @@ The following table gives each row's figures with its run and source: schematic 
 | Phase spacing (31.25 +- 3 ps) | 29.12 to 33.76 ps; 29.02 to 33.68 with doubled wires | phases bench after the converter re-skew, every corner, 30 mismatch samples each | schematic, doubled wires | met |
 | Duty cycle (48 to 52%) | 48.90 to 51.18%; 48.66 to 50.94 with doubled wires | phases bench after the converter re-skew, every corner, 30 samples each | schematic, doubled wires | met |
 | Static phase error (25 ps) | 14.67 ps at ss, 11.75 tt, 10.11 ff | pfdcp bench, tt, ss and ff, 30 mismatch samples each | schematic | met |
-| Jitter, 10 kHz to 100 MHz (5 ps, stretch 4 ps) | 2.92 ps ss, 2.82 tt, 2.16 ff (worst mode) | model bench, every corner and mode | model estimate from device noise | met |
-| Crossover after trim (6 to 20 MHz) | 6.57 to 10.65 MHz | model bench, every corner, mode and trim case | model | met |
-| Phase margin after trim (55 deg) | 55.5 deg ss, 57.0 tt, 57.2 ff | model bench, every corner, mode and trim case | model | met |
+| Jitter, 10 kHz to 100 MHz (5 ps, stretch 4 ps) | 2.93 ps ss, 2.84 tt, 2.15 ff (worst mode) | model bench after the converter re-skew (`signoff sim`, commit 2cb64b6), every corner and mode | model estimate from device noise | met |
+| Crossover after trim (6 to 20 MHz) | 6.57 to 10.65 MHz | model bench (`signoff sim`, 2cb64b6), every corner, mode and trim case | model | met |
+| Phase margin after trim (55 deg) | 55.5 deg ss, 57.0 tt, 57.2 ff | model bench (`signoff sim`, 2cb64b6), every corner, mode and trim case | model | met |
 | Logic bench failures (0) | 0 of 44 cases | logic bench, minocta_ctrl around the real-number model | model with the RTL | met |
 | Unknown outputs after reset (0) | 0 | logic bench, Icarus reset test | RTL | met |
-| Cold start, relock, mode change (stretch 10 us) | at most 8.27, 8.50, 8.25 us | model bench, every corner, longest of the three modes | model with the RTL | stretch met |
+| Cold start, relock, mode change (stretch 10 us) | at most 8.27, 8.50, 8.25 us | model bench (`signoff sim`, 2cb64b6), every corner, longest of the three modes | model with the RTL | stretch met |
 | Logic through the stock OpenROAD flow | not built | | | listed |
 
 The whole run of 85201a1 ended SIGNOFF FAIL on faults mended since, each with its own run named above: the lock phase error at tt and ss read a period off at the run's end (doc/failures/loop-last-edge.rst), the pfdcp bench timed out, the duty row missed at ss before the converter output was re-skewed (doc/failures/phases-mismatch-fins.rst), and the model bench stopped on the planted pump fault's copy at ff when the model ended in cal_fail. No whole run has been made since those mends.

@@ -362,8 +362,8 @@ Divider and retimer                           0.006       0.2
 refbuf, pfd, charge pump, follower, bias      not run     0.5
 ============================================  ==========  ===========
 
-The ring is at its share of the architecture's budget, and the converters,
-buffers and divider are under theirs. The pump side was not measured on its
+The ring is 4.5% over its 2.0 mW share of the architecture's budget, and
+the converters, buffers and divider are under theirs. The pump side was not measured on its
 own after the bias and pump repair. The whole loop at tt, 2.95 mW, is under
 the 12 mW limit and the 8 mW stretch, and the ring's jitter share (section 6)
 could take more of that margin.

@@ -13,6 +13,7 @@ import os
 import pathlib
 import subprocess
 import threading
+import time
 import tomllib
 
 import numpy as np
@@ -155,8 +156,11 @@ def write_spiceinit(folder):
     write_once(folder / ".spiceinit", f"set num_threads=1\nosdi {OSDI}\n")
 
 
-def run(deck, folder, name, end_time=None, timeout=3600):
+def run(deck, folder, name, end_time=None, timeout=3600, urgent=False):
     """Run DECK (text) as FOLDER/NAME.cir and return the log text.
+
+    Runs yield to URGENT ones, the longest chain of the whole sign-off,
+    which would otherwise get only part of a core on a loaded machine.
 
     The deck writes its own data.  When END_TIME is given, the run must have
     written NAME.dat whose first column reaches it, because ngspice can stop
@@ -168,11 +172,11 @@ def run(deck, folder, name, end_time=None, timeout=3600):
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=timeout, check=False)
+        code = timed_run(["ngspice", "-b", path.name], folder, handle, timeout, path,
+                         nice=0 if urgent else YIELDING)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{path}: ngspice exit {result.returncode}, see {log}")
+    if code != 0:
+        raise SimulationError(f"{path}: ngspice exit {code}, see {log}")
     for marker in ("Error:", "error:", "doAnalyses", "Timestep too small", "simulation(s) aborted"):
         if marker in text:
             raise SimulationError(f"{path}: '{marker}' in {log}")
@@ -183,6 +187,102 @@ def run(deck, folder, name, end_time=None, timeout=3600):
         if reached < end_time - max(1e-12, 1e-5 * end_time):
             raise SimulationError(f"{path}: stopped at {reached:.4g} s of {end_time:.4g} s")
     return text
+
+
+# ------------------------------------------------------------------------------
+# CPU time of the runs
+# ------------------------------------------------------------------------------
+
+# A bench names this file in the environment, so that the runs of its worker
+# processes add to the same record
+CPU_RECORD = "MINOCTA_CPU_RECORD"
+
+# Niceness of every run that is not urgent
+YIELDING = 10
+
+
+def timed_run(command, folder, handle, timeout, path, nice=0):
+    """Run COMMAND at NICE and return its exit code; its CPU time goes to the record."""
+    process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                               preexec_fn=(lambda: os.nice(nice)) if nice else None)
+    expired = threading.Event()
+
+    def kill():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, kill)
+    begin = time.time()
+    timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+    end = time.time()
+    # os.wait4 reaped it, so Popen must not wait again
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimulationError(f"{path}: no result within {timeout:.0f} s")
+    record = os.environ.get(CPU_RECORD)
+    if record:
+        line = f"{begin:.3f} {end:.3f} {usage.ru_utime + usage.ru_stime:.3f} {path.name}\n"
+        with open(record, "a") as out:
+            out.write(line)
+    return process.returncode
+
+
+def start_cpu_record(folder):
+    """Start an empty CPU record for the runs of this bench in FOLDER."""
+    record = pathlib.Path(folder) / "cpu_runs.txt"
+    record.write_text("")
+    os.environ[CPU_RECORD] = str(record)
+    return record
+
+
+def read_cpu_record(record):
+    """Runs of a CPU record as (start, end, cpu seconds) tuples."""
+    record = pathlib.Path(record)
+    if not record.exists():
+        raise SimulationError(f"no CPU record {record}")
+    runs = []
+    for number, line in enumerate(record.read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            begin, end, cpu = (float(word) for word in words[:3])
+        except ValueError:
+            raise SimulationError(f"{record}, line {number}: garbled") from None
+        if len(words) != 4 or end < begin or cpu < 0:
+            raise SimulationError(f"{record}, line {number}: garbled")
+        runs.append((begin, end, cpu))
+    return runs
+
+
+def longest_chain(runs):
+    """Largest CPU sum over runs that ran one after another, none overlapping.
+
+    This is the serial part of a bench as it ran, which sets its wall time
+    on a machine with a free core for every run.
+    """
+    runs = sorted(runs, key=lambda run: run[1])
+    best = []
+    for index, (begin, end, cpu) in enumerate(runs):
+        before = [best[k] for k in range(index) if runs[k][1] <= begin]
+        best.append(cpu + max(before, default=0.0))
+    return max(best, default=0.0)
+
+
+def cpu_figures(record):
+    """CPU minutes of every run in RECORD and of its longest chain."""
+    runs = read_cpu_record(record)
+    if not runs:
+        raise SimulationError(f"{record}: no run recorded")
+    return sum(run[2] for run in runs) / 60, longest_chain(runs) / 60
+
+
+def print_cpu(record):
+    total, chain = cpu_figures(record)
+    print(f"cpu_minutes = {total:.2f}")
+    print(f"chain_cpu_minutes = {chain:.2f}")
 
 
 def read_data(path):

@@ -5,7 +5,6 @@
 import concurrent.futures
 import math
 import pathlib
-import resource
 import sys
 import time
 
@@ -344,6 +343,7 @@ def _next(edges, time):
 def main():
     corner = spice.corner_from_env()
     folder = spice.run_dir("divider")
+    record = spice.start_cpu_record(folder)
     f_fast = fastest_hz(corner, folder)
     vdd = corner.vdd
     half = vdd / 2
@@ -408,8 +408,7 @@ def main():
     print(f"wrong_ratio_starts = {wrong}")
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    spice.print_cpu(record)
     return 0
 
 

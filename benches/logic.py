@@ -108,8 +108,11 @@ def main():
 
     for name, outcome in cases.items():
         print(f"case {name}: {outcome}", file=sys.stderr)
+    # Icarus runs one after another, so the chain is the whole
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}", file=sys.stderr)
+    minutes = (usage.ru_utime + usage.ru_stime) / 60
+    print(f"cpu_minutes = {minutes:.2f}")
+    print(f"chain_cpu_minutes = {minutes:.2f}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
     return 0

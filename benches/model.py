@@ -570,6 +570,7 @@ def main():
     started = time.time()
     corner = spice.corner_from_env()
     folder = spice.run_dir("model")
+    record = spice.start_cpu_record(folder)
     note(f"corner {corner.name}, wire scale {corner.wire_scale:g}, runs in {folder}")
     budget.freeze_netlists(folder)
     blocks = measured_blocks(corner, folder, noise=True)
@@ -675,14 +676,19 @@ def main():
     params = parameter_file(corner, folder, blocks)
     # A mode that does not calibrate is a result, not a failed run: its rows
     # lose their figures and fail, and the bench still exits 0
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     status = run_model(params)
     for mode, reason in failures.items():
         print(f"mode {mode} does not calibrate: {reason}", file=sys.stderr)
 
+    # The model runs follow the ngspice runs one after another
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu_seconds = cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime
+    model_seconds = cpu.ru_utime + cpu.ru_stime - before.ru_utime - before.ru_stime
+    _, spice_chain = spice.cpu_figures(record)
     print(f"cpu_minutes = {cpu_seconds / 60:.2f}")
+    print(f"chain_cpu_minutes = {spice_chain + model_seconds / 60:.2f}")
     note(f"wall {time.time() - started:.0f} s")
     return status
 

@@ -7,8 +7,9 @@
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults they could show.
-A second review of the plan added three cases, and a review of the first loop
-as built added five. The table below gives, for each
+A second review of the plan added three cases, a review of the first loop
+as built added five, and a review of the loop with its logic, model and
+corners added five more. The table below gives, for each
 fault, the failing case, its severity, the fix and the test or run that covers
 it. A fault whose test is not built yet is written as not yet covered, and its
 row in signoff/pending says so.
@@ -244,3 +245,62 @@ following table.
        250 ps step for 100 reference cycles: within 25 ps from 172 ns after
        the step, 2.41 ps and 11.6 ppm over the last 16 cycles, 112 CPU
        minutes.
+
+1.4 Review of the loop with its logic, model and corners
+--------------------------------------------------------
+
+The loop with its logic, model and corners was reviewed as built, from the
+netlists, benches, logic, model, noise budget and datasheet and from the log
+of a clean-clone CI run. The five faults it found are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The ss phase margin (55.48 degrees) is met only by a model that leaves
+       out the ring's tuning gates on vctrl (about 13 to 23 fF) and the
+       feedback path's delay. With 15 fF more on vctrl the margin is about
+       54.8 degrees.
+     - critical
+     - C2 sized against the whole vctrl admittance, the model's filter fitted
+       to it and the feedback delay added to the loop delay.
+     - Not yet covered. Listed in signoff/pending.
+   * - 18
+     - Calibration counts while C1 still follows the preset (time constant
+       180 to 270 ns), so the count difference reads 3 to 8% short and the
+       pump code comes out high.
+     - critical
+     - A preset that reaches vctrl and C1 with a time constant under 10 ns.
+     - Not yet covered. Listed in signoff/pending.
+   * - 19
+     - The core gives the logic no feedback or reference clock, so the IP as
+       assembled counts zero and sets cal_fail.
+     - critical as built
+     - Ports fb_out and ref_out through buffers of their own that carry the
+       logic's clock load.
+     - Not yet covered. Listed in signoff/pending.
+   * - 20
+     - A whole sign-off run took 140.5 minutes and 875 CPU minutes on 8
+       cores, against CI's hard limit of 120 minutes.
+     - major
+     - Each bench measures only what its figures need. The loop's pump-off
+       run lasts as long as its slowest node, measured. The loop's transistor
+       path runs at normal priority and every other run yields, so the
+       longest chain keeps a core on a loaded machine.
+     - CI's own log, which prints the whole run's wall and CPU time, and the
+       CPU minutes and longest chain that every bench prints (datasheet
+       section 8).
+   * - 21
+     - The model's ring table holds three points a band, so its gain at lock
+       is a segment's chord, up to 36% above the transistors' slope (ff).
+     - major
+     - A tuning law whose slope at the lock point is within 3% of the
+       transistors'.
+     - Not yet covered. Listed in signoff/pending.

@@ -7,20 +7,16 @@
 Each sample is one set of delvtrand values on every device of the reference
 buffers, PFD, pump, follower and bias, drawn from a fixed seed.  The sample
 runs at the low, middle and high control voltage (held by a source) with the
-feedback edge 40 ps early, on time and 40 ps late, one reference cycle each.
-The net charge per cycle is piecewise linear in the offset with its knee at
-zero, so the zero-charge offset is interpolated from these three points.
-
-Each deck starts from the end state of a supply ramp with both clocks low,
-held by .ic for its operating point, so no sample rests on the convergence of
-a free operating point.
+feedback edge 40 ps early, on time and 40 ps late, one cycle each.  The net
+charge per cycle is piecewise linear in the offset with its knee at zero, so
+the zero-charge offset is interpolated from these three points.
 
 The bias, follower and pump of each sample also run alone at code 32 with
 the switches held, for the sink and source current that the bias sets.
 
 The edges are SPACING apart rather than a whole reference period, to keep
 the run short.  The quiet rest of each 4 ns period is added as the current
-over the last quarter of the cycle times the missing time.
+of the first QUIET of the run, before any clock edge, times the missing time.
 """
 
 import concurrent.futures
@@ -36,23 +32,33 @@ sys.path.insert(0, str(ROOT))
 from minocta import spice, pump  # noqa: E402
 from minocta.measure import worst_abs  # noqa: E402
 
-# first cycle settles the PFD state and is not measured
-OFFSETS = [0.0, -40e-12, 0.0, 40e-12]
-IDLE_OFFSETS = [0.0, 0.0, 200e-12, -200e-12]
-SPACING = 1e-9
+OFFSETS = [-40e-12, 0.0, 40e-12]
+IDLE_OFFSETS = [0.0, -200e-12, 200e-12]
 LEVELS = ("low", "mid", "high")
 SEED_BASE = 7100
 
+# Cycle timing: the deck rests for QUIET from its held start, then each cycle
+# runs from LEAD before its reference edge to SPACING later
+QUIET = 50e-12
+SPACING = 0.4e-9
+LEAD = 75e-12
 
-def deck(corner, folder, name, offsets, cells_text, suffix, fb_suffix, enable):
+# The idle deck keeps 1 ns cycles, so that its 200 ps offsets lie inside
+IDLE_SPACING = 1e-9
+IDLE_LEAD = 0.25e-9
+
+
+def deck(corner, folder, name, offsets, cells_text, suffix, fb_suffix, enable, spacing=SPACING, lead=LEAD):
     """Three copies at the window levels, clocked with one offset a cycle.
 
     The control block holds the placeholder {analysis}.
     """
     vdd = corner.vdd
-    ref = [(k + 0.25) * SPACING for k in range(len(offsets))]
+    ref = [QUIET + lead + k * spacing for k in range(len(offsets))]
     fb = [edge + offset for edge, offset in zip(ref, offsets)]
-    stop = len(offsets) * SPACING
+    if min(fb) - pump.EDGE < QUIET or np.any(np.diff(fb) < spacing / 2 + pump.EDGE):
+        raise ValueError("feedback edges overlap or fall in the quiet start")
+    stop = QUIET + len(offsets) * spacing
     copies = "".join(pump.front_end(level, value, vdd, suffix=suffix, fb_suffix=fb_suffix, enable=enable)
                      for level, value in zip(LEVELS, pump.window(vdd)))
     text = f"""* {name}
@@ -61,7 +67,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 * 1 Tohm on every node helps the operating point converge
 .option rshunt=1e12
-{pump.clock_pwl('ref_in', 'ref_in', ref, vdd, SPACING)}{pump.clock_pwl('fb_in', 'fb_in', fb, vdd, SPACING)}{copies}.control
+{pump.clock_pwl('ref_in', 'ref_in', ref, vdd, spacing)}{pump.clock_pwl('fb_in', 'fb_in', fb, vdd, spacing)}{copies}.control
 set wr_singlescale
 set wr_vecnames
 {{analysis}}
@@ -76,36 +82,62 @@ def transient(name, stop):
     return f"tran 1p {stop:.6e} 0 {spice.MAX_STEP}\nwrdata {name}.dat {currents}"
 
 
-# The start: the supply ramps up with both clocks held low, and the end
-# state of that run is held by .ic for the operating point of the measured
-# deck. Found this way, a sample's start never rests on the convergence of
-# a free operating point, which fails on some mismatch samples.
-# The long-channel pump and bias mirrors take about 15 ns to settle at ss.
-# A 20 ps maximum step stopped one sample on "timestep too small" just after
-# the supply edge, so the step stays at 10 ps.
-RAMP_TIME = 20e-9
+# ------------------------------------------------------------------------------
+# Start of every deck
+# ------------------------------------------------------------------------------
+
+# The supply ramps up with both clocks held low (a free operating point fails
+# on some mismatch samples), then the circuit settles from that state, held
+# by .ic, at a coarser step. A 20 ps maximum step stopped one sample on
+# "timestep too small" just after the supply edge, so the ramp keeps 10 ps.
+# The pump's code-32 mirror gates (gp5) settle last, within 1 uV by 20 ns
+# at ss. Each mismatch sample settles from the nominal devices' end state.
+RAMP_TIME = 1.5e-9
 RAMP_STEP = "10p"
+SETTLE_TIME = 20e-9
+SETTLE_STEP = "50p"
+SAMPLE_SETTLE_TIME = 12e-9
+
+
+def held_clocks(text):
+    """TEXT with the clock sources held at 0."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 3 and words[0].lower() in ("vref_in", "vfb_in"):
+            line = f"{words[0]} {words[1]} {words[2]} 0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def state_analysis(name, step, length, options=""):
+    """Transient whose end state is written to NAME.raw as ASCII."""
+    seconds = float(step.rstrip("p")) * 1e-12
+    return (f"tran {step} {length:.4e} {length - 2 * seconds:.4e} {step}{options}\n"
+            f"set filetype=ascii\nwrite {name}.raw")
 
 
 def ramp_deck(text, name, vdd):
     """The measured deck TEXT turned into the supply-ramp run of NAME.
 
     The supply rises with a smooth 0.1 ns edge centred at 0.3 ns (ASAP7 runs
-    can fail just after a breakpoint of a PWL source), the clock sources
-    hold 0 and only the last points are kept, written as an ASCII raw file.
+    can fail just after a breakpoint of a PWL source).
     """
     supply = f"vdd vdd 0 {vdd}\n"
     if supply not in text:
         raise ValueError("deck has no supply line to ramp")
-    lines = []
-    for line in text.replace(supply, f"Bvdd vdd 0 v={vdd:g}*0.5*(1+tanh((time-0.3n)/0.1n))\n").splitlines():
-        words = line.split()
-        if len(words) > 3 and words[0].lower() in ("vref_in", "vfb_in"):
-            line = f"{words[0]} {words[1]} {words[2]} 0"
-        lines.append(line)
-    analysis = (f"tran {RAMP_STEP} {RAMP_TIME:.4e} {RAMP_TIME - 20e-12:.4e} {RAMP_STEP} uic\n"
-                f"set filetype=ascii\nwrite {name}.raw")
-    return "\n".join(lines).replace("{analysis}", analysis) + "\n"
+    text = text.replace(supply, f"Bvdd vdd 0 v={vdd:g}*0.5*(1+tanh((time-0.3n)/0.1n))\n")
+    return held_clocks(text).replace("{analysis}", state_analysis(name, RAMP_STEP, RAMP_TIME, " uic"))
+
+
+def settle_deck(text, name, start, length):
+    """The deck TEXT held at START by .ic and run LENGTH with the clocks low.
+
+    Gear integration, because trap rings on the source currents over the
+    last steps (about 0.2% on the code-32 current read from the end state).
+    """
+    return held_clocks(text).replace(".control", start + ".option method=gear\n.control", 1).replace(
+        "{analysis}", state_analysis(name, SETTLE_STEP, length))
 
 
 def held_start(vectors, text):
@@ -117,41 +149,74 @@ def held_start(vectors, text):
             driven.update(word.lower() for word in words[1:3])
     values = [f"v({node})={value:.7g}" for node, value in spice.free_node_voltages(vectors, driven).items()]
     if not values:
-        raise spice.SimulationError("the supply-ramp run gave no node voltage")
+        raise spice.SimulationError("the start run gave no node voltage")
     return "".join(".ic " + " ".join(values[k:k + 8]) + "\n" for k in range(0, len(values), 8))
 
 
-def settled_run(text, folder, name, stop, vdd):
-    """Run the deck TEXT from the end state of a supply ramp of RAMP_TIME."""
+def end_state(folder, name, length):
+    """Last point of the run NAME, which must have reached LENGTH."""
+    final = spice.read_raw_final(folder / f"{name}.raw")
+    if final.get("time", 0.0) < length * (1 - 1e-6):
+        raise spice.SimulationError(f"{name}: the run stopped before {length:.3g} s")
+    return final
+
+
+def cold_start(text, folder, name, vdd, length=SETTLE_TIME):
+    """End state of TEXT after the supply ramp and LENGTH of settling."""
     ramp = f"{name}_ramp"
     spice.run(ramp_deck(text, ramp, vdd), folder, ramp)
-    final = spice.read_raw_final(folder / f"{ramp}.raw")
-    if final.get("time", 0.0) < RAMP_TIME * (1 - 1e-6):
-        raise spice.SimulationError(f"{ramp}: the supply-ramp run stopped before {RAMP_TIME:.3g} s")
-    start = held_start(final, text)
+    start = held_start(end_state(folder, ramp, RAMP_TIME), text)
+    return settle(text, folder, name, start, length)
+
+
+def settle(text, folder, name, start, length=SETTLE_TIME):
+    """End state of TEXT after LENGTH of settling from the .ic lines START."""
+    run = f"{name}_settle"
+    spice.run(settle_deck(text, run, start, length), folder, run)
+    return end_state(folder, run, length)
+
+
+def check_reset(vectors, vdd):
+    """Raise unless every PFD copy rests with up and dn low.
+
+    The first cycle is measured, so the PFD must start in its reset state.
+    """
+    for level in LEVELS:
+        for output in ("up", "dn"):
+            value = vectors.get(f"v({output}_{level})")
+            if value is None:
+                raise spice.SimulationError(f"the start gave no {output}_{level}")
+            if not value < vdd / 2:
+                raise spice.SimulationError(f"PFD {level} starts with {output} high ({value:.3g} V)")
+
+
+def measured_run(text, folder, name, stop, state, vdd):
+    """Run the deck TEXT from STATE held by .ic."""
+    check_reset(state, vdd)
+    start = held_start(state, text)
     spice.run(text.replace(".control", start + ".control", 1).replace("{analysis}", transient(name, stop)),
               folder, name, stop)
+    return spice.read_data(folder / f"{name}.dat")
 
 
 # ------------------------------------------------------------------------------
 # Pump current at code 32 from the sample's own bias
 # ------------------------------------------------------------------------------
 
-ICP_TIME = 40e-9
-ICP_STEP = "10p"
+# The source current of the nominal devices settles last
+ICP_TIME = 30e-9
 ICP_CELLS = ["charge_pump", "follower", "bias"]
 
 
 def icp_deck(corner, folder, name, cells_text, suffix):
     """Bias, follower and pump held sinking (up) and sourcing (dn) at mid window.
 
-    The supply ramps up as in the pfdcp start and the run goes on until every
-    mirror has settled, so no operating point is solved from scratch.
+    The control block holds the placeholder {analysis}.
     """
     vdd = corner.vdd
     s = f"_{suffix}" if suffix else ""
     lines = [f"* {name}", spice.includes(folder, corner) + cells_text.rstrip("\n"),
-             f"Bvdd vdd 0 v={vdd:g}*0.5*(1+tanh((time-0.3n)/0.1n))", "vss vss 0 0"]
+             f"vdd vdd 0 {vdd}", "vss vss 0 0"]
     for tag, (up, dn) in (("up", ("vdd", "vss")), ("dn", ("vss", "vdd"))):
         upb = "vss" if up == "vdd" else "vdd"
         dnb = "vss" if dn == "vdd" else "vdd"
@@ -160,19 +225,17 @@ def icp_deck(corner, folder, name, cells_text, suffix):
                   f"xf_{tag} vctrl_{tag} vrep_{tag} ibf_{tag} vdd vss follower{s}",
                   f"xcp_{tag} {up} {upb} {dn} {dnb} vdd vdd vss vss vss vss vss ib_{tag} vctrl_{tag} "
                   f"vrep_{tag} vdd vss charge_pump{s}"]
-    lines += [".control", "set filetype=ascii",
-              f"tran {ICP_STEP} {ICP_TIME:.4e} {ICP_TIME - 40e-12:.4e} {ICP_STEP} uic",
-              f"write {name}.raw i(vc_up) i(vc_dn)", ".endc", ".end"]
+    lines += [".control", "{analysis}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def pump_currents(final):
+def pump_currents(final, length=ICP_TIME):
     """Sink (up) and source (dn) current from the last point of the icp run.
 
     i(vc_TAG) is the current into the pump's output: negative while sinking.
     """
-    if final.get("time", 0.0) < ICP_TIME * (1 - 1e-6):
-        raise spice.SimulationError(f"the icp run stopped before {ICP_TIME:.3g} s")
+    if final.get("time", 0.0) < length * (1 - 1e-6):
+        raise spice.SimulationError(f"the icp run stopped before {length:.3g} s")
     try:
         up, dn = -final["i(vc_up)"], final["i(vc_dn)"]
     except KeyError as error:
@@ -192,68 +255,105 @@ def icp_spread(nominal, samples):
     return {"icp_up_sigma_pct": up, "icp_dn_sigma_pct": dn, "icp_sigma_pct": max(up, dn)}
 
 
-def run_icp(corner, folder, name, cells_text, suffix):
-    spice.run(icp_deck(corner, folder, name, cells_text, suffix), folder, name)
-    return pump_currents(spice.read_raw_final(folder / f"{name}.raw"))
+# ------------------------------------------------------------------------------
+# Charge per cycle and the samples
+# ------------------------------------------------------------------------------
 
+def cycle_charges(data, ref, level, spacing=SPACING, lead=LEAD):
+    """Net charge into vctrl in each reference cycle, over a whole period.
 
-def cycle_charges(data, ref, level):
-    """Net charge into vctrl in each measured reference cycle."""
+    The rest of the period beyond SPACING carries the current of the quiet
+    start, where the held state has had no clock edge yet.
+    """
     time = data["time"]
     current = data[f"i(vc_{level})"]
+    if time[0] != 0:
+        raise pump.MeasureError("the run does not start at time zero")
+    quiet = pump.charge(time, current, 0.0, QUIET) / QUIET
     charges = []
-    for edge in ref[1:]:
-        start = edge - SPACING / 4
-        stop = min(edge + 3 * SPACING / 4, time[-1])
-        quiet = pump.charge(time, current, stop - SPACING / 4, stop) / (SPACING / 4)
-        charges.append(pump.charge(time, current, start, stop) + quiet * (pump.REF_PERIOD - SPACING))
+    for edge in ref:
+        start = edge - lead
+        stop = min(start + spacing, time[-1])
+        charges.append(pump.charge(time, current, start, stop) + quiet * (pump.REF_PERIOD - spacing))
     return np.array(charges)
 
 
-def run_sample(corner, folder, seed, texts):
+def sample_cells(corner, seed, texts):
+    """Name, cell text, icp cell text and suffixes of one sample; SEED None is nominal."""
+    if seed is None:
+        return "nominal", "", "", "", ""
+    rng = np.random.default_rng(SEED_BASE + seed)
+    sigma = float(corner["sigma_vt_1fin"])
+    suffix, fb_suffix = f"s{seed}", f"s{seed}fb"
+    mismatched = {cell: pump.with_mismatch(texts[cell], suffix, rng, sigma) for cell in pump.FRONT_CELLS}
+    cells = "".join(mismatched.values()) + pump.with_mismatch(texts["refbuf"], fb_suffix, rng, sigma)
+    icp_cells = "".join(mismatched[cell] for cell in ICP_CELLS)
+    return f"seed{seed}", cells, icp_cells, suffix, fb_suffix
+
+
+def nominal_starts(corner, folder, pool):
+    """Settled end states of the nominal front-end and icp decks."""
+    text, _, _ = deck(corner, folder, "nominal", OFFSETS, "", "", "", "vdd")
+    icp_text = icp_deck(corner, folder, "nominal_icp", "", "")
+    front = pool.submit(cold_start, text, folder, "nominal", corner.vdd)
+    icp = pool.submit(cold_start, icp_text, folder, "nominal_icp", corner.vdd, ICP_TIME)
+    return front.result(), icp.result()
+
+
+def run_sample(corner, folder, seed, texts, starts):
     """Zero-charge offsets and code-32 pump currents of one mismatch sample.
 
-    SEED None gives the nominal devices.
+    SEED None gives the nominal devices, whose end states STARTS are.
     """
-    if seed is None:
-        name, mismatched, suffix, fb_suffix = "nominal", {}, "", ""
-    else:
-        rng = np.random.default_rng(SEED_BASE + seed)
-        sigma = float(corner["sigma_vt_1fin"])
-        suffix, fb_suffix = f"s{seed}", f"s{seed}fb"
-        mismatched = {cell: pump.with_mismatch(texts[cell], suffix, rng, sigma) for cell in pump.FRONT_CELLS}
-        name = f"seed{seed}"
-    cells = "".join(mismatched.values())
-    if seed is not None:
-        cells += pump.with_mismatch(texts["refbuf"], fb_suffix, rng, sigma)
-    currents = run_icp(corner, folder, f"{name}_icp", "".join(mismatched.get(cell, "") for cell in ICP_CELLS),
-                       suffix)
+    name, cells, icp_cells, suffix, fb_suffix = sample_cells(corner, seed, texts)
     text, ref, stop = deck(corner, folder, name, OFFSETS, cells, suffix, fb_suffix, "vdd")
-    settled_run(text, folder, name, stop, corner.vdd)
-    data = spice.read_data(folder / f"{name}.dat")
-    measured = np.array(OFFSETS[1:])
-    order = np.argsort(measured)
-    zeros = []
-    for level in LEVELS:
-        charges = cycle_charges(data, ref, level)
-        zeros.append(pump.zero_offset(measured[order], charges[order]))
+    state, icp_state = starts
+    length = ICP_TIME
+    if seed is not None:
+        length = SAMPLE_SETTLE_TIME
+        icp_text = icp_deck(corner, folder, f"{name}_icp", icp_cells, suffix)
+        icp_state = settle(icp_text, folder, f"{name}_icp", held_start(icp_state, icp_text), length)
+        state = settle(text, folder, name, held_start(state, text), length)
+    currents = pump_currents(icp_state, length)
+    data = measured_run(text, folder, name, stop, state, corner.vdd)
+    offsets = np.array(OFFSETS)
+    order = np.argsort(offsets)
+    zeros = [pump.zero_offset(offsets[order], cycle_charges(data, ref, level)[order]) for level in LEVELS]
     return zeros, currents
 
+
+def idle_currents(corner, folder):
+    """Current into vctrl in each cycle with cp_en low."""
+    text, ref, stop = deck(corner, folder, "idle", IDLE_OFFSETS, "", "", "", "vss", IDLE_SPACING, IDLE_LEAD)
+    state = cold_start(text, folder, "idle", corner.vdd)
+    data = measured_run(text, folder, "idle", stop, state, corner.vdd)
+    return np.concatenate([cycle_charges(data, ref, level, IDLE_SPACING, IDLE_LEAD) / pump.REF_PERIOD
+                           for level in LEVELS])
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
 
 def main():
     corner = spice.corner_from_env()
     folder = spice.run_dir("pump") / "pfdcp"
     folder.mkdir(exist_ok=True)
+    record = spice.start_cpu_record(folder)
     seeds = int(float(corner["mismatch_seeds"]))
     if seeds < 1:
         raise ValueError("mismatch_seeds must be one or more")
     texts = pump.cell_text(pump.FRONT_CELLS)
     jobs = max(1, int(os.environ.get("MINOCTA_JOBS", "2")))
 
-    # nominal devices, then each mismatch sample
-    samples = [None] + list(range(seeds))
+    # nominal devices first, since every sample settles from their end state
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda seed: run_sample(corner, folder, seed, texts), samples))
+        starts = nominal_starts(corner, folder, pool)
+        idle = pool.submit(idle_currents, corner, folder)
+        samples = [None] + list(range(seeds))
+        results = list(pool.map(lambda seed: run_sample(corner, folder, seed, texts, starts), samples))
+        idle = idle.result()
+
     nominal, mismatch = results[0][0], [zeros for zeros, _ in results[1:]]
     for level, value in zip(LEVELS, nominal):
         print(f"static_phase_error_nominal_ps_{level} = {value * 1e12:.4g}")
@@ -275,11 +375,8 @@ def main():
         print(f"{name} = {value:.3g}")
 
     # cp_en low: nothing reaches vctrl whatever the offset
-    text, ref, stop = deck(corner, folder, "idle", IDLE_OFFSETS, "", "", "", "vss")
-    settled_run(text, folder, "idle", stop, corner.vdd)
-    data = spice.read_data(folder / "idle.dat")
-    currents = np.concatenate([cycle_charges(data, ref, level) / pump.REF_PERIOD for level in LEVELS])
-    print(f"idle_current_na = {worst_abs(currents) * 1e9:.4g}")
+    print(f"idle_current_na = {worst_abs(idle) * 1e9:.4g}")
+    spice.print_cpu(record)
     return 0
 
 

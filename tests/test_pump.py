@@ -99,16 +99,73 @@ def test_zero_offset_order_and_shape():
         pump.zero_offset([0.0, 40e-12], [1e-15])
 
 
+def pulses(pfdcp, amounts, quiet=1e-9, stop=None):
+    """Quiet current with one 50 ps pulse of each amount after each edge of the bench's timing."""
+    ref = [pfdcp.QUIET + pfdcp.LEAD + k * pfdcp.SPACING for k in range(len(amounts))]
+    stop = stop or pfdcp.QUIET + len(amounts) * pfdcp.SPACING
+    time = np.linspace(0, stop, 20001)
+    current = np.full_like(time, quiet)
+    for edge, amount in zip(ref, amounts):
+        current = current + np.where((time > edge) & (time < edge + 50e-12), amount, 0.0)
+    return {"time": time, "i(vc_mid)": current}, ref
+
+
 def test_cycle_charges_adds_quiet_time():
     pfdcp = load_bench("pfdcp")
-    time = np.linspace(0, 4e-9, 40001)
-    ref = [(k + 0.25) * pfdcp.SPACING for k in range(4)]
-    current = np.full_like(time, 1e-9)
-    for edge, amount in zip(ref, (0.0, -20e-6, 5e-6, 10e-6)):
-        current = current + np.where((time > edge) & (time < edge + 50e-12), amount, 0.0)
-    charges = pfdcp.cycle_charges({"time": time, "i(vc_mid)": current}, ref, "mid")
+    data, ref = pulses(pfdcp, (-20e-6, 5e-6, 10e-6))
+    charges = pfdcp.cycle_charges(data, ref, "mid")
     quiet = 1e-9 * pump.REF_PERIOD
     assert charges == pytest.approx([-1e-15 + quiet, 0.25e-15 + quiet, 0.5e-15 + quiet], rel=0.02)
+
+
+def test_cycle_charges_quiet_from_the_start_only():
+    pfdcp = load_bench("pfdcp")
+    data, ref = pulses(pfdcp, (-20e-6, 5e-6, 10e-6), quiet=0.0)
+    # a current after the quiet start must not be taken as the quiet current
+    data["i(vc_mid)"] = data["i(vc_mid)"] + np.where(data["time"] > pfdcp.QUIET * 1.5, 1e-6, 0.0)
+    charges = pfdcp.cycle_charges(data, ref, "mid")
+    window = 1e-6 * pfdcp.SPACING
+    assert charges[1:] == pytest.approx([0.25e-15 + window, 0.5e-15 + window], rel=0.02)
+    data["i(vc_mid)"] = np.where(data["time"] < pfdcp.QUIET, 2e-9, data["i(vc_mid)"])
+    more = pfdcp.cycle_charges(data, ref, "mid")
+    assert more[1:] - charges[1:] == pytest.approx(2e-9 * (pump.REF_PERIOD - pfdcp.SPACING), rel=0.02)
+
+
+def test_cycle_charges_bad_record():
+    pfdcp = load_bench("pfdcp")
+    data, ref = pulses(pfdcp, (-20e-6, 5e-6, 10e-6))
+    late = {"time": data["time"] + 1e-12, "i(vc_mid)": data["i(vc_mid)"]}
+    with pytest.raises(MeasureError):
+        pfdcp.cycle_charges(late, ref, "mid")
+    short = {name: values[:5000] for name, values in data.items()}
+    with pytest.raises(MeasureError):
+        pfdcp.cycle_charges(short, ref, "mid")
+    with pytest.raises(KeyError):
+        pfdcp.cycle_charges(data, ref, "low")
+
+
+def test_deck_timing(tmp_path):
+    pfdcp = load_bench("pfdcp")
+    corner = spice.locked_corners()["tt"]
+    text, ref, stop = pfdcp.deck(corner, tmp_path, "seed1", pfdcp.OFFSETS, "", "", "", "vdd")
+    assert ref == pytest.approx([pfdcp.QUIET + pfdcp.LEAD + k * pfdcp.SPACING for k in range(3)])
+    assert stop == pytest.approx(ref[-1] - pfdcp.LEAD + pfdcp.SPACING)
+    assert "{analysis}" in text and "vdd vdd 0 0.7\n" in text
+    idle = pfdcp.deck(corner, tmp_path, "idle", pfdcp.IDLE_OFFSETS, "", "", "", "vss",
+                      pfdcp.IDLE_SPACING, pfdcp.IDLE_LEAD)[0]
+    assert "vc_low vctrl_low 0 0.2" in idle and " vss vdd vss vss vss vss vss ib_low" in idle
+
+
+@pytest.mark.parametrize("offsets, spacing", [
+    ([0.0, -200e-12, 200e-12], 0.4e-9),
+    ([-100e-12, 0.0, 0.0], 0.4e-9),
+    ([0.0, 0.0, 0.0], 0.05e-9),
+])
+def test_deck_rejects_clashing_edges(tmp_path, offsets, spacing):
+    pfdcp = load_bench("pfdcp")
+    corner = spice.locked_corners()["tt"]
+    with pytest.raises(ValueError):
+        pfdcp.deck(corner, tmp_path, "bad", offsets, "", "", "", "vdd", spacing)
 
 
 # ------------------------------------------------------------------------------
@@ -261,6 +318,59 @@ def test_ramp_deck_without_supply_line():
         pfdcp.ramp_deck(RAMP_TEXT.replace("vdd vdd 0 0.7\n", ""), "s_ramp", 0.7)
 
 
+def test_settle_deck_holds_start_and_clocks():
+    pfdcp = load_bench("pfdcp")
+    start = ".ic v(xpfd_mid.q_up)=0.0012\n"
+    text = pfdcp.settle_deck(RAMP_TEXT, "seed2_settle", start, 20e-9)
+    assert "vdd vdd 0 0.7\n" in text and "Bvdd" not in text
+    assert "vref_in ref_in_src 0 0\n" in text and "vfb_in fb_in_src 0 0\n" in text
+    assert start + ".option method=gear\n.control" in text
+    assert f"tran {pfdcp.SETTLE_STEP} 2.0000e-08 " in text and "uic" not in text
+    assert "write seed2_settle.raw" in text and "{analysis}" not in text
+
+
+def test_end_state_reached_or_not(tmp_path):
+    pfdcp = load_bench("pfdcp")
+    raw = ("Title: x\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
+           "\t1\tv(a)\tvoltage\nValues:\n0\t0\n\t0.1\n1\t2e-08\n\t0.3\n")
+    (tmp_path / "run.raw").write_text(raw)
+    assert pfdcp.end_state(tmp_path, "run", 20e-9)["v(a)"] == pytest.approx(0.3)
+    with pytest.raises(spice.SimulationError):
+        pfdcp.end_state(tmp_path, "run", 30e-9)
+    with pytest.raises(spice.SimulationError):
+        pfdcp.end_state(tmp_path, "missing", 20e-9)
+    (tmp_path / "bad.raw").write_text(raw.replace("0.3", "x"))
+    with pytest.raises(spice.SimulationError):
+        pfdcp.end_state(tmp_path, "bad", 20e-9)
+
+
+def reset_state(vdd=0.7):
+    state = {}
+    for level in ("low", "mid", "high"):
+        state.update({f"v(up_{level})": 1e-5, f"v(dn_{level})": 2e-5, f"v(upb_{level})": vdd})
+    return state
+
+
+def test_check_reset_passes_reset_pfd():
+    pfdcp = load_bench("pfdcp")
+    pfdcp.check_reset(reset_state(), 0.7)
+
+
+@pytest.mark.parametrize("node", ["v(up_low)", "v(dn_low)", "v(up_high)", "v(dn_mid)"])
+def test_check_reset_finds_high_output(node):
+    pfdcp = load_bench("pfdcp")
+    state = reset_state()
+    state[node] = 0.69
+    with pytest.raises(spice.SimulationError):
+        pfdcp.check_reset(state, 0.7)
+    state[node] = float("nan")
+    with pytest.raises(spice.SimulationError):
+        pfdcp.check_reset(state, 0.7)
+    del state[node]
+    with pytest.raises(spice.SimulationError):
+        pfdcp.check_reset(state, 0.7)
+
+
 def test_held_start_keeps_free_nodes_only():
     pfdcp = load_bench("pfdcp")
     vectors = {"time": 1e-8, "v(vdd)": 0.7, "v(vctrl_mid)": 0.35, "v(ref_in_src)": 0.0,
@@ -349,10 +459,14 @@ def test_icp_deck_holds_sink_and_source(tmp_path):
     corner = spice.locked_corners()["tt"]
     text = pfdcp.icp_deck(corner, tmp_path, "seed3_icp", ".subckt bias_s3 a\n.ends\n", "s3")
     assert text.startswith("* seed3_icp\n")
-    assert "Bvdd vdd 0 v=0.7*0.5*(1+tanh((time-0.3n)/0.1n))" in text
+    assert "vdd vdd 0 0.7\n" in text and "{analysis}" in text
+    ramp = pfdcp.ramp_deck(text, "nominal_icp_ramp", corner.vdd)
+    assert "Bvdd vdd 0 v=0.7*0.5*(1+tanh((time-0.3n)/0.1n))" in ramp
+    assert " uic\n" in ramp and "write nominal_icp_ramp.raw" in ramp
     assert "xb_up ib_up vp2_up vp1_up vp0_up ibf_up vdd vss bias_s3" in text
     assert "xcp_up vdd vss vss vdd vdd vdd vss vss vss vss vss ib_up" in text
     assert "xcp_dn vss vdd vdd vss vdd vdd vss vss vss vss vss ib_dn" in text
     assert "vc_up vctrl_up 0 0.35" in text and "vc_dn vctrl_dn 0 0.35" in text
     assert "follower_s3" in text and "charge_pump_s3" in text
-    assert " uic\n" in text and "write seed3_icp.raw i(vc_up) i(vc_dn)" in text
+    settle = pfdcp.settle_deck(text, "seed3_icp_settle", ".ic v(ib_up)=0.3\n", pfdcp.ICP_TIME)
+    assert ".ic v(ib_up)=0.3\n.option method=gear\n.control" in settle and "write seed3_icp_settle.raw" in settle

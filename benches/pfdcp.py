@@ -130,14 +130,10 @@ def ramp_deck(text, name, vdd):
     return held_clocks(text).replace("{analysis}", state_analysis(name, RAMP_STEP, RAMP_TIME, " uic"))
 
 
-def settle_deck(text, name, start, length):
-    """The deck TEXT held at START by .ic and run LENGTH with the clocks low.
-
-    Gear integration, because trap rings on the source currents over the
-    last steps (about 0.2% on the code-32 current read from the end state).
-    """
-    return held_clocks(text).replace(".control", start + ".option method=gear\n.control", 1).replace(
-        "{analysis}", state_analysis(name, SETTLE_STEP, length))
+def settle_deck(text, name, start, length, step=SETTLE_STEP):
+    """The deck TEXT held at START by .ic and run LENGTH with the clocks low."""
+    return held_clocks(text).replace(".control", start + ".control", 1).replace(
+        "{analysis}", state_analysis(name, step, length))
 
 
 def held_start(vectors, text):
@@ -161,18 +157,18 @@ def end_state(folder, name, length):
     return final
 
 
-def cold_start(text, folder, name, vdd, length=SETTLE_TIME):
+def cold_start(text, folder, name, vdd, length=SETTLE_TIME, step=SETTLE_STEP):
     """End state of TEXT after the supply ramp and LENGTH of settling."""
     ramp = f"{name}_ramp"
     spice.run(ramp_deck(text, ramp, vdd), folder, ramp)
     start = held_start(end_state(folder, ramp, RAMP_TIME), text)
-    return settle(text, folder, name, start, length)
+    return settle(text, folder, name, start, length, step)
 
 
-def settle(text, folder, name, start, length=SETTLE_TIME):
+def settle(text, folder, name, start, length=SETTLE_TIME, step=SETTLE_STEP):
     """End state of TEXT after LENGTH of settling from the .ic lines START."""
     run = f"{name}_settle"
-    spice.run(settle_deck(text, run, start, length), folder, run)
+    spice.run(settle_deck(text, run, start, length, step), folder, run)
     return end_state(folder, run, length)
 
 
@@ -203,8 +199,11 @@ def measured_run(text, folder, name, stop, state, vdd):
 # Pump current at code 32 from the sample's own bias
 # ------------------------------------------------------------------------------
 
-# The source current of the nominal devices settles last
+# The source current of the nominal devices settles last. At a 50 ps step
+# the bias (vset) stopped on "timestep too small" in some runs, at tt on the
+# sample whose sourcing follower oscillates (seed 11), so these runs use 20 ps.
 ICP_TIME = 30e-9
+ICP_STEP = "20p"
 ICP_CELLS = ["charge_pump", "follower", "bias"]
 
 
@@ -296,7 +295,7 @@ def nominal_starts(corner, folder, pool):
     text, _, _ = deck(corner, folder, "nominal", OFFSETS, "", "", "", "vdd")
     icp_text = icp_deck(corner, folder, "nominal_icp", "", "")
     front = pool.submit(cold_start, text, folder, "nominal", corner.vdd)
-    icp = pool.submit(cold_start, icp_text, folder, "nominal_icp", corner.vdd, ICP_TIME)
+    icp = pool.submit(cold_start, icp_text, folder, "nominal_icp", corner.vdd, ICP_TIME, ICP_STEP)
     return front.result(), icp.result()
 
 
@@ -312,7 +311,8 @@ def run_sample(corner, folder, seed, texts, starts):
     if seed is not None:
         length = SAMPLE_SETTLE_TIME
         icp_text = icp_deck(corner, folder, f"{name}_icp", icp_cells, suffix)
-        icp_state = settle(icp_text, folder, f"{name}_icp", held_start(icp_state, icp_text), length)
+        icp_start = held_start(icp_state, icp_text)
+        icp_state = settle(icp_text, folder, f"{name}_icp", icp_start, length, ICP_STEP)
         state = settle(text, folder, name, held_start(state, text), length)
     currents = pump_currents(icp_state, length)
     data = measured_run(text, folder, name, stop, state, corner.vdd)

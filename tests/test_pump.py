@@ -324,7 +324,7 @@ def test_settle_deck_holds_start_and_clocks():
     text = pfdcp.settle_deck(RAMP_TEXT, "seed2_settle", start, 20e-9)
     assert "vdd vdd 0 0.7\n" in text and "Bvdd" not in text
     assert "vref_in ref_in_src 0 0\n" in text and "vfb_in fb_in_src 0 0\n" in text
-    assert start + ".option method=gear\n.control" in text
+    assert start + ".control" in text
     assert f"tran {pfdcp.SETTLE_STEP} 2.0000e-08 " in text and "uic" not in text
     assert "write seed2_settle.raw" in text and "{analysis}" not in text
 
@@ -468,5 +468,6 @@ def test_icp_deck_holds_sink_and_source(tmp_path):
     assert "xcp_dn vss vdd vdd vss vdd vdd vss vss vss vss vss ib_dn" in text
     assert "vc_up vctrl_up 0 0.35" in text and "vc_dn vctrl_dn 0 0.35" in text
     assert "follower_s3" in text and "charge_pump_s3" in text
-    settle = pfdcp.settle_deck(text, "seed3_icp_settle", ".ic v(ib_up)=0.3\n", pfdcp.ICP_TIME)
-    assert ".ic v(ib_up)=0.3\n.option method=gear\n.control" in settle and "write seed3_icp_settle.raw" in settle
+    settle = pfdcp.settle_deck(text, "seed3_icp_settle", ".ic v(ib_up)=0.3\n", pfdcp.ICP_TIME, pfdcp.ICP_STEP)
+    assert f"tran {pfdcp.ICP_STEP} 3.0000e-08 " in settle
+    assert ".ic v(ib_up)=0.3\n.control" in settle and "write seed3_icp_settle.raw" in settle

@@ -7,7 +7,7 @@ import argparse
 import concurrent.futures
 import json
 import pathlib
-import resource
+import re
 import sys
 
 import numpy as np
@@ -37,17 +37,126 @@ SMALL_STEP = 20e-12
 LOCK_LIMIT = 25e-12                     # the lock rows' phase error
 FB_START = 4e-9
 SETTLE_RELEASE = 3e-9
+SETTLE_STEP = spice.MAX_STEP
 
-# Transistor runs restart from the end state of one pump-off run
-PUMP_OFF_TIME = 70e-9
+# Transistor runs restart from the end state of a pump-off run, which runs
+# until its slowest node settles (settled_state): a first run, then at most
+# PUMP_OFF_EXTENSIONS restarts from its end state, the first of
+# PUMP_OFF_EXTENSION and the later ones sized from the decay between the
+# last two ends, within EXTENSION_RANGE
+PUMP_OFF_FIRST = 20e-9
+PUMP_OFF_EXTENSION = 5e-9
+PUMP_OFF_EXTENSIONS = 4
+EXTENSION_RANGE = (2e-9, 20e-9)
+# Stored tail of each pump-off run: the drift windows at its two ends and
+# the ring frequency over the whole tail
+DRIFT_TAIL = 3e-9
+# Largest drift rate of a node at the end of the pump-off run, V/s (2 uV/ns).
+# The slowest node is vctrl (with the follower and pump nodes that track it),
+# which relaxes between C2 and C1 through R with a time constant of about
+# 6 ns at ss with doubled wires, and the ring moves about 3 GHz/V with it.
+# At 2 uV/ns it has about 12 uV left to move, 9 ppm of the ring's frequency,
+# of which a run in lock keeps about an eighth as frequency error (the
+# 0.2% drift of doc/failures/loop-frequency-settling.rst gave 260 ppm), about
+# 1 ppm against the 100 ppm row, and the lock point is measured after it.
+DRIFT_TOLERANCE = 2e3
+# Nodes left out of the drift: the divider, retimer and PFD, held in reset
+# or idle, whose state the release and the first edges start over (the
+# first-edge run reads their timing from the same state); the floating
+# plates of the ring's switched capacitors and the stacked nodes of the
+# filter's open preset decoder, which move by leakage alone over
+# microseconds and reach the ring only through vctrl and the ring nodes,
+# which count
+STORAGE = re.compile(r"^xcore\.(xdivider|xretimer|xpfd)\.|\.bank[np]\d+$|^xcore\.xfilter\.k\d[ab]$")
 RELEASE = 0.5e-9
-FREQUENCY_RUN = 3.5e-9
+FREQUENCY_RUN = 2.5e-9
+# The first-edge run must put the ring within this of 4.0 GHz (ppm): TODO
+LOCK_POINT_TOLERANCE = 20
+LOCK_POINT_CORRECTIONS = 2
 FIRST_EDGE_SEARCH = 7e-9
 REFERENCE_PROBE = 1e-9
+SNAPSHOT_TAIL = 10e-12
+DRIFT_PERIODS = 4
+# KLU and keeping only the written vectors: the edges of an 8 ns restart at
+# ss, doubled wires, moved by under 1e-5 ps, and the run took 3% less CPU and
+# no longer holds every vector of every step in memory
+KLU = True
+SAVE = True
 
 # Nodes that the deck's own sources drive, never restarted by .ic
 DRIVEN = {"vdd", "refsrc", "cp_en", "preset", "psel1", "psel0", "div_rst", "div_sel1",
           "div_sel0"} | {f"band{bit}" for bit in range(ringsim.BAND_BITS)} | {f"icp{bit}" for bit in range(6)}
+
+
+# ------------------------------------------------------------------------------
+# Band for 4.0 GHz, on the transistor path
+# ------------------------------------------------------------------------------
+
+def ring_frequencies(corner, folder, bands, levels, guess, name):
+    """Frequencies of BANDS at LEVELS from one stepped clock-generator run,
+    as band -> list in Hz, with one longer retry.
+
+    GUESS maps band -> a low frequency guess.  The decks and readings are
+    ringsim's, run urgent since they start the transistor path.
+    """
+    periods = {band: [1.0 / guess[band]] * len(levels) for band in bands}
+    for attempt in range(2):
+        points, stop = ringsim.schedule(bands, levels, periods)
+        run = name if attempt == 0 else f"{name}_long"
+        spice.run(ringsim.stepped_deck(corner, folder, bands, levels, points, stop, run), folder, run,
+                  end_time=stop, urgent=True)
+        data = spice.read_data(folder / f"{run}.dat")
+        phases = [data[f"v(ph{k})"] for k in range(ringsim.PHASES)]
+        result = {band: [None] * len(levels) for band in bands}
+        try:
+            for band, index, start, end in points:
+                result[band][index] = ringsim.phase_frequency(data["time"], phases, corner.vdd, start, end)
+            return result
+        except measure.MeasureError as error:
+            if attempt:
+                raise measure.MeasureError(f"{run}: {error}")
+            periods = {band: [2 * p for p in periods[band]] for band in bands}
+
+
+def search_band(corner, folder, target):
+    """Band, lock vctrl and the band's tuning curve for TARGET.
+
+    As the calibration: a six-step binary search on the frequency at the
+    middle preset, then the bands that bracket the target, of which the one
+    nearer at the middle preset is kept.  Only the kept band is run over the
+    window (ends and presets), which the settling run's behavioural ring and
+    the lock-point slope need; if the window does not bracket the target the
+    next nearer band is run.
+    """
+    levels = ringsim.levels_for(corner)
+    middle = ringsim.presets(corner)[1]
+    band, step = ringsim.BANDS // 2, ringsim.BANDS // 4
+    seen = {}
+    for _ in range(ringsim.BAND_BITS):
+        guess = {band: ringsim.rough_frequency(band, corner)}
+        name = f"band{band:02d}_1l_{int(middle * 1e4)}"
+        seen[band] = ring_frequencies(corner, folder, [band], [middle], guess, name)[band][0]
+        if seen[band] < target:
+            band = min(ringsim.BANDS - 1, band + step)
+        else:
+            band = max(0, band - step)
+        step = max(1, step // 2)
+    candidates = sorted({band, max(0, band - 1), min(ringsim.BANDS - 1, band + 1)})
+    missing = [b for b in candidates if b not in seen]
+    if missing:
+        guess = {b: ringsim.rough_frequency(b, corner) for b in missing}
+        found = ring_frequencies(corner, folder, missing, [middle], guess, "neighbours")
+        seen.update({b: found[b][0] for b in missing})
+    order = sorted(candidates, key=lambda b: abs(np.log(seen[b] / target)))
+    for chosen in order:
+        guess = {chosen: ringsim.rough_frequency(chosen, corner)}
+        name = f"band{chosen:02d}_{len(levels)}l_{int(levels[0] * 1e4)}"
+        freqs = ring_frequencies(corner, folder, [chosen], levels, guess, name)[chosen]
+        if min(freqs) <= target <= max(freqs):
+            print(f"* band search: " + ", ".join(f"{b} {seen[b] / 1e9:.4f}" for b in sorted(seen))
+                  + f" GHz at {middle:.4f} V; band {chosen} kept", flush=True)
+            return chosen, ringsim.vctrl_for(levels, freqs, target), (levels, freqs)
+    raise measure.MeasureError(f"no band near {target / 1e9:.3f} GHz brackets it over the window")
 
 
 def code_sources(vdd):
@@ -89,7 +198,7 @@ print all > {name}.txt
 .endc
 .end
 """
-    spice.run(deck, folder, name)
+    spice.run(deck, folder, name, urgent=True)
     values = spice.measures((folder / f"{name}.txt").read_text())
     driven = {"vdd", "vctrl", "up", "upb", "dn", "dnb", "cp_en", "preset", "psel1", "psel0"}
     driven |= {f"icp{bit}" for bit in range(6)}
@@ -117,7 +226,8 @@ def reference_source(vdd, first_edge):
 
 
 def core_deck(corner, folder, name, band, stop, initial, restart=False, release=True,
-              pump_on=True, ref_edge=None, snapshot=False):
+              pump_on=True, ref_edge=None, snapshot=False, tail=SNAPSHOT_TAIL, klu=KLU,
+              save=SAVE):
     """Deck of the whole core on transistors.
 
     INITIAL holds node voltages for .ic. A first run starts from them with
@@ -145,10 +255,18 @@ def core_deck(corner, folder, name, band, stop, initial, restart=False, release=
     divider = f"{vdd:g}*(1-{step})" if release else f"{vdd:g}"
     entries = [f"v({node})={value:.7g}" for node, value in initial.items()]
     initial = "\n+ ".join(" ".join(entries[k:k + 6]) for k in range(0, len(entries), 6))
-    first = f"{stop - 10e-12:.6e}" if snapshot else "0"
+    first = f"{stop - tail:.6e}" if snapshot else "0"
     analysis = f".tran {spice.MAX_STEP} {stop:.6e} {first} {spice.MAX_STEP}"
     analysis += "" if restart else " uic"
-    write = f"set filetype=ascii\nwrite {name}.raw\n" if snapshot else ""
+    # A snapshot keeps every vector over its tail; other runs keep only the
+    # vectors they write
+    if snapshot or not save:
+        analysis = analysis
+    else:
+        analysis = ".save v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) vdd#branch\n" + analysis
+    if klu:
+        analysis = ".options klu\n" + analysis
+    write = f"set filetype=binary\nwrite {name}.raw\n" if snapshot else ""
     return f"""* Minocta loop, band {band}, mode 0
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
@@ -177,23 +295,136 @@ wrdata {name}.dat v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) i(Vdd)
 """
 
 
+def pump_off_deck(corner, folder, name, band, stop, initial, restart):
+    """Pump-off deck that stores every vector over its last DRIFT_TAIL."""
+    return core_deck(corner, folder, name, band, stop, initial, restart=restart, release=False,
+                     pump_on=False, snapshot=True, tail=min(DRIFT_TAIL, stop))
+
+
 def settled_state(corner, folder, band, vctrl, start):
-    """Node voltages at the end of a pump-off run of PUMP_OFF_TIME.
+    """Node voltages at the end of a pump-off run long enough for every node.
 
     The divider is held in reset and the reference low, as the sequencer
     leaves them before the release, so every bias and the ring settle at
-    the held vctrl. The inner nodes of the devices are left out; a restart
-    solves them from the rest.
+    the held vctrl.  The run lasts PUMP_OFF_FIRST; while a node outside
+    STORAGE still drifts faster than DRIFT_TOLERANCE over the stored tail,
+    it goes on from its end state (next_extension).  The inner nodes of the
+    devices are left out; a restart solves them from the rest.
+
+    Returns the state, the ring frequency over the last tail, the pump-off
+    length and the slowest node with its drift rate (V/s).
     """
     ring_start = {"r0": corner.vdd, "r4": 0.0, "r2": corner.vdd, "r6": 0.0}
     initial = {f"xcore.xclockgen.xring.{node}": value for node, value in ring_start.items()}
     initial.update({"vctrl": vctrl, "xcore.xfilter.vz": vctrl})
     initial.update(start)
-    name = "pump_off"
-    deck = core_deck(corner, folder, name, band, PUMP_OFF_TIME, initial, release=False,
-                     pump_on=False, snapshot=True)
-    spice.run(deck, folder, name, end_time=PUMP_OFF_TIME, timeout=3 * 3600)
-    return restart_state(spice.read_raw_final(folder / f"{name}.raw"))
+    length, stop, rates = 0.0, PUMP_OFF_FIRST, []
+    for extension in range(PUMP_OFF_EXTENSIONS + 1):
+        name = "pump_off" if extension == 0 else f"pump_off{extension}"
+        deck = pump_off_deck(corner, folder, name, band, stop, initial, restart=extension > 0)
+        spice.run(deck, folder, name, end_time=stop, timeout=3 * 3600, urgent=True)
+        vectors = read_raw(folder / f"{name}.raw")
+        length += stop
+        initial = restart_state({key: values[-1] for key, values in vectors.items()})
+        drift, spacing, frequency = node_drift(vectors, corner.vdd)
+        slowest, rate = slowest_node(drift, spacing)
+        rates.append((length, abs(rate)))
+        print(f"* pump-off run to {length * 1e9:.1f} ns: ring {frequency / 1e9:.6f} GHz, slowest node "
+              f"{slowest} drifting {rate * 1e-3:+.3f} uV/ns", flush=True)
+        if abs(rate) <= DRIFT_TOLERANCE:
+            break
+        stop = next_extension(rates)
+    else:
+        print(f"* pump-off run: {slowest} still drifts after {PUMP_OFF_EXTENSIONS} extensions", flush=True)
+    return initial, frequency, length, (slowest, rate)
+
+
+def slowest_node(drift, spacing):
+    """The node outside STORAGE that drifts fastest, and its rate in V/s."""
+    counted = {node: value for node, value in drift.items() if not STORAGE.search(node)}
+    if not counted:
+        raise measure.MeasureError("no node to measure the pump-off drift by")
+    slowest = max(counted, key=lambda node: abs(counted[node]))
+    return slowest, counted[slowest] / spacing
+
+
+def next_extension(rates):
+    """Length of the next pump-off extension from the (end, rate) RATES so far.
+
+    A node that settles exponentially falls from rate r to the tolerance in
+    tau ln(r / DRIFT_TOLERANCE), with tau from the last two ends; the first
+    extension, or one after a rate that did not fall, is PUMP_OFF_EXTENSION.
+    """
+    if len(rates) < 2 or not rates[-1][1] < rates[-2][1]:
+        return PUMP_OFF_EXTENSION
+    (t0, r0), (t1, r1) = rates[-2:]
+    tau = (t1 - t0) / np.log(r0 / r1)
+    wanted = 1.1 * tau * np.log(r1 / DRIFT_TOLERANCE)
+    return float(np.clip(wanted, *EXTENSION_RANGE))
+
+
+def read_raw(path):
+    """Every vector of a binary raw file of a transient, as name -> array."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"no raw file {path}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise spice.SimulationError(f"{path}: not a binary raw file")
+    lines = blob[:marker].decode(errors="replace").splitlines()
+    count = points = None
+    names = []
+    for index, line in enumerate(lines):
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":", 1)[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":", 1)[1])
+        elif line.strip() == "Variables:" and count is not None:
+            names = [entry.split()[1] for entry in lines[index + 1:index + 1 + count]]
+        elif line.startswith("Flags:") and "complex" in line:
+            raise spice.SimulationError(f"{path}: complex data")
+    if not count or not points or len(names) != count:
+        raise spice.SimulationError(f"{path}: garbled raw header")
+    values = np.frombuffer(blob, dtype="<f8", offset=marker + len("Binary:\n"))
+    if values.size != points * count:
+        raise spice.SimulationError(f"{path}: {values.size} values for {points} points of {count} vectors")
+    values = values.reshape(points, count)
+    if not np.all(np.isfinite(values[-1])):
+        raise spice.SimulationError(f"{path}: non-finite value in the last point")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def window_mean(time, values, begin, end):
+    """Mean of VALUES over BEGIN..END, trapezoidal, with the ends interpolated."""
+    inside = (time > begin) & (time < end)
+    t = np.concatenate(([begin], time[inside], [end]))
+    v = np.concatenate(([np.interp(begin, time, values)], values[inside], [np.interp(end, time, values)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - begin))
+
+
+def node_drift(vectors, vdd, periods=DRIFT_PERIODS):
+    """Drift of every node over the tail of a pump-off run.
+
+    Each node voltage is averaged over the first and over the last PERIODS
+    whole ring periods (between rising edges of ph0) of the stored tail, so
+    the ring's own swing cancels and oscillating and quiet nodes compare
+    alike.  Returns node -> last mean - first mean (V), the time between the
+    two windows' middles (s) and the ring frequency over the tail (Hz).
+    """
+    time = vectors["time"]
+    edges = measure.crossings(time, vectors["v(ph0)"], vdd / 2, "rise")
+    if edges.size < 2 * periods + 1:
+        raise measure.MeasureError(f"{edges.size} ring edges in the pump-off tail, "
+                                   f"{2 * periods + 1} needed for its drift")
+    first = (edges[0], edges[periods])
+    last = (edges[-1 - periods], edges[-1])
+    spacing = (last[0] + last[1] - first[0] - first[1]) / 2
+    drift = {}
+    for node, values in spice.free_node_voltages(vectors, DRIVEN).items():
+        values = vectors[f"v({node})"]
+        drift[node] = window_mean(time, values, *last) - window_mean(time, values, *first)
+    return drift, spacing, measure.mean_frequency(edges)
 
 
 def restart_state(vectors):
@@ -214,11 +445,17 @@ def moved(state, shift):
 
 
 def restart_frequency(corner, folder, band, state, name):
-    """Ring frequency from STATE, pump off and divider held, in Hz."""
+    """Ring frequency from STATE, pump off and divider held, in Hz.
+
+    The restart holds every node of a settled run, so the ring runs at its
+    frequency from the first edge, and the whole run counts.
+    """
     deck = core_deck(corner, folder, name, band, FREQUENCY_RUN, state, restart=True,
                      release=False, pump_on=False)
-    spice.run(deck, folder, name, end_time=FREQUENCY_RUN)
-    return released_frequency(spice.read_data(folder / f"{name}.dat"), corner)
+    spice.run(deck, folder, name, end_time=FREQUENCY_RUN, urgent=True)
+    data = spice.read_data(folder / f"{name}.dat")
+    out = measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2, "rise")
+    return measure.mean_frequency(out)
 
 
 def released_frequency(data, corner):
@@ -237,7 +474,7 @@ def first_edges(corner, folder, band, state, name="first_edge"):
     """
     deck = core_deck(corner, folder, name, band, FIRST_EDGE_SEARCH, state, restart=True,
                      pump_on=False, ref_edge=REFERENCE_PROBE)
-    spice.run(deck, folder, name, end_time=FIRST_EDGE_SEARCH)
+    spice.run(deck, folder, name, end_time=FIRST_EDGE_SEARCH, urgent=True)
     data = spice.read_data(folder / f"{name}.dat")
     edges = measure.crossings(data["time"], data["v(xcore.fb)"], corner.vdd / 2, "rise")
     edges = edges[edges > RELEASE]
@@ -327,7 +564,9 @@ Cring_vctrl vctrl 0 3f
 Bfb fbsrc 0 v={vdd / 2:g}*(1+tanh({sharpness:.3f}*sin({2 * np.pi:.8f}*((time-{FB_START:.6e})/{REF_PERIOD:.6e}+v(theta)))))*{enable}
 Rfb fbsrc fb 100
 .ic {initial}
-.tran {spice.MAX_STEP} {stop:.6e} 0 {spice.MAX_STEP} uic
+.options klu
+.save v(xcore.ref) v(fb) v(vctrl) v(xcore.xfilter.vz) v(theta)
+.tran {SETTLE_STEP} {stop:.6e} 0 {SETTLE_STEP} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -360,36 +599,59 @@ def settling_run(corner, folder, band, levels, freqs, vctrl, step, start):
     return history(settled, corner, FB_START + step, feedback="v(fb)")
 
 
-def transistor_run(corner, folder, band, levels, freqs, vctrl, start, cycles):
-    """Whole loop on transistors, started in lock from a settled pump-off run.
+def lock_point(corner, folder, band, levels, freqs, state, found):
+    """STATE with vctrl and C1 moved to the lock point, and its first edges.
 
-    The ring's frequency is measured from the settled state and vctrl and
-    C1 are moved to the lock point, first along the band's tuning curve and
-    then along the slope between the two measured points.
+    FOUND is the ring's frequency in STATE.  The first move follows the
+    band's tuning curve, and a short frequency run there gives the secant.
+    The first-edge run at the move along the secant checks the frequency
+    with the divider running; while that misses 4.0 GHz by more than
+    LOCK_POINT_TOLERANCE the move is corrected with the secant's slope, at
+    most LOCK_POINT_CORRECTIONS times.
     """
-    state = settled_state(corner, folder, band, vctrl, start)
     settled = state["vctrl"]
-    found = restart_frequency(corner, folder, band, state, "lock_point0")
     slope = float(np.interp(settled, levels[1:], np.diff(freqs) / np.diff(levels)))
     shift = (TARGET - found) / slope
-    print(f"* pump-off run of {PUMP_OFF_TIME * 1e9:.0f} ns: vctrl {settled:.5f} V, "
-          f"ring at {found / 1e9:.5f} GHz")
     again = restart_frequency(corner, folder, band, moved(state, shift), "lock_point1")
     if again == found:
         raise measure.MeasureError("vctrl shift did not move the ring")
-    shift += (TARGET - again) * shift / (again - found)
-    state = moved(state, shift)
-    fb_first, buffer_delay, frequency = first_edges(corner, folder, band, state)
-    print(f"* vctrl and C1 moved by {shift * 1e3:.3f} mV to {state['vctrl']:.5f} V, "
-          f"ring at {frequency / 1e9:.5f} GHz with the divider running")
+    per_hz = shift / (again - found)
+    shift += (TARGET - again) * per_hz
+    for correction in range(LOCK_POINT_CORRECTIONS + 1):
+        name = "first_edge" if correction == 0 else f"first_edge{correction}"
+        fb_first, buffer_delay, frequency = first_edges(corner, folder, band, moved(state, shift), name)
+        print(f"* vctrl and C1 moved by {shift * 1e3:.3f} mV to {settled + shift:.5f} V: ring at "
+              f"{frequency / 1e9:.6f} GHz with the divider running", flush=True)
+        if measure.ppm_error(frequency, TARGET) <= LOCK_POINT_TOLERANCE:
+            break
+        if correction < LOCK_POINT_CORRECTIONS:
+            shift += (TARGET - frequency) * per_hz
+    else:
+        print(f"* the ring stays {measure.ppm_error(frequency, TARGET):.1f} ppm off 4.0 GHz after "
+              f"{LOCK_POINT_CORRECTIONS} corrections", flush=True)
+    return moved(state, shift), fb_first, buffer_delay, frequency
+
+
+def transistor_run(corner, folder, band, levels, freqs, vctrl, start, cycles):
+    """Whole loop on transistors, started in lock from a settled pump-off run.
+
+    The ring's frequency is read from the pump-off run's tail, and vctrl and
+    C1 are moved to the lock point (lock_point).
+    """
+    state, found, length, (slowest, rate) = settled_state(corner, folder, band, vctrl, start)
+    print(f"pump_off_ns = {length * 1e9:.1f}")
+    print(f"pump_off_drift_uv_per_ns = {abs(rate) * 1e-3:.4f}")
+    print(f"* pump-off run of {length * 1e9:.1f} ns: vctrl {state['vctrl']:.5f} V, "
+          f"ring at {found / 1e9:.5f} GHz", flush=True)
+    state, fb_first, buffer_delay, frequency = lock_point(corner, folder, band, levels, freqs, state, found)
 
     ref_edge = fb_first + SMALL_STEP
     stop = ref_edge + cycles * REF_PERIOD
     print(f"* first feedback edge {fb_first * 1e9:.4f} ns, reference "
-          f"{SMALL_STEP * 1e12:.0f} ps later")
+          f"{SMALL_STEP * 1e12:.0f} ps later", flush=True)
     deck = core_deck(corner, folder, "loop", band, stop, state, restart=True,
                      ref_edge=ref_edge - buffer_delay)
-    spice.run(deck, folder, "loop", end_time=stop, timeout=3 * 3600)
+    spice.run(deck, folder, "loop", end_time=stop, timeout=3 * 3600, urgent=True)
     data = spice.read_data(folder / "loop.dat")
     start = {"band": band, "code": ICP_CODE, "divide": DIVIDE, "vctrl": state["vctrl"],
              "c1": state["xcore.xfilter.vz"], "frequency": frequency, "stop": stop}
@@ -403,15 +665,17 @@ def pullin_run(corner, folder, band, middle, start, cycles, step):
     sequencer leaves the loop after calibration, and the reference then
     arrives STEP after the first feedback edge.
     """
-    state = settled_state(corner, folder, band, middle, start)
+    state, _, length, (slowest, rate) = settled_state(corner, folder, band, middle, start)
+    print(f"pump_off_ns = {length * 1e9:.1f}")
+    print(f"pump_off_drift_uv_per_ns = {abs(rate) * 1e-3:.4f}")
     fb_first, buffer_delay, frequency = first_edges(corner, folder, band, state)
-    print(f"* pump-off run of {PUMP_OFF_TIME * 1e9:.0f} ns at the middle preset {middle:.4f} V: "
+    print(f"* pump-off run of {length * 1e9:.1f} ns at the middle preset {middle:.4f} V: "
           f"ring at {frequency / 1e9:.5f} GHz")
     ref_edge = fb_first + step
     stop = ref_edge + cycles * REF_PERIOD
     deck = core_deck(corner, folder, "pullin", band, stop, state, restart=True,
                      ref_edge=ref_edge - buffer_delay)
-    spice.run(deck, folder, "pullin", end_time=stop, timeout=12 * 3600)
+    spice.run(deck, folder, "pullin", end_time=stop, timeout=12 * 3600, urgent=True)
     data = spice.read_data(folder / "pullin.dat")
     return figures(data, corner, stop), history(data, corner, ref_edge), frequency
 
@@ -431,9 +695,10 @@ def lock_in_time(edges, limit):
 
 def pullin(args, corner):
     folder = spice.run_dir("loop_pullin")
+    record = spice.start_cpu_record(folder)
     step = float(corner.params.get("phase_step_ps", 250)) * 1e-12
     middle = ringsim.presets(corner)[1]
-    band, vctrl, _ = ringsim.search_band(corner, folder, TARGET)
+    band, vctrl, _ = search_band(corner, folder, TARGET)
     print(f"* band {band} (4.0 GHz at {vctrl:.4f} V), loop released at the middle preset")
     start = bias_point(corner, folder, middle)
     result, edges, frequency = pullin_run(corner, folder, band, middle, start, args.cycles, step)
@@ -447,8 +712,7 @@ def pullin(args, corner):
         print(f"* the phase error does not stay within {LOCK_LIMIT * 1e12:.0f} ps")
     else:
         print(f"lock_in_ns = {settled * 1e9:.1f}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(cpu.ru_utime + cpu.ru_stime) / 60:.1f}")
+    spice.print_cpu(record)
     return 0
 
 
@@ -459,6 +723,8 @@ def pullin(args, corner):
 def model_parameters(corner, folder, band):
     """The model's parameter file at this corner, with BAND measured at every preset."""
     folder.mkdir(exist_ok=True)
+    # one run at a time, beside the transistor and settling runs
+    model_bench.WORKERS = 1
     blocks = model_bench.measured_blocks(corner, folder, noise=False, bands=(band,))
     return model_bench.parameter_file(corner, folder, blocks)
 
@@ -503,21 +769,22 @@ def main():
     if args.pullin:
         return pullin(args, corner)
     folder = spice.run_dir("loop")
+    record = spice.start_cpu_record(folder)
     step = float(corner.params.get("phase_step_ps", 250)) * 1e-12
 
-    # Band and tuning curve, as the calibration finds them
-    band, vctrl, curves = ringsim.search_band(corner, folder, TARGET)
-    levels, freqs = curves[band]
+    # Band and tuning curve, as the calibration finds them, on the transistor path
+    band, vctrl, (levels, freqs) = search_band(corner, folder, TARGET)
     print(f"* band {band}, vctrl {vctrl:.4f} V for 4.0 GHz from the ring's tuning curve")
     start = bias_point(corner, folder, vctrl)
 
-    # The settling run, the transistor run and the model's block measurements
-    # share no state, so they run side by side
+    # The transistor run, the settling run and the model's block measurements
+    # share no state, so they run side by side; the transistor path is the
+    # longest chain, so it goes first and its runs are urgent
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        settling = pool.submit(settling_run, corner, folder, band, levels, freqs, vctrl,
-                               step, start)
         transistor = pool.submit(transistor_run, corner, folder, band, levels, freqs,
                                  vctrl, start, args.cycles)
+        settling = pool.submit(settling_run, corner, folder, band, levels, freqs, vctrl,
+                               step, start)
         parameters = pool.submit(model_parameters, corner, folder / "model", band)
         settling_edges = settling.result()
         result, transistor_edges, lock_start = transistor.result()
@@ -538,6 +805,7 @@ def main():
     recorded["model"] = [{"time_ns": t * 1e9, "phase_error_ps": e * 1e12} for t, e in model_edges]
     history_file.write_text(json.dumps(recorded, indent=1))
     print(f"model_error_pct = {measure.model_error_pct(model_edges, compared, compared[0][1]):.2f}")
+    spice.print_cpu(record)
     return 0
 
 

@@ -159,3 +159,143 @@ def test_lock_in_time_of_garbled_edges_fails():
         loop.lock_in_time(edges_of([250, float("nan"), 1]), 25e-12)
     with pytest.raises(measure.MeasureError):
         loop.lock_in_time([], 25e-12)
+
+
+# ------------------------------------------------------------------------------
+# Pump-off drift, binary raw files and the lock-point corrections
+# ------------------------------------------------------------------------------
+
+def tail_vectors(ramp_v_per_s, stop=3e-9):
+    """Tail of a pump-off run: a 4 GHz ring, a node that ramps with ring ripple,
+    a quiet node and vctrl."""
+    time = np.arange(0, stop + 0.5e-12, 1e-12)
+    ring = square(time, 4e9, 30e-12)
+    ripple = 0.02 * np.sin(2 * np.pi * 4e9 * time)
+    return {
+        "time": time,
+        "v(ph0)": ring,
+        "v(xcore.xclockgen.xring.r0)": ring,
+        "v(xcore.ibias)": 0.25 + ramp_v_per_s * time + ripple,
+        "v(xcore.quiet)": np.full_like(time, 0.4),
+        "v(vctrl)": np.full_like(time, 0.3),
+        "v(cp_en)": np.zeros_like(time),
+        "i(vdd)": np.full_like(time, -1e-3),
+    }
+
+
+def test_node_drift_reads_a_ramp_under_ring_ripple():
+    drift, spacing, frequency = loop.node_drift(tail_vectors(2e3), VDD)
+    # twelve edges in 3 ns, four whole periods at each end: the middles lie 7 periods apart
+    assert spacing == pytest.approx(1.75e-9, rel=0.01)
+    assert drift["xcore.ibias"] / spacing == pytest.approx(2e3, rel=0.01)
+    assert frequency == pytest.approx(4e9, rel=1e-4)
+    assert set(drift) == {"ph0", "xcore.xclockgen.xring.r0", "xcore.ibias", "xcore.quiet", "vctrl"}
+
+
+def test_node_drift_of_a_periodic_node_is_nil():
+    drift, spacing, _ = loop.node_drift(tail_vectors(0.0), VDD)
+    assert abs(drift["xcore.xclockgen.xring.r0"]) / spacing < 20.0      # uV/ns
+    assert abs(drift["xcore.ibias"]) / spacing < 20.0
+    assert drift["xcore.quiet"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_node_drift_without_enough_ring_edges_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.node_drift(tail_vectors(0.0, stop=1.5e-9), VDD)
+
+
+def test_window_mean_of_a_line_is_its_middle():
+    time = np.linspace(0, 1e-9, 101)
+    assert loop.window_mean(time, 2 * time / 1e-9, 0.123e-9, 0.567e-9) == pytest.approx(0.69)
+
+
+def write_raw(path, names, values):
+    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}", "Variables:"]
+    kinds = ["time"] + ["voltage"] * (len(names) - 1)
+    header += [f"\t{k}\t{name}\t{kind}" for k, (name, kind) in enumerate(zip(names, kinds))]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + values.astype("<f8").tobytes())
+
+
+def test_read_raw_binary(tmp_path):
+    values = np.array([[0.0, 0.1, 0.2], [1e-12, 0.3, 0.4], [2e-12, 0.5, 0.6]])
+    write_raw(tmp_path / "a.raw", ["time", "v(a)", "v(b)"], values)
+    vectors = loop.read_raw(tmp_path / "a.raw")
+    assert list(vectors) == ["time", "v(a)", "v(b)"]
+    assert vectors["v(b)"][-1] == 0.6 and vectors["time"][1] == 1e-12
+
+
+def test_read_raw_short_file_fails(tmp_path):
+    values = np.array([[0.0, 0.1, 0.2], [1e-12, 0.3, 0.4]])
+    write_raw(tmp_path / "a.raw", ["time", "v(a)", "v(b)"], values)
+    (tmp_path / "a.raw").write_bytes((tmp_path / "a.raw").read_bytes()[:-8])
+    with pytest.raises(spice.SimulationError):
+        loop.read_raw(tmp_path / "a.raw")
+
+
+class LinearRing:
+    """Ring frequency straight in vctrl, a divider that loads it by OFFSET Hz."""
+
+    def __init__(self, found, gain, offset):
+        self.found, self.gain, self.offset = found, gain, offset
+        self.settled = 0.30
+        self.runs = []
+
+    def frequency(self, state):
+        return self.found + self.gain * (state["vctrl"] - self.settled)
+
+    def restart_frequency(self, corner, folder, band, state, name):
+        self.runs.append(name)
+        return self.frequency(state)
+
+    def first_edges(self, corner, folder, band, state, name):
+        self.runs.append(name)
+        return 4.7e-9, 12e-12, self.frequency(state) + self.offset
+
+
+def lock_point_with(monkeypatch, ring, curve_gain):
+    monkeypatch.setattr(loop, "restart_frequency", ring.restart_frequency)
+    monkeypatch.setattr(loop, "first_edges", ring.first_edges)
+    levels = [0.2, 0.3, 0.4]
+    freqs = [4.0e9 - curve_gain * (v - 0.3) for v in levels]
+    state = {"vctrl": ring.settled, "xcore.xfilter.vz": ring.settled + 1e-4}
+    return loop.lock_point(None, None, 41, levels, freqs, state, ring.found)
+
+
+def test_lock_point_lands_within_tolerance_in_one_first_edge_run(monkeypatch):
+    ring = LinearRing(4.008e9, -1.5e9, 0.0)
+    state, fb_first, delay, frequency = lock_point_with(monkeypatch, ring, 1.2e9)
+    assert ring.runs == ["lock_point1", "first_edge"]
+    assert measure.ppm_error(frequency, loop.TARGET) < 1
+    assert state["xcore.xfilter.vz"] - state["vctrl"] == pytest.approx(1e-4)
+
+
+def test_lock_point_corrects_a_divider_offset_a_bounded_number_of_times(monkeypatch):
+    ring = LinearRing(4.008e9, -1.5e9, 400e3)               # 100 ppm with the divider running
+    _, _, _, frequency = lock_point_with(monkeypatch, ring, 1.2e9)
+    assert ring.runs == ["lock_point1", "first_edge", "first_edge1"]
+    assert measure.ppm_error(frequency, loop.TARGET) < loop.LOCK_POINT_TOLERANCE
+    ring = LinearRing(4.008e9, -1.5e9, 400e3)
+    monkeypatch.setattr(loop, "LOCK_POINT_CORRECTIONS", 0)
+    lock_point_with(monkeypatch, ring, 1.2e9)
+    assert ring.runs == ["lock_point1", "first_edge"]
+
+
+def test_slowest_node_leaves_out_the_held_divider_pfd_and_floating_plates():
+    drift = {"xcore.xdivider.f2_s3": 1e-3, "xcore.xpfd.s1_dn": 5e-4, "xcore.xretimer.s2": 4e-4,
+             "xcore.xclockgen.xring.xstage1.bankn5": 3e-4, "xcore.xfilter.k1a": 2e-4,
+             "vctrl": -6e-6, "xcore.vrep": -5e-6, "xcore.xfilter.vz": 1e-7}
+    node, rate = loop.slowest_node(drift, 2e-9)
+    assert node == "vctrl" and rate == pytest.approx(-3e3)
+    with pytest.raises(measure.MeasureError):
+        loop.slowest_node({"xcore.xdivider.f2_s3": 1e-3}, 2e-9)
+
+
+def test_extension_is_sized_from_the_decay_between_the_last_two_ends():
+    assert loop.next_extension([(20e-9, 33e3)]) == loop.PUMP_OFF_EXTENSION
+    # 33 to 14 uV/ns in 5 ns: tau 5.8 ns, 11.3 ns more to 2 uV/ns, with a tenth to spare
+    assert loop.next_extension([(20e-9, 33e3), (25e-9, 14e3)]) == pytest.approx(12.4e-9, rel=0.02)
+    # a rate that does not fall gets the first length again, and the length is bounded
+    assert loop.next_extension([(20e-9, 10e3), (25e-9, 12e3)]) == loop.PUMP_OFF_EXTENSION
+    assert loop.next_extension([(20e-9, 2.1e3), (25e-9, 2.05e3)]) <= loop.EXTENSION_RANGE[1]
+    assert loop.next_extension([(20e-9, 1e6), (25e-9, 2.1e3)]) == loop.EXTENSION_RANGE[0]

@@ -298,8 +298,14 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
         return params
     monkeypatch.setattr(sys, "argv", ["loop.py"])
     monkeypatch.setattr(loop.spice, "run_dir", lambda name: tmp_path)
-    monkeypatch.setattr(loop.ringsim, "search_band",
-                        lambda corner, folder, target: (BAND, middle, {BAND: ([0.2, 0.5], [4.1e9, 3.9e9])}))
+    monkeypatch.setattr(loop, "search_band",
+                        lambda corner, folder, target: (BAND, middle, ([0.2, 0.5], [4.1e9, 3.9e9])))
+
+    def cpu_record(folder):
+        record = folder / "cpu_runs.txt"
+        record.write_text("0 10 90 a.cir\n0 20 150 b.cir\n")
+        return record
+    monkeypatch.setattr(loop.spice, "start_cpu_record", cpu_record)
     monkeypatch.setattr(loop, "bias_point", lambda corner, folder, vctrl: {})
     monkeypatch.setattr(loop, "settling_run", lambda *args: transistor)
     monkeypatch.setattr(loop, "transistor_run", lambda *args: (figures, transistor, start))
@@ -310,6 +316,7 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
     assert folders == [(tmp_path / "model", BAND)]
     assert {name: float(printed[name]) for name in figures} == figures
     assert 0 < float(printed["model_error_pct"]) < 10
+    assert float(printed["cpu_minutes"]) == 4.0 and float(printed["chain_cpu_minutes"]) == 2.5
     # the edge at the end of the run is left out
     recorded = loop.json.loads((tmp_path / "lock_history.json").read_text())
     assert len(recorded["model"]) == 32

@@ -37,7 +37,14 @@ SMALL_STEP = 20e-12
 LOCK_LIMIT = 25e-12                     # the lock rows' phase error
 FB_START = 4e-9
 SETTLE_RELEASE = 3e-9
-SETTLE_STEP = spice.MAX_STEP
+# The settling run's maximum step.  The ring, the blocks that feed the model
+# and the transistor run keep spice.MAX_STEP (1 ps), so that a step error
+# does not show as model error; the settling run has no transistor ring and
+# is not compared with the model edge by edge.  At ss with doubled wires its
+# phase error at every reference edge stayed within 0.09 ps of the 1 ps run
+# (vctrl within 3 uV) at half the CPU.  A run that stops early on the
+# ASAP7 time step is run again at spice.MAX_STEP.
+SETTLE_STEP = "2p"
 
 # Transistor runs restart from the end state of a pump-off run, which runs
 # until its slowest node settles (settled_state): a first run, then at most
@@ -67,13 +74,18 @@ DRIFT_TOLERANCE = 2e3
 # filter's open preset decoder, which move by leakage alone over
 # microseconds and reach the ring only through vctrl and the ring nodes,
 # which count
+QUIET_SWING = 0.05
+RING_STAGE = re.compile(r"^xcore\.xclockgen\.r\d$")
 STORAGE = re.compile(r"^xcore\.(xdivider|xretimer|xpfd)\.|\.bank[np]\d+$|^xcore\.xfilter\.k\d[ab]$")
 RELEASE = 0.5e-9
 FREQUENCY_RUN = 2.5e-9
 # The first-edge run must put the ring within this of 4.0 GHz (ppm): TODO
 LOCK_POINT_TOLERANCE = 20
 LOCK_POINT_CORRECTIONS = 2
-FIRST_EDGE_SEARCH = 7e-9
+# The divider gives its first edge about 0.8 ns after its release (ss, doubled
+# wires), the reference probe comes at 1 ns, and the ring frequency with the
+# divider running is read from the 3 ns after the release
+FIRST_EDGE_SEARCH = 3.5e-9
 REFERENCE_PROBE = 1e-9
 SNAPSHOT_TAIL = 10e-12
 DRIFT_PERIODS = 4
@@ -318,7 +330,7 @@ def settled_state(corner, folder, band, vctrl, start):
     initial = {f"xcore.xclockgen.xring.{node}": value for node, value in ring_start.items()}
     initial.update({"vctrl": vctrl, "xcore.xfilter.vz": vctrl})
     initial.update(start)
-    length, stop, rates = 0.0, PUMP_OFF_FIRST, []
+    length, stop, before = 0.0, PUMP_OFF_FIRST, None
     for extension in range(PUMP_OFF_EXTENSIONS + 1):
         name = "pump_off" if extension == 0 else f"pump_off{extension}"
         deck = pump_off_deck(corner, folder, name, band, stop, initial, restart=extension > 0)
@@ -326,40 +338,51 @@ def settled_state(corner, folder, band, vctrl, start):
         vectors = read_raw(folder / f"{name}.raw")
         length += stop
         initial = restart_state({key: values[-1] for key, values in vectors.items()})
-        drift, spacing, frequency = node_drift(vectors, corner.vdd)
-        slowest, rate = slowest_node(drift, spacing)
-        rates.append((length, abs(rate)))
+        drift, spacing, frequency, swing = node_drift(vectors, corner.vdd)
+        slowest, rate = slowest_node(drift, spacing, swing)
         print(f"* pump-off run to {length * 1e9:.1f} ns: ring {frequency / 1e9:.6f} GHz, slowest node "
               f"{slowest} drifting {rate * 1e-3:+.3f} uV/ns", flush=True)
         if abs(rate) <= DRIFT_TOLERANCE:
             break
-        stop = next_extension(rates)
+        # the same node's rate at the end before, for its decay
+        earlier = None if before is None else before[0].get(slowest, 0.0) / before[1]
+        stop = next_extension(earlier, rate, stop if before else None)
+        before = (drift, spacing)
     else:
         print(f"* pump-off run: {slowest} still drifts after {PUMP_OFF_EXTENSIONS} extensions", flush=True)
     return initial, frequency, length, (slowest, rate)
 
 
-def slowest_node(drift, spacing):
-    """The node outside STORAGE that drifts fastest, and its rate in V/s."""
-    counted = {node: value for node, value in drift.items() if not STORAGE.search(node)}
+def slowest_node(drift, spacing, swing):
+    """The counted node that drifts fastest, and its rate in V/s.
+
+    Counted are the nodes outside STORAGE that do not oscillate (SWING under
+    QUIET_SWING) and the ring's stage outputs, whose cycle averages carry
+    the ring's operating point.  The other oscillating nodes (converters,
+    buffers, their dummies) follow the ring, and their cycle averages over
+    edges of a few ps carry a few uV of step placement, near the tolerance.
+    """
+    counted = {node: value for node, value in drift.items() if not STORAGE.search(node)
+               and (swing[node] < QUIET_SWING or RING_STAGE.search(node))}
     if not counted:
         raise measure.MeasureError("no node to measure the pump-off drift by")
     slowest = max(counted, key=lambda node: abs(counted[node]))
     return slowest, counted[slowest] / spacing
 
 
-def next_extension(rates):
-    """Length of the next pump-off extension from the (end, rate) RATES so far.
+def next_extension(earlier, rate, interval):
+    """Length of the next pump-off extension for a node drifting at RATE (V/s).
 
-    A node that settles exponentially falls from rate r to the tolerance in
-    tau ln(r / DRIFT_TOLERANCE), with tau from the last two ends; the first
-    extension, or one after a rate that did not fall, is PUMP_OFF_EXTENSION.
+    EARLIER is the same node's rate INTERVAL before, at the end of the run
+    before, or None after the first run.  A node that settles exponentially
+    falls from RATE to the tolerance in tau ln(RATE / DRIFT_TOLERANCE), with
+    tau from the two rates; the first extension, or one after a rate that
+    did not fall, is PUMP_OFF_EXTENSION.
     """
-    if len(rates) < 2 or not rates[-1][1] < rates[-2][1]:
+    if earlier is None or interval is None or not 0 < abs(rate) < abs(earlier):
         return PUMP_OFF_EXTENSION
-    (t0, r0), (t1, r1) = rates[-2:]
-    tau = (t1 - t0) / np.log(r0 / r1)
-    wanted = 1.1 * tau * np.log(r1 / DRIFT_TOLERANCE)
+    tau = interval / np.log(abs(earlier) / abs(rate))
+    wanted = 1.1 * tau * np.log(abs(rate) / DRIFT_TOLERANCE)
     return float(np.clip(wanted, *EXTENSION_RANGE))
 
 
@@ -410,7 +433,8 @@ def node_drift(vectors, vdd, periods=DRIFT_PERIODS):
     whole ring periods (between rising edges of ph0) of the stored tail, so
     the ring's own swing cancels and oscillating and quiet nodes compare
     alike.  Returns node -> last mean - first mean (V), the time between the
-    two windows' middles (s) and the ring frequency over the tail (Hz).
+    two windows' middles (s), the ring frequency over the tail (Hz) and
+    node -> swing over the tail (V).
     """
     time = vectors["time"]
     edges = measure.crossings(time, vectors["v(ph0)"], vdd / 2, "rise")
@@ -420,11 +444,12 @@ def node_drift(vectors, vdd, periods=DRIFT_PERIODS):
     first = (edges[0], edges[periods])
     last = (edges[-1 - periods], edges[-1])
     spacing = (last[0] + last[1] - first[0] - first[1]) / 2
-    drift = {}
+    drift, swing = {}, {}
     for node, values in spice.free_node_voltages(vectors, DRIVEN).items():
         values = vectors[f"v({node})"]
         drift[node] = window_mean(time, values, *last) - window_mean(time, values, *first)
-    return drift, spacing, measure.mean_frequency(edges)
+        swing[node] = float(np.ptp(values))
+    return drift, spacing, measure.mean_frequency(edges), swing
 
 
 def restart_state(vectors):
@@ -516,7 +541,8 @@ def figures(data, corner, stop):
     }
 
 
-def settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start):
+def settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start,
+                  max_step=SETTLE_STEP):
     """Pump, filter, PFD, bias and reference buffer on transistors, with the
     oscillator and dividers behavioural.
 
@@ -566,7 +592,7 @@ Rfb fbsrc fb 100
 .ic {initial}
 .options klu
 .save v(xcore.ref) v(fb) v(vctrl) v(xcore.xfilter.vz) v(theta)
-.tran {SETTLE_STEP} {stop:.6e} 0 {SETTLE_STEP} uic
+.tran {max_step} {stop:.6e} 0 {max_step} uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -593,9 +619,18 @@ def history(data, corner, first_edge, feedback="v(xcore.fb)"):
 def settling_run(corner, folder, band, levels, freqs, vctrl, step, start):
     """Phase error at every reference edge of the settling run."""
     stop = FB_START + step + SETTLE_CYCLES * REF_PERIOD
-    deck = settling_deck(corner, folder, "settling", levels, freqs, vctrl, step, stop, start)
-    spice.run(deck, folder, "settling", end_time=stop, timeout=3 * 3600)
-    settled = spice.read_data(folder / "settling.dat")
+    name = "settling"
+    deck = settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start)
+    try:
+        spice.run(deck, folder, name, end_time=stop, timeout=3 * 3600)
+    except spice.SimulationError as error:
+        print(f"* settling run at a {SETTLE_STEP} step failed ({error}); again at {spice.MAX_STEP}",
+              flush=True)
+        name = "settling_again"
+        deck = settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start,
+                             max_step=spice.MAX_STEP)
+        spice.run(deck, folder, name, end_time=stop, timeout=3 * 3600)
+    settled = spice.read_data(folder / f"{name}.dat")
     return history(settled, corner, FB_START + step, feedback="v(fb)")
 
 
@@ -725,7 +760,11 @@ def model_parameters(corner, folder, band):
     folder.mkdir(exist_ok=True)
     # one run at a time, beside the transistor and settling runs
     model_bench.WORKERS = 1
-    blocks = model_bench.measured_blocks(corner, folder, noise=False, bands=(band,))
+    # The comparison runs the model in mode 0 (divide by 16) from the
+    # transistor start in BAND, whose measured row the parameter file keeps,
+    # so the other modes' band searches and curves go unused
+    mode = next(mode for mode, divide in model_bench.MODES.items() if divide == DIVIDE)
+    blocks = model_bench.measured_blocks(corner, folder, noise=False, bands=(band,), modes=(mode,))
     return model_bench.parameter_file(corner, folder, blocks)
 
 
@@ -778,9 +817,11 @@ def main():
     start = bias_point(corner, folder, vctrl)
 
     # The transistor run, the settling run and the model's block measurements
-    # share no state, so they run side by side; the transistor path is the
-    # longest chain, so it goes first and its runs are urgent
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    # share no state.  The transistor path is the longest chain, so it goes
+    # first and its runs are urgent; the settling run and then the model's
+    # blocks, together well under its length, run beside it at the yielding
+    # priority, one at a time, so the bench holds two cores
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         transistor = pool.submit(transistor_run, corner, folder, band, levels, freqs,
                                  vctrl, start, args.cycles)
         settling = pool.submit(settling_run, corner, folder, band, levels, freqs, vctrl,

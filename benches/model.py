@@ -239,9 +239,9 @@ def predicted(mid, band):
     return float(modelfile.period_line(bands, [mid[b] for b in bands], band))
 
 
-def search_bands(corner, folder, presets, extra=()):
-    """Middle-preset frequency of the bands the search needs in every mode,
-    and of the bands in EXTRA."""
+def search_bands(corner, folder, presets, extra=(), modes=tuple(MODES)):
+    """Middle-preset frequency of the bands the search needs in each of
+    MODES, and of the bands in EXTRA."""
     middle = presets[1]
     mid = {}
 
@@ -258,7 +258,8 @@ def search_bands(corner, folder, presets, extra=()):
     pairs = {}
     for _ in range(6):
         wanted = set()
-        for mode, divide in MODES.items():
+        for mode in modes:
+            divide = MODES[mode]
             counts = {b: calibration.count(f, divide, calibration.SEARCH_CYCLES) for b, f in mid.items()}
             # The logic fails a search that ends on band 0 with band 0 still too fast
             if counts.get(0, 0) > calibration.SEARCH_CYCLES:
@@ -468,12 +469,14 @@ def current_for(sweep, crossover):
 # Blocks and parameter file of the real-number model
 # ------------------------------------------------------------------------------
 
-def measured_blocks(corner, folder, noise=True, bands=()):
+def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES)):
     """Blocks measured at the corner for the model, and the trim in each mode.
 
     NOISE adds each pump code's output noise for the budget.  BANDS are
     measured at the three presets beside the kept ones.  The front end is
-    run at the lock vctrl of the first mode that calibrates.
+    run at the lock vctrl of the first mode that calibrates.  MODES are the
+    modes searched and trimmed; the loop bench, which compares one mode,
+    asks for that one alone.
     """
     filter_r = design_filter()
 
@@ -491,11 +494,12 @@ def measured_blocks(corner, folder, noise=True, bands=()):
     note("filter R {:.4g} ohm, C1 {:.4g} F, C2 {:.4g} F".format(*filter_values))
 
     # Band search, gain counts and trim code in each mode
-    mid, pairs = search_bands(corner, folder, presets, bands)
+    mid, pairs = search_bands(corner, folder, presets, bands, modes)
     kept = {}
     counts = {}
     codes, calibrated, failures = {}, {}, {}
-    for mode, divide in MODES.items():
+    for mode in modes:
+        divide = MODES[mode]
         search = {b: calibration.count(f, divide, calibration.SEARCH_CYCLES) for b, f in mid.items()}
         if pairs[mode] is None:
             failures[mode] = f"band 0 counts {search[0]} at the middle preset, over {calibration.SEARCH_CYCLES}"

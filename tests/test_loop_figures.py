@@ -184,16 +184,17 @@ def tail_vectors(ramp_v_per_s, stop=3e-9):
 
 
 def test_node_drift_reads_a_ramp_under_ring_ripple():
-    drift, spacing, frequency = loop.node_drift(tail_vectors(2e3), VDD)
+    drift, spacing, frequency, swing = loop.node_drift(tail_vectors(2e3), VDD)
     # twelve edges in 3 ns, four whole periods at each end: the middles lie 7 periods apart
     assert spacing == pytest.approx(1.75e-9, rel=0.01)
     assert drift["xcore.ibias"] / spacing == pytest.approx(2e3, rel=0.01)
     assert frequency == pytest.approx(4e9, rel=1e-4)
     assert set(drift) == {"ph0", "xcore.xclockgen.xring.r0", "xcore.ibias", "xcore.quiet", "vctrl"}
+    assert swing["xcore.quiet"] == 0 and swing["ph0"] == pytest.approx(VDD, rel=0.01)
 
 
 def test_node_drift_of_a_periodic_node_is_nil():
-    drift, spacing, _ = loop.node_drift(tail_vectors(0.0), VDD)
+    drift, spacing, _, _ = loop.node_drift(tail_vectors(0.0), VDD)
     assert abs(drift["xcore.xclockgen.xring.r0"]) / spacing < 20.0      # uV/ns
     assert abs(drift["xcore.ibias"]) / spacing < 20.0
     assert drift["xcore.quiet"] == pytest.approx(0.0, abs=1e-12)
@@ -285,17 +286,48 @@ def test_slowest_node_leaves_out_the_held_divider_pfd_and_floating_plates():
     drift = {"xcore.xdivider.f2_s3": 1e-3, "xcore.xpfd.s1_dn": 5e-4, "xcore.xretimer.s2": 4e-4,
              "xcore.xclockgen.xring.xstage1.bankn5": 3e-4, "xcore.xfilter.k1a": 2e-4,
              "vctrl": -6e-6, "xcore.vrep": -5e-6, "xcore.xfilter.vz": 1e-7}
-    node, rate = loop.slowest_node(drift, 2e-9)
+    swing = dict.fromkeys(drift, 0.0)
+    node, rate = loop.slowest_node(drift, 2e-9, swing)
     assert node == "vctrl" and rate == pytest.approx(-3e3)
     with pytest.raises(measure.MeasureError):
-        loop.slowest_node({"xcore.xdivider.f2_s3": 1e-3}, 2e-9)
+        loop.slowest_node({"xcore.xdivider.f2_s3": 1e-3}, 2e-9, {"xcore.xdivider.f2_s3": 0.0})
+
+
+def test_slowest_node_counts_the_ring_stages_and_not_the_oscillating_followers():
+    drift = {"xcore.xclockgen.xdts6.dummy": 7e-6, "ph3": 6e-6, "xcore.xclockgen.r4": -2e-6,
+             "vctrl": 1e-6}
+    swing = {"xcore.xclockgen.xdts6.dummy": 0.7, "ph3": 0.7, "xcore.xclockgen.r4": 0.6, "vctrl": 1e-4}
+    assert loop.slowest_node(drift, 2e-9, swing) == ("xcore.xclockgen.r4", pytest.approx(-1e3))
 
 
 def test_extension_is_sized_from_the_decay_between_the_last_two_ends():
-    assert loop.next_extension([(20e-9, 33e3)]) == loop.PUMP_OFF_EXTENSION
+    assert loop.next_extension(None, 33e3, None) == loop.PUMP_OFF_EXTENSION
     # 33 to 14 uV/ns in 5 ns: tau 5.8 ns, 11.3 ns more to 2 uV/ns, with a tenth to spare
-    assert loop.next_extension([(20e-9, 33e3), (25e-9, 14e3)]) == pytest.approx(12.4e-9, rel=0.02)
+    assert loop.next_extension(33e3, 14e3, 5e-9) == pytest.approx(12.4e-9, rel=0.02)
+    assert loop.next_extension(-33e3, -14e3, 5e-9) == pytest.approx(12.4e-9, rel=0.02)
     # a rate that does not fall gets the first length again, and the length is bounded
-    assert loop.next_extension([(20e-9, 10e3), (25e-9, 12e3)]) == loop.PUMP_OFF_EXTENSION
-    assert loop.next_extension([(20e-9, 2.1e3), (25e-9, 2.05e3)]) <= loop.EXTENSION_RANGE[1]
-    assert loop.next_extension([(20e-9, 1e6), (25e-9, 2.1e3)]) == loop.EXTENSION_RANGE[0]
+    assert loop.next_extension(10e3, 12e3, 5e-9) == loop.PUMP_OFF_EXTENSION
+    assert loop.next_extension(0.0, 12e3, 5e-9) == loop.PUMP_OFF_EXTENSION
+    assert loop.next_extension(3e3, 2.9e3, 5e-9) == loop.EXTENSION_RANGE[1]
+    assert loop.next_extension(1e6, 2.1e3, 5e-9) == loop.EXTENSION_RANGE[0]
+
+
+def test_settling_run_falls_back_to_the_one_maximum_step(corner, tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name, end_time=None, timeout=None, urgent=False):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spice.SimulationError("Timestep too small")
+        time = np.arange(0, end_time + 0.5e-12, 1e-12)
+        data = waveforms(fb_delay=3e-12, ppm=0, stop=end_time)
+        columns = ["v(xcore.ref)", "v(xcore.fb)", "v(vctrl)"]
+        table = np.column_stack([time] + [data[c][:time.size] for c in columns])
+        header = "time v(xcore.ref) v(fb) v(vctrl)\n"
+        (folder / f"{name}.dat").write_text(header + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table))
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop, "SETTLE_CYCLES", 20)
+    edges = loop.settling_run(corner, tmp_path, 41, [0.2, 0.5], [4.2e9, 3.8e9], 0.35, 250e-12, {})
+    assert f".tran {loop.SETTLE_STEP} " in decks[0]
+    assert f".tran {spice.MAX_STEP} " in decks[1]
+    assert len(edges) > 10

@@ -67,16 +67,21 @@ DRIFT_TAIL = 3e-9
 # 0.2% drift of doc/failures/loop-frequency-settling.rst gave 260 ppm), about
 # 1 ppm against the 100 ppm row, and the lock point is measured after it.
 DRIFT_TOLERANCE = 2e3
+# Nodes counted in the drift: those that do not oscillate (a swing over the
+# tail under QUIET_SWING, V) and the ring's stage outputs (slowest_node)
+QUIET_SWING = 0.05
+RING_STAGE = re.compile(r"^xcore\.xclockgen\.r\d$")
 # Nodes left out of the drift: the divider, retimer and PFD, held in reset
 # or idle, whose state the release and the first edges start over (the
 # first-edge run reads their timing from the same state); the floating
-# plates of the ring's switched capacitors and the stacked nodes of the
-# filter's open preset decoder, which move by leakage alone over
-# microseconds and reach the ring only through vctrl and the ring nodes,
-# which count
-QUIET_SWING = 0.05
-RING_STAGE = re.compile(r"^xcore\.xclockgen\.r\d$")
-STORAGE = re.compile(r"^xcore\.(xdivider|xretimer|xpfd)\.|\.bank[np]\d+$|^xcore\.xfilter\.k\d[ab]$")
+# plates of the ring's switched capacitors, the stacked nodes of the
+# filter's open preset decoder and of the pump's enable gates (g1 to g4,
+# between two devices held off while the pump is disabled), which move by
+# leakage alone over tens of ns to microseconds (g4 at 0.5 mV/ns at tt
+# after 25 ns) and reach the ring only through vctrl and the ring nodes,
+# which count; the enable gates drive them at the release
+STORAGE = re.compile(r"^xcore\.(xdivider|xretimer|xpfd)\.|\.bank[np]\d+$|^xcore\.xfilter\.k\d[ab]$"
+                     r"|^xcore\.xpump\.g\d$")
 RELEASE = 0.5e-9
 FREQUENCY_RUN = 2.5e-9
 # The first-edge run must put the ring within this of 4.0 GHz (ppm): TODO

@@ -284,6 +284,7 @@ def test_lock_point_corrects_a_divider_offset_a_bounded_number_of_times(monkeypa
 
 def test_slowest_node_leaves_out_the_held_divider_pfd_and_floating_plates():
     drift = {"xcore.xdivider.f2_s3": 1e-3, "xcore.xpfd.s1_dn": 5e-4, "xcore.xretimer.s2": 4e-4,
+             "xcore.xpump.g4": 1e-3, "xcore.xpump.gp5": 1e-6,
              "xcore.xclockgen.xring.xstage1.bankn5": 3e-4, "xcore.xfilter.k1a": 2e-4,
              "vctrl": -6e-6, "xcore.vrep": -5e-6, "xcore.xfilter.vz": 1e-7}
     swing = dict.fromkeys(drift, 0.0)

@@ -40,10 +40,12 @@ SETTLE_RELEASE = 3e-9
 # The settling run's maximum step.  The ring, the blocks that feed the model
 # and the transistor run keep spice.MAX_STEP (1 ps), so that a step error
 # does not show as model error; the settling run has no transistor ring and
-# is not compared with the model edge by edge.  At ss with doubled wires its
-# phase error at every reference edge stayed within 0.09 ps of the 1 ps run
-# (vctrl within 3 uV) at half the CPU.  A run that stops early on the
-# ASAP7 time step is run again at spice.MAX_STEP.
+# is not compared with the model edge by edge.  Against the 1 ps run its
+# phase error at every reference edge moved by at most 0.09 ps at ss with
+# doubled wires and 0.17 ps at tt (vctrl within 3 and 10 uV), a nearly
+# constant offset of the 250 ps step's tail, at about half the CPU
+# (doc/failures/loop-cpu-cut.rst).  A run that stops early on the ASAP7 time
+# step is run again at spice.MAX_STEP.
 SETTLE_STEP = "2p"
 
 # Transistor runs restart from the end state of a pump-off run, which runs
@@ -84,7 +86,11 @@ STORAGE = re.compile(r"^xcore\.(xdivider|xretimer|xpfd)\.|\.bank[np]\d+$|^xcore\
                      r"|^xcore\.xpump\.g\d$")
 RELEASE = 0.5e-9
 FREQUENCY_RUN = 2.5e-9
-# The first-edge run must put the ring within this of 4.0 GHz (ppm): TODO
+# The first-edge run must put the ring within this of 4.0 GHz (ppm).  A run
+# in lock keeps about an eighth of its start's frequency offset as frequency
+# error over the counted cycles (doc/failures/loop-frequency-settling.rst),
+# so 20 ppm costs under 3 ppm against the 100 ppm row; the secant's first
+# move landed within 3 ppm at tt and ss
 LOCK_POINT_TOLERANCE = 20
 LOCK_POINT_CORRECTIONS = 2
 # The divider gives its first edge about 0.8 ns after its release (ss, doubled
@@ -252,8 +258,9 @@ def core_deck(corner, folder, name, band, stop, initial, restart=False, release=
     the nodes held fixes the devices' inner nodes too. RELEASE lets the
     divider out of reset and, with PUMP_ON, enables the pump at RELEASE.
     REF_EDGE is the first reference edge at the source, None for a
-    reference held low. SNAPSHOT stores only the last points and writes
-    every vector of them to NAME.raw.
+    reference held low. SNAPSHOT stores only the last TAIL seconds and
+    writes every vector of them to NAME.raw (binary); other runs keep only
+    the vectors they write (SAVE).  KLU selects the KLU solver.
     """
     vdd = corner.vdd
     bits = []
@@ -277,9 +284,7 @@ def core_deck(corner, folder, name, band, stop, initial, restart=False, release=
     analysis += "" if restart else " uic"
     # A snapshot keeps every vector over its tail; other runs keep only the
     # vectors they write
-    if snapshot or not save:
-        analysis = analysis
-    else:
+    if save and not snapshot:
         analysis = ".save v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) vdd#branch\n" + analysis
     if klu:
         analysis = ".options klu\n" + analysis

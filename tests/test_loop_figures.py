@@ -332,3 +332,14 @@ def test_settling_run_falls_back_to_the_one_maximum_step(corner, tmp_path, monke
     assert f".tran {loop.SETTLE_STEP} " in decks[0]
     assert f".tran {spice.MAX_STEP} " in decks[1]
     assert len(edges) > 10
+
+
+def test_core_deck_keeps_only_the_written_vectors_except_in_a_snapshot(corner, tmp_path):
+    run = loop.core_deck(corner, tmp_path, "loop", 41, 1e-8, {"vctrl": 0.3}, restart=True)
+    assert ".options klu" in run
+    assert ".save v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) vdd#branch" in run
+    assert ".tran 1p 1.000000e-08 0 1p\n" in run
+    snapshot = loop.pump_off_deck(corner, tmp_path, "pump_off", 41, 2e-8, {"vctrl": 0.3}, restart=False)
+    assert ".save" not in snapshot
+    assert f".tran 1p 2.000000e-08 {2e-8 - loop.DRIFT_TAIL:.6e} 1p uic" in snapshot
+    assert "set filetype=binary\nwrite pump_off.raw" in snapshot

@@ -27,9 +27,9 @@ Pump-off from the bias point, old form      10 ns     10.7
 Same, ``.options klu``                      10 ns     10.2
 Restart, divider and pump on, old form      8 ns      10.2
 Same, KLU and ``.save`` of the 5 vectors    8 ns      9.8
-32-cycle run, run 1 (823168b)              129.4 ns  9.7
-32-cycle run, after (5a3bf70)              128.9 ns  9.2
-32-cycle run at tt, after (5a3bf70)        128.8 ns  10.4
+32-cycle run, run 1 (823168b)               129.4 ns  9.7
+32-cycle run, after (5a3bf70)               128.9 ns  9.2
+32-cycle run at tt, after (5a3bf70)         128.8 ns  10.4
 ==========================================  ========  ==========
 
 KLU with the saved vectors alone cut 3% and moved the edges of the 8 ns
@@ -60,7 +60,8 @@ machine. Run 1 is ``make loop CORNER=ss WIRE_SCALE=2`` on commit 823168b
 (the pump-off drift then counted the converters' dummy outputs, whose
 step-placement noise of a few uV kept it running to its bound of four
 extensions, 46.5 ns; the first-edge run was 7 ns and the settling run
-1 ps), the After column the same on 5a3bf70.
+1 ps), the After column the same on 5a3bf70 (e7cf5fd and later change
+only comments, docstrings, tests and this note).
 
 3. Changes
 ----------
@@ -175,7 +176,8 @@ chain_cpu_minutes                --        29.52     --        31.69     27.62
 (a) a converter dummy output, counted in run 1 only. (b) 2 ps maximum step.
 
 The before columns are of commit 85201a1; the design has changed since
-(the lock vctrl moved by 1.4 and 1.8 mV), so the like-for-like check is run
+(the lock vctrl is 1.4 and 1.8 mV higher, far more than the pump-off
+length moves it), so the like-for-like check is run
 1 against after at ss with doubled wires (same design, pump-off 46.5 against
 37.5 ns, settling step 1 against 2 ps, model blocks of three modes against
 mode 0): the lock figures moved by 0.03 ps, 0.2 ppm, 0.2 dB and under
@@ -198,3 +200,6 @@ which. Every lock figure stays well inside its row.
   not tried.
 * The 32-cycle run still repeats the first 0.9 ns of the first-edge run.
 * ff was not run.
+* doc/datasheet.rst (sections 5 and 8) and doc/design_review.rst still
+  describe the 70 ns pump-off run and the old CPU times; they are to be
+  brought up to date from the next whole sign-off run.

@@ -7,7 +7,6 @@ import concurrent.futures
 import json
 import os
 import pathlib
-import resource
 import sys
 
 import numpy as np
@@ -18,10 +17,18 @@ from minocta import measure, ringsim, spice  # noqa: E402
 from minocta.bands import band_shape, coverage, least_overlap  # noqa: E402
 
 TARGET = 4.0e9
-ANCHORS = (ringsim.BANDS - 1, ringsim.BANDS // 2 - 1, 0)
-# Bands in one stepped run, and the margin on the period guesses
+ANCHORS = (63, 42, 21, 0)
+# Bands in one stepped run, and the margins on the period guesses
 CHUNK = 11
-GUESS_MARGIN = 1.1
+GUESS_MARGIN = 1.03
+RETRY_MARGIN = 1.1
+# The runs leave out the phase buffers and their loads, which are 40% of the
+# devices and move no band by more than 0.03%
+BUFFERS = False
+# Hold after a band change that switches in a bank capacitor larger than the
+# half unit, in periods.  Its stored charge kicks the ring, which needs about
+# 1.5 periods to come within 0.02% of its frequency.
+SWITCHED_IN_HOLD = 1.0
 
 
 def workers():
@@ -32,20 +39,94 @@ def workers():
 
 def curve_job(args):
     corner, folder, bands, levels, periods, name = args
-    return ringsim.tuning_curves(corner, folder, bands, levels, periods, name)
+    points, readings = ringsim.stepped_readings(corner, folder, bands, levels, periods, name,
+                                                BUFFERS, band_hold)
+    return judged(points, readings, periods)
 
 
 def start_job(args):
     corner, folder, band, vctrl, mode, frequency = args
-    return (band, vctrl, mode), ringsim.starts(corner, folder, band, vctrl, mode, frequency)
+    ok = ringsim.starts(corner, folder, band, vctrl, mode, frequency, BUFFERS)
+    return (band, vctrl, mode), ok
+
+
+def band_hold(previous, band):
+    """Extra hold after the change from band PREVIOUS to BAND, in periods.
+
+    A band bit that falls switches its capacitor in.
+    """
+    before, after = ringsim.band_bits(previous), ringsim.band_bits(band)
+    if any(old and not new for old, new in zip(before[1:], after[1:])):
+        return SWITCHED_IN_HOLD
+    return ringsim.BAND_HOLD
+
+
+def judged(points, readings, periods):
+    """Curves of the bands whose every reading settled, and new guesses for the others.
+
+    A reading has settled when it starts SETTLE_FRACTION of its own measured
+    period or more after its step, so a period guess that was too short
+    fails the band even when the phase intervals agree.  Returns the
+    curves, the retry guesses as band -> periods, and the errors.
+    """
+    frequencies = {band: [None] * len(guesses) for band, guesses in periods.items()}
+    errors = {}
+    step = 0.0
+    for (band, index, start, end), reading in zip(points, readings):
+        if isinstance(reading, measure.MeasureError):
+            errors.setdefault(band, str(reading))
+        else:
+            frequencies[band][index] = reading
+            if (start - step) * reading < ringsim.SETTLE_FRACTION:
+                errors.setdefault(band, f"band {band}: reading {index} settled for less than "
+                                        f"{ringsim.SETTLE_FRACTION} of its period")
+        step = end
+    curves = {band: freqs for band, freqs in frequencies.items() if band not in errors}
+    retries = {band: [RETRY_MARGIN / f if f else 2 * guess
+                      for f, guess in zip(frequencies[band], periods[band])]
+               for band in errors}
+    return curves, retries, errors
+
+
+def measured(jobs, pool):
+    """Tuning curves of the bands in JOBS, with one retry of each band that failed.
+
+    A band is retried alone, at its measured periods where it has them and
+    twice its guess where it has none.
+    """
+    curves, retries = {}, {}
+    for done, again, _ in pool.map(curve_job, jobs):
+        curves.update(done)
+        retries.update(again)
+    if not retries:
+        return curves
+
+    corner, folder, _, levels, _, _ = jobs[0]
+    print(f"* retried bands: {' '.join(str(band) for band in sorted(retries))}")
+    jobs = [(corner, folder, [band], levels, {band: periods}, f"retry{band:02d}")
+            for band, periods in retries.items()]
+    for done, _, errors in pool.map(curve_job, jobs):
+        if errors:
+            raise measure.MeasureError("; ".join(errors.values()))
+        curves.update(done)
+    return curves
 
 
 def guessed_periods(anchors, band):
-    """Period guesses of BAND at each level, linear in the band code between anchors."""
+    """Period guesses of BAND at each level, from a polynomial in the band code through the anchors.
+
+    The period is convex in the band code, so a straight line between three
+    anchors overestimates it by up to 20%.  A cubic through four anchors
+    stays within 2%.
+    """
     codes = sorted(anchors)
     periods = np.array([[1.0 / f for f in anchors[code]] for code in codes])
-    return [GUESS_MARGIN * float(np.interp(band, codes, periods[:, index]))
-            for index in range(periods.shape[1])]
+    guesses = []
+    for index in range(periods.shape[1]):
+        fit = np.polyfit(codes, periods[:, index], len(codes) - 1)
+        guess = max(float(np.polyval(fit, band)), periods[:, index].min())
+        guesses.append(GUESS_MARGIN * guess)
+    return guesses
 
 
 def measure_curves(corner, folder, levels, pool):
@@ -54,18 +135,17 @@ def measure_curves(corner, folder, levels, pool):
     for band in ANCHORS:
         periods = {band: [1.0 / ringsim.rough_frequency(band, corner)] * len(levels)}
         jobs.append((corner, folder, [band], levels, periods, f"anchor{band:02d}"))
-    curves = {}
-    for result in pool.map(curve_job, jobs):
-        curves.update(result)
+    curves = measured(jobs, pool)
 
+    # Falling codes switch in one capacitor at each change.  The slowest
+    # chunk runs first.
     rest = [band for band in reversed(range(ringsim.BANDS)) if band not in curves]
     jobs = []
     for first in range(0, len(rest), CHUNK):
         bands = rest[first:first + CHUNK]
         periods = {band: guessed_periods(curves, band) for band in bands}
         jobs.append((corner, folder, bands, levels, periods, f"bands{bands[0]:02d}"))
-    for result in pool.map(curve_job, jobs):
-        curves.update(result)
+    curves.update(measured(list(reversed(jobs)), pool))
     return curves
 
 
@@ -95,6 +175,7 @@ def lock_point(curves, levels, corner):
 def main():
     corner = spice.corner_from_env()
     folder = spice.run_dir("ring")
+    record = spice.start_cpu_record(folder)
     levels = ringsim.levels_for(corner)
 
     # Tuning curves of every band
@@ -154,8 +235,7 @@ def main():
             failures += 0 if ok else 1
     print(f"start_failures = {failures}")
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"* ngspice CPU time {(used.ru_utime + used.ru_stime) / 60:.1f} min")
+    spice.print_cpu(record)
     return 0
 
 

@@ -80,21 +80,88 @@ def stepped_source(name, node, steps):
     return f"B{name} {node} 0 v=" + stepped(steps[0][1], steps[1:])
 
 
-def clockgen_load(band_lines, vctrl_line):
-    """Band bits, vctrl and the clock generator with its loads."""
-    loads = "\n".join(f"Cph{k} ph{k} 0 {SERIALIZER_LOAD}" for k in range(PHASES))
-    phases = " ".join(f"ph{k}" for k in range(PHASES))
-    taps = " ".join(f"tap{k}" for k in range(PHASES))
+def clockgen_load(band_lines, vctrl_line, buffers=True):
+    """Band bits, vctrl and the clock generator with its loads.
+
+    Without BUFFERS the clock generator is clockgen_unbuffered, whose
+    outputs are the converter outputs.
+    """
+    outputs = " ".join(output_nodes(buffers))
     bits = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
+    if not buffers:
+        return f"""{vctrl_line}
+{band_lines}
+{unbuffered_subckt()}
+Xclk vctrl {bits} {outputs} vdd 0 clockgen_unbuffered"""
+    loads = "\n".join(f"Cph{k} ph{k} 0 {SERIALIZER_LOAD}" for k in range(PHASES))
+    taps = " ".join(f"tap{k}" for k in range(PHASES))
     return f"""{vctrl_line}
 {band_lines}
-Xclk vctrl {bits} {phases} {taps} vdd 0 clockgen
+Xclk vctrl {bits} {outputs} {taps} vdd 0 clockgen
 {loads}"""
 
 
-def clockgen_body(corner, band, vctrl):
+def output_nodes(buffers=True):
+    """The eight phase nodes a run reads: buffer outputs, or converter outputs."""
+    return [f"{'ph' if buffers else 'd'}{k}" for k in range(PHASES)]
+
+
+# ------------------------------------------------------------------------------
+# Clock generator without its phase buffers
+# ------------------------------------------------------------------------------
+
+def unbuffered_subckt(path=None):
+    """The clockgen subckt from the netlist build, with its phase buffers left out.
+
+    Each port ph k becomes the converter output that fed its buffer, and the
+    tap ports go.  The ring, the converters and every wire capacitor stay.
+    """
+    path = path or spice.SPICE_BUILD / "clockgen.sp"
+    if not path.exists():
+        raise spice.SimulationError(f"no clock generator netlist {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    header, body, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == "clockgen":
+            header, inside = words, True
+        elif inside and words and words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            body.append(line)
+    if header is None or inside:
+        raise spice.SimulationError(f"{path}: no whole clockgen subckt")
+
+    driver = {}
+    kept = []
+    for line in body:
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1].lower() == "phase_buffer":
+            driver[words[2]] = words[1]
+        else:
+            kept.append(line)
+    ports = []
+    for port in header[2:]:
+        if port.startswith("tap"):
+            continue
+        if port.startswith("ph"):
+            if port not in driver:
+                raise spice.SimulationError(f"{path}: no phase buffer drives {port}")
+            port = driver[port]
+        ports.append(port)
+    if len(ports) != len(header) - 2 - 2 * PHASES + PHASES:
+        raise spice.SimulationError(f"{path}: clockgen ports not as expected: {header[2:]}")
+    return "\n".join([".subckt clockgen_unbuffered " + " ".join(ports), *kept, ".ends"])
+
+
+def clockgen_body(corner, band, vctrl, buffers=True):
     """Fixed band and vctrl, and the clock generator with its loads."""
-    return clockgen_load(band_sources(corner, band), f"Vvctrl vctrl 0 {vctrl:g}")
+    return clockgen_load(band_sources(corner, band), f"Vvctrl vctrl 0 {vctrl:g}", buffers)
 
 
 RING_START = {"xclk.r0": 1.0, "xclk.r4": 0.0, "xclk.r2": 1.0, "xclk.r6": 0.0}
@@ -109,12 +176,15 @@ def ring_start(corner):
 # Stepped runs
 # ------------------------------------------------------------------------------
 
-def schedule(bands, levels, periods):
+def schedule(bands, levels, periods, band_hold=None):
     """Time plan of a stepped run.
 
     BANDS are run in order; each band steps through LEVELS, rising for the
     first band and in the other direction for the next, so a band change
     never moves vctrl.  PERIODS maps band -> period guess at each level.
+    A band_hold function, when given, returns the extra hold after the
+    change from one band to the next, in periods; the hold is BAND_HOLD
+    otherwise.
     Returns the points as (band, level index, read start, hold end) and the
     stop time.
     """
@@ -125,15 +195,17 @@ def schedule(bands, levels, periods):
         for step, index in enumerate(order):
             period = periods[band][index]
             hold = LEVEL_HOLD * period
-            if step == 0:
-                hold += (START_HOLD if position == 0 else BAND_HOLD) * period
+            if step == 0 and position == 0:
+                hold += START_HOLD * period
+            elif step == 0:
+                hold += (band_hold(bands[position - 1], band) if band_hold else BAND_HOLD) * period
             start = time + hold - (LEVEL_HOLD - SETTLE_FRACTION) * period
             points.append((band, index, start, time + hold))
             time += hold
     return points, time
 
 
-def stepped_deck(corner, folder, bands, levels, points, stop, name):
+def stepped_deck(corner, folder, bands, levels, points, stop, name, buffers=True):
     vdd = corner.vdd
     vctrl_steps, bit_steps = [], [[] for _ in range(BAND_BITS)]
     begin = 0.0
@@ -144,11 +216,11 @@ def stepped_deck(corner, folder, bands, levels, points, stop, name):
         begin = end
     band_lines = "\n".join(stepped_source(f"band{bit}", f"band{bit}", steps)
                            for bit, steps in enumerate(bit_steps))
-    phases = " ".join(f"v(ph{k})" for k in range(PHASES))
+    phases = " ".join(f"v({node})" for node in output_nodes(buffers))
     return f"""* clock generator, bands {' '.join(str(b) for b in bands)}, stepped vctrl
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
-{clockgen_load(band_lines, stepped_source("vctrl", "vctrl", vctrl_steps))}
+{clockgen_load(band_lines, stepped_source("vctrl", "vctrl", vctrl_steps), buffers)}
 {ring_start(corner)}
 .options klu
 .tran {spice.MAX_STEP} {stop:.4e} 0 {spice.MAX_STEP} uic
@@ -191,19 +263,34 @@ def phase_frequency(time, phases, vdd, start, end):
     return 1.0 / (PHASES * mean)
 
 
-def stepped_run(corner, folder, bands, levels, periods, name):
-    """Frequencies of BANDS at LEVELS from one run, as band -> list in Hz."""
-    points, stop = schedule(bands, levels, periods)
-    deck = stepped_deck(corner, folder, bands, levels, points, stop, name)
+def stepped_readings(corner, folder, bands, levels, periods, name, buffers=True, band_hold=None):
+    """One stepped run of BANDS at LEVELS.
+
+    Returns the schedule's points and the reading at each, a frequency in Hz
+    or the MeasureError that the reading gave.
+    """
+    points, stop = schedule(bands, levels, periods, band_hold)
+    deck = stepped_deck(corner, folder, bands, levels, points, stop, name, buffers)
     spice.run(deck, folder, name, end_time=stop)
     data = spice.read_data(folder / f"{name}.dat")
-    phases = [data[f"v(ph{k})"] for k in range(PHASES)]
-    result = {band: [None] * len(levels) for band in bands}
+    phases = [data[f"v({node})"] for node in output_nodes(buffers)]
+    readings = []
     for band, index, start, end in points:
         try:
-            result[band][index] = phase_frequency(data["time"], phases, corner.vdd, start, end)
+            readings.append(phase_frequency(data["time"], phases, corner.vdd, start, end))
         except measure.MeasureError as error:
-            raise measure.MeasureError(f"{name}, band {band}, vctrl {levels[index]:.3f} V: {error}")
+            readings.append(measure.MeasureError(f"{name}, band {band}, vctrl {levels[index]:.3f} V: {error}"))
+    return points, readings
+
+
+def stepped_run(corner, folder, bands, levels, periods, name, buffers=True):
+    """Frequencies of BANDS at LEVELS from one run, as band -> list in Hz."""
+    points, readings = stepped_readings(corner, folder, bands, levels, periods, name, buffers)
+    result = {band: [None] * len(levels) for band in bands}
+    for (band, index, _, _), reading in zip(points, readings):
+        if isinstance(reading, measure.MeasureError):
+            raise reading
+        result[band][index] = reading
     return result
 
 
@@ -307,7 +394,7 @@ def start_time(frequency):
     return START_SETTLE + START_PERIODS / frequency
 
 
-def start_deck(corner, folder, band, vctrl, mode, stop, name):
+def start_deck(corner, folder, band, vctrl, mode, stop, name, buffers=True):
     vdd = corner.vdd
     analysis = f".tran {spice.MAX_STEP} {stop:.4e} 0 {spice.MAX_STEP} uic"
     if mode in ("common_mode_high_low", "common_mode_low_high"):
@@ -332,7 +419,7 @@ def start_deck(corner, folder, band, vctrl, mode, stop, name):
     return f"""* clock generator start-up, band {band}, {mode}
 {spice.includes(folder, corner)}
 {source}
-{clockgen_body(corner, band, vctrl)}
+{clockgen_body(corner, band, vctrl, buffers)}
 {initial}
 .options klu
 {analysis}
@@ -340,7 +427,7 @@ def start_deck(corner, folder, band, vctrl, mode, stop, name):
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.dat v(ph0) v(xclk.r0) v(xclk.r4) {current}
+wrdata {name}.dat v({output_nodes(buffers)[0]}) v(xclk.r0) v(xclk.r4) {current}
 .endc
 .end
 """
@@ -360,17 +447,18 @@ def started(time, ph0, vdd, stop, frequency):
     return abs(measure.mean_frequency(edges[-3:]) / frequency - 1) <= START_TOLERANCE
 
 
-def starts(corner, folder, band, vctrl, mode, frequency):
+def starts(corner, folder, band, vctrl, mode, frequency, buffers=True):
     """True if the clock generator at BAND and VCTRL starts from MODE.
 
     FREQUENCY is the band's frequency at VCTRL from its tuning curve.
     """
     name = f"start_b{band:02d}_{vctrl * 1000:.0f}mv_{mode}"
     stop = start_time(frequency)
-    spice.run(start_deck(corner, folder, band, vctrl, mode, stop, name), folder, name,
+    spice.run(start_deck(corner, folder, band, vctrl, mode, stop, name, buffers), folder, name,
               end_time=stop)
     data = spice.read_data(folder / f"{name}.dat")
-    return started(data["time"], data["v(ph0)"], corner.vdd, stop, frequency)
+    wave = data[f"v({output_nodes(buffers)[0]})"]
+    return started(data["time"], wave, corner.vdd, stop, frequency)
 
 
 def search_band(corner, folder, target):

@@ -131,6 +131,9 @@ def test_ring_decks(corner, tmp_path):
     points, stop = ringsim.schedule([63, 62], levels, periods)
     check(ringsim.stepped_deck(corner, tmp_path, [63, 62], levels, points, stop, "bands"))
     check(ringsim.start_deck(corner, tmp_path, 0, levels[1], "supply_ramp", 3e-9, "start"))
+    check(ringsim.stepped_deck(corner, tmp_path, [63, 62], levels, points, stop, "bands", buffers=False))
+    check(ringsim.start_deck(corner, tmp_path, 0, levels[1], "common_mode_high_low", 3e-9, "start",
+                             buffers=False))
 
 
 def test_loop_and_pump_bench_decks(corner, tmp_path):

@@ -100,6 +100,19 @@ def test_schedule_never_moves_vctrl_at_a_band_change():
         assert start < end
 
 
+def test_schedule_with_a_hold_for_each_band_change():
+    levels = [0.2, 0.3]
+    periods = {5: [100e-12, 110e-12], 4: [200e-12, 210e-12], 3: [300e-12, 310e-12]}
+    holds = {(5, 4): 2.0, (4, 3): 0.25}
+    points, _ = ringsim.schedule([5, 4, 3], levels, periods, lambda previous, band: holds[previous, band])
+    ends = [end for _, _, _, end in points]
+    assert ends[2] - ends[1] == pytest.approx((2.0 + ringsim.LEVEL_HOLD) * 210e-12)
+    assert ends[4] - ends[3] == pytest.approx((0.25 + ringsim.LEVEL_HOLD) * 300e-12)
+    # the read of each point starts the same time before its end
+    for band, index, start, end in points:
+        assert end - start == pytest.approx((ringsim.LEVEL_HOLD - ringsim.SETTLE_FRACTION) * periods[band][index])
+
+
 def test_stepped_source_values():
     line = ringsim.stepped_source("vctrl", "vctrl", [(0.0, 0.2), (1e-9, 0.35), (2e-9, 0.5)])
     name, plus, minus, expression = line.split(maxsplit=3)
@@ -161,6 +174,33 @@ def test_period_guesses_between_anchors():
     assert middle[1] == pytest.approx(ring.GUESS_MARGIN * (0.25e-9 + 2e-9) / 2)
 
 
+def test_period_guesses_follow_a_convex_band_law():
+    def period(band):
+        return 0.2e-9 + 1e-11 * (63 - band) + 1.5e-13 * (63 - band) ** 2
+
+    anchors = {band: [1 / period(band), 0.5 / period(band)] for band in ring.ANCHORS}
+    for band in (5, 32, 50):
+        guesses = ring.guessed_periods(anchors, band)
+        assert guesses == pytest.approx([ring.GUESS_MARGIN * period(band), ring.GUESS_MARGIN * 2 * period(band)])
+
+
+def test_period_guesses_never_fall_below_the_fastest_anchor():
+    anchors = {63: [5 * GHZ], 42: [1 * GHZ], 21: [5 * GHZ], 0: [1 * GHZ]}
+    for band in range(ringsim.BANDS):
+        assert ring.guessed_periods(anchors, band)[0] >= ring.GUESS_MARGIN * 0.2e-9 * (1 - 1e-12)
+
+
+def test_longer_hold_only_where_a_capacitor_above_the_half_unit_switches_in():
+    assert ring.band_hold(48, 47) == ring.SWITCHED_IN_HOLD
+    assert ring.band_hold(47, 48) == ring.SWITCHED_IN_HOLD
+    assert ring.band_hold(32, 31) == ring.SWITCHED_IN_HOLD
+    assert ring.band_hold(62, 61) == ring.SWITCHED_IN_HOLD
+    assert ring.band_hold(47, 46) == ringsim.BAND_HOLD
+    assert ring.band_hold(46, 47) == ringsim.BAND_HOLD
+    assert ring.band_hold(61, 60) == ringsim.BAND_HOLD
+    assert ring.SWITCHED_IN_HOLD > ringsim.BAND_HOLD
+
+
 def curves_for(steps):
     """Bands 0..63 at the five levels, falling 10% over the window, with STEPS between bands."""
     curves = {}
@@ -180,3 +220,130 @@ def test_preset_figures_find_the_widest_step():
     assert wide[0] < even[0]
     first = ring.preset_figures(curves_for({0: 1.06}), Corner)
     assert first[1] == pytest.approx(wide[1], rel=0.03)
+
+
+# ------------------------------------------------------------------------------
+# Tuning-curve runs without the phase buffers
+# ------------------------------------------------------------------------------
+
+CLOCKGEN = """* clock generator
+.subckt clockgen vctrl band1 band0 ph0 ph1
++ tap0 tap1 vdd vss
+Xring vctrl band1 band0 r0 r1 vdd vss ring
+Xdts0 r0 r1 d0 vdd vss dts
+Xdts1 r1 r0 d1 vdd vss dts
+Xout0 d0 ph0 vdd vss phase_buffer
+Xtap0 d0 tap0 vdd vss phase_buffer
+Xout1 d1 ph1 vdd vss phase_buffer
+Xtap1 d1 tap1 vdd vss phase_buffer
+Cwire_d0 d0 vss {1f*wire_scale}
+.ends
+"""
+
+
+def test_unbuffered_clockgen_keeps_ring_converters_and_wires(tmp_path, monkeypatch):
+    monkeypatch.setattr(ringsim, "PHASES", 2)
+    path = tmp_path / "clockgen.sp"
+    path.write_text(CLOCKGEN)
+    lines = ringsim.unbuffered_subckt(path).splitlines()
+    assert lines[0] == ".subckt clockgen_unbuffered vctrl band1 band0 d0 d1 vdd vss"
+    assert lines[-1] == ".ends"
+    assert not any("phase_buffer" in line for line in lines)
+    assert "Xdts1 r1 r0 d1 vdd vss dts" in lines
+    assert "Cwire_d0 d0 vss {1f*wire_scale}" in lines
+
+
+def test_unbuffered_clockgen_without_a_buffer_or_subckt_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ringsim, "PHASES", 2)
+    path = tmp_path / "clockgen.sp"
+    path.write_text(CLOCKGEN.replace("Xout1 d1 ph1 vdd vss phase_buffer\n", ""))
+    with pytest.raises(ringsim.spice.SimulationError):
+        ringsim.unbuffered_subckt(path)
+    path.write_text(CLOCKGEN.replace(".ends\n", ""))
+    with pytest.raises(ringsim.spice.SimulationError):
+        ringsim.unbuffered_subckt(path)
+    with pytest.raises(ringsim.spice.SimulationError):
+        ringsim.unbuffered_subckt(tmp_path / "missing.sp")
+
+
+def test_unbuffered_output_nodes():
+    assert ringsim.output_nodes() == [f"ph{k}" for k in range(8)]
+    assert ringsim.output_nodes(buffers=False) == [f"d{k}" for k in range(8)]
+
+
+# ------------------------------------------------------------------------------
+# Settled readings and retries of single bands
+# ------------------------------------------------------------------------------
+
+def run_of(bands, frequencies, guesses):
+    """Schedule of BANDS at three levels with GUESSES, read as FREQUENCIES."""
+    periods = {band: list(guesses[band]) for band in bands}
+    points, _ = ringsim.schedule(bands, [0.2, 0.35, 0.5], periods)
+    readings = [frequencies[band][index] for band, index, _, _ in points]
+    return points, readings, periods
+
+
+def test_settled_bands_are_kept():
+    frequencies = {5: [5 * GHZ, 4 * GHZ, 3 * GHZ], 4: [4 * GHZ, 3 * GHZ, 2 * GHZ]}
+    guesses = {band: [1.05 / f for f in frequencies[band]] for band in frequencies}
+    curves, retries, errors = ring.judged(*run_of([5, 4], frequencies, guesses))
+    assert curves == frequencies
+    assert retries == {} and errors == {}
+
+
+def test_a_short_guess_retries_only_its_band_at_the_measured_periods():
+    frequencies = {5: [5 * GHZ, 4 * GHZ, 3 * GHZ], 4: [4 * GHZ, 3 * GHZ, 2 * GHZ]}
+    guesses = {band: [1.05 / f for f in frequencies[band]] for band in frequencies}
+    # level 1 of band 4 runs 30% slower than its guess
+    guesses[4][1] = 0.7 / frequencies[4][1]
+    curves, retries, errors = ring.judged(*run_of([5, 4], frequencies, guesses))
+    assert list(curves) == [5] and list(errors) == [4]
+    assert retries[4] == pytest.approx([ring.RETRY_MARGIN / f for f in frequencies[4]])
+    # the same short guess on the other band, in the other order
+    guesses = {band: [1.05 / f for f in frequencies[band]] for band in frequencies}
+    guesses[5][1] = 0.7 / frequencies[5][1]
+    curves, retries, errors = ring.judged(*run_of([4, 5], frequencies, guesses))
+    assert list(curves) == [4] and list(retries) == [5]
+
+
+def test_a_failed_reading_doubles_its_guess():
+    frequencies = {5: [5 * GHZ, MeasureError("no edges"), 3 * GHZ]}
+    guesses = {5: [0.21e-9, 0.26e-9, 0.35e-9]}
+    curves, retries, errors = ring.judged(*run_of([5], frequencies, guesses))
+    assert curves == {}
+    assert "no edges" in errors[5]
+    assert retries[5] == pytest.approx([ring.RETRY_MARGIN / (5 * GHZ), 2 * 0.26e-9, ring.RETRY_MARGIN / (3 * GHZ)])
+
+
+class SerialPool:
+    def map(self, function, jobs):
+        return [function(job) for job in jobs]
+
+
+def test_a_band_that_fails_its_retry_stops_the_bench(monkeypatch):
+    runs = []
+
+    def fake_job(args):
+        _, _, bands, _, periods, name = args
+        runs.append((name, bands))
+        if name.startswith("retry"):
+            return {}, {bands[0]: periods[bands[0]]}, {bands[0]: f"band {bands[0]}: no edges"}
+        return {7: [1.0]}, {6: [2e-10]}, {6: "band 6: no edges"}
+
+    monkeypatch.setattr(ring, "curve_job", fake_job)
+    job = (Corner, None, [7, 6], [0.2], {7: [1e-10], 6: [1e-10]}, "bands07")
+    with pytest.raises(MeasureError, match="band 6"):
+        ring.measured([job], SerialPool())
+    assert runs == [("bands07", [7, 6]), ("retry06", [6])]
+
+
+def test_a_band_that_passes_its_retry_is_kept(monkeypatch):
+    def fake_job(args):
+        _, _, bands, _, periods, name = args
+        if name.startswith("retry"):
+            return {bands[0]: [2.0]}, {}, {}
+        return {7: [1.0]}, {6: [2e-10]}, {6: "band 6: no edges"}
+
+    monkeypatch.setattr(ring, "curve_job", fake_job)
+    job = (Corner, None, [7, 6], [0.2], {7: [1e-10], 6: [1e-10]}, "bands07")
+    assert ring.measured([job], SerialPool()) == {7: [1.0], 6: [2.0]}

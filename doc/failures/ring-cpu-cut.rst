@@ -152,6 +152,24 @@ gain_ratio_max      1.385         1.361         2.265         2.222
 start_failures      0             0             0             0
 ==================  ============  ============  ============  ============
 
+At tt with the schematic netlists the bench of 6b68b9f took 8.62 CPU
+minutes (chain 4.53) for 205.5 ns. The bench of 433b7db was not run again
+at tt. Its figures in the whole sign-off run of 85201a1 are compared with
+those of 6b68b9f in the following table.
+
+==================  ============  ============
+Figure              tt, 85201a1   tt, 6b68b9f
+==================  ============  ============
+cover_low_ghz       1.47          1.4684
+cover_high_ghz      7.90          7.9064
+band_overlap_pct    86.7          86.63
+preset_overlap_pct  84.1          84.07
+lock_band           41            41
+lock_vctrl          0.370         0.3718
+gain_ratio_max      1.85          1.753
+start_failures      0             0
+==================  ============  ============
+
 The readings of a band move by up to 0.06% at ss with doubled wires and
 0.09% at ff, with no common direction, while the buffers move a frequency
 by less than 0.03%. Three causes were found:

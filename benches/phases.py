@@ -12,7 +12,6 @@ import concurrent.futures
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -29,9 +28,16 @@ from minocta import measure, ringsim, spice  # noqa: E402
 TARGET_HZ       = 4.0e9
 SERIALIZER_LOAD = "10f"
 SETTLE_CYCLES   = 20            # nominal start-up, from one differential state
-SAMPLE_CYCLES   = 7             # each sample, from the settled state
-MEASURE_CYCLES  = 4             # last cycles of a sample that are measured
+READ_CYCLES     = 6             # band search and vctrl steps, from the same state
+READ_LAST       = 2             # last cycles of a reading that give its frequency
+RESTART_CYCLES  = 2.5           # frequency reading from the settled state
+NOMINAL_CYCLES  = 7             # nominal run, from the settled state
+NOMINAL_MEASURE = 4             # last cycles of the nominal run that are measured
+SAMPLE_CYCLES   = 4             # each sample run, from the settled state
+MEASURE_CYCLES  = 2             # last cycles of a sample that are measured
 TUNE_STEPS      = 6             # vctrl steps after the band search
+SAMPLE_STEPS    = 3             # measured runs of one sample at most
+SLOPE_STEP      = 0.01          # vctrl step in V of the nominal slope reading
 TUNE_TOLERANCE  = 0.002         # relative frequency error that ends the tuning
 SEED_BASE       = 1000
 JOBS            = int(os.environ.get("MINOCTA_JOBS", "2"))
@@ -127,6 +133,44 @@ def phase_figures(data, level, start):
     spacings = [spacing_ps(rises[k], rises[(k + 1) % PHASES]) for k in range(PHASES)]
     duties = [duty_pct(rises[k], falls[k]) for k in range(PHASES)]
     return spacings, duties
+
+
+def frequency_after(data, level, start):
+    """Mean frequency of ph0 from its rising edges after START."""
+    time = data["time"]
+    trace = data.get("v(ph0)")
+    if trace is None:
+        raise measure.MeasureError("no trace of ph0")
+    keep = time >= start
+    return measure.mean_frequency(measure.crossings(time[keep], trace[keep], level, "rise"))
+
+
+def tuning_slope(first, second):
+    """Slope in Hz/V between two (vctrl, frequency) readings of one band.
+
+    The ring slows as vctrl rises, so a slope that is not negative fails.
+    """
+    values = np.array([*first, *second], dtype=float)
+    if values.size != 4 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a slope needs two finite (vctrl, frequency) readings")
+    (vctrl, frequency), (other_vctrl, other_frequency) = first, second
+    if vctrl == other_vctrl:
+        raise measure.MeasureError("a slope needs two vctrl levels")
+    slope = (other_frequency - frequency) / (other_vctrl - vctrl)
+    if slope >= 0:
+        raise measure.MeasureError(f"frequency rises with vctrl ({slope / 1e9:.3f} GHz/V)")
+    return slope
+
+
+def retuned_vctrl(vctrl, frequency, slope, window):
+    """vctrl one slope step from FREQUENCY to TARGET_HZ, inside WINDOW."""
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(slope) and slope < 0):
+        raise measure.MeasureError(f"no retuning from {frequency!r} Hz with slope {slope!r} Hz/V")
+    wanted = vctrl + (TARGET_HZ - frequency) / slope
+    low, high = window
+    if not low <= wanted <= high:
+        raise measure.MeasureError(f"4.0 GHz needs vctrl {wanted:.4f} V, outside the window")
+    return wanted
 
 
 # ------------------------------------------------------------------------------
@@ -399,7 +443,7 @@ def settle(bench, band, vctrl):
     period = 1.0 / TARGET_HZ
     stop = SETTLE_CYCLES * period
     name = f"settle_b{band:02d}_{vctrl * 1e4:.0f}"
-    deck = bench.state_deck(name, band, vctrl, stop, keep_from=stop - (MEASURE_CYCLES + 1) * period)
+    deck = bench.state_deck(name, band, vctrl, stop, keep_from=stop - (NOMINAL_MEASURE + 1) * period)
     spice.run(deck, bench.folder, name, end_time=stop)
     state = bench.read_state(name)
     data = spice.read_data(bench.folder / f"{name}.dat")
@@ -407,29 +451,61 @@ def settle(bench, band, vctrl):
     return state, measure.mean_frequency(edges)
 
 
+def reading(bench, band, vctrl):
+    """ph0 frequency of a short start-up at BAND and VCTRL.
+
+    The first two cycles after the start are left out.  A slow band whose
+    run holds too few cycles is run again for twice as long.
+    """
+    guess = min(TARGET_HZ, 1.6 * ringsim.rough_frequency(band, bench.corner))
+    cycles = int(np.ceil(READ_CYCLES * TARGET_HZ / guess))
+    while True:
+        stop = cycles / TARGET_HZ
+        name = f"read_b{band:02d}_{vctrl * 1e4:.0f}_{cycles}"
+        spice.run(bench.deck(name, band, vctrl, stop), bench.folder, name, end_time=stop)
+        data = spice.read_data(bench.folder / f"{name}.dat")
+        edges = measure.crossings(data["time"], data["v(ph0)"], bench.corner.vdd / 2, "rise")
+        if edges.size >= READ_LAST + 3:
+            return measure.mean_frequency(edges[-READ_LAST - 1:])
+        if cycles >= 4 * SETTLE_CYCLES:
+            raise measure.MeasureError(f"{name}: {edges.size} rising edges of ph0")
+        cycles *= 2
+
+
 def tune(bench):
-    """Band and vctrl for TARGET_HZ from settled runs.
+    """Band and vctrl for TARGET_HZ, with the settled state there.
 
     A six-step binary search on the band at the middle preset, then secant
     steps on vctrl inside the control window, moving one band when the window
-    edge is reached.
+    edge is reached.  Every step is a short reading, and the settled run at
+    the chosen band and vctrl must confirm the reading within the tolerance.
     """
     corner = bench.corner
     low, high = ringsim.window(corner)
     middle = ringsim.presets(corner)[1]
+    readings = {}
+
+    def frequency_at(band, vctrl):
+        key = (band, f"{vctrl:.6g}")
+        if key not in readings:
+            readings[key] = reading(bench, band, vctrl)
+        return readings[key]
+
+    # Band at the middle preset
     band, step = ringsim.BANDS // 2, ringsim.BANDS // 4
     for _ in range(ringsim.BAND_BITS):
-        _, frequency = settle(bench, band, middle)
+        frequency = frequency_at(band, middle)
         print(f"* search band {band} vctrl {middle:.4f} V: {frequency / 1e9:.4f} GHz")
         band = min(ringsim.BANDS - 1, band + step) if frequency < TARGET_HZ else max(0, band - step)
         step = max(1, step // 2)
 
+    # vctrl by secant steps
     vctrl, slope, previous = middle, -1.0e9, None
-    for _ in range(TUNE_STEPS):
-        state, frequency = settle(bench, band, vctrl)
+    for index in range(TUNE_STEPS):
+        frequency = frequency_at(band, vctrl)
         print(f"* tune band {band} vctrl {vctrl:.4f} V: {frequency / 1e9:.4f} GHz")
-        if abs(frequency / TARGET_HZ - 1) < TUNE_TOLERANCE:
-            return band, vctrl, state, frequency
+        if abs(frequency / TARGET_HZ - 1) < TUNE_TOLERANCE or index == TUNE_STEPS - 1:
+            break
         if previous and previous[0] == band and vctrl != previous[1]:
             slope = min(-1e8, (frequency - previous[2]) / (vctrl - previous[1]))
         previous = (band, vctrl, frequency)
@@ -440,35 +516,97 @@ def tune(bench):
             band, vctrl = max(0, band - 1), middle
         else:
             vctrl = min(high, max(low, wanted))
-    return band, vctrl, state, frequency
+
+    # Settled start of the samples
+    state, settled = settle(bench, band, vctrl)
+    print(f"* settled band {band} vctrl {vctrl:.4f} V: {settled / 1e9:.4f} GHz")
+    if abs(frequency / TARGET_HZ - 1) < TUNE_TOLERANCE <= abs(settled / TARGET_HZ - 1):
+        raise measure.MeasureError(f"settled run at {settled / 1e9:.4f} GHz, its reading "
+                                   f"{frequency / 1e9:.4f} GHz")
+    return band, vctrl, state, settled
 
 
-def sample_figures(bench, band, vctrl, state, name, seed=None, shifts=None):
-    """Spacings and duties of one run from the settled state."""
+def restart_reading(bench, band, vctrl, state, name, seed=None):
+    """ph0 frequency of a short run from the settled state.
+
+    The ring holds its period within a few fs from the first cycle after a
+    restart, even with a new vctrl, so half a cycle is left out.
+    """
     period = 1.0 / TARGET_HZ
-    stop = SAMPLE_CYCLES * period
+    stop = RESTART_CYCLES * period
+    deck = bench.deck(name, band, vctrl, stop, start=state, seed=seed)
+    spice.run(deck, bench.folder, name, end_time=stop)
+    data = spice.read_data(bench.folder / f"{name}.dat")
+    return frequency_after(data, bench.corner.vdd / 2, 0.5 * period)
+
+
+def nominal_slope(bench, band, vctrl, state, frequency):
+    """Tuning slope in Hz/V at the settled point, from one reading SLOPE_STEP away."""
+    low, high = ringsim.window(bench.corner)
+    other = vctrl + SLOPE_STEP if vctrl + SLOPE_STEP <= high else vctrl - SLOPE_STEP
+    if other < low:
+        raise measure.MeasureError("control window too narrow for a slope reading")
+    other_frequency = restart_reading(bench, band, other, state, "slope")
+    return tuning_slope((vctrl, frequency), (other, other_frequency))
+
+
+def sample_run(bench, band, vctrl, state, name, seed=None, shifts=None,
+               cycles=SAMPLE_CYCLES, measured=MEASURE_CYCLES):
+    """Spacings, duties and ph0 frequency of one run from the settled state."""
+    period = 1.0 / TARGET_HZ
+    stop = cycles * period
     deck = bench.deck(name, band, vctrl, stop, start=state, seed=seed, shifts=shifts)
     spice.run(deck, bench.folder, name, end_time=stop)
     data = spice.read_data(bench.folder / f"{name}.dat")
-    start = stop - (MEASURE_CYCLES + 0.5) * period
-    return phase_figures(data, bench.corner.vdd / 2, start)
+    start = stop - (measured + 0.5) * period
+    level = bench.corner.vdd / 2
+    spacings, duties = phase_figures(data, level, start)
+    return spacings, duties, frequency_after(data, level, start)
+
+
+def sample_figures(bench, band, vctrl, state, name, seed=None, shifts=None):
+    """Spacings and duties of one run from the settled state, as long as the
+    nominal run, so that they compare with the nominal figures."""
+    spacings, duties, _ = sample_run(bench, band, vctrl, state, name, seed=seed, shifts=shifts,
+                                     cycles=NOMINAL_CYCLES, measured=NOMINAL_MEASURE)
+    return spacings, duties
+
+
+def retuned_sample(bench, band, vctrl, state, slope, seed):
+    """One mismatch sample at TARGET_HZ within the tolerance.
+
+    A short reading at the nominal vctrl gives the first step by the nominal
+    slope.  Each measured run must itself lie within the tolerance, and one
+    that does not takes a further step.  Returns the spacings, duties, vctrl,
+    frequency and the number of runs.
+    """
+    window = ringsim.window(bench.corner)
+    frequency = restart_reading(bench, band, vctrl, state, f"sample{seed}_read", seed=seed)
+    for step in range(SAMPLE_STEPS):
+        if abs(frequency / TARGET_HZ - 1) >= TUNE_TOLERANCE:
+            vctrl = retuned_vctrl(vctrl, frequency, slope, window)
+        name = f"sample{seed}" if step == 0 else f"sample{seed}_{step}"
+        spacings, duties, frequency = sample_run(bench, band, vctrl, state, name, seed=seed)
+        if abs(frequency / TARGET_HZ - 1) < TUNE_TOLERANCE:
+            return spacings, duties, vctrl, frequency, step + 2
+    raise measure.MeasureError(f"sample {seed} still at {frequency / 1e9:.4f} GHz after "
+                               f"{SAMPLE_STEPS} measured runs")
 
 
 def sample_job(args):
-    bench, band, vctrl, state, seed = args
-    spacings, duties = sample_figures(bench, band, vctrl, state, f"sample{seed}", seed=seed)
-    return seed, spacings, duties
+    bench, band, vctrl, state, slope, seed = args
+    return (seed, *retuned_sample(bench, band, vctrl, state, slope, seed))
 
 
 def nominal_figures(bench, band, vctrl, state):
     """Converter and buffer power and the slowest 20-80 edge, no mismatch."""
     period = 1.0 / TARGET_HZ
-    stop = SAMPLE_CYCLES * period
+    stop = NOMINAL_CYCLES * period
     spice.run(bench.deck("nominal", band, vctrl, stop, start=state), bench.folder, "nominal",
               end_time=stop)
     data = spice.read_data(bench.folder / "nominal.dat")
     stop = data["time"][-1]
-    start = stop - MEASURE_CYCLES * period
+    start = stop - NOMINAL_MEASURE * period
     vdd = bench.corner.vdd
     power = measure.average_power(data["time"], data["i(Vconv)"], vdd, start, stop)
     ring_power = measure.average_power(data["time"], data["i(Vdd)"], vdd, start, stop)
@@ -479,19 +617,22 @@ def nominal_figures(bench, band, vctrl, state):
             for edge in ("rise", "fall"):
                 edges.append(transition_ps(data["time"][keep], data[trace][keep],
                                            0.2 * vdd, 0.8 * vdd, edge))
-    spacings, duties = phase_figures(data, vdd / 2, stop - (MEASURE_CYCLES + 0.5) * period)
+    spacings, duties = phase_figures(data, vdd / 2, stop - (NOMINAL_MEASURE + 0.5) * period)
     return power, ring_power, max(edges), spacings, duties
 
 
 def main():
     corner = spice.corner_from_env()
     folder = spice.run_dir("phases")
+    record = spice.start_cpu_record(folder)
     bench = Bench(corner, folder)
 
     # Band and vctrl for 4.0 GHz
     band, vctrl, state, frequency = tune(bench)
     if abs(frequency / TARGET_HZ - 1) > 0.01:
         raise measure.MeasureError(f"ring tuned to {frequency / 1e9:.4f} GHz, not 4.0 GHz")
+    slope = nominal_slope(bench, band, vctrl, state, frequency)
+    print(f"* tuning slope {slope / 1e9:.3f} GHz/V")
 
     power, ring_power, edge, spacings, duties = nominal_figures(bench, band, vctrl, state)
     print(f"* nominal spacing ps: {' '.join(f'{s:.2f}' for s in spacings)}")
@@ -500,19 +641,19 @@ def main():
     print(f"converter_power_mw = {power * 1e3:.4f}")
     print(f"buffer_edge_ps = {edge:.2f}")
 
-    # Mismatch samples
+    # Mismatch samples, each retuned
     count = int(float(corner["mismatch_seeds"]))
-    jobs = [(bench, band, vctrl, state, SEED_BASE + index) for index in range(count)]
+    jobs = [(bench, band, vctrl, state, slope, SEED_BASE + index) for index in range(count)]
     with concurrent.futures.ProcessPoolExecutor(JOBS) as pool:
-        for seed, spacings, duties in pool.map(sample_job, jobs):
-            print(f"* sample {seed}")
-            for k, value in enumerate(spacings):
+        for seed, spacings, duties, sample_vctrl, sample_hz, runs in pool.map(sample_job, jobs):
+            print(f"* sample {seed} vctrl {sample_vctrl:.4f} V: {sample_hz / 1e9:.4f} GHz, "
+                  f"{runs} runs")
+            for value in spacings:
                 print(f"spacing_ps = {value:.3f}")
-            for k, value in enumerate(duties):
+            for value in duties:
                 print(f"duty_pct = {value:.3f}")
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"* ngspice cpu {usage.ru_utime + usage.ru_stime:.1f} s")
+    spice.print_cpu(record)
     return 0
 
 

@@ -169,3 +169,150 @@ def test_shifts_reach_only_the_named_device_with_its_path():
     assert text.count("delvtrand=0.007500") == 1
     second = next(d for d in definitions if d.startswith(".subckt leaf_v_xsecond"))
     assert "N1 y a vdd vdd pmos_rvt nfin=4 l=20n delvtrand=0.007500" in second
+
+
+# ------------------------------------------------------------------------------
+# Frequency readings and retuning
+# ------------------------------------------------------------------------------
+
+class FakeCorner:
+    vdd = 0.7
+
+
+class FakeBench:
+    corner = FakeCorner()
+
+
+def ring(band, vctrl):
+    """Stand-in tuning curves: 0.1 GHz a band, falling 3 GHz/V with vctrl."""
+    return 4.03e9 + 0.1e9 * (band - 40) - 3.0e9 * (vctrl - 0.35)
+
+
+def test_frequency_after_known_answer_and_start():
+    # One 400 ps cycle, then 250 ps cycles
+    rises = np.concatenate([[0.0], 400e-12 + np.arange(7) * PERIOD])
+    corners_t, corners_v = [], []
+    for rise, next_rise in zip(rises[:-1], rises[1:]):
+        fall = rise + 0.5 * (next_rise - rise)
+        corners_t += [rise, rise + 10e-12, fall, fall + 10e-12]
+        corners_v += [0.0, 0.7, 0.7, 0.0]
+    time = np.arange(0, rises[-1], 0.5e-12)
+    data = {"time": time, "v(ph0)": np.interp(time, corners_t, corners_v)}
+    assert phases.frequency_after(data, 0.35, 300e-12) == pytest.approx(4.0e9, rel=1e-4)
+    assert phases.frequency_after(data, 0.35, 0.0) == pytest.approx(6 / 1.65e-9, rel=1e-4)
+
+
+def test_frequency_after_fails_on_missing_trace_or_edges():
+    time = np.arange(0, 4 * PERIOD, 0.5e-12)
+    with pytest.raises(MeasureError):
+        phases.frequency_after({"time": time, "v(ph1)": clock(time, 0, 0.5)}, 0.35, 0.0)
+    with pytest.raises(MeasureError):
+        phases.frequency_after({"time": time, "v(ph0)": clock(time, 0, 0.5)}, 0.35, 3.5 * PERIOD)
+
+
+def test_tuning_slope_known_answer_either_order():
+    first, second = (0.35, ring(40, 0.35)), (0.36, ring(40, 0.36))
+    assert phases.tuning_slope(first, second) == pytest.approx(-3.0e9)
+    assert phases.tuning_slope(second, first) == pytest.approx(-3.0e9)
+
+
+def test_tuning_slope_fails_on_rising_flat_or_garbled():
+    with pytest.raises(MeasureError):
+        phases.tuning_slope((0.35, 4.0e9), (0.36, 4.1e9))
+    with pytest.raises(MeasureError):
+        phases.tuning_slope((0.35, 4.0e9), (0.35, 3.9e9))
+    with pytest.raises(MeasureError):
+        phases.tuning_slope((0.35, np.nan), (0.36, 3.9e9))
+
+
+def test_retuned_vctrl_moves_the_right_way():
+    window = (0.2, 0.5)
+    # A fast sample needs more vctrl, a slow one less
+    assert phases.retuned_vctrl(0.35, 4.06e9, -3.0e9, window) == pytest.approx(0.37)
+    assert phases.retuned_vctrl(0.35, 3.94e9, -3.0e9, window) == pytest.approx(0.33)
+    with pytest.raises(MeasureError):
+        phases.retuned_vctrl(0.35, 4.6e9, -3.0e9, window)
+    with pytest.raises(MeasureError):
+        phases.retuned_vctrl(0.35, 4.06e9, 3.0e9, window)
+    with pytest.raises(MeasureError):
+        phases.retuned_vctrl(0.35, np.nan, -3.0e9, window)
+
+
+def fake_samples(monkeypatch, offset_hz, gain=1.0):
+    runs = []
+
+    def frequency(vctrl):
+        return offset_hz + 4.0e9 - gain * 3.0e9 * (vctrl - 0.35)
+
+    def restart_reading(bench, band, vctrl, state, name, seed=None):
+        runs.append((name, vctrl))
+        return frequency(vctrl)
+
+    def sample_run(bench, band, vctrl, state, name, seed=None, shifts=None):
+        runs.append((name, vctrl))
+        return [31.25] * 8, [50.0] * 8, frequency(vctrl)
+
+    monkeypatch.setattr(phases, "restart_reading", restart_reading)
+    monkeypatch.setattr(phases, "sample_run", sample_run)
+    return runs
+
+
+def test_retuned_sample_in_tolerance_keeps_its_vctrl(monkeypatch):
+    runs = fake_samples(monkeypatch, 4.0e6)
+    result = phases.retuned_sample(FakeBench(), 40, 0.35, {}, -3.0e9, 1000)
+    assert result[2:] == (0.35, pytest.approx(4.004e9), 2)
+    assert runs == [("sample1000_read", 0.35), ("sample1000", 0.35)]
+
+
+def test_retuned_sample_measures_at_the_corrected_vctrl(monkeypatch):
+    runs = fake_samples(monkeypatch, -60e6)
+    _, _, vctrl, frequency, count = phases.retuned_sample(FakeBench(), 40, 0.35, {}, -3.0e9, 1000)
+    assert count == 2 and vctrl == pytest.approx(0.33)
+    assert frequency == pytest.approx(4.0e9)
+    assert runs == [("sample1000_read", 0.35), ("sample1000", pytest.approx(0.33))]
+
+
+def test_retuned_sample_takes_a_second_step_when_the_first_falls_short(monkeypatch):
+    # A true slope 1.5 times the nominal one leaves half the error after one step
+    runs = fake_samples(monkeypatch, 60e6, gain=1.5)
+    _, _, vctrl, frequency, count = phases.retuned_sample(FakeBench(), 40, 0.35, {}, -3.0e9, 1000)
+    assert count == 4 and frequency == pytest.approx(4.0e9, rel=phases.TUNE_TOLERANCE)
+    assert [name for name, _ in runs] == ["sample1000_read", "sample1000", "sample1000_1",
+                                          "sample1000_2"]
+
+
+def test_retuned_sample_fails_when_it_cannot_converge(monkeypatch):
+    # A true slope three times the nominal one overshoots further each step
+    fake_samples(monkeypatch, 40e6, gain=3.0)
+    with pytest.raises(MeasureError):
+        phases.retuned_sample(FakeBench(), 40, 0.35, {}, -3.0e9, 1000)
+
+
+def fake_tuning(monkeypatch, settled_error=0.0):
+    reads = []
+
+    def reading(bench, band, vctrl):
+        reads.append((band, round(vctrl, 6)))
+        return ring(band, vctrl)
+
+    def settle(bench, band, vctrl):
+        return {"node": 0.0}, ring(band, vctrl) * (1 + settled_error)
+
+    monkeypatch.setattr(phases, "reading", reading)
+    monkeypatch.setattr(phases, "settle", settle)
+    return reads
+
+
+def test_tune_lands_on_the_band_and_reads_each_point_once(monkeypatch):
+    reads = fake_tuning(monkeypatch)
+    band, vctrl, state, frequency = phases.tune(FakeBench())
+    assert band == 40 and vctrl == pytest.approx(0.36)
+    assert frequency == pytest.approx(4.0e9, rel=phases.TUNE_TOLERANCE)
+    assert len(reads) == len(set(reads)) == 8
+    assert [b for b, _ in reads[:6]] == [32, 48, 40, 36, 38, 39]
+
+
+def test_tune_fails_when_the_settled_run_disagrees(monkeypatch):
+    fake_tuning(monkeypatch, settled_error=0.005)
+    with pytest.raises(MeasureError):
+        phases.tune(FakeBench())

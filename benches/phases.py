@@ -5,7 +5,8 @@
 """The clock generator (ring, eight dts, sixteen phase buffers, every output
 into 10 fF) runs at the band and vctrl that the calibration search finds for
 4.0 GHz.  One nominal transient settles it, and every mismatch sample starts
-from that state with its own threshold shifts.
+from that state with its own threshold shifts, at the vctrl that brings that
+sample back to 4.0 GHz.
 """
 
 import concurrent.futures

@@ -460,7 +460,7 @@ def reading(bench, band, vctrl):
     """
     guess = min(TARGET_HZ, 1.6 * ringsim.rough_frequency(band, bench.corner))
     cycles = int(np.ceil(READ_CYCLES * TARGET_HZ / guess))
-    while True:
+    while cycles <= 4 * SETTLE_CYCLES:
         stop = cycles / TARGET_HZ
         name = f"read_b{band:02d}_{vctrl * 1e4:.0f}_{cycles}"
         spice.run(bench.deck(name, band, vctrl, stop), bench.folder, name, end_time=stop)
@@ -468,9 +468,9 @@ def reading(bench, band, vctrl):
         edges = measure.crossings(data["time"], data["v(ph0)"], bench.corner.vdd / 2, "rise")
         if edges.size >= READ_LAST + 3:
             return measure.mean_frequency(edges[-READ_LAST - 1:])
-        if cycles >= 4 * SETTLE_CYCLES:
-            raise measure.MeasureError(f"{name}: {edges.size} rising edges of ph0")
         cycles *= 2
+    raise measure.MeasureError(f"band {band} at {vctrl:.4f} V: too few rising edges of ph0 in "
+                               f"{cycles // 2} cycles of 4.0 GHz")
 
 
 def tune(bench):

@@ -288,6 +288,61 @@ def test_retuned_sample_fails_when_it_cannot_converge(monkeypatch):
         phases.retuned_sample(FakeBench(), 40, 0.35, {}, -3.0e9, 1000)
 
 
+def fake_readings(monkeypatch, frequency_hz):
+    """Start-up runs whose ph0 settles at FREQUENCY_HZ after two slow cycles."""
+    stops = []
+
+    class Corner:
+        vdd = 0.7
+        process = "tt"
+        wire_scale = 1.0
+
+    class Bench:
+        corner = Corner()
+        folder = pathlib.Path("unused")
+
+        def deck(self, name, band, vctrl, stop, **options):
+            stops.append(stop)
+            return ""
+
+    def data(path):
+        time = np.arange(0, stops[-1], 0.5e-12)
+        if frequency_hz == 0:
+            return {"time": time, "v(ph0)": np.zeros_like(time)}
+        period = 1 / frequency_hz
+        rises = np.concatenate([[5e-12, 5e-12 + 1.3 * period],
+                                5e-12 + 2.4 * period + np.arange(200) * period])
+        edges_t, edges_v = [], []
+        for rise, next_rise in zip(rises[:-1], rises[1:]):
+            fall = 0.5 * (rise + next_rise)
+            edges_t += [rise, rise + 10e-12, fall, fall + 10e-12]
+            edges_v += [0.0, 0.7, 0.7, 0.0]
+        return {"time": time, "v(ph0)": np.interp(time, edges_t, edges_v)}
+
+    monkeypatch.setattr(phases.spice, "run", lambda *args, **options: "")
+    monkeypatch.setattr(phases.spice, "read_data", data)
+    return Bench(), stops
+
+
+def test_reading_known_answer_without_the_start(monkeypatch):
+    bench, stops = fake_readings(monkeypatch, 4.1e9)
+    assert phases.reading(bench, 40, 0.35) == pytest.approx(4.1e9, rel=1e-4)
+    assert len(stops) == 1
+
+
+def test_reading_runs_a_slow_band_longer(monkeypatch):
+    bench, stops = fake_readings(monkeypatch, 2.0e9)
+    assert phases.reading(bench, 40, 0.35) == pytest.approx(2.0e9, rel=1e-4)
+    assert len(stops) == 2 and stops[1] == pytest.approx(2 * stops[0])
+
+
+def test_reading_fails_on_a_stopped_ring(monkeypatch):
+    bench, stops = fake_readings(monkeypatch, 0)
+    with pytest.raises(MeasureError):
+        phases.reading(bench, 40, 0.35)
+    assert stops[-1] <= 4 * phases.SETTLE_CYCLES / phases.TARGET_HZ
+
+
 def fake_tuning(monkeypatch, settled_error=0.0):
     reads = []
 

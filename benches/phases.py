@@ -34,8 +34,8 @@ READ_LAST       = 2             # last cycles of a reading that give its frequen
 RESTART_CYCLES  = 2.5           # frequency reading from the settled state
 NOMINAL_CYCLES  = 7             # nominal run, from the settled state
 NOMINAL_MEASURE = 4             # last cycles of the nominal run that are measured
-SAMPLE_CYCLES   = 4             # each sample run, from the settled state
-MEASURE_CYCLES  = 2             # last cycles of a sample that are measured
+SAMPLE_CYCLES   = 3.5           # each sample run, from the settled state
+MEASURE_CYCLES  = 1.5           # last cycles of a sample that are measured
 TUNE_STEPS      = 6             # vctrl steps after the band search
 SAMPLE_STEPS    = 3             # measured runs of one sample at most
 SLOPE_STEP      = 0.01          # vctrl step in V of the nominal slope reading
@@ -458,7 +458,7 @@ def reading(bench, band, vctrl):
     The first two cycles after the start are left out.  A slow band whose
     run holds too few cycles is run again for twice as long.
     """
-    guess = min(TARGET_HZ, 1.6 * ringsim.rough_frequency(band, bench.corner))
+    guess = min(TARGET_HZ, 1.8 * ringsim.rough_frequency(band, bench.corner))
     cycles = int(np.ceil(READ_CYCLES * TARGET_HZ / guess))
     while cycles <= 4 * SETTLE_CYCLES:
         stop = cycles / TARGET_HZ

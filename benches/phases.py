@@ -455,8 +455,8 @@ def settle(bench, band, vctrl):
 def reading(bench, band, vctrl):
     """ph0 frequency of a short start-up at BAND and VCTRL.
 
-    The first two cycles after the start are left out.  A slow band whose
-    run holds too few cycles is run again for twice as long.
+    At least the first two rising edges after the start are left out.  A
+    slow band whose run holds too few edges is run again for twice as long.
     """
     guess = min(TARGET_HZ, 1.8 * ringsim.rough_frequency(band, bench.corner))
     cycles = int(np.ceil(READ_CYCLES * TARGET_HZ / guess))
@@ -530,8 +530,9 @@ def tune(bench):
 def restart_reading(bench, band, vctrl, state, name, seed=None):
     """ph0 frequency of a short run from the settled state.
 
-    The ring holds its period within a few fs from the first cycle after a
-    restart, even with a new vctrl, so half a cycle is left out.
+    The ring holds its period within 0.02% from the first cycle after a
+    restart, even with a new vctrl, so only half a cycle is left out.  The
+    measured run checks its own frequency in any case.
     """
     period = 1.0 / TARGET_HZ
     stop = RESTART_CYCLES * period

@@ -53,7 +53,11 @@ SETTLE_STEP = "2p"
 # PUMP_OFF_EXTENSIONS restarts from its end state, the first of
 # PUMP_OFF_EXTENSION and the later ones sized from the decay between the
 # last two ends, within EXTENSION_RANGE
-PUMP_OFF_FIRST = 20e-9
+PUMP_OFF_FIRST = 8e-9
+# The ring starts with vctrl held at its port for RING_START, so the charge
+# that its tuning gates draw while the oscillation builds up does not knock
+# vctrl off its level and leave it to relax through the filter
+RING_START = 3e-9
 PUMP_OFF_EXTENSION = 5e-9
 PUMP_OFF_EXTENSIONS = 4
 EXTENSION_RANGE = (2e-9, 20e-9)
@@ -250,7 +254,7 @@ def reference_source(vdd, first_edge):
 
 def core_deck(corner, folder, name, band, stop, initial, restart=False, release=True,
               pump_on=True, ref_edge=None, snapshot=False, tail=SNAPSHOT_TAIL, klu=KLU,
-              save=SAVE):
+              save=SAVE, hold=None):
     """Deck of the whole core on transistors.
 
     INITIAL holds node voltages for .ic. A first run starts from them with
@@ -260,7 +264,8 @@ def core_deck(corner, folder, name, band, stop, initial, restart=False, release=
     REF_EDGE is the first reference edge at the source, None for a
     reference held low. SNAPSHOT stores only the last TAIL seconds and
     writes every vector of them to NAME.raw (binary); other runs keep only
-    the vectors they write (SAVE).  KLU selects the KLU solver.
+    the vectors they write (SAVE).  KLU selects the KLU solver.  HOLD, if
+    given, holds vctrl at that level from the core's port.
     """
     vdd = corner.vdd
     bits = []
@@ -305,6 +310,7 @@ Vdiv_sel0 div_sel0 0 0
 Xcore ref_in band5 band4 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 cp_en
 + preset psel1 psel0 div_rst div_sel1 div_sel0 {phases} vctrl vdd 0 core
 {loads}
+{"" if hold is None else f"Vhold vctrl 0 {hold:.6f}"}
 .ic {initial}
 {analysis}
 .control
@@ -328,7 +334,8 @@ def settled_state(corner, folder, band, vctrl, start):
 
     The divider is held in reset and the reference low, as the sequencer
     leaves them before the release, so every bias and the ring settle at
-    the held vctrl.  The run lasts PUMP_OFF_FIRST; while a node outside
+    the held vctrl.  The ring first starts for RING_START with vctrl held,
+    then the pump-off run lasts PUMP_OFF_FIRST; while a node outside
     STORAGE still drifts faster than DRIFT_TOLERANCE over the stored tail,
     it goes on from its end state (next_extension).  The inner nodes of the
     devices are left out; a restart solves them from the rest.
@@ -340,10 +347,27 @@ def settled_state(corner, folder, band, vctrl, start):
     initial = {f"xcore.xclockgen.xring.{node}": value for node, value in ring_start.items()}
     initial.update({"vctrl": vctrl, "xcore.xfilter.vz": vctrl})
     initial.update(start)
-    length, stop, before = 0.0, PUMP_OFF_FIRST, None
+    # An operating point with the given nodes held starts every inner node
+    # settled. It does not converge at every corner (ff), and a start from
+    # uic then leaves the pump's mirror gates to settle in the pump-off run.
+    for name, restart in (("ring_start", True), ("ring_start_uic", False)):
+        deck = core_deck(corner, folder, name, band, RING_START, initial, restart=restart,
+                         release=False, pump_on=False, snapshot=True, hold=vctrl)
+        try:
+            spice.run(deck, folder, name, end_time=RING_START, urgent=True)
+            break
+        except spice.SimulationError as error:
+            if not restart:
+                raise
+            print(f"* ring start from an operating point failed ({error}); started from uic",
+                  flush=True)
+    vectors = read_raw(folder / f"{name}.raw")
+    initial = restart_state({key: values[-1] for key, values in vectors.items()})
+    initial["xcore.xfilter.vz"] = vctrl
+    length, stop, before = RING_START, PUMP_OFF_FIRST, None
     for extension in range(PUMP_OFF_EXTENSIONS + 1):
         name = "pump_off" if extension == 0 else f"pump_off{extension}"
-        deck = pump_off_deck(corner, folder, name, band, stop, initial, restart=extension > 0)
+        deck = pump_off_deck(corner, folder, name, band, stop, initial, restart=True)
         spice.run(deck, folder, name, end_time=stop, timeout=3 * 3600, urgent=True)
         vectors = read_raw(folder / f"{name}.raw")
         length += stop

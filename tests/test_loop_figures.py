@@ -343,3 +343,29 @@ def test_core_deck_keeps_only_the_written_vectors_except_in_a_snapshot(corner, t
     assert ".save" not in snapshot
     assert f".tran 1p 2.000000e-08 {2e-8 - loop.DRIFT_TAIL:.6e} 1p uic" in snapshot
     assert "set filetype=binary\nwrite pump_off.raw" in snapshot
+
+
+def test_core_deck_holds_vctrl_only_when_asked(corner, tmp_path):
+    held = loop.core_deck(corner, tmp_path, "ring_start", 41, 3e-9, {"vctrl": 0.3}, restart=True,
+                          release=False, pump_on=False, snapshot=True, hold=0.3715)
+    assert "\nVhold vctrl 0 0.371500\n" in held
+    free = loop.core_deck(corner, tmp_path, "pump_off", 41, 3e-9, {"vctrl": 0.3}, restart=True,
+                          release=False, pump_on=False, snapshot=True)
+    assert "Vhold" not in free
+
+
+def test_ring_start_falls_back_to_uic_when_the_operating_point_fails(corner, tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name, end_time=None, timeout=3600, urgent=False):
+        decks.append((name, deck))
+        if name == "ring_start":
+            raise spice.SimulationError("no operating point")
+        raise RuntimeError("stop after the start")
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    with pytest.raises(RuntimeError):
+        loop.settled_state(corner, tmp_path, 41, 0.37, {})
+    assert [name for name, _ in decks] == ["ring_start", "ring_start_uic"]
+    assert " uic" not in decks[0][1].split(".tran", 1)[1].splitlines()[0]
+    assert decks[1][1].split(".tran", 1)[1].splitlines()[0].endswith(" uic")

@@ -21,7 +21,7 @@ the device evaluation at every step, about 10 CPU seconds per simulated ns
 at ss with doubled wires on the shared 8-core machine (load 5 to 8):
 
 ==========================================  ========  ==========
-Run at ss, wires x2 (build/exp, this work)  Length    CPU s/ns
+Run at ss, wires x2 (separate decks)        Length    CPU s/ns
 ==========================================  ========  ==========
 Pump-off from the bias point, old form      10 ns     10.7
 Same, ``.options klu``                      10 ns     10.2
@@ -114,7 +114,7 @@ only comments, docstrings, tests and this note).
   doubled wires the 2 ps settling run reached its end and its phase error
   stayed within 0.09 ps of the 1 ps run at every one of its 80 reference
   edges (vctrl within 3 uV), at about half the CPU (342 against 638 s).
-  At tt the 1 ps settling run (build/exp/settle_tt1, 588 CPU s against
+  At tt the 1 ps settling run (588 CPU s against
   320 s at 2 ps) gave settling_phase_error_ps = 1.84, as in the sign-off
   run of 85201a1, against 1.97 at 2 ps: the history moved by a nearly
   constant 0.13 to 0.17 ps from cycle 16 on (vctrl within 10 uV), and the

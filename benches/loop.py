@@ -47,6 +47,8 @@ SETTLE_RELEASE = 3e-9
 # (doc/failures/loop-cpu-cut.rst).  A run that stops early on the ASAP7 time
 # step is run again at spice.MAX_STEP.
 SETTLE_STEP = "2p"
+# Niceness of the runs beside the transistor path
+SIDE_NICENESS = 19
 
 # Transistor runs restart from the end state of a pump-off run, which runs
 # until its slowest node settles (settled_state): a first run, then at most
@@ -853,8 +855,10 @@ def main():
     # The transistor run, the settling run and the model's block measurements
     # share no state.  The transistor path is the longest chain, so it goes
     # first and its runs are urgent; the settling run and then the model's
-    # blocks, together well under its length, run beside it at the yielding
-    # priority, one at a time, so the bench holds two cores
+    # blocks, together well under its length, run beside it one at a time.
+    # They yield even to the other benches' runs, because the loop bench with
+    # doubled wires is dispatched only when most of those have finished.
+    spice.YIELDING = SIDE_NICENESS
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         transistor = pool.submit(transistor_run, corner, folder, band, levels, freqs,
                                  vctrl, start, args.cycles)

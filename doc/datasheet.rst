@@ -82,7 +82,8 @@ bias            7        Pump current across a replica of two filter
 The vctrl part of the ring load is a slvt PMOS pull-up together with a long
 NMOS current steal. No single device keeps strong inversion with 0.2 V of gate
 drive at the top of the control window, but the two gains peak at opposite
-ends. A band's gain varies by at most 1.43:1 at ss, 1.85:1 at tt and 2.29:1 at ff over the window (ring bench,
+ends. A band's gain varies by at most 1.37:1 at ss, 1.75:1 at tt and
+2.22:1 at ff over the window (ring bench in the sign-off run of section 5,
 schematic), against the 2:1 of the oscillator plan
 (doc/failures/ring-gain-ratio-ff.rst). The band capacitors are switched by
 PMOS devices, so a higher band code is a faster band. The ring has no tail
@@ -125,53 +126,62 @@ so that Icp Kvco / N holds the value that TRIM gives (reset value 190, code
 5. Results
 ----------
 
-The following tables give the figures of the last whole sign-off run
-(``signoff run signoff/minocta.toml``), except where a row names another run.
-The loop bench uses the two-run form at every corner, because the whole loop
-on transistors takes over 30 CPU minutes a corner (doc/failures/
+Every figure in this section comes from one whole sign-off run: ``.ci/run``
+on a clean clone of commit b60e30d, with an empty HOME on 8 cores, which
+ended SIGNOFF OPEN with every row met but the three flow rows and every
+planted fault caught. Figures from a make target outside CI name that
+target. The loop bench uses the two-run form at every corner, because the
+whole loop on transistors takes over 30 CPU minutes a corner (doc/failures/
 loop-cpu-time.rst). Its settling run has the ring and dividers behavioural,
-fitted to the corner's transistor tuning curve. Its transistor run starts in
-lock with a 20 ps phase step and runs 32 reference cycles, and its last 16
-cycles give the lock, frequency, spur and power figures. That run restarts
-from the end state of a 70 ns pump-off run of the whole core, in which the
-divider is held in reset and the reference low, so that the bias, the filter
-and the ring have settled. Two short frequency runs from that state find the
-lock point, and vctrl and C1 are moved there together before the release.
-The two runs share no state and run side by side. A third thread measures
-the blocks for the real-number model at the same corner, and the model then
-runs from the transistor run's own start with the same phase step, so that
-the two responses are compared edge by edge (model_agreement).
+fitted to the corner's transistor tuning curve, and runs at a 2 ps maximum
+step (doc/failures/loop-cpu-cut.rst). Its transistor run starts in lock with
+a 20 ps phase step and runs 32 reference cycles, and its last 16 cycles give
+the lock, frequency, spur and power figures.
+
+The transistor run restarts from the end state of a pump-off run of the
+whole core, in which the divider is held in reset and the reference low.
+The ring first starts for 3 ns with vctrl held at the core's port, and the
+pump-off run then goes on with vctrl free until no node outside the held
+divider, PFD and switched-off stacks drifts faster than 2 uV/ns, averaged
+over whole ring periods. The ring's frequency is read from the tail of that
+run, one frequency run and the first-edge run find the lock point, and
+vctrl and C1 are moved there together before the release. The settling run
+and the model's block measurements run beside the transistor run, and the
+model then runs from the transistor run's own start with the same phase
+step, so that the two responses are compared edge by edge
+(model_agreement).
 
 5.1 Closed loop
 ^^^^^^^^^^^^^^^
 
-The closed-loop figures are given in the following table. All are from the
-whole sign-off run of commit 85201a1 on the schematic netlists, the ss wire
-scale 2 column from doubled wires. In that run the lock phase error at tt and
-ss was paired with the wrong feedback edge at the end of the run
-(doc/failures/loop-last-edge.rst). The tt and ss phase and frequency figures
-below were read again from the same run's stored waveforms with the mended
-measurement; the ff and ss wire scale 2 figures are those the run printed.
+The closed-loop figures of the loop bench are given in the following table
+(schematic, the last column doubled wires).
 
 ============================  ========  ========  ========  ==============  =======
 Figure                        tt        ss        ff        ss, wires x2    Limit
 ============================  ========  ========  ========  ==============  =======
 Band for 4.0 GHz              41        55        19        57
-Settling run, phase error ps  1.84      6.44      2.77      8.23
-Lock vctrl, transistors V     0.3676    0.3263    0.3652    0.3212
-Transistor run, phase err ps  1.97      1.52      2.76      1.86            25
-Frequency error ppm           24.8      18.2      39.7      14.3            100
-Reference spur dBc            -71.5     -74.4     -67.7     -75.6           -32
-Power mW                      2.95      1.93      4.82      1.97            12 (tt)
-Model error, % of the step    2.52      4.20      13.07     14.50           20
+Pump-off run ns               25.6      16.0      27.8      11.0
+Slowest drift at end uV/ns    1.31      1.27      0.52      0.80
+Settling run, phase error ps  1.97      6.71      3.15      8.33
+Lock vctrl, transistors V     0.3690    0.3284    0.3658    0.3229
+Transistor run, phase err ps  1.93      1.56      2.75      1.91            25
+Frequency error ppm           22.2      16.9      39.5      13.6            100
+Reference spur dBc            -71.6     -74.3     -67.7     -76.0           -32
+Power mW                      2.97      1.94      4.84      1.98            12 (tt)
+Model error, % of the step    3.85      3.67      17.11     15.70           20
 ============================  ========  ========  ========  ==============  =======
 
-The settled pump-off state put the ring within 0.18% of 4.0 GHz at the vctrl
-of the tuning curve, and after the move it ran within 10 ppm of 4.0 GHz with
-the divider running. The lock transient at tt (vctrl and phase error at each
-reference edge of both runs, with the model's phase error from the same
-start) is in doc/plots/lock_transient.png. The converter output in that run
-had 9 fins (section 5.3), which moves the output duty but not the loop.
+At tt and ff the ring start's operating point did not converge, so the
+bench started the ring from uic and the pump-off run was longer; at ss it
+started from the operating point. After the move the ring ran within 6 ppm
+of 4.0 GHz with the divider running at every corner. The model error at ff
+and at ss with doubled wires comes mostly from the model's ring table,
+whose gain at lock is the chord between two presets rather than the local
+slope, listed in signoff/pending (review_model_gain). The lock transient at
+tt (vctrl and phase error at each reference edge of both runs, with the
+model's phase error from the same start) is in doc/plots/lock_transient.png,
+drawn from this run by scripts/plot_lock.py.
 
 ``make loop-pullin`` ran the whole loop on transistors at tt for 100
 reference cycles on the design of 85201a1, from the middle preset (0.350 V,
@@ -181,71 +191,74 @@ within 25 ps from 172 ns (43 cycles) after the step, and the last 16 cycles
 gave 2.41 ps, 11.6 ppm, a spur of -79.6 dBc and 2.95 mW. The run took 111.8
 CPU minutes on a machine shared with a whole sign-off run, and
 doc/plots/lock_pullin.png gives its vctrl and phase error at each reference
-edge.
+edge. It has not been run since.
 
 5.2 Oscillator bands
 ^^^^^^^^^^^^^^^^^^^^
 
-The ring bench runs every band at the two window ends and the three presets,
-with the converters and buffers as loads. Its figures are given in the
-following table (sign-off run of 85201a1, schematic, wire scale 1 and 2).
-The tuning curves at tt, ss and ff are in doc/plots/tuning_curves.png.
+The ring bench runs every band at the two window ends and the three presets
+in stepped runs, with the eight converters as the ring's load and the phase
+buffers left out (doc/failures/ring-cpu-cut.rst), and starts the slowest and
+fastest bands from both common-mode states and a supply ramp. Its figures
+are given in the following table (schematic, wire scale 1 and 2). The
+tuning curves at tt, ss and ff are in doc/plots/tuning_curves.png, drawn from
+this run by scripts/plot_tuning.py.
 
 =============  =========  ==========  ===========  ==========  ========  ==========  ========
 Corner         Cover low  Cover high  Least        Overlap at  4.0 GHz   vctrl (V)   Largest
                (GHz)      (GHz)       overlap (%)  presets     band                  gain
                                                    (%)                               ratio
 =============  =========  ==========  ===========  ==========  ========  ==========  ========
-tt             1.47       7.90        86.7         84.1        41        0.370       1.85
-tt, wires x2   1.44       7.48        86.8         84.3        42        0.349       1.79
-ss             0.78       5.21        83.8         82.0        55        0.327       1.43
-ss, wires x2   0.76       4.92        84.1         82.3        57        0.322       1.39
-ff             2.65       11.99       88.3         85.3        19        0.365       2.29
-ff, wires x2   2.59       11.41       88.4         85.3        21        0.384       2.18
+tt             1.47       7.91        86.6         84.1        41        0.372       1.75
+tt, wires x2   1.44       7.49        86.8         84.2        42        0.350       1.75
+ss             0.78       5.21        83.8         82.0        55        0.329       1.37
+ss, wires x2   0.76       4.93        84.1         82.3        57        0.324       1.36
+ff             2.65       12.01       88.2         85.1        19        0.366       2.22
+ff, wires x2   2.59       11.42       88.4         85.2        21        0.385       2.19
 =============  =========  ==========  ===========  ==========  ========  ==========  ========
 
 The limits are a cover low of at most 3.0 GHz, a cover high of at least
 4.0 GHz, an overlap of at least 10% and no start failure, and every corner
 and wire scale had no start failure. At every corner 4.0 GHz lands in the
 middle half of the control window. The largest step between adjacent bands
-at the middle preset is 15.7 to 19.4% of the narrower band's span. The gain
+at the middle preset is 15.8 to 19.4% of the narrower band's span. The gain
 ratio at ff misses the 2:1 of the oscillator plan (section 3).
 
 5.3 Divider, phases and pump
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The following table gives the block benches' figures (schematic). The
-divider figures come from the sign-off run of 85201a1. The phases figures
-come from the phases bench at every corner and wire scale after the
-converter output was set to 14 fins (doc/failures/phases-mismatch-fins.rst),
-and the pump figures from the pfdcp bench at tt, ss and ff on the same
-netlists.
+The following table gives the block benches' figures (schematic, and
+doubled wires where named).
 
 ===================================  ==================  ===================  =============
 Figure                               Value               Run                  Limit
 ===================================  ==================  ===================  =============
 Divider headroom                     at least 12.5%      divider, tt ss ff    at least 5%
 Divider wrong-ratio starts           0                   divider, tt ss ff    0
-Fastest band, fast window end        7.90, 5.21, 11.99   divider, tt ss ff
+Fastest band, fast window end        7.90, 5.21, 12.01   divider, tt ss ff
                                      GHz
 Retimer setup, tap7                  49.9 to 65.9%       divider, tt ss ff    at least 25%
                                      period
-Phase spacing, 30 samples            29.12 to 33.76 ps   phases, tt ss ff     28.25 to 34.25
-Phase spacing, doubled wires         29.02 to 33.68 ps   phases, tt ss ff     28.25 to 34.25
+Phase spacing, 30 samples            29.14 to 33.44 ps   phases, tt ss ff     28.25 to 34.25
+Phase spacing, doubled wires         28.93 to 33.44 ps   phases, tt ss ff     28.25 to 34.25
 Duty cycle, 30 samples               48.90 to 51.18%     phases, tt ss ff     48 to 52%
-Duty cycle, doubled wires            48.66 to 50.94%     phases, tt ss ff     48 to 52%
-Static phase error, 30 samples       10.11 to 14.67 ps   pfdcp, tt ss ff      at most 25
+Duty cycle, doubled wires            48.66 to 50.95%     phases, tt ss ff     48 to 52%
+Static phase error, 30 samples       10.06 to 14.82 ps   pfdcp, tt ss ff      at most 25
 Code-32 pump current sigma           3.6 to 5.1%         pfdcp, tt ss ff
 ===================================  ==================  ===================  =============
 
 The divider sweep stops at 12.5% above the fastest band, so its figure is a
-lower bound. Static phase error is the worst sample: 11.75 ps at tt,
-14.67 ps at ss and 10.11 ps at ff, with a sample sigma of 3.7 to 5.8 ps; the
-nominal devices give at most 3.14 ps. With cp_en low the pump leaks at most
-0.54 nA (ss). The code-32 current spreads 3.6 to 5.1% (one sigma over the
-samples) against the 3% of the plan (doc/failures/pump-current-spread.rst).
-Each pfdcp deck starts from a supply ramp held by .ic
-(doc/failures/pfdcp-operating-point.rst).
+lower bound. Every phases sample is retuned to 4.0 GHz within 0.2% before
+it is measured, which the bench did not do before, so the spacing figures
+moved by up to 0.57 ps (doc/failures/phases-cpu-cut.rst). Static phase
+error is the worst sample: 11.72 ps at tt, 14.82 ps at ss and 10.06 ps at
+ff. With cp_en low the pump leaks at most 0.55 nA (ss). The code-32 current
+spreads 3.6 to 5.1% (one sigma over the samples) against the 3% of the plan
+(doc/failures/pump-current-spread.rst). Each pfdcp deck settles from a short
+supply ramp held by .ic, and every mismatch sample starts from the nominal
+devices' settled state (doc/failures/pfdcp-cpu-cut.rst). In the code-32
+current run of mismatch seed 11 the follower oscillates, which
+signoff/pending lists.
 
 5.4 Control logic and model
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -256,8 +269,7 @@ Icarus with the RTL as it is. The model bench (doc/model_bench.rst) measures
 the blocks at its corner, applies the logic's search and trim, takes every
 trim factor at its worst, and runs the noise budget and the model with the
 logic in modes 0, 1 and 2. The following table gives their figures, each the
-worst over the corners and modes it names, from one model-bench run at each
-corner on commit 2cb64b6 (``signoff sim``).
+worst over the corners and modes it names.
 
 ===================================  =========================  ===============================  ============
 Figure                               Value                      Run                              Limit
@@ -281,45 +293,56 @@ Corner  Band    Count        Pump code  Icp uA   Nominal crossover  Jitter
 ======  ======  ===========  =========  =======  =================  ===========
 tt      41      96           32         19.97    8.26               2.63
 ss      56      93           33         16.10    8.12               2.93
-ff      20      93           33         27.22    8.18               1.98
+ff      20      93           33         27.22    8.16               1.98
 ======  ======  ===========  =========  =======  =================  ===========
 
 The pump current at code 32 follows vdd and the filter resistor's spread,
 because the bias holds Icp times filter_r, so the loop gain holds. Every
-mode calibrates at every corner, with count differences of 91 to 102. The
+mode calibrates at every corner, with count differences of 92 to 102. The
 two gain windows take 4.2 us of each lock time and the loop settles in about
 0.3 us after the release. The logic bench's lock times come from
 tests/cases/model_tt.params, a parameter file of the first ring that the
 logic bench keeps as its fixed test input; the model bench's come from each
-corner's own measurements.
+corner's own measurements. The model's filter leaves out the ring's tuning
+gates on vctrl and the feedback path's delay, and the preset does not
+settle before the gain counts, so the phase margin at ss rests on a model
+that signoff/pending lists as incomplete (review_vctrl_load,
+review_preset_settle).
 
 5.5 Planted faults
 ^^^^^^^^^^^^^^^^^^
 
 Each planted fault is a patch in tests/faults that the sign-off applies to a
 copy of the project, and the row named in the following table must fail on
-that copy. The figures come from the fault runs of the sign-off run of
-85201a1, at tt.
+that copy. The figures come from the fault runs of the same sign-off run.
 
 ==============================  ====================================  ================  ==========================
 Patch                           Slip                                  Row               Figure with the patch
 ==============================  ====================================  ================  ==========================
 logic_window_short.patch        Lock window 63 reference cycles       logic_bench       35 of 44 cases fail
 divider_select_swapped.patch    Second select latch wired to sel0     divider_start     11 wrong starts and
-                                                                                        ratio changes
-bias_pump_mirror_half.patch     Bias output mirror to the pump at     loop_bandwidth    lowest crossover 3.79 MHz,
-                                32 fins in place of 64                                  Icp 10.2 uA at code 32
+                                                                                        ratio changes at every
+                                                                                        corner
+bias_pump_mirror_half.patch     Bias output mirror to the pump at     loop_bandwidth    lowest crossover 3.79,
+                                32 fins in place of 64                                  3.63 and 4.06 MHz at tt,
+                                                                                        ss and ff; Icp 10.2 uA at
+                                                                                        code 32 (tt)
 ==============================  ====================================  ================  ==========================
+
+With the bias fault at ff the model with the logic declares no lock in any
+mode, so that copy has no lock-time figures. The cause has not been
+investigated.
 
 6. Jitter budget
 ----------------
 
 The model bench gives the jitter after trim at every corner and mode, with
 the crossover that the trim sets. The following table gives its sources in
-the worst mode of each corner, from one run of the bench at each corner on
-commit 2cb64b6 (model estimate from device noise of the schematic netlists,
-wire scale 1). The worst case is ss in mode 0, at 2.93 ps, and doc/plots/
-phase_noise_by_source.png gives its phase noise by source.
+the worst mode of each corner (model estimate from device noise of the
+schematic netlists, wire scale 1). The worst case is ss in mode 0, at
+2.93 ps, and doc/plots/phase_noise_by_source.png gives its phase noise by
+source, drawn from this run's model bench at ss by
+scripts/plot_worst_jitter.py.
 
 ================================  ==========  ==========  ==========
 Source (ps rms)                   tt, mode 2  ss, mode 0  ff, mode 2
@@ -349,9 +372,9 @@ corner and mode, but above the budget's 2.2 ps. The ring would need about
 --------
 
 The following table gives the power of each block at tt, 4.0 GHz, from the
-phases bench (ring, converters and buffers, with the converter output at 14
-fins) and the divider bench, schematic, wire scale 1. The whole loop's power
-is the power row of section 5.1, 2.95 mW at tt and 4.82 mW at ff.
+phases bench (ring, converters and buffers) and the divider bench,
+schematic, wire scale 1. The whole loop's power is the power row of section
+5.1, 2.97 mW at tt and 4.84 mW at ff.
 
 ============================================  ==========  ===========
 Block                                         Power (mW)  Share (mW)
@@ -363,47 +386,92 @@ refbuf, pfd, charge pump, follower, bias      not run     0.5
 ============================================  ==========  ===========
 
 The ring is 4.5% over its 2.0 mW share of the architecture's budget, and
-the converters, buffers and divider are under theirs. The pump side was not measured on its
-own after the bias and pump repair. The whole loop at tt, 2.95 mW, is under
-the 12 mW limit and the 8 mW stretch, and the ring's jitter share (section 6)
-could take more of that margin.
+the converters, buffers and divider are under theirs. The pump side was not
+measured on its own after the bias and pump repair. The whole loop at tt,
+2.97 mW, is under the 12 mW limit and the 8 mW stretch, and the ring's
+jitter share (section 6) could take more of that margin.
 
 8. CPU time
 -----------
 
-The following table gives the wall time of each bench in the last whole
-sign-off run (``.ci/run`` on a clean clone of 85201a1), on 8 cores shared by
-every bench and corner, with a load of 10 to 17 for most of the run, and the
-ngspice CPU time that each bench prints. The maximum step is 1 ps, which the
-ASAP7 models need (doc/failures/tool-asap7-timestep.rst). The spec check
-took 130 minutes, and the whole run with the three planted faults 138
-minutes. A make-loop-pullin run shared the machine throughout. The pfdcp
-bench ran one ngspice process at a time then and timed out; run alone with
-two at a time it took about 15 minutes a corner.
+The whole sign-off run of section 5 (``.ci/run`` on a clean clone of
+b60e30d, 8 cores, empty HOME) took 56.5 minutes and 349.8 CPU minutes, as
+CI printed at its end, against the budget of 60 minutes and 400 CPU minutes
+and the aim of 300. The spec check took 48.7 minutes and the three planted
+faults 7.7 minutes after it. The specification's aim of 30 minutes for CI is
+not met, which signoff/pending lists.
 
-=========================  ================  ==================  ===========================
-Bench and corner           Wall (min)        CPU (min)           Note
-=========================  ================  ==================  ===========================
-ring, tt / ss / ff         34 / 50 / 23      29.3 / 45.4 / 20.5  three runs at a time
-ring, wires x2             25 / 29 / 15      25.7 / 39.5 / 18.6
-phases, tt / ss / ff       22 / 20 / 23      13.3 / 12.6 / 13.6  30 samples, two at a time
-phases, wires x2           11 / 12 / 9       10.6 / 11.0 / 10.9
-divider, tt / ss / ff      6 / 8 / 4         5.5 / 6.8 / 3.8
-pfdcp, tt / ss / ff        60 each           not printed         timed out at 27 of 31 runs
-model, tt / ss / ff        8 each            7.0 / 7.4 / 7.5
-loop, tt / ss / ff         118 / 113 / 119                       settling, transistor and
-                                                                 model runs side by side
-loop, ss wires x2          70                                    started 60 min into the run
-logic                      under 1           0.4
-=========================  ================  ==================  ===========================
+signoff runs eight bench runs at a time in the order of the rows, so the
+loop bench at ss with doubled wires is dispatched only when twelve of the
+runs at wire scale 1 have finished (21.2 minutes into the spec check), and
+its transistor path is the critical path of the whole run. Every bench
+therefore runs its ngspice runs at niceness 10, except the loop bench's
+transistor path, which runs at normal priority, and the loop bench's
+settling run and model blocks, which run at niceness 19 beside it. The
+maximum step is 1 ps, which the ASAP7 models need
+(doc/failures/tool-asap7-timestep.rst), except in the loop's settling run
+(2 ps). Each cut is described in its own note: doc/failures/loop-cpu-cut.rst,
+ring-cpu-cut.rst, phases-cpu-cut.rst and pfdcp-cpu-cut.rst.
 
-The loop bench's transistor path is the longest: the band search, the 70 ns
-pump-off run, the two frequency runs and the first-edge run, then the
-32-cycle transistor run, about 70 CPU minutes at tt when it last ran alone
-(on the first ring). The
-whole transistor loop of the plan (80 cycles on transistors) would take over
-an hour more a corner, which is why the two-run form is used. The run misses
-the 75-minute bound and the 30-minute aim, which signoff/pending lists.
+The following table gives, for every bench run of that sign-off run, the
+CPU minutes of its ngspice and Icarus runs (the figure cpu_minutes that the
+bench prints), its longest chain (chain_cpu_minutes, the largest CPU sum
+over runs that ran one after another), its wall time from its first run to
+its last, and when its first run started, in minutes from the start of the
+spec check. CPU times are inflated by the two threads of each core, which
+the loaded machine shares: the loop bench's 32-cycle run took 22.3 CPU
+minutes at ss with doubled wires when run alone and 27 to 28 minutes at the
+other corners in this run.
+
+==============================  ======  =======  ======  =======
+Bench and corner                CPU     Longest  Wall    Started
+                                (min)   chain    (min)   (min)
+==============================  ======  =======  ======  =======
+loop, tt                        42.05   35.93    39.1    0.0
+loop, ss                        38.92   32.77    39.2    0.0
+loop, ff                        43.24   37.09    39.1    0.0
+loop, ss, wires x2              34.53   27.46    27.5    21.2
+ring, tt                        10.06   5.31     9.9     0.0
+ring, ss                        16.71   8.84     17.1    0.0
+ring, ff                        6.52    3.47     6.5     0.0
+ring, tt, wires x2              10.88   5.72     10.7    21.4
+ring, ss, wires x2              17.49   9.33     14.7    22.4
+ring, ff, wires x2              7.30    3.95     7.6     24.3
+phases, tt                      5.71    3.72     6.9     0.0
+phases, ss                      5.61    3.79     6.8     0.0
+phases, ff                      6.79    4.55     8.6     6.5
+phases, tt, wires x2            5.66    3.69     6.5     26.7
+phases, ss, wires x2            5.69    3.75     4.5     31.9
+phases, ff, wires x2            6.36    4.31     5.0     32.1
+divider, tt                     4.13    2.19     4.1     6.8
+divider, ss                     5.47    2.98     5.7     6.9
+divider, ff                     3.18    1.64     3.2     9.9
+pfdcp, tt                       8.42    4.38     8.4     10.9
+pfdcp, ss                       8.42    4.28     8.2     12.5
+pfdcp, ff                       8.68    4.43     8.3     13.1
+model, tt                       5.62    3.92     7.1     15.2
+model, ss                       5.64    3.95     7.0     17.2
+model, ff                       5.98    4.11     7.2     19.3
+logic                           0.40    0.40     under 1
+fault, logic bench              0.94    0.94     under 1
+fault, divider tt / ss / ff     11.51   2.77     2.9     48.7
+fault, model tt / ss / ff       16.67   3.90     3.9     48.7
+Total                           348.6
+==============================  ======  =======  ======  =======
+
+The loop bench's transistor path (band search, bias point, ring start,
+pump-off runs, lock point, first edge and the 32-cycle run) took 34.5,
+31.3 and 35.8 CPU minutes at tt, ss and ff and 27.5 at ss with doubled
+wires, under the 45 minutes of the plan. Its 32-cycle run alone took 22.3
+to 27.8 of them, and the settling run and the model's blocks 7.1 to 7.7 CPU
+minutes beside it. At wire scale 1 the longest chain includes the settling
+run, which waited at niceness 19 until the load fell. The ring bench at ss
+(16.7 and 17.5 CPU minutes) is over the 8 minutes of the plan, because its
+320 readings alone need about 250 ns of simulated time at the 1 ps step
+(doc/failures/ring-cpu-cut.rst). No rewritten bench is a single deck, because
+each passes values from one run to the next (band and vctrl searches, the
+lock point, the retune of each sample), so the benches stay Python command
+benches.
 
 9. Bring-up
 -----------

@@ -87,9 +87,9 @@ The eleven faults of the first review are listed in the following table.
      - major
      - Benches measure only what they need. The loop with doubled wires runs
        at ss alone. CPU time is recorded.
-     - CPU time per bench in the datasheet. A whole run still takes about
-       two hours on 8 cores (the spec check of the last whole run took 130 minutes), against 75 minutes; listed in
-       signoff/pending.
+     - CPU time per bench in the datasheet (section 8). A whole clean-clone
+       run of b60e30d took 56.5 minutes and 349.8 CPU minutes on 8 cores
+       (finding 20).
    * - 7
      - Ten transistor cycles cannot give the lock rows after a 250 ps step.
      - major
@@ -198,7 +198,8 @@ following table.
      - model bench (row jitter: 2.93 ps worst, ss mode 0, with the ring at
        2.5 ps) and noise budget at tt (ring 2.45 ps against its 1.8 ps
        share); phases bench at every corner and wire scale (rows
-       phase_spacing and duty_cycle: 29.02 to 33.76 ps and 48.66 to 51.18% over 30 samples at every corner and wire scale, met).
+       phase_spacing and duty_cycle: 28.93 to 33.44 ps and 48.66 to 51.18%
+       over 30 samples at every corner and wire scale, met).
    * - 13
      - vload is a resistive tap with 1 pF that the ring follows at
        16.8 GHz/V. Its noise gives 3.0 ps at tt, and its slow settling was
@@ -208,7 +209,7 @@ following table.
      - The vload net, its ladder and its port are gone from ring_cell, ring,
        clockgen, bias and core; tests/test_deck_ports.py checks every bench
        deck's instances against the ports. The loop bench's frequency rows
-       (18.2 to 39.7 ppm at tt, ss and ff, 14.3 ppm at ss with doubled wires) cover the lock frequency without it.
+       (16.9 to 39.5 ppm at tt, ss and ff, 13.6 ppm at ss with doubled wires) cover the lock frequency without it.
    * - 14
      - At ss the binary band step is as large as a band's span, so only one
        band brackets 4.0 GHz and a slightly slow die has none.
@@ -216,7 +217,7 @@ following table.
      - A half-unit sixth band bit (64 bands), overlap checked at the presets
        as well as at the window ends.
      - ring bench at every corner and wire scale: rows band_overlap and
-       band_overlap_wires2 (83.8 to 88.4%, 82.0 to 85.3% at the presets), range_low, range_high and their
+       band_overlap_wires2 (83.8 to 88.4%, 82.0 to 85.2% at the presets), range_low, range_high and their
        wires2 rows; the bench prints the overlap at the presets and where
        4.0 GHz lands in the window.
    * - 15
@@ -228,7 +229,7 @@ following table.
      - model bench at tt, ss and ff with every trim factor at its worst:
        rows loop_bandwidth (lowest 6.57 MHz, ss) and phase_margin (lowest
        55.5 degrees, ss). pfdcp bench at every corner: row
-       static_phase_error (worst 14.67 ps at ss) and the printed code-32
+       static_phase_error (worst 14.82 ps at ss) and the printed code-32
        current sigma (3.6 to 5.1%, against the 3% of the plan, listed in
        doc/failures/pump-current-spread.rst).
    * - 16
@@ -236,9 +237,10 @@ following table.
        vload was still settling, so its frequency figure measured the
        bench's start, not lock.
      - major
-     - The transistor run restarts from the end state of a 70 ns pump-off
-       run of the whole core, with vctrl and C1 moved to the lock point
-       found by two frequency runs from that state.
+     - The transistor run restarts from the end state of a pump-off run of
+       the whole core that lasts until no node drifts faster than 2 uV/ns,
+       with vctrl and C1 moved to the lock point found from its tail, a
+       frequency run and the first-edge run.
      - loop bench rows lock_typical, lock_typical_frequency, lock,
        lock_frequency and the wires2 rows at ss. ``make loop-pullin`` runs
        the whole loop on transistors at tt from the middle preset with the

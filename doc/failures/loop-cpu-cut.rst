@@ -154,8 +154,10 @@ the core's port, from an operating point with the given nodes held, and
 the pump-off runs restart from its end state with vctrl free. The first
 pump-off run lasts 8 ns, and the drift rule and its extensions are
 unchanged. At ff the operating point does not converge (the supply current
-comes out at -49 kA), so the start falls back to uic and the mirror gates
-settle in the pump-off run as before. The following lengths come from the
+comes out at -49 kA), and in the whole sign-off run it did not converge at
+tt either (vctrl 0.3715 V against the 0.3718 V of the run below), so the
+start falls back to uic there and the mirror gates settle in the pump-off
+run as before (25.6 ns at tt and 27.8 ns at ff in that run). The following lengths come from the
 pump-off part of the bench alone (bias point, ring start and pump-off
 runs), run at each corner.
 
@@ -219,13 +221,13 @@ which. Every lock figure stays well inside its row.
 6. Not done
 -----------
 
-* The chain aim of 25 CPU minutes is not met: the 32-cycle transistor run
-  alone takes about 21 CPU minutes at ss with doubled wires at 9.7 s/ns,
-  and KLU and the saved vectors were all that the CPU per ns gave.
-* At ff the ring start's operating point does not converge, so ff keeps
-  the uic start and a pump-off run of about 33 ns.
+* The transistor path at ss with doubled wires is the critical path of the
+  whole sign-off run (27.5 CPU minutes there, under the 45 of the plan).
+  Its 32-cycle run alone takes about 21 CPU minutes at 9.7 s/ns, and KLU and
+  the saved vectors were all that the CPU per ns gave.
+* At ff, and at tt in the whole sign-off run, the ring start's operating
+  point does not converge, so those corners keep the uic start and a
+  pump-off run of 26 to 33 ns.
 * The 32-cycle run still repeats the first 0.9 ns of the first-edge run.
-* The whole loop bench was not run at ff.
-* doc/datasheet.rst (sections 5 and 8) and doc/design_review.rst still
-  describe the 70 ns pump-off run and the old CPU times; they are to be
-  brought up to date from the next whole sign-off run.
+* At ff the whole loop bench ran only in the whole sign-off run (datasheet
+  section 5.1).

@@ -12,41 +12,41 @@ Minocta is an integer-N charge-pump PLL on ASAP7 FinFETs at 0.7 V that generates
 
 ## Results
 
-The following table gives each row's figures with its run and source: schematic means the xschem netlists with estimated wire loads (wire_scale 1), doubled wires means wire_scale 2, model estimate means an estimate from device noise (model bench or noise budget), and model means the loop model after trim. The whole sign-off run is that of commit 85201a1 on a clean clone; the rows that later changes moved name their own runs. The transistor loop takes over 30 CPU minutes a corner, so the loop bench uses two runs: a settling run from the 250 ps step with the ring and dividers behavioural, and 32 cycles on transistors started in lock from the end state of a 70 ns pump-off run. The datasheet (doc/datasheet.rst) has the full tables and the CPU time of each bench.
+The following table gives each row's figures with its run and source. Schematic means the xschem netlists with estimated wire loads (wire_scale 1), doubled wires means wire_scale 2, model estimate means an estimate from device noise (model bench), and model means the loop model after trim. Every figure comes from one whole sign-off run, `.ci/run` on a clean clone of commit b60e30d with an empty HOME on 8 cores, except where a make target outside CI is named. That run ended SIGNOFF OPEN with every row met but the three flow rows, and every planted fault caught. It took 56.5 minutes and 349.8 CPU minutes. The transistor loop takes over 30 CPU minutes a corner, so the loop bench uses two runs: a settling run from the 250 ps step with the ring and dividers behavioural, and 32 cycles on transistors started in lock from the end state of a pump-off run as long as its slowest node needs. The datasheet (doc/datasheet.rst) has the full tables and the CPU time of each bench.
 
 | Row (limit) | Figure | Run | Source | Status |
 |---|---|---|---|---|
-| Lock at tt, phase error (25 ps) | 1.97 ps | loop bench, transistor run, tt (read again from its waveforms with the end-edge fix) | schematic | met |
-| Lock at tt, frequency error (100 ppm) | 24.8 ppm | loop bench, transistor run, tt (read again) | schematic | met |
-| Lock at every corner, phase error (25 ps) | 1.97 ps tt, 1.52 ss, 2.76 ff | loop bench, transistor run (tt and ss read again) | schematic | met |
-| Lock at every corner, frequency error (100 ppm) | 24.8 ppm tt, 18.2 ss, 39.7 ff | loop bench, transistor run | schematic | met |
-| Lock at ss, doubled wires (25 ps, 100 ppm) | 1.86 ps, 14.3 ppm | loop bench, transistor run, ss | doubled wires | met |
-| Model agreement (20% of the step) | 2.5% tt, 4.2 ss, 13.1 ff, 14.5 ss with doubled wires | loop bench, model from the transistor run's start | model against schematic | met |
-| Settling from a 250 ps step | 1.8 to 8.2 ps after 80 cycles | loop bench, settling run, every corner | schematic, behavioural ring and divider | information |
-| Pull-in from the middle preset and a 250 ps step, whole loop on transistors | within 25 ps after 172 ns; 2.41 ps, 11.6 ppm over the last 16 of 100 cycles | make loop-pullin, tt, 111.8 CPU minutes | schematic | information |
-| Reference spur (-32 dBc) | -67.7 to -75.6 dBc | loop bench, transistor run, every corner | schematic, doubled wires at ss | met |
-| Power at tt (12 mW, stretch 8 mW) | 2.95 mW | loop bench, transistor run, tt | schematic | met |
+| Lock at tt, phase error (25 ps) | 1.93 ps | loop bench, transistor run, tt | schematic | met |
+| Lock at tt, frequency error (100 ppm) | 22.2 ppm | loop bench, transistor run, tt | schematic | met |
+| Lock at every corner, phase error (25 ps) | 1.93 ps tt, 1.56 ss, 2.75 ff | loop bench, transistor run | schematic | met |
+| Lock at every corner, frequency error (100 ppm) | 22.2 ppm tt, 16.9 ss, 39.5 ff | loop bench, transistor run | schematic | met |
+| Lock at ss, doubled wires (25 ps, 100 ppm) | 1.91 ps, 13.6 ppm | loop bench, transistor run, ss | doubled wires | met |
+| Model agreement (20% of the step) | 3.9% tt, 3.7 ss, 17.1 ff, 15.7 ss with doubled wires | loop bench, model from the transistor run's start | model against schematic | met |
+| Settling from a 250 ps step | 1.97 to 8.33 ps after 80 cycles | loop bench, settling run, every corner | schematic, behavioural ring and divider | information |
+| Pull-in from the middle preset and a 250 ps step, whole loop on transistors | within 25 ps after 172 ns; 2.41 ps, 11.6 ppm over the last 16 of 100 cycles | make loop-pullin, tt, on commit 85201a1, 111.8 CPU minutes | schematic | information |
+| Reference spur (-32 dBc) | -67.7 to -76.0 dBc | loop bench, transistor run, every corner | schematic, doubled wires at ss | met |
+| Power at tt (12 mW, stretch 8 mW) | 2.97 mW | loop bench, transistor run, tt | schematic | met |
 | Band coverage, low end (3.0 GHz) | 0.78 to 2.65 GHz | ring bench, every corner | schematic | met |
-| Band coverage, high end (4.0 GHz) | 5.21 to 11.99 GHz | ring bench, every corner | schematic | met |
-| Band coverage with doubled wires (3.0 and 4.0 GHz) | 0.76 to 2.59 GHz, 4.92 to 11.41 GHz | ring bench, every corner | doubled wires | met |
-| Band overlap (10%) | 83.8% at ss, 86.7 tt, 88.3 ff; 84.1 to 88.4 with doubled wires | ring bench | schematic, doubled wires | met |
-| Ring start from common-mode states (0) | 0 | ring bench, every corner and wire scale | schematic | met |
+| Band coverage, high end (4.0 GHz) | 5.21 to 12.01 GHz | ring bench, every corner | schematic | met |
+| Band coverage with doubled wires (3.0 and 4.0 GHz) | 0.76 to 2.59 GHz, 4.93 to 11.42 GHz | ring bench, every corner | doubled wires | met |
+| Band overlap (10%) | 83.8% at ss, 86.6 tt, 88.2 ff; 84.1 to 88.4 with doubled wires | ring bench | schematic, doubled wires | met |
+| Ring start from common-mode states (0) | 0 | ring bench, every corner and wire scale | schematic, doubled wires | met |
 | Divider headroom (5%) | at least 12.5% | divider bench, every corner | schematic | met |
 | Divider wrong-ratio starts (0) | 0 | divider bench, every corner | schematic | met |
-| Phase spacing (31.25 +- 3 ps) | 29.12 to 33.76 ps; 29.02 to 33.68 with doubled wires | phases bench after the converter re-skew, every corner, 30 mismatch samples each | schematic, doubled wires | met |
-| Duty cycle (48 to 52%) | 48.90 to 51.18%; 48.66 to 50.94 with doubled wires | phases bench after the converter re-skew, every corner, 30 samples each | schematic, doubled wires | met |
-| Static phase error (25 ps) | 14.67 ps at ss, 11.75 tt, 10.11 ff | pfdcp bench, tt, ss and ff, 30 mismatch samples each | schematic | met |
-| Jitter, 10 kHz to 100 MHz (5 ps, stretch 4 ps) | 2.93 ps ss, 2.84 tt, 2.15 ff (worst mode) | model bench after the converter re-skew (`signoff sim`, commit 2cb64b6), every corner and mode | model estimate from device noise | met |
-| Crossover after trim (6 to 20 MHz) | 6.57 to 10.65 MHz | model bench (`signoff sim`, 2cb64b6), every corner, mode and trim case | model | met |
-| Phase margin after trim (55 deg) | 55.5 deg ss, 57.0 tt, 57.2 ff | model bench (`signoff sim`, 2cb64b6), every corner, mode and trim case | model | met |
+| Phase spacing (31.25 +- 3 ps) | 29.14 to 33.44 ps; 28.93 to 33.44 with doubled wires | phases bench, every corner, 30 mismatch samples each, each retuned to 4.0 GHz | schematic, doubled wires | met |
+| Duty cycle (48 to 52%) | 48.90 to 51.18%; 48.66 to 50.95 with doubled wires | phases bench, every corner, 30 samples each | schematic, doubled wires | met |
+| Static phase error (25 ps) | 14.82 ps at ss, 11.72 tt, 10.06 ff | pfdcp bench, tt, ss and ff, 30 mismatch samples each | schematic | met |
+| Jitter, 10 kHz to 100 MHz (5 ps, stretch 4 ps) | 2.93 ps ss, 2.84 tt, 2.15 ff (worst mode) | model bench, every corner and mode | model estimate from device noise | met |
+| Crossover after trim (6 to 20 MHz) | 6.57 to 10.65 MHz | model bench, every corner, mode and trim case | model | met |
+| Phase margin after trim (55 deg) | 55.5 deg ss, 57.0 tt, 57.2 ff | model bench, every corner, mode and trim case | model | met |
 | Logic bench failures (0) | 0 of 44 cases | logic bench, minocta_ctrl around the real-number model | model with the RTL | met |
 | Unknown outputs after reset (0) | 0 | logic bench, Icarus reset test | RTL | met |
-| Cold start, relock, mode change (stretch 10 us) | at most 8.27, 8.50, 8.25 us | model bench (`signoff sim`, 2cb64b6), every corner, longest of the three modes | model with the RTL | stretch met |
+| Cold start, relock, mode change (stretch 10 us) | at most 8.27, 8.50, 8.25 us | model bench, every corner, longest of the three modes | model with the RTL | stretch met |
 | Logic through the stock OpenROAD flow | not built | | | listed |
 
-The whole run of 85201a1 ended SIGNOFF FAIL on faults mended since, each with its own run named above: the lock phase error at tt and ss read a period off at the run's end (doc/failures/loop-last-edge.rst), the pfdcp bench timed out, the duty row missed at ss before the converter output was re-skewed (doc/failures/phases-mismatch-fins.rst), and the model bench stopped on the planted pump fault's copy at ff when the model ended in cal_fail. No whole run has been made since those mends.
+The phase margin at ss (55.5 degrees) comes from a model that leaves out the ring's tuning gates on vctrl and the feedback path's delay, and the model error at ff comes mostly from the model ring's gain at lock. These, the preset's settling and the logic's clock ports are faults of the last design review that are not mended yet.
 
-Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons: the logic's OpenROAD flow, the layout fault, the runs at the ranges' crossings and the CI time. Three of the four planted faults are written.
+Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons: the logic's OpenROAD flow, the layout fault, the runs at the ranges' crossings, the four open review faults and the follower oscillation of one mismatch sample. Three of the four planted faults are written.
 
 ## Set-up and use
 

@@ -431,18 +431,10 @@ def read_raw(path):
     marker = blob.find(b"Binary:\n")
     if marker < 0:
         raise spice.SimulationError(f"{path}: not a binary raw file")
-    lines = blob[:marker].decode(errors="replace").splitlines()
-    count = points = None
-    names = []
-    for index, line in enumerate(lines):
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":", 1)[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":", 1)[1])
-        elif line.strip() == "Variables:" and count is not None:
-            names = [entry.split()[1] for entry in lines[index + 1:index + 1 + count]]
-        elif line.startswith("Flags:") and "complex" in line:
-            raise spice.SimulationError(f"{path}: complex data")
+    try:
+        count, points, names = spice.raw_header(blob[:marker].decode(errors="replace").splitlines())
+    except (ValueError, IndexError, spice.SimulationError) as error:
+        raise spice.SimulationError(f"{path}: garbled raw header ({error})") from None
     if not count or not points or len(names) != count:
         raise spice.SimulationError(f"{path}: garbled raw header")
     values = np.frombuffer(blob, dtype="<f8", offset=marker + len("Binary:\n"))

@@ -298,12 +298,8 @@ def read_data(path):
     return {name: values[:, index] for index, name in enumerate(names)}
 
 
-def read_raw_final(path):
-    """Last point of an ASCII raw file, as vector name -> float."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise SimulationError(f"no raw file {path}")
-    lines = path.read_text(errors="replace").splitlines()
+def raw_header(lines):
+    """Vector count, point count and vector names of a raw file's header LINES."""
     count = points = None
     names = []
     for index, line in enumerate(lines):
@@ -313,11 +309,23 @@ def read_raw_final(path):
             points = int(line.split(":", 1)[1])
         elif line.strip() == "Variables:" and count is not None:
             names = [entry.split()[1] for entry in lines[index + 1:index + 1 + count]]
-        elif line.strip() == "Values:":
-            values = " ".join(lines[index + 1:]).split()
-            break
-    else:
-        raise SimulationError(f"{path}: no values")
+        elif line.startswith("Flags:") and "complex" in line:
+            raise SimulationError("complex data in a raw file")
+    return count, points, names
+
+
+def read_raw_final(path):
+    """Last point of an ASCII raw file, as vector name -> float."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError(f"no raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        start = [line.strip() for line in lines].index("Values:")
+    except ValueError:
+        raise SimulationError(f"{path}: no values") from None
+    count, points, names = raw_header(lines[:start])
+    values = " ".join(lines[start + 1:]).split()
     if not count or not points or len(names) != count or len(values) != points * (count + 1):
         raise SimulationError(f"{path}: garbled raw file")
     try:

@@ -121,32 +121,6 @@ DRIVEN = {"vdd", "refsrc", "cp_en", "preset", "psel1", "psel0", "div_rst", "div_
 # Band for 4.0 GHz, on the transistor path
 # ------------------------------------------------------------------------------
 
-def ring_frequencies(corner, folder, bands, levels, guess, name):
-    """Frequencies of BANDS at LEVELS from one stepped clock-generator run,
-    as band -> list in Hz, with one longer retry.
-
-    GUESS maps band -> a low frequency guess.  The decks and readings are
-    ringsim's, run urgent since they start the transistor path.
-    """
-    periods = {band: [1.0 / guess[band]] * len(levels) for band in bands}
-    for attempt in range(2):
-        points, stop = ringsim.schedule(bands, levels, periods)
-        run = name if attempt == 0 else f"{name}_long"
-        spice.run(ringsim.stepped_deck(corner, folder, bands, levels, points, stop, run), folder, run,
-                  end_time=stop, urgent=True)
-        data = spice.read_data(folder / f"{run}.dat")
-        phases = [data[f"v(ph{k})"] for k in range(ringsim.PHASES)]
-        result = {band: [None] * len(levels) for band in bands}
-        try:
-            for band, index, start, end in points:
-                result[band][index] = ringsim.phase_frequency(data["time"], phases, corner.vdd, start, end)
-            return result
-        except measure.MeasureError as error:
-            if attempt:
-                raise measure.MeasureError(f"{run}: {error}")
-            periods = {band: [2 * p for p in periods[band]] for band in bands}
-
-
 def search_band(corner, folder, target):
     """Band, lock vctrl and the band's tuning curve for TARGET.
 
@@ -162,9 +136,7 @@ def search_band(corner, folder, target):
     band, step = ringsim.BANDS // 2, ringsim.BANDS // 4
     seen = {}
     for _ in range(ringsim.BAND_BITS):
-        guess = {band: ringsim.rough_frequency(band, corner)}
-        name = f"band{band:02d}_1l_{int(middle * 1e4)}"
-        seen[band] = ring_frequencies(corner, folder, [band], [middle], guess, name)[band][0]
+        seen[band] = ringsim.tuning_curve(corner, folder, band, [middle], urgent=True)[0]
         if seen[band] < target:
             band = min(ringsim.BANDS - 1, band + step)
         else:
@@ -173,14 +145,13 @@ def search_band(corner, folder, target):
     candidates = sorted({band, max(0, band - 1), min(ringsim.BANDS - 1, band + 1)})
     missing = [b for b in candidates if b not in seen]
     if missing:
-        guess = {b: ringsim.rough_frequency(b, corner) for b in missing}
-        found = ring_frequencies(corner, folder, missing, [middle], guess, "neighbours")
+        periods = {b: [1.0 / ringsim.rough_frequency(b, corner)] for b in missing}
+        found = ringsim.tuning_curves(corner, folder, missing, [middle], periods, "neighbours",
+                                      urgent=True)
         seen.update({b: found[b][0] for b in missing})
     order = sorted(candidates, key=lambda b: abs(np.log(seen[b] / target)))
     for chosen in order:
-        guess = {chosen: ringsim.rough_frequency(chosen, corner)}
-        name = f"band{chosen:02d}_{len(levels)}l_{int(levels[0] * 1e4)}"
-        freqs = ring_frequencies(corner, folder, [chosen], levels, guess, name)[chosen]
+        freqs = ringsim.tuning_curve(corner, folder, chosen, levels, urgent=True)
         if min(freqs) <= target <= max(freqs):
             print(f"* band search: " + ", ".join(f"{b} {seen[b] / 1e9:.4f}" for b in sorted(seen))
                   + f" GHz at {middle:.4f} V; band {chosen} kept", flush=True)

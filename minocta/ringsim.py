@@ -263,7 +263,8 @@ def phase_frequency(time, phases, vdd, start, end):
     return 1.0 / (PHASES * mean)
 
 
-def stepped_readings(corner, folder, bands, levels, periods, name, buffers=True, band_hold=None):
+def stepped_readings(corner, folder, bands, levels, periods, name, buffers=True, band_hold=None,
+                     urgent=False):
     """One stepped run of BANDS at LEVELS.
 
     Returns the schedule's points and the reading at each, a frequency in Hz
@@ -271,7 +272,7 @@ def stepped_readings(corner, folder, bands, levels, periods, name, buffers=True,
     """
     points, stop = schedule(bands, levels, periods, band_hold)
     deck = stepped_deck(corner, folder, bands, levels, points, stop, name, buffers)
-    spice.run(deck, folder, name, end_time=stop)
+    spice.run(deck, folder, name, end_time=stop, urgent=urgent)
     data = spice.read_data(folder / f"{name}.dat")
     phases = [data[f"v({node})"] for node in output_nodes(buffers)]
     readings = []
@@ -283,9 +284,10 @@ def stepped_readings(corner, folder, bands, levels, periods, name, buffers=True,
     return points, readings
 
 
-def stepped_run(corner, folder, bands, levels, periods, name, buffers=True):
+def stepped_run(corner, folder, bands, levels, periods, name, buffers=True, urgent=False):
     """Frequencies of BANDS at LEVELS from one run, as band -> list in Hz."""
-    points, readings = stepped_readings(corner, folder, bands, levels, periods, name, buffers)
+    points, readings = stepped_readings(corner, folder, bands, levels, periods, name, buffers,
+                                        urgent=urgent)
     result = {band: [None] * len(levels) for band in bands}
     for (band, index, _, _), reading in zip(points, readings):
         if isinstance(reading, measure.MeasureError):
@@ -304,25 +306,25 @@ def rough_frequency(band, corner):
     return scale * 7.0e9 / (1 + 3.6 * (BANDS - 1 - band) / (BANDS - 1))
 
 
-def tuning_curves(corner, folder, bands, levels, periods, name):
+def tuning_curves(corner, folder, bands, levels, periods, name, urgent=False):
     """Frequencies of BANDS at LEVELS, with one longer retry of the whole run.
 
     PERIODS gives the period guess of each band at each level; a guess that
     is too short leaves no settled reading, and the retry doubles it.
     """
     try:
-        return stepped_run(corner, folder, bands, levels, periods, name)
+        return stepped_run(corner, folder, bands, levels, periods, name, urgent=urgent)
     except measure.MeasureError:
         longer = {band: [2 * p for p in periods[band]] for band in bands}
-        return stepped_run(corner, folder, bands, levels, longer, f"{name}_long")
+        return stepped_run(corner, folder, bands, levels, longer, f"{name}_long", urgent=urgent)
 
 
-def tuning_curve(corner, folder, band, levels, guess_hz=None):
+def tuning_curve(corner, folder, band, levels, guess_hz=None, urgent=False):
     """Frequencies of BAND at each vctrl level, in Hz, from one run."""
     guess = guess_hz or rough_frequency(band, corner)
     periods = {band: [1.0 / guess] * len(levels)}
     name = f"band{band:02d}_{len(levels)}l_{int(levels[0] * 1e4)}"
-    return tuning_curves(corner, folder, [band], list(levels), periods, name)[band]
+    return tuning_curves(corner, folder, [band], list(levels), periods, name, urgent)[band]
 
 
 def fastest_frequency(corner, folder):
@@ -459,27 +461,3 @@ def starts(corner, folder, band, vctrl, mode, frequency, buffers=True):
     data = spice.read_data(folder / f"{name}.dat")
     wave = data[f"v({output_nodes(buffers)[0]})"]
     return started(data["time"], wave, corner.vdd, stop, frequency)
-
-
-def search_band(corner, folder, target):
-    """Band and lock vctrl for TARGET, as the calibration would find them.
-
-    A six-step binary search on the frequency at the middle preset, then the
-    bracketing bands measured over the window and the nearer kept.
-    """
-    levels = levels_for(corner)
-    middle = presets(corner)[1]
-    band, step = BANDS // 2, BANDS // 4
-    seen = {}
-    for _ in range(BAND_BITS):
-        seen[band] = tuning_curve(corner, folder, band, [middle])[0]
-        if seen[band] < target:
-            band = min(BANDS - 1, band + step)
-        else:
-            band = max(0, band - step)
-        step = max(1, step // 2)
-    candidates = sorted({band, max(0, band - 1), min(BANDS - 1, band + 1)})
-    curves = {b: (levels, tuning_curve(corner, folder, b, levels)) for b in candidates}
-    chosen = band_for(curves, target, corner)
-    levels, freqs = curves[chosen]
-    return chosen, vctrl_for(levels, freqs, target), curves

@@ -369,3 +369,26 @@ def test_ring_start_falls_back_to_uic_when_the_operating_point_fails(corner, tmp
     assert [name for name, _ in decks] == ["ring_start", "ring_start_uic"]
     assert " uic" not in decks[0][1].split(".tran", 1)[1].splitlines()[0]
     assert decks[1][1].split(".tran", 1)[1].splitlines()[0].endswith(" uic")
+
+
+def test_band_search_runs_urgent_and_keeps_the_nearer_band(corner, monkeypatch):
+    calls = []
+
+    def frequency(band, vctrl):
+        return 2.0e9 + 0.05e9 * band - 1.0e9 * (vctrl - 0.35)
+
+    def tuning_curves(corner_, folder, bands, levels, periods, name, urgent=False):
+        calls.append(("curves", tuple(bands), urgent))
+        return {band: [frequency(band, level) for level in levels] for band in bands}
+
+    def tuning_curve(corner_, folder, band, levels, guess_hz=None, urgent=False):
+        return tuning_curves(corner_, folder, [band], levels, {}, "", urgent)[band]
+
+    monkeypatch.setattr(loop.ringsim, "tuning_curves", tuning_curves)
+    monkeypatch.setattr(loop.ringsim, "tuning_curve", tuning_curve)
+    band, vctrl, (levels, freqs) = loop.search_band(corner, None, 4.0e9)
+    # 4.0 GHz lies at band 40 exactly at the middle preset
+    assert band == 40
+    assert vctrl == pytest.approx(loop.ringsim.presets(corner)[1], abs=1e-3)
+    assert len(levels) == len(freqs) == 5
+    assert all(urgent for _, _, urgent in calls)

@@ -417,14 +417,6 @@ def read_raw(path):
     return {name: values[:, index] for index, name in enumerate(names)}
 
 
-def window_mean(time, values, begin, end):
-    """Mean of VALUES over BEGIN..END, trapezoidal, with the ends interpolated."""
-    inside = (time > begin) & (time < end)
-    t = np.concatenate(([begin], time[inside], [end]))
-    v = np.concatenate(([np.interp(begin, time, values)], values[inside], [np.interp(end, time, values)]))
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - begin))
-
-
 def node_drift(vectors, vdd, periods=DRIFT_PERIODS):
     """Drift of every node over the tail of a pump-off run.
 
@@ -446,7 +438,8 @@ def node_drift(vectors, vdd, periods=DRIFT_PERIODS):
     drift, swing = {}, {}
     for node, values in spice.free_node_voltages(vectors, DRIVEN).items():
         values = vectors[f"v({node})"]
-        drift[node] = window_mean(time, values, *last) - window_mean(time, values, *first)
+        drift[node] = (measure.window_mean(time, values, *last)
+                       - measure.window_mean(time, values, *first))
         swing[node] = float(np.ptp(values))
     return drift, spacing, measure.mean_frequency(edges), swing
 

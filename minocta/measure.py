@@ -147,17 +147,20 @@ def spur_dbc(edges, ref_period, harmonics=4):
     return float(worst)
 
 
+def window_mean(time, values, start, stop):
+    """Mean of VALUES over [start, stop], trapezoidal, with the ends interpolated."""
+    time, values = _checked(time, values)
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError("window lies outside the waveform")
+    mask = (time >= start) & (time <= stop)
+    t = np.concatenate([[start], time[mask], [stop]])
+    return float(np.trapezoid(np.interp(t, time, values), t) / (stop - start))
+
+
 def average_power(time, current, vdd, start, stop):
     """Mean power drawn from a supply of VDD over [start, stop].
 
     CURRENT is the supply source's branch current, which ngspice gives as
     negative when the source delivers power.
     """
-    time, current = _checked(time, current)
-    if not start < stop or start < time[0] or stop > time[-1]:
-        raise MeasureError("power window lies outside the waveform")
-    mask = (time >= start) & (time <= stop)
-    t = np.concatenate([[start], time[mask], [stop]])
-    i = np.interp(t, time, current)
-    charge = np.trapezoid(i, t)
-    return float(-charge / (stop - start) * vdd)
+    return -window_mean(time, current, start, stop) * vdd

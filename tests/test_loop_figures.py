@@ -207,7 +207,7 @@ def test_node_drift_without_enough_ring_edges_fails():
 
 def test_window_mean_of_a_line_is_its_middle():
     time = np.linspace(0, 1e-9, 101)
-    assert loop.window_mean(time, 2 * time / 1e-9, 0.123e-9, 0.567e-9) == pytest.approx(0.69)
+    assert measure.window_mean(time, 2 * time / 1e-9, 0.123e-9, 0.567e-9) == pytest.approx(0.69)
 
 
 def write_raw(path, names, values):

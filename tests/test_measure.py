@@ -96,3 +96,12 @@ def test_average_power_known_answer():
         measure.average_power(time, current, 0.7, 8e-9, 2e-9)
     with pytest.raises(measure.MeasureError):
         measure.average_power(time, current, 0.7, 2e-9, 20e-9)
+
+
+def test_window_mean_rejects_a_window_outside_the_waveform():
+    time = np.linspace(0, 1e-9, 11)
+    assert measure.window_mean(time, 3 + 0 * time, 0.2e-9, 0.7e-9) == pytest.approx(3)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, 0.5e-9, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, time, 0.7e-9, 0.2e-9)

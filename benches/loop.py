@@ -19,7 +19,7 @@ sys.path.insert(0, str(BENCHES))
 
 import model as model_bench  # noqa: E402
 import run_model  # noqa: E402
-from minocta import measure, ringsim, spice  # noqa: E402
+from minocta import measure, ringsim, spice, vload  # noqa: E402
 
 TARGET = 4.0e9
 REF_PERIOD = 4e-9
@@ -122,14 +122,16 @@ DRIVEN = {"vdd", "refsrc", "cp_en", "preset", "psel1", "psel0", "div_rst", "div_
 # ------------------------------------------------------------------------------
 
 def search_band(corner, folder, target):
-    """Band, lock vctrl and the band's tuning curve for TARGET.
+    """Band, lock vctrl, the band's tuning curve and the ring's capacitance
+    on vctrl at lock for TARGET.
 
     As the calibration: a six-step binary search on the frequency at the
     middle preset, then the bands that bracket the target, of which the one
     nearer at the middle preset is kept.  Only the kept band is run over the
     window (ends and presets), which the settling run's behavioural ring and
     the lock-point slope need; if the window does not bracket the target the
-    next nearer band is run.
+    next nearer band is run.  The ring's capacitance comes from the charge
+    that the same run draws from the vctrl source.
     """
     levels = ringsim.levels_for(corner)
     middle = ringsim.presets(corner)[1]
@@ -151,11 +153,15 @@ def search_band(corner, folder, target):
         seen.update({b: found[b][0] for b in missing})
     order = sorted(candidates, key=lambda b: abs(np.log(seen[b] / target)))
     for chosen in order:
-        freqs = ringsim.tuning_curve(corner, folder, chosen, levels, urgent=True)
+        freqs, points, data = ringsim.tuning_curve(corner, folder, chosen, levels, urgent=True, sense=True)
         if min(freqs) <= target <= max(freqs):
             print(f"* band search: " + ", ".join(f"{b} {seen[b] / 1e9:.4f}" for b in sorted(seen))
                   + f" GHz at {middle:.4f} V; band {chosen} kept", flush=True)
-            return chosen, ringsim.vctrl_for(levels, freqs, target), (levels, freqs)
+            vctrl = ringsim.vctrl_for(levels, freqs, target)
+            ring_load, chords = vload.curve_capacitance(corner, levels, points, data, vctrl)
+            print("* ring on vctrl between the levels: " + ", ".join(f"{c * 1e15:.2f}" for c in chords)
+                  + f" fF; {ring_load * 1e15:.2f} fF at lock", flush=True)
+            return chosen, vctrl, (levels, freqs), ring_load
     raise measure.MeasureError(f"no band near {target / 1e9:.3f} GHz brackets it over the window")
 
 
@@ -533,7 +539,7 @@ def figures(data, corner, stop):
     }
 
 
-def settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start,
+def settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start, ring_load,
                   max_step=SETTLE_STEP):
     """Pump, filter, PFD, bias and reference buffer on transistors, with the
     oscillator and dividers behavioural.
@@ -543,6 +549,7 @@ def settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start,
     tuning curve from this corner's transistor runs.  Keeping theta small
     keeps its precision, where an integrated oscillator phase of some
     thousand cycles would lose it to the simulator's relative tolerance.
+    RING_LOAD is the ring's capacitance on vctrl at lock.
     """
     vdd = corner.vdd
     scale = 1e-9
@@ -578,7 +585,7 @@ Xcore ref_in fb icp5 icp4 icp3 icp2 icp1 icp0 cp_en preset psel1 psel0 vctrl vdd
 * Oscillator and divider by 16, behavioural
 Btheta 0 theta i=pwl(v(vctrl), {table})
 Ctheta theta 0 {scale:g}
-Cring_vctrl vctrl 0 3f
+Cring_vctrl vctrl 0 {ring_load:.4g}
 Bfb fbsrc 0 v={vdd / 2:g}*(1+tanh({sharpness:.3f}*sin({2 * np.pi:.8f}*((time-{FB_START:.6e})/{REF_PERIOD:.6e}+v(theta)))))*{enable}
 Rfb fbsrc fb 100
 .ic {initial}
@@ -608,18 +615,18 @@ def history(data, corner, first_edge, feedback="v(xcore.fb)"):
             for t, e, v in zip(ref, errors, vctrl)]
 
 
-def settling_run(corner, folder, band, levels, freqs, vctrl, step, start):
+def settling_run(corner, folder, band, levels, freqs, vctrl, step, start, ring_load):
     """Phase error at every reference edge of the settling run."""
     stop = FB_START + step + SETTLE_CYCLES * REF_PERIOD
     name = "settling"
-    deck = settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start)
+    deck = settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start, ring_load)
     try:
         spice.run(deck, folder, name, end_time=stop, timeout=3 * 3600)
     except spice.SimulationError as error:
         print(f"* settling run at a {SETTLE_STEP} step failed ({error}); again at {spice.MAX_STEP}",
               flush=True)
         name = "settling_again"
-        deck = settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start,
+        deck = settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start, ring_load,
                              max_step=spice.MAX_STEP)
         spice.run(deck, folder, name, end_time=stop, timeout=3 * 3600)
     settled = spice.read_data(folder / f"{name}.dat")
@@ -725,7 +732,7 @@ def pullin(args, corner):
     record = spice.start_cpu_record(folder)
     step = float(corner.params.get("phase_step_ps", 250)) * 1e-12
     middle = ringsim.presets(corner)[1]
-    band, vctrl, _ = search_band(corner, folder, TARGET)
+    band, vctrl, _, _ = search_band(corner, folder, TARGET)
     print(f"* band {band} (4.0 GHz at {vctrl:.4f} V), loop released at the middle preset")
     start = bias_point(corner, folder, middle)
     result, edges, frequency = pullin_run(corner, folder, band, middle, start, args.cycles, step)
@@ -804,7 +811,7 @@ def main():
     step = float(corner.params.get("phase_step_ps", 250)) * 1e-12
 
     # Band and tuning curve, as the calibration finds them, on the transistor path
-    band, vctrl, (levels, freqs) = search_band(corner, folder, TARGET)
+    band, vctrl, (levels, freqs), ring_load = search_band(corner, folder, TARGET)
     print(f"* band {band}, vctrl {vctrl:.4f} V for 4.0 GHz from the ring's tuning curve")
     start = bias_point(corner, folder, vctrl)
 
@@ -819,7 +826,7 @@ def main():
         transistor = pool.submit(transistor_run, corner, folder, band, levels, freqs,
                                  vctrl, start, args.cycles)
         settling = pool.submit(settling_run, corner, folder, band, levels, freqs, vctrl,
-                               step, start)
+                               step, start, ring_load)
         parameters = pool.submit(model_parameters, corner, folder / "model", band)
         settling_edges = settling.result()
         result, transistor_edges, lock_start = transistor.result()

@@ -14,7 +14,7 @@ import sys
 import time
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -25,7 +25,7 @@ sys.dont_write_bytecode = True
 
 import noise_budget as budget  # noqa: E402
 from minocta import (calibration, loopmodel, measure, modelfile, noisesim, phasenoise,  # noqa: E402
-                     pump, ringsim, spice)
+                     pump, ringsim, spice, vload)
 
 MODES = {0: 16, 1: 14, 2: 12}
 F_REF = calibration.F_REF
@@ -43,6 +43,9 @@ SETTLE_PERIODS = 0.8
 SEGMENT_PERIODS = 2.9
 STEP_EDGE = 20e-12
 SLOPE_STEP = 0.02                       # V of vctrl either side of lock
+# The ring's charge is read until four step edges before the next step,
+# where the tanh edge has moved under 0.1% of its step
+CHARGE_GUARD = 4 * STEP_EDGE
 
 # Kicks for the impulse sensitivity, in one mode
 KICKS = 16
@@ -71,13 +74,14 @@ def segment_plan(levels, guess, hold=0.0):
     return starts, windows, ends[-1] + hold * period
 
 
-def stepped_run(corner, folder, name, band, levels, guess, hold=0.0, kicks=None, saves=()):
+def stepped_run(corner, folder, name, band, levels, guess, hold=0.0, kicks=None, saves=(), sense=False):
     """Frequency at each vctrl of LEVELS, one run.
 
     GUESS must not lie above the slowest level's frequency.  KICKS is
     (times, charge) for kicks into r0 during the HOLD periods after the
     last level, with times in seconds from the start of the hold.  A run
-    too short for its band is repeated once at half the guess.
+    too short for its band is repeated once at half the guess.  SENSE
+    writes the vctrl source's current too.
     """
     place = folder / name
     place.mkdir(exist_ok=True)
@@ -93,7 +97,7 @@ def stepped_run(corner, folder, name, band, levels, guess, hold=0.0, kicks=None,
         vectors = [noisesim.ring_node("r0"), noisesim.ring_node("r4"), *saves]
         deck = noisesim.oscillator_deck(corner, place, band, vctrl, stop, times, charge,
                                         budget.KICK_WIDTH, noisesim.ring_node("r0"), name,
-                                        list(dict.fromkeys(vectors)))
+                                        list(dict.fromkeys(vectors)), sense)
         spice.run(deck, place, name, stop)
         data = spice.read_data(place / f"{name}.dat")
         try:
@@ -103,7 +107,8 @@ def stepped_run(corner, folder, name, band, levels, guess, hold=0.0, kicks=None,
             if attempt:
                 raise
             guess /= 2
-    return freqs, {"data": data, "settled": settled, "stop": stop, "kicks": times, "guess": guess}
+    return freqs, {"data": data, "settled": settled, "stop": stop, "kicks": times, "guess": guess,
+                   "levels": list(levels), "windows": windows}
 
 
 def ring_difference(data):
@@ -200,33 +205,42 @@ wrdata {name}.dat yre yim
 """
 
 
-def fit_filter(freq, admittance):
-    """R, C1, C2 of a series R-C1 branch with C2 across it, from its admittance."""
-    freq = np.asarray(freq, dtype=float)
-    admittance = np.asarray(admittance, dtype=complex)
-    if freq.size < 4 or freq.shape != admittance.shape or not np.all(np.isfinite(admittance)):
-        raise measure.MeasureError("need four or more finite admittance points")
-    omega = 2 * np.pi * freq
-    total = float(np.median(admittance.imag[:3] / omega[:3]))
-    high = float(admittance.imag[-1] / omega[-1])
-    if total <= 0 or high <= 0 or high >= total:
-        raise measure.MeasureError("admittance is not that of the loop filter")
-    corner = freq[np.argmax(admittance.real > 0.5 * admittance.real.max())]
+fit_filter = vload.fit_filter
 
-    def model(logs):
-        r, c1, c2 = np.exp(logs)
-        s = 1j * omega
-        return s * c2 + s * c1 / (1 + s * r * c1)
 
-    def residual(logs):
-        error = (model(logs) - admittance) / np.abs(admittance)
-        return np.concatenate([error.real, error.imag])
+# ------------------------------------------------------------------------------
+# Whole vctrl load and feedback delay at each mode's lock point
+# ------------------------------------------------------------------------------
 
-    start = np.log([1 / (2 * np.pi * corner * (total - high)), total - high, high])
-    fit = least_squares(residual, start)
-    if np.max(np.abs(residual(fit.x))) > 0.02:
-        raise measure.MeasureError("admittance does not fit R with C1 and C2 within 2%")
-    return tuple(float(v) for v in np.exp(fit.x))
+def vctrl_loads(corner, folder, filter_values, locks, codes, kept):
+    """Filter fitted to the whole vctrl admittance, and the feedback delay, in each mode.
+
+    The AC part holds vctrl at lock with the pump idle at the mode's code;
+    the ring's part is dQ/dV of the lock run's vctrl steps.
+    """
+    decks = {}
+    for mode, lock in locks.items():
+        decks[f"vctrl_m{mode}"] = vload.admittance_deck(corner, folder, lock["vctrl"], codes[mode], f"vctrl_m{mode}")
+        decks[f"feedback_m{mode}"] = vload.feedback_deck(corner, folder, kept[mode], lock["vctrl"], MODES[mode],
+                                                         f"feedback_m{mode}")
+    places = budget.run_all(folder, decks)
+    loads = {}
+    for mode, lock in locks.items():
+        data = lock["data"]
+        edges = measure.crossings(data["time"], ring_difference(data), 0.0, "rise")
+        if vload.SENSED not in data:
+            raise measure.MeasureError(f"mode {mode}: the lock run wrote no vctrl source current")
+        ring = vload.ring_capacitance(data["time"], data[vload.SENSED], lock["levels"], lock["windows"], edges,
+                                      CHARGE_GUARD)
+        freq, admittance = vload.read_admittance(places[f"vctrl_m{mode}"] / f"vctrl_m{mode}.dat")
+        whole = vload.whole_filter(freq, admittance, ring)
+        delay, to_tap = vload.read_feedback_delay(places[f"feedback_m{mode}"] / f"feedback_m{mode}.dat", corner.vdd)
+        loads[mode] = {"filter": whole, "ring": ring, "extra": whole[2] - filter_values[2],
+                       "delay": delay, "to_tap": to_tap}
+        note(f"mode {mode}: ring on vctrl {ring * 1e15:.2f} fF, whole C2 {whole[2] * 1e15:.2f} fF "
+             f"({loads[mode]['extra'] * 1e15:.2f} fF beside the filter), feedback delay "
+             f"{delay * 1e12:.1f} ps ({to_tap * 1e12:.1f} ps to tap7)")
+    return loads
 
 
 # ------------------------------------------------------------------------------
@@ -330,7 +344,8 @@ def lock_runs(corner, folder, kept, curves, presets, q_max, kicked):
             kicks = (times, budget.KICK_FRACTION * q_max[mode])
             saves += budget.buffer_path_nodes()
         vctrls[mode] = vctrl
-        jobs.append((stepped_run, (corner, folder, f"lock_m{mode}", band, settings, guess, hold, kicks, saves)))
+        jobs.append((stepped_run, (corner, folder, f"lock_m{mode}", band, settings, guess, hold, kicks, saves,
+                                   True)))
     result = {}
     for mode, (freqs, run) in zip(kept, parallel(jobs)):
         vctrl = vctrls[mode]
@@ -550,7 +565,7 @@ def parameter_file(corner, folder, blocks):
                "preset_low_v": presets[0], "preset_mid_v": presets[1], "preset_high_v": presets[2]}
     notes = [f"Minocta model parameters, corner {corner.name}, wire scale {corner.wire_scale:g}, "
              "written by benches/model.py",
-             "filter values at this corner from the loop filter's admittance; pump_offset_s is the",
+             "filter values at this corner fitted to the admittance at vctrl; pump_offset_s is the",
              "feedback edge delay for zero net pump charge; pfd_reset_s the up and down width in lock",
              f"ring: {ringsim.BANDS} bands, band b is code b",
              "bands measured at the middle preset: " + " ".join(str(b) for b in sorted(mid)),
@@ -605,6 +620,7 @@ def main():
     for mode in calibrated:
         table, _ = pump_currents(corner, common, locks[mode]["vctrl"], [codes[mode]], filter_r, noise=True)
         pumps[mode] = table
+    loads = vctrl_loads(corner, common, filter_values, locks, codes, calibrated)
     retimer = budget.retimer_run(corner, common)
     edges = budget.edge_estimates(corner, common, {"plain": locks[first]["data"],
                                                    "frequency": locks[first]["frequency"]}, front, retimer)
@@ -615,7 +631,8 @@ def main():
     for mode in calibrated:
         icp = pumps[mode][0]["icp"]
         nominal, cases, measured, ranges = trimmed_loop(mode, counts[mode], icp, unit, locks[mode]["kvco"],
-                                                        filter_values, front["delay"])
+                                                        loads[mode]["filter"],
+                                                        front["delay"] + loads[mode]["delay"])
         carrier = MODES[mode] * F_REF
         spectra = budget.source_spectra(nominal, rings[mode], pumps[mode], edges, carrier, corner.temp,
                                         on_fraction)
@@ -629,6 +646,9 @@ def main():
         every_case += cases
         figures[mode] = {"jitter": jitter, "crossing": crossing, "nominal": cases[0], "spectra": spectra}
         print(f"band_mode{mode} = {kept[mode]}")
+        print(f"vctrl_capacitance_ff_mode{mode} = {loads[mode]['extra'] * 1e15:.2f}")
+        print(f"ring_vctrl_capacitance_ff_mode{mode} = {loads[mode]['ring'] * 1e15:.2f}")
+        print(f"feedback_delay_ps_mode{mode} = {loads[mode]['delay'] * 1e12:.2f}")
         print(f"icp_code_mode{mode} = {codes[mode]}")
         print(f"gain_count_difference_mode{mode} = {counts[mode][2]}")
         print(f"icp_ua_mode{mode} = {icp * 1e6:.3f}")
@@ -677,7 +697,9 @@ def main():
     print(f"jitter{label}_ps = {jitter['total'] * 1e12:.4f}")
 
     # Parameter file of the real-number model
-    params = parameter_file(corner, folder, blocks)
+    print(f"feedback_delay_ps = {max(load['delay'] for load in loads.values()) * 1e12:.2f}")
+    print(f"vctrl_capacitance_ff = {max(load['extra'] for load in loads.values()) * 1e15:.2f}")
+    params = parameter_file(corner, folder, {**blocks, "filter": loads[first]["filter"]})
     # A mode that does not calibrate is a result, not a failed run: its rows
     # lose their figures and fail, and the bench still exits 0
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -70,12 +70,14 @@ def kick_pwl(times, charge, width):
     return " ".join(points)
 
 
-def oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge, width, node, name, saves):
+def oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge, width, node, name, saves,
+                    sense=False):
     """Clock generator at BAND and VCTRL with current kicks into NODE.
 
     The kick source is present with zero charge in the unkicked run, so both
     runs share its breakpoints.  VCTRL can also be an expression of time
-    from ringsim.stepped().
+    from ringsim.stepped().  SENSE drives vctrl through a sense source and
+    writes its current as well.
     """
     vdd = corner.vdd
     start = {"xclk.r0": vdd, "xclk.r4": 0.0, "xclk.r2": vdd, "xclk.r6": 0.0}
@@ -83,11 +85,12 @@ def oscillator_deck(corner, folder, band, vctrl, stop, kicks, charge, width, nod
     loads = "\n".join(f"Cph{k} ph{k} 0 {ringsim.SERIALIZER_LOAD}" for k in range(8))
     phases = " ".join(f"ph{k}" for k in range(8))
     taps = " ".join(f"tap{k}" for k in range(8))
-    vectors = " ".join(f"v({n})" for n in saves)
+    vectors = " ".join([f"v({n})" for n in saves] + ([ringsim.SENSED] if sense else []))
+    driver = ringsim.sensed_source(vctrl) if sense else _level_source("vctrl", vctrl)
     return f"""* clock generator with charge kicks, band {band}
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
-{_level_source("vctrl", vctrl)}
+{driver}
 {ringsim.band_sources(corner, band)}
 Xclk vctrl band5 band4 band3 band2 band1 band0 {phases} {taps} vdd 0 clockgen
 {loads}

@@ -28,6 +28,9 @@ BAND_HOLD = 0.5
 EDGE = 3e-12
 # Largest spread of the four phase intervals of one reading
 INTERVAL_SPREAD = 0.01
+# Zero-volt source between the vctrl driver and vctrl, for the charge drawn
+SENSE = "vsense_vctrl"
+SENSED = f"i({SENSE})"
 
 
 def window(corner):
@@ -78,6 +81,15 @@ def stepped(initial, steps, width=EDGE):
 def stepped_source(name, node, steps):
     """B source through the (time, value) STEPS, the first at time zero."""
     return f"B{name} {node} 0 v=" + stepped(steps[0][1], steps[1:])
+
+
+def sensed_source(level):
+    """vctrl driven from LEVEL (volts or an expression of time) through the sense source."""
+    if isinstance(level, str):
+        driver = f"Bvctrl vctrl_source 0 v={level}"
+    else:
+        driver = f"Vvctrl vctrl_source 0 {level:.6g}"
+    return f"{driver}\n{SENSE} vctrl_source vctrl 0"
 
 
 def clockgen_load(band_lines, vctrl_line, buffers=True):
@@ -205,7 +217,9 @@ def schedule(bands, levels, periods, band_hold=None):
     return points, time
 
 
-def stepped_deck(corner, folder, bands, levels, points, stop, name, buffers=True):
+def stepped_deck(corner, folder, bands, levels, points, stop, name, buffers=True, sense=False):
+    """Deck of a stepped run; SENSE drives vctrl through the sense source and
+    writes its current after the phases."""
     vdd = corner.vdd
     vctrl_steps, bit_steps = [], [[] for _ in range(BAND_BITS)]
     begin = 0.0
@@ -216,11 +230,15 @@ def stepped_deck(corner, folder, bands, levels, points, stop, name, buffers=True
         begin = end
     band_lines = "\n".join(stepped_source(f"band{bit}", f"band{bit}", steps)
                            for bit, steps in enumerate(bit_steps))
-    phases = " ".join(f"v({node})" for node in output_nodes(buffers))
+    phases = " ".join([f"v({node})" for node in output_nodes(buffers)] + ([SENSED] if sense else []))
+    if sense:
+        vctrl_line = sensed_source(stepped(vctrl_steps[0][1], vctrl_steps[1:]))
+    else:
+        vctrl_line = stepped_source("vctrl", "vctrl", vctrl_steps)
     return f"""* clock generator, bands {' '.join(str(b) for b in bands)}, stepped vctrl
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
-{clockgen_load(band_lines, stepped_source("vctrl", "vctrl", vctrl_steps), buffers)}
+{clockgen_load(band_lines, vctrl_line, buffers)}
 {ring_start(corner)}
 .options klu
 .tran {spice.MAX_STEP} {stop:.4e} 0 {spice.MAX_STEP} uic
@@ -264,14 +282,15 @@ def phase_frequency(time, phases, vdd, start, end):
 
 
 def stepped_readings(corner, folder, bands, levels, periods, name, buffers=True, band_hold=None,
-                     urgent=False):
+                     urgent=False, sense=False):
     """One stepped run of BANDS at LEVELS.
 
     Returns the schedule's points and the reading at each, a frequency in Hz
-    or the MeasureError that the reading gave.
+    or the MeasureError that the reading gave.  With SENSE, the run's data,
+    which holds the vctrl source's current, is returned third.
     """
     points, stop = schedule(bands, levels, periods, band_hold)
-    deck = stepped_deck(corner, folder, bands, levels, points, stop, name, buffers)
+    deck = stepped_deck(corner, folder, bands, levels, points, stop, name, buffers, sense)
     spice.run(deck, folder, name, end_time=stop, urgent=urgent)
     data = spice.read_data(folder / f"{name}.dat")
     phases = [data[f"v({node})"] for node in output_nodes(buffers)]
@@ -281,18 +300,25 @@ def stepped_readings(corner, folder, bands, levels, periods, name, buffers=True,
             readings.append(phase_frequency(data["time"], phases, corner.vdd, start, end))
         except measure.MeasureError as error:
             readings.append(measure.MeasureError(f"{name}, band {band}, vctrl {levels[index]:.3f} V: {error}"))
+    if sense:
+        return points, readings, data
     return points, readings
 
 
-def stepped_run(corner, folder, bands, levels, periods, name, buffers=True, urgent=False):
-    """Frequencies of BANDS at LEVELS from one run, as band -> list in Hz."""
-    points, readings = stepped_readings(corner, folder, bands, levels, periods, name, buffers,
-                                        urgent=urgent)
+def stepped_run(corner, folder, bands, levels, periods, name, buffers=True, urgent=False, sense=False):
+    """Frequencies of BANDS at LEVELS from one run, as band -> list in Hz.
+
+    With SENSE, the schedule's points and the run's data are returned too.
+    """
+    found = stepped_readings(corner, folder, bands, levels, periods, name, buffers, urgent=urgent, sense=sense)
+    points, readings = found[:2]
     result = {band: [None] * len(levels) for band in bands}
     for (band, index, _, _), reading in zip(points, readings):
         if isinstance(reading, measure.MeasureError):
             raise reading
         result[band][index] = reading
+    if sense:
+        return result, points, found[2]
     return result
 
 
@@ -306,25 +332,32 @@ def rough_frequency(band, corner):
     return scale * 7.0e9 / (1 + 3.6 * (BANDS - 1 - band) / (BANDS - 1))
 
 
-def tuning_curves(corner, folder, bands, levels, periods, name, urgent=False):
+def tuning_curves(corner, folder, bands, levels, periods, name, urgent=False, sense=False):
     """Frequencies of BANDS at LEVELS, with one longer retry of the whole run.
 
     PERIODS gives the period guess of each band at each level; a guess that
-    is too short leaves no settled reading, and the retry doubles it.
+    is too short leaves no settled reading, and the retry doubles it.  SENSE
+    is as for stepped_run.
     """
     try:
-        return stepped_run(corner, folder, bands, levels, periods, name, urgent=urgent)
+        return stepped_run(corner, folder, bands, levels, periods, name, urgent=urgent, sense=sense)
     except measure.MeasureError:
         longer = {band: [2 * p for p in periods[band]] for band in bands}
-        return stepped_run(corner, folder, bands, levels, longer, f"{name}_long", urgent=urgent)
+        return stepped_run(corner, folder, bands, levels, longer, f"{name}_long", urgent=urgent, sense=sense)
 
 
-def tuning_curve(corner, folder, band, levels, guess_hz=None, urgent=False):
-    """Frequencies of BAND at each vctrl level, in Hz, from one run."""
+def tuning_curve(corner, folder, band, levels, guess_hz=None, urgent=False, sense=False):
+    """Frequencies of BAND at each vctrl level, in Hz, from one run.
+
+    With SENSE, the schedule's points and the run's data come second and third.
+    """
     guess = guess_hz or rough_frequency(band, corner)
     periods = {band: [1.0 / guess] * len(levels)}
     name = f"band{band:02d}_{len(levels)}l_{int(levels[0] * 1e4)}"
-    return tuning_curves(corner, folder, [band], list(levels), periods, name, urgent)[band]
+    found = tuning_curves(corner, folder, [band], list(levels), periods, name, urgent, sense)
+    if sense:
+        return found[0][band], found[1], found[2]
+    return found[band]
 
 
 def fastest_frequency(corner, folder):

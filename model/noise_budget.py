@@ -18,7 +18,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from minocta import calibration, loopmodel, measure, noisesim, phasenoise, pump, ringsim, spice  # noqa: E402
+from minocta import calibration, loopmodel, measure, noisesim, phasenoise, pump, ringsim, spice, vload  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Plan values
@@ -26,10 +26,14 @@ from minocta import calibration, loopmodel, measure, noisesim, phasenoise, pump,
 
 F_REF = 250e6
 DIVIDE = {0: 16, 1: 14, 2: 12}
+DIVIDE_FOR = {F_REF * n: n for n in DIVIDE.values()}
 BAND = (10e3, 100e6)
 REFERENCE_DBC = -150.0
 FC_LIMITS = (6e6, 20e6)
 MARGIN_MIN = 55.0
+# The filter is sized to keep this much over the limit in the worst trim
+# case, because the model's vctrl load and delays carry about that error
+MARGIN_RESERVE = 1.0
 
 # Loop gain after trim: the ends of the trim budget's product, and nominal
 _TRIM_CASES = calibration.gain_cases(calibration.factor_ranges({}))
@@ -49,6 +53,13 @@ KICK_WIDTH = 4e-12
 WARMUP = 16                             # periods before the first kick
 SLOPE_STEP = 0.02                       # V either side of the lock vctrl
 FREQUENCY_CYCLES = 32                   # per frequency run; the second half is counted
+# Ring's charge on vctrl: each level of the stepped run is held this many
+# periods (the first LOAD_START more, while the ring starts) and read over
+# its settled part, clear of the next step's edge
+LOAD_START = 1
+LOAD_PERIODS = 3
+LOAD_SETTLE = 1.2
+LOAD_EDGE = 20e-12
 
 PUMP_CURRENTS = (10e-6, 20e-6, 40e-6, 80e-6)
 RING_FIT_MAX = 1e10
@@ -418,6 +429,56 @@ def front_end_runs(corner, folder, vctrl, icp, filter_r=PLANNED_R):
             "data": data, "nodes": nodes, "run": "front_end"}
 
 
+def design_value(name):
+    """A value of the filter parameters that the decks include."""
+    for line in spice.FILTER.read_text().splitlines():
+        for word in line.split():
+            if word.lower().startswith(f"{name}="):
+                return spice_number(word.split("=", 1)[1])
+    raise measure.MeasureError(f"no {name} in {spice.FILTER}")
+
+
+def vctrl_load(corner, folder, osc, target, code=32):
+    """The rest of the vctrl node beside C2, and the feedback delay, at the lock point.
+
+    The AC admittance of the filter with the idle pump, follower and bias
+    and the ring's dQ/dV over vctrl steps with the ring running make up the
+    whole admittance.  Its fitted C2 less the filter's own capacitor is the
+    part that C2 is sized without.
+    """
+    band, vctrl = osc["band"], osc["vctrl"]
+    period = 1 / target
+    levels = [vctrl - SLOPE_STEP, vctrl + SLOPE_STEP, vctrl]
+    ends = [(LOAD_START + (k + 1) * LOAD_PERIODS) * period for k in range(len(levels))]
+    starts = [0.0] + ends[:-1]
+    windows = [(end - (LOAD_PERIODS - LOAD_SETTLE) * period, end) for end in ends]
+    stop = ends[-1]
+    stepped = ringsim.stepped(levels[0], list(zip(starts[1:], levels[1:])), LOAD_EDGE)
+    saves = [noisesim.ring_node("r0"), noisesim.ring_node("r4")]
+    decks = {
+        "vctrl_ac": vload.admittance_deck(corner, folder, vctrl, code, "vctrl_ac"),
+        "ring_charge": noisesim.oscillator_deck(corner, folder, band, stepped, stop, [2 * stop], 0.0, KICK_WIDTH,
+                                                noisesim.ring_node("r0"), "ring_charge", saves, sense=True),
+        "feedback": vload.feedback_deck(corner, folder, band, vctrl, DIVIDE_FOR[target], "feedback"),
+    }
+    places = run_all(folder, decks)
+
+    data = spice.read_data(places["ring_charge"] / "ring_charge.dat")
+    edges = measure.crossings(data["time"], data["v(xclk.r0)"] - data["v(xclk.r4)"], 0.0, "rise")
+    ring = vload.ring_capacitance(data["time"], data[vload.SENSED], levels, windows, edges, 4 * LOAD_EDGE)
+    freq, admittance = vload.read_admittance(places["vctrl_ac"] / "vctrl_ac.dat")
+    alone = vload.fit_filter(freq, admittance)[2]
+    whole = vload.whole_filter(freq, admittance, ring)
+    capacitor = design_value("filter_c2") * float(corner["cscale"])
+    delay, to_tap = vload.read_feedback_delay(places["feedback"] / "feedback.dat", corner.vdd)
+    parasitic = whole[2] - capacitor
+    note(f"vctrl load beside C2 {parasitic * 1e15:.2f} fF (ring {ring * 1e15:.2f} fF, filter switches, pump "
+         f"and follower {(alone - capacitor) * 1e15:.2f} fF); feedback delay {delay * 1e12:.1f} ps "
+         f"({to_tap * 1e12:.1f} ps to tap7)")
+    return {"parasitic": parasitic, "ring": ring, "ac": alone - capacitor, "whole": whole, "delay": delay,
+            "to_tap": to_tap, "runs": ["vctrl_ac", "ring_charge", "feedback"]}
+
+
 def retimer_run(corner, folder):
     stop = 16e-9
     _, inner = subckt_nodes("retimer", gates_only=True)
@@ -548,11 +609,12 @@ def corner_spreads():
     return sorted({(float(c["rscale"]), float(c["cscale"])) for c in corners.values()})
 
 
-def budget(corner, n, osc, ring, pump_table, front, edges):
+def budget(corner, n, osc, ring, pump_table, front, edges, load):
     carrier = ring["frequency"]
     kvco = abs(osc["kvco"])
     on_fraction = front["on_time"] / pump.REF_PERIOD
-    delay = front["delay"]
+    delay = front["delay"] + load["delay"]
+    target = MARGIN_MIN + MARGIN_RESERVE
 
     def build(fc, icp=PUMP_NOMINAL):
         return loopmodel.Loop.sized(fc, icp, kvco, n, 1 / F_REF, delay)
@@ -560,23 +622,24 @@ def budget(corner, n, osc, ring, pump_table, front, edges):
     # Crossovers every corner and gain allows
     candidates = np.round(np.arange(4.0, 30.0 + 1e-9, 0.1), 1) * 1e6
     spreads = corner_spreads()
-    passing, cases = loopmodel.allowed_range(candidates, build, GAINS, spreads, FC_LIMITS, MARGIN_MIN)
+    passing, cases = loopmodel.allowed_range(candidates, build, GAINS, spreads, FC_LIMITS, target)
     meets_margin = bool(passing)
     if meets_margin:
         sweep_range = (min(passing), max(passing))
-        note(f"crossovers meeting {FC_LIMITS[0] / 1e6:g}-{FC_LIMITS[1] / 1e6:g} MHz and {MARGIN_MIN:g} deg "
+        note(f"crossovers meeting {FC_LIMITS[0] / 1e6:g}-{FC_LIMITS[1] / 1e6:g} MHz and {target:g} deg "
              f"for gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner: "
              f"{sweep_range[0] / 1e6:.1f} to {sweep_range[1] / 1e6:.1f} MHz")
     else:
-        keeping = [fc for fc, (low, high, _) in zip(candidates, cases)
-                   if low >= FC_LIMITS[0] and high <= FC_LIMITS[1]]
+        keeping = [(case[2], fc) for fc, case in zip(candidates, cases)
+                   if case[0] >= FC_LIMITS[0] and case[1] <= FC_LIMITS[1]]
         if not keeping:
             raise measure.MeasureError("no nominal crossover keeps the crossover limits over the gain spread")
-        sweep_range = (min(keeping), max(keeping))
-        best = max(case[2] for fc, case in zip(candidates, cases) if sweep_range[0] <= fc <= sweep_range[1])
-        note(f"no crossover keeps {MARGIN_MIN:g} deg over gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner; "
-             f"{sweep_range[0] / 1e6:.1f} to {sweep_range[1] / 1e6:.1f} MHz keeps the crossover limits, "
-             f"with {best:.1f} deg at best")
+        # Short of the reserve, the crossover with the most margin is taken
+        best, chosen = max(keeping)
+        sweep_range = (chosen, chosen)
+        note(f"no crossover keeps {target:g} deg over gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner; "
+             f"{min(fc for _, fc in keeping) / 1e6:.1f} to {max(fc for _, fc in keeping) / 1e6:.1f} MHz keeps "
+             f"the crossover limits, and {chosen / 1e6:.1f} MHz keeps the most margin, {best:.2f} deg")
 
     crossing_grid = np.geomspace(1e6, 60e6, 60)
 
@@ -669,10 +732,15 @@ def spice_value(value):
     return f"{value:.4g}"
 
 
-def write_filter(loop, icp):
+def write_filter(loop, icp, parasitic):
+    """Filter file for LOOP, with C2 less the rest of the vctrl node."""
+    capacitor = loop.c2 - parasitic
+    if capacitor <= 0:
+        raise measure.MeasureError(f"the vctrl node's own {parasitic * 1e15:.1f} fF exceeds C2 of "
+                                   f"{loop.c2 * 1e15:.1f} fF")
     text = (f"* Generated by {GENERATED}; do not edit.\n"
             f".param filter_r={spice_value(loop.r)} filter_c1={spice_value(loop.c1)} "
-            f"filter_c2={spice_value(loop.c2)} icp_nominal={spice_value(icp)}\n")
+            f"filter_c2={spice_value(capacitor)} icp_nominal={spice_value(icp)}\n")
     (OUTPUT / "filter.spice").write_text(text)
 
 
@@ -776,14 +844,15 @@ def measure_all(corner, folder, target):
     nominal_icp = min(pump_table, key=lambda row: abs(row["set_current"] - PUMP_NOMINAL))["icp"]
     front = front_end_runs(corner, folder, osc["vctrl"], nominal_icp)
     note(f"pump on-time {front['on_time'] * 1e12:.1f} ps, loop delay {front['delay'] * 1e12:.1f} ps")
+    load = vctrl_load(corner, folder, osc, target)
     retimer = retimer_run(corner, folder)
     edges = edge_estimates(corner, folder, ring, front, retimer)
-    return osc, ring, pump_table, front, edges
+    return osc, ring, pump_table, front, edges, load
 
 
 def report(corner, mode, n, folder, measured, started, write, netlists=None):
-    osc, ring, pump_table, front, edges = measured
-    result = budget(corner, n, osc, ring, pump_table, front, edges)
+    osc, ring, pump_table, front, edges, load = measured
+    result = budget(corner, n, osc, ring, pump_table, front, edges, load)
     loop = result["loop"]
 
     # Figures
@@ -800,6 +869,10 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
     print(f"ring_dbc_at_1mhz = {phasenoise.dbc(ring['c2'] / 1e12 + ring['c3'] / 1e18):.2f}")
     print(f"pump_on_time_ps = {front['on_time'] * 1e12:.2f}")
     print(f"loop_delay_ps = {front['delay'] * 1e12:.2f}")
+    print(f"feedback_delay_ps = {load['delay'] * 1e12:.2f}")
+    print(f"vctrl_ring_ff = {load['ring'] * 1e15:.2f}")
+    print(f"vctrl_parasitic_ff = {load['parasitic'] * 1e15:.2f}")
+    print(f"filter_c2_ff = {(loop.c2 - load['parasitic']) * 1e15:.2f}")
     print(f"fc_range_low_mhz = {result['sweep_range'][0] / 1e6:.2f}")
     print(f"fc_range_high_mhz = {result['sweep_range'][1] / 1e6:.2f}")
     print(f"fc_range_meets_margin = {int(result['meets_margin'])}")
@@ -822,7 +895,7 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
     note(f"ngspice CPU {cpu_seconds:.0f} s, wall {time.time() - started:.0f} s")
     if not write:
         return 0
-    write_filter(loop, result["icp"])
+    write_filter(loop, result["icp"], load["parasitic"])
     PLOTS.mkdir(parents=True, exist_ok=True)
     plot_sources(result, PLOTS / "noise_budget_sources.png", corner.name, mode)
     plot_sweep(result, PLOTS / "jitter_vs_crossover.png", corner.name, mode)
@@ -836,6 +909,7 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
         **{f"ring_{k}": relative(folder / v) for k, v in ring["runs"].items()},
         "pump": [relative(folder / row["run"]) for row in pump_table],
         "front_end": relative(folder / front["run"]),
+        "vctrl_load": [relative(folder / name) for name in load["runs"]],
         "retimer": relative(folder / "retimer"),
         "node_capacitance": relative(folder / "cap_*"),
     }
@@ -847,7 +921,12 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
         "estimate": "from device noise (.noise) and impulse sensitivity, not from a noiseless transient",
         "crossover_mhz": crossover / 1e6,
         "phase_margin_deg": margin,
-        "phase_margin_includes": {"reference_sampling": "exp(-s T/2), T = 4 ns", "loop_delay_ps": front["delay"] * 1e12},
+        "phase_margin_includes": {"reference_sampling": "exp(-s T/2), T = 4 ns", "loop_delay_ps": front["delay"] * 1e12,
+                                  "feedback_delay_ps": load["delay"] * 1e12},
+        "margin_target_deg": MARGIN_MIN + MARGIN_RESERVE,
+        "vctrl_load": {"beside_c2_f": load["parasitic"], "ring_f": load["ring"],
+                       "switches_pump_follower_f": load["ac"], "c2_capacitor_f": loop.c2 - load["parasitic"],
+                       "ring_to_tap7_ps": load["to_tap"] * 1e12},
         "worst_case": {"gains": list(GAINS), "rscale_cscale": corner_spreads(),
                        "crossover_low_mhz": low_fc / 1e6, "crossover_high_mhz": high_fc / 1e6,
                        "phase_margin_deg": worst_margin},

@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from minocta import noisesim, pump, ringsim, spice
+from minocta import noisesim, pump, ringsim, spice, vload
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PIN = re.compile(r"^C \{(?:ipin|opin|iopin)\.sym\}.*\blab=([^\s}]+)")
@@ -122,7 +122,13 @@ def test_block_decks(corner, tmp_path):
     check(noisesim.ring_capacitance_deck(corner, tmp_path, 40, 0.35, "cap"))
     check(noisesim.oscillator_deck(corner, tmp_path, 63, 0.35, 2e-9, [1e-9], 0.0, 4e-12,
                                    noisesim.ring_node("r0"), "kick", [noisesim.ring_node("r0")]))
+    check(noisesim.oscillator_deck(corner, tmp_path, 63, ringsim.stepped(0.33, [(1e-9, 0.37)]), 2e-9, [3e-9],
+                                   0.0, 4e-12, noisesim.ring_node("r0"), "sensed", [noisesim.ring_node("r0")],
+                                   sense=True))
     check(pump.front_end("a", 0.35, corner.vdd))
+    check(vload.admittance_deck(corner, tmp_path, 0.35, 32, "vctrl"))
+    for divide in (16, 14, 12):
+        check(vload.feedback_deck(corner, tmp_path, 41, 0.35, divide, "feedback"))
 
 
 def test_ring_decks(corner, tmp_path):
@@ -130,6 +136,7 @@ def test_ring_decks(corner, tmp_path):
     periods = {63: [250e-12] * len(levels), 62: [255e-12] * len(levels)}
     points, stop = ringsim.schedule([63, 62], levels, periods)
     check(ringsim.stepped_deck(corner, tmp_path, [63, 62], levels, points, stop, "bands"))
+    check(ringsim.stepped_deck(corner, tmp_path, [63, 62], levels, points, stop, "bands", sense=True))
     check(ringsim.start_deck(corner, tmp_path, 0, levels[1], "supply_ramp", 3e-9, "start"))
     check(ringsim.stepped_deck(corner, tmp_path, [63, 62], levels, points, stop, "bands", buffers=False))
     check(ringsim.start_deck(corner, tmp_path, 0, levels[1], "common_mode_high_low", 3e-9, "start",
@@ -140,7 +147,7 @@ def test_loop_and_pump_bench_decks(corner, tmp_path):
     loop = load_bench("loop")
     check(loop.core_deck(corner, tmp_path, "core", 40, 1e-8, {"vctrl": 0.3}))
     check(loop.settling_deck(corner, tmp_path, "settle", [0.2, 0.5], [4.2e9, 3.8e9], 0.35, 1e-9, 2e-8,
-                             {"xcore.ibias": 0.1}))
+                             {"xcore.ibias": 0.1}, 12e-15))
     pfdcp = load_bench("pfdcp")
     check(pfdcp.icp_deck(corner, tmp_path, "nominal_icp", "", ""))
     pump_dev = load_bench("pump_dev")

@@ -328,8 +328,9 @@ def test_settling_run_falls_back_to_the_one_maximum_step(corner, tmp_path, monke
         (folder / f"{name}.dat").write_text(header + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table))
     monkeypatch.setattr(loop.spice, "run", run)
     monkeypatch.setattr(loop, "SETTLE_CYCLES", 20)
-    edges = loop.settling_run(corner, tmp_path, 41, [0.2, 0.5], [4.2e9, 3.8e9], 0.35, 250e-12, {})
+    edges = loop.settling_run(corner, tmp_path, 41, [0.2, 0.5], [4.2e9, 3.8e9], 0.35, 250e-12, {}, 12.5e-15)
     assert f".tran {loop.SETTLE_STEP} " in decks[0]
+    assert all("\nCring_vctrl vctrl 0 1.25e-14\n" in deck for deck in decks)
     assert f".tran {spice.MAX_STEP} " in decks[1]
     assert len(edges) > 10
 
@@ -381,12 +382,19 @@ def test_band_search_runs_urgent_and_keeps_the_nearer_band(corner, monkeypatch):
         calls.append(("curves", tuple(bands), urgent))
         return {band: [frequency(band, level) for level in levels] for band in bands}
 
-    def tuning_curve(corner_, folder, band, levels, guess_hz=None, urgent=False):
-        return tuning_curves(corner_, folder, [band], levels, {}, "", urgent)[band]
+    def tuning_curve(corner_, folder, band, levels, guess_hz=None, urgent=False, sense=False):
+        freqs = tuning_curves(corner_, folder, [band], levels, {}, "", urgent)[band]
+        return (freqs, "points", "data") if sense else freqs
+
+    def curve_capacitance(corner_, levels, points, data, vctrl):
+        assert (points, data) == ("points", "data")
+        return 12.5e-15, [12.5e-15] * (len(levels) - 1)
 
     monkeypatch.setattr(loop.ringsim, "tuning_curves", tuning_curves)
     monkeypatch.setattr(loop.ringsim, "tuning_curve", tuning_curve)
-    band, vctrl, (levels, freqs) = loop.search_band(corner, None, 4.0e9)
+    monkeypatch.setattr(loop.vload, "curve_capacitance", curve_capacitance)
+    band, vctrl, (levels, freqs), ring_load = loop.search_band(corner, None, 4.0e9)
+    assert ring_load == 12.5e-15
     # 4.0 GHz lies at band 40 exactly at the middle preset
     assert band == 40
     assert vctrl == pytest.approx(loop.ringsim.presets(corner)[1], abs=1e-3)

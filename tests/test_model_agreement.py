@@ -299,7 +299,7 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
     monkeypatch.setattr(sys, "argv", ["loop.py"])
     monkeypatch.setattr(loop.spice, "run_dir", lambda name: tmp_path)
     monkeypatch.setattr(loop, "search_band",
-                        lambda corner, folder, target: (BAND, middle, ([0.2, 0.5], [4.1e9, 3.9e9])))
+                        lambda corner, folder, target: (BAND, middle, ([0.2, 0.5], [4.1e9, 3.9e9]), 12e-15))
 
     def cpu_record(folder):
         record = folder / "cpu_runs.txt"

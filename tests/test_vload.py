@@ -1,0 +1,211 @@
+# ==============================================================================
+# test_vload.py   Known answers for the vctrl load and feedback delay
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from minocta import ringsim, spice, vload
+from minocta.measure import MeasureError
+
+R, C1, C2 = 15.21e3, 5.695e-12, 293.6e-15
+FREQ = np.logspace(4, 10, 61)
+
+
+def filter_admittance(freq, r=R, c1=C1, c2=C2):
+    s = 2j * np.pi * freq
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+# ------------------------------------------------------------------------------
+# Filter fit with the rest of the node
+# ------------------------------------------------------------------------------
+
+def test_whole_fit_recovers_the_extra_capacitance():
+    alone = vload.fit_filter(FREQ, filter_admittance(FREQ))
+    assert alone == pytest.approx((R, C1, C2), rel=1e-4)
+    # pump and follower at 1.3 fF with a little off-state conductance, ring at 12.5 fF
+    s = 2j * np.pi * FREQ
+    ac = filter_admittance(FREQ) + s * 1.3e-15 + 2e-9
+    whole = vload.whole_filter(FREQ, ac, 12.5e-15)
+    assert whole[2] - alone[2] == pytest.approx(13.8e-15, rel=0.02)
+    assert whole[:2] == pytest.approx((R, C1), rel=0.01)
+    # a ring twice as large shows as such
+    doubled = vload.whole_filter(FREQ, ac, 25e-15)
+    assert doubled[2] - alone[2] == pytest.approx(26.3e-15, rel=0.02)
+
+
+def test_whole_fit_rejects_short_garbled_or_negative_input():
+    y = filter_admittance(FREQ)
+    with pytest.raises(MeasureError):
+        vload.whole_filter(FREQ[:3], y[:3], 10e-15)
+    garbled = y.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        vload.whole_filter(FREQ, garbled, 10e-15)
+    with pytest.raises(MeasureError):
+        vload.whole_filter(FREQ, y, -10e-15)
+    with pytest.raises(MeasureError):
+        vload.whole_filter(FREQ, y, float("nan"))
+    with pytest.raises(MeasureError):
+        vload.fit_filter(FREQ, 2j * np.pi * FREQ * 1e-12)
+
+
+# ------------------------------------------------------------------------------
+# dQ/dV with the ring running
+# ------------------------------------------------------------------------------
+
+PERIOD = 250e-12
+LEVELS = [0.35, 0.39, 0.37]
+
+
+def stepped_capacitor(capacitance, leak=0.0, ripple=0.0):
+    """Time, current, windows and eighth-period edges of a capacitor on a
+    stepped source, with a ripple current that repeats every eighth of a
+    period and a leakage LEAK in siemens."""
+    time = np.arange(0, 10 * PERIOD, 0.25e-12)
+    ends = [(1 + 3 * (k + 1)) * PERIOD for k in range(3)]
+    level = np.full_like(time, LEVELS[0])
+    for end, (before, after) in zip(ends[:-1], zip(LEVELS, LEVELS[1:])):
+        level += (after - before) * 0.5 * (1 + np.tanh((time - end) / 20e-12))
+    omega = 2 * np.pi * 8 / PERIOD
+    current = capacitance * np.gradient(level, time) + ripple * np.sin(omega * time) + leak * level
+    windows = [(end - 2.1 * PERIOD, end) for end in ends]
+    edges = np.arange(0.13 * PERIOD, time[-1], PERIOD / 8)
+    return time, current, windows, edges
+
+
+def test_known_capacitor_gives_its_value():
+    time, current, windows, edges = stepped_capacitor(12e-15)
+    assert vload.ring_capacitance(time, current, LEVELS, windows, edges, 80e-12) == pytest.approx(12e-15, rel=0.005)
+    # twice the capacitor reads twice
+    time, current, windows, edges = stepped_capacitor(24e-15)
+    assert vload.ring_capacitance(time, current, LEVELS, windows, edges, 80e-12) == pytest.approx(24e-15, rel=0.005)
+    # a current of the other sign reads negative
+    assert vload.ring_capacitance(time, -current, LEVELS, windows, edges, 80e-12) == pytest.approx(-24e-15, rel=0.005)
+
+
+def test_ripple_and_leakage_are_taken_out():
+    # 20 uA of ripple moves 0.4 fC within a cycle, far more than the 0.5 fC step
+    time, current, windows, edges = stepped_capacitor(12e-15, leak=2e-6, ripple=20e-6)
+    assert vload.ring_capacitance(time, current, LEVELS, windows, edges, 80e-12) == pytest.approx(12e-15, rel=0.01)
+    # without the leakage correction 2 uS would read about 60% high
+    spans = [vload.whole_cycles(edges, start, end - 80e-12) for start, end in windows]
+    charges = vload.window_charges(time, current, spans)
+    plain = vload.charge_capacitance(LEVELS, [(q, 0.0, t) for q, _, t in charges])
+    assert plain > 1.3 * 12e-15
+
+
+def test_charge_reading_rejects_missing_input():
+    time, current, windows, edges = stepped_capacitor(12e-15)
+    with pytest.raises(MeasureError):
+        vload.ring_capacitance(time, current, LEVELS, windows, edges[:2], 80e-12)
+    garbled = current.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        vload.ring_capacitance(time, garbled, LEVELS, windows, edges, 80e-12)
+    with pytest.raises(MeasureError):
+        vload.ring_capacitance(time, current, LEVELS[:2], windows, edges, 80e-12)
+    with pytest.raises(MeasureError):
+        vload.window_charges(time, current, [(time[-1] - 1e-12, time[-1] + 1e-12)])
+    with pytest.raises(MeasureError):
+        vload.charge_capacitance([0.3, 0.3], [(0.0, 0.0, 0.0), (1e-16, 0.0, 1e-9)])
+
+
+def test_sensed_capacitor_in_ngspice(tmp_path):
+    level = ringsim.stepped(0.35, [(1e-9, 0.39), (2e-9, 0.37)], 20e-12)
+    deck = f"""* capacitor on the sensed vctrl source
+{ringsim.sensed_source(level)}
+Cload vctrl 0 10f
+Bripple ripple 0 v=0.2*sin(2*3.14159265*32e9*time)
+Ccouple ripple vctrl 3f
+.tran 0.5p 3e-9 0 0.5p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata sensed.dat {ringsim.SENSED}
+.endc
+.end
+"""
+    spice.run(deck, tmp_path, "sensed", 3e-9)
+    data = spice.read_data(tmp_path / "sensed.dat")
+    edges = np.arange(0, 3e-9, 1 / 32e9)
+    windows = [(0.3e-9, 1e-9), (1.3e-9, 2e-9), (2.3e-9, 3e-9)]
+    value = vload.ring_capacitance(data["time"], data[ringsim.SENSED], LEVELS, windows, edges, 80e-12)
+    # the coupling capacitor's far side is held, so it adds to the load
+    assert value == pytest.approx(13e-15, rel=0.01)
+
+
+def test_chords_interpolate_at_their_middles():
+    levels = [0.2, 0.3, 0.4, 0.5]
+    chords = [10e-15, 12e-15, 16e-15]
+    assert vload.chord_capacitance(levels, chords, 0.3) == pytest.approx(11e-15)
+    assert vload.chord_capacitance(levels, chords, 0.4) == pytest.approx(14e-15)
+    assert vload.chord_capacitance(levels, chords, 0.2) == pytest.approx(10e-15)
+    with pytest.raises(MeasureError):
+        vload.chord_capacitance(levels, chords, 0.55)
+    with pytest.raises(MeasureError):
+        vload.chord_capacitance(levels[::-1], chords, 0.3)
+    with pytest.raises(MeasureError):
+        vload.chord_capacitance(levels, [10e-15, -1e-15, 16e-15], 0.3)
+
+
+# ------------------------------------------------------------------------------
+# Feedback delay
+# ------------------------------------------------------------------------------
+
+def square(time, rises, width, vdd=0.7, edge=5e-12):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave += 0.5 * (np.tanh((time - rise) / edge) - np.tanh((time - rise - width) / edge))
+    return vdd * wave
+
+
+def feedback_waves(ring_to_tap, tap_to_fb):
+    time = np.arange(0, 3e-9, 0.2e-12)
+    ring_p = 0.35 + 0.3 * np.sin(2 * np.pi * time / PERIOD)
+    ring_n = 0.35 - 0.3 * np.sin(2 * np.pi * time / PERIOD)
+    # ring rises through zero at every whole period
+    taps = np.arange(0, 3e-9, PERIOD) + ring_to_tap
+    tap = square(time, taps, PERIOD / 2)
+    fb = square(time, [taps[6] + tap_to_fb], 2e-9)
+    return time, ring_p, ring_n, tap, fb
+
+
+def test_feedback_delay_of_known_edges():
+    time, ring_p, ring_n, tap, fb = feedback_waves(40e-12, 20e-12)
+    delay, to_tap = vload.feedback_delay(time, ring_p, ring_n, tap, fb, 0.7, 0.5e-9)
+    assert delay == pytest.approx(60e-12, abs=0.5e-12)
+    assert to_tap == pytest.approx(40e-12, abs=0.5e-12)
+    time, ring_p, ring_n, tap, fb = feedback_waves(25e-12, 45e-12)
+    delay, to_tap = vload.feedback_delay(time, ring_p, ring_n, tap, fb, 0.7, 0.5e-9)
+    assert delay == pytest.approx(70e-12, abs=0.5e-12)
+    assert to_tap == pytest.approx(25e-12, abs=0.5e-12)
+
+
+def test_feedback_delay_needs_its_edges():
+    time, ring_p, ring_n, tap, fb = feedback_waves(40e-12, 20e-12)
+    with pytest.raises(MeasureError):
+        vload.feedback_delay(time, ring_p, ring_n, tap, np.zeros_like(fb), 0.7, 0.5e-9)
+    with pytest.raises(MeasureError):
+        vload.feedback_delay(time, ring_p, ring_n, np.zeros_like(tap), fb, 0.7, 0.5e-9)
+    with pytest.raises(MeasureError):
+        vload.feedback_delay(time, ring_p, ring_n, tap, fb, 0.7, 2.9e-9)
+    # swapped ring inputs put the edge half a period earlier
+    delay, _ = vload.feedback_delay(time, ring_n, ring_p, tap, fb, 0.7, 0.5e-9)
+    assert delay == pytest.approx(60e-12 + PERIOD / 2, abs=0.5e-12)
+
+
+def test_feedback_file_without_its_vectors_fails(tmp_path):
+    path = tmp_path / "feedback.dat"
+    path.write_text(" time v(fb)\n 0 0\n 1e-9 0.7\n")
+    with pytest.raises(spice.SimulationError):
+        vload.read_feedback_delay(path, 0.7)
+
+
+def test_admittance_file_without_its_columns_fails(tmp_path):
+    path = tmp_path / "vctrl.dat"
+    path.write_text(" frequency yre\n 1e4 1e-9\n 1e5 1e-8\n")
+    with pytest.raises(spice.SimulationError):
+        vload.read_admittance(path)

@@ -76,12 +76,40 @@ the kicked mode and used in every mode.
 2.3 Loop after trim
 -------------------
 
-The filter values at the corner are fitted to the admittance of the
-loop_filter cell from 10 kHz to 10 GHz. The loop delay, the pump on-time and
-the static offset come from one transient of the reference buffer, PFD,
-pump, follower and bias. The nominal loop of each mode uses the measured
-pump current at its code, the local gain at lock, the corner's filter, the
-reference sampling and the loop delay.
+The filter of each mode is fitted to the whole admittance of the vctrl node
+at that mode's lock point, from 10 kHz to 10 GHz. It is the sum of two
+parts:
+
+- an AC run of loop_filter, charge_pump, follower and bias as the core
+  connects them, with vctrl held at lock by the AC source, the pump enabled
+  and idle (up and dn low) at the mode's code, and the preset switches open,
+- the ring's tuning gates, read from the lock run's vctrl steps with the
+  ring running. vctrl is driven through a sense source, and the charge that
+  it delivers is averaged over whole ring periods at each level, up to four
+  step edges before the next step. C is the least-squares dQ/dV over the
+  two steps, with the gate leakage between the windows (under 1 nA) taken
+  out. The eight ring phases load vctrl alike, so the current they couple
+  into it cancels over whole periods.
+
+``vctrl_capacitance_ff_mode<M>`` is the fitted C2 less that of the
+loop_filter cell alone, so it holds the pump, follower and ring, and
+``ring_vctrl_capacitance_ff_mode<M>`` is the ring's part. The
+real-number model's parameter file takes the whole fit of the first mode
+that calibrates.
+
+The loop delay is the front end's delay (reference input of the PFD to half
+the pump current) plus the feedback delay. The front end's delay, the pump
+on-time and the static offset come from one transient of the reference
+buffer, PFD, pump, follower and bias. The feedback delay
+(``feedback_delay_ps_mode<M>``, and its largest over the modes as
+``feedback_delay_ps``) is the time from a rising zero crossing of r7 - r3 to
+the rising fb edge at the PFD's input that it launches through dts7, the
+tap7 phase buffer and the retimer. It comes from a 2.2 ns run of the clock
+generator at the mode's band and lock vctrl with the divider on tap0 (out of
+reset at 0.5 ns), the retimer on tap7 and the PFD as the retimer's load. The
+nominal loop of each mode uses the measured pump current at its code, the
+local gain at lock, the mode's whole filter, the reference sampling and the
+loop delay.
 
 The worst cases multiply the gain that the trim intends (the unit current
 times the unrounded code, with the counted slope) by every combination of
@@ -211,3 +239,10 @@ of the step).
   factor.
 - In the step run the ring's table is scaled at the start only. Its gain is
   the table's slope between presets, not the local gain at lock.
+- The loop bench's parameter file keeps the filter fitted to the loop_filter
+  cell alone, because that bench has no lock runs, so the model that it
+  compares with the transistors has about 14 fF (5% of C2) less on vctrl.
+- The real-number model has no feedback delay. Its divider delays the
+  divided clock by the fixed RETIME_S (seven eighths of a 4.0 GHz period),
+  and its pump has no delay from the reference edge, so the model's loop
+  leaves out about 90 to 110 ps that the bench's margin counts.

@@ -86,12 +86,32 @@ transient, and add sqrt(kT/C) / slew in quadrature. Only nodes that drive a
 gate count. The divider is not included, because the retimer takes its edge
 from a ring tap.
 
-The pump on-time and the loop delay come from one transient of the reference
-buffer, PFD, pump, follower and bias: the width of the up and down pulses with
-the edges aligned, and the time from the PFD's reference input to half the
-pump current with the feedback edge 100 ps late.
+The pump on-time and the front end's delay come from one transient of the
+reference buffer, PFD, pump, follower and bias: the width of the up and down
+pulses with the edges aligned, and the time from the PFD's reference input to
+half the pump current with the feedback edge 100 ps late. The loop delay is
+that delay plus the feedback delay, from a rising zero crossing of r7 - r3 to
+the fb edge at the PFD's input that it launches through dts7, the tap7 phase
+buffer and the retimer. The feedback delay comes from a 2.2 ns run of the
+clock generator at the lock point with the divider on tap0, the retimer on
+tap7 and the PFD as the retimer's load.
 
-2.3 Loop
+2.3 The vctrl node
+------------------
+
+C2 is the only capacitor of the filter, but vctrl also carries the filter's
+preset switches, the pump's switches and dummies, the follower's input and
+the ring's tuning gates. Their sum is measured at the lock point in two
+parts. An AC run holds vctrl at lock with the filter, the pump (enabled, idle,
+code 32), the follower and the bias connected as in the core. The ring's part
+comes from a run of the clock generator in which vctrl steps 20 mV either
+side of lock and back, through a sense source. The charge that the source
+delivers is averaged over whole ring periods at each level, and dQ/dV over
+the steps, with the gate leakage between the readings taken out, is the
+ring's capacitance. The C2 of a fit of R, C1 and C2 to the sum, less the
+filter's own capacitor, is the rest of the node.
+
+2.4 Loop
 --------
 
 The loop is type II and third order. The filter is sized for its largest
@@ -101,21 +121,26 @@ lie sqrt(20.4) = 4.52 times below and above fc. Then
 - C1 + C2 = Icp abs(Kvco) 4.52 / (N (2 pi fc)^2),
 - R = 4.52 / (2 pi fc C1).
 
-The margin includes reference sampling as exp(-s T/2) with T = 4 ns and the
+C2 here is the whole capacitance of the vctrl node, and
+``model/filter.spice`` gets C2 less the rest of the node (section 2.3). The
+margin includes reference sampling as exp(-s T/2) with T = 4 ns and the
 measured loop delay. Without them the sized loop has 65.0 degrees.
 
-The crossover must stay within 6 to 20 MHz with 55 degrees of margin for a
-loop gain from the low to the high end of the trim budget's product (0.79 to
-1.24 times nominal) at every corner's rscale and cscale. The pump current
-follows 1/R through the bias block, so a
-corner's R spread moves only the zero and pole. The trim holds Icp Kvco / N,
-so the modes add no further spread. The budget sweeps the nominal crossover
-in 0.1 MHz steps, and finds where the jitter of the low-pass group
-(reference, pump, PFD, retimer) equals that of the high-pass group (the
-ring). Where that point lies outside the allowed range, the pump current is
-moved between 10 and 59 uA, with the resistor moved against it so that the
-bias keeps Icp R, to bring it inside,
-and if no current does, the middle of the range (in log terms) is taken, because its edges leave no margin for gain errors outside the trim budget.
+The crossover must stay within 6 to 20 MHz with 56 degrees of margin (the
+55-degree limit and 1 degree for the error of the model's vctrl load and
+delays) for a loop gain from the low to the high end of the trim budget's
+product (0.79 to 1.24 times nominal) at every corner's rscale and cscale.
+Where no crossover keeps 56 degrees with the crossover limits, the one that
+keeps the most margin is taken. The pump current follows 1/R through the
+bias block, so a corner's R spread moves only the zero and pole. The trim
+holds Icp Kvco / N, so the modes add no further spread. The budget sweeps the
+nominal crossover in 0.1 MHz steps, and finds where the jitter of the
+low-pass group (reference, pump, PFD, retimer) equals that of the high-pass
+group (the ring). Where that point lies outside the allowed range, the pump
+current is moved between 10 and 59 uA, with the resistor moved against it so
+that the bias keeps Icp R, to bring it inside. If no current does, the middle
+of the range (in log terms) is taken, because its edges leave no margin for
+gain errors outside the trim budget.
 
 3. Results
 ==========

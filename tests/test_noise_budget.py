@@ -247,3 +247,19 @@ def test_pump_noise_is_interpolated_inside_the_measured_currents_only():
     with pytest.raises(MeasureError):
         noise_budget.pump_noise_at(table, 80e-6)
 
+
+
+def test_filter_file_takes_the_rest_of_the_node_off_c2(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise_budget, "OUTPUT", tmp_path)
+    loop = loopmodel.Loop.sized(8e6, 20e-6, 2.9e9, 16)
+    noise_budget.write_filter(loop, 20e-6, 14e-15)
+    values = {}
+    for word in (tmp_path / "filter.spice").read_text().split():
+        if "=" in word:
+            name, value = word.split("=")
+            values[name] = noise_budget.spice_number(value)
+    assert values["filter_c2"] == pytest.approx(loop.c2 - 14e-15, rel=1e-3)
+    assert values["filter_c1"] == pytest.approx(loop.c1, rel=1e-3)
+    assert values["filter_r"] == pytest.approx(loop.r, rel=1e-3)
+    with pytest.raises(MeasureError):
+        noise_budget.write_filter(loop, 20e-6, loop.c2 * 1.01)

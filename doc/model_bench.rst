@@ -245,4 +245,4 @@ of the step).
 - The real-number model has no feedback delay. Its divider delays the
   divided clock by the fixed RETIME_S (seven eighths of a 4.0 GHz period),
   and its pump has no delay from the reference edge, so the model's loop
-  leaves out about 90 to 110 ps that the bench's margin counts.
+  leaves out about 90 to 125 ps that the bench's margin counts.

@@ -20,10 +20,9 @@ the loop filter and bias read, ``model/budget.json``, and the two plots in
 
 The figures in section 3 are estimates from device noise of the schematic
 netlists at tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
-``model/budget.json``, on the resized 64-band ring with no vload and the
-repaired bias. That run wrote the present ``model/filter.spice``. The
-converter output was at 9 fins then (the re-skew to 14 fins moves only the
-converters' own noise, 0.01 ps here).
+``model/budget.json`` (``make budget`` on commit 7858da3, 716 CPU seconds of
+ngspice, 408 s on two workers). That run wrote the present
+``model/filter.spice``.
 
 2. Method
 =========
@@ -165,31 +164,36 @@ Free-running 1/f^3 corner       32 kHz                 held00 to held31
 Pump current (code 32)          19.95 uA               pump_20u_up, pump_20u_dn
 Pump noise floor                8.50 pA/rtHz           pump_20u_noise
 Pump on-time in lock            44.5 ps                front_end
-Loop delay                      40.5 ps                front_end
+Front end's delay               40.5 ps                front_end
+Feedback delay (to tap7)        50.0 ps (38.4 ps)      feedback
+Ring's capacitance on vctrl     12.61 fF               ring_charge
+Switches, pump and follower     1.34 fF                vctrl_ac
 ==============================  =====================  =======================================
 
 3.2 Crossover
 -------------
 
-With reference sampling and the measured delay, nominal crossovers from 7.7
-to 8.9 MHz keep 6 to 20 MHz and 55 degrees over the trim budget's gain ends
-at every corner's filter spread. The jitter of the oscillator's sources
-equals that of the low-pass group at a crossover of 25.2 MHz, above the
-range, and no pump current from 10 to 59 uA brings that point inside. The
-middle of the range, 8.3 MHz, is taken with the pump at 20 uA. The following
-table gives the loop there.
+With reference sampling and the loop delay of 90.5 ps, nominal crossovers
+from 7.7 to 15.9 MHz keep 6 to 20 MHz over the trim budget's gain ends at
+every corner's filter spread, but none keeps 56 degrees. The most margin,
+55.95 degrees, is kept at 7.7 MHz, the lowest crossover that keeps 6 MHz
+(doc/failures/model-vctrl-load-margin.rst), and 7.7 MHz is taken with the
+pump at 20 uA. The jitter of the oscillator's sources equals that of the
+low-pass group at a crossover of 25.2 MHz. The following table gives the
+loop there. C2 is the whole capacitance of the vctrl node, of which the
+filter's capacitor is 326.2 fF.
 
 ==============================  ====================
 Figure                          Value
 ==============================  ====================
-Crossover fc                    8.3 MHz
-Phase margin, nominal           58.9 degrees
-Phase margin, worst case        55.6 degrees
-Crossover, worst case           6.55 to 10.42 MHz
-R                               15.21 kohm
-C1, C2                          5.695 pF, 293.6 fF
-Zero, pole                      1.84 MHz, 37.5 MHz
-Icp, Icp R                      20 uA, 0.304 V
+Crossover fc                    7.7 MHz
+Phase margin, nominal           59.2 degrees
+Phase margin, worst case        55.95 degrees
+Crossover, worst case           6.08 to 9.67 MHz
+R                               14.15 kohm
+C1, C2                          6.599 pF, 340.1 fF
+Zero, pole                      1.70 MHz, 34.8 MHz
+Icp, Icp R                      20 uA, 0.283 V
 ==============================  ====================
 
 The bias sets Icp R as a fraction of vdd from the same file, so the pump
@@ -198,21 +202,21 @@ gives 20 uA at code 32 with this resistor.
 3.3 Jitter by block
 -------------------
 
-The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 8.3 MHz,
-is 2.70 ps in total against the 5 ps limit. Its sources are given in the
+The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 7.7 MHz,
+is 2.78 ps in total against the 5 ps limit. Its sources are given in the
 following table.
 
 ================================  ==============
 Source                            ps rms
 ================================  ==============
-Ring (thermal and flicker)        2.45
-Filter resistor                   0.83
-Charge pump, follower and bias    0.78
+Ring (thermal and flicker)        2.54
+Filter resistor                   0.82
+Charge pump, follower and bias    0.75
 Reference (-150 dBc/Hz floor)     0.12
-Reference buffer and PFD          0.07
-Retimer                           0.06
+Reference buffer and PFD          0.06
+Retimer                           0.05
 Converters and phase buffers      0.01
-Total                             2.70
+Total                             2.78
 ================================  ==============
 
 The model bench gives the jitter after trim at every corner and mode

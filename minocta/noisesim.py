@@ -243,11 +243,12 @@ def read_current(path):
     return float(current[0])
 
 
-def front_end_deck(corner, folder, vctrl, filter_r, offsets, name, saves=()):
+def front_end_deck(corner, folder, vctrl, filter_r, offsets, name, saves=(), klu=False):
     """Reference buffer, PFD, pump, follower and bias for one cycle per offset.
 
     Each reference cycle has the feedback edge OFFSETS[k] later than the
-    reference edge.  Returns the deck and the reference edge times.
+    reference edge.  KLU selects the KLU solver.  Returns the deck and the
+    reference edge times.
     """
     period = pump.REF_PERIOD
     ref = [(k + 0.5) * period for k in range(len(offsets))]
@@ -259,6 +260,7 @@ def front_end_deck(corner, folder, vctrl, filter_r, offsets, name, saves=()):
 Vsup vdd 0 {corner.vdd:g}
 Vss vss 0 0
 {pump.clock_pwl('ref_in', 'ref_in', ref, corner.vdd)}{pump.clock_pwl('fb_in', 'fb_in', fb, corner.vdd)}{pump.front_end('a', vctrl, corner.vdd)}
+{".options klu" if klu else ""}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -400,10 +400,20 @@ def front_end_runs(corner, folder, vctrl, icp, filter_r=PLANNED_R):
     nodes = (["xra_a.mid", "ref_a"]
              + [f"xpfd_a.{n}" for n in subckt_nodes("pfd", gates_only=True)[1] if n.endswith("_up")]
              + ["up_a"])
-    deck, ref, stop = noisesim.front_end_deck(corner, folder, vctrl, filter_r, offsets, "front_end",
-                                              [n for n in nodes if n not in ("ref_a", "up_a")])
-    spice.run(deck, folder, "front_end", stop)
-    data = spice.read_data(folder / "front_end.dat")
+    saves = [n for n in nodes if n not in ("ref_a", "up_a")]
+    deck, ref, stop = noisesim.front_end_deck(corner, folder, vctrl, filter_r, offsets, "front_end", saves)
+    try:
+        spice.run(deck, folder, "front_end", stop)
+        run = "front_end"
+    except spice.SimulationError as error:
+        # The operating point of this deck can land on a false solution for
+        # one value of filter_r and not for its neighbours (ff at 14.15 kohm,
+        # while 14.0 and 14.3 kohm solve), and the KLU solver finds the true one
+        note(f"front end run failed ({error}); again with KLU")
+        run = "front_end_klu"
+        deck, ref, stop = noisesim.front_end_deck(corner, folder, vctrl, filter_r, offsets, run, saves, klu=True)
+        spice.run(deck, folder, run, stop)
+    data = spice.read_data(folder / f"{run}.dat")
     t = data["time"]
     period = pump.REF_PERIOD
     half = corner.vdd / 2
@@ -426,7 +436,7 @@ def front_end_runs(corner, folder, vctrl, icp, filter_r=PLANNED_R):
     delay = float(t[moved[0]] - edge[0])
 
     return {"on_time": on_time, "up_width": float(up[0]), "dn_width": float(dn[0]), "delay": delay,
-            "data": data, "nodes": nodes, "run": "front_end"}
+            "data": data, "nodes": nodes, "run": run}
 
 
 def design_value(name):

@@ -263,3 +263,13 @@ def test_filter_file_takes_the_rest_of_the_node_off_c2(tmp_path, monkeypatch):
     assert values["filter_r"] == pytest.approx(loop.r, rel=1e-3)
     with pytest.raises(MeasureError):
         noise_budget.write_filter(loop, 20e-6, loop.c2 * 1.01)
+
+
+def test_front_end_deck_selects_klu_only_when_asked(tmp_path):
+    corner = spice.locked_corners()["ff"]
+    plain = noisesim.front_end_deck(corner, tmp_path, 0.37, 14.15e3, [0.0, 100e-12], "front_end")[0]
+    again = noisesim.front_end_deck(corner, tmp_path, 0.37, 14.15e3, [0.0, 100e-12], "front_end_klu",
+                                    klu=True)[0]
+    assert ".options klu" not in plain
+    assert "\n.options klu\n" in again
+    assert "wrdata front_end_klu.dat" in again

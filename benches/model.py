@@ -542,7 +542,7 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES)):
     first = min(calibrated)
     icp32 = next(row["icp"] for row in code_table if row["code"] == 32)
     front = front_end(corner, common, lock_vctrl(presets, curves, kept[first], first), icp32, filter_r)
-    note(f"pump on-time {front['on_time'] * 1e12:.1f} ps, loop delay {front['delay'] * 1e12:.1f} ps, "
+    note(f"pump on-time {front['on_time'] * 1e12:.1f} ps, front end delay {front['delay'] * 1e12:.1f} ps, "
          f"offset {front['offset'] * 1e12:.2f} ps")
     return {"common": common, "filter_r": filter_r, "code_table": code_table, "presets": presets,
             "unit": unit, "filter": filter_values, "mid": mid, "kept": kept, "curves": curves,

@@ -104,7 +104,7 @@ buffer, PFD, pump, follower and bias. The feedback delay
 (``feedback_delay_ps_mode<M>``, and its largest over the modes as
 ``feedback_delay_ps``) is the time from a rising zero crossing of r7 - r3 to
 the rising fb edge at the PFD's input that it launches through dts7, the
-tap7 phase buffer and the retimer. It comes from a 2.2 ns run of the clock
+tap7 phase buffer and the retimer. It comes from a 1.5 ns run of the clock
 generator at the mode's band and lock vctrl with the divider on tap0 (out of
 reset at 0.5 ns), the retimer on tap7 and the PFD as the retimer's load. The
 nominal loop of each mode uses the measured pump current at its code, the
@@ -199,20 +199,42 @@ left out, because its feedback edge can lie after the run.
 ==========
 
 The bench's figures are given in the following table, one run at each corner
-on commit 2cb64b6 (``signoff sim signoff/minocta.toml model --corner ...``,
-schematic netlists, wire scale 1). Each is the
-worst over modes 0, 1 and 2 and, for the crossover and margin, over every
-end of the trim factors. The figures of its last run on the 32-band ring
-are kept in doc/failures/model-jitter-32-band-ring.rst.
+(``MINOCTA_CORNER=<corner> python3 benches/model.py``, schematic netlists,
+on commit 7858da3, and at ff on 460c00f, whose front end run is retried with
+KLU). Each is the worst over modes 0, 1 and 2 and, for the crossover and
+margin, over every end of the trim factors. The figures of its last run on
+the 32-band ring are kept in doc/failures/model-jitter-32-band-ring.rst.
 
-======  ==================  ============  ==========  ==========  ==========  ===========
-Corner  Crossover (MHz)     Margin (deg)  Jitter      Cold start  Relock      Mode change
-                                          (ps)        (us)        (us)        (us)
-======  ==================  ============  ==========  ==========  ==========  ===========
-tt      6.81 to 10.28       56.97         2.84        8.27        8.50        8.25
-ss      6.57 to 9.88        55.48         2.93        8.01        8.24        8.00
-ff      7.09 to 10.65       57.17         2.15        8.25        8.50        8.25
-======  ==================  ============  ==========  ==========  ==========  ===========
+=============  ==================  ============  ==========  ==========  ==========  ===========
+Corner         Crossover (MHz)     Margin (deg)  Jitter      Cold start  Relock      Mode change
+                                                 (ps)        (us)        (us)        (us)
+=============  ==================  ============  ==========  ==========  ==========  ===========
+tt             6.31 to 9.53        57.33         2.93        8.27        8.50        8.25
+ss             6.11 to 9.19        55.93         2.99        8.01        8.24        8.00
+ff             6.56 to 9.85        57.38         2.21        8.25        8.50        8.25
+ss, wires x2   6.11 to 9.19        55.85         2.83        8.01        8.24        8.25
+=============  ==================  ============  ==========  ==========  ==========  ===========
+
+The vctrl node and the loop delay of the same runs are given in the
+following table, over the three modes. The delay is the front end's and the
+feedback path's.
+
+=============  ===============  ===============  ==============  ==============
+Corner         Ring on vctrl    Beside the       Feedback        Loop delay
+               (fF)             filter (fF)      delay (ps)      (ps)
+=============  ===============  ===============  ==============  ==============
+tt             12.1 to 13.1     13.3 to 14.3     50.0 to 54.0    90.5 to 94.6
+ss             10.1 to 10.6     11.2 to 11.7     63.8 to 67.7    118.6 to 122.5
+ff             16.5 to 17.2     17.8 to 18.6     41.0 to 44.4    71.6 to 75.0
+ss, wires x2   9.9 to 10.4      11.0 to 11.5     72.1 to 75.9    145.6 to 149.4
+=============  ===============  ===============  ==============  ==============
+
+Before the whole node and the feedback delay were in, the ss margin read
+55.48 degrees on the filter of the earlier budget (R = 15.21 kohm, C1 =
+5.695 pF, C2 = 293.6 fF). With them on that filter it read 54.72 degrees, so
+the budget re-sized the filter (doc/failures/model-vctrl-load-margin.rst).
+The ss margin now keeps 0.93 degrees over its limit, short of the 1-degree
+reserve, and the lowest crossover keeps 6.11 MHz against 6 MHz.
 
 In the whole sign-off run of 85201a1 the loop bench's comparison gave
 ``model_error_pct`` of 2.52 at tt, 4.20 at ss, 13.07 at ff and 14.50 at ss

@@ -91,7 +91,7 @@ pulses with the edges aligned, and the time from the PFD's reference input to
 half the pump current with the feedback edge 100 ps late. The loop delay is
 that delay plus the feedback delay, from a rising zero crossing of r7 - r3 to
 the fb edge at the PFD's input that it launches through dts7, the tap7 phase
-buffer and the retimer. The feedback delay comes from a 2.2 ns run of the
+buffer and the retimer. The feedback delay comes from a 1.5 ns run of the
 clock generator at the lock point with the divider on tap0, the retimer on
 tap7 and the PFD as the retimer's load.
 

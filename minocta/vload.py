@@ -22,9 +22,9 @@ ADMITTANCE_SWEEP = "dec 10 1e4 1e10"
 SENSED = ringsim.SENSED
 
 # Divider released after the ring has started; the first feedback edge
-# comes within about a nanosecond at ss
+# comes within 0.6 ns of the release at every corner
 DIVIDER_RELEASE = 0.5e-9
-FEEDBACK_STOP = 2.2e-9
+FEEDBACK_STOP = 1.5e-9
 DIVIDE_SELECT = {16: (0, 0), 14: (0, 1), 12: (1, 0)}
 
 

@@ -853,7 +853,7 @@ def measure_all(corner, folder, target):
     pump_table = pump_runs(corner, folder, osc["vctrl"])
     nominal_icp = min(pump_table, key=lambda row: abs(row["set_current"] - PUMP_NOMINAL))["icp"]
     front = front_end_runs(corner, folder, osc["vctrl"], nominal_icp)
-    note(f"pump on-time {front['on_time'] * 1e12:.1f} ps, loop delay {front['delay'] * 1e12:.1f} ps")
+    note(f"pump on-time {front['on_time'] * 1e12:.1f} ps, front end delay {front['delay'] * 1e12:.1f} ps")
     load = vctrl_load(corner, folder, osc, target)
     retimer = retimer_run(corner, folder)
     edges = edge_estimates(corner, folder, ring, front, retimer)

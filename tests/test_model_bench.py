@@ -487,3 +487,44 @@ def test_a_mode_without_lock_leaves_the_times_out(tmp_path, monkeypatch, capsys)
 
 def test_a_model_run_that_breaks_fails_the_bench(tmp_path, monkeypatch):
     assert model.run_model(fake_runs(tmp_path, monkeypatch, broken={"2"})) == 1
+
+
+def lock_with_ring(capacitance, vctrl=0.37, period=250e-12):
+    """A lock run's data with the ring drawing CAPACITANCE from the vctrl steps."""
+    levels = [vctrl - model.SLOPE_STEP, vctrl + model.SLOPE_STEP, vctrl]
+    _, windows, stop = model.segment_plan(levels, 1 / period)
+    time = np.arange(0, stop, 0.25e-12)
+    level = np.full_like(time, levels[0])
+    for end, (before, after) in zip([w[1] for w in windows[:-1]], zip(levels, levels[1:])):
+        level += (after - before) * 0.5 * (1 + np.tanh((time - end) / model.STEP_EDGE))
+    phase = 2 * np.pi * time / period
+    data = {"time": time, f"v({noisesim.ring_node('r0')})": 0.35 + 0.3 * np.sin(phase),
+            f"v({noisesim.ring_node('r4')})": 0.35 - 0.3 * np.sin(phase),
+            ringsim.SENSED: capacitance * np.gradient(level, time) + 5e-6 * np.sin(8 * phase)}
+    return {"vctrl": vctrl, "data": data, "levels": levels, "windows": windows}
+
+
+def test_vctrl_loads_add_the_ring_to_the_admittance_in_each_mode(monkeypatch, tmp_path):
+    r, c1, c2 = 15.21e3, 5.695e-12, 293.6e-15
+    freq = np.geomspace(1e4, 1e10, 61)
+    s = 2j * np.pi * freq
+    # the pump and follower add 1.5 fF in mode 0 and 3 fF in mode 2
+    extra = {0: 1.5e-15, 2: 3e-15}
+    monkeypatch.setattr(model.budget, "run_all", lambda folder, decks: {name: tmp_path / name for name in decks})
+    monkeypatch.setattr(model.vload, "read_admittance",
+                        lambda path: (freq, s * (c2 + extra[int(path.stem[-1])]) + s * c1 / (1 + s * r * c1)))
+    monkeypatch.setattr(model.vload, "read_feedback_delay",
+                        lambda path, vdd: ((60e-12, 45e-12) if path.stem.endswith("0") else (70e-12, 50e-12)))
+    corner = spice.locked_corners()["tt"]
+    locks = {0: lock_with_ring(12e-15), 2: lock_with_ring(20e-15, 0.33)}
+    loads = model.vctrl_loads(corner, tmp_path, (r, c1, c2), locks, {0: 32, 2: 30}, {0: 41, 2: 27})
+    assert loads[0]["ring"] == pytest.approx(12e-15, rel=0.01)
+    assert loads[2]["ring"] == pytest.approx(20e-15, rel=0.01)
+    assert loads[0]["extra"] == pytest.approx(13.5e-15, rel=0.02)
+    assert loads[2]["extra"] == pytest.approx(23e-15, rel=0.02)
+    assert loads[2]["filter"][:2] == pytest.approx((r, c1), rel=0.01)
+    assert (loads[0]["delay"], loads[2]["delay"]) == (60e-12, 70e-12)
+    # a lock run without the source current fails
+    del locks[2]["data"][ringsim.SENSED]
+    with pytest.raises(MeasureError):
+        model.vctrl_loads(corner, tmp_path, (r, c1, c2), locks, {0: 32, 2: 30}, {0: 41, 2: 27})

@@ -619,6 +619,30 @@ def corner_spreads():
     return sorted({(float(c["rscale"]), float(c["cscale"])) for c in corners.values()})
 
 
+def crossover_range(candidates, cases, passing, target):
+    """Nominal crossovers the budget may take, and whether they keep TARGET.
+
+    CASES holds (lowest fc, highest fc, lowest margin) of each candidate.
+    Where no candidate keeps TARGET, the one with the most margin among
+    those that keep the crossover limits is taken alone.
+    """
+    if passing:
+        sweep_range = (min(passing), max(passing))
+        note(f"crossovers meeting {FC_LIMITS[0] / 1e6:g}-{FC_LIMITS[1] / 1e6:g} MHz and {target:g} deg "
+             f"for gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner: "
+             f"{sweep_range[0] / 1e6:.1f} to {sweep_range[1] / 1e6:.1f} MHz")
+        return sweep_range, True
+    keeping = [(case[2], fc) for fc, case in zip(candidates, cases)
+               if case[0] >= FC_LIMITS[0] and case[1] <= FC_LIMITS[1]]
+    if not keeping:
+        raise measure.MeasureError("no nominal crossover keeps the crossover limits over the gain spread")
+    best, chosen = max(keeping)
+    note(f"no crossover keeps {target:g} deg over gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner; "
+         f"{min(fc for _, fc in keeping) / 1e6:.1f} to {max(fc for _, fc in keeping) / 1e6:.1f} MHz keeps "
+         f"the crossover limits, and {chosen / 1e6:.1f} MHz keeps the most margin, {best:.2f} deg")
+    return (chosen, chosen), False
+
+
 def budget(corner, n, osc, ring, pump_table, front, edges, load):
     carrier = ring["frequency"]
     kvco = abs(osc["kvco"])
@@ -633,23 +657,7 @@ def budget(corner, n, osc, ring, pump_table, front, edges, load):
     candidates = np.round(np.arange(4.0, 30.0 + 1e-9, 0.1), 1) * 1e6
     spreads = corner_spreads()
     passing, cases = loopmodel.allowed_range(candidates, build, GAINS, spreads, FC_LIMITS, target)
-    meets_margin = bool(passing)
-    if meets_margin:
-        sweep_range = (min(passing), max(passing))
-        note(f"crossovers meeting {FC_LIMITS[0] / 1e6:g}-{FC_LIMITS[1] / 1e6:g} MHz and {target:g} deg "
-             f"for gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner: "
-             f"{sweep_range[0] / 1e6:.1f} to {sweep_range[1] / 1e6:.1f} MHz")
-    else:
-        keeping = [(case[2], fc) for fc, case in zip(candidates, cases)
-                   if case[0] >= FC_LIMITS[0] and case[1] <= FC_LIMITS[1]]
-        if not keeping:
-            raise measure.MeasureError("no nominal crossover keeps the crossover limits over the gain spread")
-        # Short of the reserve, the crossover with the most margin is taken
-        best, chosen = max(keeping)
-        sweep_range = (chosen, chosen)
-        note(f"no crossover keeps {target:g} deg over gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner; "
-             f"{min(fc for _, fc in keeping) / 1e6:.1f} to {max(fc for _, fc in keeping) / 1e6:.1f} MHz keeps "
-             f"the crossover limits, and {chosen / 1e6:.1f} MHz keeps the most margin, {best:.2f} deg")
+    sweep_range, meets_margin = crossover_range(candidates, cases, passing, target)
 
     crossing_grid = np.geomspace(1e6, 60e6, 60)
 

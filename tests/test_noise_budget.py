@@ -273,3 +273,16 @@ def test_front_end_deck_selects_klu_only_when_asked(tmp_path):
     assert ".options klu" not in plain
     assert "\n.options klu\n" in again
     assert "wrdata front_end_klu.dat" in again
+
+
+def test_crossover_range_keeps_the_target_or_the_most_margin():
+    candidates = [7.6e6, 7.7e6, 7.8e6, 7.9e6]
+    # the first candidate breaks the 6 MHz limit
+    cases = [(5.9e6, 9e6, 56.4), (6.1e6, 9.2e6, 55.9), (6.2e6, 9.3e6, 55.8), (6.3e6, 9.4e6, 55.7)]
+    assert noise_budget.crossover_range(candidates, cases, [], 56.0) == ((7.7e6, 7.7e6), False)
+    # the best of the others wherever it lies among them
+    swapped = [cases[0], cases[3], cases[2], cases[1]]
+    assert noise_budget.crossover_range(candidates, swapped, [], 56.0) == ((7.9e6, 7.9e6), False)
+    assert noise_budget.crossover_range(candidates, cases, [7.8e6, 7.7e6], 55.5) == ((7.7e6, 7.8e6), True)
+    with pytest.raises(MeasureError):
+        noise_budget.crossover_range(candidates, [(5.9e6, 9e6, 56.0)] * 4, [], 56.0)

@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases phases-sensitivity divider pfdcp loop loop-long loop-pullin model lint logic budget plots test signoff check clean
+.PHONY: all setup netlist ring phases phases-sensitivity divider pfdcp loop loop-long loop-pullin model lint logic logic-clock-load budget plots test signoff check clean
 
 all: netlist test
 
@@ -60,8 +60,15 @@ loop-pullin: netlist
 # Control logic
 # ------------------------------------------------------------------------------
 
+# The logic alone, then the IP top with the core's black box
 lint:
 	verilator --lint-only -Wall --top-module minocta_ctrl rtl/*.sv
+	verilator --lint-only -Wall --top-module minocta rtl/*.sv rtl/top/*.sv
+	TMPDIR=/tmp $(PYTHON) scripts/top_ports.py
+
+# Clock pin load of the logic on ref_out and fb_out, from a synthesis
+logic-clock-load:
+	TMPDIR=/tmp $(PYTHON) scripts/logic_clock_load.py spice/logic_clock_load.sp
 
 # No tee, so a failed bench stops make
 logic:

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 
 from minocta import measure, ringsim, spice  # noqa: E402
 
-# Clock driver (a phase_buffer stand-in) and the loads of the divider and retimer
+# Clock driver (a phase_buffer stand-in) and the loads of the divider and retimer;
+# the retimer also drives the core's fb_out buffer and the logic behind it
 DRIVE = ROOT / "benches" / "divider" / "drive.sp"
 
 # ------------------------------------------------------------------------------
@@ -180,7 +181,9 @@ def deck(corner, folder, title, sources, end, save, retimer=False):
                   f"crclk rclk 0 {{1f*{ws:g}}}",
                   "xr y rclk q vdret vss retimer",
                   f"cq q 0 {{1f*{ws:g}}}",
-                  "xload q vdd vss divider_pfd_load"]
+                  "xload q vdd vss divider_pfd_load",
+                  "xfb_out q fb_out vdd vss phase_buffer",
+                  "xlogic fb_out vss logic_fb_load"]
     else:
         lines += ["xdload y vdret vss divider_retimer_input"]
     lines += [f".tran 1p {end:.6e} 0 {spice.MAX_STEP} uic",

@@ -281,8 +281,10 @@ Bdiv_rst div_rst 0 v={divider}
 Vdiv_sel1 div_sel1 0 0
 Vdiv_sel0 div_sel0 0 0
 Xcore ref_in band5 band4 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 cp_en
-+ preset psel1 psel0 div_rst div_sel1 div_sel0 {phases} vctrl vdd 0 core
++ preset psel1 psel0 div_rst div_sel1 div_sel0 {phases} vctrl ref_out fb_out vdd 0 core
 {loads}
+Xlogic_ref ref_out 0 logic_ref_load
+Xlogic_fb fb_out 0 logic_fb_load
 {"" if hold is None else f"Vhold vctrl 0 {hold:.6f}"}
 .ic {initial}
 {analysis}
@@ -557,9 +559,10 @@ def settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start,
     release = f"0.5*(1+tanh((time-{SETTLE_RELEASE:.3e})/10p))"
     return f"""* Minocta loop settling run, behavioural oscillator and dividers
 {spice.includes(folder, corner)}
-.subckt settle_core ref_in fb icp5 icp4 icp3 icp2 icp1 icp0 cp_en preset psel1 psel0 vctrl vdd vss
+.subckt settle_core ref_in fb icp5 icp4 icp3 icp2 icp1 icp0 cp_en preset psel1 psel0 vctrl ref_out vdd vss
 Xrefbuf ref_in ref vdd vss refbuf
 Xpfd ref fb up upb dn dnb vdd vss pfd
+Xref_out ref ref_out vdd vss phase_buffer
 Xpump up upb dn dnb cp_en icp5 icp4 icp3 icp2 icp1 icp0 ibias vctrl vrep vdd vss charge_pump
 Xfollower vctrl vrep ibias_follower vdd vss follower
 Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vdd vss bias
@@ -573,7 +576,8 @@ Bcp_en cp_en 0 v={vdd:g}*{release}
 Vpreset preset 0 0
 Vpsel1 psel1 0 0
 Vpsel0 psel0 0 0
-Xcore ref_in fb icp5 icp4 icp3 icp2 icp1 icp0 cp_en preset psel1 psel0 vctrl vdd 0 settle_core
+Xcore ref_in fb icp5 icp4 icp3 icp2 icp1 icp0 cp_en preset psel1 psel0 vctrl ref_out vdd 0 settle_core
+Xlogic_ref ref_out 0 logic_ref_load
 
 * Oscillator and divider by 16, behavioural
 Btheta 0 theta i=pwl(v(vctrl), {table})

@@ -5,18 +5,27 @@
 """Zero-charge offset of the PFD and pump, untrimmed, over mismatch samples.
 
 Each sample is one set of delvtrand values on every device of the reference
-buffers, PFD, pump, follower and bias, drawn from a fixed seed.  The sample
-runs at the low, middle and high control voltage (held by a source) with the
-feedback edge 40 ps early, on time and 40 ps late, one cycle each.  The net
-charge per cycle is piecewise linear in the offset with its knee at zero, so
-the zero-charge offset is interpolated from these three points.
+buffer, the feedback path (tap buffer and retimer), PFD, pump, follower and
+bias, drawn from a fixed seed.  The sample runs at the low, middle and high
+control voltage (held by a source) with the feedback edge 40 ps early, on
+time and 40 ps late, one cycle each.  The net charge per cycle is piecewise
+linear in the offset with its knee at zero, so the zero-charge offset is
+interpolated from these three points.
+
+The feedback comes as in the core, from a retimer clocked by a tap buffer,
+and both PFD inputs drive their buffer to the logic with its clock load.
+Offsets are those at the PFD inputs with the nominal devices: the tap clock
+is placed FB_SKEW ahead, and the nominal devices' measured path skew
+(path_skew) replaces FB_SKEW in every figure, so a sample's own path delays
+still count.
 
 The bias, follower and pump of each sample also run alone at code 32 with
 the switches held, for the sink and source current that the bias sets.
 
 The edges are SPACING apart rather than a whole reference period, to keep
 the run short.  The quiet rest of each 4 ns period is added as the current
-of the first QUIET of the run, before any clock edge, times the missing time.
+of the first QUIET of the run, before any edge at the PFD, times the missing
+time.
 """
 
 import concurrent.futures
@@ -30,7 +39,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from minocta import spice, pump  # noqa: E402
-from minocta.measure import worst_abs  # noqa: E402
+from minocta.measure import crossings, worst_abs  # noqa: E402
 
 OFFSETS = [-40e-12, 0.0, 40e-12]
 IDLE_OFFSETS = [0.0, -200e-12, 200e-12]
@@ -47,6 +56,10 @@ LEAD = 75e-12
 IDLE_SPACING = 1e-9
 IDLE_LEAD = 0.25e-9
 
+# Feedback path delay (tap buffer and retimer) less the reference buffer's,
+# a first guess by which the tap clock leads; the measured skew replaces it
+FB_SKEW = 25e-12
+
 
 def deck(corner, folder, name, offsets, cells_text, suffix, fb_suffix, enable, spacing=SPACING, lead=LEAD):
     """Three copies at the window levels, clocked with one offset a cycle.
@@ -54,12 +67,15 @@ def deck(corner, folder, name, offsets, cells_text, suffix, fb_suffix, enable, s
     The control block holds the placeholder {analysis}.
     """
     vdd = corner.vdd
-    ref = [QUIET + lead + k * spacing for k in range(len(offsets))]
+    start = first_cycle(offsets, lead)
+    ref = [start + lead + k * spacing for k in range(len(offsets))]
     fb = [edge + offset for edge, offset in zip(ref, offsets)]
     if min(fb) - pump.EDGE < QUIET or np.any(np.diff(fb) < spacing / 2 + pump.EDGE):
         raise ValueError("feedback edges overlap or fall in the quiet start")
-    stop = QUIET + len(offsets) * spacing
-    copies = "".join(pump.front_end(level, value, vdd, suffix=suffix, fb_suffix=fb_suffix, enable=enable)
+    stop = start + len(offsets) * spacing
+    taps = [edge - FB_SKEW for edge in fb]
+    copies = "".join(pump.front_end(level, value, vdd, suffix=suffix, fb_suffix=fb_suffix, enable=enable,
+                                    core_clocks=True)
                      for level, value in zip(LEVELS, pump.window(vdd)))
     text = f"""* {name}
 {spice.includes(folder, corner)}{cells_text}
@@ -67,7 +83,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 * 1 Tohm on every node helps the operating point converge
 .option rshunt=1e12
-{pump.clock_pwl('ref_in', 'ref_in', ref, vdd, spacing)}{pump.clock_pwl('fb_in', 'fb_in', fb, vdd, spacing)}{copies}.control
+{pump.clock_pwl('ref_in', 'ref_in', ref, vdd, spacing)}{pump.retimer_pwl(taps, vdd, spacing)}{copies}.control
 set wr_singlescale
 set wr_vecnames
 {{analysis}}
@@ -77,9 +93,20 @@ set wr_vecnames
     return text, ref, stop
 
 
+def first_cycle(offsets, lead):
+    """Start of the first cycle's window: QUIET, or later where the tap
+    clock of the earliest feedback edge would fall before time zero.
+
+    The tap clock and the retimer may move within the quiet start, because
+    nothing reaches the PFD before the retimer's output rises.
+    """
+    needed = pump.TAP_LOW + pump.EDGE + FB_SKEW - lead - min(offsets)
+    return max(QUIET, needed)
+
+
 def transient(name, stop):
-    currents = " ".join(f"i(vc_{level})" for level in LEVELS)
-    return f"tran 1p {stop:.6e} 0 {spice.MAX_STEP}\nwrdata {name}.dat {currents}"
+    vectors = " ".join(f"i(vc_{level}) v(ref_{level}) v(fb_{level})" for level in LEVELS)
+    return f"tran 1p {stop:.6e} 0 {spice.MAX_STEP}\nwrdata {name}.dat {vectors}"
 
 
 # ------------------------------------------------------------------------------
@@ -93,19 +120,28 @@ def transient(name, stop):
 # The pump's code-32 mirror gates (gp5) settle last, within 1 uV by 20 ns
 # at ss. Each mismatch sample settles from the nominal devices' end state.
 RAMP_TIME = 1.5e-9
+SUPPLY_RAMP = "0.5*(1+tanh((time-0.3n)/0.1n))"
 RAMP_STEP = "10p"
 SETTLE_TIME = 20e-9
 SETTLE_STEP = "50p"
 SAMPLE_SETTLE_TIME = 12e-9
 
 
-def held_clocks(text):
-    """TEXT with the clock sources held at 0."""
+def held_clocks(text, ramp=None):
+    """TEXT with every PWL source held at its level at time zero.
+
+    With RAMP, a level above zero is multiplied by that expression: a tap
+    clock held at 0.7 V while the supply rose stopped the ramp run on
+    "timestep too small" at 0.39 ns (tt).
+    """
     lines = []
     for line in text.splitlines():
         words = line.split()
-        if len(words) > 3 and words[0].lower() in ("vref_in", "vfb_in"):
-            line = f"{words[0]} {words[1]} {words[2]} 0"
+        if len(words) > 4 and words[0][0].lower() == "v" and words[3].lower().startswith("pwl("):
+            level = words[4].rstrip(")")
+            line = f"{words[0]} {words[1]} {words[2]} {level}"
+            if ramp is not None and float(level) != 0:
+                line = f"B{words[0][1:]} {words[1]} {words[2]} v={level}*{ramp}"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -126,8 +162,8 @@ def ramp_deck(text, name, vdd):
     supply = f"vdd vdd 0 {vdd}\n"
     if supply not in text:
         raise ValueError("deck has no supply line to ramp")
-    text = text.replace(supply, f"Bvdd vdd 0 v={vdd:g}*0.5*(1+tanh((time-0.3n)/0.1n))\n")
-    return held_clocks(text).replace("{analysis}", state_analysis(name, RAMP_STEP, RAMP_TIME, " uic"))
+    text = text.replace(supply, f"Bvdd vdd 0 v={vdd:g}*{SUPPLY_RAMP}\n")
+    return held_clocks(text, SUPPLY_RAMP).replace("{analysis}", state_analysis(name, RAMP_STEP, RAMP_TIME, " uic"))
 
 
 def settle_deck(text, name, start, length, step=SETTLE_STEP):
@@ -173,7 +209,8 @@ def settle(text, folder, name, start, length=SETTLE_TIME, step=SETTLE_STEP):
 
 
 def check_reset(vectors, vdd):
-    """Raise unless every PFD copy rests with up and dn low.
+    """Raise unless every PFD copy rests with up and dn low, and its
+    feedback input (the retimer's output) low.
 
     The first cycle is measured, so the PFD must start in its reset state.
     """
@@ -184,6 +221,11 @@ def check_reset(vectors, vdd):
                 raise spice.SimulationError(f"the start gave no {output}_{level}")
             if not value < vdd / 2:
                 raise spice.SimulationError(f"PFD {level} starts with {output} high ({value:.3g} V)")
+        value = vectors.get(f"v(fb_{level})")
+        if value is None:
+            raise spice.SimulationError(f"the start gave no fb_{level}")
+        if not value < 0.1 * vdd:
+            raise spice.SimulationError(f"fb_{level} starts at {value:.3g} V, not low")
 
 
 def measured_run(text, folder, name, stop, state, vdd):
@@ -277,6 +319,29 @@ def cycle_charges(data, ref, level, spacing=SPACING, lead=LEAD):
     return np.array(charges)
 
 
+def path_skew(data, level, ref, taps, vdd):
+    """Feedback path delay less the reference path delay at LEVEL, in seconds.
+
+    Each delay runs from a source edge (REF, TAPS) to the next rising
+    crossing of the PFD input at half supply; the mean over the cycles.
+    """
+    time = data["time"]
+    delays = {}
+    for net, sources in (("ref", ref), ("fb", taps)):
+        rises = crossings(time, data[f"v({net}_{level})"], vdd / 2, "rise")
+        if rises.size != len(sources):
+            raise pump.MeasureError(f"{net}_{level} rises {rises.size} times for {len(sources)} edges")
+        delays[net] = rises - np.asarray(sources, dtype=float)
+        if np.any(delays[net] <= 0) or np.any(delays[net] > pump.TAP_LOW):
+            raise pump.MeasureError(f"{net}_{level} does not follow its source edges")
+    return float(np.mean(delays["fb"] - delays["ref"]))
+
+
+def tap_edges(ref, offsets):
+    """Rising edges of the tap clock for feedback OFFSETS from the REF edges."""
+    return [edge + offset - FB_SKEW for edge, offset in zip(ref, offsets)]
+
+
 def sample_cells(corner, seed, texts):
     """Name, cell text, icp cell text and suffixes of one sample; SEED None is nominal."""
     if seed is None:
@@ -285,7 +350,8 @@ def sample_cells(corner, seed, texts):
     sigma = float(corner["sigma_vt_1fin"])
     suffix, fb_suffix = f"s{seed}", f"s{seed}fb"
     mismatched = {cell: pump.with_mismatch(texts[cell], suffix, rng, sigma) for cell in pump.FRONT_CELLS}
-    cells = "".join(mismatched.values()) + pump.with_mismatch(texts["refbuf"], fb_suffix, rng, sigma)
+    cells = "".join(mismatched.values())
+    cells += "".join(pump.with_mismatch(texts[cell], fb_suffix, rng, sigma) for cell in pump.FEEDBACK_CELLS)
     icp_cells = "".join(mismatched[cell] for cell in ICP_CELLS)
     return f"seed{seed}", cells, icp_cells, suffix, fb_suffix
 
@@ -319,7 +385,17 @@ def run_sample(corner, folder, seed, texts, starts):
     offsets = np.array(OFFSETS)
     order = np.argsort(offsets)
     zeros = [pump.zero_offset(offsets[order], cycle_charges(data, ref, level)[order]) for level in LEVELS]
-    return zeros, currents
+    taps = tap_edges(ref, OFFSETS)
+    skews = [path_skew(data, level, ref, taps, corner.vdd) for level in LEVELS]
+    return zeros, currents, skews
+
+
+def at_pfd(zeros, nominal_skews):
+    """Zero-charge offsets at the tap clock turned into offsets at the PFD
+    inputs with the nominal devices' path skew, level by level."""
+    if len(zeros) != len(nominal_skews):
+        raise pump.MeasureError("one skew a level is needed")
+    return [zero - FB_SKEW + skew for zero, skew in zip(zeros, nominal_skews)]
 
 
 def idle_currents(corner, folder):
@@ -343,7 +419,7 @@ def main():
     seeds = int(float(corner["mismatch_seeds"]))
     if seeds < 1:
         raise ValueError("mismatch_seeds must be one or more")
-    texts = pump.cell_text(pump.FRONT_CELLS)
+    texts = pump.cell_text(pump.FRONT_CELLS + pump.FEEDBACK_CELLS)
     jobs = max(1, int(os.environ.get("MINOCTA_JOBS", "2")))
 
     # nominal devices first, since every sample settles from their end state
@@ -354,7 +430,10 @@ def main():
         results = list(pool.map(lambda seed: run_sample(corner, folder, seed, texts, starts), samples))
         idle = idle.result()
 
-    nominal, mismatch = results[0][0], [zeros for zeros, _ in results[1:]]
+    skews = results[0][2]
+    nominal = at_pfd(results[0][0], skews)
+    mismatch = [at_pfd(zeros, skews) for zeros, _, _ in results[1:]]
+    print(f"feedback_skew_ps = {np.mean(skews) * 1e12:.4g}")
     for level, value in zip(LEVELS, nominal):
         print(f"static_phase_error_nominal_ps_{level} = {value * 1e12:.4g}")
     worst_seed = max(range(seeds), key=lambda k: worst_abs(mismatch[k]))
@@ -365,7 +444,7 @@ def main():
 
     # code 32 at mid window, sink (up) and source (dn)
     nominal_currents = results[0][1]
-    sample_currents = [currents for _, currents in results[1:]]
+    sample_currents = [currents for _, currents, _ in results[1:]]
     print(f"icp_up_ua_nominal = {nominal_currents[0] * 1e6:.4g}")
     print(f"icp_dn_ua_nominal = {nominal_currents[1] * 1e6:.4g}")
     for seed, (up, dn) in enumerate(sample_currents):

@@ -207,8 +207,17 @@ def with_mismatch(text, suffix, rng, sigma_1fin):
 # ------------------------------------------------------------------------------
 
 FRONT_CELLS = ["refbuf", "pfd", "charge_pump", "follower", "bias"]
+FEEDBACK_CELLS = ["phase_buffer", "retimer"]
 EDGE = 30e-12
 SOURCE_OHMS = 50
+
+# Tap clock of a retimer fed as in the core: low for half a 4 GHz period
+# before each rising edge, with the divider output rising as it falls and
+# falling DATA_HOLD after the capture.  The clock rests high, because the
+# retimer then drives its output stage from yn; resting low leaves qb
+# floating, and it leaks towards mid-rail over a settling run.
+TAP_LOW = 125e-12
+DATA_HOLD = 40e-12
 
 
 def clock_pwl(name, node, edges, vdd, period=REF_PERIOD):
@@ -222,15 +231,50 @@ def clock_pwl(name, node, edges, vdd, period=REF_PERIOD):
     return f"v{name} {name}_src 0 pwl({body})\nr{name} {name}_src {node} {SOURCE_OHMS}\n"
 
 
+def retimer_pwl(edges, vdd, period=REF_PERIOD):
+    """Tap clock and divider output through SOURCE_OHMS for a retimer at fb.
+
+    The tap clock (net fb_clk) rises at each edge, after TAP_LOW low, and
+    again half a period later, when the divider output (net fb_d) is low
+    again, so the retimer's output is high for half a period as in clock_pwl.
+    """
+    edges = sorted(edges)
+    if not edges or edges[0] - TAP_LOW - EDGE / 2 <= 0:
+        raise ValueError("the first tap clock edge needs TAP_LOW before it")
+    if DATA_HOLD + EDGE >= period / 2 - TAP_LOW:
+        raise ValueError("the period is too short for the tap clock and data")
+    clock = [(0.0, vdd)]
+    data = [(0.0, 0.0)]
+    for edge in edges:
+        for rise in (edge, edge + period / 2):
+            fall = rise - TAP_LOW
+            clock += [(fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0),
+                      (rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd)]
+        start, stop = edge - TAP_LOW, edge + DATA_HOLD
+        data += [(start - EDGE / 2, 0.0), (start + EDGE / 2, vdd),
+                 (stop - EDGE / 2, vdd), (stop + EDGE / 2, 0.0)]
+    for points in (clock, data):
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise ValueError("tap clock or data edges overlap")
+    text = ""
+    for name, points in (("fb_clk", clock), ("fb_d", data)):
+        body = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+        text += f"v{name} {name}_src 0 pwl({body})\nr{name} {name}_src {name} {SOURCE_OHMS}\n"
+    return text
+
+
 def front_end(tag, vctrl, vdd, suffix="", enable="vdd", code=(1, 0, 0, 0, 0, 0), supplies=None,
-              fb_suffix=None):
+              fb_suffix=None, core_clocks=False):
     """One reference buffer, PFD, pump, follower and bias copy holding vctrl.
 
     Clocks come from the nets ref_in and fb_in, fb through a second reference
-    buffer in place of the retimer, on vdd.  vctrl is held by the source
-    vc_TAG, whose branch current is the pump's output.  VDD sets the PFD start
-    state.  CODE lists icp5 first.  Cell names take _SUFFIX, and the fb
-    buffer _FB_SUFFIX where given.
+    buffer in place of the retimer, on vdd.  With CORE_CLOCKS, fb comes as
+    in the core instead: a tap buffer from fb_clk clocks a retimer whose data
+    is fb_d (retimer_pwl), and ref and fb each drive their buffer to the
+    logic with its clock load.  vctrl is held by the source vc_TAG, whose
+    branch current is the pump's output.  VDD sets the PFD start state.
+    CODE lists icp5 first.  Cell names take _SUFFIX, and the fb path's
+    _FB_SUFFIX where given.
     """
     s = f"_{suffix}" if suffix else ""
     fb = f"_{fb_suffix}" if fb_suffix else s
@@ -240,14 +284,28 @@ def front_end(tag, vctrl, vdd, suffix="", enable="vdd", code=(1, 0, 0, 0, 0, 0),
     lines = [
         f"vc_{tag} vctrl_{tag} 0 {vctrl:.6g}",
         f"xra_{tag} ref_in ref_{tag} {supply['refbuf']} vss refbuf{s}",
-        f"xrb_{tag} fb_in fb_{tag} vdd vss refbuf{fb}",
+    ]
+    nets = ["ref", "fb", "up", "upb", "dn", "dnb", "ib", "ibf", "vrep"]
+    if core_clocks:
+        lines += [
+            f"xtap_{tag} fb_clk tap_{tag} vdd vss phase_buffer{fb}",
+            f"xrt_{tag} fb_d tap_{tag} fb_{tag} vdd vss retimer{fb}",
+            f"xro_{tag} ref_{tag} ref_out_{tag} vdd vss phase_buffer",
+            f"xfo_{tag} fb_{tag} fb_out_{tag} vdd vss phase_buffer",
+            f"xlr_{tag} ref_out_{tag} vss logic_ref_load",
+            f"xlf_{tag} fb_out_{tag} vss logic_fb_load",
+        ]
+        nets.append("tap")
+    else:
+        lines.append(f"xrb_{tag} fb_in fb_{tag} vdd vss refbuf{fb}")
+    lines += [
         f"xpfd_{tag} ref_{tag} fb_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} {supply['pfd']} vss pfd{s}",
         f"xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} {enable} {bits} ib_{tag} vctrl_{tag} vrep_{tag} "
         f"{supply['charge_pump']} vss charge_pump{s}",
         f"xf_{tag} vctrl_{tag} vrep_{tag} ibf_{tag} {supply['follower']} vss follower{s}",
         f"xb_{tag} ib_{tag} vp2_{tag} vp1_{tag} vp0_{tag} ibf_{tag} {supply['bias']} vss bias{s}",
     ]
-    for net in ("ref", "fb", "up", "upb", "dn", "dnb", "ib", "ibf", "vrep"):
+    for net in nets:
         lines.append(f"cw_{net}_{tag} {net}_{tag} vss {{1f*wire_scale}}")
 
     # With both clocks low, one PFD output high is also a DC solution, so

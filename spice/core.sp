@@ -4,7 +4,8 @@
 * The retimer samples the divider output on tap7, a later ring phase than
 * the divider's own clock (tap0), so the feedback edge is an oscillator edge.
 .subckt core ref_in band5 band4 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 cp_en
-+ preset psel1 psel0 div_rst div_sel1 div_sel0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl vdd vss
++ preset psel1 psel0 div_rst div_sel1 div_sel0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vctrl ref_out fb_out
++ vdd vss
 
 * Reference and phase detector
 Xrefbuf ref_in ref vdd vss refbuf
@@ -23,4 +24,14 @@ Xclockgen vctrl band5 band4 band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 
 * Feedback path
 Xdivider tap0 div_rst div_sel1 div_sel0 divided vdd vss divider
 Xretimer divided tap7 fb vdd vss retimer
+
+* Clocks to the control logic
+* Each clock reaches minocta_ctrl through a buffer of its own, so that the
+* PFD inputs see only its first stage (4/4 fins) and not the logic's clock
+* pins (about 81 fF on ref_out, 12 fF on fb_out). The phase buffer is
+* reused because its 32/28-fin output stage, sized for 10 fF at 4 GHz,
+* drives these loads at 250 MHz, and up to 750 MHz on fb_out during the
+* band search, with edges well under the flip-flops' limits.
+Xref_out ref ref_out vdd vss phase_buffer
+Xfb_out fb fb_out vdd vss phase_buffer
 .ends

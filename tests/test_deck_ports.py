@@ -94,9 +94,17 @@ def test_bias_and_ring_ports():
     assert PORTS["clockgen"][:7] == ["vctrl", *bits]
 
 
+def test_core_brings_out_the_logic_clocks():
+    assert PORTS["core"][-5:] == ["vctrl", "ref_out", "fb_out", "vdd", "vss"]
+    assert PORTS["logic_ref_load"] == ["clk", "vss"]
+    assert PORTS["logic_fb_load"] == ["clk", "vss"]
+
+
 def test_upper_levels_match_their_cells():
     for upper in sorted((ROOT / "spice").glob("*.sp")):
-        check(upper.read_text())
+        # the logic's clock load holds capacitors only
+        if upper.name != "logic_clock_load.sp":
+            check(upper.read_text())
 
 
 def test_a_stale_node_is_caught():
@@ -123,6 +131,7 @@ def test_block_decks(corner, tmp_path):
     check(noisesim.oscillator_deck(corner, tmp_path, 63, 0.35, 2e-9, [1e-9], 0.0, 4e-12,
                                    noisesim.ring_node("r0"), "kick", [noisesim.ring_node("r0")]))
     check(pump.front_end("a", 0.35, corner.vdd))
+    check(pump.front_end("a", 0.35, corner.vdd, core_clocks=True))
 
 
 def test_ring_decks(corner, tmp_path):
@@ -143,5 +152,9 @@ def test_loop_and_pump_bench_decks(corner, tmp_path):
                              {"xcore.ibias": 0.1}))
     pfdcp = load_bench("pfdcp")
     check(pfdcp.icp_deck(corner, tmp_path, "nominal_icp", "", ""))
+    check(pfdcp.deck(corner, tmp_path, "nominal", pfdcp.OFFSETS, "", "", "", "vdd")[0])
+    divider = load_bench("divider")
+    # the driver and load cells of the divider bench are its own
+    check(divider.retimer_deck(corner, tmp_path)[1] + divider.DRIVE.read_text())
     pump_dev = load_bench("pump_dev")
     check(pump_dev.static_block(corner.vdd, True, False, "vdd"))

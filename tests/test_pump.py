@@ -148,8 +148,13 @@ def test_deck_timing(tmp_path):
     pfdcp = load_bench("pfdcp")
     corner = spice.locked_corners()["tt"]
     text, ref, stop = pfdcp.deck(corner, tmp_path, "seed1", pfdcp.OFFSETS, "", "", "", "vdd")
-    assert ref == pytest.approx([pfdcp.QUIET + pfdcp.LEAD + k * pfdcp.SPACING for k in range(3)])
+    # the first cycle waits for the tap clock's low phase before the earliest feedback edge
+    start = pump.TAP_LOW + pump.EDGE + pfdcp.FB_SKEW - pfdcp.LEAD - min(pfdcp.OFFSETS)
+    assert start > pfdcp.QUIET
+    assert ref == pytest.approx([start + pfdcp.LEAD + k * pfdcp.SPACING for k in range(3)])
     assert stop == pytest.approx(ref[-1] - pfdcp.LEAD + pfdcp.SPACING)
+    assert "vfb_clk fb_clk_src 0 pwl(" in text and "vfb_d fb_d_src 0 pwl(" in text
+    assert "vfb_in" not in text and "retimer" in text and "logic_fb_load" in text
     assert "{analysis}" in text and "vdd vdd 0 0.7\n" in text
     idle = pfdcp.deck(corner, tmp_path, "idle", pfdcp.IDLE_OFFSETS, "", "", "", "vss",
                       pfdcp.IDLE_SPACING, pfdcp.IDLE_LEAD)[0]
@@ -158,7 +163,7 @@ def test_deck_timing(tmp_path):
 
 @pytest.mark.parametrize("offsets, spacing", [
     ([0.0, -200e-12, 200e-12], 0.4e-9),
-    ([-100e-12, 0.0, 0.0], 0.4e-9),
+    ([0.0, 0.0, 0.0], 0.25e-9),
     ([0.0, 0.0, 0.0], 0.05e-9),
 ])
 def test_deck_rejects_clashing_edges(tmp_path, offsets, spacing):
@@ -291,6 +296,7 @@ vss vss 0 0
 vref_in ref_in_src 0 pwl(0 0 1.235e-09 0 1.265e-09 0.7)
 rref_in ref_in_src ref_in 50
 vfb_in fb_in_src 0 pwl(0 0 1.2e-09 0 1.23e-09 0.7)
+vfb_clk fb_clk_src 0 pwl(0.000000e+00 0.7 1.0e-09 0.7 1.03e-09 0)
 vc_mid vctrl_mid 0 0.35
 .nodeset v(xpfd_mid.q_up)=0
 .control
@@ -306,6 +312,8 @@ def test_ramp_deck_ramps_supply_and_holds_clocks():
     assert "vdd vdd 0 0.7" not in text
     assert "Bvdd vdd 0 v=0.7*0.5*(1+tanh((time-0.3n)/0.1n))" in text
     assert "vref_in ref_in_src 0 0\n" in text and "vfb_in fb_in_src 0 0\n" in text
+    # the tap clock rests high and rises with the supply
+    assert "Bfb_clk fb_clk_src 0 v=0.7*0.5*(1+tanh((time-0.3n)/0.1n))\n" in text
     assert "pwl" not in text and "{analysis}" not in text
     assert " uic\n" in text and "write s_ramp.raw" in text
     # the vctrl source is kept as it is
@@ -324,6 +332,7 @@ def test_settle_deck_holds_start_and_clocks():
     text = pfdcp.settle_deck(RAMP_TEXT, "seed2_settle", start, 20e-9)
     assert "vdd vdd 0 0.7\n" in text and "Bvdd" not in text
     assert "vref_in ref_in_src 0 0\n" in text and "vfb_in fb_in_src 0 0\n" in text
+    assert "vfb_clk fb_clk_src 0 0.7\n" in text
     assert start + ".control" in text
     assert f"tran {pfdcp.SETTLE_STEP} 2.0000e-08 " in text and "uic" not in text
     assert "write seed2_settle.raw" in text and "{analysis}" not in text
@@ -347,7 +356,8 @@ def test_end_state_reached_or_not(tmp_path):
 def reset_state(vdd=0.7):
     state = {}
     for level in ("low", "mid", "high"):
-        state.update({f"v(up_{level})": 1e-5, f"v(dn_{level})": 2e-5, f"v(upb_{level})": vdd})
+        state.update({f"v(up_{level})": 1e-5, f"v(dn_{level})": 2e-5, f"v(upb_{level})": vdd,
+                      f"v(fb_{level})": 2e-6})
     return state
 
 
@@ -356,7 +366,7 @@ def test_check_reset_passes_reset_pfd():
     pfdcp.check_reset(reset_state(), 0.7)
 
 
-@pytest.mark.parametrize("node", ["v(up_low)", "v(dn_low)", "v(up_high)", "v(dn_mid)"])
+@pytest.mark.parametrize("node", ["v(up_low)", "v(dn_low)", "v(up_high)", "v(dn_mid)", "v(fb_high)"])
 def test_check_reset_finds_high_output(node):
     pfdcp = load_bench("pfdcp")
     state = reset_state()
@@ -471,3 +481,82 @@ def test_icp_deck_holds_sink_and_source(tmp_path):
     settle = pfdcp.settle_deck(text, "seed3_icp_settle", ".ic v(ib_up)=0.3\n", pfdcp.ICP_TIME, pfdcp.ICP_STEP)
     assert f"tran {pfdcp.ICP_STEP} 3.0000e-08 " in settle
     assert ".ic v(ib_up)=0.3\n.control" in settle and "write seed3_icp_settle.raw" in settle
+
+
+# ------------------------------------------------------------------------------
+# Feedback through a retimer, as in the core
+# ------------------------------------------------------------------------------
+
+def pwl_points(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f"v{name} "))
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_retimer_pwl_timing():
+    text = pump.retimer_pwl([500e-12, 940e-12], 0.7, 0.4e-9)
+    time, clock = pwl_points(text, "fb_clk")
+    rises = time[1:][(np.diff(clock) > 0)]
+    falls = time[1:][(np.diff(clock) < 0)]
+    # rising edges (ramp ends) at each edge and half a period later
+    assert rises - pump.EDGE / 2 == pytest.approx([500e-12, 700e-12, 940e-12, 1140e-12])
+    assert rises - falls == pytest.approx([pump.TAP_LOW] * 4)
+    assert clock[0] == 0.7
+    time, data = pwl_points(text, "fb_d")
+    high = time[1:][np.diff(data) > 0] - pump.EDGE / 2
+    low = time[1:][np.diff(data) < 0] - pump.EDGE / 2
+    assert high == pytest.approx([500e-12 - pump.TAP_LOW, 940e-12 - pump.TAP_LOW])
+    assert low == pytest.approx([500e-12 + pump.DATA_HOLD, 940e-12 + pump.DATA_HOLD])
+    assert data[0] == 0
+    assert "rfb_clk fb_clk_src fb_clk 50" in text and "rfb_d fb_d_src fb_d 50" in text
+
+
+@pytest.mark.parametrize("edges, period", [
+    ([100e-12], 0.4e-9),
+    ([500e-12, 700e-12], 0.4e-9),
+    ([500e-12], 0.3e-9),
+    ([], 0.4e-9),
+])
+def test_retimer_pwl_rejects_bad_timing(edges, period):
+    with pytest.raises(ValueError):
+        pump.retimer_pwl(edges, 0.7, period)
+
+
+def skew_record(ref_delay, fb_delay, ref, taps, missing=None):
+    time = np.linspace(0, 2e-9, 20001)
+    record = {"time": time}
+    for net, sources, delay in (("ref", ref, ref_delay), ("fb", taps, fb_delay)):
+        edges = [(edge + delay, edge + delay + 150e-12) for edge in sources if net != missing]
+        record[f"v({net}_mid)"] = 0.7 * square(time, edges)
+    return record
+
+
+def test_path_skew_known_and_both_signs():
+    pfdcp = load_bench("pfdcp")
+    ref, taps = [0.2e-9, 0.6e-9, 1.0e-9], [0.17e-9, 0.6e-9, 1.03e-9]
+    data = skew_record(12e-12, 40e-12, ref, taps)
+    assert pfdcp.path_skew(data, "mid", ref, taps, 0.7) == pytest.approx(28e-12, abs=0.2e-12)
+    data = skew_record(40e-12, 12e-12, ref, taps)
+    assert pfdcp.path_skew(data, "mid", ref, taps, 0.7) == pytest.approx(-28e-12, abs=0.2e-12)
+
+
+def test_path_skew_missing_or_early_edges():
+    pfdcp = load_bench("pfdcp")
+    ref, taps = [0.2e-9, 0.6e-9, 1.0e-9], [0.17e-9, 0.6e-9, 1.03e-9]
+    with pytest.raises(MeasureError):
+        pfdcp.path_skew(skew_record(12e-12, 40e-12, ref, taps, missing="fb"), "mid", ref, taps, 0.7)
+    with pytest.raises(MeasureError):
+        pfdcp.path_skew(skew_record(12e-12, -20e-12, ref, taps), "mid", ref, taps, 0.7)
+    with pytest.raises(KeyError):
+        pfdcp.path_skew(skew_record(12e-12, 40e-12, ref, taps), "low", ref, taps, 0.7)
+
+
+def test_at_pfd_uses_the_nominal_skew_level_by_level():
+    pfdcp = load_bench("pfdcp")
+    zeros = [30e-12, 20e-12, 10e-12]
+    skews = [20e-12, 25e-12, 35e-12]
+    expected = [zero - pfdcp.FB_SKEW + skew for zero, skew in zip(zeros, skews)]
+    assert pfdcp.at_pfd(zeros, skews) == pytest.approx(expected)
+    assert pfdcp.at_pfd(zeros, skews[::-1]) != pytest.approx(expected)
+    with pytest.raises(MeasureError):
+        pfdcp.at_pfd(zeros, skews[:2])

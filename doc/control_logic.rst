@@ -34,9 +34,9 @@ The following table lists the ports of minocta_ctrl.
 ================  =========  ====================================================
 Port              Direction  Function
 ================  =========  ====================================================
-clk_ref           in         Reference clock, 250 MHz
+clk_ref           in         Reference clock, 250 MHz, from the core's ref_out
 rst_n             in         Asynchronous reset, active low
-clk_fb            in         Retimed divider output, may stop
+clk_fb            in         Retimed divider output from fb_out, may stop
 reg_we            in         Register write strobe, sampled on the rising clk_ref
 reg_addr[2:0]     in         Register address
 reg_wdata[15:0]   in         Write data
@@ -51,6 +51,10 @@ cp_en             out        Pump enable
 lock              out        Lock detected
 cal_fail          out        Calibration failed after three restarts
 ================  =========  ====================================================
+
+The IP top rtl/top/minocta.sv connects these ports to the core. Its clock
+load on the core is 174 flip-flop clock pins on clk_ref and 25 on clk_fb
+(spice/logic_clock_load.sp).
 
 3. Registers
 ------------

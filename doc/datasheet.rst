@@ -44,8 +44,24 @@ div_rst         in         Divider reset, high while preset
 div_sel[1:0]    in         Ratio: 00 16, 01 14, 10 12
 ph[7:0]         out        Phases, ph(k) at 45k degrees, 10 fF load each
 vctrl           inout      Control voltage, for observation
+ref_out         out        Reference to the logic's clk_ref, 81.5 fF load
+fb_out          out        Retimed feedback to the logic's clk_fb, 12.6 fF load
 vdd, vss        supply     0.7 V plus or minus 5%
 ==============  =========  ===================================================
+
+ref_out and fb_out each come through a phase buffer of their own, so the
+PFD's inputs see only that buffer's first stage. Their loads are the clock
+pins of minocta_ctrl's flip-flops and 1 fF of route times wire_scale. A
+yosys synthesis of rtl/ maps 174 flip-flops to clk_ref and 25 to clk_fb,
+each a DFFASRHQNx1 with 0.463 fF on its clock pin in the ASAP7 RVT TT
+Liberty. The loads in the table are at wire_scale 1.
+spice/logic_clock_load.sp holds them (written by ``make logic-clock-load``),
+and the loop, divider and pfdcp benches carry them. The IP top
+rtl/top/minocta.sv joins minocta_ctrl and the core, whose black box
+rtl/top/minocta_core.sv has the ports of the table in the order of the SPICE
+subcircuit. ``make lint`` checks that every input of the logic and of the
+core is driven by the other block or by a port of the top, and that the
+logic's clocks come from ref_out and fb_out.
 
 3. Blocks
 ---------

@@ -211,12 +211,14 @@ FEEDBACK_CELLS = ["phase_buffer", "retimer"]
 EDGE = 30e-12
 SOURCE_OHMS = 50
 
-# Tap clock of a retimer fed as in the core: low for half a 4 GHz period
-# before each rising edge, with the divider output rising as it falls and
-# falling DATA_HOLD after the capture.  The clock rests high, because the
-# retimer then drives its output stage from yn; resting low leaves qb
-# floating, and it leaks towards mid-rail over a settling run.
-TAP_LOW = 125e-12
+# Tap clock of a retimer fed as in the core: low for about half a period of
+# the fastest band (7.9 GHz at tt) before each rising edge, which keeps the
+# pfdcp decks short, with the divider output rising as it falls, a quarter
+# of a 4 GHz period before the capture, and falling DATA_HOLD after it.  The
+# clock rests high, because the retimer then drives its output stage from
+# yn; resting low leaves qb floating, and it leaks towards mid-rail over a
+# settling run.
+TAP_LOW = 60e-12
 DATA_HOLD = 40e-12
 
 

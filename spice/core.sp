@@ -26,12 +26,11 @@ Xdivider tap0 div_rst div_sel1 div_sel0 divided vdd vss divider
 Xretimer divided tap7 fb vdd vss retimer
 
 * Clocks to the control logic
-* Each clock reaches minocta_ctrl through a buffer of its own, so that the
-* PFD inputs see only its first stage (4/4 fins) and not the logic's clock
-* pins (about 81 fF on ref_out, 12 fF on fb_out). The phase buffer is
-* reused because its 32/28-fin output stage, sized for 10 fF at 4 GHz,
-* drives these loads at 250 MHz, and up to 750 MHz on fb_out during the
-* band search, with edges well under the flip-flops' limits.
+* Each clock reaches minocta_ctrl through a buffer of its own, so the PFD
+* inputs see only its 4/4-fin first stage and not the logic's clock pins.
+* The phase buffer, sized for 10 fF, drives the 81.5 fF of ref_out with
+* 69 ps edges (10-90%) at tt and fb_out with 12 ps, well inside the 320 ps
+* limit of the flip-flops' Liberty.
 Xref_out ref ref_out vdd vss phase_buffer
 Xfb_out fb fb_out vdd vss phase_buffer
 .ends

@@ -512,9 +512,9 @@ def test_retimer_pwl_timing():
 
 
 @pytest.mark.parametrize("edges, period", [
-    ([100e-12], 0.4e-9),
+    ([70e-12], 0.4e-9),
     ([500e-12, 700e-12], 0.4e-9),
-    ([500e-12], 0.3e-9),
+    ([500e-12], 0.25e-9),
     ([], 0.4e-9),
 ])
 def test_retimer_pwl_rejects_bad_timing(edges, period):

@@ -264,7 +264,11 @@ Code-32 pump current sigma           3.6 to 5.1%         pfdcp, tt ss ff
 ===================================  ==================  ===================  =============
 
 The divider sweep stops at 12.5% above the fastest band, so its figure is a
-lower bound. Every phases sample is retuned to 4.0 GHz within 0.2% before
+lower bound. The divider bench's retimer drives the fb_out buffer with the
+logic's clock load as well as the PFD's input. At tt every divider and
+retimer figure is unchanged by that load (retimer setup 59.69% and hold
+32.06% of a period, run of 1695146, schematic netlists), and the divider
+and retimer draw 6.53 uW against 6.48 uW. Every phases sample is retuned to 4.0 GHz within 0.2% before
 it is measured, which the bench did not do before, so the spacing figures
 moved by up to 0.57 ps (doc/failures/phases-cpu-cut.rst). Static phase
 error is the worst sample: 11.72 ps at tt, 14.82 ps at ss and 10.06 ps at
@@ -275,6 +279,16 @@ supply ramp held by .ic, and every mismatch sample starts from the nominal
 devices' settled state (doc/failures/pfdcp-cpu-cut.rst). In the code-32
 current run of mismatch seed 11 the follower oscillates, which
 signoff/pending lists.
+
+The pfdcp bench now takes its feedback from a tap buffer and the retimer, as
+in the core, where it took a second copy of the reference buffer, and both
+PFD inputs drive their buffers to the logic with its clock load. Its offsets
+are those at the PFD inputs, with the nominal devices' feedback path skew
+(24.6 ps at tt) in place of the skew by which the tap clock leads. At tt it
+gives 9.688 ps (worst seed 3, nominal -0.27, -1.77 and -0.59 ps over the
+window) in a run of 58256d8 (schematic netlists), against 11.72 ps before,
+and took 8.70 CPU minutes against 6.49 for the bench before the change on
+the same shared machine. ss and ff have not been run with it.
 
 5.4 Control logic and model
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -29,7 +29,10 @@ clock high. Every start is checked for a low feedback input as well as for
 a PFD in its reset state, so a retimer that leaves its output high or at
 mid-rail stops the bench.
 
-Run with the fix (nominal devices and mismatch seed 0 at tt, schematic
-netlists): the ramp ends with the retimer's qb at 0.6998 V and fb at 2 uV,
-and the nominal zero-charge offsets at the PFD inputs are -0.25, -1.80 and
--0.59 ps over the window levels, with a feedback path skew of 24.6 ps.
+Run with the fix (pfdcp bench at tt on 58256d8, schematic netlists): every
+ramp and settling run of the nominal devices, the idle deck and the 30
+mismatch samples reached its end, with the retimer's qb at 0.6998 V and fb
+at 2 uV after the nominal ramp. The nominal zero-charge offsets at the PFD
+inputs are -0.27, -1.77 and -0.59 ps over the window levels, with a
+feedback path skew of 24.6 ps, and the worst sample (seed 3) gives
+9.688 ps.

@@ -113,12 +113,13 @@ def transient(name, stop):
 # Start of every deck
 # ------------------------------------------------------------------------------
 
-# The supply ramps up with both clocks held low (a free operating point fails
-# on some mismatch samples), then the circuit settles from that state, held
-# by .ic, at a coarser step. A 20 ps maximum step stopped one sample on
-# "timestep too small" just after the supply edge, so the ramp keeps 10 ps.
-# The pump's code-32 mirror gates (gp5) settle last, within 1 uV by 20 ns
-# at ss. Each mismatch sample settles from the nominal devices' end state.
+# The supply ramps up with the reference and the divider output held low and
+# the tap clock high (a free operating point fails on some mismatch
+# samples), then the circuit settles from that state, held by .ic, at a
+# coarser step. A 20 ps maximum step stopped one sample on "timestep too
+# small" just after the supply edge, so the ramp keeps 10 ps. The pump's
+# code-32 mirror gates (gp5) settle last, within 1 uV by 20 ns at ss. Each
+# mismatch sample settles from the nominal devices' end state.
 RAMP_TIME = 1.5e-9
 SUPPLY_RAMP = "0.5*(1+tanh((time-0.3n)/0.1n))"
 RAMP_STEP = "10p"
@@ -167,7 +168,7 @@ def ramp_deck(text, name, vdd):
 
 
 def settle_deck(text, name, start, length, step=SETTLE_STEP):
-    """The deck TEXT held at START by .ic and run LENGTH with the clocks low."""
+    """The deck TEXT held at START by .ic and run LENGTH with the clocks held."""
     return held_clocks(text).replace(".control", start + ".control", 1).replace(
         "{analysis}", state_analysis(name, step, length))
 

@@ -113,36 +113,36 @@ def transient(name, stop):
 # Start of every deck
 # ------------------------------------------------------------------------------
 
-# The supply ramps up with the reference and the divider output held low and
-# the tap clock high (a free operating point fails on some mismatch
-# samples), then the circuit settles from that state, held by .ic, at a
-# coarser step. A 20 ps maximum step stopped one sample on "timestep too
-# small" just after the supply edge, so the ramp keeps 10 ps. The pump's
+# The supply ramps up with the clocks low (a free operating point fails on
+# some mismatch samples), then the circuit settles from that state, held by
+# .ic, at a coarser step, with the reference and the divider output low and
+# the tap clock high. A 20 ps maximum step stopped one sample on "timestep
+# too small" just after the supply edge, and at 10 ps the nominal ramp with
+# the retimer stopped at ff (0.35 ns), so the ramp keeps 5 ps. The pump's
 # code-32 mirror gates (gp5) settle last, within 1 uV by 20 ns at ss. Each
 # mismatch sample settles from the nominal devices' end state.
 RAMP_TIME = 1.5e-9
-SUPPLY_RAMP = "0.5*(1+tanh((time-0.3n)/0.1n))"
-RAMP_STEP = "10p"
+RAMP_STEP = "5p"
 SETTLE_TIME = 20e-9
 SETTLE_STEP = "50p"
 SAMPLE_SETTLE_TIME = 12e-9
 
+# A TSPC retimer powers up with its output at any level, and at ff its
+# output rose with the supply and set the PFD's dn. So in the ramp the tap
+# clock first rises at RAMP_WAKE, with the supply up and the divider output
+# low, and one reference and one feedback edge at RAMP_CYCLE then leave
+# every PFD reset, whatever the supply's rise left in it.
+RAMP_WAKE = 0.6e-9
+RAMP_CYCLE = 0.9e-9
 
-def held_clocks(text, ramp=None):
-    """TEXT with every PWL source held at its level at time zero.
 
-    With RAMP, a level above zero is multiplied by that expression: a tap
-    clock held at 0.7 V while the supply rose stopped the ramp run on
-    "timestep too small" at 0.39 ns (tt).
-    """
+def held_clocks(text):
+    """TEXT with every PWL source held at its level at time zero."""
     lines = []
     for line in text.splitlines():
         words = line.split()
         if len(words) > 4 and words[0][0].lower() == "v" and words[3].lower().startswith("pwl("):
-            level = words[4].rstrip(")")
-            line = f"{words[0]} {words[1]} {words[2]} {level}"
-            if ramp is not None and float(level) != 0:
-                line = f"B{words[0][1:]} {words[1]} {words[2]} v={level}*{ramp}"
+            line = f"{words[0]} {words[1]} {words[2]} {words[4].rstrip(')')}"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -154,6 +154,21 @@ def state_analysis(name, step, length, options=""):
             f"set filetype=ascii\nwrite {name}.raw")
 
 
+def ramp_clocks(text, vdd):
+    """TEXT with its reference, tap clock and divider output sources, where
+    it has them, replaced by the ramp's wake-up edge and one cycle."""
+    sources = pump.clock_pwl("ref_in", "ref_in", [RAMP_CYCLE], vdd, SPACING)
+    sources += pump.retimer_pwl([RAMP_CYCLE - FB_SKEW], vdd, SPACING, wake=RAMP_WAKE)
+    wanted = {line.split()[0].lower(): line for line in sources.splitlines() if line.startswith("v")}
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in wanted:
+            line = wanted[words[0].lower()]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def ramp_deck(text, name, vdd):
     """The measured deck TEXT turned into the supply-ramp run of NAME.
 
@@ -163,8 +178,9 @@ def ramp_deck(text, name, vdd):
     supply = f"vdd vdd 0 {vdd}\n"
     if supply not in text:
         raise ValueError("deck has no supply line to ramp")
-    text = text.replace(supply, f"Bvdd vdd 0 v={vdd:g}*{SUPPLY_RAMP}\n")
-    return held_clocks(text, SUPPLY_RAMP).replace("{analysis}", state_analysis(name, RAMP_STEP, RAMP_TIME, " uic"))
+    text = text.replace(supply, f"Bvdd vdd 0 v={vdd:g}*0.5*(1+tanh((time-0.3n)/0.1n))\n")
+    text = ramp_clocks(held_clocks(text), vdd)
+    return text.replace("{analysis}", state_analysis(name, RAMP_STEP, RAMP_TIME, " uic"))
 
 
 def settle_deck(text, name, start, length, step=SETTLE_STEP):

@@ -233,19 +233,24 @@ def clock_pwl(name, node, edges, vdd, period=REF_PERIOD):
     return f"v{name} {name}_src 0 pwl({body})\nr{name} {name}_src {node} {SOURCE_OHMS}\n"
 
 
-def retimer_pwl(edges, vdd, period=REF_PERIOD):
+def retimer_pwl(edges, vdd, period=REF_PERIOD, wake=None):
     """Tap clock and divider output through SOURCE_OHMS for a retimer at fb.
 
     The tap clock (net fb_clk) rises at each edge, after TAP_LOW low, and
     again half a period later, when the divider output (net fb_d) is low
     again, so the retimer's output is high for half a period as in clock_pwl.
+    With WAKE, the tap clock starts low and first rises at WAKE.
     """
     edges = sorted(edges)
-    if not edges or edges[0] - TAP_LOW - EDGE / 2 <= 0:
+    if not edges or edges[0] - TAP_LOW - EDGE / 2 <= (wake or 0.0) + EDGE / 2:
         raise ValueError("the first tap clock edge needs TAP_LOW before it")
     if DATA_HOLD + EDGE >= period / 2 - TAP_LOW:
         raise ValueError("the period is too short for the tap clock and data")
     clock = [(0.0, vdd)]
+    if wake is not None:
+        if wake - EDGE / 2 <= 0:
+            raise ValueError("the tap clock wakes before time zero")
+        clock = [(0.0, 0.0), (wake - EDGE / 2, 0.0), (wake + EDGE / 2, vdd)]
     data = [(0.0, 0.0)]
     for edge in edges:
         for rise in (edge, edge + period / 2):

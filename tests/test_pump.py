@@ -306,18 +306,35 @@ vc_mid vctrl_mid 0 0.35
 """
 
 
-def test_ramp_deck_ramps_supply_and_holds_clocks():
+def test_ramp_deck_ramps_supply_and_ends_with_one_cycle():
     pfdcp = load_bench("pfdcp")
     text = pfdcp.ramp_deck(RAMP_TEXT, "s_ramp", 0.7)
     assert "vdd vdd 0 0.7" not in text
     assert "Bvdd vdd 0 v=0.7*0.5*(1+tanh((time-0.3n)/0.1n))" in text
-    assert "vref_in ref_in_src 0 0\n" in text and "vfb_in fb_in_src 0 0\n" in text
-    # the tap clock rests high and rises with the supply
-    assert "Bfb_clk fb_clk_src 0 v=0.7*0.5*(1+tanh((time-0.3n)/0.1n))\n" in text
-    assert "pwl" not in text and "{analysis}" not in text
+    # a source the ramp does not clock is held at its level at time zero
+    assert "vfb_in fb_in_src 0 0\n" in text
+    # one reference edge at RAMP_CYCLE
+    time, ref = pwl_points(text, "ref_in")
+    assert ref[0] == 0
+    assert time[1:][np.diff(ref) > 0] - pump.EDGE / 2 == pytest.approx([pfdcp.RAMP_CYCLE])
+    # the tap clock starts low, wakes, then clocks the feedback edge and its fall
+    time, clock = pwl_points(text, "fb_clk")
+    assert clock[0] == 0
+    rises = time[1:][np.diff(clock) > 0] - pump.EDGE / 2
+    tap = pfdcp.RAMP_CYCLE - pfdcp.FB_SKEW
+    assert rises == pytest.approx([pfdcp.RAMP_WAKE, tap, tap + pfdcp.SPACING / 2])
+    assert "{analysis}" not in text
     assert " uic\n" in text and "write s_ramp.raw" in text
+    assert f"tran {pfdcp.RAMP_STEP} " in text
     # the vctrl source is kept as it is
     assert "vc_mid vctrl_mid 0 0.35" in text
+
+
+def test_ramp_deck_without_clocks():
+    pfdcp = load_bench("pfdcp")
+    text = "vdd vdd 0 0.7\nvc_mid vctrl_mid 0 0.35\n.control\n{analysis}\n.endc\n"
+    ramp = pfdcp.ramp_deck(text, "icp_ramp", 0.7)
+    assert "pwl" not in ramp and "vc_mid vctrl_mid 0 0.35" in ramp
 
 
 def test_ramp_deck_without_supply_line():
@@ -491,6 +508,18 @@ def pwl_points(text, name):
     line = next(line for line in text.splitlines() if line.startswith(f"v{name} "))
     values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
     return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_retimer_pwl_wakes_low():
+    text = pump.retimer_pwl([500e-12], 0.7, 0.4e-9, wake=200e-12)
+    time, clock = pwl_points(text, "fb_clk")
+    assert clock[0] == 0
+    rises = time[1:][np.diff(clock) > 0] - pump.EDGE / 2
+    assert rises == pytest.approx([200e-12, 500e-12, 700e-12])
+    with pytest.raises(ValueError):
+        pump.retimer_pwl([500e-12], 0.7, 0.4e-9, wake=450e-12)
+    with pytest.raises(ValueError):
+        pump.retimer_pwl([500e-12], 0.7, 0.4e-9, wake=0.0)
 
 
 def test_retimer_pwl_timing():

@@ -285,10 +285,13 @@ in the core, where it took a second copy of the reference buffer, and both
 PFD inputs drive their buffers to the logic with its clock load. Its offsets
 are those at the PFD inputs, with the nominal devices' feedback path skew
 (24.6 ps at tt) in place of the skew by which the tap clock leads. At tt it
-gives 9.688 ps (worst seed 3, nominal -0.27, -1.77 and -0.59 ps over the
-window) in a run of 58256d8 (schematic netlists), against 11.72 ps before,
-and took 8.70 CPU minutes against 6.49 for the bench before the change on
-the same shared machine. ss and ff have not been run with it.
+gives 9.696 ps (worst seed 3, nominal -0.26, -1.77 and -0.58 ps over the
+window) in a run of ee35ba2 (schematic netlists), against 11.72 ps before,
+and took 8.59 CPU minutes against 6.49 for the bench before the change on
+the same shared machine. The whole bench has not been run at ss and ff with
+it. Its supply ramp now ends with one clock cycle, so that every PFD starts
+reset although the retimer powers up in any state (doc/failures/pfdcp-
+retimer-ramp.rst).
 
 5.4 Control logic and model
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -44,8 +44,24 @@ div_rst         in         Divider reset, high while preset
 div_sel[1:0]    in         Ratio: 00 16, 01 14, 10 12
 ph[7:0]         out        Phases, ph(k) at 45k degrees, 10 fF load each
 vctrl           inout      Control voltage, for observation
+ref_out         out        Reference to the logic's clk_ref, 81.5 fF load
+fb_out          out        Retimed feedback to the logic's clk_fb, 12.6 fF load
 vdd, vss        supply     0.7 V plus or minus 5%
 ==============  =========  ===================================================
+
+ref_out and fb_out each come through a phase buffer of their own, so the
+PFD's inputs see only that buffer's first stage. Their loads are the clock
+pins of minocta_ctrl's flip-flops and 1 fF of route times wire_scale. A
+yosys synthesis of rtl/ maps 174 flip-flops to clk_ref and 25 to clk_fb,
+each a DFFASRHQNx1 with 0.463 fF on its clock pin in the ASAP7 RVT TT
+Liberty. The loads in the table are at wire_scale 1.
+spice/logic_clock_load.sp holds them (written by ``make logic-clock-load``),
+and the loop, divider and pfdcp benches carry them. The IP top
+rtl/top/minocta.sv joins minocta_ctrl and the core, whose black box
+rtl/top/minocta_core.sv has the ports of the table in the order of the SPICE
+subcircuit. ``make lint`` checks that every input of the logic and of the
+core is driven by the other block or by a port of the top, and that the
+logic's clocks come from ref_out and fb_out.
 
 3. Blocks
 ---------
@@ -248,7 +264,11 @@ Code-32 pump current sigma           3.6 to 5.1%         pfdcp, tt ss ff
 ===================================  ==================  ===================  =============
 
 The divider sweep stops at 12.5% above the fastest band, so its figure is a
-lower bound. Every phases sample is retuned to 4.0 GHz within 0.2% before
+lower bound. The divider bench's retimer drives the fb_out buffer with the
+logic's clock load as well as the PFD's input. At tt every divider and
+retimer figure is unchanged by that load (retimer setup 59.69% and hold
+32.06% of a period, run of 1695146, schematic netlists), and the divider
+and retimer draw 6.53 uW against 6.48 uW. Every phases sample is retuned to 4.0 GHz within 0.2% before
 it is measured, which the bench did not do before, so the spacing figures
 moved by up to 0.57 ps (doc/failures/phases-cpu-cut.rst). Static phase
 error is the worst sample: 11.72 ps at tt, 14.82 ps at ss and 10.06 ps at
@@ -259,6 +279,19 @@ supply ramp held by .ic, and every mismatch sample starts from the nominal
 devices' settled state (doc/failures/pfdcp-cpu-cut.rst). In the code-32
 current run of mismatch seed 11 the follower oscillates, which
 signoff/pending lists.
+
+The pfdcp bench now takes its feedback from a tap buffer and the retimer, as
+in the core, where it took a second copy of the reference buffer, and both
+PFD inputs drive their buffers to the logic with its clock load. Its offsets
+are those at the PFD inputs, with the nominal devices' feedback path skew
+(24.6 ps at tt) in place of the skew by which the tap clock leads. At tt it
+gives 9.696 ps (worst seed 3, nominal -0.26, -1.77 and -0.58 ps over the
+window) in a run of ee35ba2 (schematic netlists), against 11.72 ps before,
+and took 8.59 CPU minutes against 6.49 for the bench before the change on
+the same shared machine. The whole bench has not been run at ss and ff with
+it. Its supply ramp now ends with one clock cycle, so that every PFD starts
+reset although the retimer powers up in any state (doc/failures/pfdcp-
+retimer-ramp.rst).
 
 5.4 Control logic and model
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^

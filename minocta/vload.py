@@ -245,6 +245,8 @@ Vdiv_sel1 div_sel1 0 {vdd * sel1:g}
 Vdiv_sel0 div_sel0 0 {vdd * sel0:g}
 Xdivider tap0 div_rst div_sel1 div_sel0 divided vdd 0 divider
 Xretimer divided tap7 fb vdd 0 retimer
+Xfb_out fb fb_out vdd 0 phase_buffer
+Xlogic_fb fb_out 0 logic_fb_load
 Vref ref 0 0
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 {ringsim.ring_start(corner)}

@@ -94,9 +94,17 @@ def test_bias_and_ring_ports():
     assert PORTS["clockgen"][:7] == ["vctrl", *bits]
 
 
+def test_core_brings_out_the_logic_clocks():
+    assert PORTS["core"][-5:] == ["vctrl", "ref_out", "fb_out", "vdd", "vss"]
+    assert PORTS["logic_ref_load"] == ["clk", "vss"]
+    assert PORTS["logic_fb_load"] == ["clk", "vss"]
+
+
 def test_upper_levels_match_their_cells():
     for upper in sorted((ROOT / "spice").glob("*.sp")):
-        check(upper.read_text())
+        # the logic's clock load holds capacitors only
+        if upper.name != "logic_clock_load.sp":
+            check(upper.read_text())
 
 
 def test_a_stale_node_is_caught():
@@ -126,6 +134,7 @@ def test_block_decks(corner, tmp_path):
                                    0.0, 4e-12, noisesim.ring_node("r0"), "sensed", [noisesim.ring_node("r0")],
                                    sense=True))
     check(pump.front_end("a", 0.35, corner.vdd))
+    check(pump.front_end("a", 0.35, corner.vdd, core_clocks=True))
     check(vload.admittance_deck(corner, tmp_path, 0.35, 32, "vctrl"))
     for divide in (16, 14, 12):
         check(vload.feedback_deck(corner, tmp_path, 41, 0.35, divide, "feedback"))
@@ -145,10 +154,19 @@ def test_ring_decks(corner, tmp_path):
 
 def test_loop_and_pump_bench_decks(corner, tmp_path):
     loop = load_bench("loop")
-    check(loop.core_deck(corner, tmp_path, "core", 40, 1e-8, {"vctrl": 0.3}))
-    check(loop.settling_deck(corner, tmp_path, "settle", [0.2, 0.5], [4.2e9, 3.8e9], 0.35, 1e-9, 2e-8,
-                             {"xcore.ibias": 0.1}, 12e-15))
+    core = loop.core_deck(corner, tmp_path, "core", 40, 1e-8, {"vctrl": 0.3})
+    check(core)
+    assert "Xlogic_ref ref_out 0 logic_ref_load" in core and "Xlogic_fb fb_out 0 logic_fb_load" in core
+    settle = loop.settling_deck(corner, tmp_path, "settle", [0.2, 0.5], [4.2e9, 3.8e9], 0.35, 1e-9, 2e-8,
+                                {"xcore.ibias": 0.1}, 12e-15)
+    check(settle)
+    assert "Xref_out ref ref_out vdd vss phase_buffer" in settle
+    assert "Xlogic_ref ref_out 0 logic_ref_load" in settle
     pfdcp = load_bench("pfdcp")
     check(pfdcp.icp_deck(corner, tmp_path, "nominal_icp", "", ""))
+    check(pfdcp.deck(corner, tmp_path, "nominal", pfdcp.OFFSETS, "", "", "", "vdd")[0])
+    divider = load_bench("divider")
+    # the driver and load cells of the divider bench are its own
+    check(divider.retimer_deck(corner, tmp_path)[1] + divider.DRIVE.read_text())
     pump_dev = load_bench("pump_dev")
     check(pump_dev.static_block(corner.vdd, True, False, "vdd"))

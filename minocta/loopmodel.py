@@ -36,9 +36,10 @@ class Loop:
         self.t_ref, self.delay = float(t_ref), float(delay)
 
     @classmethod
-    def sized(cls, fc, icp, kvco, n, t_ref=0.0, delay=0.0):
-        """Loop whose continuous-time crossover is FC with the largest margin."""
-        r, c1, c2 = filter_values(fc, icp, kvco, n)
+    def sized(cls, fc, icp, kvco, n, t_ref=0.0, delay=0.0, centre=1.0):
+        """Loop whose continuous-time crossover is FC, with the filter's
+        largest margin at CENTRE times FC."""
+        r, c1, c2 = filter_values(fc, icp, kvco, n, centre=centre)
         return cls(icp, kvco, n, r, c1, c2, t_ref, delay)
 
     def scaled(self, gain=1.0, rscale=1.0, cscale=1.0):
@@ -109,15 +110,20 @@ class Loop:
         return self.reference_gain(f) * (2 * np.pi / self.icp) ** 2
 
 
-def filter_values(fc, icp, kvco, n, ratio=CAP_RATIO):
-    """R, C1, C2 for crossover FC with the zero and pole sqrt(1 + ratio) from it."""
-    _positive(fc=fc, icp=icp, kvco=kvco, n=n, ratio=ratio)
+def filter_values(fc, icp, kvco, n, ratio=CAP_RATIO, centre=1.0):
+    """R, C1, C2 for crossover FC with the zero and pole sqrt(1 + ratio)
+    either side of CENTRE times FC."""
+    _positive(fc=fc, icp=icp, kvco=kvco, n=n, ratio=ratio, centre=centre)
     spread = np.sqrt(1.0 + ratio)
     omega = 2 * np.pi * fc
-    total = icp * kvco * spread / (n * omega ** 2)
+    zero = 2 * np.pi * centre * fc / spread
+    pole = 2 * np.pi * centre * fc * spread
+
+    # |Icp Kvco Z / (N s)| = 1 at FC
+    total = icp * kvco / (n * omega ** 2) * np.hypot(1, omega / zero) / np.hypot(1, omega / pole)
     c1 = total * ratio / (1.0 + ratio)
     c2 = total - c1
-    r = spread / (omega * c1)
+    r = 1 / (zero * c1)
     return r, c1, c2
 
 

@@ -34,6 +34,9 @@ MARGIN_MIN = 55.0
 # The filter is sized to keep this much over the limit in the worst trim
 # case, because the model's vctrl load and delays carry about that error
 MARGIN_RESERVE = 1.0
+# The filter's largest margin is placed this many times above the nominal
+# crossover, because the delay takes more phase at the high-gain end
+CENTRES = np.round(np.arange(0.80, 1.30 + 1e-9, 0.01), 2)
 
 # Loop gain after trim: the ends of the trim budget's product, and nominal
 _TRIM_CASES = calibration.gain_cases(calibration.factor_ranges({}))
@@ -619,6 +622,34 @@ def corner_spreads():
     return sorted({(float(c["rscale"]), float(c["cscale"])) for c in corners.values()})
 
 
+def most_margin(candidates, cases):
+    """(margin, fc) of the candidate with the most margin among those whose
+    crossovers keep FC_LIMITS, from CASES of (lowest fc, highest fc, lowest margin)."""
+    keeping = [(case[2], fc) for fc, case in zip(candidates, cases)
+               if case[0] >= FC_LIMITS[0] and case[1] <= FC_LIMITS[1]]
+    if not keeping:
+        raise measure.MeasureError("no nominal crossover keeps the crossover limits over the gain spread")
+    return max(keeping)
+
+
+def filter_centre(candidates, sweeps):
+    """The filter centre whose best crossover keeps the most margin.
+
+    SWEEPS maps centre -> cases of every candidate, as for most_margin.
+    """
+    if not sweeps:
+        raise measure.MeasureError("no filter centres swept")
+    best = {}
+    for centre, cases in sweeps.items():
+        try:
+            best[centre] = most_margin(candidates, cases)[0]
+        except measure.MeasureError:
+            continue
+    if not best:
+        raise measure.MeasureError("no filter centre keeps the crossover limits over the gain spread")
+    return max(best, key=lambda centre: (best[centre], -abs(np.log(centre))))
+
+
 def crossover_range(candidates, cases, passing, target):
     """Nominal crossovers the budget may take, and whether they keep TARGET.
 
@@ -632,13 +663,11 @@ def crossover_range(candidates, cases, passing, target):
              f"for gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner: "
              f"{sweep_range[0] / 1e6:.1f} to {sweep_range[1] / 1e6:.1f} MHz")
         return sweep_range, True
-    keeping = [(case[2], fc) for fc, case in zip(candidates, cases)
+    best, chosen = most_margin(candidates, cases)
+    keeping = [fc for fc, case in zip(candidates, cases)
                if case[0] >= FC_LIMITS[0] and case[1] <= FC_LIMITS[1]]
-    if not keeping:
-        raise measure.MeasureError("no nominal crossover keeps the crossover limits over the gain spread")
-    best, chosen = max(keeping)
     note(f"no crossover keeps {target:g} deg over gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner; "
-         f"{min(fc for _, fc in keeping) / 1e6:.1f} to {max(fc for _, fc in keeping) / 1e6:.1f} MHz keeps "
+         f"{min(keeping) / 1e6:.1f} to {max(keeping) / 1e6:.1f} MHz keeps "
          f"the crossover limits, and {chosen / 1e6:.1f} MHz keeps the most margin, {best:.2f} deg")
     return (chosen, chosen), False
 
@@ -650,14 +679,23 @@ def budget(corner, n, osc, ring, pump_table, front, edges, load):
     delay = front["delay"] + load["delay"]
     target = MARGIN_MIN + MARGIN_RESERVE
 
-    def build(fc, icp=PUMP_NOMINAL):
-        return loopmodel.Loop.sized(fc, icp, kvco, n, 1 / F_REF, delay)
+    def sized(fc, icp, centre):
+        return loopmodel.Loop.sized(fc, icp, kvco, n, 1 / F_REF, delay, centre)
 
-    # Crossovers every corner and gain allows
+    # Filter centre and crossovers every corner and gain allow
     candidates = np.round(np.arange(4.0, 30.0 + 1e-9, 0.1), 1) * 1e6
     spreads = corner_spreads()
-    passing, cases = loopmodel.allowed_range(candidates, build, GAINS, spreads, FC_LIMITS, target)
+    sweeps = {}
+    for centre in CENTRES:
+        sweeps[centre] = loopmodel.allowed_range(candidates, lambda fc: sized(fc, PUMP_NOMINAL, centre),
+                                                 GAINS, spreads, FC_LIMITS, target)
+    centre = filter_centre(candidates, {c: cases for c, (_, cases) in sweeps.items()})
+    passing, cases = sweeps[centre]
+    note(f"filter centre {centre:.2f} times the nominal crossover")
     sweep_range, meets_margin = crossover_range(candidates, cases, passing, target)
+
+    def build(fc, icp=PUMP_NOMINAL):
+        return sized(fc, icp, centre)
 
     crossing_grid = np.geomspace(1e6, 60e6, 60)
 
@@ -693,15 +731,16 @@ def budget(corner, n, osc, ring, pump_table, front, edges, load):
             inside = True
             note(f"noise crossing moved inside the range with Icp = {icp * 1e6:.1f} uA")
         else:
-            # The range's edges leave no margin for gain errors outside the
-            # trim budget, so the middle of the range is taken
-            fc = float(np.sqrt(sweep_range[0] * sweep_range[1]))
+            # The reserve over the margin limit binds, so the crossover in the
+            # range with the most margin is taken
+            inner = [k for k, value in enumerate(candidates) if sweep_range[0] <= value <= sweep_range[1]]
+            fc = most_margin([candidates[k] for k in inner], [cases[k] for k in inner])[1]
             if side == "at":
                 where = f"at {nominal_crossing / 1e6:.1f} MHz"
             else:
                 where = f"{side} {crossing_grid[-1 if side == 'above' else 0] / 1e6:.0f} MHz"
             note(f"the noise crossing lies {where}, outside the range for every pump current from "
-                 f"{trial[0] * 1e6:.1f} to {trial[-1] * 1e6:.1f} uA; the middle of the range is taken")
+                 f"{trial[0] * 1e6:.1f} to {trial[-1] * 1e6:.1f} uA; the crossover with the most margin is taken")
     fc = float(np.round(fc / 1e5) * 1e5)
 
     loop = build(fc, icp)
@@ -717,7 +756,7 @@ def budget(corner, n, osc, ring, pump_table, front, edges, load):
                                       corner.temp, on_fraction), carrier)
         for key in ("total", "low_pass", "oscillator"):
             curve[key].append(part[key])
-    return {"loop": loop, "fc": fc, "icp": icp, "spectra": spectra, "jitter": values, "worst": worst,
+    return {"loop": loop, "fc": fc, "icp": icp, "centre": centre, "spectra": spectra, "jitter": values, "worst": worst,
             "crossing": nominal_crossing, "crossing_side": side, "crossing_inside": inside,
             "sweep_range": sweep_range, "meets_margin": meets_margin, "curve": curve,
             "on_fraction": on_fraction, "cases": list(zip(candidates, cases))}
@@ -891,6 +930,7 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
     print(f"vctrl_ring_ff = {load['ring'] * 1e15:.2f}")
     print(f"vctrl_parasitic_ff = {load['parasitic'] * 1e15:.2f}")
     print(f"filter_c2_ff = {(loop.c2 - load['parasitic']) * 1e15:.2f}")
+    print(f"filter_centre = {result['centre']:.2f}")
     print(f"fc_range_low_mhz = {result['sweep_range'][0] / 1e6:.2f}")
     print(f"fc_range_high_mhz = {result['sweep_range'][1] / 1e6:.2f}")
     print(f"fc_range_meets_margin = {int(result['meets_margin'])}")
@@ -954,7 +994,8 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
         "noise_crossing_inside_range": result["crossing_inside"],
         "crossover_range_meets_margin": result["meets_margin"],
         "filter": {"r_ohm": loop.r, "c1_f": loop.c1, "c2_f": loop.c2,
-                   "zero_mhz": loop.zero_hz / 1e6, "pole_mhz": loop.pole_hz / 1e6},
+                   "zero_mhz": loop.zero_hz / 1e6, "pole_mhz": loop.pole_hz / 1e6,
+                   "centre": result["centre"], "peak_mhz": np.sqrt(loop.zero_hz * loop.pole_hz) / 1e6},
         "icp_a": result["icp"],
         "icp_r_v": result["icp"] * loop.r,
         "kvco_hz_per_v": osc["kvco"],

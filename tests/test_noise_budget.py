@@ -37,6 +37,38 @@ def test_sized_loop_crosses_at_fc_with_65_degrees():
     assert loop.zero_hz * loop.pole_hz == pytest.approx(1e14, rel=1e-6)
 
 
+@pytest.mark.parametrize("centre", [0.8, 1.07, 1.25])
+def test_centred_filter_peaks_at_centre_times_fc_and_crosses_at_fc(centre):
+    loop = loopmodel.Loop.sized(8e6, 20e-6, 2.9e9, 16, centre=centre)
+    spread = np.sqrt(1 + loopmodel.CAP_RATIO)
+    assert loop.crossover() == pytest.approx(8e6, rel=1e-6)
+    assert np.sqrt(loop.zero_hz * loop.pole_hz) == pytest.approx(centre * 8e6, rel=1e-9)
+    assert loop.pole_hz / loop.zero_hz == pytest.approx(1 + loopmodel.CAP_RATIO, rel=1e-9)
+    expected = np.degrees(np.arctan(spread / centre) - np.arctan(1 / (spread * centre)))
+    assert loop.phase_margin() == pytest.approx(expected, abs=1e-6)
+
+
+def test_centred_filter_of_one_is_the_plain_sizing():
+    plain = loopmodel.filter_values(8e6, 20e-6, 2.9e9, 16)
+    centred = loopmodel.filter_values(8e6, 20e-6, 2.9e9, 16, centre=1.0)
+    assert centred == pytest.approx(plain, rel=1e-12)
+    with pytest.raises(MeasureError):
+        loopmodel.filter_values(8e6, 20e-6, 2.9e9, 16, centre=0.0)
+    with pytest.raises(MeasureError):
+        loopmodel.filter_values(8e6, 20e-6, 2.9e9, 16, centre=float("nan"))
+
+
+def test_centre_above_one_gains_margin_where_delay_binds_the_high_gain_end():
+    spreads = [(0.8, 0.9), (1.0, 1.0), (1.2, 1.1)]
+    gains = (0.79, 1.0, 1.24)
+    margins = {}
+    for centre in (1.0, 1.07, 1.2):
+        loop = loopmodel.Loop.sized(7.7e6, 20e-6, 2.9e9, 16, 4e-9, 90e-12, centre)
+        margins[centre] = loopmodel.worst_case(loop, gains, spreads)[2]
+    assert margins[1.07] > margins[1.0] + 0.4
+    assert margins[1.07] > margins[1.2] + 0.4
+
+
 def test_sampling_and_delay_take_their_lag_from_the_margin():
     plain = loopmodel.Loop.sized(10e6, 20e-6, 1e9, 16)
     sampled = loopmodel.Loop.sized(10e6, 20e-6, 1e9, 16, t_ref=4e-9, delay=50e-12)
@@ -286,3 +318,32 @@ def test_crossover_range_keeps_the_target_or_the_most_margin():
     assert noise_budget.crossover_range(candidates, cases, [7.8e6, 7.7e6], 55.5) == ((7.7e6, 7.8e6), True)
     with pytest.raises(MeasureError):
         noise_budget.crossover_range(candidates, [(5.9e6, 9e6, 56.0)] * 4, [], 56.0)
+
+
+def test_most_margin_picks_the_best_case_that_keeps_the_limits_in_both_orders():
+    candidates = [7.6e6, 7.7e6, 7.8e6]
+    cases = [(5.9e6, 9e6, 57.0), (6.1e6, 9.2e6, 56.5), (6.2e6, 9.3e6, 56.2)]
+    assert noise_budget.most_margin(candidates, cases) == (56.5, 7.7e6)
+    assert noise_budget.most_margin(candidates[::-1], cases[::-1]) == (56.5, 7.7e6)
+    # a highest crossover over 20 MHz is out as well
+    assert noise_budget.most_margin([7.7e6, 7.8e6], [(6.1e6, 20.5e6, 56.5), (6.2e6, 9.3e6, 56.2)]) == (56.2, 7.8e6)
+    with pytest.raises(MeasureError):
+        noise_budget.most_margin(candidates[:1], cases[:1])
+
+
+def test_filter_centre_takes_the_most_margin_in_both_orders():
+    candidates = [7.6e6, 7.7e6]
+    keep = (6.1e6, 9.2e6)
+    sweeps = {1.0: [(5.9e6, 9e6, 58.0), (*keep, 55.9)],
+              1.07: [(5.9e6, 9e6, 58.5), (*keep, 56.5)],
+              1.2: [(5.9e6, 9e6, 59.0), (*keep, 56.1)]}
+    assert noise_budget.filter_centre(candidates, sweeps) == 1.07
+    assert noise_budget.filter_centre(candidates, dict(reversed(list(sweeps.items())))) == 1.07
+    sweeps[1.2] = [(5.9e6, 9e6, 59.0), (*keep, 56.6)]
+    assert noise_budget.filter_centre(candidates, sweeps) == 1.2
+    # a tie keeps the centre nearer one
+    assert noise_budget.filter_centre(candidates, {1.1: [(*keep, 56.0)] * 2, 0.95: [(*keep, 56.0)] * 2}) == 0.95
+    with pytest.raises(MeasureError):
+        noise_budget.filter_centre(candidates, {})
+    with pytest.raises(MeasureError):
+        noise_budget.filter_centre(candidates, {1.0: [(5.9e6, 9e6, 58.0)] * 2})

@@ -20,8 +20,8 @@ the loop filter and bias read, ``model/budget.json``, and the two plots in
 
 The figures in section 3 are estimates from device noise of the schematic
 netlists at tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
-``model/budget.json`` (``make budget`` on commit 7858da3, 716 CPU seconds of
-ngspice, 408 s on two workers). That run wrote the present
+``model/budget.json`` (``make budget`` on commit f9a6bad, 744 CPU seconds of
+ngspice, 425 s on two workers). That run wrote the present
 ``model/filter.spice``.
 
 2. Method
@@ -113,12 +113,17 @@ filter's own capacitor, is the rest of the node.
 2.4 Loop
 --------
 
-The loop is type II and third order. The filter is sized for its largest
-phase margin at the crossover fc: C1/C2 = 19.4, so that the zero and the pole
-lie sqrt(20.4) = 4.52 times below and above fc. Then
+The loop is type II and third order. The filter keeps C1/C2 = 19.4, so
+that its zero and pole lie sqrt(20.4) = 4.52 times below and above the
+frequency of its largest phase lead, 65 degrees. That frequency, fm, is
+placed k times above the nominal crossover fc. With w = 2 pi fc,
 
-- C1 + C2 = Icp abs(Kvco) 4.52 / (N (2 pi fc)^2),
-- R = 4.52 / (2 pi fc C1).
+- R C1 = 4.52 / (2 pi fm),
+- C1 + C2 = Icp abs(Kvco) / (N w^2) sqrt(1 + (4.52 fc / fm)^2) / sqrt(1 + (fc / (4.52 fm))^2),
+
+so that the continuous-time loop crosses exactly at fc. With k = 1 this is
+the sizing for the largest margin at fc, C1 + C2 = Icp abs(Kvco) 4.52 /
+(N w^2).
 
 C2 here is the whole capacitance of the vctrl node, and
 ``model/filter.spice`` gets C2 less the rest of the node (section 2.3). The
@@ -129,17 +134,26 @@ The crossover must stay within 6 to 20 MHz with 56 degrees of margin (the
 55-degree limit and 1 degree for the error of the model's vctrl load and
 delays) for a loop gain from the low to the high end of the trim budget's
 product (0.79 to 1.24 times nominal) at every corner's rscale and cscale.
-Where no crossover keeps 56 degrees with the crossover limits, the one that
-keeps the most margin is taken. The pump current follows 1/R through the
-bias block, so a corner's R spread moves only the zero and pole. The trim
-holds Icp Kvco / N, so the modes add no further spread. The budget sweeps the
-nominal crossover in 0.1 MHz steps, and finds where the jitter of the
-low-pass group (reference, pump, PFD, retimer) equals that of the high-pass
-group (the ring). Where that point lies outside the allowed range, the pump
-current is moved between 10 and 59 uA, with the resistor moved against it so
-that the bias keeps Icp R, to bring it inside. If no current does, the middle
-of the range (in log terms) is taken, because its edges leave no margin for
-gain errors outside the trim budget.
+The pump current follows 1/R through the bias block, so a corner's R spread
+moves only the zero and pole. The trim holds Icp Kvco / N, so the modes add
+no further spread.
+
+The worst margin of these cases is not at fc. At the low-gain end with the
+ff spread the crossover lies far below the zero, and at the high-gain end
+with the ss spread it lies near the pole, where the loop delay and reference
+sampling also take the most phase. A filter centred above fc evens the two
+ends out. The budget sweeps k from 0.80 to 1.30 in steps of 0.01 and the
+nominal crossover in 0.1 MHz steps, and keeps the k whose best crossover
+within the limits has the most margin in the worst case. Where no crossover
+keeps 56 degrees at that k, the one with the most margin is taken.
+
+At the chosen k the budget finds where the jitter of the low-pass group
+(reference, pump, PFD, retimer) equals that of the high-pass group (the
+ring). Where that point lies outside the allowed range, the pump current is
+moved between 10 and 59 uA, with the resistor moved against it so that the
+bias keeps Icp R, to bring it inside. If no current does, the crossover of
+the range with the most margin is taken, because the 1-degree reserve is the
+figure that binds.
 
 3. Results
 ==========
@@ -158,7 +172,7 @@ Band, lock vctrl                41, 0.368 V            search, curves, slope
 Ring frequency in the ISF run   3.9988 GHz             ring_plain
 Kvco                            -2.88 GHz/V            slope
 r0 capacitance, q_max           41.9 fF, 29.3 fC       ring_cap
-Gamma rms, Gamma mean           0.794, 0.126           ring_plain, ring_kicked
+Gamma rms, Gamma mean           0.796, 0.126           ring_plain, ring_kicked
 Free-running L(1 MHz)           -81.4 dBc/Hz           ring_kicked, held00 to held31
 Free-running 1/f^3 corner       32 kHz                 held00 to held31
 Pump current (code 32)          19.95 uA               pump_20u_up, pump_20u_dn
@@ -167,33 +181,35 @@ Pump on-time in lock            44.5 ps                front_end
 Front end's delay               40.5 ps                front_end
 Feedback delay (to tap7)        50.0 ps (38.4 ps)      feedback
 Ring's capacitance on vctrl     12.61 fF               ring_charge
-Switches, pump and follower     1.34 fF                vctrl_ac
+Switches, pump and follower     1.33 fF                vctrl_ac
 ==============================  =====================  =======================================
 
 3.2 Crossover
 -------------
 
-With reference sampling and the loop delay of 90.5 ps, nominal crossovers
-from 7.7 to 15.9 MHz keep 6 to 20 MHz over the trim budget's gain ends at
-every corner's filter spread, but none keeps 56 degrees. The most margin,
-55.95 degrees, is kept at 7.7 MHz, the lowest crossover that keeps 6 MHz
-(doc/failures/model-vctrl-load-margin.rst), and 7.7 MHz is taken with the
-pump at 20 uA. The jitter of the oscillator's sources equals that of the
-low-pass group at a crossover of 25.2 MHz. The following table gives the
-loop there. C2 is the whole capacitance of the vctrl node, of which the
-filter's capacitor is 326.2 fF.
+With reference sampling and the loop delay of 90.5 ps, the worst margin is
+largest with the filter centred at k = 1.07, where nominal crossovers from
+7.7 to 8.3 MHz keep 6 to 20 MHz and 56 degrees over the trim budget's gain
+ends at every corner's filter spread. With k = 1 no crossover keeps 56
+degrees (55.95 at most, doc/failures/model-vctrl-load-margin.rst). The
+jitter of the oscillator's sources equals that of the low-pass group at a
+crossover of 25.1 MHz, outside the range for every pump current, so 7.7 MHz,
+the crossover with the most margin, 56.54 degrees, is taken with the pump at
+20 uA. The following table gives the loop there. C2 is the whole capacitance
+of the vctrl node, of which the filter's capacitor is 306.0 fF.
 
 ==============================  ====================
 Figure                          Value
 ==============================  ====================
 Crossover fc                    7.7 MHz
+Filter centre fm, k             8.24 MHz, 1.07
 Phase margin, nominal           59.2 degrees
-Phase margin, worst case        55.95 degrees
+Phase margin, worst case        56.54 degrees
 Crossover, worst case           6.08 to 9.67 MHz
-R                               14.15 kohm
-C1, C2                          6.599 pF, 340.1 fF
-Zero, pole                      1.70 MHz, 34.8 MHz
-Icp, Icp R                      20 uA, 0.283 V
+R                               14.06 kohm
+C1, C2                          6.206 pF, 319.9 fF
+Zero, pole                      1.82 MHz, 37.2 MHz
+Icp, Icp R                      20 uA, 0.281 V
 ==============================  ====================
 
 The bias sets Icp R as a fraction of vdd from the same file, so the pump
@@ -203,20 +219,20 @@ gives 20 uA at code 32 with this resistor.
 -------------------
 
 The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 7.7 MHz,
-is 2.78 ps in total against the 5 ps limit. Its sources are given in the
+is 2.77 ps in total against the 5 ps limit. Its sources are given in the
 following table.
 
 ================================  ==============
 Source                            ps rms
 ================================  ==============
-Ring (thermal and flicker)        2.54
+Ring (thermal and flicker)        2.53
 Filter resistor                   0.82
 Charge pump, follower and bias    0.75
 Reference (-150 dBc/Hz floor)     0.12
 Reference buffer and PFD          0.06
 Retimer                           0.05
 Converters and phase buffers      0.01
-Total                             2.78
+Total                             2.77
 ================================  ==============
 
 The model bench gives the jitter after trim at every corner and mode

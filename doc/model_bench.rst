@@ -200,8 +200,8 @@ left out, because its feedback edge can lie after the run.
 
 The bench's figures are given in the following table, one run at each corner
 (``MINOCTA_CORNER=<corner> python3 benches/model.py``, schematic netlists,
-on commit 7858da3, and at ff on 460c00f, whose front end run is retried with
-KLU). Each is the worst over modes 0, 1 and 2 and, for the crossover and
+on commit 3f8ebd2, with the filter centred 1.07 times above the 7.7 MHz
+crossover). Each is the worst over modes 0, 1 and 2 and, for the crossover and
 margin, over every end of the trim factors. The figures of its last run on
 the 32-band ring are kept in doc/failures/model-jitter-32-band-ring.rst.
 
@@ -209,10 +209,10 @@ the 32-band ring are kept in doc/failures/model-jitter-32-band-ring.rst.
 Corner         Crossover (MHz)     Margin (deg)  Jitter      Cold start  Relock      Mode change
                                                  (ps)        (us)        (us)        (us)
 =============  ==================  ============  ==========  ==========  ==========  ===========
-tt             6.31 to 9.53        57.33         2.93        8.27        8.50        8.25
-ss             6.11 to 9.19        55.93         2.99        8.01        8.24        8.00
-ff             6.56 to 9.85        57.38         2.21        8.25        8.50        8.25
-ss, wires x2   6.11 to 9.19        55.85         2.83        8.01        8.24        8.25
+tt             6.31 to 9.53        57.60         2.92        8.27        8.50        8.25
+ss             6.11 to 9.20        56.53         2.98        8.01        8.24        8.00
+ff             6.58 to 9.85        56.62         2.21        8.25        8.50        8.25
+ss, wires x2   6.11 to 9.20        56.45         2.82        8.01        8.24        8.25
 =============  ==================  ============  ==========  ==========  ==========  ===========
 
 The vctrl node and the loop delay of the same runs are given in the
@@ -233,8 +233,10 @@ Before the whole node and the feedback delay were in, the ss margin read
 55.48 degrees on the filter of the earlier budget (R = 15.21 kohm, C1 =
 5.695 pF, C2 = 293.6 fF). With them on that filter it read 54.72 degrees, so
 the budget re-sized the filter (doc/failures/model-vctrl-load-margin.rst).
-The ss margin now keeps 0.93 degrees over its limit, short of the 1-degree
-reserve, and the lowest crossover keeps 6.11 MHz against 6 MHz.
+With the filter centred at the nominal crossover the ss margin read 55.93
+degrees. With the filter centred above it, every corner keeps the 1-degree
+reserve over its limit (56.45 degrees at ss with doubled wires at least), and
+the lowest crossover keeps 6.11 MHz against 6 MHz.
 
 In the whole sign-off run of 85201a1 the loop bench's comparison gave
 ``model_error_pct`` of 2.52 at tt, 4.20 at ss, 13.07 at ff and 14.50 at ss

@@ -13,7 +13,7 @@ from scipy.optimize import brentq
 
 from minocta.measure import MeasureError
 
-# Ratio for the largest margin of 65 degrees, zero and pole sqrt(1 + 19.4) from fc
+# Ratio for the largest margin of 65 degrees, zero and pole sqrt(1 + 19.4) from the centre
 CAP_RATIO = 19.4
 SPREAD = np.sqrt(1.0 + CAP_RATIO)
 

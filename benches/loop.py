@@ -26,6 +26,9 @@ REF_PERIOD = 4e-9
 DIVIDE = 16
 COUNTED = 16
 ICP_CODE = 32
+# Reference edges after the step over which the model's and the transistors'
+# phase-error drops are compared
+GAIN_EDGES = 4
 
 # The whole transistor loop takes over 30 CPU minutes a corner, so two runs
 # serve: a settling run with the oscillator and dividers behavioural, fitted
@@ -747,8 +750,9 @@ def pullin(args, corner):
 # Comparison with the real-number model
 # ------------------------------------------------------------------------------
 
-def model_parameters(corner, folder, band):
-    """The model's parameter file at this corner, with BAND measured at every preset."""
+def model_parameters(corner, folder, band, vctrl):
+    """The model's parameter file at this corner, with BAND measured at every
+    preset and around VCTRL, its lock point."""
     folder.mkdir(exist_ok=True)
     # one run at a time, beside the transistor and settling runs
     model_bench.WORKERS = 1
@@ -757,7 +761,18 @@ def model_parameters(corner, folder, band):
     # so the other modes' band searches and curves go unused
     mode = next(mode for mode, divide in model_bench.MODES.items() if divide == DIVIDE)
     blocks = model_bench.measured_blocks(corner, folder, noise=False, bands=(band,), modes=(mode,))
-    return model_bench.parameter_file(corner, folder, blocks)
+
+    # The band around lock, so the model's gain there is the ring's local one
+    levels = list(blocks["presets"])
+    curve = [blocks["curves"][band][v] for v in levels]
+    step = model_bench.SLOPE_STEP
+    settings = [vctrl - step, vctrl + step, vctrl]
+    guess = 0.9 * min(TARGET, float(np.interp(vctrl + step, levels, curve)))
+    freqs, _ = model_bench.stepped_run(corner, folder, f"lock_b{band:02d}", band, settings, guess)
+    print(f"* band {band} around lock: {', '.join(f'{f / 1e9:.5f}' for f in freqs)} GHz at "
+          f"{', '.join(f'{v:.4f}' for v in settings)} V, local gain "
+          f"{(freqs[1] - freqs[0]) / (2 * step) / 1e6:.0f} MHz/V", flush=True)
+    return model_bench.parameter_file(corner, folder, blocks, {band: [dict(zip(settings, freqs))]})
 
 
 def compared_edges(edges, stop):
@@ -820,7 +835,7 @@ def main():
                                  vctrl, start, args.cycles)
         settling = pool.submit(settling_run, corner, folder, band, levels, freqs, vctrl,
                                step, start)
-        parameters = pool.submit(model_parameters, corner, folder / "model", band)
+        parameters = pool.submit(model_parameters, corner, folder / "model", band, vctrl)
         settling_edges = settling.result()
         result, transistor_edges, lock_start = transistor.result()
 
@@ -840,6 +855,7 @@ def main():
     recorded["model"] = [{"time_ns": t * 1e9, "phase_error_ps": e * 1e12} for t, e in model_edges]
     history_file.write_text(json.dumps(recorded, indent=1))
     print(f"model_error_pct = {measure.model_error_pct(model_edges, compared, compared[0][1]):.2f}")
+    print(f"model_gain_ratio = {measure.gain_ratio(model_edges, compared, GAIN_EDGES):.4f}")
     spice.print_cpu(record)
     return 0
 

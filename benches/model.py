@@ -329,15 +329,17 @@ def lock_runs(corner, folder, kept, curves, presets, q_max, kicked):
             times = [(KICK_WARMUP + k * KICK_SPACING + k / KICKS) / target for k in range(KICKS)]
             kicks = (times, budget.KICK_FRACTION * q_max[mode])
             saves += budget.buffer_path_nodes()
-        vctrls[mode] = vctrl
+        vctrls[mode] = settings
         jobs.append((stepped_run, (corner, folder, f"lock_m{mode}", band, settings, guess, hold, kicks, saves)))
     result = {}
     for mode, (freqs, run) in zip(kept, parallel(jobs)):
-        vctrl = vctrls[mode]
+        settings = vctrls[mode]
+        vctrl = settings[2]
         kvco = (freqs[1] - freqs[0]) / (2 * SLOPE_STEP)
         if kvco >= 0:
             raise measure.MeasureError(f"mode {mode}: oscillator gain {kvco:.3g} Hz/V is not negative")
-        result[mode] = {"vctrl": vctrl, "kvco": kvco, "frequency": freqs[2], **run}
+        result[mode] = {"vctrl": vctrl, "kvco": kvco, "frequency": freqs[2],
+                        "points": dict(zip(settings, freqs)), **run}
         note(f"mode {mode}: band {kept[mode]}, vctrl {vctrl:.4f} V, {freqs[2] / 1e9:.4f} GHz, "
              f"Kvco {kvco / 1e6:.0f} MHz/V")
     return result
@@ -535,8 +537,13 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES)):
             "front": front}
 
 
-def parameter_file(corner, folder, blocks):
-    """Write the model's parameter file from BLOCKS into FOLDER and return its path."""
+def parameter_file(corner, folder, blocks, runs=None):
+    """Write the model's parameter file from BLOCKS into FOLDER and return its path.
+
+    RUNS maps a band to its runs around lock ({vctrl: Hz}), whose points
+    take the place of the band's preset points over their span.
+    """
+    runs = runs or {}
     presets, mid, curves = blocks["presets"], blocks["mid"], blocks["curves"]
     filter_values, front = blocks["filter"], blocks["front"]
     levels = list(presets)
@@ -556,9 +563,11 @@ def parameter_file(corner, folder, blocks):
              "bands measured at the middle preset: " + " ".join(str(b) for b in sorted(mid)),
              "bands measured at every level: " + " ".join(str(b) for b in sorted(complete)),
              "other points fitted: period straight in band between measured bands at the middle",
-             "preset, and each level's ratio to the middle preset between the bands measured there"]
+             "preset, and each level's ratio to the middle preset between the bands measured there",
+             "bands also measured around lock: " + (" ".join(str(b) for b in sorted(runs)) or "none"),
+             "the model's ring takes a monotone cubic through each band's points"]
     params = folder / f"model_{corner.name}.params"
-    modelfile.write(params, scalars, levels, table, notes)
+    modelfile.write(params, scalars, modelfile.bank_points(levels, table, runs), notes)
     modelfile.read(params)
     note(f"model parameters in {params}")
     return params
@@ -676,8 +685,12 @@ def main():
         print(f"jitter_{name}_ps = {jitter[key] * 1e12:.4f}")
     print(f"jitter{label}_ps = {jitter['total'] * 1e12:.4f}")
 
-    # Parameter file of the real-number model
-    params = parameter_file(corner, folder, blocks)
+    # Parameter file of the real-number model, its slope at lock against the ring's
+    runs = {}
+    for mode, lock in locks.items():
+        runs.setdefault(calibrated[mode], []).append(lock["points"])
+    params = parameter_file(corner, folder, blocks, runs)
+    slope_ratios(params, calibrated, locks, label)
     # A mode that does not calibrate is a result, not a failed run: its rows
     # lose their figures and fail, and the bench still exits 0
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -704,6 +717,16 @@ def worst_plot(folder, corner, mode, figure):
     summary = {"generated_by": "benches/model.py", "corner": corner.name, "wire_scale": corner.wire_scale,
                "mode": mode, "jitter_ps": figure["jitter"]["total"] * 1e12}
     (folder / "jitter_worst.json").write_text(json.dumps(summary, indent=1))
+
+
+def slope_ratios(params, bands, locks, label=""):
+    """The model's gain at each mode's lock vctrl over the measured local gain."""
+    _, ring = modelfile.read(params)
+    ratios = {}
+    for mode, band in bands.items():
+        ratios[mode] = modelfile.slope_ratio(ring[band], locks[mode]["vctrl"], locks[mode]["kvco"])
+        print(f"model_slope_ratio_mode{mode} = {ratios[mode]:.4f}")
+    print(f"model_slope_ratio_worst{label} = {measure.farthest_from_one(list(ratios.values())):.4f}")
 
 
 def run_model(params):

@@ -93,6 +93,19 @@ def edge_pairs(pairs, name):
     return pairs
 
 
+def _paired(model, transistor, tolerance):
+    """Model and transistor edges, edge k of one against edge k of the other."""
+    model = edge_pairs(model, "model")
+    transistor = edge_pairs(transistor, "transistor")
+    if model.shape != transistor.shape:
+        raise MeasureError(f"{len(model)} model edges against {len(transistor)} transistor edges")
+    slip = np.abs((model[:, 0] - model[0, 0]) - (transistor[:, 0] - transistor[0, 0]))
+    if np.max(slip) > tolerance:
+        edge = int(np.argmax(slip > tolerance))
+        raise MeasureError(f"reference edge {edge} lies {slip[edge] * 1e12:.1f} ps apart in the two runs")
+    return model, transistor
+
+
 def model_error_pct(model, transistor, step, tolerance=100e-12):
     """Largest |model - transistor| phase error after a phase step, in % of STEP.
 
@@ -101,17 +114,32 @@ def model_error_pct(model, transistor, step, tolerance=100e-12):
     sequence's times from its own first edge must agree within TOLERANCE.
     The edge of the step itself is left out.
     """
-    model = edge_pairs(model, "model")
-    transistor = edge_pairs(transistor, "transistor")
     if not np.isfinite(step) or step == 0:
         raise MeasureError(f"step {step} is not a finite, non-zero time")
-    if model.shape != transistor.shape:
-        raise MeasureError(f"{len(model)} model edges against {len(transistor)} transistor edges")
-    slip = np.abs((model[:, 0] - model[0, 0]) - (transistor[:, 0] - transistor[0, 0]))
-    if np.max(slip) > tolerance:
-        edge = int(np.argmax(slip > tolerance))
-        raise MeasureError(f"reference edge {edge} lies {slip[edge] * 1e12:.1f} ps apart in the two runs")
+    model, transistor = _paired(model, transistor, tolerance)
     return float(100 * np.max(np.abs(model[1:, 1] - transistor[1:, 1])) / abs(step))
+
+
+def gain_ratio(model, transistor, edges=4, tolerance=100e-12):
+    """Model's phase-error drop over the first EDGES reference edges after a
+    phase step, over the transistors' drop: (e(0) - e(EDGES)) of one over the
+    other, with edge 0 that of the step.  The pairs are those of model_error_pct.
+    """
+    model, transistor = _paired(model, transistor, tolerance)
+    if len(model) <= edges:
+        raise MeasureError(f"{len(model)} edges, the drop needs {edges + 1}")
+    drop = transistor[0, 1] - transistor[edges, 1]
+    if drop == 0:
+        raise MeasureError("the transistor run's phase error does not move over the first edges")
+    return float((model[0, 1] - model[edges, 1]) / drop)
+
+
+def farthest_from_one(ratios):
+    """The ratio of RATIOS farthest from 1, the first of a tie."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise MeasureError("no ratios, or one that is not finite")
+    return float(ratios[np.argmax(np.abs(ratios - 1))])
 
 
 def spur_dbc(edges, ref_period, harmonics=4):

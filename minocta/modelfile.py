@@ -7,6 +7,7 @@ import numpy as np
 from minocta.measure import MeasureError
 
 CODES = 64
+POINTS = 16                             # vctrl points a band, as model/ring.sv holds them
 SCALARS = ("vdd", "fref_hz", "filter_r", "filter_c1", "filter_c2", "icp_unit_a", "pump_offset_s",
            "pfd_reset_s", "preset_low_v", "preset_mid_v", "preset_high_v")
 
@@ -69,24 +70,135 @@ def fit_bank(measured, levels, middle, bands):
 
 
 # ------------------------------------------------------------------------------
+# Tuning law of a band
+# ------------------------------------------------------------------------------
+
+def _band(volts, freqs):
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.ndim != 1 or volts.shape != freqs.shape or not 2 <= volts.size <= POINTS:
+        raise MeasureError(f"a band needs 2 to {POINTS} (vctrl, Hz) points")
+    if not np.all(np.isfinite(volts)) or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise MeasureError("a band holds a point that is not finite or a frequency that is not positive")
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("a band's vctrl points do not rise")
+    return volts, freqs
+
+
+def knot_slopes(volts, freqs):
+    """Hz/V at every point of a band, as model/ring.sv takes them.
+
+    Each inner point takes the slope of the parabola through it and its two
+    neighbours, and each end point that of the parabola through the three
+    points at its end.  A slope is then limited to three times the smaller
+    chord beside it, and set to zero where the chords change sign, so the
+    cubic between two points never turns back.
+    """
+    volts, freqs = _band(volts, freqs)
+    widths = np.diff(volts)
+    chords = np.diff(freqs) / widths
+    if chords.size == 1:
+        return np.array([chords[0], chords[0]])
+    inner = (widths[1:] * chords[:-1] + widths[:-1] * chords[1:]) / (widths[:-1] + widths[1:])
+    first = ((2 * widths[0] + widths[1]) * chords[0] - widths[0] * chords[1]) / (widths[0] + widths[1])
+    last = (((2 * widths[-1] + widths[-2]) * chords[-1] - widths[-1] * chords[-2])
+            / (widths[-2] + widths[-1]))
+    slopes = np.concatenate([[first], inner, [last]])
+    left = np.concatenate([[chords[0]], chords])
+    right = np.concatenate([chords, [chords[-1]]])
+    bound = 3 * np.minimum(np.abs(left), np.abs(right))
+    turning = (left * right <= 0) | (slopes * left <= 0)
+    return np.where(turning, 0.0, np.clip(slopes, -bound, bound))
+
+
+def _segment(volts, at):
+    """Segment index and position 0..1 in it, with AT held inside the points."""
+    at = np.clip(np.asarray(at, dtype=float), volts[0], volts[-1])
+    index = np.clip(np.searchsorted(volts, at) - 1, 0, volts.size - 2)
+    return index, (at - volts[index]) / (volts[index + 1] - volts[index])
+
+
+def tuning(volts, freqs, at):
+    """Frequency of a band at vctrl AT: a cubic through the points with the
+    knot_slopes there, held at the end frequencies outside them."""
+    volts, freqs = _band(volts, freqs)
+    slopes = knot_slopes(volts, freqs)
+    k, t = _segment(volts, at)
+    width = volts[k + 1] - volts[k]
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * freqs[k] + (t ** 3 - 2 * t ** 2 + t) * width * slopes[k]
+            + (3 * t ** 2 - 2 * t ** 3) * freqs[k + 1] + (t ** 3 - t ** 2) * width * slopes[k + 1])
+
+
+def tuning_slope(volts, freqs, at):
+    """Hz/V of tuning at AT, zero outside the points."""
+    volts, freqs = _band(volts, freqs)
+    slopes = knot_slopes(volts, freqs)
+    k, t = _segment(volts, at)
+    width = volts[k + 1] - volts[k]
+    slope = ((6 * t ** 2 - 6 * t) * (freqs[k] - freqs[k + 1]) / width
+             + (3 * t ** 2 - 4 * t + 1) * slopes[k] + (3 * t ** 2 - 2 * t) * slopes[k + 1])
+    at = np.asarray(at, dtype=float)
+    return np.where((at < volts[0]) | (at > volts[-1]), 0.0, slope)
+
+
+def band_points(levels, freqs, runs=()):
+    """(vctrl, Hz) points of a band: the table at LEVELS, and each run of RUNS
+    ({vctrl: Hz}) in place of the table's points over its own span."""
+    points = dict(zip(levels, freqs))
+    for run in runs:
+        if len(run) < 2:
+            raise MeasureError("a run needs two or more points")
+        low, high = min(run), max(run)
+        points = {v: f for v, f in points.items() if not low <= v <= high}
+        points.update(run)
+    volts = sorted(points)
+    _band(volts, [points[v] for v in volts])
+    return [(float(v), float(points[v])) for v in volts]
+
+
+def bank_points(levels, table, runs=None):
+    """The ring of a parameter file, code -> points, from a table [code, level]
+    and the runs of some bands ({band: [{vctrl: Hz}, ...]})."""
+    runs = runs or {}
+    if set(runs) - set(range(len(table))):
+        raise MeasureError(f"runs of a band outside 0 to {len(table) - 1}")
+    return {code: band_points(levels, row, runs.get(code, ())) for code, row in enumerate(table)}
+
+
+def slope_ratio(points, vctrl, measured):
+    """The law's slope at VCTRL over a MEASURED slope, both Hz/V."""
+    if not np.isfinite(measured) or measured == 0:
+        raise MeasureError(f"measured slope {measured} Hz/V is not finite and non-zero")
+    volts, freqs = zip(*points)
+    return float(tuning_slope(volts, freqs, vctrl)) / measured
+
+
+# ------------------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------------------
 
-def write(path, scalars, levels, codes, notes):
+def _check_ring(ring, where):
+    if sorted(ring) != list(range(CODES)):
+        raise MeasureError(f"{where}: the ring table must hold codes 0 to {CODES - 1}")
+    for code, points in ring.items():
+        try:
+            _band([v for v, _ in points], [f for _, f in points])
+        except MeasureError as error:
+            raise MeasureError(f"{where}: code {code}: {error}") from None
+
+
+def write(path, scalars, ring, notes):
+    """Parameter file of SCALARS and RING (code -> list of (vctrl, Hz))."""
     missing = [name for name in SCALARS if name not in scalars]
     if missing:
         raise MeasureError(f"parameter file lacks {', '.join(missing)}")
-    codes = np.asarray(codes, dtype=float)
-    if codes.shape != (CODES, len(levels)):
-        raise MeasureError(f"ring table must be {CODES} codes by {len(levels)} levels")
-    if not np.all(np.isfinite(codes)) or np.any(codes <= 0):
-        raise MeasureError("ring table holds a frequency that is not positive")
+    _check_ring(ring, path)
     lines = [f"# {line}" for line in notes]
     lines += [f"{name:<14} {scalars[name]:.6g}" for name in SCALARS]
-    lines.append("# ring <band> <vctrl_V> <freq_Hz>")
+    lines.append("# ring <band> <vctrl_V> <freq_Hz>, each band at its own rising vctrl points")
     for code in range(CODES):
-        for level, freq in zip(levels, codes[code]):
-            lines.append(f"ring {code:2d} {level:.4f} {freq:.6e}")
+        for vctrl, freq in ring[code]:
+            lines.append(f"ring {code:2d} {vctrl:.6f} {freq:.7e}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -107,9 +219,7 @@ def read(path):
         except ValueError:
             raise MeasureError(f"{path}:{number}: unparsed line {line!r}") from None
     missing = [name for name in SCALARS if name not in scalars]
-    if missing or sorted(ring) != list(range(CODES)):
-        raise MeasureError(f"{path}: incomplete ({', '.join(missing) or 'ring table'})")
-    points = {len(v) for v in ring.values()}
-    if len(points) != 1:
-        raise MeasureError(f"{path}: codes differ in their vctrl points")
+    if missing:
+        raise MeasureError(f"{path}: incomplete ({', '.join(missing)})")
+    _check_ring(ring, path)
     return scalars, ring

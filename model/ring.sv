@@ -1,5 +1,5 @@
 // ==============================================================================
-// ring.sv   Ring oscillator, tuning table by band and vctrl
+// ring.sv   Ring oscillator, tuning law by band and vctrl
 // ==============================================================================
 `timescale 1ps/1fs
 
@@ -15,10 +15,10 @@ module ring_model #(
   localparam int BANDS  = 64;
   localparam int POINTS = 16;
 
-  real volts [0:POINTS-1];
+  real volts [0:BANDS*POINTS-1];
   real table_hz [0:BANDS*POINTS-1];
+  real slopes [0:BANDS*POINTS-1];
   int  count [0:BANDS-1];
-  int  points;
 
   // Testbench controls: frequency factor, a pending phase retard in cycles,
   // and a halt for runs that drive the feedback clock from the testbench.
@@ -33,7 +33,6 @@ module ring_model #(
     int fd, items, status, code;
     string line, key;
     real v, f;
-    real band_volts [0:BANDS*POINTS-1];
     for (int b = 0; b < BANDS; b++) count[b] = 0;
     fd = open();
     while (!$feof(fd)) begin
@@ -45,43 +44,95 @@ module ring_model #(
           $fatal(1, "ring: garbled table line: %s", line);
         if (count[code] >= POINTS)
           $fatal(1, "ring: band %0d has more than %0d points", code, POINTS);
-        band_volts[code*POINTS + count[code]] = v;
+        volts[code*POINTS + count[code]] = v;
         table_hz[code*POINTS + count[code]] = f;
         count[code]++;
       end
     end
     $fclose(fd);
 
-    // Every band at the vctrl points of band 0, in increasing order
-    points = count[0];
-    if (points < 2)
-      $fatal(1, "ring: fewer than two vctrl points");
-    for (int k = 0; k < points; k++)
-      volts[k] = band_volts[k];
-    for (int k = 1; k < points; k++)
-      if (volts[k] <= volts[k-1])
-        $fatal(1, "ring: vctrl points do not increase");
+    // Every band at its own rising vctrl points
     for (int b = 0; b < BANDS; b++) begin
-      if (count[b] != points)
-        $fatal(1, "ring: band %0d has %0d points, band 0 has %0d", b, count[b], points);
-      for (int k = 0; k < points; k++)
-        if (band_volts[b*POINTS + k] != volts[k])
-          $fatal(1, "ring: band %0d is not at the vctrl points of band 0", b);
+      if (count[b] < 2)
+        $fatal(1, "ring: band %0d has fewer than two vctrl points", b);
+      for (int k = 1; k < count[b]; k++)
+        if (volts[b*POINTS + k] <= volts[b*POINTS + k - 1])
+          $fatal(1, "ring: the vctrl points of band %0d do not rise", b);
+      knot_slopes(b);
     end
   endtask
 
-  // Linear in vctrl, held at the table ends
+  function automatic real magnitude(real x);
+    return x < 0.0 ? -x : x;
+  endfunction
+
+  // Slope at every point of a band: the parabola through the point and its
+  // neighbours (the three end points at an end), limited to three times the
+  // smaller chord beside it and zero where the chords change sign, so the
+  // cubic between two points is monotone (minocta/modelfile.py, knot_slopes)
+  function automatic void knot_slopes(int code);
+    int base, last;
+    real h0, h1, d0, d1, left, right, slope, bound;
+    base = code * POINTS;
+    last = count[code] - 1;
+    for (int k = 0; k <= last; k++) begin
+      if (last == 1) begin
+        slopes[base + k] = (table_hz[base + 1] - table_hz[base]) / (volts[base + 1] - volts[base]);
+        continue;
+      end
+      if (k == 0) begin
+        h0 = volts[base + 1] - volts[base];
+        h1 = volts[base + 2] - volts[base + 1];
+        d0 = (table_hz[base + 1] - table_hz[base]) / h0;
+        d1 = (table_hz[base + 2] - table_hz[base + 1]) / h1;
+        slope = ((2.0 * h0 + h1) * d0 - h0 * d1) / (h0 + h1);
+        left = d0;
+        right = d0;
+      end else if (k == last) begin
+        h0 = volts[base + k - 1] - volts[base + k - 2];
+        h1 = volts[base + k] - volts[base + k - 1];
+        d0 = (table_hz[base + k - 1] - table_hz[base + k - 2]) / h0;
+        d1 = (table_hz[base + k] - table_hz[base + k - 1]) / h1;
+        slope = ((2.0 * h1 + h0) * d1 - h1 * d0) / (h0 + h1);
+        left = d1;
+        right = d1;
+      end else begin
+        h0 = volts[base + k] - volts[base + k - 1];
+        h1 = volts[base + k + 1] - volts[base + k];
+        d0 = (table_hz[base + k] - table_hz[base + k - 1]) / h0;
+        d1 = (table_hz[base + k + 1] - table_hz[base + k]) / h1;
+        slope = (h1 * d0 + h0 * d1) / (h0 + h1);
+        left = d0;
+        right = d1;
+      end
+      bound = 3.0 * (magnitude(left) < magnitude(right) ? magnitude(left) : magnitude(right));
+      if (left * right <= 0.0 || slope * left <= 0.0)
+        slope = 0.0;
+      else if (slope > bound)
+        slope = bound;
+      else if (slope < -bound)
+        slope = -bound;
+      slopes[base + k] = slope;
+    end
+  endfunction
+
+  // Cubic between the points of a band, held at its end frequencies
   function automatic real tuning(int code, real v);
-    int k;
-    real x;
-    if (v <= volts[0])
-      return table_hz[code*POINTS];
-    if (v >= volts[points-1])
-      return table_hz[code*POINTS + points - 1];
+    int base, k;
+    real h, t, f0, f1;
+    base = code * POINTS;
+    if (v <= volts[base])
+      return table_hz[base];
+    if (v >= volts[base + count[code] - 1])
+      return table_hz[base + count[code] - 1];
     k = 0;
-    while (v > volts[k+1]) k++;
-    x = (v - volts[k]) / (volts[k+1] - volts[k]);
-    return table_hz[code*POINTS + k] + x * (table_hz[code*POINTS + k + 1] - table_hz[code*POINTS + k]);
+    while (v > volts[base + k + 1]) k++;
+    h = volts[base + k + 1] - volts[base + k];
+    t = (v - volts[base + k]) / h;
+    f0 = table_hz[base + k];
+    f1 = table_hz[base + k + 1];
+    return (2.0*t*t*t - 3.0*t*t + 1.0) * f0 + (t*t*t - 2.0*t*t + t) * h * slopes[base + k]
+         + (3.0*t*t - 2.0*t*t*t) * f1 + (t*t*t - t*t) * h * slopes[base + k + 1];
   endfunction
 
   // Frequency taken at every edge, so the phase advances by f dt each half cycle

@@ -87,6 +87,63 @@ def test_garbled_input_fails(model, step):
         measure.model_error_pct(model, [(0.0, 20e-12), (4e-9, 1e-12)], step)
 
 
+def test_gain_ratio_known_answer_in_both_orders():
+    transistor = decay()
+    # e(0) - e(4) of the transistor decay is 20 (1 - 1/e) ps; the model falls
+    # 1.3 times as far
+    drop = STEP * (1 - np.exp(-1))
+    model = [(t, e) for t, e in transistor]
+    model[4] = (model[4][0], STEP - 1.3 * drop)
+    assert measure.gain_ratio(model, transistor) == pytest.approx(1.3, rel=1e-9)
+    assert measure.gain_ratio(transistor, model) == pytest.approx(1 / 1.3, rel=1e-9)
+    # only edges 0 and 4 count
+    model[2] = (model[2][0], 0.0)
+    model[7] = (model[7][0], 0.0)
+    assert measure.gain_ratio(model, transistor) == pytest.approx(1.3, rel=1e-9)
+    assert measure.gain_ratio(model, transistor, edges=2) == pytest.approx(STEP / (STEP - transistor[2][1]))
+
+
+def test_gain_ratio_of_a_negative_step_and_of_a_drop_the_wrong_way():
+    transistor = decay(step=-STEP)
+    model = [(t, 0.8 * e) for t, e in transistor]
+    model[0] = transistor[0]
+    expected = (-STEP - 0.8 * transistor[4][1]) / (-STEP - transistor[4][1])
+    assert measure.gain_ratio(model, transistor) == pytest.approx(expected, rel=1e-9)
+    rising = [(t, -e) for t, e in transistor]
+    assert measure.gain_ratio(rising, transistor) < 0
+
+
+@pytest.mark.parametrize("model, transistor", [
+    (decay(4), decay(4)),
+    (decay(33), decay(32)),
+    ([(t, e) for t, e in decay()[:5]] + [(t, float("nan")) for t, _ in decay()[5:]], decay()),
+    ([(t + (PERIOD if k >= 3 else 0), e) for k, (t, e) in enumerate(decay())], decay()),
+    ("garbled", decay()),
+])
+def test_gain_ratio_garbled_or_short_input_fails(model, transistor):
+    with pytest.raises(MeasureError):
+        measure.gain_ratio(model, transistor)
+    with pytest.raises(MeasureError):
+        measure.gain_ratio(transistor, model)
+
+
+def test_gain_ratio_without_a_transistor_drop_fails():
+    held = [(t, STEP) for t, _ in decay()]
+    with pytest.raises(MeasureError):
+        measure.gain_ratio(decay(), held)
+    assert measure.gain_ratio(held, decay()) == 0.0
+
+
+def test_farthest_from_one_in_both_orders():
+    assert measure.farthest_from_one([1.01, 0.96, 1.03]) == 0.96
+    assert measure.farthest_from_one([1.03, 0.96, 1.01]) == 0.96
+    assert measure.farthest_from_one([0.99, 1.04]) == 1.04
+    assert measure.farthest_from_one([1.04, 0.99]) == 1.04
+    for bad in ([], [1.0, float("nan")]):
+        with pytest.raises(MeasureError):
+            measure.farthest_from_one(bad)
+
+
 # ------------------------------------------------------------------------------
 # Step bench output
 # ------------------------------------------------------------------------------
@@ -140,7 +197,7 @@ def linear(tmp_path):
     levels = [values["preset_low_v"], values["preset_mid_v"], values["preset_high_v"]]
     table = [[4e9 + KVCO * (v - levels[1]) for v in levels] for _ in range(modelfile.CODES)]
     path = tmp_path / "linear.params"
-    modelfile.write(path, values, levels, table, ["linear bank for the step tests"])
+    modelfile.write(path, values, modelfile.bank_points(levels, table), ["linear bank for the step tests"])
     return path, values
 
 
@@ -293,8 +350,8 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
     figures = {"phase_error_ps": 1.0, "freq_error_ppm": 2.0, "spur_dbc": -70.0, "power_mw": 1.2}
     folders = []
 
-    def parameters(corner, folder, band):
-        folders.append((folder, band))
+    def parameters(corner, folder, band, vctrl):
+        folders.append((folder, band, vctrl))
         return params
     monkeypatch.setattr(sys, "argv", ["loop.py"])
     monkeypatch.setattr(loop.spice, "run_dir", lambda name: tmp_path)
@@ -313,10 +370,14 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
 
     assert loop.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert folders == [(tmp_path / "model", BAND)]
+    assert folders == [(tmp_path / "model", BAND, middle)]
     assert {name: float(printed[name]) for name in figures} == figures
     assert 0 < float(printed["model_error_pct"]) < 10
     assert float(printed["cpu_minutes"]) == 4.0 and float(printed["chain_cpu_minutes"]) == 2.5
     # the edge at the end of the run is left out
     recorded = loop.json.loads((tmp_path / "lock_history.json").read_text())
     assert len(recorded["model"]) == 32
+    model = [(edge["time_ns"] * 1e-9, edge["phase_error_ps"] * 1e-12) for edge in recorded["model"]]
+    compared = loop.compared_edges(transistor, stop)
+    assert float(printed["model_gain_ratio"]) == pytest.approx(measure.gain_ratio(model, compared), abs=1e-4)
+    assert 0.8 < float(printed["model_gain_ratio"]) < 1.25

@@ -406,7 +406,7 @@ def scalars():
 def test_parameter_file_reads_back(tmp_path):
     codes = np.array([[bank(b, v) for v in LEVELS] for b in range(64)])
     path = tmp_path / "model.params"
-    modelfile.write(path, scalars(), LEVELS, codes, ["test table"])
+    modelfile.write(path, scalars(), modelfile.bank_points(LEVELS, codes), ["test table"])
     values, ring = modelfile.read(path)
     assert values["filter_r"] == pytest.approx(37.47e3)
     assert values["pump_offset_s"] == pytest.approx(2e-12)
@@ -418,26 +418,32 @@ def test_parameter_file_reads_back(tmp_path):
 
 
 def test_parameter_file_missing_or_garbled_fails(tmp_path):
-    codes = np.ones((64, len(LEVELS))) * 4e9
+    ring = modelfile.bank_points(LEVELS, np.ones((64, len(LEVELS))) * 4e9)
     incomplete = scalars()
     del incomplete["icp_unit_a"]
     with pytest.raises(MeasureError):
-        modelfile.write(tmp_path / "a.params", incomplete, LEVELS, codes, [])
+        modelfile.write(tmp_path / "a.params", incomplete, ring, [])
     with pytest.raises(MeasureError):
-        modelfile.write(tmp_path / "a.params", scalars(), LEVELS, codes[:32], [])
-    bad = codes.copy()
-    bad[17, 1] = 0.0
-    with pytest.raises(MeasureError):
-        modelfile.write(tmp_path / "a.params", scalars(), LEVELS, bad, [])
-    bad[17, 1] = np.nan
-    with pytest.raises(MeasureError):
-        modelfile.write(tmp_path / "a.params", scalars(), LEVELS, bad, [])
+        modelfile.write(tmp_path / "a.params", scalars(), {c: ring[c] for c in range(32)}, [])
+    too_many = [(0.2 + 0.01 * k, 4e9 - 1e7 * k) for k in range(modelfile.POINTS + 1)]
+    for bad in ([(0.2, 4e9)], [(0.3, 4e9), (0.2, 4.1e9)], [(0.2, 4e9), (0.3, 0.0)],
+                [(0.2, 4e9), (0.3, np.nan)], too_many):
+        with pytest.raises(MeasureError):
+            modelfile.write(tmp_path / "a.params", scalars(), {**ring, 17: bad}, [])
     path = tmp_path / "b.params"
-    modelfile.write(path, scalars(), LEVELS, codes, [])
-    path.write_text(path.read_text().replace("ring 12 0.2240", "ring 12 zero"))
+    modelfile.write(path, scalars(), ring, [])
+    text = path.read_text()
+    path.write_text(text.replace("ring 12 0.224000", "ring 12 zero"))
     with pytest.raises(MeasureError):
         modelfile.read(path)
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("ring 63")))
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("ring 63")))
+    with pytest.raises(MeasureError):
+        modelfile.read(path)
+    path.write_text(text.replace("ring  5 0.350000", "ring  5 0.150000"))
+    with pytest.raises(MeasureError):
+        modelfile.read(path)
+    lone = [line for line in text.splitlines() if not line.startswith("ring  9 ") or "0.500000" in line]
+    path.write_text("\n".join(lone))
     with pytest.raises(MeasureError):
         modelfile.read(path)
 

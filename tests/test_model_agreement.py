@@ -338,6 +338,29 @@ def test_model_runs_from_the_transistor_start(linear, tmp_path, monkeypatch):
     assert measure.model_error_pct(model, transistor, transistor[0][1]) < 10
 
 
+def test_loop_parameter_file_holds_the_band_around_lock(tmp_path, monkeypatch):
+    presets = (0.224, 0.35, 0.476)
+    blocks = {"presets": presets, "curves": {BAND: {0.224: 4.3e9, 0.35: 4.0e9, 0.476: 3.8e9}}}
+    runs, files = [], []
+
+    def stepped_run(corner, folder, name, band, levels, guess, *rest):
+        runs.append((name, band, levels, guess))
+        return [4.0e9 - 2.5e9 * (v - 0.37) for v in levels], {}
+
+    def parameter_file(corner, folder, measured, lock_runs=None):
+        files.append((measured, lock_runs))
+        return folder / "model_tt.params"
+    monkeypatch.setattr(loop.model_bench, "measured_blocks", lambda *args, **kwargs: blocks)
+    monkeypatch.setattr(loop.model_bench, "stepped_run", stepped_run)
+    monkeypatch.setattr(loop.model_bench, "parameter_file", parameter_file)
+    assert loop.model_parameters(None, tmp_path / "model", BAND, 0.37) == tmp_path / "model" / "model_tt.params"
+    (name, band, levels, guess), = runs
+    assert band == BAND and levels == pytest.approx([0.35, 0.39, 0.37])
+    # below the slowest level, 3.9 GHz at 0.39 V on the preset chord
+    assert guess == pytest.approx(0.9 * (4.0e9 - 0.04 / 0.126 * 0.2e9))
+    assert files == [(blocks, {BAND: [pytest.approx({0.35: 4.05e9, 0.39: 3.95e9, 0.37: 4.0e9})]})]
+
+
 def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, monkeypatch, capsys):
     params, values = linear
     middle = values["preset_mid_v"]

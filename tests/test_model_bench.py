@@ -381,6 +381,35 @@ def test_blocks_and_parameter_file_hold_an_extra_band(monkeypatch, tmp_path):
     every = next(line for line in path.read_text().splitlines() if "measured at every level" in line)
     assert "20" in every.split(":")[1].split()
 
+    # The lock run's points replace the middle preset of band 42
+    lock = {v: bank(42, v) * (1 + 0.01 * (v - 0.37)) for v in (0.35, 0.39, 0.37)}
+    path = model.parameter_file(corner, tmp_path, blocks, {42: [lock]})
+    _, ring = modelfile.read(path)
+    assert [v for v, _ in ring[42]] == pytest.approx([0.224, 0.35, 0.37, 0.39, 0.476])
+    assert ring[42][2][1] == pytest.approx(lock[0.37], rel=1e-7)
+    assert ring[42][1][1] == pytest.approx(lock[0.35], rel=1e-7)
+    assert len(ring[41]) == 3
+    assert "bands also measured around lock: 42" in path.read_text()
+
+
+def test_slope_ratios_print_each_mode_and_the_farthest_from_one(tmp_path, capsys):
+    levels = [0.224, 0.35, 0.476]
+    table = [[bank(b, v) for v in levels] for b in range(64)]
+    runs = {42: [{v: bank(42, v) for v in (0.35, 0.37, 0.39)}], 30: [{v: bank(30, v) for v in (0.3, 0.32, 0.34)}]}
+    path = tmp_path / "model.params"
+    modelfile.write(path, scalars(), modelfile.bank_points(levels, table, runs), [])
+    # bank() is linear in vctrl, so the law's slope is -0.4 of the middle-preset frequency a volt
+    slope = {b: -0.4 * bank(b, 0.35) for b in (42, 30)}
+    for order in ((0, 1), (1, 0)):
+        locks = {0: {"vctrl": 0.37, "kvco": slope[42] / 1.02}, 1: {"vctrl": 0.32, "kvco": slope[30] * 1.025}}
+        model.slope_ratios(path, {mode: {0: 42, 1: 30}[mode] for mode in order}, locks)
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["model_slope_ratio_mode0"]) == pytest.approx(1.02, abs=1e-4)
+        assert float(printed["model_slope_ratio_mode1"]) == pytest.approx(1 / 1.025, abs=1e-4)
+        assert float(printed["model_slope_ratio_worst"]) == pytest.approx(1 / 1.025, abs=1e-4)
+    with pytest.raises(MeasureError):
+        model.slope_ratios(path, {0: 42}, {0: {"vctrl": 0.37, "kvco": 0.0}})
+
 
 def test_every_band_is_a_code_of_the_model():
     assert modelfile.CODES == ringsim.BANDS == 2 ** ringsim.BAND_BITS

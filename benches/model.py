@@ -314,7 +314,7 @@ def lock_runs(corner, folder, kept, curves, presets, q_max, kicked):
     The hold of mode KICKED carries the kicks for the impulse sensitivity.
     """
     levels = list(presets)
-    jobs, vctrls = [], {}
+    jobs, stepped = [], {}
     for mode, band in kept.items():
         target = MODES[mode] * F_REF
         freqs = [curves[band][v] for v in levels]
@@ -329,11 +329,11 @@ def lock_runs(corner, folder, kept, curves, presets, q_max, kicked):
             times = [(KICK_WARMUP + k * KICK_SPACING + k / KICKS) / target for k in range(KICKS)]
             kicks = (times, budget.KICK_FRACTION * q_max[mode])
             saves += budget.buffer_path_nodes()
-        vctrls[mode] = settings
+        stepped[mode] = settings
         jobs.append((stepped_run, (corner, folder, f"lock_m{mode}", band, settings, guess, hold, kicks, saves)))
     result = {}
     for mode, (freqs, run) in zip(kept, parallel(jobs)):
-        settings = vctrls[mode]
+        settings = stepped[mode]
         vctrl = settings[2]
         kvco = (freqs[1] - freqs[0]) / (2 * SLOPE_STEP)
         if kvco >= 0:

@@ -54,7 +54,8 @@ figure. The bench still exits 0, because no run failed.
 
 The lock vctrl is interpolated from the three preset points. A second run of
 the kept band steps vctrl 20 mV either side of lock, then holds lock. The
-steps give the local oscillator gain.
+steps give the local oscillator gain, and all three points go into the
+model's parameter file (section 2.4).
 
 2.2 Noise
 ---------
@@ -119,8 +120,25 @@ code being the band of that number. Bands that the bench has not measured are
 fitted. At the middle preset the period is taken as straight in the band
 between measured bands and beyond them, as a bank of switched capacitors makes
 it. At the low and high preset each band takes a ratio to the middle preset,
-interpolated between the kept bands and held beyond them. The file's comments
+interpolated between the kept bands and held beyond them. Each kept band
+also holds the three points of its run around lock, which take the place of
+its preset points between lock - 20 mV and lock + 20 mV. Every band thus has
+its own rising vctrl points, two to sixteen of them. The file's comments
 list the measured bands.
+
+The model's ring (``model/ring.sv``, mirrored by ``minocta/modelfile.py``)
+takes a band's frequency as a cubic Hermite curve in vctrl through its
+points, held at the end frequencies beyond them. The slope at each point is
+that of the parabola through the point and its two neighbours, or through
+the three end points at an end, limited to three times the smaller
+neighbouring chord and set to zero where the chords change sign, so the
+curve never turns back between points. A curved band is then followed to
+second order: at lock, with the run's points 20 mV either side, the
+model's slope is the measured local gain, where the straight line between
+presets of the earlier table was 12 to 17% off at ff (section 3). The bench
+prints this ratio for each mode as ``model_slope_ratio_mode<M>``, and the
+one farthest from 1 as ``model_slope_ratio_worst`` (row model_slope, 0.97
+to 1.03).
 
 ``model/run_model.py`` is run with the file in each mode. Each of
 ``cold_start_us``, ``relock_us`` and ``mode_change_us`` is the longest of
@@ -135,8 +153,9 @@ other figures.
 The loop bench, ``benches/loop.py``, makes the block measurements of
 sections 2.1 and 2.3 with the functions of the model bench, without the noise
 runs, and writes its own parameter file. Its own band is measured at the
-three presets beside the kept bands. These runs go beside the transistor
-runs. After the transistor run, which starts in lock with a small phase step,
+three presets beside the kept bands, and once more 20 mV either side of its
+lock vctrl and at lock, whose points enter the file as in section 2.4. These
+runs go beside the transistor runs. After the transistor run, which starts in lock with a small phase step,
 the model's ring, divider, PFD and pump, and filter are run in Icarus
 without the logic (``model/step_bench.sv``, the command ``step`` of
 ``model/run_model.py``). The logic's outputs are static, as in the
@@ -166,6 +185,12 @@ k >= 1, because edge 0 is equal in both by construction::
 
 A transistor edge within half a reference period of the end of the run is
 left out, because its feedback edge can lie after the run.
+
+The loop gain of the two runs is compared through the fall of the phase
+error over the first four edges after the step. The figure is printed
+beside ``model_error_pct`` (row model_gain, 0.95 to 1.05)::
+
+    model_gain_ratio = (e_model(0) - e_model(4)) / (e_transistor(0) - e_transistor(4))
 
 3. Results
 ==========
@@ -209,5 +234,7 @@ of the step).
 - Counts are taken with the first sample at the phase of a feedback edge.
   The count error of up to one count on each sample is in the count-error
   factor.
-- In the step run the ring's table is scaled at the start only. Its gain is
-  the table's slope between presets, not the local gain at lock.
+- In the step run the ring's table is scaled at the start only, so its gain
+  there is the law's slope times that factor.
+- The law holds the local gain of the kept bands and of the loop bench's
+  band only. Every other band follows its fitted preset points.

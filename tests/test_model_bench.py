@@ -392,6 +392,19 @@ def test_blocks_and_parameter_file_hold_an_extra_band(monkeypatch, tmp_path):
     assert "bands also measured around lock: 42" in path.read_text()
 
 
+def test_lock_run_keeps_its_three_points(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(model, "stepped_run", fake_bank(calls))
+    presets = (0.224, 0.35, 0.476)
+    curves = {42: {v: bank(42, v) for v in presets}}
+    locks = model.lock_runs(spice.locked_corners()["tt"], tmp_path, {0: 42}, curves, presets, {}, None)
+    vctrl = locks[0]["vctrl"]
+    assert bank(42, vctrl) == pytest.approx(4e9, rel=1e-6)
+    assert sorted(locks[0]["points"]) == pytest.approx([vctrl - 0.02, vctrl, vctrl + 0.02])
+    assert locks[0]["points"][vctrl] == pytest.approx(bank(42, vctrl))
+    assert locks[0]["kvco"] == pytest.approx(-0.4 * bank(42, 0.35))
+
+
 def test_slope_ratios_print_each_mode_and_the_farthest_from_one(tmp_path, capsys):
     levels = [0.224, 0.35, 0.476]
     table = [[bank(b, v) for v in levels] for b in range(64)]

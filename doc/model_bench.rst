@@ -221,25 +221,28 @@ lock with no step holds a phase error of zero, and the response to a 20 ps
 step differs from that of the continuous-time loop by at most 1.5 ps (7.5%
 of the step).
 
-The tuning law of section 2.4 was run at ff, with the results in the
-following table (schematic, wire scale 1). The earlier table's figures come
-from the model bench on 5632a7a and, for the loop, from the model run again
-with the three-point linear table from the same transistor run. The model
-bench's lock times are set by the logic's counting windows and did not move.
+The tuning law of section 2.4 was run at ff and, in the loop bench, at ss,
+with the results in the following table (schematic, wire scale 1). The
+earlier table's figures come from the model bench on 5632a7a and, for the
+loop, from the model run again with the three-point linear table from the
+same transistor run. The model bench ran on 3bba988, and the loop bench on
+d0ddf14 at ff and 3110f60 at ss, with the same bench code. The model bench's lock times are set by the logic's counting
+windows and did not move.
 
-==============================  ===================  ===================
-Figure at ff                    Three-point table    Tuning law
-==============================  ===================  ===================
-Model slope at lock / local     0.88, 0.83, 0.88     1.0000 in every mode
-Cold start, relock, mode        8.254, 8.500,        8.254, 8.500,
-change (us)                     8.252                8.252
-model_error_pct (loop bench)    17.11                9.39
-model_gain_ratio (loop bench)   1.284                1.153
-==============================  ===================  ===================
+==================================  ===================  ====================
+Figure                              Three-point table    Tuning law
+==================================  ===================  ====================
+Model slope at lock / local, ff     0.88, 0.83, 0.88     1.0000 in every mode
+Cold start, relock, mode change     8.254, 8.500,        8.254, 8.500,
+(us), ff                            8.252                8.252
+model_error_pct, ff                 17.11                9.39
+model_gain_ratio, ff                1.284                1.153
+model_error_pct, ss                 3.68                 2.77
+model_gain_ratio, ss                1.074                1.044
+==================================  ===================  ====================
 
-The model bench ran on 3bba988 and the loop bench on d0ddf14. The loop's
-gain ratio is still above 1.05, from the vctrl node and not the ring's
-slope (doc/failures/model-gain-chord.rst).
+At ff the loop's gain ratio is still above 1.05, from the vctrl node and not
+the ring's slope (doc/failures/model-gain-chord.rst).
 
 4. Limitations
 ==============

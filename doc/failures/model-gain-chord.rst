@@ -50,4 +50,6 @@ reference cycles its excess integrates to 19.7 mV ns against the
 transistors' 18.0 mV ns. That accounts for about 10% of the 15%, and points
 to the proportional path on the vctrl node, whose load the model's filter
 leaves out. In the model, 50% more C2 moves the ratio only from 1.153 to
-1.072, and 10% less pump current to 1.068. The row model_gain is pending.
+1.072, and 10% less pump current to 1.068. At ss (run of 3110f60) the ratio
+went from 1.074 to 1.044 and model_error_pct from 3.68 to 2.77, so the row
+model_gain is pending for ff alone.

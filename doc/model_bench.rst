@@ -136,9 +136,9 @@ curve never turns back between points. A curved band is then followed to
 second order: at lock, with the run's points 20 mV either side, the
 model's slope is the measured local gain, where the straight line between
 presets of the earlier table was 12 to 17% off at ff (section 3). The bench
-prints this ratio for each mode as ``model_slope_ratio_mode<M>``, and the
-one farthest from 1 as ``model_slope_ratio_worst`` (row model_slope, 0.97
-to 1.03).
+reads the file back and prints the model's slope at each mode's lock vctrl
+over the local gain as ``model_slope_ratio_mode<M>``, and the ratio farthest
+from 1 as ``model_slope_ratio_worst`` (row model_slope, 0.97 to 1.03).
 
 ``model/run_model.py`` is run with the file in each mode. Each of
 ``cold_start_us``, ``relock_us`` and ``mode_change_us`` is the longest of

@@ -222,11 +222,13 @@ step differs from that of the continuous-time loop by at most 1.5 ps (7.5%
 of the step).
 
 The tuning law of section 2.4 was run at ff and, in the loop bench, at ss,
-with the results in the following table (schematic, wire scale 1). The
+with the results in the following table (schematic, and doubled wires where
+named). The
 earlier table's figures come from the model bench on 5632a7a and, for the
 loop, from the model run again with the three-point linear table from the
 same transistor run. The model bench ran on 3bba988, and the loop bench on
-d0ddf14 at ff and 3110f60 at ss, with the same bench code. The model bench's lock times are set by the logic's counting
+d0ddf14 at ff, 3110f60 at ss and 03ced8a at ss with doubled wires, all with
+the same bench code. The model bench's lock times are set by the logic's counting
 windows and did not move.
 
 ==================================  ===================  ====================
@@ -239,10 +241,13 @@ model_error_pct, ff                 17.11                9.39
 model_gain_ratio, ff                1.284                1.153
 model_error_pct, ss                 3.68                 2.77
 model_gain_ratio, ss                1.074                1.044
+model_error_pct, ss doubled wires   15.70                15.15
+model_gain_ratio, ss doubled wires  1.245                1.220
 ==================================  ===================  ====================
 
-At ff the loop's gain ratio is still above 1.05, from the vctrl node and not
-the ring's slope (doc/failures/model-gain-chord.rst).
+At ff and at ss with doubled wires the loop's gain ratio is still above
+1.05, from the vctrl node and not the ring's slope
+(doc/failures/model-gain-chord.rst).
 
 4. Limitations
 ==============

@@ -51,5 +51,9 @@ transistors' 18.0 mV ns. That accounts for about 10% of the 15%, and points
 to the proportional path on the vctrl node, whose load the model's filter
 leaves out. In the model, 50% more C2 moves the ratio only from 1.153 to
 1.072, and 10% less pump current to 1.068. At ss (run of 3110f60) the ratio
-went from 1.074 to 1.044 and model_error_pct from 3.68 to 2.77, so the row
-model_gain is pending for ff alone.
+went from 1.074 to 1.044 and model_error_pct from 3.68 to 2.77. At ss with
+doubled wires (run of 03ced8a) the ratio went only from 1.245 to 1.220 and
+model_error_pct from 15.70 to 15.15. There the model's vctrl excess over
+the first four cycles integrates to 1.20 times the transistors' (14.7
+against 12.2 mV ns), so nearly all of what is left lies on the vctrl node.
+The rows model_gain (ff) and model_gain_wires2 are pending.

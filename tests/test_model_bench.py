@@ -381,6 +381,48 @@ def test_blocks_and_parameter_file_hold_an_extra_band(monkeypatch, tmp_path):
     every = next(line for line in path.read_text().splitlines() if "measured at every level" in line)
     assert "20" in every.split(":")[1].split()
 
+    # The lock run's points replace the middle preset of band 42
+    lock = {v: bank(42, v) * (1 + 0.01 * (v - 0.37)) for v in (0.35, 0.39, 0.37)}
+    path = model.parameter_file(corner, tmp_path, blocks, {42: [lock]})
+    _, ring = modelfile.read(path)
+    assert [v for v, _ in ring[42]] == pytest.approx([0.224, 0.35, 0.37, 0.39, 0.476])
+    assert ring[42][2][1] == pytest.approx(lock[0.37], rel=1e-7)
+    assert ring[42][1][1] == pytest.approx(lock[0.35], rel=1e-7)
+    assert len(ring[41]) == 3
+    assert "bands also measured around lock: 42" in path.read_text()
+
+
+def test_lock_run_keeps_its_three_points(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(model, "stepped_run", fake_bank(calls))
+    presets = (0.224, 0.35, 0.476)
+    curves = {42: {v: bank(42, v) for v in presets}}
+    locks = model.lock_runs(spice.locked_corners()["tt"], tmp_path, {0: 42}, curves, presets, {}, None)
+    vctrl = locks[0]["vctrl"]
+    assert bank(42, vctrl) == pytest.approx(4e9, rel=1e-6)
+    assert sorted(locks[0]["points"]) == pytest.approx([vctrl - 0.02, vctrl, vctrl + 0.02])
+    assert locks[0]["points"][vctrl] == pytest.approx(bank(42, vctrl))
+    assert locks[0]["kvco"] == pytest.approx(-0.4 * bank(42, 0.35))
+
+
+def test_slope_ratios_print_each_mode_and_the_farthest_from_one(tmp_path, capsys):
+    levels = [0.224, 0.35, 0.476]
+    table = [[bank(b, v) for v in levels] for b in range(64)]
+    runs = {42: [{v: bank(42, v) for v in (0.35, 0.37, 0.39)}], 30: [{v: bank(30, v) for v in (0.3, 0.32, 0.34)}]}
+    path = tmp_path / "model.params"
+    modelfile.write(path, scalars(), modelfile.bank_points(levels, table, runs), [])
+    # bank() is linear in vctrl, so the law's slope is -0.4 of the middle-preset frequency a volt
+    slope = {b: -0.4 * bank(b, 0.35) for b in (42, 30)}
+    for order in ((0, 1), (1, 0)):
+        locks = {0: {"vctrl": 0.37, "kvco": slope[42] / 1.02}, 1: {"vctrl": 0.32, "kvco": slope[30] * 1.025}}
+        model.slope_ratios(path, {mode: {0: 42, 1: 30}[mode] for mode in order}, locks)
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["model_slope_ratio_mode0"]) == pytest.approx(1.02, abs=1e-4)
+        assert float(printed["model_slope_ratio_mode1"]) == pytest.approx(1 / 1.025, abs=1e-4)
+        assert float(printed["model_slope_ratio_worst"]) == pytest.approx(1 / 1.025, abs=1e-4)
+    with pytest.raises(MeasureError):
+        model.slope_ratios(path, {0: 42}, {0: {"vctrl": 0.37, "kvco": 0.0}})
+
 
 def test_every_band_is_a_code_of_the_model():
     assert modelfile.CODES == ringsim.BANDS == 2 ** ringsim.BAND_BITS
@@ -406,7 +448,7 @@ def scalars():
 def test_parameter_file_reads_back(tmp_path):
     codes = np.array([[bank(b, v) for v in LEVELS] for b in range(64)])
     path = tmp_path / "model.params"
-    modelfile.write(path, scalars(), LEVELS, codes, ["test table"])
+    modelfile.write(path, scalars(), modelfile.bank_points(LEVELS, codes), ["test table"])
     values, ring = modelfile.read(path)
     assert values["filter_r"] == pytest.approx(37.47e3)
     assert values["pump_offset_s"] == pytest.approx(2e-12)
@@ -418,26 +460,32 @@ def test_parameter_file_reads_back(tmp_path):
 
 
 def test_parameter_file_missing_or_garbled_fails(tmp_path):
-    codes = np.ones((64, len(LEVELS))) * 4e9
+    ring = modelfile.bank_points(LEVELS, np.ones((64, len(LEVELS))) * 4e9)
     incomplete = scalars()
     del incomplete["icp_unit_a"]
     with pytest.raises(MeasureError):
-        modelfile.write(tmp_path / "a.params", incomplete, LEVELS, codes, [])
+        modelfile.write(tmp_path / "a.params", incomplete, ring, [])
     with pytest.raises(MeasureError):
-        modelfile.write(tmp_path / "a.params", scalars(), LEVELS, codes[:32], [])
-    bad = codes.copy()
-    bad[17, 1] = 0.0
-    with pytest.raises(MeasureError):
-        modelfile.write(tmp_path / "a.params", scalars(), LEVELS, bad, [])
-    bad[17, 1] = np.nan
-    with pytest.raises(MeasureError):
-        modelfile.write(tmp_path / "a.params", scalars(), LEVELS, bad, [])
+        modelfile.write(tmp_path / "a.params", scalars(), {c: ring[c] for c in range(32)}, [])
+    too_many = [(0.2 + 0.01 * k, 4e9 - 1e7 * k) for k in range(modelfile.POINTS + 1)]
+    for bad in ([(0.2, 4e9)], [(0.3, 4e9), (0.2, 4.1e9)], [(0.2, 4e9), (0.3, 0.0)],
+                [(0.2, 4e9), (0.3, np.nan)], too_many):
+        with pytest.raises(MeasureError):
+            modelfile.write(tmp_path / "a.params", scalars(), {**ring, 17: bad}, [])
     path = tmp_path / "b.params"
-    modelfile.write(path, scalars(), LEVELS, codes, [])
-    path.write_text(path.read_text().replace("ring 12 0.2240", "ring 12 zero"))
+    modelfile.write(path, scalars(), ring, [])
+    text = path.read_text()
+    path.write_text(text.replace("ring 12 0.224000", "ring 12 zero"))
     with pytest.raises(MeasureError):
         modelfile.read(path)
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("ring 63")))
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("ring 63")))
+    with pytest.raises(MeasureError):
+        modelfile.read(path)
+    path.write_text(text.replace("ring  5 0.350000", "ring  5 0.150000"))
+    with pytest.raises(MeasureError):
+        modelfile.read(path)
+    lone = [line for line in text.splitlines() if not line.startswith("ring  9 ") or "0.500000" in line]
+    path.write_text("\n".join(lone))
     with pytest.raises(MeasureError):
         modelfile.read(path)
 

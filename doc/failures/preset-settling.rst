@@ -1,0 +1,41 @@
+Gain counts taken before C1 followed the preset
+===============================================
+
+1. Failure
+----------
+
+The logic opens each search and gain window 16 reference cycles (64 ns)
+after a change of preset. The first loop_filter reached vctrl from a ladder
+tap (about 8.7 kohm, 10.4 kohm at ss) through a 2-fin transmission gate,
+while C1 (6.26 pF at ss) sat behind R and held the previous level, so vctrl
+settled with a time constant of 180 to 270 ns. A run of the bias and
+loop_filter cells at ss, with 20 fF on vctrl for the ring's gates and psel
+stepped as the logic steps it (64 ns, then a 2048 ns window), left vctrl
+46 mV above the low preset when its window opened. Over the windows vctrl
+averaged 5.2 mV above the low preset and 13.0 mV below the high one, so the
+gain count difference read 7.6% short and the pump code came out about 8%
+high. No bench counted through a preset change, and the model set C1 and
+C2 to the preset at once, so nothing showed it.
+
+2. Cause
+--------
+
+The preset drove only vctrl, and through a source of about 15 kohm, while
+C1 could only follow through R. The tap's impedance times C1 alone gives
+about 65 ns, so a larger switch does not mend it either.
+
+3. Fix
+------
+
+C1 is taken out of the loop while preset is high. A 64-fin transmission gate
+in series with R opens, so the tap switches (now 4-fin) drive only C2 and
+the rest of the vctrl node, and vctrl settles in about 2 ns. C1 is driven
+to the same level by its own buffer, two complementary single-stage
+amplifiers with vctrl as input and C1 as feedback, so that C1 sits at the
+middle preset when the loop is released. The buffer and its bias run only
+while preset is high and hold every node at a rail in lock. In a first run of
+the cell with the bias cell and 60 fF on vctrl (ss, doubled wires,
+schematic), vctrl settled with an area time constant
+of 1.3 to 2.2 ns and C1 with 4.5 to 5.6 ns, and C1 was 2.4 mV from the
+middle preset at the release. The preset bench now counts the gain windows
+through the sequence on transistors.

@@ -25,7 +25,7 @@ sys.dont_write_bytecode = True
 
 import noise_budget as budget  # noqa: E402
 from minocta import (calibration, loopmodel, measure, modelfile, noisesim, phasenoise,  # noqa: E402
-                     pump, ringsim, spice)
+                     preset, pump, ringsim, spice)
 
 MODES = {0: 16, 1: 14, 2: 12}
 F_REF = calibration.F_REF
@@ -544,14 +544,19 @@ def parameter_file(corner, folder, blocks):
     for band, curve in curves.items():
         measured_bands[band].update(curve)
     table, complete = modelfile.fit_bank(measured_bands, levels, presets[1], ringsim.BANDS)
+    into_vctrl, into_c1 = preset.source_resistances(corner, blocks["common"], spice.includes(blocks["common"], corner),
+                                                    spice.run, spice.read_data)
+    note(f"preset source resistance {into_vctrl:.4g} ohm into vctrl, {into_c1:.4g} ohm into C1")
     scalars = {"vdd": corner.vdd, "fref_hz": F_REF, "filter_r": filter_values[0],
                "filter_c1": filter_values[1], "filter_c2": filter_values[2], "icp_unit_a": blocks["unit"],
                "pump_offset_s": front["offset"], "pfd_reset_s": front["on_time"],
-               "preset_low_v": presets[0], "preset_mid_v": presets[1], "preset_high_v": presets[2]}
+               "preset_low_v": presets[0], "preset_mid_v": presets[1], "preset_high_v": presets[2],
+               "preset_r_ohm": into_vctrl, "preset_c1_r_ohm": into_c1}
     notes = [f"Minocta model parameters, corner {corner.name}, wire scale {corner.wire_scale:g}, "
              "written by benches/model.py",
              "filter values at this corner from the loop filter's admittance; pump_offset_s is the",
              "feedback edge delay for zero net pump charge; pfd_reset_s the up and down width in lock",
+             "preset_r_ohm and preset_c1_r_ohm: the preset's source resistance into vctrl and C1 at the middle preset",
              f"ring: {ringsim.BANDS} bands, band b is code b",
              "bands measured at the middle preset: " + " ".join(str(b) for b in sorted(mid)),
              "bands measured at every level: " + " ".join(str(b) for b in sorted(complete)),

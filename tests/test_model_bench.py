@@ -356,8 +356,15 @@ def test_blocks_and_parameter_file_hold_an_extra_band(monkeypatch, tmp_path):
     s = 2j * np.pi * freq
     admittance = s * 87.5e-15 + s * 1.698e-12 / (1 + s * 37.47e3 * 1.698e-12)
     monkeypatch.setattr(model.spice, "run", lambda *args, **kwargs: "")
-    monkeypatch.setattr(model.spice, "read_data",
-                        lambda path: {"frequency": freq, "yre": admittance.real, "yim": admittance.imag})
+
+    # the preset's source resistance: 14 kohm into vctrl, 350 ohm into C1
+    def read_data(path):
+        if path.name.endswith("_vctrl.dat"):
+            return {"yre": np.array([1 / 14e3]), "yim": np.array([2e-7])}
+        if path.name.endswith("_c1.dat"):
+            return {"zre": np.array([350.0]), "zim": np.array([-1.0])}
+        return {"frequency": freq, "yre": admittance.real, "yim": admittance.imag}
+    monkeypatch.setattr(model.spice, "read_data", read_data)
 
     def front_end(corner, folder, vctrl, icp, filter_r):
         fronts.append((vctrl, icp))
@@ -376,6 +383,8 @@ def test_blocks_and_parameter_file_hold_an_extra_band(monkeypatch, tmp_path):
     values, ring = modelfile.read(path)
     assert values["pump_offset_s"] == pytest.approx(2e-12)
     assert values["filter_c1"] == pytest.approx(1.698e-12, rel=1e-3)
+    assert values["preset_r_ohm"] == pytest.approx(14e3)
+    assert values["preset_c1_r_ohm"] == pytest.approx(350.0, rel=1e-4)
     assert [v for v, _ in ring[20]] == pytest.approx([0.224, 0.35, 0.476])
     assert [f for _, f in ring[20]] == pytest.approx([bank(20, v) for v in (0.224, 0.35, 0.476)], rel=1e-6)
     every = next(line for line in path.read_text().splitlines() if "measured at every level" in line)
@@ -400,7 +409,7 @@ def test_bank_fit_rejects_missing_or_bad_points():
 def scalars():
     return {"vdd": 0.7, "fref_hz": 250e6, "filter_r": 37.47e3, "filter_c1": 1.698e-12, "filter_c2": 87.5e-15,
             "icp_unit_a": 0.625e-6, "pump_offset_s": 2e-12, "pfd_reset_s": 44e-12, "preset_low_v": 0.224,
-            "preset_mid_v": 0.35, "preset_high_v": 0.476}
+            "preset_mid_v": 0.35, "preset_high_v": 0.476, "preset_r_ohm": 14.0e3, "preset_c1_r_ohm": 350.0}
 
 
 def test_parameter_file_reads_back(tmp_path):

@@ -126,3 +126,16 @@ def test_bad_curve_and_window_fail():
         preset.count_errors((560.0, float("nan")), (560.0, 470.0))
     with pytest.raises(MeasureError, match="no step"):
         preset.area_time_constant(time, vctrl, 0.0, 50e-9)
+
+
+def test_parallel_resistance_of_r_with_c():
+    omega = 2 * np.pi * preset.RESISTANCE_FREQUENCY
+    assert preset.parallel_resistance(1 / 14e3 + 1j * omega * 0.3e-12) == pytest.approx(14e3)
+    impedance = 1 / (1 / 350.0 + 1j * omega * 6e-12)
+    assert preset.parallel_resistance(1 / impedance) == pytest.approx(350.0)
+
+
+@pytest.mark.parametrize("admittance", [0.0, -1e-4, complex(np.nan, 0.0), 1j * 1e-6])
+def test_parallel_resistance_needs_a_conductance(admittance):
+    with pytest.raises(MeasureError):
+        preset.parallel_resistance(admittance)

@@ -248,169 +248,212 @@ C {lab_pin.sym} 520 2570 0 0 {name=l155 lab=vctrl}
 C {lab_pin.sym} 480 2600 0 0 {name=l156 lab=en2b}
 C {lab_pin.sym} 520 2630 0 0 {name=l157 lab=vpreset2}
 C {lab_pin.sym} 520 2600 0 0 {name=l158 lab=vdd}
-T {C1 buffer bias, on only during preset} 0 2900 0 0 0.25 0.25 {}
-C {pfet.sym} 100 3000 0 0 {name=N50 model=pmos_lvt nfin=8 l=20n}
-T {enable; wide, so R3 sets the current} 160 2960 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 2970 0 0 {name=l159 lab=ba}
-C {lab_pin.sym} 80 3000 0 0 {name=l160 lab=presetb}
-C {lab_pin.sym} 120 3030 0 0 {name=l161 lab=vdd}
-C {lab_pin.sym} 120 3000 0 0 {name=l162 lab=vdd}
-C {res.sym} 500 3000 0 0 {name=R3 value="\{5k*rscale\}"}
-T {about 40 uA} 560 2960 0 0 0.15 0.15 {}
-C {lab_pin.sym} 500 2970 0 0 {name=l163 lab=ba}
-C {lab_pin.sym} 500 3030 0 0 {name=l164 lab=nb}
-C {nfet.sym} 900 3000 0 0 {name=N51 model=nmos_lvt nfin=4 l=40n}
-T {tail reference} 960 2960 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 2970 0 0 {name=l165 lab=nb}
-C {lab_pin.sym} 880 3000 0 0 {name=l166 lab=nb}
-C {lab_pin.sym} 920 3030 0 0 {name=l167 lab=vss}
-C {lab_pin.sym} 920 3000 0 0 {name=l168 lab=vss}
-C {nfet.sym} 1300 3000 0 0 {name=N52 model=nmos_lvt nfin=1 l=20n}
-T {holds the tails off in lock} 1360 2960 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1320 2970 0 0 {name=l169 lab=nb}
-C {lab_pin.sym} 1280 3000 0 0 {name=l170 lab=presetb}
-C {lab_pin.sym} 1320 3030 0 0 {name=l171 lab=vss}
-C {lab_pin.sym} 1320 3000 0 0 {name=l172 lab=vss}
-C {nfet.sym} 100 3200 0 0 {name=N53 model=nmos_lvt nfin=4 l=40n}
-T {copy for the PMOS tail} 160 3160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 3170 0 0 {name=l173 lab=pb}
-C {lab_pin.sym} 80 3200 0 0 {name=l174 lab=nb}
-C {lab_pin.sym} 120 3230 0 0 {name=l175 lab=vss}
-C {lab_pin.sym} 120 3200 0 0 {name=l176 lab=vss}
-C {pfet.sym} 500 3200 0 0 {name=N54 model=pmos_lvt nfin=4 l=40n}
-T {PMOS tail reference} 560 3160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 520 3170 0 0 {name=l177 lab=pb}
-C {lab_pin.sym} 480 3200 0 0 {name=l178 lab=pb}
-C {lab_pin.sym} 520 3230 0 0 {name=l179 lab=vdd}
-C {lab_pin.sym} 520 3200 0 0 {name=l180 lab=vdd}
-C {pfet.sym} 900 3200 0 0 {name=N55 model=pmos_lvt nfin=1 l=20n}
-T {holds the PMOS tail off in lock} 960 3160 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 3170 0 0 {name=l181 lab=pb}
-C {lab_pin.sym} 880 3200 0 0 {name=l182 lab=preset}
-C {lab_pin.sym} 920 3230 0 0 {name=l183 lab=vdd}
-C {lab_pin.sym} 920 3200 0 0 {name=l184 lab=vdd}
-T {C1 buffer, NMOS-input half for the upper presets} 0 3500 0 0 0.25 0.25 {}
-C {nfet.sym} 100 3600 0 0 {name=N60 model=nmos_lvt nfin=32 l=40n}
-T {tail, 8 times N51; runs near triode at the low preset} 160 3560 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 3570 0 0 {name=l185 lab=tn}
-C {lab_pin.sym} 80 3600 0 0 {name=l186 lab=nb}
-C {lab_pin.sym} 120 3630 0 0 {name=l187 lab=vss}
-C {lab_pin.sym} 120 3600 0 0 {name=l188 lab=vss}
-C {nfet.sym} 500 3600 0 0 {name=N61 model=nmos_slvt nfin=64 l=60n}
-T {slvt, 64 fins: low Vgs leaves the tail headroom} 560 3560 0 0 0.15 0.15 {}
-C {lab_pin.sym} 520 3570 0 0 {name=l189 lab=pd}
-C {lab_pin.sym} 480 3600 0 0 {name=l190 lab=vctrl}
-C {lab_pin.sym} 520 3630 0 0 {name=l191 lab=tn}
-C {lab_pin.sym} 520 3600 0 0 {name=l192 lab=vss}
-C {nfet.sym} 900 3600 0 0 {name=N62 model=nmos_slvt nfin=64 l=60n}
-T {same as N61, feedback from C1} 960 3560 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 3570 0 0 {name=l193 lab=on}
-C {lab_pin.sym} 880 3600 0 0 {name=l194 lab=vz}
-C {lab_pin.sym} 920 3630 0 0 {name=l195 lab=tn}
+T {tap switches onto the buffer input} 0 2900 0 0 0.25 0.25 {}
+C {nfet.sym} 100 3000 0 0 {name=N80 model=nmos_rvt nfin=2 l=20n}
+T {drives only the buffer's input gates} 160 2960 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 2970 0 0 {name=l159 lab=vsel}
+C {lab_pin.sym} 80 3000 0 0 {name=l160 lab=en0}
+C {lab_pin.sym} 120 3030 0 0 {name=l161 lab=vpreset0}
+C {lab_pin.sym} 120 3000 0 0 {name=l162 lab=vss}
+C {pfet.sym} 500 3000 0 0 {name=N81 model=pmos_rvt nfin=2 l=20n}
+T {same as N80} 560 2960 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 2970 0 0 {name=l163 lab=vsel}
+C {lab_pin.sym} 480 3000 0 0 {name=l164 lab=en0b}
+C {lab_pin.sym} 520 3030 0 0 {name=l165 lab=vpreset0}
+C {lab_pin.sym} 520 3000 0 0 {name=l166 lab=vdd}
+C {nfet.sym} 900 3000 0 0 {name=N82 model=nmos_rvt nfin=2 l=20n}
+T {same as N80} 960 2960 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 2970 0 0 {name=l167 lab=vsel}
+C {lab_pin.sym} 880 3000 0 0 {name=l168 lab=en1}
+C {lab_pin.sym} 920 3030 0 0 {name=l169 lab=vpreset1}
+C {lab_pin.sym} 920 3000 0 0 {name=l170 lab=vss}
+C {pfet.sym} 1300 3000 0 0 {name=N83 model=pmos_rvt nfin=2 l=20n}
+T {same as N80} 1360 2960 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1320 2970 0 0 {name=l171 lab=vsel}
+C {lab_pin.sym} 1280 3000 0 0 {name=l172 lab=en1b}
+C {lab_pin.sym} 1320 3030 0 0 {name=l173 lab=vpreset1}
+C {lab_pin.sym} 1320 3000 0 0 {name=l174 lab=vdd}
+C {nfet.sym} 100 3200 0 0 {name=N84 model=nmos_rvt nfin=2 l=20n}
+T {same as N80} 160 3160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 3170 0 0 {name=l175 lab=vsel}
+C {lab_pin.sym} 80 3200 0 0 {name=l176 lab=en2}
+C {lab_pin.sym} 120 3230 0 0 {name=l177 lab=vpreset2}
+C {lab_pin.sym} 120 3200 0 0 {name=l178 lab=vss}
+C {pfet.sym} 500 3200 0 0 {name=N85 model=pmos_rvt nfin=2 l=20n}
+T {same as N80} 560 3160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 3170 0 0 {name=l179 lab=vsel}
+C {lab_pin.sym} 480 3200 0 0 {name=l180 lab=en2b}
+C {lab_pin.sym} 520 3230 0 0 {name=l181 lab=vpreset2}
+C {lab_pin.sym} 520 3200 0 0 {name=l182 lab=vdd}
+C {nfet.sym} 900 3200 0 0 {name=N86 model=nmos_lvt nfin=1 l=20n}
+T {holds the input low in lock} 960 3160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 3170 0 0 {name=l183 lab=vsel}
+C {lab_pin.sym} 880 3200 0 0 {name=l184 lab=presetb}
+C {lab_pin.sym} 920 3230 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 920 3200 0 0 {name=l186 lab=vss}
+T {C1 buffer bias, on only during preset} 0 3500 0 0 0.25 0.25 {}
+C {pfet.sym} 100 3600 0 0 {name=N50 model=pmos_lvt nfin=8 l=20n}
+T {enable; wide, so R3 sets the current} 160 3560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 3570 0 0 {name=l187 lab=ba}
+C {lab_pin.sym} 80 3600 0 0 {name=l188 lab=presetb}
+C {lab_pin.sym} 120 3630 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 120 3600 0 0 {name=l190 lab=vdd}
+C {res.sym} 500 3600 0 0 {name=R3 value="\{5k*rscale\}"}
+T {about 40 uA} 560 3560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 500 3570 0 0 {name=l191 lab=ba}
+C {lab_pin.sym} 500 3630 0 0 {name=l192 lab=nb}
+C {nfet.sym} 900 3600 0 0 {name=N51 model=nmos_lvt nfin=4 l=40n}
+T {tail reference} 960 3560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 3570 0 0 {name=l193 lab=nb}
+C {lab_pin.sym} 880 3600 0 0 {name=l194 lab=nb}
+C {lab_pin.sym} 920 3630 0 0 {name=l195 lab=vss}
 C {lab_pin.sym} 920 3600 0 0 {name=l196 lab=vss}
-C {pfet.sym} 1300 3600 0 0 {name=N63 model=pmos_slvt nfin=32 l=100n}
-T {mirror, long for gain} 1360 3560 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1320 3570 0 0 {name=l197 lab=pd}
-C {lab_pin.sym} 1280 3600 0 0 {name=l198 lab=pd}
-C {lab_pin.sym} 1320 3630 0 0 {name=l199 lab=vdd}
-C {lab_pin.sym} 1320 3600 0 0 {name=l200 lab=vdd}
-C {pfet.sym} 100 3800 0 0 {name=N64 model=pmos_slvt nfin=32 l=100n}
-T {same as N63} 160 3760 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 3770 0 0 {name=l201 lab=on}
-C {lab_pin.sym} 80 3800 0 0 {name=l202 lab=pd}
-C {lab_pin.sym} 120 3830 0 0 {name=l203 lab=vdd}
-C {lab_pin.sym} 120 3800 0 0 {name=l204 lab=vdd}
-C {pfet.sym} 500 3800 0 0 {name=N65 model=pmos_lvt nfin=1 l=20n}
-T {off state: every node held at a rail} 560 3760 0 0 0.15 0.15 {}
-C {lab_pin.sym} 520 3770 0 0 {name=l205 lab=pd}
-C {lab_pin.sym} 480 3800 0 0 {name=l206 lab=preset}
+C {nfet.sym} 1300 3600 0 0 {name=N52 model=nmos_lvt nfin=1 l=20n}
+T {holds the tails off in lock} 1360 3560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1320 3570 0 0 {name=l197 lab=nb}
+C {lab_pin.sym} 1280 3600 0 0 {name=l198 lab=presetb}
+C {lab_pin.sym} 1320 3630 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 1320 3600 0 0 {name=l200 lab=vss}
+C {nfet.sym} 100 3800 0 0 {name=N53 model=nmos_lvt nfin=4 l=40n}
+T {copy for the PMOS tail} 160 3760 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 3770 0 0 {name=l201 lab=pb}
+C {lab_pin.sym} 80 3800 0 0 {name=l202 lab=nb}
+C {lab_pin.sym} 120 3830 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} 120 3800 0 0 {name=l204 lab=vss}
+C {pfet.sym} 500 3800 0 0 {name=N54 model=pmos_lvt nfin=4 l=40n}
+T {PMOS tail reference} 560 3760 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 3770 0 0 {name=l205 lab=pb}
+C {lab_pin.sym} 480 3800 0 0 {name=l206 lab=pb}
 C {lab_pin.sym} 520 3830 0 0 {name=l207 lab=vdd}
 C {lab_pin.sym} 520 3800 0 0 {name=l208 lab=vdd}
-C {pfet.sym} 900 3800 0 0 {name=N66 model=pmos_lvt nfin=1 l=20n}
-T {off state} 960 3760 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 3770 0 0 {name=l209 lab=on}
+C {pfet.sym} 900 3800 0 0 {name=N55 model=pmos_lvt nfin=1 l=20n}
+T {holds the PMOS tail off in lock} 960 3760 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 3770 0 0 {name=l209 lab=pb}
 C {lab_pin.sym} 880 3800 0 0 {name=l210 lab=preset}
 C {lab_pin.sym} 920 3830 0 0 {name=l211 lab=vdd}
 C {lab_pin.sym} 920 3800 0 0 {name=l212 lab=vdd}
-C {pfet.sym} 1300 3800 0 0 {name=N67 model=pmos_lvt nfin=1 l=20n}
-T {off state: pair cut off from both sides} 1360 3760 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1320 3770 0 0 {name=l213 lab=tn}
-C {lab_pin.sym} 1280 3800 0 0 {name=l214 lab=preset}
-C {lab_pin.sym} 1320 3830 0 0 {name=l215 lab=vdd}
-C {lab_pin.sym} 1320 3800 0 0 {name=l216 lab=vdd}
-C {nfet.sym} 100 4000 0 0 {name=N68 model=nmos_rvt nfin=8 l=20n}
-T {output switch inside the feedback; rvt: low leakage in lock} 160 3960 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 3970 0 0 {name=l217 lab=on}
-C {lab_pin.sym} 80 4000 0 0 {name=l218 lab=preset}
-C {lab_pin.sym} 120 4030 0 0 {name=l219 lab=vz}
-C {lab_pin.sym} 120 4000 0 0 {name=l220 lab=vss}
-C {pfet.sym} 500 4000 0 0 {name=N69 model=pmos_rvt nfin=8 l=20n}
-T {same as N68} 560 3960 0 0 0.15 0.15 {}
-C {lab_pin.sym} 520 3970 0 0 {name=l221 lab=on}
-C {lab_pin.sym} 480 4000 0 0 {name=l222 lab=presetb}
-C {lab_pin.sym} 520 4030 0 0 {name=l223 lab=vz}
-C {lab_pin.sym} 520 4000 0 0 {name=l224 lab=vdd}
-T {C1 buffer, PMOS-input half for the lower presets} 0 4300 0 0 0.25 0.25 {}
-C {pfet.sym} 100 4400 0 0 {name=N70 model=pmos_lvt nfin=32 l=40n}
-T {tail, 8 times N54} 160 4360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 4370 0 0 {name=l225 lab=tp}
-C {lab_pin.sym} 80 4400 0 0 {name=l226 lab=pb}
-C {lab_pin.sym} 120 4430 0 0 {name=l227 lab=vdd}
-C {lab_pin.sym} 120 4400 0 0 {name=l228 lab=vdd}
-C {pfet.sym} 500 4400 0 0 {name=N71 model=pmos_slvt nfin=64 l=60n}
-T {same as N61} 560 4360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 520 4370 0 0 {name=l229 lab=nd}
-C {lab_pin.sym} 480 4400 0 0 {name=l230 lab=vctrl}
-C {lab_pin.sym} 520 4430 0 0 {name=l231 lab=tp}
-C {lab_pin.sym} 520 4400 0 0 {name=l232 lab=vdd}
-C {pfet.sym} 900 4400 0 0 {name=N72 model=pmos_slvt nfin=64 l=60n}
-T {same as N71, feedback from C1} 960 4360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 4370 0 0 {name=l233 lab=op}
-C {lab_pin.sym} 880 4400 0 0 {name=l234 lab=vz}
-C {lab_pin.sym} 920 4430 0 0 {name=l235 lab=tp}
-C {lab_pin.sym} 920 4400 0 0 {name=l236 lab=vdd}
-C {nfet.sym} 1300 4400 0 0 {name=N73 model=nmos_slvt nfin=32 l=100n}
-T {mirror, long for gain} 1360 4360 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1320 4370 0 0 {name=l237 lab=nd}
-C {lab_pin.sym} 1280 4400 0 0 {name=l238 lab=nd}
-C {lab_pin.sym} 1320 4430 0 0 {name=l239 lab=vss}
-C {lab_pin.sym} 1320 4400 0 0 {name=l240 lab=vss}
-C {nfet.sym} 100 4600 0 0 {name=N74 model=nmos_slvt nfin=32 l=100n}
-T {same as N73} 160 4560 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 4570 0 0 {name=l241 lab=op}
-C {lab_pin.sym} 80 4600 0 0 {name=l242 lab=nd}
-C {lab_pin.sym} 120 4630 0 0 {name=l243 lab=vss}
-C {lab_pin.sym} 120 4600 0 0 {name=l244 lab=vss}
-C {nfet.sym} 500 4600 0 0 {name=N75 model=nmos_lvt nfin=1 l=20n}
-T {off state} 560 4560 0 0 0.15 0.15 {}
-C {lab_pin.sym} 520 4570 0 0 {name=l245 lab=nd}
-C {lab_pin.sym} 480 4600 0 0 {name=l246 lab=presetb}
-C {lab_pin.sym} 520 4630 0 0 {name=l247 lab=vss}
-C {lab_pin.sym} 520 4600 0 0 {name=l248 lab=vss}
-C {nfet.sym} 900 4600 0 0 {name=N76 model=nmos_lvt nfin=1 l=20n}
-T {off state} 960 4560 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 4570 0 0 {name=l249 lab=op}
-C {lab_pin.sym} 880 4600 0 0 {name=l250 lab=presetb}
-C {lab_pin.sym} 920 4630 0 0 {name=l251 lab=vss}
-C {lab_pin.sym} 920 4600 0 0 {name=l252 lab=vss}
-C {nfet.sym} 1300 4600 0 0 {name=N77 model=nmos_lvt nfin=1 l=20n}
-T {off state} 1360 4560 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1320 4570 0 0 {name=l253 lab=tp}
-C {lab_pin.sym} 1280 4600 0 0 {name=l254 lab=presetb}
-C {lab_pin.sym} 1320 4630 0 0 {name=l255 lab=vss}
-C {lab_pin.sym} 1320 4600 0 0 {name=l256 lab=vss}
-C {nfet.sym} 100 4800 0 0 {name=N78 model=nmos_rvt nfin=8 l=20n}
-T {same as N68} 160 4760 0 0 0.15 0.15 {}
-C {lab_pin.sym} 120 4770 0 0 {name=l257 lab=op}
-C {lab_pin.sym} 80 4800 0 0 {name=l258 lab=preset}
-C {lab_pin.sym} 120 4830 0 0 {name=l259 lab=vz}
-C {lab_pin.sym} 120 4800 0 0 {name=l260 lab=vss}
-C {pfet.sym} 500 4800 0 0 {name=N79 model=pmos_rvt nfin=8 l=20n}
-T {same as N68} 560 4760 0 0 0.15 0.15 {}
-C {lab_pin.sym} 520 4770 0 0 {name=l261 lab=op}
-C {lab_pin.sym} 480 4800 0 0 {name=l262 lab=presetb}
-C {lab_pin.sym} 520 4830 0 0 {name=l263 lab=vz}
-C {lab_pin.sym} 520 4800 0 0 {name=l264 lab=vdd}
+T {C1 buffer, NMOS-input half for the upper presets} 0 4100 0 0 0.25 0.25 {}
+C {nfet.sym} 100 4200 0 0 {name=N60 model=nmos_lvt nfin=32 l=40n}
+T {tail, 8 times N51; runs near triode at the low preset} 160 4160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 4170 0 0 {name=l213 lab=tn}
+C {lab_pin.sym} 80 4200 0 0 {name=l214 lab=nb}
+C {lab_pin.sym} 120 4230 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 120 4200 0 0 {name=l216 lab=vss}
+C {nfet.sym} 500 4200 0 0 {name=N61 model=nmos_slvt nfin=64 l=60n}
+T {slvt, 64 fins: low Vgs leaves the tail headroom} 560 4160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 4170 0 0 {name=l217 lab=pd}
+C {lab_pin.sym} 480 4200 0 0 {name=l218 lab=vsel}
+C {lab_pin.sym} 520 4230 0 0 {name=l219 lab=tn}
+C {lab_pin.sym} 520 4200 0 0 {name=l220 lab=vss}
+C {nfet.sym} 900 4200 0 0 {name=N62 model=nmos_slvt nfin=64 l=60n}
+T {same as N61, feedback from C1} 960 4160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 4170 0 0 {name=l221 lab=on}
+C {lab_pin.sym} 880 4200 0 0 {name=l222 lab=vz}
+C {lab_pin.sym} 920 4230 0 0 {name=l223 lab=tn}
+C {lab_pin.sym} 920 4200 0 0 {name=l224 lab=vss}
+C {pfet.sym} 1300 4200 0 0 {name=N63 model=pmos_slvt nfin=32 l=100n}
+T {mirror, long for gain} 1360 4160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1320 4170 0 0 {name=l225 lab=pd}
+C {lab_pin.sym} 1280 4200 0 0 {name=l226 lab=pd}
+C {lab_pin.sym} 1320 4230 0 0 {name=l227 lab=vdd}
+C {lab_pin.sym} 1320 4200 0 0 {name=l228 lab=vdd}
+C {pfet.sym} 100 4400 0 0 {name=N64 model=pmos_slvt nfin=32 l=100n}
+T {same as N63} 160 4360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 4370 0 0 {name=l229 lab=on}
+C {lab_pin.sym} 80 4400 0 0 {name=l230 lab=pd}
+C {lab_pin.sym} 120 4430 0 0 {name=l231 lab=vdd}
+C {lab_pin.sym} 120 4400 0 0 {name=l232 lab=vdd}
+C {pfet.sym} 500 4400 0 0 {name=N65 model=pmos_lvt nfin=1 l=20n}
+T {off state: every node held at a rail} 560 4360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 4370 0 0 {name=l233 lab=pd}
+C {lab_pin.sym} 480 4400 0 0 {name=l234 lab=preset}
+C {lab_pin.sym} 520 4430 0 0 {name=l235 lab=vdd}
+C {lab_pin.sym} 520 4400 0 0 {name=l236 lab=vdd}
+C {pfet.sym} 900 4400 0 0 {name=N66 model=pmos_lvt nfin=1 l=20n}
+T {off state} 960 4360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 4370 0 0 {name=l237 lab=on}
+C {lab_pin.sym} 880 4400 0 0 {name=l238 lab=preset}
+C {lab_pin.sym} 920 4430 0 0 {name=l239 lab=vdd}
+C {lab_pin.sym} 920 4400 0 0 {name=l240 lab=vdd}
+C {pfet.sym} 1300 4400 0 0 {name=N67 model=pmos_lvt nfin=1 l=20n}
+T {off state: pair cut off from both sides} 1360 4360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1320 4370 0 0 {name=l241 lab=tn}
+C {lab_pin.sym} 1280 4400 0 0 {name=l242 lab=preset}
+C {lab_pin.sym} 1320 4430 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 1320 4400 0 0 {name=l244 lab=vdd}
+C {nfet.sym} 100 4600 0 0 {name=N68 model=nmos_rvt nfin=8 l=20n}
+T {output switch inside the feedback; rvt: low leakage in lock} 160 4560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 4570 0 0 {name=l245 lab=on}
+C {lab_pin.sym} 80 4600 0 0 {name=l246 lab=preset}
+C {lab_pin.sym} 120 4630 0 0 {name=l247 lab=vz}
+C {lab_pin.sym} 120 4600 0 0 {name=l248 lab=vss}
+C {pfet.sym} 500 4600 0 0 {name=N69 model=pmos_rvt nfin=8 l=20n}
+T {same as N68} 560 4560 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 4570 0 0 {name=l249 lab=on}
+C {lab_pin.sym} 480 4600 0 0 {name=l250 lab=presetb}
+C {lab_pin.sym} 520 4630 0 0 {name=l251 lab=vz}
+C {lab_pin.sym} 520 4600 0 0 {name=l252 lab=vdd}
+T {C1 buffer, PMOS-input half for the lower presets} 0 4900 0 0 0.25 0.25 {}
+C {pfet.sym} 100 5000 0 0 {name=N70 model=pmos_lvt nfin=32 l=40n}
+T {tail, 8 times N54} 160 4960 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 4970 0 0 {name=l253 lab=tp}
+C {lab_pin.sym} 80 5000 0 0 {name=l254 lab=pb}
+C {lab_pin.sym} 120 5030 0 0 {name=l255 lab=vdd}
+C {lab_pin.sym} 120 5000 0 0 {name=l256 lab=vdd}
+C {pfet.sym} 500 5000 0 0 {name=N71 model=pmos_slvt nfin=64 l=60n}
+T {same as N61} 560 4960 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 4970 0 0 {name=l257 lab=nd}
+C {lab_pin.sym} 480 5000 0 0 {name=l258 lab=vsel}
+C {lab_pin.sym} 520 5030 0 0 {name=l259 lab=tp}
+C {lab_pin.sym} 520 5000 0 0 {name=l260 lab=vdd}
+C {pfet.sym} 900 5000 0 0 {name=N72 model=pmos_slvt nfin=64 l=60n}
+T {same as N71, feedback from C1} 960 4960 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 4970 0 0 {name=l261 lab=op}
+C {lab_pin.sym} 880 5000 0 0 {name=l262 lab=vz}
+C {lab_pin.sym} 920 5030 0 0 {name=l263 lab=tp}
+C {lab_pin.sym} 920 5000 0 0 {name=l264 lab=vdd}
+C {nfet.sym} 1300 5000 0 0 {name=N73 model=nmos_slvt nfin=32 l=100n}
+T {mirror, long for gain} 1360 4960 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1320 4970 0 0 {name=l265 lab=nd}
+C {lab_pin.sym} 1280 5000 0 0 {name=l266 lab=nd}
+C {lab_pin.sym} 1320 5030 0 0 {name=l267 lab=vss}
+C {lab_pin.sym} 1320 5000 0 0 {name=l268 lab=vss}
+C {nfet.sym} 100 5200 0 0 {name=N74 model=nmos_slvt nfin=32 l=100n}
+T {same as N73} 160 5160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 5170 0 0 {name=l269 lab=op}
+C {lab_pin.sym} 80 5200 0 0 {name=l270 lab=nd}
+C {lab_pin.sym} 120 5230 0 0 {name=l271 lab=vss}
+C {lab_pin.sym} 120 5200 0 0 {name=l272 lab=vss}
+C {nfet.sym} 500 5200 0 0 {name=N75 model=nmos_lvt nfin=1 l=20n}
+T {off state} 560 5160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 5170 0 0 {name=l273 lab=nd}
+C {lab_pin.sym} 480 5200 0 0 {name=l274 lab=presetb}
+C {lab_pin.sym} 520 5230 0 0 {name=l275 lab=vss}
+C {lab_pin.sym} 520 5200 0 0 {name=l276 lab=vss}
+C {nfet.sym} 900 5200 0 0 {name=N76 model=nmos_lvt nfin=1 l=20n}
+T {off state} 960 5160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 5170 0 0 {name=l277 lab=op}
+C {lab_pin.sym} 880 5200 0 0 {name=l278 lab=presetb}
+C {lab_pin.sym} 920 5230 0 0 {name=l279 lab=vss}
+C {lab_pin.sym} 920 5200 0 0 {name=l280 lab=vss}
+C {nfet.sym} 1300 5200 0 0 {name=N77 model=nmos_lvt nfin=1 l=20n}
+T {off state} 1360 5160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1320 5170 0 0 {name=l281 lab=tp}
+C {lab_pin.sym} 1280 5200 0 0 {name=l282 lab=presetb}
+C {lab_pin.sym} 1320 5230 0 0 {name=l283 lab=vss}
+C {lab_pin.sym} 1320 5200 0 0 {name=l284 lab=vss}
+C {nfet.sym} 100 5400 0 0 {name=N78 model=nmos_rvt nfin=8 l=20n}
+T {same as N68} 160 5360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 120 5370 0 0 {name=l285 lab=op}
+C {lab_pin.sym} 80 5400 0 0 {name=l286 lab=preset}
+C {lab_pin.sym} 120 5430 0 0 {name=l287 lab=vz}
+C {lab_pin.sym} 120 5400 0 0 {name=l288 lab=vss}
+C {pfet.sym} 500 5400 0 0 {name=N79 model=pmos_rvt nfin=8 l=20n}
+T {same as N68} 560 5360 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 5370 0 0 {name=l289 lab=op}
+C {lab_pin.sym} 480 5400 0 0 {name=l290 lab=presetb}
+C {lab_pin.sym} 520 5430 0 0 {name=l291 lab=vz}
+C {lab_pin.sym} 520 5400 0 0 {name=l292 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -200 -60 0 0 {name=p2 lab=preset}
 C {ipin.sym} -200 -20 0 0 {name=p3 lab=psel1}

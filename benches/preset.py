@@ -31,9 +31,9 @@ PUMP_CODE_CYCLES = 15
 
 # Simulated part of each step.  The rest of a window holds the end value,
 # which preset.window_count accepts only when vctrl has stopped moving.
-COLD = 100e-9
-SEEN = 60e-9
-AFTER = 40e-9
+COLD = 60e-9
+SEEN = 40e-9
+AFTER = 20e-9
 SAMPLE = 10e-9
 EDGE = 30e-12
 

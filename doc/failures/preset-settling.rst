@@ -29,13 +29,18 @@ about 65 ns, so a larger switch does not mend it either.
 
 C1 is taken out of the loop while preset is high. A 64-fin transmission gate
 in series with R opens, so the tap switches (now 4-fin) drive only C2 and
-the rest of the vctrl node, and vctrl settles in about 2 ns. C1 is driven
-to the same level by its own buffer, two complementary single-stage
-amplifiers with vctrl as input and C1 as feedback, so that C1 sits at the
-middle preset when the loop is released. The buffer and its bias run only
-while preset is high and hold every node at a rail in lock. In a first run of
-the cell with the bias cell and 60 fF on vctrl (ss, doubled wires,
-schematic), vctrl settled with an area time constant
-of 1.3 to 2.2 ns and C1 with 4.5 to 5.6 ns, and C1 was 2.4 mV from the
-middle preset at the release. The preset bench now counts the gain windows
-through the sequence on transistors.
+the rest of the vctrl node. C1 is driven to the same level by its own
+buffer, two complementary single-stage amplifiers fed from the selected tap
+through a second set of tap switches, with C1 as feedback, so that C1 sits
+at the middle preset when the loop is released. The buffer and its bias run
+only while preset is high and hold every node at a rail in lock. In lock the
+series gate adds 0.7 to 1.0% to R, and the off buffer and switches add about
+1% to C2, as the model bench's admittance fit shows at tt, ss and ff.
+
+The preset bench (benches/preset.py, schematic) runs the bias, loop_filter,
+pump, follower and four static ring cells through the sequence as the logic
+steps it. With the buffer fed from vctrl, C1 followed vctrl in cascade and
+its time constant reached 10.5 ns at ss. With the buffer on its own tap
+switches the worst time constant over vctrl and C1 is the figure
+preset_tau_ns of that bench, and the gain counts read within 0.001 count of
+the ideal preset at tt, ss, ff and ss with doubled wires.

@@ -41,6 +41,7 @@ The preset bench (benches/preset.py, schematic) runs the bias, loop_filter,
 pump, follower and four static ring cells through the sequence as the logic
 steps it. With the buffer fed from vctrl, C1 followed vctrl in cascade and
 its time constant reached 10.5 ns at ss. With the buffer on its own tap
-switches the worst time constant over vctrl and C1 is the figure
-preset_tau_ns of that bench, and the gain counts read within 0.001 count of
-the ideal preset at tt, ss, ff and ss with doubled wires.
+switches the worst time constant over vctrl and C1 (preset_tau_ns) is
+5.7 ns at tt, 8.6 ns at ss, 3.7 ns at ff and 8.6 ns at ss with doubled
+wires, and every gain count reads within 0.0002 count of the ideal preset.
+C1 sits 1.6 mV (tt) to 2.4 mV (ss) below the middle preset at the release.

@@ -86,7 +86,7 @@ def window_count(curve, time, vctrl, start, length, divide, held=10e-9):
         last = float(frequency(curve, vctrl[-1])) / divide
         moved = abs(float(frequency(curve, vctrl[-1] + slope * remaining)) / divide - last) * remaining / 2
         if moved > HELD_DRIFT_COUNTS:
-            raise MeasureError(f"vctrl still moves {slope * 1e-6:.3g} mV/us at the end of the run, "
+            raise MeasureError(f"vctrl still moves {slope * 1e-3:.3g} mV/us at the end of the run, "
                                f"{moved:.3f} counts over the held part of the window")
         count += last * remaining
     return count

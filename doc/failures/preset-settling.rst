@@ -45,3 +45,6 @@ switches the worst time constant over vctrl and C1 (preset_tau_ns) is
 5.7 ns at tt, 8.6 ns at ss, 3.7 ns at ff and 8.6 ns at ss with doubled
 wires, and every gain count reads within 0.0002 count of the ideal preset.
 C1 sits 1.6 mV (tt) to 2.4 mV (ss) below the middle preset at the release.
+The same bench on the first loop_filter stops at tt with vctrl still moving
+191 mV/us at the end of the simulated part of the low window, about 70
+counts over the rest of it, so a preset this slow fails the row.

@@ -83,7 +83,7 @@ def stepped(name, node, start, changes, vdd):
 
 def preset_deck(corner, folder, name, times, step):
     vdd = corner.vdd
-    wire = f"{{1f*wire_scale}}"
+    wire = "{1f*wire_scale}"
     codes = "\n".join(f"Vicp{bit} icp{bit} 0 {vdd if (ICP_CODE >> bit) & 1 else 0:g}" for bit in range(6))
     bands = ringsim.band_sources(corner, LOAD_BAND)
     # psel: low 00, middle 01, high 10
@@ -191,7 +191,7 @@ def settled_value(data, node, end):
 
 def figures(data, times, curve):
     time_points = data["time"]
-    vctrl, c1 = data["v(vctrl)"], data["v(xfilter.vz)"]
+    vctrl = data["v(vctrl)"]
     before = 3 * EDGE
     steps = [("middle_cold", 0.0, times["low"], "v(vpreset1)"),
              ("low", times["low"], times["high"], "v(vpreset0)"),
@@ -202,11 +202,10 @@ def figures(data, times, curve):
     taus, offsets, taps = {}, {}, {}
     for name, start, end, tap in steps:
         taps[name] = settled_value(data, tap, end - before)
-        for node, values in (("vctrl", vctrl), ("c1", c1)):
-            taus[(name, node)] = preset.area_time_constant(time_points, values, max(start, time_points[0]),
+        for node, vector in (("vctrl", "v(vctrl)"), ("c1", "v(xfilter.vz)")):
+            taus[(name, node)] = preset.area_time_constant(time_points, data[vector], max(start, time_points[0]),
                                                            end - before)
-            offsets[(name, node)] = settled_value(data, f"v({'vctrl' if node == 'vctrl' else 'xfilter.vz'})",
-                                                  end - before) - taps[name]
+            offsets[(name, node)] = settled_value(data, vector, end - before) - taps[name]
 
     # Counts of the two gain windows, each on the trajectory up to the next change
     counts, ideals = [], []

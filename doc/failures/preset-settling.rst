@@ -34,8 +34,8 @@ buffer, two complementary single-stage amplifiers fed from the selected tap
 through a second set of tap switches, with C1 as feedback, so that C1 sits
 at the middle preset when the loop is released. The buffer and its bias run
 only while preset is high and hold every node at a rail in lock. In lock the
-series gate adds 0.7 to 1.0% to R, and the off buffer and switches add about
-1% to C2, as the model bench's admittance fit shows at tt, ss and ff.
+series gate adds about 0.8% to R (the model bench's admittance fit at tt
+gave 15.33 kohm against 15.21 kohm, and C2 within 0.1% of its value).
 
 The preset bench (benches/preset.py, schematic) runs the bias, loop_filter,
 pump, follower and four static ring cells through the sequence as the logic

@@ -779,11 +779,20 @@ def model_parameters(corner, folder, band, vctrl):
     step = model_bench.SLOPE_STEP
     settings = [vctrl - step, vctrl + step, vctrl]
     guess = 0.9 * min(TARGET, float(np.interp(vctrl + step, levels, curve)))
-    freqs, _ = model_bench.stepped_run(corner, folder, f"lock_b{band:02d}", band, settings, guess)
+    freqs, lock = model_bench.stepped_run(corner, folder, f"lock_b{band:02d}", band, settings, guess,
+                                          sense=True)
     print(f"* band {band} around lock: {', '.join(f'{f / 1e9:.5f}' for f in freqs)} GHz at "
           f"{', '.join(f'{v:.4f}' for v in settings)} V, local gain "
           f"{(freqs[1] - freqs[0]) / (2 * step) / 1e6:.0f} MHz/V", flush=True)
-    return model_bench.parameter_file(corner, folder, blocks, {band: [dict(zip(settings, freqs))]})
+
+    # Filter fitted to the whole vctrl node at lock, as the model bench fits it
+    name = "vctrl_lock"
+    spice.run(vload.admittance_deck(corner, folder, vctrl, blocks["codes"][mode], name), folder, name)
+    whole, ring = model_bench.whole_load({**lock, "vctrl": vctrl}, folder / f"{name}.dat", f"band {band}")
+    print(f"* ring on vctrl {ring * 1e15:.2f} fF, whole C2 {whole[2] * 1e15:.2f} fF against "
+          f"{blocks['filter'][2] * 1e15:.2f} fF of the filter cell", flush=True)
+    return model_bench.parameter_file(corner, folder, {**blocks, "filter": whole},
+                                      {band: [dict(zip(settings, freqs))]})
 
 
 def compared_edges(edges, stop):

@@ -212,6 +212,19 @@ fit_filter = vload.fit_filter
 # Whole vctrl load and feedback delay at each mode's lock point
 # ------------------------------------------------------------------------------
 
+def whole_load(lock, admittance_file, label):
+    """Filter fitted to the AC admittance in ADMITTANCE_FILE with the ring's
+    dQ/dV from the sensed stepped run LOCK across it, and the ring's part."""
+    data = lock["data"]
+    if vload.SENSED not in data:
+        raise measure.MeasureError(f"{label}: the lock run wrote no vctrl source current")
+    edges = measure.crossings(data["time"], ring_difference(data), 0.0, "rise")
+    ring = vload.ring_capacitance(data["time"], data[vload.SENSED], lock["levels"], lock["windows"], edges,
+                                  CHARGE_GUARD)
+    freq, admittance = vload.read_admittance(admittance_file)
+    return vload.whole_filter(freq, admittance, ring), ring
+
+
 def vctrl_loads(corner, folder, filter_values, locks, codes, kept):
     """Filter fitted to the whole vctrl admittance, and the feedback delay, in each mode.
 
@@ -226,14 +239,7 @@ def vctrl_loads(corner, folder, filter_values, locks, codes, kept):
     places = budget.run_all(folder, decks)
     loads = {}
     for mode, lock in locks.items():
-        data = lock["data"]
-        edges = measure.crossings(data["time"], ring_difference(data), 0.0, "rise")
-        if vload.SENSED not in data:
-            raise measure.MeasureError(f"mode {mode}: the lock run wrote no vctrl source current")
-        ring = vload.ring_capacitance(data["time"], data[vload.SENSED], lock["levels"], lock["windows"], edges,
-                                      CHARGE_GUARD)
-        freq, admittance = vload.read_admittance(places[f"vctrl_m{mode}"] / f"vctrl_m{mode}.dat")
-        whole = vload.whole_filter(freq, admittance, ring)
+        whole, ring = whole_load(lock, places[f"vctrl_m{mode}"] / f"vctrl_m{mode}.dat", f"mode {mode}")
         delay, to_tap = vload.read_feedback_delay(places[f"feedback_m{mode}"] / f"feedback_m{mode}.dat", corner.vdd)
         loads[mode] = {"filter": whole, "ring": ring, "extra": whole[2] - filter_values[2],
                        "delay": delay, "to_tap": to_tap}

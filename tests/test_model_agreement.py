@@ -340,12 +340,18 @@ def test_model_runs_from_the_transistor_start(linear, tmp_path, monkeypatch):
 
 def test_loop_parameter_file_holds_the_band_around_lock(tmp_path, monkeypatch):
     presets = (0.224, 0.35, 0.476)
-    blocks = {"presets": presets, "curves": {BAND: {0.224: 4.3e9, 0.35: 4.0e9, 0.476: 3.8e9}}}
-    runs, files = [], []
+    blocks = {"presets": presets, "curves": {BAND: {0.224: 4.3e9, 0.35: 4.0e9, 0.476: 3.8e9}},
+              "codes": {0: 32}, "filter": (15e3, 6e-12, 300e-15)}
+    whole = (15e3, 6e-12, 313e-15)
+    runs, files, loads = [], [], []
 
-    def stepped_run(corner, folder, name, band, levels, guess, *rest):
-        runs.append((name, band, levels, guess))
-        return [4.0e9 - 2.5e9 * (v - 0.37) for v in levels], {}
+    def stepped_run(corner, folder, name, band, levels, guess, *rest, sense=False):
+        runs.append((name, band, levels, guess, sense))
+        return [4.0e9 - 2.5e9 * (v - 0.37) for v in levels], {"levels": levels}
+
+    def whole_load(lock, path, label):
+        loads.append((lock["vctrl"], path.name))
+        return whole, 12e-15
 
     def parameter_file(corner, folder, measured, lock_runs=None):
         files.append((measured, lock_runs))
@@ -353,12 +359,16 @@ def test_loop_parameter_file_holds_the_band_around_lock(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.model_bench, "measured_blocks", lambda *args, **kwargs: blocks)
     monkeypatch.setattr(loop.model_bench, "stepped_run", stepped_run)
     monkeypatch.setattr(loop.model_bench, "parameter_file", parameter_file)
+    monkeypatch.setattr(loop.model_bench, "whole_load", whole_load)
+    monkeypatch.setattr(loop.spice, "run", lambda deck, folder, name, *rest, **options: None)
+    monkeypatch.setattr(loop.vload, "admittance_deck", lambda corner, folder, vctrl, code, name: name)
     assert loop.model_parameters(None, tmp_path / "model", BAND, 0.37) == tmp_path / "model" / "model_tt.params"
-    (name, band, levels, guess), = runs
-    assert band == BAND and levels == pytest.approx([0.35, 0.39, 0.37])
+    (name, band, levels, guess, sense), = runs
+    assert band == BAND and levels == pytest.approx([0.35, 0.39, 0.37]) and sense
     # below the slowest level, 3.9 GHz at 0.39 V on the preset chord
     assert guess == pytest.approx(0.9 * (4.0e9 - 0.04 / 0.126 * 0.2e9))
-    assert files == [(blocks, {BAND: [pytest.approx({0.35: 4.05e9, 0.39: 3.95e9, 0.37: 4.0e9})]})]
+    assert loads == [(0.37, "vctrl_lock.dat")]
+    assert files == [({**blocks, "filter": whole}, {BAND: [pytest.approx({0.35: 4.05e9, 0.39: 3.95e9, 0.37: 4.0e9})]})]
 
 
 def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, monkeypatch, capsys):

@@ -271,23 +271,43 @@ following table.
        feedback path's delay. With 15 fF more on vctrl the margin is about
        54.8 degrees.
      - critical
-     - C2 sized against the whole vctrl admittance, the model's filter fitted
-       to it and the feedback delay added to the loop delay.
-     - Not yet covered. Listed in signoff/pending.
+     - C2 is the sized value less the rest of the vctrl node measured at the
+       lock point (13.95 fF at tt). The model's filter is fitted to the whole
+       admittance at each mode's lock point, and the measured ring-to-fb delay
+       is added to the loop delay. The filter is centred 1.07 times above the
+       7.7 MHz crossover, so the worst trim case keeps 1 degree over the
+       limit.
+     - The model bench's phase_margin and loop_bandwidth rows at every
+       corner, mode and trim case, with vctrl_capacitance_ff,
+       ring_vctrl_capacitance_ff and feedback_delay_ps printed beside them;
+       tests/test_vload.py (a known extra capacitance recovered within
+       2%). The loop bench's model and settling deck take the same
+       measurement.
    * - 18
      - Calibration counts while C1 still follows the preset (time constant
        180 to 270 ns), so the count difference reads 3 to 8% short and the
        pump code comes out high.
      - critical
-     - A preset that reaches vctrl and C1 with a time constant under 10 ns.
-     - Not yet covered. Listed in signoff/pending.
+     - While preset is high a series gate takes C1 apart from R, the
+       selected tap drives vctrl alone, and a buffer on only during preset
+       drives C1 to the same level. The model settles vctrl and C1 through
+       the measured source resistances and starts from 0 V.
+     - The preset bench (rows preset_count and preset_count_wires2): the
+       gain-window counts through the preset sequence on transistors against
+       an ideal preset, and preset_tau_ns; the model's cold start from 0 V in
+       every mode.
    * - 19
      - The core gives the logic no feedback or reference clock, so the IP as
        assembled counts zero and sets cal_fail.
      - critical as built
-     - Ports fb_out and ref_out through buffers of their own that carry the
-       logic's clock load.
-     - Not yet covered. Listed in signoff/pending.
+     - Ports fb_out and ref_out through phase buffers of their own, loaded by
+       spice/logic_clock_load.sp (174 and 25 flip-flop clock pins from a
+       synthesis of the logic, and 1 fF times wire_scale).
+     - tests/test_logic_ports.py checks the IP top rtl/top/minocta.sv (every
+       input of minocta_ctrl driven by a core port or a top-level input) and
+       catches two planted clk_fb faults. The loop, divider and pfdcp benches
+       carry the clock load, and pfdcp takes fb from a tap buffer and the
+       retimer.
    * - 20
      - A whole sign-off run took 140.5 minutes and 875 CPU minutes on 8
        cores, against CI's hard limit of 120 minutes.
@@ -303,6 +323,10 @@ following table.
      - The model's ring table holds three points a band, so its gain at lock
        is a segment's chord, up to 36% above the transistors' slope (ff).
      - major
-     - A tuning law whose slope at the lock point is within 3% of the
-       transistors'.
-     - Not yet covered. Listed in signoff/pending.
+     - Each band has its own vctrl points, with the lock run's three among
+       them, and a monotone cubic through them, so the model's slope at lock
+       is the ring's local slope.
+     - Rows model_slope (model bench) and model_gain (loop bench, the model's
+       phase-error drop over the first four edges against the transistors');
+       tests/test_ring_law.py in Python and Icarus. model_gain is listed in
+       signoff/pending where it is not met.

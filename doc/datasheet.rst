@@ -90,7 +90,10 @@ pfd             62       Static flip-flops, reset through a NAND and three
                          inverters (about 40 ps)
 charge_pump     75       Binary lvt legs, slvt steering switches, dummies
 follower        23       Complementary input halves, class-A output stage
-loop_filter     34       R, C1, C2 and three transmission-gate preset switches
+loop_filter     81       R, C1, C2; a series gate that takes C1 apart from R
+                         during preset; tap switches onto vctrl; a C1 buffer
+                         of two complementary single-stage halves, on only
+                         during preset
 bias            7        Pump current across a replica of two filter
                          resistors, set at a fraction of vdd; preset ladder
 ==============  =======  =====================================================
@@ -109,8 +112,11 @@ source and no bias line, so no bias noise or settling reaches the frequency.
 ------------------
 
 The noise budget (doc/noise_budget.rst, ``make budget`` at tt, mode 0,
-schematic) sized the filter in the following table. The values are written
-to model/filter.spice, which the filter and the bias read.
+schematic, on commit 3f8ebd2) sized the filter in the following table. The
+values are written to model/filter.spice, which the filter and the bias read.
+C2 is the sized value less the rest of the vctrl node at the lock point
+(13.95 fF: 12.61 fF of the ring's tuning gates with the ring running, 1.33 fF
+of the pump's switches, the follower input and the filter's own switches).
 
 =====================  ==============  =======================================
 Parameter              Value           Source
@@ -118,26 +124,47 @@ Parameter              Value           Source
 Band at 4.0 GHz        41              tt, middle-preset search
 Kvco                   -2.88 GHz/V     tt, slope at the lock vctrl
 Icp                    20 uA           code 32
-R                      15.21 kohm      times rscale
-C1                     5.695 pF        times cscale
-C2                     293.6 fF        times cscale
-Crossover              8.3 MHz         nominal loop gain
-Phase margin           58.9 deg        with reference sampling and 40 ps delay
-Jitter estimate        2.70 ps rms     10 kHz to 100 MHz, model estimate
+R                      14.06 kohm      times rscale
+C1                     6.206 pF        times cscale
+C2                     306.0 fF        times cscale, 319.9 fF with the node
+Crossover              7.7 MHz         nominal loop gain
+Largest phase lead     8.24 MHz        1.07 times the crossover
+Phase margin           59.2 deg        with reference sampling and 90.5 ps
+                                       delay (40.5 front end, 50.0 feedback)
+Jitter estimate        2.77 ps rms     10 kHz to 100 MHz, model estimate
 =====================  ==============  =======================================
 
 The budget sweeps the nominal crossover over the ends of the trim budget
-(loop gain 0.79 to 1.24 of nominal) and the filter spreads of every corner.
-Crossovers from 7.7 to 8.9 MHz keep 6 to 20 MHz and 55 degrees in every case.
-The in-band noise meets the high-pass-shaped oscillator noise at 25 MHz,
-above that range for any pump current from 10 to 59 uA, so the budget takes
-the middle of the range, 8.3 MHz.
+(loop gain 0.79 to 1.24 of nominal) and the filter spreads of every corner,
+with the whole vctrl node and the feedback delay in the loop. It aims at
+56 degrees, 1 degree over the limit. With C1/C2 = 19.4 and the filter's
+largest phase lead at the crossover, no crossover keeps 56 degrees while the
+lowest case keeps 6 MHz (doc/failures/model-vctrl-load-margin.rst). The
+filter's largest lead is therefore placed 1.07 times above the crossover,
+where the high-gain case lies, and crossovers from 7.7 to 8.3 MHz then keep
+6 to 20 MHz and 56 degrees in every case (56.54 degrees at worst, 6.08 to
+9.67 MHz). The in-band noise meets the high-pass-shaped oscillator noise at
+25 MHz, above that range for any pump current, so the budget takes the
+crossover with the most margin, 7.7 MHz.
 
 The bias sets the pump current so that Icp times filter_r is a fixed
 fraction of vdd (0.30 V at 0.7 V), across a replica of two filter resistors.
 The gain trim then sets the pump code from the measured oscillator gain,
 so that Icp Kvco / N holds the value that TRIM gives (reset value 190, code
 32 at tt in mode 0).
+
+While preset is high, a 64-fin transmission gate in series with R opens.
+The ladder tap that psel selects drives vctrl through a 4-fin switch and,
+through a 2-fin switch, the input of a buffer whose two complementary
+single-stage halves drive C1, with C1 as their feedback. The gain windows
+open 62 ns after psel changes, and vctrl and C1 settle well before that
+(worst time constant 8.6 ns, C1 at ss), so the counts read the ring at the
+preset level. The buffer draws 443 uA at tt (323 at ss, 644 at ff) during
+calibration and nothing in lock, where its nodes sit at the rails and its
+switches are open. In lock the series gate adds about 0.8% to R. The
+preset bench runs the bias, filter, pump with cp_en low, follower and four
+static ring cells through the logic's preset sequence, and section 5.4
+gives its figures.
 
 5. Results
 ----------

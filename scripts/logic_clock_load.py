@@ -12,16 +12,16 @@ pin capacitance, plus 1 fF times wire_scale for the route.
 
 import argparse
 import collections
-import json
 import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from minocta import yosys  # noqa: E402
+
 TARGET = ROOT / "spice" / "logic_clock_load.sp"
 FLOW_HOME = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 LIBERTY_NAME = "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
@@ -85,28 +85,8 @@ def clock_pins(text):
 
 def synthesize(sources, liberty, top=TOP):
     """Flattened netlist of TOP with its flip-flops mapped to LIBERTY, as JSON."""
-    yosys = shutil.which("yosys")
-    if yosys is None:
-        raise LoadError("yosys is not on PATH")
-    sources = [pathlib.Path(source) for source in sources]
-    if not sources:
-        raise LoadError("no logic sources")
-    for path in [*sources, pathlib.Path(liberty)]:
-        if not path.is_file():
-            raise LoadError(f"no file {path}")
-
-    # abc hangs when TMPDIR is long
-    environment = dict(os.environ, TMPDIR="/tmp")
-    with tempfile.TemporaryDirectory(dir="/tmp") as folder:
-        netlist = pathlib.Path(folder) / "netlist.json"
-        script = (f"read_slang {' '.join(str(path) for path in sources)} --top {top}; "
-                  f"synth -top {top} -flatten; dfflibmap -liberty {liberty}; opt_clean; "
-                  f"write_json {netlist}")
-        result = subprocess.run([yosys, "-q", "-p", script], capture_output=True, text=True,
-                                timeout=300, env=environment)
-        if result.returncode != 0 or not netlist.exists():
-            raise LoadError(f"yosys failed:\n{result.stdout}{result.stderr}")
-        return json.loads(netlist.read_text())
+    passes = f"; synth -top {top} -flatten; dfflibmap -liberty {liberty}; opt_clean"
+    return yosys.netlist_json(sources, top, passes, LoadError, needed=[liberty])
 
 
 def count_clock_pins(netlist, pins, clocks, top=TOP):

@@ -11,15 +11,14 @@ of the top. The core's black box must have the ports of the SPICE subcircuit
 core, in the same order. Prints each problem and exits 1 if there is one.
 """
 
-import json
-import os
 import pathlib
-import shutil
-import subprocess
 import sys
-import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from minocta import yosys  # noqa: E402
+
 TOP_FILES = [ROOT / "rtl" / "top" / "minocta.sv", ROOT / "rtl" / "top" / "minocta_core.sv"]
 CORE_SPICE = ROOT / "spice" / "core.sp"
 TOP = "minocta"
@@ -57,23 +56,8 @@ def spice_ports(text, name="core"):
 
 def elaborate(sources, top=TOP):
     """yosys JSON netlist of TOP with its hierarchy kept."""
-    yosys = shutil.which("yosys")
-    if yosys is None:
-        raise PortError("yosys is not on PATH")
-    sources = [pathlib.Path(source) for source in sources]
-    for path in sources:
-        if not path.is_file():
-            raise PortError(f"no file {path}")
-    environment = dict(os.environ, TMPDIR="/tmp")
-    with tempfile.TemporaryDirectory(dir="/tmp") as folder:
-        netlist = pathlib.Path(folder) / "top.json"
-        script = (f"read_slang {' '.join(str(path) for path in sources)} --top {top} --keep-hierarchy; "
-                  f"hierarchy -top {top}; write_json {netlist}")
-        result = subprocess.run([yosys, "-q", "-p", script], capture_output=True, text=True,
-                                timeout=300, env=environment)
-        if result.returncode != 0 or not netlist.exists():
-            raise PortError(f"yosys failed:\n{result.stdout}{result.stderr}")
-        return json.loads(netlist.read_text())
+    passes = f" --keep-hierarchy; hierarchy -top {top}"
+    return yosys.netlist_json(sources, top, passes, PortError)
 
 
 # ------------------------------------------------------------------------------

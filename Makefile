@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases phases-sensitivity divider pfdcp loop loop-long loop-pullin model lint logic logic-clock-load budget plots test signoff check clean
+.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin model lint logic logic-clock-load budget plots test signoff check clean
 
 all: netlist test
 
@@ -36,7 +36,7 @@ $(SPICE)/.stamp: $(LEAVES) $(UPPERS) xschem/xschemrc $(wildcard xschem/symbols/*
 
 BENCH_ENV = MINOCTA_CORNER=$(CORNER) $(if $(WIRE_SCALE),MINOCTA_WIRE_SCALE=$(WIRE_SCALE))
 
-ring phases divider pfdcp loop model: netlist
+ring phases divider pfdcp preset loop model: netlist
 	$(BENCH_ENV) $(PYTHON) benches/$@.py | tee build/$@_$(CORNER).log
 
 # One-sigma shift of each device in turn, compared with BENCH_LOG when given

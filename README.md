@@ -60,17 +60,18 @@ The tests, then the whole sign-off:
 
     make setup check
 
-`.ci/run` installs what is missing and runs the second command. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make loop-pullin` (the whole loop on transistors at tt from the middle preset with the 250 ps step, 100 reference cycles), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/), `make logic` (the logic bench), `make model CORNER=ss` (the model bench) and `make plots` (the lock transient from the loop bench at tt, and the phase noise by source of the worst model-bench corner). `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
+`.ci/run` installs what is missing and runs the second command. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make loop-pullin` (the whole loop on transistors at tt from the middle preset with the 250 ps step, 100 reference cycles), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/, then the IP top rtl/top/minocta.sv and its connection check), `make logic-clock-load` (the logic's clock load on ref_out and fb_out, spice/logic_clock_load.sp, from a yosys synthesis), `make logic` (the logic bench), `make model CORNER=ss` (the model bench), `make preset CORNER=ss` (the preset sequence on transistors) and `make plots` (the lock transient from the loop bench at tt, and the phase noise by source of the worst model-bench corner). `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
 
 ## Layout of the repository
 
 | Path | Contents |
 |------|----------|
 | xschem/ | Leaf cells as xschem schematics, the project's ASAP7 device symbols and xschemrc |
-| spice/ | Upper levels as SPICE subcircuits: ring, clockgen (ring, converters, buffers) and core |
+| spice/ | Upper levels as SPICE subcircuits: ring, clockgen (ring, converters, buffers), core, and the logic's generated clock load |
 | scripts/netlist.py | Netlisting with the wire loads, into build/spice |
 | rtl/ | Control logic minocta_ctrl in SystemVerilog |
-| benches/ | Command benches: ring, phases, divider, pfdcp, model, loop, logic (its testbenches in benches/logic) |
+| rtl/top/ | IP top minocta: the control logic and the core's black box |
+| benches/ | Command benches: ring, phases, divider, pfdcp, preset, model, loop, logic (its testbenches in benches/logic) |
 | minocta/ | Shared bench code: corners and runs, measurements, oscillator runs |
 | model/ | Real-number SystemVerilog model of the loop, noise budget and the generated filter values |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |

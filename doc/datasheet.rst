@@ -170,9 +170,9 @@ gives its figures.
 ----------
 
 Every figure in this section comes from one whole sign-off run: ``.ci/run``
-on a clean clone of commit b60e30d, with an empty HOME on 8 cores, which
-ended SIGNOFF OPEN with every row met but the three flow rows and every
-planted fault caught. Figures from a make target outside CI name that
+on a clean clone of commit f365613, with an empty HOME on 8 cores, which
+ended SIGNOFF OPEN with every row met but the three flow rows and the two
+model-gain rows, and every planted fault caught. Figures from a make target outside CI name that
 target. The loop bench uses the two-run form at every corner, because the
 whole loop on transistors takes over 30 CPU minutes a corner (doc/failures/
 loop-cpu-time.rst). Its settling run has the ring and dividers behavioural,
@@ -204,24 +204,31 @@ The closed-loop figures of the loop bench are given in the following table
 Figure                        tt        ss        ff        ss, wires x2    Limit
 ============================  ========  ========  ========  ==============  =======
 Band for 4.0 GHz              41        55        19        57
-Pump-off run ns               25.6      16.0      27.8      11.0
-Slowest drift at end uV/ns    1.31      1.27      0.52      0.80
-Settling run, phase error ps  1.97      6.71      3.15      8.33
-Lock vctrl, transistors V     0.3690    0.3284    0.3658    0.3229
-Transistor run, phase err ps  1.93      1.56      2.75      1.91            25
-Frequency error ppm           22.2      16.9      39.5      13.6            100
-Reference spur dBc            -71.6     -74.3     -67.7     -76.0           -32
-Power mW                      2.97      1.94      4.84      1.98            12 (tt)
-Model error, % of the step    3.85      3.67      17.11     15.70           20
+Pump-off run ns               16.0      11.0      28.5      11.0
+Slowest drift at end uV/ns    0.80      1.19      1.25      0.76
+Settling run, phase error ps  3.08      9.71      2.23      11.37
+Lock vctrl, ring curve V      0.3715    0.3286    0.3661    0.3232
+Ring on vctrl at lock fF      12.67     9.79      15.95     9.68
+Transistor run, phase err ps  1.54      1.33      2.38      1.55            25
+Frequency error ppm           17.8      3.9       33.8      2.1             100
+Reference spur dBc            -71.6     -73.1     -67.7     -74.3           -32
+Power mW                      2.98      1.95      4.85      1.99            12 (tt)
+Model error, % of the step    7.52      4.98      6.31      17.87           20
+Model gain ratio              1.141     1.101     1.111     1.252           0.95 to 1.05
 ============================  ========  ========  ========  ==============  =======
 
-At tt and ff the ring start's operating point did not converge, so the
-bench started the ring from uic and the pump-off run was longer; at ss it
-started from the operating point. After the move the ring ran within 6 ppm
-of 4.0 GHz with the divider running at every corner. The model error at ff
-and at ss with doubled wires comes mostly from the model's ring table,
-whose gain at lock is the chord between two presets rather than the local
-slope, listed in signoff/pending (review_model_gain). The lock transient at
+The settling run now carries the ring's measured capacitance on vctrl, and
+its larger phase error comes from the lower crossover of the re-centred
+filter; it is information only. The model error stays under its 20% limit
+at every corner. The model's ring follows a monotone cubic through each
+band's points, with the lock run's points in the loop's band, so its gain
+at lock is the ring's local gain, and its filter is fitted to the whole
+vctrl node at lock. Its phase error still falls 10 to 25% further than the
+transistors' over the first four edges after the step. vctrl agrees at the
+reference edges, and the excess lies in the vctrl waveform between them,
+which two recorded attempts did not remove (doc/failures/model-gain-chord.rst).
+The rows model_gain and model_gain_wires2 are listed in signoff/pending.
+The lock transient at
 tt (vctrl and phase error at each reference edge of both runs, with the
 model's phase error from the same start) is in doc/plots/lock_transient.png,
 drawn from this run by scripts/plot_lock.py.
@@ -286,7 +293,7 @@ Phase spacing, 30 samples            29.14 to 33.44 ps   phases, tt ss ff     28
 Phase spacing, doubled wires         28.93 to 33.44 ps   phases, tt ss ff     28.25 to 34.25
 Duty cycle, 30 samples               48.90 to 51.18%     phases, tt ss ff     48 to 52%
 Duty cycle, doubled wires            48.66 to 50.95%     phases, tt ss ff     48 to 52%
-Static phase error, 30 samples       10.06 to 14.82 ps   pfdcp, tt ss ff      at most 25
+Static phase error, 30 samples       7.78 to 12.79 ps    pfdcp, tt ss ff      at most 25
 Code-32 pump current sigma           3.6 to 5.1%         pfdcp, tt ss ff
 ===================================  ==================  ===================  =============
 
@@ -298,7 +305,7 @@ retimer figure is unchanged by that load (retimer setup 59.69% and hold
 and retimer draw 6.53 uW against 6.48 uW. Every phases sample is retuned to 4.0 GHz within 0.2% before
 it is measured, which the bench did not do before, so the spacing figures
 moved by up to 0.57 ps (doc/failures/phases-cpu-cut.rst). Static phase
-error is the worst sample: 11.72 ps at tt, 14.82 ps at ss and 10.06 ps at
+error is the worst sample: 9.73 ps at tt, 12.79 ps at ss and 7.78 ps at
 ff. With cp_en low the pump leaks at most 0.55 nA (ss). The code-32 current
 spreads 3.6 to 5.1% (one sigma over the samples) against the 3% of the plan
 (doc/failures/pump-current-spread.rst). Each pfdcp deck settles from a short
@@ -311,12 +318,10 @@ The pfdcp bench now takes its feedback from a tap buffer and the retimer, as
 in the core, where it took a second copy of the reference buffer, and both
 PFD inputs drive their buffers to the logic with its clock load. Its offsets
 are those at the PFD inputs, with the nominal devices' feedback path skew
-(24.6 ps at tt) in place of the skew by which the tap clock leads. At tt it
-gives 9.696 ps (worst seed 3, nominal -0.26, -1.77 and -0.58 ps over the
-window) in a run of ee35ba2 (schematic netlists), against 11.72 ps before,
-and took 8.59 CPU minutes against 6.49 for the bench before the change on
-the same shared machine. The whole bench has not been run at ss and ff with
-it. Its supply ramp now ends with one clock cycle, so that every PFD starts
+(24.6 ps at tt, 33.2 at ss, 18.9 at ff) in place of the skew by which the
+tap clock leads. The static phase error fell from 11.72 to 9.73 ps at tt
+with it, and the bench takes 9.6 to 10.4 CPU minutes a corner against 8.4
+before. Its supply ramp now ends with one clock cycle, so that every PFD starts
 reset although the retimer powers up in any state (doc/failures/pfdcp-
 retimer-ramp.rst).
 
@@ -336,9 +341,12 @@ Figure                               Value                      Run             
 ===================================  =========================  ===============================  ============
 Logic bench failures                 0 of 44 cases              logic bench (RTL in the model)   0
 Unknown outputs after reset          0                          logic bench, Icarus reset test   0
-Crossover after trim                 6.57 to 10.65 MHz          model bench, tt ss ff, model     6 to 20
-Phase margin after trim              55.5 deg (ss)              model bench, tt ss ff, model     at least 55
-Jitter, worst mode                   2.93 ps (ss, mode 0)       model bench, model estimate      5, stretch 4
+Crossover after trim                 6.16 to 9.91 MHz           model bench, tt ss ff, model     6 to 20
+Phase margin after trim              56.28 deg (ss)             model bench, tt ss ff, model     at least 55
+Model slope at lock over the ring's  1.0000                     model bench, tt ss ff, model     0.97 to 1.03
+Jitter, worst mode                   2.98 ps (ss, mode 0)       model bench, model estimate      5, stretch 4
+Preset count error                   0.0002 counts              preset bench, tt ss ff and ss    at most 1
+                                                                with doubled wires, schematic
 Cold start                           8.27 us                    model bench, model with the RTL  stretch 10
 Relock after a 4-cycle kick          8.50 us                    model bench, model with the RTL  stretch 10
 Mode change                          8.25 us                    model bench, model with the RTL  stretch 10
@@ -351,9 +359,9 @@ difference is over 512 reference cycles between the low and the high preset.
 Corner  Band    Count        Pump code  Icp uA   Nominal crossover  Jitter
                 difference                       MHz                ps
 ======  ======  ===========  =========  =======  =================  ===========
-tt      41      96           32         19.97    8.26               2.63
-ss      56      93           33         16.10    8.12               2.93
-ff      20      93           33         27.22    8.16               1.98
+tt      41      96           32         19.89    7.71               2.69
+ss      56      93           33         16.06    7.61               2.98
+ff      20      93           33         27.09    7.61               2.03
 ======  ======  ===========  =========  =======  =================  ===========
 
 The pump current at code 32 follows vdd and the filter resistor's spread,
@@ -363,11 +371,36 @@ two gain windows take 4.2 us of each lock time and the loop settles in about
 0.3 us after the release. The logic bench's lock times come from
 tests/cases/model_tt.params, a parameter file of the first ring that the
 logic bench keeps as its fixed test input; the model bench's come from each
-corner's own measurements. The model's filter leaves out the ring's tuning
-gates on vctrl and the feedback path's delay, and the preset does not
-settle before the gain counts, so the phase margin at ss rests on a model
-that signoff/pending lists as incomplete (review_vctrl_load,
-review_preset_settle).
+corner's own measurements. The model bench fits each mode's filter to the whole vctrl admittance
+at its lock point and adds the measured delay from the ring edge to fb at
+the PFD to the loop delay. The following table gives them with the worst
+margin at each corner, each the largest or the worst over the modes.
+
+======  =================  ==================  ===============
+Corner  vctrl beside the   Feedback delay ps   Worst margin
+        filter cell fF                         deg
+======  =================  ==================  ===============
+tt      14.33              56.33               57.48
+ss      11.69              70.75               56.28
+ff      18.61              46.20               56.78
+======  =================  ==================  ===============
+
+The preset bench (benches/preset.py) runs the bias, loop_filter, pump with
+cp_en low, follower and four static ring cells through the logic's preset
+sequence and counts each gain window through the kept band's tuning curve.
+The following table gives its figures (schematic, the last row doubled
+wires).
+
+=============  ===========  ========  ==========  ============  ===========
+Corner         Count error  Time      Count       C1 at         Buffer
+               (counts)     constant  difference  release (mV)  current
+                            (ns)                                (uA)
+=============  ===========  ========  ==========  ============  ===========
+tt             0.0002       6.08      96.07       -1.56         443
+ss             0.0002       9.22      93.16       -2.41         323
+ff             0.0002       3.90      92.69       -1.18         644
+ss, wires x2   0.0002       9.26      91.22       -2.41         323
+=============  ===========  ========  ==========  ============  ===========
 
 5.5 Planted faults
 ^^^^^^^^^^^^^^^^^^
@@ -383,8 +416,8 @@ logic_window_short.patch        Lock window 63 reference cycles       logic_benc
 divider_select_swapped.patch    Second select latch wired to sel0     divider_start     11 wrong starts and
                                                                                         ratio changes at every
                                                                                         corner
-bias_pump_mirror_half.patch     Bias output mirror to the pump at     loop_bandwidth    lowest crossover 3.79,
-                                32 fins in place of 64                                  3.63 and 4.06 MHz at tt,
+bias_pump_mirror_half.patch     Bias output mirror to the pump at     loop_bandwidth    lowest crossover 3.56,
+                                32 fins in place of 64                                  3.41 and 3.81 MHz at tt,
                                                                                         ss and ff; Icp 10.2 uA at
                                                                                         code 32 (tt)
 ==============================  ====================================  ================  ==========================
@@ -400,28 +433,28 @@ The model bench gives the jitter after trim at every corner and mode, with
 the crossover that the trim sets. The following table gives its sources in
 the worst mode of each corner (model estimate from device noise of the
 schematic netlists, wire scale 1). The worst case is ss in mode 0, at
-2.93 ps, and doc/plots/phase_noise_by_source.png gives its phase noise by
+2.98 ps, and doc/plots/phase_noise_by_source.png gives its phase noise by
 source, drawn from this run's model bench at ss by
 scripts/plot_worst_jitter.py.
 
 ================================  ==========  ==========  ==========
 Source (ps rms)                   tt, mode 2  ss, mode 0  ff, mode 2
 ================================  ==========  ==========  ==========
-Ring                              2.65        2.54        1.97
-Charge pump, follower and bias    0.54        0.95        0.59
+Ring                              2.74        2.61        2.04
+Charge pump, follower and bias    0.52        0.92        0.58
 Filter resistor                   0.85        1.08        0.59
-Reference                         0.12        0.12        0.13
-Reference buffer and PFD          0.06        0.12        0.05
-Retimer                           0.06        0.10        0.03
+Reference                         0.12        0.12        0.12
+Reference buffer and PFD          0.07        0.12        0.05
+Retimer                           0.05        0.10        0.03
 Converters and phase buffers      0.01        0.02        0.01
-Total                             2.84        2.93        2.15
+Total                             2.91        2.98        2.21
 ================================  ==========  ==========  ==========
 
-The noise budget at tt, mode 0 (section 4, model estimate) gives 2.70 ps
-with its crossover of 8.3 MHz, and doc/plots/noise_budget_sources.png gives
+The noise budget at tt, mode 0 (section 4, model estimate) gives 2.77 ps
+with its crossover of 7.7 MHz, and doc/plots/noise_budget_sources.png gives
 its spectrum. Against the architecture's jitter budget at tt in mode 0, the
-ring gives 2.45 ps against its 1.8 ps share and the filter resistor 0.83 ps
-against 0.6 ps. The pump side (0.78 ps with the reference buffer and PFD),
+ring gives 2.53 ps against its 1.8 ps share and the filter resistor 0.82 ps
+against 0.6 ps. The pump side (0.76 ps with the reference buffer and PFD),
 the retimer, the converters and buffers and the reference are inside their
 shares. The total is inside the 5 ps limit and the 4 ps stretch at every
 corner and mode, but above the budget's 2.2 ps. The ring would need about
@@ -434,7 +467,7 @@ corner and mode, but above the budget's 2.2 ps. The ring would need about
 The following table gives the power of each block at tt, 4.0 GHz, from the
 phases bench (ring, converters and buffers) and the divider bench,
 schematic, wire scale 1. The whole loop's power is the power row of section
-5.1, 2.97 mW at tt and 4.84 mW at ff.
+5.1, 2.98 mW at tt and 4.85 mW at ff.
 
 ============================================  ==========  ===========
 Block                                         Power (mW)  Share (mW)
@@ -448,17 +481,17 @@ refbuf, pfd, charge pump, follower, bias      not run     0.5
 The ring is 4.5% over its 2.0 mW share of the architecture's budget, and
 the converters, buffers and divider are under theirs. The pump side was not
 measured on its own after the bias and pump repair. The whole loop at tt,
-2.97 mW, is under the 12 mW limit and the 8 mW stretch, and the ring's
+2.98 mW, is under the 12 mW limit and the 8 mW stretch, and the ring's
 jitter share (section 6) could take more of that margin.
 
 8. CPU time
 -----------
 
 The whole sign-off run of section 5 (``.ci/run`` on a clean clone of
-b60e30d, 8 cores, empty HOME) took 56.5 minutes and 349.8 CPU minutes, as
+f365613, 8 cores, empty HOME) took 56.1 minutes and 349.3 CPU minutes, as
 CI printed at its end, against the budget of 60 minutes and 400 CPU minutes
-and the aim of 300. The spec check took 48.7 minutes and the three planted
-faults 7.7 minutes after it. The specification's aim of 30 minutes for CI is
+and the aim of 300. The spec check took 48.1 minutes and the three planted
+faults 7.8 minutes after it. The specification's aim of 30 minutes for CI is
 not met, which signoff/pending lists.
 
 signoff runs eight bench runs at a time in the order of the rows, so the
@@ -475,58 +508,57 @@ ring-cpu-cut.rst, phases-cpu-cut.rst and pfdcp-cpu-cut.rst.
 
 The following table gives, for every bench run of that sign-off run, the
 CPU minutes of its ngspice and Icarus runs (the figure cpu_minutes that the
-bench prints), its longest chain (chain_cpu_minutes, the largest CPU sum
-over runs that ran one after another), its wall time from its first run to
-its last, and when its first run started, in minutes from the start of the
-spec check. CPU times are inflated by the two threads of each core, which
-the loaded machine shares: the loop bench's 32-cycle run took 22.3 CPU
-minutes at ss with doubled wires when run alone and 27 to 28 minutes at the
-other corners in this run.
+bench prints) and its longest chain (chain_cpu_minutes, the largest CPU sum
+over runs that ran one after another). For a fault the chain is its longest
+corner. Wall and start times were not collected for this run. CPU times are
+inflated by the two threads of each core, which the loaded machine shares.
 
-==============================  ======  =======  ======  =======
-Bench and corner                CPU     Longest  Wall    Started
-                                (min)   chain    (min)   (min)
-==============================  ======  =======  ======  =======
-loop, tt                        42.05   35.93    39.1    0.0
-loop, ss                        38.92   32.77    39.2    0.0
-loop, ff                        43.24   37.09    39.1    0.0
-loop, ss, wires x2              34.53   27.46    27.5    21.2
-ring, tt                        10.06   5.31     9.9     0.0
-ring, ss                        16.71   8.84     17.1    0.0
-ring, ff                        6.52    3.47     6.5     0.0
-ring, tt, wires x2              10.88   5.72     10.7    21.4
-ring, ss, wires x2              17.49   9.33     14.7    22.4
-ring, ff, wires x2              7.30    3.95     7.6     24.3
-phases, tt                      5.71    3.72     6.9     0.0
-phases, ss                      5.61    3.79     6.8     0.0
-phases, ff                      6.79    4.55     8.6     6.5
-phases, tt, wires x2            5.66    3.69     6.5     26.7
-phases, ss, wires x2            5.69    3.75     4.5     31.9
-phases, ff, wires x2            6.36    4.31     5.0     32.1
-divider, tt                     4.13    2.19     4.1     6.8
-divider, ss                     5.47    2.98     5.7     6.9
-divider, ff                     3.18    1.64     3.2     9.9
-pfdcp, tt                       8.42    4.38     8.4     10.9
-pfdcp, ss                       8.42    4.28     8.2     12.5
-pfdcp, ff                       8.68    4.43     8.3     13.1
-model, tt                       5.62    3.92     7.1     15.2
-model, ss                       5.64    3.95     7.0     17.2
-model, ff                       5.98    4.11     7.2     19.3
-logic                           0.40    0.40     under 1
-fault, logic bench              0.94    0.94     under 1
-fault, divider tt / ss / ff     11.51   2.77     2.9     48.7
-fault, model tt / ss / ff       16.67   3.90     3.9     48.7
-Total                           348.6
-==============================  ======  =======  ======  =======
+==============================  ======  =======
+Bench and corner                CPU     Longest
+                                (min)   chain
+==============================  ======  =======
+loop, tt                         38.46    31.79
+loop, ss                         35.92    29.28
+loop, ff                         41.33    34.77
+loop, ss, wires x2               35.23    27.46
+ring, tt                          8.84     4.64
+ring, ss                         14.63     7.68
+ring, ff                          6.16     3.27
+ring, tt, wires x2                9.93     5.29
+ring, ss, wires x2               15.65     8.26
+ring, ff, wires x2                6.69     3.53
+phases, tt                        5.33     3.41
+phases, ss                        5.19     3.42
+phases, ff                        5.57     3.65
+phases, tt, wires x2              5.11     3.26
+phases, ss, wires x2              5.17     3.48
+phases, ff, wires x2              5.63     3.74
+divider, tt                       3.50     1.85
+divider, ss                       4.67     2.53
+divider, ff                       2.74     1.41
+pfdcp, tt                         9.68     5.06
+pfdcp, ss                         9.59     4.98
+pfdcp, ff                        10.37     5.29
+preset, tt                        3.66     2.92
+preset, ss                        3.68     2.85
+preset, ff                        3.43     2.62
+preset, ss, wires x2              3.44     2.63
+model, tt                         5.60     3.86
+model, ss                         5.59     3.88
+model, ff                         6.11     4.29
+logic                             0.92     0.92
+fault, logic bench                1.78     1.78
+fault, divider tt / ss / ff      11.54     5.12
+fault, model tt / ss / ff        16.89     5.97
+Total                            348.0
+==============================  ======  =======
 
-The loop bench's transistor path (band search, bias point, ring start,
-pump-off runs, lock point, first edge and the 32-cycle run) took 34.5,
-31.3 and 35.8 CPU minutes at tt, ss and ff and 27.5 at ss with doubled
-wires, under the 45 minutes of the plan. Its 32-cycle run alone took 22.3
-to 27.8 of them, and the settling run and the model's blocks 7.1 to 7.7 CPU
-minutes beside it. At wire scale 1 the longest chain includes the settling
-run, which waited at niceness 19 until the load fell. The ring bench at ss
-(16.7 and 17.5 CPU minutes) is over the 8 minutes of the plan, because its
+The loop bench's longest chain, its transistor path (band search, bias
+point, ring start, pump-off runs, lock point, first edge and the 32-cycle
+run), took 31.8, 29.3 and 34.8 CPU minutes at tt, ss and ff and 27.5 at ss
+with doubled wires, under the 45 minutes of the plan. The settling run and
+the model's blocks ran beside it. The ring bench at ss
+(14.6 and 15.7 CPU minutes) is over the 8 minutes of the plan, because its
 320 readings alone need about 250 ns of simulated time at the 1 ps step
 (doc/failures/ring-cpu-cut.rst). No rewritten bench is a single deck, because
 each passes values from one run to the next (band and vctrl searches, the

@@ -318,9 +318,9 @@ At ff and at ss with doubled wires the loop's gain ratio is still above
   there is the law's slope times that factor.
 - The law holds the local gain of the kept bands and of the loop bench's
   band only. Every other band follows its fitted preset points.
-- The loop bench's parameter file keeps the filter fitted to the loop_filter
-  cell alone, because that bench has no lock runs, so the model that it
-  compares with the transistors has about 14 fF (5% of C2) less on vctrl.
+- The loop bench's parameter file takes the filter fitted to the whole
+  vctrl node at its lock point, from its own run around lock and an AC run
+  of the idle pump, follower and filter.
 - The real-number model has no feedback delay. Its divider delays the
   divided clock by the fixed RETIME_S (seven eighths of a 4.0 GHz period),
   and its pump has no delay from the reference edge, so the model's loop

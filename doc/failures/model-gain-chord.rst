@@ -57,3 +57,28 @@ model_error_pct from 15.70 to 15.15. There the model's vctrl excess over
 the first four cycles integrates to 1.20 times the transistors' (14.7
 against 12.2 mV ns), so nearly all of what is left lies on the vctrl node.
 The rows model_gain (ff) and model_gain_wires2 are pending.
+
+5. Second attempt
+-----------------
+
+The loop bench's parameter file now takes the filter fitted to the whole
+vctrl node at its lock point: an AC run of the idle pump, follower and filter
+with the ring's dQ/dV from the run around lock across it (320.1 fF of C2 at
+tt against 306.3 fF of the filter cell, 347.7 against 336.9 at ss, 293.0
+against 275.7 at ff). In the same change the noise budget re-centred the
+filter (R 14.06 kohm, C1 6.206 pF, C2 306.0 fF, largest phase lead 1.07
+times above a 7.7 MHz crossover). The whole sign-off run of f365613
+(schematic, and doubled wires at ss) gave the following ratios.
+
+==========================  ======  ======  ======  ==============
+Figure                      tt      ss      ff      ss, wires x2
+==========================  ======  ======  ======  ==============
+model_gain_ratio            1.141   1.101   1.111   1.252
+model_error_pct             7.52    4.98    6.31    17.87
+==========================  ======  ======  ======  ==============
+
+The ratio moved closer at ff (1.153 to 1.111) and away at ss (1.044 to
+1.101), so the node's capacitance is not the cause. Both rows stay in
+signoff/pending. A third attempt would compare the pump's charge per pulse
+and its settling into vctrl in the transistor run with the model's ideal
+pulse, edge by edge.

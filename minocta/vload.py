@@ -80,6 +80,15 @@ def code_bits(code):
     return tuple((code >> bit) & 1 for bit in range(5, -1, -1))
 
 
+# The wires that spice/core.sp places between blocks on each deck's nets
+ADMITTANCE_WIRES = ("ibias", "vrep", "ibias_follower", "vpreset2", "vpreset1", "vpreset0")
+FEEDBACK_WIRES = tuple(f"tap{k}" for k in range(8)) + ("divided", "fb", "up", "upb", "dn", "dnb")
+
+
+def core_wires(nets):
+    return "\n".join(f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in nets)
+
+
 def admittance_deck(corner, folder, vctrl, code, name):
     """vctrl held by an AC source, the pump idle in lock at CODE."""
     vdd = corner.vdd
@@ -101,6 +110,7 @@ Xpump up upb dn dnb cp_en icp5 icp4 icp3 icp2 icp1 icp0 ibias vctrl vrep vdd 0 c
 Xfollower vctrl vrep ibias_follower vdd 0 follower
 Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vdd 0 bias
 Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd 0 loop_filter
+{core_wires(ADMITTANCE_WIRES)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -249,6 +259,7 @@ Xfb_out fb fb_out vdd 0 phase_buffer
 Xlogic_fb fb_out 0 logic_fb_load
 Vref ref 0 0
 Xpfd ref fb up upb dn dnb vdd 0 pfd
+{core_wires(FEEDBACK_WIRES)}
 {ringsim.ring_start(corner)}
 .options klu
 .save v(xclk.r7) v(xclk.r3) v(tap7) v(fb)

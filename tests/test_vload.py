@@ -209,3 +209,52 @@ def test_admittance_file_without_its_columns_fails(tmp_path):
     path.write_text(" frequency yre\n 1e4 1e-9\n 1e5 1e-8\n")
     with pytest.raises(spice.SimulationError):
         vload.read_admittance(path)
+
+
+# ------------------------------------------------------------------------------
+# Wires between blocks, as the core places them
+# ------------------------------------------------------------------------------
+
+def core_wired_nets():
+    lines = (spice.ROOT / "build" / "spice" / "core.sp").read_text().splitlines()
+    return {line.split()[1] for line in lines if line.startswith("Cwire_")}
+
+
+def deck_nets(deck, source_prefixes=("V", "B")):
+    """Nets of the deck's instances, less those a source holds."""
+    nets, held = set(), set()
+    for line in deck.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0][0] in "Xx":
+            nets.update(words[1:-1])
+        elif words[0][0] in source_prefixes:
+            held.add(words[1])
+    return nets - held
+
+
+def wired_nets(deck):
+    return {line.split()[1] for line in deck.splitlines() if line.startswith("Cwire_")}
+
+
+@pytest.mark.parametrize("wire_scale", [1, 2])
+def test_decks_carry_the_core_wires(tmp_path, wire_scale):
+    corner = spice.locked_corners()["tt"]
+    corner.params["wire_scale"] = wire_scale
+    decks = [vload.admittance_deck(corner, tmp_path, 0.35, 32, "vctrl"),
+             vload.feedback_deck(corner, tmp_path, 41, 0.35, 16, "feedback")]
+    for deck in decks:
+        missing = (deck_nets(deck) & core_wired_nets()) - wired_nets(deck)
+        assert not missing
+        assert "{1f*wire_scale}" in deck
+    assert {"tap7", "divided", "fb"} <= wired_nets(decks[1])
+    # the header carries the scale the wires take
+    assert f".param wire_scale={wire_scale}" in (tmp_path / "header.spice").read_text()
+
+
+def test_a_deck_without_its_wires_is_caught(tmp_path):
+    corner = spice.locked_corners()["tt"]
+    deck = vload.feedback_deck(corner, tmp_path, 41, 0.35, 16, "feedback")
+    stripped = "\n".join(line for line in deck.splitlines() if not line.startswith("Cwire_fb "))
+    assert (deck_nets(stripped) & core_wired_nets()) - wired_nets(stripped) == {"fb"}

@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin model lint logic logic-clock-load budget plots test signoff check clean
+.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model lint logic logic-clock-load budget plots test signoff check clean
 
 all: netlist test
 
@@ -55,6 +55,19 @@ loop-pullin: netlist
 	MINOCTA_CORNER=tt $(PYTHON) benches/loop.py --pullin --cycles 100 > build/loop-pullin_tt.log
 	cat build/loop-pullin_tt.log
 	$(PYTHON) scripts/plot_lock.py --pullin build/runs/loop_pullin/tt/pullin_history.json doc/plots/lock_pullin.png
+
+# Doubled wires where sign-off has no run: the loop bench at tt and ff and the
+# pfdcp bench at every corner, about 100 CPU minutes in all
+WIRES2_RUNS := loop_tt loop_ff pfdcp_tt pfdcp_ss pfdcp_ff
+
+wires2: $(addprefix wires2_,$(WIRES2_RUNS))
+
+# No tee, so a failed bench stops make
+wires2_%: netlist
+	mkdir -p build/wires2
+	MINOCTA_CORNER=$(lastword $(subst _, ,$*)) MINOCTA_WIRE_SCALE=2 \
+		$(PYTHON) benches/$(firstword $(subst _, ,$*)).py > build/wires2/$*.log
+	grep -v '^\*' build/wires2/$*.log
 
 # ------------------------------------------------------------------------------
 # Control logic

@@ -341,15 +341,18 @@ def path_skew(data, level, ref, taps, vdd):
 
     Each delay runs from a source edge (REF, TAPS) to the next rising
     crossing of the PFD input at half supply; the mean over the cycles.
+    A rise must come within half the least spacing of its source edges.
     """
     time = data["time"]
     delays = {}
     for net, sources in (("ref", ref), ("fb", taps)):
         rises = crossings(time, data[f"v({net}_{level})"], vdd / 2, "rise")
-        if rises.size != len(sources):
+        if rises.size != len(sources) or len(sources) < 2:
             raise pump.MeasureError(f"{net}_{level} rises {rises.size} times for {len(sources)} edges")
-        delays[net] = rises - np.asarray(sources, dtype=float)
-        if np.any(delays[net] <= 0) or np.any(delays[net] > pump.TAP_LOW):
+        sources = np.asarray(sources, dtype=float)
+        delays[net] = rises - sources
+        # The feedback path through the retimer takes 72 ps at ss with doubled wires
+        if np.any(delays[net] <= 0) or np.any(delays[net] >= np.min(np.diff(sources)) / 2):
             raise pump.MeasureError(f"{net}_{level} does not follow its source edges")
     return float(np.mean(delays["fb"] - delays["ref"]))
 

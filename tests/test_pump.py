@@ -578,6 +578,17 @@ def test_path_skew_missing_or_early_edges():
         pfdcp.path_skew(skew_record(12e-12, -20e-12, ref, taps), "mid", ref, taps, 0.7)
     with pytest.raises(KeyError):
         pfdcp.path_skew(skew_record(12e-12, 40e-12, ref, taps), "low", ref, taps, 0.7)
+    # a rise past half the edges' spacing belongs to no edge
+    with pytest.raises(MeasureError):
+        pfdcp.path_skew(skew_record(12e-12, 230e-12, ref, taps), "mid", ref, taps, 0.7)
+
+
+def test_path_skew_takes_the_slow_feedback_path():
+    pfdcp = load_bench("pfdcp")
+    ref, taps = [0.2e-9, 0.6e-9, 1.0e-9], [0.17e-9, 0.6e-9, 1.03e-9]
+    # 27.6 and 72.1 ps, as at ss with doubled wires
+    data = skew_record(27.6e-12, 72.1e-12, ref, taps)
+    assert pfdcp.path_skew(data, "mid", ref, taps, 0.7) == pytest.approx(44.5e-12, abs=0.2e-12)
 
 
 def test_at_pfd_uses_the_nominal_skew_level_by_level():

@@ -8,7 +8,7 @@ The model bench applies the logic's search and trim to the measured
 frequencies (minocta/calibration.py) and gives the loop figures for the band
 and pump code it finds. The model with the logic then picks its own. With
 doubled wires the two differ in five of the nine corner and mode cases
-(model bench with ``MINOCTA_WIRE_SCALE=2`` on commit b38da02, model with
+(model bench with ``MINOCTA_WIRE_SCALE=2`` on commit 92be612, model with
 the RTL), and at wire scale 1 in four (whole sign-off run of f365613).
 
 The following table gives the cases that differ, as band and code.

@@ -426,7 +426,90 @@ With the bias fault at ff the model with the logic declares no lock in any
 mode, so that copy has no lock-time figures. The cause has not been
 investigated.
 
-6. Jitter budget
+6. Doubled wires
+----------------
+
+Nothing analog is drawn, so the parasitic check runs the benches again with
+every wire load doubled (wire_scale 2: 0.3 fF on every net inside a leaf and
+2 fF on every net between blocks), and the following table gives each margin
+at wire scale 1 (x1) and 2 (x2) at each corner, with the move of each figure
+in parentheses and whether its row holds at wire scale 2.
+
+=============================  ======  ===============  ======  ==============  ======  ===============  ======  ==============  ============
+Figure                         Run     Limit            tt x1   tt x2           ss x1   ss x2            ff x1   ff x2           Holds
+=============================  ======  ===============  ======  ==============  ======  ===============  ======  ==============  ============
+Band for 4.0 GHz               ring                     41      42 (+1)         55      57 (+2)          19      21 (+2)
+vctrl at 4.0 GHz, % of window  ring    25 to 75         57      50 (-7)         49      47 (-2)          50      55 (+6)         yes
+Cover low GHz                  ring    at most 3.0      1.47    1.44 (-0.03)    0.78    0.76 (-0.01)     2.65    2.59 (-0.06)    yes
+Cover high GHz                 ring    at least 4.0     7.91    7.49 (-0.42)    5.21    4.93 (-0.29)     12.01   11.42 (-0.60)   yes
+Least overlap %                ring    at least 10      86.6    86.8 (+0.2)     83.8    84.1 (+0.3)      88.2    88.4 (+0.2)     yes
+Kvco at lock, mode 0, MHz/V    model                    2875    2714 (-161)     2993    2958 (-35)       2517    2605 (+88)
+Phase spacing, least ps        phases  at least 28.25   29.21   29.14 (-0.07)   29.14   28.93 (-0.21)    29.46   29.48 (+0.02)   yes
+Phase spacing, greatest ps     phases  at most 34.25    33.31   33.29 (-0.02)   33.44   33.44 (+0.01)    33.01   33.02 (+0.01)   yes
+Duty cycle, least %            phases  at least 48      48.90   48.72 (-0.18)   48.98   48.66 (-0.32)    49.03   48.94 (-0.09)   yes
+Duty cycle, greatest %         phases  at most 52       51.16   50.94 (-0.23)   51.18   50.82 (-0.35)    51.03   50.95 (-0.08)   yes
+Static phase error ps          pfdcp   at most 25       9.73    11.61 (+1.88)   12.79   16.27 (+3.48)    7.78    10.17 (+2.39)   yes
+Lock phase error ps            loop    at most 25       1.54    1.43 (-0.12)    1.33    1.55 (+0.21)     2.38    1.38 (-1.00)    yes
+Frequency error ppm            loop    at most 100      17.8    18.1 (+0.3)     3.9     2.1 (-1.8)       33.8    27.7 (-6.0)     yes
+Reference spur dBc             loop    at most -32      -71.6   -72.3 (-0.6)    -73.1   -74.3 (-1.2)     -67.7   -68.4 (-0.7)    yes
+Power mW                       loop    at most 12 (tt)  2.98    3.05 (+0.07)    1.95    1.99 (+0.04)     4.85    4.88 (+0.03)    yes
+Model error, % of the step     loop    at most 20       7.5     13.8 (+6.2)     5.0     17.9 (+12.9)     6.3     8.9 (+2.6)      yes
+Model gain ratio               loop    0.95 to 1.05     1.141   1.201 (+0.060)  1.101   1.252 (+0.151)   1.111   1.158 (+0.048)  no
+Preset count error             preset  at most 1        0.0002  not run         0.0002  0.0002 (0.0000)  0.0002  not run         yes
+Crossover, lowest MHz          model   at least 6       6.36    6.36 (0.00)     6.16    6.16 (0.00)      6.61    6.61 (0.00)     yes
+Crossover, highest MHz         model   at most 20       9.60    9.60 (0.00)     9.28    9.28 (0.00)      9.91    9.91 (0.00)     yes
+Phase margin deg               model   at least 55      57.48   57.38 (-0.10)   56.28   56.14 (-0.14)    56.78   56.74 (-0.04)   yes
+Jitter ps                      model   at most 5        2.91    2.64 (-0.27)    2.98    2.82 (-0.16)     2.21    2.10 (-0.11)    yes
+Cold start us                  model   stretch 10       8.27    8.27 (0.00)     8.01    8.01 (0.00)      8.27    8.27 (0.00)     yes, stretch
+=============================  ======  ===============  ======  ==============  ======  ===============  ======  ==============  ============
+
+The x1 figures come from the whole sign-off run of section 5 (schematic, and
+model for the model bench). The x2 figures of the ring, phases and preset
+benches and of the loop bench at ss come from the same run (doubled wires).
+The other x2 figures come from runs outside that run on the circuits of
+f365613 (doubled wires): the loop bench at tt on commit b51cbb4 and at ff on
+92be612, and the pfdcp bench at tt on b51cbb4 and at ss and ff on fba0ff2,
+which ``make wires2`` repeats. The model bench's x2 figures come from
+``MINOCTA_WIRE_SCALE=2 python3 benches/model.py`` at each corner on 92be612
+(model, every block measured with doubled wires), and sign-off now runs the
+same bench for the rows loop_bandwidth_wires2, phase_margin_wires2,
+jitter_wires2 and cold_start_wires2. Each of these runs took 5.8 to 6.1 CPU
+minutes with a longest chain of 4.0 to 4.1 minutes, so they add about 18 CPU
+minutes to a sign-off run. The vctrl window position is the ring bench's
+check that 4.0 GHz lies in the middle half of the window. It is not a row.
+
+Doubled wires slow the ring by about 5% at the top of its range and 2% at
+the bottom, so 4.0 GHz lands one or two bands higher at each corner and
+vctrl stays in the middle half of the window. The trim measures the gain
+again, so the crossovers do not move. The phase margin loses 0.04 to 0.14
+degrees, because the longer feedback path adds to the loop delay (the
+largest over the modes goes from 56 to 76 ps at tt, 71 to 99 ps at ss and 46
+to 59 ps at ff). At tt in mode 0, 13.5 ps of the 19.5 ps are the wires
+between blocks, which the delay deck of the sign-off run left out
+(doc/failures/model-feedback-wires.rst). The jitter falls by 0.1 to 0.3 ps,
+mostly in the ring's part, and the lock times do not change. Every row that
+holds at wire scale 1 holds at wire scale 2, with the least margin left in
+the phase margin at ss (1.14 degrees) and the duty cycle at ss (0.66%). The
+model gain ratio misses at both scales and is listed in signoff/pending.
+With doubled wires the model error and the gain ratio grow at tt and ss,
+because the model's step response drops further than the transistors'
+(doc/failures/model-gain-chord.rst).
+
+The model bench's band and pump code in each mode are those that the logic's
+rules give on the measured frequencies. The model with the logic keeps the
+same band and code in every mode at ff, but at tt and ss it keeps the next
+slower band in four of the six modes and a code one higher in a fifth,
+because its counts start at any phase of the feedback clock
+(doc/failures/model-trim-count-phase.rst). The lock times are those of the
+logic's choice, and the bandwidth, margin and jitter those of the bench's.
+
+The pfdcp bench's feedback path, through the tap buffer and the retimer,
+takes 72 ps at ss with doubled wires, beyond what its edge check allowed
+(doc/failures/pfdcp-feedback-path-guard.rst). Static phase error grows by
+1.9 ps at tt, 3.5 at ss and 2.4 at ff. The worst sample at tt and ff is seed
+11, whose follower oscillates in its code-32 current run (section 5.3).
+
+7. Jitter budget
 ----------------
 
 The model bench gives the jitter after trim at every corner and mode, with
@@ -459,9 +542,9 @@ the retimer, the converters and buffers and the reference are inside their
 shares. The total is inside the 5 ps limit and the 4 ps stretch at every
 corner and mode, but above the budget's 2.2 ps. The ring would need about
 1.9 times its power to reach its share, which the power budget allows
-(section 7); this resize is not made.
+(section 8); this resize is not made.
 
-7. Power
+8. Power
 --------
 
 The following table gives the power of each block at tt, 4.0 GHz, from the
@@ -482,9 +565,9 @@ The ring is 4.5% over its 2.0 mW share of the architecture's budget, and
 the converters, buffers and divider are under theirs. The pump side was not
 measured on its own after the bias and pump repair. The whole loop at tt,
 2.98 mW, is under the 12 mW limit and the 8 mW stretch, and the ring's
-jitter share (section 6) could take more of that margin.
+jitter share (section 7) could take more of that margin.
 
-8. CPU time
+9. CPU time
 -----------
 
 The whole sign-off run of section 5 (``.ci/run`` on a clean clone of
@@ -565,8 +648,8 @@ each passes values from one run to the next (band and vctrl searches, the
 lock point, the retune of each sample), so the benches stay Python command
 benches.
 
-9. Bring-up
------------
+10. Bring-up
+------------
 
 The loop was first closed with the oscillator and the dividers behavioural
 (the settling run of the loop bench) and the reference buffer, PFD, pump,

@@ -26,7 +26,8 @@ A rise now belongs to its source edge when it comes after it and within half
 the least spacing of the source edges (200 ps and more in the bench), which
 still rejects a missing, early or borrowed edge. The figures at wire scale 1
 are unchanged, because the check only rejects runs and every run at wire
-scale 1 passed it. The nominal devices' measured path skew (44.5 ps at ss
+scale 1 passed it. The nominal devices' measured path skew (43.75 ps at ss
 with doubled wires) replaces the 25 ps at which the tap clock is placed, as
-before, so the offsets at the PFD are -20.5, 19.5 and 59.5 ps and still
-bracket the zero-charge point.
+before, so the offsets at the PFD are -21.25, 18.75 and 58.75 ps. They
+bracket every sample's zero-charge point, the worst of which lies 16.27 ps
+from zero (pfdcp bench at ss with doubled wires on commit fba0ff2).

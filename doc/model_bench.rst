@@ -12,7 +12,11 @@ and gives the loop bandwidth, phase margin and jitter after trim in modes 0,
 model's lock times when ``model/run_model.py`` is present. Under sign-off it
 reads the corner from the SIGNOFF variables and the cells from
 $SIGNOFF_NETLIST, and works only in $SIGNOFF_DIR. By hand, ``make model
-CORNER=tt`` runs it in ``build/runs/model/<corner>``. Every figure comes from
+CORNER=tt`` runs it in ``build/runs/model/<corner>``. Sign-off also runs it
+with every wire load doubled at each corner for the rows
+loop_bandwidth_wires2, phase_margin_wires2, jitter_wires2 and
+cold_start_wires2, and ``make model CORNER=tt WIRE_SCALE=2`` does so by hand
+in ``build/runs/model/<corner>_w2``. Every figure comes from
 transistor runs of the present netlists, and nothing is read from an earlier
 run. Any failed run or measurement ends the bench with a non-zero exit,
 except a mode that does not calibrate (section 2.1).
@@ -313,7 +317,9 @@ At ff and at ss with doubled wires the loop's gain ratio is still above
   through.
 - Counts are taken with the first sample at the phase of a feedback edge.
   The count error of up to one count on each sample is in the count-error
-  factor.
+  factor. The same count can make the logic keep the slower band of a pair
+  whose counts lie one either side of 64, where the bench keeps the faster
+  (doc/failures/model-trim-count-phase.rst).
 - In the step run the ring's table is scaled at the start only, so its gain
   there is the law's slope times that factor.
 - The law holds the local gain of the kept bands and of the loop bench's

@@ -475,8 +475,9 @@ which ``make wires2`` repeats. The model bench's x2 figures come from
 same bench for the rows loop_bandwidth_wires2, phase_margin_wires2,
 jitter_wires2 and cold_start_wires2. Each of these runs took 5.8 to 6.1 CPU
 minutes with a longest chain of 4.0 to 4.1 minutes, so they add about 18 CPU
-minutes to a sign-off run. The vctrl window position is the ring bench's
-check that 4.0 GHz lies in the middle half of the window. It is not a row.
+minutes to a sign-off run. The divider bench is not run with doubled wires.
+The vctrl window position is the ring bench's check that 4.0 GHz lies in the
+middle half of the window. It is not a row.
 
 Doubled wires slow the ring by about 5% at the top of its range and 2% at
 the bottom, so 4.0 GHz lands one or two bands higher at each corner and
@@ -487,13 +488,13 @@ largest over the modes goes from 56 to 76 ps at tt, 71 to 99 ps at ss and 46
 to 59 ps at ff). At tt in mode 0, 13.5 ps of the 19.5 ps are the wires
 between blocks, which the delay deck of the sign-off run left out
 (doc/failures/model-feedback-wires.rst). The jitter falls by 0.1 to 0.3 ps,
-mostly in the ring's part, and the lock times do not change. Every row that
-holds at wire scale 1 holds at wire scale 2, with the least margin left in
-the phase margin at ss (1.14 degrees) and the duty cycle at ss (0.66%). The
-model gain ratio misses at both scales and is listed in signoff/pending.
-With doubled wires the model error and the gain ratio grow at tt and ss,
-because the model's step response drops further than the transistors'
-(doc/failures/model-gain-chord.rst).
+mostly in the ring's part, and the lock times do not change. Every row in
+the table that holds at wire scale 1 holds at wire scale 2, with the least
+margin left in the phase margin at ss (1.14 degrees) and the duty cycle at
+ss (0.66%). The model gain ratio misses at both scales and is listed in
+signoff/pending. With doubled wires the model error and the gain ratio grow
+at every corner, because the model's step response drops further than the
+transistors' (doc/failures/model-gain-chord.rst).
 
 The model bench's band and pump code in each mode are those that the logic's
 rules give on the measured frequencies. The model with the logic keeps the

@@ -45,7 +45,7 @@ The following table gives each row's figures with its run and source. Schematic 
 | Cold start, relock, mode change (stretch 10 us) | at most 8.27, 8.50, 8.25 us | at most 8.27, 8.50, 8.25 us | model bench, every corner, longest of the three modes | model with the RTL | stretch met |
 | Logic through the stock OpenROAD flow | not built |  |  |  | listed |
 
-The phase margin includes the whole vctrl node (up to 11.7 fF at ss, 14.3 at tt and 18.6 at ff beside the filter cell, mostly the ring's tuning gates, measured at each lock point) and the feedback path's delay (up to 71 ps, at ss), and keeps 1 degree over its limit at every corner. The model's first-edge gain is 10 to 25% above the transistors' although its slope at lock is the ring's, so the model-gain rows are pending with two recorded attempts. With every wire load doubled each row met at wire scale 1 is met again, and the least margins left are the phase margin at ss (56.1 deg) and the duty cycle at ss (48.66%, datasheet section 6).
+The phase margin includes the whole vctrl node (up to 11.7 fF at ss, 14.3 at tt and 18.6 at ff beside the filter cell, mostly the ring's tuning gates, measured at each lock point) and the feedback path's delay (up to 71 ps, at ss), and keeps 1 degree over its limit at every corner. The model's first-edge gain is 10 to 25% above the transistors' although its slope at lock is the ring's, so the model-gain rows are pending with two recorded attempts. With every wire load doubled each row run again at wire scale 2 is met as at wire scale 1, and the least margins left are the phase margin at ss (56.1 deg) and the duty cycle at ss (48.66%, datasheet section 6).
 
 Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons: the logic's OpenROAD flow, the layout fault, the runs at the ranges' crossings, the two model-gain rows and the follower oscillation of one mismatch sample. Three of the four planted faults are written.
 

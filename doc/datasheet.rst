@@ -487,14 +487,17 @@ degrees, because the longer feedback path adds to the loop delay (the
 largest over the modes goes from 56 to 76 ps at tt, 71 to 99 ps at ss and 46
 to 59 ps at ff). At tt in mode 0, 13.5 ps of the 19.5 ps are the wires
 between blocks, which the delay deck of the sign-off run left out
-(doc/failures/model-feedback-wires.rst). The jitter falls by 0.1 to 0.3 ps,
-mostly in the ring's part, and the lock times do not change. Every row in
-the table that holds at wire scale 1 holds at wire scale 2, with the least
-margin left in the phase margin at ss (1.14 degrees) and the duty cycle at
-ss (0.66%). The model gain ratio misses at both scales and is listed in
-signoff/pending. With doubled wires the model error and the gain ratio grow
-at every corner, because the model's step response drops further than the
-transistors' (doc/failures/model-gain-chord.rst).
+(doc/failures/model-feedback-wires.rst). With them at wire scale 1 the
+margins read 57.46, 56.25 and 56.77 degrees at tt, ss and ff (model bench on
+commit da34d32, model), against the 57.48, 56.28 and 56.78 of the table. The
+jitter falls by 0.1 to 0.3 ps, mostly in the ring's part, and the lock times
+do not change. Every row in the table that holds at wire scale 1 holds at
+wire scale 2, with the least margin left in the phase margin at ss (1.14
+degrees) and the duty cycle at ss (0.66%). The model gain ratio misses at
+both scales and is listed in signoff/pending. With doubled wires the model
+error and the gain ratio grow at every corner, because the model's step
+response drops further than the transistors'
+(doc/failures/model-gain-chord.rst).
 
 The model bench's band and pump code in each mode are those that the logic's
 rules give on the measured frequencies. The model with the logic keeps the

@@ -33,7 +33,21 @@ Both decks now place the core's wires on each net they share with the core
 (minocta/vload.py), and a test checks every such net against spice/core.sp
 at both wire scales. The 13.45 ps cost about 0.05 degrees of phase margin
 at the highest crossover, 9.6 MHz. The figures of the sign-off run at wire
-scale 1 were made without them, and the next sign-off run will carry them.
+scale 1 were made without them. The model bench at wire scale 1 with them
+(``MINOCTA_CORNER=X python3 benches/model.py`` on commit da34d32, model)
+gives the figures in the following table, which the next sign-off run
+should repeat.
+
+======  ======================  =======================  ===========
+Corner  Feedback delay (ps),    Phase margin (deg),      Jitter (ps)
+        without and with        without and with         with
+======  ======================  =======================  ===========
+tt      56.33, 63.04            57.48, 57.46             2.91
+ss      70.75, 80.80            56.28, 56.25             2.98
+ff      46.20, 50.71            56.78, 56.77             2.21
+======  ======================  =======================  ===========
+
+The crossovers and lock times do not move.
 The noise budget takes the feedback delay from the same deck, so its next
 run will see the longer delay too, while model/filter.spice is left as it
 was sized.

@@ -499,11 +499,13 @@ error and the gain ratio grow at every corner, because the model's step
 response drops further than the transistors'
 (doc/failures/model-gain-chord.rst).
 
-The model bench's band and pump code in each mode are those that the logic's
-rules give on the measured frequencies. The model with the logic keeps the
-same band and code in every mode at ff, but at tt and ss it keeps the next
-slower band in four of the six modes and a code one higher in a fifth,
-because its counts start at any phase of the feedback clock
+The model's ring table, measured with doubled wires, lies within 38 ppm of
+the whole core's ring at the loop bench's lock point at every corner, as at
+wire scale 1. The model bench's band and pump code in each mode are those
+that the logic's rules give on the measured frequencies. The model with the
+logic keeps the same band and code in every mode at ff, but at tt and ss it
+keeps the next slower band in four of the six modes and a code one higher in
+a fifth, because its counts start at any phase of the feedback clock
 (doc/failures/model-trim-count-phase.rst). The lock times are those of the
 logic's choice, and the bandwidth, margin and jitter those of the bench's.
 

@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin model lint logic logic-clock-load budget plots test signoff check clean
+.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin model crossings lint logic logic-clock-load budget plots test signoff check clean
 
 all: netlist test
 
@@ -55,6 +55,14 @@ loop-pullin: netlist
 	MINOCTA_CORNER=tt $(PYTHON) benches/loop.py --pullin --cycles 100 > build/loop-pullin_tt.log
 	cat build/loop-pullin_tt.log
 	$(PYTHON) scripts/plot_lock.py --pullin build/runs/loop_pullin/tt/pullin_history.json doc/plots/lock_pullin.png
+
+# Each block's shortest bench at the crossings of signoff/crossings.toml, one
+# bench at a time because each runs two workers, outside sign-off.  The base
+# corners' figures come from the values of a whole sign-off run.
+SIGNOFF_VALUES ?= build/signoff/minocta/spec/values.csv
+
+crossings: netlist
+	$(PYTHON) scripts/crossings.py --values $(SIGNOFF_VALUES)
 
 # ------------------------------------------------------------------------------
 # Control logic

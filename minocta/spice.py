@@ -6,7 +6,8 @@
 Under signoff a bench gets its corner from SIGNOFF_* variables, its models and
 parameters from $SIGNOFF_HEADER and its cells from $SIGNOFF_NETLIST.  Outside
 signoff (make targets) the same header is written here from the locked limits
-file, and the cells come from build/spice.
+file, or from the crossings file for a corner where the ranges cross, and the
+cells come from build/spice.
 """
 
 import os
@@ -20,6 +21,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "minocta.limits.toml"
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
 SPICE_BUILD = pathlib.Path(os.environ.get("MINOCTA_SPICE_BUILD", ROOT / "build" / "spice"))
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
@@ -71,11 +73,39 @@ def locked_corners():
             for c in limits["corner"]}
 
 
+def crossing_corners(path=CROSSINGS):
+    """The crossings of the ranges, each on the parameters of its base corner."""
+    with open(path, "rb") as handle:
+        crossings = tomllib.load(handle)
+    locked = locked_corners()
+    corners = {}
+    for entry in crossings.get("crossing", []):
+        name = entry["name"]
+        if name in locked or name in corners:
+            raise KeyError(f"crossing {name} is named twice")
+        if entry["base"] not in locked:
+            raise KeyError(f"crossing {name}: no locked corner {entry['base']}")
+        params = dict(locked[entry["base"]].params)
+        params.update(entry.get("params", {}))
+        corners[name] = Corner(name, entry["process"], entry["vdd"], entry["temp"], params)
+    return corners
+
+
+def named_corner(name):
+    """A locked corner or a crossing by name."""
+    corners = locked_corners()
+    if name not in corners:
+        corners.update(crossing_corners())
+    if name not in corners:
+        raise KeyError(f"no corner or crossing named {name!r} (known: {', '.join(corners)})")
+    return corners[name]
+
+
 def corner_from_env(default="tt"):
-    """The corner of a signoff run, or a locked corner by name outside one."""
+    """The corner of a signoff run, or a corner or crossing by name outside one."""
     if "SIGNOFF_CORNER" not in os.environ:
         name = os.environ.get("MINOCTA_CORNER", default)
-        corner = locked_corners()[name]
+        corner = named_corner(name)
         if "MINOCTA_WIRE_SCALE" in os.environ:
             corner.params["wire_scale"] = float(os.environ["MINOCTA_WIRE_SCALE"])
         return corner

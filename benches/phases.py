@@ -35,7 +35,9 @@ RESTART_CYCLES  = 2.5           # frequency reading from the settled state
 NOMINAL_CYCLES  = 7             # nominal run, from the settled state
 NOMINAL_MEASURE = 4             # last cycles of the nominal run that are measured
 SAMPLE_CYCLES   = 3.5           # each sample run, from the settled state
-MEASURE_CYCLES  = 1.5           # last cycles of a sample that are measured
+# A sample's window is a quarter period over two, because a phase whose rise
+# falls on the start of a window of exactly two periods shows a single rise.
+MEASURE_CYCLES  = 1.75          # last cycles of a sample that are measured
 TUNE_STEPS      = 6             # vctrl steps after the band search
 SAMPLE_STEPS    = 3             # measured runs of one sample at most
 SLOPE_STEP      = 0.01          # vctrl step in V of the nominal slope reading

@@ -371,3 +371,36 @@ def test_tune_fails_when_the_settled_run_disagrees(monkeypatch):
     fake_tuning(monkeypatch, settled_error=0.005)
     with pytest.raises(MeasureError):
         phases.tune(FakeBench())
+
+
+def test_sample_run_keeps_two_rises_when_one_falls_on_the_window_start(monkeypatch):
+    # 0.2% slow, with ph7 crossing 0.1 ps before the start of a two-period window
+    period = PERIOD * 1.002
+    stop = phases.SAMPLE_CYCLES * PERIOD
+    first = stop - 2 * PERIOD - 0.1e-12 - period - 2.5e-12
+
+    class Corner:
+        vdd = 0.7
+
+    class Bench:
+        corner = Corner()
+        folder = pathlib.Path("unused")
+
+        def deck(self, *args, **options):
+            return ""
+
+    def data(path):
+        time = np.arange(0, stop + 0.25e-12, 0.25e-12)
+        traces = {"time": time}
+        for k in range(8):
+            phase = np.mod(time - first - (k - 7) * period / 8, period)
+            traces[f"v(ph{k})"] = 0.7 * (np.clip(phase / 5e-12, 0, 1)
+                                         - np.clip((phase - period / 2) / 5e-12, 0, 1))
+        return traces
+
+    monkeypatch.setattr(phases.spice, "run", lambda *args, **options: "")
+    monkeypatch.setattr(phases.spice, "read_data", data)
+    spacings, duties, frequency = phases.sample_run(Bench(), 40, 0.35, {}, "sample")
+    assert spacings == pytest.approx([period / 8 * 1e12] * 8, abs=0.05)
+    assert duties == pytest.approx([50.0] * 8, abs=0.5)
+    assert frequency == pytest.approx(1 / period, rel=1e-4)

@@ -241,6 +241,20 @@ def table(rows, crossings, folder, base):
     return rst_table(header, lines), bad
 
 
+def cpu_minutes(folder, crossings):
+    """CPU minutes that the benches printed, summed over every log in FOLDER."""
+    total = 0.0
+    for crossing in crossings:
+        for bench in BENCHES:
+            log = folder / crossing / f"{bench}.log"
+            if log.exists():
+                try:
+                    total += sum(figures(log.read_text(errors="replace"), ["cpu_minutes"])["cpu_minutes"])
+                except FigureError:
+                    pass
+    return total
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", required=True,
@@ -269,6 +283,7 @@ def main():
     (out / "table.rst").parent.mkdir(parents=True, exist_ok=True)
     (out / "table.rst").write_text(text)
     print(text, end="")
+    print(f"* {cpu_minutes(out, crossings):.1f} CPU minutes of ngspice in the benches' records")
     print(f"crossing_failures = {bad}")
     return 1 if bad else 0
 

@@ -33,7 +33,12 @@ DIVIDE_SELECT = {16: (0, 0), 14: (0, 1), 12: (1, 0)}
 # ------------------------------------------------------------------------------
 
 def fit_filter(freq, admittance):
-    """R, C1, C2 of a series R-C1 branch with C2 across it, from its admittance."""
+    """R, C1, C2 of a series R-C1 branch with C2 across it, from its admittance.
+
+    The fit carries a conductance across the filter, because the off
+    switches and the idle pump leak when hot.  It must lie below the sweep's
+    lowest frequency, far under the loop's crossover, and is not returned.
+    """
     freq = np.asarray(freq, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
     if freq.size < 4 or freq.shape != admittance.shape or not np.all(np.isfinite(admittance)):
@@ -46,19 +51,23 @@ def fit_filter(freq, admittance):
     corner = freq[np.argmax(admittance.real > 0.5 * admittance.real.max())]
 
     def model(logs):
-        r, c1, c2 = np.exp(logs)
+        r, c1, c2, leak = np.exp(logs)
         s = 1j * omega
-        return s * c2 + s * c1 / (1 + s * r * c1)
+        return leak + s * c2 + s * c1 / (1 + s * r * c1)
 
     def residual(logs):
         error = (model(logs) - admittance) / np.abs(admittance)
         return np.concatenate([error.real, error.imag])
 
-    start = np.log([1 / (2 * np.pi * corner * (total - high)), total - high, high])
+    leak = max(float(admittance.real[0]), 1e-3 * omega[0] * total)
+    start = np.log([1 / (2 * np.pi * corner * (total - high)), total - high, high, leak])
     fit = least_squares(residual, start, xtol=1e-12, ftol=1e-12)
     if np.max(np.abs(residual(fit.x))) > 0.02:
         raise measure.MeasureError("admittance does not fit R with C1 and C2 within 2%")
-    return tuple(float(v) for v in np.exp(fit.x))
+    r, c1, c2, leak = (float(v) for v in np.exp(fit.x))
+    if leak > omega[0] * (c1 + c2):
+        raise measure.MeasureError(f"filter leaks {leak:.3g} S, a corner above {freq[0]:.3g} Hz")
+    return r, c1, c2
 
 
 def whole_filter(freq, admittance, ring):

@@ -35,6 +35,16 @@ def test_whole_fit_recovers_the_extra_capacitance():
     assert doubled[2] - alone[2] == pytest.approx(26.3e-15, rel=0.02)
 
 
+def test_fit_holds_a_hot_leak_and_rejects_a_large_one():
+    # 16 nS across the filter, as the ff_hot_low crossing shows, is 4% of
+    # the admittance at 10 kHz
+    leaky = filter_admittance(FREQ) + 16e-9
+    assert vload.fit_filter(FREQ, leaky) == pytest.approx((R, C1, C2), rel=1e-3)
+    # a leak whose corner lies above the sweep's lowest frequency
+    with pytest.raises(MeasureError):
+        vload.fit_filter(FREQ, filter_admittance(FREQ) + 2 * np.pi * 3e4 * (C1 + C2))
+
+
 def test_whole_fit_rejects_short_garbled_or_negative_input():
     y = filter_admittance(FREQ)
     with pytest.raises(MeasureError):

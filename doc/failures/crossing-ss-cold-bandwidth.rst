@@ -31,7 +31,17 @@ the same mode locks at 0.343 V with a local slope 1.01 times the chord.
 
 Not mended. Raising the trim's target current would lift every corner's
 crossover but lower the phase margin, which keeps only 1.3 degrees at ss
-(doc/failures/model-vctrl-load-margin.rst). A mend lies in the ring (less
-curvature at low temperature) or in the trim (a band kept nearer the middle
-preset, or a code from the slope at the lock point). The case is listed in
-signoff/pending with its figure.
+(doc/failures/model-vctrl-load-margin.rst).
+
+The band choice points to a mend in the calibration. At the middle preset
+band 43 runs at 3.492 GHz, 0.2% under the 3.5 GHz target, and band 44 at
+3.594 GHz, 2.7% over it. Their counts over 64 reference cycles are 63 and
+65 (63.9 and 65.7 before the count drops its fraction), so the two lie one
+count from the target and the tie keeps the higher band. Because a count
+drops its fraction, the lower band of a tied pair always lies at least as
+near the target. A tie that keeps the lower band would lock mode 1 about
+3 mV under the middle preset. Modes 0 and 2 lock near it (0.349 and
+0.343 V) with local slopes 0.89 and 0.91 of the chord and lowest crossovers
+of 6.04 and 6.10 MHz, so that change would bring mode 1 to about the same
+thin margin, not a clear pass. It belongs to the control logic and its
+calibration model together, so it is not made here. The case is listed in signoff/pending with its figure.

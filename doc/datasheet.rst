@@ -426,6 +426,65 @@ With the bias fault at ff the model with the logic declares no lock in any
 mode, so that copy has no lock-time figures. The cause has not been
 investigated.
 
+5.6 Crossings
+^^^^^^^^^^^^^
+
+The following table gives each block bench's worst figure at the four
+crossings of the specification's ranges against its row, beside the tt, ss
+and ff figures of the whole sign-off run of f365613 (make crossings of
+a857443, schematic netlists, wire scale 1). Its ring, divider, pfdcp and
+preset runs were made on 08e7e83, whose benches and cells are the same.
+
+==================  ========================  ======  ======  ======  ===================  ===================  ===================  ===================
+Row                 Limit                     tt      ss      ff      ss_cold              ff_hot_low           ss_fast_passives     ff_slow_passives
+==================  ========================  ======  ======  ======  ===================  ===================  ===================  ===================
+range_low           <= 3 GHz                  1.468   0.7766  2.65    1.227 met            1.562 met            0.9115 met           2.3 met
+range_high          >= 4 GHz                  7.906   5.211   12.01   6.24 met             8.556 met            5.606 met            11.3 met
+band_overlap        >= 10 %                   86.63   83.75   88.17   85.6 met             84.56 met            84.36 met            87.71 met
+phase_spacing       >= 28.25 and <= 34.25 ps  33.31   33.44   29.46   29.07 met            33.35 met            29.07 met            29.36 met
+duty_cycle          >= 48 and <= 52 %         51.16   51.18   51.03   51.31 met            51.23 met            51.29 met            51.12 met
+divider_headroom    >= 5 %                    12.5    12.5    12.5    12.5 met             12.5 met             12.5 met             12.5 met
+divider_start       <= 0                      0       0       0       0 met                0 met                0 met                0 met
+static_phase_error  <= 25 ps                  9.731   12.79   7.776   12.68 met            10.61 met            13.56 met            12.35 met
+loop_bandwidth      >= 6 and <= 20 MHz        6.359   6.161   6.612   5.247 missed         6.587 met            6.262 met            6.306 met
+phase_margin        >= 55 deg                 57.48   56.28   56.78   56.48 met            56.78 met            56.54 met            55.84 met
+jitter              <= 5 ps                   2.914   2.976   2.207   2.945 met            3.226 met            3.104 met            2.306 met
+jitter_stretch      <= 4 ps                   2.914   2.976   2.207   2.945 met (stretch)  3.226 met (stretch)  3.104 met (stretch)  2.306 met (stretch)
+cold_start          <= 10 us                  8.266   8.01    8.266   8.01 met (stretch)   8.01 met (stretch)   8.266 met (stretch)  8.254 met (stretch)
+relock              <= 10 us                  8.5     8.244   8.5     8.5 met (stretch)    8.5 met (stretch)    8.5 met (stretch)    8.5 met (stretch)
+mode_change         <= 10 us                  8.252   7.996   8.252   7.996 met (stretch)  8.252 met (stretch)  8.252 met (stretch)  8.252 met (stretch)
+ring_start          <= 0                      0       0       0       0 met                0 met                0 met                0 met
+model_slope         >= 0.97 and <= 1.03       1       1       1       1 met                1 met                1 met                1 met
+preset_count        <= 1 counts               0.0002  0.0002  0.0002  0.0002 met           0.0001 met           0.0006 met           0.0002 met
+==================  ========================  ======  ======  ======  ===================  ===================  ===================  ===================
+
+The crossings are defined in signoff/crossings.toml as given in the
+following table. Each takes its wire scale, mismatch samples and phase step
+from its base corner, and runs outside CI with MINOCTA_CORNER set to its
+name.
+
+================  =======  =======  ===========  ======  ======
+Crossing          Process  vdd (V)  Temperature  rscale  cscale
+================  =======  =======  ===========  ======  ======
+ss_cold           ss       0.665    -40 C        1.2     1.1
+ff_hot_low        ff       0.665    125 C        0.8     0.9
+ss_fast_passives  ss       0.665    125 C        0.8     0.9
+ff_slow_passives  ff       0.735    -40 C        1.2     1.1
+================  =======  =======  ===========  ======  ======
+
+The model bench stands for the loop, because the loop bench on transistors
+is not a short bench. Every block works at every crossing, and every row is
+met there but loop_bandwidth at ss_cold. Its lowest crossover after trim is
+5.25 MHz in mode 1, where the ring locks 47 mV above the middle preset on a
+tuning curve that bends more in the cold than at any locked corner, and
+signoff/pending lists it (doc/failures/crossing-ss-cold-bandwidth.rst).
+Two bench faults were found on the way and mended without a change to any
+circuit. The phases bench stopped at ss_cold on a sample whose rise fell on
+the start of its window (doc/failures/phases-window-edge.rst), and the model
+bench's filter fit stopped at the two hot crossings with fast passives on
+the preset switches' leakage (doc/failures/model-filter-leak-hot.rst). The
+benches took 154.4 CPU minutes of ngspice for the 24 runs.
+
 6. Jitter budget
 ----------------
 

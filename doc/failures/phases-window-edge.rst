@@ -27,4 +27,6 @@ The window is a quarter period longer (MEASURE_CYCLES 1.75 in place of
 tolerance of a sample. The window still starts in the second cycle after
 the restart, where the spacings hold within 0.01 ps. Read again from the
 stored runs, sample 1004 at ss_cold gives spacings of 29.75 to 33.20 ps,
-and every other sample of ss_cold and ff_hot_low moves by 0.002 ps or less.
+and the other samples read again at ss_cold and ff_hot_low move by
+0.002 ps or less. Run again with the longer window, the phases bench gives
+the same worst spacing and duty to 0.01 at the other three crossings.

@@ -235,7 +235,7 @@ def table(rows, crossings, folder, base):
         for crossing in crossings:
             value, status = results[crossing][row.name]
             line.append(f"{number(value)} {status}".strip())
-            if value is None or (status == "missed"):
+            if value is None or status == "missed":
                 bad += 1
         lines.append(line)
     return rst_table(header, lines), bad

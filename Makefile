@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model lint logic logic-clock-load budget plots test signoff check clean
+.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model crossings lint logic logic-clock-load budget plots test signoff check clean
 
 all: netlist test
 
@@ -68,6 +68,14 @@ wires2_%: netlist
 	MINOCTA_CORNER=$(lastword $(subst _, ,$*)) MINOCTA_WIRE_SCALE=2 \
 		$(PYTHON) benches/$(firstword $(subst _, ,$*)).py > build/wires2/$*.log
 	grep -v '^\*' build/wires2/$*.log
+
+# Each block's shortest bench at the crossings of signoff/crossings.toml, one
+# bench at a time because each runs two workers, outside sign-off.  The base
+# corners' figures come from the values of a whole sign-off run.
+SIGNOFF_VALUES ?= build/signoff/minocta/spec/values.csv
+
+crossings: netlist
+	$(PYTHON) scripts/crossings.py --values $(SIGNOFF_VALUES)
 
 # ------------------------------------------------------------------------------
 # Control logic

@@ -18,8 +18,9 @@ sys.path.insert(0, str(BENCHES.parent / "model"))
 sys.path.insert(0, str(BENCHES))
 
 import model as model_bench  # noqa: E402
+import pfdcp  # noqa: E402
 import run_model  # noqa: E402
-from minocta import measure, ringsim, spice, vload  # noqa: E402
+from minocta import measure, modelfile, pump, ringsim, spice, vload  # noqa: E402
 
 TARGET = 4.0e9
 REF_PERIOD = 4e-9
@@ -29,6 +30,16 @@ ICP_CODE = 32
 # Reference edges after the step over which the model's and the transistors'
 # phase-error drops are compared
 GAIN_EDGES = 4
+
+# Phase errors (reference less feedback edge at the PFD) at which the pump's
+# net charge of one comparison is measured for the model.  The step's
+# response runs from +20 ps to a few ps below zero, and within about 10 ps
+# of zero the charge is not straight in the error, because the two pulses'
+# edges overlap (at tt 0.95 of Icp times the error at 20 ps, feedback first,
+# and 0.89 at 20 ps, reference first).  The ends lie where it is straight.
+CHARGE_ERRORS = [-40e-12, -20e-12, -10e-12, -5e-12, -2.5e-12, 0.0, 2.5e-12, 5e-12, 7.5e-12,
+                 10e-12, 15e-12, 20e-12, 30e-12, 40e-12]
+SKEW_TOLERANCE = 2e-12
 
 # The whole transistor loop takes over 30 CPU minutes a corner, so two runs
 # serve: a settling run with the oscillator and dividers behavioural, fitted
@@ -791,8 +802,106 @@ def model_parameters(corner, folder, band, vctrl):
     whole, ring = model_bench.whole_load({**lock, "vctrl": vctrl}, folder / f"{name}.dat", f"band {band}")
     print(f"* ring on vctrl {ring * 1e15:.2f} fF, whole C2 {whole[2] * 1e15:.2f} fF against "
           f"{blocks['filter'][2] * 1e15:.2f} fF of the filter cell", flush=True)
-    return model_bench.parameter_file(corner, folder, {**blocks, "filter": whole},
-                                      {band: [dict(zip(settings, freqs))]})
+    params = model_bench.parameter_file(corner, folder, {**blocks, "filter": whole},
+                                        {band: [dict(zip(settings, freqs))]})
+
+    # The pump's charge against the phase error with the core's feedback path
+    errors, charges = pump_charges(corner, folder, vctrl)
+    icp = ICP_CODE * blocks["unit"]
+    zero = modelfile.charge_zero(errors, charges)
+    print(f"* pump charge at code {ICP_CODE}: zero at a phase error of {zero * 1e12:.2f} ps, "
+          + ", ".join(f"{modelfile.charge_at(errors, charges, e) / (icp * e):.3f}"
+                      for e in (-SMALL_STEP, SMALL_STEP))
+          + f" of Icp times the error at -+{SMALL_STEP * 1e12:.0f} ps", flush=True)
+    modelfile.add_charge(params, errors, charges, [
+        f"pump charge of one comparison at code {ICP_CODE} and {vctrl:.4f} V, feedback through the retimer"])
+    return params
+
+
+# ------------------------------------------------------------------------------
+# Pump charge against the phase error, with the core's clocks
+# ------------------------------------------------------------------------------
+
+def charge_deck(corner, folder, name, vctrl, errors, skew=pfdcp.FB_SKEW):
+    """Reference buffer, retimer, PFD, pump, follower and bias as the core
+    loads them, vctrl held, one comparison at each of ERRORS.
+
+    The comparisons lie pfdcp.SPACING apart, and the tap clock leads each
+    feedback edge by SKEW, the feedback path's delay less the reference
+    buffer's.  The control block holds the placeholder {analysis}.  Returns
+    the deck, the reference edges at the source and the stop time.
+    """
+    vdd = corner.vdd
+    offsets = [-error for error in errors]
+    start = pfdcp.first_cycle([offset + pfdcp.FB_SKEW - skew for offset in offsets], pfdcp.LEAD)
+    ref = [start + pfdcp.LEAD + k * pfdcp.SPACING for k in range(len(errors))]
+    taps = [edge + offset - skew for edge, offset in zip(ref, offsets)]
+    stop = start + len(errors) * pfdcp.SPACING
+    code = [(ICP_CODE >> bit) & 1 for bit in reversed(range(6))]
+    clocks = pump.clock_pwl("ref_in", "ref_in", ref, vdd, pfdcp.SPACING) + pump.retimer_pwl(taps, vdd, pfdcp.SPACING)
+    text = f"""* pump charge against the phase error, code {ICP_CODE}
+{spice.includes(folder, corner)}vdd vdd 0 {vdd}
+vss vss 0 0
+.option rshunt=1e12
+{clocks}{pump.front_end("lock", vctrl, vdd, code=code, core_clocks=True)}.control
+set wr_singlescale
+set wr_vecnames
+{{analysis}}
+.endc
+.end
+"""
+    return text, ref, stop
+
+
+def comparison_charges(data, ref, vdd):
+    """Phase error at the PFD inputs and net charge into vctrl of each
+    comparison, in the order of REF.
+
+    The charge is that of pfdcp.cycle_charges over a whole reference period.
+    The error is the reference input's rising crossing of half supply less
+    the feedback input's, as the loop's history takes it.
+    """
+    time = data["time"]
+    rises = {}
+    for net in ("ref", "fb"):
+        rises[net] = measure.crossings(time, data[f"v({net}_lock)"], vdd / 2, "rise")
+        if rises[net].size != len(ref):
+            raise measure.MeasureError(f"{net}_lock rises {rises[net].size} times for {len(ref)} comparisons")
+    errors = rises["ref"] - rises["fb"]
+    if np.any(np.abs(errors) > pfdcp.SPACING / 4):
+        raise measure.MeasureError("a feedback edge lies outside its comparison")
+    return errors, pfdcp.cycle_charges(data, ref, "lock")
+
+
+def pump_charges(corner, folder, vctrl):
+    """The pump's net charge of one comparison against the phase error at
+    VCTRL and the bench's code, from a settled start.
+
+    The errors come out shifted from CHARGE_ERRORS by the feedback path's
+    skew less pfdcp.FB_SKEW.  Where that exceeds SKEW_TOLERANCE the
+    comparisons run once more with the measured skew, from the same start.
+    Returns the errors, rising, and the charges.
+    """
+    text, ref, stop = charge_deck(corner, folder, "charge", vctrl, CHARGE_ERRORS)
+    state = pfdcp.cold_start(text, folder, "charge", corner.vdd)
+    for output in ("up", "dn", "fb"):
+        level = state.get(f"v({output}_lock)")
+        if level is None or not level < 0.1 * corner.vdd:
+            raise spice.SimulationError(f"the charge run starts with {output} at {level} V, not low")
+    skew = pfdcp.FB_SKEW
+    for name in ("charge", "charge_skewed"):
+        text, ref, stop = charge_deck(corner, folder, name, vctrl, CHARGE_ERRORS, skew)
+        start = pfdcp.held_start(state, text)
+        analysis = f"tran 1p {stop:.6e} 0 {spice.MAX_STEP}\nwrdata {name}.dat i(vc_lock) v(ref_lock) v(fb_lock)"
+        spice.run(text.replace(".control", start + ".control", 1).replace("{analysis}", analysis),
+                  folder, name, stop)
+        errors, charges = comparison_charges(spice.read_data(folder / f"{name}.dat"), ref, corner.vdd)
+        shift = float(np.mean(errors - np.array(CHARGE_ERRORS)))
+        if abs(shift) <= SKEW_TOLERANCE:
+            break
+        skew -= shift
+    order = np.argsort(errors)
+    return errors[order], charges[order]
 
 
 def compared_edges(edges, stop):

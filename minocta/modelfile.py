@@ -203,7 +203,8 @@ def write(path, scalars, ring, notes):
 
 
 def read(path):
-    """Scalars and the ring table (code -> list of (vctrl, Hz)) of a parameter file."""
+    """Scalars and the ring table (code -> list of (vctrl, Hz)) of a parameter
+    file.  Its charge curve, if any, is read_charge's."""
     scalars, ring = {}, {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split("#", 1)[0].split()
@@ -212,6 +213,8 @@ def read(path):
         try:
             if words[0] == "ring" and len(words) == 4:
                 ring.setdefault(int(words[1]), []).append((float(words[2]), float(words[3])))
+            elif words[0] == "charge":
+                continue
             elif words[0] in SCALARS and len(words) == 2:
                 scalars[words[0]] = float(words[1])
             else:
@@ -223,3 +226,71 @@ def read(path):
         raise MeasureError(f"{path}: incomplete ({', '.join(missing)})")
     _check_ring(ring, path)
     return scalars, ring
+
+
+# ------------------------------------------------------------------------------
+# Pump charge against the phase error
+# ------------------------------------------------------------------------------
+
+CHARGE_POINTS = 32                      # as model/pfd_pump.sv holds them
+
+
+def _curve(errors, charges):
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or not 2 <= errors.size <= CHARGE_POINTS:
+        raise MeasureError(f"a charge curve needs 2 to {CHARGE_POINTS} (error, charge) points")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(charges)):
+        raise MeasureError("a charge curve holds a point that is not finite")
+    if np.any(np.diff(errors) <= 0):
+        raise MeasureError("the charge curve's phase errors do not rise")
+    return errors, charges
+
+
+def add_charge(path, errors, charges, notes):
+    """Append the pump's net charge per comparison against the phase error
+    (reference less feedback edge, s; C) to the parameter file at PATH."""
+    errors, charges = _curve(errors, charges)
+    if read_charge(path) is not None:
+        raise MeasureError(f"{path} already holds a charge curve")
+    lines = [f"# {line}" for line in notes]
+    lines.append("# charge <phase_error_s> <net_charge_C>, straight between points and beyond the ends")
+    lines += [f"charge {error:.6e} {charge:.6e}" for error, charge in zip(errors, charges)]
+    with open(path, "a") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_charge(path):
+    """(errors, charges) of the parameter file's charge curve, or None without one."""
+    points = []
+    for line in path.read_text().splitlines():
+        words = line.split("#", 1)[0].split()
+        if words and words[0] == "charge":
+            try:
+                if len(words) != 3:
+                    raise ValueError
+                points.append((float(words[1]), float(words[2])))
+            except ValueError:
+                raise MeasureError(f"{path}: garbled charge line {line!r}") from None
+    if not points:
+        return None
+    return _curve(*zip(*points))
+
+
+def charge_at(errors, charges, error):
+    """Net charge at ERROR from the curve, straight beyond its end points."""
+    errors, charges = _curve(errors, charges)
+    error = np.asarray(error, dtype=float)
+    k = np.clip(np.searchsorted(errors, error) - 1, 0, errors.size - 2)
+    return charges[k] + (error - errors[k]) * (charges[k + 1] - charges[k]) / (errors[k + 1] - errors[k])
+
+
+def charge_zero(errors, charges):
+    """Phase error at which the curve first rises through zero charge, as
+    model/pfd_pump.sv takes it for the pump's lock."""
+    errors, charges = _curve(errors, charges)
+    rising = np.nonzero((charges[:-1] <= 0) & (charges[1:] > 0))[0]
+    if rising.size == 0:
+        raise MeasureError("the charge curve does not rise through zero")
+    k = rising[0]
+    return float(errors[k] - charges[k] * (errors[k + 1] - errors[k]) / (charges[k + 1] - charges[k]))

@@ -224,11 +224,13 @@ def test_start_in_lock_with_zero_step_stays_at_zero(linear, tmp_path):
     assert max(abs(e) for _, e in errors) < 10e-15
 
 
-def test_lock_with_the_pump_offset_holds_the_offset(tmp_path):
+def test_lock_with_the_pump_offset_holds_the_feedback_that_late(tmp_path):
     params = CASES / "model_tt.params"
     offset = modelfile.read(params)[0]["pump_offset_s"]
-    errors = run(params, tmp_path, offset, edges=17)
-    assert [e for _, e in errors] == pytest.approx([offset] * 17, abs=20e-15)
+    errors = run(params, tmp_path, -offset, edges=17)
+    assert [e for _, e in errors] == pytest.approx([-offset] * 17, abs=20e-15)
+    early = run(params, tmp_path / "early", offset, edges=17)
+    assert abs(early[-1][1] - offset) > 1e-12
 
 
 def test_step_decays_as_the_linear_loop(linear, tmp_path):
@@ -341,9 +343,10 @@ def test_model_runs_from_the_transistor_start(linear, tmp_path, monkeypatch):
 def test_loop_parameter_file_holds_the_band_around_lock(tmp_path, monkeypatch):
     presets = (0.224, 0.35, 0.476)
     blocks = {"presets": presets, "curves": {BAND: {0.224: 4.3e9, 0.35: 4.0e9, 0.476: 3.8e9}},
-              "codes": {0: 32}, "filter": (15e3, 6e-12, 300e-15)}
+              "codes": {0: 32}, "filter": (15e3, 6e-12, 300e-15), "unit": 0.625e-6}
     whole = (15e3, 6e-12, 313e-15)
-    runs, files, loads = [], [], []
+    runs, files, loads, pumps = [], [], [], []
+    curve = ([-40e-12, 0.0, 2e-12, 40e-12], [-0.8e-15, -0.04e-15, 0.0, 0.76e-15])
 
     def stepped_run(corner, folder, name, band, levels, guess, *rest, sense=False):
         runs.append((name, band, levels, guess, sense))
@@ -355,14 +358,24 @@ def test_loop_parameter_file_holds_the_band_around_lock(tmp_path, monkeypatch):
 
     def parameter_file(corner, folder, measured, lock_runs=None):
         files.append((measured, lock_runs))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "model_tt.params").write_text((CASES / "model_tt.params").read_text())
         return folder / "model_tt.params"
+
+    def pump_charges(corner, folder, vctrl):
+        pumps.append(vctrl)
+        return curve
     monkeypatch.setattr(loop.model_bench, "measured_blocks", lambda *args, **kwargs: blocks)
     monkeypatch.setattr(loop.model_bench, "stepped_run", stepped_run)
     monkeypatch.setattr(loop.model_bench, "parameter_file", parameter_file)
     monkeypatch.setattr(loop.model_bench, "whole_load", whole_load)
     monkeypatch.setattr(loop.spice, "run", lambda deck, folder, name, *rest, **options: None)
     monkeypatch.setattr(loop.vload, "admittance_deck", lambda corner, folder, vctrl, code, name: name)
+    monkeypatch.setattr(loop, "pump_charges", pump_charges)
     assert loop.model_parameters(None, tmp_path / "model", BAND, 0.37) == tmp_path / "model" / "model_tt.params"
+    assert pumps == [0.37]
+    errors, charges = modelfile.read_charge(tmp_path / "model" / "model_tt.params")
+    assert errors == pytest.approx(curve[0]) and charges == pytest.approx(curve[1])
     (name, band, levels, guess, sense), = runs
     assert band == BAND and levels == pytest.approx([0.35, 0.39, 0.37]) and sense
     # below the slowest level, 3.9 GHz at 0.39 V on the preset chord

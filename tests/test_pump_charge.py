@@ -1,0 +1,267 @@
+# ==============================================================================
+# test_pump_charge.py   Pump charge curve: bench, parameter file and model
+# ==============================================================================
+
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop  # noqa: E402
+import pfdcp  # noqa: E402
+import run_model  # noqa: E402
+from minocta import measure, modelfile  # noqa: E402
+from minocta.measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 0.7
+CURRENT = 20e-6
+RESET = 45e-12
+CODE = 32
+
+
+# ------------------------------------------------------------------------------
+# Charge of each comparison from the bench's waveforms
+# ------------------------------------------------------------------------------
+
+def edge(time, at):
+    return VDD / 2 * (1 + np.tanh((time - at) / 5e-12))
+
+
+def comparisons(errors, gain=1.0, skip_fb=None):
+    """Waveforms of a pump that gives GAIN * CURRENT * error a comparison.
+
+    Each comparison's reference edge lies pfdcp.LEAD + 100 ps after its
+    window opens, and its feedback edge ERROR earlier.
+    """
+    ref = [pfdcp.QUIET + pfdcp.LEAD + k * pfdcp.SPACING for k in range(len(errors))]
+    time = np.arange(0, ref[-1] + pfdcp.SPACING - pfdcp.LEAD, 0.1e-12)
+    at_pfd = [r + 100e-12 for r in ref]
+    ref_wave = sum(edge(time, t) - edge(time, t + pfdcp.SPACING / 2) for t in at_pfd)
+    fb_wave = sum(edge(time, t - e) - edge(time, t - e + pfdcp.SPACING / 2)
+                  for k, (t, e) in enumerate(zip(at_pfd, errors)) if k != skip_fb)
+    current = np.zeros_like(time)
+    for t, e in zip(at_pfd, errors):
+        start = t + 40e-12
+        current[(time >= start) & (time < start + 100e-12)] = gain * CURRENT * e / 100e-12
+    return {"time": time, "v(ref_lock)": ref_wave, "v(fb_lock)": fb_wave, "i(vc_lock)": current}, ref
+
+
+def test_comparison_charges_known_answer():
+    errors = [-20e-12, 0.0, 20e-12, 5e-12]
+    data, ref = comparisons(errors, gain=0.8)
+    found, charges = loop.comparison_charges(data, ref, VDD)
+    assert found == pytest.approx(errors, abs=0.05e-12)
+    assert charges == pytest.approx([0.8 * CURRENT * e for e in errors], abs=2e-19)
+
+
+def test_comparison_charges_missing_feedback_edge_fails():
+    data, ref = comparisons([-20e-12, 0.0, 20e-12], skip_fb=1)
+    with pytest.raises(MeasureError, match="fb_lock"):
+        loop.comparison_charges(data, ref, VDD)
+
+
+def test_comparison_charges_edge_outside_its_comparison_fails():
+    data, ref = comparisons([-20e-12, 0.15e-9, 20e-12])
+    with pytest.raises(MeasureError, match="outside"):
+        loop.comparison_charges(data, ref, VDD)
+
+
+def test_charge_deck_places_each_tap_edge_by_the_error_and_skew(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.spice, "includes", lambda folder, corner: "")
+
+    class Corner:
+        vdd = VDD
+
+    errors = [-10e-12, 10e-12]
+    for skew in (25e-12, 43e-12):
+        text, ref, stop = loop.charge_deck(Corner(), tmp_path, "charge", 0.35, errors, skew)
+        line = next(line for line in text.splitlines() if line.startswith("vfb_clk"))
+        values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+        rises = [t + 15e-12 for t, v, nt, nv in zip(values[0::2], values[1::2], values[2::2], values[3::2])
+                 if v == 0 and nv == VDD]
+        taps = [t for t in rises if any(abs(t - (r - e - skew)) < 1e-15 for r, e in zip(ref, errors))]
+        assert len(taps) == 2
+        assert stop == pytest.approx(ref[-1] - pfdcp.LEAD + pfdcp.SPACING)
+
+
+def test_pump_charges_runs_again_with_the_measured_skew(tmp_path, monkeypatch):
+    true_skew = 43e-12
+    skews = []
+
+    def deck(corner, folder, name, vctrl, errors, skew=pfdcp.FB_SKEW):
+        skews.append(skew)
+        return f"* {name}\n.control\n{{analysis}}\n.endc\n", [0.0] * len(errors), 1e-9
+
+    def charges(data, ref, vdd):
+        found = np.array(loop.CHARGE_ERRORS) + skews[-1] - true_skew
+        return found[::-1], CURRENT * found[::-1]
+
+    monkeypatch.setattr(loop, "charge_deck", deck)
+    monkeypatch.setattr(loop, "comparison_charges", charges)
+    monkeypatch.setattr(loop.pfdcp, "cold_start", lambda *args: {"v(up_lock)": 0, "v(dn_lock)": 0,
+                                                                  "v(fb_lock)": 0, "v(vctrl_lock)": 0.35})
+    monkeypatch.setattr(loop.spice, "run", lambda *args, **kwargs: None)
+    monkeypatch.setattr(loop.spice, "read_data", lambda path: {})
+
+    class Corner:
+        vdd = VDD
+
+    errors, found = loop.pump_charges(Corner(), tmp_path, 0.35)
+    assert skews[1:] == pytest.approx([pfdcp.FB_SKEW, true_skew])
+    assert errors == pytest.approx(loop.CHARGE_ERRORS)
+    assert np.all(np.diff(errors) > 0)
+    assert found == pytest.approx(CURRENT * np.array(loop.CHARGE_ERRORS))
+
+
+def test_pump_charges_start_with_a_pulse_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "charge_deck", lambda *args, **kwargs: ("", [0.0], 1e-9))
+    monkeypatch.setattr(loop.pfdcp, "cold_start", lambda *args: {"v(up_lock)": 0, "v(dn_lock)": VDD,
+                                                                  "v(fb_lock)": 0})
+
+    class Corner:
+        vdd = VDD
+
+    with pytest.raises(loop.spice.SimulationError, match="dn"):
+        loop.pump_charges(Corner(), tmp_path, 0.35)
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def params(tmp_path):
+    path = tmp_path / "model.params"
+    shutil.copy(CASES / "model_tt.params", path)
+    return path
+
+
+def test_charge_curve_round_trip_and_known_values(params):
+    errors = [-20e-12, 0.0, 2e-12, 20e-12]
+    charges = [-0.4e-15, -0.04e-15, 0.0, 0.36e-15]
+    modelfile.add_charge(params, errors, charges, ["test curve"])
+    scalars, ring = modelfile.read(params)
+    assert scalars["icp_unit_a"] > 0 and len(ring) == modelfile.CODES
+    found_errors, found_charges = modelfile.read_charge(params)
+    assert found_errors == pytest.approx(errors, rel=1e-6)
+    assert found_charges == pytest.approx(charges, rel=1e-6)
+    assert modelfile.charge_at(errors, charges, 1e-12) == pytest.approx(-0.02e-15)
+    assert modelfile.charge_at(errors, charges, 11e-12) == pytest.approx(0.18e-15)
+    # straight beyond the ends
+    assert modelfile.charge_at(errors, charges, 40e-12) == pytest.approx(0.76e-15)
+    assert modelfile.charge_at(errors, charges, -30e-12) == pytest.approx(-0.58e-15)
+
+
+def test_charge_zero_is_the_first_rise_through_zero():
+    assert modelfile.charge_zero([-20e-12, 0.0, 2e-12, 20e-12], [-0.4e-15, -0.04e-15, 0.0, 0.36e-15]) == \
+        pytest.approx(2e-12)
+    assert modelfile.charge_zero([0.0, 10e-12], [-1e-16, 3e-16]) == pytest.approx(2.5e-12)
+    assert modelfile.charge_zero([-10e-12, 0.0, 10e-12, 20e-12], [-2e-16, 2e-16, -2e-16, 2e-16]) == \
+        pytest.approx(-5e-12)
+    with pytest.raises(MeasureError, match="zero"):
+        modelfile.charge_zero([0.0, 10e-12], [1e-16, 3e-16])
+    with pytest.raises(MeasureError, match="zero"):
+        modelfile.charge_zero([0.0, 10e-12], [1e-16, -3e-16])
+
+
+def test_file_without_a_curve_reads_none(params):
+    assert modelfile.read_charge(params) is None
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([0.0], [0.0]),
+    ([1e-12, 0.0], [0.0, 1e-16]),
+    ([0.0, 1e-12], [0.0, float("nan")]),
+    ([0.0, 1e-12, 2e-12], [0.0, 1e-16]),
+])
+def test_bad_curve_fails(params, errors, charges):
+    with pytest.raises(MeasureError):
+        modelfile.add_charge(params, errors, charges, [])
+
+
+def test_second_curve_fails(params):
+    modelfile.add_charge(params, [0.0, 1e-12], [0.0, 2e-17], [])
+    with pytest.raises(MeasureError, match="already"):
+        modelfile.add_charge(params, [0.0, 1e-12], [0.0, 2e-17], [])
+
+
+@pytest.mark.parametrize("line", ["charge 1e-12", "charge 1e-12 x", "charge 1e-12 2e-17 3"])
+def test_garbled_charge_line_fails(params, line):
+    with open(params, "a") as handle:
+        handle.write(line + "\n")
+    with pytest.raises(MeasureError, match="charge"):
+        modelfile.read_charge(params)
+
+
+# ------------------------------------------------------------------------------
+# Model's pump with the curve
+# ------------------------------------------------------------------------------
+
+def step(params, folder, error, edges=9):
+    values, _ = modelfile.read(params)
+    middle = values["preset_mid_v"]
+    return run_model.step_response(params, folder, 40, CODE, 16, middle, middle, 4e9, error, edges)
+
+
+def line_curve(params, gain, zero):
+    unit = modelfile.read(params)[0]["icp_unit_a"]
+    errors = np.array([-40e-12, 0.0, 40e-12])
+    modelfile.add_charge(params, errors, gain * CODE * unit * (errors - zero), ["line"])
+
+
+def test_curve_zero_is_the_lock_error(params, tmp_path):
+    line_curve(params, 1.0, 3e-12)
+    errors = step(params, tmp_path, 3e-12)
+    assert [e for _, e in errors] == pytest.approx([3e-12] * 9, abs=20e-15)
+
+
+def test_curve_of_the_offset_line_gives_the_offset_model(params, tmp_path):
+    plain = step(params, tmp_path / "plain", 20e-12)
+    offset = modelfile.read(params)[0]["pump_offset_s"]
+    line_curve(params, 1.0, -offset)
+    curved = step(params, tmp_path / "curve", 20e-12)
+    assert [e for _, e in curved] == pytest.approx([e for _, e in plain], abs=20e-15)
+
+
+def test_half_the_charge_halves_the_first_drop(params, tmp_path):
+    line_curve(params, 1.0, 0.0)
+    full = step(params, tmp_path / "full", 20e-12, edges=2)
+    halved = tmp_path / "half.params"
+    shutil.copy(CASES / "model_tt.params", halved)
+    line_curve(halved, 0.5, 0.0)
+    half = step(halved, tmp_path / "half", 20e-12, edges=2)
+    drop_full = full[0][1] - full[1][1]
+    drop_half = half[0][1] - half[1][1]
+    assert drop_full > 0
+    assert drop_half == pytest.approx(drop_full / 2, rel=0.02)
+
+
+def test_gain_ratio_sees_the_halved_charge(params, tmp_path):
+    line_curve(params, 1.0, 0.0)
+    full = step(params, tmp_path / "full", 20e-12)
+    halved = tmp_path / "half.params"
+    shutil.copy(CASES / "model_tt.params", halved)
+    line_curve(halved, 0.5, 0.0)
+    half = step(halved, tmp_path / "half", 20e-12)
+    assert measure.gain_ratio(full, half) > 1.5
+    assert measure.gain_ratio(half, full) < 0.67
+
+
+@pytest.mark.parametrize("lines", [
+    ["charge 0.0"],
+    ["charge 1e-12 1e-16", "charge 0.0 -1e-16"],
+    ["charge 0.0 1e-16", "charge 1e-12 3e-16"],
+    ["charge 0.0 1e-16"],
+])
+def test_model_refuses_a_bad_curve(params, tmp_path, lines):
+    with open(params, "a") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with pytest.raises(run_model.ModelError):
+        step(params, tmp_path, 20e-12)

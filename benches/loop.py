@@ -931,16 +931,138 @@ def model_step(params, folder, start, transistor):
                                    len(transistor))
 
 
+# ------------------------------------------------------------------------------
+# Stages of the first reference cycles after the step
+# ------------------------------------------------------------------------------
+
+STAGE_CYCLES = 6
+# A cycle's charge and vctrl area run from this long before its reference
+# edge, ahead of the pump's pulse, to the same point of the next cycle
+STAGE_LEAD = 0.5e-9
+
+
+def stages(folder, corner):
+    """Pump, vctrl, ring and feedback path of a loop run, reference cycle by
+    cycle over the first STAGE_CYCLES after the step.
+
+    FOLDER holds a loop run: loop.dat, lock_history.json, and under model/
+    the parameter file and the model's start.  The transistor run's charge
+    into vctrl is read from its vctrl through the model's filter.  Against
+    it stand Icp times the phase error and, where the file holds one, the
+    pump's measured curve.  The same charges at the reference edges give
+    the filter's vctrl for its area.  The ring's frequency over each cycle
+    is set against the model's law on the transistor run's own vctrl.
+    """
+    folder = pathlib.Path(folder)
+    vdd = corner.vdd
+    data = spice.read_data(folder / "loop.dat")
+    history = json.loads((folder / "lock_history.json").read_text())["transistor"]
+    files = sorted((folder / "model").glob("model_*.params"))
+    if len(files) != 1:
+        raise measure.MeasureError(f"{len(files)} parameter files in {folder / 'model'}")
+    scalars, ring = modelfile.read(files[0])
+    curve = modelfile.read_charge(files[0])
+    begin = {}
+    for line in (folder / "model" / "step" / "step_start.txt").read_text().splitlines():
+        name, value = line.split()
+        begin[name] = float(value)
+    if len(history) <= STAGE_CYCLES:
+        raise measure.MeasureError(f"{len(history)} reference edges, the stages need {STAGE_CYCLES + 1}")
+
+    time, vctrl = data["time"], data["v(vctrl)"]
+    filter_values = (scalars["filter_r"], scalars["filter_c1"], scalars["filter_c2"])
+    charge = measure.filter_charge(time, vctrl, *filter_values, begin["c1_v"])
+    ref = np.array([edge["time_ns"] for edge in history]) * 1e-9
+    errors = np.array([edge["phase_error_ps"] for edge in history]) * 1e-12
+    icp = scalars["icp_unit_a"] * begin["icp"]
+    bounds = ref[:STAGE_CYCLES + 1] - STAGE_LEAD
+    transistor = np.diff(np.interp(bounds, time, charge))
+    cycles = errors[:STAGE_CYCLES]
+    laws = {"icp_times_error": icp * cycles}
+    if curve is not None:
+        laws["curve"] = modelfile.charge_at(*curve, cycles)
+
+    # vctrl above its start, from the run and from each law's charges at the reference edges
+    rest = vctrl[0]
+    areas = {"transistor": [measure.window_mean(time, vctrl - rest, a, b) * (b - a)
+                            for a, b in zip(bounds[:-1], bounds[1:])]}
+    for name, charges in laws.items():
+        kicked = measure.filter_kicks(time, zip(ref[:STAGE_CYCLES], charges), *filter_values)
+        areas[name] = [measure.window_mean(time, kicked, a, b) * (b - a) for a, b in zip(bounds[:-1], bounds[1:])]
+
+    # Ring: frequency over each cycle, measured and from the law on the run's vctrl
+    edges = measure.crossings(time, data["v(ph0)"], vdd / 2, "rise")
+    volts, freqs = zip(*ring[int(begin["band"])])
+    periods = np.diff(edges)
+    middles = np.array([measure.window_mean(time, vctrl, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    law = modelfile.tuning(volts, freqs, middles) * begin["ring_hz"] / modelfile.tuning(volts, freqs, begin["vctrl_v"])
+    moved, expected = [], []
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        inside = (edges[:-1] >= a) & (edges[1:] <= b)
+        if not np.any(inside):
+            raise measure.MeasureError("a reference cycle holds no whole ring period")
+        moved.append(np.sum(inside) / np.sum(periods[inside]) - begin["ring_hz"])
+        expected.append(np.mean(law[inside]) - begin["ring_hz"])
+
+    # Feedback path: each feedback edge after the last ring edge before it
+    fb = measure.crossings(time, data["v(xcore.fb)"], vdd / 2, "rise")
+    fb = fb[(fb > bounds[0]) & (fb < bounds[-1])]
+    lags = [f - edges[edges < f][-1] for f in fb]
+
+    return {
+        "phase_error_ps": list(cycles * 1e12),
+        "charge_fc": {"transistor": list(transistor * 1e15),
+                      **{name: list(np.asarray(q) * 1e15) for name, q in laws.items()}},
+        "vctrl_area_mv_ns": {name: list(np.asarray(a) * 1e12) for name, a in areas.items()},
+        "ring_shift_mhz": {"transistor": list(np.asarray(moved) * 1e-6), "law": list(np.asarray(expected) * 1e-6)},
+        "feedback_after_ring_ps": list(np.asarray(lags) * 1e12),
+    }
+
+
+def plot_stages(found, title, path):
+    """Four panels of stages(): charge, vctrl area, ring shift, feedback lag."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    cycles = np.arange(len(found["phase_error_ps"]))
+    figure, axes = pyplot.subplots(1, 4, figsize=(16, 3.6))
+    panels = [("charge_fc", "Charge into vctrl (fC)"), ("vctrl_area_mv_ns", "vctrl area (mV ns)"),
+              ("ring_shift_mhz", "Ring shift from start (MHz)")]
+    for axis, (key, label) in zip(axes, panels):
+        for offset, (name, values) in enumerate(found[key].items()):
+            axis.bar(cycles + 0.25 * (offset - 1), values, width=0.25, label=name.replace("_", " "))
+        axis.set_ylabel(label)
+        axis.legend(fontsize=7)
+    axes[3].plot(np.arange(len(found["feedback_after_ring_ps"])), found["feedback_after_ring_ps"], "o-")
+    axes[3].set_ylabel("Feedback edge after ring edge (ps)")
+    for axis in axes:
+        axis.set_xlabel("Reference cycle after the step")
+    figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES,
                         help="reference cycles of the transistor run (make loop-long: 64)")
     parser.add_argument("--pullin", action="store_true",
                         help="one transistor run from the middle preset with the phase step (make loop-pullin)")
+    parser.add_argument("--stages", type=pathlib.Path, metavar="FOLDER",
+                        help="stages of the first cycles after the step of the loop run in FOLDER, no simulation")
+    parser.add_argument("--plot", type=pathlib.Path, help="with --stages, a PNG of them")
     args = parser.parse_args()
     if args.cycles < 2 * COUNTED:
         parser.error(f"the transistor run needs {2 * COUNTED} cycles or more")
     corner = spice.corner_from_env()
+    if args.stages:
+        found = stages(args.stages, corner)
+        print(json.dumps(found, indent=1))
+        if args.plot:
+            plot_stages(found, f"{args.stages.name}: stages of the step's first cycles", args.plot)
+        return 0
     if args.pullin:
         return pullin(args, corner)
     folder = spice.run_dir("loop")

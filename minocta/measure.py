@@ -192,3 +192,54 @@ def average_power(time, current, vdd, start, stop):
     negative when the source delivers power.
     """
     return -window_mean(time, current, start, stop) * vdd
+
+
+# ------------------------------------------------------------------------------
+# Loop filter
+# ------------------------------------------------------------------------------
+
+def _filter_values(r, c1, c2):
+    values = np.array([r, c1, c2], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("filter R, C1 and C2 must be finite and positive")
+    return values
+
+
+def filter_charge(time, vctrl, r, c1, c2, c1_start):
+    """Charge delivered into a filter node (C2, and R in series with C1)
+    since the first sample, from its voltage VCTRL.
+
+    C1 starts at C1_START volts and follows vctrl through R, exactly for a
+    vctrl straight between samples.  Returns the charge at every sample.
+    """
+    time, vctrl = _checked(time, vctrl)
+    r, c1, c2 = _filter_values(r, c1, c2)
+    tau = r * c1
+    plate = np.empty_like(vctrl)
+    plate[0] = c1_start
+    for k in range(1, vctrl.size):
+        dt = time[k] - time[k - 1]
+        if dt == 0:
+            plate[k] = plate[k - 1]
+            continue
+        decay = np.exp(-dt / tau)
+        slope = (vctrl[k] - vctrl[k - 1]) / dt
+        # C1 tracking a ramp through R lags it by slope * tau
+        plate[k] = (vctrl[k] - slope * tau + (plate[k - 1] - vctrl[k - 1] + slope * tau) * decay)
+    return c2 * (vctrl - vctrl[0]) + c1 * (plate - plate[0])
+
+
+def filter_kicks(time, kicks, r, c1, c2):
+    """Voltage on a filter node at TIME from charges put on it at once,
+    KICKS being (time, charge) pairs, from rest at zero."""
+    time = np.asarray(time, dtype=float)
+    r, c1, c2 = _filter_values(r, c1, c2)
+    total = c1 + c2
+    tau = r * c1 * c2 / total
+    voltage = np.zeros_like(time)
+    for at, charge in kicks:
+        if not np.isfinite(at) or not np.isfinite(charge):
+            raise MeasureError("a kick is not finite")
+        after = time >= at
+        voltage[after] += charge / total * (1 + c1 / c2 * np.exp(-(time[after] - at) / tau))
+    return voltage

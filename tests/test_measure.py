@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from minocta import measure
+from minocta.measure import MeasureError
 
 
 def square(frequency, duration, vdd=0.7, delay=0.0, points_per_cycle=200):
@@ -105,3 +106,52 @@ def test_window_mean_rejects_a_window_outside_the_waveform():
         measure.window_mean(time, time, 0.5e-9, 2e-9)
     with pytest.raises(measure.MeasureError):
         measure.window_mean(time, time, 0.7e-9, 0.2e-9)
+
+
+# ------------------------------------------------------------------------------
+# Loop filter
+# ------------------------------------------------------------------------------
+
+FILTER = (14e3, 6e-12, 0.3e-12)
+
+
+def test_filter_charge_of_a_constant_current_is_current_times_time():
+    r, c1, c2 = FILTER
+    total, current = c1 + c2, 20e-6
+    tau = r * c1 * c2 / total
+    time = np.arange(0, 20e-9, 1e-12)
+    vctrl = 0.35 + current * time / total + current * r * (c1 / total) ** 2 * (1 - np.exp(-time / tau))
+    charge = measure.filter_charge(time, vctrl, r, c1, c2, 0.35)
+    assert charge[[5000, -1]] == pytest.approx(current * time[[5000, -1]], rel=1e-6)
+    # the same voltage read as if C2 were twice as large gives more charge
+    assert measure.filter_charge(time, vctrl, r, c1, 2 * c2, 0.35)[-1] > 1.05 * current * time[-1]
+
+
+def test_filter_charge_held_node_with_c1_apart_gives_its_current_through_r():
+    r, c1, c2 = FILTER
+    time = np.linspace(0, 1e-9, 1001)
+    charge = measure.filter_charge(time, np.full_like(time, 0.35), r, c1, c2, 0.34)
+    # 10 mV across R for 1 ns, with C1 charging by about 1/84000 of it
+    assert charge[-1] == pytest.approx(0.01 / r * 1e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("time, vctrl, values", [
+    ([0.0, 1e-9, 0.5e-9], [0.3, 0.3, 0.3], FILTER),
+    ([0.0, 1e-9], [0.3, float("nan")], FILTER),
+    ([0.0, 1e-9], [0.3, 0.3], (14e3, -6e-12, 0.3e-12)),
+    ([0.0], [0.3], FILTER),
+])
+def test_filter_charge_bad_input_fails(time, vctrl, values):
+    with pytest.raises(MeasureError):
+        measure.filter_charge(time, vctrl, *values, 0.3)
+
+
+def test_filter_kicks_jump_by_charge_over_c2_and_settle_over_the_sum():
+    r, c1, c2 = FILTER
+    time = np.array([0.999e-9, 1e-9, 1e-9 + 1e-6])
+    voltage = measure.filter_kicks(time, [(1e-9, 1e-15)], r, c1, c2)
+    assert voltage == pytest.approx([0.0, 1e-15 / c2, 1e-15 / (c1 + c2)], rel=1e-9)
+    two = measure.filter_kicks(time, [(1e-9, 1e-15), (-1e-6, -1e-15)], r, c1, c2)
+    assert two[0] == pytest.approx(-1e-15 / (c1 + c2), rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.filter_kicks(time, [(float("nan"), 1e-15)], r, c1, c2)

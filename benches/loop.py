@@ -806,7 +806,7 @@ def model_parameters(corner, folder, band, vctrl):
                                         {band: [dict(zip(settings, freqs))]})
 
     # The pump's charge against the phase error with the core's feedback path
-    errors, charges = pump_charges(corner, folder, vctrl)
+    errors, charges = pump_charges(corner, folder, vctrl, ring)
     icp = ICP_CODE * blocks["unit"]
     zero = modelfile.charge_zero(errors, charges)
     print(f"* pump charge at code {ICP_CODE}: zero at a phase error of {zero * 1e12:.2f} ps, "
@@ -822,14 +822,17 @@ def model_parameters(corner, folder, band, vctrl):
 # Pump charge against the phase error, with the core's clocks
 # ------------------------------------------------------------------------------
 
-def charge_deck(corner, folder, name, vctrl, errors, skew=pfdcp.FB_SKEW):
+def charge_deck(corner, folder, name, vctrl, errors, skew=pfdcp.FB_SKEW, ring_load=None):
     """Reference buffer, retimer, PFD, pump, follower and bias as the core
-    loads them, vctrl held, one comparison at each of ERRORS.
+    loads them, one comparison at each of ERRORS.
 
-    The comparisons lie pfdcp.SPACING apart, and the tap clock leads each
-    feedback edge by SKEW, the feedback path's delay less the reference
-    buffer's.  The control block holds the placeholder {analysis}.  Returns
-    the deck, the reference edges at the source and the stop time.
+    vctrl is held at VCTRL by the source vc_lock, or with RING_LOAD (F)
+    the source only senses the pump's output into the loop filter with the
+    ring's capacitance beside it, started at VCTRL.  The comparisons lie
+    pfdcp.SPACING apart, and the tap clock leads each feedback edge by SKEW,
+    the feedback path's delay less the reference buffer's.  The control
+    block holds the placeholder {analysis}.  Returns the deck, the reference
+    edges at the source and the stop time.
     """
     vdd = corner.vdd
     offsets = [-error for error in errors]
@@ -839,11 +842,21 @@ def charge_deck(corner, folder, name, vctrl, errors, skew=pfdcp.FB_SKEW):
     stop = start + len(errors) * pfdcp.SPACING
     code = [(ICP_CODE >> bit) & 1 for bit in reversed(range(6))]
     clocks = pump.clock_pwl("ref_in", "ref_in", ref, vdd, pfdcp.SPACING) + pump.retimer_pwl(taps, vdd, pfdcp.SPACING)
+    front = pump.front_end("lock", vctrl, vdd, code=code, core_clocks=True)
+    if ring_load is not None:
+        held = f"vc_lock vctrl_lock 0 {vctrl:.6g}\n"
+        if held not in front:
+            raise ValueError("front end without its vctrl source")
+        front = front.replace(held, f"""vc_lock vctrl_lock node_lock 0
+Xfilter_lock node_lock vss vss vss vp2_lock vp1_lock vp0_lock vdd vss loop_filter
+Cring_lock node_lock vss {ring_load:.4g}
+.ic v(node_lock)={vctrl:.6f} v(xfilter_lock.vr)={vctrl:.6f} v(xfilter_lock.vz)={vctrl:.6f}
+""")
     text = f"""* pump charge against the phase error, code {ICP_CODE}
 {spice.includes(folder, corner)}vdd vdd 0 {vdd}
 vss vss 0 0
 .option rshunt=1e12
-{clocks}{pump.front_end("lock", vctrl, vdd, code=code, core_clocks=True)}.control
+{clocks}{front}.control
 set wr_singlescale
 set wr_vecnames
 {{analysis}}
@@ -873,9 +886,10 @@ def comparison_charges(data, ref, vdd):
     return errors, pfdcp.cycle_charges(data, ref, "lock")
 
 
-def pump_charges(corner, folder, vctrl):
+def pump_charges(corner, folder, vctrl, ring_load):
     """The pump's net charge of one comparison against the phase error at
-    VCTRL and the bench's code, from a settled start.
+    VCTRL and the bench's code, into the loop filter with RING_LOAD beside
+    it, from a start settled with vctrl held.
 
     The errors come out shifted from CHARGE_ERRORS by the feedback path's
     skew less pfdcp.FB_SKEW.  Where that exceeds SKEW_TOLERANCE the
@@ -890,7 +904,7 @@ def pump_charges(corner, folder, vctrl):
             raise spice.SimulationError(f"the charge run starts with {output} at {level} V, not low")
     skew = pfdcp.FB_SKEW
     for name in ("charge", "charge_skewed"):
-        text, ref, stop = charge_deck(corner, folder, name, vctrl, CHARGE_ERRORS, skew)
+        text, ref, stop = charge_deck(corner, folder, name, vctrl, CHARGE_ERRORS, skew, ring_load)
         start = pfdcp.held_start(state, text)
         analysis = f"tran 1p {stop:.6e} 0 {spice.MAX_STEP}\nwrdata {name}.dat i(vc_lock) v(ref_lock) v(fb_lock)"
         spice.run(text.replace(".control", start + ".control", 1).replace("{analysis}", analysis),

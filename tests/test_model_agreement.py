@@ -362,8 +362,8 @@ def test_loop_parameter_file_holds_the_band_around_lock(tmp_path, monkeypatch):
         (folder / "model_tt.params").write_text((CASES / "model_tt.params").read_text())
         return folder / "model_tt.params"
 
-    def pump_charges(corner, folder, vctrl):
-        pumps.append(vctrl)
+    def pump_charges(corner, folder, vctrl, ring_load):
+        pumps.append((vctrl, ring_load))
         return curve
     monkeypatch.setattr(loop.model_bench, "measured_blocks", lambda *args, **kwargs: blocks)
     monkeypatch.setattr(loop.model_bench, "stepped_run", stepped_run)
@@ -373,7 +373,7 @@ def test_loop_parameter_file_holds_the_band_around_lock(tmp_path, monkeypatch):
     monkeypatch.setattr(loop.vload, "admittance_deck", lambda corner, folder, vctrl, code, name: name)
     monkeypatch.setattr(loop, "pump_charges", pump_charges)
     assert loop.model_parameters(None, tmp_path / "model", BAND, 0.37) == tmp_path / "model" / "model_tt.params"
-    assert pumps == [0.37]
+    assert pumps == [(0.37, 12e-15)]
     errors, charges = modelfile.read_charge(tmp_path / "model" / "model_tt.params")
     assert errors == pytest.approx(curve[0]) and charges == pytest.approx(curve[1])
     (name, band, levels, guess, sense), = runs

@@ -91,16 +91,31 @@ def test_charge_deck_places_each_tap_edge_by_the_error_and_skew(tmp_path, monkey
         assert stop == pytest.approx(ref[-1] - pfdcp.LEAD + pfdcp.SPACING)
 
 
+def test_charge_deck_into_the_filter_senses_the_pump_output(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.spice, "includes", lambda folder, corner: "")
+
+    class Corner:
+        vdd = VDD
+
+    held, _, _ = loop.charge_deck(Corner(), tmp_path, "charge", 0.35, [0.0, 10e-12])
+    loaded, _, _ = loop.charge_deck(Corner(), tmp_path, "charge", 0.35, [0.0, 10e-12], ring_load=12e-15)
+    assert "vc_lock vctrl_lock 0 0.35\n" in held and "loop_filter" not in held
+    assert "vc_lock vctrl_lock 0 0.35\n" not in loaded
+    assert "vc_lock vctrl_lock node_lock 0\n" in loaded
+    assert "Cring_lock node_lock vss 1.2e-14\n" in loaded
+    assert "v(xfilter_lock.vz)=0.350000" in loaded
+
+
 def test_pump_charges_runs_again_with_the_measured_skew(tmp_path, monkeypatch):
     true_skew = 43e-12
     skews = []
 
-    def deck(corner, folder, name, vctrl, errors, skew=pfdcp.FB_SKEW):
-        skews.append(skew)
+    def deck(corner, folder, name, vctrl, errors, skew=pfdcp.FB_SKEW, ring_load=None):
+        skews.append((skew, ring_load))
         return f"* {name}\n.control\n{{analysis}}\n.endc\n", [0.0] * len(errors), 1e-9
 
     def charges(data, ref, vdd):
-        found = np.array(loop.CHARGE_ERRORS) + skews[-1] - true_skew
+        found = np.array(loop.CHARGE_ERRORS) + skews[-1][0] - true_skew
         return found[::-1], CURRENT * found[::-1]
 
     monkeypatch.setattr(loop, "charge_deck", deck)
@@ -113,8 +128,11 @@ def test_pump_charges_runs_again_with_the_measured_skew(tmp_path, monkeypatch):
     class Corner:
         vdd = VDD
 
-    errors, found = loop.pump_charges(Corner(), tmp_path, 0.35)
-    assert skews[1:] == pytest.approx([pfdcp.FB_SKEW, true_skew])
+    errors, found = loop.pump_charges(Corner(), tmp_path, 0.35, 12e-15)
+    # settled with vctrl held, measured into the filter
+    assert skews[0] == (pfdcp.FB_SKEW, None)
+    assert [skew for skew, _ in skews[1:]] == pytest.approx([pfdcp.FB_SKEW, true_skew])
+    assert [load for _, load in skews[1:]] == [12e-15, 12e-15]
     assert errors == pytest.approx(loop.CHARGE_ERRORS)
     assert np.all(np.diff(errors) > 0)
     assert found == pytest.approx(CURRENT * np.array(loop.CHARGE_ERRORS))
@@ -129,7 +147,7 @@ def test_pump_charges_start_with_a_pulse_fails(tmp_path, monkeypatch):
         vdd = VDD
 
     with pytest.raises(loop.spice.SimulationError, match="dn"):
-        loop.pump_charges(Corner(), tmp_path, 0.35)
+        loop.pump_charges(Corner(), tmp_path, 0.35, 12e-15)
 
 
 # ------------------------------------------------------------------------------

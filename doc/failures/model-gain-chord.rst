@@ -82,3 +82,81 @@ The ratio moved closer at ff (1.153 to 1.111) and away at ss (1.044 to
 signoff/pending. A third attempt would compare the pump's charge per pulse
 and its settling into vctrl in the transistor run with the model's ideal
 pulse, edge by edge.
+
+6. Third attempt
+----------------
+
+The first four reference cycles after the step were taken apart stage by
+stage, from the transistor runs of the whole sign-off run of 3bb6d01
+(schematic at tt, doubled wires at ss) and the model's parameter files of
+the same run (``benches/loop.py --stages``). The charge into vctrl in each
+cycle is read from the run's vctrl through the model's filter (R, C1 and
+the whole C2), from half a nanosecond before one reference edge to the same
+point of the next. The ring's shift is its mean frequency over the ring
+periods of the cycle less its start frequency, measured and from the
+model's tuning law on the run's own vctrl. The feedback lag is the time from
+the last ph0 edge to each feedback edge at the PFD. The following table
+gives them (charge in fC, area in mV ns, shift in MHz, lag in ps).
+
+=======  =====  ==========  ==========  ==========  ==========  ============  ============  ======
+Corner   Cycle  Error (ps)  Charge,     Icp times   Area,       Area, Icp     Ring shift,   Lag
+                            transistor  the error   transistor  times error   run / law
+=======  =====  ==========  ==========  ==========  ==========  ============  ============  ======
+tt       0      20.00       0.3304      0.3964      2.569       3.037         -1.924 /      234.58
+                                                                              -1.971
+tt       1      18.03       0.2986      0.3573      3.669       4.346         -2.692 /      234.65
+                                                                              -2.725
+tt       2      15.35       0.2604      0.3043      3.858       4.565         -2.866 /      234.68
+                                                                              -2.890
+tt       3      12.57       0.2209      0.2492      3.668       4.308         -2.648 /      234.69
+                                                                              -2.684
+ss, x2   0      20.00       0.2373      0.3105      1.851       2.368         -1.392 /      3.42
+                                                                              -1.455
+ss, x2   1      18.58       0.2191      0.2884      2.857       3.681         -2.121 /      3.40
+                                                                              -2.181
+ss, x2   2      16.46       0.1931      0.2555      3.193       4.142         -2.359 /      3.40
+                                                                              -2.414
+ss, x2   3      14.12       0.1634      0.2192      3.153       4.140         -2.317 /      3.40
+                                                                              -2.372
+=======  =====  ==========  ==========  ==========  ==========  ============  ============  ======
+
+The feedback path holds its lag within 0.1 ps. The ring's shift is 1.2 to
+2.4% below the law's on its own vctrl at tt and 2.3 to 4.3% below at ss with
+doubled wires, so its response to the step's vctrl is a little slower than
+its static law. The excess, however, is in the charge. The pump puts 0.83 (tt) and 0.76 (ss,
+doubled wires) of Icp times the error into vctrl in the first cycle, and
+the vctrl area follows the charge. Short runs of the reference buffer,
+PFD, pump, follower and bias at tt (schematic) with vctrl held, one
+comparison at each error, gave 0.95 of Icp times a 20 ps error with the
+feedback through a second reference buffer, as the model bench's front-end
+run has it. With the feedback through the tap buffer and retimer, and both
+PFD inputs driving their buffers to the logic, they gave 0.85. The
+charge is not straight in the error within about 10 ps of zero, where the
+two branches' edges overlap, and zero charge lies at a phase error of
+1.6 ps at tt and 4.0 ps at ss with doubled wires (reference after
+feedback). The model took Icp times the error less 0.59 ps at tt, because
+it delayed the feedback edge by the front-end run's zero-charge feedback
+delay instead of the reference edge, so its sign was turned as well. Into
+the loop filter with the ring's capacitance beside it, the charge at 20 ps
+is a further 2% below that into a held vctrl, as the pump's inner nodes
+share charge with a vctrl that moves.
+
+The loop bench now measures the pump's net charge of one comparison at 14
+phase errors from -40 to +40 ps (``CHARGE_ERRORS``), at code 32 and the lock
+vctrl, with the feedback path as in the core and the pump's output sensed
+into the loop filter with the ring's measured capacitance. The comparisons
+lie 0.4 ns apart from a start settled with vctrl held, as in the pfdcp
+bench. Where the feedback path's skew moves the errors by more than 2 ps
+from the wanted ones (19 ps at ss with doubled wires), the comparisons run
+once more with the measured skew. The curve goes into the parameter file
+(``charge`` lines). The model's pump delays the edge that leads at zero
+charge by the curve's zero, so both branches switch together in lock, and
+makes up the rest of the curve's charge while both branches are on. Without
+a curve, the static offset is now taken as the feedback edge's delay for
+zero charge, as the front-end run measures it.
+
+Run again against the transistor runs of 3bb6d01 with the curve measured
+into the filter (model side only), the ratio went from 1.141 to 1.009 at tt
+and from 1.252 to 1.012 at ss with doubled wires, and model_error_pct from
+7.52 to 0.65 and from 17.87 to 4.08. With the curve into a held vctrl it
+was 1.027 and 1.030.

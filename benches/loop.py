@@ -33,10 +33,11 @@ GAIN_EDGES = 4
 
 # Phase errors (reference less feedback edge at the PFD) at which the pump's
 # net charge of one comparison is measured for the model.  The step's
-# response runs from +20 ps to a few ps below zero, and within about 10 ps
-# of zero the charge is not straight in the error, because the two pulses'
-# edges overlap (at tt 0.95 of Icp times the error at 20 ps, feedback first,
-# and 0.89 at 20 ps, reference first).  The ends lie where it is straight.
+# response runs from +20 ps to a few ps below zero.  The charge is not
+# straight in the error there, because the two branches' edges overlap (at
+# tt 0.83 of Icp times the error at 20 ps with the feedback first, 0.99 with
+# the reference first, and zero charge at +1.6 ps), so the model takes the
+# curve (doc/failures/model-gain-chord.rst).
 CHARGE_ERRORS = [-40e-12, -20e-12, -10e-12, -5e-12, -2.5e-12, 0.0, 2.5e-12, 5e-12, 7.5e-12,
                  10e-12, 15e-12, 20e-12, 30e-12, 40e-12]
 SKEW_TOLERANCE = 2e-12

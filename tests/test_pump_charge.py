@@ -2,6 +2,7 @@
 # test_pump_charge.py   Pump charge curve: bench, parameter file and model
 # ==============================================================================
 
+import json
 import pathlib
 import shutil
 import sys
@@ -283,3 +284,79 @@ def test_model_refuses_a_bad_curve(params, tmp_path, lines):
         handle.write("\n".join(lines) + "\n")
     with pytest.raises(run_model.ModelError):
         step(params, tmp_path, 20e-12)
+
+
+# ------------------------------------------------------------------------------
+# Stages of a loop run
+# ------------------------------------------------------------------------------
+
+def loop_run(folder, charges, lag=50e-12):
+    """A loop run folder whose vctrl takes CHARGES (C) at its reference
+    edges through the parameter file's filter, with the ring held at 4 GHz."""
+    params = folder / "model" / "model_tt.params"
+    (folder / "model" / "step").mkdir(parents=True)
+    shutil.copy(CASES / "model_tt.params", params)
+    modelfile.add_charge(params, [-40e-12, 0.0, 40e-12], [-0.6e-15, 0.0, 0.6e-15], ["test curve"])
+    values, _ = modelfile.read(params)
+    filter_values = (values["filter_r"], values["filter_c1"], values["filter_c2"])
+    middle = values["preset_mid_v"]
+    start = {"band": 40, "icp": CODE, "divide": 16, "edges": 8, "vctrl_v": middle, "c1_v": middle,
+             "ring_hz": 4e9, "step_s": 20e-12}
+    (folder / "model" / "step" / "step_start.txt").write_text(
+        "".join(f"{name:<8} {value:.10g}\n" for name, value in start.items()))
+    ref = 1e-9 + 4e-9 * np.arange(len(charges) + 1)
+    errors = 20e-12 * 0.8 ** np.arange(len(ref))
+    time = np.arange(0, ref[-1] + 2e-9, 1e-12)
+    vctrl = middle + measure.filter_kicks(time, zip(ref + 40e-12, charges), *filter_values)
+    ring = VDD / 2 * (1 + np.tanh(8 * np.sin(2 * np.pi * 4e9 * (time - 0.1e-9))))
+    fb_wave = sum(edge(time, t - e) - edge(time, t - e + 2e-9) for t, e in zip(ref, errors))
+    ref_wave = sum(edge(time, t) - edge(time, t + 2e-9) for t in ref)
+    columns = [time, ring, ref_wave, fb_wave, vctrl, np.full_like(time, -1e-3)]
+    np.savetxt(folder / "loop.dat", np.column_stack(columns),
+               header="time v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) i(Vdd)", comments="")
+    history = [{"time_ns": t * 1e9, "phase_error_ps": e * 1e12, "vctrl_v": middle} for t, e in zip(ref, errors)]
+    (folder / "lock_history.json").write_text(json.dumps({"transistor": history}))
+    return errors
+
+
+class Corner:
+    vdd = VDD
+
+
+def test_stages_read_the_charge_back_from_vctrl(tmp_path):
+    charges = [0.33e-15, 0.30e-15, 0.26e-15, 0.22e-15, 0.18e-15, 0.13e-15, 0.1e-15]
+    errors = loop_run(tmp_path, charges)
+    found = loop.stages(tmp_path, Corner())
+    assert found["phase_error_ps"] == pytest.approx(errors[:6] * 1e12, abs=0.05)
+    assert found["charge_fc"]["transistor"] == pytest.approx(np.array(charges[:6]) * 1e15, rel=1e-3)
+    assert found["charge_fc"]["curve"] == pytest.approx(errors[:6] * 0.6e-15 / 40e-12 * 1e15, rel=1e-3)
+    icp = modelfile.read(tmp_path / "model" / "model_tt.params")[0]["icp_unit_a"] * CODE
+    assert found["charge_fc"]["icp_times_error"] == pytest.approx(icp * errors[:6] * 1e15, rel=1e-3)
+    # the first cycle's area goes with its charge
+    areas = found["vctrl_area_mv_ns"]
+    first = found["charge_fc"]["transistor"][0] / found["charge_fc"]["icp_times_error"][0]
+    assert areas["transistor"][0] / areas["icp_times_error"][0] == pytest.approx(first, rel=0.03)
+    # the ring runs at 4 GHz whatever vctrl does, so the law moves and the run does not
+    assert max(abs(shift) for shift in found["ring_shift_mhz"]["transistor"]) < 0.01
+    assert min(found["ring_shift_mhz"]["law"]) < -0.5
+    assert len(found["feedback_after_ring_ps"]) == 6
+
+
+def test_stages_area_of_the_curve_s_own_charges_is_the_run_s(tmp_path):
+    errors = 20e-12 * 0.8 ** np.arange(7)
+    loop_run(tmp_path, list(errors * 0.6e-15 / 40e-12))
+    areas = loop.stages(tmp_path, Corner())["vctrl_area_mv_ns"]
+    assert areas["transistor"] == pytest.approx(areas["curve"], rel=0.02)
+
+
+def test_stages_without_a_parameter_file_fail(tmp_path):
+    loop_run(tmp_path, [0.3e-15] * 7)
+    (tmp_path / "model" / "model_tt.params").unlink()
+    with pytest.raises(MeasureError, match="parameter files"):
+        loop.stages(tmp_path, Corner())
+
+
+def test_stages_of_a_short_run_fail(tmp_path):
+    loop_run(tmp_path, [0.3e-15] * 3)
+    with pytest.raises(MeasureError, match="reference edges"):
+        loop.stages(tmp_path, Corner())

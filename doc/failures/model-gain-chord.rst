@@ -155,8 +155,21 @@ makes up the rest of the curve's charge while both branches are on. Without
 a curve, the static offset is now taken as the feedback edge's delay for
 zero charge, as the front-end run measures it.
 
-Run again against the transistor runs of 3bb6d01 with the curve measured
-into the filter (model side only), the ratio went from 1.141 to 1.009 at tt
-and from 1.252 to 1.012 at ss with doubled wires, and model_error_pct from
-7.52 to 0.65 and from 17.87 to 4.08. With the curve into a held vctrl it
-was 1.027 and 1.030.
+The model was first run again against the transistor runs of 3bb6d01, with
+the curve measured by the new runs at each corner's lock vctrl (schematic,
+and doubled wires at ss). The following table gives the figures before and
+after.
+
+==========================  ======  ======  ======  ==============
+Figure                      tt      ss      ff      ss, wires x2
+==========================  ======  ======  ======  ==============
+model_gain_ratio, before    1.141   1.101   1.111   1.252
+model_gain_ratio, after     1.009   1.012   0.980   1.012
+model_error_pct, before     7.52    4.98    6.31    17.87
+model_error_pct, after      0.65    4.25    2.67    4.08
+Zero-charge error (ps)      1.62    1.92    1.19    4.04
+==========================  ======  ======  ======  ==============
+
+With the curve into a held vctrl instead, the ratio was 1.027 at tt and
+1.030 at ss with doubled wires. The new runs take 32 to 57 CPU seconds a
+corner (two passes where the skew misses), beside the transistor chain.

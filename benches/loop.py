@@ -40,7 +40,6 @@ GAIN_EDGES = 4
 # curve (doc/failures/model-gain-chord.rst).
 CHARGE_ERRORS = [-40e-12, -20e-12, -10e-12, -5e-12, -2.5e-12, 0.0, 2.5e-12, 5e-12, 7.5e-12,
                  10e-12, 15e-12, 20e-12, 30e-12, 40e-12]
-SKEW_TOLERANCE = 2e-12
 
 # The whole transistor loop takes over 30 CPU minutes a corner, so two runs
 # serve: a settling run with the oscillator and dividers behavioural, fitted
@@ -892,9 +891,9 @@ def pump_charges(corner, folder, vctrl, ring_load):
     VCTRL and the bench's code, into the loop filter with RING_LOAD beside
     it, from a start settled with vctrl held.
 
-    The errors come out shifted from CHARGE_ERRORS by the feedback path's
-    skew less pfdcp.FB_SKEW.  Where that exceeds SKEW_TOLERANCE the
-    comparisons run once more with the measured skew, from the same start.
+    The feedback path's skew moves the errors from the wanted ones by its
+    difference from pfdcp.FB_SKEW (19 ps at ss with doubled wires), so one
+    comparison at zero error measures it first, from the same start.
     Returns the errors, rising, and the charges.
     """
     text, ref, stop = charge_deck(corner, folder, "charge", vctrl, CHARGE_ERRORS)
@@ -903,18 +902,17 @@ def pump_charges(corner, folder, vctrl, ring_load):
         level = state.get(f"v({output}_lock)")
         if level is None or not level < 0.1 * corner.vdd:
             raise spice.SimulationError(f"the charge run starts with {output} at {level} V, not low")
-    skew = pfdcp.FB_SKEW
-    for name in ("charge", "charge_skewed"):
-        text, ref, stop = charge_deck(corner, folder, name, vctrl, CHARGE_ERRORS, skew, ring_load)
+
+    def comparisons(name, wanted, skew):
+        text, ref, stop = charge_deck(corner, folder, name, vctrl, wanted, skew, ring_load)
         start = pfdcp.held_start(state, text)
         analysis = f"tran 1p {stop:.6e} 0 {spice.MAX_STEP}\nwrdata {name}.dat i(vc_lock) v(ref_lock) v(fb_lock)"
         spice.run(text.replace(".control", start + ".control", 1).replace("{analysis}", analysis),
                   folder, name, stop)
-        errors, charges = comparison_charges(spice.read_data(folder / f"{name}.dat"), ref, corner.vdd)
-        shift = float(np.mean(errors - np.array(CHARGE_ERRORS)))
-        if abs(shift) <= SKEW_TOLERANCE:
-            break
-        skew -= shift
+        return comparison_charges(spice.read_data(folder / f"{name}.dat"), ref, corner.vdd)
+
+    found, _ = comparisons("charge_skew", [0.0], pfdcp.FB_SKEW)
+    errors, charges = comparisons("charge", CHARGE_ERRORS, pfdcp.FB_SKEW - float(found[0]))
     order = np.argsort(errors)
     return errors[order], charges[order]
 

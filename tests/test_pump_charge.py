@@ -107,16 +107,17 @@ def test_charge_deck_into_the_filter_senses_the_pump_output(tmp_path, monkeypatc
     assert "v(xfilter_lock.vz)=0.350000" in loaded
 
 
-def test_pump_charges_runs_again_with_the_measured_skew(tmp_path, monkeypatch):
+def test_pump_charges_place_the_comparisons_by_the_measured_skew(tmp_path, monkeypatch):
     true_skew = 43e-12
-    skews = []
+    decks = []
 
     def deck(corner, folder, name, vctrl, errors, skew=pfdcp.FB_SKEW, ring_load=None):
-        skews.append((skew, ring_load))
+        decks.append((name, list(errors), skew, ring_load))
         return f"* {name}\n.control\n{{analysis}}\n.endc\n", [0.0] * len(errors), 1e-9
 
     def charges(data, ref, vdd):
-        found = np.array(loop.CHARGE_ERRORS) + skews[-1][0] - true_skew
+        name, wanted, skew, _ = decks[-1]
+        found = np.array(wanted) + skew - true_skew
         return found[::-1], CURRENT * found[::-1]
 
     monkeypatch.setattr(loop, "charge_deck", deck)
@@ -130,10 +131,11 @@ def test_pump_charges_runs_again_with_the_measured_skew(tmp_path, monkeypatch):
         vdd = VDD
 
     errors, found = loop.pump_charges(Corner(), tmp_path, 0.35, 12e-15)
-    # settled with vctrl held, measured into the filter
-    assert skews[0] == (pfdcp.FB_SKEW, None)
-    assert [skew for skew, _ in skews[1:]] == pytest.approx([pfdcp.FB_SKEW, true_skew])
-    assert [load for _, load in skews[1:]] == [12e-15, 12e-15]
+    # settled with vctrl held, then one comparison for the skew, then all, into the filter
+    assert [(name, skew, load) for name, _, skew, load in decks] == [
+        ("charge", pfdcp.FB_SKEW, None), ("charge_skew", pfdcp.FB_SKEW, 12e-15),
+        ("charge", pytest.approx(true_skew), 12e-15)]
+    assert decks[1][1] == [0.0]
     assert errors == pytest.approx(loop.CHARGE_ERRORS)
     assert np.all(np.diff(errors) > 0)
     assert found == pytest.approx(CURRENT * np.array(loop.CHARGE_ERRORS))

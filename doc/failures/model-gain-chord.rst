@@ -171,5 +171,39 @@ Zero-charge error (ps)      1.62    1.92    1.19    4.04
 ==========================  ======  ======  ======  ==============
 
 With the curve into a held vctrl instead, the ratio was 1.027 at tt and
-1.030 at ss with doubled wires. The new runs take 32 to 57 CPU seconds a
-corner (two passes where the skew misses), beside the transistor chain.
+1.030 at ss with doubled wires.
+
+The loop bench was then run whole on a0bb852 (``MINOCTA_CORNER=tt python3
+benches/loop.py``, schematic, and ``MINOCTA_CORNER=ss MINOCTA_WIRE_SCALE=2``
+with its runs one at a time). Its transistor figures are those of 3bb6d01
+to the last digit. The following table gives the comparison.
+
+==========================  ==============  ==============
+Figure                      tt              ss, wires x2
+==========================  ==============  ==============
+model_gain_ratio            1.1405, 1.0099  1.2521, 1.0124
+model_error_pct             7.52, 0.70      17.87, 4.09
+Zero-charge error (ps)      1.62            4.04
+Charge at +20 ps / Icp e    0.830           0.760
+Charge at -20 ps / Icp e    0.993           1.066
+cpu_minutes                 38.46, 39.64    35.23, 36.35
+==========================  ==============  ==============
+
+The charge runs took 26 CPU seconds at tt and 50 at ss with doubled wires,
+where the comparisons ran twice for the feedback skew. Since then one
+comparison at zero error measures the skew first, and the curve takes 30
+CPU seconds at either corner. The rest of the cpu_minutes difference is the
+spread of the other runs on a loaded machine (the transistor run took
+1513 s against 1502 s at tt). doc/plots/gain_stages_tt.png and
+doc/plots/gain_stages_ss_w2.png show the stages of these runs, with the
+curve's charge at each cycle's error beside the transistor run's.
+
+7. What is left
+---------------
+
+The ratio lies within 1% to 1.3% of one at tt and at ss with doubled wires,
+and at 0.980 at ff and 1.012 at ss from the model run alone. The ring's
+response to the step's vctrl stays 1 to 4% below its static law over the
+first cycles, and the curve's charge, taken at comparisons 0.4 ns apart,
+lies up to 6% below the transistor run's in the third and fourth cycles.
+Both are within the row's limits and are not modelled.

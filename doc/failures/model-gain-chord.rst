@@ -123,9 +123,9 @@ ss, x2   3      14.12       0.1634      0.2192      3.153       4.140         -2
 The feedback path holds its lag within 0.1 ps. The ring's shift is 1.2 to
 2.4% below the law's on its own vctrl at tt and 2.3 to 4.3% below at ss with
 doubled wires, so its response to the step's vctrl is a little slower than
-its static law. The excess, however, is in the charge. The pump puts 0.83 (tt) and 0.76 (ss,
-doubled wires) of Icp times the error into vctrl in the first cycle, and
-the vctrl area follows the charge. Short runs of the reference buffer,
+its static law. The excess, however, is in the charge. The pump puts 0.83
+(tt) and 0.76 (ss, doubled wires) of Icp times the error into vctrl in the
+first cycle, and the vctrl area follows the charge. Short runs of the reference buffer,
 PFD, pump, follower and bias at tt (schematic) with vctrl held, one
 comparison at each error, gave 0.95 of Icp times a 20 ps error with the
 feedback through a second reference buffer, as the model bench's front-end
@@ -146,9 +146,9 @@ phase errors from -40 to +40 ps (``CHARGE_ERRORS``), at code 32 and the lock
 vctrl, with the feedback path as in the core and the pump's output sensed
 into the loop filter with the ring's measured capacitance. The comparisons
 lie 0.4 ns apart from a start settled with vctrl held, as in the pfdcp
-bench. Where the feedback path's skew moves the errors by more than 2 ps
-from the wanted ones (19 ps at ss with doubled wires), the comparisons run
-once more with the measured skew. The curve goes into the parameter file
+bench. One comparison at zero error first measures the feedback path's
+skew, which lies 19 ps beyond the pfdcp bench's guess at ss with doubled
+wires, and the comparisons are placed with it. The curve goes into the parameter file
 (``charge`` lines). The model's pump delays the edge that leads at zero
 charge by the curve's zero, so both branches switch together in lock, and
 makes up the rest of the curve's charge while both branches are on. Without
@@ -176,22 +176,26 @@ With the curve into a held vctrl instead, the ratio was 1.027 at tt and
 The loop bench was then run whole on a0bb852 (``MINOCTA_CORNER=tt python3
 benches/loop.py``, schematic, and ``MINOCTA_CORNER=ss MINOCTA_WIRE_SCALE=2``
 with its runs one at a time). Its transistor figures are those of 3bb6d01
-to the last digit. The following table gives the comparison.
+to the last digit. The following table gives its figures against those of
+3bb6d01.
 
-==========================  ==============  ==============
-Figure                      tt              ss, wires x2
-==========================  ==============  ==============
-model_gain_ratio            1.1405, 1.0099  1.2521, 1.0124
-model_error_pct             7.52, 0.70      17.87, 4.09
-Zero-charge error (ps)      1.62            4.04
-Charge at +20 ps / Icp e    0.830           0.760
-Charge at -20 ps / Icp e    0.993           1.066
-cpu_minutes                 38.46, 39.64    35.23, 36.35
-==========================  ==============  ==============
+===============================  ==============  ==============
+Figure                           tt              ss, wires x2
+===============================  ==============  ==============
+model_gain_ratio, 3bb6d01        1.1405          1.2521
+model_gain_ratio, a0bb852        1.0099          1.0124
+model_error_pct, 3bb6d01         7.52            17.87
+model_error_pct, a0bb852         0.70            4.09
+Zero-charge error (ps)           1.62            4.04
+Charge at +20 ps over Icp e      0.830           0.760
+Charge at -20 ps over Icp e      0.993           1.066
+cpu_minutes, 3bb6d01             38.46           35.23
+cpu_minutes, a0bb852             39.64           36.35
+===============================  ==============  ==============
 
 The charge runs took 26 CPU seconds at tt and 50 at ss with doubled wires,
-where the comparisons ran twice for the feedback skew. Since then one
-comparison at zero error measures the skew first, and the curve takes 30
+where on a0bb852 the whole set of comparisons ran a second time for the
+feedback skew. With the single comparison for the skew the curve takes 30
 CPU seconds at either corner. The rest of the cpu_minutes difference is the
 spread of the other runs on a loaded machine (the transistor run took
 1513 s against 1502 s at tt). doc/plots/gain_stages_tt.png and
@@ -201,8 +205,8 @@ curve's charge at each cycle's error beside the transistor run's.
 7. What is left
 ---------------
 
-The ratio lies within 1% to 1.3% of one at tt and at ss with doubled wires,
-and at 0.980 at ff and 1.012 at ss from the model run alone. The ring's
+The ratio is 1.010 at tt and 1.012 at ss with doubled wires in the loop
+bench, and 0.980 at ff and 1.012 at ss from the model run alone. The ring's
 response to the step's vctrl stays 1 to 4% below its static law over the
 first cycles, and the curve's charge, taken at comparisons 0.4 ns apart,
 lies up to 6% below the transistor run's in the third and fourth cycles.

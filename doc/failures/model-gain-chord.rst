@@ -148,12 +148,15 @@ into the loop filter with the ring's measured capacitance. The comparisons
 lie 0.4 ns apart from a start settled with vctrl held, as in the pfdcp
 bench. One comparison at zero error first measures the feedback path's
 skew, which lies 19 ps beyond the pfdcp bench's guess at ss with doubled
-wires, and the comparisons are placed with it. The curve goes into the parameter file
-(``charge`` lines). The model's pump delays the edge that leads at zero
-charge by the curve's zero, so both branches switch together in lock, and
-makes up the rest of the curve's charge while both branches are on. Without
-a curve, the static offset is now taken as the feedback edge's delay for
-zero charge, as the front-end run measures it.
+wires, and the comparisons are placed with it. The curve goes into the
+parameter file (``charge`` lines). The model's pump delays the edge that
+leads at zero charge by the curve's zero, so both branches switch together
+in lock, and makes up the rest of the curve's charge while both branches
+are on. Without a curve, the static offset is now taken as the feedback
+edge's delay for zero charge, as the front-end run measures it. The model
+bench's lock times at tt did not move (the model run again from its
+parameter file of 3bb6d01: cold start 7.998, 8.266 and 8.010 us in modes 0,
+1 and 2, as before).
 
 The model was first run again against the transistor runs of 3bb6d01, with
 the curve measured by the new runs at each corner's lock vctrl (schematic,

@@ -125,14 +125,14 @@ The feedback path holds its lag within 0.1 ps. The ring's shift is 1.2 to
 doubled wires, so its response to the step's vctrl is a little slower than
 its static law. The excess, however, is in the charge. The pump puts 0.83
 (tt) and 0.76 (ss, doubled wires) of Icp times the error into vctrl in the
-first cycle, and the vctrl area follows the charge. Short runs of the reference buffer,
-PFD, pump, follower and bias at tt (schematic) with vctrl held, one
-comparison at each error, gave 0.95 of Icp times a 20 ps error with the
-feedback through a second reference buffer, as the model bench's front-end
-run has it. With the feedback through the tap buffer and retimer, and both
-PFD inputs driving their buffers to the logic, they gave 0.85. The
-charge is not straight in the error within about 10 ps of zero, where the
-two branches' edges overlap, and zero charge lies at a phase error of
+first cycle, and the vctrl area follows the charge. Short runs of the
+reference buffer, PFD, pump, follower and bias at tt (schematic) with vctrl
+held, one comparison at each error, gave 0.95 of Icp times a 20 ps error
+with the feedback through a second reference buffer, as the model bench's
+front-end run has it. With the feedback through the tap buffer and
+retimer, and both PFD inputs driving their buffers to the logic, they gave
+0.85. The charge is not straight in the error within about 10 ps of zero,
+where the two branches' edges overlap, and zero charge lies at a phase error of
 1.6 ps at tt and 4.0 ps at ss with doubled wires (reference after
 feedback). The model took Icp times the error less 0.59 ps at tt, because
 it delayed the feedback edge by the front-end run's zero-charge feedback

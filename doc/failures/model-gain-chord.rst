@@ -176,34 +176,39 @@ Zero-charge error (ps)      1.62    1.92    1.19    4.04
 With the curve into a held vctrl instead, the ratio was 1.027 at tt and
 1.030 at ss with doubled wires.
 
-The loop bench was then run whole on a0bb852 (``MINOCTA_CORNER=tt python3
-benches/loop.py``, schematic, and ``MINOCTA_CORNER=ss MINOCTA_WIRE_SCALE=2``
-with its runs one at a time). Its transistor figures are those of 3bb6d01
-to the last digit. The following table gives its figures against those of
-3bb6d01.
+The loop bench was then run whole, on a0bb852 and, with the skew measured by
+one comparison, on 9262a18 (``MINOCTA_CORNER=tt python3 benches/loop.py``,
+schematic, and ``MINOCTA_CORNER=ss MINOCTA_WIRE_SCALE=2`` with its runs one
+at a time). Their transistor figures are those of 3bb6d01 to the last
+digit. The following table gives their figures against those of 3bb6d01.
 
 ===============================  ==============  ==============
 Figure                           tt              ss, wires x2
 ===============================  ==============  ==============
 model_gain_ratio, 3bb6d01        1.1405          1.2521
 model_gain_ratio, a0bb852        1.0099          1.0124
+model_gain_ratio, 9262a18        1.0094          1.0124
 model_error_pct, 3bb6d01         7.52            17.87
 model_error_pct, a0bb852         0.70            4.09
-Zero-charge error (ps)           1.62            4.04
-Charge at +20 ps over Icp e      0.830           0.760
+model_error_pct, 9262a18         0.67            4.08
+Zero-charge error (ps), 9262a18  1.63            4.04
+Charge at +20 ps over Icp e      0.829           0.760
 Charge at -20 ps over Icp e      0.993           1.066
+Charge runs (CPU s), a0bb852     26              50
+Charge runs (CPU s), 9262a18     28              25
 cpu_minutes, 3bb6d01             38.46           35.23
 cpu_minutes, a0bb852             39.64           36.35
+cpu_minutes, 9262a18             44.74           42.09
 ===============================  ==============  ==============
 
-The charge runs took 26 CPU seconds at tt and 50 at ss with doubled wires,
-where on a0bb852 the whole set of comparisons ran a second time for the
-feedback skew. With the single comparison for the skew the curve takes 30
-CPU seconds at either corner. The rest of the cpu_minutes difference is the
-spread of the other runs on a loaded machine (the transistor run took
-1513 s against 1502 s at tt). doc/plots/gain_stages_tt.png and
-doc/plots/gain_stages_ss_w2.png show the stages of these runs, with the
-curve's charge at each cycle's error beside the transistor run's.
+On a0bb852 the whole set of comparisons ran a second time at ss with
+doubled wires for the feedback skew. The rest of the cpu_minutes
+difference is the load of the machine, which ran other benches beside
+these: the same transistor run took 1502, 1513 and 1845 CPU seconds at tt,
+and 1380, 1350 and 1764 at ss with doubled wires.
+doc/plots/gain_stages_tt.png and doc/plots/gain_stages_ss_w2.png show the
+stages of the runs of a0bb852, with the curve's charge at each cycle's
+error beside the transistor run's.
 
 7. What is left
 ---------------

@@ -213,7 +213,7 @@ error beside the transistor run's.
 7. What is left
 ---------------
 
-The ratio is 1.010 at tt and 1.012 at ss with doubled wires in the loop
+The ratio is 1.009 at tt and 1.012 at ss with doubled wires in the loop
 bench, and 0.980 at ff and 1.012 at ss from the model run alone. The ring's
 response to the step's vctrl stays 1 to 4% below its static law over the
 first cycles, and the curve's charge, taken at comparisons 0.4 ns apart,

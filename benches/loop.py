@@ -18,8 +18,9 @@ sys.path.insert(0, str(BENCHES.parent / "model"))
 sys.path.insert(0, str(BENCHES))
 
 import model as model_bench  # noqa: E402
+import pfdcp  # noqa: E402
 import run_model  # noqa: E402
-from minocta import measure, ringsim, spice, vload  # noqa: E402
+from minocta import measure, modelfile, pump, ringsim, spice, vload  # noqa: E402
 
 TARGET = 4.0e9
 REF_PERIOD = 4e-9
@@ -29,6 +30,16 @@ ICP_CODE = 32
 # Reference edges after the step over which the model's and the transistors'
 # phase-error drops are compared
 GAIN_EDGES = 4
+
+# Phase errors (reference less feedback edge at the PFD) at which the pump's
+# net charge of one comparison is measured for the model.  The step's
+# response runs from +20 ps to a few ps below zero.  The charge is not
+# straight in the error there, because the two branches' edges overlap (at
+# tt 0.83 of Icp times the error at 20 ps with the feedback first, 0.99 with
+# the reference first, and zero charge at +1.6 ps), so the model takes the
+# curve (doc/failures/model-gain-chord.rst).
+CHARGE_ERRORS = [-40e-12, -20e-12, -10e-12, -5e-12, -2.5e-12, 0.0, 2.5e-12, 5e-12, 7.5e-12,
+                 10e-12, 15e-12, 20e-12, 30e-12, 40e-12]
 
 # The whole transistor loop takes over 30 CPU minutes a corner, so two runs
 # serve: a settling run with the oscillator and dividers behavioural, fitted
@@ -791,8 +802,119 @@ def model_parameters(corner, folder, band, vctrl):
     whole, ring = model_bench.whole_load({**lock, "vctrl": vctrl}, folder / f"{name}.dat", f"band {band}")
     print(f"* ring on vctrl {ring * 1e15:.2f} fF, whole C2 {whole[2] * 1e15:.2f} fF against "
           f"{blocks['filter'][2] * 1e15:.2f} fF of the filter cell", flush=True)
-    return model_bench.parameter_file(corner, folder, {**blocks, "filter": whole},
-                                      {band: [dict(zip(settings, freqs))]})
+    params = model_bench.parameter_file(corner, folder, {**blocks, "filter": whole},
+                                        {band: [dict(zip(settings, freqs))]})
+
+    # The pump's charge against the phase error with the core's feedback path
+    errors, charges = pump_charges(corner, folder, vctrl, ring)
+    icp = ICP_CODE * blocks["unit"]
+    zero = modelfile.charge_zero(errors, charges)
+    print(f"* pump charge at code {ICP_CODE}: zero at a phase error of {zero * 1e12:.2f} ps, "
+          + ", ".join(f"{modelfile.charge_at(errors, charges, e) / (icp * e):.3f}"
+                      for e in (-SMALL_STEP, SMALL_STEP))
+          + f" of Icp times the error at -+{SMALL_STEP * 1e12:.0f} ps", flush=True)
+    modelfile.add_charge(params, errors, charges, [
+        f"pump charge of one comparison at code {ICP_CODE} and {vctrl:.4f} V, feedback through the retimer"])
+    return params
+
+
+# ------------------------------------------------------------------------------
+# Pump charge against the phase error, with the core's clocks
+# ------------------------------------------------------------------------------
+
+def charge_deck(corner, folder, name, vctrl, errors, skew=pfdcp.FB_SKEW, ring_load=None):
+    """Reference buffer, retimer, PFD, pump, follower and bias as the core
+    loads them, one comparison at each of ERRORS.
+
+    vctrl is held at VCTRL by the source vc_lock, or with RING_LOAD (F)
+    the source only senses the pump's output into the loop filter with the
+    ring's capacitance beside it, started at VCTRL.  The comparisons lie
+    pfdcp.SPACING apart, and the tap clock leads each feedback edge by SKEW,
+    the feedback path's delay less the reference buffer's.  The control
+    block holds the placeholder {analysis}.  Returns the deck, the reference
+    edges at the source and the stop time.
+    """
+    vdd = corner.vdd
+    offsets = [-error for error in errors]
+    start = pfdcp.first_cycle([offset + pfdcp.FB_SKEW - skew for offset in offsets], pfdcp.LEAD)
+    ref = [start + pfdcp.LEAD + k * pfdcp.SPACING for k in range(len(errors))]
+    taps = [edge + offset - skew for edge, offset in zip(ref, offsets)]
+    stop = start + len(errors) * pfdcp.SPACING
+    code = [(ICP_CODE >> bit) & 1 for bit in reversed(range(6))]
+    clocks = pump.clock_pwl("ref_in", "ref_in", ref, vdd, pfdcp.SPACING) + pump.retimer_pwl(taps, vdd, pfdcp.SPACING)
+    front = pump.front_end("lock", vctrl, vdd, code=code, core_clocks=True)
+    if ring_load is not None:
+        held = f"vc_lock vctrl_lock 0 {vctrl:.6g}\n"
+        if held not in front:
+            raise ValueError("front end without its vctrl source")
+        front = front.replace(held, f"""vc_lock vctrl_lock node_lock 0
+Xfilter_lock node_lock vss vss vss vp2_lock vp1_lock vp0_lock vdd vss loop_filter
+Cring_lock node_lock vss {ring_load:.4g}
+.ic v(node_lock)={vctrl:.6f} v(xfilter_lock.vr)={vctrl:.6f} v(xfilter_lock.vz)={vctrl:.6f}
+""")
+    text = f"""* pump charge against the phase error, code {ICP_CODE}
+{spice.includes(folder, corner)}vdd vdd 0 {vdd}
+vss vss 0 0
+.option rshunt=1e12
+{clocks}{front}.control
+set wr_singlescale
+set wr_vecnames
+{{analysis}}
+.endc
+.end
+"""
+    return text, ref, stop
+
+
+def comparison_charges(data, ref, vdd):
+    """Phase error at the PFD inputs and net charge into vctrl of each
+    comparison, in the order of REF.
+
+    The charge is that of pfdcp.cycle_charges over a whole reference period.
+    The error is the reference input's rising crossing of half supply less
+    the feedback input's, as the loop's history takes it.
+    """
+    time = data["time"]
+    rises = {}
+    for net in ("ref", "fb"):
+        rises[net] = measure.crossings(time, data[f"v({net}_lock)"], vdd / 2, "rise")
+        if rises[net].size != len(ref):
+            raise measure.MeasureError(f"{net}_lock rises {rises[net].size} times for {len(ref)} comparisons")
+    errors = rises["ref"] - rises["fb"]
+    if np.any(np.abs(errors) > pfdcp.SPACING / 4):
+        raise measure.MeasureError("a feedback edge lies outside its comparison")
+    return errors, pfdcp.cycle_charges(data, ref, "lock")
+
+
+def pump_charges(corner, folder, vctrl, ring_load):
+    """The pump's net charge of one comparison against the phase error at
+    VCTRL and the bench's code, into the loop filter with RING_LOAD beside
+    it, from a start settled with vctrl held.
+
+    The feedback path's skew moves the errors from the wanted ones by its
+    difference from pfdcp.FB_SKEW (19 ps at ss with doubled wires), so one
+    comparison at zero error measures it first, from the same start.
+    Returns the errors, rising, and the charges.
+    """
+    text, ref, stop = charge_deck(corner, folder, "charge", vctrl, CHARGE_ERRORS)
+    state = pfdcp.cold_start(text, folder, "charge", corner.vdd)
+    for output in ("up", "dn", "fb"):
+        level = state.get(f"v({output}_lock)")
+        if level is None or not level < 0.1 * corner.vdd:
+            raise spice.SimulationError(f"the charge run starts with {output} at {level} V, not low")
+
+    def comparisons(name, wanted, skew):
+        text, ref, stop = charge_deck(corner, folder, name, vctrl, wanted, skew, ring_load)
+        start = pfdcp.held_start(state, text)
+        analysis = f"tran 1p {stop:.6e} 0 {spice.MAX_STEP}\nwrdata {name}.dat i(vc_lock) v(ref_lock) v(fb_lock)"
+        spice.run(text.replace(".control", start + ".control", 1).replace("{analysis}", analysis),
+                  folder, name, stop)
+        return comparison_charges(spice.read_data(folder / f"{name}.dat"), ref, corner.vdd)
+
+    found, _ = comparisons("charge_skew", [0.0], pfdcp.FB_SKEW)
+    errors, charges = comparisons("charge", CHARGE_ERRORS, pfdcp.FB_SKEW - float(found[0]))
+    order = np.argsort(errors)
+    return errors[order], charges[order]
 
 
 def compared_edges(edges, stop):
@@ -822,16 +944,138 @@ def model_step(params, folder, start, transistor):
                                    len(transistor))
 
 
+# ------------------------------------------------------------------------------
+# Stages of the first reference cycles after the step
+# ------------------------------------------------------------------------------
+
+STAGE_CYCLES = 6
+# A cycle's charge and vctrl area run from this long before its reference
+# edge, ahead of the pump's pulse, to the same point of the next cycle
+STAGE_LEAD = 0.5e-9
+
+
+def stages(folder, corner):
+    """Pump, vctrl, ring and feedback path of a loop run, reference cycle by
+    cycle over the first STAGE_CYCLES after the step.
+
+    FOLDER holds a loop run: loop.dat, lock_history.json, and under model/
+    the parameter file and the model's start.  The transistor run's charge
+    into vctrl is read from its vctrl through the model's filter.  Against
+    it stand Icp times the phase error and, where the file holds one, the
+    pump's measured curve.  The same charges at the reference edges give
+    the filter's vctrl for its area.  The ring's frequency over each cycle
+    is set against the model's law on the transistor run's own vctrl.
+    """
+    folder = pathlib.Path(folder)
+    vdd = corner.vdd
+    data = spice.read_data(folder / "loop.dat")
+    history = json.loads((folder / "lock_history.json").read_text())["transistor"]
+    files = sorted((folder / "model").glob("model_*.params"))
+    if len(files) != 1:
+        raise measure.MeasureError(f"{len(files)} parameter files in {folder / 'model'}")
+    scalars, ring = modelfile.read(files[0])
+    curve = modelfile.read_charge(files[0])
+    begin = {}
+    for line in (folder / "model" / "step" / "step_start.txt").read_text().splitlines():
+        name, value = line.split()
+        begin[name] = float(value)
+    if len(history) <= STAGE_CYCLES:
+        raise measure.MeasureError(f"{len(history)} reference edges, the stages need {STAGE_CYCLES + 1}")
+
+    time, vctrl = data["time"], data["v(vctrl)"]
+    filter_values = (scalars["filter_r"], scalars["filter_c1"], scalars["filter_c2"])
+    charge = measure.filter_charge(time, vctrl, *filter_values, begin["c1_v"])
+    ref = np.array([edge["time_ns"] for edge in history]) * 1e-9
+    errors = np.array([edge["phase_error_ps"] for edge in history]) * 1e-12
+    icp = scalars["icp_unit_a"] * begin["icp"]
+    bounds = ref[:STAGE_CYCLES + 1] - STAGE_LEAD
+    transistor = np.diff(np.interp(bounds, time, charge))
+    cycles = errors[:STAGE_CYCLES]
+    laws = {"icp_times_error": icp * cycles}
+    if curve is not None:
+        laws["curve"] = modelfile.charge_at(*curve, cycles)
+
+    # vctrl above its start, from the run and from each law's charges at the reference edges
+    rest = vctrl[0]
+    areas = {"transistor": [measure.window_mean(time, vctrl - rest, a, b) * (b - a)
+                            for a, b in zip(bounds[:-1], bounds[1:])]}
+    for name, charges in laws.items():
+        kicked = measure.filter_kicks(time, zip(ref[:STAGE_CYCLES], charges), *filter_values)
+        areas[name] = [measure.window_mean(time, kicked, a, b) * (b - a) for a, b in zip(bounds[:-1], bounds[1:])]
+
+    # Ring: frequency over each cycle, measured and from the law on the run's vctrl
+    edges = measure.crossings(time, data["v(ph0)"], vdd / 2, "rise")
+    volts, freqs = zip(*ring[int(begin["band"])])
+    periods = np.diff(edges)
+    middles = np.array([measure.window_mean(time, vctrl, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    law = modelfile.tuning(volts, freqs, middles) * begin["ring_hz"] / modelfile.tuning(volts, freqs, begin["vctrl_v"])
+    moved, expected = [], []
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        inside = (edges[:-1] >= a) & (edges[1:] <= b)
+        if not np.any(inside):
+            raise measure.MeasureError("a reference cycle holds no whole ring period")
+        moved.append(np.sum(inside) / np.sum(periods[inside]) - begin["ring_hz"])
+        expected.append(np.mean(law[inside]) - begin["ring_hz"])
+
+    # Feedback path: each feedback edge after the last ring edge before it
+    fb = measure.crossings(time, data["v(xcore.fb)"], vdd / 2, "rise")
+    fb = fb[(fb > bounds[0]) & (fb < bounds[-1])]
+    lags = [f - edges[edges < f][-1] for f in fb]
+
+    return {
+        "phase_error_ps": list(cycles * 1e12),
+        "charge_fc": {"transistor": list(transistor * 1e15),
+                      **{name: list(np.asarray(q) * 1e15) for name, q in laws.items()}},
+        "vctrl_area_mv_ns": {name: list(np.asarray(a) * 1e12) for name, a in areas.items()},
+        "ring_shift_mhz": {"transistor": list(np.asarray(moved) * 1e-6), "law": list(np.asarray(expected) * 1e-6)},
+        "feedback_after_ring_ps": list(np.asarray(lags) * 1e12),
+    }
+
+
+def plot_stages(found, title, path):
+    """Four panels of stages(): charge, vctrl area, ring shift, feedback lag."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    cycles = np.arange(len(found["phase_error_ps"]))
+    figure, axes = pyplot.subplots(1, 4, figsize=(16, 3.6))
+    panels = [("charge_fc", "Charge into vctrl (fC)"), ("vctrl_area_mv_ns", "vctrl area (mV ns)"),
+              ("ring_shift_mhz", "Ring shift from start (MHz)")]
+    for axis, (key, label) in zip(axes, panels):
+        for offset, (name, values) in enumerate(found[key].items()):
+            axis.bar(cycles + 0.25 * (offset - 1), values, width=0.25, label=name.replace("_", " "))
+        axis.set_ylabel(label)
+        axis.legend(fontsize=7)
+    axes[3].plot(np.arange(len(found["feedback_after_ring_ps"])), found["feedback_after_ring_ps"], "o-")
+    axes[3].set_ylabel("Feedback edge after ring edge (ps)")
+    for axis in axes:
+        axis.set_xlabel("Reference cycle after the step")
+    figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES,
                         help="reference cycles of the transistor run (make loop-long: 64)")
     parser.add_argument("--pullin", action="store_true",
                         help="one transistor run from the middle preset with the phase step (make loop-pullin)")
+    parser.add_argument("--stages", type=pathlib.Path, metavar="FOLDER",
+                        help="stages of the first cycles after the step of the loop run in FOLDER, no simulation")
+    parser.add_argument("--plot", type=pathlib.Path, help="with --stages, a PNG of them")
     args = parser.parse_args()
     if args.cycles < 2 * COUNTED:
         parser.error(f"the transistor run needs {2 * COUNTED} cycles or more")
     corner = spice.corner_from_env()
+    if args.stages:
+        found = stages(args.stages, corner)
+        print(json.dumps(found, indent=1))
+        if args.plot:
+            plot_stages(found, f"{args.stages.name}: stages of the step's first cycles", args.plot)
+        return 0
     if args.pullin:
         return pullin(args, corner)
     folder = spice.run_dir("loop")

@@ -82,3 +82,140 @@ The ratio moved closer at ff (1.153 to 1.111) and away at ss (1.044 to
 signoff/pending. A third attempt would compare the pump's charge per pulse
 and its settling into vctrl in the transistor run with the model's ideal
 pulse, edge by edge.
+
+6. Third attempt
+----------------
+
+The first four reference cycles after the step were taken apart stage by
+stage, from the transistor runs of the whole sign-off run of 3bb6d01
+(schematic at tt, doubled wires at ss) and the model's parameter files of
+the same run (``benches/loop.py --stages``). The charge into vctrl in each
+cycle is read from the run's vctrl through the model's filter (R, C1 and
+the whole C2), from half a nanosecond before one reference edge to the same
+point of the next. The ring's shift is its mean frequency over the ring
+periods of the cycle less its start frequency, measured and from the
+model's tuning law on the run's own vctrl. The feedback lag is the time from
+the last ph0 edge to each feedback edge at the PFD. The following table
+gives them (charge in fC, area in mV ns, shift in MHz, lag in ps).
+
+=======  =====  ==========  ==========  ==========  ==========  ============  ============  ======
+Corner   Cycle  Error (ps)  Charge,     Icp times   Area,       Area, Icp     Ring shift,   Lag
+                            transistor  the error   transistor  times error   run / law
+=======  =====  ==========  ==========  ==========  ==========  ============  ============  ======
+tt       0      20.00       0.3304      0.3964      2.569       3.037         -1.924 /      234.58
+                                                                              -1.971
+tt       1      18.03       0.2986      0.3573      3.669       4.346         -2.692 /      234.65
+                                                                              -2.725
+tt       2      15.35       0.2604      0.3043      3.858       4.565         -2.866 /      234.68
+                                                                              -2.890
+tt       3      12.57       0.2209      0.2492      3.668       4.308         -2.648 /      234.69
+                                                                              -2.684
+ss, x2   0      20.00       0.2373      0.3105      1.851       2.368         -1.392 /      3.42
+                                                                              -1.455
+ss, x2   1      18.58       0.2191      0.2884      2.857       3.681         -2.121 /      3.40
+                                                                              -2.181
+ss, x2   2      16.46       0.1931      0.2555      3.193       4.142         -2.359 /      3.40
+                                                                              -2.414
+ss, x2   3      14.12       0.1634      0.2192      3.153       4.140         -2.317 /      3.40
+                                                                              -2.372
+=======  =====  ==========  ==========  ==========  ==========  ============  ============  ======
+
+The feedback path holds its lag within 0.1 ps. The ring's shift is 1.2 to
+2.4% below the law's on its own vctrl at tt and 2.3 to 4.3% below at ss with
+doubled wires, so its response to the step's vctrl is a little slower than
+its static law. The excess, however, is in the charge. The pump puts 0.83
+(tt) and 0.76 (ss, doubled wires) of Icp times the error into vctrl in the
+first cycle, and the vctrl area follows the charge. Short runs of the
+reference buffer, PFD, pump, follower and bias at tt (schematic) with vctrl
+held, one comparison at each error, gave 0.95 of Icp times a 20 ps error
+with the feedback through a second reference buffer, as the model bench's
+front-end run has it. With the feedback through the tap buffer and
+retimer, and both PFD inputs driving their buffers to the logic, they gave
+0.85. The charge is not straight in the error within about 10 ps of zero,
+where the two branches' edges overlap, and zero charge lies at a phase error of
+1.6 ps at tt and 4.0 ps at ss with doubled wires (reference after
+feedback). The model took Icp times the error less 0.59 ps at tt, because
+it delayed the feedback edge by the front-end run's zero-charge feedback
+delay instead of the reference edge, so its sign was turned as well. Into
+the loop filter with the ring's capacitance beside it, the charge at 20 ps
+is a further 2% below that into a held vctrl, as the pump's inner nodes
+share charge with a vctrl that moves.
+
+The loop bench now measures the pump's net charge of one comparison at 14
+phase errors from -40 to +40 ps (``CHARGE_ERRORS``), at code 32 and the lock
+vctrl, with the feedback path as in the core and the pump's output sensed
+into the loop filter with the ring's measured capacitance. The comparisons
+lie 0.4 ns apart from a start settled with vctrl held, as in the pfdcp
+bench. One comparison at zero error first measures the feedback path's
+skew, which lies 19 ps beyond the pfdcp bench's guess at ss with doubled
+wires, and the comparisons are placed with it. The curve goes into the
+parameter file (``charge`` lines). The model's pump delays the edge that
+leads at zero charge by the curve's zero, so both branches switch together
+in lock, and makes up the rest of the curve's charge while both branches
+are on. Without a curve, the static offset is now taken as the feedback
+edge's delay for zero charge, as the front-end run measures it. The model
+bench's lock times at tt did not move (the model run again from its
+parameter file of 3bb6d01: cold start 7.998, 8.266 and 8.010 us in modes 0,
+1 and 2, as before).
+
+The model was first run again against the transistor runs of 3bb6d01, with
+the curve measured by the new runs at each corner's lock vctrl (schematic,
+and doubled wires at ss). The following table gives the figures before and
+after.
+
+==========================  ======  ======  ======  ==============
+Figure                      tt      ss      ff      ss, wires x2
+==========================  ======  ======  ======  ==============
+model_gain_ratio, before    1.141   1.101   1.111   1.252
+model_gain_ratio, after     1.009   1.012   0.980   1.012
+model_error_pct, before     7.52    4.98    6.31    17.87
+model_error_pct, after      0.65    4.25    2.67    4.08
+Zero-charge error (ps)      1.62    1.92    1.19    4.04
+==========================  ======  ======  ======  ==============
+
+With the curve into a held vctrl instead, the ratio was 1.027 at tt and
+1.030 at ss with doubled wires.
+
+The loop bench was then run whole, on a0bb852 and, with the skew measured by
+one comparison, on 9262a18 (``MINOCTA_CORNER=tt python3 benches/loop.py``,
+schematic, and ``MINOCTA_CORNER=ss MINOCTA_WIRE_SCALE=2`` with its runs one
+at a time). Their transistor figures are those of 3bb6d01 to the last
+digit. The following table gives their figures against those of 3bb6d01.
+
+===============================  ==============  ==============
+Figure                           tt              ss, wires x2
+===============================  ==============  ==============
+model_gain_ratio, 3bb6d01        1.1405          1.2521
+model_gain_ratio, a0bb852        1.0099          1.0124
+model_gain_ratio, 9262a18        1.0094          1.0124
+model_error_pct, 3bb6d01         7.52            17.87
+model_error_pct, a0bb852         0.70            4.09
+model_error_pct, 9262a18         0.67            4.08
+Zero-charge error (ps), 9262a18  1.63            4.04
+Charge at +20 ps over Icp e      0.829           0.760
+Charge at -20 ps over Icp e      0.993           1.066
+Charge runs (CPU s), a0bb852     26              50
+Charge runs (CPU s), 9262a18     28              25
+cpu_minutes, 3bb6d01             38.46           35.23
+cpu_minutes, a0bb852             39.64           36.35
+cpu_minutes, 9262a18             44.74           42.09
+===============================  ==============  ==============
+
+On a0bb852 the whole set of comparisons ran a second time at ss with
+doubled wires for the feedback skew. The rest of the cpu_minutes
+difference is the load of the machine, which ran other benches beside
+these: the same transistor run took 1502, 1513 and 1845 CPU seconds at tt,
+and 1380, 1350 and 1764 at ss with doubled wires.
+doc/plots/gain_stages_tt.png and doc/plots/gain_stages_ss_w2.png show the
+stages of the runs of a0bb852, with the curve's charge at each cycle's
+error beside the transistor run's.
+
+7. What is left
+---------------
+
+The ratio is 1.009 at tt and 1.012 at ss with doubled wires in the loop
+bench, and 0.980 at ff and 1.012 at ss from the model run alone. The ring's
+response to the step's vctrl stays 1 to 4% below its static law over the
+first cycles, and the curve's charge, taken at comparisons 0.4 ns apart,
+lies up to 6% below the transistor run's in the third and fourth cycles.
+Both are within the row's limits and are not modelled.

@@ -325,8 +325,12 @@ following table.
      - major
      - Each band has its own vctrl points, with the lock run's three among
        them, and a monotone cubic through them, so the model's slope at lock
-       is the ring's local slope.
-     - Rows model_slope (model bench) and model_gain (loop bench, the model's
-       phase-error drop over the first four edges against the transistors');
-       tests/test_ring_law.py in Python and Icarus. model_gain is listed in
-       signoff/pending where it is not met.
+       is the ring's local slope. The model's pump gives the net charge of
+       one comparison against the phase error, which the loop bench measures
+       with the core's feedback path into the loop filter, and its static
+       offset delays the reference edge, no longer the feedback edge
+       (doc/failures/model-gain-chord.rst, third attempt).
+     - Rows model_slope (model bench), model_gain and model_gain_wires2 (loop
+       bench, the model's phase-error drop over the first four edges against
+       the transistors'); tests/test_ring_law.py in Python and Icarus,
+       tests/test_pump_charge.py.

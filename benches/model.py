@@ -36,6 +36,8 @@ RUN_MODEL = ROOT / "model" / "run_model.py"
 MODEL_FIGURES = ("cold_start_us", "relock_us", "mode_change_us")
 # A model run that ends without lock is a result of the design, not a failed run
 NO_LOCK = re.compile(r"^run_model failed: timing bench: (.+): (cal_fail|no lock in [0-9.]+ us)$", re.MULTILINE)
+COLD_START = re.compile(r"^\* cold start: band (\d+), icp (\d+)\b", re.MULTILINE)
+MODE_CHANGE = re.compile(r"^\* mode change from (\d) to (\d): band (\d+), icp (\d+)", re.MULTILINE)
 
 # Stepped oscillator runs, in periods of the guessed frequency
 START_PERIODS = 1.0
@@ -59,6 +61,18 @@ WORKERS = 2
 
 def note(text):
     print(f"* {text}", flush=True)
+
+
+def case_mode(key):
+    """The mode of a run key: a mode, or a (mode, band) or (mode, band, code) case."""
+    return key[0] if isinstance(key, tuple) else key
+
+
+def case_tag(key):
+    """Run name part of a mode or of a (mode, band) or (mode, band, code) case."""
+    if not isinstance(key, tuple):
+        return f"m{key}"
+    return "_".join([f"m{key[0]}", f"b{key[1]:02d}", *(f"c{code:02d}" for code in key[2:])])
 
 
 # ------------------------------------------------------------------------------
@@ -228,23 +242,29 @@ def whole_load(lock, admittance_file, label):
 def vctrl_loads(corner, folder, filter_values, locks, codes, kept):
     """Filter fitted to the whole vctrl admittance, and the feedback delay, in each mode.
 
-    The AC part holds vctrl at lock with the pump idle at the mode's code;
-    the ring's part is dQ/dV of the lock run's vctrl steps.
+    LOCKS, CODES and KEPT are keyed alike, by mode or by a (mode, band,
+    code) case.  The AC part holds vctrl at lock with the pump idle at the
+    key's code; the ring's part is dQ/dV of the lock run's vctrl steps.  The
+    feedback delay is run once for each mode and band.
     """
-    decks = {}
-    for mode, lock in locks.items():
-        decks[f"vctrl_m{mode}"] = vload.admittance_deck(corner, folder, lock["vctrl"], codes[mode], f"vctrl_m{mode}")
-        decks[f"feedback_m{mode}"] = vload.feedback_deck(corner, folder, kept[mode], lock["vctrl"], MODES[mode],
-                                                         f"feedback_m{mode}")
+    decks, names = {}, {}
+    for key, lock in locks.items():
+        mode = case_mode(key)
+        delay_key = key[:2] if isinstance(key, tuple) else key
+        names[key] = (f"vctrl_{case_tag(key)}", f"feedback_{case_tag(delay_key)}")
+        admittance, feedback = names[key]
+        decks[admittance] = vload.admittance_deck(corner, folder, lock["vctrl"], codes[key], admittance)
+        decks[feedback] = vload.feedback_deck(corner, folder, kept[key], lock["vctrl"], MODES[mode], feedback)
     places = budget.run_all(folder, decks)
     loads = {}
-    for mode, lock in locks.items():
-        whole, ring = whole_load(lock, places[f"vctrl_m{mode}"] / f"vctrl_m{mode}.dat", f"mode {mode}")
-        delay, to_tap = vload.read_feedback_delay(places[f"feedback_m{mode}"] / f"feedback_m{mode}.dat", corner.vdd)
-        loads[mode] = {"filter": whole, "ring": ring, "extra": whole[2] - filter_values[2],
-                       "delay": delay, "to_tap": to_tap}
-        note(f"mode {mode}: ring on vctrl {ring * 1e15:.2f} fF, whole C2 {whole[2] * 1e15:.2f} fF "
-             f"({loads[mode]['extra'] * 1e15:.2f} fF beside the filter), feedback delay "
+    for key, lock in locks.items():
+        admittance, feedback = names[key]
+        whole, ring = whole_load(lock, places[admittance] / f"{admittance}.dat", f"mode {case_mode(key)}")
+        delay, to_tap = vload.read_feedback_delay(places[feedback] / f"{feedback}.dat", corner.vdd)
+        loads[key] = {"filter": whole, "ring": ring, "extra": whole[2] - filter_values[2],
+                      "delay": delay, "to_tap": to_tap}
+        note(f"{admittance[6:]}: ring on vctrl {ring * 1e15:.2f} fF, whole C2 {whole[2] * 1e15:.2f} fF "
+             f"({loads[key]['extra'] * 1e15:.2f} fF beside the filter), feedback delay "
              f"{delay * 1e12:.1f} ps ({to_tap * 1e12:.1f} ps to tap7)")
     return loads
 
@@ -259,9 +279,10 @@ def predicted(mid, band):
     return float(modelfile.period_line(bands, [mid[b] for b in bands], band))
 
 
-def search_bands(corner, folder, presets, extra=(), modes=tuple(MODES)):
+def search_bands(corner, folder, presets, extra=(), modes=tuple(MODES), every_case=False):
     """Middle-preset frequency of the bands the search needs in each of
-    MODES, and of the bands in EXTRA."""
+    MODES, and of the bands in EXTRA.  EVERY_CASE adds the bands that every
+    reading of the logic's counts needs (calibration.kept_bands)."""
     middle = presets[1]
     mid = {}
 
@@ -287,6 +308,11 @@ def search_bands(corner, folder, presets, extra=(), modes=tuple(MODES)):
                 continue
             try:
                 pairs[mode] = calibration.bracket(counts, ringsim.BANDS - 1)
+                if every_case:
+                    calibration.kept_bands(counts, ringsim.BANDS - 1)
+                continue
+            except calibration.Uncounted as error:
+                wanted.add(error.band)
                 continue
             except measure.MeasureError:
                 pass
@@ -331,11 +357,13 @@ def lock_vctrl(presets, curves, band, mode):
 def lock_runs(corner, folder, kept, curves, presets, q_max, kicked):
     """Local gain from vctrl at lock, then a hold at lock.
 
-    The hold of mode KICKED carries the kicks for the impulse sensitivity.
+    KEPT maps a mode, or a (mode, band) case, to its band.  The hold of the
+    key KICKED carries the kicks for the impulse sensitivity.
     """
     levels = list(presets)
     jobs, stepped = [], {}
-    for mode, band in kept.items():
+    for key, band in kept.items():
+        mode = case_mode(key)
         target = MODES[mode] * F_REF
         freqs = [curves[band][v] for v in levels]
         vctrl = lock_vctrl(presets, curves, band, mode)
@@ -343,25 +371,26 @@ def lock_runs(corner, folder, kept, curves, presets, q_max, kicked):
         guess = 0.9 * min(target, float(np.interp(vctrl + SLOPE_STEP, levels, freqs)))
         saves = ([noisesim.ring_node(n) for n in noisesim.RING_NODES] + noisesim.all_bank_nodes())
         hold, kicks = 0.0, None
-        if mode == kicked:
+        if key == kicked:
             hold = KICK_WARMUP + KICKS * KICK_SPACING + 1
             # evenly over the cycle, at the target period that lock holds within 0.5%
             times = [(KICK_WARMUP + k * KICK_SPACING + k / KICKS) / target for k in range(KICKS)]
-            kicks = (times, budget.KICK_FRACTION * q_max[mode])
+            kicks = (times, budget.KICK_FRACTION * q_max[key])
             saves += budget.buffer_path_nodes()
-        stepped[mode] = settings
-        jobs.append((stepped_run, (corner, folder, f"lock_m{mode}", band, settings, guess, hold, kicks, saves,
-                                   True)))
+        stepped[key] = settings
+        jobs.append((stepped_run, (corner, folder, f"lock_{case_tag(key)}", band, settings, guess, hold, kicks,
+                                   saves, True)))
     result = {}
-    for mode, (freqs, run) in zip(kept, parallel(jobs)):
-        settings = stepped[mode]
+    for key, (freqs, run) in zip(kept, parallel(jobs)):
+        mode = case_mode(key)
+        settings = stepped[key]
         vctrl = settings[2]
         kvco = (freqs[1] - freqs[0]) / (2 * SLOPE_STEP)
         if kvco >= 0:
             raise measure.MeasureError(f"mode {mode}: oscillator gain {kvco:.3g} Hz/V is not negative")
-        result[mode] = {"vctrl": vctrl, "kvco": kvco, "frequency": freqs[2],
-                        "points": dict(zip(settings, freqs)), **run}
-        note(f"mode {mode}: band {kept[mode]}, vctrl {vctrl:.4f} V, {freqs[2] / 1e9:.4f} GHz, "
+        result[key] = {"vctrl": vctrl, "kvco": kvco, "frequency": freqs[2],
+                       "points": dict(zip(settings, freqs)), **run}
+        note(f"mode {mode}: band {kept[key]}, vctrl {vctrl:.4f} V, {freqs[2] / 1e9:.4f} GHz, "
              f"Kvco {kvco / 1e6:.0f} MHz/V")
     return result
 
@@ -373,11 +402,12 @@ def ring_capacitance(corner, folder, band, vctrl, name):
     return noisesim.read_capacitance(place / f"{name}.dat")
 
 
-def ring_noise(corner, folder, mode, band, lock):
+def ring_noise(corner, folder, mode, band, lock, tag=None):
     """Free-running phase noise coefficients of the ring at lock in MODE.
 
     The impulse sensitivity is measured in mode 0 and used in every mode;
-    the node noise, capacitance and lags are each mode's own.
+    the node noise, capacitance and lags are each mode's own.  TAG names
+    the run folder, by default after the mode.
     """
     # Only the settled lock segment, so no lag is read across a step
     keep = lock["data"]["time"] >= lock["settled"]
@@ -387,7 +417,7 @@ def ring_noise(corner, folder, mode, band, lock):
     if settled.size < 2 or settled[0] + period > lock["stop"]:
         raise measure.MeasureError(f"mode {mode}: no settled cycle at lock")
     origin = float(settled[0])
-    place = folder / f"noise_m{mode}"
+    place = folder / f"noise_{tag or case_tag(mode)}"
     place.mkdir(exist_ok=True)
     phases, floors, flickers = budget.held_noise(corner, place, band, lock["vctrl"], data, origin, period)
     shifts = budget.node_shifts(data, origin, period, corner.vdd)
@@ -492,14 +522,16 @@ def current_for(sweep, crossover):
 # Blocks and parameter file of the real-number model
 # ------------------------------------------------------------------------------
 
-def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES)):
+def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES), every_case=False):
     """Blocks measured at the corner for the model, and the trim in each mode.
 
     NOISE adds each pump code's output noise for the budget.  BANDS are
     measured at the three presets beside the kept ones.  The front end is
     run at the lock vctrl of the first mode that calibrates.  MODES are the
     modes searched and trimmed; the loop bench, which compares one mode,
-    asks for that one alone.
+    asks for that one alone.  EVERY_CASE adds, in "cases", every band and
+    code that the logic can end on in each mode, each band measured at the
+    three presets.
     """
     filter_r = design_filter()
 
@@ -517,10 +549,10 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES)):
     note("filter R {:.4g} ohm, C1 {:.4g} F, C2 {:.4g} F".format(*filter_values))
 
     # Band search, gain counts and trim code in each mode
-    mid, pairs = search_bands(corner, folder, presets, bands, modes)
-    kept = {}
+    mid, pairs = search_bands(corner, folder, presets, bands, modes, every_case)
+    kept, reachable = {}, {}
     counts = {}
-    codes, calibrated, failures = {}, {}, {}
+    codes, calibrated, failures, cases = {}, {}, {}, {}
     for mode in modes:
         divide = MODES[mode]
         search = {b: calibration.count(f, divide, calibration.SEARCH_CYCLES) for b, f in mid.items()}
@@ -530,7 +562,12 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES)):
             continue
         kept[mode] = calibration.keep(search, pairs[mode])
         note(f"mode {mode}: bands {pairs[mode]} count {[search[b] for b in pairs[mode]]}, band {kept[mode]} kept")
-    curves = kept_curves(corner, folder, presets, mid, kept, bands)
+        if every_case:
+            reachable[mode], failing = calibration.kept_bands(search, ringsim.BANDS - 1)
+            note(f"mode {mode}: the logic can keep band {' or '.join(map(str, reachable[mode]))}"
+                 + (", and some readings fail the pair" if failing else ""))
+    extra = set(bands).union(*reachable.values())
+    curves = kept_curves(corner, folder, presets, mid, kept, sorted(extra))
     for mode, band in kept.items():
         try:
             low, high, delta = calibration.gain_counts(curves[band][presets[0]], curves[band][presets[2]],
@@ -543,6 +580,13 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES)):
         counts[mode] = (low, high, delta, corner.vdd)
         codes[mode] = calibration.pump_code(delta)[0]
         note(f"mode {mode}: counts {low} and {high}, difference {delta}, pump code {codes[mode]}")
+    for mode in list(calibrated) if every_case else []:
+        try:
+            cases[mode] = logic_cases(curves, presets, mode, reachable[mode], corner.vdd)
+        except measure.MeasureError as error:
+            failures[mode] = str(error)
+            note(f"mode {mode}: {error}")
+            del calibrated[mode]
     if not calibrated:
         raise measure.MeasureError("no mode calibrates")
 
@@ -555,7 +599,30 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES)):
     return {"common": common, "filter_r": filter_r, "code_table": code_table, "presets": presets,
             "unit": unit, "filter": filter_values, "mid": mid, "kept": kept, "curves": curves,
             "codes": codes, "counts": counts, "calibrated": calibrated, "failures": failures,
-            "front": front}
+            "front": front, "cases": cases}
+
+
+def logic_cases(curves, presets, mode, bands, vdd):
+    """Every (band, code) that the logic can end on in MODE, over BANDS.
+
+    Each is a dict of band, code and the gain counts that give it.  A band
+    whose gain counts calibrate at no reading fails the mode.
+    """
+    divide = MODES[mode]
+    found = []
+    for band in bands:
+        low = calibration.count(curves[band][presets[0]], divide, calibration.GAIN_CYCLES)
+        high = calibration.count(curves[band][presets[2]], divide, calibration.GAIN_CYCLES)
+        try:
+            outcomes, failing = calibration.gain_outcomes(low, high)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"band {band}: {error}") from None
+        for delta, code in outcomes:
+            found.append({"band": band, "code": code, "counts": (low, high, delta, vdd)})
+        note(f"mode {mode}: band {band} counts {low} and {high}, codes "
+             + " ".join(str(code) for code in sorted({code for _, code in outcomes}))
+             + (", some readings fail" if failing else ""))
+    return found
 
 
 def parameter_file(corner, folder, blocks, runs=None):
@@ -612,67 +679,98 @@ def main():
     record = spice.start_cpu_record(folder)
     note(f"corner {corner.name}, wire scale {corner.wire_scale:g}, runs in {folder}")
     budget.freeze_netlists(folder)
-    blocks = measured_blocks(corner, folder, noise=True)
+    blocks = measured_blocks(corner, folder, noise=True, every_case=True)
     common, filter_r, code_table = blocks["common"], blocks["filter_r"], blocks["code_table"]
     presets, unit, filter_values = blocks["presets"], blocks["unit"], blocks["filter"]
     kept, curves, front = blocks["kept"], blocks["curves"], blocks["front"]
     codes, counts, calibrated, failures = blocks["codes"], blocks["counts"], blocks["calibrated"], blocks["failures"]
     first = min(calibrated)
 
-    # Lock point, gains and ring noise
+    # Every band and code the logic can end on, the bench's own among them
+    own = {mode: (mode, band, codes[mode]) for mode, band in calibrated.items()}
+    trims = {}
+    for mode in calibrated:
+        for case in blocks["cases"][mode]:
+            trims.setdefault((mode, case["band"], case["code"]), []).append(case["counts"])
+        if counts[mode] not in trims.get(own[mode], []):
+            raise measure.MeasureError(f"mode {mode}: the bench's own band and code are not among the logic's")
+    settled = {(mode, band): band for mode, band, _ in trims}
+    kicked = (first, calibrated[first])
+
+    # Lock point, gains and ring noise of every band
     q_max = {}
     caps = parallel([(ring_capacitance, (corner, folder, band, lock_vctrl(presets, curves, band, mode),
-                                         f"ring_cap_m{mode}")) for mode, band in calibrated.items()])
-    for mode, capacitance in zip(calibrated, caps):
-        q_max[mode] = capacitance * corner.vdd
-    locks = lock_runs(corner, folder, calibrated, curves, presets, q_max, first)
-    isf_phases, isf = impulse_sensitivity(locks[first], q_max[first])
+                                         f"ring_cap_{case_tag((mode, band))}"))
+                     for mode, band in settled])
+    for key, capacitance in zip(settled, caps):
+        q_max[key] = capacitance * corner.vdd
+    locks = lock_runs(corner, folder, settled, curves, presets, q_max, kicked)
+    isf_phases, isf = impulse_sensitivity(locks[kicked], q_max[kicked])
     note(f"Gamma rms {np.sqrt(np.mean(isf ** 2)):.3f}, mean {np.mean(isf):.3f}")
     rings = {}
-    for mode, band in calibrated.items():
-        held = ring_noise(corner, folder, mode, band, locks[mode])
+    for key, band in settled.items():
+        held = ring_noise(corner, folder, key[0], band, locks[key], case_tag(key))
         c2, c3, _ = phasenoise.ring_coefficients(isf_phases, isf, held["noise_phases"], held["floors"],
-                                                 held["flickers"], held["shifts"], q_max[mode])
-        rings[mode] = {"c2": c2, "c3": c3}
+                                                 held["flickers"], held["shifts"], q_max[key])
+        rings[key] = {"c2": c2, "c3": c3}
 
-    # Pump at each mode's code and lock point, retimer
+    # Pump at each code and lock point, retimer
     pumps = {}
-    for mode in calibrated:
-        table, _ = pump_currents(corner, common, locks[mode]["vctrl"], [codes[mode]], filter_r, noise=True)
-        pumps[mode] = table
-    loads = vctrl_loads(corner, common, filter_values, locks, codes, calibrated)
+    for mode, band, code in trims:
+        table, _ = pump_currents(corner, common, locks[(mode, band)]["vctrl"], [code], filter_r, noise=True)
+        pumps[(mode, band, code)] = table
+    loads = vctrl_loads(corner, common, filter_values, {key: locks[key[:2]] for key in trims},
+                        {key: key[2] for key in trims}, {key: key[1] for key in trims})
     retimer = budget.retimer_run(corner, common)
-    edges = budget.edge_estimates(corner, common, {"plain": locks[first]["data"],
-                                                   "frequency": locks[first]["frequency"]}, front, retimer)
+    edges = budget.edge_estimates(corner, common, {"plain": locks[kicked]["data"],
+                                                   "frequency": locks[kicked]["frequency"]}, front, retimer)
 
-    # Loop and jitter in each mode
+    # Loop and jitter of every case
     on_fraction = front["on_time"] / pump.REF_PERIOD
-    every_case, figures = [], {}
-    for mode in calibrated:
-        icp = pumps[mode][0]["icp"]
-        nominal, cases, measured, ranges = trimmed_loop(mode, counts[mode], icp, unit, locks[mode]["kvco"],
-                                                        loads[mode]["filter"],
-                                                        front["delay"] + loads[mode]["delay"])
+    every_case, own_cases, figures = [], [], {}
+    for key, trim_counts in trims.items():
+        mode, band, code = key
+        icp = pumps[key][0]["icp"]
         carrier = MODES[mode] * F_REF
-        spectra = budget.source_spectra(nominal, rings[mode], pumps[mode], edges, carrier, corner.temp,
-                                        on_fraction)
-        jitter = budget.jitters(spectra, carrier)
-        crossing = noise_crossing(nominal, rings[mode], pumps[mode], edges, carrier, corner.temp, on_fraction, icp)
+        for case_counts in trim_counts:
+            nominal, cases, measured, _ = trimmed_loop(mode, case_counts, icp, unit, locks[key[:2]]["kvco"],
+                                                       loads[key]["filter"], front["delay"] + loads[key]["delay"])
+            every_case += [(key, fc, pm) for fc, pm in cases]
+            if key == own[mode] and case_counts == counts[mode]:
+                own_cases += [(key, fc, pm) for fc, pm in cases]
+                figures[key] = {"nominal": cases[0], "measured": measured, "cases": cases, "loop": nominal}
+        if key not in figures:
+            figures[key] = {"nominal": cases[0], "loop": nominal}
+        spectra = budget.source_spectra(figures[key]["loop"], rings[key[:2]], pumps[key], edges, carrier,
+                                        corner.temp, on_fraction)
+        figures[key].update(jitter=budget.jitters(spectra, carrier), spectra=spectra)
+        worst_here = calibration.worst_cases([(key, fc, pm) for k, fc, pm in every_case if k == key])
+        note(f"mode {mode}, band {band}, code {code}: crossover {worst_here['low'][0] / 1e6:.3f} to "
+             f"{worst_here['high'][0] / 1e6:.3f} MHz, margin {worst_here['margin'][0]:.2f} deg, "
+             f"jitter {figures[key]['jitter']['total'] * 1e12:.4f} ps")
+
+    for mode in calibrated:
+        key = own[mode]
+        figure, measured, cases = figures[key], figures[key]["measured"], figures[key]["cases"]
+        nominal, jitter, icp = figure["loop"], figure["jitter"], pumps[key][0]["icp"]
+        carrier = MODES[mode] * F_REF
+        crossing = noise_crossing(nominal, rings[key[:2]], pumps[key], edges, carrier, corner.temp, on_fraction,
+                                  icp)
         currents = [row["icp"] for row in code_table]
-        sweep = [(i, noise_crossing(nominal, rings[mode], code_table, edges, carrier, corner.temp, on_fraction, i))
+        sweep = [(i, noise_crossing(nominal, rings[key[:2]], code_table, edges, carrier, corner.temp, on_fraction,
+                                    i))
                  for i in np.geomspace(min(currents), max(currents), 9)]
         centre = current_for(sweep, np.sqrt(NOMINAL_WINDOW[0] * NOMINAL_WINDOW[1]))
         low, high, margin = calibration.worst_figures(cases)
-        every_case += cases
-        figures[mode] = {"jitter": jitter, "crossing": crossing, "nominal": cases[0], "spectra": spectra}
+        figure["crossing"] = crossing
         print(f"band_mode{mode} = {kept[mode]}")
-        print(f"vctrl_capacitance_ff_mode{mode} = {loads[mode]['extra'] * 1e15:.2f}")
-        print(f"ring_vctrl_capacitance_ff_mode{mode} = {loads[mode]['ring'] * 1e15:.2f}")
-        print(f"feedback_delay_ps_mode{mode} = {loads[mode]['delay'] * 1e12:.2f}")
+        print(f"vctrl_capacitance_ff_mode{mode} = {loads[key]['extra'] * 1e15:.2f}")
+        print(f"ring_vctrl_capacitance_ff_mode{mode} = {loads[key]['ring'] * 1e15:.2f}")
+        print(f"feedback_delay_ps_mode{mode} = {loads[key]['delay'] * 1e12:.2f}")
         print(f"icp_code_mode{mode} = {codes[mode]}")
         print(f"gain_count_difference_mode{mode} = {counts[mode][2]}")
         print(f"icp_ua_mode{mode} = {icp * 1e6:.3f}")
-        print(f"kvco_local_mhz_per_v_mode{mode} = {abs(locks[mode]['kvco']) / 1e6:.1f}")
+        print(f"kvco_local_mhz_per_v_mode{mode} = {abs(locks[key[:2]]['kvco']) / 1e6:.1f}")
         print(f"local_to_counted_gain_mode{mode} = {measured['local_gain']:.4f}")
         print(f"code_rounding_mode{mode} = {measured['rounding']:.4f}")
         print(f"crossover_nominal_mhz_mode{mode} = {cases[0][0] / 1e6:.3f}")
@@ -683,6 +781,7 @@ def main():
         print(f"crossover_high_mhz_mode{mode} = {high / 1e6:.3f}")
         print(f"phase_margin_worst_deg_mode{mode} = {margin:.2f}")
         print(f"jitter_ps_mode{mode} = {jitter['total'] * 1e12:.4f}")
+        print(f"logic_cases_mode{mode} = {sum(1 for m, _, _ in trims if m == mode)}")
         if crossing is None:
             note(f"mode {mode}: the noise crossing lies outside 1 to 60 MHz")
         else:
@@ -695,11 +794,22 @@ def main():
         else:
             print(f"noise_crossing_icp_ua_mode{mode} = {centre * 1e6:.2f}")
 
-    # Figures over modes and cases, only where every mode calibrates
-    low, high, margin = calibration.worst_figures(every_case)
-    worst = max(calibrated, key=lambda m: figures[m]["jitter"]["total"])
-    jitter = figures[worst]["jitter"]
-    worst_plot(folder, corner, worst, figures[worst])
+    # The bench's own band and code alone, as the bench gave them before
+    alone = calibration.worst_cases(own_cases)
+    alone_jitter = max(figures[key]["jitter"]["total"] for key in own.values())
+    note(f"the bench's own band and code alone: crossover {alone['low'][0] / 1e6:.3f} to "
+         f"{alone['high'][0] / 1e6:.3f} MHz, margin {alone['margin'][0]:.2f} deg, jitter {alone_jitter * 1e12:.4f} ps")
+
+    # Figures over modes, bands, codes and trim cases, only where every mode calibrates
+    worst = calibration.worst_cases(every_case)
+    low, high, margin = worst["low"][0], worst["high"][0], worst["margin"][0]
+    worst_jitter = max(figures, key=lambda key: figures[key]["jitter"]["total"])
+    jitter = figures[worst_jitter]["jitter"]
+    worst_plot(folder, corner, worst_jitter[0], figures[worst_jitter])
+    for name, key in (("bandwidth_low", worst["low"][1]), ("bandwidth_high", worst["high"][1]),
+                      ("phase_margin", worst["margin"][1]), ("jitter", worst_jitter)):
+        for part, value in zip(("mode", "band", "code"), key):
+            print(f"{name}_worst_{part} = {value}")
     print(f"calibration_failures = {len(failures)}")
     label = "" if not failures else "_calibrated_modes"
     print(f"bandwidth_low_mhz{label} = {low / 1e6:.3f}")
@@ -709,7 +819,7 @@ def main():
         note(f"bandwidth_mhz is the {side} end, the one nearer its limit")
         print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
         print(f"phase_margin_deg = {margin:.2f}")
-    print(f"jitter_worst_mode = {worst}")
+    print(f"jitter_worst_mode = {worst_jitter[0]}")
     names = {"ring": "ring", "pump": "pump", "reference": "reference",
              "front_end": "front_end", "retimer": "retimer", "resistor": "filter_resistor", "buffers": "buffers"}
     for key, name in names.items():
@@ -721,21 +831,22 @@ def main():
 
     # Parameter file of the real-number model, its slope at lock against the ring's
     runs = {}
-    for mode, lock in locks.items():
-        runs.setdefault(calibrated[mode], []).append(lock["points"])
-    params = parameter_file(corner, folder, {**blocks, "filter": loads[first]["filter"]}, runs)
-    slope_ratios(params, calibrated, locks, label)
+    for (mode, band), lock in locks.items():
+        runs.setdefault(band, []).append(lock["points"])
+    params = parameter_file(corner, folder, {**blocks, "filter": loads[own[first]]["filter"]}, runs)
+    slope_ratios(params, calibrated, {mode: locks[(mode, band)] for mode, band in calibrated.items()}, label)
+    allowed = {mode: {(band, code) for m, band, code in trims if m == mode} for mode in calibrated}
     # A mode that does not calibrate is a result, not a failed run: its rows
     # lose their figures and fail, and the bench still exits 0
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    status = run_model(params)
+    status = run_model(params, allowed)
     for mode, reason in failures.items():
         print(f"mode {mode} does not calibrate: {reason}", file=sys.stderr)
 
     # The model runs follow the ngspice runs one after another
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu_seconds = cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime
+    bench = resource.getrusage(resource.RUSAGE_SELF)
+    cpu_seconds = cpu.ru_utime + cpu.ru_stime + bench.ru_utime + bench.ru_stime
     model_seconds = cpu.ru_utime + cpu.ru_stime - before.ru_utime - before.ru_stime
     _, spice_chain = spice.cpu_figures(record)
     print(f"cpu_minutes = {cpu_seconds / 60:.2f}")
@@ -763,15 +874,17 @@ def slope_ratios(params, bands, locks, label=""):
     print(f"model_slope_ratio_worst{label} = {measure.farthest_from_one(list(ratios.values())):.4f}")
 
 
-def run_model(params):
+def run_model(params, allowed=None):
     """Cold start, relock and mode change of the real-number model with the logic.
 
-    Each figure is the longest over the modes.
+    Each figure is the longest over the modes.  ALLOWED maps each mode to
+    the (band, code) pairs that the logic can end on; a cold start on any
+    other fails the bench.
     """
     if not RUN_MODEL.exists():
         note(f"no {RUN_MODEL.relative_to(ROOT)}: the model's lock times are not run")
         return 0
-    longest, unlocked = {}, []
+    longest, unlocked, outside = {}, [], []
     for mode in MODES:
         place = params.parent / f"run_model_m{mode}"
         result = subprocess.run([sys.executable, str(RUN_MODEL), "--params", str(params), "--mode", str(mode),
@@ -795,12 +908,31 @@ def run_model(params):
         for name, value in found.items():
             print(f"{name}_mode{mode} = {value:.3f}")
             longest[name] = max(longest.get(name, 0.0), value)
+        if allowed is not None and mode in allowed:
+            landed = COLD_START.search(result.stdout)
+            if not landed:
+                print(f"model run in mode {mode} gave no band and code at cold start", file=sys.stderr)
+                return 1
+            band, code = int(landed.group(1)), int(landed.group(2))
+            print(f"cold_start_band_mode{mode} = {band}")
+            print(f"cold_start_code_mode{mode} = {code}")
+            if (band, code) not in allowed[mode]:
+                outside.append(mode)
+                print(f"model run in mode {mode}: cold start on band {band}, code {code}, outside the logic's "
+                      f"cases {sorted(allowed[mode])}", file=sys.stderr)
+        changed = MODE_CHANGE.search(result.stdout)
+        if changed:
+            after = int(changed.group(2))
+            pair = (int(changed.group(3)), int(changed.group(4)))
+            where = "" if allowed is None or after not in allowed else (
+                ", one of the cold-start cases" if pair in allowed[after] else ", outside the cold-start cases")
+            note(f"mode change from {changed.group(1)} to {after}: band {pair[0]}, code {pair[1]}{where}")
     print(f"model_unlocked_modes = {len(unlocked)}")
     # The longest time is not known while a mode has no lock, so its rows get no figure
     if not unlocked:
         for name in MODEL_FIGURES:
             print(f"{name} = {longest[name]:.3f}")
-    return 0
+    return 1 if outside else 0
 
 
 if __name__ == "__main__":

@@ -4,10 +4,13 @@
 """The logic's counting and trim rules, applied to measured frequencies.
 
 A window count is the number of feedback edges in a window of reference
-cycles.  The Gray counter is sampled on the falling reference edge, so a
-count is the whole number of feedback periods that fit the window; the
-phase of the first sample is taken as zero here and the error of up to one
-count is covered by the count-error factor of the trim.
+cycles.  count() gives the whole number of feedback periods that fit the
+window, as a first sample on a feedback edge would read it.  The Gray
+counter is sampled on the falling reference edge at whatever phase of the
+feedback clock the window starts, so the logic reads that count or one more
+(readings()).  Every count of the search, the bracketing pair and the gain
+windows is taken either way, and kept_bands() and gain_outcomes() give every
+band and code the logic can end on.
 """
 
 import itertools
@@ -71,6 +74,61 @@ def bracket(mid_counts, top=None):
     return lower, lower + 1
 
 
+def readings(counted):
+    """Counts the logic can read in a window where count() gives COUNTED."""
+    if isinstance(counted, bool) or not isinstance(counted, (int, np.integer)) or counted < 0:
+        raise MeasureError(f"count {counted!r} is not a whole number of feedback edges")
+    return int(counted), int(counted) + 1
+
+
+class Uncounted(MeasureError):
+    """A band whose middle-preset count the band set needs."""
+
+    def __init__(self, band):
+        super().__init__(f"band {band} not counted")
+        self.band = band
+
+
+def search_ends(mid_counts, top):
+    """Every band the six-step search can end on.
+
+    The search ends on a band that read SEARCH_CYCLES or less with the band
+    above it read over, so a band counting SEARCH_CYCLES exactly can read one
+    more and end the search on the band below.  Raises Uncounted for a band
+    that must be counted first.
+    """
+    lower, _ = bracket(mid_counts, top)
+    if lower == top - 1 and mid_counts[top] <= SEARCH_CYCLES:
+        lower = top
+    ends = [lower]
+    while ends[-1] > 0 and mid_counts[ends[-1]] == SEARCH_CYCLES:
+        below = ends[-1] - 1
+        if below not in mid_counts:
+            raise Uncounted(below)
+        ends.append(below)
+    return sorted(ends)
+
+
+def kept_bands(mid_counts, top):
+    """Every band the logic can keep, and whether some readings fail the pair.
+
+    Each search end is measured with the band above (the band below at
+    TOP), each count read as itself or one more.  The bracket fails where
+    TOP still reads under the target or band 0 over it, as in the logic.
+    """
+    kept, failing = set(), False
+    for end in search_ends(mid_counts, top):
+        lower, upper = (top - 1, top) if end == top else (end, end + 1)
+        for low_read in readings(mid_counts[lower]):
+            for high_read in readings(mid_counts[upper]):
+                if (upper == top and high_read < SEARCH_CYCLES) or (upper == 1 and low_read > SEARCH_CYCLES):
+                    failing = True
+                    continue
+                nearer_low = abs(high_read - SEARCH_CYCLES) > abs(low_read - SEARCH_CYCLES)
+                kept.add(lower if nearer_low else upper)
+    return sorted(kept), failing
+
+
 def keep(mid_counts, pair):
     """The band of PAIR whose count lies nearer the target; a tie keeps the higher."""
     lower, upper = pair
@@ -86,6 +144,23 @@ def gain_counts(f_low_preset, f_high_preset, divide):
     if not (high <= GAIN_CYCLES - 1 and low >= GAIN_CYCLES + 1):
         raise MeasureError(f"calibration fails: counts {low} and {high} do not bracket {GAIN_CYCLES}")
     return low, high, low - high
+
+
+def gain_outcomes(low, high):
+    """(delta, code) of every reading of the low- and high-preset counts
+    LOW and HIGH that calibrates, and whether some readings fail."""
+    outcomes, failing = set(), False
+    for low_read in readings(low):
+        for high_read in readings(high):
+            if not (high_read <= GAIN_CYCLES - 1 and low_read >= GAIN_CYCLES + 1):
+                failing = True
+                continue
+            delta = low_read - high_read
+            outcomes.add((delta, pump_code(delta)[0]))
+    if not outcomes:
+        raise MeasureError(f"calibration fails: counts {low} and {high} do not bracket {GAIN_CYCLES} "
+                           "at any reading")
+    return sorted(outcomes), failing
 
 
 def pump_code(delta, gain_target=GAIN_TARGET):
@@ -132,6 +207,23 @@ def worst_figures(cases):
     if not np.all(np.isfinite(crossovers + margins)):
         raise MeasureError("loop case with a non-finite figure")
     return min(crossovers), max(crossovers), min(margins)
+
+
+def worst_cases(cases):
+    """Lowest and highest crossover and lowest margin over labelled cases.
+
+    CASES is a list of (label, crossover, margin).  Returns a dict of
+    "low", "high" and "margin", each (value, label); the first case wins a tie.
+    """
+    if not cases:
+        raise MeasureError("no loop cases")
+    for label, crossover, margin in cases:
+        if not (np.isfinite(crossover) and np.isfinite(margin)):
+            raise MeasureError(f"loop case {label} with a non-finite figure")
+    low = min(cases, key=lambda case: case[1])
+    high = max(cases, key=lambda case: case[1])
+    margin = min(cases, key=lambda case: case[2])
+    return {"low": (low[1], low[0]), "high": (high[1], high[0]), "margin": (margin[2], margin[0])}
 
 
 def nearer_limit(low, high, limits):

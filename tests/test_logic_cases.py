@@ -1,0 +1,177 @@
+# ==============================================================================
+# test_logic_cases.py   Bands and codes the logic can end on
+# ==============================================================================
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+from minocta import calibration, spice  # noqa: E402
+from minocta.measure import MeasureError  # noqa: E402
+
+TOP = 63
+
+
+def reversed_dict(counts):
+    return dict(reversed(list(counts.items())))
+
+
+# ------------------------------------------------------------------------------
+# Readings and band set
+# ------------------------------------------------------------------------------
+
+def test_a_count_reads_as_itself_or_one_more():
+    assert calibration.readings(64) == (64, 65)
+    assert calibration.readings(0) == (0, 1)
+    for garbled in (63.5, "64", None, -1, True):
+        with pytest.raises(MeasureError):
+            calibration.readings(garbled)
+
+
+def test_a_pair_one_either_side_of_the_target_keeps_either_band():
+    counts = {29: 62, 30: 63, 31: 65, 40: 90}
+    for order in (counts, reversed_dict(counts)):
+        assert calibration.kept_bands(order, TOP) == ([30, 31], False)
+
+
+def test_the_sum_of_the_pair_decides_whether_both_bands_can_be_kept():
+    # 62 and 66 tie at the bench's count and keep 31, but 63 against 66 keeps 30
+    assert calibration.kept_bands({30: 62, 31: 66}, TOP) == ([30, 31], False)
+    assert calibration.kept_bands({30: 61, 31: 65}, TOP) == ([31], False)
+    assert calibration.kept_bands({30: 62, 31: 67}, TOP) == ([30], False)
+
+
+def test_a_band_counting_the_target_can_end_the_search_below_it():
+    counts = {32: 50, 39: 62, 40: 64, 41: 66}
+    assert calibration.search_ends(counts, TOP) == [39, 40]
+    assert calibration.kept_bands(counts, TOP) == ([40], False)
+    with pytest.raises(calibration.Uncounted) as missing:
+        calibration.kept_bands({32: 50, 40: 64, 41: 66}, TOP)
+    assert missing.value.band == 39
+
+
+def test_the_top_band_and_band_zero_fail_as_the_logic_does():
+    assert calibration.kept_bands({62: 63, 63: 64}, TOP) == ([62, 63], False)
+    assert calibration.kept_bands({62: 61, 63: 62}, TOP) == ([], True)
+    assert calibration.kept_bands({0: 64, 1: 66}, TOP) == ([0], True)
+
+
+def test_garbled_band_counts_fail():
+    with pytest.raises(MeasureError):
+        calibration.kept_bands({30: 63, 31: 65.0}, TOP)
+    with pytest.raises(MeasureError):
+        calibration.kept_bands({30: 66, 31: 63}, TOP)
+    with pytest.raises(MeasureError):
+        calibration.kept_bands({}, TOP)
+
+
+# ------------------------------------------------------------------------------
+# Gain readings and codes
+# ------------------------------------------------------------------------------
+
+def test_gain_readings_give_every_code():
+    # differences 95, 96 and 97 round to 32, 32 and 31
+    assert calibration.gain_outcomes(573, 477) == ([(95, 32), (96, 32), (97, 31)], False)
+
+
+def test_a_reading_that_fails_calibration_is_left_out():
+    assert calibration.gain_outcomes(512, 417) == ([(95, 32), (96, 32)], True)
+    with pytest.raises(MeasureError):
+        calibration.gain_outcomes(510, 400)
+    for garbled in ((573.0, 477), (573, None)):
+        with pytest.raises(MeasureError):
+            calibration.gain_outcomes(*garbled)
+
+
+def test_logic_cases_list_each_band_and_code(capsys):
+    presets = (0.224, 0.35, 0.476)
+    # counts of 573 and 477 in mode 0, 581 and 481 in band 30
+    curves = {31: {presets[0]: 573.5 * 16 * 250e6 / 512, presets[2]: 477.5 * 16 * 250e6 / 512},
+              30: {presets[0]: 581.5 * 16 * 250e6 / 512, presets[2]: 481.5 * 16 * 250e6 / 512}}
+    cases = model.logic_cases(curves, presets, 0, [30, 31], 0.7)
+    found = {(case["band"], case["code"], case["counts"][2]) for case in cases}
+    assert found == {(30, 31, 99), (30, 30, 100), (30, 30, 101), (31, 32, 95), (31, 32, 96), (31, 31, 97)}
+    assert all(case["counts"][3] == 0.7 for case in cases)
+    curves[30][presets[0]] = 500 * 16 * 250e6 / 512
+    with pytest.raises(MeasureError, match="band 30"):
+        model.logic_cases(curves, presets, 0, [30, 31], 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Worst case and its label
+# ------------------------------------------------------------------------------
+
+def test_worst_cases_in_both_orders():
+    cases = [((0, 41, 32), 6.5e6, 57.0), ((2, 30, 31), 9.0e6, 56.0), ((1, 36, 31), 7.0e6, 58.0)]
+    for order in (cases, cases[::-1]):
+        worst = calibration.worst_cases(order)
+        assert worst["low"] == (6.5e6, (0, 41, 32))
+        assert worst["high"] == (9.0e6, (2, 30, 31))
+        assert worst["margin"] == (56.0, (2, 30, 31))
+    with pytest.raises(MeasureError):
+        calibration.worst_cases([])
+    with pytest.raises(MeasureError):
+        calibration.worst_cases([((0, 41, 32), float("nan"), 57.0)])
+
+
+# ------------------------------------------------------------------------------
+# Search runs and the model's cold start
+# ------------------------------------------------------------------------------
+
+def test_every_case_search_counts_the_band_below_a_target_count(monkeypatch, tmp_path):
+    calls = []
+
+    def run(corner, folder, name, band, levels, guess, *rest):
+        calls.append(band)
+        return [1 / (500e-12 - 6e-12 * band) for _ in levels], {}
+    monkeypatch.setattr(model, "stepped_run", run)
+    corner = spice.locked_corners()["tt"]
+    presets = (0.224, 0.35, 0.476)
+    mid, pairs = model.search_bands(corner, tmp_path, presets, (42, 43), modes=(0,))
+    assert pairs[0] == (42, 43) and sorted(mid) == [32, 42, 43, 63]
+    # band 42 counts 64 in mode 0, so the search can end on band 41 as well
+    mid, pairs = model.search_bands(corner, tmp_path, presets, (42, 43), modes=(0,), every_case=True)
+    assert pairs[0] == (42, 43) and sorted(mid) == [32, 41, 42, 43, 63]
+    counts = {band: calibration.count(frequency, 16, 64) for band, frequency in mid.items()}
+    assert calibration.kept_bands(counts, TOP) == ([42], False)
+
+
+FAKE_COLD_START = """import sys
+mode = sys.argv[sys.argv.index("--mode") + 1]
+print("* cold start: band {band}, icp {code}, vctrl 0.3700 V")
+print("* mode change from " + mode + " to 1: band 36, icp 31")
+print("cold_start_us = 8.0")
+print("relock_us = 8.5")
+print("mode_change_us = 8.2")
+"""
+
+
+def cold_start_run(tmp_path, monkeypatch, band, code, line=True):
+    script = tmp_path / "run_model.py"
+    text = FAKE_COLD_START.format(band=band, code=code)
+    if not line:
+        text = "\n".join(row for row in text.splitlines() if "cold start:" not in row)
+    script.write_text(text)
+    monkeypatch.setattr(model, "RUN_MODEL", script)
+    params = tmp_path / "model_tt.params"
+    params.write_text("")
+    return params
+
+
+def test_a_cold_start_inside_the_cases_passes(tmp_path, monkeypatch, capsys):
+    allowed = {mode: {(41, 32), (40, 33)} for mode in (0, 1, 2)}
+    assert model.run_model(cold_start_run(tmp_path, monkeypatch, 40, 33), allowed) == 0
+    out = capsys.readouterr().out
+    assert "cold_start_band_mode2 = 40" in out and "cold_start_code_mode2 = 33" in out
+
+
+def test_a_cold_start_outside_the_cases_fails(tmp_path, monkeypatch, capsys):
+    allowed = {mode: {(41, 32)} for mode in (0, 1, 2)}
+    assert model.run_model(cold_start_run(tmp_path, monkeypatch, 41, 31), allowed) == 1
+    assert "outside the logic's cases" in capsys.readouterr().err
+    assert model.run_model(cold_start_run(tmp_path, monkeypatch, 41, 32, line=False), allowed) == 1

@@ -239,22 +239,24 @@ def whole_load(lock, admittance_file, label):
     return vload.whole_filter(freq, admittance, ring), ring
 
 
-def vctrl_loads(corner, folder, filter_values, locks, codes, kept):
+def vctrl_loads(corner, folder, filter_values, locks, codes, kept, delay_points=None):
     """Filter fitted to the whole vctrl admittance, and the feedback delay, in each mode.
 
     LOCKS, CODES and KEPT are keyed alike, by mode or by a (mode, band,
     code) case.  The AC part holds vctrl at lock with the pump idle at the
-    key's code; the ring's part is dQ/dV of the lock run's vctrl steps.  The
-    feedback delay is run once for each mode and band.
+    key's code; the ring's part is dQ/dV of the lock run's vctrl steps.
+    DELAY_POINTS maps a key to the (band, vctrl) of its feedback delay run,
+    by default its own; each such run is made once.
     """
     decks, names = {}, {}
     for key, lock in locks.items():
         mode = case_mode(key)
-        delay_key = key[:2] if isinstance(key, tuple) else key
+        band, vctrl = (delay_points or {}).get(key, (kept[key], lock["vctrl"]))
+        delay_key = (mode, band) if isinstance(key, tuple) else key
         names[key] = (f"vctrl_{case_tag(key)}", f"feedback_{case_tag(delay_key)}")
         admittance, feedback = names[key]
         decks[admittance] = vload.admittance_deck(corner, folder, lock["vctrl"], codes[key], admittance)
-        decks[feedback] = vload.feedback_deck(corner, folder, kept[key], lock["vctrl"], MODES[mode], feedback)
+        decks[feedback] = vload.feedback_deck(corner, folder, band, vctrl, MODES[mode], feedback)
     places = budget.run_all(folder, decks)
     loads = {}
     for key, lock in locks.items():
@@ -719,8 +721,11 @@ def main():
     for mode, band, code in trims:
         table, _ = pump_currents(corner, common, locks[(mode, band)]["vctrl"], [code], filter_r, noise=True)
         pumps[(mode, band, code)] = table
+    # The feedback delay moved by under 0.2 ps between the two bands of a
+    # mode (tt, doubled wires), so only the bench's own band is run for it
+    delay_points = {key: (calibrated[key[0]], locks[(key[0], calibrated[key[0]])]["vctrl"]) for key in trims}
     loads = vctrl_loads(corner, common, filter_values, {key: locks[key[:2]] for key in trims},
-                        {key: key[2] for key in trims}, {key: key[1] for key in trims})
+                        {key: key[2] for key in trims}, {key: key[1] for key in trims}, delay_points)
     retimer = budget.retimer_run(corner, common)
     edges = budget.edge_estimates(corner, common, {"plain": locks[kicked]["data"],
                                                    "frequency": locks[kicked]["frequency"]}, front, retimer)
@@ -809,7 +814,7 @@ def main():
     for name, key in (("bandwidth_low", worst["low"][1]), ("bandwidth_high", worst["high"][1]),
                       ("phase_margin", worst["margin"][1]), ("jitter", worst_jitter)):
         for part, value in zip(("mode", "band", "code"), key):
-            print(f"{name}_worst_{part} = {value}")
+            print(f"{name}_case_{part} = {value}")
     print(f"calibration_failures = {len(failures)}")
     label = "" if not failures else "_calibrated_modes"
     print(f"bandwidth_low_mhz{label} = {low / 1e6:.3f}")

@@ -43,9 +43,23 @@ runs over the codes themselves. The bench measures bands 32 and 63 at the
 middle preset, predicts each mode's pair from them with the period straight
 in the band, and measures more bands until both bands of every pair are
 known. The band whose count lies nearer 64 is kept, and a tie keeps the
-higher band.
+higher band. This is the bench's own band.
 
-The kept band is run at the low and high preset. Its counts over 512
+The bench counts a window as the whole number of feedback periods in it, as
+a first sample on a feedback edge would. The logic samples its Gray counter
+at whatever phase of the feedback clock a window starts, so it reads that
+count or one more, and each window of the search, the pair and the gain
+counts reads either way. The bench therefore also finds every band that the
+logic can keep and every code that each such band's gain counts can give.
+A band that counts exactly 64 can read 65, so the search can also end on
+the band below it. A pair whose counts add up to 127 or 128 (63 and 65, or
+62 and 66) can keep either band, because one more count on the lower band
+moves the choice down. Each gain count read one over moves delta by one,
+and so the code by at most one. A reading that fails the bracket or the
+gain counts is left out, because the logic restarts on it, and a band whose
+gain counts fail at every reading fails the mode.
+
+Every band that the logic can keep is run at the low and high preset. Its counts over 512
 reference cycles give the difference delta and the pump code
 icp = round(16 gain_target / delta), clamped to 1 to 63, with gain_target
 = 190. A mode calibrates only if the low-preset count is at least 513 and
@@ -57,7 +71,8 @@ with the other modes and prints their figures, but it leaves out
 figure. The bench still exits 0, because no run failed.
 
 The lock vctrl is interpolated from the three preset points. A second run of
-the kept band steps vctrl 20 mV either side of lock, then holds lock. The
+each band that the logic can keep steps vctrl 20 mV either side of lock,
+then holds lock. The
 steps give the local oscillator gain, and all three points go into the
 model's parameter file (section 2.4).
 
@@ -74,7 +89,8 @@ periods after it, less whole periods of the settled period measured before
 the first kick. The noiseless run holds its period within a few femtoseconds
 between kicks, so no unkicked run is needed. The other modes use the same
 impulse sensitivity with their own node capacitance, held-node noise and
-node lags. The pump noise is taken at each mode's code and lock vctrl. The
+node lags, and each band that the logic can keep has its own. The pump
+noise is taken at each code and lock vctrl. The
 edge jitter of the converters, buffers, front end and retimer is taken in
 the kicked mode and used in every mode.
 
@@ -111,10 +127,12 @@ buffer, PFD, pump, follower and bias. The feedback delay
 the rising fb edge at the PFD's input that it launches through dts7, the
 tap7 phase buffer and the retimer. It comes from a 1.5 ns run of the clock
 generator at the mode's band and lock vctrl with the divider on tap0 (out of
-reset at 0.5 ns), the retimer on tap7 and the PFD as the retimer's load. The
-nominal loop of each mode uses the measured pump current at its code, the
-local gain at lock, the mode's whole filter, the reference sampling and the
-loop delay.
+reset at 0.5 ns), the retimer on tap7 and the PFD as the retimer's load. It
+is run at the bench's own band and serves every band of the mode, because it
+moved by under 0.2 ps between the two bands of a mode (tt, doubled wires).
+The nominal loop of each band and code uses the measured pump current at
+the code, the local gain at lock, the whole filter at that lock point and
+code, the reference sampling and the loop delay.
 
 The worst cases multiply the gain that the trim intends (the unit current
 times the unrounded code, with the counted slope) by every combination of
@@ -132,11 +150,18 @@ Count error                                 0.97 to 1.03    delta / (delta +- 2)
 ==========================================  ==============  ==================================
 
 The rscale and cscale of the corner are in the measured filter and pump
-current. The bench prints the lowest and highest crossover over every mode
-and case, and gives as ``bandwidth_mhz`` the one nearer its limit of 6 or
-20 MHz in log terms. ``phase_margin_deg`` is the lowest margin, and
-``jitter_ps`` the highest jitter of the three nominal loops, with its
-sources. The noise crossing of each mode is found as in the noise budget,
+current. Each gain count difference that the logic can read is a case of
+its own, with its own code rounding and counted slope. The bench prints the
+lowest and highest crossover over every mode, band, code and trim case, and
+gives as ``bandwidth_mhz`` the one nearer its limit of 6 or 20 MHz in log
+terms. ``phase_margin_deg`` is the lowest margin, and ``jitter_ps`` the
+highest jitter of the nominal loops of every mode, band and code, with its
+sources. The mode, band and code of each worst figure are printed as
+``bandwidth_low_case_<mode|band|code>``, ``bandwidth_high_case_...``,
+``phase_margin_case_...`` and ``jitter_case_...``, and the figures of the
+bench's own band and code alone are printed as a note. The per-mode figures
+(``band_mode<M>``, ``icp_code_mode<M>`` and the rest) are those of the
+bench's own band and code. The noise crossing of each mode is found as in the noise budget,
 with the filter resized for each crossover, and the pump current that puts
 it at 8.23 MHz (the geometric middle of 7.75 to 8.75 MHz) is interpolated
 from a sweep over the measured range of pump currents. The pump current at
@@ -174,7 +199,11 @@ from 1 as ``model_slope_ratio_worst`` (row model_slope, 0.97 to 1.03).
 
 ``model/run_model.py`` is run with the file in each mode. Each of
 ``cold_start_us``, ``relock_us`` and ``mode_change_us`` is the longest of
-the three modes. A mode in which the model with the logic ends in cal_fail
+the three modes. The band and code that the model with the logic holds after
+a cold start are printed as ``cold_start_band_mode<M>`` and
+``cold_start_code_mode<M>``. One that is not among the cases of section 2.3
+fails the bench. The band and code after a mode change are printed as a note,
+with whether they are among the new mode's cases, and are not checked. A mode in which the model with the logic ends in cal_fail
 or without lock is counted in ``model_unlocked_modes``, and the three times
 are then left out, so their rows fail, while the bench still prints its
 other figures.
@@ -315,11 +344,11 @@ At ff and at ss with doubled wires the loop's gain ratio is still above
   every mode.
 - The search is taken from its outcome on a monotonic bank, not stepped
   through.
-- Counts are taken with the first sample at the phase of a feedback edge.
-  The count error of up to one count on each sample is in the count-error
-  factor. The same count can make the logic keep the slower band of a pair
-  whose counts lie one either side of 64, where the bench keeps the faster
+- Every count is taken as the bench's count or one more, which holds while
+  the ring's frequency is steady over the window. The count-error factor
+  is still applied on top of the explicit readings
   (doc/failures/model-trim-count-phase.rst).
+- The other bands of a mode take the feedback delay of the bench's own band.
 - In the step run the ring's table is scaled at the start only, so its gain
   there is the law's slope times that factor.
 - The law holds the local gain of the kept bands and of the loop bench's

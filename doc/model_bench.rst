@@ -53,14 +53,15 @@ counts reads either way. The bench therefore also finds every band that the
 logic can keep and every code that each such band's gain counts can give.
 A band that counts exactly 64 can read 65, so the search can also end on
 the band below it. A pair whose counts add up to 127 or 128 (63 and 65, or
-62 and 66) can keep either band, because one more count on the lower band
-moves the choice down. Each gain count read one over moves delta by one,
+62 and 66) can keep either band, because the logic keeps the lower band of
+such a pair only where its two readings add up to more than 128. Each gain count read one over moves delta by one,
 and so the code by at most one. A reading that fails the bracket or the
 gain counts is left out, because the logic restarts on it, and a band whose
 gain counts fail at every reading fails the mode.
 
-Every band that the logic can keep is run at the low and high preset. Its counts over 512
-reference cycles give the difference delta and the pump code
+Every band that the logic can keep is run at the low and high preset. The
+counts of the bench's own band over 512 reference cycles give the
+difference delta and the pump code
 icp = round(16 gain_target / delta), clamped to 1 to 63, with gain_target
 = 190. A mode calibrates only if the low-preset count is at least 513 and
 the high-preset count at most 511, and a search that ends on band 0 with
@@ -129,7 +130,8 @@ tap7 phase buffer and the retimer. It comes from a 1.5 ns run of the clock
 generator at the mode's band and lock vctrl with the divider on tap0 (out of
 reset at 0.5 ns), the retimer on tap7 and the PFD as the retimer's load. It
 is run at the bench's own band and serves every band of the mode, because it
-moved by under 0.2 ps between the two bands of a mode (tt, doubled wires).
+moved by under 0.2 ps between the two bands of a mode (model bench on
+bfcb5ab at tt with doubled wires, model).
 The nominal loop of each band and code uses the measured pump current at
 the code, the local gain at lock, the whole filter at that lock point and
 code, the reference sampling and the loop delay.
@@ -334,6 +336,17 @@ At ff and at ss with doubled wires the loop's gain ratio is still above
 1.05, from the vctrl node and not the ring's slope
 (doc/failures/model-gain-chord.rst).
 
+With every band and code that the logic can end on (section 2.1), the bench
+was run at tt and ss with doubled wires and at ff (model bench on b9115c4,
+model). The logic can keep two bands in five of the six modes at tt and ss
+and two or three in every mode at ff, and the model with the logic landed on
+a band and code of the set in all nine. The rows change by at most 0.34 MHz
+of crossover, 0.40 degrees of margin and 0.08 ps of jitter, and all hold.
+The lowest crossover and margin at ff now come from band 4 in mode 2, one
+above the bench's own band, whose local gain at lock lies 14 to 15% under its
+counted slope. The figures and the CPU of each run are given in the note
+"Band and pump code of the model bench against the logic's".
+
 4. Limitations
 ==============
 
@@ -346,8 +359,8 @@ At ff and at ss with doubled wires the loop's gain ratio is still above
   through.
 - Every count is taken as the bench's count or one more, which holds while
   the ring's frequency is steady over the window. The count-error factor
-  is still applied on top of the explicit readings
-  (doc/failures/model-trim-count-phase.rst).
+  is still applied on top of the explicit readings (note "Band and pump
+  code of the model bench against the logic's").
 - The other bands of a mode take the feedback delay of the bench's own band.
 - In the step run the ring's table is scaled at the start only, so its gain
   there is the law's slope times that factor.

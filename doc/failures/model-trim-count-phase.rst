@@ -5,13 +5,13 @@ What failed
 -----------
 
 The model bench applies the logic's search and trim to the measured
-frequencies (minocta/calibration.py) and gives the loop figures for the band
-and pump code it finds. The model with the logic then picks its own. With
-doubled wires the two differ in five of the nine corner and mode cases
+frequencies (minocta/calibration.py) and gave the loop figures for the band
+and pump code it found. The model with the logic then picks its own. With
+doubled wires the two differed in five of the nine corner and mode cases
 (model bench with ``MINOCTA_WIRE_SCALE=2`` on commit 92be612, model with
 the RTL), and at wire scale 1 in four (whole sign-off run of f365613).
 
-The following table gives the cases that differ, as band and code.
+The following table gives the cases that differed, as band and code.
 
 =========  ======  ===============  ==================
 Corner     Mode    Bench            Logic (cold start)
@@ -27,8 +27,6 @@ ss, x2     1       53, code 32      52, code 32
 ss, x2     2       48, code 30      48, code 31
 =========  ======  ===============  ==================
 
-Every other case agrees, and the logic never keeps the faster band.
-
 Cause
 -----
 
@@ -40,13 +38,94 @@ Where the bracketing pair's middle-preset counts lie one either side of 64
 band makes the logic keep that one. The same one count moves a gain count,
 and so the code, by one.
 
+Fix
+---
+
+The bench now reads every count of the search, the pair and the gain windows
+as its own count or one more (Model bench, section 2.1). A band that counts
+exactly 64 can end the search on the band below it, and a pair whose counts
+add up to 127 or 128 can keep either band. Every band in that set is run at
+the three presets and around lock, with its own ring noise, and each of its
+gain readings gives a code. Bandwidth, phase margin and jitter are the worst
+over every mode, band, code and trim case. The band and code that the model
+with the logic holds after a cold start must be in the set, or the bench
+fails.
+
+The following table gives the runs (model bench, model), the bands and
+codes that the logic can end on and where the cold start of the model with
+the logic landed. The bench's own band and code are marked with an
+asterisk. All three runs were made on commit b9115c4.
+
+=========  ======  ==============================  ===============
+Corner     Mode    Bands (codes)                   Cold start
+=========  ======  ==============================  ===============
+tt, x2     0       42 (32, 33), 43* (31, 32*)      42, code 32
+tt, x2     1       37 (32), 38* (31*)              38, code 31
+tt, x2     2       31 (31, 32), 32* (31*)          31, code 32
+ss, x2     0       57 (33, 34), 58* (33, 34*)      57, code 34
+ss, x2     1       52 (32, 33), 53* (32*)          52, code 32
+ss, x2     2       48* (30*, 31)                   48, code 30
+ff, x1     0       19 (33, 34), 20* (32, 33*)      19, code 34
+ff, x1     1       11 (33, 34), 12* (33*), 13      12, code 33
+                   (32, 33)
+ff, x1     2       2 (33, 34), 3* (33*), 4 (32,    2, code 34
+                   33)
+=========  ======  ==============================  ===============
+
+Every cold start lies in its set. The following table gives the figures of
+the bench's own band and code alone, as the bench gave them before, against
+the worst over every case, from the same runs.
+
+=========  ================  ================  =============  =============  ============  ============
+Corner     Crossover (MHz),  Crossover (MHz),  Margin (deg),  Margin (deg),  Jitter (ps),  Jitter (ps),
+           own               every case        own            every case     own           every case
+=========  ================  ================  =============  =============  ============  ============
+tt, x2     6.360 to 9.599    6.359 to 9.599    57.38          57.38          2.644         2.688
+ss, x2     6.161 to 9.279    6.159 to 9.279    56.14          56.14          2.817         2.847
+ff, x1     6.612 to 9.906    6.272 to 9.907    56.77          56.37          2.207         2.289
+=========  ================  ================  =============  =============  ============  ============
+
+Every row still holds. The largest change is at ff, where the logic can keep
+band 4 in mode 2 (and band 13 in mode 1), one above the bench's own. Band 4
+locks at 0.419 V, high in its curve, where its local gain is 0.85 to 0.86 of
+the slope that its counts stand for (0.93 for band 3). The local-gain
+factor's range is widened to hold it, so the lowest crossover falls from
+6.612 to 6.272 MHz and the margin from 56.77 to 56.37 degrees. At every
+corner the worst jitter comes from a band or code other than the bench's
+own, and is up to 0.08 ps higher. The cold starts read 8.254 (tt, x2), 8.266
+(ss, x2) and 8.266 us (ff), against 8.27, 8.01 and 8.27 us before. The time
+moves with the band and code the logic lands on and with the parameter file,
+which now holds every band of the set.
+
+Cost
+----
+
+Each further band costs a run at the low and high preset, a run around lock
+and the held-node noise runs, about 0.5 to 0.7 CPU minutes on this machine
+while it was shared. The feedback delay is run at the bench's own band only,
+because it moved by under 0.2 ps between the two bands of a mode (model
+bench on bfcb5ab at tt with doubled wires, model). The following table gives
+the CPU of the added runs and of the whole bench against the runs before the
+fix.
+
+=========  ===========  ================  ===================  =====================
+Corner     Bands added  Added runs (CPU   CPU after (minutes)  CPU before (minutes)
+                        minutes)
+=========  ===========  ================  ===================  =====================
+tt, x2     3            1.61              7.44                 5.8 to 6.1
+ss, x2     2            1.06              8.31                 5.8 to 6.1
+ff, x1     5            3.39              10.89                6.11
+=========  ===========  ================  ===================  =====================
+
+The CPU before at wire scale 2 is the range over the three corners from the
+runs on 92be612, and at ff the whole sign-off run of f365613. The runs
+beside the added bands also took longer than the same runs there, because
+three benches shared the machine.
+
 Status
 ------
 
-Not mended. The code's one count lies inside the count-error factor of the
-trim cases, but the band is not a trim factor, so the bench's bandwidth,
-margin and jitter are those of its own band. The model's lock times are
-those of the logic's band. The mode change from the same run can keep yet
-another neighbour (tt, x2: band 37 with code 32 in mode 1 after mode 0,
-against 38 with code 31 from a cold start). A fix would run the bench's loop
-figures for both bands of a pair whose counts lie within one of the target.
+Mended. The bench's figures cover every band and code that the logic's
+counting lets it end on, and the model with the logic landed inside that set
+at every corner run. The band and code after a mode change are printed and
+lay inside the new mode's set in every run, but they are not checked.

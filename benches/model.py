@@ -585,6 +585,8 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES), ev
     for mode in list(calibrated) if every_case else []:
         try:
             cases[mode] = logic_cases(curves, presets, mode, reachable[mode], corner.vdd)
+            if not any(case["band"] == calibrated[mode] and case["counts"] == counts[mode] for case in cases[mode]):
+                raise measure.MeasureError(f"band {calibrated[mode]} fails the pair at every reading")
         except measure.MeasureError as error:
             failures[mode] = str(error)
             note(f"mode {mode}: {error}")

@@ -131,10 +131,10 @@ generator at the mode's band and lock vctrl with the divider on tap0 (out of
 reset at 0.5 ns), the retimer on tap7 and the PFD as the retimer's load. It
 is run at the bench's own band and serves every band of the mode, because it
 moved by under 0.2 ps between the two bands of a mode (model bench on
-bfcb5ab at tt with doubled wires, model).
-The nominal loop of each band and code uses the measured pump current at
-the code, the local gain at lock, the whole filter at that lock point and
-code, the reference sampling and the loop delay.
+bfcb5ab at tt with doubled wires, model). The nominal loop of each band and
+code uses the measured pump current at the code, the local gain at lock, the
+whole filter at that lock point and code, the reference sampling and the
+loop delay.
 
 The worst cases multiply the gain that the trim intends (the unit current
 times the unrounded code, with the counted slope) by every combination of

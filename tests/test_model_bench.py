@@ -390,6 +390,15 @@ def test_blocks_and_parameter_file_hold_an_extra_band(monkeypatch, tmp_path):
     every = next(line for line in path.read_text().splitlines() if "measured at every level" in line)
     assert "20" in every.split(":")[1].split()
 
+    # band 42 counts 64 in mode 0, so the logic can end on band 41 as well
+    calls.clear()
+    every = model.measured_blocks(corner, tmp_path, noise=False, every_case=True)
+    assert {case["band"] for case in every["cases"][0]} == {42}
+    assert 41 in every["mid"] and 42 in every["curves"]
+    for mode, band in every["calibrated"].items():
+        assert any(case["band"] == band and case["counts"] == every["counts"][mode] for case in every["cases"][mode])
+    assert not every["failures"]
+
     # The lock run's points replace the middle preset of band 42
     lock = {v: bank(42, v) * (1 + 0.01 * (v - 0.37)) for v in (0.35, 0.39, 0.37)}
     path = model.parameter_file(corner, tmp_path, blocks, {42: [lock]})

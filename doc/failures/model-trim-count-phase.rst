@@ -54,11 +54,19 @@ fails.
 The following table gives the runs (model bench, model), the bands and
 codes that the logic can end on and where the cold start of the model with
 the logic landed. The bench's own band and code are marked with an
-asterisk. All three runs were made on commit b9115c4.
+asterisk. The runs at tt and ss with doubled wires and at ff were made on
+commit b9115c4, and those at tt and ss at wire scale 1 on 7b16c73, whose
+bench only adds a check for a mode whose own band fails at every reading.
 
 =========  ======  ==============================  ===============
 Corner     Mode    Bands (codes)                   Cold start
 =========  ======  ==============================  ===============
+tt, x1     0       41* (31, 32*)                   41, code 32
+tt, x1     1       36* (31*, 32)                   36, code 32
+tt, x1     2       30 (31, 32), 31* (30*, 31)      30, code 31
+ss, x1     0       55 (33, 34), 56* (32, 33*)      56, code 33
+ss, x1     1       51* (31*, 32)                   51, code 31
+ss, x1     2       46 (30, 31), 47* (30*)          47, code 30
 tt, x2     0       42 (32, 33), 43* (31, 32*)      42, code 32
 tt, x2     1       37 (32), 38* (31*)              38, code 31
 tt, x2     2       31 (31, 32), 32* (31*)          31, code 32
@@ -80,6 +88,8 @@ the worst over every case, from the same runs.
 Corner     Crossover (MHz),  Crossover (MHz),  Margin (deg),  Margin (deg),  Jitter (ps),  Jitter (ps),
            own               every case        own            every case     own           every case
 =========  ================  ================  =============  =============  ============  ============
+tt, x1     6.359 to 9.598    6.359 to 9.598    57.46          57.46          2.915         2.915
+ss, x1     6.161 to 9.281    6.159 to 9.292    56.25          56.23          2.977         3.010
 tt, x2     6.360 to 9.599    6.359 to 9.599    57.38          57.38          2.644         2.688
 ss, x2     6.161 to 9.279    6.159 to 9.279    56.14          56.14          2.817         2.847
 ff, x1     6.612 to 9.906    6.272 to 9.907    56.77          56.37          2.207         2.289
@@ -90,18 +100,19 @@ band 4 in mode 2 (and band 13 in mode 1), one above the bench's own. Band 4
 locks at 0.419 V, high in its curve, where its local gain is 0.85 to 0.86 of
 the slope that its counts stand for (0.93 for band 3). The local-gain
 factor's range is widened to hold it, so the lowest crossover falls from
-6.612 to 6.272 MHz and the margin from 56.77 to 56.37 degrees. At every
-corner the worst jitter comes from a band or code other than the bench's
-own, and is up to 0.08 ps higher. The cold starts read 8.254 (tt, x2), 8.266
-(ss, x2) and 8.266 us (ff), against 8.27, 8.01 and 8.27 us before. The time
-moves with the band and code the logic lands on and with the parameter file,
-which now holds every band of the set.
+6.612 to 6.272 MHz and the margin from 56.77 to 56.37 degrees. In four of
+the five runs the worst jitter comes from a band or code other than the
+bench's own, and is up to 0.08 ps higher. The cold starts read 8.266 (tt),
+8.010 (ss), 8.254 (tt, x2), 8.266 (ss, x2) and 8.266 us (ff), against 8.27,
+8.01, 8.27, 8.01 and 8.27 us before. The time moves with the band and code
+the logic lands on and with the parameter file, which now holds every band
+of the set.
 
 Cost
 ----
 
 Each further band costs a run at the low and high preset, a run around lock
-and the held-node noise runs, about 0.5 to 0.7 CPU minutes on this machine
+and the held-node noise runs, about 0.4 to 0.7 CPU minutes on this machine
 while it was shared. The feedback delay is run at the bench's own band only,
 because it moved by under 0.2 ps between the two bands of a mode (model
 bench on bfcb5ab at tt with doubled wires, model). The following table gives
@@ -112,15 +123,17 @@ fix.
 Corner     Bands added  Added runs (CPU   CPU after (minutes)  CPU before (minutes)
                         minutes)
 =========  ===========  ================  ===================  =====================
+tt, x1     1            0.59              6.15                 5.60
+ss, x1     2            0.88              6.23                 5.59
 tt, x2     3            1.61              7.44                 5.8 to 6.1
 ss, x2     2            1.06              8.31                 5.8 to 6.1
 ff, x1     5            3.39              10.89                6.11
 =========  ===========  ================  ===================  =====================
 
 The CPU before at wire scale 2 is the range over the three corners from the
-runs on 92be612, and at ff the whole sign-off run of f365613. The runs
-beside the added bands also took longer than the same runs there, because
-three benches shared the machine.
+runs on 92be612, and at wire scale 1 the whole sign-off run of f365613. The
+runs beside the added bands also took longer than the same runs there,
+because three benches shared the machine.
 
 Status
 ------

@@ -339,14 +339,14 @@ At ff and at ss with doubled wires the loop's gain ratio is still above
 With every band and code that the logic can end on (section 2.1), the bench
 was run at tt and ss at both wire scales and at ff (model bench on b9115c4
 and 7b16c73, model). The logic can keep two bands in one to three of the
-modes at tt and ss and in every mode at ff, three of them in two modes. The
-model with the logic landed on a band and code of the set in all fifteen
-corner and mode cases. The rows change by at most 0.34 MHz of crossover,
-0.40 degrees of margin and 0.08 ps of jitter, and all hold. The lowest
-crossover and margin at ff now come from band 4 in mode 2, one above the
-bench's own band, whose local gain at lock lies 14 to 15% under its counted
-slope. The figures and the CPU of each run are given in the note "Band and
-pump code of the model bench against the logic's".
+modes at tt and ss, and two or three bands in every mode at ff. The model
+with the logic landed on a band and code of the set in all fifteen corner
+and mode cases. The rows change by at most 0.34 MHz of crossover, 0.40
+degrees of margin and 0.08 ps of jitter, and all hold. The lowest crossover
+and margin at ff now come from band 4 in mode 2, one above the bench's own
+band, whose local gain at lock lies 14 to 15% under its counted slope. The
+figures and the CPU of each run are given in the note "Band and pump code of
+the model bench against the logic's".
 
 4. Limitations
 ==============

@@ -113,6 +113,10 @@ parts:
   out. The eight ring phases load vctrl alike, so the current they couple
   into it cancels over whole periods.
 
+The fit carries a conductance across the node for the leakage of the open
+preset switches when hot. Its corner must lie below 10 kHz, and it is left
+out of the loop.
+
 ``vctrl_capacitance_ff_mode<M>`` is the fitted C2 less that of the
 loop_filter cell alone, so it holds the pump, follower and ring, and
 ``ring_vctrl_capacitance_ff_mode<M>`` is the ring's part. The
@@ -255,6 +259,18 @@ beside ``model_error_pct`` (row model_gain, 0.95 to 1.05)::
 
     model_gain_ratio = (e_model(0) - e_model(4)) / (e_transistor(0) - e_transistor(4))
 
+The loop bench's parameter file also holds the pump's net charge of one
+comparison against the phase error (``charge`` lines), measured at 14 errors
+from -40 to +40 ps at code 32 and the lock vctrl, with the feedback through
+the tap buffer and retimer as in the core and the pump's output into the
+loop filter with the ring's measured capacitance. The model's pump delays
+the edge that leads at zero charge by the curve's zero and gives the rest of
+the curve's charge while both branches are on. Without a curve,
+``pump_offset_s`` delays the reference edge, so that at zero charge the
+feedback edge lags by it. ``python3 benches/loop.py --stages FOLDER`` gives
+the charge into vctrl, the vctrl area, the ring's shift and the feedback lag
+of the first cycles after the step from a finished run, without simulating.
+
 3. Results
 ==========
 
@@ -332,9 +348,11 @@ model_error_pct, ss doubled wires   15.70                15.15
 model_gain_ratio, ss doubled wires  1.245                1.220
 ==================================  ===================  ====================
 
-At ff and at ss with doubled wires the loop's gain ratio is still above
-1.05, from the vctrl node and not the ring's slope
-(doc/failures/model-gain-chord.rst).
+At ff and at ss with doubled wires the loop's gain ratio was still above
+1.05. The pump's measured charge curve brought it to 1.009 at tt and 1.012
+at ss with doubled wires (loop bench of 9262a18, schematic and doubled
+wires), because the pump gives 0.83 (tt) and 0.76 (ss, doubled wires) of
+Icp times a 20 ps error in the first cycle (doc/failures/model-gain-chord.rst).
 
 With every band and code that the logic can end on (section 2.1), the bench
 was run at tt and ss at both wire scales and at ff (model bench on b9115c4

@@ -560,13 +560,12 @@ response drops further than the transistors'
 
 The model's ring table, measured with doubled wires, lies within 38 ppm of
 the whole core's ring at the loop bench's lock point at every corner, as at
-wire scale 1. The model bench's band and pump code in each mode are those
-that the logic's rules give on the measured frequencies. The model with the
-logic keeps the same band and code in every mode at ff, but at tt and ss it
-keeps the next slower band in four of the six modes and a code one higher in
-a fifth, because its counts start at any phase of the feedback clock
-(doc/failures/model-trim-count-phase.rst). The lock times are those of the
-logic's choice, and the bandwidth, margin and jitter those of the bench's.
+wire scale 1. The logic's counts start at any phase of the feedback clock,
+so each reads as the bench's count or one more, and where a bracketing
+pair's counts add up to 127 or 128 the logic can keep either band. The model
+bench therefore gives bandwidth, margin and jitter as the worst over every
+band and code that the logic can end on, and it fails if the model with the
+logic lands outside that set (doc/failures/model-trim-count-phase.rst).
 
 The pfdcp bench's feedback path, through the tap buffer and the retimer,
 takes 72 ps at ss with doubled wires, beyond what its edge check allowed

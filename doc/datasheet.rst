@@ -126,11 +126,11 @@ Kvco                   -2.88 GHz/V     tt, slope at the lock vctrl
 Icp                    20 uA           code 32
 R                      14.06 kohm      times rscale
 C1                     6.206 pF        times cscale
-C2                     306.0 fF        times cscale, 319.9 fF with the node
+C2                     305.8 fF        times cscale, 319.9 fF with the node
 Crossover              7.7 MHz         nominal loop gain
 Largest phase lead     8.24 MHz        1.07 times the crossover
-Phase margin           59.2 deg        with reference sampling and 90.5 ps
-                                       delay (40.5 front end, 50.0 feedback)
+Phase margin           59.2 deg        with reference sampling and 99.5 ps
+                                       delay (40.5 front end, 59.0 feedback)
 Jitter estimate        2.77 ps rms     10 kHz to 100 MHz, model estimate
 =====================  ==============  =======================================
 
@@ -141,8 +141,8 @@ with the whole vctrl node and the feedback delay in the loop. It aims at
 largest phase lead at the crossover, no crossover keeps 56 degrees while the
 lowest case keeps 6 MHz (doc/failures/model-vctrl-load-margin.rst). The
 filter's largest lead is therefore placed 1.07 times above the crossover,
-where the high-gain case lies, and crossovers from 7.7 to 8.3 MHz then keep
-6 to 20 MHz and 56 degrees in every case (56.54 degrees at worst, 6.08 to
+where the high-gain case lies, and crossovers from 7.7 to 8.2 MHz then keep
+6 to 20 MHz and 56 degrees in every case (56.51 degrees at worst, 6.08 to
 9.67 MHz). The in-band noise meets the high-pass-shaped oscillator noise at
 25 MHz, above that range for any pump current, so the budget takes the
 crossover with the most margin, 7.7 MHz.

@@ -20,8 +20,8 @@ the loop filter and bias read, ``model/budget.json``, and the two plots in
 
 The figures in section 3 are estimates from device noise of the schematic
 netlists at tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
-``model/budget.json`` (``make budget`` on commit f9a6bad, 744 CPU seconds of
-ngspice, 425 s on two workers). That run wrote the present
+``model/budget.json`` (``make budget`` on commit 6df0f05, 722 CPU seconds of
+ngspice, 416 s on two workers). That run wrote the present
 ``model/filter.spice``.
 
 2. Method
@@ -93,7 +93,8 @@ that delay plus the feedback delay, from a rising zero crossing of r7 - r3 to
 the fb edge at the PFD's input that it launches through dts7, the tap7 phase
 buffer and the retimer. The feedback delay comes from a 1.5 ns run of the
 clock generator at the lock point with the divider on tap0, the retimer on
-tap7 and the PFD as the retimer's load.
+tap7 and the PFD as the retimer's load, with the core's 1 fF times
+wire_scale on every net between blocks.
 
 2.3 The vctrl node
 ------------------
@@ -187,16 +188,16 @@ Switches, pump and follower     1.33 fF                vctrl_ac
 3.2 Crossover
 -------------
 
-With reference sampling and the loop delay of 90.5 ps, the worst margin is
+With reference sampling and the loop delay of 99.5 ps, the worst margin is
 largest with the filter centred at k = 1.07, where nominal crossovers from
-7.7 to 8.3 MHz keep 6 to 20 MHz and 56 degrees over the trim budget's gain
+7.7 to 8.2 MHz keep 6 to 20 MHz and 56 degrees over the trim budget's gain
 ends at every corner's filter spread. With k = 1 no crossover keeps 56
 degrees (55.95 at most, doc/failures/model-vctrl-load-margin.rst). The
 jitter of the oscillator's sources equals that of the low-pass group at a
 crossover of 25.1 MHz, outside the range for every pump current, so 7.7 MHz,
-the crossover with the most margin, 56.54 degrees, is taken with the pump at
+the crossover with the most margin, 56.51 degrees, is taken with the pump at
 20 uA. The following table gives the loop there. C2 is the whole capacitance
-of the vctrl node, of which the filter's capacitor is 306.0 fF.
+of the vctrl node, of which the filter's capacitor is 305.8 fF.
 
 ==============================  ====================
 Figure                          Value
@@ -204,7 +205,7 @@ Figure                          Value
 Crossover fc                    7.7 MHz
 Filter centre fm, k             8.24 MHz, 1.07
 Phase margin, nominal           59.2 degrees
-Phase margin, worst case        56.54 degrees
+Phase margin, worst case        56.51 degrees
 Crossover, worst case           6.08 to 9.67 MHz
 R                               14.06 kohm
 C1, C2                          6.206 pF, 319.9 fF

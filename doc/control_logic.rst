@@ -261,3 +261,83 @@ The planted fault tests/faults/logic_window_short.patch shortens the
 lock-detect window to 63 cycles, so the feedback counts 63 in every window in
 lock. With it applied to a copy of the repository, the loop bench failed 35 of
 its 44 cases, every case that expects lock among them.
+
+7. Layout flow
+--------------
+
+7.1 Constraints
+~~~~~~~~~~~~~~~
+
+minocta_ctrl is placed and routed by the stock OpenROAD flow of the ASAP7 kit
+(flow/Makefile, flow/config.mk and flow/constraint.sdc). The flow bench
+(benches/flow.py) runs it from the RTL on three cores and reads the flow's own
+reports. The constraints are listed in the following table.
+
+===========================  ==================================================
+Constraint                   Value
+===========================  ==================================================
+clk_ref                      4000 ps (250 MHz)
+clk_fb                       998 ps, the fastest band at ff divided by 12
+Derate                       0.95 early, 1.05 late, on cells and nets
+Register port                input and output delay 800 ps (20%) max, 0 min,
+                             against clk_ref
+Outputs                      2 fF load
+Inputs                       driven by BUFx2_ASAP7_75t_R
+rst_n                        250 ps from the port, no hold check
+Gray count, clk_fb to        998 ps, clock latency ignored, no hold check
+clk_ref
+===========================  ==================================================
+
+The feedback period comes from the highest frequency of the fastest band at
+ff, 12.01 GHz in the ring bench of the whole sign-off run of 3bb6d01
+(schematic netlists), divided by 12 as in the band search. The Gray count is
+the only path from clk_fb to clk_ref. It is bounded by a maximum delay of one
+feedback period rather than cut by asynchronous clock groups, because the
+bits' skew must stay within one count for the two-flop synchroniser to read
+a neighbouring code.
+
+7.2 Corners
+~~~~~~~~~~~
+
+Synthesis maps at the kit's slow Liberty corner (SS, 0.63 V, 100 C). Every
+repair step and the final report time the slow and the fast corner (FF,
+0.77 V, 0 C) in one session, so that hold is repaired where it is shortest.
+Hold repair works to a margin of 20 ps. The flow's final report gives the
+worst slack over both corners, so a step after it writes each corner's worst
+setup and hold slack to a report of its own (flow/corner_report.tcl).
+
+7.3 Result
+~~~~~~~~~~
+
+The following table gives the result of the flow bench run of 81a9128 (RTL
+through the stock flow, slack after extraction of the routed layout).
+
+=============================  ==========
+Figure                         Value
+=============================  ==========
+Standard cells, fill aside     1819
+Registers                      199
+Cell area                      207.5 um^2
+Core area                      445.8 um^2
+Utilisation                    46.5%
+Detailed-route violations      0
+Setup slack, slow              0.240 ns
+Setup slack, fast              0.244 ns
+Hold slack, slow               0.055 ns
+Hold slack, fast               0.026 ns
+Run time                       3.9 min, 6.8 CPU min
+=============================  ==========
+
+The worst setup slack at the slow corner is that of the reset's 250 ps bound,
+with the feedback counter's carry chain 1 ps behind it. The cell count includes 156 tap cells, 201 tie
+cells and 173 buffers of timing repair. The routed layout is drawn in
+doc/plots/layout.png (scripts/plot_layout.py).
+
+7.4 Planted fault
+~~~~~~~~~~~~~~~~~
+
+The planted fault tests/faults/flow_hold_margin_negative.patch sets the hold
+margin to -100 ps, so the flow stops its hold repair short of zero. With it
+applied to a copy of 81a9128, the flow bench gave a worst hold slack of
+-0.076 ns at the slow corner and -0.037 ns at the fast corner, which fails the
+row flow_hold.

@@ -42,6 +42,11 @@ export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 
+# Repair after the tree runs in post_cts.tcl, once the port budgets follow it
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+export MINOCTA_SDC            = $(FLOW_DIR)/constraint.sdc
+
 # ------------------------------------------------------------------------------
 # Reports
 # ------------------------------------------------------------------------------

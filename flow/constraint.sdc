@@ -32,10 +32,15 @@ set outputs   [all_outputs]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R [all_inputs]
 set_load 2.0 $outputs
 
-set_input_delay  -clock clk_ref -max $io_budget $inputs
-set_input_delay  -clock clk_ref -min 0.0        $inputs
-set_output_delay -clock clk_ref -max $io_budget $outputs
-set_output_delay -clock clk_ref -min 0.0        $outputs
+# Port delays count from the mean clock arrival at the registers once the
+# tree is built, and from the clock's source before it
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk_ref]
+
+set_input_delay  {*}$outside -max $io_budget $inputs
+set_input_delay  {*}$outside -min 0.0        $inputs
+set_output_delay {*}$outside -max $io_budget $outputs
+set_output_delay {*}$outside -min 0.0        $outputs
 
 # The reset is asserted asynchronously and released through one synchroniser
 # in each domain, so its release is bounded but has no hold check.

@@ -280,7 +280,7 @@ clk_ref                      4000 ps (250 MHz)
 clk_fb                       998 ps, the fastest band at ff divided by 12
 Derate                       0.95 early, 1.05 late, on cells and nets
 Register port                input and output delay 800 ps (20%) max, 0 min,
-                             against clk_ref
+                             from the mean clk_ref arrival at the registers
 Outputs                      2 fF load
 Inputs                       driven by BUFx2_ASAP7_75t_R
 rst_n                        250 ps from the port, no hold check
@@ -296,6 +296,11 @@ feedback period rather than cut by asynchronous clock groups, because the
 bits' skew must stay within one count for the two-flop synchroniser to read
 a neighbouring code.
 
+The port delays count from the clock's source until the tree is built and
+from the register nearest the tree's mean arrival after it. The flow's own
+repair after the tree is therefore skipped, and the constraints are read again
+before the same repair runs (flow/post_cts.tcl).
+
 7.2 Corners
 ~~~~~~~~~~~
 
@@ -309,35 +314,42 @@ setup and hold slack to a report of its own (flow/corner_report.tcl).
 7.3 Result
 ~~~~~~~~~~
 
-The following table gives the result of the flow bench run of 81a9128 (RTL
+The following table gives the result of the flow bench run of 605ec46 (RTL
 through the stock flow, slack after extraction of the routed layout).
 
 =============================  ==========
 Figure                         Value
 =============================  ==========
-Standard cells, fill aside     1819
+Standard cells, fill aside     1731
 Registers                      199
-Cell area                      207.5 um^2
+Cell area                      201.1 um^2
 Core area                      445.8 um^2
-Utilisation                    46.5%
+Utilisation                    45.1%
 Detailed-route violations      0
 Setup slack, slow              0.240 ns
 Setup slack, fast              0.244 ns
-Hold slack, slow               0.055 ns
-Hold slack, fast               0.026 ns
-Run time                       3.9 min, 6.8 CPU min
+Hold slack, slow               0.048 ns
+Hold slack, fast               0.021 ns
+Run time                       4.1 min, 7.2 CPU min
 =============================  ==========
 
 The worst setup slack at the slow corner is that of the reset's 250 ps bound,
-with the feedback counter's carry chain 1 ps behind it. The cell count includes 156 tap cells, 201 tie
-cells and 173 buffers of timing repair. The routed layout is drawn in
-doc/plots/layout.png (scripts/plot_layout.py).
+with the feedback counter's carry chain 1 ps behind it. Every register is a
+flip-flop with asynchronous set and reset (DFFASRHQNx1_ASAP7_75t_R), the kit's
+only one with a reset, so the cell count includes a tie cell on each unused
+set input, 201 tie cells in all. It also holds 156 tap cells and 85 buffers of
+timing repair. The routed layout is drawn in doc/plots/layout.png
+(scripts/plot_layout.py).
 
 7.4 Planted fault
 ~~~~~~~~~~~~~~~~~
 
-The planted fault tests/faults/flow_hold_margin_negative.patch sets the hold
-margin to -100 ps, so the flow stops its hold repair short of zero. With it
-applied to a copy of 81a9128, the flow bench gave a worst hold slack of
--0.076 ns at the slow corner and -0.037 ns at the fast corner, which fails the
-row flow_hold.
+The planted fault tests/faults/flow_gray_bound_ns.patch writes the bound of
+the Gray-counter crossing in ns (0.998) in the SDC, which is in ps on ASAP7.
+With it applied to a copy of 605ec46, the flow bench gave a worst setup slack
+of -0.153 ns at the slow corner and -0.066 ns at the fast corner, which fails
+the row flow_setup.
+
+A hold margin of -100 ps in place of +20 ps is not caught. With the port
+delays counted from the tree's mean arrival the routed layout needs almost no
+hold repair, and that run ended with 2 ps of hold slack at the fast corner.

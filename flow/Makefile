@@ -4,7 +4,7 @@
 
 FLOW_HOME ?= /opt/orfs/flow
 ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-WORK      ?= $(ROOT)/build/flow
+WORK      ?= $(ROOT)/build/flow/orfs
 CORES     ?= 3
 CONFIG    ?= $(ROOT)/flow/config.mk
 

@@ -284,8 +284,7 @@ Register port                input and output delay 800 ps (20%) max, 0 min,
 Outputs                      2 fF load
 Inputs                       driven by BUFx2_ASAP7_75t_R
 rst_n                        250 ps from the port, no hold check
-Gray count, clk_fb to        998 ps, clock latency ignored, no hold check
-clk_ref
+Gray count into clk_ref      998 ps, clock latency ignored, no hold check
 ===========================  ==================================================
 
 The feedback period comes from the highest frequency of the fastest band at
@@ -315,7 +314,8 @@ setup and hold slack to a report of its own (flow/corner_report.tcl).
 ~~~~~~~~~~
 
 The following table gives the result of the flow bench run of 605ec46 (RTL
-through the stock flow, slack after extraction of the routed layout).
+through the stock flow, slack after extraction of the routed layout). The run
+of the bench by signoff sim on 832834f gave the same figures.
 
 =============================  ==========
 Figure                         Value
@@ -330,7 +330,8 @@ Setup slack, slow              0.240 ns
 Setup slack, fast              0.244 ns
 Hold slack, slow               0.048 ns
 Hold slack, fast               0.021 ns
-Run time                       4.1 min, 7.2 CPU min
+Run time                       3.6 to 4.1 min
+CPU time                       6.3 to 7.2 min
 =============================  ==========
 
 The worst setup slack at the slow corner is that of the reset's 250 ps bound,

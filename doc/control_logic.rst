@@ -261,3 +261,96 @@ The planted fault tests/faults/logic_window_short.patch shortens the
 lock-detect window to 63 cycles, so the feedback counts 63 in every window in
 lock. With it applied to a copy of the repository, the loop bench failed 35 of
 its 44 cases, every case that expects lock among them.
+
+7. Layout flow
+--------------
+
+7.1 Constraints
+~~~~~~~~~~~~~~~
+
+minocta_ctrl is placed and routed by the stock OpenROAD flow of the ASAP7 kit
+(flow/Makefile, flow/config.mk and flow/constraint.sdc). The flow bench
+(benches/flow.py) runs it from the RTL on three cores and reads the flow's own
+reports. The constraints are listed in the following table.
+
+===========================  ==================================================
+Constraint                   Value
+===========================  ==================================================
+clk_ref                      4000 ps (250 MHz)
+clk_fb                       998 ps, the fastest band at ff divided by 12
+Derate                       0.95 early, 1.05 late, on cells and nets
+Register port                input and output delay 800 ps (20%) max, 0 min,
+                             from the mean clk_ref arrival at the registers
+Outputs                      2 fF load
+Inputs                       driven by BUFx2_ASAP7_75t_R
+rst_n                        250 ps from the port, no hold check
+Gray count into clk_ref      998 ps, clock latency ignored, no hold check
+===========================  ==================================================
+
+The feedback period comes from the highest frequency of the fastest band at
+ff, 12.01 GHz in the ring bench of the whole sign-off run of 3bb6d01
+(schematic netlists), divided by 12 as in the band search. The Gray count is
+the only path from clk_fb to clk_ref. It is bounded by a maximum delay of one
+feedback period rather than cut by asynchronous clock groups, because the
+bits' skew must stay within one count for the two-flop synchroniser to read
+a neighbouring code.
+
+The port delays count from the clock's source until the tree is built and
+from the register nearest the tree's mean arrival after it. The flow's own
+repair after the tree is therefore skipped, and the constraints are read again
+before the same repair runs (flow/post_cts.tcl).
+
+7.2 Corners
+~~~~~~~~~~~
+
+Synthesis maps at the kit's slow Liberty corner (SS, 0.63 V, 100 C). Every
+repair step and the final report time the slow and the fast corner (FF,
+0.77 V, 0 C) in one session, so that hold is repaired where it is shortest.
+Hold repair works to a margin of 20 ps. The flow's final report gives the
+worst slack over both corners, so a step after it writes each corner's worst
+setup and hold slack to a report of its own (flow/corner_report.tcl).
+
+7.3 Result
+~~~~~~~~~~
+
+The following table gives the result of the flow bench run of 605ec46 (RTL
+through the stock flow, slack after extraction of the routed layout). The run
+of the bench by signoff sim on 832834f gave the same figures.
+
+=============================  ==========
+Figure                         Value
+=============================  ==========
+Standard cells, fill aside     1731
+Registers                      199
+Cell area                      201.1 um^2
+Core area                      445.8 um^2
+Utilisation                    45.1%
+Detailed-route violations      0
+Setup slack, slow              0.240 ns
+Setup slack, fast              0.244 ns
+Hold slack, slow               0.048 ns
+Hold slack, fast               0.021 ns
+Run time                       3.6 to 4.1 min
+CPU time                       6.3 to 7.2 min
+=============================  ==========
+
+The worst setup slack at the slow corner is that of the reset's 250 ps bound,
+with the feedback counter's carry chain 1 ps behind it. Every register is a
+flip-flop with asynchronous set and reset (DFFASRHQNx1_ASAP7_75t_R), the kit's
+only one with a reset, so the cell count includes a tie cell on each unused
+set input, 201 tie cells in all. It also holds 156 tap cells and 85 buffers of
+timing repair. The routed layout is drawn in doc/plots/layout.png
+(scripts/plot_layout.py).
+
+7.4 Planted fault
+~~~~~~~~~~~~~~~~~
+
+The planted fault tests/faults/flow_gray_bound_ns.patch writes the bound of
+the Gray-counter crossing in ns (0.998) in the SDC, which is in ps on ASAP7.
+With it applied to a copy of 605ec46, the flow bench gave a worst setup slack
+of -0.153 ns at the slow corner and -0.066 ns at the fast corner, which fails
+the row flow_setup.
+
+A hold margin of -100 ps in place of +20 ps is not caught. With the port
+delays counted from the tree's mean arrival the routed layout needs almost no
+hold repair, and that run ended with 2 ps of hold slack at the fast corner.

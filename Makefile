@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model crossings lint logic logic-clock-load budget plots test signoff check clean
+.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model crossings lint logic logic-clock-load flow budget plots test signoff check clean
 
 all: netlist test
 
@@ -96,6 +96,12 @@ logic:
 	mkdir -p build/logic
 	$(PYTHON) benches/logic.py > build/logic_tt.log
 	cat build/logic_tt.log
+
+# The flow bench: minocta_ctrl through the stock OpenROAD flow into build/flow
+flow:
+	mkdir -p build
+	$(PYTHON) benches/flow.py > build/flow.log
+	cat build/flow.log
 
 # ------------------------------------------------------------------------------
 # Noise budget and plots

@@ -44,11 +44,11 @@ The following table gives each row's figures with its run and source. Schematic 
 | Unknown outputs after reset (0) | 0 |  | logic bench, Icarus reset test | RTL | met |
 | Cold start, relock, mode change (stretch 10 us) | at most 8.27, 8.50, 8.25 us | at most 8.27, 8.50, 8.25 us | model bench, every corner, longest of the three modes | model with the RTL | stretch met |
 | Crossings of the ranges: slow and cold, fast and hot at low supply, passives against transistors | every row met but the crossover at ss_cold, 5.25 MHz in mode 1 |  | make crossings of a857443 (datasheet section 5.6) | schematic, model | one row pending |
-| Logic through the stock OpenROAD flow | not built |  |  |  | listed |
+| Logic through the stock OpenROAD flow: route violations (0), worst setup and hold slack at the slow and fast corners, 5% derate (0 ns) | 0 violations; setup 0.240 ns slow, 0.244 fast; hold 0.048 ns slow, 0.021 fast |  | flow bench (signoff sim on 832834f), minocta_ctrl at 250 MHz and a 998 ps feedback clock, 1731 cells, 201.1 um^2, 45.1% utilisation; doc/plots/layout.png | RTL through the kit's stock OpenROAD flow | met |
 
 The phase margin includes the whole vctrl node (up to 11.7 fF at ss, 14.3 at tt and 18.6 at ff beside the filter cell, mostly the ring's tuning gates, measured at each lock point) and the feedback path's delay (up to 71 ps, at ss), and keeps 1 degree over its limit at every corner. The model's first-edge gain is 10 to 25% above the transistors' although its slope at lock is the ring's, so the model-gain rows are pending with two recorded attempts. With every wire load doubled each row run again at wire scale 2 is met as at wire scale 1, and the least margins left are the phase margin at ss (56.1 deg) and the duty cycle at ss (48.66%, datasheet section 6).
 
-Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons: the logic's OpenROAD flow, the layout fault, the crossover at the slow and cold crossing, the two model-gain rows and the follower oscillation of one mismatch sample. Three of the four planted faults are written.
+Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons: the crossover at the slow and cold crossing, the pump's charge slope at lock against the DC current that the model bench takes, the blocks' area in the datasheet and the follower oscillation of one mismatch sample. All four planted faults are written. The fourth writes the Gray crossing's bound in ns in the flow's ps constraints and fails the flow_setup row (-0.153 ns).
 
 ## Set-up and use
 
@@ -62,7 +62,7 @@ The tests, then the whole sign-off:
 
     make setup check
 
-`.ci/run` installs what is missing and runs the second command. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make loop-pullin` (the whole loop on transistors at tt from the middle preset with the 250 ps step, 100 reference cycles), `make wires2` (the loop bench at tt and ff and the pfdcp bench at every corner with doubled wires, the runs that sign-off leaves out), `make crossings` (each block's shortest bench, ring, phases, divider, pfdcp, preset and model, at the four crossings of the specification's ranges in signoff/crossings.toml, outside CI, about 155 CPU minutes, with a table in build/crossings/table.rst against the rows; `MINOCTA_CORNER=ss_cold python3 benches/ring.py` runs one bench at one crossing), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/, then the IP top rtl/top/minocta.sv and its connection check), `make logic-clock-load` (the logic's clock load on ref_out and fb_out, spice/logic_clock_load.sp, from a yosys synthesis), `make logic` (the logic bench), `make model CORNER=ss` (the model bench), `make preset CORNER=ss` (the preset sequence on transistors) and `make plots` (the lock transient from the loop bench at tt, and the phase noise by source of the worst model-bench corner). `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
+`.ci/run` installs what is missing and runs the second command. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make loop-pullin` (the whole loop on transistors at tt from the middle preset with the 250 ps step, 100 reference cycles), `make wires2` (the loop bench at tt and ff and the pfdcp bench at every corner with doubled wires, the runs that sign-off leaves out), `make crossings` (each block's shortest bench, ring, phases, divider, pfdcp, preset and model, at the four crossings of the specification's ranges in signoff/crossings.toml, outside CI, about 155 CPU minutes, with a table in build/crossings/table.rst against the rows; `MINOCTA_CORNER=ss_cold python3 benches/ring.py` runs one bench at one crossing), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/, then the IP top rtl/top/minocta.sv and its connection check), `make logic-clock-load` (the logic's clock load on ref_out and fb_out, spice/logic_clock_load.sp, from a yosys synthesis), `make logic` (the logic bench), `make flow` (minocta_ctrl through the kit's stock OpenROAD flow from `$FLOW_HOME`, about 4 minutes on 3 cores, into build/flow; `make -C flow` runs the flow alone), `make model CORNER=ss` (the model bench), `make preset CORNER=ss` (the preset sequence on transistors) and `make plots` (the lock transient from the loop bench at tt, and the phase noise by source of the worst model-bench corner). `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
 
 ## Layout of the repository
 
@@ -73,7 +73,8 @@ The tests, then the whole sign-off:
 | scripts/netlist.py | Netlisting with the wire loads, into build/spice |
 | rtl/ | Control logic minocta_ctrl in SystemVerilog |
 | rtl/top/ | IP top minocta: the control logic and the core's black box |
-| benches/ | Command benches: ring, phases, divider, pfdcp, preset, model, loop, logic (its testbenches in benches/logic) |
+| flow/ | minocta_ctrl through the kit's stock OpenROAD flow: configuration, constraints and the post-tree repair script |
+| benches/ | Command benches: ring, phases, divider, pfdcp, preset, model, loop, logic (its testbenches in benches/logic), flow |
 | minocta/ | Shared bench code: corners and runs, measurements, oscillator runs |
 | model/ | Real-number SystemVerilog model of the loop, noise budget and the generated filter values |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |

@@ -330,7 +330,10 @@ retimer-ramp.rst).
 
 The control logic (rtl/minocta_ctrl.sv, doc/control_logic.rst) is judged by
 the logic bench, which closes the loop around the real-number model in
-Icarus with the RTL as it is. The model bench (doc/model_bench.rst) measures
+Icarus with the RTL as it is, and by the flow bench, which places and routes
+it with the kit's stock OpenROAD flow and times the routed layout at the
+kit's slow and fast Liberty corners (doc/control_logic.rst, section 7, flow
+bench run by signoff sim on 832834f). The model bench (doc/model_bench.rst) measures
 the blocks at its corner, applies the logic's search and trim, takes every
 trim factor at its worst, and runs the noise budget and the model with the
 logic in modes 0, 1 and 2. The following table gives their figures, each the
@@ -341,6 +344,9 @@ Figure                               Value                      Run             
 ===================================  =========================  ===============================  ============
 Logic bench failures                 0 of 44 cases              logic bench (RTL in the model)   0
 Unknown outputs after reset          0                          logic bench, Icarus reset test   0
+Route violations, logic's layout     0                          flow bench, stock OpenROAD flow  0
+Setup slack, slow and fast           0.240 ns (slow)            flow bench, 5% derate            at least 0
+Hold slack, slow and fast            0.021 ns (fast)            flow bench, 5% derate            at least 0
 Crossover after trim                 6.16 to 9.91 MHz           model bench, tt ss ff, model     6 to 20
 Phase margin after trim              56.28 deg (ss)             model bench, tt ss ff, model     at least 55
 Model slope at lock over the ring's  1.0000                     model bench, tt ss ff, model     0.97 to 1.03
@@ -420,6 +426,9 @@ bias_pump_mirror_half.patch     Bias output mirror to the pump at     loop_bandw
                                 32 fins in place of 64                                  3.41 and 3.81 MHz at tt,
                                                                                         ss and ff; Icp 10.2 uA at
                                                                                         code 32 (tt)
+flow_gray_bound_ns.patch        Gray crossing's bound written in ns   flow_setup        setup slack -0.153 ns
+                                (0.998) in the ps constraints                           slow, -0.066 fast (flow
+                                                                                        bench on 605ec46)
 ==============================  ====================================  ================  ==========================
 
 With the bias fault at ff the model with the logic declares no lock in any

@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model crossings lint logic logic-clock-load flow budget plots test signoff check clean
+.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model crossings lint logic logic-clock-load flow area budget plots test signoff check clean
 
 all: netlist test
 
@@ -102,6 +102,10 @@ flow:
 	mkdir -p build
 	$(PYTHON) benches/flow.py > build/flow.log
 	cat build/flow.log
+
+# Fins, capacitance and area estimate of the analog blocks (datasheet section 9)
+area: netlist
+	$(PYTHON) scripts/block_area.py
 
 # ------------------------------------------------------------------------------
 # Noise budget and plots

@@ -640,8 +640,43 @@ measured on its own after the bias and pump repair. The whole loop at tt,
 2.98 mW, is under the 12 mW limit and the 8 mW stretch, and the ring's
 jitter share (section 7) could take more of that margin.
 
-9. CPU time
------------
+9. Area
+-------
+
+The area is given as information only. The logic's comes from the flow
+bench, 201.1 um^2 of standard cells in a routed core of 445.8 um^2
+(doc/control_logic.rst, section 7.3). Nothing analog is drawn, so the analog
+blocks' area is an estimate from their fins and capacitors, made by
+scripts/block_area.py from the schematic netlists of the core at nominal
+passives. Each fin takes one 27 nm fin pitch by twice its gate length plus a
+34 nm contacted gap, and each capacitor 1 um^2 for every 2 fF, a density
+assumed here because the kit has no capacitor device. Routing, wells and the
+resistors are left out. The following table gives the estimate for every
+leaf cell, times its instances in the core.
+
+=============  =========  =======  ======  ===============  ===========  ============  ===========
+Cell           Instances  Devices  Fins    Device area um2  C (pF)       C area um2    R (kohm)
+=============  =========  =======  ======  ===============  ===========  ============  ===========
+ring_cell      4          88       1968    6.64             0.703        351.6         0.00
+dts            8          96       1248    3.64             0.000        0.0           0.00
+phase_buffer   18         144      2070    6.04             0.000        0.0           0.00
+divider        1          112      141     0.41             0.000        0.0           0.00
+retimer        1          11       13      0.04             0.000        0.0           0.00
+refbuf         1          4        15      0.04             0.000        0.0           0.00
+pfd            1          62       138     0.41             0.000        0.0           0.00
+charge_pump    1          75       1024    32.72            0.000        0.0           0.00
+follower       1          23       248     0.99             0.020        10.0          3.00
+loop_filter    1          71       709     3.26             6.512        3255.9        19.06
+bias           1          7        224     8.01             0.050        25.0          160.12
+=============  =========  =======  ======  ===============  ===========  ============  ===========
+Total                     693      7798    62.19            7.285        3642.5      
+=============  =========  =======  ======  ===============  ===========  ============  ===========
+
+The loop filter's C1 (6.2 pF) takes nearly all of the estimate, about
+3.3e3 um^2 at the assumed density, against about 62 um^2 of devices in all.
+
+10. CPU time
+------------
 
 The whole sign-off run of section 5 (``.ci/run`` on a clean clone of
 f365613, 8 cores, empty HOME) took 56.1 minutes and 349.3 CPU minutes, as
@@ -721,7 +756,7 @@ each passes values from one run to the next (band and vctrl searches, the
 lock point, the retune of each sample), so the benches stay Python command
 benches.
 
-10. Bring-up
+11. Bring-up
 ------------
 
 The loop was first closed with the oscillator and the dividers behavioural

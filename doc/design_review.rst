@@ -87,7 +87,7 @@ The eleven faults of the first review are listed in the following table.
      - major
      - Benches measure only what they need. The loop with doubled wires runs
        at ss alone. CPU time is recorded.
-     - CPU time per bench in the datasheet (section 9). A whole clean-clone
+     - CPU time per bench in the datasheet (section 10). A whole clean-clone
        run of b60e30d took 56.5 minutes and 349.8 CPU minutes on 8 cores
        (finding 20).
    * - 7
@@ -318,7 +318,7 @@ following table.
        longest chain keeps a core on a loaded machine.
      - CI's own log, which prints the whole run's wall and CPU time, and the
        CPU minutes and longest chain that every bench prints (datasheet
-       section 9).
+       section 10).
    * - 21
      - The model's ring table holds three points a band, so its gain at lock
        is a segment's chord, up to 36% above the transistors' slope (ff).

@@ -48,7 +48,7 @@ The following table gives each row's figures with its run and source. Schematic 
 
 The phase margin includes the whole vctrl node (up to 11.7 fF at ss, 14.3 at tt and 18.6 at ff beside the filter cell, mostly the ring's tuning gates, measured at each lock point) and the feedback path's delay (up to 71 ps, at ss), and keeps 1 degree over its limit at every corner. The model's first-edge gain is 10 to 25% above the transistors' although its slope at lock is the ring's, so the model-gain rows are pending with two recorded attempts. With every wire load doubled each row run again at wire scale 2 is met as at wire scale 1, and the least margins left are the phase margin at ss (56.1 deg) and the duty cycle at ss (48.66%, datasheet section 6).
 
-Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons: the crossover at the slow and cold crossing, the pump's charge slope at lock against the DC current that the model bench takes, the blocks' area in the datasheet and the follower oscillation of one mismatch sample. All four planted faults are written. The fourth writes the Gray crossing's bound in ns in the flow's ps constraints and fails the flow_setup row (-0.153 ns).
+Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their reasons: the crossover at the slow and cold crossing, the pump's charge slope at lock against the DC current that the model bench takes and the follower oscillation of one mismatch sample. All four planted faults are written. The fourth writes the Gray crossing's bound in ns in the flow's ps constraints and fails the flow_setup row (-0.153 ns).
 
 ## Set-up and use
 
@@ -62,7 +62,7 @@ The tests, then the whole sign-off:
 
     make setup check
 
-`.ci/run` installs what is missing and runs the second command. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make loop-pullin` (the whole loop on transistors at tt from the middle preset with the 250 ps step, 100 reference cycles), `make wires2` (the loop bench at tt and ff and the pfdcp bench at every corner with doubled wires, the runs that sign-off leaves out), `make crossings` (each block's shortest bench, ring, phases, divider, pfdcp, preset and model, at the four crossings of the specification's ranges in signoff/crossings.toml, outside CI, about 155 CPU minutes, with a table in build/crossings/table.rst against the rows; `MINOCTA_CORNER=ss_cold python3 benches/ring.py` runs one bench at one crossing), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/, then the IP top rtl/top/minocta.sv and its connection check), `make logic-clock-load` (the logic's clock load on ref_out and fb_out, spice/logic_clock_load.sp, from a yosys synthesis), `make logic` (the logic bench), `make flow` (minocta_ctrl through the kit's stock OpenROAD flow from `$FLOW_HOME`, about 4 minutes on 3 cores, into build/flow; `make -C flow` runs the flow alone), `make model CORNER=ss` (the model bench), `make preset CORNER=ss` (the preset sequence on transistors) and `make plots` (the lock transient from the loop bench at tt, and the phase noise by source of the worst model-bench corner). `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
+`.ci/run` installs what is missing and runs the second command. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make loop-pullin` (the whole loop on transistors at tt from the middle preset with the 250 ps step, 100 reference cycles), `make wires2` (the loop bench at tt and ff and the pfdcp bench at every corner with doubled wires, the runs that sign-off leaves out), `make crossings` (each block's shortest bench, ring, phases, divider, pfdcp, preset and model, at the four crossings of the specification's ranges in signoff/crossings.toml, outside CI, about 155 CPU minutes, with a table in build/crossings/table.rst against the rows; `MINOCTA_CORNER=ss_cold python3 benches/ring.py` runs one bench at one crossing), `make area` (fins, capacitance and an area estimate of the analog blocks, datasheet section 9), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/, then the IP top rtl/top/minocta.sv and its connection check), `make logic-clock-load` (the logic's clock load on ref_out and fb_out, spice/logic_clock_load.sp, from a yosys synthesis), `make logic` (the logic bench), `make flow` (minocta_ctrl through the kit's stock OpenROAD flow from `$FLOW_HOME`, about 4 minutes on 3 cores, into build/flow; `make -C flow` runs the flow alone), `make model CORNER=ss` (the model bench), `make preset CORNER=ss` (the preset sequence on transistors) and `make plots` (the lock transient from the loop bench at tt, and the phase noise by source of the worst model-bench corner). `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
 
 ## Layout of the repository
 

@@ -4,14 +4,6 @@ K {}
 V {}
 S {}
 E {}
-N -300 -160 -260 -160 {lab=inp}
-N -300 -120 -260 -120 {lab=inn}
-N -500 300 -440 300 {lab=band5}
-N -500 340 -440 340 {lab=band4}
-N -500 380 -440 380 {lab=band3}
-N -500 420 -440 420 {lab=band2}
-N -500 460 -440 460 {lab=band1}
-N -500 500 -440 500 {lab=band0}
 N 200 300 200 470 {lab=outn}
 N 200 530 200 580 {lab=vss}
 N 200 800 200 970 {lab=outp}
@@ -148,23 +140,15 @@ C {ipin.sym} -300 -120 0 0 {name=p2 lab=inn}
 C {opin.sym} 4800 800 0 0 {name=p3 lab=outp}
 C {opin.sym} 4800 300 0 0 {name=p4 lab=outn}
 C {ipin.sym} -300 -60 0 0 {name=p5 lab=vctrl}
-C {ipin.sym} -500 300 0 0 {name=p6 lab=band5}
-C {ipin.sym} -500 340 0 0 {name=p7 lab=band4}
-C {ipin.sym} -500 380 0 0 {name=p8 lab=band3}
-C {ipin.sym} -500 420 0 0 {name=p9 lab=band2}
-C {ipin.sym} -500 460 0 0 {name=p10 lab=band1}
-C {ipin.sym} -500 500 0 0 {name=p11 lab=band0}
+C {ipin.sym} -300 300 0 0 {name=p6 lab=band5}
+C {ipin.sym} -300 340 0 0 {name=p7 lab=band4}
+C {ipin.sym} -300 380 0 0 {name=p8 lab=band3}
+C {ipin.sym} -300 420 0 0 {name=p9 lab=band2}
+C {ipin.sym} -300 460 0 0 {name=p10 lab=band1}
+C {ipin.sym} -300 500 0 0 {name=p11 lab=band0}
 C {iopin.sym} -300 -300 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -300 1080 0 0 {name=p13 lab=vss}
-C {lab_pin.sym} -260 -160 0 1 {name=l1 lab=inp}
-C {lab_pin.sym} -260 -120 0 1 {name=l2 lab=inn}
-C {lab_pin.sym} -440 300 0 1 {name=l3 lab=band5}
-C {lab_pin.sym} -440 340 0 1 {name=l4 lab=band4}
-C {lab_pin.sym} -440 380 0 1 {name=l5 lab=band3}
-C {lab_pin.sym} -440 420 0 1 {name=l6 lab=band2}
-C {lab_pin.sym} -440 460 0 1 {name=l7 lab=band1}
-C {lab_pin.sym} -440 500 0 1 {name=l8 lab=band0}
-T {Input and cross-coupled pairs} 540 -380 0 0 0.25 0.25 {}
+T {Input and cross-coupled pairs} 1240 -380 0 0 0.25 0.25 {}
 C {nfet.sym} 600 0 0 0 {name=Nin1 model=nmos_rvt nfin=48 l=20n}
 T {48 fins for the ring's noise at about 2 mW; minimum length keeps the fastest band above 4.0 GHz at ss with doubled wires} 730 40 0 0 0.15 0.15 {}
 C {nfet.sym} 2200 0 0 1 {name=Nin2 model=nmos_rvt nfin=48 l=20n}
@@ -192,106 +176,106 @@ T {6 fF fixed: with the dts load, the fastest band reaches 4.2 GHz at the fast e
 C {cap.sym} 200 1000 0 0 {name=Cfp value=\{6f*cscale\}}
 T {matches Cfn} 310 990 0 0 0.15 0.15 {}
 C {pfet.sym} 840 380 0 0 {name=Nswn0 model=pmos_rvt nfin=2 l=20n}
-C {lab_pin.sym} 820 380 0 0 {name=l9 lab=band0}
-C {lab_pin.sym} 860 380 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} 820 380 0 0 {name=l1 lab=band0}
+C {lab_pin.sym} 860 380 0 1 {name=l2 lab=vdd}
 T {PMOS, on while its band bit is low, so a higher band code is a faster band. 4 fins a unit keep RC near 6 ps} 970 360 0 0 0.15 0.15 {}
 C {cap.sym} 860 500 0 0 {name=Cbn0 value=\{1.3f*cscale\}}
 T {1.3 fF, half the unit: the step at the fast end stays under half the narrowest band span} 970 490 0 0 0.15 0.15 {}
-C {lab_pin.sym} 860 430 0 1 {name=l11 lab=bankn0}
+C {lab_pin.sym} 860 430 0 1 {name=l3 lab=bankn0}
 C {pfet.sym} 1480 380 0 0 {name=Nswn1 model=pmos_rvt nfin=4 l=20n}
-C {lab_pin.sym} 1460 380 0 0 {name=l12 lab=band1}
-C {lab_pin.sym} 1500 380 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 1460 380 0 0 {name=l4 lab=band1}
+C {lab_pin.sym} 1500 380 0 1 {name=l5 lab=vdd}
 T {4 fins, same RC as bit 0} 1610 360 0 0 0.15 0.15 {}
 C {cap.sym} 1500 500 0 0 {name=Cbn1 value=\{2.6f*cscale\}}
 T {2.6 fF unit: 31.5 units bring the slowest band to 2.9 GHz at the middle preset at ff, -40 C, so mode 2 calibrates there} 1610 490 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1500 430 0 1 {name=l14 lab=bankn1}
+C {lab_pin.sym} 1500 430 0 1 {name=l6 lab=bankn1}
 C {pfet.sym} 2120 380 0 0 {name=Nswn2 model=pmos_rvt nfin=8 l=20n}
-C {lab_pin.sym} 2100 380 0 0 {name=l15 lab=band2}
-C {lab_pin.sym} 2140 380 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 2100 380 0 0 {name=l7 lab=band2}
+C {lab_pin.sym} 2140 380 0 1 {name=l8 lab=vdd}
 T {8 fins, same RC as bit 0} 2250 360 0 0 0.15 0.15 {}
 C {cap.sym} 2140 500 0 0 {name=Cbn2 value=\{5.2f*cscale\}}
 T {binary weight 4} 2250 490 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2140 430 0 1 {name=l17 lab=bankn2}
+C {lab_pin.sym} 2140 430 0 1 {name=l9 lab=bankn2}
 C {pfet.sym} 2760 380 0 0 {name=Nswn3 model=pmos_rvt nfin=16 l=20n}
-C {lab_pin.sym} 2740 380 0 0 {name=l18 lab=band3}
-C {lab_pin.sym} 2780 380 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 2740 380 0 0 {name=l10 lab=band3}
+C {lab_pin.sym} 2780 380 0 1 {name=l11 lab=vdd}
 T {16 fins, same RC as bit 0} 2890 360 0 0 0.15 0.15 {}
 C {cap.sym} 2780 500 0 0 {name=Cbn3 value=\{10.4f*cscale\}}
 T {binary weight 8} 2890 490 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2780 430 0 1 {name=l20 lab=bankn3}
+C {lab_pin.sym} 2780 430 0 1 {name=l12 lab=bankn3}
 C {pfet.sym} 3400 380 0 0 {name=Nswn4 model=pmos_rvt nfin=32 l=20n}
-C {lab_pin.sym} 3380 380 0 0 {name=l21 lab=band4}
-C {lab_pin.sym} 3420 380 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 3380 380 0 0 {name=l13 lab=band4}
+C {lab_pin.sym} 3420 380 0 1 {name=l14 lab=vdd}
 T {32 fins, same RC as bit 0} 3530 360 0 0 0.15 0.15 {}
 C {cap.sym} 3420 500 0 0 {name=Cbn4 value=\{20.8f*cscale\}}
 T {binary weight 16} 3530 490 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3420 430 0 1 {name=l23 lab=bankn4}
+C {lab_pin.sym} 3420 430 0 1 {name=l15 lab=bankn4}
 C {pfet.sym} 4040 380 0 0 {name=Nswn5 model=pmos_rvt nfin=64 l=20n}
-C {lab_pin.sym} 4020 380 0 0 {name=l24 lab=band5}
-C {lab_pin.sym} 4060 380 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 4020 380 0 0 {name=l16 lab=band5}
+C {lab_pin.sym} 4060 380 0 1 {name=l17 lab=vdd}
 T {64 fins, same RC as bit 0} 4170 360 0 0 0.15 0.15 {}
 C {cap.sym} 4060 500 0 0 {name=Cbn5 value=\{41.6f*cscale\}}
 T {binary weight 32} 4170 490 0 0 0.15 0.15 {}
-C {lab_pin.sym} 4060 430 0 1 {name=l26 lab=bankn5}
+C {lab_pin.sym} 4060 430 0 1 {name=l18 lab=bankn5}
 C {pfet.sym} 840 880 0 0 {name=Nswp0 model=pmos_rvt nfin=2 l=20n}
-C {lab_pin.sym} 820 880 0 0 {name=l27 lab=band0}
-C {lab_pin.sym} 860 880 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 820 880 0 0 {name=l19 lab=band0}
+C {lab_pin.sym} 860 880 0 1 {name=l20 lab=vdd}
 T {PMOS, on while its band bit is low, so a higher band code is a faster band. 4 fins a unit keep RC near 6 ps} 970 860 0 0 0.15 0.15 {}
 C {cap.sym} 860 1000 0 0 {name=Cbp0 value=\{1.3f*cscale\}}
 T {1.3 fF, half the unit: the step at the fast end stays under half the narrowest band span} 970 990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 860 930 0 1 {name=l29 lab=bankp0}
+C {lab_pin.sym} 860 930 0 1 {name=l21 lab=bankp0}
 C {pfet.sym} 1480 880 0 0 {name=Nswp1 model=pmos_rvt nfin=4 l=20n}
-C {lab_pin.sym} 1460 880 0 0 {name=l30 lab=band1}
-C {lab_pin.sym} 1500 880 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 1460 880 0 0 {name=l22 lab=band1}
+C {lab_pin.sym} 1500 880 0 1 {name=l23 lab=vdd}
 T {4 fins, same RC as bit 0} 1610 860 0 0 0.15 0.15 {}
 C {cap.sym} 1500 1000 0 0 {name=Cbp1 value=\{2.6f*cscale\}}
 T {2.6 fF unit: 31.5 units bring the slowest band to 2.9 GHz at the middle preset at ff, -40 C, so mode 2 calibrates there} 1610 990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1500 930 0 1 {name=l32 lab=bankp1}
+C {lab_pin.sym} 1500 930 0 1 {name=l24 lab=bankp1}
 C {pfet.sym} 2120 880 0 0 {name=Nswp2 model=pmos_rvt nfin=8 l=20n}
-C {lab_pin.sym} 2100 880 0 0 {name=l33 lab=band2}
-C {lab_pin.sym} 2140 880 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 2100 880 0 0 {name=l25 lab=band2}
+C {lab_pin.sym} 2140 880 0 1 {name=l26 lab=vdd}
 T {8 fins, same RC as bit 0} 2250 860 0 0 0.15 0.15 {}
 C {cap.sym} 2140 1000 0 0 {name=Cbp2 value=\{5.2f*cscale\}}
 T {binary weight 4} 2250 990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2140 930 0 1 {name=l35 lab=bankp2}
+C {lab_pin.sym} 2140 930 0 1 {name=l27 lab=bankp2}
 C {pfet.sym} 2760 880 0 0 {name=Nswp3 model=pmos_rvt nfin=16 l=20n}
-C {lab_pin.sym} 2740 880 0 0 {name=l36 lab=band3}
-C {lab_pin.sym} 2780 880 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 2740 880 0 0 {name=l28 lab=band3}
+C {lab_pin.sym} 2780 880 0 1 {name=l29 lab=vdd}
 T {16 fins, same RC as bit 0} 2890 860 0 0 0.15 0.15 {}
 C {cap.sym} 2780 1000 0 0 {name=Cbp3 value=\{10.4f*cscale\}}
 T {binary weight 8} 2890 990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2780 930 0 1 {name=l38 lab=bankp3}
+C {lab_pin.sym} 2780 930 0 1 {name=l30 lab=bankp3}
 C {pfet.sym} 3400 880 0 0 {name=Nswp4 model=pmos_rvt nfin=32 l=20n}
-C {lab_pin.sym} 3380 880 0 0 {name=l39 lab=band4}
-C {lab_pin.sym} 3420 880 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 3380 880 0 0 {name=l31 lab=band4}
+C {lab_pin.sym} 3420 880 0 1 {name=l32 lab=vdd}
 T {32 fins, same RC as bit 0} 3530 860 0 0 0.15 0.15 {}
 C {cap.sym} 3420 1000 0 0 {name=Cbp4 value=\{20.8f*cscale\}}
 T {binary weight 16} 3530 990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3420 930 0 1 {name=l41 lab=bankp4}
+C {lab_pin.sym} 3420 930 0 1 {name=l33 lab=bankp4}
 C {pfet.sym} 4040 880 0 0 {name=Nswp5 model=pmos_rvt nfin=64 l=20n}
-C {lab_pin.sym} 4020 880 0 0 {name=l42 lab=band5}
-C {lab_pin.sym} 4060 880 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 4020 880 0 0 {name=l34 lab=band5}
+C {lab_pin.sym} 4060 880 0 1 {name=l35 lab=vdd}
 T {64 fins, same RC as bit 0} 4170 860 0 0 0.15 0.15 {}
 C {cap.sym} 4060 1000 0 0 {name=Cbp5 value=\{41.6f*cscale\}}
 T {binary weight 32} 4170 990 0 0 0.15 0.15 {}
-C {lab_pin.sym} 4060 930 0 1 {name=l44 lab=bankp5}
-C {lab_pin.sym} 100 300 0 0 {name=l45 lab=outn}
-C {lab_pin.sym} 100 800 0 0 {name=l46 lab=outp}
-C {lab_pin.sym} 20 -200 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 620 -200 0 1 {name=l48 lab=vdd}
-C {lab_pin.sym} 2180 -200 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 2780 -200 0 0 {name=l50 lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 620 0 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} 1620 0 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 1380 0 0 0 {name=l54 lab=vss}
-C {lab_pin.sym} 2180 0 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 2780 0 0 0 {name=l56 lab=vss}
-C {lab_wire.sym} 300 -100 0 0 {name=l57 lab=outn}
-C {lab_wire.sym} 2500 -100 0 0 {name=l58 lab=outp}
-C {lab_pin.sym} 580 -200 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 580 0 0 0 {name=l60 lab=inp}
-C {lab_pin.sym} 2220 -200 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 2220 0 0 1 {name=l62 lab=inn}
-C {lab_pin.sym} 2820 -200 0 1 {name=l63 lab=vctrl}
-C {lab_pin.sym} 2820 0 0 1 {name=l64 lab=vctrl}
+C {lab_pin.sym} 4060 930 0 1 {name=l36 lab=bankp5}
+C {lab_pin.sym} 100 300 0 0 {name=l37 lab=outn}
+C {lab_pin.sym} 100 800 0 0 {name=l38 lab=outp}
+C {lab_pin.sym} 20 -200 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 620 -200 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 2180 -200 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 2780 -200 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 20 0 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 620 0 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 1620 0 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1380 0 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 2180 0 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 2780 0 0 0 {name=l48 lab=vss}
+C {lab_wire.sym} 300 -100 0 0 {name=l49 lab=outn}
+C {lab_wire.sym} 2500 -100 0 0 {name=l50 lab=outp}
+C {lab_pin.sym} 580 -200 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 580 0 0 0 {name=l52 lab=inp}
+C {lab_pin.sym} 2220 -200 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 2220 0 0 1 {name=l54 lab=inn}
+C {lab_pin.sym} 2820 -200 0 1 {name=l55 lab=vctrl}
+C {lab_pin.sym} 2820 0 0 1 {name=l56 lab=vctrl}

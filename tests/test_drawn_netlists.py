@@ -18,6 +18,7 @@ spec.loader.exec_module(netlist)
 # Leaf cells drawn with wires, each with its expected netlist in CASES
 DRAWN = [
     "retimer",
+    "follower",
 ]
 
 

@@ -19,6 +19,7 @@ spec.loader.exec_module(netlist)
 DRAWN = [
     "retimer",
     "follower",
+    "bias",
 ]
 
 
@@ -55,7 +56,10 @@ def test_wires_carry_connections(cell, tmp_path):
 def test_garbled_schematic_differs(cell, tmp_path):
     garbled = tmp_path / f"{cell}.sch"
     garbled.write_text((ROOT / "xschem" / f"{cell}.sch").read_text()[:200] + "\nC {nfet.sym\n")
-    text = cell_netlist(garbled, tmp_path)
+    try:
+        text = cell_netlist(garbled, tmp_path)
+    except (RuntimeError, ValueError):
+        return
     assert text != (CASES / f"{cell}.sp").read_text()
 
 

@@ -47,7 +47,7 @@ T {folds it to the PMOS side} 3308 120 0 0 0.15 0.15 {}
 T {pushes the input current into o1} 2392 120 0 1 0.15 0.15 {}
 C {lab_pin.sym} 3040 290 0 1 {name=l12 lab=inp}
 C {lab_pin.sym} 2620 290 0 0 {name=l13 lab=out}
-C {lab_wire.sym} 2900 220 0 0 {name=l14 lab=tp}
+C {lab_wire.sym} 2745 220 0 0 {name=l14 lab=tp}
 C {lab_wire.sym} 2660 400 0 0 {name=l15 lab=bp}
 C {lab_wire.sym} 3000 400 0 0 {name=l16 lab=ap}
 C {lab_wire.sym} 3300 300 0 0 {name=l17 lab=cp}

@@ -25,6 +25,7 @@ DRAWN = [
     "follower",
     "bias",
     "loop_filter",
+    "charge_pump",
 ]
 
 

@@ -626,7 +626,7 @@ C {nfet.sym} 2960 4220 0 0 {name=N76 model=nmos_lvt nfin=1 l=20n}
 C {nfet.sym} 3180 4220 0 0 {name=N77 model=nmos_lvt nfin=1 l=20n}
 C {nfet.sym} 1500 3980 2 1 {name=N78 model=nmos_rvt nfin=8 l=20n}
 C {pfet.sym} 2000 3980 2 1 {name=N79 model=pmos_rvt nfin=8 l=20n}
-C {iopin.sym} -120 40 0 0 {name=p1 lab=vctrl}
+C {iopin.sym} -120 40 2 0 {name=p1 lab=vctrl}
 C {ipin.sym} 40 1020 0 0 {name=p2 lab=preset}
 C {ipin.sym} 440 1020 0 0 {name=p3 lab=psel1}
 C {ipin.sym} 780 1020 0 0 {name=p4 lab=psel0}

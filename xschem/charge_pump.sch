@@ -98,11 +98,11 @@ T {dng = NOR(dnb, cp_enb)} 7600 460 0 0 0.2 0.2 {}
 T {sink steering (up)} 4400 720 0 0 0.25 0.25 {}
 T {idle switch, same as the up switch} 4780 915 0 0 0.15 0.15 {}
 T {slvt: low drop at the window bottom} 5260 915 0 0 0.15 0.15 {}
-T {dummy: half size, opposite phase} 5740 915 0 0 0.15 0.15 {}
+T {dummy: half size, opposite phase} 5800 915 0 0 0.15 0.15 {}
 T {source steering (dn)} 4400 1320 0 0 0.25 0.25 {}
 T {idle switch, same as the dn switch} 4780 1515 0 0 0.15 0.15 {}
 T {slvt: low drop at the window top} 5260 1515 0 0 0.15 0.15 {}
-T {dummy: half size, opposite phase} 5740 1515 0 0 0.15 0.15 {}
+T {dummy: half size, opposite phase} 5800 1515 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 300 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 580 300 0 1 {name=l2 lab=vss}
 C {lab_wire.sym} 820 200 0 0 {name=l3 lab=ibias}

@@ -143,13 +143,13 @@ C {lab_pin.sym} 5180 540 0 0 {name=l49 lab=presetb}
 C {lab_pin.sym} 5220 620 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 120 960 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 120 1080 0 1 {name=l52 lab=vss}
-C {lab_wire.sym} 170 1020 0 0 {name=l53 lab=presetb}
+C {lab_wire.sym} 180 1020 0 0 {name=l53 lab=presetb}
 C {lab_pin.sym} 520 960 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} 520 1080 0 1 {name=l55 lab=vss}
-C {lab_wire.sym} 570 1020 0 0 {name=l56 lab=psel1b}
+C {lab_wire.sym} 580 1020 0 0 {name=l56 lab=psel1b}
 C {lab_pin.sym} 860 960 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 860 1080 0 1 {name=l58 lab=vss}
-C {lab_wire.sym} 910 1020 0 0 {name=l59 lab=psel0b}
+C {lab_wire.sym} 920 1020 0 0 {name=l59 lab=psel0b}
 C {lab_pin.sym} 120 1560 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 80 1560 0 0 {name=l61 lab=preset}
 C {lab_pin.sym} 360 1560 0 1 {name=l62 lab=vdd}
@@ -167,7 +167,7 @@ C {lab_wire.sym} 120 1860 0 0 {name=l73 lab=k0b}
 C {lab_pin.sym} 940 1560 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 940 1680 0 1 {name=l75 lab=vss}
 C {lab_wire.sym} 640 1620 0 0 {name=l76 lab=en0b}
-C {lab_wire.sym} 990 1620 0 0 {name=l77 lab=en0}
+C {lab_wire.sym} 1000 1620 0 0 {name=l77 lab=en0}
 C {lab_pin.sym} 0 1500 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 0 2000 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 1380 1560 0 1 {name=l80 lab=vdd}
@@ -187,7 +187,7 @@ C {lab_wire.sym} 1380 1860 0 0 {name=l93 lab=k1b}
 C {lab_pin.sym} 2200 1560 0 1 {name=l94 lab=vdd}
 C {lab_pin.sym} 2200 1680 0 1 {name=l95 lab=vss}
 C {lab_wire.sym} 1900 1620 0 0 {name=l96 lab=en1b}
-C {lab_wire.sym} 2250 1620 0 0 {name=l97 lab=en1}
+C {lab_wire.sym} 2260 1620 0 0 {name=l97 lab=en1}
 C {lab_pin.sym} 1260 1500 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 1260 2000 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 2640 1560 0 1 {name=l100 lab=vdd}
@@ -207,7 +207,7 @@ C {lab_wire.sym} 2640 1860 0 0 {name=l113 lab=k2b}
 C {lab_pin.sym} 3460 1560 0 1 {name=l114 lab=vdd}
 C {lab_pin.sym} 3460 1680 0 1 {name=l115 lab=vss}
 C {lab_wire.sym} 3160 1620 0 0 {name=l116 lab=en2b}
-C {lab_wire.sym} 3510 1620 0 0 {name=l117 lab=en2}
+C {lab_wire.sym} 3520 1620 0 0 {name=l117 lab=en2}
 C {lab_pin.sym} 2520 1500 0 0 {name=l118 lab=vdd}
 C {lab_pin.sym} 2520 2000 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 220 2520 0 1 {name=l120 lab=vdd}
@@ -361,7 +361,7 @@ N 80 1020 80 1080 {lab=preset}
 N 40 1020 80 1020 {lab=preset}
 N 120 990 120 1020 {lab=presetb}
 N 120 1020 120 1050 {lab=presetb}
-N 120 1020 200 1020 {lab=presetb}
+N 120 1020 240 1020 {lab=presetb}
 N 520 900 520 930 {lab=vdd}
 N 520 1110 520 1140 {lab=vss}
 N 480 960 480 1020 {lab=psel1}
@@ -369,7 +369,7 @@ N 480 1020 480 1080 {lab=psel1}
 N 440 1020 480 1020 {lab=psel1}
 N 520 990 520 1020 {lab=psel1b}
 N 520 1020 520 1050 {lab=psel1b}
-N 520 1020 600 1020 {lab=psel1b}
+N 520 1020 640 1020 {lab=psel1b}
 N 860 900 860 930 {lab=vdd}
 N 860 1110 860 1140 {lab=vss}
 N 820 960 820 1020 {lab=psel0}
@@ -377,7 +377,7 @@ N 820 1020 820 1080 {lab=psel0}
 N 780 1020 820 1020 {lab=psel0}
 N 860 990 860 1020 {lab=psel0b}
 N 860 1020 860 1050 {lab=psel0b}
-N 860 1020 940 1020 {lab=psel0b}
+N 860 1020 980 1020 {lab=psel0b}
 N 0 900 120 900 {lab=vdd}
 N 120 900 520 900 {lab=vdd}
 N 520 900 860 900 {lab=vdd}
@@ -403,7 +403,7 @@ N 900 1620 900 1680 {lab=en0b}
 N 860 1620 900 1620 {lab=en0b}
 N 940 1590 940 1620 {lab=en0}
 N 940 1620 940 1650 {lab=en0}
-N 940 1620 1020 1620 {lab=en0}
+N 940 1620 1060 1620 {lab=en0}
 N 120 1620 360 1620 {lab=en0b}
 N 360 1620 600 1620 {lab=en0b}
 N 600 1620 860 1620 {lab=en0b}
@@ -432,7 +432,7 @@ N 2160 1620 2160 1680 {lab=en1b}
 N 2120 1620 2160 1620 {lab=en1b}
 N 2200 1590 2200 1620 {lab=en1}
 N 2200 1620 2200 1650 {lab=en1}
-N 2200 1620 2280 1620 {lab=en1}
+N 2200 1620 2320 1620 {lab=en1}
 N 1380 1620 1620 1620 {lab=en1b}
 N 1620 1620 1860 1620 {lab=en1b}
 N 1860 1620 2120 1620 {lab=en1b}
@@ -461,7 +461,7 @@ N 3420 1620 3420 1680 {lab=en2b}
 N 3380 1620 3420 1620 {lab=en2b}
 N 3460 1590 3460 1620 {lab=en2}
 N 3460 1620 3460 1650 {lab=en2}
-N 3460 1620 3540 1620 {lab=en2}
+N 3460 1620 3580 1620 {lab=en2}
 N 2640 1620 2880 1620 {lab=en2b}
 N 2880 1620 3120 1620 {lab=en2b}
 N 3120 1620 3380 1620 {lab=en2b}

@@ -7,32 +7,32 @@ E {}
 T {loop_filter.sch   Second-order loop filter with a buffered preset} 0 -260 0 0 0.4 0.4 {}
 T {filter and C1 preset switch} 0 -80 0 0 0.25 0.25 {}
 T {zero at fc/4.5} 190 95 0 0 0.15 0.15 {}
-T {ripple pole at 4.5 fc} 490 95 0 0 0.15 0.15 {}
-T {C1 apart during preset; 64 fins: on-resistance about 1% of R} 40 250 0 0 0.15 0.15 {}
-T {same as N40} 400 215 0 0 0.15 0.15 {}
+T {ripple pole at 4.5 fc} 1090 95 0 0 0.15 0.15 {}
+T {C1 apart during preset; 64 fins: on-resistance about 1% of R} 160 215 0 0 0.15 0.15 {}
+T {same as N40} 720 215 0 0 0.15 0.15 {}
 T {integrating capacitor} 190 345 0 0 0.15 0.15 {}
-T {buffer bias} 800 -80 0 0 0.25 0.25 {}
-T {enable; wide, so R3 sets the current} 980 55 0 0 0.15 0.15 {}
-T {about 40 uA} 1010 155 0 0 0.15 0.15 {}
-T {tail reference} 980 295 0 0 0.15 0.15 {}
-T {holds the tails off in lock} 1240 295 0 0 0.15 0.15 {}
-T {copy for the PMOS tail} 1560 295 0 0 0.15 0.15 {}
-T {PMOS tail reference} 1560 55 0 0 0.15 0.15 {}
-T {holds the PMOS tail off in lock} 1820 55 0 0 0.15 0.15 {}
-T {preset taps onto vctrl and the buffer input} 2400 -80 0 0 0.25 0.25 {}
-T {rvt: low leakage in lock; 4 fins: vctrl settles in about 2 ns} 2640 95 0 0 0.15 0.15 {}
-T {same as N29} 3080 95 0 0 0.15 0.15 {}
-T {drives only the buffer's input gates} 2640 395 0 0 0.15 0.15 {}
-T {same as N80} 3080 395 0 0 0.15 0.15 {}
-T {same as N29} 3520 95 0 0 0.15 0.15 {}
-T {same as N29} 3960 95 0 0 0.15 0.15 {}
-T {same as N80} 3520 395 0 0 0.15 0.15 {}
-T {same as N80} 3960 395 0 0 0.15 0.15 {}
-T {same as N29} 4400 95 0 0 0.15 0.15 {}
-T {same as N29} 4840 95 0 0 0.15 0.15 {}
-T {same as N80} 4400 395 0 0 0.15 0.15 {}
-T {same as N80} 4840 395 0 0 0.15 0.15 {}
-T {holds the input low in lock} 5260 575 0 0 0.15 0.15 {}
+T {buffer bias} 1400 -80 0 0 0.25 0.25 {}
+T {enable; wide, so R3 sets the current} 1580 55 0 0 0.15 0.15 {}
+T {about 40 uA} 1610 155 0 0 0.15 0.15 {}
+T {tail reference} 1580 295 0 0 0.15 0.15 {}
+T {holds the tails off in lock} 1840 295 0 0 0.15 0.15 {}
+T {copy for the PMOS tail} 2160 295 0 0 0.15 0.15 {}
+T {PMOS tail reference} 2160 55 0 0 0.15 0.15 {}
+T {holds the PMOS tail off in lock} 2420 55 0 0 0.15 0.15 {}
+T {preset taps onto vctrl and the buffer input} 3000 -80 0 0 0.25 0.25 {}
+T {rvt: low leakage in lock; 4 fins: vctrl settles in about 2 ns} 3240 95 0 0 0.15 0.15 {}
+T {same as N29} 3680 95 0 0 0.15 0.15 {}
+T {drives only the buffer's input gates} 3240 395 0 0 0.15 0.15 {}
+T {same as N80} 3680 395 0 0 0.15 0.15 {}
+T {same as N29} 4120 95 0 0 0.15 0.15 {}
+T {same as N29} 4560 95 0 0 0.15 0.15 {}
+T {same as N80} 4120 395 0 0 0.15 0.15 {}
+T {same as N80} 4560 395 0 0 0.15 0.15 {}
+T {same as N29} 5000 95 0 0 0.15 0.15 {}
+T {same as N29} 5440 95 0 0 0.15 0.15 {}
+T {same as N80} 5000 395 0 0 0.15 0.15 {}
+T {same as N80} 5440 395 0 0 0.15 0.15 {}
+T {holds the input low in lock} 5860 575 0 0 0.15 0.15 {}
 T {preset and select inverters} 0 820 0 0 0.25 0.25 {}
 T {drives the 64-fin switch gate} 180 955 0 0 0.15 0.15 {}
 T {same as N42} 180 1075 0 0 0.15 0.15 {}
@@ -87,60 +87,60 @@ T {same as N71, feedback from C1} 900 3915 0 0 0.15 0.15 {}
 T {tail, 8 times N54} 590 3675 0 0 0.15 0.15 {}
 T {same as N68} 1560 3930 0 0 0.15 0.15 {}
 T {same as N68} 2060 3930 0 0 0.15 0.15 {}
-T {off-state clamps} 2700 4220 0 0 0.2 0.2 {}
+T {off-state clamps} 2700 4020 0 0 0.2 0.2 {}
 T {off state} 2820 4215 0 0 0.15 0.15 {}
 T {off state} 3040 4215 0 0 0.15 0.15 {}
 T {off state} 3260 4215 0 0 0.15 0.15 {}
 C {lab_wire.sym} 160 160 0 0 {name=l1 lab=vr}
 C {lab_pin.sym} 100 220 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} 360 220 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 660 220 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 60 220 0 0 {name=l4 lab=presetb}
-C {lab_pin.sym} 320 220 0 0 {name=l5 lab=preset}
+C {lab_pin.sym} 620 220 0 0 {name=l5 lab=preset}
 C {lab_wire.sym} 200 290 0 0 {name=l6 lab=vz}
 C {lab_pin.sym} 0 420 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} 920 60 0 1 {name=l8 lab=vdd}
-C {lab_pin.sym} 880 60 0 0 {name=l9 lab=presetb}
-C {lab_wire.sym} 920 110 0 0 {name=l10 lab=ba}
-C {lab_pin.sym} 920 300 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 1180 300 0 1 {name=l12 lab=vss}
-C {lab_pin.sym} 1140 300 0 0 {name=l13 lab=presetb}
-C {lab_wire.sym} 1020 240 0 0 {name=l14 lab=nb}
-C {lab_pin.sym} 1500 300 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 1500 60 0 1 {name=l16 lab=vdd}
-C {lab_pin.sym} 1760 60 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 1720 60 0 0 {name=l18 lab=preset}
-C {lab_wire.sym} 1580 150 0 0 {name=l19 lab=pb}
-C {lab_pin.sym} 800 0 0 0 {name=l20 lab=vdd}
-C {lab_pin.sym} 800 420 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} 2460 40 0 0 {name=l22 lab=vctrl}
-C {lab_pin.sym} 2580 100 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 3020 100 0 1 {name=l24 lab=vdd}
-C {lab_pin.sym} 2580 400 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 3020 400 0 1 {name=l26 lab=vdd}
-C {lab_pin.sym} 2540 100 0 0 {name=l27 lab=en0}
-C {lab_pin.sym} 2980 100 0 0 {name=l28 lab=en0b}
-C {lab_pin.sym} 2540 400 0 0 {name=l29 lab=en0}
-C {lab_pin.sym} 2980 400 0 0 {name=l30 lab=en0b}
-C {lab_pin.sym} 3460 100 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 3900 100 0 1 {name=l32 lab=vdd}
-C {lab_pin.sym} 3460 400 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 3900 400 0 1 {name=l34 lab=vdd}
-C {lab_pin.sym} 3420 100 0 0 {name=l35 lab=en1}
-C {lab_pin.sym} 3860 100 0 0 {name=l36 lab=en1b}
-C {lab_pin.sym} 3420 400 0 0 {name=l37 lab=en1}
-C {lab_pin.sym} 3860 400 0 0 {name=l38 lab=en1b}
-C {lab_pin.sym} 4340 100 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 4780 100 0 1 {name=l40 lab=vdd}
-C {lab_pin.sym} 4340 400 0 1 {name=l41 lab=vss}
-C {lab_pin.sym} 4780 400 0 1 {name=l42 lab=vdd}
-C {lab_pin.sym} 4300 100 0 0 {name=l43 lab=en2}
-C {lab_pin.sym} 4740 100 0 0 {name=l44 lab=en2b}
-C {lab_pin.sym} 4300 400 0 0 {name=l45 lab=en2}
-C {lab_pin.sym} 4740 400 0 0 {name=l46 lab=en2b}
-C {lab_wire.sym} 5140 480 0 0 {name=l47 lab=vsel}
-C {lab_pin.sym} 5220 540 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} 5180 540 0 0 {name=l49 lab=presetb}
-C {lab_pin.sym} 5220 620 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1520 60 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} 1480 60 0 0 {name=l9 lab=presetb}
+C {lab_wire.sym} 1520 110 0 0 {name=l10 lab=ba}
+C {lab_pin.sym} 1520 300 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 1780 300 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 1740 300 0 0 {name=l13 lab=presetb}
+C {lab_wire.sym} 1620 240 0 0 {name=l14 lab=nb}
+C {lab_pin.sym} 2100 300 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 2100 60 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 2360 60 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 2320 60 0 0 {name=l18 lab=preset}
+C {lab_wire.sym} 2180 150 0 0 {name=l19 lab=pb}
+C {lab_pin.sym} 1400 0 0 0 {name=l20 lab=vdd}
+C {lab_pin.sym} 1400 420 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 3060 40 0 0 {name=l22 lab=vctrl}
+C {lab_pin.sym} 3180 100 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 3620 100 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 3180 400 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 3620 400 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} 3140 100 0 0 {name=l27 lab=en0}
+C {lab_pin.sym} 3580 100 0 0 {name=l28 lab=en0b}
+C {lab_pin.sym} 3140 400 0 0 {name=l29 lab=en0}
+C {lab_pin.sym} 3580 400 0 0 {name=l30 lab=en0b}
+C {lab_pin.sym} 4060 100 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 4500 100 0 1 {name=l32 lab=vdd}
+C {lab_pin.sym} 4060 400 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 4500 400 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 4020 100 0 0 {name=l35 lab=en1}
+C {lab_pin.sym} 4460 100 0 0 {name=l36 lab=en1b}
+C {lab_pin.sym} 4020 400 0 0 {name=l37 lab=en1}
+C {lab_pin.sym} 4460 400 0 0 {name=l38 lab=en1b}
+C {lab_pin.sym} 4940 100 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 5380 100 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 4940 400 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 5380 400 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 4900 100 0 0 {name=l43 lab=en2}
+C {lab_pin.sym} 5340 100 0 0 {name=l44 lab=en2b}
+C {lab_pin.sym} 4900 400 0 0 {name=l45 lab=en2}
+C {lab_pin.sym} 5340 400 0 0 {name=l46 lab=en2b}
+C {lab_wire.sym} 5740 480 0 0 {name=l47 lab=vsel}
+C {lab_pin.sym} 5820 540 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 5780 540 0 0 {name=l49 lab=presetb}
+C {lab_pin.sym} 5820 620 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 120 960 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 120 1080 0 1 {name=l52 lab=vss}
 C {lab_wire.sym} 180 1020 0 0 {name=l53 lab=presetb}
@@ -265,95 +265,96 @@ C {lab_pin.sym} 3200 4100 0 1 {name=l171 lab=tp}
 C {lab_pin.sym} 0 3500 0 0 {name=l172 lab=vdd}
 C {lab_pin.sym} 0 4340 0 0 {name=l173 lab=vss}
 N -120 40 100 40 {lab=vctrl}
-N 100 40 400 40 {lab=vctrl}
+N 100 40 1000 40 {lab=vctrl}
 N 100 40 100 70 {lab=vctrl}
-N 400 40 400 70 {lab=vctrl}
-N 400 130 400 420 {lab=vss}
+N 1000 40 1000 70 {lab=vctrl}
+N 1000 130 1000 420 {lab=vss}
 N 100 130 100 160 {lab=vr}
-N 100 160 360 160 {lab=vr}
-N 360 160 360 190 {lab=vr}
+N 100 160 660 160 {lab=vr}
+N 660 160 660 190 {lab=vr}
 N 100 160 100 190 {lab=vr}
 N 100 250 100 290 {lab=vz}
-N 100 290 360 290 {lab=vz}
-N 360 250 360 290 {lab=vz}
+N 100 290 660 290 {lab=vz}
+N 660 250 660 290 {lab=vz}
 N 100 290 100 320 {lab=vz}
 N 100 380 100 420 {lab=vss}
 N 0 420 100 420 {lab=vss}
-N 100 420 400 420 {lab=vss}
-N 920 0 920 30 {lab=vdd}
-N 920 90 920 130 {lab=ba}
-N 920 190 920 240 {lab=nb}
-N 920 240 920 270 {lab=nb}
-N 880 240 880 300 {lab=nb}
-N 880 240 920 240 {lab=nb}
-N 920 240 1180 240 {lab=nb}
-N 1180 240 1180 270 {lab=nb}
-N 1180 240 1420 240 {lab=nb}
-N 1420 240 1420 300 {lab=nb}
-N 1420 300 1460 300 {lab=nb}
-N 1500 90 1500 150 {lab=pb}
-N 1500 150 1500 270 {lab=pb}
-N 1460 60 1460 150 {lab=pb}
-N 1460 150 1500 150 {lab=pb}
-N 1500 150 1760 150 {lab=pb}
-N 1760 90 1760 150 {lab=pb}
-N 920 330 920 420 {lab=vss}
-N 1180 330 1180 420 {lab=vss}
-N 1500 330 1500 420 {lab=vss}
-N 1500 0 1500 30 {lab=vdd}
-N 1760 0 1760 30 {lab=vdd}
-N 800 0 920 0 {lab=vdd}
-N 920 0 1500 0 {lab=vdd}
-N 1500 0 1760 0 {lab=vdd}
-N 1760 0 2040 0 {lab=vdd}
-N 800 420 920 420 {lab=vss}
-N 920 420 1180 420 {lab=vss}
-N 1180 420 1500 420 {lab=vss}
-N 1500 420 2040 420 {lab=vss}
-N 2460 40 2580 40 {lab=vctrl}
-N 2580 40 3020 40 {lab=vctrl}
-N 3020 40 3460 40 {lab=vctrl}
-N 3460 40 3900 40 {lab=vctrl}
-N 3900 40 4340 40 {lab=vctrl}
-N 4340 40 4780 40 {lab=vctrl}
-N 2580 40 2580 70 {lab=vctrl}
-N 3020 40 3020 70 {lab=vctrl}
-N 2580 130 2580 250 {lab=vpreset0}
-N 2580 250 2580 370 {lab=vpreset0}
-N 3020 130 3020 250 {lab=vpreset0}
-N 3020 250 3020 370 {lab=vpreset0}
-N 2480 250 2580 250 {lab=vpreset0}
-N 2580 250 3020 250 {lab=vpreset0}
-N 2580 430 2580 480 {lab=vsel}
-N 3020 430 3020 480 {lab=vsel}
-N 3460 40 3460 70 {lab=vctrl}
-N 3900 40 3900 70 {lab=vctrl}
-N 3460 130 3460 250 {lab=vpreset1}
-N 3460 250 3460 370 {lab=vpreset1}
-N 3900 130 3900 250 {lab=vpreset1}
-N 3900 250 3900 370 {lab=vpreset1}
-N 3360 250 3460 250 {lab=vpreset1}
-N 3460 250 3900 250 {lab=vpreset1}
-N 3460 430 3460 480 {lab=vsel}
-N 3900 430 3900 480 {lab=vsel}
-N 4340 40 4340 70 {lab=vctrl}
-N 4780 40 4780 70 {lab=vctrl}
-N 4340 130 4340 250 {lab=vpreset2}
-N 4340 250 4340 370 {lab=vpreset2}
-N 4780 130 4780 250 {lab=vpreset2}
-N 4780 250 4780 370 {lab=vpreset2}
-N 4240 250 4340 250 {lab=vpreset2}
-N 4340 250 4780 250 {lab=vpreset2}
-N 4340 430 4340 480 {lab=vsel}
-N 4780 430 4780 480 {lab=vsel}
-N 2580 480 3020 480 {lab=vsel}
-N 3020 480 3460 480 {lab=vsel}
-N 3460 480 3900 480 {lab=vsel}
-N 3900 480 4340 480 {lab=vsel}
-N 4340 480 4780 480 {lab=vsel}
-N 4780 480 5220 480 {lab=vsel}
-N 5220 480 5220 510 {lab=vsel}
-N 5220 570 5220 620 {lab=vss}
+N 100 420 1000 420 {lab=vss}
+N 1000 420 1200 420 {lab=vss}
+N 1520 0 1520 30 {lab=vdd}
+N 1520 90 1520 130 {lab=ba}
+N 1520 190 1520 240 {lab=nb}
+N 1520 240 1520 270 {lab=nb}
+N 1480 240 1480 300 {lab=nb}
+N 1480 240 1520 240 {lab=nb}
+N 1520 240 1780 240 {lab=nb}
+N 1780 240 1780 270 {lab=nb}
+N 1780 240 2020 240 {lab=nb}
+N 2020 240 2020 300 {lab=nb}
+N 2020 300 2060 300 {lab=nb}
+N 2100 90 2100 150 {lab=pb}
+N 2100 150 2100 270 {lab=pb}
+N 2060 60 2060 150 {lab=pb}
+N 2060 150 2100 150 {lab=pb}
+N 2100 150 2360 150 {lab=pb}
+N 2360 90 2360 150 {lab=pb}
+N 1520 330 1520 420 {lab=vss}
+N 1780 330 1780 420 {lab=vss}
+N 2100 330 2100 420 {lab=vss}
+N 2100 0 2100 30 {lab=vdd}
+N 2360 0 2360 30 {lab=vdd}
+N 1400 0 1520 0 {lab=vdd}
+N 1520 0 2100 0 {lab=vdd}
+N 2100 0 2360 0 {lab=vdd}
+N 2360 0 2640 0 {lab=vdd}
+N 1400 420 1520 420 {lab=vss}
+N 1520 420 1780 420 {lab=vss}
+N 1780 420 2100 420 {lab=vss}
+N 2100 420 2640 420 {lab=vss}
+N 3060 40 3180 40 {lab=vctrl}
+N 3180 40 3620 40 {lab=vctrl}
+N 3620 40 4060 40 {lab=vctrl}
+N 4060 40 4500 40 {lab=vctrl}
+N 4500 40 4940 40 {lab=vctrl}
+N 4940 40 5380 40 {lab=vctrl}
+N 3180 40 3180 70 {lab=vctrl}
+N 3620 40 3620 70 {lab=vctrl}
+N 3180 130 3180 250 {lab=vpreset0}
+N 3180 250 3180 370 {lab=vpreset0}
+N 3620 130 3620 250 {lab=vpreset0}
+N 3620 250 3620 370 {lab=vpreset0}
+N 3080 250 3180 250 {lab=vpreset0}
+N 3180 250 3620 250 {lab=vpreset0}
+N 3180 430 3180 480 {lab=vsel}
+N 3620 430 3620 480 {lab=vsel}
+N 4060 40 4060 70 {lab=vctrl}
+N 4500 40 4500 70 {lab=vctrl}
+N 4060 130 4060 250 {lab=vpreset1}
+N 4060 250 4060 370 {lab=vpreset1}
+N 4500 130 4500 250 {lab=vpreset1}
+N 4500 250 4500 370 {lab=vpreset1}
+N 3960 250 4060 250 {lab=vpreset1}
+N 4060 250 4500 250 {lab=vpreset1}
+N 4060 430 4060 480 {lab=vsel}
+N 4500 430 4500 480 {lab=vsel}
+N 4940 40 4940 70 {lab=vctrl}
+N 5380 40 5380 70 {lab=vctrl}
+N 4940 130 4940 250 {lab=vpreset2}
+N 4940 250 4940 370 {lab=vpreset2}
+N 5380 130 5380 250 {lab=vpreset2}
+N 5380 250 5380 370 {lab=vpreset2}
+N 4840 250 4940 250 {lab=vpreset2}
+N 4940 250 5380 250 {lab=vpreset2}
+N 4940 430 4940 480 {lab=vsel}
+N 5380 430 5380 480 {lab=vsel}
+N 3180 480 3620 480 {lab=vsel}
+N 3620 480 4060 480 {lab=vsel}
+N 4060 480 4500 480 {lab=vsel}
+N 4500 480 4940 480 {lab=vsel}
+N 4940 480 5380 480 {lab=vsel}
+N 5380 480 5820 480 {lab=vsel}
+N 5820 480 5820 510 {lab=vsel}
+N 5820 570 5820 620 {lab=vss}
 N 120 900 120 930 {lab=vdd}
 N 120 1110 120 1140 {lab=vss}
 N 80 960 80 1020 {lab=preset}
@@ -553,9 +554,9 @@ N 2980 4340 3200 4340 {lab=vss}
 N 3200 4340 3360 4340 {lab=vss}
 C {res.sym} 100 100 0 0 {name=R1 value="\{filter_r*rscale\}"}
 C {cap.sym} 100 350 0 0 {name=C1 value="\{filter_c1*cscale\}"}
-C {cap.sym} 400 100 0 0 {name=C2 value="\{filter_c2*cscale\}"}
+C {cap.sym} 1000 100 0 0 {name=C2 value="\{filter_c2*cscale\}"}
 C {nfet.sym} 80 220 0 0 {name=N40 model=nmos_lvt nfin=64 l=20n}
-C {pfet.sym} 340 220 0 0 {name=N41 model=pmos_lvt nfin=64 l=20n}
+C {pfet.sym} 640 220 0 0 {name=N41 model=pmos_lvt nfin=64 l=20n}
 C {pfet.sym} 100 960 2 1 {name=N42 model=pmos_lvt nfin=4 l=20n}
 C {nfet.sym} 100 1080 0 0 {name=N43 model=nmos_lvt nfin=4 l=20n}
 C {pfet.sym} 500 960 2 1 {name=N1 model=pmos_lvt nfin=1 l=20n}
@@ -586,26 +587,26 @@ C {pfet.sym} 2860 1560 2 1 {name=N25 model=pmos_lvt nfin=1 l=20n}
 C {pfet.sym} 3100 1560 2 1 {name=N26 model=pmos_lvt nfin=1 l=20n}
 C {pfet.sym} 3440 1560 2 1 {name=N27 model=pmos_lvt nfin=1 l=20n}
 C {nfet.sym} 3440 1680 0 0 {name=N28 model=nmos_lvt nfin=1 l=20n}
-C {nfet.sym} 2560 100 0 0 {name=N29 model=nmos_rvt nfin=4 l=20n}
-C {pfet.sym} 3000 100 0 0 {name=N30 model=pmos_rvt nfin=4 l=20n}
-C {nfet.sym} 3440 100 0 0 {name=N31 model=nmos_rvt nfin=4 l=20n}
-C {pfet.sym} 3880 100 0 0 {name=N32 model=pmos_rvt nfin=4 l=20n}
-C {nfet.sym} 4320 100 0 0 {name=N33 model=nmos_rvt nfin=4 l=20n}
-C {pfet.sym} 4760 100 0 0 {name=N34 model=pmos_rvt nfin=4 l=20n}
-C {nfet.sym} 2560 400 2 1 {name=N80 model=nmos_rvt nfin=2 l=20n}
-C {pfet.sym} 3000 400 2 1 {name=N81 model=pmos_rvt nfin=2 l=20n}
-C {nfet.sym} 3440 400 2 1 {name=N82 model=nmos_rvt nfin=2 l=20n}
-C {pfet.sym} 3880 400 2 1 {name=N83 model=pmos_rvt nfin=2 l=20n}
-C {nfet.sym} 4320 400 2 1 {name=N84 model=nmos_rvt nfin=2 l=20n}
-C {pfet.sym} 4760 400 2 1 {name=N85 model=pmos_rvt nfin=2 l=20n}
-C {nfet.sym} 5200 540 0 0 {name=N86 model=nmos_lvt nfin=1 l=20n}
-C {pfet.sym} 900 60 2 1 {name=N50 model=pmos_lvt nfin=8 l=20n}
-C {res.sym} 920 160 0 0 {name=R3 value="\{5k*rscale\}"}
-C {nfet.sym} 900 300 0 0 {name=N51 model=nmos_lvt nfin=4 l=40n}
-C {nfet.sym} 1160 300 0 0 {name=N52 model=nmos_lvt nfin=1 l=20n}
-C {nfet.sym} 1480 300 0 0 {name=N53 model=nmos_lvt nfin=4 l=40n}
-C {pfet.sym} 1480 60 2 1 {name=N54 model=pmos_lvt nfin=4 l=40n}
-C {pfet.sym} 1740 60 2 1 {name=N55 model=pmos_lvt nfin=1 l=20n}
+C {nfet.sym} 3160 100 0 0 {name=N29 model=nmos_rvt nfin=4 l=20n}
+C {pfet.sym} 3600 100 0 0 {name=N30 model=pmos_rvt nfin=4 l=20n}
+C {nfet.sym} 4040 100 0 0 {name=N31 model=nmos_rvt nfin=4 l=20n}
+C {pfet.sym} 4480 100 0 0 {name=N32 model=pmos_rvt nfin=4 l=20n}
+C {nfet.sym} 4920 100 0 0 {name=N33 model=nmos_rvt nfin=4 l=20n}
+C {pfet.sym} 5360 100 0 0 {name=N34 model=pmos_rvt nfin=4 l=20n}
+C {nfet.sym} 3160 400 2 1 {name=N80 model=nmos_rvt nfin=2 l=20n}
+C {pfet.sym} 3600 400 2 1 {name=N81 model=pmos_rvt nfin=2 l=20n}
+C {nfet.sym} 4040 400 2 1 {name=N82 model=nmos_rvt nfin=2 l=20n}
+C {pfet.sym} 4480 400 2 1 {name=N83 model=pmos_rvt nfin=2 l=20n}
+C {nfet.sym} 4920 400 2 1 {name=N84 model=nmos_rvt nfin=2 l=20n}
+C {pfet.sym} 5360 400 2 1 {name=N85 model=pmos_rvt nfin=2 l=20n}
+C {nfet.sym} 5800 540 0 0 {name=N86 model=nmos_lvt nfin=1 l=20n}
+C {pfet.sym} 1500 60 2 1 {name=N50 model=pmos_lvt nfin=8 l=20n}
+C {res.sym} 1520 160 0 0 {name=R3 value="\{5k*rscale\}"}
+C {nfet.sym} 1500 300 0 0 {name=N51 model=nmos_lvt nfin=4 l=40n}
+C {nfet.sym} 1760 300 0 0 {name=N52 model=nmos_lvt nfin=1 l=20n}
+C {nfet.sym} 2080 300 0 0 {name=N53 model=nmos_lvt nfin=4 l=40n}
+C {pfet.sym} 2080 60 2 1 {name=N54 model=pmos_lvt nfin=4 l=40n}
+C {pfet.sym} 2340 60 2 1 {name=N55 model=pmos_lvt nfin=1 l=20n}
 C {nfet.sym} 510 3060 0 0 {name=N60 model=nmos_lvt nfin=32 l=40n}
 C {nfet.sym} 200 2820 0 0 {name=N61 model=nmos_slvt nfin=64 l=60n}
 C {nfet.sym} 820 2820 0 0 {name=N62 model=nmos_slvt nfin=64 l=60n}
@@ -630,8 +631,8 @@ C {iopin.sym} -120 40 2 0 {name=p1 lab=vctrl}
 C {ipin.sym} 40 1020 0 0 {name=p2 lab=preset}
 C {ipin.sym} 440 1020 0 0 {name=p3 lab=psel1}
 C {ipin.sym} 780 1020 0 0 {name=p4 lab=psel0}
-C {ipin.sym} 4240 250 0 0 {name=p5 lab=vpreset2}
-C {ipin.sym} 3360 250 0 0 {name=p6 lab=vpreset1}
-C {ipin.sym} 2480 250 0 0 {name=p7 lab=vpreset0}
+C {ipin.sym} 4840 250 0 0 {name=p5 lab=vpreset2}
+C {ipin.sym} 3960 250 0 0 {name=p6 lab=vpreset1}
+C {ipin.sym} 3080 250 0 0 {name=p7 lab=vpreset0}
 C {iopin.sym} 0 900 2 0 {name=p8 lab=vdd}
 C {iopin.sym} 0 1140 2 0 {name=p9 lab=vss}

@@ -24,6 +24,7 @@ DRAWN = [
     "retimer",
     "follower",
     "bias",
+    "pfd",
 ]
 
 

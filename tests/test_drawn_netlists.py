@@ -25,6 +25,7 @@ DRAWN = [
     "follower",
     "bias",
     "pfd",
+    "divider",
 ]
 
 

@@ -364,26 +364,24 @@ C {lab_pin.sym} 1920 3740 0 1 {name=l231 lab=vdd}
 C {lab_pin.sym} 1920 3840 0 1 {name=l232 lab=vss}
 C {lab_pin.sym} 1880 3740 0 0 {name=l233 lab=sen}
 C {lab_pin.sym} 1880 3840 0 0 {name=l234 lab=sen_b}
-C {lab_wire.sym} 2020 3790 0 0 {name=l235 lab=ma}
-C {lab_pin.sym} 0 4320 0 0 {name=l236 lab=vdd}
-C {lab_pin.sym} 0 4840 0 0 {name=l237 lab=vss}
-C {lab_pin.sym} 360 4460 0 1 {name=l238 lab=vdd}
-C {lab_pin.sym} 360 4560 0 1 {name=l239 lab=vss}
-C {lab_pin.sym} 320 4460 0 0 {name=l240 lab=sen_b}
-C {lab_pin.sym} 320 4560 0 0 {name=l241 lab=sen}
-C {lab_pin.sym} 140 4510 0 0 {name=l242 lab=sel1}
-C {lab_pin.sym} 920 4460 0 1 {name=l243 lab=vdd}
-C {lab_pin.sym} 920 4560 0 1 {name=l244 lab=vss}
-C {lab_wire.sym} 980 4510 0 0 {name=l245 lab=b}
-C {lab_wire.sym} 420 4510 0 0 {name=l246 lab=mb}
-C {lab_pin.sym} 1360 4460 0 1 {name=l247 lab=vdd}
-C {lab_pin.sym} 1360 4560 0 1 {name=l248 lab=vss}
-C {lab_wire.sym} 1420 4510 0 0 {name=l249 lab=mb_f}
-C {lab_pin.sym} 1920 4460 0 1 {name=l250 lab=vdd}
-C {lab_pin.sym} 1920 4560 0 1 {name=l251 lab=vss}
-C {lab_pin.sym} 1880 4460 0 0 {name=l252 lab=sen}
-C {lab_pin.sym} 1880 4560 0 0 {name=l253 lab=sen_b}
-C {lab_wire.sym} 2020 4510 0 0 {name=l254 lab=mb}
+C {lab_pin.sym} 0 4320 0 0 {name=l235 lab=vdd}
+C {lab_pin.sym} 0 4840 0 0 {name=l236 lab=vss}
+C {lab_pin.sym} 360 4460 0 1 {name=l237 lab=vdd}
+C {lab_pin.sym} 360 4560 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 320 4460 0 0 {name=l239 lab=sen_b}
+C {lab_pin.sym} 320 4560 0 0 {name=l240 lab=sen}
+C {lab_pin.sym} 140 4510 0 0 {name=l241 lab=sel1}
+C {lab_pin.sym} 920 4460 0 1 {name=l242 lab=vdd}
+C {lab_pin.sym} 920 4560 0 1 {name=l243 lab=vss}
+C {lab_wire.sym} 980 4510 0 0 {name=l244 lab=b}
+C {lab_wire.sym} 420 4510 0 0 {name=l245 lab=mb}
+C {lab_pin.sym} 1360 4460 0 1 {name=l246 lab=vdd}
+C {lab_pin.sym} 1360 4560 0 1 {name=l247 lab=vss}
+C {lab_wire.sym} 1420 4510 0 0 {name=l248 lab=mb_f}
+C {lab_pin.sym} 1920 4460 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 1920 4560 0 1 {name=l250 lab=vss}
+C {lab_pin.sym} 1880 4460 0 0 {name=l251 lab=sen}
+C {lab_pin.sym} 1880 4560 0 0 {name=l252 lab=sen_b}
 N 0 0 3520 0 {lab=vdd}
 N 0 520 3520 520 {lab=vss}
 N 0 580 60 580 {lab=clk}
@@ -756,7 +754,8 @@ N 840 3840 880 3840 {lab=ma}
 N 840 3740 840 3790 {lab=ma}
 N 840 3790 840 3840 {lab=ma}
 N 920 3790 1020 3790 {lab=a}
-N 360 3790 840 3790 {lab=ma}
+N 360 3790 800 3790 {lab=ma}
+N 800 3790 840 3790 {lab=ma}
 N 1360 3710 1360 3600 {lab=vdd}
 N 1360 3770 1360 3790 {lab=ma_f}
 N 1360 3790 1360 3810 {lab=ma_f}
@@ -777,6 +776,9 @@ N 1780 3690 1920 3690 {lab=ma_f}
 N 1780 3890 1920 3890 {lab=ma_f}
 N 1460 3790 1780 3790 {lab=ma_f}
 N 1920 3790 2020 3790 {lab=ma}
+N 2020 3790 2020 4050 {lab=ma}
+N 2020 4050 800 4050 {lab=ma}
+N 800 4050 800 3790 {lab=ma}
 N 0 4320 2200 4320 {lab=vdd}
 N 0 4840 2200 4840 {lab=vss}
 N 360 4430 360 4410 {lab=sel1}
@@ -797,7 +799,8 @@ N 840 4560 880 4560 {lab=mb}
 N 840 4460 840 4510 {lab=mb}
 N 840 4510 840 4560 {lab=mb}
 N 920 4510 1020 4510 {lab=b}
-N 360 4510 840 4510 {lab=mb}
+N 360 4510 800 4510 {lab=mb}
+N 800 4510 840 4510 {lab=mb}
 N 1360 4430 1360 4320 {lab=vdd}
 N 1360 4490 1360 4510 {lab=mb_f}
 N 1360 4510 1360 4530 {lab=mb_f}
@@ -818,6 +821,9 @@ N 1780 4410 1920 4410 {lab=mb_f}
 N 1780 4610 1920 4610 {lab=mb_f}
 N 1460 4510 1780 4510 {lab=mb_f}
 N 1920 4510 2020 4510 {lab=mb}
+N 2020 4510 2020 4770 {lab=mb}
+N 2020 4770 800 4770 {lab=mb}
+N 800 4770 800 4510 {lab=mb}
 C {pfet.sym} 240 140 2 1 {name=N1 model=pmos_lvt nfin=1 l=20n}
 C {nfet.sym} 240 240 0 0 {name=N2 model=nmos_lvt nfin=1 l=20n}
 C {pfet.sym} 680 40 2 1 {name=N3 model=pmos_lvt nfin=1 l=20n}

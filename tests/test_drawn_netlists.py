@@ -26,6 +26,8 @@ DRAWN = [
     "bias",
     "loop_filter",
     "charge_pump",
+    "pfd",
+    "divider",
 ]
 
 

@@ -66,8 +66,13 @@ logic's clocks come from ref_out and fb_out.
 3. Blocks
 ---------
 
-Each leaf is one xschem schematic, with the reason for each size beside the
-device. The following table summarises the cells.
+Each leaf is one xschem schematic, drawn with its devices in their topology
+and joined by wires, with the reason for each size beside the device. The
+large cells (divider, pfd, charge_pump, loop_filter) are drawn flat, in
+titled stages on one sheet. tests/test_drawn_netlists.py netlists every cell
+and compares it with its reference netlist in tests/cases/netlists, the
+netlist of the cell before it was drawn. The following table summarises the
+cells.
 
 ==============  =======  =====================================================
 Cell            Devices  Design

@@ -89,7 +89,9 @@ The eleven faults of the first review are listed in the following table.
        at ss alone. CPU time is recorded.
      - CPU time per bench in the datasheet (section 10). A whole clean-clone
        run of b60e30d took 56.5 minutes and 349.8 CPU minutes on 8 cores
-       (finding 20).
+       (finding 20). With the flow bench, the model bench with doubled wires
+       and the fourth fault, the run of 297b07d took 60.9 minutes and 398.2
+       CPU minutes, 0.9 minutes over the budget (signoff/pending).
    * - 7
      - Ten transistor cycles cannot give the lock rows after a 250 ps step.
      - major

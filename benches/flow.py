@@ -82,6 +82,13 @@ def worst_slacks(corners):
     return setup, hold
 
 
+def load_metrics(text, stage):
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"garbled {stage} metrics: {error}") from None
+
+
 def read_metric(metrics, key):
     if key not in metrics:
         raise FlowError(f"metric {key} is missing")
@@ -93,10 +100,7 @@ def read_metric(metrics, key):
 
 def parse_route(text):
     """Detailed-route violations after the last iteration."""
-    try:
-        metrics = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise FlowError(f"garbled route metrics: {error}") from None
+    metrics = load_metrics(text, "route")
     violations = read_metric(metrics, "detailedroute__route__drc_errors")
     if violations < 0 or violations != int(violations):
         raise FlowError(f"violation count {violations} is not a count")
@@ -105,10 +109,7 @@ def parse_route(text):
 
 def parse_finish(text):
     """Standard cells, their area and the core's utilisation."""
-    try:
-        metrics = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise FlowError(f"garbled final metrics: {error}") from None
+    metrics = load_metrics(text, "final")
     cells = read_metric(metrics, "finish__design__instance__count__stdcell")
     area = read_metric(metrics, "finish__design__instance__area__stdcell")
     core = read_metric(metrics, "finish__design__core__area")

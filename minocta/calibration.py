@@ -124,8 +124,7 @@ def kept_bands(mid_counts, top):
                 if (upper == top and high_read < SEARCH_CYCLES) or (upper == 1 and low_read > SEARCH_CYCLES):
                     failing = True
                     continue
-                nearer_low = abs(high_read - SEARCH_CYCLES) > abs(low_read - SEARCH_CYCLES)
-                kept.add(lower if nearer_low else upper)
+                kept.add(keep({lower: low_read, upper: high_read}, (lower, upper)))
     return sorted(kept), failing
 
 
@@ -200,13 +199,8 @@ def gain_cases(ranges):
 
 def worst_figures(cases):
     """Lowest and highest crossover and lowest margin over (crossover, margin) CASES."""
-    if not cases:
-        raise MeasureError("no loop cases")
-    crossovers = [c for c, _ in cases]
-    margins = [m for _, m in cases]
-    if not np.all(np.isfinite(crossovers + margins)):
-        raise MeasureError("loop case with a non-finite figure")
-    return min(crossovers), max(crossovers), min(margins)
+    worst = worst_cases([(None, crossover, margin) for crossover, margin in cases])
+    return worst["low"][0], worst["high"][0], worst["margin"][0]
 
 
 def worst_cases(cases):

@@ -4,7 +4,9 @@
 # ==============================================================================
 """Write build/spice/CELL.sp for every leaf schematic and upper-level subcircuit.
 
-Leaf cells (xschem/*.sch) get 0.15 fF times wire_scale on every internal net.
+Leaf cells (xschem/CELL.sch for each of minocta/spice.py LEAVES) get 0.15 fF
+times wire_scale on every internal net, also inside their drawn sub-cells,
+whose subcircuits xschem writes into the leaf's netlist.
 Upper levels (spice/*.sp) get 1 fF times wire_scale on every internal net,
 which are the nets between blocks.
 """
@@ -17,6 +19,10 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from minocta.spice import LEAVES  # noqa: E402
+
 LEAF_WIRE = "0.15f"
 BLOCK_WIRE = "1f"
 SUPPLIES = {"vdd", "vss", "0"}
@@ -94,9 +100,16 @@ def add_wire_loads(text, capacitance, source):
     return "\n".join(out) + "\n"
 
 
-def xschem_netlist(schematic, workdir):
+def leaf_schematics(cells=()):
+    """Schematics of the leaf cells, or of CELLS among them; sub-cells are not leaves."""
+    unknown = [cell for cell in cells if cell not in LEAVES]
+    if unknown:
+        raise ValueError(f"not a leaf cell: {', '.join(unknown)}")
+    return [ROOT / "xschem" / f"{cell}.sch" for cell in (cells or LEAVES)]
+
+
+def xschem_netlist(schematic, workdir, rcfile=ROOT / "xschem" / "xschemrc"):
     """Netlist one schematic as a subcircuit and return its text."""
-    rcfile = ROOT / "xschem" / "xschemrc"
     name = schematic.stem + ".spice"
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
                "--tcl", "set undo_type memory; set top_is_subckt 1",
@@ -124,9 +137,7 @@ def main():
     home = pathlib.Path(os.environ.get("HOME", "/tmp"))
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
 
-    leaves = sorted((ROOT / "xschem").glob("*.sch"))
-    if args.cells:
-        leaves = [p for p in leaves if p.stem in args.cells]
+    leaves = leaf_schematics(args.cells)
     with tempfile.TemporaryDirectory() as workdir:
         for schematic in leaves:
             text = xschem_netlist(schematic, workdir)

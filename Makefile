@@ -8,7 +8,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model crossings lint logic logic-clock-load flow area budget plots test signoff check clean
+.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model crossings decks lint logic logic-clock-load flow area budget plots test signoff check clean
 
 all: netlist test
 
@@ -38,6 +38,10 @@ BENCH_ENV = MINOCTA_CORNER=$(CORNER) $(if $(WIRE_SCALE),MINOCTA_WIRE_SCALE=$(WIR
 
 ring phases divider pfdcp preset loop model: netlist
 	$(BENCH_ENV) $(PYTHON) benches/$@.py | tee build/$@_$(CORNER).log
+
+# corner.spice and .spiceinit in build/decks/CORNER, to run a deck of benches/ by hand
+decks: netlist
+	$(PYTHON) -m minocta.deck $(CORNER)
 
 # One-sigma shift of each device in turn, compared with BENCH_LOG when given
 phases-sensitivity: netlist

@@ -151,6 +151,13 @@ def includes(folder, corner):
     return "\n".join(lines) + "\n"
 
 
+def corner_file(folder, corner):
+    """Write FOLDER/corner.spice, which a deck from benches/ includes."""
+    path = pathlib.Path(folder) / "corner.spice"
+    write_once(path, includes(folder, corner))
+    return path
+
+
 def netlist_text(path):
     """Text of a netlist file with its .include lines expanded in place.
 
@@ -202,7 +209,8 @@ def run(deck, folder, name, end_time=None, timeout=3600, urgent=False):
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
-        code = timed_run(["ngspice", "-b", path.name], folder, handle, timeout, path,
+        # A deck from benches/ names its data file $data
+        code = timed_run(["ngspice", "-b", "-D", f"data={name}.dat", path.name], folder, handle, timeout, path,
                          nice=0 if urgent else YIELDING)
     text = log.read_text(errors="replace")
     if code != 0:

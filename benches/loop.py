@@ -46,6 +46,7 @@ CHARGE_ERRORS = [-40e-12, -20e-12, -10e-12, -5e-12, -2.5e-12, 0.0, 2.5e-12, 5e-1
 # to this corner's transistor runs, then a run on transistors alone started
 # in lock with a small phase step.
 SETTLE_CYCLES = 80
+POWER_CYCLES = 8                 # settled tail of the settling run for the pump side's power
 TRANSISTOR_CYCLES = 32
 SMALL_STEP = 20e-12
 LOCK_LIMIT = 25e-12                     # the lock rows' phase error
@@ -608,13 +609,13 @@ Bfb fbsrc 0 v={vdd / 2:g}*(1+tanh({sharpness:.3f}*sin({2 * np.pi:.8f}*((time-{FB
 Rfb fbsrc fb 100
 .ic {initial}
 .options klu
-.save v(xcore.ref) v(fb) v(vctrl) v(xcore.xfilter.vz) v(theta)
+.save v(xcore.ref) v(fb) v(vctrl) v(xcore.xfilter.vz) v(theta) i(Vdd)
 .tran {max_step} {stop:.6e} 0 {max_step} uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.dat v(xcore.ref) v(fb) v(vctrl) v(xcore.xfilter.vz) v(theta)
+wrdata {name}.dat v(xcore.ref) v(fb) v(vctrl) v(xcore.xfilter.vz) v(theta) i(Vdd)
 .endc
 .end
 """
@@ -633,8 +634,22 @@ def history(data, corner, first_edge, feedback="v(xcore.fb)"):
             for t, e, v in zip(ref, errors, vctrl)]
 
 
+def pump_side_power(data, vdd, cycles=POWER_CYCLES):
+    """Mean supply power of the settling run's transistor blocks over its last CYCLES."""
+    time = data["time"]
+    if "i(Vdd)" not in data:
+        raise measure.MeasureError("the settling run has no supply current")
+    stop = float(time[-1])
+    start = stop - cycles * REF_PERIOD
+    if start < time[0]:
+        raise measure.MeasureError("the settling run is shorter than its power window")
+    return measure.average_power(time, data["i(Vdd)"], vdd, start, stop)
+
+
 def settling_run(corner, folder, band, levels, freqs, vctrl, step, start, ring_load):
-    """Phase error at every reference edge of the settling run."""
+    """Phase error at every reference edge of the settling run, and the
+    power of its transistor blocks (reference buffer, PFD, ref_out buffer,
+    pump, follower, bias and filter) in the settled tail."""
     stop = FB_START + step + SETTLE_CYCLES * REF_PERIOD
     name = "settling"
     deck = settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start, ring_load)
@@ -648,7 +663,8 @@ def settling_run(corner, folder, band, levels, freqs, vctrl, step, start, ring_l
                              max_step=spice.MAX_STEP)
         spice.run(deck, folder, name, end_time=stop, timeout=3 * 3600)
     settled = spice.read_data(folder / f"{name}.dat")
-    return history(settled, corner, FB_START + step, feedback="v(fb)")
+    return (history(settled, corner, FB_START + step, feedback="v(fb)"),
+            pump_side_power(settled, corner.vdd))
 
 
 def lock_point(corner, folder, band, levels, freqs, state, found):
@@ -1100,11 +1116,12 @@ def main():
         settling = pool.submit(settling_run, corner, folder, band, levels, freqs, vctrl,
                                step, start, ring_load)
         parameters = pool.submit(model_parameters, corner, folder / "model", band, vctrl)
-        settling_edges = settling.result()
+        settling_edges, pump_side = settling.result()
         result, transistor_edges, lock_start = transistor.result()
 
         tail = [edge["phase_error_ps"] for edge in settling_edges[-COUNTED:]]
         print(f"settling_phase_error_ps = {measure.worst_abs(tail):.4f}")
+        print(f"pump_side_power_mw = {pump_side * 1e3:.4f}")
         history_file = folder / "lock_history.json"
         recorded = {"corner": corner.name, "band": band, "vctrl_start": vctrl,
                     "settling": settling_edges, "transistor": transistor_edges}

@@ -323,16 +323,39 @@ def test_settling_run_falls_back_to_the_one_maximum_step(corner, tmp_path, monke
         time = np.arange(0, end_time + 0.5e-12, 1e-12)
         data = waveforms(fb_delay=3e-12, ppm=0, stop=end_time)
         columns = ["v(xcore.ref)", "v(xcore.fb)", "v(vctrl)"]
-        table = np.column_stack([time] + [data[c][:time.size] for c in columns])
-        header = "time v(xcore.ref) v(fb) v(vctrl)\n"
+        supply = np.full(time.size, -50e-6)
+        table = np.column_stack([time] + [data[c][:time.size] for c in columns] + [supply])
+        header = "time v(xcore.ref) v(fb) v(vctrl) i(Vdd)\n"
         (folder / f"{name}.dat").write_text(header + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table))
     monkeypatch.setattr(loop.spice, "run", run)
     monkeypatch.setattr(loop, "SETTLE_CYCLES", 20)
-    edges = loop.settling_run(corner, tmp_path, 41, [0.2, 0.5], [4.2e9, 3.8e9], 0.35, 250e-12, {}, 12.5e-15)
+    edges, power = loop.settling_run(corner, tmp_path, 41, [0.2, 0.5], [4.2e9, 3.8e9], 0.35, 250e-12, {},
+                                     12.5e-15)
+    assert "i(Vdd)" in decks[0].split("wrdata")[1]
+    assert power == pytest.approx(50e-6 * corner.vdd, rel=1e-9)
     assert f".tran {loop.SETTLE_STEP} " in decks[0]
     assert all("\nCring_vctrl vctrl 0 1.25e-14\n" in deck for deck in decks)
     assert f".tran {spice.MAX_STEP} " in decks[1]
     assert len(edges) > 10
+
+
+def test_pump_side_power_takes_the_settled_tail(corner):
+    # 100 uA for the first 20 ns, then 40 uA: only the last 8 cycles count
+    time = np.arange(0, 80e-9, 10e-12)
+    current = np.where(time < 20e-9, -100e-6, -40e-6)
+    power = loop.pump_side_power({"time": time, "i(Vdd)": current}, 0.7)
+    assert power == pytest.approx(28e-6, rel=1e-3)
+    # a run that sinks current gives a negative power, not an absolute value
+    assert loop.pump_side_power({"time": time, "i(Vdd)": -current}, 0.7) < 0
+
+
+def test_pump_side_power_needs_the_current_and_the_window(corner):
+    time = np.arange(0, 80e-9, 10e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.pump_side_power({"time": time, "v(vctrl)": time}, 0.7)
+    short = np.arange(0, 20e-9, 10e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.pump_side_power({"time": short, "i(Vdd)": -np.ones(short.size)}, 0.7)
 
 
 def test_core_deck_keeps_only_the_written_vectors_except_in_a_snapshot(corner, tmp_path):

@@ -410,7 +410,7 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
         return record
     monkeypatch.setattr(loop.spice, "start_cpu_record", cpu_record)
     monkeypatch.setattr(loop, "bias_point", lambda corner, folder, vctrl: {})
-    monkeypatch.setattr(loop, "settling_run", lambda *args: transistor)
+    monkeypatch.setattr(loop, "settling_run", lambda *args: (transistor, 0.4e-3))
     monkeypatch.setattr(loop, "transistor_run", lambda *args: (figures, transistor, start))
     monkeypatch.setattr(loop, "model_parameters", parameters)
 
@@ -418,6 +418,7 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert folders == [(tmp_path / "model", BAND, middle)]
     assert {name: float(printed[name]) for name in figures} == figures
+    assert float(printed["pump_side_power_mw"]) == 0.4
     assert 0 < float(printed["model_error_pct"]) < 10
     assert float(printed["cpu_minutes"]) == 4.0 and float(printed["chain_cpu_minutes"]) == 2.5
     # the edge at the end of the run is left out

@@ -167,13 +167,11 @@ def cell_text(cells):
     for source in sources:
         if not source.exists():
             raise FileNotFoundError(f"no netlist {source}")
-        text = spice.netlist_text(source)
-        for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.S | re.M | re.I):
-            found[match.group(1).lower()] = match.group(0)
+        found.update(spice.subcircuits(spice.netlist_text(source)))
     missing = [cell for cell in cells if cell not in found]
     if missing:
         raise ValueError(f"netlist lacks {', '.join(missing)}")
-    return {cell: found[cell] for cell in cells}
+    return {cell: spice.flat_subcircuit(found, cell) for cell in cells}
 
 
 def with_mismatch(text, suffix, rng, sigma_1fin):

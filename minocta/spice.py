@@ -10,8 +10,10 @@ file, or from the crossings file for a corner where the ranges cross, and the
 cells come from build/spice.
 """
 
+import importlib.util
 import os
 import pathlib
+import re
 import subprocess
 import threading
 import time
@@ -176,6 +178,47 @@ def netlist_text(path):
             lines.append(netlist_text(target))
         else:
             lines.append(line)
+    return "\n".join(lines)
+
+
+def subcircuits(text):
+    """Each subcircuit's text by its name in lower case."""
+    return {match.group(1).lower(): match.group(0)
+            for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.S | re.M | re.I)}
+
+
+def flat_subcircuit(found, cell):
+    """CELL's subcircuit from FOUND (subcircuits()) with the instances of its
+    drawn sub-cells expanded, for mismatch copies and device counts that need
+    every device on its own.
+
+    Devices keep their netlist order and are named DEVICE_PATH (N1_xsink0),
+    the nets inside a sub-cell PATH_NET (xupg_stack).
+    """
+    text = found[cell]
+    if not any(line[:1].lower() == "x" for line in text.splitlines()):
+        return text
+    spec = importlib.util.spec_from_file_location("flatten", ROOT / "scripts" / "flatten.py")
+    flatten = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(flatten)
+    devices, _ = flatten.flatten("\n".join(found.values()), cell)
+
+    def flat_name(name):
+        *path, leaf = name.split(".")
+        return "_".join([leaf] + path)
+
+    nets = {net for device in devices for net in device.nets}
+    renamed = {net: net.replace(".", "_") for net in nets if "." in net}
+    if set(renamed.values()) & nets or len(set(renamed.values())) < len(renamed):
+        raise ValueError(f"flat net names of {cell} collide")
+    names = [flat_name(device.name) for device in devices]
+    if len(set(name.lower() for name in names)) < len(names):
+        raise ValueError(f"flat device names of {cell} collide")
+    lines = [text.splitlines()[0]]
+    for name, device in zip(names, devices):
+        lines.append(" ".join([name] + [renamed.get(net, net) for net in device.nets]
+                              + [device.model] + list(device.params)))
+    lines.append(".ends")
     return "\n".join(lines)
 
 

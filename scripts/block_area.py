@@ -105,7 +105,13 @@ def block_table(folder, filter_file):
         path = folder / f"{cell}.sp"
         if not path.exists():
             raise AreaError(f"no netlist {path}: run make netlist")
-        one = cell_figures(path.read_text(), params)
+        text = path.read_text()
+        found = spice.subcircuits(text)
+        if cell not in found:
+            raise AreaError(f"{path} holds no subcircuit {cell}")
+        # Instances of the drawn sub-cells count device by device
+        params_lines = [line for line in text.splitlines() if line.startswith(".param")]
+        one = cell_figures("\n".join(params_lines + [spice.flat_subcircuit(found, cell)]), params)
         rows[cell] = {key: value * count for key, value in one.items()} | {"count": count}
     return rows
 

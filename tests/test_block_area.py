@@ -58,3 +58,34 @@ def test_missing_netlist_fails(tmp_path):
     filter_file.write_text(".param filter_r=14.06k filter_c1=6.206p filter_c2=305.8f\n")
     with pytest.raises(block_area.AreaError):
         block_area.block_table(tmp_path, filter_file)
+
+
+def test_drawn_sub_cells_count_per_instance(tmp_path):
+    # The cells drawn from sub-cells count as their flat netlists do
+    spec = importlib.util.spec_from_file_location("netlist", ROOT / "scripts" / "netlist.py")
+    netlist = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(netlist)
+    flat, drawn = tmp_path / "flat", tmp_path / "drawn"
+    for folder in (flat, drawn):
+        folder.mkdir()
+        for path in (ROOT / "tests" / "cases" / "netlists").glob("*.sp"):
+            (folder / path.name).write_text(path.read_text())
+    for cell in ("charge_pump", "loop_filter"):
+        text = netlist.xschem_netlist(ROOT / "xschem" / f"{cell}.sch", tmp_path)
+        assert text.count(".subckt") > 1
+        (drawn / f"{cell}.sp").write_text(netlist.add_wire_loads(text, netlist.LEAF_WIRE, cell))
+    filter_file = tmp_path / "filter.spice"
+    filter_file.write_text(".param filter_r=14.06k filter_c1=6.206p filter_c2=305.8f icp_nominal=20u\n")
+    rows = block_area.block_table(drawn, filter_file)
+    assert rows == block_area.block_table(flat, filter_file)
+    assert rows["charge_pump"]["devices"] == 75 and rows["loop_filter"]["devices"] == 71
+
+
+def test_netlist_without_its_cell_fails(tmp_path):
+    for path in (ROOT / "tests" / "cases" / "netlists").glob("*.sp"):
+        (tmp_path / path.name).write_text(path.read_text())
+    (tmp_path / "pfd.sp").write_text(".subckt other a\n.ends\n")
+    filter_file = tmp_path / "filter.spice"
+    filter_file.write_text(".param filter_r=14.06k filter_c1=6.206p filter_c2=305.8f\n")
+    with pytest.raises(block_area.AreaError):
+        block_area.block_table(tmp_path, filter_file)

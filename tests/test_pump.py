@@ -286,6 +286,80 @@ def test_with_mismatch_needs_devices():
                            np.random.default_rng(1), 0.015)
 
 
+# A buffer drawn from two inverter sub-cells, each with an internal net
+DRAWN_BUFFER = """\
+.subckt buffer a y vdd vss
+N9 a a vss vss nmos_lvt nfin=1 l=20n
+xfirst a mid vdd vss buffer_inverter
+xsecond mid y vdd vss buffer_inverter
+Cwire_mid mid vss {0.15f*wire_scale}
+.ends
+.subckt buffer_inverter in out vdd vss
+N1 out in vdd vdd pmos_lvt nfin=2 l=20n
+N2 out in tail vss nmos_lvt nfin=1 l=20n
+R1 tail vss 1k
+Cwire_tail tail vss {0.15f*wire_scale}
+.ends
+"""
+
+
+def test_cell_text_expands_sub_cells(monkeypatch, tmp_path):
+    (tmp_path / "cells.sp").write_text(DRAWN_BUFFER)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+    lines = pump.cell_text(["buffer"])["buffer"].splitlines()
+    assert lines[0] == ".subckt buffer a y vdd vss" and lines[-1] == ".ends"
+    assert lines[1:-1] == [
+        "N9 a a vss vss nmos_lvt l=20n nfin=1",
+        "N1_xfirst mid a vdd vdd pmos_lvt l=20n nfin=2",
+        "N2_xfirst mid a xfirst_tail vss nmos_lvt l=20n nfin=1",
+        "R1_xfirst xfirst_tail vss 1k",
+        "Cwire_tail_xfirst xfirst_tail vss {0.15f*wire_scale}",
+        "N1_xsecond y mid vdd vdd pmos_lvt l=20n nfin=2",
+        "N2_xsecond y mid xsecond_tail vss nmos_lvt l=20n nfin=1",
+        "R1_xsecond xsecond_tail vss 1k",
+        "Cwire_tail_xsecond xsecond_tail vss {0.15f*wire_scale}",
+        "Cwire_mid mid vss {0.15f*wire_scale}",
+    ]
+    copy = pump.with_mismatch("\n".join(lines), "s1", np.random.default_rng(1), 0.015)
+    assert copy.count("delvtrand=") == 5
+
+
+def test_cell_text_flat_names_must_not_collide(monkeypatch, tmp_path):
+    (tmp_path / "cells.sp").write_text(DRAWN_BUFFER.replace("N9 a a vss", "N9 a xfirst_tail vss"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+    with pytest.raises(ValueError):
+        pump.cell_text(["buffer"])
+
+
+def test_cell_text_needs_the_sub_cells(monkeypatch, tmp_path):
+    (tmp_path / "cells.sp").write_text(DRAWN_BUFFER.split(".ends")[0] + ".ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+    with pytest.raises(ValueError):
+        pump.cell_text(["buffer"])
+
+
+def shifted_devices(path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    copy = pump.with_mismatch(pump.cell_text(["charge_pump"])["charge_pump"], "s3",
+                              np.random.default_rng(3), 0.015)
+    return [(line.split()[5], sorted(line.split()[6:])) for line in copy.splitlines() if line.startswith("N")]
+
+
+def test_drawn_pump_draws_the_flat_pump_shifts(monkeypatch, tmp_path):
+    # The drawn charge pump keeps the flat device order, so each device of a
+    # pfdcp sample takes the same threshold shift as before the sub-cells.
+    spec = importlib.util.spec_from_file_location("netlist", ROOT / "scripts" / "netlist.py")
+    netlist = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(netlist)
+    drawn = netlist.add_wire_loads(netlist.xschem_netlist(ROOT / "xschem" / "charge_pump.sch", tmp_path),
+                                   netlist.LEAF_WIRE, "xschem/charge_pump.sch")
+    assert "charge_pump_sink_switch" in drawn
+    (tmp_path / "charge_pump.sp").write_text(drawn)
+    flat = shifted_devices(CASES / "netlists" / "charge_pump.sp", monkeypatch)
+    assert shifted_devices(tmp_path / "charge_pump.sp", monkeypatch) == flat
+    assert len(flat) == 75
+
+
 # ------------------------------------------------------------------------------
 # Start of the pfdcp decks: supply ramp, then .ic from its end state
 # ------------------------------------------------------------------------------

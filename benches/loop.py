@@ -98,13 +98,13 @@ RING_STAGE = re.compile(r"^xcore\.xclockgen\.r\d$")
 # or idle, whose state the release and the first edges start over (the
 # first-edge run reads their timing from the same state); the floating
 # plates of the ring's switched capacitors, the stacked nodes of the
-# filter's open preset decoder and of the pump's enable gates (g1 to g4,
-# between two devices held off while the pump is disabled), which move by
-# leakage alone over tens of ns to microseconds (g4 at 0.5 mV/ns at tt
-# after 25 ns) and reach the ring only through vctrl and the ring nodes,
-# which count; the enable gates drive them at the release
-STORAGE = re.compile(r"^xcore\.(xdivider|xretimer|xpfd)\.|\.bank[np]\d+$|^xcore\.xfilter\.k\d[ab]$"
-                     r"|^xcore\.xpump\.g\d$")
+# filter's open preset decoder and of the pump's enable gates (the stack of
+# each gate, between two devices held off while the pump is disabled), which
+# move by leakage alone over tens of ns to microseconds (the dng gate's at
+# 0.5 mV/ns at tt after 25 ns) and reach the ring only through vctrl and the
+# ring nodes, which count; the enable gates drive them at the release
+STORAGE = re.compile(r"^xcore\.(xdivider|xretimer|xpfd)\.|\.bank[np]\d+$|^xcore\.xfilter\.xenable\d\.k[ab]$"
+                     r"|^xcore\.xpump\.x(upg|upbg|dnbg|dng)\.stack$")
 RELEASE = 0.5e-9
 FREQUENCY_RUN = 2.5e-9
 # The first-edge run must put the ring within this of 4.0 GHz (ppm).  A run

@@ -284,14 +284,30 @@ def test_lock_point_corrects_a_divider_offset_a_bounded_number_of_times(monkeypa
 
 def test_slowest_node_leaves_out_the_held_divider_pfd_and_floating_plates():
     drift = {"xcore.xdivider.f2_s3": 1e-3, "xcore.xpfd.s1_dn": 5e-4, "xcore.xretimer.s2": 4e-4,
-             "xcore.xpump.g4": 1e-3, "xcore.xpump.gp5": 1e-6,
-             "xcore.xclockgen.xring.xstage1.bankn5": 3e-4, "xcore.xfilter.k1a": 2e-4,
+             "xcore.xpump.xdng.stack": 1e-3, "xcore.xpump.gp5": 1e-6,
+             "xcore.xclockgen.xring.xstage1.bankn5": 3e-4, "xcore.xfilter.xenable1.ka": 2e-4,
              "vctrl": -6e-6, "xcore.vrep": -5e-6, "xcore.xfilter.vz": 1e-7}
     swing = dict.fromkeys(drift, 0.0)
     node, rate = loop.slowest_node(drift, 2e-9, swing)
     assert node == "vctrl" and rate == pytest.approx(-3e3)
     with pytest.raises(measure.MeasureError):
         loop.slowest_node({"xcore.xdivider.f2_s3": 1e-3}, 2e-9, {"xcore.xdivider.f2_s3": 0.0})
+
+
+@pytest.mark.parametrize("cell,instance,stacks", [("charge_pump", "xpump", 4), ("loop_filter", "xfilter", 6)])
+def test_storage_names_the_drawn_stack_nodes(cell, instance, stacks, tmp_path):
+    # The left-out stack nodes sit inside the drawn sub-cells: every one of
+    # them, and no other node of the cell, must match
+    scripts = pathlib.Path(__file__).resolve().parent.parent / "scripts"
+    sys.path.insert(0, str(scripts))
+    import flatten  # noqa: E402
+    import netlist  # noqa: E402
+    text = netlist.xschem_netlist(scripts.parent / "xschem" / f"{cell}.sch", tmp_path)
+    devices, _ = flatten.flatten(netlist.add_wire_loads(text, netlist.LEAF_WIRE, cell), cell)
+    nodes = {f"xcore.{instance}.{net}" for device in devices for net in device.nets}
+    stored = {node for node in nodes if loop.STORAGE.search(node)}
+    assert len(stored) == stacks
+    assert all(node.endswith((".stack", ".ka", ".kb")) for node in stored)
 
 
 def test_slowest_node_counts_the_ring_stages_and_not_the_oscillating_followers():

@@ -192,8 +192,9 @@ def flat_subcircuit(found, cell):
     drawn sub-cells expanded, for mismatch copies and device counts that need
     every device on its own.
 
-    Devices keep their netlist order and are named DEVICE_PATH (N1_xsink0),
-    the nets inside a sub-cell PATH_NET (xupg_stack).
+    Devices keep their netlist order and are named DEVICE_PATH (N1_xsink0).
+    A net inside a sub-cell keeps its hierarchical name (xupg.stack), so a
+    state saved from the drawn cell starts the copy too.
     """
     text = found[cell]
     if not any(line[:1].lower() == "x" for line in text.splitlines()):
@@ -202,22 +203,15 @@ def flat_subcircuit(found, cell):
     flatten = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(flatten)
     devices, _ = flatten.flatten("\n".join(found.values()), cell)
-
-    def flat_name(name):
-        *path, leaf = name.split(".")
-        return "_".join([leaf] + path)
-
-    nets = {net for device in devices for net in device.nets}
-    renamed = {net: net.replace(".", "_") for net in nets if "." in net}
-    if set(renamed.values()) & nets or len(set(renamed.values())) < len(renamed):
-        raise ValueError(f"flat net names of {cell} collide")
-    names = [flat_name(device.name) for device in devices]
-    if len(set(name.lower() for name in names)) < len(names):
-        raise ValueError(f"flat device names of {cell} collide")
     lines = [text.splitlines()[0]]
-    for name, device in zip(names, devices):
-        lines.append(" ".join([name] + [renamed.get(net, net) for net in device.nets]
-                              + [device.model] + list(device.params)))
+    names = set()
+    for device in devices:
+        *path, leaf = device.name.split(".")
+        name = "_".join([leaf] + path)
+        if name.lower() in names:
+            raise ValueError(f"flat device name {name} of {cell} is taken")
+        names.add(name.lower())
+        lines.append(" ".join([name, *device.nets, device.model, *device.params]))
     lines.append(".ends")
     return "\n".join(lines)
 

@@ -311,13 +311,13 @@ def test_cell_text_expands_sub_cells(monkeypatch, tmp_path):
     assert lines[1:-1] == [
         "N9 a a vss vss nmos_lvt l=20n nfin=1",
         "N1_xfirst mid a vdd vdd pmos_lvt l=20n nfin=2",
-        "N2_xfirst mid a xfirst_tail vss nmos_lvt l=20n nfin=1",
-        "R1_xfirst xfirst_tail vss 1k",
-        "Cwire_tail_xfirst xfirst_tail vss {0.15f*wire_scale}",
+        "N2_xfirst mid a xfirst.tail vss nmos_lvt l=20n nfin=1",
+        "R1_xfirst xfirst.tail vss 1k",
+        "Cwire_tail_xfirst xfirst.tail vss {0.15f*wire_scale}",
         "N1_xsecond y mid vdd vdd pmos_lvt l=20n nfin=2",
-        "N2_xsecond y mid xsecond_tail vss nmos_lvt l=20n nfin=1",
-        "R1_xsecond xsecond_tail vss 1k",
-        "Cwire_tail_xsecond xsecond_tail vss {0.15f*wire_scale}",
+        "N2_xsecond y mid xsecond.tail vss nmos_lvt l=20n nfin=1",
+        "R1_xsecond xsecond.tail vss 1k",
+        "Cwire_tail_xsecond xsecond.tail vss {0.15f*wire_scale}",
         "Cwire_mid mid vss {0.15f*wire_scale}",
     ]
     copy = pump.with_mismatch("\n".join(lines), "s1", np.random.default_rng(1), 0.015)
@@ -325,7 +325,7 @@ def test_cell_text_expands_sub_cells(monkeypatch, tmp_path):
 
 
 def test_cell_text_flat_names_must_not_collide(monkeypatch, tmp_path):
-    (tmp_path / "cells.sp").write_text(DRAWN_BUFFER.replace("N9 a a vss", "N9 a xfirst_tail vss"))
+    (tmp_path / "cells.sp").write_text(DRAWN_BUFFER.replace("N9 a a vss", "N2_xfirst a a vss"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
     with pytest.raises(ValueError):
         pump.cell_text(["buffer"])

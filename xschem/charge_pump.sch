@@ -124,23 +124,23 @@ C {lab_pin.sym} 3640 1300 0 1 {name=l72 lab=vdd}
 C {lab_pin.sym} 0 1200 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 40 1560 0 0 {name=l74 lab=vbp}
 C {lab_wire.sym} 3700 1600 0 0 {name=l75 lab=ps}
-C {lab_pin.sym} 300 1900 0 1 {name=l76 lab=icpb0}
-C {lab_pin.sym} 740 1900 0 1 {name=l77 lab=icpb1}
-C {lab_pin.sym} 1180 1900 0 1 {name=l78 lab=icpb2}
-C {lab_pin.sym} 1620 1900 0 1 {name=l79 lab=icpb3}
-C {lab_pin.sym} 2060 1900 0 1 {name=l80 lab=icpb4}
-C {lab_pin.sym} 2500 1900 0 1 {name=l81 lab=icpb5}
-C {lab_pin.sym} 2940 1900 0 1 {name=l82 lab=cp_enb}
+C {lab_pin.sym} 380 1900 0 1 {name=l76 lab=icpb0}
+C {lab_pin.sym} 820 1900 0 1 {name=l77 lab=icpb1}
+C {lab_pin.sym} 1260 1900 0 1 {name=l78 lab=icpb2}
+C {lab_pin.sym} 1700 1900 0 1 {name=l79 lab=icpb3}
+C {lab_pin.sym} 2140 1900 0 1 {name=l80 lab=icpb4}
+C {lab_pin.sym} 2580 1900 0 1 {name=l81 lab=icpb5}
+C {lab_pin.sym} 3020 1900 0 1 {name=l82 lab=cp_enb}
 C {lab_pin.sym} 0 1800 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 0 2040 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 4620 240 0 0 {name=l85 lab=cp_enb}
-C {lab_pin.sym} 4820 200 0 1 {name=l86 lab=upg}
+C {lab_pin.sym} 4860 200 0 1 {name=l86 lab=upg}
 C {lab_pin.sym} 5220 240 0 0 {name=l87 lab=cp_en}
-C {lab_pin.sym} 5420 200 0 1 {name=l88 lab=upbg}
+C {lab_pin.sym} 5460 200 0 1 {name=l88 lab=upbg}
 C {lab_pin.sym} 5820 240 0 0 {name=l89 lab=cp_en}
-C {lab_pin.sym} 6020 200 0 1 {name=l90 lab=dnbg}
+C {lab_pin.sym} 6060 200 0 1 {name=l90 lab=dnbg}
 C {lab_pin.sym} 6420 240 0 0 {name=l91 lab=cp_enb}
-C {lab_pin.sym} 6620 200 0 1 {name=l92 lab=dng}
+C {lab_pin.sym} 6660 200 0 1 {name=l92 lab=dng}
 C {lab_pin.sym} 4500 0 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 4500 420 0 0 {name=l94 lab=vss}
 N -100 200 120 200 {lab=ibias}
@@ -326,60 +326,60 @@ N 1480 1560 2120 1560 {lab=vbp}
 N 2120 1560 2760 1560 {lab=vbp}
 N 2760 1560 3400 1560 {lab=vbp}
 N 80 1900 140 1900 {lab=icp0}
-N 220 1800 220 1840 {lab=vdd}
-N 220 1960 220 2040 {lab=vss}
+N 260 1800 260 1840 {lab=vdd}
+N 260 1960 260 2040 {lab=vss}
 N 520 1900 580 1900 {lab=icp1}
-N 660 1800 660 1840 {lab=vdd}
-N 660 1960 660 2040 {lab=vss}
+N 700 1800 700 1840 {lab=vdd}
+N 700 1960 700 2040 {lab=vss}
 N 960 1900 1020 1900 {lab=icp2}
-N 1100 1800 1100 1840 {lab=vdd}
-N 1100 1960 1100 2040 {lab=vss}
+N 1140 1800 1140 1840 {lab=vdd}
+N 1140 1960 1140 2040 {lab=vss}
 N 1400 1900 1460 1900 {lab=icp3}
-N 1540 1800 1540 1840 {lab=vdd}
-N 1540 1960 1540 2040 {lab=vss}
+N 1580 1800 1580 1840 {lab=vdd}
+N 1580 1960 1580 2040 {lab=vss}
 N 1840 1900 1900 1900 {lab=icp4}
-N 1980 1800 1980 1840 {lab=vdd}
-N 1980 1960 1980 2040 {lab=vss}
+N 2020 1800 2020 1840 {lab=vdd}
+N 2020 1960 2020 2040 {lab=vss}
 N 2280 1900 2340 1900 {lab=icp5}
-N 2420 1800 2420 1840 {lab=vdd}
-N 2420 1960 2420 2040 {lab=vss}
+N 2460 1800 2460 1840 {lab=vdd}
+N 2460 1960 2460 2040 {lab=vss}
 N 2720 1900 2780 1900 {lab=cp_en}
-N 2860 1800 2860 1840 {lab=vdd}
-N 2860 1960 2860 2040 {lab=vss}
-N 0 1800 220 1800 {lab=vdd}
-N 220 1800 660 1800 {lab=vdd}
-N 660 1800 1100 1800 {lab=vdd}
-N 1100 1800 1540 1800 {lab=vdd}
-N 1540 1800 1980 1800 {lab=vdd}
-N 1980 1800 2420 1800 {lab=vdd}
-N 2420 1800 2860 1800 {lab=vdd}
-N 0 2040 220 2040 {lab=vss}
-N 220 2040 660 2040 {lab=vss}
-N 660 2040 1100 2040 {lab=vss}
-N 1100 2040 1540 2040 {lab=vss}
-N 1540 2040 1980 2040 {lab=vss}
-N 1980 2040 2420 2040 {lab=vss}
-N 2420 2040 2860 2040 {lab=vss}
+N 2900 1800 2900 1840 {lab=vdd}
+N 2900 1960 2900 2040 {lab=vss}
+N 0 1800 260 1800 {lab=vdd}
+N 260 1800 700 1800 {lab=vdd}
+N 700 1800 1140 1800 {lab=vdd}
+N 1140 1800 1580 1800 {lab=vdd}
+N 1580 1800 2020 1800 {lab=vdd}
+N 2020 1800 2460 1800 {lab=vdd}
+N 2460 1800 2900 1800 {lab=vdd}
+N 0 2040 260 2040 {lab=vss}
+N 260 2040 700 2040 {lab=vss}
+N 700 2040 1140 2040 {lab=vss}
+N 1140 2040 1580 2040 {lab=vss}
+N 1580 2040 2020 2040 {lab=vss}
+N 2020 2040 2460 2040 {lab=vss}
+N 2460 2040 2900 2040 {lab=vss}
 N 4560 200 4620 200 {lab=upb}
-N 4720 0 4720 140 {lab=vdd}
-N 4720 300 4720 420 {lab=vss}
+N 4740 0 4740 140 {lab=vdd}
+N 4740 300 4740 420 {lab=vss}
 N 5160 200 5220 200 {lab=up}
-N 5320 0 5320 140 {lab=vdd}
-N 5320 300 5320 420 {lab=vss}
+N 5340 0 5340 140 {lab=vdd}
+N 5340 300 5340 420 {lab=vss}
 N 5760 200 5820 200 {lab=dn}
-N 5920 0 5920 140 {lab=vdd}
-N 5920 300 5920 420 {lab=vss}
+N 5940 0 5940 140 {lab=vdd}
+N 5940 300 5940 420 {lab=vss}
 N 6360 200 6420 200 {lab=dnb}
-N 6520 0 6520 140 {lab=vdd}
-N 6520 300 6520 420 {lab=vss}
-N 4500 0 4720 0 {lab=vdd}
-N 4720 0 5320 0 {lab=vdd}
-N 5320 0 5920 0 {lab=vdd}
-N 5920 0 6520 0 {lab=vdd}
-N 4500 420 4720 420 {lab=vss}
-N 4720 420 5320 420 {lab=vss}
-N 5320 420 5920 420 {lab=vss}
-N 5920 420 6520 420 {lab=vss}
+N 6540 0 6540 140 {lab=vdd}
+N 6540 300 6540 420 {lab=vss}
+N 4500 0 4740 0 {lab=vdd}
+N 4740 0 5340 0 {lab=vdd}
+N 5340 0 5940 0 {lab=vdd}
+N 5940 0 6540 0 {lab=vdd}
+N 4500 420 4740 420 {lab=vss}
+N 4740 420 5340 420 {lab=vss}
+N 5340 420 5940 420 {lab=vss}
+N 5940 420 6540 420 {lab=vss}
 C {nfet.sym} 100 300 0 0 {name=N1 model=nmos_lvt nfin=128 l=640n}
 C {nfet.sym} 560 300 0 0 {name=N3 model=nmos_lvt nfin=128 l=640n}
 C {pfet.sym} 560 60 2 1 {name=N5 model=pmos_lvt nfin=128 l=640n}

@@ -829,6 +829,7 @@ def model_parameters(corner, folder, band, vctrl):
           + ", ".join(f"{modelfile.charge_at(errors, charges, e) / (icp * e):.3f}"
                       for e in (-SMALL_STEP, SMALL_STEP))
           + f" of Icp times the error at -+{SMALL_STEP * 1e12:.0f} ps", flush=True)
+    print(f"pump_slope_at_lock = {modelfile.charge_slope(errors, charges, icp):.4f}", flush=True)
     modelfile.add_charge(params, errors, charges, [
         f"pump charge of one comparison at code {ICP_CODE} and {vctrl:.4f} V, feedback through the retimer"])
     return params

@@ -33,6 +33,9 @@ TRIM_FACTORS = {
     "pump_mirrors": (0.97, 1.03),
     "rounding":     (0.985, 1.015),
     "count_error":  (0.97, 1.03),
+    # The pump's charge slope within 8 ps of its zero against its DC
+    # current; the loop bench prints it as pump_slope_at_lock
+    "pump_slope":   (0.94, 1.00),
 }
 
 

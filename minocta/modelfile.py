@@ -285,6 +285,18 @@ def charge_at(errors, charges, error):
     return charges[k] + (error - errors[k]) * (charges[k + 1] - charges[k]) / (errors[k + 1] - errors[k])
 
 
+def charge_slope(errors, charges, current, span=8e-12):
+    """Slope of the curve over SPAN either side of its zero, over CURRENT.
+
+    The pump's small-signal gain at lock against its DC current.
+    """
+    if not np.isfinite(current) or current <= 0:
+        raise MeasureError(f"no slope against a pump current of {current}")
+    zero = charge_zero(errors, charges)
+    rise = charge_at(errors, charges, zero + span) - charge_at(errors, charges, zero - span)
+    return float(rise / (2 * span * current))
+
+
 def charge_zero(errors, charges):
     """Phase error at which the curve first rises through zero charge, as
     model/pfd_pump.sv takes it for the pump's lock."""

@@ -3,6 +3,7 @@
 # ==============================================================================
 """Measurements and deck helpers shared by the pfdcp and pump_dev benches."""
 
+import importlib.util
 import os
 import pathlib
 import re
@@ -173,7 +174,39 @@ def cell_text(cells):
     missing = [cell for cell in cells if cell not in found]
     if missing:
         raise ValueError(f"netlist lacks {', '.join(missing)}")
-    return {cell: found[cell] for cell in cells}
+    return {cell: flat_cell(found, cell) for cell in cells}
+
+
+def flat_cell(found, cell):
+    """CELL's subcircuit with the sub-cells it places expanded in place.
+
+    A cell drawn from sub-cells would otherwise give a mismatch copy with
+    nominal devices in every sub-cell.  Expanded, each device gets its own
+    threshold shift, drawn in the order of the flat drawing.
+    """
+    text = found[cell]
+    placed = [line for line in text.splitlines()[1:]
+              if line.strip()[:1].lower() == "x" and line.split()[-1].lower() in found]
+    if not placed:
+        return text
+    devices, ports = _flatten().flatten("\n".join(found.values()), cell)
+    lines = [f".subckt {cell} {' '.join(ports)}"]
+    for device in devices:
+        name = device.name
+        if "." in name:
+            path, leaf = name.rsplit(".", 1)
+            name = leaf[0] + path.replace(".", "_") + "_" + leaf
+        nets = [net.replace(".", "_") for net in device.nets]
+        lines.append(" ".join([name, *nets, device.model, *device.params]))
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def _flatten():
+    spec = importlib.util.spec_from_file_location("flatten", ROOT / "scripts" / "flatten.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def with_mismatch(text, suffix, rng, sigma_1fin):

@@ -600,3 +600,26 @@ def test_at_pfd_uses_the_nominal_skew_level_by_level():
     assert pfdcp.at_pfd(zeros, skews[::-1]) != pytest.approx(expected)
     with pytest.raises(MeasureError):
         pfdcp.at_pfd(zeros, skews[:2])
+
+
+def test_mismatch_reaches_every_device_of_a_cell_drawn_from_sub_cells(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pump_subcells.sp"))
+    texts = pump.cell_text(["pair", "pair_flat"])
+    flat = texts["pair"]
+    assert "pair_stage" not in flat and "pair_output" not in flat
+    assert "Nxfirst_N1 m a vdd vdd pmos_lvt l=20n nfin=2" in flat.splitlines()
+    copies = {cell: pump.with_mismatch(texts[cell], "s1", np.random.default_rng(7), 0.015)
+              for cell in ("pair", "pair_flat")}
+
+    def shifts(copy):
+        return [line.split("delvtrand=")[1] for line in copy.splitlines() if line.startswith("N")]
+    # four devices, four shifts, the same draws as the flat drawing in its order
+    assert len(shifts(copies["pair"])) == 4
+    assert shifts(copies["pair"]) == shifts(copies["pair_flat"])
+    assert len(set(shifts(copies["pair"]))) == 4
+
+
+def test_flat_cell_keeps_a_cell_without_sub_cells(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pump_subcells.sp"))
+    text = pump.cell_text(["pair_flat"])["pair_flat"]
+    assert text.splitlines()[1] == "N1 m a vdd vdd pmos_lvt nfin=2 l=20n"

@@ -362,3 +362,23 @@ def test_stages_of_a_short_run_fail(tmp_path):
     loop_run(tmp_path, [0.3e-15] * 3)
     with pytest.raises(MeasureError, match="reference edges"):
         loop.stages(tmp_path, Corner())
+
+
+def test_charge_slope_near_the_zero():
+    # 0.9 of 20 uA times the error, zero at 3 ps, steeper far from it
+    errors = np.array([-40, -10, -5, 0, 5, 10, 15, 40]) * 1e-12
+    near = 0.9 * 20e-6 * (errors - 3e-12)
+    charges = np.where(np.abs(errors - 3e-12) > 13e-12, 2 * near, near)
+    assert modelfile.charge_slope(errors, charges, 20e-6) == pytest.approx(0.9, rel=1e-9)
+    # against twice the current the slope halves
+    assert modelfile.charge_slope(errors, charges, 40e-6) == pytest.approx(0.45, rel=1e-9)
+
+
+def test_charge_slope_needs_a_rising_curve_and_a_current():
+    errors = [-10e-12, 0.0, 10e-12]
+    with pytest.raises(MeasureError):
+        modelfile.charge_slope(errors, [2e-16, 0.0, -2e-16], 20e-6)
+    with pytest.raises(MeasureError):
+        modelfile.charge_slope(errors, [-2e-16, 0.0, 2e-16], 0.0)
+    with pytest.raises(MeasureError):
+        modelfile.charge_slope(errors, [-2e-16, 0.0, 2e-16], float("nan"))

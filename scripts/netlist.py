@@ -4,7 +4,8 @@
 # ==============================================================================
 """Write build/spice/CELL.sp for every leaf schematic and upper-level subcircuit.
 
-Leaf cells (xschem/*.sch) get 0.15 fF times wire_scale on every internal net.
+Leaf cells (xschem/CELL.sch for each of LEAVES) get 0.15 fF times wire_scale
+on every internal net, in the leaf and in each sub-cell drawn under it.
 Upper levels (spice/*.sp) get 1 fF times wire_scale on every internal net,
 which are the nets between blocks.
 """
@@ -17,6 +18,10 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from minocta.spice import LEAVES  # noqa: E402
+
 LEAF_WIRE = "0.15f"
 BLOCK_WIRE = "1f"
 SUPPLIES = {"vdd", "vss", "0"}
@@ -112,6 +117,17 @@ def xschem_netlist(schematic, workdir):
     return text
 
 
+def leaf_schematics(cells=()):
+    """Schematics of the leaf cells, or of the named ones among them.
+
+    A sub-cell (xschem/LEAF_PART.sch) is netlisted into its leaf and never
+    on its own, so the leaves come from LEAVES and not from the folder."""
+    unknown = [cell for cell in cells if cell not in LEAVES]
+    if unknown:
+        raise ValueError(f"not a leaf cell: {', '.join(unknown)}")
+    return [ROOT / "xschem" / f"{cell}.sch" for cell in (cells or LEAVES)]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("outdir")
@@ -124,9 +140,7 @@ def main():
     home = pathlib.Path(os.environ.get("HOME", "/tmp"))
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
 
-    leaves = sorted((ROOT / "xschem").glob("*.sch"))
-    if args.cells:
-        leaves = [p for p in leaves if p.stem in args.cells]
+    leaves = leaf_schematics(args.cells)
     with tempfile.TemporaryDirectory() as workdir:
         for schematic in leaves:
             text = xschem_netlist(schematic, workdir)

@@ -76,5 +76,28 @@ def test_missing_schematic_fails(tmp_path):
         cell_netlist(tmp_path / "nowhere.sch", tmp_path)
 
 
+def test_only_leaves_are_netlisted():
+    leaves = netlist.leaf_schematics()
+    assert [path.stem for path in leaves] == netlist.LEAVES
+    assert all(path.exists() for path in leaves)
+    assert "divider_latch" not in [path.stem for path in leaves]
+    with pytest.raises(ValueError):
+        netlist.leaf_schematics(["divider_latch"])
+
+
+def test_sub_cell_nets_are_loaded_once():
+    text = (".subckt top a y vdd vss\n"
+            "Xpart a mid vdd vss top_part\n"
+            "N1 y mid vss vss nmos_lvt nfin=1 l=20n\n"
+            ".ends\n"
+            ".subckt top_part d q vdd vss\n"
+            "N1 inner d vss vss nmos_lvt nfin=1 l=20n\n"
+            "N2 q inner vss vss nmos_lvt nfin=1 l=20n\n"
+            ".ends\n")
+    loads = [line.split()[:3] for line in netlist.add_wire_loads(text, "1f", "test").splitlines()
+             if line.startswith("Cwire")]
+    assert loads == [["Cwire_mid", "mid", "vss"], ["Cwire_inner", "inner", "vss"]]
+
+
 def test_every_case_is_listed():
     assert sorted(path.stem for path in CASES.glob("*.sp")) == sorted(DRAWN)

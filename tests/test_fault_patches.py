@@ -24,8 +24,8 @@ spec.loader.exec_module(netlist)
 # Patch name, cell, netlist line before and after the patch
 SCHEMATIC_FAULTS = [
     ("divider_select_swapped", "divider",
-     ["N105 mb sen sel1 vss", "N106 mb sen_b sel1 vdd"],
-     ["N105 mb sen sel0 vss", "N106 mb sen_b sel0 vdd"]),
+     ["Xlatch_b sel1 sen sen_b b vdd vss divider_latch"],
+     ["Xlatch_b sel0 sen sen_b b vdd vss divider_latch"]),
     ("bias_pump_mirror_half", "bias",
      ["N6 ibias gate vdd vdd pmos_lvt nfin=64 l=1u"],
      ["N6 ibias gate vdd vdd pmos_lvt nfin=32 l=1u"]),

@@ -99,9 +99,10 @@ def add_wire_loads(text, capacitance, source):
     return "\n".join(out) + "\n"
 
 
-def xschem_netlist(schematic, workdir):
-    """Netlist one schematic as a subcircuit and return its text."""
-    rcfile = ROOT / "xschem" / "xschemrc"
+def xschem_netlist(schematic, workdir, rcfile=ROOT / "xschem" / "xschemrc"):
+    """Netlist one schematic as a subcircuit and return its text.
+
+    Sub-cell symbols and schematics are looked up beside RCFILE."""
     name = schematic.stem + ".spice"
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
                "--tcl", "set undo_type memory; set top_is_subckt 1",

@@ -5,15 +5,25 @@
 import difflib
 import importlib.util
 import pathlib
+import re
+import shutil
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "netlists"
+SYMBOL = re.compile(r"^C \{([\w.-]+)\.sym\}")
 
-spec = importlib.util.spec_from_file_location("netlist", ROOT / "scripts" / "netlist.py")
-netlist = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(netlist)
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+netlist = load("netlist")
+flatten = load("flatten")
 
 # Leaf cells drawn with wires, each with its expected netlist in CASES
 DRAWN = [
@@ -30,13 +40,24 @@ DRAWN = [
     "divider",
 ]
 
+# Cells drawn from sub-cells, with the inner nets a bench probes by name.
+# Their case is the flat netlist, and the drawing must flatten to the same
+# circuit; the others must netlist to their case byte for byte.
+HIERARCHICAL = {
+    "divider": ["ck2"],
+}
 
-def cell_netlist(schematic, workdir):
-    text = netlist.xschem_netlist(schematic, workdir)
+
+def cell_netlist(schematic, workdir, rcfile=netlist.ROOT / "xschem" / "xschemrc"):
+    text = netlist.xschem_netlist(schematic, workdir, rcfile)
     return netlist.add_wire_loads(text, netlist.LEAF_WIRE, f"xschem/{schematic.name}")
 
 
-def differences(text, expected):
+def differences(cell, text):
+    """How TEXT differs from the cell's case; empty when it is the same."""
+    expected = (CASES / f"{cell}.sp").read_text()
+    if cell in HIERARCHICAL:
+        return "\n".join(flatten.differences(expected, text, cell, HIERARCHICAL[cell]))
     return "".join(difflib.unified_diff(expected.splitlines(True), text.splitlines(True),
                                         "expected", "drawn"))
 
@@ -44,20 +65,78 @@ def differences(text, expected):
 @pytest.mark.parametrize("cell", DRAWN)
 def test_drawing_keeps_netlist(cell, tmp_path):
     text = cell_netlist(ROOT / "xschem" / f"{cell}.sch", tmp_path)
-    expected = (CASES / f"{cell}.sp").read_text()
-    assert text == expected, differences(text, expected)
+    found = differences(cell, text)
+    assert not found, found
+
+
+def unwired(schematic, target):
+    target.write_text("".join(line for line in schematic.read_text().splitlines(True)
+                              if not line.startswith("N ")))
 
 
 @pytest.mark.parametrize("cell", DRAWN)
 def test_wires_carry_connections(cell, tmp_path):
     # Without its wires the cell must netlist differently, so the wires are
     # what joins the terminals and the comparison above can fail.
-    lines = (ROOT / "xschem" / f"{cell}.sch").read_text().splitlines(True)
-    unwired = tmp_path / f"{cell}.sch"
-    unwired.write_text("".join(line for line in lines if not line.startswith("N ")))
-    assert any(line.startswith("N ") for line in lines)
-    text = cell_netlist(unwired, tmp_path)
-    assert text != (CASES / f"{cell}.sp").read_text()
+    schematic = ROOT / "xschem" / f"{cell}.sch"
+    assert any(line.startswith("N ") for line in schematic.read_text().splitlines())
+    unwired(schematic, tmp_path / f"{cell}.sch")
+    assert differences(cell, cell_netlist(tmp_path / f"{cell}.sch", tmp_path))
+
+
+def sub_cells(cell):
+    """Cells drawn under CELL, with a symbol of their own in xschem/."""
+    found = []
+    for line in (ROOT / "xschem" / f"{cell}.sch").read_text().splitlines():
+        match = SYMBOL.match(line)
+        if match and (ROOT / "xschem" / f"{match.group(1)}.sym").exists():
+            if match.group(1) not in found:
+                found.append(match.group(1))
+                found += [name for name in sub_cells(match.group(1)) if name not in found]
+    return found
+
+
+@pytest.mark.parametrize("cell,sub_cell", [(cell, sub_cell) for cell in HIERARCHICAL
+                                           for sub_cell in sub_cells(cell)])
+def test_sub_cell_wires_carry_connections(cell, sub_cell, tmp_path):
+    # The same for each sub-cell, unwired in a copy of the drawings that the
+    # parent is netlisted from
+    assert sub_cell.startswith(f"{cell}_")
+    copy = tmp_path / "xschem"
+    shutil.copytree(ROOT / "xschem", copy)
+    assert not differences(cell, cell_netlist(copy / f"{cell}.sch", tmp_path, copy / "xschemrc"))
+    assert any(line.startswith("N ") for line in (copy / f"{sub_cell}.sch").read_text().splitlines())
+    unwired(ROOT / "xschem" / f"{sub_cell}.sch", copy / f"{sub_cell}.sch")
+    assert differences(cell, cell_netlist(copy / f"{cell}.sch", tmp_path, copy / "xschemrc"))
+
+
+# One change each to the drawn divider's netlist: a swapped terminal in a
+# sub-cell, a size, a missing device and a net joined to the wrong one
+DIVIDER_CHANGES = [
+    ("N10 s4 y s5 vss", "N10 s5 y s4 vss"),
+    ("N3 q m vdd vdd pmos_lvt nfin=1", "N3 q m vdd vdd pmos_lvt nfin=2"),
+    ("N16 q rst2 vss vss nmos_lvt nfin=1 l=20n", "N16 q rst2 vss vss nmos_lvt nfin=1 l=22n"),
+    ("N36 sen sen_b vss vss nmos_lvt nfin=1 l=20n\n", ""),
+    ("Xlatch_b sel1 ", "Xlatch_b sel0 "),
+]
+
+
+@pytest.mark.parametrize("before,after", DIVIDER_CHANGES, ids=range(len(DIVIDER_CHANGES)))
+def test_divider_comparison_catches_a_change(before, after, tmp_path):
+    text = cell_netlist(ROOT / "xschem" / "divider.sch", tmp_path)
+    assert text.count(before) == 1
+    assert differences("divider", text.replace(before, after))
+
+
+def test_divider_probe_keeps_its_name(tmp_path):
+    text = cell_netlist(ROOT / "xschem" / "divider.sch", tmp_path)
+    assert "ck2" in differences("divider", text.replace(" ck2 ", " ck_half "))
+
+
+def test_sub_cells_are_found():
+    assert sub_cells("divider") == ["divider_prescaler", "divider_flop_set", "divider_flop_clear",
+                                    "divider_latch"]
+    assert sub_cells("bias") == []
 
 
 @pytest.mark.parametrize("cell", DRAWN)
@@ -65,10 +144,10 @@ def test_garbled_schematic_differs(cell, tmp_path):
     garbled = tmp_path / f"{cell}.sch"
     garbled.write_text((ROOT / "xschem" / f"{cell}.sch").read_text()[:200] + "\nC {nfet.sym\n")
     try:
-        text = cell_netlist(garbled, tmp_path)
+        found = differences(cell, cell_netlist(garbled, tmp_path))
     except (RuntimeError, ValueError):
         return
-    assert text != (CASES / f"{cell}.sp").read_text()
+    assert found
 
 
 def test_missing_schematic_fails(tmp_path):

@@ -3,6 +3,7 @@
 # ==============================================================================
 """Measurements and deck helpers shared by the pfdcp and pump_dev benches."""
 
+import importlib.util
 import os
 import pathlib
 import re
@@ -167,11 +168,46 @@ def cell_text(cells):
     for source in sources:
         if not source.exists():
             raise FileNotFoundError(f"no netlist {source}")
-        found.update(spice.subcircuits(spice.netlist_text(source)))
+        text = spice.netlist_text(source)
+        for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.S | re.M | re.I):
+            found[match.group(1).lower()] = match.group(0)
     missing = [cell for cell in cells if cell not in found]
     if missing:
         raise ValueError(f"netlist lacks {', '.join(missing)}")
-    return {cell: spice.flat_subcircuit(found, cell) for cell in cells}
+    return {cell: flat_cell(found, cell) for cell in cells}
+
+
+def flat_cell(found, cell):
+    """CELL's subcircuit with the sub-cells it places expanded in place.
+
+    A cell drawn from sub-cells would otherwise give a mismatch copy with
+    nominal devices in every sub-cell.  Expanded, each device gets its own
+    threshold shift, drawn in the order of the flat drawing.  A net inside a
+    sub-cell keeps its hierarchical name (xupg.stack), so the state of a run
+    of the drawn cell starts the copy's nodes too.  A sub-cell missing from
+    FOUND fails.
+    """
+    text = found[cell]
+    placed = [line for line in text.splitlines()[1:] if line.strip()[:1].lower() == "x"]
+    if not placed:
+        return text
+    devices, ports = _flatten().flatten("\n".join(found.values()), cell)
+    lines = [f".subckt {cell} {' '.join(ports)}"]
+    for device in devices:
+        name = device.name
+        if "." in name:
+            path, leaf = name.rsplit(".", 1)
+            name = leaf[0] + path.replace(".", "_") + "_" + leaf
+        lines.append(" ".join([name, *device.nets, device.model, *device.params]))
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def _flatten():
+    spec = importlib.util.spec_from_file_location("flatten", ROOT / "scripts" / "flatten.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def with_mismatch(text, suffix, rng, sigma_1fin):

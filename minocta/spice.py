@@ -10,10 +10,8 @@ file, or from the crossings file for a corner where the ranges cross, and the
 cells come from build/spice.
 """
 
-import importlib.util
 import os
 import pathlib
-import re
 import subprocess
 import threading
 import time
@@ -178,41 +176,6 @@ def netlist_text(path):
             lines.append(netlist_text(target))
         else:
             lines.append(line)
-    return "\n".join(lines)
-
-
-def subcircuits(text):
-    """Each subcircuit's text by its name in lower case."""
-    return {match.group(1).lower(): match.group(0)
-            for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.S | re.M | re.I)}
-
-
-def flat_subcircuit(found, cell):
-    """CELL's subcircuit from FOUND (subcircuits()) with the instances of its
-    drawn sub-cells expanded, for mismatch copies and device counts that need
-    every device on its own.
-
-    Devices keep their netlist order and are named DEVICE_PATH (N1_xsink0).
-    A net inside a sub-cell keeps its hierarchical name (xupg.stack), so a
-    state saved from the drawn cell starts the copy too.
-    """
-    text = found[cell]
-    if not any(line[:1].lower() == "x" for line in text.splitlines()):
-        return text
-    spec = importlib.util.spec_from_file_location("flatten", ROOT / "scripts" / "flatten.py")
-    flatten = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(flatten)
-    devices, _ = flatten.flatten("\n".join(found.values()), cell)
-    lines = [text.splitlines()[0]]
-    names = set()
-    for device in devices:
-        *path, leaf = device.name.split(".")
-        name = "_".join([leaf] + path)
-        if name.lower() in names:
-            raise ValueError(f"flat device name {name} of {cell} is taken")
-        names.add(name.lower())
-        lines.append(" ".join([name, *device.nets, device.model, *device.params]))
-    lines.append(".ends")
     return "\n".join(lines)
 
 

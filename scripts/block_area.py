@@ -21,7 +21,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from minocta import spice  # noqa: E402
+from minocta import pump, spice  # noqa: E402
 
 FIN_PITCH_NM = 27
 GAP_NM = 34                 # contacted poly pitch 54 nm less the 20 nm gate
@@ -90,7 +90,7 @@ def cell_figures(text, params):
             devices += 1
             fins += nfin
             footprint += nfin * FIN_PITCH_NM * 2 * (length_nm + GAP_NM) * 1e-6
-        elif kind == "C" and not words[0].startswith("Cwire"):
+        elif kind == "C" and not words[0].startswith("Cwire") and "_Cwire_" not in words[0]:
             capacitance += number(words[3], params)
         elif kind == "R":
             resistance += number(words[3], params)
@@ -106,12 +106,13 @@ def block_table(folder, filter_file):
         if not path.exists():
             raise AreaError(f"no netlist {path}: run make netlist")
         text = path.read_text()
-        found = spice.subcircuits(text)
+        found = {match.group(1).lower(): match.group(0)
+                 for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.S | re.M | re.I)}
         if cell not in found:
             raise AreaError(f"{path} holds no subcircuit {cell}")
         # Instances of the drawn sub-cells count device by device
         params_lines = [line for line in text.splitlines() if line.startswith(".param")]
-        one = cell_figures("\n".join(params_lines + [spice.flat_subcircuit(found, cell)]), params)
+        one = cell_figures("\n".join(params_lines + [pump.flat_cell(found, cell)]), params)
         rows[cell] = {key: value * count for key, value in one.items()} | {"count": count}
     return rows
 

@@ -4,9 +4,8 @@
 # ==============================================================================
 """Write build/spice/CELL.sp for every leaf schematic and upper-level subcircuit.
 
-Leaf cells (xschem/CELL.sch for each of minocta/spice.py LEAVES) get 0.15 fF
-times wire_scale on every internal net, also inside their drawn sub-cells,
-whose subcircuits xschem writes into the leaf's netlist.
+Leaf cells (xschem/CELL.sch for each of LEAVES) get 0.15 fF times wire_scale
+on every internal net, in the leaf and in each sub-cell drawn under it.
 Upper levels (spice/*.sp) get 1 fF times wire_scale on every internal net,
 which are the nets between blocks.
 """
@@ -100,16 +99,10 @@ def add_wire_loads(text, capacitance, source):
     return "\n".join(out) + "\n"
 
 
-def leaf_schematics(cells=()):
-    """Schematics of the leaf cells, or of CELLS among them; sub-cells are not leaves."""
-    unknown = [cell for cell in cells if cell not in LEAVES]
-    if unknown:
-        raise ValueError(f"not a leaf cell: {', '.join(unknown)}")
-    return [ROOT / "xschem" / f"{cell}.sch" for cell in (cells or LEAVES)]
-
-
 def xschem_netlist(schematic, workdir, rcfile=ROOT / "xschem" / "xschemrc"):
-    """Netlist one schematic as a subcircuit and return its text."""
+    """Netlist one schematic as a subcircuit and return its text.
+
+    Sub-cell symbols and schematics are looked up beside RCFILE."""
     name = schematic.stem + ".spice"
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
                "--tcl", "set undo_type memory; set top_is_subckt 1",
@@ -123,6 +116,17 @@ def xschem_netlist(schematic, workdir, rcfile=ROOT / "xschem" / "xschemrc"):
     if ".subckt" not in text or ".ends" not in text:
         raise RuntimeError(f"xschem netlist of {schematic} is incomplete")
     return text
+
+
+def leaf_schematics(cells=()):
+    """Schematics of the leaf cells, or of the named ones among them.
+
+    A sub-cell (xschem/LEAF_PART.sch) is netlisted into its leaf and never
+    on its own, so the leaves come from LEAVES and not from the folder."""
+    unknown = [cell for cell in cells if cell not in LEAVES]
+    if unknown:
+        raise ValueError(f"not a leaf cell: {', '.join(unknown)}")
+    return [ROOT / "xschem" / f"{cell}.sch" for cell in (cells or LEAVES)]
 
 
 def main():

@@ -310,25 +310,18 @@ def test_cell_text_expands_sub_cells(monkeypatch, tmp_path):
     assert lines[0] == ".subckt buffer a y vdd vss" and lines[-1] == ".ends"
     assert lines[1:-1] == [
         "N9 a a vss vss nmos_lvt l=20n nfin=1",
-        "N1_xfirst mid a vdd vdd pmos_lvt l=20n nfin=2",
-        "N2_xfirst mid a xfirst.tail vss nmos_lvt l=20n nfin=1",
-        "R1_xfirst xfirst.tail vss 1k",
-        "Cwire_tail_xfirst xfirst.tail vss {0.15f*wire_scale}",
-        "N1_xsecond y mid vdd vdd pmos_lvt l=20n nfin=2",
-        "N2_xsecond y mid xsecond.tail vss nmos_lvt l=20n nfin=1",
-        "R1_xsecond xsecond.tail vss 1k",
-        "Cwire_tail_xsecond xsecond.tail vss {0.15f*wire_scale}",
+        "Nxfirst_N1 mid a vdd vdd pmos_lvt l=20n nfin=2",
+        "Nxfirst_N2 mid a xfirst.tail vss nmos_lvt l=20n nfin=1",
+        "Rxfirst_R1 xfirst.tail vss 1k",
+        "Cxfirst_Cwire_tail xfirst.tail vss {0.15f*wire_scale}",
+        "Nxsecond_N1 y mid vdd vdd pmos_lvt l=20n nfin=2",
+        "Nxsecond_N2 y mid xsecond.tail vss nmos_lvt l=20n nfin=1",
+        "Rxsecond_R1 xsecond.tail vss 1k",
+        "Cxsecond_Cwire_tail xsecond.tail vss {0.15f*wire_scale}",
         "Cwire_mid mid vss {0.15f*wire_scale}",
     ]
     copy = pump.with_mismatch("\n".join(lines), "s1", np.random.default_rng(1), 0.015)
     assert copy.count("delvtrand=") == 5
-
-
-def test_cell_text_flat_names_must_not_collide(monkeypatch, tmp_path):
-    (tmp_path / "cells.sp").write_text(DRAWN_BUFFER.replace("N9 a a vss", "N2_xfirst a a vss"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
-    with pytest.raises(ValueError):
-        pump.cell_text(["buffer"])
 
 
 def test_cell_text_needs_the_sub_cells(monkeypatch, tmp_path):
@@ -674,3 +667,26 @@ def test_at_pfd_uses_the_nominal_skew_level_by_level():
     assert pfdcp.at_pfd(zeros, skews[::-1]) != pytest.approx(expected)
     with pytest.raises(MeasureError):
         pfdcp.at_pfd(zeros, skews[:2])
+
+
+def test_mismatch_reaches_every_device_of_a_cell_drawn_from_sub_cells(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pump_subcells.sp"))
+    texts = pump.cell_text(["pair", "pair_flat"])
+    flat = texts["pair"]
+    assert "pair_stage" not in flat and "pair_output" not in flat
+    assert "Nxfirst_N1 m a vdd vdd pmos_lvt l=20n nfin=2" in flat.splitlines()
+    copies = {cell: pump.with_mismatch(texts[cell], "s1", np.random.default_rng(7), 0.015)
+              for cell in ("pair", "pair_flat")}
+
+    def shifts(copy):
+        return [line.split("delvtrand=")[1] for line in copy.splitlines() if line.startswith("N")]
+    # four devices, four shifts, the same draws as the flat drawing in its order
+    assert len(shifts(copies["pair"])) == 4
+    assert shifts(copies["pair"]) == shifts(copies["pair_flat"])
+    assert len(set(shifts(copies["pair"]))) == 4
+
+
+def test_flat_cell_keeps_a_cell_without_sub_cells(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pump_subcells.sp"))
+    text = pump.cell_text(["pair_flat"])["pair_flat"]
+    assert text.splitlines()[1] == "N1 m a vdd vdd pmos_lvt nfin=2 l=20n"

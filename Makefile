@@ -26,7 +26,7 @@ setup:
 
 netlist: $(SPICE)/.stamp
 
-$(SPICE)/.stamp: $(LEAVES) $(UPPERS) xschem/xschemrc $(wildcard xschem/symbols/*.sym) scripts/netlist.py
+$(SPICE)/.stamp: $(LEAVES) $(UPPERS) xschem/xschemrc $(wildcard xschem/*.sym xschem/symbols/*.sym) scripts/netlist.py minocta/spice.py
 	$(PYTHON) scripts/netlist.py $(SPICE)
 	touch $@
 

@@ -17,6 +17,10 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from minocta.spice import LEAVES  # noqa: E402
+
 LEAF_WIRE = "0.15f"
 BLOCK_WIRE = "1f"
 SUPPLIES = {"vdd", "vss", "0"}
@@ -124,9 +128,12 @@ def main():
     home = pathlib.Path(os.environ.get("HOME", "/tmp"))
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
 
-    leaves = sorted((ROOT / "xschem").glob("*.sch"))
-    if args.cells:
-        leaves = [p for p in leaves if p.stem in args.cells]
+    # Sub-cell sheets are netlisted inside their parent only
+    names = args.cells or LEAVES
+    unknown = sorted(set(names) - set(LEAVES))
+    if unknown:
+        raise SystemExit(f"not a leaf cell: {' '.join(unknown)}")
+    leaves = [ROOT / "xschem" / f"{name}.sch" for name in sorted(names)]
     with tempfile.TemporaryDirectory() as workdir:
         for schematic in leaves:
             text = xschem_netlist(schematic, workdir)

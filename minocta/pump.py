@@ -157,8 +157,15 @@ def nominal_current(corner):
 # Mismatch copies of cell netlists
 # ------------------------------------------------------------------------------
 
+SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", re.S | re.M | re.I)
+
+
 def cell_text(cells):
-    """Subcircuit text of CELLS from the signoff netlist or build/spice."""
+    """Subcircuit text of CELLS from the signoff netlist or build/spice.
+
+    A cell drawn from sub-cells comes first, then every subcircuit below it
+    that the same netlist defines, each once.
+    """
     if "SIGNOFF_NETLIST" in os.environ:
         sources = [pathlib.Path(os.environ["SIGNOFF_NETLIST"])]
     else:
@@ -168,38 +175,154 @@ def cell_text(cells):
         if not source.exists():
             raise FileNotFoundError(f"no netlist {source}")
         text = spice.netlist_text(source)
-        for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.S | re.M | re.I):
+        for match in SUBCKT.finditer(text):
             found[match.group(1).lower()] = match.group(0)
     missing = [cell for cell in cells if cell not in found]
     if missing:
         raise ValueError(f"netlist lacks {', '.join(missing)}")
-    return {cell: found[cell] for cell in cells}
+    texts = {}
+    for cell in cells:
+        names = [cell]
+        for name in names:
+            for line in found[name].splitlines():
+                words = line.split()
+                if words and words[0][0].lower() == "x":
+                    child = instance_cell(words)
+                    if child in found and child not in names:
+                        names.append(child)
+        texts[cell] = "\n".join(found[name] for name in names)
+    return texts
+
+
+# ------------------------------------------------------------------------------
+# Subcircuit hierarchy
+# ------------------------------------------------------------------------------
+
+def instance_cell(words):
+    """Lower-case subcircuit name of an X line split into WORDS."""
+    names = [word for word in words[1:] if "=" not in word]
+    if len(names) < 2:
+        raise ValueError(f"instance without nets or subcircuit: {' '.join(words)}")
+    return names[-1].lower()
+
+
+def subcircuit_parts(text):
+    """Header words and element lines of every subcircuit in TEXT, in order."""
+    parts = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(words) < 2:
+                raise ValueError(f"misplaced .subckt: {line}")
+            current = words[1].lower()
+            parts[current] = (words, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise ValueError(".ends without .subckt")
+            current = None
+        elif current is not None:
+            parts[current][1].append(line)
+    if current is not None:
+        raise ValueError(f"subcircuit {current} not closed")
+    if not parts:
+        raise ValueError("no subcircuit")
+    return parts
+
+
+def flat_elements(text):
+    """Kind and nets of every device and passive of the first subcircuit in TEXT.
+
+    Instances of the subcircuits that TEXT defines are expanded in netlist
+    order, and the nets inside them are named by instance path as ngspice
+    names them (xmaster_up.mb).
+    """
+    parts = subcircuit_parts(text)
+    counts = {"n": 4, "r": 2, "c": 2}
+    elements = []
+
+    def expand(name, binding, prefix, depth):
+        if depth > 10:
+            raise ValueError(f"subcircuit {name} instantiates itself")
+        header, body = parts[name]
+        ports = [word for word in header[2:] if "=" not in word]
+        if binding is None:
+            binding = {port: port for port in ports}
+        if len(binding) != len(ports):
+            raise ValueError(f"{prefix}: {len(binding)} nets on the {len(ports)} ports of {name}")
+
+        def net(node):
+            return binding.get(node, node if node == "0" else prefix + node)
+
+        for line in body:
+            words = line.split()
+            kind = words[0][0].lower()
+            if kind == "x":
+                child = instance_cell(words)
+                if child not in parts:
+                    raise ValueError(f"instance of a subcircuit not in the text: {line}")
+                nodes = [word for word in words[1:] if "=" not in word][:-1]
+                child_ports = [word for word in parts[child][0][2:] if "=" not in word]
+                if len(nodes) != len(child_ports):
+                    raise ValueError(f"{len(nodes)} nets on the {len(child_ports)} ports of {child}: {line}")
+                expand(child, dict(zip(child_ports, map(net, nodes))),
+                       f"{prefix}{words[0].lower()}.", depth + 1)
+            elif kind in counts:
+                elements.append((kind, [net(node) for node in words[1:1 + counts[kind]]]))
+
+    expand(next(iter(parts)), None, "", 0)
+    return elements
 
 
 def with_mismatch(text, suffix, rng, sigma_1fin):
     """Copy of one subcircuit renamed CELL_SUFFIX, with delvtrand on every device.
 
-    Each device gets a threshold shift drawn from RNG with a standard
-    deviation of sigma_1fin / sqrt(nfin).
+    TEXT holds the subcircuit first, then any sub-cells below it.  Every
+    instance of a sub-cell gets a copy of its own, CHILD_SUFFIX_INSTANCE,
+    and the draws follow netlist order as if the cell were flat.  Each
+    device gets a threshold shift drawn from RNG with a standard deviation
+    of sigma_1fin / sqrt(nfin).
     """
-    lines = []
+    parts = subcircuit_parts(text)
+    copies = []
     devices = 0
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            words[1] = f"{words[1]}_{suffix}"
-            line = " ".join(words)
-        elif words and words[0][0].lower() == "n":
-            fins = re.search(r"\bnfin=([0-9.eE+-]+)", line)
-            if fins is None:
-                raise ValueError(f"device without nfin: {line}")
-            shift = rng.normal(0.0, sigma_1fin / np.sqrt(float(fins.group(1))))
-            line = f"{line} delvtrand={shift:.6e}"
-            devices += 1
-        lines.append(line)
+
+    def copy(name, new, path):
+        nonlocal devices
+        header, body = parts[name]
+        slot = len(copies)
+        copies.append(None)
+        lines = [" ".join([header[0], new] + header[2:])]
+        for line in body:
+            words = line.split()
+            kind = words[0][0].lower()
+            if kind == "n":
+                fins = re.search(r"\bnfin=([0-9.eE+-]+)", line)
+                if fins is None:
+                    raise ValueError(f"device without nfin: {line}")
+                shift = rng.normal(0.0, sigma_1fin / np.sqrt(float(fins.group(1))))
+                line = f"{line} delvtrand={shift:.6e}"
+                devices += 1
+            elif kind == "x" and instance_cell(words) in parts:
+                child = instance_cell(words)
+                instance = f"{path}{words[0].lower()}"
+                child_copy = f"{child}_{suffix}_{instance}"
+                position = max(i for i, word in enumerate(words) if word.lower() == child)
+                words[position] = child_copy
+                line = " ".join(words)
+                copy(child, child_copy, instance + "_")
+            lines.append(line)
+        lines.append(".ends")
+        copies[slot] = "\n".join(lines)
+
+    top = next(iter(parts))
+    copy(top, f"{top}_{suffix}", "")
     if devices == 0:
         raise ValueError("subcircuit holds no device")
-    return "\n".join(lines) + "\n"
+    return "\n".join(copies) + "\n"
 
 
 # ------------------------------------------------------------------------------

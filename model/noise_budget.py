@@ -165,29 +165,26 @@ def subckt_nodes(cell, gates_only=False):
     """Ports and internal nodes of CELL's subcircuit in build/spice.
 
     With GATES_ONLY, only internal nodes that drive a transistor gate are
-    given: the logic nodes, not the nodes inside series stacks.
+    given: the logic nodes, not the nodes inside series stacks.  Nodes
+    inside a sub-cell are named by instance path (xmaster_up.mb).
     """
     text = pump.cell_text([cell])[cell]
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
-    header = lines[0].split()
-    ports = header[2:]
+    ports = pump.subcircuit_parts(text)[cell][0][2:]
     nodes, gates = [], set()
-    for line in lines[1:]:
-        words = line.split()
-        kind = words[0][0].lower()
+    for kind, found in pump.flat_elements(text):
         if kind == "n":
-            found = words[1:5]
-            gates.add(words[2])
-        elif kind in "rc":
-            found = words[1:3]
-        else:
-            continue
+            gates.add(found[1])
         for node in found:
             if node not in ports and node not in nodes:
                 nodes.append(node)
     if gates_only:
         nodes = [node for node in nodes if node in gates]
     return ports, nodes
+
+
+def up_side(node):
+    """Whether a PFD node is on the ref (up) side, by name or instance path."""
+    return node.endswith("_up") or "_up." in node
 
 
 def buffer_path_nodes():
@@ -401,7 +398,7 @@ def front_end_runs(corner, folder, vctrl, icp, filter_r=PLANNED_R):
     """On-time of both pump branches in lock, loop delay and PFD edge rates."""
     offsets = [0.0, 0.0, 100e-12, 100e-12]
     nodes = (["xra_a.mid", "ref_a"]
-             + [f"xpfd_a.{n}" for n in subckt_nodes("pfd", gates_only=True)[1] if n.endswith("_up")]
+             + [f"xpfd_a.{n}" for n in subckt_nodes("pfd", gates_only=True)[1] if up_side(n)]
              + ["up_a"])
     saves = [n for n in nodes if n not in ("ref_a", "up_a")]
     deck, ref, stop = noisesim.front_end_deck(corner, folder, vctrl, filter_r, offsets, "front_end", saves)
@@ -544,7 +541,7 @@ def edge_estimates(corner, folder, ring, front, retimer):
     _, pfd_inner = subckt_nodes("pfd", gates_only=True)
     body, held = held_fixture(corner, [("Xra", "refbuf", ["ref_in", "ref_a"]),
                                        ("Xpfd", "pfd", ["ref_a", "fb_a", "up_a", "upb_a", "dn_a", "dnb_a"])])
-    front_local = ["xra.mid", "ref_a"] + [f"xpfd.{n}" for n in pfd_inner if n.endswith("_up")] + ["up_a"]
+    front_local = ["xra.mid", "ref_a"] + [f"xpfd.{n}" for n in pfd_inner if up_side(n)] + ["up_a"]
     fixtures["front"] = (body, held, front_local)
 
     _, retimer_inner = subckt_nodes("retimer", gates_only=True)

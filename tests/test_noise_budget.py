@@ -347,3 +347,17 @@ def test_filter_centre_takes_the_most_margin_in_both_orders():
         noise_budget.filter_centre(candidates, {})
     with pytest.raises(MeasureError):
         noise_budget.filter_centre(candidates, {1.0: [(5.9e6, 9e6, 58.0)] * 2})
+
+
+def test_subckt_nodes_name_sub_cell_nodes_by_instance(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pump_cells.sp"))
+    ports, nodes = noise_budget.subckt_nodes("buffer_pair")
+    assert ports == ["a", "y", "vdd", "vss"]
+    assert nodes == ["mid", "xfirst.s", "xsecond.s"]
+    assert noise_budget.subckt_nodes("buffer_pair", gates_only=True)[1] == ["mid"]
+
+
+def test_up_side_of_the_pfd():
+    assert [noise_budget.up_side(node) for node in
+            ["m_up", "xmaster_up.mb", "xout_up.qb", "m_dn", "xmaster_dn.mb", "xreset.rstb", "rst"]] \
+        == [True, True, True, False, False, False, False]

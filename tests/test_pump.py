@@ -286,6 +286,58 @@ def test_with_mismatch_needs_devices():
                            np.random.default_rng(1), 0.015)
 
 
+def pair_text(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pump_cells.sp"))
+    return pump.cell_text(["buffer_pair"])["buffer_pair"]
+
+
+def test_cell_text_brings_the_sub_cells(monkeypatch):
+    text = pair_text(monkeypatch)
+    assert text.startswith(".subckt buffer_pair a y vdd vss")
+    assert text.count(".subckt buffer_pair_inverter ") == 1
+    assert "buffer_pair" not in pump.cell_text(["inverter"])["inverter"]
+
+
+def test_flat_elements_name_inner_nets_by_instance(monkeypatch):
+    elements = pump.flat_elements(pair_text(monkeypatch))
+    assert elements == [
+        ("n", ["mid", "a", "xfirst.s", "vdd"]), ("n", ["mid", "a", "vss", "vss"]),
+        ("r", ["xfirst.s", "vdd"]), ("c", ["xfirst.s", "vss"]),
+        ("n", ["mid", "mid", "vss", "vss"]),
+        ("n", ["y", "mid", "xsecond.s", "vdd"]), ("n", ["y", "mid", "vss", "vss"]),
+        ("r", ["xsecond.s", "vdd"]), ("c", ["xsecond.s", "vss"]),
+        ("c", ["mid", "vss"]),
+    ]
+
+
+def test_with_mismatch_copies_each_instance_in_flat_order(monkeypatch):
+    copy = pump.with_mismatch(pair_text(monkeypatch), "s1", np.random.default_rng(3), 0.015)
+    assert copy.startswith(".subckt buffer_pair_s1 a y vdd vss")
+    parts = pump.subcircuit_parts(copy)
+    assert list(parts) == ["buffer_pair_s1", "buffer_pair_inverter_s1_xfirst",
+                           "buffer_pair_inverter_s1_xsecond"]
+    assert "xsecond mid y vdd vss buffer_pair_inverter_s1_xsecond" in copy
+    order = [("buffer_pair_inverter_s1_xfirst", 0), ("buffer_pair_inverter_s1_xfirst", 1),
+             ("buffer_pair_s1", 1), ("buffer_pair_inverter_s1_xsecond", 0),
+             ("buffer_pair_inverter_s1_xsecond", 1)]
+    shifts = [float(parts[name][1][index].split("delvtrand=")[1]) for name, index in order]
+    rng = np.random.default_rng(3)
+    expected = [rng.normal(0.0, 0.015 / np.sqrt(fins)) for fins in (4, 1, 2, 4, 1)]
+    assert shifts == pytest.approx(expected, rel=1e-5)
+    assert copy.count("delvtrand=") == 5
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt pair a y\nx1 a y missing\n.ends\n",                          # undefined sub-cell
+    ".subckt pair a y\nx1 a inner\n.ends\n.subckt inner a y\n.ends\n",  # too few nets
+    ".subckt pair a y\nN1 a y a a nmos_lvt nfin=1 l=20n\n",              # not closed
+    "N1 a y a a nmos_lvt nfin=1 l=20n\n",                                # no subcircuit
+])
+def test_flat_elements_reject_garbled_text(text):
+    with pytest.raises(ValueError):
+        pump.flat_elements(text)
+
+
 # ------------------------------------------------------------------------------
 # Start of the pfdcp decks: supply ramp, then .ic from its end state
 # ------------------------------------------------------------------------------

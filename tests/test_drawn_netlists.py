@@ -7,6 +7,7 @@ import importlib.util
 import pathlib
 import re
 import shutil
+import sys
 
 import pytest
 
@@ -45,6 +46,7 @@ DRAWN = [
 # circuit; the others must netlist to their case byte for byte.
 HIERARCHICAL = {
     "divider": ["ck2"],
+    "pfd": ["q_up", "q_dn", "x_up", "x_dn"],
 }
 
 
@@ -136,7 +138,41 @@ def test_divider_probe_keeps_its_name(tmp_path):
 def test_sub_cells_are_found():
     assert sub_cells("divider") == ["divider_prescaler", "divider_flop_set", "divider_flop_clear",
                                     "divider_latch"]
+    assert sorted(sub_cells("pfd")) == sorted(["pfd_master", "pfd_slave", "pfd_nor", "pfd_output",
+                                               "pfd_reset"])
     assert sub_cells("bias") == []
+
+
+@pytest.mark.parametrize("cell", HIERARCHICAL)
+def test_sub_cells_are_the_drawn_ones(cell, tmp_path):
+    text = cell_netlist(ROOT / "xschem" / f"{cell}.sch", tmp_path)
+    assert sorted(flatten.subcircuits(text)) == sorted([cell] + sub_cells(cell))
+    assert not any(token.startswith("m=") for token in text.lower().split())
+
+
+@pytest.mark.parametrize("net", HIERARCHICAL["pfd"])
+def test_pfd_net_keeps_its_name(net, tmp_path):
+    # The pump decks set the PFD's start state on these nets by name
+    schematic = tmp_path / "pfd.sch"
+    text = (ROOT / "xschem" / "pfd.sch").read_text()
+    assert f"lab={net}}}" in text
+    schematic.write_text(text.replace(f"lab={net}}}", f"lab={net}_renamed}}"))
+    assert differences("pfd", cell_netlist(schematic, tmp_path))
+
+
+def test_sub_cells_are_not_leaves(tmp_path, monkeypatch):
+    # Every sheet is a leaf or a sub-cell with its own symbol
+    sheets = {path.stem for path in (ROOT / "xschem").glob("*.sch")}
+    subs = {sheet for cell in HIERARCHICAL for sheet in sub_cells(cell)}
+    assert sheets == set(DRAWN) | subs
+    assert all((ROOT / "xschem" / f"{sheet}.sym").exists() for sheet in subs)
+    monkeypatch.setattr(sys, "argv", ["netlist.py", str(tmp_path / "out"), "pfd"])
+    assert netlist.main() == 0
+    assert [path.name for path in (tmp_path / "out").iterdir()] == ["pfd.sp"]
+    assert ".subckt pfd_master " in (tmp_path / "out" / "pfd.sp").read_text()
+    monkeypatch.setattr(sys, "argv", ["netlist.py", str(tmp_path / "out"), "pfd_master"])
+    with pytest.raises((SystemExit, ValueError)):
+        netlist.main()
 
 
 @pytest.mark.parametrize("cell", DRAWN)

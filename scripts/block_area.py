@@ -14,6 +14,7 @@ guard rings and resistors are left out.
 
 import argparse
 import ast
+import importlib.util
 import pathlib
 import re
 import sys
@@ -21,7 +22,11 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from minocta import pump, spice  # noqa: E402
+from minocta import spice  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("flatten", ROOT / "scripts" / "flatten.py")
+flatten = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flatten)
 
 FIN_PITCH_NM = 27
 GAP_NM = 34                 # contacted poly pitch 54 nm less the 20 nm gate
@@ -90,12 +95,22 @@ def cell_figures(text, params):
             devices += 1
             fins += nfin
             footprint += nfin * FIN_PITCH_NM * 2 * (length_nm + GAP_NM) * 1e-6
-        elif kind == "C" and not words[0].startswith("Cwire") and "_Cwire_" not in words[0]:
+        elif kind == "C" and not words[0].startswith("Cwire"):
             capacitance += number(words[3], params)
         elif kind == "R":
             resistance += number(words[3], params)
     return {"devices": devices, "fins": fins, "footprint_um2": footprint,
             "capacitance_f": capacitance, "resistance_ohm": resistance}
+
+
+def flat_lines(text, cell):
+    """Element lines of CELL, each instance of a drawn sub-cell expanded."""
+    try:
+        devices, _ = flatten.flatten(text, cell)
+    except flatten.NetlistError as error:
+        raise AreaError(str(error)) from None
+    return [" ".join([device.name.rsplit(".", 1)[-1], *device.nets, device.model, *device.params])
+            for device in devices]
 
 
 def block_table(folder, filter_file):
@@ -106,13 +121,8 @@ def block_table(folder, filter_file):
         if not path.exists():
             raise AreaError(f"no netlist {path}: run make netlist")
         text = path.read_text()
-        found = {match.group(1).lower(): match.group(0)
-                 for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, re.S | re.M | re.I)}
-        if cell not in found:
-            raise AreaError(f"{path} holds no subcircuit {cell}")
-        # Instances of the drawn sub-cells count device by device
         params_lines = [line for line in text.splitlines() if line.startswith(".param")]
-        one = cell_figures("\n".join(params_lines + [pump.flat_cell(found, cell)]), params)
+        one = cell_figures("\n".join(params_lines + flat_lines(text, cell)), params)
         rows[cell] = {key: value * count for key, value in one.items()} | {"count": count}
     return rows
 

@@ -7,6 +7,7 @@ import importlib.util
 import pathlib
 import re
 import shutil
+import sys
 
 import pytest
 
@@ -49,6 +50,7 @@ HIERARCHICAL = {
                    + [f"{net}{bit}" for net in ("gn", "gp", "icpb") for bit in range(6)],
     "loop_filter": ["vr", "vz", "vsel", "presetb", "psel1b", "psel0b", "ba", "nb", "pb"]
                    + [f"en{tap}{side}" for tap in range(3) for side in ("", "b")],
+    "pfd": ["q_up", "q_dn", "x_up", "x_dn"],
 }
 
 
@@ -144,16 +146,41 @@ def test_sub_cells_are_found():
                                         "charge_pump_inverter", "charge_pump_nor", "charge_pump_nand"]
     assert sub_cells("loop_filter") == ["loop_filter_decode", "loop_filter_switch", "loop_filter_buffer_n",
                                         "loop_filter_buffer_p"]
+    assert sorted(sub_cells("pfd")) == sorted(["pfd_master", "pfd_slave", "pfd_nor", "pfd_output",
+                                               "pfd_reset"])
     assert sub_cells("bias") == []
 
 
-@pytest.mark.parametrize("cell", ["charge_pump", "loop_filter"])
-def test_sub_cells_named_after_their_parent(cell, tmp_path):
+@pytest.mark.parametrize("cell", HIERARCHICAL)
+def test_sub_cells_are_the_drawn_ones(cell, tmp_path):
     text = cell_netlist(ROOT / "xschem" / f"{cell}.sch", tmp_path)
-    names = re.findall(r"^\.subckt\s+(\S+)", text, re.M)
-    assert names == [cell] + sub_cells(cell)
-    instances = [line for line in text.splitlines() if line[:1].lower() == "x"]
-    assert instances and not any(re.search(r"\bm=", line) for line in instances)
+    assert sorted(flatten.subcircuits(text)) == sorted([cell] + sub_cells(cell))
+    assert not any(token.startswith("m=") for token in text.lower().split())
+
+
+@pytest.mark.parametrize("net", HIERARCHICAL["pfd"])
+def test_pfd_net_keeps_its_name(net, tmp_path):
+    # The pump decks set the PFD's start state on these nets by name
+    schematic = tmp_path / "pfd.sch"
+    text = (ROOT / "xschem" / "pfd.sch").read_text()
+    assert f"lab={net}}}" in text
+    schematic.write_text(text.replace(f"lab={net}}}", f"lab={net}_renamed}}"))
+    assert differences("pfd", cell_netlist(schematic, tmp_path))
+
+
+def test_sub_cells_are_not_leaves(tmp_path, monkeypatch):
+    # Every sheet is a leaf or a sub-cell with its own symbol
+    sheets = {path.stem for path in (ROOT / "xschem").glob("*.sch")}
+    subs = {sheet for cell in HIERARCHICAL for sheet in sub_cells(cell)}
+    assert sheets == set(DRAWN) | subs
+    assert all((ROOT / "xschem" / f"{sheet}.sym").exists() for sheet in subs)
+    monkeypatch.setattr(sys, "argv", ["netlist.py", str(tmp_path / "out"), "pfd"])
+    assert netlist.main() == 0
+    assert [path.name for path in (tmp_path / "out").iterdir()] == ["pfd.sp"]
+    assert ".subckt pfd_master " in (tmp_path / "out" / "pfd.sp").read_text()
+    monkeypatch.setattr(sys, "argv", ["netlist.py", str(tmp_path / "out"), "pfd_master"])
+    with pytest.raises((SystemExit, ValueError)):
+        netlist.main()
 
 
 # One change each to the drawn pump's and filter's netlists: a swapped

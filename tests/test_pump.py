@@ -286,61 +286,74 @@ def test_with_mismatch_needs_devices():
                            np.random.default_rng(1), 0.015)
 
 
-# A buffer drawn from two inverter sub-cells, each with an internal net
-DRAWN_BUFFER = """\
-.subckt buffer a y vdd vss
-N9 a a vss vss nmos_lvt nfin=1 l=20n
-xfirst a mid vdd vss buffer_inverter
-xsecond mid y vdd vss buffer_inverter
-Cwire_mid mid vss {0.15f*wire_scale}
-.ends
-.subckt buffer_inverter in out vdd vss
-N1 out in vdd vdd pmos_lvt nfin=2 l=20n
-N2 out in tail vss nmos_lvt nfin=1 l=20n
-R1 tail vss 1k
-Cwire_tail tail vss {0.15f*wire_scale}
-.ends
-"""
+def pair_text(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pump_cells.sp"))
+    return pump.cell_text(["buffer_pair"])["buffer_pair"]
 
 
-def test_cell_text_expands_sub_cells(monkeypatch, tmp_path):
-    (tmp_path / "cells.sp").write_text(DRAWN_BUFFER)
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
-    lines = pump.cell_text(["buffer"])["buffer"].splitlines()
-    assert lines[0] == ".subckt buffer a y vdd vss" and lines[-1] == ".ends"
-    assert lines[1:-1] == [
-        "N9 a a vss vss nmos_lvt l=20n nfin=1",
-        "Nxfirst_N1 mid a vdd vdd pmos_lvt l=20n nfin=2",
-        "Nxfirst_N2 mid a xfirst.tail vss nmos_lvt l=20n nfin=1",
-        "Rxfirst_R1 xfirst.tail vss 1k",
-        "Cxfirst_Cwire_tail xfirst.tail vss {0.15f*wire_scale}",
-        "Nxsecond_N1 y mid vdd vdd pmos_lvt l=20n nfin=2",
-        "Nxsecond_N2 y mid xsecond.tail vss nmos_lvt l=20n nfin=1",
-        "Rxsecond_R1 xsecond.tail vss 1k",
-        "Cxsecond_Cwire_tail xsecond.tail vss {0.15f*wire_scale}",
-        "Cwire_mid mid vss {0.15f*wire_scale}",
+def test_cell_text_brings_the_sub_cells(monkeypatch):
+    text = pair_text(monkeypatch)
+    assert text.startswith(".subckt buffer_pair a y vdd vss")
+    assert text.count(".subckt buffer_pair_inverter ") == 1
+    assert "buffer_pair" not in pump.cell_text(["inverter"])["inverter"]
+
+
+def test_flat_elements_name_inner_nets_by_instance(monkeypatch):
+    elements = pump.flat_elements(pair_text(monkeypatch))
+    assert elements == [
+        ("n", ["mid", "a", "xfirst.s", "vdd"]), ("n", ["mid", "a", "vss", "vss"]),
+        ("r", ["xfirst.s", "vdd"]), ("c", ["xfirst.s", "vss"]),
+        ("n", ["mid", "mid", "vss", "vss"]),
+        ("n", ["y", "mid", "xsecond.s", "vdd"]), ("n", ["y", "mid", "vss", "vss"]),
+        ("r", ["xsecond.s", "vdd"]), ("c", ["xsecond.s", "vss"]),
+        ("c", ["mid", "vss"]),
     ]
-    copy = pump.with_mismatch("\n".join(lines), "s1", np.random.default_rng(1), 0.015)
+
+
+def test_with_mismatch_copies_each_instance_in_flat_order(monkeypatch):
+    copy = pump.with_mismatch(pair_text(monkeypatch), "s1", np.random.default_rng(3), 0.015)
+    assert copy.startswith(".subckt buffer_pair_s1 a y vdd vss")
+    parts = pump.subcircuit_parts(copy)
+    assert list(parts) == ["buffer_pair_s1", "buffer_pair_inverter_s1_xfirst",
+                           "buffer_pair_inverter_s1_xsecond"]
+    assert "xsecond mid y vdd vss buffer_pair_inverter_s1_xsecond" in copy
+    order = [("buffer_pair_inverter_s1_xfirst", 0), ("buffer_pair_inverter_s1_xfirst", 1),
+             ("buffer_pair_s1", 1), ("buffer_pair_inverter_s1_xsecond", 0),
+             ("buffer_pair_inverter_s1_xsecond", 1)]
+    shifts = [float(parts[name][1][index].split("delvtrand=")[1]) for name, index in order]
+    rng = np.random.default_rng(3)
+    expected = [rng.normal(0.0, 0.015 / np.sqrt(fins)) for fins in (4, 1, 2, 4, 1)]
+    assert shifts == pytest.approx(expected, rel=1e-5)
     assert copy.count("delvtrand=") == 5
 
 
-def test_cell_text_needs_the_sub_cells(monkeypatch, tmp_path):
-    (tmp_path / "cells.sp").write_text(DRAWN_BUFFER.split(".ends")[0] + ".ends\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+@pytest.mark.parametrize("text", [
+    ".subckt pair a y\nx1 a y missing\n.ends\n",                          # undefined sub-cell
+    ".subckt pair a y\nx1 a inner\n.ends\n.subckt inner a y\n.ends\n",  # too few nets
+    ".subckt pair a y\nN1 a y a a nmos_lvt nfin=1 l=20n\n",              # not closed
+    "N1 a y a a nmos_lvt nfin=1 l=20n\n",                                # no subcircuit
+])
+def test_flat_elements_reject_garbled_text(text):
     with pytest.raises(ValueError):
-        pump.cell_text(["buffer"])
+        pump.flat_elements(text)
 
 
 def shifted_devices(path, monkeypatch):
+    """Model and parameters with the threshold shift of each device of a
+    charge pump mismatch copy, in flat order."""
+    spec = importlib.util.spec_from_file_location("flatten", ROOT / "scripts" / "flatten.py")
+    flatten = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(flatten)
     monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
     copy = pump.with_mismatch(pump.cell_text(["charge_pump"])["charge_pump"], "s3",
                               np.random.default_rng(3), 0.015)
-    return [(line.split()[5], sorted(line.split()[6:])) for line in copy.splitlines() if line.startswith("N")]
+    devices, _ = flatten.flatten(copy, "charge_pump_s3")
+    return [(device.model, device.params) for device in devices if device.kind == "n"]
 
 
 def test_drawn_pump_draws_the_flat_pump_shifts(monkeypatch, tmp_path):
     # The drawn charge pump keeps the flat device order, so each device of a
-    # pfdcp sample takes the same threshold shift as before the sub-cells.
+    # pfdcp sample takes the same threshold shift as before the sub-cells
     spec = importlib.util.spec_from_file_location("netlist", ROOT / "scripts" / "netlist.py")
     netlist = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(netlist)
@@ -349,8 +362,8 @@ def test_drawn_pump_draws_the_flat_pump_shifts(monkeypatch, tmp_path):
     assert "charge_pump_sink_switch" in drawn
     (tmp_path / "charge_pump.sp").write_text(drawn)
     flat = shifted_devices(CASES / "netlists" / "charge_pump.sp", monkeypatch)
+    assert len(flat) == 75 and all(any(p.startswith("delvtrand=") for p in params) for _, params in flat)
     assert shifted_devices(tmp_path / "charge_pump.sp", monkeypatch) == flat
-    assert len(flat) == 75
 
 
 # ------------------------------------------------------------------------------
@@ -672,9 +685,7 @@ def test_at_pfd_uses_the_nominal_skew_level_by_level():
 def test_mismatch_reaches_every_device_of_a_cell_drawn_from_sub_cells(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pump_subcells.sp"))
     texts = pump.cell_text(["pair", "pair_flat"])
-    flat = texts["pair"]
-    assert "pair_stage" not in flat and "pair_output" not in flat
-    assert "Nxfirst_N1 m a vdd vdd pmos_lvt l=20n nfin=2" in flat.splitlines()
+    assert ".subckt pair_stage " in texts["pair"] and ".subckt pair_output " in texts["pair"]
     copies = {cell: pump.with_mismatch(texts[cell], "s1", np.random.default_rng(7), 0.015)
               for cell in ("pair", "pair_flat")}
 
@@ -684,9 +695,3 @@ def test_mismatch_reaches_every_device_of_a_cell_drawn_from_sub_cells(monkeypatc
     assert len(shifts(copies["pair"])) == 4
     assert shifts(copies["pair"]) == shifts(copies["pair_flat"])
     assert len(set(shifts(copies["pair"]))) == 4
-
-
-def test_flat_cell_keeps_a_cell_without_sub_cells(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "pump_subcells.sp"))
-    text = pump.cell_text(["pair_flat"])["pair_flat"]
-    assert text.splitlines()[1] == "N1 m a vdd vdd pmos_lvt nfin=2 l=20n"

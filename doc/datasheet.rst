@@ -68,11 +68,13 @@ logic's clocks come from ref_out and fb_out.
 
 Each leaf is one xschem schematic, drawn with its devices in their topology
 and joined by wires, with the reason for each size beside the device. The
-large cells (divider, pfd, charge_pump, loop_filter) are drawn flat, in
-titled stages on one sheet. tests/test_drawn_netlists.py netlists every cell
-and compares it with its reference netlist in tests/cases/netlists, the
-netlist of the cell before it was drawn. The following table summarises the
-cells.
+large cells (divider, pfd, charge_pump, loop_filter) are drawn from a few
+sub-cells, each with its own schematic and symbol and named after its cell
+(charge_pump_nor), and netlisted into the leaf's netlist. tests/test_drawn_netlists.py
+netlists every cell and compares it with its reference netlist in
+tests/cases/netlists, the netlist of the cell before it was drawn: byte for
+byte for a flat cell, and as a circuit after flattening (scripts/flatten.py)
+for a cell drawn from sub-cells. The following table summarises the cells.
 
 ==============  =======  =====================================================
 Cell            Devices  Design

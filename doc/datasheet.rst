@@ -72,9 +72,10 @@ large cells (divider, pfd, charge_pump, loop_filter) are drawn from a few
 sub-cells, each with its own schematic and symbol and named after its cell
 (charge_pump_nor), and netlisted into the leaf's netlist. tests/test_drawn_netlists.py
 netlists every cell and compares it with its reference netlist in
-tests/cases/netlists, the netlist of the cell before it was drawn: byte for
-byte for a flat cell, and as a circuit after flattening (scripts/flatten.py)
-for a cell drawn from sub-cells. The following table summarises the cells.
+tests/cases/netlists, the netlist of the cell before it was drawn. A flat
+cell must match it byte for byte, and a cell drawn from sub-cells must be the
+same circuit once flattened (scripts/flatten.py). The following table
+summarises the cells.
 
 ==============  =======  =====================================================
 Cell            Devices  Design

@@ -29,7 +29,7 @@ C {lab_wire.sym} 1045 300 0 0 {name=l7 lab=tn}
 C {lab_wire.sym} 700 300 0 0 {name=l8 lab=cn}
 T {output stage} 1700 -80 0 0 0.25 0.25 {}
 T {16 fins: o1 sits mid-rail} 2108 522 0 0 0.15 0.15 {}
-T {40 uA: covers the pump's 20 uA steps} 2108 120 0 0 0.15 0.15 {}
+T {80 uA: N30 keeps 40 uA and its gain while vrep takes a 20 uA pump leg} 2108 120 0 0 0.15 0.15 {}
 T {Miller capacitor: 1 GHz at either half alone} 1740 320 0 0 0.15 0.15 {}
 T {moves the Miller zero into the left half} 1640 240 0 0 0.15 0.15 {}
 C {lab_wire.sym} 1800 300 0 0 {name=l9 lab=cz}
@@ -220,7 +220,7 @@ C {nfet.sym} 3280 500 0 0 {name=N26 model=nmos_slvt nfin=8 l=40n}
 C {pfet.sym} 3280 80 2 1 {name=N27 model=pmos_slvt nfin=8 l=40n}
 C {pfet.sym} 2420 80 2 0 {name=N28 model=pmos_slvt nfin=8 l=40n}
 C {nfet.sym} 2080 500 0 0 {name=N30 model=nmos_lvt nfin=16 l=40n}
-C {pfet.sym} 2080 80 2 1 {name=N31 model=pmos_lvt nfin=32 l=40n}
+C {pfet.sym} 2080 80 2 1 {name=N31 model=pmos_lvt nfin=64 l=40n}
 C {cap.sym} 1880 300 1 0 {name=C1 value="\{20f*cscale\}"}
 C {res.sym} 1720 300 1 0 {name=R1 value="\{3k*rscale\}"}
 C {ipin.sym} 20 340 0 0 {name=p1 lab=inp}

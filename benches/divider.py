@@ -13,11 +13,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from minocta import measure, ringsim, spice  # noqa: E402
+from minocta import deck, measure, ringsim, spice  # noqa: E402
 
-# Clock driver (a phase_buffer stand-in) and the loads of the divider and retimer;
-# the retimer also drives the core's fb_out buffer and the logic behind it
-DRIVE = ROOT / "benches" / "divider" / "drive.sp"
+# Decks, with the clock driver (a phase_buffer stand-in) and the loads of the
+# divider and retimer that they share
+DECKS = ROOT / "benches" / "divider"
+DRIVE = DECKS / "drive.sp"
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -31,13 +32,13 @@ TEST_MARGIN     = 1.05                                    # starts and changes
 EDGE            = 12e-12                                  # ideal source edges
 JOBS            = 2
 
-# Phases of the input period at which rst is released, then the ratio changes
+# Phase of the input period at which rst is released, then the ratio changes
 # of each chain. "in" lands in the divider's capture window (first two counts
 # of a cycle), "out" in the middle of the cycle.
 CHAINS = {
-    16: ((0.25,), [(14, "in"), (16, "out"), (12, "in"), (16, "out")]),
-    14: ((0.50,), [(12, "in"), (14, "out"), (16, "in"), (14, "out")]),
-    12: ((0.75,), [(16, "in"), (12, "out"), (14, "in"), (12, "out")]),
+    16: (0.25, [(14, "in"), (16, "out"), (12, "in"), (16, "out")]),
+    14: (0.50, [(12, "in"), (14, "out"), (16, "in"), (14, "out")]),
+    12: (0.75, [(16, "in"), (12, "out"), (14, "in"), (12, "out")]),
 }
 
 # Retimer clock: ring phases (45 degrees each) after the divider's clock phase
@@ -166,30 +167,16 @@ def level_points(changes, vdd, initial):
     return points
 
 
-def deck(corner, folder, title, sources, end, save, retimer=False):
-    """Divider with its driver, loads and the given sources."""
-    ws = corner.wire_scale
-    lines = [f"* {title}", spice.includes(folder, corner).rstrip(), f".include {DRIVE}",
-             "vdd vdd 0 {vdd}", "vss vss 0 0", "vdiv vddiv 0 {vdd}", "vret vdret 0 {vdd}"]
-    lines += sources
-    lines += ["xdrive src clk vdd vss divider_drive",
-              f"cclk clk 0 {{1f*{ws:g}}}",
-              "xd clk rst sel1 sel0 y vddiv vss divider",
-              f"cy y 0 {{1f*{ws:g}}}"]
-    if retimer:
-        lines += ["xrdrive rsrc rclk vdd vss divider_drive",
-                  f"crclk rclk 0 {{1f*{ws:g}}}",
-                  "xr y rclk q vdret vss retimer",
-                  f"cq q 0 {{1f*{ws:g}}}",
-                  "xload q vdd vss divider_pfd_load",
-                  "xfb_out q fb_out vdd vss phase_buffer",
-                  "xlogic fb_out vss logic_fb_load"]
-    else:
-        lines += ["xdload y vdret vss divider_retimer_input"]
-    lines += [f".tran 1p {end:.6e} 0 {spice.MAX_STEP} uic",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {title}.dat {' '.join(save)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def filled(name, params, files=None):
+    """Deck NAME of benches/divider with PARAMS and FILES."""
+    values = {"edge": f"{EDGE:g}", "max_step": spice.MAX_STEP, **params}
+    return deck.fill(DECKS / f"{name}.cir", values, {"drive.sp": DRIVE, **(files or {})})
+
+
+def stimulus(folder, name, sources):
+    """Write SOURCES to FOLDER/NAME for a deck to include, and return its name."""
+    (folder / name).write_text("\n".join(sources) + "\n")
+    return name
 
 
 def headroom_deck(corner, folder, ratio, f_fast):
@@ -217,31 +204,24 @@ def headroom_deck(corner, folder, ratio, f_fast):
     boundaries.append(t)
     starts.append(t)
     sel1, sel0 = RATIOS[ratio]
-    sources = [f"vsrc src 0 {pwl(clock_points(starts, vdd))}",
-               f"vrst rst 0 {pwl(level_points([(release, 0)], vdd, 1))}",
-               f"vsel1 sel1 0 {sel1 * vdd:g}", f"vsel0 sel0 0 {sel0 * vdd:g}"]
     name = f"headroom_{ratio}"
-    return name, deck(corner, folder, name, sources, t, ["v(clk)", "v(y)"]), t, boundaries
+    clock = stimulus(folder, f"{name}_clock.spice", [f"vsrc src 0 {pwl(clock_points(starts, vdd))}"])
+    params = {"sel1": sel1, "sel0": sel0, "release": f"{release:.6e}", "stop": f"{t:.6e}"}
+    return name, filled("headroom", params, {"headroom_clock.spice": clock}), t, boundaries
 
 
 def chain_deck(corner, folder, ratio, frequency):
-    """Releases of rst, then ratio changes in and out of the capture window.
+    """Release of rst, then ratio changes in and out of the capture window.
     Events are (label, start, stop, ratio) in seconds."""
     vdd = corner.vdd
     period = 1 / frequency
-    phases, changes = CHAINS[ratio]
+    phase, changes = CHAINS[ratio]
 
     # Times in input periods; the source rises on every whole number.  The
     # slack after each expected edge covers the divider's delay and one period.
-    events, resets = [], []
-    base = RESET_CYCLES
-    for phase in phases:
-        if resets:
-            resets.append((base - 2, 1))
-        resets.append((base + phase, 0))
-        third = base + 1 + 2 * ratio
-        events.append([f"start at {phase:g}", base + phase, third + 2.5, ratio])
-        base = third + 4.5
+    release = RESET_CYCLES + phase
+    third = RESET_CYCLES + 1 + 2 * ratio
+    events = [[f"start at {phase:g}", release, third + 2.5, ratio]]
 
     sel_changes = []
     old = ratio
@@ -260,30 +240,23 @@ def chain_deck(corner, folder, ratio, frequency):
 
     sel1 = level_points([(t, RATIOS[n][0]) for t, n in sel_changes], vdd, RATIOS[ratio][0])
     sel0 = level_points([(t, RATIOS[n][1]) for t, n in sel_changes], vdd, RATIOS[ratio][1])
-    rst = level_points([(t * period, level) for t, level in resets], vdd, 1)
-    sources = [f"vsrc src 0 pulse(0 {vdd:g} {period:.6e} {EDGE:g} {EDGE:g} "
-               f"{period / 2 - EDGE:.6e} {period:.6e})",
-               f"vrst rst 0 {pwl(rst)}",
-               f"vsel1 sel1 0 {pwl(sel1)}", f"vsel0 sel0 0 {pwl(sel0)}"]
     name = f"chain_{ratio}"
-    return name, deck(corner, folder, name, sources, end * period, ["v(clk)", "v(y)"]), \
-        end * period, events
+    selects = stimulus(folder, f"{name}_selects.spice",
+                       [f"vsel1 sel1 0 {pwl(sel1)}", f"vsel0 sel0 0 {pwl(sel0)}"])
+    params = {"period": f"{period:.6e}", "high": f"{period / 2 - EDGE:.6e}",
+              "release": f"{release * period:.6e}", "stop": f"{end * period:.6e}"}
+    return name, filled("chain", params, {"chain_selects.spice": selects}), end * period, events
 
 
 def retimer_deck(corner, folder):
     """Mode 0 at 4 GHz with the retimer clocked RETIMER_PHASES phases later."""
-    vdd = corner.vdd
     period = 1 / RETIMER_HZ
     delay = period + RETIMER_PHASES * period / 8        # after the divider's first edge
     release = (RESET_CYCLES + 0.5) * period
     end = (RESET_CYCLES + 3 + RETIMER_CYCLES * 16) * period
-    pulse = f"{EDGE:g} {EDGE:g} {period / 2 - EDGE:.6e} {period:.6e}"
-    sources = [f"vsrc src 0 pulse(0 {vdd:g} {period:.6e} {pulse})",
-               f"vrsrc rsrc 0 pulse(0 {vdd:g} {delay:.6e} {pulse})",
-               f"vrst rst 0 {pwl(level_points([(release, 0)], vdd, 1))}",
-               "vsel1 sel1 0 0", "vsel0 sel0 0 0"]
-    save = ["v(clk)", "v(y)", "v(xd.ck2)", "v(rclk)", "v(q)", "i(vdiv)", "i(vret)"]
-    return "retimer", deck(corner, folder, "retimer", sources, end, save, retimer=True), end
+    params = {"period": f"{period:.6e}", "high": f"{period / 2 - EDGE:.6e}", "delay": f"{delay:.6e}",
+              "release": f"{release:.6e}", "stop": f"{end:.6e}"}
+    return "retimer", filled("retimer", params), end
 
 
 # ------------------------------------------------------------------------------
@@ -347,6 +320,7 @@ def main():
     corner = spice.corner_from_env()
     folder = spice.run_dir("divider")
     record = spice.start_cpu_record(folder)
+    spice.corner_file(folder, corner)
     f_fast = fastest_hz(corner, folder)
     vdd = corner.vdd
     half = vdd / 2

@@ -192,3 +192,53 @@ def test_retimer_early_clock_swaps_margins():
 def test_retimer_dead_output_fails():
     with pytest.raises(MeasureError):
         bench.retimer_figures(retimer_data(150e-12, q_edges=False), 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def corner():
+    from minocta import spice
+    return spice.locked_corners()["tt"]
+
+
+def test_headroom_deck_takes_the_ratio_and_its_clock(corner, tmp_path):
+    name, text, end, boundaries = bench.headroom_deck(corner, tmp_path, 12, 8e9)
+    assert name == "headroom_12"
+    assert ".param sel1=1\n" in text and ".param sel0=0\n" in text
+    assert f".param stop={end:.6e}\n" in text
+    assert ".include headroom_12_clock.spice\n" in text and f".include {bench.DRIVE}\n" in text
+    clock = (tmp_path / "headroom_12_clock.spice").read_text()
+    assert clock.startswith("vsrc src 0 pwl(")
+    assert len(boundaries) == len(bench.HEADROOM_PCT) + 1
+
+
+def test_chain_deck_takes_the_period_and_its_ratio_changes(corner, tmp_path):
+    name, text, end, events = bench.chain_deck(corner, tmp_path, 14, 8e9)
+    assert ".param period=1.250000e-10\n" in text
+    assert ".param high=5.050000e-11\n" in text
+    # rst is released half a period after the fourth rising edge
+    assert ".param release=5.625000e-10\n" in text
+    assert ".include chain_14_selects.spice\n" in text
+    selects = (tmp_path / "chain_14_selects.spice").read_text()
+    assert selects.startswith("vsel1 sel1 0 pwl(") and "\nvsel0 sel0 0 pwl(" in selects
+    assert [label for label, *_ in events][:2] == ["start at 0.5", "14->12 in"]
+
+
+def test_retimer_deck_takes_the_retimer_clock(corner, tmp_path):
+    name, text, end = bench.retimer_deck(corner, tmp_path)
+    assert ".param period=2.500000e-10\n" in text
+    assert ".param delay=4.687500e-10\n" in text
+    assert f".param stop={end:.6e}\n" in text and f".param max_step={bench.spice.MAX_STEP}\n" in text
+
+
+def test_a_renamed_setting_fails(corner, tmp_path, monkeypatch):
+    copy = tmp_path / "decks"
+    copy.mkdir()
+    text = (bench.DECKS / "retimer.cir").read_text()
+    (copy / "retimer.cir").write_text(text.replace(".param delay=", ".param rdelay="))
+    monkeypatch.setattr(bench, "DECKS", copy)
+    with pytest.raises(bench.deck.DeckError):
+        bench.retimer_deck(corner, tmp_path)

@@ -643,8 +643,7 @@ def parameter_file(corner, folder, blocks, runs=None):
     for band, curve in curves.items():
         measured_bands[band].update(curve)
     table, complete = modelfile.fit_bank(measured_bands, levels, presets[1], ringsim.BANDS)
-    into_vctrl, into_c1 = preset.source_resistances(corner, blocks["common"], spice.includes(blocks["common"], corner),
-                                                    spice.run, spice.read_data)
+    into_vctrl, into_c1 = preset.source_resistances(corner, blocks["common"], spice.run, spice.read_data)
     note(f"preset source resistance {into_vctrl:.4g} ohm into vctrl, {into_c1:.4g} ohm into C1")
     scalars = {"vdd": corner.vdd, "fref_hz": F_REF, "filter_r": filter_values[0],
                "filter_c1": filter_values[1], "filter_c2": filter_values[2], "icp_unit_a": blocks["unit"],

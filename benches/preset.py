@@ -14,7 +14,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from minocta import calibration, measure, preset, ringsim, spice  # noqa: E402
+from minocta import calibration, deck, measure, preset, ringsim, spice  # noqa: E402
+
+DECK = ROOT / "benches" / "preset" / "preset.cir"
 
 TARGET = 4.0e9
 DIVIDE = 16
@@ -40,8 +42,6 @@ EDGE = 30e-12
 # The preset run has no oscillator, so it may take a longer step than the
 # ring's 1 ps; a run that stops on the ASAP7 time step is run again shorter
 STEPS = ("5p", "2p", spice.MAX_STEP)
-ICP_CODE = 32
-LOAD_BAND = 32
 WORKERS = 2
 
 
@@ -65,68 +65,11 @@ def timeline():
             "middle": middle, "release": release, "stop": release + AFTER}
 
 
-def stepped(name, node, start, changes, vdd):
-    """Smooth source from START (a fraction of vdd) with (time, fraction) CHANGES.
-
-    Each change is a tanh step with EDGE 10-90%, because ASAP7 runs can fail
-    just after a breakpoint of a PWL source.
-    """
-    width = EDGE / 2.197
-    terms = [f"{start * vdd:g}"]
-    level = start
-    for moment, fraction in changes:
-        if fraction != level:
-            terms.append(f"{(fraction - level) * vdd:g}*0.5*(1+tanh((time-{moment:.6e})/{width:.4e}))")
-            level = fraction
-    return f"B{name} {node} 0 v={'+'.join(terms)}"
-
-
-def preset_deck(corner, folder, name, times, step):
-    vdd = corner.vdd
-    wire = "{1f*wire_scale}"
-    codes = "\n".join(f"Vicp{bit} icp{bit} 0 {vdd if (ICP_CODE >> bit) & 1 else 0:g}" for bit in range(6))
-    bands = ringsim.band_sources(corner, LOAD_BAND)
-    # psel: low 00, middle 01, high 10
-    sources = "\n".join([
-        stepped("preset", "preset", 1, [(times["release"], 0)], vdd),
-        stepped("psel1", "psel1", 0, [(times["high"], 1), (times["middle"], 0)], vdd),
-        stepped("psel0", "psel0", 1, [(times["low"], 0), (times["middle"], 1)], vdd),
-    ])
-    # Four ring cells held static carry the tuning gates on vctrl; a running
-    # ring would need the 1 ps step over the whole sequence
-    loads = "\n".join(f"Xload{k} vdd 0 loadp{k} loadn{k} vctrl band5 band4 band3 band2 band1 band0 vdd 0 ring_cell"
-                      for k in range(1, 5))
-    nets = ["vctrl", "vrep", "ibias", "ibias_follower", "vpreset2", "vpreset1", "vpreset0",
-            "preset", "psel1", "psel0"] + [f"load{side}{k}" for k in range(1, 5) for side in "pn"]
-    wires = "\n".join(f"Cwire_{net} {net} 0 {wire}" for net in nets)
-    # Every node starts at 0 V, as at power-up, because an operating point
-    # with the buffer running does not converge; COLD covers the bias start
-    return f"""* preset sequence: middle from 0 V, low, high, middle, release
-{spice.includes(folder, corner)}
-Vdd vdd 0 {vdd:g}
-{sources}
-Vup up 0 0
-Vupb upb 0 {vdd:g}
-Vdn dn 0 0
-Vdnb dnb 0 {vdd:g}
-Vcp_en cp_en 0 0
-{codes}
-{bands}
-Xpump up upb dn dnb cp_en icp5 icp4 icp3 icp2 icp1 icp0 ibias vctrl vrep vdd 0 charge_pump
-Xfollower vctrl vrep ibias_follower vdd 0 follower
-Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vdd 0 bias
-Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd 0 loop_filter
-{loads}
-{wires}
-.tran {step} {times['stop']:.6e} 0 {step} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.dat v(vctrl) v(xfilter.vz) v(vpreset0) v(vpreset1) v(vpreset2) i(Vdd)
-.endc
-.end
-"""
+def preset_deck(times, step):
+    """The preset sequence deck at TIMES with a maximum STEP."""
+    params = {f"{event}_at": f"{times[event]:.6e}" for event in ("low", "high", "middle", "release")}
+    params.update({"stop": f"{times['stop']:.6e}", "width": f"{EDGE / 2.197:.4e}", "step": step})
+    return deck.fill(DECK, params)
 
 
 def preset_run(corner, folder, times):
@@ -134,7 +77,7 @@ def preset_run(corner, folder, times):
     for step in STEPS:
         name = f"preset_{step}"
         try:
-            spice.run(preset_deck(corner, folder, name, times, step), folder, name, end_time=times["stop"])
+            spice.run(preset_deck(times, step), folder, name, end_time=times["stop"])
             return spice.read_data(folder / f"{name}.dat"), step
         except spice.SimulationError as error:
             if step == STEPS[-1]:
@@ -238,6 +181,7 @@ def main():
     corner = spice.corner_from_env()
     folder = spice.run_dir("preset")
     record = spice.start_cpu_record(folder)
+    spice.corner_file(folder, corner)
     note(f"corner {corner.name}, wire scale {corner.wire_scale:g}, runs in {folder}")
     times = timeline()
 

@@ -8,8 +8,11 @@ integral of the ring frequency divided by the feedback ratio.  The ring
 frequency follows vctrl through a tuning curve measured at a few levels.
 """
 
+import pathlib
+
 import numpy as np
 
+from minocta import deck, spice
 from minocta.measure import MeasureError
 
 # Largest count that the held end of a trajectory may still be moving by
@@ -136,48 +139,18 @@ def area_time_constant(time, values, start, stop, final=None):
 # Source resistance of the preset into vctrl and C1
 # ------------------------------------------------------------------------------
 
+# The AC runs of the source deck
 RESISTANCE_FREQUENCY = 1e5
+SOURCE_DECK = pathlib.Path(__file__).resolve().parent.parent / "benches" / "preset" / "source.cir"
 
 
-def source_deck(corner, folder, name, includes):
-    """AC run of the bias and loop_filter cells at the middle preset.
+def source_deck():
+    """AC runs of the bias and loop_filter cells at the middle preset.
 
     vctrl is held at the middle tap by a source whose current gives the
     admittance into vctrl, then a current into C1 gives its impedance.
     """
-    vdd = corner.vdd
-    return f"""* preset source resistance into vctrl and C1, middle preset
-{includes}
-Vdd vdd 0 {vdd:g}
-Vpreset preset 0 {vdd:g}
-Vpsel1 psel1 0 0
-Vpsel0 psel0 0 {vdd:g}
-Xbias ibias vp2 vp1 vp0 ibias_follower vdd 0 bias
-Rpump ibias 0 5k
-Rfollower ibias_follower 0 10k
-Vt vctrl 0 dc {vdd / 2:g} ac 1
-Xfilter vctrl preset psel1 psel0 vp2 vp1 vp0 vdd 0 loop_filter
-Iz 0 xfilter.vz dc 0 ac 0
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let held = v(vp1)
-alter Vt dc = $&held
-op
-ac lin 1 {RESISTANCE_FREQUENCY:g} {RESISTANCE_FREQUENCY:g}
-let yre = -real(i(Vt))
-let yim = -imag(i(Vt))
-wrdata {name}_vctrl.dat yre yim
-alter Vt ac=0
-alter Iz ac=1
-ac lin 1 {RESISTANCE_FREQUENCY:g} {RESISTANCE_FREQUENCY:g}
-let zre = real(v(xfilter.vz))
-let zim = imag(v(xfilter.vz))
-wrdata {name}_c1.dat zre zim
-.endc
-.end
-"""
+    return deck.fill(SOURCE_DECK)
 
 
 def parallel_resistance(admittance):
@@ -188,18 +161,18 @@ def parallel_resistance(admittance):
     return 1 / admittance.real
 
 
-def source_resistances(corner, folder, includes, run, read):
+def source_resistances(corner, folder, run, read):
     """Source resistance of the preset into vctrl and into C1, in ohm.
 
     RUN(deck, folder, name) runs a deck and READ(path) reads a wrdata file.
     """
     name = "preset_source"
-    run(source_deck(corner, folder, name, includes), folder, name)
-    into_vctrl = read(folder / f"{name}_vctrl.dat")
-    into_c1 = read(folder / f"{name}_c1.dat")
+    spice.corner_file(folder, corner)
+    run(source_deck(), folder, name)
+    data = read(folder / f"{name}.dat")
     try:
-        vctrl = parallel_resistance(complex(into_vctrl["yre"][0], into_vctrl["yim"][0]))
-        c1 = parallel_resistance(1 / complex(into_c1["zre"][0], into_c1["zim"][0]))
+        vctrl = parallel_resistance(complex(data["yre"][0], data["yim"][0]))
+        c1 = parallel_resistance(1 / complex(data["zre"][0], data["zim"][0]))
     except (KeyError, IndexError, ZeroDivisionError):
         raise MeasureError(f"{name}: garbled source resistance data") from None
     return vctrl, c1

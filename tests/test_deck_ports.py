@@ -8,7 +8,7 @@ import re
 
 import pytest
 
-from minocta import noisesim, pump, ringsim, spice, vload
+from minocta import noisesim, preset, pump, ringsim, spice, vload
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PIN = re.compile(r"^C \{(?:ipin|opin|iopin)\.sym\}.*\blab=([^\s}]+)")
@@ -167,6 +167,11 @@ def test_loop_and_pump_bench_decks(corner, tmp_path):
     check(pfdcp.deck(corner, tmp_path, "nominal", pfdcp.OFFSETS, "", "", "", "vdd")[0])
     divider = load_bench("divider")
     # the driver and load cells of the divider bench are its own
-    check(divider.retimer_deck(corner, tmp_path)[1] + divider.DRIVE.read_text())
+    for text in (divider.headroom_deck(corner, tmp_path, 16, 8e9)[1], divider.chain_deck(corner, tmp_path, 16, 8e9)[1],
+                 divider.retimer_deck(corner, tmp_path)[1]):
+        check(text + divider.DRIVE.read_text())
+    preset_bench = load_bench("preset")
+    check(preset_bench.preset_deck(preset_bench.timeline(), "5p"))
+    check(preset.source_deck())
     pump_dev = load_bench("pump_dev")
     check(pump_dev.static_block(corner.vdd, True, False, "vdd"))

@@ -359,10 +359,9 @@ def test_blocks_and_parameter_file_hold_an_extra_band(monkeypatch, tmp_path):
 
     # the preset's source resistance: 14 kohm into vctrl, 350 ohm into C1
     def read_data(path):
-        if path.name.endswith("_vctrl.dat"):
-            return {"yre": np.array([1 / 14e3]), "yim": np.array([2e-7])}
-        if path.name.endswith("_c1.dat"):
-            return {"zre": np.array([350.0]), "zim": np.array([-1.0])}
+        if path.name == "preset_source.dat":
+            return {"yre": np.array([1 / 14e3]), "yim": np.array([2e-7]),
+                    "zre": np.array([350.0]), "zim": np.array([-1.0])}
         return {"frequency": freq, "yre": admittance.real, "yim": admittance.imag}
     monkeypatch.setattr(model.spice, "read_data", read_data)
 

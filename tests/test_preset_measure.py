@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from minocta import preset
+from minocta import preset, spice
 from minocta.measure import MeasureError
 
 # Falling tuning curve, -3 GHz/V, 4.0 GHz at 0.35 V
@@ -139,3 +139,32 @@ def test_parallel_resistance_of_r_with_c():
 def test_parallel_resistance_needs_a_conductance(admittance):
     with pytest.raises(MeasureError):
         preset.parallel_resistance(admittance)
+
+
+# ------------------------------------------------------------------------------
+# Source deck
+# ------------------------------------------------------------------------------
+
+def test_source_deck_runs_at_the_resistance_frequency():
+    text = preset.source_deck()
+    sweeps = [line.split() for line in text.splitlines() if line.startswith("ac ")]
+    assert len(sweeps) == 2
+    for words in sweeps:
+        assert words[:3] == ["ac", "lin", "1"] and words[3] == words[4] == "100k"
+    assert preset.RESISTANCE_FREQUENCY == 100e3
+
+
+def test_source_resistances_from_one_data_file(tmp_path):
+    runs = []
+
+    def read(path):
+        assert path == tmp_path / "preset_source.dat"
+        return {"yre": np.array([1 / 14e3]), "yim": np.array([2e-7]),
+                "zre": np.array([350.0]), "zim": np.array([-1.0])}
+    corner = spice.locked_corners()["tt"]
+    vctrl, c1 = preset.source_resistances(corner, tmp_path, lambda *args: runs.append(args), read)
+    assert vctrl == pytest.approx(14e3)
+    assert c1 == pytest.approx(350.0, rel=1e-4)
+    assert runs[0][2] == "preset_source" and (tmp_path / "corner.spice").exists()
+    with pytest.raises(MeasureError):
+        preset.source_resistances(corner, tmp_path, lambda *args: None, lambda path: {"yre": np.array([1e-4])})

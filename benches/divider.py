@@ -248,7 +248,7 @@ def chain_deck(corner, folder, ratio, frequency):
     return name, filled("chain", params, {"chain_selects.spice": selects}), end * period, events
 
 
-def retimer_deck(corner, folder):
+def retimer_deck():
     """Mode 0 at 4 GHz with the retimer clocked RETIMER_PHASES phases later."""
     period = 1 / RETIMER_HZ
     delay = period + RETIMER_PHASES * period / 8        # after the divider's first edge
@@ -333,7 +333,7 @@ def main():
     for ratio in RATIOS:
         name, text, end, events = chain_deck(corner, folder, ratio, f_fast * TEST_MARGIN)
         jobs.append(("chain", ratio, name, text, end, events))
-    name, text, end = retimer_deck(corner, folder)
+    name, text, end = retimer_deck()
     jobs.append(("retimer", 16, name, text, end, None))
 
     # Runs, JOBS at a time

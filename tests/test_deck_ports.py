@@ -168,7 +168,7 @@ def test_loop_and_pump_bench_decks(corner, tmp_path):
     divider = load_bench("divider")
     # the driver and load cells of the divider bench are its own
     for text in (divider.headroom_deck(corner, tmp_path, 16, 8e9)[1], divider.chain_deck(corner, tmp_path, 16, 8e9)[1],
-                 divider.retimer_deck(corner, tmp_path)[1]):
+                 divider.retimer_deck()[1]):
         check(text + divider.DRIVE.read_text())
     preset_bench = load_bench("preset")
     check(preset_bench.preset_deck(preset_bench.timeline(), "5p"))

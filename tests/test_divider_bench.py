@@ -227,18 +227,18 @@ def test_chain_deck_takes_the_period_and_its_ratio_changes(corner, tmp_path):
     assert [label for label, *_ in events][:2] == ["start at 0.5", "14->12 in"]
 
 
-def test_retimer_deck_takes_the_retimer_clock(corner, tmp_path):
-    name, text, end = bench.retimer_deck(corner, tmp_path)
+def test_retimer_deck_takes_the_retimer_clock():
+    name, text, end = bench.retimer_deck()
     assert ".param period=2.500000e-10\n" in text
     assert ".param delay=4.687500e-10\n" in text
     assert f".param stop={end:.6e}\n" in text and f".param max_step={bench.spice.MAX_STEP}\n" in text
 
 
-def test_a_renamed_setting_fails(corner, tmp_path, monkeypatch):
+def test_a_renamed_setting_fails(tmp_path, monkeypatch):
     copy = tmp_path / "decks"
     copy.mkdir()
     text = (bench.DECKS / "retimer.cir").read_text()
     (copy / "retimer.cir").write_text(text.replace(".param delay=", ".param rdelay="))
     monkeypatch.setattr(bench, "DECKS", copy)
     with pytest.raises(bench.deck.DeckError):
-        bench.retimer_deck(corner, tmp_path)
+        bench.retimer_deck()

@@ -778,3 +778,56 @@ transistor run of 20 reference cycles at tt, started from a band and vctrl
 of an earlier ring sizing, ran at 3.5 GHz and pulled in toward 4.0 GHz with
 vctrl driven below the window, which confirmed the loop's sign and the
 feedback ratio. The blocks were not swapped in one at a time.
+
+12. Bench decks
+---------------
+
+The circuit of each bench is a plain ngspice deck under benches/, which the
+bench's Python fills and runs. A deck includes corner.spice from the folder
+it runs in, which holds the corner's header, the filter parameters and the
+cells. Its settings are .param lines whose values run by hand at tt. The
+bench sets those values for its corner and run, and it may point a named
+.include at a stimulus file that it writes in its run folder, but it changes
+nothing else in the deck. Each deck writes its data to ``$data``, which the
+bench names on the ngspice command line and which otherwise defaults to the
+deck's own name.
+
+A deck is run by hand from a folder that holds the corner's include file and
+.spiceinit, which ``make decks`` writes:
+
+.. code-block:: sh
+
+   make decks CORNER=tt
+   cd build/decks/tt && ngspice ../../../benches/divider/retimer.cir
+
+The following table gives the decks of the divider and preset benches and
+what each bench sets in them.
+
+============================  ==============================  ==========================================
+Deck                          Filled by                       Set by the bench
+============================  ==============================  ==========================================
+benches/divider/headroom.cir  divider.py, headroom_deck       sel1, sel0, release, stop, and the clock
+                                                              steps in headroom_clock.spice
+benches/divider/chain.cir     divider.py, chain_deck          period, high, release, stop, and the ratio
+                                                              changes in chain_selects.spice
+benches/divider/retimer.cir   divider.py, retimer_deck        period, high, delay, release, stop
+benches/preset/preset.cir     preset.py, preset_deck          low_at, high_at, middle_at, release_at,
+                                                              stop, width, step
+benches/preset/source.cir     minocta/preset.py, source_deck  nothing (the model bench runs it too)
+============================  ==============================  ==========================================
+
+The three divider decks include the clock driver and loads of
+benches/divider/drive.sp. The clock steps and ratio changes that the decks
+include by default, headroom_clock.spice and chain_selects.spice under
+benches/divider, are those of ratio 16 at tt in the sign-off run of
+297b07d, so headroom.cir and chain.cir run that case by hand.
+
+The decks give ngspice the circuits, sources and analyses of the sign-off
+run of 297b07d. ngspice substitutes a braced value one unit in the last
+place away from its literal (0.7 V reads as 0.7 V less 1.1e-16 V), and the
+divider's clocks and reset and the preset's sources now take braced values.
+No figure of the divider and preset benches at tt moves apart from their CPU
+minutes (divider bench on a48865c, preset bench on 10ff2f0, schematic
+netlists). The preset's source conductance into vctrl moves by 1.3e-7 of its
+value, from 71.3254316 uS to 71.3254325 uS, and the model's parameter file,
+which keeps six digits, still reads 14020.2 ohm.

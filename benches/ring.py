@@ -46,7 +46,7 @@ def curve_job(args):
 
 def start_job(args):
     corner, folder, band, vctrl, mode, frequency = args
-    ok = ringsim.starts(corner, folder, band, vctrl, mode, frequency, BUFFERS)
+    ok = ringsim.starts(corner, folder, band, vctrl, mode, frequency)
     return (band, vctrl, mode), ok
 
 

@@ -7,11 +7,17 @@ One run holds a sequence of bands, each stepped through a list of vctrl
 levels.  The ring settles within half a cycle of a step, so each
 level is held for about one and a quarter cycles, and its frequency is read
 from the rising edges of the eight phases over the last half cycle.
+The decks are those of benches/ring, each run's values and steps set here.
 """
+
+import pathlib
 
 import numpy as np
 
-from minocta import measure, spice
+from minocta import deck, measure, spice
+
+DECKS = deck.DECKS / "ring"
+UNBUFFERED = DECKS / "clockgen_unbuffered.sp"
 
 BANDS = 64
 BAND_BITS = 6
@@ -92,19 +98,10 @@ def sensed_source(level):
     return f"{driver}\n{SENSE} vctrl_source vctrl 0"
 
 
-def clockgen_load(band_lines, vctrl_line, buffers=True):
-    """Band bits, vctrl and the clock generator with its loads.
-
-    Without BUFFERS the clock generator is clockgen_unbuffered, whose
-    outputs are the converter outputs.
-    """
-    outputs = " ".join(output_nodes(buffers))
+def clockgen_load(band_lines, vctrl_line):
+    """Band bits, vctrl and the clock generator with its serializer loads."""
+    outputs = " ".join(output_nodes())
     bits = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
-    if not buffers:
-        return f"""{vctrl_line}
-{band_lines}
-{unbuffered_subckt()}
-Xclk vctrl {bits} {outputs} vdd 0 clockgen_unbuffered"""
     loads = "\n".join(f"Cph{k} ph{k} 0 {SERIALIZER_LOAD}" for k in range(PHASES))
     taps = " ".join(f"tap{k}" for k in range(PHASES))
     return f"""{vctrl_line}
@@ -127,6 +124,7 @@ def unbuffered_subckt(path=None):
 
     Each port ph k becomes the converter output that fed its buffer, and the
     tap ports go.  The ring, the converters and every wire capacitor stay.
+    The decks of benches/ring include it written out as clockgen_unbuffered.sp.
     """
     path = path or spice.SPICE_BUILD / "clockgen.sp"
     if not path.exists():
@@ -171,9 +169,9 @@ def unbuffered_subckt(path=None):
     return "\n".join([".subckt clockgen_unbuffered " + " ".join(ports), *kept, ".ends"])
 
 
-def clockgen_body(corner, band, vctrl, buffers=True):
+def clockgen_body(corner, band, vctrl):
     """Fixed band and vctrl, and the clock generator with its loads."""
-    return clockgen_load(band_sources(corner, band), f"Vvctrl vctrl 0 {vctrl:g}", buffers)
+    return clockgen_load(band_sources(corner, band), f"Vvctrl vctrl 0 {vctrl:g}")
 
 
 RING_START = {"xclk.r0": 1.0, "xclk.r4": 0.0, "xclk.r2": 1.0, "xclk.r6": 0.0}
@@ -218,8 +216,13 @@ def schedule(bands, levels, periods, band_hold=None):
 
 
 def stepped_deck(corner, folder, bands, levels, points, stop, name, buffers=True, sense=False):
-    """Deck of a stepped run; SENSE drives vctrl through the sense source and
-    writes its current after the phases."""
+    """Deck of a stepped run, with its steps written to FOLDER.
+
+    Without BUFFERS the deck is stepped_unbuffered.cir.  SENSE drives vctrl
+    through the sense source and writes its current after the phases.
+    """
+    if sense and not buffers:
+        raise ValueError("the unbuffered clock generator has no sensed run")
     vdd = corner.vdd
     vctrl_steps, bit_steps = [], [[] for _ in range(BAND_BITS)]
     begin = 0.0
@@ -230,26 +233,22 @@ def stepped_deck(corner, folder, bands, levels, points, stop, name, buffers=True
         begin = end
     band_lines = "\n".join(stepped_source(f"band{bit}", f"band{bit}", steps)
                            for bit, steps in enumerate(bit_steps))
-    phases = " ".join([f"v({node})" for node in output_nodes(buffers)] + ([SENSED] if sense else []))
     if sense:
         vctrl_line = sensed_source(stepped(vctrl_steps[0][1], vctrl_steps[1:]))
     else:
         vctrl_line = stepped_source("vctrl", "vctrl", vctrl_steps)
-    return f"""* clock generator, bands {' '.join(str(b) for b in bands)}, stepped vctrl
-{spice.includes(folder, corner)}
-Vdd vdd 0 {vdd:g}
-{clockgen_load(band_lines, vctrl_line, buffers)}
-{ring_start(corner)}
-.options klu
-.tran {spice.MAX_STEP} {stop:.4e} 0 {spice.MAX_STEP} uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.dat {phases}
-.endc
-.end
-"""
+
+    folder = pathlib.Path(folder)
+    spice.corner_file(folder, corner)
+    steps = folder / f"{name}_steps.sp"
+    steps.write_text(f"* {name}: bands {' '.join(str(b) for b in bands)}\n{vctrl_line}\n{band_lines}\n")
+    params = {"stop": f"{stop:.4e}"}
+    files = {"steps.sp": steps.name}
+    if buffers:
+        params["sense"] = int(sense)
+        return deck.fill(DECKS / "stepped.cir", params, files)
+    files["clockgen_unbuffered.sp"] = UNBUFFERED
+    return deck.fill(DECKS / "stepped_unbuffered.cir", params, files)
 
 
 def phase_frequency(time, phases, vdd, start, end):
@@ -429,43 +428,22 @@ def start_time(frequency):
     return START_SETTLE + START_PERIODS / frequency
 
 
-def start_deck(corner, folder, band, vctrl, mode, stop, name, buffers=True):
-    vdd = corner.vdd
-    analysis = f".tran {spice.MAX_STEP} {stop:.4e} 0 {spice.MAX_STEP} uic"
+def start_deck(corner, folder, band, vctrl, mode, stop, name):
+    """Deck of a start-up run of the clock generator without its phase buffers."""
+    params = {"stop": f"{stop:.4e}", "vctrl": f"{vctrl:g}"}
+    params.update({f"bit{bit}": value for bit, value in enumerate(band_bits(band))})
     if mode in ("common_mode_high_low", "common_mode_low_high"):
         first_high = mode == "common_mode_high_low"
-        levels = {}
-        for stage in range(4):
-            high = (stage % 2 == 0) == first_high
-            level = vdd if high else 0.0
-            levels[f"xclk.r{stage}"] = level
-            levels[f"xclk.r{stage + 4}"] = level
-        levels["xclk.r0"] += -START_OFFSET if first_high else START_OFFSET
-        initial = ".ic " + " ".join(f"v({node})={value:g}" for node, value in levels.items())
-        source = f"Vdd vdd 0 {vdd:g}"
-        current = "i(Vdd)"
+        params["even"] = f"{corner.vdd if first_high else 0.0:g}"
+        params["odd"] = f"{0.0 if first_high else corner.vdd:g}"
+        params["offset"] = f"{-START_OFFSET if first_high else START_OFFSET:g}"
+        path = DECKS / "start.cir"
     elif mode == "supply_ramp":
-        initial = ""
-        # smooth ramp, 10-90% in about 0.3 ns, with no breakpoint
-        source = f"Bdd vdd 0 v={vdd:g}*0.5*(1+tanh((time-0.6n)/0.15n))"
-        current = "i(Bdd)"
+        path = DECKS / "start_ramp.cir"
     else:
         raise ValueError(f"unknown start mode {mode}")
-    return f"""* clock generator start-up, band {band}, {mode}
-{spice.includes(folder, corner)}
-{source}
-{clockgen_body(corner, band, vctrl, buffers)}
-{initial}
-.options klu
-{analysis}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.dat v({output_nodes(buffers)[0]}) v(xclk.r0) v(xclk.r4) {current}
-.endc
-.end
-"""
+    spice.corner_file(folder, corner)
+    return deck.fill(path, params, {"clockgen_unbuffered.sp": UNBUFFERED})
 
 
 def started(time, ph0, vdd, stop, frequency):
@@ -482,15 +460,14 @@ def started(time, ph0, vdd, stop, frequency):
     return abs(measure.mean_frequency(edges[-3:]) / frequency - 1) <= START_TOLERANCE
 
 
-def starts(corner, folder, band, vctrl, mode, frequency, buffers=True):
+def starts(corner, folder, band, vctrl, mode, frequency):
     """True if the clock generator at BAND and VCTRL starts from MODE.
 
     FREQUENCY is the band's frequency at VCTRL from its tuning curve.
     """
     name = f"start_b{band:02d}_{vctrl * 1000:.0f}mv_{mode}"
     stop = start_time(frequency)
-    spice.run(start_deck(corner, folder, band, vctrl, mode, stop, name, buffers), folder, name,
-              end_time=stop)
+    spice.run(start_deck(corner, folder, band, vctrl, mode, stop, name), folder, name, end_time=stop)
     data = spice.read_data(folder / f"{name}.dat")
-    wave = data[f"v({output_nodes(buffers)[0]})"]
+    wave = data[f"v({output_nodes(buffers=False)[0]})"]
     return started(data["time"], wave, corner.vdd, stop, frequency)

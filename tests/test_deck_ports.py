@@ -140,16 +140,27 @@ def test_block_decks(corner, tmp_path):
         check(vload.feedback_deck(corner, tmp_path, 41, 0.35, divide, "feedback"))
 
 
+def included(text, folder):
+    """TEXT with every .include but the corner's expanded in place, relative to FOLDER."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".include"] and words[1] != "corner.spice":
+            lines.append(included((folder / words[1]).read_text(), folder))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def test_ring_decks(corner, tmp_path):
     levels = ringsim.levels_for(corner)
     periods = {63: [250e-12] * len(levels), 62: [255e-12] * len(levels)}
     points, stop = ringsim.schedule([63, 62], levels, periods)
-    check(ringsim.stepped_deck(corner, tmp_path, [63, 62], levels, points, stop, "bands"))
-    check(ringsim.stepped_deck(corner, tmp_path, [63, 62], levels, points, stop, "bands", sense=True))
-    check(ringsim.start_deck(corner, tmp_path, 0, levels[1], "supply_ramp", 3e-9, "start"))
-    check(ringsim.stepped_deck(corner, tmp_path, [63, 62], levels, points, stop, "bands", buffers=False))
-    check(ringsim.start_deck(corner, tmp_path, 0, levels[1], "common_mode_high_low", 3e-9, "start",
-                             buffers=False))
+    for buffers, sense in ((True, False), (True, True), (False, False)):
+        deck = ringsim.stepped_deck(corner, tmp_path, [63, 62], levels, points, stop, "bands", buffers, sense)
+        check(included(deck, tmp_path))
+    for mode in ringsim.START_MODES:
+        check(included(ringsim.start_deck(corner, tmp_path, 0, levels[1], mode, 3e-9, "start"), tmp_path))
 
 
 def test_loop_and_pump_bench_decks(corner, tmp_path):

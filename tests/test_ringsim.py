@@ -2,13 +2,15 @@
 # test_ringsim.py   Stepped oscillator runs and the ring bench's figures
 # ==============================================================================
 
+import importlib.util
 import pathlib
 import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 import ring  # noqa: E402
 from minocta import ringsim  # noqa: E402
@@ -269,6 +271,81 @@ def test_unbuffered_clockgen_without_a_buffer_or_subckt_fails(tmp_path, monkeypa
 def test_unbuffered_output_nodes():
     assert ringsim.output_nodes() == [f"ph{k}" for k in range(8)]
     assert ringsim.output_nodes(buffers=False) == [f"d{k}" for k in range(8)]
+
+
+def test_unbuffered_deck_piece_follows_the_clockgen_netlist(tmp_path):
+    # clockgen with its wire loads as the netlist build writes it, from the source
+    spec = importlib.util.spec_from_file_location("netlist", ROOT / "scripts" / "netlist.py")
+    netlist = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(netlist)
+    path = tmp_path / "clockgen.sp"
+    source = ROOT / "spice" / "clockgen.sp"
+    path.write_text(netlist.add_wire_loads(source.read_text(), netlist.BLOCK_WIRE, source))
+    piece = [line for line in ringsim.UNBUFFERED.read_text().splitlines() if not line.startswith("*")]
+    assert piece == ringsim.unbuffered_subckt(path).splitlines()
+
+
+# ------------------------------------------------------------------------------
+# Decks of benches/ring with the values the benches give
+# ------------------------------------------------------------------------------
+
+def settings(text):
+    return {line.split()[1].split("=")[0]: line.split("=", 1)[1]
+            for line in text.splitlines() if line.startswith(".param ")}
+
+
+@pytest.fixture
+def tt():
+    return ringsim.spice.locked_corners()["tt"]
+
+
+@pytest.mark.parametrize("buffers,sense", [(False, False), (True, False), (True, True)])
+def test_stepped_decks_fill(tt, tmp_path, buffers, sense):
+    levels = ringsim.levels_for(tt)
+    periods = {63: [250e-12] * len(levels), 62: [255e-12] * len(levels)}
+    points, stop = ringsim.schedule([63, 62], levels, periods)
+    text = ringsim.stepped_deck(tt, tmp_path, [63, 62], levels, points, stop, "bands", buffers, sense)
+    assert settings(text)["stop"] == f"{stop:.4e}"
+    assert ".include bands_steps.sp" in text.splitlines()
+    assert (tmp_path / "corner.spice").exists()
+    steps = (tmp_path / "bands_steps.sp").read_text()
+    assert steps.count("Bband") == ringsim.BAND_BITS
+    assert (ringsim.SENSE in steps) == sense
+    phases = [f"v({node})" for node in ringsim.output_nodes(buffers)]
+    assert any(line.split()[2:] == phases for line in text.splitlines() if line.strip().startswith("wrdata"))
+    if buffers:
+        assert settings(text)["sense"] == str(int(sense))
+        assert f"Cph7 ph7 0 {ringsim.SERIALIZER_LOAD}" in text
+    else:
+        assert f".include {ringsim.UNBUFFERED}" in text.splitlines()
+
+
+def test_unbuffered_stepped_deck_has_no_sensed_run(tt, tmp_path):
+    levels = ringsim.levels_for(tt)
+    points, stop = ringsim.schedule([63], levels, {63: [250e-12] * len(levels)})
+    with pytest.raises(ValueError):
+        ringsim.stepped_deck(tt, tmp_path, [63], levels, points, stop, "bands", buffers=False, sense=True)
+
+
+@pytest.mark.parametrize("mode,even,odd,offset", [
+    ("common_mode_high_low", "0.7", "0", "-0.002"),
+    ("common_mode_low_high", "0", "0.7", "0.002"),
+    ("supply_ramp", None, None, None),
+])
+def test_start_decks_fill(tt, tmp_path, mode, even, odd, offset):
+    text = ringsim.start_deck(tt, tmp_path, 41, 0.476, mode, 3.25e-9, "start")
+    values = settings(text)
+    assert values["stop"] == "3.2500e-09" and values["vctrl"] == "0.476"
+    # band 41 is 101001
+    assert [values[f"bit{bit}"] for bit in reversed(range(6))] == ["1", "0", "1", "0", "0", "1"]
+    assert (values.get("even"), values.get("odd"), values.get("offset")) == (even, odd, offset)
+    assert f".include {ringsim.UNBUFFERED}" in text.splitlines()
+    assert ("i(Bdd)" in text) == (mode == "supply_ramp")
+
+
+def test_unknown_start_mode_fails(tt, tmp_path):
+    with pytest.raises(ValueError):
+        ringsim.start_deck(tt, tmp_path, 41, 0.476, "cold", 3e-9, "start")
 
 
 # ------------------------------------------------------------------------------

@@ -282,6 +282,51 @@ middle half of the control window. The largest step between adjacent bands
 at the middle preset is 15.8 to 19.4% of the narrower band's span. The gain
 ratio at ff misses the 2:1 of the oscillator plan (section 3).
 
+5.2.1 Oscillator decks
+~~~~~~~~~~~~~~~~~~~~~~
+
+The oscillator runs of the ring, preset, divider and loop benches and of the
+noise budget are the ngspice decks in benches/ring given in the following
+table. Each deck runs by hand at tt with the values of its .param lines, and
+the bench sets those values for each of its runs.
+
+=======================  ==============================================  ======================
+Deck                     Circuit                                         Set by the bench
+=======================  ==============================================  ======================
+stepped_unbuffered.cir   Ring and converters, band and vctrl stepped     stop, steps
+                         (the ring bench's tuning curves)
+stepped.cir              clockgen with 10 fF on each phase, band and     stop, sense, steps
+                         vctrl stepped (preset, divider and loop
+                         benches, noise budget)
+start.cir                Ring and converters from a common-mode state    stop, vctrl, bit5 to
+                                                                         bit0, even, odd,
+                                                                         offset
+start_ramp.cir           Ring and converters on a supply ramp            stop, vctrl, bit5 to
+                                                                         bit0
+=======================  ==============================================  ======================
+
+The steps are B sources of vctrl and the six band bits. A bench writes them
+for each run as NAME_steps.sp in its run folder, and benches/ring/steps.sp
+holds those of the band 63 anchor run at tt. clockgen_unbuffered.sp is
+clockgen with its phase buffers left out, and a test compares it with the
+clockgen netlist. A deck is run by hand as follows, and writes its data
+(here start.dat) in build/decks/tt::
+
+    make decks CORNER=tt
+    cd build/decks/tt && ngspice ../../../benches/ring/start.cir
+
+With their own values, stepped_unbuffered.cir and start.cir are the ring
+bench's runs anchor63 and start_b00_224mv_common_mode_high_low at tt.
+
+A value in braces reaches ngspice as numparam writes it, with 16 digits,
+and can read back one bit away from the same number written out (vdd in a
+supply source, the stop time of .tran). The runs of these decks therefore
+differ from those of the decks that the benches wrote into their run
+folders before, by about 1e-9 in a phase frequency and up to 5 uV on a
+start-up waveform. Every figure of the ring and preset benches at tt
+(schematic netlists, wire scale 1, commit f085f7b) is the same to its last
+printed digit as in the sign-off run of section 5.
+
 5.3 Divider, phases and pump
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 

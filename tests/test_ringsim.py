@@ -316,6 +316,7 @@ def test_stepped_decks_fill(tt, tmp_path, buffers, sense):
     if buffers:
         assert settings(text)["sense"] == str(int(sense))
         assert f"Cph7 ph7 0 {ringsim.SERIALIZER_LOAD}" in text
+        assert ringsim.SENSED in text
     else:
         assert f".include {ringsim.UNBUFFERED}" in text.splitlines()
 

@@ -120,10 +120,10 @@ source and no bias line, so no bias noise or settling reaches the frequency.
 ------------------
 
 The noise budget (doc/noise_budget.rst, ``make budget`` at tt, mode 0,
-schematic, on commit 3f8ebd2) sized the filter in the following table. The
+schematic, on commit 3400b6b) sized the filter in the following table. The
 values are written to model/filter.spice, which the filter and the bias read.
 C2 is the sized value less the rest of the vctrl node at the lock point
-(13.95 fF: 12.61 fF of the ring's tuning gates with the ring running, 1.33 fF
+(14.08 fF: 12.61 fF of the ring's tuning gates with the ring running, 1.47 fF
 of the pump's switches, the follower input and the filter's own switches).
 
 =====================  ==============  =======================================
@@ -132,28 +132,29 @@ Parameter              Value           Source
 Band at 4.0 GHz        41              tt, middle-preset search
 Kvco                   -2.88 GHz/V     tt, slope at the lock vctrl
 Icp                    20 uA           code 32
-R                      14.06 kohm      times rscale
-C1                     6.206 pF        times cscale
-C2                     305.8 fF        times cscale, 319.9 fF with the node
-Crossover              7.7 MHz         nominal loop gain
-Largest phase lead     8.24 MHz        1.07 times the crossover
-Phase margin           59.2 deg        with reference sampling and 99.5 ps
+R                      14.80 kohm      times rscale
+C1                     5.656 pF        times cscale
+C2                     277.5 fF        times cscale, 291.6 fF with the node
+Crossover              8.1 MHz         nominal loop gain
+Largest phase lead     8.59 MHz        1.06 times the crossover
+Phase margin           58.9 deg        with reference sampling and 99.5 ps
                                        delay (40.5 front end, 59.0 feedback)
-Jitter estimate        2.77 ps rms     10 kHz to 100 MHz, model estimate
+Jitter estimate        2.73 ps rms     10 kHz to 100 MHz, model estimate
 =====================  ==============  =======================================
 
 The budget sweeps the nominal crossover over the ends of the trim budget
-(loop gain 0.79 to 1.24 of nominal) and the filter spreads of every corner,
+(loop gain 0.74 to 1.24 of nominal, with the pump's charge slope at lock
+taken as 0.94 to 1.00 of its DC current) and the filter spreads of every corner,
 with the whole vctrl node and the feedback delay in the loop. It aims at
 56 degrees, 1 degree over the limit. With C1/C2 = 19.4 and the filter's
 largest phase lead at the crossover, no crossover keeps 56 degrees while the
 lowest case keeps 6 MHz (doc/failures/model-vctrl-load-margin.rst). The
-filter's largest lead is therefore placed 1.07 times above the crossover,
-where the high-gain case lies, and crossovers from 7.7 to 8.2 MHz then keep
-6 to 20 MHz and 56 degrees in every case (56.51 degrees at worst, 6.08 to
-9.67 MHz). The in-band noise meets the high-pass-shaped oscillator noise at
+filter's largest lead is therefore placed 1.06 times above the crossover,
+where the high-gain case lies, and a crossover of 8.1 MHz alone then keeps
+6 to 20 MHz and 56 degrees in every case (56.02 degrees at worst, 6.04 to
+10.17 MHz). The in-band noise meets the high-pass-shaped oscillator noise at
 25 MHz, above that range for any pump current, so the budget takes the
-crossover with the most margin, 7.7 MHz.
+crossover with the most margin, 8.1 MHz.
 
 The bias sets the pump current so that Icp times filter_r is a fixed
 fraction of vdd (0.30 V at 0.7 V), across a replica of two filter resistors.
@@ -658,11 +659,11 @@ Converters and phase buffers      0.01        0.02        0.01
 Total                             2.91        3.01        2.29
 ================================  ==========  ==========  ==========
 
-The noise budget at tt, mode 0 (section 4, model estimate) gives 2.77 ps
-with its crossover of 7.7 MHz, and doc/plots/noise_budget_sources.png gives
+The noise budget at tt, mode 0 (section 4, model estimate) gives 2.73 ps
+with its crossover of 8.1 MHz, and doc/plots/noise_budget_sources.png gives
 its spectrum. Against the architecture's jitter budget at tt in mode 0, the
-ring gives 2.53 ps against its 1.8 ps share and the filter resistor 0.82 ps
-against 0.6 ps. The pump side (0.76 ps with the reference buffer and PFD),
+ring gives 2.48 ps against its 1.8 ps share and the filter resistor 0.83 ps
+against 0.6 ps. The pump side (0.78 ps with the reference buffer and PFD),
 the retimer, the converters and buffers and the reference are inside their
 shares. The total is inside the 5 ps limit and the 4 ps stretch at every
 corner and mode, but above the budget's 2.2 ps. The ring would need about

@@ -20,8 +20,8 @@ the loop filter and bias read, ``model/budget.json``, and the two plots in
 
 The figures in section 3 are estimates from device noise of the schematic
 netlists at tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
-``model/budget.json`` (``make budget`` on commit 6df0f05, 722 CPU seconds of
-ngspice, 416 s on two workers). That run wrote the present
+``model/budget.json`` (``make budget`` on commit 3400b6b, 687 CPU seconds of
+ngspice, 397 s on two workers). That run wrote the present
 ``model/filter.spice``.
 
 2. Method
@@ -134,7 +134,10 @@ measured loop delay. Without them the sized loop has 65.0 degrees.
 The crossover must stay within 6 to 20 MHz with 56 degrees of margin (the
 55-degree limit and 1 degree for the error of the model's vctrl load and
 delays) for a loop gain from the low to the high end of the trim budget's
-product (0.79 to 1.24 times nominal) at every corner's rscale and cscale.
+product (0.74 to 1.24 times nominal) at every corner's rscale and cscale.
+The product holds the pump's charge slope within 8 ps of its zero, 0.94 to
+1.00 of its DC current, which the loop bench measures as pump_slope_at_lock
+and its row pump_slope holds inside that range.
 The pump current follows 1/R through the bias block, so a corner's R spread
 moves only the zero and pole. The trim holds Icp Kvco / N, so the modes add
 no further spread.
@@ -180,37 +183,37 @@ Pump current (code 32)          19.95 uA               pump_20u_up, pump_20u_dn
 Pump noise floor                8.50 pA/rtHz           pump_20u_noise
 Pump on-time in lock            44.5 ps                front_end
 Front end's delay               40.5 ps                front_end
-Feedback delay (to tap7)        50.0 ps (38.4 ps)      feedback
+Feedback delay (to tap7)        59.0 ps (39.1 ps)      feedback
 Ring's capacitance on vctrl     12.61 fF               ring_charge
-Switches, pump and follower     1.33 fF                vctrl_ac
+Switches, pump and follower     1.47 fF                vctrl_ac
 ==============================  =====================  =======================================
 
 3.2 Crossover
 -------------
 
 With reference sampling and the loop delay of 99.5 ps, the worst margin is
-largest with the filter centred at k = 1.07, where nominal crossovers from
-7.7 to 8.2 MHz keep 6 to 20 MHz and 56 degrees over the trim budget's gain
+largest with the filter centred at k = 1.06, where a nominal crossover of
+8.1 MHz alone keeps 6 to 20 MHz and 56 degrees over the trim budget's gain
 ends at every corner's filter spread. With k = 1 no crossover keeps 56
 degrees (55.95 at most, doc/failures/model-vctrl-load-margin.rst). The
 jitter of the oscillator's sources equals that of the low-pass group at a
-crossover of 25.1 MHz, outside the range for every pump current, so 7.7 MHz,
-the crossover with the most margin, 56.51 degrees, is taken with the pump at
+crossover of 25.1 MHz, outside the range for every pump current, so 8.1 MHz,
+the crossover with the most margin, 56.02 degrees, is taken with the pump at
 20 uA. The following table gives the loop there. C2 is the whole capacitance
-of the vctrl node, of which the filter's capacitor is 305.8 fF.
+of the vctrl node, of which the filter's capacitor is 277.5 fF.
 
 ==============================  ====================
 Figure                          Value
 ==============================  ====================
-Crossover fc                    7.7 MHz
-Filter centre fm, k             8.24 MHz, 1.07
-Phase margin, nominal           59.2 degrees
-Phase margin, worst case        56.51 degrees
-Crossover, worst case           6.08 to 9.67 MHz
-R                               14.06 kohm
-C1, C2                          6.206 pF, 319.9 fF
-Zero, pole                      1.82 MHz, 37.2 MHz
-Icp, Icp R                      20 uA, 0.281 V
+Crossover fc                    8.1 MHz
+Filter centre fm, k             8.59 MHz, 1.06
+Phase margin, nominal           58.9 degrees
+Phase margin, worst case        56.02 degrees
+Crossover, worst case           6.04 to 10.17 MHz
+R                               14.80 kohm
+C1, C2                          5.656 pF, 291.6 fF
+Zero, pole                      1.90 MHz, 38.8 MHz
+Icp, Icp R                      20 uA, 0.296 V
 ==============================  ====================
 
 The bias sets Icp R as a fraction of vdd from the same file, so the pump
@@ -219,21 +222,21 @@ gives 20 uA at code 32 with this resistor.
 3.3 Jitter by block
 -------------------
 
-The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 7.7 MHz,
-is 2.77 ps in total against the 5 ps limit. Its sources are given in the
+The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 8.1 MHz,
+is 2.73 ps in total against the 5 ps limit. Its sources are given in the
 following table.
 
 ================================  ==============
 Source                            ps rms
 ================================  ==============
-Ring (thermal and flicker)        2.53
-Filter resistor                   0.82
-Charge pump, follower and bias    0.75
+Ring (thermal and flicker)        2.48
+Filter resistor                   0.83
+Charge pump, follower and bias    0.77
 Reference (-150 dBc/Hz floor)     0.12
 Reference buffer and PFD          0.06
 Retimer                           0.05
 Converters and phase buffers      0.01
-Total                             2.77
+Total                             2.73
 ================================  ==============
 
 The model bench gives the jitter after trim at every corner and mode

@@ -42,6 +42,7 @@ ring phases divider pfdcp preset loop model: netlist
 # corner.spice and .spiceinit in build/decks/CORNER, to run a deck of benches/ by hand
 decks: netlist
 	$(PYTHON) -m minocta.deck $(CORNER)
+	$(PYTHON) benches/pfdcp.py --decks $(CORNER)
 
 # One-sigma shift of each device in turn, compared with BENCH_LOG when given
 phases-sensitivity: netlist

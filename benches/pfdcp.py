@@ -26,11 +26,19 @@ The edges are SPACING apart rather than a whole reference period, to keep
 the run short.  The quiet rest of each 4 ns period is added as the current
 of the first QUIET of the run, before any edge at the PFD, times the missing
 time.
+
+The decks are front.cir (the measured run), front_ramp.cir and
+front_settle.cir (its start), icp_ramp.cir and icp_settle.cir under
+benches/pfdcp.  Each run includes its devices under test, the _sample
+cells, from a file of its own: the nominal cells or one mismatch sample.
+
+    python3 benches/pfdcp.py --decks CORNER   # nominal cells for runs by hand
 """
 
 import concurrent.futures
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -38,7 +46,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from minocta import spice, pump  # noqa: E402
+from minocta import deck as decks, pump, spice  # noqa: E402
 from minocta.measure import crossings, worst_abs  # noqa: E402
 
 OFFSETS = [-40e-12, 0.0, 40e-12]
@@ -61,10 +69,66 @@ IDLE_LEAD = 0.25e-9
 FB_SKEW = 25e-12
 
 
-def deck(corner, folder, name, offsets, cells_text, suffix, fb_suffix, enable, spacing=SPACING, lead=LEAD):
-    """Three copies at the window levels, clocked with one offset a cycle.
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
 
-    The control block holds the placeholder {analysis}.
+DECKS = ROOT / "benches" / "pfdcp"
+SAMPLE = "pfdcp_sample.spice"
+SAMPLE_CELLS = pump.FRONT_CELLS + pump.FEEDBACK_CELLS
+
+
+def filled(name, params, files):
+    """Text of the deck NAME under benches/pfdcp with PARAMS set.
+
+    FILES maps an include to a file of the run; every other include but
+    corner.spice is a piece of benches/pfdcp, named by its full path
+    because the run writes the deck to its own folder.
+    """
+    path = DECKS / name
+    included = re.findall(r"^\.include\s+(\S+)\s*$", path.read_text(), flags=re.M | re.I)
+    unknown = sorted(set(files) - set(included))
+    if unknown:
+        raise decks.DeckError(f"{path}: no .include {unknown[0]}")
+    targets = {}
+    for include in included:
+        if include != "corner.spice":
+            target = pathlib.Path(files.get(include, DECKS / include))
+            if not target.exists():
+                raise decks.DeckError(f"{path}: no file {target} for .include {include}")
+            targets[include] = str(target)
+    return decks.fill(path, params, targets)
+
+
+def expanded(text):
+    """TEXT with every .include but corner.spice written out in place."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1] != "corner.spice":
+            lines.append(expanded(pathlib.Path(words[1]).read_text()).rstrip("\n"))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def settings(vdd, enable=1):
+    """Window levels and pump enable of the front-end decks."""
+    low, mid, high = pump.window(vdd)
+    return {"enable": enable, "vctrl_low": f"{low:.6g}", "vctrl_mid": f"{mid:.6g}", "vctrl_high": f"{high:.6g}"}
+
+
+def clock_sources(ref, taps, vdd, spacing=SPACING):
+    """Reference edges REF, and the tap clock and divider output for TAPS."""
+    return pump.clock_pwl("ref_in", "ref_in", ref, vdd, spacing) + pump.retimer_pwl(taps, vdd, spacing)
+
+
+def deck(corner, folder, name, offsets, sample, enable=1, spacing=SPACING, lead=LEAD):
+    """Settings and files of front.cir for the run NAME, clocked with one
+    offset a cycle, with the reference edges at the source and the stop time.
+
+    The clock sources go to NAME_clocks.spice in FOLDER; SAMPLE is the
+    file of the devices under test.
     """
     vdd = corner.vdd
     start = first_cycle(offsets, lead)
@@ -74,23 +138,10 @@ def deck(corner, folder, name, offsets, cells_text, suffix, fb_suffix, enable, s
         raise ValueError("feedback edges overlap or fall in the quiet start")
     stop = start + len(offsets) * spacing
     taps = [edge - FB_SKEW for edge in fb]
-    copies = "".join(pump.front_end(level, value, vdd, suffix=suffix, fb_suffix=fb_suffix, enable=enable,
-                                    core_clocks=True)
-                     for level, value in zip(LEVELS, pump.window(vdd)))
-    text = f"""* {name}
-{spice.includes(folder, corner)}{cells_text}
-vdd vdd 0 {vdd}
-vss vss 0 0
-* 1 Tohm on every node helps the operating point converge
-.option rshunt=1e12
-{pump.clock_pwl('ref_in', 'ref_in', ref, vdd, spacing)}{pump.retimer_pwl(taps, vdd, spacing)}{copies}.control
-set wr_singlescale
-set wr_vecnames
-{{analysis}}
-.endc
-.end
-"""
-    return text, ref, stop
+    clocks = pathlib.Path(folder) / f"{name}_clocks.spice"
+    clocks.write_text(clock_sources(ref, taps, vdd, spacing))
+    params = {**settings(vdd, enable), "stop_time": f"{stop:.6e}", "max_step": spice.MAX_STEP}
+    return (params, {SAMPLE: sample, "clocks.sp": clocks}), ref, stop
 
 
 def first_cycle(offsets, lead):
@@ -102,11 +153,6 @@ def first_cycle(offsets, lead):
     """
     needed = pump.TAP_LOW + pump.EDGE + FB_SKEW - lead - min(offsets)
     return max(QUIET, needed)
-
-
-def transient(name, stop):
-    vectors = " ".join(f"i(vc_{level}) v(ref_{level}) v(fb_{level})" for level in LEVELS)
-    return f"tran 1p {stop:.6e} 0 {spice.MAX_STEP}\nwrdata {name}.dat {vectors}"
 
 
 # ------------------------------------------------------------------------------
@@ -136,6 +182,102 @@ RAMP_WAKE = 0.6e-9
 RAMP_CYCLE = 0.9e-9
 
 
+def held_start(vectors, text):
+    """.ic lines holding every node of VECTORS that no source drives in TEXT."""
+    driven = {"0"}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0][0].lower() in "vb":
+            driven.update(word.lower() for word in words[1:3])
+    values = [f"v({node})={value:.7g}" for node, value in spice.free_node_voltages(vectors, driven).items()]
+    if not values:
+        raise spice.SimulationError("the start run gave no node voltage")
+    return "".join(".ic " + " ".join(values[k:k + 8]) + "\n" for k in range(0, len(values), 8))
+
+
+def end_state(folder, name, length, extension=".raw"):
+    """Last point of the run NAME, which must have reached LENGTH."""
+    final = spice.read_raw_final(folder / f"{name}{extension}")
+    if final.get("time", 0.0) < length * (1 - 1e-6):
+        raise spice.SimulationError(f"{name}: the run stopped before {length:.3g} s")
+    return final
+
+
+def state_settings(step, length):
+    """Analysis of a start deck whose end state the run writes."""
+    seconds = float(step.rstrip("p")) * 1e-12
+    return {"stop_time": f"{length:.4e}", "save_from": f"{length - 2 * seconds:.4e}", "max_step": step}
+
+
+def held_run(name, params, files, folder, run, state):
+    """Text of the deck NAME for RUN, started from STATE held by .ic lines
+    in RUN_start.spice."""
+    start = pathlib.Path(folder) / f"{run}_start.spice"
+    start.write_text(held_start(state, expanded(filled(name, params, files))))
+    return filled(name, params, {**files, "start.sp": start})
+
+
+def start_state(circuit, params, sample, folder, name, length=SETTLE_TIME, step=SETTLE_STEP, state=None):
+    """End state of CIRCUIT (front or icp) after LENGTH of settling from
+    STATE, or without one after the supply ramp."""
+    if state is None:
+        ramp = f"{name}_ramp"
+        spice.run(filled(f"{circuit}_ramp.cir", {**params, **state_settings(RAMP_STEP, RAMP_TIME)},
+                         {SAMPLE: sample}), folder, ramp)
+        state = end_state(folder, ramp, RAMP_TIME, ".dat")
+    run = f"{name}_settle"
+    spice.run(held_run(f"{circuit}_settle.cir", {**params, **state_settings(step, length)}, {SAMPLE: sample},
+                       folder, run, state), folder, run)
+    return end_state(folder, run, length, ".dat")
+
+
+def check_reset(vectors, vdd):
+    """Raise unless every PFD copy rests with up and dn low, and its
+    feedback input (the retimer's output) low.
+
+    The first cycle is measured, so the PFD must start in its reset state.
+    """
+    for level in LEVELS:
+        for output in ("up", "dn"):
+            value = vectors.get(f"v({output}_{level})")
+            if value is None:
+                raise spice.SimulationError(f"the start gave no {output}_{level}")
+            if not value < vdd / 2:
+                raise spice.SimulationError(f"PFD {level} starts with {output} high ({value:.3g} V)")
+        value = vectors.get(f"v(fb_{level})")
+        if value is None:
+            raise spice.SimulationError(f"the start gave no fb_{level}")
+        if not value < 0.1 * vdd:
+            raise spice.SimulationError(f"fb_{level} starts at {value:.3g} V, not low")
+
+
+def measured_run(front, folder, name, stop, state, vdd):
+    """Run front.cir with the settings and files FRONT from STATE held by .ic."""
+    check_reset(state, vdd)
+    params, files = front
+    spice.run(held_run("front.cir", params, files, folder, name, state), folder, name, stop)
+    return spice.read_data(folder / f"{name}.dat")
+
+
+# ------------------------------------------------------------------------------
+# Start of a deck built as text (the loop bench's charge deck)
+# ------------------------------------------------------------------------------
+
+def cold_start(text, folder, name, vdd, length=SETTLE_TIME, step=SETTLE_STEP):
+    """End state of TEXT after the supply ramp and LENGTH of settling."""
+    ramp = f"{name}_ramp"
+    spice.run(ramp_deck(text, ramp, vdd), folder, ramp)
+    start = held_start(end_state(folder, ramp, RAMP_TIME), text)
+    return settle(text, folder, name, start, length, step)
+
+
+def settle(text, folder, name, start, length=SETTLE_TIME, step=SETTLE_STEP):
+    """End state of TEXT after LENGTH of settling from the .ic lines START."""
+    run = f"{name}_settle"
+    spice.run(settle_deck(text, run, start, length, step), folder, run)
+    return end_state(folder, run, length)
+
+
 def held_clocks(text):
     """TEXT with every PWL source held at its level at time zero."""
     lines = []
@@ -149,8 +291,8 @@ def held_clocks(text):
 
 def state_analysis(name, step, length, options=""):
     """Transient whose end state is written to NAME.raw as ASCII."""
-    seconds = float(step.rstrip("p")) * 1e-12
-    return (f"tran {step} {length:.4e} {length - 2 * seconds:.4e} {step}{options}\n"
+    values = state_settings(step, length)
+    return (f"tran {step} {values['stop_time']} {values['save_from']} {step}{options}\n"
             f"set filetype=ascii\nwrite {name}.raw")
 
 
@@ -189,71 +331,6 @@ def settle_deck(text, name, start, length, step=SETTLE_STEP):
         "{analysis}", state_analysis(name, step, length))
 
 
-def held_start(vectors, text):
-    """.ic lines holding every node of VECTORS that no source drives in TEXT."""
-    driven = {"0"}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0][0].lower() in "vb":
-            driven.update(word.lower() for word in words[1:3])
-    values = [f"v({node})={value:.7g}" for node, value in spice.free_node_voltages(vectors, driven).items()]
-    if not values:
-        raise spice.SimulationError("the start run gave no node voltage")
-    return "".join(".ic " + " ".join(values[k:k + 8]) + "\n" for k in range(0, len(values), 8))
-
-
-def end_state(folder, name, length):
-    """Last point of the run NAME, which must have reached LENGTH."""
-    final = spice.read_raw_final(folder / f"{name}.raw")
-    if final.get("time", 0.0) < length * (1 - 1e-6):
-        raise spice.SimulationError(f"{name}: the run stopped before {length:.3g} s")
-    return final
-
-
-def cold_start(text, folder, name, vdd, length=SETTLE_TIME, step=SETTLE_STEP):
-    """End state of TEXT after the supply ramp and LENGTH of settling."""
-    ramp = f"{name}_ramp"
-    spice.run(ramp_deck(text, ramp, vdd), folder, ramp)
-    start = held_start(end_state(folder, ramp, RAMP_TIME), text)
-    return settle(text, folder, name, start, length, step)
-
-
-def settle(text, folder, name, start, length=SETTLE_TIME, step=SETTLE_STEP):
-    """End state of TEXT after LENGTH of settling from the .ic lines START."""
-    run = f"{name}_settle"
-    spice.run(settle_deck(text, run, start, length, step), folder, run)
-    return end_state(folder, run, length)
-
-
-def check_reset(vectors, vdd):
-    """Raise unless every PFD copy rests with up and dn low, and its
-    feedback input (the retimer's output) low.
-
-    The first cycle is measured, so the PFD must start in its reset state.
-    """
-    for level in LEVELS:
-        for output in ("up", "dn"):
-            value = vectors.get(f"v({output}_{level})")
-            if value is None:
-                raise spice.SimulationError(f"the start gave no {output}_{level}")
-            if not value < vdd / 2:
-                raise spice.SimulationError(f"PFD {level} starts with {output} high ({value:.3g} V)")
-        value = vectors.get(f"v(fb_{level})")
-        if value is None:
-            raise spice.SimulationError(f"the start gave no fb_{level}")
-        if not value < 0.1 * vdd:
-            raise spice.SimulationError(f"fb_{level} starts at {value:.3g} V, not low")
-
-
-def measured_run(text, folder, name, stop, state, vdd):
-    """Run the deck TEXT from STATE held by .ic."""
-    check_reset(state, vdd)
-    start = held_start(state, text)
-    spice.run(text.replace(".control", start + ".control", 1).replace("{analysis}", transient(name, stop)),
-              folder, name, stop)
-    return spice.read_data(folder / f"{name}.dat")
-
-
 # ------------------------------------------------------------------------------
 # Pump current at code 32 from the sample's own bias
 # ------------------------------------------------------------------------------
@@ -263,28 +340,11 @@ def measured_run(text, folder, name, stop, state, vdd):
 # sample whose sourcing follower oscillates (seed 11), so these runs use 20 ps.
 ICP_TIME = 30e-9
 ICP_STEP = "20p"
-ICP_CELLS = ["charge_pump", "follower", "bias"]
 
 
-def icp_deck(corner, folder, name, cells_text, suffix):
-    """Bias, follower and pump held sinking (up) and sourcing (dn) at mid window.
-
-    The control block holds the placeholder {analysis}.
-    """
-    vdd = corner.vdd
-    s = f"_{suffix}" if suffix else ""
-    lines = [f"* {name}", spice.includes(folder, corner) + cells_text.rstrip("\n"),
-             f"vdd vdd 0 {vdd}", "vss vss 0 0"]
-    for tag, (up, dn) in (("up", ("vdd", "vss")), ("dn", ("vss", "vdd"))):
-        upb = "vss" if up == "vdd" else "vdd"
-        dnb = "vss" if dn == "vdd" else "vdd"
-        lines += [f"vc_{tag} vctrl_{tag} 0 {vdd / 2:.6g}",
-                  f"xb_{tag} ib_{tag} vp2_{tag} vp1_{tag} vp0_{tag} ibf_{tag} vdd vss bias{s}",
-                  f"xf_{tag} vctrl_{tag} vrep_{tag} ibf_{tag} vdd vss follower{s}",
-                  f"xcp_{tag} {up} {upb} {dn} {dnb} vdd vdd vss vss vss vss vss ib_{tag} vctrl_{tag} "
-                  f"vrep_{tag} vdd vss charge_pump{s}"]
-    lines += [".control", "{analysis}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def icp_settings(vdd):
+    """vctrl of the icp decks: mid window."""
+    return {"vctrl": f"{vdd / 2:.6g}"}
 
 
 def pump_currents(final, length=ICP_TIME):
@@ -362,26 +422,36 @@ def tap_edges(ref, offsets):
     return [edge + offset - FB_SKEW for edge, offset in zip(ref, offsets)]
 
 
+def renamed(text, suffix):
+    """Copy of one subcircuit renamed CELL_SUFFIX, its devices as they are."""
+    lines = text.splitlines()
+    words = lines[0].split()
+    words[1] = f"{words[1]}_{suffix}"
+    return "\n".join([" ".join(words)] + lines[1:]) + "\n"
+
+
 def sample_cells(corner, seed, texts):
-    """Name, cell text, icp cell text and suffixes of one sample; SEED None is nominal."""
+    """Name and cell text of one sample, every cell named CELL_sample; SEED None is nominal."""
     if seed is None:
-        return "nominal", "", "", "", ""
+        return "nominal", "".join(renamed(texts[cell], "sample") for cell in SAMPLE_CELLS)
     rng = np.random.default_rng(SEED_BASE + seed)
     sigma = float(corner["sigma_vt_1fin"])
-    suffix, fb_suffix = f"s{seed}", f"s{seed}fb"
-    mismatched = {cell: pump.with_mismatch(texts[cell], suffix, rng, sigma) for cell in pump.FRONT_CELLS}
-    cells = "".join(mismatched.values())
-    cells += "".join(pump.with_mismatch(texts[cell], fb_suffix, rng, sigma) for cell in pump.FEEDBACK_CELLS)
-    icp_cells = "".join(mismatched[cell] for cell in ICP_CELLS)
-    return f"seed{seed}", cells, icp_cells, suffix, fb_suffix
+    return f"seed{seed}", "".join(pump.with_mismatch(texts[cell], "sample", rng, sigma) for cell in SAMPLE_CELLS)
 
 
-def nominal_starts(corner, folder, pool):
+def sample_file(corner, folder, seed, texts):
+    """Name of one sample and the file of its cells, NAME_sample.spice in FOLDER."""
+    name, cells = sample_cells(corner, seed, texts)
+    path = pathlib.Path(folder) / f"{name}_sample.spice"
+    path.write_text(cells)
+    return name, path
+
+
+def nominal_starts(corner, folder, pool, sample):
     """Settled end states of the nominal front-end and icp decks."""
-    text, _, _ = deck(corner, folder, "nominal", OFFSETS, "", "", "", "vdd")
-    icp_text = icp_deck(corner, folder, "nominal_icp", "", "")
-    front = pool.submit(cold_start, text, folder, "nominal", corner.vdd)
-    icp = pool.submit(cold_start, icp_text, folder, "nominal_icp", corner.vdd, ICP_TIME, ICP_STEP)
+    front = pool.submit(start_state, "front", settings(corner.vdd), sample, folder, "nominal")
+    icp = pool.submit(start_state, "icp", icp_settings(corner.vdd), sample, folder, "nominal_icp",
+                      ICP_TIME, ICP_STEP)
     return front.result(), icp.result()
 
 
@@ -390,18 +460,17 @@ def run_sample(corner, folder, seed, texts, starts):
 
     SEED None gives the nominal devices, whose end states STARTS are.
     """
-    name, cells, icp_cells, suffix, fb_suffix = sample_cells(corner, seed, texts)
-    text, ref, stop = deck(corner, folder, name, OFFSETS, cells, suffix, fb_suffix, "vdd")
+    name, sample = sample_file(corner, folder, seed, texts)
+    front, ref, stop = deck(corner, folder, name, OFFSETS, sample)
     state, icp_state = starts
     length = ICP_TIME
     if seed is not None:
         length = SAMPLE_SETTLE_TIME
-        icp_text = icp_deck(corner, folder, f"{name}_icp", icp_cells, suffix)
-        icp_start = held_start(icp_state, icp_text)
-        icp_state = settle(icp_text, folder, f"{name}_icp", icp_start, length, ICP_STEP)
-        state = settle(text, folder, name, held_start(state, text), length)
+        icp_state = start_state("icp", icp_settings(corner.vdd), sample, folder, f"{name}_icp", length,
+                                ICP_STEP, icp_state)
+        state = start_state("front", settings(corner.vdd), sample, folder, name, length, SETTLE_STEP, state)
     currents = pump_currents(icp_state, length)
-    data = measured_run(text, folder, name, stop, state, corner.vdd)
+    data = measured_run(front, folder, name, stop, state, corner.vdd)
     offsets = np.array(OFFSETS)
     order = np.argsort(offsets)
     zeros = [pump.zero_offset(offsets[order], cycle_charges(data, ref, level)[order]) for level in LEVELS]
@@ -418,13 +487,24 @@ def at_pfd(zeros, nominal_skews):
     return [zero - FB_SKEW + skew for zero, skew in zip(zeros, nominal_skews)]
 
 
-def idle_currents(corner, folder):
+def idle_currents(corner, folder, sample):
     """Current into vctrl in each cycle with cp_en low."""
-    text, ref, stop = deck(corner, folder, "idle", IDLE_OFFSETS, "", "", "", "vss", IDLE_SPACING, IDLE_LEAD)
-    state = cold_start(text, folder, "idle", corner.vdd)
-    data = measured_run(text, folder, "idle", stop, state, corner.vdd)
+    front, ref, stop = deck(corner, folder, "idle", IDLE_OFFSETS, sample, 0, IDLE_SPACING, IDLE_LEAD)
+    state = start_state("front", settings(corner.vdd, 0), sample, folder, "idle")
+    data = measured_run(front, folder, "idle", stop, state, corner.vdd)
     return np.concatenate([cycle_charges(data, ref, level, IDLE_SPACING, IDLE_LEAD) / pump.REF_PERIOD
                            for level in LEVELS])
+
+
+def write_hand_files(name):
+    """The nominal cells in build/decks/NAME, beside corner.spice, for runs by hand."""
+    corner = spice.named_corner(name)
+    folder = ROOT / "build" / "decks" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    _, cells = sample_cells(corner, None, pump.cell_text(SAMPLE_CELLS))
+    (folder / SAMPLE).write_text(cells)
+    print(f"{folder / SAMPLE}: nominal cells of the pfdcp decks")
+    return 0
 
 
 # ------------------------------------------------------------------------------
@@ -432,20 +512,26 @@ def idle_currents(corner, folder):
 # ------------------------------------------------------------------------------
 
 def main():
+    if sys.argv[1:2] == ["--decks"]:
+        if len(sys.argv) != 3:
+            raise SystemExit("usage: python3 benches/pfdcp.py --decks CORNER")
+        return write_hand_files(sys.argv[2])
     corner = spice.corner_from_env()
     folder = spice.run_dir("pump") / "pfdcp"
     folder.mkdir(exist_ok=True)
+    spice.corner_file(folder, corner)
     record = spice.start_cpu_record(folder)
     seeds = int(float(corner["mismatch_seeds"]))
     if seeds < 1:
         raise ValueError("mismatch_seeds must be one or more")
-    texts = pump.cell_text(pump.FRONT_CELLS + pump.FEEDBACK_CELLS)
+    texts = pump.cell_text(SAMPLE_CELLS)
     jobs = max(1, int(os.environ.get("MINOCTA_JOBS", "2")))
 
     # nominal devices first, since every sample settles from their end state
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        starts = nominal_starts(corner, folder, pool)
-        idle = pool.submit(idle_currents, corner, folder)
+        _, nominal_sample = sample_file(corner, folder, None, texts)
+        starts = nominal_starts(corner, folder, pool, nominal_sample)
+        idle = pool.submit(idle_currents, corner, folder, nominal_sample)
         samples = [None] + list(range(seeds))
         results = list(pool.map(lambda seed: run_sample(corner, folder, seed, texts, starts), samples))
         idle = idle.result()

@@ -333,6 +333,44 @@ before. Its supply ramp now ends with one clock cycle, so that every PFD starts
 reset although the retimer powers up in any state (doc/failures/pfdcp-
 retimer-ramp.rst).
 
+The circuits of the pfdcp bench are plain ngspice decks under
+benches/pfdcp, and the bench only sets their .param values and points
+their includes at files of its run. Each deck includes corner.spice from
+the folder it runs in and its devices under test, the _sample cells (the
+nominal cells or one mismatch sample), from pfdcp_sample.spice. The
+following table lists the decks and their shared pieces.
+
+=================  ==========================================================
+File               Contents
+=================  ==========================================================
+front.cir          Measured run: three copies at the window levels, one
+                   feedback offset a cycle, from a held start (start.sp)
+front_ramp.cir     Supply ramp with one clock cycle, end state as a raw file
+front_settle.cir   Settling with the clocks parked, from a held start
+icp_ramp.cir       Supply ramp of the code-32 pump held sinking and sourcing
+icp_settle.cir     Settling of the same, whose end gives the pump currents
+front.sp, icp.sp   The circuits, with their loads and wire capacitors
+clocks.sp          Clock sources of the nominal run at tt (the bench writes
+                   its own for each run)
+start.sp           No held start (the bench writes the .ic lines of a run)
+=================  ==========================================================
+
+To run a deck by hand at tt, ``make decks CORNER=tt`` writes corner.spice
+and the nominal cells to build/decks/tt, and then
+``cd build/decks/tt && ngspice ../../../benches/pfdcp/front.cir`` runs it.
+By hand the settling decks start from their operating point, from which
+front_settle.cir stops on "timestep too small" at 2.7 ns. It runs when its
+``.include start.sp`` names the start file a bench run wrote
+(build/runs/pump/tt/pfdcp/nominal_settle_start.spice).
+
+The decks give ngspice the circuits, sources and analyses of the decks
+built as text before them. A value that the bench sets as a .param reaches
+ngspice through its expression parser, which can round it one unit in the
+last place away from the same number written out (the window levels, vctrl
+and the transient times). Node voltages then differ by about 1e-9 of their
+value. At tt (schematic netlists, wire scale 1) every pfdcp figure is
+unchanged except the idle current, 0.01633 nA against 0.01631 nA.
+
 5.4 Control logic and model
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 

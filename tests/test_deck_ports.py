@@ -163,8 +163,14 @@ def test_loop_and_pump_bench_decks(corner, tmp_path):
     assert "Xref_out ref ref_out vdd vss phase_buffer" in settle
     assert "Xlogic_ref ref_out 0 logic_ref_load" in settle
     pfdcp = load_bench("pfdcp")
-    check(pfdcp.icp_deck(corner, tmp_path, "nominal_icp", "", ""))
-    check(pfdcp.deck(corner, tmp_path, "nominal", pfdcp.OFFSETS, "", "", "", "vdd")[0])
+    sample = tmp_path / "nominal_sample.spice"
+    sample.write_text("* cells\n")
+    files = {pfdcp.SAMPLE: sample}
+    for name in ("icp_ramp.cir", "icp_settle.cir"):
+        check(pfdcp.expanded(pfdcp.filled(name, pfdcp.icp_settings(corner.vdd), files)))
+    for name in ("front_ramp.cir", "front_settle.cir"):
+        check(pfdcp.expanded(pfdcp.filled(name, pfdcp.settings(corner.vdd), files)))
+    check(pfdcp.expanded(pfdcp.filled("front.cir", *pfdcp.deck(corner, tmp_path, "nominal", pfdcp.OFFSETS, sample)[0])))
     divider = load_bench("divider")
     # the driver and load cells of the divider bench are its own
     check(divider.retimer_deck(corner, tmp_path)[1] + divider.DRIVE.read_text())

@@ -147,18 +147,30 @@ def test_cycle_charges_bad_record():
 def test_deck_timing(tmp_path):
     pfdcp = load_bench("pfdcp")
     corner = spice.locked_corners()["tt"]
-    text, ref, stop = pfdcp.deck(corner, tmp_path, "seed1", pfdcp.OFFSETS, "", "", "", "vdd")
+    sample = tmp_path / "seed1_sample.spice"
+    sample.write_text("* cells\n")
+    (params, files), ref, stop = pfdcp.deck(corner, tmp_path, "seed1", pfdcp.OFFSETS, sample)
     # the first cycle waits for the tap clock's low phase before the earliest feedback edge
     start = pump.TAP_LOW + pump.EDGE + pfdcp.FB_SKEW - pfdcp.LEAD - min(pfdcp.OFFSETS)
     assert start > pfdcp.QUIET
     assert ref == pytest.approx([start + pfdcp.LEAD + k * pfdcp.SPACING for k in range(3)])
     assert stop == pytest.approx(ref[-1] - pfdcp.LEAD + pfdcp.SPACING)
-    assert "vfb_clk fb_clk_src 0 pwl(" in text and "vfb_d fb_d_src 0 pwl(" in text
-    assert "vfb_in" not in text and "retimer" in text and "logic_fb_load" in text
-    assert "{analysis}" in text and "vdd vdd 0 0.7\n" in text
-    idle = pfdcp.deck(corner, tmp_path, "idle", pfdcp.IDLE_OFFSETS, "", "", "", "vss",
-                      pfdcp.IDLE_SPACING, pfdcp.IDLE_LEAD)[0]
-    assert "vc_low vctrl_low 0 0.2" in idle and " vss vdd vss vss vss vss vss ib_low" in idle
+    assert float(params["stop_time"]) == pytest.approx(stop)
+    assert files[pfdcp.SAMPLE] == sample
+    clocks = files["clocks.sp"].read_text()
+    assert "vfb_clk fb_clk_src 0 pwl(" in clocks and "vfb_d fb_d_src 0 pwl(" in clocks
+    plain = pfdcp.filled("front.cir", params, files)
+    assert f".include {sample}\n" in plain and f".include {files['clocks.sp']}\n" in plain
+    text = pfdcp.expanded(plain)
+    assert "vfb_in" not in text and "retimer_sample" in text and "logic_fb_load" in text
+    assert "vdd vdd 0 {vdd}\n" in text and "* cells\n" in text
+    assert params["enable"] == 1 and params["vctrl_low"] == "0.2"
+    idle, _, _ = pfdcp.deck(corner, tmp_path, "idle", pfdcp.IDLE_OFFSETS, sample, 0,
+                            pfdcp.IDLE_SPACING, pfdcp.IDLE_LEAD)
+    assert idle[0]["enable"] == 0 and idle[0]["vctrl_low"] == "0.2"
+    # cp_en low takes the .else branch of each copy
+    branch = text.split(".else\n")[1].split(".endif")[0]
+    assert " dnb_low vss vdd vss vss vss vss vss ib_low" in branch
 
 
 @pytest.mark.parametrize("offsets, spacing", [
@@ -170,7 +182,7 @@ def test_deck_rejects_clashing_edges(tmp_path, offsets, spacing):
     pfdcp = load_bench("pfdcp")
     corner = spice.locked_corners()["tt"]
     with pytest.raises(ValueError):
-        pfdcp.deck(corner, tmp_path, "bad", offsets, "", "", "", "vdd", spacing)
+        pfdcp.deck(corner, tmp_path, "bad", offsets, tmp_path / "sample.spice", 1, spacing)
 
 
 # ------------------------------------------------------------------------------
@@ -481,23 +493,27 @@ def test_pump_currents_missing(missing):
         pfdcp.pump_currents(final)
 
 
-def test_icp_deck_holds_sink_and_source(tmp_path):
+def test_icp_decks_hold_sink_and_source(tmp_path):
     pfdcp = load_bench("pfdcp")
     corner = spice.locked_corners()["tt"]
-    text = pfdcp.icp_deck(corner, tmp_path, "seed3_icp", ".subckt bias_s3 a\n.ends\n", "s3")
-    assert text.startswith("* seed3_icp\n")
-    assert "vdd vdd 0 0.7\n" in text and "{analysis}" in text
-    ramp = pfdcp.ramp_deck(text, "nominal_icp_ramp", corner.vdd)
-    assert "Bvdd vdd 0 v=0.7*0.5*(1+tanh((time-0.3n)/0.1n))" in ramp
-    assert " uic\n" in ramp and "write nominal_icp_ramp.raw" in ramp
-    assert "xb_up ib_up vp2_up vp1_up vp0_up ibf_up vdd vss bias_s3" in text
+    sample = tmp_path / "seed3_sample.spice"
+    sample.write_text(".subckt bias_sample a\n.ends\n")
+    settings = pfdcp.icp_settings(corner.vdd)
+    assert settings == {"vctrl": "0.35"}
+    ramp = pfdcp.filled("icp_ramp.cir", {**settings, **pfdcp.state_settings(pfdcp.RAMP_STEP, pfdcp.RAMP_TIME)},
+                        {pfdcp.SAMPLE: sample})
+    assert "Bvdd vdd 0 v={vdd}*0.5*(1+tanh((time-0.3n)/0.1n))" in ramp
+    assert " uic\n" in ramp and "write $data" in ramp and ".param max_step=5p\n" in ramp
+    text = pfdcp.expanded(pfdcp.filled("icp_settle.cir", {**settings, **pfdcp.state_settings(
+        pfdcp.ICP_STEP, pfdcp.ICP_TIME)}, {pfdcp.SAMPLE: sample}))
+    assert text.startswith("* ") and "vdd vdd 0 {vdd}\n" in text and "Bvdd" not in text
+    assert "xb_up ib_up vp2_up vp1_up vp0_up ibf_up vdd vss bias_sample" in text
     assert "xcp_up vdd vss vss vdd vdd vdd vss vss vss vss vss ib_up" in text
     assert "xcp_dn vss vdd vdd vss vdd vdd vss vss vss vss vss ib_dn" in text
-    assert "vc_up vctrl_up 0 0.35" in text and "vc_dn vctrl_dn 0 0.35" in text
-    assert "follower_s3" in text and "charge_pump_s3" in text
-    settle = pfdcp.settle_deck(text, "seed3_icp_settle", ".ic v(ib_up)=0.3\n", pfdcp.ICP_TIME, pfdcp.ICP_STEP)
-    assert f"tran {pfdcp.ICP_STEP} 3.0000e-08 " in settle
-    assert ".ic v(ib_up)=0.3\n.control" in settle and "write seed3_icp_settle.raw" in settle
+    assert "vc_up vctrl_up 0 {vctrl}" in text and "vc_dn vctrl_dn 0 {vctrl}" in text
+    assert "follower_sample" in text and "charge_pump_sample" in text
+    assert ".param stop_time=3.0000e-08\n" in text and ".param max_step=20p\n" in text
+    assert ".param vctrl=0.35\n" in text and ".subckt bias_sample a\n" in text
 
 
 # ------------------------------------------------------------------------------

@@ -39,10 +39,12 @@ BENCH_ENV = MINOCTA_CORNER=$(CORNER) $(if $(WIRE_SCALE),MINOCTA_WIRE_SCALE=$(WIR
 ring phases divider pfdcp preset loop model: netlist
 	$(BENCH_ENV) $(PYTHON) benches/$@.py | tee build/$@_$(CORNER).log
 
-# corner.spice and .spiceinit in build/decks/CORNER, to run a deck of benches/ by hand
+# corner.spice and .spiceinit in build/decks/CORNER, to run a deck of benches/ by hand,
+# with the nominal cells of the pfdcp and phases decks
 decks: netlist
 	$(PYTHON) -m minocta.deck $(CORNER)
 	$(PYTHON) benches/pfdcp.py --decks $(CORNER)
+	$(PYTHON) benches/phases.py --decks $(CORNER)
 
 # One-sigma shift of each device in turn, compared with BENCH_LOG when given
 phases-sensitivity: netlist

@@ -38,7 +38,6 @@ cells, from a file of its own: the nominal cells or one mismatch sample.
 import concurrent.futures
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -79,25 +78,8 @@ SAMPLE_CELLS = pump.FRONT_CELLS + pump.FEEDBACK_CELLS
 
 
 def filled(name, params, files):
-    """Text of the deck NAME under benches/pfdcp with PARAMS set.
-
-    FILES maps an include to a file of the run; every other include but
-    corner.spice is a piece of benches/pfdcp, named by its full path
-    because the run writes the deck to its own folder.
-    """
-    path = DECKS / name
-    included = re.findall(r"^\.include\s+(\S+)\s*$", path.read_text(), flags=re.M | re.I)
-    unknown = sorted(set(files) - set(included))
-    if unknown:
-        raise decks.DeckError(f"{path}: no .include {unknown[0]}")
-    targets = {}
-    for include in included:
-        if include != "corner.spice":
-            target = pathlib.Path(files.get(include, DECKS / include))
-            if not target.exists():
-                raise decks.DeckError(f"{path}: no file {target} for .include {include}")
-            targets[include] = str(target)
-    return decks.fill(path, params, targets)
+    """Text of the deck NAME under benches/pfdcp with PARAMS set and FILES of the run included."""
+    return decks.fill_pieces(DECKS / name, params, files)
 
 
 def expanded(text):

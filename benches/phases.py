@@ -7,6 +7,14 @@ into 10 fF) runs at the band and vctrl that the calibration search finds for
 4.0 GHz.  One nominal transient settles it, and every mismatch sample starts
 from that state with its own threshold shifts, at the vctrl that brings that
 sample back to 4.0 GHz.
+
+The decks are startup.cir (from one differential state) and restart.cir
+(from a settled state held by .ic) under benches/phases, with the clock
+generator, its sources and loads in clockgen.sp.  Each instance there is a
+cell of its own, which every run writes to NAME_sample.spice: the nominal
+cell renamed, or a copy with mismatch or with given threshold shifts.
+
+    python3 benches/phases.py --decks CORNER   # nominal cells for runs by hand
 """
 
 import concurrent.futures
@@ -20,7 +28,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from minocta import measure, ringsim, spice  # noqa: E402
+from minocta import deck as decks, measure, ringsim, spice  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -310,6 +318,30 @@ def with_shifts(library, name, tag, draw, definitions, path=""):
 # Decks
 # ------------------------------------------------------------------------------
 
+DECKS = ROOT / "benches" / "phases"
+SAMPLE = "phases_sample.spice"
+
+
+def filled(name, params, files):
+    """Text of the deck NAME under benches/phases with PARAMS set and FILES of the run included."""
+    return decks.fill_pieces(DECKS / name, params, files)
+
+
+def renamed(sub, name):
+    """Definition of subcircuit SUB under NAME, its body as it is."""
+    header = " ".join([".subckt", name] + sub.ports + sub.extra)
+    return "\n".join([header] + sub.body + [".ends"])
+
+
+def deck_settings(band, vctrl, stop, keep_from):
+    """Band bits, vctrl and analysis of the clock generator decks."""
+    params = {"vctrl": f"{vctrl:.6g}"}
+    for bit, value in reversed(list(enumerate(ringsim.band_bits(band)))):
+        params[f"band{bit}"] = value
+    params.update({"stop_time": f"{stop:.5e}", "save_from": f"{keep_from:.5e}", "max_step": spice.MAX_STEP})
+    return params
+
+
 class Bench:
     """Clock generator netlist, flattened one level so that the converters
     and buffers get their own supply.
@@ -328,6 +360,7 @@ class Bench:
                 raise spice.SimulationError(f"no subcircuit {cell} in the netlists")
         self.top = self.top_lines()
         self.nodes = self.state_nodes()
+        self.check_deck()
 
     def top_lines(self):
         lines = []
@@ -337,6 +370,20 @@ class Bench:
                 tokens = ["vconv" if t == "vdd" else t for t in tokens]
             lines.append(" ".join(tokens))
         return lines
+
+    def check_deck(self):
+        """Raise unless clockgen.sp holds the clock generator of the netlists,
+        each instance of cell CELL as CELL_INSTANCE."""
+        wanted = []
+        for line in self.top:
+            tokens = line.split()
+            if tokens[0][0].lower() == "x":
+                tokens[-1] = f"{tokens[-1]}_{tokens[0].lower()}"
+            wanted.append(" ".join(tokens))
+        lines = [line for line in logical_lines((DECKS / "clockgen.sp").read_text())
+                 if line[0].lower() in "xc" and not line.lower().startswith(("cph", "ctap"))]
+        if lines != wanted:
+            raise spice.SimulationError(f"{DECKS / 'clockgen.sp'} does not hold the clock generator of the netlists")
 
     def state_nodes(self):
         driven = {"vdd", "vconv", "vctrl", "0"} | {f"band{b}" for b in range(ringsim.BAND_BITS)}
@@ -350,77 +397,61 @@ class Bench:
                 nodes += internal_nodes(self.library, cell, line.split()[0].lower())
         return nodes
 
-    def deck(self, name, band, vctrl, stop, start=None, seed=None, keep_from=0.0, shifts=None):
-        """Deck of the clock generator.  SEED draws mismatch on every device;
-        SHIFTS maps device paths below the top (xdts0.n1) to threshold shifts
-        in V and leaves every other device nominal.
+    def sample_text(self, seed=None, shifts=None):
+        """Cells of every instance of the clock generator, each named
+        CELL_INSTANCE.  SEED draws mismatch on every device; SHIFTS maps
+        device paths below the top (xdts0.n1) to threshold shifts in V and
+        leaves every other device nominal.
         """
-        corner = self.corner
         definitions = []
-        top = list(self.top)
         used = set()
-        if seed is not None or shifts:
-            rng = np.random.default_rng(seed)
-            sigma = float(corner["sigma_vt_1fin"])
-            for index, line in enumerate(top):
-                if line[0].lower() != "x":
-                    continue
-                tokens = line.split()
-                instance = tokens[0].lower()
-                cell = instance_parts(line)[1]
-                if seed is not None:
-                    copy = with_mismatch(self.library, cell, f"s{seed}_{instance}",
-                                         rng, sigma, definitions)
-                elif any(path.startswith(instance + ".") for path in shifts):
-                    def draw(path, nfin, prefix=instance + "."):
-                        used.add(prefix + path)
-                        return shifts.get(prefix + path, 0.0)
-                    copy = with_shifts(self.library, cell, f"v_{instance}", draw, definitions)
-                else:
-                    continue
-                position = max(i for i, t in enumerate(tokens) if t.lower() == cell)
-                tokens[position] = copy
-                top[index] = " ".join(tokens)
+        rng = np.random.default_rng(seed) if seed is not None else None
+        sigma = float(self.corner["sigma_vt_1fin"]) if seed is not None else 0.0
+        for line in self.top:
+            if line[0].lower() != "x":
+                continue
+            instance = line.split()[0].lower()
+            cell = instance_parts(line)[1]
+            if seed is not None:
+                with_mismatch(self.library, cell, instance, rng, sigma, definitions)
+            elif any(path.startswith(instance + ".") for path in shifts or {}):
+                def draw(path, nfin, prefix=instance + "."):
+                    used.add(prefix + path)
+                    return shifts.get(prefix + path, 0.0)
+                with_shifts(self.library, cell, instance, draw, definitions)
+            else:
+                definitions.append(renamed(self.library[cell], f"{cell}_{instance}"))
         unknown = sorted(set(shifts or {}) - used)
         if unknown:
             raise ValueError(f"no device {unknown[0]} in the clock generator")
-        loads = [f"Cph{k} ph{k} 0 {SERIALIZER_LOAD}" for k in range(PHASES)]
-        loads += [f"Ctap{k} tap{k} 0 {SERIALIZER_LOAD}" for k in range(PHASES)]
+        return "\n".join(definitions) + "\n"
+
+    def deck(self, name, band, vctrl, stop, start=None, seed=None, keep_from=0.0, shifts=None, writes=None):
+        """Deck of the clock generator: startup.cir without START, else
+        restart.cir from the node voltages START.  SEED and SHIFTS set the
+        cells as in sample_text; WRITES is a file of further wrdata lines.
+        """
+        sample = self.folder / f"{name}_sample.spice"
+        sample.write_text(self.sample_text(seed, shifts))
+        params = deck_settings(band, vctrl, stop, keep_from)
+        files = {SAMPLE: sample}
         if start is None:
-            vdd = corner.vdd
-            initial = f".ic v(r0)={vdd:g} v(r4)=0 v(r2)={vdd:g} v(r6)=0"
-            analysis = f"tran 1p {stop:.5e} {keep_from:.5e} {spice.MAX_STEP} uic"
-        else:
-            initial = "\n".join(f".ic v({node})={value:.6g}" for node, value in start.items())
-            analysis = f"tran 1p {stop:.5e} {keep_from:.5e} {spice.MAX_STEP}"
-        traces = " ".join([f"v(ph{k})" for k in range(PHASES)] + [f"v(tap{k})" for k in range(PHASES)])
-        return f"""* phases {name}
-.include {self.header}
-{chr(10).join(definitions)}
-{chr(10).join(f'.include {p}' for p in self.paths)}
-Vdd vdd 0 {{vdd}}
-Vconv vconv 0 {{vdd}}
-Vvctrl vctrl 0 {vctrl:.6g}
-{ringsim.band_sources(corner, band)}
-{chr(10).join(top)}
-{chr(10).join(loads)}
-{initial}
-.control
-set wr_singlescale
-set wr_vecnames
-{analysis}
-wrdata {name}.dat {traces} i(Vconv) i(Vdd)
-.endc
-.end
-"""
+            if writes is not None:
+                files["state.sp"] = writes
+            return filled("startup.cir", params, files)
+        if writes is not None:
+            raise ValueError("only a start-up run writes its state")
+        held = self.folder / f"{name}_start.spice"
+        held.write_text("".join(f".ic v({node})={value:.6g}\n" for node, value in start.items()))
+        return filled("restart.cir", params, {**files, "start.sp": held})
 
     def state_deck(self, name, band, vctrl, stop, keep_from):
         """Nominal start-up that writes the final voltage of every node."""
-        deck = self.deck(name, band, vctrl, stop, keep_from=keep_from)
         chunks = [self.nodes[i:i + 40] for i in range(0, len(self.nodes), 40)]
-        writes = "\n".join(f"wrdata {name}_state{i}.dat " + " ".join(f"v({n})" for n in chunk)
-                           for i, chunk in enumerate(chunks))
-        return deck.replace(".endc", writes + "\n.endc")
+        writes = self.folder / f"{name}_state.spice"
+        writes.write_text("".join(f"wrdata {name}_state{i}.dat " + " ".join(f"v({n})" for n in chunk) + "\n"
+                                  for i, chunk in enumerate(chunks)))
+        return self.deck(name, band, vctrl, stop, keep_from=keep_from, writes=writes)
 
     def read_state(self, name):
         state = {}
@@ -625,9 +656,24 @@ def nominal_figures(bench, band, vctrl, state):
     return power, ring_power, max(edges), spacings, duties
 
 
+def write_hand_files(name):
+    """The nominal cells in build/decks/NAME, beside corner.spice, for runs by hand."""
+    corner = spice.named_corner(name)
+    folder = ROOT / "build" / "decks" / corner.name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / SAMPLE).write_text(Bench(corner, folder).sample_text())
+    print(f"{folder / SAMPLE}: nominal cells of the phases decks")
+    return 0
+
+
 def main():
+    if sys.argv[1:2] == ["--decks"]:
+        if len(sys.argv) != 3:
+            raise SystemExit("usage: python3 benches/phases.py --decks CORNER")
+        return write_hand_files(sys.argv[2])
     corner = spice.corner_from_env()
     folder = spice.run_dir("phases")
+    spice.corner_file(folder, corner)
     record = spice.start_cpu_record(folder)
     bench = Bench(corner, folder)
 

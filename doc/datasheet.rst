@@ -363,13 +363,30 @@ front_settle.cir stops on "timestep too small" at 2.7 ns. It runs when its
 ``.include start.sp`` names the start file a bench run wrote
 (build/runs/pump/tt/pfdcp/nominal_settle_start.spice).
 
-The decks give ngspice the circuits, sources and analyses of the decks
-built as text before them. A value that the bench sets as a .param reaches
-ngspice through its expression parser, which can round it one unit in the
-last place away from the same number written out (the window levels, vctrl
-and the transient times). Node voltages then differ by about 1e-9 of their
-value. At tt (schematic netlists, wire scale 1) every pfdcp figure is
-unchanged except the idle current, 0.01633 nA against 0.01631 nA.
+The phases bench runs two decks under benches/phases, startup.cir (from
+one differential state, for the band search, the vctrl steps and the
+settling run) and restart.cir (from the settled state held by .ic, for the
+slope, nominal and sample runs). Both include clockgen.sp, which holds the
+sources, the clock generator written one level down with the converters
+and buffers on vconv, its wire capacitors and the 10 fF loads. Each
+instance there is a cell of its own (dts_xdts0, for example), which
+phases_sample.spice defines as the nominal cell or a mismatch copy. The
+bench checks that clockgen.sp holds the clock generator of the netlists.
+``make decks CORNER=tt`` writes the nominal cells, and
+``cd build/decks/tt && ngspice ../../../benches/phases/startup.cir`` starts
+the ring at band 40 and 0.3289 V. restart.cir starts from its operating
+point by hand unless its ``.include start.sp`` names a start file of a
+bench run (build/runs/phases/tt/nominal_start.spice).
+
+The pfdcp and phases decks give ngspice the circuits, sources and analyses
+of the decks built as text before them. A value that a bench sets as a
+.param reaches ngspice through its expression parser, which can round it
+one unit in the last place away from the same number written out (the
+window levels, vctrl and the transient times). Node voltages then differ by
+about 1e-9 of their value. In the runs at tt of 1e76e1c and its successor
+(schematic netlists, wire scale 1) every phases figure is unchanged (17 of
+the 152 settled node voltages differ in their sixth digit), and so is every
+pfdcp figure except the idle current, 0.01633 nA against 0.01631 nA.
 
 5.4 Control logic and model
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^

@@ -49,6 +49,30 @@ def fill(path, params=None, files=None):
     return text
 
 
+def fill_pieces(path, params=None, files=None):
+    """fill() for a deck that a run writes to its own folder.
+
+    FILES maps an include to a file of the run, and every other include
+    but corner.spice is named by its full path beside the deck.
+    """
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise DeckError(f"no deck {path}")
+    files = dict(files or {})
+    included = re.findall(r"^\.include\s+(\S+)\s*$", path.read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    unknown = sorted(set(files) - set(included))
+    if unknown:
+        raise DeckError(f"{path}: no .include {unknown[0]}")
+    targets = {}
+    for include in included:
+        if include != "corner.spice":
+            target = pathlib.Path(files.get(include, path.parent / include))
+            if not target.exists():
+                raise DeckError(f"{path}: no file {target} for .include {include}")
+            targets[include] = str(target)
+    return fill(path, params, targets)
+
+
 def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: python3 -m minocta.deck CORNER")

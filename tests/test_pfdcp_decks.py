@@ -9,7 +9,7 @@ import re
 import numpy as np
 import pytest
 
-from minocta import deck, pump, spice
+from minocta import deck, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 

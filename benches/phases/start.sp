@@ -1,0 +1,3 @@
+* ==============================================================================
+* start.sp   No held start: the run begins from its operating point
+* ==============================================================================

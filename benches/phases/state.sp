@@ -1,0 +1,3 @@
+* ==============================================================================
+* state.sp   No node voltages written (the settling run writes its own)
+* ==============================================================================

@@ -350,6 +350,7 @@ class Bench:
     def __init__(self, corner, folder):
         self.corner = corner
         self.folder = folder
+        spice.corner_file(folder, corner)
         include_text = spice.includes(folder, corner)
         paths = re.findall(r"^\.include (\S+)$", include_text, re.M)
         self.header = paths[0]
@@ -673,7 +674,6 @@ def main():
         return write_hand_files(sys.argv[2])
     corner = spice.corner_from_env()
     folder = spice.run_dir("phases")
-    spice.corner_file(folder, corner)
     record = spice.start_cpu_record(folder)
     bench = Bench(corner, folder)
 

@@ -19,9 +19,9 @@
 Bvdd vdd 0 v={vdd}*0.5*(1+tanh((time-0.3n)/0.1n))
 vss vss 0 0
 
-* Clocks: the tap clock wakes low at 0.6 ns, with the supply up and the divider
-* output low, then one reference and one feedback edge at 0.9 ns leave every
-* PFD reset, whatever state the retimer powered up in
+* Clocks: the tap clock starts low and first rises at 0.6 ns, with the supply
+* up and the divider output low. One reference and one feedback edge at 0.9 ns
+* then leave every PFD reset, whatever state the retimer powered up in.
 vref_in ref_in_src 0 pwl(0 0 8.85e-10 0 9.15e-10 {vdd} 1.085e-09 {vdd} 1.115e-09 0)
 rref_in ref_in_src ref_in 50
 vfb_clk fb_clk_src 0 pwl(0 0 5.85e-10 0 6.15e-10 {vdd} 8e-10 {vdd} 8.3e-10 0 8.6e-10 0 8.9e-10 {vdd}

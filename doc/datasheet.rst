@@ -380,11 +380,11 @@ bench run (build/runs/phases/tt/nominal_start.spice).
 
 The pfdcp and phases decks give ngspice the circuits, sources and analyses
 of the decks built as text before them. A value that a bench sets as a
-.param reaches ngspice through its expression parser, which can round it
-one unit in the last place away from the same number written out (the
-window levels, vctrl and the transient times). Node voltages then differ by
-about 1e-9 of their value. In the runs at tt of 1e76e1c and its successor
-(schematic netlists, wire scale 1) every phases figure is unchanged (17 of
+.param reaches ngspice through its expression parser, which need not give
+the same double as the number written out (the window levels, vctrl and
+the transient times). Node voltages then differ by about 1e-9 of their
+value. In the runs at tt of 724749c (schematic netlists, wire scale 1)
+every phases figure is unchanged (17 of
 the 152 settled node voltages differ in their sixth digit), and so is every
 pfdcp figure except the idle current, 0.01633 nA against 0.01631 nA.
 

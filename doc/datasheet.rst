@@ -382,6 +382,61 @@ before. Its supply ramp now ends with one clock cycle, so that every PFD starts
 reset although the retimer powers up in any state (doc/failures/pfdcp-
 retimer-ramp.rst).
 
+The circuits of the pfdcp bench are plain ngspice decks under
+benches/pfdcp, and the bench only sets their .param values and points
+their includes at files of its run. Each deck includes corner.spice from
+the folder it runs in and its devices under test, the _sample cells (the
+nominal cells or one mismatch sample), from pfdcp_sample.spice. The
+following table lists the decks and their shared pieces.
+
+=================  ==========================================================
+File               Contents
+=================  ==========================================================
+front.cir          Measured run: three copies at the window levels, one
+                   feedback offset a cycle, from a held start (start.sp)
+front_ramp.cir     Supply ramp with one clock cycle, end state as a raw file
+front_settle.cir   Settling with the clocks parked, from a held start
+icp_ramp.cir       Supply ramp of the code-32 pump held sinking and sourcing
+icp_settle.cir     Settling of the same, whose end gives the pump currents
+front.sp, icp.sp   The circuits, with their loads and wire capacitors
+clocks.sp          Clock sources of the nominal run at tt (the bench writes
+                   its own for each run)
+start.sp           No held start (the bench writes the .ic lines of a run)
+=================  ==========================================================
+
+To run a deck by hand at tt, ``make decks CORNER=tt`` writes corner.spice
+and the nominal cells to build/decks/tt, and then
+``cd build/decks/tt && ngspice ../../../benches/pfdcp/front.cir`` runs it.
+By hand the settling decks start from their operating point, from which
+front_settle.cir stops on "timestep too small" at 2.7 ns. It runs when its
+``.include start.sp`` names the start file a bench run wrote
+(build/runs/pump/tt/pfdcp/nominal_settle_start.spice).
+
+The phases bench runs two decks under benches/phases, startup.cir (from
+one differential state, for the band search, the vctrl steps and the
+settling run) and restart.cir (from the settled state held by .ic, for the
+slope, nominal and sample runs). Both include clockgen.sp, which holds the
+sources, the clock generator written one level down with the converters
+and buffers on vconv, its wire capacitors and the 10 fF loads. Each
+instance there is a cell of its own (dts_xdts0, for example), which
+phases_sample.spice defines as the nominal cell or a mismatch copy. The
+bench checks that clockgen.sp holds the clock generator of the netlists.
+``make decks CORNER=tt`` writes the nominal cells, and
+``cd build/decks/tt && ngspice ../../../benches/phases/startup.cir`` starts
+the ring at band 40 and 0.3289 V. restart.cir starts from its operating
+point by hand unless its ``.include start.sp`` names a start file of a
+bench run (build/runs/phases/tt/nominal_start.spice).
+
+The pfdcp and phases decks give ngspice the circuits, sources and analyses
+of the decks built as text before them. A value that a bench sets as a
+.param reaches ngspice through its expression parser, which need not give
+the same double as the number written out (the window levels, vctrl and
+the transient times). Node voltages then differ by about 1e-9 of their
+value. In the runs at tt of 724749c (schematic netlists, wire scale 1)
+every phases figure is unchanged (17 of
+the 152 settled node voltages differ in their sixth digit), and so is every
+pfdcp figure except the idle current, 0.01633 nA against 0.01631 nA.
+
 5.4 Control logic and model
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 

@@ -286,51 +286,6 @@ middle half of the control window. The largest step between adjacent bands
 at the middle preset is 15.8 to 19.4% of the narrower band's span. The gain
 ratio at ff misses the 2:1 of the oscillator plan (section 3).
 
-5.2.1 Oscillator decks
-~~~~~~~~~~~~~~~~~~~~~~
-
-The oscillator runs of the ring, preset, divider and loop benches and of the
-noise budget are the ngspice decks in benches/ring given in the following
-table. Each deck runs by hand at tt with the values of its .param lines, and
-the bench sets those values for each of its runs.
-
-=======================  ==============================================  ======================
-Deck                     Circuit                                         Set by the bench
-=======================  ==============================================  ======================
-stepped_unbuffered.cir   Ring and converters, band and vctrl stepped     stop, steps
-                         (the ring bench's tuning curves)
-stepped.cir              clockgen with 10 fF on each phase, band and     stop, sense, steps
-                         vctrl stepped (preset, divider and loop
-                         benches, noise budget)
-start.cir                Ring and converters from a common-mode state    stop, vctrl, bit5 to
-                                                                         bit0, even, odd,
-                                                                         offset
-start_ramp.cir           Ring and converters on a supply ramp            stop, vctrl, bit5 to
-                                                                         bit0
-=======================  ==============================================  ======================
-
-The steps are B sources of vctrl and the six band bits. A bench writes them
-for each run as NAME_steps.sp in its run folder, and benches/ring/steps.sp
-holds those of the band 63 anchor run at tt. clockgen_unbuffered.sp is
-clockgen with its phase buffers left out, and a test compares it with the
-clockgen netlist. A deck is run by hand as follows, and writes its data
-(here start.dat) in build/decks/tt::
-
-    make decks CORNER=tt
-    cd build/decks/tt && ngspice ../../../benches/ring/start.cir
-
-With their own values, stepped_unbuffered.cir and start.cir are the ring
-bench's runs anchor63 and start_b00_224mv_common_mode_high_low at tt.
-
-A value in braces reaches ngspice as numparam writes it, with 16 digits,
-and can read back one bit away from the same number written out (vdd in a
-supply source, the stop time of .tran). The runs of these decks therefore
-differ from those of the decks that the benches wrote into their run
-folders before, by about 1e-9 in a phase frequency and up to 5 uV on a
-start-up waveform. Every figure of the ring and preset benches at tt
-(schematic netlists, wire scale 1, commit f085f7b) is the same to its last
-printed digit as in the sign-off run of section 5.
-
 5.3 Divider, phases and pump
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -381,61 +336,6 @@ with it, and the bench takes 9.6 to 10.4 CPU minutes a corner against 8.4
 before. Its supply ramp now ends with one clock cycle, so that every PFD starts
 reset although the retimer powers up in any state (doc/failures/pfdcp-
 retimer-ramp.rst).
-
-The circuits of the pfdcp bench are plain ngspice decks under
-benches/pfdcp, and the bench only sets their .param values and points
-their includes at files of its run. Each deck includes corner.spice from
-the folder it runs in and its devices under test, the _sample cells (the
-nominal cells or one mismatch sample), from pfdcp_sample.spice. The
-following table lists the decks and their shared pieces.
-
-=================  ==========================================================
-File               Contents
-=================  ==========================================================
-front.cir          Measured run: three copies at the window levels, one
-                   feedback offset a cycle, from a held start (start.sp)
-front_ramp.cir     Supply ramp with one clock cycle, end state as a raw file
-front_settle.cir   Settling with the clocks parked, from a held start
-icp_ramp.cir       Supply ramp of the code-32 pump held sinking and sourcing
-icp_settle.cir     Settling of the same, whose end gives the pump currents
-front.sp, icp.sp   The circuits, with their loads and wire capacitors
-clocks.sp          Clock sources of the nominal run at tt (the bench writes
-                   its own for each run)
-start.sp           No held start (the bench writes the .ic lines of a run)
-=================  ==========================================================
-
-To run a deck by hand at tt, ``make decks CORNER=tt`` writes corner.spice
-and the nominal cells to build/decks/tt, and then
-``cd build/decks/tt && ngspice ../../../benches/pfdcp/front.cir`` runs it.
-By hand the settling decks start from their operating point, from which
-front_settle.cir stops on "timestep too small" at 2.7 ns. It runs when its
-``.include start.sp`` names the start file a bench run wrote
-(build/runs/pump/tt/pfdcp/nominal_settle_start.spice).
-
-The phases bench runs two decks under benches/phases, startup.cir (from
-one differential state, for the band search, the vctrl steps and the
-settling run) and restart.cir (from the settled state held by .ic, for the
-slope, nominal and sample runs). Both include clockgen.sp, which holds the
-sources, the clock generator written one level down with the converters
-and buffers on vconv, its wire capacitors and the 10 fF loads. Each
-instance there is a cell of its own (dts_xdts0, for example), which
-phases_sample.spice defines as the nominal cell or a mismatch copy. The
-bench checks that clockgen.sp holds the clock generator of the netlists.
-``make decks CORNER=tt`` writes the nominal cells, and
-``cd build/decks/tt && ngspice ../../../benches/phases/startup.cir`` starts
-the ring at band 40 and 0.3289 V. restart.cir starts from its operating
-point by hand unless its ``.include start.sp`` names a start file of a
-bench run (build/runs/phases/tt/nominal_start.spice).
-
-The pfdcp and phases decks give ngspice the circuits, sources and analyses
-of the decks built as text before them. A value that a bench sets as a
-.param reaches ngspice through its expression parser, which need not give
-the same double as the number written out (the window levels, vctrl and
-the transient times). Node voltages then differ by about 1e-9 of their
-value. In the runs at tt of 724749c (schematic netlists, wire scale 1)
-every phases figure is unchanged (17 of
-the 152 settled node voltages differ in their sixth digit), and so is every
-pfdcp figure except the idle current, 0.01633 nA against 0.01631 nA.
 
 5.4 Control logic and model
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -904,6 +804,54 @@ A deck is run by hand from a folder that holds the corner's include file and
    make decks CORNER=tt
    cd build/decks/tt && ngspice ../../../benches/divider/retimer.cir
 
+12.1 Oscillator decks
+^^^^^^^^^^^^^^^^^^^^^
+
+The oscillator runs of the ring, preset, divider and loop benches and of the
+noise budget are the ngspice decks in benches/ring given in the following
+table. Each deck runs by hand at tt with the values of its .param lines, and
+the bench sets those values for each of its runs.
+
+=======================  ==============================================  ======================
+Deck                     Circuit                                         Set by the bench
+=======================  ==============================================  ======================
+stepped_unbuffered.cir   Ring and converters, band and vctrl stepped     stop, steps
+                         (the ring bench's tuning curves)
+stepped.cir              clockgen with 10 fF on each phase, band and     stop, sense, steps
+                         vctrl stepped (preset, divider and loop
+                         benches, noise budget)
+start.cir                Ring and converters from a common-mode state    stop, vctrl, bit5 to
+                                                                         bit0, even, odd,
+                                                                         offset
+start_ramp.cir           Ring and converters on a supply ramp            stop, vctrl, bit5 to
+                                                                         bit0
+=======================  ==============================================  ======================
+
+The steps are B sources of vctrl and the six band bits. A bench writes them
+for each run as NAME_steps.sp in its run folder, and benches/ring/steps.sp
+holds those of the band 63 anchor run at tt. clockgen_unbuffered.sp is
+clockgen with its phase buffers left out, and a test compares it with the
+clockgen netlist. A deck is run by hand as follows, and writes its data
+(here start.dat) in build/decks/tt::
+
+    make decks CORNER=tt
+    cd build/decks/tt && ngspice ../../../benches/ring/start.cir
+
+With their own values, stepped_unbuffered.cir and start.cir are the ring
+bench's runs anchor63 and start_b00_224mv_common_mode_high_low at tt.
+
+A value in braces reaches ngspice as numparam writes it, with 16 digits,
+and can read back one bit away from the same number written out (vdd in a
+supply source, the stop time of .tran). The runs of these decks therefore
+differ from those of the decks that the benches wrote into their run
+folders before, by about 1e-9 in a phase frequency and up to 5 uV on a
+start-up waveform. Every figure of the ring and preset benches at tt
+(schematic netlists, wire scale 1, commit f085f7b) is the same to its last
+printed digit as in the sign-off run of section 5.
+
+12.2 Divider and preset decks
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
 The following table gives the decks of the divider and preset benches and
 what each bench sets in them.
 
@@ -935,3 +883,73 @@ minutes (divider bench on a48865c, preset bench on 10ff2f0, schematic
 netlists). The preset's source conductance into vctrl moves by 1.3e-7 of its
 value, from 71.3254316 uS to 71.3254325 uS, and the model's parameter file,
 which keeps six digits, still reads 14020.2 ohm.
+
+12.3 Pump and phase decks
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The circuits of the pfdcp bench are plain ngspice decks under
+benches/pfdcp, and the bench only sets their .param values and points
+their includes at files of its run. Each deck includes corner.spice from
+the folder it runs in and its devices under test, the _sample cells (the
+nominal cells or one mismatch sample), from pfdcp_sample.spice. The
+following table lists the decks and their shared pieces.
+
+=================  ==========================================================
+File               Contents
+=================  ==========================================================
+front.cir          Measured run: three copies at the window levels, one
+                   feedback offset a cycle, from a held start (start.sp)
+front_ramp.cir     Supply ramp with one clock cycle, end state as a raw file
+front_settle.cir   Settling with the clocks parked, from a held start
+icp_ramp.cir       Supply ramp of the code-32 pump held sinking and sourcing
+icp_settle.cir     Settling of the same, whose end gives the pump currents
+front.sp, icp.sp   The circuits, with their loads and wire capacitors
+clocks.sp          Clock sources of the nominal run at tt (the bench writes
+                   its own for each run)
+start.sp           No held start (the bench writes the .ic lines of a run)
+=================  ==========================================================
+
+To run a deck by hand at tt, ``make decks CORNER=tt`` writes corner.spice
+and the nominal cells to build/decks/tt, and then
+``cd build/decks/tt && ngspice ../../../benches/pfdcp/front.cir`` runs it.
+By hand the settling decks start from their operating point, from which
+front_settle.cir stops on "timestep too small" at 2.7 ns. It runs when its
+``.include start.sp`` names the start file a bench run wrote
+(build/runs/pump/tt/pfdcp/nominal_settle_start.spice).
+
+The phases bench runs two decks under benches/phases, startup.cir (from
+one differential state, for the band search, the vctrl steps and the
+settling run) and restart.cir (from the settled state held by .ic, for the
+slope, nominal and sample runs). Both include clockgen.sp, which holds the
+sources, the clock generator written one level down with the converters
+and buffers on vconv, its wire capacitors and the 10 fF loads. Each
+instance there is a cell of its own (dts_xdts0, for example), which
+phases_sample.spice defines as the nominal cell or a mismatch copy. The
+bench checks that clockgen.sp holds the clock generator of the netlists.
+``make decks CORNER=tt`` writes the nominal cells, and
+``cd build/decks/tt && ngspice ../../../benches/phases/startup.cir`` starts
+the ring at band 40 and 0.3289 V. restart.cir starts from its operating
+point by hand unless its ``.include start.sp`` names a start file of a
+bench run (build/runs/phases/tt/nominal_start.spice).
+
+The pfdcp and phases decks give ngspice the circuits, sources and analyses
+of the decks built as text before them. A value that a bench sets as a
+.param reaches ngspice through its expression parser, which need not give
+the same double as the number written out (the window levels, vctrl and
+the transient times). Node voltages then differ by about 1e-9 of their
+value. In the runs at tt of 724749c (schematic netlists, wire scale 1)
+every phases figure is unchanged (17 of
+the 152 settled node voltages differ in their sixth digit), and so is every
+pfdcp figure except the idle current, 0.01633 nA against 0.01631 nA.
+
+12.4 Decks built by the benches
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The loop bench, the model bench's block runs and the noise budget still
+write their decks from Python (benches/loop.py, benches/model.py,
+minocta/noisesim.py and minocta/vload.py). Each of their runs starts from the
+state or the operating point that the run before it ends in, or takes a
+table that the run before it measured (the pump-off state, the lock point,
+the tuning curve of the settling run, the skew of the charge run), so the
+deck's text is made where those values are known. Their oscillator runs take
+the decks of section 12.1.

@@ -673,15 +673,14 @@ retimer        1          11       13      0.04             0.000        0.0    
 refbuf         1          4        15      0.04             0.000        0.0           0.00
 pfd            1          62       138     0.41             0.000        0.0           0.00
 charge_pump    1          75       1024    32.72            0.000        0.0           0.00
-follower       1          23       248     0.99             0.020        10.0          3.00
-loop_filter    1          71       709     3.26             6.512        3255.9        19.06
-bias           1          7        224     8.01             0.050        25.0          160.12
-=============  =========  =======  ======  ===============  ===========  ============  ===========
-Total                     693      7798    62.19            7.285        3642.5      
+follower       1          23       280     1.12             0.020        10.0          3.00
+loop_filter    1          71       709     3.26             5.933        2966.7        19.80
+bias           1          7        224     8.01             0.050        25.0          161.60
+Total                     693      7830    62.32            6.707        3353.3
 =============  =========  =======  ======  ===============  ===========  ============  ===========
 
-The loop filter's C1 (6.2 pF) takes nearly all of the estimate, about
-3.3e3 um^2 at the assumed density, against about 62 um^2 of devices in all.
+The loop filter's C1 (5.7 pF) takes nearly all of the estimate, about
+2.8e3 um^2 at the assumed density, against about 62 um^2 of devices in all.
 
 10. CPU time
 ------------

@@ -145,10 +145,9 @@ def format_table(rows):
         lines.append(f"{cell:<13}  {row['count']:<9}  {row['devices']:<7}  {row['fins']:<6}  "
                      f"{row['footprint_um2']:<15.2f}  {row['capacitance_f'] * 1e12:<11.3f}  "
                      f"{cap_area:<12.1f}  {row['resistance_ohm'] / 1e3:.2f}".rstrip())
-    lines.append(rule)
     lines.append(f"{'Total':<13}  {'':<9}  {sum(r['devices'] for r in rows.values()):<7}  "
                  f"{sum(r['fins'] for r in rows.values()):<6}  {total_device:<15.2f}  "
-                 f"{sum(r['capacitance_f'] for r in rows.values()) * 1e12:<11.3f}  {total_cap:<12.1f}")
+                 f"{sum(r['capacitance_f'] for r in rows.values()) * 1e12:<11.3f}  {total_cap:<12.1f}".rstrip())
     lines.append(rule)
     return "\n".join(lines)
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 """Measurements and deck helpers shared by the pfdcp and pump_dev benches."""
 
+import importlib.util
 import os
 import pathlib
 import re
@@ -240,41 +241,20 @@ def flat_elements(text):
     order, and the nets inside them are named by instance path as ngspice
     names them (xmaster_up.mb).
     """
-    parts = subcircuit_parts(text)
-    counts = {"n": 4, "r": 2, "c": 2}
-    elements = []
+    flatten = _flattener()
+    cells = flatten.subcircuits(text)
+    if not cells:
+        raise ValueError("no subcircuit")
+    devices, _ = flatten.flatten(text, next(iter(cells)))
+    return [(device.kind, [net.lower() for net in device.nets])
+            for device in devices if device.kind in ("n", "r", "c")]
 
-    def expand(name, binding, prefix, depth):
-        if depth > 10:
-            raise ValueError(f"subcircuit {name} instantiates itself")
-        header, body = parts[name]
-        ports = [word for word in header[2:] if "=" not in word]
-        if binding is None:
-            binding = {port: port for port in ports}
-        if len(binding) != len(ports):
-            raise ValueError(f"{prefix}: {len(binding)} nets on the {len(ports)} ports of {name}")
 
-        def net(node):
-            return binding.get(node, node if node == "0" else prefix + node)
-
-        for line in body:
-            words = line.split()
-            kind = words[0][0].lower()
-            if kind == "x":
-                child = instance_cell(words)
-                if child not in parts:
-                    raise ValueError(f"instance of a subcircuit not in the text: {line}")
-                nodes = [word for word in words[1:] if "=" not in word][:-1]
-                child_ports = [word for word in parts[child][0][2:] if "=" not in word]
-                if len(nodes) != len(child_ports):
-                    raise ValueError(f"{len(nodes)} nets on the {len(child_ports)} ports of {child}: {line}")
-                expand(child, dict(zip(child_ports, map(net, nodes))),
-                       f"{prefix}{words[0].lower()}.", depth + 1)
-            elif kind in counts:
-                elements.append((kind, [net(node) for node in words[1:1 + counts[kind]]]))
-
-    expand(next(iter(parts)), None, "", 0)
-    return elements
+def _flattener():
+    spec = importlib.util.spec_from_file_location("flatten", ROOT / "scripts" / "flatten.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def with_mismatch(text, suffix, rng, sigma_1fin):

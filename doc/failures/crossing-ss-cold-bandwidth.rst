@@ -30,18 +30,36 @@ the same mode locks at 0.343 V with a local slope 1.01 times the chord.
 ---------
 
 Not mended. Raising the trim's target current would lift every corner's
-crossover but lower the phase margin, which keeps only 1.3 degrees at ss
-(doc/failures/model-vctrl-load-margin.rst).
+crossover but lower the phase margin, which keeps 0.8 degrees over the limit
+at ss (55.79 degrees in the model bench at ss on aad5ce9, schematic
+netlists).
 
-The band choice points to a mend in the calibration. At the middle preset
-band 43 runs at 3.492 GHz, 0.2% under the 3.5 GHz target, and band 44 at
-3.594 GHz, 2.7% over it. Their counts over 64 reference cycles are 63 and
-65 (63.9 and 65.7 before the count drops its fraction), so the two lie one
-count from the target and the tie keeps the higher band. Because a count
-drops its fraction, the lower band of a tied pair always lies at least as
-near the target. A tie that keeps the lower band would lock mode 1 about
-3 mV under the middle preset. Modes 0 and 2 lock near it (0.349 and
-0.343 V) with local slopes 0.89 and 0.91 of the chord and lowest crossovers
-of 6.04 and 6.10 MHz, so that change would bring mode 1 to about the same
-thin margin, not a clear pass. It belongs to the control logic and its
-calibration model together, so it is not made here. The case is listed in signoff/pending with its figure.
+At the middle preset band 43 runs at 3.492 GHz, 0.2% under the 3.5 GHz
+target, and band 44 at 3.594 GHz, 2.7% over it. Their counts over 64
+reference cycles are 63 and 65 (63.9 and 65.7 before the count drops its
+fraction), so the two lie one count from the target and the tie keeps the
+higher band.
+
+4. Attempts
+-----------
+
+1. The noise budget was run again with the pump's charge slope in the gain
+   trim budget (doc/failures/pump-slope-trim.rst), which moved the nominal
+   crossover from 7.7 to 8.1 MHz. The lower pump gain end takes back what
+   the higher crossover gives: the model bench at ss_cold on aad5ce9
+   (schematic netlists) gives a lowest crossover of 5.18 MHz in mode 1, with
+   56.02 degrees and 2.90 ps.
+2. A tie that keeps the lower band was worked through the calibration model
+   (calibration.keep and kept_bands, with every count read as itself or one
+   more). It removes band 44 at ss_cold, where mode 1 would lock about 3 mV
+   under the middle preset with a local slope near 0.9 of the chord, as
+   modes 0 and 2 do (lowest crossovers 6.04 and 6.10 MHz before attempt 1).
+   Where the lower band's count reads one more, though, the rule keeps the
+   band farther from the target: of bands running 3.94 and 4.03 GHz in
+   mode 0 (counts 62 and 64), the reading 63 and 65 would keep the lower
+   band, 1.6% under the target, in place of the higher band, 0.8% over it.
+   The change moves the problem to other pairs, so it was not made.
+
+A mend needs a gain measurement at the lock point rather than across the
+preset window, in the control logic and its calibration model together.
+The case is listed in signoff/pending with its figure.

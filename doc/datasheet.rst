@@ -323,8 +323,9 @@ spreads 3.6 to 5.1% (one sigma over the samples) against the 3% of the plan
 (doc/failures/pump-current-spread.rst). Each pfdcp deck settles from a short
 supply ramp held by .ic, and every mismatch sample starts from the nominal
 devices' settled state (doc/failures/pfdcp-cpu-cut.rst). In the code-32
-current run of mismatch seed 11 the follower oscillates, which
-signoff/pending lists.
+current run of mismatch seed 11 the follower oscillated while the pump drew
+from vrep, until its output source was doubled
+(doc/failures/follower-sink-stability.rst).
 
 The pfdcp bench now takes its feedback from a tap buffer and the retimer, as
 in the core, where it took a second copy of the reference buffer, and both
@@ -586,7 +587,8 @@ The pfdcp bench's feedback path, through the tap buffer and the retimer,
 takes 72 ps at ss with doubled wires, beyond what its edge check allowed
 (doc/failures/pfdcp-feedback-path-guard.rst). Static phase error grows by
 1.9 ps at tt, 3.5 at ss and 2.4 at ff. The worst sample at tt and ff is seed
-11, whose follower oscillates in its code-32 current run (section 5.3).
+11, whose follower oscillated in its code-32 current run in those runs,
+before its output source was doubled (section 5.3).
 
 7. Jitter budget
 ----------------

@@ -120,7 +120,7 @@ source and no bias line, so no bias noise or settling reaches the frequency.
 ------------------
 
 The noise budget (doc/noise_budget.rst, ``make budget`` at tt, mode 0,
-schematic, on commit 3400b6b) sized the filter in the following table. The
+schematic, on commit 89bef2d with the pump_slope factor from 0.92) sized the filter in the following table. The
 values are written to model/filter.spice, which the filter and the bias read.
 C2 is the sized value less the rest of the vctrl node at the lock point
 (14.08 fF: 12.61 fF of the ring's tuning gates with the ring running, 1.47 fF
@@ -132,29 +132,30 @@ Parameter              Value           Source
 Band at 4.0 GHz        41              tt, middle-preset search
 Kvco                   -2.88 GHz/V     tt, slope at the lock vctrl
 Icp                    20 uA           code 32
-R                      14.80 kohm      times rscale
-C1                     5.656 pF        times cscale
-C2                     277.5 fF        times cscale, 291.6 fF with the node
-Crossover              8.1 MHz         nominal loop gain
-Largest phase lead     8.59 MHz        1.06 times the crossover
-Phase margin           58.9 deg        with reference sampling and 99.5 ps
+R                      15.18 kohm      times rscale
+C1                     5.433 pF        times cscale
+C2                     266.0 fF        times cscale, 280.1 fF with the node
+Crossover              8.3 MHz         nominal loop gain
+Largest phase lead     8.72 MHz        1.05 times the crossover
+Phase margin           58.7 deg        with reference sampling and 99.5 ps
                                        delay (40.5 front end, 59.0 feedback)
-Jitter estimate        2.73 ps rms     10 kHz to 100 MHz, model estimate
+Jitter estimate        2.71 ps rms     10 kHz to 100 MHz, model estimate
 =====================  ==============  =======================================
 
 The budget sweeps the nominal crossover over the ends of the trim budget
-(loop gain 0.74 to 1.24 of nominal, with the pump's charge slope at lock
-taken as 0.94 to 1.00 of its DC current) and the filter spreads of every corner,
+(loop gain 0.73 to 1.24 of nominal, with the pump's charge slope at lock
+taken as 0.92 to 1.00 of its DC current) and the filter spreads of every corner,
 with the whole vctrl node and the feedback delay in the loop. It aims at
 56 degrees, 1 degree over the limit. With C1/C2 = 19.4 and the filter's
 largest phase lead at the crossover, no crossover keeps 56 degrees while the
 lowest case keeps 6 MHz (doc/failures/model-vctrl-load-margin.rst). The
-filter's largest lead is therefore placed 1.06 times above the crossover,
-where the high-gain case lies, and a crossover of 8.1 MHz alone then keeps
-6 to 20 MHz and 56 degrees in every case (56.02 degrees at worst, 6.04 to
-10.17 MHz). The in-band noise meets the high-pass-shaped oscillator noise at
+filter's largest lead is therefore placed above the crossover, where the
+high-gain case lies. With the pump's slope in the gain spread no crossover
+keeps 56 degrees in every case, and crossovers from 8.3 to 15.9 MHz keep 6
+to 20 MHz. At 1.05 times the crossover the budget keeps 55.81 degrees at
+worst (6.07 to 10.42 MHz), 0.19 degrees short of the reserve. The in-band noise meets the high-pass-shaped oscillator noise at
 25 MHz, above that range for any pump current, so the budget takes the
-crossover with the most margin, 8.1 MHz.
+crossover with the most margin, 8.3 MHz.
 
 The bias sets the pump current so that Icp times filter_r is a fixed
 fraction of vdd (0.30 V at 0.7 V), across a replica of two filter resistors.
@@ -616,11 +617,11 @@ Converters and phase buffers      0.01        0.02        0.01
 Total                             2.91        3.01        2.29
 ================================  ==========  ==========  ==========
 
-The noise budget at tt, mode 0 (section 4, model estimate) gives 2.73 ps
-with its crossover of 8.1 MHz, and doc/plots/noise_budget_sources.png gives
+The noise budget at tt, mode 0 (section 4, model estimate) gives 2.71 ps
+with its crossover of 8.3 MHz, and doc/plots/noise_budget_sources.png gives
 its spectrum. Against the architecture's jitter budget at tt in mode 0, the
-ring gives 2.48 ps against its 1.8 ps share and the filter resistor 0.83 ps
-against 0.6 ps. The pump side (0.78 ps with the reference buffer and PFD),
+ring gives 2.45 ps against its 1.8 ps share and the filter resistor 0.83 ps
+against 0.6 ps. The pump side (0.79 ps with the reference buffer and PFD),
 the retimer, the converters and buffers and the reference are inside their
 shares. The total is inside the 5 ps limit and the 4 ps stretch at every
 corner and mode, but above the budget's 2.2 ps. The ring would need about

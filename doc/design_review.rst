@@ -78,9 +78,9 @@ The eleven faults of the first review are listed in the following table.
        inside 6 to 20 MHz and 55 degrees, and changes the pump current until
        the noise crossing lies there.
      - noise budget and its plots (doc/plots). It sweeps the trim budget's
-       gain ends (0.74 to 1.24, with the pump's charge slope at lock) over
+       gain ends (0.73 to 1.24, with the pump's charge slope at lock) over
        the filter spreads of every corner and takes the crossover with the
-       most margin, 8.1 MHz, because the noise crossing (25 MHz) lies above
+       most margin, 8.3 MHz, because the noise crossing (25 MHz) lies above
        the allowed range. The model bench's rows
        loop_bandwidth and phase_margin cover the result.
    * - 6
@@ -277,9 +277,10 @@ following table.
      - C2 is the sized value less the rest of the vctrl node measured at the
        lock point (14.08 fF at tt). The model's filter is fitted to the whole
        admittance at each mode's lock point, and the measured ring-to-fb delay
-       is added to the loop delay. The filter is centred 1.06 times above the
-       8.1 MHz crossover, so the worst trim case keeps 1 degree over the
-       limit.
+       is added to the loop delay. The filter is centred 1.05 times above the
+       8.3 MHz crossover. With the pump's slope in the trim budget the worst
+       case keeps 0.81 degrees over the limit in the budget, 0.19 short of
+       the 1-degree reserve.
      - The model bench's phase_margin and loop_bandwidth rows at every
        corner, mode and trim case, with vctrl_capacitance_ff,
        ring_vctrl_capacitance_ff and feedback_delay_ps printed beside them;

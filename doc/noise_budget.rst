@@ -20,8 +20,8 @@ the loop filter and bias read, ``model/budget.json``, and the two plots in
 
 The figures in section 3 are estimates from device noise of the schematic
 netlists at tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
-``model/budget.json`` (``make budget`` on commit 3400b6b, 687 CPU seconds of
-ngspice, 397 s on two workers). That run wrote the present
+``model/budget.json`` (``make budget`` on commit 89bef2d with the pump_slope factor
+from 0.92, 686 CPU seconds of ngspice, 438 s on two workers). That run wrote the present
 ``model/filter.spice``.
 
 2. Method
@@ -134,8 +134,8 @@ measured loop delay. Without them the sized loop has 65.0 degrees.
 The crossover must stay within 6 to 20 MHz with 56 degrees of margin (the
 55-degree limit and 1 degree for the error of the model's vctrl load and
 delays) for a loop gain from the low to the high end of the trim budget's
-product (0.74 to 1.24 times nominal) at every corner's rscale and cscale.
-The product holds the pump's charge slope within 8 ps of its zero, 0.94 to
+product (0.73 to 1.24 times nominal) at every corner's rscale and cscale.
+The product holds the pump's charge slope within 8 ps of its zero, 0.92 to
 1.00 of its DC current, which the loop bench measures as pump_slope_at_lock
 and its row pump_slope holds inside that range.
 The pump current follows 1/R through the bias block, so a corner's R spread
@@ -192,28 +192,28 @@ Switches, pump and follower     1.47 fF                vctrl_ac
 -------------
 
 With reference sampling and the loop delay of 99.5 ps, the worst margin is
-largest with the filter centred at k = 1.06, where a nominal crossover of
-8.1 MHz alone keeps 6 to 20 MHz and 56 degrees over the trim budget's gain
-ends at every corner's filter spread. With k = 1 no crossover keeps 56
+largest with the filter centred at k = 1.05. No nominal crossover keeps
+56 degrees over the trim budget's gain ends at every corner's filter spread,
+and crossovers from 8.3 to 15.9 MHz keep 6 to 20 MHz. With k = 1 no crossover keeps 56
 degrees (55.95 at most, doc/failures/model-vctrl-load-margin.rst). The
 jitter of the oscillator's sources equals that of the low-pass group at a
-crossover of 25.1 MHz, outside the range for every pump current, so 8.1 MHz,
-the crossover with the most margin, 56.02 degrees, is taken with the pump at
+crossover of 25.1 MHz, outside the range for every pump current, so 8.3 MHz,
+the crossover with the most margin, 55.81 degrees, is taken with the pump at
 20 uA. The following table gives the loop there. C2 is the whole capacitance
-of the vctrl node, of which the filter's capacitor is 277.5 fF.
+of the vctrl node, of which the filter's capacitor is 266.0 fF.
 
 ==============================  ====================
 Figure                          Value
 ==============================  ====================
-Crossover fc                    8.1 MHz
-Filter centre fm, k             8.59 MHz, 1.06
-Phase margin, nominal           58.9 degrees
-Phase margin, worst case        56.02 degrees
-Crossover, worst case           6.04 to 10.17 MHz
-R                               14.80 kohm
-C1, C2                          5.656 pF, 291.6 fF
-Zero, pole                      1.90 MHz, 38.8 MHz
-Icp, Icp R                      20 uA, 0.296 V
+Crossover fc                    8.3 MHz
+Filter centre fm, k             8.72 MHz, 1.05
+Phase margin, nominal           58.7 degrees
+Phase margin, worst case        55.81 degrees
+Crossover, worst case           6.07 to 10.42 MHz
+R                               15.18 kohm
+C1, C2                          5.433 pF, 280.1 fF
+Zero, pole                      1.93 MHz, 39.4 MHz
+Icp, Icp R                      20 uA, 0.304 V
 ==============================  ====================
 
 The bias sets Icp R as a fraction of vdd from the same file, so the pump
@@ -222,21 +222,21 @@ gives 20 uA at code 32 with this resistor.
 3.3 Jitter by block
 -------------------
 
-The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 8.1 MHz,
-is 2.73 ps in total against the 5 ps limit. Its sources are given in the
+The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 8.3 MHz,
+is 2.71 ps in total against the 5 ps limit. Its sources are given in the
 following table.
 
 ================================  ==============
 Source                            ps rms
 ================================  ==============
-Ring (thermal and flicker)        2.48
+Ring (thermal and flicker)        2.45
 Filter resistor                   0.83
-Charge pump, follower and bias    0.77
+Charge pump, follower and bias    0.78
 Reference (-150 dBc/Hz floor)     0.12
 Reference buffer and PFD          0.06
 Retimer                           0.05
 Converters and phase buffers      0.01
-Total                             2.73
+Total                             2.71
 ================================  ==============
 
 The model bench gives the jitter after trim at every corner and mode

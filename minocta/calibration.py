@@ -35,7 +35,7 @@ TRIM_FACTORS = {
     "count_error":  (0.97, 1.03),
     # The pump's charge slope within 8 ps of its zero against its DC
     # current; the loop bench prints it as pump_slope_at_lock
-    "pump_slope":   (0.94, 1.00),
+    "pump_slope":   (0.92, 1.00),
 }
 
 

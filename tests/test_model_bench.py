@@ -93,9 +93,9 @@ def test_counted_slope_holds_icp_kvco_over_n_in_every_mode():
 def test_gain_cases_span_the_budgeted_product():
     ranges = calibration.factor_ranges({})
     cases = calibration.gain_cases(ranges)
-    assert cases[0] == pytest.approx(0.9 * 0.95 * 0.97 * 0.985 * 0.97 * 0.94)
+    assert cases[0] == pytest.approx(0.9 * 0.95 * 0.97 * 0.985 * 0.97 * 0.92)
     assert cases[-1] == pytest.approx(1.1 * 1.05 * 1.03 * 1.015 * 1.03 * 1.00)
-    assert 0.74 < cases[0] < 0.75 and 1.24 < cases[-1] < 1.25
+    assert 0.72 < cases[0] < 0.74 and 1.24 < cases[-1] < 1.25
 
 
 def test_a_measured_factor_outside_the_budget_widens_its_range():

@@ -24,14 +24,27 @@ counts the oscillator and not the pump, so it does not correct the loss.
 Fix
 ---
 
-The gain trim budget has a sixth factor, pump_slope, from 0.94 to 1.00, and
-the loop bench prints the slope it measures as pump_slope_at_lock, which the
-row pump_slope holds inside that range at every corner. With the wider gain
-spread (0.74 to 1.24 of nominal) the noise budget, run again on 3400b6b,
-finds one nominal crossover that keeps 6 to 20 MHz and 56 degrees at every
-corner's filter spread, 8.1 MHz, with the filter centred 1.06 times above
-it. The filter moved from 14.06 kohm, 6.206 pF and 305.8 fF to 14.80 kohm,
-5.656 pF and 277.5 fF. The budget's worst cases are 6.04 to 10.17 MHz and
-56.02 degrees. The loop now has no spare range: a further loss of gain in
-any trim factor would move the lowest case under 6 MHz or the worst margin
-under 56 degrees.
+The gain trim budget has a sixth factor, pump_slope, and the loop bench
+prints the slope it measures as pump_slope_at_lock, which the row
+pump_slope holds inside the factor's range at every corner.
+
+The factor was first taken as 0.94 to 1.00 from the runs at tt and at ss
+with doubled wires. The noise budget then found one nominal crossover that
+kept 6 to 20 MHz and 56 degrees, 8.1 MHz. The whole sign-off run of 89bef2d
+measured the slope as 0.949 at tt, 0.962 at ss, 0.953 at ss with doubled
+wires and 0.926 at ff, so the row failed at ff. The pump's pulses are
+shortest at ff (34 ps on-time against 44 ps at tt), and the part of them
+that overlaps is larger.
+
+The factor is now 0.92 to 1.00, and the row's bound follows it. With the
+gain spread at 0.73 to 1.24 of nominal the noise budget, run again on
+89bef2d, finds no crossover that keeps 56 degrees at every corner's filter
+spread. It takes 8.3 MHz, with the filter centred 1.05 times above it, which
+keeps 55.81 degrees and 6.07 to 10.42 MHz at worst, 0.19 degrees short of the
+1-degree reserve. The filter moved from 14.06 kohm, 6.206 pF and 305.8 fF to
+15.18 kohm, 5.433 pF and 266.0 fF.
+
+The loop has no spare range left. The reference spur, -71 dBc at tt against
+the -32 dBc limit, leaves room for a wider C1/C2 ratio than the 19.4 of the
+65-degree filter, which would return the reserve; that change is not made
+here.

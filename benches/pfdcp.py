@@ -151,6 +151,7 @@ def first_cycle(offsets, lead):
 # mismatch sample settles from the nominal devices' end state.
 RAMP_TIME = 1.5e-9
 RAMP_STEP = "5p"
+RAMP_STEPS = (RAMP_STEP, "2p", spice.MAX_STEP)
 SETTLE_TIME = 20e-9
 SETTLE_STEP = "50p"
 SAMPLE_SETTLE_TIME = 12e-9
@@ -246,9 +247,20 @@ def measured_run(front, folder, name, stop, state, vdd):
 # ------------------------------------------------------------------------------
 
 def cold_start(text, folder, name, vdd, length=SETTLE_TIME, step=SETTLE_STEP):
-    """End state of TEXT after the supply ramp and LENGTH of settling."""
+    """End state of TEXT after the supply ramp and LENGTH of settling.
+
+    A ramp that stops on the ASAP7 time step (the loop bench's charge deck
+    at ff, on the retimer's clock) runs again at a shorter maximum step.
+    """
     ramp = f"{name}_ramp"
-    spice.run(ramp_deck(text, ramp, vdd), folder, ramp)
+    for ramp_step in RAMP_STEPS:
+        try:
+            spice.run(ramp_deck(text, ramp, vdd, ramp_step), folder, ramp)
+            break
+        except spice.SimulationError as error:
+            if ramp_step == RAMP_STEPS[-1]:
+                raise
+            print(f"* supply ramp of {name} at a {ramp_step} step failed ({error}); again shorter", flush=True)
     start = held_start(end_state(folder, ramp, RAMP_TIME), text)
     return settle(text, folder, name, start, length, step)
 
@@ -293,7 +305,7 @@ def ramp_clocks(text, vdd):
     return "\n".join(lines) + "\n"
 
 
-def ramp_deck(text, name, vdd):
+def ramp_deck(text, name, vdd, step=RAMP_STEP):
     """The measured deck TEXT turned into the supply-ramp run of NAME.
 
     The supply rises with a smooth 0.1 ns edge centred at 0.3 ns (ASAP7 runs
@@ -304,7 +316,7 @@ def ramp_deck(text, name, vdd):
         raise ValueError("deck has no supply line to ramp")
     text = text.replace(supply, f"Bvdd vdd 0 v={vdd:g}*0.5*(1+tanh((time-0.3n)/0.1n))\n")
     text = ramp_clocks(held_clocks(text), vdd)
-    return text.replace("{analysis}", state_analysis(name, RAMP_STEP, RAMP_TIME, " uic"))
+    return text.replace("{analysis}", state_analysis(name, step, RAMP_TIME, " uic"))
 
 
 def settle_deck(text, name, start, length, step=SETTLE_STEP):

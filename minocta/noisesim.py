@@ -243,12 +243,13 @@ def read_current(path):
     return float(current[0])
 
 
-def front_end_deck(corner, folder, vctrl, filter_r, offsets, name, saves=(), klu=False):
+def front_end_deck(corner, folder, vctrl, filter_r, offsets, name, saves=(), klu=False, shunt=False):
     """Reference buffer, PFD, pump, follower and bias for one cycle per offset.
 
     Each reference cycle has the feedback edge OFFSETS[k] later than the
-    reference edge.  KLU selects the KLU solver.  Returns the deck and the
-    reference edge times.
+    reference edge.  KLU selects the KLU solver, and SHUNT puts 1 Tohm on
+    every node for the operating point.  Returns the deck and the reference
+    edge times.
     """
     period = pump.REF_PERIOD
     ref = [(k + 0.5) * period for k in range(len(offsets))]
@@ -261,6 +262,7 @@ Vsup vdd 0 {corner.vdd:g}
 Vss vss 0 0
 {pump.clock_pwl('ref_in', 'ref_in', ref, corner.vdd)}{pump.clock_pwl('fb_in', 'fb_in', fb, corner.vdd)}{pump.front_end('a', vctrl, corner.vdd)}
 {".options klu" if klu else ""}
+{".option rshunt=1e12" if shunt else ""}
 .control
 set wr_singlescale
 set wr_vecnames

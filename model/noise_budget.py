@@ -412,7 +412,17 @@ def front_end_runs(corner, folder, vctrl, icp, filter_r=PLANNED_R):
         note(f"front end run failed ({error}); again with KLU")
         run = "front_end_klu"
         deck, ref, stop = noisesim.front_end_deck(corner, folder, vctrl, filter_r, offsets, run, saves, klu=True)
-        spice.run(deck, folder, run, stop)
+        try:
+            spice.run(deck, folder, run, stop)
+        except spice.SimulationError as again:
+            # At ff with doubled wires and 15.18 kohm neither solver found
+            # the operating point, and 1 Tohm on every node (0.7 pA at most,
+            # against the pump's 20 uA) lets it converge
+            note(f"front end run failed with KLU ({again}); again with 1 Tohm on every node")
+            run = "front_end_shunt"
+            deck, ref, stop = noisesim.front_end_deck(corner, folder, vctrl, filter_r, offsets, run, saves,
+                                                      shunt=True)
+            spice.run(deck, folder, run, stop)
     data = spice.read_data(folder / f"{run}.dat")
     t = data["time"]
     period = pump.REF_PERIOD

@@ -305,6 +305,23 @@ def test_front_end_deck_selects_klu_only_when_asked(tmp_path):
     assert ".options klu" not in plain
     assert "\n.options klu\n" in again
     assert "wrdata front_end_klu.dat" in again
+    shunted = noisesim.front_end_deck(corner, tmp_path, 0.37, 14.15e3, [0.0, 100e-12], "front_end_shunt",
+                                      shunt=True)[0]
+    assert "rshunt" not in plain and "rshunt" not in again
+    assert "\n.option rshunt=1e12\n" in shunted and ".options klu" not in shunted
+
+
+def test_front_end_runs_fall_back_to_the_shunted_deck(tmp_path, monkeypatch):
+    corner = spice.locked_corners()["ff"]
+    names = []
+
+    def run(deck, folder, name, end_time=None, timeout=None, urgent=False):
+        names.append(name)
+        raise spice.SimulationError("Timestep too small")
+    monkeypatch.setattr(noise_budget.spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        noise_budget.front_end_runs(corner, tmp_path, 0.37, 20e-6, 15.18e3)
+    assert names == ["front_end", "front_end_klu", "front_end_shunt"]
 
 
 def test_crossover_range_keeps_the_target_or_the_most_margin():

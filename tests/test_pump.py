@@ -422,6 +422,37 @@ def test_ramp_deck_ramps_supply_and_ends_with_one_cycle():
     assert "vc_mid vctrl_mid 0 0.35" in text
 
 
+def test_cold_start_runs_a_failed_ramp_again_at_a_shorter_step(tmp_path, monkeypatch):
+    pfdcp = load_bench("pfdcp")
+    decks = []
+
+    def run(deck, folder, name, end_time=None, timeout=None, urgent=False):
+        decks.append(deck)
+        if name.endswith("_ramp") and len(decks) == 1:
+            raise spice.SimulationError("Timestep too small")
+    monkeypatch.setattr(pfdcp.spice, "run", run)
+    monkeypatch.setattr(pfdcp, "end_state", lambda folder, name, length, suffix=".raw": {"v(vctrl_mid)": 0.35})
+    monkeypatch.setattr(pfdcp, "held_start", lambda state, text: ".ic v(vctrl_mid)=0.35\n")
+    state = pfdcp.cold_start(RAMP_TEXT, tmp_path, "charge", 0.7)
+    assert state == {"v(vctrl_mid)": 0.35}
+    assert f"tran {pfdcp.RAMP_STEPS[0]} " in decks[0]
+    assert f"tran {pfdcp.RAMP_STEPS[1]} " in decks[1]
+    assert "write charge_ramp.raw" in decks[1]
+
+
+def test_cold_start_fails_when_every_ramp_step_fails(tmp_path, monkeypatch):
+    pfdcp = load_bench("pfdcp")
+    steps = []
+
+    def run(deck, folder, name, end_time=None, timeout=None, urgent=False):
+        steps.append(deck)
+        raise spice.SimulationError("Timestep too small")
+    monkeypatch.setattr(pfdcp.spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        pfdcp.cold_start(RAMP_TEXT, tmp_path, "charge", 0.7)
+    assert len(steps) == len(pfdcp.RAMP_STEPS)
+
+
 def test_ramp_deck_without_clocks():
     pfdcp = load_bench("pfdcp")
     text = "vdd vdd 0 0.7\nvc_mid vctrl_mid 0 0.35\n.control\n{analysis}\n.endc\n"

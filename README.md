@@ -68,13 +68,13 @@ The tests, then the whole sign-off:
 
 | Path | Contents |
 |------|----------|
-| xschem/ | Leaf cells as xschem schematics, the project's ASAP7 device symbols and xschemrc |
+| xschem/ | Leaf cells as xschem schematics (the divider, PFD, charge pump and loop filter drawn from sub-cells with their own symbols), the project's ASAP7 device symbols and xschemrc |
 | spice/ | Upper levels as SPICE subcircuits: ring, clockgen (ring, converters, buffers), core, and the logic's generated clock load |
-| scripts/netlist.py | Netlisting with the wire loads, into build/spice |
+| scripts/netlist.py | Netlisting with the wire loads, into build/spice; scripts/flatten.py compares a cell drawn from sub-cells with its flat netlist |
 | rtl/ | Control logic minocta_ctrl in SystemVerilog |
 | rtl/top/ | IP top minocta: the control logic and the core's black box |
 | flow/ | minocta_ctrl through the kit's stock OpenROAD flow: configuration, constraints and the post-tree repair script |
-| benches/ | Command benches: ring, phases, divider, pfdcp, preset, model, loop, logic (its testbenches in benches/logic), flow |
+| benches/ | Command benches: ring, phases, divider, pfdcp, preset, model, loop, logic (its testbenches in benches/logic), flow; the plain ngspice decks of the ring, phases, divider, pfdcp and preset benches in their folders (`make decks CORNER=tt` to run one by hand) |
 | minocta/ | Shared bench code: corners and runs, measurements, oscillator runs |
 | model/ | Real-number SystemVerilog model of the loop, noise budget and the generated filter values |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |

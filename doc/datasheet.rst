@@ -768,10 +768,10 @@ with doubled wires, under the 45 minutes of the plan. The settling run and
 the model's blocks ran beside it. The ring bench at ss
 (15.5 and 14.4 CPU minutes) is over the 8 minutes of the plan, because its
 320 readings alone need about 250 ns of simulated time at the 1 ps step
-(doc/failures/ring-cpu-cut.rst). No rewritten bench is a single deck, because
-each passes values from one run to the next (band and vctrl searches, the
-lock point, the retune of each sample), so the benches stay Python command
-benches.
+(doc/failures/ring-cpu-cut.rst). The circuits of the ring, phases, divider,
+pfdcp and preset benches are plain decks (section 12), and Python runs them
+because each bench passes values from one run to the next (band and vctrl
+searches, the lock point, the retune of each sample).
 
 11. Bring-up
 ------------

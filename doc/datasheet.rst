@@ -180,11 +180,12 @@ gives its figures.
 ----------
 
 Every figure in this section comes from one whole sign-off run: ``.ci/run``
-on a clean clone of commit 297b07d, with an empty HOME on 8 cores, in which
-every row was met (39 of 39 items of the spec check). The ring, phases,
-divider, pfdcp and preset figures are the same as those of the earlier whole
-run of f365613, because none of those benches or cells changed between the
-two. Figures from a make target outside CI name that
+on a clean clone of commit 4f19ecd, with an empty HOME on 8 cores, in which
+39 of the 40 items of the spec check were met and the model gain ratio at ff
+was not (section 5.1). The ring, phases and divider figures are the same as
+those of the run of 297b07d, because none of those benches' circuits
+changed; the pfdcp, preset, loop and model figures moved with the follower's
+output source and the noise budget's new filter (section 4). Figures from a make target outside CI name that
 target. The loop bench uses the two-run form at every corner, because the
 whole loop on transistors takes over 30 CPU minutes a corner (doc/failures/
 loop-cpu-time.rst). Its settling run has the ring and dividers behavioural,
@@ -216,31 +217,36 @@ The closed-loop figures of the loop bench are given in the following table
 Figure                        tt        ss        ff        ss, wires x2    Limit
 ============================  ========  ========  ========  ==============  =======
 Band for 4.0 GHz              41        55        19        57
-Pump-off run ns               11.0      11.0      28.5      11.0
-Slowest drift at end uV/ns    1.95      1.19      1.23      0.88
-Settling run, phase error ps  3.08      9.71      2.23      11.37
+Pump-off run ns               16.0      11.0      27.8      11.0
+Slowest drift at end uV/ns    0.85      1.58      0.31      0.81
+Settling run, phase error ps  1.64      8.60      2.14      10.27
 Lock vctrl, ring curve V      0.3715    0.3286    0.3661    0.3232
 Ring on vctrl at lock fF      12.67     9.79      15.95     9.68
-Transistor run, phase err ps  1.55      1.33      2.38      1.55            25
-Frequency error ppm           17.9      3.8       33.7      2.0             100
-Reference spur dBc            -71.5     -73.1     -67.7     -74.3           -32
-Power mW                      2.98      1.95      4.85      1.99            12 (tt)
-Model error, % of the step    2.81      4.26      2.62      3.86            20
-Model gain ratio              1.035     1.012     0.980     1.017           0.95 to 1.05
+Transistor run, phase err ps  1.93      2.40      2.67      0.57            25
+Frequency error ppm           23.6      9.6       41.2      6.9             100
+Reference spur dBc            -70.6     -71.5     -67.1     -72.4           -32
+Power mW                      3.01      1.97      4.89      2.02            12 (tt)
+Pump side power mW            0.234     0.181     0.322     0.182
+Pump slope at lock            0.948     0.961     0.925     0.952           0.92 to 1.00
+Model error, % of the step    0.75      5.40      3.71      4.78            20
+Model gain ratio              1.011     0.992     1.052     1.002           0.95 to 1.05
 ============================  ========  ========  ========  ==============  =======
 
-The settling run now carries the ring's measured capacitance on vctrl, and
-its larger phase error comes from the lower crossover of the re-centred
-filter; it is information only. The model error stays under its 20% limit
-at every corner. The model's ring follows a monotone cubic through each
-band's points, with the lock run's points in the loop's band, so its gain
-at lock is the ring's local gain, and its filter is fitted to the whole
-vctrl node at lock. Its pump gives the net charge of one comparison that
-the loop bench measures at 14 phase errors with the core's feedback path
-into the loop filter (zero charge at 1.63 ps at tt, and 0.83 of Icp times a
-20 ps error), so its phase error falls as the transistors' over the first
-four edges after the step, within 4% at every corner
-(doc/failures/model-gain-chord.rst).
+The model gain ratio at ff, 1.052, is over its limit, and signoff/pending
+lists it with its figure. The settling run is information only. The model
+error stays under its 20% limit at every corner. The model's ring follows a
+monotone cubic through each band's points, with the lock run's points in the
+loop's band, so its gain at lock is the ring's local gain, and its filter is
+fitted to the whole vctrl node at lock. Its pump gives the net charge of one
+comparison that the loop bench measures at 14 phase errors with the core's
+feedback path into the loop filter (zero charge at 1.25 ps at tt, and 0.88
+of Icp times a +20 ps error), so its phase error falls as the transistors'
+over the first four edges after the step, within 5% at tt and ss and 5.2% at
+ff (doc/failures/model-gain-chord.rst). The pump side's power is the supply
+power of the settling run's transistor blocks (reference buffer, PFD,
+ref_out buffer, pump, follower, bias and filter) over its last 8 reference
+cycles, and the pump slope is the charge curve's slope within 8 ps of its
+zero over the DC current (doc/failures/pump-slope-trim.rst).
 The lock transient at
 tt (vctrl and phase error at each reference edge of both runs, with the
 model's phase error from the same start) is in doc/plots/lock_transient.png,
@@ -306,7 +312,7 @@ Phase spacing, 30 samples            29.14 to 33.44 ps   phases, tt ss ff     28
 Phase spacing, doubled wires         28.93 to 33.44 ps   phases, tt ss ff     28.25 to 34.25
 Duty cycle, 30 samples               48.90 to 51.18%     phases, tt ss ff     48 to 52%
 Duty cycle, doubled wires            48.66 to 50.95%     phases, tt ss ff     48 to 52%
-Static phase error, 30 samples       7.78 to 12.79 ps    pfdcp, tt ss ff      at most 25
+Static phase error, 30 samples       7.56 to 12.22 ps    pfdcp, tt ss ff      at most 25
 Code-32 pump current sigma           3.6 to 5.1%         pfdcp, tt ss ff
 ===================================  ==================  ===================  =============
 
@@ -318,8 +324,8 @@ retimer figure is unchanged by that load (retimer setup 59.69% and hold
 and retimer draw 6.53 uW against 6.48 uW. Every phases sample is retuned to 4.0 GHz within 0.2% before
 it is measured, which the bench did not do before, so the spacing figures
 moved by up to 0.57 ps (doc/failures/phases-cpu-cut.rst). Static phase
-error is the worst sample: 9.73 ps at tt, 12.79 ps at ss and 7.78 ps at
-ff. With cp_en low the pump leaks at most 0.55 nA (ss). The code-32 current
+error is the worst sample: 9.37 ps at tt, 12.22 ps at ss and 7.56 ps at
+ff. With cp_en low the pump leaks at most 0.65 nA (ss). The code-32 current
 spreads 3.6 to 5.1% (one sigma over the samples) against the 3% of the plan
 (doc/failures/pump-current-spread.rst). Each pfdcp deck settles from a short
 supply ramp held by .ic, and every mismatch sample starts from the nominal
@@ -361,11 +367,11 @@ Unknown outputs after reset          0                          logic bench, Ica
 Route violations, logic's layout     0                          flow bench, stock OpenROAD flow  0
 Setup slack, slow and fast           0.240 ns (slow)            flow bench, 5% derate            at least 0
 Hold slack, slow and fast            0.021 ns (fast)            flow bench, 5% derate            at least 0
-Crossover after trim                 6.16 to 9.91 MHz           model bench, tt ss ff, model     6 to 20
-Phase margin after trim              56.24 deg (ss)             model bench, tt ss ff, model     at least 55
+Crossover after trim                 6.16 to 10.72 MHz          model bench, tt ss ff, model     6 to 20
+Phase margin after trim              55.53 deg (ss)             model bench, tt ss ff, model     at least 55
 Model slope at lock over the ring's  1.0000                     model bench, tt ss ff, model     0.97 to 1.03
-Jitter, worst mode                   3.01 ps (ss)               model bench, model estimate      5, stretch 4
-Preset count error                   0.0002 counts              preset bench, tt ss ff and ss    at most 1
+Jitter, worst mode                   2.95 ps (ss)               model bench, model estimate      5, stretch 4
+Preset count error                   0.0003 counts              preset bench, tt ss ff and ss    at most 1
                                                                 with doubled wires, schematic
 Cold start                           8.27 us                    model bench, model with the RTL  stretch 10
 Relock after a 4-cycle kick          8.50 us                    model bench, model with the RTL  stretch 10
@@ -379,9 +385,9 @@ difference is over 512 reference cycles between the low and the high preset.
 Corner  Band    Count        Pump code  Icp uA   Nominal crossover  Jitter
                 difference                       MHz                ps
 ======  ======  ===========  =========  =======  =================  ===========
-tt      41      96           32         19.89    7.71               2.69
-ss      56      93           33         16.06    7.61               2.98
-ff      20      93           33         27.09    7.61               2.03
+tt      41      96           32         19.97    8.34               2.63
+ss      56      93           33         16.10    8.22               2.92
+ff      19      93           34         27.22    8.22               1.99
 ======  ======  ===========  =========  =======  =================  ===========
 
 The pump current at code 32 follows vdd and the filter resistor's spread,
@@ -530,34 +536,29 @@ Phase spacing, least ps        phases  at least 28.25   29.21   29.14 (-0.07)   
 Phase spacing, greatest ps     phases  at most 34.25    33.31   33.29 (-0.02)   33.44   33.44 (+0.01)    33.01   33.02 (+0.01)   yes
 Duty cycle, least %            phases  at least 48      48.90   48.72 (-0.18)   48.98   48.66 (-0.32)    49.03   48.94 (-0.09)   yes
 Duty cycle, greatest %         phases  at most 52       51.16   50.94 (-0.23)   51.18   50.82 (-0.35)    51.03   50.95 (-0.08)   yes
-Static phase error ps          pfdcp   at most 25       9.73    11.61 (+1.88)   12.79   16.27 (+3.48)    7.78    10.17 (+2.39)   yes
-Lock phase error ps            loop    at most 25       1.55    1.43 (-0.12)    1.33    1.55 (+0.22)     2.38    1.38 (-1.00)    yes
-Frequency error ppm            loop    at most 100      17.9    18.1 (+0.2)     3.8     2.0 (-1.8)       33.7    27.7 (-6.0)     yes
-Reference spur dBc             loop    at most -32      -71.5   -72.3 (-0.8)    -73.1   -74.3 (-1.2)     -67.7   -68.4 (-0.7)    yes
-Power mW                       loop    at most 12 (tt)  2.98    3.05 (+0.07)    1.95    1.99 (+0.04)     4.85    4.88 (+0.03)    yes
-Model error, % of the step     loop    at most 20       2.8     not run again   4.3     3.9 (-0.4)       2.6     not run again   yes
-Model gain ratio               loop    0.95 to 1.05     1.035   not run again   1.012   1.017 (+0.005)   0.980   not run again   yes
-Preset count error             preset  at most 1        0.0002  not run         0.0002  0.0002 (0.0000)  0.0002  not run         yes
-Crossover, lowest MHz          model   at least 6       6.36    6.36 (0.00)     6.16    6.16 (0.00)      6.27    6.23 (-0.04)    yes
-Crossover, highest MHz         model   at most 20       9.60    9.60 (0.00)     9.29    9.28 (-0.01)     9.91    9.91 (0.00)     yes
-Phase margin deg               model   at least 55      57.47   57.38 (-0.09)   56.24   56.15 (-0.09)    56.37   56.28 (-0.09)   yes
-Jitter ps                      model   at most 5        2.91    2.69 (-0.22)    3.01    2.85 (-0.16)     2.29    2.15 (-0.14)    yes
-Cold start us                  model   stretch 10       8.27    8.25 (-0.02)    8.01    8.27 (+0.26)     8.27    8.27 (0.00)     yes, stretch
+Static phase error ps          pfdcp   at most 25       9.37    not run again   12.22   not run again    7.56    not run again   yes at x1
+Lock phase error ps            loop    at most 25       1.93    not run again   2.40    0.57 (-1.83)     2.67    not run again   yes
+Frequency error ppm            loop    at most 100      23.6    not run again   9.6     6.9 (-2.7)       41.2    not run again   yes
+Reference spur dBc             loop    at most -32      -70.6   not run again   -71.5   -72.4 (-0.9)     -67.1   not run again   yes
+Power mW                       loop    at most 12 (tt)  3.01    not run again   1.97    2.02 (+0.05)     4.89    not run again   yes
+Model error, % of the step     loop    at most 20       0.75    not run again   5.40    4.78 (-0.62)     3.71    not run again   yes
+Model gain ratio               loop    0.95 to 1.05     1.011   not run again   0.992   1.002 (+0.010)   1.052   not run again   no at ff x1
+Preset count error             preset  at most 1        0.0002  not run         0.0003  0.0003 (0.0000)  0.0002  not run         yes
+Crossover, lowest MHz          model   at least 6       6.38    6.38 (0.00)     6.16    6.16 (0.00)      6.31    6.26 (-0.05)    yes
+Crossover, highest MHz         model   at most 20       10.38   10.38 (0.00)    10.03   10.02 (-0.01)    10.72   10.72 (0.00)    yes
+Phase margin deg               model   at least 55      56.80   56.70 (-0.10)   55.53   55.42 (-0.11)    55.65   55.55 (-0.10)   yes
+Jitter ps                      model   at most 5        2.83    2.63 (-0.20)    2.95    2.80 (-0.15)     2.23    2.10 (-0.13)    yes
+Cold start us                  model   stretch 10       8.27    8.27 (0.00)     8.01    8.27 (+0.26)     8.27    8.27 (0.00)     yes, stretch
 =============================  ======  ===============  ======  ==============  ======  ===============  ======  ==============  ============
 
-The x1 figures come from the whole sign-off run of section 5 (schematic, and
-model for the model bench). The x2 figures of the ring, phases and preset
-benches and of the loop bench at ss come from the same run (doubled wires).
-The other x2 figures come from runs outside that run on the circuits of
-f365613 (doubled wires): the loop bench at tt on commit b51cbb4 and at ff on
-92be612, and the pfdcp bench at tt on b51cbb4 and at ss and ff on fba0ff2,
-which ``make wires2`` repeats. Those two loop runs were made before the
-model's pump took its measured charge curve, so their model error and gain
-ratio are not given. The model bench's x2 figures come from the same whole
-sign-off run of 297b07d (rows loop_bandwidth_wires2, phase_margin_wires2,
-jitter_wires2 and cold_start_wires2, model, every block measured with
-doubled wires), whose three runs took 6.6 to 8.6 CPU minutes with a longest
-chain of 4.3 to 4.9 minutes. The divider bench is not run with doubled
+The x1 figures come from the whole sign-off run of section 5 (4f19ecd,
+schematic, and model for the model bench). The x2 figures of the ring,
+phases, preset and model benches and of the loop bench at ss come from the
+same run (doubled wires). The loop bench at tt and ff and the pfdcp bench
+with doubled wires ran only on earlier circuits (``make wires2``, before the
+follower's output source was doubled and the filter resized), so their x2
+figures are not given here; the static phase error then grew by 1.9 ps at
+tt, 3.5 at ss and 2.4 at ff. The divider bench is not run with doubled
 wires. The vctrl window position is the ring bench's check that 4.0 GHz lies in the
 middle half of the window. It is not a row.
 
@@ -598,8 +599,8 @@ The model bench gives the jitter after trim at every corner and mode, with
 the crossover that the trim sets, as the worst over every band and code that
 the logic can end on. The following table gives its sources in the worst
 case of each corner (model estimate from device noise of the schematic
-netlists, wire scale 1, whole sign-off run of 297b07d). The worst case is ss
-in mode 0 on band 56 with code 32, at 3.01 ps, and
+netlists, wire scale 1, whole sign-off run of 4f19ecd). The worst case is ss
+in mode 0 on band 56 with code 32, at 2.95 ps, and
 doc/plots/phase_noise_by_source.png gives its phase noise by source, drawn
 from this run's model bench at ss by scripts/plot_worst_jitter.py.
 
@@ -607,14 +608,14 @@ from this run's model bench at ss by scripts/plot_worst_jitter.py.
 Source (ps rms)                   tt, mode 2  ss, mode 0  ff, mode 2
                                   band 31     band 56     band 4
 ================================  ==========  ==========  ==========
-Ring                              2.74        2.64        2.14
-Charge pump, follower and bias    0.52        0.93        0.57
+Ring                              2.64        2.55        2.07
+Charge pump, follower and bias    0.54        0.97        0.59
 Filter resistor                   0.85        1.10        0.57
 Reference                         0.12        0.12        0.12
-Reference buffer and PFD          0.07        0.11        0.04
-Retimer                           0.05        0.10        0.03
+Reference buffer and PFD          0.07        0.12        0.04
+Retimer                           0.06        0.10        0.03
 Converters and phase buffers      0.01        0.02        0.01
-Total                             2.91        3.01        2.29
+Total                             2.83        2.95        2.23
 ================================  ==========  ==========  ==========
 
 The noise budget at tt, mode 0 (section 4, model estimate) gives 2.71 ps
@@ -632,24 +633,25 @@ corner and mode, but above the budget's 2.2 ps. The ring would need about
 --------
 
 The following table gives the power of each block at tt, 4.0 GHz, from the
-phases bench (ring, converters and buffers) and the divider bench,
-schematic, wire scale 1. The whole loop's power is the power row of section
-5.1, 2.98 mW at tt and 4.85 mW at ff.
+phases bench (ring, converters and buffers), the divider bench and the loop
+bench's settling run (the pump side), schematic, wire scale 1, in the
+sign-off run of section 5. The whole loop's power is the power row of
+section 5.1, 3.01 mW at tt and 4.89 mW at ff.
 
-============================================  ==========  ===========
-Block                                         Power (mW)  Share (mW)
-============================================  ==========  ===========
-Ring, 4 cells with band loads                 2.09        2.0
-dts and phase buffers, 16 buffers             0.87        1.5
-Divider and retimer                           0.006       0.2
-refbuf, pfd, charge pump, follower, bias      not run     0.5
-============================================  ==========  ===========
+==================================================  ==========  ===========
+Block                                               Power (mW)  Share (mW)
+==================================================  ==========  ===========
+Ring, 4 cells with band loads                       2.09        2.0
+dts and phase buffers, 16 buffers                   0.87        1.5
+Divider and retimer                                 0.006       0.2
+refbuf, pfd, ref_out buffer, pump, follower, bias   0.234       0.5
+==================================================  ==========  ===========
 
 The ring is 4.5% over its 2.0 mW share of the architecture's budget, and
-the converters, buffers and divider are under theirs. The pump side was not
-measured on its own after the bias and pump repair. The whole loop at tt,
-2.98 mW, is under the 12 mW limit and the 8 mW stretch, and the ring's
-jitter share (section 7) could take more of that margin.
+the converters, buffers, divider and pump side are under theirs. The pump
+side's figure includes the follower's doubled output source. The whole loop
+at tt, 3.01 mW, is under the 12 mW limit and the 8 mW stretch, and the
+ring's jitter share (section 7) could take more of that margin.
 
 9. Area
 -------
@@ -689,12 +691,12 @@ The loop filter's C1 (5.7 pF) takes nearly all of the estimate, about
 ------------
 
 The whole sign-off run of section 5 (``.ci/run`` on a clean clone of
-297b07d, 8 cores, empty HOME) took 60.9 minutes and 398.2 CPU minutes, as
+4f19ecd, 8 cores, empty HOME) took 64.6 minutes and 428.5 CPU minutes, as
 CI printed at its end, against the budget of 60 minutes and 400 CPU minutes
-and the aim of 300. The spec check took 51.2 minutes and the four planted
-faults 9.5 minutes after it. The wall time is 0.9 minutes over the budget
-and the CPU time at its edge, and the specification's aim of 30 minutes for
-CI is not met, which signoff/pending lists.
+and the aim of 300. The spec check took 54.0 minutes and the four planted
+faults 10.2 minutes after it. Both are over the budget, though under the
+75 minutes allowed for the flow's run, and the specification's aim of
+30 minutes for CI is not met, which signoff/pending lists.
 
 signoff runs eight bench runs at a time in the order of the rows, so the
 loop bench at ss with doubled wires is dispatched only when twelve of the
@@ -720,53 +722,53 @@ inflated by the two threads of each core, which the loaded machine shares.
 Bench and corner                CPU     Longest
                                 (min)   chain
 ==============================  ======  =======
-loop, tt                         39.32    32.39
-loop, ss                         37.46    30.43
-loop, ff                         43.53    36.49
-loop, ss, wires x2               35.64    27.03
-ring, tt                          9.32     4.90
-ring, ss                         15.46     8.06
-ring, ff                          6.63     3.54
-ring, tt, wires x2                8.97     4.69
-ring, ss, wires x2               14.35     7.57
-ring, ff, wires x2                6.07     3.21
-phases, tt                        5.58     3.61
-phases, ss                        5.53     3.64
-phases, ff                        5.66     3.81
-phases, tt, wires x2              4.79     3.04
-phases, ss, wires x2              4.74     3.14
-phases, ff, wires x2              5.20     3.49
-divider, tt                       3.50     1.85
-divider, ss                       4.64     2.51
-divider, ff                       2.72     1.39
-pfdcp, tt                        10.20     5.30
-pfdcp, ss                        10.41     5.33
-pfdcp, ff                        11.42     5.84
-preset, tt                        3.28     2.61
-preset, ss                        3.37     2.62
-preset, ff                        3.39     2.64
-preset, ss, wires x2              3.52     2.77
-model, tt                         6.70     4.30
-model, ss                         7.22     4.41
-model, ff                         8.67     4.98
-model, tt, wires x2               7.23     4.31
-model, ss, wires x2               6.62     4.27
-model, ff, wires x2               8.56     4.90
-logic                             1.06     1.06
-flow                              6.08     6.08
-fault, model tt / ss / ff        20.82     4.69
-fault, divider tt / ss / ff      11.03     2.63
-fault, flow bench                 6.56     6.56
-fault, logic bench                1.57     1.57
-Total                            396.8
+loop, tt                         43.32    35.76
+loop, ss                         40.42    32.82
+loop, ff                         46.24    38.75
+loop, ss, wires x2               38.66    28.83
+ring, tt                         10.08     5.27
+ring, ss                         16.44     8.63
+ring, ff                          6.89     3.67
+ring, tt, wires x2                9.16     4.85
+ring, ss, wires x2               14.89     7.87
+ring, ff, wires x2                6.11     3.24
+phases, tt                        6.25     4.09
+phases, ss                        6.09     3.97
+phases, ff                        6.11     4.00
+phases, tt, wires x2              5.13     3.34
+phases, ss, wires x2              5.27     3.59
+phases, ff, wires x2              5.69     3.83
+divider, tt                       3.61     1.96
+divider, ss                       4.82     2.61
+divider, ff                       2.93     1.51
+pfdcp, tt                        12.00     6.22
+pfdcp, ss                        11.80     6.11
+pfdcp, ff                        12.23     6.41
+preset, tt                        3.57     2.81
+preset, ss                        3.62     2.78
+preset, ff                        3.61     2.81
+preset, ss, wires x2              3.79     2.97
+model, tt                         7.69     4.93
+model, ss                         8.16     4.97
+model, ff                         8.27     4.77
+model, tt, wires x2               7.55     4.47
+model, ss, wires x2               7.17     4.72
+model, ff, wires x2               9.58     5.45
+logic                             1.05     1.05
+flow                              6.39     6.39
+fault, model tt / ss / ff        22.37     4.82
+fault, divider tt / ss / ff      11.27     2.56
+fault, flow bench                 6.98     6.98
+fault, logic bench                1.56     1.56
+Total                            426.8
 ==============================  ======  =======
 
 The loop bench's longest chain, its transistor path (band search, bias
 point, ring start, pump-off runs, lock point, first edge and the 32-cycle
-run), took 32.4, 30.4 and 36.5 CPU minutes at tt, ss and ff and 27.0 at ss
+run), took 35.8, 32.8 and 38.8 CPU minutes at tt, ss and ff and 28.8 at ss
 with doubled wires, under the 45 minutes of the plan. The settling run and
 the model's blocks ran beside it. The ring bench at ss
-(15.5 and 14.4 CPU minutes) is over the 8 minutes of the plan, because its
+(16.4 and 14.9 CPU minutes) is over the 8 minutes of the plan, because its
 320 readings alone need about 250 ns of simulated time at the 1 ps step
 (doc/failures/ring-cpu-cut.rst). The circuits of the ring, phases, divider,
 pfdcp and preset benches are plain decks (section 12), and Python runs them

@@ -92,7 +92,9 @@ The eleven faults of the first review are listed in the following table.
        run of b60e30d took 56.5 minutes and 349.8 CPU minutes on 8 cores
        (finding 20). With the flow bench, the model bench with doubled wires
        and the fourth fault, the run of 297b07d took 60.9 minutes and 398.2
-       CPU minutes, 0.9 minutes over the budget (signoff/pending).
+       CPU minutes, and the run of 4f19ecd, with the charge-slope runs and
+       the ff fallbacks, 64.6 minutes and 428.5 CPU minutes, over the budget
+       (signoff/pending).
    * - 7
      - Ten transistor cycles cannot give the lock rows after a 250 ps step.
      - major

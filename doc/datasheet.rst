@@ -504,9 +504,12 @@ ff_slow_passives  ff       0.735    -40 C        1.2     1.1
 The model bench stands for the loop, because the loop bench on transistors
 is not a short bench. Every block works at every crossing, and every row is
 met there but loop_bandwidth at ss_cold. Its lowest crossover after trim is
-5.25 MHz in mode 1, where the ring locks 47 mV above the middle preset on a
-tuning curve that bends more in the cold than at any locked corner, and
-signoff/pending lists it (doc/failures/crossing-ss-cold-bandwidth.rst).
+5.25 MHz in mode 1 in that table (make crossings of a857443), and 5.18 MHz
+in the model bench run again at ss_cold on aad5ce9 with the present filter,
+where the ring locks 47 mV above the middle preset on a tuning curve that
+bends more in the cold than at any locked corner. signoff/pending lists it
+(doc/failures/crossing-ss-cold-bandwidth.rst). The table's other figures
+were not run again with the present filter and follower.
 Two bench faults were found on the way and mended without a change to any
 circuit. The phases bench stopped at ss_cold on a sample whose rise fell on
 the start of its window (doc/failures/phases-window-edge.rst), and the model

@@ -248,20 +248,27 @@ def vctrl_loads(corner, folder, filter_values, locks, codes, kept, delay_points=
     DELAY_POINTS maps a key to the (band, vctrl) of its feedback delay run,
     by default its own; each such run is made once.
     """
-    decks, names = {}, {}
+    decks, names, points = {}, {}, {}
     for key, lock in locks.items():
         mode = case_mode(key)
         band, vctrl = (delay_points or {}).get(key, (kept[key], lock["vctrl"]))
         delay_key = (mode, band) if isinstance(key, tuple) else key
         names[key] = (f"vctrl_{case_tag(key)}", f"feedback_{case_tag(delay_key)}")
         admittance, feedback = names[key]
-        decks[admittance] = vload.admittance_deck(corner, folder, lock["vctrl"], codes[key], admittance)
+        points[admittance] = (lock["vctrl"], codes[key])
         decks[feedback] = vload.feedback_deck(corner, folder, band, vctrl, MODES[mode], feedback)
     places = budget.run_all(folder, decks)
+
+    # Admittance runs, each with its own fallback
+    for admittance in points:
+        places[admittance] = folder / admittance
+        places[admittance].mkdir(exist_ok=True)
+    files = parallel([(vload.admittance_run, (corner, places[name], *point, name)) for name, point in points.items()])
+    files = dict(zip(points, files))
     loads = {}
     for key, lock in locks.items():
         admittance, feedback = names[key]
-        whole, ring = whole_load(lock, places[admittance] / f"{admittance}.dat", f"mode {case_mode(key)}")
+        whole, ring = whole_load(lock, files[admittance], f"mode {case_mode(key)}")
         delay, to_tap = vload.read_feedback_delay(places[feedback] / f"{feedback}.dat", corner.vdd)
         loads[key] = {"filter": whole, "ring": ring, "extra": whole[2] - filter_values[2],
                       "delay": delay, "to_tap": to_tap}

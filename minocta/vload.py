@@ -13,6 +13,8 @@ every eighth of a period, and any window between two rising phase edges
 holds whole cycles of it.
 """
 
+import pathlib
+
 import numpy as np
 from scipy.optimize import least_squares
 
@@ -98,8 +100,11 @@ def core_wires(nets):
     return "\n".join(f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in nets)
 
 
-def admittance_deck(corner, folder, vctrl, code, name):
-    """vctrl held by an AC source, the pump idle in lock at CODE."""
+def admittance_deck(corner, folder, vctrl, code, name, shunt=False):
+    """vctrl held by an AC source, the pump idle in lock at CODE.
+
+    SHUNT puts 1 Tohm on every node, for an operating point that fails without.
+    """
     vdd = corner.vdd
     bits = "\n".join(f"Vicp{5 - k} icp{5 - k} 0 {vdd if bit else 0:g}" for k, bit in enumerate(code_bits(code)))
     return f"""* vctrl admittance: filter, idle pump, follower and bias
@@ -120,6 +125,7 @@ Xfollower vctrl vrep ibias_follower vdd 0 follower
 Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vdd 0 bias
 Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd 0 loop_filter
 {core_wires(ADMITTANCE_WIRES)}
+{".option rshunt=1e12" if shunt else ""}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -130,6 +136,21 @@ wrdata {name}.dat yre yim
 .endc
 .end
 """
+
+
+def admittance_run(corner, folder, vctrl, code, name, run=spice.run):
+    """Admittance run in FOLDER, again with 1 Tohm shunts where the first stops.
+
+    The bias's operating point fails at ss, 0.665 V, -40 C for some codes
+    and solves with the shunts, which carry under 1 pA against the pump's
+    microamps and 1e-12 S against the filter's 3e-7 S at 10 kHz.
+    Returns the data file.
+    """
+    try:
+        run(admittance_deck(corner, folder, vctrl, code, name), folder, name)
+    except spice.SimulationError:
+        run(admittance_deck(corner, folder, vctrl, code, name, shunt=True), folder, name)
+    return pathlib.Path(folder) / f"{name}.dat"
 
 
 def read_admittance(path):

@@ -576,6 +576,8 @@ def test_vctrl_loads_add_the_ring_to_the_admittance_in_each_mode(monkeypatch, tm
     # the pump and follower add 1.5 fF in mode 0 and 3 fF in mode 2
     extra = {0: 1.5e-15, 2: 3e-15}
     monkeypatch.setattr(model.budget, "run_all", lambda folder, decks: {name: tmp_path / name for name in decks})
+    monkeypatch.setattr(model.vload, "admittance_run",
+                        lambda corner, folder, vctrl, code, name: folder / f"{name}.dat")
     monkeypatch.setattr(model.vload, "read_admittance",
                         lambda path: (freq, s * (c2 + extra[int(path.stem[-1])]) + s * c1 / (1 + s * r * c1)))
     monkeypatch.setattr(model.vload, "read_feedback_delay",

@@ -268,3 +268,24 @@ def test_a_deck_without_its_wires_is_caught(tmp_path):
     deck = vload.feedback_deck(corner, tmp_path, 41, 0.35, 16, "feedback")
     stripped = "\n".join(line for line in deck.splitlines() if not line.startswith("Cwire_fb "))
     assert (deck_nets(stripped) & core_wired_nets()) - wired_nets(stripped) == {"fb"}
+
+
+def test_admittance_run_falls_back_to_shunts_once(tmp_path):
+    corner = spice.locked_corners()["tt"]
+    decks = []
+
+    def stops_first(deck, folder, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spice.SimulationError("operating point")
+
+    path = vload.admittance_run(corner, tmp_path, 0.35, 33, "vctrl", run=stops_first)
+    assert path == tmp_path / "vctrl.dat"
+    assert "rshunt" not in decks[0] and ".option rshunt=1e12" in decks[1]
+
+    # a run that stops with the shunts too fails
+    def always_stops(deck, folder, name):
+        raise spice.SimulationError("operating point")
+
+    with pytest.raises(spice.SimulationError):
+        vload.admittance_run(corner, tmp_path, 0.35, 33, "vctrl", run=always_stops)

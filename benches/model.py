@@ -281,6 +281,11 @@ def predicted(mid, band):
     return float(modelfile.period_line(bands, [mid[b] for b in bands], band))
 
 
+def pair_counts(mid, divide):
+    """Middle-preset counts of every band of MID over the bracketing pair's window."""
+    return {b: calibration.count(f, divide, calibration.BRACKET_CYCLES) for b, f in mid.items()}
+
+
 def search_bands(corner, folder, presets, extra=(), modes=tuple(MODES), every_case=False):
     """Middle-preset frequency of the bands the search needs in each of
     MODES, and of the bands in EXTRA.  EVERY_CASE adds the bands that every
@@ -311,7 +316,7 @@ def search_bands(corner, folder, presets, extra=(), modes=tuple(MODES), every_ca
             try:
                 pairs[mode] = calibration.bracket(counts, ringsim.BANDS - 1)
                 if every_case:
-                    calibration.kept_bands(counts, ringsim.BANDS - 1)
+                    calibration.kept_bands(counts, pair_counts(mid, divide), ringsim.BANDS - 1)
                 continue
             except calibration.Uncounted as error:
                 wanted.add(error.band)
@@ -562,10 +567,11 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES), ev
             failures[mode] = f"band 0 counts {search[0]} at the middle preset, over {calibration.SEARCH_CYCLES}"
             note(f"mode {mode}: {failures[mode]}")
             continue
-        kept[mode] = calibration.keep(search, pairs[mode])
-        note(f"mode {mode}: bands {pairs[mode]} count {[search[b] for b in pairs[mode]]}, band {kept[mode]} kept")
+        bracket = pair_counts(mid, divide)
+        kept[mode] = calibration.keep({b: bracket[b] for b in pairs[mode]}, pairs[mode])
+        note(f"mode {mode}: bands {pairs[mode]} count {[bracket[b] for b in pairs[mode]]}, band {kept[mode]} kept")
         if every_case:
-            reachable[mode], failing = calibration.kept_bands(search, ringsim.BANDS - 1)
+            reachable[mode], failing = calibration.kept_bands(search, bracket, ringsim.BANDS - 1)
             note(f"mode {mode}: the logic can keep band {' or '.join(map(str, reachable[mode]))}"
                  + (", and some readings fail the pair" if failing else ""))
     extra = set(bands).union(*reachable.values())

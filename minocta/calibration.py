@@ -10,7 +10,8 @@ counter is sampled on the falling reference edge at whatever phase of the
 feedback clock the window starts, so the logic reads that count or one more
 (readings()).  Every count of the search, the bracketing pair and the gain
 windows is taken either way, and kept_bands() and gain_outcomes() give every
-band and code the logic can end on.
+band and code the logic can end on.  The search counts over SEARCH_CYCLES
+and the bracketing pair again over BRACKET_CYCLES.
 """
 
 import itertools
@@ -21,6 +22,7 @@ from minocta.measure import MeasureError
 
 F_REF = 250e6
 SEARCH_CYCLES = 64
+BRACKET_CYCLES = 128
 GAIN_CYCLES = 512
 GAIN_TARGET = 190
 CODE_LIMITS = (1, 63)
@@ -77,11 +79,17 @@ def bracket(mid_counts, top=None):
     return lower, lower + 1
 
 
-def readings(counted):
-    """Counts the logic can read in a window where count() gives COUNTED."""
+def whole(counted):
+    """COUNTED as an int, or raises when it is no whole number of feedback edges."""
     if isinstance(counted, bool) or not isinstance(counted, (int, np.integer)) or counted < 0:
         raise MeasureError(f"count {counted!r} is not a whole number of feedback edges")
-    return int(counted), int(counted) + 1
+    return int(counted)
+
+
+def readings(counted):
+    """Counts the logic can read in a window where count() gives COUNTED."""
+    counted = whole(counted)
+    return counted, counted + 1
 
 
 class Uncounted(MeasureError):
@@ -112,30 +120,57 @@ def search_ends(mid_counts, top):
     return sorted(ends)
 
 
-def kept_bands(mid_counts, top):
+def pair_count(search_counts, pair_counts, band):
+    """Count of BAND over BRACKET_CYCLES, checked against its search count.
+
+    Both counts come from one frequency, so the pair's count lies within a
+    count of the search count scaled to the longer window.
+    """
+    if band not in pair_counts:
+        raise MeasureError(f"band {band} has no count over {BRACKET_CYCLES} cycles")
+    counted, searched = whole(pair_counts[band]), whole(search_counts[band])
+    scale = BRACKET_CYCLES // SEARCH_CYCLES
+    if not scale * searched - 1 <= counted <= scale * (searched + 1):
+        raise MeasureError(f"band {band} counts {counted} over {BRACKET_CYCLES} cycles "
+                           f"against {searched} over {SEARCH_CYCLES}")
+    return counted
+
+
+def kept_bands(search_counts, pair_counts, top):
     """Every band the logic can keep, and whether some readings fail the pair.
 
-    Each search end is measured with the band above (the band below at
-    TOP), each count read as itself or one more.  The bracket fails where
-    TOP still reads under the target or band 0 over it, as in the logic.
+    SEARCH_COUNTS maps band -> count at the middle preset over SEARCH_CYCLES,
+    and PAIR_COUNTS the same over BRACKET_CYCLES.  Each search end is
+    measured with the band above (the band below at TOP) over
+    BRACKET_CYCLES, each count read as itself or one more.  The bracket
+    fails where TOP still reads under BRACKET_CYCLES or band 0 over it, as
+    in the logic.
     """
     kept, failing = set(), False
-    for end in search_ends(mid_counts, top):
+    for end in search_ends(search_counts, top):
         lower, upper = (top - 1, top) if end == top else (end, end + 1)
-        for low_read in readings(mid_counts[lower]):
-            for high_read in readings(mid_counts[upper]):
-                if (upper == top and high_read < SEARCH_CYCLES) or (upper == 1 and low_read > SEARCH_CYCLES):
+        low_count = pair_count(search_counts, pair_counts, lower)
+        high_count = pair_count(search_counts, pair_counts, upper)
+        for low_read in readings(low_count):
+            for high_read in readings(high_count):
+                if (upper == top and high_read < BRACKET_CYCLES) or (upper == 1 and low_read > BRACKET_CYCLES):
                     failing = True
                     continue
                 kept.add(keep({lower: low_read, upper: high_read}, (lower, upper)))
     return sorted(kept), failing
 
 
-def keep(mid_counts, pair):
-    """The band of PAIR whose count lies nearer the target; a tie keeps the higher."""
+def keep(pair_counts, pair):
+    """The band of PAIR whose count over BRACKET_CYCLES lies nearer
+    BRACKET_CYCLES; a tie keeps the higher.
+
+    PAIR_COUNTS holds the two bands of PAIR alone.
+    """
     lower, upper = pair
-    low_distance = abs(mid_counts[lower] - SEARCH_CYCLES)
-    high_distance = abs(mid_counts[upper] - SEARCH_CYCLES)
+    if upper != lower + 1 or set(pair_counts) != {lower, upper}:
+        raise MeasureError(f"counts of bands {sorted(pair_counts)} given for the pair {pair}")
+    low_distance = abs(whole(pair_counts[lower]) - BRACKET_CYCLES)
+    high_distance = abs(whole(pair_counts[upper]) - BRACKET_CYCLES)
     return lower if low_distance < high_distance else upper
 
 

@@ -36,6 +36,8 @@ module ctrl_sequencer (
     localparam int          GAIN_CYCLES          = 512;
     localparam logic [11:0] TARGET_COUNT         = 12'd64;
     localparam logic [11:0] LOCK_COUNT           = 12'd64;
+    localparam int          BRACKET_CYCLES       = 128;
+    localparam logic [11:0] BRACKET_COUNT        = 12'd128;
     localparam logic [11:0] GAIN_COUNT_HIGH_MAX  = 12'd511;
     localparam logic [11:0] GAIN_COUNT_LOW_MIN   = 12'd513;
     localparam logic [4:0]  DIVIDER_RESET_LAST   = 5'd7;
@@ -88,8 +90,8 @@ module ctrl_sequencer (
     logic [5:0]  quotient_code;
     logic        quotient_high;
 
-    function automatic logic [11:0] distance(input logic [11:0] count);
-        return (count > TARGET_COUNT) ? count - TARGET_COUNT : TARGET_COUNT - count;
+    function automatic logic [11:0] bracket_distance(input logic [11:0] count);
+        return (count > BRACKET_COUNT) ? count - BRACKET_COUNT : BRACKET_COUNT - count;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -107,6 +109,8 @@ module ctrl_sequencer (
 
     always_comb begin
         case (state)
+            BRACKET_LOW,
+            BRACKET_HIGH:        window_last = 10'(BRACKET_CYCLES - 1);
             GAIN_LOW, GAIN_HIGH: window_last = 10'(GAIN_CYCLES - 1);
             TRACK, LOCKED:       window_last = 10'(LOCK_WINDOW - 1);
             default:             window_last = 10'(SEARCH_WINDOW - 1);
@@ -186,7 +190,9 @@ module ctrl_sequencer (
                 end
             end
 
-            // Bracketing pair, the nearer count is kept and a tie keeps the higher band
+            // The pair is counted over twice the search window, where one count
+            // is 0.8%, so that a band 0.2% off is told from one 2.7% off. A tie
+            // keeps the higher band.
             BRACKET_LOW: begin
                 if (window_done) begin
                     held_next   = window_count;
@@ -198,11 +204,11 @@ module ctrl_sequencer (
 
             BRACKET_HIGH: begin
                 if (window_done) begin
-                    if ((band == 6'd63 && window_count < TARGET_COUNT) ||
-                        (band == 6'd1 && held > TARGET_COUNT)) begin
+                    if ((band == 6'd63 && window_count < BRACKET_COUNT) ||
+                        (band == 6'd1 && held > BRACKET_COUNT)) begin
                         failure = 1'b1;
                     end else begin
-                        if (distance(window_count) > distance(held))
+                        if (bracket_distance(window_count) > bracket_distance(held))
                             band_next = band - 6'd1;
                         settle_next = '0;
                         state_next  = GAIN_LOW;

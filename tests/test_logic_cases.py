@@ -34,40 +34,68 @@ def test_a_count_reads_as_itself_or_one_more():
 
 
 def test_a_pair_one_either_side_of_the_target_keeps_either_band():
-    counts = {29: 62, 30: 63, 31: 65, 40: 90}
-    for order in (counts, reversed_dict(counts)):
-        assert calibration.kept_bands(order, TOP) == ([30, 31], False)
+    search = {29: 62, 30: 63, 31: 65, 40: 90}
+    bracket = {29: 124, 30: 127, 31: 129, 40: 180}
+    for order in (search, reversed_dict(search)):
+        assert calibration.kept_bands(order, bracket, TOP) == ([30, 31], False)
+        assert calibration.kept_bands(order, reversed_dict(bracket), TOP) == ([30, 31], False)
 
 
 def test_the_sum_of_the_pair_decides_whether_both_bands_can_be_kept():
-    # 62 and 66 tie at the bench's count and keep 31, but 63 against 66 keeps 30
-    assert calibration.kept_bands({30: 62, 31: 66}, TOP) == ([30, 31], False)
-    assert calibration.kept_bands({30: 61, 31: 65}, TOP) == ([31], False)
-    assert calibration.kept_bands({30: 62, 31: 67}, TOP) == ([30], False)
+    # 126 and 130 tie at the bench's count and keep 31, but 127 against 130 keeps 30
+    search = {30: 63, 31: 65}
+    assert calibration.kept_bands(search, {30: 126, 31: 130}, TOP) == ([30, 31], False)
+    assert calibration.kept_bands(search, {30: 125, 31: 129}, TOP) == ([31], False)
+    assert calibration.kept_bands(search, {30: 126, 31: 131}, TOP) == ([30], False)
+
+
+def test_the_slow_cold_pair_keeps_the_lower_band_at_every_reading():
+    mid = {43: 3.492e9, 44: 3.594e9}
+    search = {band: calibration.count(f, 14, calibration.SEARCH_CYCLES) for band, f in mid.items()}
+    bracket = model.pair_counts(mid, 14)
+    assert (search, bracket) == ({43: 63, 44: 65}, {43: 127, 44: 131})
+    assert calibration.kept_bands(search, bracket, TOP) == ([43], False)
 
 
 def test_a_band_counting_the_target_can_end_the_search_below_it():
-    counts = {32: 50, 39: 62, 40: 64, 41: 66}
-    assert calibration.search_ends(counts, TOP) == [39, 40]
-    assert calibration.kept_bands(counts, TOP) == ([40], False)
+    search = {32: 50, 39: 62, 40: 64, 41: 66}
+    bracket = {32: 100, 39: 125, 40: 129, 41: 133}
+    assert calibration.search_ends(search, TOP) == [39, 40]
+    assert calibration.kept_bands(search, bracket, TOP) == ([40], False)
     with pytest.raises(calibration.Uncounted) as missing:
-        calibration.kept_bands({32: 50, 40: 64, 41: 66}, TOP)
+        calibration.kept_bands({32: 50, 40: 64, 41: 66}, bracket, TOP)
     assert missing.value.band == 39
+    del bracket[39]
+    with pytest.raises(MeasureError, match="band 39"):
+        calibration.kept_bands(search, bracket, TOP)
 
 
-def test_the_top_band_and_band_zero_fail_as_the_logic_does():
-    assert calibration.kept_bands({62: 63, 63: 64}, TOP) == ([62, 63], False)
-    assert calibration.kept_bands({62: 61, 63: 62}, TOP) == ([], True)
-    assert calibration.kept_bands({0: 64, 1: 66}, TOP) == ([0], True)
+def test_the_top_band_and_band_zero_fail_on_the_bracket_count():
+    assert calibration.kept_bands({62: 63, 63: 64}, {62: 127, 63: 129}, TOP) == ([62, 63], False)
+    # band 63 counts 64 in the search but can read 127 over the pair's window
+    assert calibration.kept_bands({62: 63, 63: 64}, {62: 126, 63: 127}, TOP) == ([63], True)
+    assert calibration.kept_bands({62: 61, 63: 62}, {62: 123, 63: 125}, TOP) == ([], True)
+    assert calibration.kept_bands({0: 64, 1: 66}, {0: 128, 1: 133}, TOP) == ([0], True)
 
 
 def test_garbled_band_counts_fail():
     with pytest.raises(MeasureError):
-        calibration.kept_bands({30: 63, 31: 65.0}, TOP)
+        calibration.kept_bands({30: 63, 31: 65.0}, {30: 127, 31: 130}, TOP)
     with pytest.raises(MeasureError):
-        calibration.kept_bands({30: 66, 31: 63}, TOP)
+        calibration.kept_bands({30: 63, 31: 65}, {30: 127, 31: 130.0}, TOP)
     with pytest.raises(MeasureError):
-        calibration.kept_bands({}, TOP)
+        calibration.kept_bands({30: 66, 31: 63}, {30: 132, 31: 126}, TOP)
+    with pytest.raises(MeasureError):
+        calibration.kept_bands({}, {}, TOP)
+
+
+def test_pair_counts_over_the_search_window_fail():
+    search = {30: 63, 31: 65}
+    with pytest.raises(MeasureError, match="over 128"):
+        calibration.kept_bands(search, search, TOP)
+    with pytest.raises(MeasureError, match="over 128"):
+        calibration.kept_bands(search, {30: 127, 31: 2 * 65 + 3}, TOP)
+    assert calibration.kept_bands(search, {30: 2 * 63 - 1, 31: 2 * 65 + 2}, TOP) == ([30], False)
 
 
 # ------------------------------------------------------------------------------
@@ -138,7 +166,7 @@ def test_every_case_search_counts_the_band_below_a_target_count(monkeypatch, tmp
     mid, pairs = model.search_bands(corner, tmp_path, presets, (42, 43), modes=(0,), every_case=True)
     assert pairs[0] == (42, 43) and sorted(mid) == [32, 41, 42, 43, 63]
     counts = {band: calibration.count(frequency, 16, 64) for band, frequency in mid.items()}
-    assert calibration.kept_bands(counts, TOP) == ([42], False)
+    assert calibration.kept_bands(counts, model.pair_counts(mid, 16), TOP) == ([42], False)
 
 
 FAKE_COLD_START = """import sys

@@ -50,9 +50,29 @@ def test_bracket_at_the_top_band_takes_the_band_below():
 
 
 def test_keep_takes_the_nearer_count_and_the_higher_band_on_a_tie():
-    assert calibration.keep({19: 62, 20: 65}, (19, 20)) == 20
-    assert calibration.keep({19: 63, 20: 66}, (19, 20)) == 19
-    assert calibration.keep({19: 63, 20: 65}, (19, 20)) == 20
+    assert calibration.keep({19: 124, 20: 130}, (19, 20)) == 20
+    assert calibration.keep({19: 127, 20: 130}, (19, 20)) == 19
+    assert calibration.keep({20: 130, 19: 127}, (19, 20)) == 19
+    assert calibration.keep({19: 125, 20: 131}, (19, 20)) == 20
+    # both above the target, as where the lower band reads one more
+    assert calibration.keep({19: 129, 20: 131}, (19, 20)) == 19
+
+
+def test_keep_tells_the_slow_cold_pair_apart_over_the_bracket_window():
+    # 3.492 and 3.594 GHz in mode 1 count 63 and 65 over the search window, a tie
+    assert [calibration.count(f, 14, calibration.SEARCH_CYCLES) for f in (3.492e9, 3.594e9)] == [63, 65]
+    counts = {43: calibration.count(3.492e9, 14, calibration.BRACKET_CYCLES),
+              44: calibration.count(3.594e9, 14, calibration.BRACKET_CYCLES)}
+    assert counts == {43: 127, 44: 131}
+    assert calibration.keep(counts, (43, 44)) == 43
+
+
+def test_keep_with_garbled_counts_fails():
+    for counts, pair in (({19: 127}, (19, 20)), ({19: 127, 20: 130, 21: 133}, (19, 20)),
+                         ({19: 127, 21: 130}, (19, 21)), ({19: 127.0, 20: 130}, (19, 20)),
+                         ({19: 127, 20: None}, (19, 20))):
+        with pytest.raises(MeasureError):
+            calibration.keep(counts, pair)
 
 
 def test_gain_counts_and_code_of_the_contract_example():

@@ -639,6 +639,15 @@ module tb_loop;
     result(name, reason == "", reason);
   endtask
 
+  // Stand-in pair: band LOWER and the band above run at RATIO_LOW and
+  // RATIO_HIGH of the target at the middle preset
+  task automatic case_pair(string name, int lower, real ratio_low, real ratio_high, int kept);
+    real center, slope;
+    slope = 64.0 * (ratio_high - ratio_low);
+    center = real'(lower) + (1.0 - ratio_low) / (ratio_high - ratio_low);
+    case_exact(name, center, slope, 560, 465, TRIM_RESET, kept, 32);
+  endtask
+
   // One dropped feedback edge at every cycle of a window must clear lock
   task automatic case_gapless();
     bit locked, failed;
@@ -687,10 +696,10 @@ module tb_loop;
 
     // Lock in every mode, pump code against the rule
     case_mode_lock(2'd0, TRIM_RESET);
-    // Each bracket window takes 81 cycles (16 settle, 1 start, 64 counted),
-    // so the two bracket states lie 105 and 24 cycles before the low preset
+    // Each bracket window takes 145 cycles (16 settle, 1 start, 128 counted),
+    // so the two bracket states lie 169 and 24 cycles before the low preset
     search_at       = band_changes > 1 ? band_change_cycle[1] + 8 : -1;
-    bracket_low_at  = psel_low_cycle - 105;
+    bracket_low_at  = psel_low_cycle - 169;
     bracket_high_at = psel_low_cycle - 24;
     gain_low_at     = psel_low_cycle + 300;
     gain_high_at    = psel_high_cycle + 300;
@@ -749,6 +758,17 @@ module tb_loop;
     case_exact("gain_margin_met",          40.0,    0.256, 513,  511,  1,          -1, 8);
     case_exact("gain_margin_low_short",    40.0,    0.256, 512,  468,  TRIM_RESET, -1, -1);
     case_exact("gain_margin_high_short",   40.0,    0.256, 556,  512,  TRIM_RESET, -1, -1);
+
+    // Pairs that only the bracket window tells apart: the slow and cold
+    // crossing in mode 1 (63 and 65 over 64 cycles, 127 and 131 over 128),
+    // distances 0.75 and 1.65 counts over 64 cycles (126.5 and 131.3 over 128),
+    // and 61.95 against 65.1 the other way round. The last pair ties at 125 and
+    // 131 over 128 cycles, where 62.5 and 65.5 over 64 can read 63 and 66.
+    // Columns: lower band, each band against the target, band expected
+    case_pair("bracket_slow_cold_keeps_lower", 43, 1.0 / 1.002,   1.0 / 0.973,   43);
+    case_pair("bracket_fine_nearer_lower",     40, 63.25 / 64.0,  65.65 / 64.0,  40);
+    case_pair("bracket_fine_nearer_upper",     40, 61.95 / 64.0,  65.1 / 64.0,   41);
+    case_pair("bracket_tie_128_keeps_higher",  40, 62.5 / 64.0,   65.5 / 64.0,   41);
 
     // Windows and assertions
     case_gapless();

@@ -104,10 +104,20 @@ bands, starting at band 32. Each step counts feedback cycles over a window of
 64 reference cycles. A step clears its bit when the count is above 64, which
 means that the band is too fast, and keeps it otherwise. The search ends on the
 highest band that counted 64 or less. That band and the one above it (bands 62
-and 63 when the search ends at 63) bracket the target, and both are measured
-again over 64 cycles. The band whose count lies nearer 64 is kept, and on a
-tie the higher band is kept. A search that ends at band 0 with band 0 still
-too fast, or at band 63 with band 63 still too slow, is a failed calibration.
+and 63 when the search ends at 63) bracket the target, and both are counted
+again at the middle preset over 128 reference cycles, where the target count
+is 128. The band whose count lies nearer 128 is kept, and on a tie the higher
+band is kept. The pair fails the calibration where band 0 of the pair 0 and 1
+counts over 128, or band 63 of the pair 62 and 63 counts under 128.
+
+The pair is counted over twice the search window because one count of 64 is
+1.6% of the target, too coarse to tell which band lies nearer. At the slow
+and cold crossing in mode 1, bands 43 and 44 run at 3.492 and 3.594 GHz at the
+middle preset, 0.2% under and 2.7% over 3.5 GHz. They count 63 and 65 over
+64 cycles, a tie that keeps band 44 and puts lock 47 mV above the middle
+preset, and 127 and 131 over 128 cycles, which keeps band 43. Lock then lands
+near the middle of the control window, where the gain counts of section 4.3
+stand for the local slope.
 
 With BAND_OVR enabled the search is skipped and the override band is used. The
 gain measurement and lock detection run as usual.
@@ -199,16 +209,31 @@ Step                           Cycles  Time (us)
 Reset synchroniser             2       0.01
 Divider reset                  8       0.03
 Band search, 6 windows         492     1.97
-Bracketing pair, 2 windows     164     0.66
+Bracketing pair, 2 windows     292     1.17
 Gain, 2 windows                1060    4.24
 Pump code                      15      0.06
 Four lock windows              258     1.03
-Total, reset release to lock   1999    8.00
+Total, reset release to lock   2127    8.51
 =============================  ======  ==========
 
-The shortest time from reset release to lock is therefore 8.0 us, inside the
+The shortest time from reset release to lock is therefore 8.5 us, inside the
 specification's stretch limit of 10 us for cold start. The two gain windows
-take 4.2 us of it.
+take 4.2 us of it, and the bracketing pair 1.2 us.
+
+The following table gives the times of the model with the logic on the tt
+parameter file of the tests (tests/cases/model_tt.params), from
+model/run_model.py in each mode on f1f4cbe. A cold start in mode 1 or 2
+includes the MODE write four cycles after the reset release. In modes 0 and
+2 one lock window after the release does not yet count 64, so lock comes a
+window (0.26 us) later than in the step table.
+
+====  ===============  ===========  ================  =========
+Mode  Cold start (us)  Relock (us)  Mode change (us)  Next mode
+====  ===============  ===========  ================  =========
+0     8.766            9.012        8.508             1
+1     8.522            8.756        8.764             2
+2     8.778            9.012        8.764             0
+====  ===============  ===========  ================  =========
 
 6. Verification
 ---------------
@@ -250,17 +275,23 @@ Band override                                              override band kept, l
 Phase step of four feedback cycles in lock                 lock lost                      phase_kick
 No lock within 16 windows                                  restart, cal_fail after 3      watchdog
 CTRL enable cleared and set again                          idle outputs, then lock        ctrl_disable
-Bracketing pair with a tie and with either band nearer     tie keeps the higher band      bracket_*
+Bracketing pair with a tie and with either band nearer     tie keeps the higher band      bracket_tie_keeps_higher,
+                                                                                          bracket_nearer_lower,
+                                                                                          bracket_nearer_upper
+Pairs that only the 128-cycle count tells apart (the slow  nearer band kept, tie keeps    bracket_slow_cold_keeps_lower,
+and cold crossing, distances under one 64-cycle count      the higher band                bracket_fine_nearer_lower,
+apart either way) and a tie at 128                                                        bracket_fine_nearer_upper,
+                                                                                          bracket_tie_128_keeps_higher
 Pump code exact, rounded, limited at 63 and at 1           icp by the rule                pump_code_*
-Gain counts at 1023/1025 and one count short at each end   lock, or cal_fail              gain_margin_*
+Gain counts at 513/511 and one count short at each end     lock, or cal_fail              gain_margin_*
 One feedback edge dropped at each cycle of a window        lock lost                      windows_gapless
 Lock while cal_fail is set, lock with vctrl off window     never                          assert_*
 =========================================================  =============================  ================================
 
 The planted fault tests/faults/logic_window_short.patch shortens the
 lock-detect window to 63 cycles, so the feedback counts 63 in every window in
-lock. With it applied to a copy of the repository, the loop bench failed 35 of
-its 44 cases, every case that expects lock among them.
+lock. With it applied to a copy of the repository at f1f4cbe, the loop bench
+failed 39 of its 48 cases, every case that expects lock among them.
 
 7. Layout flow
 --------------

@@ -98,12 +98,12 @@ def ring_curve(corner, folder):
     """
     levels = list(ringsim.presets(corner))
     middle = levels[1]
-    counts = {}
+    counts, middles = {}, {}
 
     def counted(band):
         if band not in counts:
-            frequency = ringsim.tuning_curve(corner, folder, band, [middle])[0]
-            counts[band] = calibration.count(frequency, DIVIDE, calibration.SEARCH_CYCLES)
+            middles[band] = ringsim.tuning_curve(corner, folder, band, [middle])[0]
+            counts[band] = calibration.count(middles[band], DIVIDE, calibration.SEARCH_CYCLES)
         return counts[band]
 
     band, bit = ringsim.BANDS // 2, ringsim.BANDS // 2
@@ -117,7 +117,8 @@ def ring_curve(corner, folder):
     pair = (lower, lower + 1)
     for member in pair:
         counted(member)
-    kept = calibration.keep(counts, pair)
+    kept = calibration.keep({b: calibration.count(middles[b], DIVIDE, calibration.BRACKET_CYCLES) for b in pair},
+                            pair)
     frequencies = ringsim.tuning_curve(corner, folder, kept, levels)
     note("band search: " + ", ".join(f"{b} {counts[b]}" for b in sorted(counts)) + f" counts; band {kept} kept")
     return kept, (levels, frequencies)

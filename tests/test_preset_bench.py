@@ -32,3 +32,19 @@ def test_a_renamed_setting_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "DECK", copy)
     with pytest.raises(deck.DeckError):
         bench.preset_deck(bench.timeline(), "5p")
+
+
+def test_band_choice_counts_the_pair_over_the_bracket_window(tmp_path, monkeypatch):
+    # band 41 lies 0.2% under 4.0 GHz and band 42 2.7% over: 63 and 65 over
+    # 64 cycles tie, 127 and 131 over 128 keep band 41
+    corner = bench.spice.locked_corners()["tt"]
+    centre = bench.ringsim.presets(corner)[1]
+
+    def law(corner, folder, band, levels, **options):
+        middle = 4.0e9 * (1 + 0.029 * (band - 41)) - 8e6
+        return [middle * (1 - 0.8 * (level - centre)) for level in levels]
+
+    monkeypatch.setattr(bench.ringsim, "tuning_curve", law)
+    kept, (levels, frequencies) = bench.ring_curve(corner, tmp_path)
+    assert kept == 41
+    assert len(frequencies) == len(levels) == 3

@@ -45,6 +45,7 @@ SETTLE_PERIODS = 0.8
 SEGMENT_PERIODS = 2.9
 STEP_EDGE = 20e-12
 SLOPE_STEP = 0.02                       # V of vctrl either side of lock
+CHECK_STEP = 0.01                       # V either side of lock, a span the model's table does not hold
 # The ring's charge is read until four step edges before the next step,
 # where the tanh edge has moved under 0.1% of its step
 CHARGE_GUARD = 4 * STEP_EDGE
@@ -409,6 +410,42 @@ def lock_runs(corner, folder, kept, curves, presets, q_max, kicked):
     return result
 
 
+def check_slopes(corner, folder, kept, locks):
+    """Ring's slope at each lock vctrl over CHECK_STEP either side, each from a run of its own.
+
+    KEPT maps a (mode, band) key to its band and LOCKS holds the key's lock
+    run.  None of these points enters the model's table.
+    """
+    jobs = []
+    for key, band in kept.items():
+        vctrl = locks[key]["vctrl"]
+        # the lock run's highest level runs slower than both levels here
+        points = locks[key]["points"]
+        slowest = points[max(points)]
+        guess = 0.9 * min(MODES[case_mode(key)] * F_REF, slowest)
+        jobs.append((stepped_run, (corner, folder, f"check_{case_tag(key)}", band,
+                                   [vctrl - CHECK_STEP, vctrl + CHECK_STEP], guess)))
+    slopes = {}
+    for key, (freqs, _) in zip(kept, parallel(jobs)):
+        slopes[key] = (freqs[1] - freqs[0]) / (2 * CHECK_STEP)
+        if not slopes[key] < 0:
+            raise measure.MeasureError(f"{case_tag(key)}: ring slope {slopes[key]:.4g} Hz/V at lock is not negative")
+    return slopes
+
+
+def counted_gain_ratio(counts, divide, slope):
+    """The gain trim's counted slope over the ring's SLOPE at lock.
+
+    COUNTS is (low, high, delta, vdd) of the gain windows.
+    """
+    _, _, delta, vdd = counts
+    if not np.isfinite(slope) or slope >= 0:
+        raise measure.MeasureError(f"ring slope {slope} Hz/V is not negative")
+    if delta <= 0:
+        raise measure.MeasureError(f"gain count difference {delta} is not positive")
+    return calibration.counted_slope(delta, divide, vdd) / abs(slope)
+
+
 def ring_capacitance(corner, folder, band, vctrl, name):
     place = folder / name
     place.mkdir(exist_ok=True)
@@ -721,6 +758,7 @@ def main():
     for key, capacitance in zip(settled, caps):
         q_max[key] = capacitance * corner.vdd
     locks = lock_runs(corner, folder, settled, curves, presets, q_max, kicked)
+    checked = check_slopes(corner, folder, {(mode, band): band for mode, band in calibrated.items()}, locks)
     isf_phases, isf = impulse_sensitivity(locks[kicked], q_max[kicked])
     note(f"Gamma rms {np.sqrt(np.mean(isf ** 2)):.3f}, mean {np.mean(isf):.3f}")
     rings = {}
@@ -791,6 +829,9 @@ def main():
         print(f"icp_ua_mode{mode} = {icp * 1e6:.3f}")
         print(f"kvco_local_mhz_per_v_mode{mode} = {abs(locks[key[:2]]['kvco']) / 1e6:.1f}")
         print(f"local_to_counted_gain_mode{mode} = {measured['local_gain']:.4f}")
+        slope = checked[key[:2]]
+        print(f"kvco_check_mhz_per_v_mode{mode} = {abs(slope) / 1e6:.1f}")
+        print(f"counted_gain_ratio_mode{mode} = {counted_gain_ratio(counts[mode], MODES[mode], slope):.4f}")
         print(f"code_rounding_mode{mode} = {measured['rounding']:.4f}")
         print(f"crossover_nominal_mhz_mode{mode} = {cases[0][0] / 1e6:.3f}")
         centre_fc = np.sqrt(NOMINAL_WINDOW[0] * NOMINAL_WINDOW[1])
@@ -812,6 +853,10 @@ def main():
                  f"puts the noise crossing at {np.sqrt(NOMINAL_WINDOW[0] * NOMINAL_WINDOW[1]) / 1e6:.2f} MHz")
         else:
             print(f"noise_crossing_icp_ua_mode{mode} = {centre * 1e6:.2f}")
+
+    ratios = [counted_gain_ratio(counts[mode], MODES[mode], checked[(mode, band)]) for mode, band in calibrated.items()]
+    print(f"counted_gain_ratio_worst{'' if not failures else '_calibrated_modes'} = "
+          f"{measure.farthest_from_one(ratios):.4f}")
 
     # The bench's own band and code alone, as the bench gave them before
     alone = calibration.worst_cases(own_cases)

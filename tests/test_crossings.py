@@ -139,8 +139,9 @@ def test_table_counts_every_failure(tmp_path):
     shutil.copytree(CASES / "ss_cold", tmp_path / "ss_cold")
     base = crossings.base_figures(CASES / "values.csv", rows)
     text, bad = crossings.table(rows, ["ss_cold"], tmp_path, base)
-    # two missed model rows, and every row of the five benches that did not run
-    assert bad == 2 + sum(row.bench != "model" for row in rows)
+    # two missed model rows, the counted-gain row whose figure the case's log
+    # predates, and every row of the five benches that did not run
+    assert bad == 3 + sum(row.bench != "model" for row in rows)
     assert "21.5 missed" in text and "not run" in text
 
 

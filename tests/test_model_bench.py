@@ -615,3 +615,41 @@ def test_vctrl_loads_add_the_ring_to_the_admittance_in_each_mode(monkeypatch, tm
     del locks[2]["data"][ringsim.SENSED]
     with pytest.raises(MeasureError):
         model.vctrl_loads(corner, tmp_path, (r, c1, c2), locks, {0: 32, 2: 30}, {0: 41, 2: 27})
+
+
+def test_counted_gain_ratio_is_the_counted_slope_over_the_local_one():
+    counted = 95 * 16 * 250e6 / 512 / (0.36 * 0.7)
+    assert model.counted_gain_ratio((560, 465, 95, 0.7), 16, -counted / 1.25) == pytest.approx(1.25, rel=1e-9)
+    assert model.counted_gain_ratio((560, 465, 95, 0.7), 16, -counted * 1.25) == pytest.approx(0.8, rel=1e-9)
+    with pytest.raises(MeasureError):
+        model.counted_gain_ratio((560, 465, 95, 0.7), 16, counted)
+    with pytest.raises(MeasureError):
+        model.counted_gain_ratio((512, 512, 0, 0.7), 16, -counted)
+    with pytest.raises(MeasureError):
+        model.counted_gain_ratio((560, 465, 95, 0.7), 16, float("nan"))
+
+
+def test_check_slopes_read_the_local_slope_from_runs_of_their_own(monkeypatch, tmp_path):
+    def law(vctrl):
+        return 4e9 * np.exp(-3.0 * (vctrl - 0.35))
+
+    names = []
+
+    def stepped(corner, folder, name, band, levels, guess, *rest, **options):
+        names.append(name)
+        assert guess <= min(law(v) for v in levels)
+        return [law(v) for v in levels], {}
+
+    monkeypatch.setattr(model, "stepped_run", stepped)
+    corner = spice.locked_corners()["tt"]
+    locks = {(0, 41): {"vctrl": 0.37, "points": {0.35: law(0.35), 0.39: law(0.39), 0.37: law(0.37)}},
+             (2, 30): {"vctrl": 0.33, "points": {0.31: law(0.31), 0.35: law(0.35), 0.33: law(0.33)}}}
+    slopes = model.check_slopes(corner, tmp_path, {(0, 41): 41, (2, 30): 30}, locks)
+    assert slopes[(0, 41)] == pytest.approx(-3.0 * law(0.37), rel=1e-3)
+    assert slopes[(2, 30)] == pytest.approx(-3.0 * law(0.33), rel=1e-3)
+    assert len(names) == 2 and all(name.startswith("check_") for name in names)
+
+    # a ring that speeds up with vctrl fails
+    monkeypatch.setattr(model, "stepped_run", lambda *args, **options: ([3.9e9, 4.1e9], {}))
+    with pytest.raises(MeasureError):
+        model.check_slopes(corner, tmp_path, {(0, 41): 41}, locks)

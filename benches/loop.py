@@ -26,7 +26,8 @@ TARGET = 4.0e9
 REF_PERIOD = 4e-9
 DIVIDE = 16
 COUNTED = 16
-ICP_CODE = 32
+# The model bench's mode that divides by DIVIDE, whose calibration both runs take
+MODE = next(mode for mode, divide in model_bench.MODES.items() if divide == DIVIDE)
 # Reference edges after the step over which the model's and the transistors'
 # phase-error drops are compared
 GAIN_EDGES = 4
@@ -133,60 +134,59 @@ DRIVEN = {"vdd", "refsrc", "cp_en", "preset", "psel1", "psel0", "div_rst", "div_
 
 
 # ------------------------------------------------------------------------------
-# Band for 4.0 GHz, on the transistor path
+# Band and pump code of the logic's calibration
 # ------------------------------------------------------------------------------
 
-def search_band(corner, folder, target):
-    """Band, lock vctrl, the band's tuning curve and the ring's capacitance
-    on vctrl at lock for TARGET.
+def calibrated_blocks(corner, folder):
+    """The model bench's block measurements and calibration in MODE alone.
 
-    As the calibration: a six-step binary search on the frequency at the
-    middle preset, then the bands that bracket the target, of which the one
-    nearer at the middle preset is kept.  Only the kept band is run over the
-    window (ends and presets), which the settling run's behavioural ring and
-    the lock-point slope need; if the window does not bracket the target the
-    next nearer band is run.  The ring's capacitance comes from the charge
-    that the same run draws from the vctrl source.
+    The transistor path waits on the calibration's band, so its runs go at
+    the path's priority (niceness 0) instead of the yielding one.
     """
-    levels = ringsim.levels_for(corner)
-    middle = ringsim.presets(corner)[1]
-    band, step = ringsim.BANDS // 2, ringsim.BANDS // 4
-    seen = {}
-    for _ in range(ringsim.BAND_BITS):
-        seen[band] = ringsim.tuning_curve(corner, folder, band, [middle], urgent=True)[0]
-        if seen[band] < target:
-            band = min(ringsim.BANDS - 1, band + step)
-        else:
-            band = max(0, band - step)
-        step = max(1, step // 2)
-    candidates = sorted({band, max(0, band - 1), min(ringsim.BANDS - 1, band + 1)})
-    missing = [b for b in candidates if b not in seen]
-    if missing:
-        periods = {b: [1.0 / ringsim.rough_frequency(b, corner)] for b in missing}
-        found = ringsim.tuning_curves(corner, folder, missing, [middle], periods, "neighbours",
-                                      urgent=True)
-        seen.update({b: found[b][0] for b in missing})
-    order = sorted(candidates, key=lambda b: abs(np.log(seen[b] / target)))
-    for chosen in order:
-        freqs, points, data = ringsim.tuning_curve(corner, folder, chosen, levels, urgent=True, sense=True)
-        if min(freqs) <= target <= max(freqs):
-            print(f"* band search: " + ", ".join(f"{b} {seen[b] / 1e9:.4f}" for b in sorted(seen))
-                  + f" GHz at {middle:.4f} V; band {chosen} kept", flush=True)
-            vctrl = ringsim.vctrl_for(levels, freqs, target)
-            ring_load, chords = vload.curve_capacitance(corner, levels, points, data, vctrl)
-            print("* ring on vctrl between the levels: " + ", ".join(f"{c * 1e15:.2f}" for c in chords)
-                  + f" fF; {ring_load * 1e15:.2f} fF at lock", flush=True)
-            return chosen, vctrl, (levels, freqs), ring_load
-    raise measure.MeasureError(f"no band near {target / 1e9:.3f} GHz brackets it over the window")
+    yielding = spice.YIELDING
+    spice.YIELDING = 0
+    try:
+        return model_bench.measured_blocks(corner, folder, noise=False, modes=(MODE,))
+    finally:
+        spice.YIELDING = yielding
 
 
-def code_sources(vdd):
-    """Static pump code, as the calibration would leave it."""
-    return "\n".join(f"Vicp{bit} icp{bit} 0 {vdd if (ICP_CODE >> bit) & 1 else 0:g}"
-                     for bit in range(6))
+def calibrated_start(blocks, mode=MODE):
+    """Band, pump code and gain counts (low, high, difference) that the
+    logic's calibration in BLOCKS ends on in MODE."""
+    calibrated = blocks.get("calibrated", {})
+    if mode not in calibrated:
+        reason = blocks.get("failures", {}).get(mode, "no calibration in the blocks")
+        raise measure.MeasureError(f"mode {mode} does not calibrate: {reason}")
+    band = calibrated[mode]
+    code = blocks.get("codes", {}).get(mode)
+    counts = blocks.get("counts", {}).get(mode)
+    if code is None or counts is None:
+        raise measure.MeasureError(f"mode {mode}: the calibration gives no pump code or gain counts")
+    check_setting(band, code)
+    return band, code, tuple(int(count) for count in counts[:3])
 
 
-def bias_point(corner, folder, vctrl):
+def check_setting(band, code):
+    for name, value, top in (("band", band, ringsim.BANDS - 1), ("pump code", code, 63)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise measure.MeasureError(f"{name} {value!r} is not a whole number from 0 to {top}")
+
+
+def print_calibration(band, code, counts):
+    print(f"loop_band = {band}")
+    print(f"loop_icp_code = {code}")
+    for name, value in zip(("low", "high", "difference"), counts):
+        print(f"loop_gain_count_{name} = {value}")
+
+
+def code_sources(vdd, code):
+    """Static pump code, as the calibration leaves it."""
+    check_setting(0, code)
+    return "\n".join(f"Vicp{bit} icp{bit} 0 {vdd if (code >> bit) & 1 else 0:g}" for bit in range(6))
+
+
+def bias_point(corner, folder, vctrl, code, name="bias_point"):
     """DC node voltages of bias, pump, follower and filter with vctrl held.
 
     The whole core has no DC solution (the ring and the dynamic divider), so
@@ -194,8 +194,7 @@ def bias_point(corner, folder, vctrl):
     in reset, as the sequencer leaves it before the release.
     """
     vdd = corner.vdd
-    name = "bias_point"
-    codes = code_sources(vdd)
+    codes = code_sources(vdd, code)
     deck = f"""* bias point of the analog blocks
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
@@ -246,7 +245,7 @@ def reference_source(vdd, first_edge):
             f"{2 * np.pi / REF_PERIOD:.6e}*(time-{first_edge:.6e}))))*{enable}")
 
 
-def core_deck(corner, folder, name, band, stop, initial, restart=False, release=True,
+def core_deck(corner, folder, name, band, code, stop, initial, restart=False, release=True,
               pump_on=True, ref_edge=None, snapshot=False, tail=SNAPSHOT_TAIL, klu=KLU,
               save=SAVE, hold=None):
     """Deck of the whole core on transistors.
@@ -265,7 +264,7 @@ def core_deck(corner, folder, name, band, stop, initial, restart=False, release=
     bits = []
     for bit, value in enumerate(ringsim.band_bits(band)):
         bits.append(f"Vband{bit} band{bit} 0 {vdd if value else 0:g}")
-    bits.append(code_sources(vdd))
+    bits.append(code_sources(vdd, code))
     controls = "\n".join(bits)
     phases = " ".join(f"ph{k}" for k in range(8))
     loads = "\n".join(f"Cph{k} ph{k} 0 {ringsim.SERIALIZER_LOAD}" for k in range(8))
@@ -288,7 +287,7 @@ def core_deck(corner, folder, name, band, stop, initial, restart=False, release=
     if klu:
         analysis = ".options klu\n" + analysis
     write = f"set filetype=binary\nwrite {name}.raw\n" if snapshot else ""
-    return f"""* Minocta loop, band {band}, mode 0
+    return f"""* Minocta loop, band {band}, pump code {code}, mode {MODE}
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
 {reference}
@@ -319,13 +318,13 @@ wrdata {name}.dat v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) i(Vdd)
 """
 
 
-def pump_off_deck(corner, folder, name, band, stop, initial, restart):
+def pump_off_deck(corner, folder, name, band, code, stop, initial, restart):
     """Pump-off deck that stores every vector over its last DRIFT_TAIL."""
-    return core_deck(corner, folder, name, band, stop, initial, restart=restart, release=False,
+    return core_deck(corner, folder, name, band, code, stop, initial, restart=restart, release=False,
                      pump_on=False, snapshot=True, tail=min(DRIFT_TAIL, stop))
 
 
-def settled_state(corner, folder, band, vctrl, start):
+def settled_state(corner, folder, band, code, vctrl, start):
     """Node voltages at the end of a pump-off run long enough for every node.
 
     The divider is held in reset and the reference low, as the sequencer
@@ -347,7 +346,7 @@ def settled_state(corner, folder, band, vctrl, start):
     # settled. It does not converge at every corner (ff), and a start from
     # uic then leaves the pump's mirror gates to settle in the pump-off run.
     for name, restart in (("ring_start", True), ("ring_start_uic", False)):
-        deck = core_deck(corner, folder, name, band, RING_START, initial, restart=restart,
+        deck = core_deck(corner, folder, name, band, code, RING_START, initial, restart=restart,
                          release=False, pump_on=False, snapshot=True, hold=vctrl)
         try:
             spice.run(deck, folder, name, end_time=RING_START, urgent=True)
@@ -363,7 +362,7 @@ def settled_state(corner, folder, band, vctrl, start):
     length, stop, before = RING_START, PUMP_OFF_FIRST, None
     for extension in range(PUMP_OFF_EXTENSIONS + 1):
         name = "pump_off" if extension == 0 else f"pump_off{extension}"
-        deck = pump_off_deck(corner, folder, name, band, stop, initial, restart=True)
+        deck = pump_off_deck(corner, folder, name, band, code, stop, initial, restart=True)
         spice.run(deck, folder, name, end_time=stop, timeout=3 * 3600, urgent=True)
         vectors = read_raw(folder / f"{name}.raw")
         length += stop
@@ -484,15 +483,15 @@ def moved(state, shift):
     return state
 
 
-def restart_frequency(corner, folder, band, state, name):
+def restart_frequency(corner, folder, band, code, state, name, urgent=True):
     """Ring frequency from STATE, pump off and divider held, in Hz.
 
     The restart holds every node of a settled run, so the ring runs at its
     frequency from the first edge, and the whole run counts.
     """
-    deck = core_deck(corner, folder, name, band, FREQUENCY_RUN, state, restart=True,
+    deck = core_deck(corner, folder, name, band, code, FREQUENCY_RUN, state, restart=True,
                      release=False, pump_on=False)
-    spice.run(deck, folder, name, end_time=FREQUENCY_RUN, urgent=True)
+    spice.run(deck, folder, name, end_time=FREQUENCY_RUN, urgent=urgent)
     data = spice.read_data(folder / f"{name}.dat")
     out = measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2, "rise")
     return measure.mean_frequency(out)
@@ -504,7 +503,7 @@ def released_frequency(data, corner):
     return measure.mean_frequency(out[out > RELEASE])
 
 
-def first_edges(corner, folder, band, state, name="first_edge"):
+def first_edges(corner, folder, band, code, state, name="first_edge"):
     """First feedback edge, reference buffer delay and oscillator frequency,
     with the pump off, restarted from STATE.
 
@@ -512,7 +511,7 @@ def first_edges(corner, folder, band, state, name="first_edge"):
     closed-loop run up to its first feedback edge. A reference edge at
     REFERENCE_PROBE gives the buffer delay.
     """
-    deck = core_deck(corner, folder, name, band, FIRST_EDGE_SEARCH, state, restart=True,
+    deck = core_deck(corner, folder, name, band, code, FIRST_EDGE_SEARCH, state, restart=True,
                      pump_on=False, ref_edge=REFERENCE_PROBE)
     spice.run(deck, folder, name, end_time=FIRST_EDGE_SEARCH, urgent=True)
     data = spice.read_data(folder / f"{name}.dat")
@@ -556,26 +555,29 @@ def figures(data, corner, stop):
     }
 
 
-def settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start, ring_load,
+def settling_deck(corner, folder, name, table, code, vctrl, step, stop, start, ring_load,
                   max_step=SETTLE_STEP):
     """Pump, filter, PFD, bias and reference buffer on transistors, with the
     oscillator and dividers behavioural.
 
     theta is the feedback phase, in feedback cycles, against a free 250 MHz
-    count: d(theta)/dt = f(vctrl) / 16 - f_ref, with f(vctrl) the band's
-    tuning curve from this corner's transistor runs.  Keeping theta small
-    keeps its precision, where an integrated oscillator phase of some
+    count: d(theta)/dt = f(vctrl) / 16 - f_ref, with f(vctrl) straight
+    between the (vctrl, Hz) points of TABLE (tuning_table).  Keeping theta
+    small keeps its precision, where an integrated oscillator phase of some
     thousand cycles would lose it to the simulator's relative tolerance.
     RING_LOAD is the ring's capacitance on vctrl at lock.
     """
     vdd = corner.vdd
     scale = 1e-9
-    order = np.argsort(levels)
-    table = ", ".join(f"{levels[i]:.5f}, {(freqs[i] / DIVIDE - 1 / REF_PERIOD) * scale:.6e}"
-                      for i in order)
+    volts, freqs = (np.asarray(values, dtype=float) for values in table)
+    if volts.ndim != 1 or volts.shape != freqs.shape or volts.size < 2 or np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("the settling run's tuning table needs two or more rising vctrl points")
+    pairs = [f"{v:.5f}, {(f / DIVIDE - 1 / REF_PERIOD) * scale:.6e}" for v, f in zip(volts, freqs)]
+    rows = [", ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+    table = ",\n+ ".join(rows)
     sharpness = 2.197 / (2 * np.pi / REF_PERIOD * 30e-12)
     enable = f"0.5*(1+tanh((time-{FB_START - REF_PERIOD / 4:.6e})/50p))"
-    codes = code_sources(vdd)
+    codes = code_sources(vdd, code)
     initial = f"v(vctrl)={vctrl:.5f} v(xcore.xfilter.vz)={vctrl:.5f} v(theta)=0"
     initial += "".join(f" v({node})={value:.6g}" for node, value in start.items())
     release = f"0.5*(1+tanh((time-{SETTLE_RELEASE:.3e})/10p))"
@@ -602,7 +604,8 @@ Xcore ref_in fb icp5 icp4 icp3 icp2 icp1 icp0 cp_en preset psel1 psel0 vctrl ref
 Xlogic_ref ref_out 0 logic_ref_load
 
 * Oscillator and divider by 16, behavioural
-Btheta 0 theta i=pwl(v(vctrl), {table})
+Btheta 0 theta i=pwl(v(vctrl),
++ {table})
 Ctheta theta 0 {scale:g}
 Cring_vctrl vctrl 0 {ring_load:.4g}
 Bfb fbsrc 0 v={vdd / 2:g}*(1+tanh({sharpness:.3f}*sin({2 * np.pi:.8f}*((time-{FB_START:.6e})/{REF_PERIOD:.6e}+v(theta)))))*{enable}
@@ -646,20 +649,20 @@ def pump_side_power(data, vdd, cycles=POWER_CYCLES):
     return measure.average_power(time, data["i(Vdd)"], vdd, start, stop)
 
 
-def settling_run(corner, folder, band, levels, freqs, vctrl, step, start, ring_load):
+def settling_run(corner, folder, table, code, vctrl, step, start, ring_load):
     """Phase error at every reference edge of the settling run, and the
     power of its transistor blocks (reference buffer, PFD, ref_out buffer,
     pump, follower, bias and filter) in the settled tail."""
     stop = FB_START + step + SETTLE_CYCLES * REF_PERIOD
     name = "settling"
-    deck = settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start, ring_load)
+    deck = settling_deck(corner, folder, name, table, code, vctrl, step, stop, start, ring_load)
     try:
         spice.run(deck, folder, name, end_time=stop, timeout=3 * 3600)
     except spice.SimulationError as error:
         print(f"* settling run at a {SETTLE_STEP} step failed ({error}); again at {spice.MAX_STEP}",
               flush=True)
         name = "settling_again"
-        deck = settling_deck(corner, folder, name, levels, freqs, vctrl, step, stop, start, ring_load,
+        deck = settling_deck(corner, folder, name, table, code, vctrl, step, stop, start, ring_load,
                              max_step=spice.MAX_STEP)
         spice.run(deck, folder, name, end_time=stop, timeout=3 * 3600)
     settled = spice.read_data(folder / f"{name}.dat")
@@ -667,7 +670,7 @@ def settling_run(corner, folder, band, levels, freqs, vctrl, step, start, ring_l
             pump_side_power(settled, corner.vdd))
 
 
-def lock_point(corner, folder, band, levels, freqs, state, found):
+def lock_point(corner, folder, band, code, levels, freqs, state, found):
     """STATE with vctrl and C1 moved to the lock point, and its first edges.
 
     FOUND is the ring's frequency in STATE.  The first move follows the
@@ -680,14 +683,14 @@ def lock_point(corner, folder, band, levels, freqs, state, found):
     settled = state["vctrl"]
     slope = float(np.interp(settled, levels[1:], np.diff(freqs) / np.diff(levels)))
     shift = (TARGET - found) / slope
-    again = restart_frequency(corner, folder, band, moved(state, shift), "lock_point1")
+    again = restart_frequency(corner, folder, band, code, moved(state, shift), "lock_point1")
     if again == found:
         raise measure.MeasureError("vctrl shift did not move the ring")
     per_hz = shift / (again - found)
     shift += (TARGET - again) * per_hz
     for correction in range(LOCK_POINT_CORRECTIONS + 1):
         name = "first_edge" if correction == 0 else f"first_edge{correction}"
-        fb_first, buffer_delay, frequency = first_edges(corner, folder, band, moved(state, shift), name)
+        fb_first, buffer_delay, frequency = first_edges(corner, folder, band, code, moved(state, shift), name)
         print(f"* vctrl and C1 moved by {shift * 1e3:.3f} mV to {settled + shift:.5f} V: ring at "
               f"{frequency / 1e9:.6f} GHz with the divider running", flush=True)
         if measure.ppm_error(frequency, TARGET) <= LOCK_POINT_TOLERANCE:
@@ -700,48 +703,55 @@ def lock_point(corner, folder, band, levels, freqs, state, found):
     return moved(state, shift), fb_first, buffer_delay, frequency
 
 
-def transistor_run(corner, folder, band, levels, freqs, vctrl, start, cycles):
-    """Whole loop on transistors, started in lock from a settled pump-off run.
+def lock_start(corner, folder, band, code, levels, freqs, vctrl, start):
+    """Whole core on transistors settled with the pump off and moved to the
+    lock point: the state, first feedback edge, reference buffer delay and
+    ring frequency of lock_point.
 
-    The ring's frequency is read from the pump-off run's tail, and vctrl and
-    C1 are moved to the lock point (lock_point).
+    The pump-off run starts at VCTRL with the bias point START, and the
+    ring's frequency is read from its tail.
     """
-    state, found, length, (slowest, rate) = settled_state(corner, folder, band, vctrl, start)
+    state, found, length, (slowest, rate) = settled_state(corner, folder, band, code, vctrl, start)
     print(f"pump_off_ns = {length * 1e9:.1f}")
     print(f"pump_off_drift_uv_per_ns = {abs(rate) * 1e-3:.4f}")
     print(f"* pump-off run of {length * 1e9:.1f} ns: vctrl {state['vctrl']:.5f} V, "
           f"ring at {found / 1e9:.5f} GHz", flush=True)
-    state, fb_first, buffer_delay, frequency = lock_point(corner, folder, band, levels, freqs, state, found)
+    return lock_point(corner, folder, band, code, levels, freqs, state, found)
 
+
+def transistor_run(corner, folder, band, code, locked, cycles):
+    """Whole loop on transistors from the lock point LOCKED (lock_start),
+    with the reference SMALL_STEP after the first feedback edge."""
+    state, fb_first, buffer_delay, frequency = locked
     ref_edge = fb_first + SMALL_STEP
     stop = ref_edge + cycles * REF_PERIOD
     print(f"* first feedback edge {fb_first * 1e9:.4f} ns, reference "
           f"{SMALL_STEP * 1e12:.0f} ps later", flush=True)
-    deck = core_deck(corner, folder, "loop", band, stop, state, restart=True,
+    deck = core_deck(corner, folder, "loop", band, code, stop, state, restart=True,
                      ref_edge=ref_edge - buffer_delay)
     spice.run(deck, folder, "loop", end_time=stop, timeout=3 * 3600, urgent=True)
     data = spice.read_data(folder / "loop.dat")
-    start = {"band": band, "code": ICP_CODE, "divide": DIVIDE, "vctrl": state["vctrl"],
+    start = {"band": band, "code": code, "divide": DIVIDE, "vctrl": state["vctrl"],
              "c1": state["xcore.xfilter.vz"], "frequency": frequency, "stop": stop}
     return figures(data, corner, stop), history(data, corner, ref_edge), start
 
 
-def pullin_run(corner, folder, band, middle, start, cycles, step):
+def pullin_run(corner, folder, band, code, middle, start, cycles, step):
     """Whole loop on transistors from the middle preset with a phase STEP.
 
     The pump-off run settles every node at the middle preset, as the
     sequencer leaves the loop after calibration, and the reference then
     arrives STEP after the first feedback edge.
     """
-    state, _, length, (slowest, rate) = settled_state(corner, folder, band, middle, start)
+    state, _, length, (slowest, rate) = settled_state(corner, folder, band, code, middle, start)
     print(f"pump_off_ns = {length * 1e9:.1f}")
     print(f"pump_off_drift_uv_per_ns = {abs(rate) * 1e-3:.4f}")
-    fb_first, buffer_delay, frequency = first_edges(corner, folder, band, state)
+    fb_first, buffer_delay, frequency = first_edges(corner, folder, band, code, state)
     print(f"* pump-off run of {length * 1e9:.1f} ns at the middle preset {middle:.4f} V: "
           f"ring at {frequency / 1e9:.5f} GHz")
     ref_edge = fb_first + step
     stop = ref_edge + cycles * REF_PERIOD
-    deck = core_deck(corner, folder, "pullin", band, stop, state, restart=True,
+    deck = core_deck(corner, folder, "pullin", band, code, stop, state, restart=True,
                      ref_edge=ref_edge - buffer_delay)
     spice.run(deck, folder, "pullin", end_time=stop, timeout=12 * 3600, urgent=True)
     data = spice.read_data(folder / "pullin.dat")
@@ -766,12 +776,15 @@ def pullin(args, corner):
     record = spice.start_cpu_record(folder)
     step = float(corner.params.get("phase_step_ps", 250)) * 1e-12
     middle = ringsim.presets(corner)[1]
-    band, vctrl, _, _ = search_band(corner, folder, TARGET)
-    print(f"* band {band} (4.0 GHz at {vctrl:.4f} V), loop released at the middle preset")
-    start = bias_point(corner, folder, middle)
-    result, edges, frequency = pullin_run(corner, folder, band, middle, start, args.cycles, step)
-    recorded = {"corner": corner.name, "band": band, "vctrl_start": middle, "step_ps": step * 1e12,
-                "ring_start_hz": frequency, "transistor": edges}
+    blocks = calibrated_blocks(corner, folder / "model")
+    band, code, counts = calibrated_start(blocks)
+    print_calibration(band, code, counts)
+    vctrl = model_bench.lock_vctrl(blocks["presets"], blocks["curves"], band, MODE)
+    print(f"* band {band}, pump code {code} (4.0 GHz at {vctrl:.4f} V), loop released at the middle preset")
+    start = bias_point(corner, folder, middle, code)
+    result, edges, frequency = pullin_run(corner, folder, band, code, middle, start, args.cycles, step)
+    recorded = {"corner": corner.name, "band": band, "code": code, "vctrl_start": middle,
+                "step_ps": step * 1e12, "ring_start_hz": frequency, "transistor": edges}
     (folder / "pullin_history.json").write_text(json.dumps(recorded, indent=1))
     for key, value in result.items():
         print(f"{key} = {value:.4f}")
@@ -788,17 +801,11 @@ def pullin(args, corner):
 # Comparison with the real-number model
 # ------------------------------------------------------------------------------
 
-def model_parameters(corner, folder, band, vctrl):
-    """The model's parameter file at this corner, with BAND measured at every
-    preset and around VCTRL, its lock point."""
+def model_parameters(corner, folder, blocks, band, code, vctrl):
+    """The model's parameter file at this corner from BLOCKS (calibrated_blocks),
+    with BAND measured around VCTRL, its lock point, and the pump's charge
+    curve at CODE; and the ring's capacitance on vctrl at lock."""
     folder.mkdir(exist_ok=True)
-    # one run at a time, beside the transistor and settling runs
-    model_bench.WORKERS = 1
-    # The comparison runs the model in mode 0 (divide by 16) from the
-    # transistor start in BAND, whose measured row the parameter file keeps,
-    # so the other modes' band searches and curves go unused
-    mode = next(mode for mode, divide in model_bench.MODES.items() if divide == DIVIDE)
-    blocks = model_bench.measured_blocks(corner, folder, noise=False, bands=(band,), modes=(mode,))
 
     # The band around lock, so the model's gain there is the ring's local one
     levels = list(blocks["presets"])
@@ -814,7 +821,7 @@ def model_parameters(corner, folder, band, vctrl):
 
     # Filter fitted to the whole vctrl node at lock, as the model bench fits it
     name = "vctrl_lock"
-    spice.run(vload.admittance_deck(corner, folder, vctrl, blocks["codes"][mode], name), folder, name)
+    spice.run(vload.admittance_deck(corner, folder, vctrl, code, name), folder, name)
     whole, ring = model_bench.whole_load({**lock, "vctrl": vctrl}, folder / f"{name}.dat", f"band {band}")
     print(f"* ring on vctrl {ring * 1e15:.2f} fF, whole C2 {whole[2] * 1e15:.2f} fF against "
           f"{blocks['filter'][2] * 1e15:.2f} fF of the filter cell", flush=True)
@@ -822,24 +829,113 @@ def model_parameters(corner, folder, band, vctrl):
                                         {band: [dict(zip(settings, freqs))]})
 
     # The pump's charge against the phase error with the core's feedback path
-    errors, charges = pump_charges(corner, folder, vctrl, ring)
-    icp = ICP_CODE * blocks["unit"]
+    errors, charges = pump_charges(corner, folder, vctrl, code, ring)
+    icp = code * blocks["unit"]
     zero = modelfile.charge_zero(errors, charges)
-    print(f"* pump charge at code {ICP_CODE}: zero at a phase error of {zero * 1e12:.2f} ps, "
+    print(f"* pump charge at code {code}: zero at a phase error of {zero * 1e12:.2f} ps, "
           + ", ".join(f"{modelfile.charge_at(errors, charges, e) / (icp * e):.3f}"
                       for e in (-SMALL_STEP, SMALL_STEP))
           + f" of Icp times the error at -+{SMALL_STEP * 1e12:.0f} ps", flush=True)
     print(f"pump_slope_at_lock = {modelfile.charge_slope(errors, charges, icp):.4f}", flush=True)
     modelfile.add_charge(params, errors, charges, [
-        f"pump charge of one comparison at code {ICP_CODE} and {vctrl:.4f} V, feedback through the retimer"])
-    return params
+        f"pump charge of one comparison at code {code} and {vctrl:.4f} V, feedback through the retimer"])
+    return params, ring
+
+
+# ------------------------------------------------------------------------------
+# Settling run's ring from the model's tuning law
+# ------------------------------------------------------------------------------
+
+# vctrl step of the settling run's table.  The table is straight between its
+# points, so its slope at a point is that of the law within about half a step;
+# at 2 mV a law that bends by half over the window (ff) is held within 1%.
+TABLE_STEP = 2e-3
+# vctrl either side of the transistor lock point for the ring's local slope
+LOCAL_SPAN = model_bench.SLOPE_STEP
+
+
+def tuning_table(points, window, step=TABLE_STEP):
+    """vctrl at about STEP over WINDOW, ends included, and the model's
+    frequency there from its monotone cubic through the band's POINTS
+    ([(vctrl, Hz), ...], as the parameter file holds them)."""
+    low, high = window
+    if not (np.isfinite(low) and np.isfinite(high) and low < high) or not step > 0:
+        raise measure.MeasureError(f"no table over {low} to {high} V at {step} V")
+    volts, freqs = zip(*points)
+    grid = np.linspace(low, high, max(1, int(round((high - low) / step))) + 1)
+    return grid, modelfile.tuning(volts, freqs, grid)
+
+
+def table_slope(table, at):
+    """Hz/V of the straight table segment that holds AT."""
+    volts, freqs = (np.asarray(values, dtype=float) for values in table)
+    if not volts[0] <= at <= volts[-1]:
+        raise measure.MeasureError(f"{at:.4f} V lies outside the table, {volts[0]:.4f} to {volts[-1]:.4f} V")
+    k = int(np.clip(np.searchsorted(volts, at) - 1, 0, volts.size - 2))
+    return float((freqs[k + 1] - freqs[k]) / (volts[k + 1] - volts[k]))
+
+
+def table_lock(table, target=TARGET):
+    """vctrl at which the table first reaches TARGET, straight between points."""
+    volts, freqs = (np.asarray(values, dtype=float) for values in table)
+    offset = freqs - target
+    crossing = np.nonzero(offset[:-1] * offset[1:] <= 0)[0]
+    if crossing.size == 0:
+        raise measure.MeasureError(f"the table does not reach {target / 1e9:.3f} GHz over "
+                                   f"{volts[0]:.4f} to {volts[-1]:.4f} V")
+    k = crossing[0]
+    if offset[k] == offset[k + 1]:
+        return float(volts[k])
+    return float(volts[k] - offset[k] * (volts[k + 1] - volts[k]) / (offset[k + 1] - offset[k]))
+
+
+def slope_ratio(table, measured):
+    """The table's slope over the MEASURED one, both Hz/V of one sign."""
+    for name, value in (("table", table), ("measured", measured)):
+        if not np.isfinite(value) or value == 0:
+            raise measure.MeasureError(f"{name} slope {value} Hz/V is not finite and non-zero")
+    if np.sign(table) != np.sign(measured):
+        raise measure.MeasureError(f"the table's slope {table:.4g} and the measured {measured:.4g} Hz/V "
+                                   "differ in sign")
+    return float(table / measured)
+
+
+def local_slope(corner, folder, band, code, state, span=LOCAL_SPAN):
+    """Hz/V of the core's ring at the lock STATE, from two restarts with
+    vctrl and C1 moved SPAN either side (restart_frequency).
+
+    The table's own points come from the model bench's clock-generator runs,
+    so this slope is read from the whole core instead.  The lock point's
+    secant is not used: its span runs from the calibration's lock estimate
+    to the lock point, which can be a millivolt or two, too short to read a
+    slope to 1%, and it does not straddle the lock point.
+    """
+    low, high = (restart_frequency(corner, folder, band, code, moved(state, shift), name, urgent=False)
+                 for shift, name in ((-span, "slope_low"), (span, "slope_high")))
+    print(f"* core ring at lock -+{span * 1e3:.0f} mV: {low / 1e9:.6f} and {high / 1e9:.6f} GHz", flush=True)
+    return (high - low) / (2 * span)
+
+
+def side_runs(corner, folder, blocks, band, code, vctrl, step):
+    """The model's parameter file, then the settling run on the model's
+    tuning law: the parameter file, the table, its lock vctrl and the
+    settling run's edges and pump-side power."""
+    params, ring_load = model_parameters(corner, folder / "model", blocks, band, code, vctrl)
+    _, bank = modelfile.read(params)
+    table = tuning_table(bank[band], ringsim.window(corner))
+    settle_vctrl = table_lock(table)
+    print(f"* settling table: {table[0].size} points at {TABLE_STEP * 1e3:.0f} mV, 4.0 GHz at "
+          f"{settle_vctrl:.5f} V", flush=True)
+    start = bias_point(corner, folder, settle_vctrl, code, name="bias_point_settling")
+    edges, power = settling_run(corner, folder, table, code, settle_vctrl, step, start, ring_load)
+    return params, table, settle_vctrl, edges, power
 
 
 # ------------------------------------------------------------------------------
 # Pump charge against the phase error, with the core's clocks
 # ------------------------------------------------------------------------------
 
-def charge_deck(corner, folder, name, vctrl, errors, skew=pfdcp.FB_SKEW, ring_load=None):
+def charge_deck(corner, folder, name, vctrl, code, errors, skew=pfdcp.FB_SKEW, ring_load=None):
     """Reference buffer, retimer, PFD, pump, follower and bias as the core
     loads them, one comparison at each of ERRORS.
 
@@ -857,9 +953,10 @@ def charge_deck(corner, folder, name, vctrl, errors, skew=pfdcp.FB_SKEW, ring_lo
     ref = [start + pfdcp.LEAD + k * pfdcp.SPACING for k in range(len(errors))]
     taps = [edge + offset - skew for edge, offset in zip(ref, offsets)]
     stop = start + len(errors) * pfdcp.SPACING
-    code = [(ICP_CODE >> bit) & 1 for bit in reversed(range(6))]
+    check_setting(0, code)
+    bits = [(code >> bit) & 1 for bit in reversed(range(6))]
     clocks = pump.clock_pwl("ref_in", "ref_in", ref, vdd, pfdcp.SPACING) + pump.retimer_pwl(taps, vdd, pfdcp.SPACING)
-    front = pump.front_end("lock", vctrl, vdd, code=code, core_clocks=True)
+    front = pump.front_end("lock", vctrl, vdd, code=bits, core_clocks=True)
     if ring_load is not None:
         held = f"vc_lock vctrl_lock 0 {vctrl:.6g}\n"
         if held not in front:
@@ -869,7 +966,7 @@ Xfilter_lock node_lock vss vss vss vp2_lock vp1_lock vp0_lock vdd vss loop_filte
 Cring_lock node_lock vss {ring_load:.4g}
 .ic v(node_lock)={vctrl:.6f} v(xfilter_lock.vr)={vctrl:.6f} v(xfilter_lock.vz)={vctrl:.6f}
 """)
-    text = f"""* pump charge against the phase error, code {ICP_CODE}
+    text = f"""* pump charge against the phase error, code {code}
 {spice.includes(folder, corner)}vdd vdd 0 {vdd}
 vss vss 0 0
 .option rshunt=1e12
@@ -903,9 +1000,9 @@ def comparison_charges(data, ref, vdd):
     return errors, pfdcp.cycle_charges(data, ref, "lock")
 
 
-def pump_charges(corner, folder, vctrl, ring_load):
+def pump_charges(corner, folder, vctrl, code, ring_load):
     """The pump's net charge of one comparison against the phase error at
-    VCTRL and the bench's code, into the loop filter with RING_LOAD beside
+    VCTRL and pump CODE, into the loop filter with RING_LOAD beside
     it, from a start settled with vctrl held.
 
     The feedback path's skew moves the errors from the wanted ones by its
@@ -913,7 +1010,7 @@ def pump_charges(corner, folder, vctrl, ring_load):
     comparison at zero error measures it first, from the same start.
     Returns the errors, rising, and the charges.
     """
-    text, ref, stop = charge_deck(corner, folder, "charge", vctrl, CHARGE_ERRORS)
+    text, ref, stop = charge_deck(corner, folder, "charge", vctrl, code, CHARGE_ERRORS)
     state = pfdcp.cold_start(text, folder, "charge", corner.vdd)
     for output in ("up", "dn", "fb"):
         level = state.get(f"v({output}_lock)")
@@ -921,7 +1018,7 @@ def pump_charges(corner, folder, vctrl, ring_load):
             raise spice.SimulationError(f"the charge run starts with {output} at {level} V, not low")
 
     def comparisons(name, wanted, skew):
-        text, ref, stop = charge_deck(corner, folder, name, vctrl, wanted, skew, ring_load)
+        text, ref, stop = charge_deck(corner, folder, name, vctrl, code, wanted, skew, ring_load)
         start = pfdcp.held_start(state, text)
         analysis = f"tran 1p {stop:.6e} 0 {spice.MAX_STEP}\nwrdata {name}.dat i(vc_lock) v(ref_lock) v(fb_lock)"
         spice.run(text.replace(".control", start + ".control", 1).replace("{analysis}", analysis),
@@ -1099,41 +1196,55 @@ def main():
     record = spice.start_cpu_record(folder)
     step = float(corner.params.get("phase_step_ps", 250)) * 1e-12
 
-    # Band and tuning curve, as the calibration finds them, on the transistor path
-    band, vctrl, (levels, freqs), ring_load = search_band(corner, folder, TARGET)
-    print(f"* band {band}, vctrl {vctrl:.4f} V for 4.0 GHz from the ring's tuning curve")
-    start = bias_point(corner, folder, vctrl)
+    # Band and pump code of the logic's calibration, on the transistor path
+    blocks = calibrated_blocks(corner, folder / "model")
+    band, code, counts = calibrated_start(blocks)
+    print_calibration(band, code, counts)
+    levels = list(blocks["presets"])
+    freqs = [blocks["curves"][band][v] for v in levels]
+    vctrl = model_bench.lock_vctrl(blocks["presets"], blocks["curves"], band, MODE)
+    print(f"* band {band}, pump code {code}, vctrl {vctrl:.4f} V for 4.0 GHz between the presets", flush=True)
+    start = bias_point(corner, folder, vctrl, code)
 
-    # The transistor run, the settling run and the model's block measurements
-    # share no state.  The transistor path is the longest chain, so it goes
-    # first and its runs are urgent; the settling run and then the model's
-    # blocks, together well under its length, run beside it one at a time.
-    # They yield even to the other benches' runs, because the loop bench with
-    # doubled wires is dispatched only when most of those have finished.
+    # The transistor path is the longest chain, so it goes first and its
+    # runs are urgent.  Beside it, one at a time, run the model's parameter
+    # file, the settling run on the model's law and then the core's slope at
+    # the lock point, together well under its length.  They yield even to
+    # the other benches' runs, because the loop bench with doubled wires is
+    # dispatched only when most of those have finished.
     spice.YIELDING = SIDE_NICENESS
+    model_bench.WORKERS = 1
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        transistor = pool.submit(transistor_run, corner, folder, band, levels, freqs,
-                                 vctrl, start, args.cycles)
-        settling = pool.submit(settling_run, corner, folder, band, levels, freqs, vctrl,
-                               step, start, ring_load)
-        parameters = pool.submit(model_parameters, corner, folder / "model", band, vctrl)
-        settling_edges, pump_side = settling.result()
-        result, transistor_edges, lock_start = transistor.result()
+        locking = pool.submit(lock_start, corner, folder, band, code, levels, freqs, vctrl, start)
+        side = pool.submit(side_runs, corner, folder, blocks, band, code, vctrl, step)
+        locked = locking.result()
+        transistor = pool.submit(transistor_run, corner, folder, band, code, locked, args.cycles)
+        slope = pool.submit(local_slope, corner, folder, band, code, locked[0])
+        params, table, settle_vctrl, settling_edges, pump_side = side.result()
+        result, transistor_edges, lock_start_values = transistor.result()
+        measured_slope = slope.result()
 
-        tail = [edge["phase_error_ps"] for edge in settling_edges[-COUNTED:]]
-        print(f"settling_phase_error_ps = {measure.worst_abs(tail):.4f}")
-        print(f"pump_side_power_mw = {pump_side * 1e3:.4f}")
-        history_file = folder / "lock_history.json"
-        recorded = {"corner": corner.name, "band": band, "vctrl_start": vctrl,
-                    "settling": settling_edges, "transistor": transistor_edges}
-        history_file.write_text(json.dumps(recorded, indent=1))
-        for key, value in result.items():
-            print(f"{key} = {value:.4f}", flush=True)
-        params = parameters.result()
+    tail = [edge["phase_error_ps"] for edge in settling_edges[-COUNTED:]]
+    print(f"settling_phase_error_ps = {measure.worst_abs(tail):.4f}")
+    print(f"pump_side_power_mw = {pump_side * 1e3:.4f}")
+    table_gain = table_slope(table, settle_vctrl)
+    chord = float(np.interp(settle_vctrl, levels[1:], np.diff(freqs) / np.diff(levels)))
+    print(f"settling_table_slope_mhz_per_v = {table_gain / 1e6:.1f}")
+    print(f"lock_local_slope_mhz_per_v = {measured_slope / 1e6:.1f}")
+    print(f"settling_slope_ratio = {slope_ratio(table_gain, measured_slope):.4f}")
+    print(f"* the presets' chord there: {chord / 1e6:.1f} MHz/V, "
+          f"{slope_ratio(chord, measured_slope):.4f} of the core's slope", flush=True)
+    history_file = folder / "lock_history.json"
+    recorded = {"corner": corner.name, "band": band, "code": code, "gain_counts": counts,
+                "vctrl_start": vctrl, "settling_vctrl_start": settle_vctrl,
+                "settling": settling_edges, "transistor": transistor_edges}
+    history_file.write_text(json.dumps(recorded, indent=1))
+    for key, value in result.items():
+        print(f"{key} = {value:.4f}", flush=True)
 
     # Model from the transistor run's own start
-    compared = compared_edges(transistor_edges, lock_start["stop"])
-    model_edges = model_step(params, folder / "model" / "step", lock_start, compared)
+    compared = compared_edges(transistor_edges, lock_start_values["stop"])
+    model_edges = model_step(params, folder / "model" / "step", lock_start_values, compared)
     recorded["model"] = [{"time_ns": t * 1e9, "phase_error_ps": e * 1e12} for t, e in model_edges]
     history_file.write_text(json.dumps(recorded, indent=1))
     print(f"model_error_pct = {measure.model_error_pct(model_edges, compared, compared[0][1]):.2f}")

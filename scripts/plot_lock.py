@@ -44,7 +44,8 @@ def main(source, target, runs=TWO_RUNS):
             axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("vctrl at ref edge (V)")
     axes[1][0].set_ylabel("phase error (ps)")
-    figure.suptitle(f"Minocta at {run['corner']}, band {run['band']}, 4.0 GHz "
+    code = f", pump code {run['code']}" if "code" in run else ""
+    figure.suptitle(f"Minocta at {run['corner']}, band {run['band']}{code}, 4.0 GHz "
                     f"(green: 25 ps lock limit)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target)

@@ -165,10 +165,10 @@ def test_ring_decks(corner, tmp_path):
 
 def test_loop_and_pump_bench_decks(corner, tmp_path):
     loop = load_bench("loop")
-    core = loop.core_deck(corner, tmp_path, "core", 40, 1e-8, {"vctrl": 0.3})
+    core = loop.core_deck(corner, tmp_path, "core", 40, 33, 1e-8, {"vctrl": 0.3})
     check(core)
     assert "Xlogic_ref ref_out 0 logic_ref_load" in core and "Xlogic_fb fb_out 0 logic_fb_load" in core
-    settle = loop.settling_deck(corner, tmp_path, "settle", [0.2, 0.5], [4.2e9, 3.8e9], 0.35, 1e-9, 2e-8,
+    settle = loop.settling_deck(corner, tmp_path, "settle", ([0.2, 0.5], [4.2e9, 3.8e9]), 33, 0.35, 1e-9, 2e-8,
                                 {"xcore.ibias": 0.1}, 12e-15)
     check(settle)
     assert "Xref_out ref ref_out vdd vss phase_buffer" in settle

@@ -245,11 +245,11 @@ class LinearRing:
     def frequency(self, state):
         return self.found + self.gain * (state["vctrl"] - self.settled)
 
-    def restart_frequency(self, corner, folder, band, state, name):
+    def restart_frequency(self, corner, folder, band, code, state, name, urgent=True):
         self.runs.append(name)
         return self.frequency(state)
 
-    def first_edges(self, corner, folder, band, state, name):
+    def first_edges(self, corner, folder, band, code, state, name):
         self.runs.append(name)
         return 4.7e-9, 12e-12, self.frequency(state) + self.offset
 
@@ -260,7 +260,7 @@ def lock_point_with(monkeypatch, ring, curve_gain):
     levels = [0.2, 0.3, 0.4]
     freqs = [4.0e9 - curve_gain * (v - 0.3) for v in levels]
     state = {"vctrl": ring.settled, "xcore.xfilter.vz": ring.settled + 1e-4}
-    return loop.lock_point(None, None, 41, levels, freqs, state, ring.found)
+    return loop.lock_point(None, None, 41, 33, levels, freqs, state, ring.found)
 
 
 def test_lock_point_lands_within_tolerance_in_one_first_edge_run(monkeypatch):
@@ -345,7 +345,7 @@ def test_settling_run_falls_back_to_the_one_maximum_step(corner, tmp_path, monke
         (folder / f"{name}.dat").write_text(header + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in table))
     monkeypatch.setattr(loop.spice, "run", run)
     monkeypatch.setattr(loop, "SETTLE_CYCLES", 20)
-    edges, power = loop.settling_run(corner, tmp_path, 41, [0.2, 0.5], [4.2e9, 3.8e9], 0.35, 250e-12, {},
+    edges, power = loop.settling_run(corner, tmp_path, ([0.2, 0.5], [4.2e9, 3.8e9]), 33, 0.35, 250e-12, {},
                                      12.5e-15)
     assert "i(Vdd)" in decks[0].split("wrdata")[1]
     assert power == pytest.approx(50e-6 * corner.vdd, rel=1e-9)
@@ -375,21 +375,21 @@ def test_pump_side_power_needs_the_current_and_the_window(corner):
 
 
 def test_core_deck_keeps_only_the_written_vectors_except_in_a_snapshot(corner, tmp_path):
-    run = loop.core_deck(corner, tmp_path, "loop", 41, 1e-8, {"vctrl": 0.3}, restart=True)
+    run = loop.core_deck(corner, tmp_path, "loop", 41, 33, 1e-8, {"vctrl": 0.3}, restart=True)
     assert ".options klu" in run
     assert ".save v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) vdd#branch" in run
     assert ".tran 1p 1.000000e-08 0 1p\n" in run
-    snapshot = loop.pump_off_deck(corner, tmp_path, "pump_off", 41, 2e-8, {"vctrl": 0.3}, restart=False)
+    snapshot = loop.pump_off_deck(corner, tmp_path, "pump_off", 41, 33, 2e-8, {"vctrl": 0.3}, restart=False)
     assert ".save" not in snapshot
     assert f".tran 1p 2.000000e-08 {2e-8 - loop.DRIFT_TAIL:.6e} 1p uic" in snapshot
     assert "set filetype=binary\nwrite pump_off.raw" in snapshot
 
 
 def test_core_deck_holds_vctrl_only_when_asked(corner, tmp_path):
-    held = loop.core_deck(corner, tmp_path, "ring_start", 41, 3e-9, {"vctrl": 0.3}, restart=True,
+    held = loop.core_deck(corner, tmp_path, "ring_start", 41, 33, 3e-9, {"vctrl": 0.3}, restart=True,
                           release=False, pump_on=False, snapshot=True, hold=0.3715)
     assert "\nVhold vctrl 0 0.371500\n" in held
-    free = loop.core_deck(corner, tmp_path, "pump_off", 41, 3e-9, {"vctrl": 0.3}, restart=True,
+    free = loop.core_deck(corner, tmp_path, "pump_off", 41, 33, 3e-9, {"vctrl": 0.3}, restart=True,
                           release=False, pump_on=False, snapshot=True)
     assert "Vhold" not in free
 
@@ -405,37 +405,226 @@ def test_ring_start_falls_back_to_uic_when_the_operating_point_fails(corner, tmp
 
     monkeypatch.setattr(loop.spice, "run", run)
     with pytest.raises(RuntimeError):
-        loop.settled_state(corner, tmp_path, 41, 0.37, {})
+        loop.settled_state(corner, tmp_path, 41, 33, 0.37, {})
     assert [name for name, _ in decks] == ["ring_start", "ring_start_uic"]
     assert " uic" not in decks[0][1].split(".tran", 1)[1].splitlines()[0]
     assert decks[1][1].split(".tran", 1)[1].splitlines()[0].endswith(" uic")
 
 
-def test_band_search_runs_urgent_and_keeps_the_nearer_band(corner, monkeypatch):
+# ------------------------------------------------------------------------------
+# Band and pump code of the calibration
+# ------------------------------------------------------------------------------
+
+def calibration(mode=0, band=56, code=33, counts=(560, 467, 93, 0.7)):
+    return {"calibrated": {mode: band}, "codes": {mode: code}, "counts": {mode: counts}, "failures": {}}
+
+
+def test_calibrated_start_takes_the_band_code_and_counts_of_mode_0():
+    assert loop.MODE == 0
+    assert loop.calibrated_start(calibration()) == (56, 33, (560, 467, 93))
+    assert loop.calibrated_start(calibration(band=19, code=34)) == (19, 34, (560, 467, 93))
+
+
+def test_calibrated_start_without_the_mode_or_its_code_fails():
+    blocks = calibration(mode=1)
+    blocks["failures"] = {0: "band 0 counts 70 at the middle preset"}
+    with pytest.raises(measure.MeasureError, match="band 0 counts 70"):
+        loop.calibrated_start(blocks)
+    blocks = calibration()
+    del blocks["codes"][0]
+    with pytest.raises(measure.MeasureError, match="pump code"):
+        loop.calibrated_start(blocks)
+    blocks = calibration()
+    del blocks["counts"]
+    with pytest.raises(measure.MeasureError):
+        loop.calibrated_start(blocks)
+    for band, code in ((56, 64), (56, "33"), (64, 33), (56, True), (-1, 33)):
+        with pytest.raises(measure.MeasureError):
+            loop.calibrated_start(calibration(band=band, code=code))
+
+
+def test_calibrated_blocks_searches_mode_0_alone_at_the_path_priority(corner, monkeypatch):
     calls = []
 
-    def frequency(band, vctrl):
-        return 2.0e9 + 0.05e9 * band - 1.0e9 * (vctrl - 0.35)
+    def measured_blocks(corner_, folder, noise=True, bands=(), modes=(0, 1, 2), every_case=False):
+        calls.append((folder, noise, tuple(bands), tuple(modes), loop.spice.YIELDING))
+        return calibration()
 
-    def tuning_curves(corner_, folder, bands, levels, periods, name, urgent=False):
-        calls.append(("curves", tuple(bands), urgent))
-        return {band: [frequency(band, level) for level in levels] for band in bands}
+    monkeypatch.setattr(loop.model_bench, "measured_blocks", measured_blocks)
+    monkeypatch.setattr(loop.spice, "YIELDING", 10)
+    assert loop.calibrated_blocks(corner, "model") == calibration()
+    assert calls == [("model", False, (), (0,), 0)]
+    assert loop.spice.YIELDING == 10
 
-    def tuning_curve(corner_, folder, band, levels, guess_hz=None, urgent=False, sense=False):
-        freqs = tuning_curves(corner_, folder, [band], levels, {}, "", urgent)[band]
-        return (freqs, "points", "data") if sense else freqs
+    def failing(*args, **kwargs):
+        raise measure.MeasureError("no mode calibrates")
+    monkeypatch.setattr(loop.model_bench, "measured_blocks", failing)
+    with pytest.raises(measure.MeasureError):
+        loop.calibrated_blocks(corner, "model")
+    assert loop.spice.YIELDING == 10
 
-    def curve_capacitance(corner_, levels, points, data, vctrl):
-        assert (points, data) == ("points", "data")
-        return 12.5e-15, [12.5e-15] * (len(levels) - 1)
 
-    monkeypatch.setattr(loop.ringsim, "tuning_curves", tuning_curves)
-    monkeypatch.setattr(loop.ringsim, "tuning_curve", tuning_curve)
-    monkeypatch.setattr(loop.vload, "curve_capacitance", curve_capacitance)
-    band, vctrl, (levels, freqs), ring_load = loop.search_band(corner, None, 4.0e9)
-    assert ring_load == 12.5e-15
-    # 4.0 GHz lies at band 40 exactly at the middle preset
-    assert band == 40
-    assert vctrl == pytest.approx(loop.ringsim.presets(corner)[1], abs=1e-3)
-    assert len(levels) == len(freqs) == 5
-    assert all(urgent for _, _, urgent in calls)
+def code_levels(text):
+    levels = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("Vicp"):
+            levels[int(words[0][4:])] = float(words[3])
+    return levels
+
+
+@pytest.mark.parametrize("code, high", [(33, {0, 5}), (34, {1, 5}), (32, {5}), (1, {0})])
+def test_decks_carry_the_calibrated_pump_code(corner, tmp_path, code, high):
+    expected = {bit: VDD if bit in high else 0.0 for bit in range(6)}
+    assert code_levels(loop.code_sources(VDD, code)) == expected
+    deck = loop.core_deck(corner, tmp_path, "loop", 41, code, 1e-8, {"vctrl": 0.3}, restart=True)
+    assert code_levels(deck) == expected
+    settle = loop.settling_deck(corner, tmp_path, "settle", ([0.2, 0.5], [4.2e9, 3.8e9]), code, 0.35,
+                                250e-12, 2e-8, {}, 12e-15)
+    assert code_levels(settle) == expected
+    with pytest.raises(measure.MeasureError):
+        loop.code_sources(VDD, 64)
+
+
+# ------------------------------------------------------------------------------
+# Settling run's tuning table
+# ------------------------------------------------------------------------------
+
+TAU = 0.25                              # V of the curved law's decay
+LOCK = 0.361
+
+
+def curved_law(vctrl):
+    return 3.0e9 + 2.5e9 * np.exp(-(np.asarray(vctrl) - 0.2) / TAU)
+
+
+def curved_slope(vctrl):
+    return -2.5e9 / TAU * np.exp(-(vctrl - 0.2) / TAU)
+
+
+def band_points(presets=(0.224, 0.35, 0.476), lock=LOCK, span=0.02):
+    """The band's points as the parameter file holds them: the presets and the lock run."""
+    volts = sorted({*presets, lock - span, lock, lock + span})
+    return [(v, float(curved_law(v))) for v in volts]
+
+
+def test_two_millivolt_table_follows_the_law_where_a_five_point_chord_does_not():
+    table = loop.tuning_table(band_points(), (0.2, 0.5))
+    volts, freqs = table
+    assert volts[0] == 0.2 and volts[-1] == pytest.approx(0.5)
+    assert np.diff(volts) == pytest.approx(np.full(volts.size - 1, 2e-3))
+    for at in (LOCK, LOCK - 0.001, LOCK + 0.004):
+        assert loop.table_slope(table, at) / curved_slope(at) == pytest.approx(1.0, abs=0.01)
+    # the five points of the window ends and presets, straight between them
+    five = [0.2, 0.224, 0.35, 0.476, 0.5]
+    chord = loop.table_slope((five, curved_law(five)), LOCK)
+    assert abs(chord / curved_slope(LOCK) - 1) > 0.1
+
+
+def test_table_slope_reads_the_segment_and_its_sign():
+    table = ([0.2, 0.3, 0.4], [4.4e9, 4.0e9, 3.0e9])
+    assert loop.table_slope(table, 0.25) == pytest.approx(-4e9)
+    assert loop.table_slope(table, 0.35) == pytest.approx(-10e9)
+    assert loop.table_slope(([0.2, 0.3], [3.0e9, 4.0e9]), 0.25) == pytest.approx(10e9)
+    with pytest.raises(measure.MeasureError):
+        loop.table_slope(table, 0.41)
+
+
+def test_table_lock_is_the_target_crossing():
+    table = ([0.2, 0.3, 0.4], [4.4e9, 4.0e9, 3.0e9])
+    assert loop.table_lock(table, 4.2e9) == pytest.approx(0.25)
+    assert loop.table_lock(table, 3.5e9) == pytest.approx(0.35)
+    assert loop.table_lock(loop.tuning_table(band_points(), (0.2, 0.5)), curved_law(LOCK)) == \
+        pytest.approx(LOCK, abs=1e-5)
+    with pytest.raises(measure.MeasureError):
+        loop.table_lock(table, 4.5e9)
+
+
+def test_tuning_table_needs_a_window_and_a_band():
+    with pytest.raises(measure.MeasureError):
+        loop.tuning_table(band_points(), (0.5, 0.2))
+    with pytest.raises(measure.MeasureError):
+        loop.tuning_table([(0.3, 4e9)], (0.2, 0.5))
+    with pytest.raises(measure.MeasureError):
+        loop.tuning_table([(0.3, 4e9), (0.2, 4.2e9)], (0.2, 0.5))
+
+
+def test_settling_deck_holds_every_table_point(corner, tmp_path):
+    table = loop.tuning_table(band_points(), (0.2, 0.5))
+    deck = loop.settling_deck(corner, tmp_path, "settle", table, 33, LOCK, 250e-12, 2e-8, {}, 12e-15)
+    source = " ".join(line.lstrip("+") for line in deck.split("Btheta", 1)[1].split("\nCtheta")[0].splitlines())
+    numbers = [float(word) for word in source.split("pwl(v(vctrl),", 1)[1].rstrip(") ").split(",")]
+    volts, rates = numbers[0::2], numbers[1::2]
+    assert volts == pytest.approx(table[0], abs=1e-5)
+    # feedback cycles per ns against the reference
+    assert rates == pytest.approx((table[1] / 16 - 250e6) * 1e-9, rel=1e-5, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.settling_deck(corner, tmp_path, "settle", ([0.3, 0.2], [4e9, 4.2e9]), 33, LOCK, 250e-12, 2e-8,
+                           {}, 12e-15)
+
+
+# ------------------------------------------------------------------------------
+# Settling table's slope against the core's
+# ------------------------------------------------------------------------------
+
+def test_slope_ratio_of_unequal_slopes_in_both_orders():
+    assert loop.slope_ratio(-2.6e9, -2.0e9) == pytest.approx(1.3)
+    assert loop.slope_ratio(-2.0e9, -2.6e9) == pytest.approx(2.0 / 2.6)
+    assert loop.slope_ratio(3.19e9, 2.52e9) == pytest.approx(1.2659, abs=1e-4)
+
+
+@pytest.mark.parametrize("table, measured", [(-2.5e9, 2.5e9), (2.5e9, -2.5e9), (0.0, -2.5e9),
+                                             (-2.5e9, 0.0), (float("nan"), -2.5e9), (-2.5e9, float("inf"))])
+def test_slope_ratio_of_opposite_zero_or_missing_slopes_fails(table, measured):
+    with pytest.raises(measure.MeasureError):
+        loop.slope_ratio(table, measured)
+
+
+def test_local_slope_straddles_the_lock_point_off_the_path(monkeypatch):
+    runs = []
+
+    def restart_frequency(corner, folder, band, code, state, name, urgent=True):
+        runs.append((name, band, code, round(state["vctrl"], 6), round(state["xcore.xfilter.vz"], 6), urgent))
+        return float(curved_law(state["vctrl"]))
+
+    monkeypatch.setattr(loop, "restart_frequency", restart_frequency)
+    state = {"vctrl": LOCK, "xcore.xfilter.vz": LOCK + 1e-4, "xcore.ibias": 0.1}
+    slope = loop.local_slope(None, None, 56, 33, state, span=0.01)
+    assert runs == [("slope_low", 56, 33, 0.351, 0.3511, False), ("slope_high", 56, 33, 0.371, 0.3711, False)]
+    assert slope / curved_slope(LOCK) == pytest.approx(1.0, abs=1e-3)
+    assert state["vctrl"] == LOCK
+
+
+def test_side_runs_settle_on_the_parameter_file_law(corner, tmp_path, monkeypatch):
+    band = 56
+    params = tmp_path / "model_tt.params"
+    scalars = dict.fromkeys(loop.modelfile.SCALARS, 1.0)
+    ring = {code: [(0.2, 5e9 - 1e7 * code), (0.5, 3e9 - 1e7 * code)] for code in range(64)}
+    ring[band] = band_points()
+    loop.modelfile.write(params, scalars, ring, ["test"])
+    calls = {}
+
+    def model_parameters(corner_, folder, blocks, band_, code, vctrl):
+        calls["parameters"] = (folder, blocks, band_, code, vctrl)
+        return params, 12e-15
+
+    def bias_point(corner_, folder, vctrl, code, name="bias_point"):
+        calls["bias"] = (vctrl, code, name)
+        return {"xcore.ibias": 0.1}
+
+    def settling_run(corner_, folder, table, code, vctrl, step, start, ring_load):
+        calls["settling"] = (table, code, vctrl, step, start, ring_load)
+        return ["edges"], 0.2e-3
+
+    monkeypatch.setattr(loop, "model_parameters", model_parameters)
+    monkeypatch.setattr(loop, "bias_point", bias_point)
+    monkeypatch.setattr(loop, "settling_run", settling_run)
+    blocks = calibration()
+    found = loop.side_runs(corner, tmp_path, blocks, band, 33, 0.36, 250e-12)
+    assert calls["parameters"] == (tmp_path / "model", blocks, band, 33, 0.36)
+    table, code, vctrl, step, start, ring_load = calls["settling"]
+    assert (code, step, start, ring_load) == (33, 250e-12, {"xcore.ibias": 0.1}, 12e-15)
+    assert table[0][0] == 0.2 and table[0][-1] == pytest.approx(corner.vdd - 0.2)
+    assert loop.table_slope(table, LOCK) / curved_slope(LOCK) == pytest.approx(1.0, abs=0.01)
+    assert vctrl == pytest.approx(loop.table_lock(table)) and calls["bias"] == (vctrl, 33, "bias_point_settling")
+    assert found == (params, table, vctrl, ["edges"], 0.2e-3)

@@ -343,9 +343,9 @@ def test_model_runs_from_the_transistor_start(linear, tmp_path, monkeypatch):
 def test_loop_parameter_file_holds_the_band_around_lock(tmp_path, monkeypatch):
     presets = (0.224, 0.35, 0.476)
     blocks = {"presets": presets, "curves": {BAND: {0.224: 4.3e9, 0.35: 4.0e9, 0.476: 3.8e9}},
-              "codes": {0: 32}, "filter": (15e3, 6e-12, 300e-15), "unit": 0.625e-6}
+              "codes": {0: 33}, "filter": (15e3, 6e-12, 300e-15), "unit": 0.625e-6}
     whole = (15e3, 6e-12, 313e-15)
-    runs, files, loads, pumps = [], [], [], []
+    runs, files, loads, pumps, admittances = [], [], [], [], []
     curve = ([-40e-12, 0.0, 2e-12, 40e-12], [-0.8e-15, -0.04e-15, 0.0, 0.76e-15])
 
     def stepped_run(corner, folder, name, band, levels, guess, *rest, sense=False):
@@ -362,18 +362,27 @@ def test_loop_parameter_file_holds_the_band_around_lock(tmp_path, monkeypatch):
         (folder / "model_tt.params").write_text((CASES / "model_tt.params").read_text())
         return folder / "model_tt.params"
 
-    def pump_charges(corner, folder, vctrl, ring_load):
-        pumps.append((vctrl, ring_load))
+    def pump_charges(corner, folder, vctrl, code, ring_load):
+        pumps.append((vctrl, code, ring_load))
         return curve
-    monkeypatch.setattr(loop.model_bench, "measured_blocks", lambda *args, **kwargs: blocks)
+
+    def admittance_deck(corner, folder, vctrl, code, name):
+        admittances.append((vctrl, code))
+        return name
+
+    def measured_blocks(*args, **kwargs):
+        raise AssertionError("the blocks are measured once, before the parameter file")
+    monkeypatch.setattr(loop.model_bench, "measured_blocks", measured_blocks)
     monkeypatch.setattr(loop.model_bench, "stepped_run", stepped_run)
     monkeypatch.setattr(loop.model_bench, "parameter_file", parameter_file)
     monkeypatch.setattr(loop.model_bench, "whole_load", whole_load)
     monkeypatch.setattr(loop.spice, "run", lambda deck, folder, name, *rest, **options: None)
-    monkeypatch.setattr(loop.vload, "admittance_deck", lambda corner, folder, vctrl, code, name: name)
+    monkeypatch.setattr(loop.vload, "admittance_deck", admittance_deck)
     monkeypatch.setattr(loop, "pump_charges", pump_charges)
-    assert loop.model_parameters(None, tmp_path / "model", BAND, 0.37) == tmp_path / "model" / "model_tt.params"
-    assert pumps == [(0.37, 12e-15)]
+    # a code other than the blocks' own, which every run below must take
+    params, ring = loop.model_parameters(None, tmp_path / "model", blocks, BAND, 34, 0.37)
+    assert params == tmp_path / "model" / "model_tt.params" and ring == 12e-15
+    assert pumps == [(0.37, 34, 12e-15)] and admittances == [(0.37, 34)]
     errors, charges = modelfile.read_charge(tmp_path / "model" / "model_tt.params")
     assert errors == pytest.approx(curve[0]) and charges == pytest.approx(curve[1])
     (name, band, levels, guess, sense), = runs
@@ -394,37 +403,81 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
     start = {"band": BAND, "code": CODE, "divide": 16, "vctrl": middle, "c1": middle,
              "frequency": 4e9, "stop": stop}
     figures = {"phase_error_ps": 1.0, "freq_error_ppm": 2.0, "spur_dbc": -70.0, "power_mw": 1.2}
-    folders = []
+    presets = (middle - 0.126, middle, middle + 0.126)
+    blocks = {"presets": presets, "curves": {BAND: dict(zip(presets, (4.126e9, 4.0e9, 3.874e9)))},
+              "calibrated": {0: BAND}, "codes": {0: CODE}, "counts": {0: (530, 437, 93, 0.7)}, "failures": {}}
+    # the settling table at 1.00 GHz/V, the core's slope 0.95 GHz/V
+    table = ([middle - 0.01, middle + 0.01], [4.01e9, 3.99e9])
+    calls = []
+    lock_state = {"vctrl": middle, "xcore.xfilter.vz": middle}
 
-    def parameters(corner, folder, band, vctrl):
-        folders.append((folder, band, vctrl))
-        return params
+    def calibrated_blocks(corner, folder):
+        calls.append(("blocks", folder))
+        return blocks
+
+    def lock_start(corner, folder, band, code, levels, freqs, vctrl, start_):
+        calls.append(("lock", band, code, tuple(levels), tuple(freqs), vctrl))
+        return lock_state, 4.7e-9, 12e-12, 4e9
+
+    def side_runs(corner, folder, blocks_, band, code, vctrl, step):
+        calls.append(("side", blocks_ is blocks, band, code, vctrl, step))
+        return params, table, middle, transistor, 0.4e-3
+
+    def transistor_run(corner, folder, band, code, locked, cycles):
+        calls.append(("transistor", band, code, locked[0] is lock_state, cycles))
+        return figures, transistor, start
+
+    def local_slope(corner, folder, band, code, state):
+        calls.append(("slope", band, code, state is lock_state))
+        return -0.95e9
+
     monkeypatch.setattr(sys, "argv", ["loop.py"])
     monkeypatch.setattr(loop.spice, "run_dir", lambda name: tmp_path)
-    monkeypatch.setattr(loop, "search_band",
-                        lambda corner, folder, target: (BAND, middle, ([0.2, 0.5], [4.1e9, 3.9e9]), 12e-15))
+    monkeypatch.setattr(loop.spice, "YIELDING", loop.spice.YIELDING)
+    monkeypatch.setattr(loop.model_bench, "WORKERS", loop.model_bench.WORKERS)
 
     def cpu_record(folder):
         record = folder / "cpu_runs.txt"
         record.write_text("0 10 90 a.cir\n0 20 150 b.cir\n")
         return record
     monkeypatch.setattr(loop.spice, "start_cpu_record", cpu_record)
-    monkeypatch.setattr(loop, "bias_point", lambda corner, folder, vctrl: {})
-    monkeypatch.setattr(loop, "settling_run", lambda *args: (transistor, 0.4e-3))
-    monkeypatch.setattr(loop, "transistor_run", lambda *args: (figures, transistor, start))
-    monkeypatch.setattr(loop, "model_parameters", parameters)
+    monkeypatch.setattr(loop, "bias_point", lambda corner, folder, vctrl, code: {})
+    monkeypatch.setattr(loop, "calibrated_blocks", calibrated_blocks)
+    monkeypatch.setattr(loop, "lock_start", lock_start)
+    monkeypatch.setattr(loop, "side_runs", side_runs)
+    monkeypatch.setattr(loop, "transistor_run", transistor_run)
+    monkeypatch.setattr(loop, "local_slope", local_slope)
 
     assert loop.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert folders == [(tmp_path / "model", BAND, middle)]
+    assert sorted(calls, key=lambda call: call[0]) == [
+        ("blocks", tmp_path / "model"),
+        ("lock", BAND, CODE, presets, (4.126e9, 4.0e9, 3.874e9), pytest.approx(middle)),
+        ("side", True, BAND, CODE, pytest.approx(middle), 250e-12),
+        ("slope", BAND, CODE, True),
+        ("transistor", BAND, CODE, True, 32)]
+    assert (printed["loop_band"], printed["loop_icp_code"]) == (str(BAND), str(CODE))
+    assert [printed[f"loop_gain_count_{name}"] for name in ("low", "high", "difference")] == ["530", "437", "93"]
+    assert float(printed["settling_slope_ratio"]) == pytest.approx(1 / 0.95, abs=1e-4)
     assert {name: float(printed[name]) for name in figures} == figures
     assert float(printed["pump_side_power_mw"]) == 0.4
     assert 0 < float(printed["model_error_pct"]) < 10
     assert float(printed["cpu_minutes"]) == 4.0 and float(printed["chain_cpu_minutes"]) == 2.5
     # the edge at the end of the run is left out
     recorded = loop.json.loads((tmp_path / "lock_history.json").read_text())
+    assert (recorded["band"], recorded["code"], recorded["gain_counts"]) == (BAND, CODE, [530, 437, 93])
     assert len(recorded["model"]) == 32
     model = [(edge["time_ns"] * 1e-9, edge["phase_error_ps"] * 1e-12) for edge in recorded["model"]]
     compared = loop.compared_edges(transistor, stop)
     assert float(printed["model_gain_ratio"]) == pytest.approx(measure.gain_ratio(model, compared), abs=1e-4)
     assert 0.8 < float(printed["model_gain_ratio"]) < 1.25
+
+
+def test_loop_bench_without_a_calibrated_mode_0_fails(tmp_path, monkeypatch):
+    blocks = {"calibrated": {1: 40}, "codes": {1: 32}, "counts": {1: (530, 437, 93, 0.7)},
+              "failures": {0: "calibration fails: counts 520 and 515 do not bracket 512"}}
+    monkeypatch.setattr(sys, "argv", ["loop.py"])
+    monkeypatch.setattr(loop.spice, "run_dir", lambda name: tmp_path)
+    monkeypatch.setattr(loop, "calibrated_blocks", lambda corner, folder: blocks)
+    with pytest.raises(MeasureError, match="do not bracket"):
+        loop.main()

@@ -82,7 +82,7 @@ def test_charge_deck_places_each_tap_edge_by_the_error_and_skew(tmp_path, monkey
 
     errors = [-10e-12, 10e-12]
     for skew in (25e-12, 43e-12):
-        text, ref, stop = loop.charge_deck(Corner(), tmp_path, "charge", 0.35, errors, skew)
+        text, ref, stop = loop.charge_deck(Corner(), tmp_path, "charge", 0.35, CODE, errors, skew)
         line = next(line for line in text.splitlines() if line.startswith("vfb_clk"))
         values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
         rises = [t + 15e-12 for t, v, nt, nv in zip(values[0::2], values[1::2], values[2::2], values[3::2])
@@ -98,8 +98,8 @@ def test_charge_deck_into_the_filter_senses_the_pump_output(tmp_path, monkeypatc
     class Corner:
         vdd = VDD
 
-    held, _, _ = loop.charge_deck(Corner(), tmp_path, "charge", 0.35, [0.0, 10e-12])
-    loaded, _, _ = loop.charge_deck(Corner(), tmp_path, "charge", 0.35, [0.0, 10e-12], ring_load=12e-15)
+    held, _, _ = loop.charge_deck(Corner(), tmp_path, "charge", 0.35, CODE, [0.0, 10e-12])
+    loaded, _, _ = loop.charge_deck(Corner(), tmp_path, "charge", 0.35, CODE, [0.0, 10e-12], ring_load=12e-15)
     assert "vc_lock vctrl_lock 0 0.35\n" in held and "loop_filter" not in held
     assert "vc_lock vctrl_lock 0 0.35\n" not in loaded
     assert "vc_lock vctrl_lock node_lock 0\n" in loaded
@@ -107,11 +107,27 @@ def test_charge_deck_into_the_filter_senses_the_pump_output(tmp_path, monkeypatc
     assert "v(xfilter_lock.vz)=0.350000" in loaded
 
 
+@pytest.mark.parametrize("code, bits", [(33, "vdd vss vss vss vss vdd"), (34, "vdd vss vss vss vdd vss")])
+def test_charge_deck_sets_the_pump_code(tmp_path, monkeypatch, code, bits):
+    monkeypatch.setattr(loop.spice, "includes", lambda folder, corner: "")
+
+    class Corner:
+        vdd = VDD
+
+    text, _, _ = loop.charge_deck(Corner(), tmp_path, "charge", 0.35, code, [0.0])
+    pump_line = next(line for line in text.splitlines() if line.split()[-1].startswith("charge_pump"))
+    assert f" {bits} " in pump_line
+    assert text.startswith(f"* pump charge against the phase error, code {code}\n")
+    with pytest.raises(MeasureError):
+        loop.charge_deck(Corner(), tmp_path, "charge", 0.35, 64, [0.0])
+
+
 def test_pump_charges_place_the_comparisons_by_the_measured_skew(tmp_path, monkeypatch):
     true_skew = 43e-12
     decks = []
 
-    def deck(corner, folder, name, vctrl, errors, skew=pfdcp.FB_SKEW, ring_load=None):
+    def deck(corner, folder, name, vctrl, code, errors, skew=pfdcp.FB_SKEW, ring_load=None):
+        assert code == CODE
         decks.append((name, list(errors), skew, ring_load))
         return f"* {name}\n.control\n{{analysis}}\n.endc\n", [0.0] * len(errors), 1e-9
 
@@ -130,7 +146,7 @@ def test_pump_charges_place_the_comparisons_by_the_measured_skew(tmp_path, monke
     class Corner:
         vdd = VDD
 
-    errors, found = loop.pump_charges(Corner(), tmp_path, 0.35, 12e-15)
+    errors, found = loop.pump_charges(Corner(), tmp_path, 0.35, CODE, 12e-15)
     # settled with vctrl held, then one comparison for the skew, then all, into the filter
     assert [(name, skew, load) for name, _, skew, load in decks] == [
         ("charge", pfdcp.FB_SKEW, None), ("charge_skew", pfdcp.FB_SKEW, 12e-15),
@@ -150,7 +166,7 @@ def test_pump_charges_start_with_a_pulse_fails(tmp_path, monkeypatch):
         vdd = VDD
 
     with pytest.raises(loop.spice.SimulationError, match="dn"):
-        loop.pump_charges(Corner(), tmp_path, 0.35, 12e-15)
+        loop.pump_charges(Corner(), tmp_path, 0.35, CODE, 12e-15)
 
 
 # ------------------------------------------------------------------------------

@@ -143,6 +143,7 @@ def calibrated_blocks(corner, folder):
     The transistor path waits on the calibration's band, so its runs go at
     the path's priority (niceness 0) instead of the yielding one.
     """
+    folder.mkdir(parents=True, exist_ok=True)
     yielding = spice.YIELDING
     spice.YIELDING = 0
     try:

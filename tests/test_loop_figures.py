@@ -443,24 +443,25 @@ def test_calibrated_start_without_the_mode_or_its_code_fails():
             loop.calibrated_start(calibration(band=band, code=code))
 
 
-def test_calibrated_blocks_searches_mode_0_alone_at_the_path_priority(corner, monkeypatch):
+def test_calibrated_blocks_searches_mode_0_alone_at_the_path_priority(corner, tmp_path, monkeypatch):
     calls = []
 
     def measured_blocks(corner_, folder, noise=True, bands=(), modes=(0, 1, 2), every_case=False):
-        calls.append((folder, noise, tuple(bands), tuple(modes), loop.spice.YIELDING))
+        calls.append((folder, folder.is_dir(), noise, tuple(bands), tuple(modes), loop.spice.YIELDING))
         return calibration()
 
     monkeypatch.setattr(loop.model_bench, "measured_blocks", measured_blocks)
     monkeypatch.setattr(loop.spice, "YIELDING", 10)
-    assert loop.calibrated_blocks(corner, "model") == calibration()
-    assert calls == [("model", False, (), (0,), 0)]
+    folder = tmp_path / "loop" / "model"
+    assert loop.calibrated_blocks(corner, folder) == calibration()
+    assert calls == [(folder, True, False, (), (0,), 0)]
     assert loop.spice.YIELDING == 10
 
     def failing(*args, **kwargs):
         raise measure.MeasureError("no mode calibrates")
     monkeypatch.setattr(loop.model_bench, "measured_blocks", failing)
     with pytest.raises(measure.MeasureError):
-        loop.calibrated_blocks(corner, "model")
+        loop.calibrated_blocks(corner, folder)
     assert loop.spice.YIELDING == 10
 
 

@@ -454,8 +454,12 @@ def front_end(corner, folder, vctrl, icp, filter_r):
 # Loop after trim
 # ------------------------------------------------------------------------------
 
-def trimmed_loop(mode, counts, icp, unit, kvco, filter_values, delay):
-    """The nominal loop after trim, and the loops of every trim-factor case."""
+def trimmed_loop(mode, counts, icp, unit, kvco, filter_values, delay, pump_factor):
+    """The nominal loop after trim, and the loops of every trim-factor case.
+
+    PUMP_FACTOR is the (low, high) pump current over mismatch, as
+    pump.current_factor gives it from the measured spread.
+    """
     divide = MODES[mode]
     r, c1, c2 = filter_values
     _, _, delta, vdd = counts
@@ -463,7 +467,8 @@ def trimmed_loop(mode, counts, icp, unit, kvco, filter_values, delay):
     slope = calibration.counted_slope(delta, divide, vdd)
     nominal = loopmodel.Loop(icp, abs(kvco), divide, r, c1, c2, 1 / F_REF, delay)
     measured = {"local_gain": abs(kvco) / slope, "rounding": code / exact,
-                "count_error": [delta / (delta + 2), delta / (delta - 2)]}
+                "count_error": [delta / (delta + 2), delta / (delta - 2)],
+                "pump_current": list(pump_factor)}
     ranges = calibration.factor_ranges(measured)
     cases = [(nominal.crossover(), nominal.phase_margin())]
     for gain in calibration.gain_cases(ranges):
@@ -476,12 +481,12 @@ def trimmed_loop(mode, counts, icp, unit, kvco, filter_values, delay):
 def noise_crossing(loop, ring, pump_table, edges, carrier, temperature, on_fraction, icp):
     """Nominal crossover where the low-pass sources' jitter meets the ring's at ICP.
 
-    The filter is resized for each crossover with its zero and pole ratio.
+    The filter is resized for each crossover with LOOP's own C1/C2.
     """
     grid = np.geomspace(1e6, 60e6, 40)
     low_pass, ring_part = [], []
     for fc in grid:
-        sized = loopmodel.Loop.sized(fc, icp, loop.kvco, loop.n, loop.t_ref, loop.delay)
+        sized = loopmodel.Loop.sized(fc, icp, loop.kvco, loop.n, loop.t_ref, loop.delay, ratio=loop.c1 / loop.c2)
         part = budget.jitters(budget.source_spectra(sized, ring, pump_table, edges, carrier, temperature,
                                                     on_fraction), carrier)
         low_pass.append(part["low_pass"])
@@ -689,6 +694,15 @@ def main():
     codes, counts, calibrated, failures = blocks["codes"], blocks["counts"], blocks["calibrated"], blocks["failures"]
     first = min(calibrated)
 
+    # Pump current over the corner's mismatch samples, as a trim factor
+    spread = budget.pump_spread(corner, folder / "pump_spread")
+    pump_factor = pump.current_factor(spread["icp_sigma_pct"])
+    icp32 = next(row["icp"] for row in code_table if row["code"] == 32)
+    print(f"pump_current_sigma_pct = {spread['icp_sigma_pct']:.3f}")
+    print(f"pump_factor_low = {pump_factor[0]:.4f}")
+    print(f"pump_factor_high = {pump_factor[1]:.4f}")
+    print(f"pump_code32_over_nominal = {icp32 / pump.nominal_current(corner):.4f}")
+
     # Every band and code the logic can end on, the bench's own among them
     own = {mode: (mode, band, codes[mode]) for mode, band in calibrated.items()}
     trims = {}
@@ -740,7 +754,8 @@ def main():
         carrier = MODES[mode] * F_REF
         for case_counts in trim_counts:
             nominal, cases, measured, _ = trimmed_loop(mode, case_counts, icp, unit, locks[key[:2]]["kvco"],
-                                                       loads[key]["filter"], front["delay"] + loads[key]["delay"])
+                                                       loads[key]["filter"], front["delay"] + loads[key]["delay"],
+                                                       pump_factor)
             every_case += [(key, fc, pm) for fc, pm in cases]
             if key == own[mode] and case_counts == counts[mode]:
                 own_cases += [(key, fc, pm) for fc, pm in cases]

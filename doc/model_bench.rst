@@ -144,13 +144,18 @@ The worst cases multiply the gain that the trim intends (the unit current
 times the unrounded code, with the counted slope) by every combination of
 the ends of the trim factors in the following table. Where a factor's value
 in this run lies outside its budget, its range is widened to hold it.
+The pump current's sigma is measured by the bench at its corner, over the
+mismatch samples of the pfdcp bench's icp decks (the same cells and seeds,
+code 32, vctrl mid window), and the larger of sink and source is taken
+(``pump_current_sigma_pct``, ``pump_factor_low``, ``pump_factor_high``).
+``pump_code32_over_nominal`` is the nominal devices' code-32 current over
+vdd / 0.7 V times 20 uA over rscale, the current that the bias intends.
 
 ==========================================  ==============  ==================================
 Factor                                      Budget          Value in this run
 ==========================================  ==============  ==================================
 Local gain against the counted slope        0.90 to 1.10    local gain / counted slope
-Icp R with the bias amplifier's offset      0.95 to 1.05    none (mismatch)
-Pump mirrors                                0.97 to 1.03    none (mismatch)
+Code-32 pump current over mismatch          0.92 to 1.08    1 +- 2.58 sigma of the samples
 Code rounding                               0.985 to 1.015  code / unrounded code
 Count error                                 0.97 to 1.03    delta / (delta +- 2)
 ==========================================  ==============  ==================================

@@ -29,8 +29,9 @@ PRESET_SPAN = 0.36                      # high minus low preset, in vdd
 # Trim factors as (low, high), multiplying the loop gain
 TRIM_FACTORS = {
     "local_gain":   (0.90, 1.10),
-    "bias_offset":  (0.95, 1.05),
-    "pump_mirrors": (0.97, 1.03),
+    # The code-32 pump current over mismatch samples, 2.58 sigma either
+    # side; the model bench widens it with the sigma it measures
+    "pump_current": (0.92, 1.08),
     "rounding":     (0.985, 1.015),
     "count_error":  (0.97, 1.03),
     # The pump's charge slope within 8 ps of its zero against its DC
@@ -185,10 +186,17 @@ def factor_ranges(measured):
 
     MEASURED maps factor name -> value or list of values found in this run.
     """
+    unknown = sorted(set(measured) - set(TRIM_FACTORS))
+    if unknown:
+        raise MeasureError(f"no trim factor named {', '.join(map(repr, unknown))} "
+                           f"(known: {', '.join(TRIM_FACTORS)})")
     ranges = {}
     for name, (low, high) in TRIM_FACTORS.items():
-        values = np.atleast_1d(np.asarray(measured.get(name, []), dtype=float))
-        if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        try:
+            values = np.atleast_1d(np.asarray(measured.get(name, []), dtype=float))
+        except (TypeError, ValueError):
+            raise MeasureError(f"trim factor {name}: {measured[name]!r} is not a number") from None
+        if values.ndim != 1 or not np.all(np.isfinite(values)) or np.any(values <= 0):
             raise MeasureError(f"trim factor {name}: bad value {values}")
         ranges[name] = (min([low, *values]), max([high, *values]))
     return ranges

@@ -18,6 +18,13 @@ CAP_RATIO = 19.4
 SPREAD = np.sqrt(1.0 + CAP_RATIO)
 
 
+def largest_lead(ratio=CAP_RATIO):
+    """Phase lead in degrees of a filter with C1/C2 = RATIO at its centre."""
+    _positive(ratio=ratio)
+    spread = np.sqrt(1.0 + ratio)
+    return float(np.degrees(np.arctan(spread) - np.arctan(1 / spread)))
+
+
 def _positive(**values):
     for name, value in values.items():
         if not np.isfinite(value) or value <= 0:
@@ -36,10 +43,10 @@ class Loop:
         self.t_ref, self.delay = float(t_ref), float(delay)
 
     @classmethod
-    def sized(cls, fc, icp, kvco, n, t_ref=0.0, delay=0.0, centre=1.0):
+    def sized(cls, fc, icp, kvco, n, t_ref=0.0, delay=0.0, centre=1.0, ratio=CAP_RATIO):
         """Loop whose continuous-time crossover is FC, with the filter's
-        largest margin at CENTRE times FC."""
-        r, c1, c2 = filter_values(fc, icp, kvco, n, centre=centre)
+        largest margin at CENTRE times FC and C1/C2 at RATIO."""
+        r, c1, c2 = filter_values(fc, icp, kvco, n, ratio=ratio, centre=centre)
         return cls(icp, kvco, n, r, c1, c2, t_ref, delay)
 
     def scaled(self, gain=1.0, rscale=1.0, cscale=1.0):

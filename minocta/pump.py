@@ -119,6 +119,23 @@ def sigma_percent(values, nominal):
     return float(100 * np.std(values) / nominal)
 
 
+# Two-sided 99% of a normal spread
+FACTOR_SIGMAS = 2.58
+
+
+def current_factor(sigma_pct, sigmas=FACTOR_SIGMAS):
+    """Low and high end of the pump current, as a gain factor, SIGMAS either
+    side of nominal for a spread of SIGMA_PCT percent."""
+    if isinstance(sigma_pct, bool) or not isinstance(sigma_pct, (int, float, np.floating, np.integer)):
+        raise MeasureError(f"pump current sigma {sigma_pct!r} is not a number")
+    if not np.isfinite(sigma_pct) or sigma_pct < 0:
+        raise MeasureError(f"pump current sigma {sigma_pct} % is not a positive finite number")
+    half = sigmas * float(sigma_pct) / 100
+    if half >= 1:
+        raise MeasureError(f"pump current sigma {sigma_pct} % leaves no current at its low end")
+    return 1 - half, 1 + half
+
+
 def bandwidth(frequency, magnitude):
     """First frequency at which MAGNITUDE falls 3 dB below its first point."""
     frequency = np.asarray(frequency, dtype=float)

@@ -17,7 +17,9 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import pfdcp  # noqa: E402
 from minocta import calibration, loopmodel, measure, noisesim, phasenoise, pump, ringsim, spice, vload  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -37,15 +39,18 @@ MARGIN_RESERVE = 1.0
 # The filter's largest margin is placed this many times above the nominal
 # crossover, because the delay takes more phase at the high-gain end
 CENTRES = np.round(np.arange(0.80, 1.30 + 1e-9, 0.01), 2)
-
-# Loop gain after trim: the ends of the trim budget's product, and nominal
-_TRIM_CASES = calibration.gain_cases(calibration.factor_ranges({}))
-GAINS = (_TRIM_CASES[0], 1.0, _TRIM_CASES[-1])
+# C1/C2 from the 65-degree filter up; the reference spur leaves room for the
+# smaller C2 of a wider ratio
+RATIOS = (19.4, 25.0, 30.0, 35.0, 40.0)
 PUMP_NOMINAL = 20e-6
-PUMP_LIMITS = (10e-6, 80e-6)
-# Pump runs keep Icp times filter_r at the planned 0.3 V, which the bias sets
-# as a fraction of vdd, and move the current and the resistor together
-PLANNED_R = 15e3
+
+# The bias sets Icp R across a replica of the filter resistor, which leaves
+# the pump's nominal current as Icp R rises.  The code-32 current at every
+# corner must stay within PUMP_LAW_TOLERANCE of vdd / 0.7 V times 20 uA over
+# rscale, as it did at the 0.30 V of the 65-degree filter (1.8% low at ss),
+# where the points start.
+PUMP_LAW_TOLERANCE = 0.02
+PUMP_LAW_POINTS = np.round(np.arange(0.30, 0.56 + 1e-9, 0.02), 2)
 
 NOISE_POINTS = 32
 KICKS = 32
@@ -152,7 +157,7 @@ def oscillator(corner, folder, target):
         raise measure.MeasureError(f"band {band}: oscillator gain {kvco:.3g} Hz/V is not negative")
     vctrl += (target - (freqs["slope_high"] + freqs["slope_low"]) / 2) / kvco
     note(f"band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V")
-    return {"band": band, "vctrl": vctrl, "kvco": kvco,
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "curve": curves[band],
             "curve_runs": [str(places[b]) for b in curves],
             "slope_run": str(slope_folder)}
 
@@ -360,10 +365,12 @@ def pump_point(places, tag, noise=True):
     return point
 
 
-def pump_runs(corner, folder, vctrl):
+def pump_runs(corner, folder, vctrl, icp_r):
+    """Pump noise at each of PUMP_CURRENTS, with the resistor moved against
+    the current so that the bias keeps ICP_R."""
     decks = {}
     for current in PUMP_CURRENTS:
-        filter_r = PLANNED_R * PUMP_NOMINAL / current
+        filter_r = icp_r / current
         decks.update(pump_decks(corner, folder, vctrl, filter_r, f"pump_{current * 1e6:.0f}u",
                                 icp_nominal=current))
     places = run_all(folder, decks)
@@ -394,7 +401,93 @@ def pump_noise_at(table, icp):
     return float(floor), float(flicker)
 
 
-def front_end_runs(corner, folder, vctrl, icp, filter_r=PLANNED_R):
+def pump_spread(corner, folder):
+    """Sigma of the code-32 pump current over the corner's mismatch samples.
+
+    The samples are those of the pfdcp bench's icp decks (its cells, seeds
+    and settling), each settling from the nominal devices' end state.
+    Returns the nominal and sample (sink, source) currents and their sigma
+    in percent, the larger in icp_sigma_pct.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.corner_file(folder, corner)
+    seeds = int(float(corner["mismatch_seeds"]))
+    if seeds < 2:
+        raise measure.MeasureError(f"mismatch_seeds is {seeds}: a spread needs two samples or more")
+    texts = pump.cell_text(pfdcp.SAMPLE_CELLS)
+    settings = pfdcp.icp_settings(corner.vdd)
+    _, cells = pfdcp.sample_file(corner, folder, None, texts)
+    start = pfdcp.start_state("icp", settings, cells, folder, "nominal_icp", pfdcp.ICP_TIME, pfdcp.ICP_STEP)
+    nominal = pfdcp.pump_currents(start)
+
+    def sample(seed):
+        name, path = pfdcp.sample_file(corner, folder, seed, texts)
+        state = pfdcp.start_state("icp", settings, path, folder, f"{name}_icp", pfdcp.SAMPLE_SETTLE_TIME,
+                                  pfdcp.ICP_STEP, start)
+        return pfdcp.pump_currents(state, pfdcp.SAMPLE_SETTLE_TIME)
+
+    with pool() as workers:
+        samples = list(workers.map(sample, range(seeds)))
+    spread = pfdcp.icp_spread(nominal, samples)
+    note(f"code-32 pump current over {seeds} samples: sigma {spread['icp_up_sigma_pct']:.2f}% sinking "
+         f"({nominal[0] * 1e6:.2f} uA), {spread['icp_dn_sigma_pct']:.2f}% sourcing ({nominal[1] * 1e6:.2f} uA)")
+    return {"nominal": list(nominal), "samples": [list(pair) for pair in samples], **spread}
+
+
+def pump_law(folder, points=PUMP_LAW_POINTS):
+    """Code-32 sink and source current against its nominal at each Icp R of
+    POINTS, at every locked corner, with vctrl mid window."""
+    law = {}
+    for name, corner in spice.locked_corners().items():
+        place = pathlib.Path(folder) / name
+        place.mkdir(parents=True, exist_ok=True)
+        tags = {icp_r: f"law_{icp_r * 1000:.0f}mv" for icp_r in points}
+        decks = {}
+        for icp_r, tag in tags.items():
+            decks.update(pump_decks(corner, place, corner.vdd / 2, icp_r / PUMP_NOMINAL, tag, noise=False,
+                                    icp_nominal=PUMP_NOMINAL))
+        places = run_all(place, decks)
+        nominal = pump.nominal_current(corner)
+        law[name] = []
+        for icp_r, tag in tags.items():
+            point = pump_point(places, tag, noise=False)
+            law[name].append((float(icp_r), point["sink"] / nominal, point["source"] / nominal))
+    return law
+
+
+def law_ceiling(law, tolerance=PUMP_LAW_TOLERANCE):
+    """Highest Icp R up to which every corner's pump current, sink and
+    source, stays within TOLERANCE of nominal.
+
+    LAW maps a corner to (Icp R, sink ratio, source ratio) rows, as
+    pump_law gives them.  The crossing is interpolated between rows.
+    """
+    if not law:
+        raise measure.MeasureError("no corner in the pump law")
+    ceiling = np.inf
+    for name, rows in law.items():
+        rows = sorted(rows)
+        if len(rows) < 2:
+            raise measure.MeasureError(f"{name}: the pump law needs two Icp R points or more")
+        icp_r = np.array([row[0] for row in rows], dtype=float)
+        error = np.array([max(abs(row[1] - 1), abs(row[2] - 1)) for row in rows], dtype=float)
+        if not (np.all(np.isfinite(icp_r)) and np.all(np.isfinite(error))):
+            raise measure.MeasureError(f"{name}: a pump law point is not finite")
+        if error[0] > tolerance:
+            raise measure.MeasureError(f"{name}: the pump is {100 * error[0]:.2f}% off nominal at "
+                                       f"{icp_r[0]:.2f} V, over {100 * tolerance:g}%")
+        outside = np.nonzero(error > tolerance)[0]
+        if outside.size:
+            k = outside[0]
+            fraction = (tolerance - error[k - 1]) / (error[k] - error[k - 1])
+            ceiling = min(ceiling, icp_r[k - 1] + fraction * (icp_r[k] - icp_r[k - 1]))
+        else:
+            ceiling = min(ceiling, icp_r[-1])
+    return float(ceiling)
+
+
+def front_end_runs(corner, folder, vctrl, icp, filter_r):
     """On-time of both pump branches in lock, loop delay and PFD edge rates."""
     offsets = [0.0, 0.0, 100e-12, 100e-12]
     nodes = (["xra_a.mid", "ref_a"]
@@ -629,6 +722,36 @@ def corner_spreads():
     return sorted({(float(c["rscale"]), float(c["cscale"])) for c in corners.values()})
 
 
+def measured_factors(corner, n, osc, spread):
+    """Trim factors that this run measures, for calibration.factor_ranges.
+
+    The local gain is the lock point's slope over the chord between the low
+    and high presets, which the gain counts measure.  The rounding and count
+    steps are those of the counts on the budget's band, and the pump current
+    spans FACTOR_SIGMAS of its mismatch spread SPREAD.
+    """
+    levels, freqs = osc["curve"]
+    low, _, high = ringsim.presets(corner)
+    if not (min(levels) <= low < high <= max(levels)):
+        raise measure.MeasureError("the tuning curve does not reach both outer presets")
+    f_low, f_high = (float(np.interp(level, levels, freqs)) for level in (low, high))
+    chord = (f_low - f_high) / (calibration.PRESET_SPAN * corner.vdd)
+    if not chord > 0:
+        raise measure.MeasureError(f"the preset chord {chord:.3g} Hz/V does not fall with vctrl")
+    _, _, delta = calibration.gain_counts(f_low, f_high, n)
+    code, exact = calibration.pump_code(delta)
+    return {"local_gain": abs(osc["kvco"]) / chord, "rounding": code / exact,
+            "count_error": [delta / (delta + 2), delta / (delta - 2)],
+            "pump_current": list(pump.current_factor(spread["icp_sigma_pct"]))}
+
+
+def trim_gains(measured):
+    """Lowest, nominal and highest loop gain after trim, with every factor
+    widened to hold its MEASURED values."""
+    cases = calibration.gain_cases(calibration.factor_ranges(measured))
+    return cases[0], 1.0, cases[-1]
+
+
 def most_margin(candidates, cases):
     """(margin, fc) of the candidate with the most margin among those whose
     crossovers keep FC_LIMITS, from CASES of (lowest fc, highest fc, lowest margin)."""
@@ -639,79 +762,94 @@ def most_margin(candidates, cases):
     return max(keeping)
 
 
-def filter_centre(candidates, sweeps):
-    """The filter centre whose best crossover keeps the most margin.
+def choose_point(points):
+    """The passing point of least jitter, and True.
 
-    SWEEPS maps centre -> cases of every candidate, as for most_margin.
+    POINTS are dicts with "worst" (lowest fc, highest fc, lowest margin),
+    "passing" and, where passing, "jitter".  Where none passes, the point
+    with the most margin among those that keep FC_LIMITS is given, and False.
     """
-    if not sweeps:
-        raise measure.MeasureError("no filter centres swept")
-    best = {}
-    for centre, cases in sweeps.items():
-        try:
-            best[centre] = most_margin(candidates, cases)[0]
-        except measure.MeasureError:
-            continue
-    if not best:
-        raise measure.MeasureError("no filter centre keeps the crossover limits over the gain spread")
-    return max(best, key=lambda centre: (best[centre], -abs(np.log(centre))))
-
-
-def crossover_range(candidates, cases, passing, target):
-    """Nominal crossovers the budget may take, and whether they keep TARGET.
-
-    CASES holds (lowest fc, highest fc, lowest margin) of each candidate.
-    Where no candidate keeps TARGET, the one with the most margin among
-    those that keep the crossover limits is taken alone.
-    """
+    if not points:
+        raise measure.MeasureError("no filter point swept")
+    passing = [point for point in points if point["passing"]]
     if passing:
-        sweep_range = (min(passing), max(passing))
-        note(f"crossovers meeting {FC_LIMITS[0] / 1e6:g}-{FC_LIMITS[1] / 1e6:g} MHz and {target:g} deg "
-             f"for gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner: "
-             f"{sweep_range[0] / 1e6:.1f} to {sweep_range[1] / 1e6:.1f} MHz")
-        return sweep_range, True
-    best, chosen = most_margin(candidates, cases)
-    keeping = [fc for fc, case in zip(candidates, cases)
-               if case[0] >= FC_LIMITS[0] and case[1] <= FC_LIMITS[1]]
-    note(f"no crossover keeps {target:g} deg over gains {GAINS[0]:.3f}-{GAINS[-1]:.3f} at every corner; "
-         f"{min(keeping) / 1e6:.1f} to {max(keeping) / 1e6:.1f} MHz keeps "
-         f"the crossover limits, and {chosen / 1e6:.1f} MHz keeps the most margin, {best:.2f} deg")
-    return (chosen, chosen), False
+        for point in passing:
+            if not np.isfinite(point.get("jitter", np.nan)):
+                raise measure.MeasureError("a passing filter point has no jitter")
+        return min(passing, key=lambda point: point["jitter"]), True
+    _, index = most_margin(range(len(points)), [point["worst"] for point in points])
+    return points[index], False
 
 
-def budget(corner, n, osc, ring, pump_table, front, edges, load):
+def best_by_ratio(points):
+    """The passing point of least jitter at each ratio, or None where none passes."""
+    best = {}
+    for point in points:
+        ratio = point["ratio"]
+        best.setdefault(ratio, None)
+        if point["passing"] and (best[ratio] is None or point["jitter"] < best[ratio]["jitter"]):
+            best[ratio] = point
+    return best
+
+
+def budget(corner, n, osc, ring, pump_table, front, edges, load, gains, ceiling):
+    """Filter ratio, centre and crossover of least jitter that keep the
+    limits over GAINS at every corner spread, with Icp R at CEILING or under."""
     carrier = ring["frequency"]
     kvco = abs(osc["kvco"])
     on_fraction = front["on_time"] / pump.REF_PERIOD
     delay = front["delay"] + load["delay"]
     target = MARGIN_MIN + MARGIN_RESERVE
-
-    def sized(fc, icp, centre):
-        return loopmodel.Loop.sized(fc, icp, kvco, n, 1 / F_REF, delay, centre)
-
-    # Filter centre and crossovers every corner and gain allow
-    candidates = np.round(np.arange(4.0, 30.0 + 1e-9, 0.1), 1) * 1e6
     spreads = corner_spreads()
-    sweeps = {}
-    for centre in CENTRES:
-        sweeps[centre] = loopmodel.allowed_range(candidates, lambda fc: sized(fc, PUMP_NOMINAL, centre),
-                                                 GAINS, spreads, FC_LIMITS, target)
-    centre = filter_centre(candidates, {c: cases for c, (_, cases) in sweeps.items()})
-    passing, cases = sweeps[centre]
-    note(f"filter centre {centre:.2f} times the nominal crossover")
-    sweep_range, meets_margin = crossover_range(candidates, cases, passing, target)
+    candidates = np.round(np.arange(4.0, 30.0 + 1e-9, 0.1), 1) * 1e6
 
-    def build(fc, icp=PUMP_NOMINAL):
-        return sized(fc, icp, centre)
+    def build(fc, centre, ratio, icp=PUMP_NOMINAL):
+        return loopmodel.Loop.sized(fc, icp, kvco, n, 1 / F_REF, delay, centre, ratio)
 
-    crossing_grid = np.geomspace(1e6, 60e6, 60)
+    def jitter_of(loop):
+        return jitters(source_spectra(loop, ring, pump_table, edges, carrier, corner.temp, on_fraction), carrier)
 
-    def crossing_for(icp):
+    # Every ratio, centre and crossover that the bias replica holds
+    points = []
+    for ratio in RATIOS:
+        for centre in CENTRES:
+            held = [fc for fc in candidates if build(fc, centre, ratio).r * PUMP_NOMINAL <= ceiling]
+            passing, cases = loopmodel.allowed_range(held, lambda fc: build(fc, centre, ratio), gains, spreads,
+                                                     FC_LIMITS, target)
+            for fc, case in zip(held, cases):
+                point = {"ratio": ratio, "centre": float(centre), "fc": float(fc), "worst": case,
+                         "passing": fc in passing}
+                if point["passing"]:
+                    point["jitter"] = jitter_of(build(fc, centre, ratio))["total"]
+                points.append(point)
+    for ratio, best in best_by_ratio(points).items():
+        if best is None:
+            note(f"C1/C2 {ratio:g}: no crossover keeps {FC_LIMITS[0] / 1e6:g}-{FC_LIMITS[1] / 1e6:g} MHz and "
+                 f"{target:g} deg for gains {gains[0]:.3f}-{gains[-1]:.3f} at every corner")
+        else:
+            low, high, margin = best["worst"]
+            note(f"C1/C2 {ratio:g}: least jitter {best['jitter'] * 1e12:.3f} ps at {best['fc'] / 1e6:.1f} MHz, "
+                 f"centre {best['centre']:.2f}, worst {low / 1e6:.2f} to {high / 1e6:.2f} MHz, {margin:.2f} deg")
+    chosen, meets_margin = choose_point(points)
+    ratio, centre, fc = chosen["ratio"], chosen["centre"], chosen["fc"]
+    alike = [point for point in points if point["ratio"] == ratio and point["centre"] == centre]
+    ceiling_fc = max(point["fc"] for point in alike)
+    if meets_margin:
+        allowed = [point["fc"] for point in alike if point["passing"]]
+        sweep_range = (min(allowed), max(allowed))
+        note(f"C1/C2 {ratio:g}, filter centre {centre:.2f}: crossovers from {sweep_range[0] / 1e6:.1f} to "
+             f"{sweep_range[1] / 1e6:.1f} MHz keep the limits; {fc / 1e6:.1f} MHz has the least jitter")
+    else:
+        sweep_range = (fc, fc)
+        note(f"no point keeps {target:g} deg over gains {gains[0]:.3f}-{gains[-1]:.3f} at every corner; "
+             f"C1/C2 {ratio:g}, centre {centre:.2f} and {fc / 1e6:.1f} MHz keep the most, "
+             f"{chosen['worst'][2]:.2f} deg")
+
+    def crossing_at(icp):
         """Crossover where the low-pass group's jitter equals the ring's, or the side it lies on."""
         low_pass, ring_part = [], []
         for value in crossing_grid:
-            part = jitters(source_spectra(build(value, icp), ring, pump_table, edges, carrier,
-                                          corner.temp, on_fraction), carrier)
+            part = jitter_of(build(value, centre, ratio, icp))
             low_pass.append(part["low_pass"])
             ring_part.append(part["oscillator"])
         low_pass, ring_part = np.array(low_pass), np.array(ring_part)
@@ -721,52 +859,31 @@ def budget(corner, n, osc, ring, pump_table, front, edges, load):
             return None, "below"
         return phasenoise.crossing(crossing_grid, low_pass, ring_part), "at"
 
-    icp = PUMP_NOMINAL
-    nominal_crossing, side = crossing_for(icp)
-    inside = nominal_crossing is not None and sweep_range[0] <= nominal_crossing <= sweep_range[1]
-    fc = nominal_crossing
-    if not inside:
-        measured = [row["icp"] for row in pump_table]
-        trial = np.geomspace(max(PUMP_LIMITS[0], min(measured)), min(PUMP_LIMITS[1], max(measured)), 25)
-        found = []
-        for current in trial:
-            at, _ = crossing_for(current)
-            if at is not None and sweep_range[0] <= at <= sweep_range[1]:
-                found.append((abs(np.log(current / PUMP_NOMINAL)), current, at))
-        if found:
-            _, icp, fc = min(found)
-            inside = True
-            note(f"noise crossing moved inside the range with Icp = {icp * 1e6:.1f} uA")
-        else:
-            # The reserve over the margin limit binds, so the crossover in the
-            # range with the most margin is taken
-            inner = [k for k, value in enumerate(candidates) if sweep_range[0] <= value <= sweep_range[1]]
-            fc = most_margin([candidates[k] for k in inner], [cases[k] for k in inner])[1]
-            if side == "at":
-                where = f"at {nominal_crossing / 1e6:.1f} MHz"
-            else:
-                where = f"{side} {crossing_grid[-1 if side == 'above' else 0] / 1e6:.0f} MHz"
-            note(f"the noise crossing lies {where}, outside the range for every pump current from "
-                 f"{trial[0] * 1e6:.1f} to {trial[-1] * 1e6:.1f} uA; the crossover with the most margin is taken")
-    fc = float(np.round(fc / 1e5) * 1e5)
+    crossing_grid = np.geomspace(1e6, 60e6, 60)
+    crossing, side = crossing_at(PUMP_NOMINAL)
 
-    loop = build(fc, icp)
+    loop = build(fc, centre, ratio)
     spectra = source_spectra(loop, ring, pump_table, edges, carrier, corner.temp, on_fraction)
     values = jitters(spectra, carrier)
-    worst = loopmodel.worst_case(loop, GAINS, spreads)
+    worst = loopmodel.worst_case(loop, gains, spreads)
 
     # Total jitter over the swept crossovers, for the plot
     curve_fc = np.array([c for c in candidates if 3e6 <= c <= 30e6])
     curve = {"fc": curve_fc, "total": [], "low_pass": [], "oscillator": []}
     for value in curve_fc:
-        part = jitters(source_spectra(build(value, icp), ring, pump_table, edges, carrier,
-                                      corner.temp, on_fraction), carrier)
+        part = jitter_of(build(value, centre, ratio))
         for key in ("total", "low_pass", "oscillator"):
             curve[key].append(part[key])
-    return {"loop": loop, "fc": fc, "icp": icp, "centre": centre, "spectra": spectra, "jitter": values, "worst": worst,
-            "crossing": nominal_crossing, "crossing_side": side, "crossing_inside": inside,
-            "sweep_range": sweep_range, "meets_margin": meets_margin, "curve": curve,
-            "on_fraction": on_fraction, "cases": list(zip(candidates, cases))}
+    ratios = {f"{r:g}": None if best is None else {"fc_mhz": best["fc"] / 1e6, "centre": best["centre"],
+                                                   "jitter_ps": best["jitter"] * 1e12,
+                                                   "crossover_low_mhz": best["worst"][0] / 1e6,
+                                                   "crossover_high_mhz": best["worst"][1] / 1e6,
+                                                   "phase_margin_deg": best["worst"][2]}
+              for r, best in best_by_ratio(points).items()}
+    return {"loop": loop, "fc": fc, "icp": PUMP_NOMINAL, "centre": centre, "ratio": ratio, "spectra": spectra,
+            "jitter": values, "worst": worst, "gains": gains, "crossing": crossing, "crossing_side": side,
+            "sweep_range": sweep_range, "meets_margin": meets_margin, "curve": curve, "on_fraction": on_fraction,
+            "ratios": ratios, "ceiling": ceiling, "ceiling_fc": ceiling_fc}
 
 
 # ------------------------------------------------------------------------------
@@ -846,10 +963,12 @@ def plot_sweep(result, path, corner, mode):
     label = "allowed crossover" if result["meets_margin"] else "crossover limits kept (margin not)"
     axes.axvspan(low / 1e6, high / 1e6, color="tab:green", alpha=0.15, label=label)
     axes.axvline(result["fc"] / 1e6, color="tab:red", lw=1, ls="--", label="chosen")
+    axes.axvline(result["ceiling_fc"] / 1e6, color="0.4", lw=1, ls=":",
+                 label=f"Icp R at the replica's {result['ceiling']:.2f} V")
     axes.set_xlabel("nominal crossover fc (MHz)")
     axes.set_ylabel("jitter 10 kHz-100 MHz (ps rms)")
-    axes.set_title(f"Jitter against crossover, {corner} mode {mode}, Icp {result['icp'] * 1e6:.1f} uA",
-                   fontsize=9)
+    axes.set_title(f"Jitter against crossover, {corner} mode {mode}, Icp {result['icp'] * 1e6:.1f} uA, "
+                   f"C1/C2 {result['ratio']:g}, centre {result['centre']:.2f}", fontsize=9)
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -903,20 +1022,43 @@ def freeze_netlists(folder):
 
 def measure_all(corner, folder, target):
     osc = oscillator(corner, folder, target)
+    trim = trim_runs(corner, folder, osc, DIVIDE_FOR[target])
     ring = ring_runs(corner, folder, osc, target)
-    pump_table = pump_runs(corner, folder, osc["vctrl"])
+    filter_r = design_value("filter_r")
+    icp_r = filter_r * design_value("icp_nominal")
+    pump_table = pump_runs(corner, folder, osc["vctrl"], icp_r)
     nominal_icp = min(pump_table, key=lambda row: abs(row["set_current"] - PUMP_NOMINAL))["icp"]
-    front = front_end_runs(corner, folder, osc["vctrl"], nominal_icp)
+    front = front_end_runs(corner, folder, osc["vctrl"], nominal_icp, filter_r)
     note(f"pump on-time {front['on_time'] * 1e12:.1f} ps, front end delay {front['delay'] * 1e12:.1f} ps")
     load = vctrl_load(corner, folder, osc, target)
     retimer = retimer_run(corner, folder)
     edges = edge_estimates(corner, folder, ring, front, retimer)
-    return osc, ring, pump_table, front, edges, load
+    return osc, ring, pump_table, front, edges, load, trim
+
+
+def trim_runs(corner, folder, osc, n):
+    """Measured trim factors, the gain ends they give, and the Icp R that
+    the bias replica holds at every corner."""
+    spread = pump_spread(corner, folder / "pump_spread")
+    measured = measured_factors(corner, n, osc, spread)
+    ranges = calibration.factor_ranges(measured)
+    gains = trim_gains(measured)
+    note("trim factors " + ", ".join(f"{name} {low:.3f}-{high:.3f}" for name, (low, high) in ranges.items())
+         + f"; loop gain {gains[0]:.3f} to {gains[-1]:.3f}")
+    law = pump_law(folder / "pump_law")
+    ceiling = law_ceiling(law)
+    for name, rows in law.items():
+        note(f"{name}: code-32 pump against nominal at Icp R "
+             + ", ".join(f"{icp_r:.2f} V {sink:.4f}/{source:.4f}" for icp_r, sink, source in rows))
+    note(f"the bias replica holds the pump within {100 * PUMP_LAW_TOLERANCE:g}% of nominal at every corner "
+         f"up to Icp R = {ceiling:.3f} V")
+    return {"spread": spread, "measured": measured, "ranges": ranges, "gains": gains, "law": law,
+            "ceiling": ceiling}
 
 
 def report(corner, mode, n, folder, measured, started, write, netlists=None):
-    osc, ring, pump_table, front, edges, load = measured
-    result = budget(corner, n, osc, ring, pump_table, front, edges, load)
+    osc, ring, pump_table, front, edges, load, trim = measured
+    result = budget(corner, n, osc, ring, pump_table, front, edges, load, trim["gains"], trim["ceiling"])
     loop = result["loop"]
 
     # Figures
@@ -937,6 +1079,7 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
     print(f"vctrl_ring_ff = {load['ring'] * 1e15:.2f}")
     print(f"vctrl_parasitic_ff = {load['parasitic'] * 1e15:.2f}")
     print(f"filter_c2_ff = {(loop.c2 - load['parasitic']) * 1e15:.2f}")
+    print(f"filter_ratio = {result['ratio']:g}")
     print(f"filter_centre = {result['centre']:.2f}")
     print(f"fc_range_low_mhz = {result['sweep_range'][0] / 1e6:.2f}")
     print(f"fc_range_high_mhz = {result['sweep_range'][1] / 1e6:.2f}")
@@ -946,6 +1089,14 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
     else:
         note(f"the noise crossing lies {result['crossing_side']} the 1-60 MHz search")
     print(f"icp_ua = {result['icp'] * 1e6:.2f}")
+    print(f"icp_r_v = {result['icp'] * loop.r:.4f}")
+    print(f"icp_r_ceiling_v = {trim['ceiling']:.4f}")
+    print(f"pump_current_sigma_pct = {trim['spread']['icp_sigma_pct']:.3f}")
+    print(f"pump_factor_low = {trim['ranges']['pump_current'][0]:.4f}")
+    print(f"pump_factor_high = {trim['ranges']['pump_current'][1]:.4f}")
+    print(f"local_gain = {trim['measured']['local_gain']:.4f}")
+    print(f"gain_low = {result['gains'][0]:.4f}")
+    print(f"gain_high = {result['gains'][-1]:.4f}")
     for name in ("ring", "pump", "resistor", "reference", "front_end", "retimer", "buffers"):
         print(f"jitter_{name}_ps = {jitter[name] * 1e12:.4f}")
     print(f"worst_crossover_low_mhz = {low_fc / 1e6:.2f}")
@@ -977,6 +1128,8 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
         "vctrl_load": [relative(folder / name) for name in load["runs"]],
         "retimer": relative(folder / "retimer"),
         "node_capacitance": relative(folder / "cap_*"),
+        "pump_spread": relative(folder / "pump_spread"),
+        "pump_law": relative(folder / "pump_law"),
     }
     summary = {
         "generated_by": f"{GENERATED}; do not edit",
@@ -992,17 +1145,25 @@ def report(corner, mode, n, folder, measured, started, write, netlists=None):
         "vctrl_load": {"beside_c2_f": load["parasitic"], "ring_f": load["ring"],
                        "switches_pump_follower_f": load["ac"], "c2_capacitor_f": loop.c2 - load["parasitic"],
                        "ring_to_tap7_ps": load["to_tap"] * 1e12},
-        "worst_case": {"gains": list(GAINS), "rscale_cscale": corner_spreads(),
+        "trim": {"measured": trim["measured"], "ranges": trim["ranges"],
+                 "pump_current_sigma_pct": {"sink": trim["spread"]["icp_up_sigma_pct"],
+                                            "source": trim["spread"]["icp_dn_sigma_pct"]},
+                 "pump_current_nominal_a": trim["spread"]["nominal"],
+                 "pump_current_samples_a": trim["spread"]["samples"]},
+        "pump_law": {"tolerance": PUMP_LAW_TOLERANCE, "icp_r_ceiling_v": trim["ceiling"],
+                     "icp_r_v_sink_source_over_nominal": trim["law"]},
+        "worst_case": {"gains": list(result["gains"]), "rscale_cscale": corner_spreads(),
                        "crossover_low_mhz": low_fc / 1e6, "crossover_high_mhz": high_fc / 1e6,
                        "phase_margin_deg": worst_margin},
         "crossover_range_mhz": [result["sweep_range"][0] / 1e6, result["sweep_range"][1] / 1e6],
         "noise_crossing_mhz": None if result["crossing"] is None else result["crossing"] / 1e6,
         "noise_crossing_side": result["crossing_side"],
-        "noise_crossing_inside_range": result["crossing_inside"],
         "crossover_range_meets_margin": result["meets_margin"],
         "filter": {"r_ohm": loop.r, "c1_f": loop.c1, "c2_f": loop.c2,
                    "zero_mhz": loop.zero_hz / 1e6, "pole_mhz": loop.pole_hz / 1e6,
-                   "centre": result["centre"], "peak_mhz": np.sqrt(loop.zero_hz * loop.pole_hz) / 1e6},
+                   "ratio": result["ratio"], "centre": result["centre"],
+                   "peak_mhz": np.sqrt(loop.zero_hz * loop.pole_hz) / 1e6},
+        "least_jitter_by_ratio": result["ratios"],
         "icp_a": result["icp"],
         "icp_r_v": result["icp"] * loop.r,
         "kvco_hz_per_v": osc["kvco"],

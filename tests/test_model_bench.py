@@ -93,8 +93,8 @@ def test_counted_slope_holds_icp_kvco_over_n_in_every_mode():
 def test_gain_cases_span_the_budgeted_product():
     ranges = calibration.factor_ranges({})
     cases = calibration.gain_cases(ranges)
-    assert cases[0] == pytest.approx(0.9 * 0.95 * 0.97 * 0.985 * 0.97 * 0.92)
-    assert cases[-1] == pytest.approx(1.1 * 1.05 * 1.03 * 1.015 * 1.03 * 1.00)
+    assert cases[0] == pytest.approx(0.9 * 0.92 * 0.985 * 0.97 * 0.92)
+    assert cases[-1] == pytest.approx(1.1 * 1.08 * 1.015 * 1.03 * 1.00)
     assert 0.72 < cases[0] < 0.74 and 1.24 < cases[-1] < 1.25
 
 
@@ -104,6 +104,41 @@ def test_a_measured_factor_outside_the_budget_widens_its_range():
     assert ranges["local_gain"] == (0.9, 1.2)
     with pytest.raises(MeasureError):
         calibration.factor_ranges({"count_error": -1.0})
+
+
+def test_pump_factor_of_a_known_sigma_widens_the_budget():
+    # 5% sigma: 2.58 sigma is 12.9% either side, past the 8% of the budget
+    low, high = pump.current_factor(5.0)
+    assert (low, high) == (pytest.approx(0.871), pytest.approx(1.129))
+    ranges = calibration.factor_ranges({"pump_current": [low, high]})
+    assert ranges["pump_current"] == (pytest.approx(0.871), pytest.approx(1.129))
+    assert calibration.factor_ranges({"pump_current": [high, low]})["pump_current"] == ranges["pump_current"]
+    cases = calibration.gain_cases(ranges)
+    assert cases[0] == pytest.approx(0.9 * 0.871 * 0.985 * 0.97 * 0.92)
+    assert cases[-1] == pytest.approx(1.1 * 1.129 * 1.015 * 1.03 * 1.00)
+    # 2% sigma stays inside the budget's 0.92 to 1.08
+    narrow = pump.current_factor(2.0)
+    assert narrow == (pytest.approx(0.9484), pytest.approx(1.0516))
+    assert calibration.factor_ranges({"pump_current": list(narrow)})["pump_current"] == (0.92, 1.08)
+
+
+@pytest.mark.parametrize("sigma", [-1.0, float("nan"), float("inf"), "4.4", None, True, 40.0])
+def test_pump_factor_of_a_garbled_or_negative_sigma_fails(sigma):
+    with pytest.raises(MeasureError):
+        pump.current_factor(sigma)
+
+
+@pytest.mark.parametrize("value", [-0.9, 0.0, float("nan"), "low", [[0.9, 1.1]], None])
+def test_a_garbled_or_negative_factor_fails(value):
+    with pytest.raises(MeasureError):
+        calibration.factor_ranges({"pump_current": value})
+
+
+def test_an_unknown_factor_name_fails():
+    with pytest.raises(MeasureError, match="bias_offset"):
+        calibration.factor_ranges({"bias_offset": 1.02})
+    with pytest.raises(MeasureError, match="pump_curent"):
+        calibration.factor_ranges({"local_gain": 1.0, "pump_curent": [0.9, 1.1]})
 
 
 def test_worst_figures_in_both_orders():
@@ -131,7 +166,8 @@ def test_trimmed_loop_of_a_linear_band_lands_on_the_design_gain():
     slope = calibration.counted_slope(95, 16, 0.7)
     r, c1, c2 = model.loopmodel.filter_values(8e6, 32 * unit, slope, 16)
     counts = (560, 465, 95, 0.7)
-    nominal, cases, measured, _ = model.trimmed_loop(0, counts, 32 * unit, unit, -slope, (r, c1, c2), 0.0)
+    nominal, cases, measured, _ = model.trimmed_loop(0, counts, 32 * unit, unit, -slope, (r, c1, c2), 0.0,
+                                                     (0.92, 1.08))
     assert measured["local_gain"] == pytest.approx(1.0)
     assert measured["rounding"] == pytest.approx(1.0)
     # no sampling lag at t_ref = 4 ns is left out, so the crossover moves a little
@@ -139,8 +175,15 @@ def test_trimmed_loop_of_a_linear_band_lands_on_the_design_gain():
     crossovers = [fc for fc, _ in cases]
     assert min(crossovers) < 0.85 * 8e6 and max(crossovers) > 1.18 * 8e6
     # a doubled pump current doubles the gain
-    doubled, _, _, _ = model.trimmed_loop(0, counts, 64 * unit, unit, -slope, (r, c1, c2), 0.0)
+    doubled, _, _, _ = model.trimmed_loop(0, counts, 64 * unit, unit, -slope, (r, c1, c2), 0.0, (0.92, 1.08))
     assert doubled.crossover() > 1.6 * nominal.crossover()
+    # a wider pump spread widens the trim cases, and the nominal loop stays
+    wide, wider, measured, ranges = model.trimmed_loop(0, counts, 32 * unit, unit, -slope, (r, c1, c2), 0.0,
+                                                       (0.8, 1.2))
+    assert measured["pump_current"] == [0.8, 1.2] and ranges["pump_current"] == (0.8, 1.2)
+    assert wide.crossover() == pytest.approx(nominal.crossover())
+    assert min(fc for fc, _ in wider) < 0.97 * min(crossovers)
+    assert max(fc for fc, _ in wider) > 1.03 * max(crossovers)
 
 
 # ------------------------------------------------------------------------------

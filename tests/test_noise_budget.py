@@ -48,6 +48,27 @@ def test_centred_filter_peaks_at_centre_times_fc_and_crosses_at_fc(centre):
     assert loop.phase_margin() == pytest.approx(expected, abs=1e-6)
 
 
+@pytest.mark.parametrize("ratio", [19.4, 30.0, 40.0])
+def test_filter_ratio_sets_c1_over_c2_and_the_lead(ratio):
+    r, c1, c2 = loopmodel.filter_values(8e6, 20e-6, 2.9e9, 16, ratio=ratio, centre=1.2)
+    assert c1 / c2 == pytest.approx(ratio, rel=1e-12)
+    loop = loopmodel.Loop.sized(8e6, 20e-6, 2.9e9, 16, centre=1.0, ratio=ratio)
+    assert (loop.r, loop.c1, loop.c2) == pytest.approx(loopmodel.filter_values(8e6, 20e-6, 2.9e9, 16, ratio=ratio))
+    assert loop.crossover() == pytest.approx(8e6, rel=1e-6)
+    assert loop.pole_hz / loop.zero_hz == pytest.approx(1 + ratio, rel=1e-9)
+    assert loop.phase_margin() == pytest.approx(loopmodel.largest_lead(ratio), abs=1e-6)
+
+
+def test_largest_lead_of_known_ratios():
+    assert loopmodel.largest_lead() == pytest.approx(65.03, abs=0.01)
+    assert loopmodel.largest_lead(35.0) == pytest.approx(2 * np.degrees(np.arctan(6.0)) - 90, abs=1e-9)
+    assert loopmodel.largest_lead(40.0) > loopmodel.largest_lead(30.0) > loopmodel.largest_lead(19.4)
+    with pytest.raises(MeasureError):
+        loopmodel.largest_lead(-1.0)
+    with pytest.raises(MeasureError):
+        loopmodel.filter_values(8e6, 20e-6, 2.9e9, 16, ratio=float("nan"))
+
+
 def test_centred_filter_of_one_is_the_plain_sizing():
     plain = loopmodel.filter_values(8e6, 20e-6, 2.9e9, 16)
     centred = loopmodel.filter_values(8e6, 20e-6, 2.9e9, 16, centre=1.0)
@@ -324,17 +345,37 @@ def test_front_end_runs_fall_back_to_the_shunted_deck(tmp_path, monkeypatch):
     assert names == ["front_end", "front_end_klu", "front_end_shunt"]
 
 
-def test_crossover_range_keeps_the_target_or_the_most_margin():
-    candidates = [7.6e6, 7.7e6, 7.8e6, 7.9e6]
-    # the first candidate breaks the 6 MHz limit
-    cases = [(5.9e6, 9e6, 56.4), (6.1e6, 9.2e6, 55.9), (6.2e6, 9.3e6, 55.8), (6.3e6, 9.4e6, 55.7)]
-    assert noise_budget.crossover_range(candidates, cases, [], 56.0) == ((7.7e6, 7.7e6), False)
-    # the best of the others wherever it lies among them
-    swapped = [cases[0], cases[3], cases[2], cases[1]]
-    assert noise_budget.crossover_range(candidates, swapped, [], 56.0) == ((7.9e6, 7.9e6), False)
-    assert noise_budget.crossover_range(candidates, cases, [7.8e6, 7.7e6], 55.5) == ((7.7e6, 7.8e6), True)
+def point(ratio, centre, fc, worst, jitter=None):
+    found = {"ratio": ratio, "centre": centre, "fc": fc, "worst": worst, "passing": jitter is not None}
+    if jitter is not None:
+        found["jitter"] = jitter
+    return found
+
+
+def test_choose_point_takes_the_least_jitter_in_both_orders():
+    points = [point(19.4, 1.05, 8.3e6, (6.1e6, 10.4e6, 55.8)),
+              point(25.0, 1.10, 11.0e6, (7.6e6, 14.2e6, 56.1), 2.46e-12),
+              point(35.0, 1.20, 14.8e6, (10.2e6, 19.1e6, 56.0), 2.29e-12),
+              point(30.0, 1.18, 13.2e6, (9.1e6, 17.0e6, 56.4), 2.35e-12)]
+    assert noise_budget.choose_point(points) == (points[2], True)
+    assert noise_budget.choose_point(points[::-1]) == (points[2], True)
+    best = noise_budget.best_by_ratio(points)
+    assert best[19.4] is None and best[35.0] is points[2] and best[25.0] is points[1]
+
+
+def test_choose_point_without_a_pass_keeps_the_most_margin_inside_the_limits():
+    points = [point(19.4, 1.0, 7.6e6, (5.9e6, 9e6, 56.4)),
+              point(19.4, 1.0, 7.7e6, (6.1e6, 9.2e6, 55.9)),
+              point(25.0, 1.1, 9.0e6, (6.5e6, 12e6, 55.7)),
+              point(25.0, 1.1, 19.0e6, (13e6, 20.5e6, 55.95))]
+    assert noise_budget.choose_point(points) == (points[1], False)
+    assert noise_budget.choose_point(points[::-1]) == (points[1], False)
     with pytest.raises(MeasureError):
-        noise_budget.crossover_range(candidates, [(5.9e6, 9e6, 56.0)] * 4, [], 56.0)
+        noise_budget.choose_point([points[0], points[3]])
+    with pytest.raises(MeasureError):
+        noise_budget.choose_point([])
+    with pytest.raises(MeasureError):
+        noise_budget.choose_point([{**points[1], "passing": True}])
 
 
 def test_most_margin_picks_the_best_case_that_keeps_the_limits_in_both_orders():
@@ -348,22 +389,108 @@ def test_most_margin_picks_the_best_case_that_keeps_the_limits_in_both_orders():
         noise_budget.most_margin(candidates[:1], cases[:1])
 
 
-def test_filter_centre_takes_the_most_margin_in_both_orders():
-    candidates = [7.6e6, 7.7e6]
-    keep = (6.1e6, 9.2e6)
-    sweeps = {1.0: [(5.9e6, 9e6, 58.0), (*keep, 55.9)],
-              1.07: [(5.9e6, 9e6, 58.5), (*keep, 56.5)],
-              1.2: [(5.9e6, 9e6, 59.0), (*keep, 56.1)]}
-    assert noise_budget.filter_centre(candidates, sweeps) == 1.07
-    assert noise_budget.filter_centre(candidates, dict(reversed(list(sweeps.items())))) == 1.07
-    sweeps[1.2] = [(5.9e6, 9e6, 59.0), (*keep, 56.6)]
-    assert noise_budget.filter_centre(candidates, sweeps) == 1.2
-    # a tie keeps the centre nearer one
-    assert noise_budget.filter_centre(candidates, {1.1: [(*keep, 56.0)] * 2, 0.95: [(*keep, 56.0)] * 2}) == 0.95
+def law(ss, ff, points=(0.30, 0.34, 0.38, 0.42)):
+    """A pump law with sink and source ratios SS and FF at POINTS, tt on nominal."""
+    return {"tt": [(v, 1.0, 1.0) for v in points],
+            "ss": [(v, sink, 1.0) for v, sink in zip(points, ss)],
+            "ff": [(v, 1.0, source) for v, source in zip(points, ff)]}
+
+
+def test_law_ceiling_interpolates_the_first_corner_to_leave_the_tolerance():
+    # ss leaves 2% halfway from 0.34 to 0.38 V, ff a quarter of the way from 0.38 to 0.42 V
+    ss = (0.99, 0.985, 0.975, 0.96)
+    ff = (1.0, 1.01, 1.018, 1.026)
+    assert noise_budget.law_ceiling(law(ss, ff), 0.02) == pytest.approx(0.36)
+    assert noise_budget.law_ceiling(law(ff, ss), 0.02) == pytest.approx(0.36)
+    assert noise_budget.law_ceiling(law((1.0,) * 4, ff), 0.02) == pytest.approx(0.39)
+    # inside at every point: the last point
+    assert noise_budget.law_ceiling(law((1.0,) * 4, (1.0,) * 4), 0.02) == pytest.approx(0.42)
+    # rows in any order
+    shuffled = {name: rows[::-1] for name, rows in law(ss, ff).items()}
+    assert noise_budget.law_ceiling(shuffled, 0.02) == pytest.approx(0.36)
+
+
+def test_law_ceiling_fails_off_nominal_at_the_first_point_or_garbled():
     with pytest.raises(MeasureError):
-        noise_budget.filter_centre(candidates, {})
+        noise_budget.law_ceiling(law((0.97, 0.97, 0.97, 0.97), (1.0,) * 4), 0.02)
     with pytest.raises(MeasureError):
-        noise_budget.filter_centre(candidates, {1.0: [(5.9e6, 9e6, 58.0)] * 2})
+        noise_budget.law_ceiling(law((1.0, float("nan"), 1.0, 1.0), (1.0,) * 4), 0.02)
+    with pytest.raises(MeasureError):
+        noise_budget.law_ceiling({"tt": [(0.3, 1.0, 1.0)]}, 0.02)
+    with pytest.raises(MeasureError):
+        noise_budget.law_ceiling({}, 0.02)
+
+
+def oscillator_of(corner, chord, local):
+    """A measured oscillator whose preset chord and local slope are given in Hz/V."""
+    levels = [0.2, *spice_presets(corner), corner.vdd - 0.2]
+    freqs = [4.0e9 - chord * (level - levels[2]) for level in levels]
+    return {"kvco": -local, "curve": (levels, freqs)}
+
+
+def spice_presets(corner):
+    return [fraction * corner.vdd for fraction in (0.32, 0.50, 0.68)]
+
+
+def test_measured_factors_give_local_gain_against_the_preset_chord():
+    corner = spice.locked_corners()["tt"]
+    spread = {"icp_sigma_pct": 4.0}
+    # 2.0 GHz/V over 0.252 V: 4.252 and 3.748 GHz count 544 and 479 of 512 at N = 16
+    factors = noise_budget.measured_factors(corner, 16, oscillator_of(corner, 2.0e9, 2.3e9), spread)
+    assert factors["local_gain"] == pytest.approx(1.15)
+    assert factors["pump_current"] == [pytest.approx(1 - 0.1032), pytest.approx(1 + 0.1032)]
+    delta = 65
+    assert factors["count_error"] == [pytest.approx(delta / (delta + 2)), pytest.approx(delta / (delta - 2))]
+    assert factors["rounding"] == pytest.approx(47 / (16 * 190 / delta))
+    # a slope that rises with vctrl fails
+    with pytest.raises(MeasureError):
+        noise_budget.measured_factors(corner, 16, oscillator_of(corner, -2.0e9, 2.3e9), spread)
+    with pytest.raises(MeasureError):
+        noise_budget.measured_factors(corner, 16, oscillator_of(corner, 2.0e9, 2.3e9), {"icp_sigma_pct": -1.0})
+
+
+def test_trim_gains_widen_with_the_measured_factors():
+    plain = noise_budget.trim_gains({})
+    assert plain == (pytest.approx(0.9 * 0.92 * 0.985 * 0.97 * 0.92), 1.0,
+                     pytest.approx(1.1 * 1.08 * 1.015 * 1.03))
+    wide = noise_budget.trim_gains({"local_gain": 1.15, "pump_current": [0.88, 1.12]})
+    assert wide == (pytest.approx(0.9 * 0.88 * 0.985 * 0.97 * 0.92), 1.0,
+                    pytest.approx(1.15 * 1.12 * 1.015 * 1.03))
+    with pytest.raises(MeasureError):
+        noise_budget.trim_gains({"pump_mirrors": 1.0})
+
+
+def test_pump_spread_runs_each_seed_from_the_nominal_state(tmp_path, monkeypatch):
+    corner = spice.Corner("tt", "tt", 0.7, 25, {"mismatch_seeds": 4, "sigma_vt_1fin": 0.015})
+    currents = {"nominal": (20e-6, 20e-6), "seed0": (19e-6, 20e-6), "seed1": (21e-6, 20e-6),
+                "seed2": (19e-6, 20.5e-6), "seed3": (21e-6, 19.5e-6)}
+    starts = []
+
+    def sample_file(corner, folder, seed, texts):
+        name = "nominal" if seed is None else f"seed{seed}"
+        return name, tmp_path / name
+
+    def start_state(circuit, params, sample, folder, name, length, step, state=None):
+        starts.append((sample.name, length, None if state is None else state["from"]))
+        up, dn = currents[sample.name]
+        return {"time": length, "i(vc_up)": -up, "i(vc_dn)": dn, "from": sample.name}
+
+    monkeypatch.setattr(noise_budget.pump, "cell_text", lambda cells: {})
+    monkeypatch.setattr(noise_budget.pfdcp, "sample_file", sample_file)
+    monkeypatch.setattr(noise_budget.pfdcp, "start_state", start_state)
+    spread = noise_budget.pump_spread(corner, tmp_path)
+    assert spread["icp_up_sigma_pct"] == pytest.approx(5.0)
+    assert spread["icp_dn_sigma_pct"] == pytest.approx(100 * np.std([20, 20.5, 19.5, 20]) / 20)
+    assert spread["icp_sigma_pct"] == pytest.approx(5.0)
+    assert starts[0] == ("nominal", noise_budget.pfdcp.ICP_TIME, None)
+    assert sorted(starts[1:]) == [(f"seed{k}", noise_budget.pfdcp.SAMPLE_SETTLE_TIME, "nominal") for k in range(4)]
+
+    # a sample sourcing the wrong way fails the spread
+    currents["seed2"] = (19e-6, -20e-6)
+    with pytest.raises(spice.SimulationError):
+        noise_budget.pump_spread(corner, tmp_path)
+    with pytest.raises(MeasureError):
+        noise_budget.pump_spread(spice.Corner("tt", "tt", 0.7, 25, {"mismatch_seeds": 1}), tmp_path)
 
 
 def test_subckt_nodes_name_sub_cell_nodes_by_instance(monkeypatch):

@@ -8,8 +8,8 @@
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults they could show.
 A second review of the plan added three cases, a review of the first loop
-as built added five, and a review of the loop with its logic, model and
-corners added five more. The table below gives, for each
+as built added five, a review of the loop with its logic, model and
+corners added five more, and a review of the repaired loop seven. The table below gives, for each
 fault, the failing case, its severity, the fix and the test or run that covers
 it. A fault whose test is not built yet is written as not yet covered, and its
 row in signoff/pending says so.
@@ -46,8 +46,8 @@ The eleven faults of the first review are listed in the following table.
        the nearer kept, acceptance by bracketing with one count of margin.
      - logic bench (row logic_bench): cases band_midway, band_near_lower,
        band_near_upper, bracket_tie_keeps_higher and the exact gain-margin
-       cases. The loop bench chooses its band by the same bracketing rule on
-       transistor runs.
+       cases, and the bracket cases over 128 cycles (finding 27). The loop
+       bench runs the band that the calibration keeps.
    * - 3
      - With PMOS loads on vctrl alone, the load left strong inversion at the
        top of the window, the band gain varied about 30:1, and a slipping loop
@@ -340,3 +340,105 @@ following table.
        bench, the model's phase-error drop over the first four edges against
        the transistors'); tests/test_ring_law.py in Python and Icarus,
        tests/test_pump_charge.py.
+
+1.5 Review of the repaired loop
+-------------------------------
+
+The loop with the repairs of findings 17 to 21 was reviewed as built, from
+its netlists, benches, logic, model, noise budget, datasheet and pending list,
+with the project's own loop model and a clean-clone CI run beside it. The
+seven faults it found are listed in the following table. Findings 22, 25, 26
+and 28 are not yet covered, and signoff/pending lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - At its lock band and the middle preset the ring runs 18 to 30% slower
+       at 125 C than at -40 C, while a band reaches about 9% either side of
+       its lock point inside the window, so a part calibrated at one end of
+       the temperature range loses lock at the other and restarts.
+     - major
+     - A vctrl_monitor cell and band tracking in lock (architecture
+       sections 3 and 6).
+     - Not yet covered (signoff/pending, review_temperature).
+   * - 23
+     - The trim budget held the pump current to about 3% sigma as two
+       constants, while the pfdcp bench measures 3.6 to 5.1%, which at the
+       same confidence put the lowest crossover after trim near 5.99 MHz at
+       ff.
+     - major
+     - The factor pump_current spans 2.58 sigma of the code-32 current over
+       the corner's mismatch samples, measured by the model bench and the
+       noise budget at their own corner. The noise budget sweeps C1/C2 up to
+       40, whose extra phase lead holds the margin over the wider spread
+       (C1/C2 = 40 at 10.2 MHz, filter centre 1.30).
+     - Model bench: pump_current_sigma_pct, pump_factor_low and
+       pump_factor_high beside the pfdcp bench's icp_sigma_pct, and the rows
+       loop_bandwidth and phase_margin at every corner and wire scale with
+       the measured factor; tests/test_model_bench.py and
+       tests/test_noise_budget.py (factor from a known sigma, an unknown
+       factor name and a garbled sigma fail).
+   * - 24
+     - The loop bench ran code 32 and its own band, not the band and code
+       that the logic sets, and its settling run's ring was a five-point
+       table whose gain at lock is a chord (1.27 times the local slope at
+       ff).
+     - major
+     - Both runs start from the band and code of the calibration that the
+       model bench's code computes at the corner, and the settling run's
+       ring follows the model's monotone cubic at 2 mV steps.
+     - Loop bench: loop_band and loop_icp_code beside the model bench's
+       band_mode0 and icp_code_mode0, and settling_slope_ratio (the
+       settling table's slope at lock over the core ring's slope 20 mV
+       either side in a run of the transistor path);
+       tests/test_loop_figures.py.
+   * - 25
+     - divider_start ran three starts from reset and two phases of each
+       ratio change, not every state and phase.
+     - major
+     - Starts from every state and ratio changes at every phase.
+     - Not yet covered (signoff/pending, review_divider_states).
+   * - 26
+     - model_slope compared the model's slope with the chord that its own
+       table holds, so it read 1.0000 by construction, and two figures of
+       the README and datasheet disagreed with the run they named.
+     - major
+     - A slope from a run outside the table, and every figure from the one
+       named run.
+     - Not yet covered (signoff/pending, review_independent_checks). The
+       model bench's check_slopes run, 10 mV either side of lock, is outside
+       the table and serves the counted_gain row already.
+   * - 27
+     - The trim counted the chord between presets 126 mV either side of the
+       middle and chose the band on 64-cycle counts, so at ss_cold the logic
+       kept a band 2.7% off the target, lock landed 47 mV above the middle
+       where the local slope is 0.76 of the chord, and the crossover fell to
+       5.18 MHz.
+     - major
+     - The bracketing pair is counted over 128 reference cycles, so the
+       nearer band is kept and lock lands within about 16 mV of the middle.
+       The counted gain over a span around the lock point is not built: the
+       counts cannot resolve it within the cold-start time
+       (doc/failures/counted-gain-at-lock.rst).
+     - Logic bench cases bracket_slow_cold_keeps_lower,
+       bracket_fine_nearer_lower, bracket_fine_nearer_upper and
+       bracket_tie_128_keeps_higher; the model bench's kept bands at
+       ss_cold; the row counted_gain (the trim's counted slope over the
+       ring's slope at lock from a run outside the model's table), listed
+       in signoff/pending; loop_bandwidth and phase_margin at the four
+       crossings.
+   * - 28
+     - Six measurements that print signed-off figures had tests that a
+       factor of 2, a swapped sign or a best for a worst passes.
+     - major
+     - A test with a known answer for each.
+     - Not yet covered (signoff/pending, review_measure_tests), except the
+       unknown trim factor name, which now fails in
+       tests/test_model_bench.py.

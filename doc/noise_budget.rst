@@ -20,8 +20,8 @@ the loop filter and bias read, ``model/budget.json``, and the two plots in
 
 The figures in section 3 are estimates from device noise of the schematic
 netlists at tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
-``model/budget.json`` (``make budget`` on commit 89bef2d with the pump_slope factor
-from 0.92, 686 CPU seconds of ngspice, 438 s on two workers). That run wrote the present
+``model/budget.json`` (``make budget`` with the code of commit 56a5e03,
+643 CPU seconds of ngspice, 371 s on two workers). That run wrote the present
 ``model/filter.spice``.
 
 2. Method
@@ -114,50 +114,53 @@ filter's own capacitor, is the rest of the node.
 2.4 Loop
 --------
 
-The loop is type II and third order. The filter keeps C1/C2 = 19.4, so
-that its zero and pole lie sqrt(20.4) = 4.52 times below and above the
-frequency of its largest phase lead, 65 degrees. That frequency, fm, is
-placed k times above the nominal crossover fc. With w = 2 pi fc,
+The loop is type II and third order. With C1/C2 = b the filter's zero and
+pole lie sqrt(1 + b) below and above the frequency of its largest phase lead,
+fm, which is placed k times above the nominal crossover fc. With
+w = 2 pi fc,
 
-- R C1 = 4.52 / (2 pi fm),
-- C1 + C2 = Icp abs(Kvco) / (N w^2) sqrt(1 + (4.52 fc / fm)^2) / sqrt(1 + (fc / (4.52 fm))^2),
+- R C1 = sqrt(1 + b) / (2 pi fm),
+- C1 + C2 = Icp abs(Kvco) / (N w^2) sqrt(1 + (sqrt(1 + b) fc / fm)^2) / sqrt(1 + (fc / (sqrt(1 + b) fm))^2),
 
-so that the continuous-time loop crosses exactly at fc. With k = 1 this is
-the sizing for the largest margin at fc, C1 + C2 = Icp abs(Kvco) 4.52 /
-(N w^2).
+so that the continuous-time loop crosses exactly at fc. The 65-degree
+filter has b = 19.4. A wider ratio gives more lead (72.3 degrees at 40) for a
+smaller C2, whose cost is ripple on vctrl, and the reference spur of -67 to
+-72 dBc against the -32 dBc limit leaves room for it.
 
 C2 here is the whole capacitance of the vctrl node, and
 ``model/filter.spice`` gets C2 less the rest of the node (section 2.3). The
 margin includes reference sampling as exp(-s T/2) with T = 4 ns and the
-measured loop delay. Without them the sized loop has 65.0 degrees.
+measured loop delay.
 
 The crossover must stay within 6 to 20 MHz with 56 degrees of margin (the
 55-degree limit and 1 degree for the error of the model's vctrl load and
 delays) for a loop gain from the low to the high end of the trim budget's
-product (0.73 to 1.24 times nominal) at every corner's rscale and cscale.
-The product holds the pump's charge slope within 8 ps of its zero, 0.92 to
-1.00 of its DC current, which the loop bench measures as pump_slope_at_lock
-and its row pump_slope holds inside that range.
+product at every corner's rscale and cscale. The budget measures the
+factors that it can at its corner, and each widens its range as in the
+model bench (Model bench, section 2):
+
+- the pump current over the 30 mismatch samples of the pfdcp bench's code-32
+  current runs (same cells, seeds and settling), 2.58 sigma either side,
+- the local gain, the lock point's slope over the chord between the low and
+  high presets that the gain counts measure,
+- rounding and count error from the counts of the budget's band.
+
+The pump's charge slope at lock (0.92 to 1.00) is the loop bench's and
+stays a budget range here.
+
 The pump current follows 1/R through the bias block, so a corner's R spread
 moves only the zero and pole. The trim holds Icp Kvco / N, so the modes add
-no further spread.
+no further spread. Icp R rises with the crossover, and the bias holds the
+pump's current only while its replica keeps headroom. A run of the bias and
+pump at every locked corner, at Icp R from 0.30 to 0.56 V with vctrl mid
+window, gives the code-32 current against its nominal, and the budget takes
+only filters whose Icp R lies under the point where one corner's sink or
+source current leaves 2% of nominal.
 
-The worst margin of these cases is not at fc. At the low-gain end with the
-ff spread the crossover lies far below the zero, and at the high-gain end
-with the ss spread it lies near the pole, where the loop delay and reference
-sampling also take the most phase. A filter centred above fc evens the two
-ends out. The budget sweeps k from 0.80 to 1.30 in steps of 0.01 and the
-nominal crossover in 0.1 MHz steps, and keeps the k whose best crossover
-within the limits has the most margin in the worst case. Where no crossover
-keeps 56 degrees at that k, the one with the most margin is taken.
-
-At the chosen k the budget finds where the jitter of the low-pass group
-(reference, pump, PFD, retimer) equals that of the high-pass group (the
-ring). Where that point lies outside the allowed range, the pump current is
-moved between 10 and 59 uA, with the resistor moved against it so that the
-bias keeps Icp R, to bring it inside. If no current does, the crossover of
-the range with the most margin is taken, because the 1-degree reserve is the
-figure that binds.
+The budget sweeps b over 19.4, 25, 30, 35 and 40, k from 0.80 to 1.30 in
+steps of 0.01 and the nominal crossover in 0.1 MHz steps. Of the points that
+keep the limits in every case it takes the one with the least jitter at
+20 uA.
 
 3. Results
 ==========
@@ -172,14 +175,14 @@ models carry flicker noise: the ring nodes' 1/f corners lie between 14 kHz and
 ==============================  =====================  =======================================
 Figure                          Value                  Run (build/runs/noise/tt)
 ==============================  =====================  =======================================
-Band, lock vctrl                41, 0.368 V            search, curves, slope
+Band, lock vctrl                41, 0.369 V            search, curves, slope
 Ring frequency in the ISF run   3.9988 GHz             ring_plain
 Kvco                            -2.88 GHz/V            slope
 r0 capacitance, q_max           41.9 fF, 29.3 fC       ring_cap
 Gamma rms, Gamma mean           0.796, 0.126           ring_plain, ring_kicked
 Free-running L(1 MHz)           -81.4 dBc/Hz           ring_kicked, held00 to held31
 Free-running 1/f^3 corner       32 kHz                 held00 to held31
-Pump current (code 32)          19.95 uA               pump_20u_up, pump_20u_dn
+Pump current (code 32)          19.97 uA               pump_20u_up, pump_20u_dn
 Pump noise floor                8.50 pA/rtHz           pump_20u_noise
 Pump on-time in lock            44.5 ps                front_end
 Front end's delay               40.5 ps                front_end
@@ -191,29 +194,55 @@ Switches, pump and follower     1.47 fF                vctrl_ac
 3.2 Crossover
 -------------
 
-With reference sampling and the loop delay of 99.5 ps, the worst margin is
-largest with the filter centred at k = 1.05. No nominal crossover keeps
-56 degrees over the trim budget's gain ends at every corner's filter spread,
-and crossovers from 8.3 to 15.9 MHz keep 6 to 20 MHz. With k = 1 no crossover keeps 56
-degrees (55.95 at most, doc/failures/model-vctrl-load-margin.rst). The
-jitter of the oscillator's sources equals that of the low-pass group at a
-crossover of 25.1 MHz, outside the range for every pump current, so 8.3 MHz,
-the crossover with the most margin, 55.81 degrees, is taken with the pump at
-20 uA. The following table gives the loop there. C2 is the whole capacitance
-of the vctrl node, of which the filter's capacitor is 266.0 fF.
+The following table gives the measured trim factors. The code-32 current's
+sigma is 4.34% sinking and 3.68% sourcing, so the pump factor spans 0.888
+to 1.112, and the loop gain after trim 0.702 to 1.279 of nominal.
+
+==============================  ====================
+Factor                          Range
+==============================  ====================
+Local gain                      0.90 to 1.10 (0.966)
+Pump current                    0.888 to 1.112
+Code rounding                   0.985 to 1.015
+Count error                     0.97 to 1.03
+Pump charge slope               0.92 to 1.00
+Product                         0.702 to 1.279
+==============================  ====================
+
+The bias keeps the pump within 2% of nominal up to Icp R = 0.362 V, where
+the ss corner's sink current leaves it. At C1/C2 = 19.4 no crossover keeps
+56 degrees over that gain spread. The least jitter at each wider ratio is
+given in the following table.
+
+=====  ============  ======  ================  =============  ==========
+C1/C2  Crossover     Centre  Worst crossover   Worst margin   Jitter
+=====  ============  ======  ================  =============  ==========
+25     10.0 MHz      1.18    7.06 to 12.87     56.03 deg      2.517 ps
+30     10.1 MHz      1.30    7.13 to 12.99     56.63 deg      2.481 ps
+35     10.2 MHz      1.30    7.20 to 13.11     58.32 deg      2.454 ps
+40     10.2 MHz      1.30    7.19 to 13.10     59.78 deg      2.437 ps
+=====  ============  ======  ================  =============  ==========
+
+Every ratio reaches the replica's ceiling near 10.2 MHz, and the wider ratio
+keeps more margin there, so C1/C2 = 40 at 10.2 MHz is taken. The jitter of
+the oscillator's sources equals that of the low-pass group at 24.8 MHz, so a
+pump with more headroom at a higher Icp R would lower the jitter further.
+The following table gives the loop. C2 is the whole capacitance of the vctrl
+node, of which the filter's capacitor is 92.5 fF.
 
 ==============================  ====================
 Figure                          Value
 ==============================  ====================
-Crossover fc                    8.3 MHz
-Filter centre fm, k             8.72 MHz, 1.05
-Phase margin, nominal           58.7 degrees
-Phase margin, worst case        55.81 degrees
-Crossover, worst case           6.07 to 10.42 MHz
-R                               15.18 kohm
-C1, C2                          5.433 pF, 280.1 fF
-Zero, pole                      1.93 MHz, 39.4 MHz
-Icp, Icp R                      20 uA, 0.304 V
+Crossover fc                    10.2 MHz
+Filter centre fm, k             13.26 MHz, 1.30
+C1/C2                           40
+Phase margin, nominal           63.96 degrees
+Phase margin, worst case        59.78 degrees
+Crossover, worst case           7.19 to 13.10 MHz
+R                               18.03 kohm
+C1, C2                          4.262 pF, 106.6 fF
+Zero, pole                      2.07 MHz, 84.9 MHz
+Icp, Icp R                      20 uA, 0.361 V
 ==============================  ====================
 
 The bias sets Icp R as a fraction of vdd from the same file, so the pump
@@ -222,26 +251,25 @@ gives 20 uA at code 32 with this resistor.
 3.3 Jitter by block
 -------------------
 
-The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 8.3 MHz,
-is 2.71 ps in total against the 5 ps limit. Its sources are given in the
-following table.
+The jitter of that run, integrated from 10 kHz to 100 MHz at fc = 10.2 MHz,
+is 2.44 ps in total against the 5 ps limit (2.71 ps at the 8.3 MHz of the
+65-degree filter before). Its sources are given in the following table.
 
 ================================  ==============
 Source                            ps rms
 ================================  ==============
-Ring (thermal and flicker)        2.45
+Ring (thermal and flicker)        2.12
+Charge pump, follower and bias    0.85
 Filter resistor                   0.83
-Charge pump, follower and bias    0.78
-Reference (-150 dBc/Hz floor)     0.12
-Reference buffer and PFD          0.06
-Retimer                           0.05
+Reference (-150 dBc/Hz floor)     0.14
+Reference buffer and PFD          0.07
+Retimer                           0.06
 Converters and phase buffers      0.01
-Total                             2.71
+Total                             2.44
 ================================  ==============
 
 The model bench gives the jitter after trim at every corner and mode
-(doc/model_bench.rst); its worst case is 2.92 ps at ss in mode 0. The plots
-below are of the budget's run.
+(Model bench). The plots below are of the budget's run.
 
 .. image:: plots/noise_budget_sources.png
 

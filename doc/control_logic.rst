@@ -344,25 +344,26 @@ setup and hold slack to a report of its own (flow/corner_report.tcl).
 7.3 Result
 ~~~~~~~~~~
 
-The following table gives the result of the flow bench run of 605ec46 (RTL
-through the stock flow, slack after extraction of the routed layout). The run
-of the bench by signoff sim on 832834f gave the same figures.
+The following table gives the result of the flow bench on the logic with
+the 128-cycle band pair (``make flow`` on f8557f8, RTL through the stock
+flow, slack after extraction of the routed layout). The flow bench of the
+whole sign-off run of cb6cb40 gave the same worst setup and hold slack.
 
 =============================  ==========
 Figure                         Value
 =============================  ==========
-Standard cells, fill aside     1731
+Standard cells, fill aside     1744
 Registers                      199
-Cell area                      201.1 um^2
-Core area                      445.8 um^2
-Utilisation                    45.1%
+Cell area                      200.2 um^2
+Core area                      not read in this run
+Utilisation                    45.8%
 Detailed-route violations      0
 Setup slack, slow              0.240 ns
-Setup slack, fast              0.244 ns
-Hold slack, slow               0.048 ns
-Hold slack, fast               0.021 ns
-Run time                       3.6 to 4.1 min
-CPU time                       6.3 to 7.2 min
+Setup slack, fast              0.245 ns
+Hold slack, slow               0.047 ns
+Hold slack, fast               0.020 ns
+Run time                       3.1 min
+CPU time                       5.5 min
 =============================  ==========
 
 The worst setup slack at the slow corner is that of the reset's 250 ps bound,

@@ -120,11 +120,12 @@ source and no bias line, so no bias noise or settling reaches the frequency.
 ------------------
 
 The noise budget (doc/noise_budget.rst, ``make budget`` at tt, mode 0,
-schematic, on commit 89bef2d with the pump_slope factor from 0.92) sized the filter in the following table. The
-values are written to model/filter.spice, which the filter and the bias read.
-C2 is the sized value less the rest of the vctrl node at the lock point
-(14.08 fF: 12.61 fF of the ring's tuning gates with the ring running, 1.47 fF
-of the pump's switches, the follower input and the filter's own switches).
+schematic, with the code of commit 56a5e03) sized the filter in the
+following table. The values are written to model/filter.spice, which the
+filter and the bias read. C2 is the sized value less the rest of the vctrl
+node at the lock point (14.08 fF: 12.61 fF of the ring's tuning gates with
+the ring running, 1.47 fF of the pump's switches, the follower input and the
+filter's own switches).
 
 =====================  ==============  =======================================
 Parameter              Value           Source
@@ -132,33 +133,34 @@ Parameter              Value           Source
 Band at 4.0 GHz        41              tt, middle-preset search
 Kvco                   -2.88 GHz/V     tt, slope at the lock vctrl
 Icp                    20 uA           code 32
-R                      15.18 kohm      times rscale
-C1                     5.433 pF        times cscale
-C2                     266.0 fF        times cscale, 280.1 fF with the node
-Crossover              8.3 MHz         nominal loop gain
-Largest phase lead     8.72 MHz        1.05 times the crossover
-Phase margin           58.7 deg        with reference sampling and 99.5 ps
+R                      18.03 kohm      times rscale
+C1                     4.262 pF        times cscale
+C2                     92.5 fF         times cscale, 106.6 fF with the node
+C1/C2                  40
+Crossover              10.2 MHz        nominal loop gain
+Largest phase lead     13.26 MHz       1.30 times the crossover
+Phase margin           64.0 deg        with reference sampling and 99.5 ps
                                        delay (40.5 front end, 59.0 feedback)
-Jitter estimate        2.71 ps rms     10 kHz to 100 MHz, model estimate
+Jitter estimate        2.44 ps rms     10 kHz to 100 MHz, model estimate
 =====================  ==============  =======================================
 
-The budget sweeps the nominal crossover over the ends of the trim budget
-(loop gain 0.73 to 1.24 of nominal, with the pump's charge slope at lock
-taken as 0.92 to 1.00 of its DC current) and the filter spreads of every corner,
-with the whole vctrl node and the feedback delay in the loop. It aims at
-56 degrees, 1 degree over the limit. With C1/C2 = 19.4 and the filter's
-largest phase lead at the crossover, no crossover keeps 56 degrees while the
-lowest case keeps 6 MHz (doc/failures/model-vctrl-load-margin.rst). The
-filter's largest lead is therefore placed above the crossover, where the
-high-gain case lies. With the pump's slope in the gain spread no crossover
-keeps 56 degrees in every case, and crossovers from 8.3 to 15.9 MHz keep 6
-to 20 MHz. At 1.05 times the crossover the budget keeps 55.81 degrees at
-worst (6.07 to 10.42 MHz), 0.19 degrees short of the reserve. The in-band noise meets the high-pass-shaped oscillator noise at
-25 MHz, above that range for any pump current, so the budget takes the
-crossover with the most margin, 8.3 MHz.
+The budget sweeps C1/C2, the filter centre and the nominal crossover over
+the ends of the trim budget and the filter spreads of every corner, with the
+whole vctrl node and the feedback delay in the loop, and aims at 56 degrees,
+1 degree over the limit. The trim budget's pump-current factor comes from
+the budget's own mismatch samples of the code-32 current (sigma 4.34%, so
+0.888 to 1.112), and the loop gain after trim spans 0.702 to 1.279 of
+nominal. The 65-degree filter (C1/C2 = 19.4) keeps 56 degrees at no
+crossover over that spread. A wider ratio gives more phase lead for a
+smaller C2, and the reference spur leaves room for the ripple. The bias
+holds the pump within 2% of its nominal current only up to Icp R = 0.362 V
+(the ff source current), which caps the crossover near 10.2 MHz at every
+ratio. At that crossover C1/C2 = 40 keeps the most margin, 59.8 degrees at
+worst (7.19 to 13.10 MHz), and the least jitter. The in-band noise meets the
+high-pass-shaped oscillator noise at 24.8 MHz, above the cap.
 
 The bias sets the pump current so that Icp times filter_r is a fixed
-fraction of vdd (0.30 V at 0.7 V), across a replica of two filter resistors.
+fraction of vdd (0.361 V at 0.7 V), across a replica of two filter resistors.
 The gain trim then sets the pump code from the measured oscillator gain,
 so that Icp Kvco / N holds the value that TRIM gives (reset value 190, code
 32 at tt in mode 0).
@@ -180,17 +182,21 @@ gives its figures.
 ----------
 
 Every figure in this section comes from one whole sign-off run: ``.ci/run``
-on a clean clone of commit 4f19ecd, with an empty HOME on 8 cores, in which
-39 of the 40 items of the spec check were met and the model gain ratio at ff
-was not (section 5.1). The ring, phases and divider figures are the same as
-those of the run of 297b07d, because none of those benches' circuits
-changed; the pfdcp, preset, loop and model figures moved with the follower's
-output source and the noise budget's new filter (section 4). Figures from a make target outside CI name that
-target. The loop bench uses the two-run form at every corner, because the
-whole loop on transistors takes over 30 CPU minutes a corner (doc/failures/
-loop-cpu-time.rst). Its settling run has the ring and dividers behavioural,
-fitted to the corner's transistor tuning curve, and runs at a 2 ps maximum
-step (doc/failures/loop-cpu-cut.rst). Its transistor run starts in lock with
+on a clean clone of commit cb6cb40, with an empty HOME on 8 cores, in which
+38 of the 42 items of the spec check were met. The model gain ratio, the
+counted gain at lock (both wire scales) and the pump slope were not, and
+signoff/pending lists them with their figures. The ring, phases and divider
+benches' circuits did not change from the run of 4f19ecd and their figures
+are the same; the pfdcp, preset, loop and model figures moved with the
+noise budget's new filter (section 4) and the 128-cycle band pair. Figures
+from a make target outside CI name that target. The loop bench uses the
+two-run form at every corner, because the whole loop on transistors takes
+over 30 CPU minutes a corner (doc/failures/loop-cpu-time.rst). Both runs
+start from the band and pump code that the logic's calibration ends on at
+the corner, computed by the model bench's code in the loop bench itself.
+The settling run has the ring and dividers behavioural, the ring following
+the model's tuning law at 2 mV steps, and runs at a 2 ps maximum step
+(doc/failures/loop-cpu-cut.rst). Its transistor run starts in lock with
 a 20 ps phase step and runs 32 reference cycles, and its last 16 cycles give
 the lock, frequency, spur and power figures.
 
@@ -217,36 +223,42 @@ The closed-loop figures of the loop bench are given in the following table
 Figure                        tt        ss        ff        ss, wires x2    Limit
 ============================  ========  ========  ========  ==============  =======
 Band for 4.0 GHz              41        55        19        57
-Pump-off run ns               16.0      11.0      27.8      11.0
-Slowest drift at end uV/ns    0.85      1.58      0.31      0.81
-Settling run, phase error ps  1.64      8.60      2.14      10.27
+Pump code                     32        33        33        34
+Pump-off run ns               16.0      11.0      26.7      16.0
+Slowest drift at end uV/ns    0.21      1.59      1.94      1.33
+Settling run, phase error ps  1.16      6.86      2.08      8.76
+Settling table slope ratio    0.996     0.999     0.999     0.999
 Lock vctrl, ring curve V      0.3715    0.3286    0.3661    0.3232
-Ring on vctrl at lock fF      12.67     9.79      15.95     9.68
-Transistor run, phase err ps  1.93      2.40      2.67      0.57            25
-Frequency error ppm           23.6      9.6       41.2      6.9             100
-Reference spur dBc            -70.6     -71.5     -67.1     -72.4           -32
-Power mW                      3.01      1.97      4.89      2.02            12 (tt)
-Pump side power mW            0.234     0.181     0.322     0.182
-Pump slope at lock            0.948     0.961     0.925     0.952           0.92 to 1.00
-Model error, % of the step    0.75      5.40      3.71      4.78            20
-Model gain ratio              1.011     0.992     1.052     1.002           0.95 to 1.05
+Ring on vctrl at lock fF      12.67     9.79      15.94     9.68
+Transistor run, phase err ps  1.57      1.93      2.16      0.92            25
+Frequency error ppm           23.6      7.7       38.5      6.3             100
+Reference spur dBc            -64.3     -64.0     -62.1     -65.0           -32
+Power mW                      3.01      1.97      4.90      2.02            12 (tt)
+Pump side power mW            0.238     0.183     0.330     0.185
+Pump slope at lock            0.915     0.923     0.893     0.911           0.92 to 1.00
+Model error, % of the step    4.21      7.12      7.32      7.36            20
+Model gain ratio              1.061     0.975     0.948     0.961           0.95 to 1.05
 ============================  ========  ========  ========  ==============  =======
 
-The model gain ratio at ff, 1.052, is over its limit, and signoff/pending
-lists it with its figure. The settling run is information only. The model
-error stays under its 20% limit at every corner. The model's ring follows a
-monotone cubic through each band's points, with the lock run's points in the
-loop's band, so its gain at lock is the ring's local gain, and its filter is
+The band and code equal the model bench's band_mode0 and icp_code_mode0 at
+every corner and wire scale. The model gain ratio at tt and ff and the pump
+slope at tt, ff and ss with doubled wires are outside their limits, and
+signoff/pending lists them (doc/failures/model-gain-chord.rst, section 8,
+and doc/failures/pump-slope-trim.rst). The spur rose by 6 to 7 dB with the
+smaller C2 of the C1/C2 = 40 filter and stays 30 dB under its limit. The
+settling run is information only, and its table's slope at the lock vctrl
+lies within 0.4% of the core ring's slope 20 mV either side of lock, read in
+a run of the transistor path. The model error stays under its 20% limit at
+every corner. The model's ring follows a monotone cubic through each band's
+points, with the lock run's points in the loop's band, and its filter is
 fitted to the whole vctrl node at lock. Its pump gives the net charge of one
 comparison that the loop bench measures at 14 phase errors with the core's
-feedback path into the loop filter (zero charge at 1.25 ps at tt, and 0.88
-of Icp times a +20 ps error), so its phase error falls as the transistors'
-over the first four edges after the step, within 5% at tt and ss and 5.2% at
-ff (doc/failures/model-gain-chord.rst). The pump side's power is the supply
-power of the settling run's transistor blocks (reference buffer, PFD,
-ref_out buffer, pump, follower, bias and filter) over its last 8 reference
-cycles, and the pump slope is the charge curve's slope within 8 ps of its
-zero over the DC current (doc/failures/pump-slope-trim.rst).
+feedback path into the loop filter (zero charge at 1.29 ps at tt, and 0.85
+of Icp times a +20 ps error). The pump side's power is the supply power of
+the settling run's transistor blocks (reference buffer, PFD, ref_out
+buffer, pump, follower, bias and filter) over its last 8 reference cycles,
+and the pump slope is the charge curve's slope within 8 ps of its zero over
+the DC current (doc/failures/pump-slope-trim.rst).
 The lock transient at
 tt (vctrl and phase error at each reference edge of both runs, with the
 model's phase error from the same start) is in doc/plots/lock_transient.png,
@@ -255,7 +267,8 @@ drawn from this run by scripts/plot_lock.py.
 ``make loop-pullin`` ran the whole loop on transistors at tt for 100
 reference cycles on the design of 85201a1, from the middle preset (0.350 V,
 band 41, the ring at 4.051 GHz after a 70 ns pump-off run) with the
-reference 250 ps after the first feedback edge. The phase error stayed
+reference 250 ps after the first feedback edge, with the 65-degree filter
+of that time. The phase error stayed
 within 25 ps from 172 ns (43 cycles) after the step, and the last 16 cycles
 gave 2.41 ps, 11.6 ppm, a spur of -79.6 dBc and 2.95 mW. The run took 111.8
 CPU minutes on a machine shared with a whole sign-off run, and
@@ -353,7 +366,7 @@ the logic bench, which closes the loop around the real-number model in
 Icarus with the RTL as it is, and by the flow bench, which places and routes
 it with the kit's stock OpenROAD flow and times the routed layout at the
 kit's slow and fast Liberty corners (doc/control_logic.rst, section 7, flow
-bench run by signoff sim on 832834f). The model bench (doc/model_bench.rst) measures
+bench of the sign-off run). The model bench (doc/model_bench.rst) measures
 the blocks at its corner, applies the logic's search and trim, takes every
 trim factor at its worst, and runs the noise budget and the model with the
 logic in modes 0, 1 and 2. The following table gives their figures, each the
@@ -362,20 +375,20 @@ worst over the corners and modes it names.
 ===================================  =========================  ===============================  ============
 Figure                               Value                      Run                              Limit
 ===================================  =========================  ===============================  ============
-Logic bench failures                 0 of 44 cases              logic bench (RTL in the model)   0
+Logic bench failures                 0 of 48 cases              logic bench (RTL in the model)   0
 Unknown outputs after reset          0                          logic bench, Icarus reset test   0
 Route violations, logic's layout     0                          flow bench, stock OpenROAD flow  0
 Setup slack, slow and fast           0.240 ns (slow)            flow bench, 5% derate            at least 0
-Hold slack, slow and fast            0.021 ns (fast)            flow bench, 5% derate            at least 0
-Crossover after trim                 6.16 to 10.72 MHz          model bench, tt ss ff, model     6 to 20
-Phase margin after trim              55.53 deg (ss)             model bench, tt ss ff, model     at least 55
+Hold slack, slow and fast            0.020 ns (fast)            flow bench, 5% derate            at least 0
+Crossover after trim                 7.46 to 13.83 MHz          model bench, tt ss ff, model     6 to 20
+Phase margin after trim              59.91 deg (ff)             model bench, tt ss ff, model     at least 55
 Model slope at lock over the ring's  1.0000                     model bench, tt ss ff, model     0.97 to 1.03
-Jitter, worst mode                   2.95 ps (ss)               model bench, model estimate      5, stretch 4
+Jitter, worst mode                   2.69 ps (ss)               model bench, model estimate      5, stretch 4
 Preset count error                   0.0003 counts              preset bench, tt ss ff and ss    at most 1
                                                                 with doubled wires, schematic
-Cold start                           8.27 us                    model bench, model with the RTL  stretch 10
-Relock after a 4-cycle kick          8.50 us                    model bench, model with the RTL  stretch 10
-Mode change                          8.25 us                    model bench, model with the RTL  stretch 10
+Cold start                           8.78 us                    model bench, model with the RTL  stretch 10
+Relock after a 4-cycle kick          9.01 us                    model bench, model with the RTL  stretch 10
+Mode change                          8.76 us                    model bench, model with the RTL  stretch 10
 ===================================  =========================  ===============================  ============
 
 The following table gives the trim at each corner in mode 0. The count
@@ -385,15 +398,16 @@ difference is over 512 reference cycles between the low and the high preset.
 Corner  Band    Count        Pump code  Icp uA   Nominal crossover  Jitter
                 difference                       MHz                ps
 ======  ======  ===========  =========  =======  =================  ===========
-tt      41      96           32         19.97    8.34               2.63
-ss      56      93           33         16.10    8.22               2.92
-ff      19      93           34         27.22    8.22               1.99
+tt      41      96           32         20.15    10.33              2.37
+ss      55      91           33         16.11    10.29              2.69
+ff      19      91           33         27.54    10.90              1.73
 ======  ======  ===========  =========  =======  =================  ===========
 
 The pump current at code 32 follows vdd and the filter resistor's spread,
 because the bias holds Icp times filter_r, so the loop gain holds. Every
-mode calibrates at every corner, with count differences of 92 to 102. The
-two gain windows take 4.2 us of each lock time and the loop settles in about
+mode calibrates at every corner, with count differences of 91 to 102. The
+band pair's two 128-cycle windows take 1.2 us and the two gain windows 4.2 us
+of each lock time and the loop settles in about
 0.3 us after the release. The logic bench's lock times come from
 tests/cases/model_tt.params, a parameter file of the first ring that the
 logic bench keeps as its fixed test input; the model bench's come from each
@@ -406,9 +420,9 @@ margin at each corner, each the largest or the worst over the modes.
 Corner  vctrl beside the   Feedback delay ps   Worst margin
         filter cell fF                         deg
 ======  =================  ==================  ===============
-tt      14.33              63.04               57.47
-ss      11.70              80.80               56.24
-ff      18.61              50.71               56.37
+tt      13.89              62.89               62.20
+ss      11.48              80.80               62.34
+ff      18.53              50.71               59.91
 ======  =================  ==================  ===============
 
 The preset bench (benches/preset.py) runs the bias, loop_filter, pump with
@@ -422,11 +436,14 @@ Corner         Count error  Time      Count       C1 at         Buffer
                (counts)     constant  difference  release (mV)  current
                             (ns)                                (uA)
 =============  ===========  ========  ==========  ============  ===========
-tt             0.0002       6.08      96.07       -1.56         443
-ss             0.0002       9.22      93.16       -2.41         323
-ff             0.0002       3.90      92.69       -1.18         644
-ss, wires x2   0.0002       9.26      91.22       -2.41         323
+tt             0.0002       3.18      96.07       -1.56         443
+ss             0.0003       5.05      91.31       -2.43         323
+ff             0.0002       1.95      91.02       -1.18         644
+ss, wires x2   0.0003       5.09      89.67       -2.43         323
 =============  ===========  ========  ==========  ============  ===========
+
+The time constants are shorter than with the 65-degree filter (6.08, 9.22
+and 3.90 ns in the run of 4f19ecd) because C1 fell from 5.43 to 4.26 pF.
 
 5.5 Planted faults
 ^^^^^^^^^^^^^^^^^^
@@ -438,22 +455,21 @@ that copy. The figures come from the fault runs of the same sign-off run.
 ==============================  ====================================  ================  ==========================
 Patch                           Slip                                  Row               Figure with the patch
 ==============================  ====================================  ================  ==========================
-logic_window_short.patch        Lock window 63 reference cycles       logic_bench       35 of 44 cases fail
+logic_window_short.patch        Lock window 63 reference cycles       logic_bench       39 of 48 cases fail
 divider_select_swapped.patch    Second select latch wired to sel0     divider_start     11 wrong starts and
                                                                                         ratio changes at every
                                                                                         corner
-bias_pump_mirror_half.patch     Bias output mirror to the pump at     loop_bandwidth    lowest crossover 3.56,
-                                32 fins in place of 64                                  3.41 and 3.81 MHz at tt,
-                                                                                        ss and ff; Icp 10.2 uA at
+bias_pump_mirror_half.patch     Bias output mirror to the pump at     loop_bandwidth    lowest crossover 4.10,
+                                32 fins in place of 64                                  3.99 and 4.26 MHz at tt,
+                                                                                        ss and ff; Icp 10.3 uA at
                                                                                         code 32 (tt)
 flow_gray_bound_ns.patch        Gray crossing's bound written in ns   flow_setup        setup slack -0.153 ns
                                 (0.998) in the ps constraints                           slow, -0.066 fast (flow
                                                                                         bench on 605ec46)
 ==============================  ====================================  ================  ==========================
 
-With the bias fault at ff the model with the logic declares no lock in any
-mode, so that copy has no lock-time figures. The cause has not been
-investigated.
+With the bias fault the model with the logic locks in every mode at every
+corner.
 
 5.6 Crossings
 ^^^^^^^^^^^^^
@@ -502,14 +518,18 @@ ff_slow_passives  ff       0.735    -40 C        1.2     1.1
 ================  =======  =======  ===========  ======  ======
 
 The model bench stands for the loop, because the loop bench on transistors
-is not a short bench. Every block works at every crossing, and every row is
-met there but loop_bandwidth at ss_cold. Its lowest crossover after trim is
-5.25 MHz in mode 1 in that table (make crossings of a857443), and 5.18 MHz
-in the model bench run again at ss_cold on aad5ce9 with the present filter,
-where the ring locks 47 mV above the middle preset on a tuning curve that
-bends more in the cold than at any locked corner. signoff/pending lists it
-(doc/failures/crossing-ss-cold-bandwidth.rst). The table's other figures
-were not run again with the present filter and follower.
+is not a short bench. Every block works at every crossing. In that table
+every row is met but loop_bandwidth at ss_cold (5.25 MHz in mode 1), where
+the logic kept a band 2.7% off the target and the ring locked 47 mV above
+the middle preset. The table's figures are those of the former filter and
+64-cycle band pair, and only the model bench has been run at a crossing
+since. At ss_cold on 8451ea8 (schematic netlists, the C1/C2 = 40 filter and
+the 128-cycle band pair) it keeps bands 48, 43 and 38, lock lands within
+16 mV of the middle preset, and the crossover after trim is 7.03 to 13.11
+MHz with 62.13 degrees of margin and 2.56 ps of jitter (its vctrl AC run
+needed the fallback of doc/failures/model-vctrl-ac-operating-point.rst).
+The counted gain there is 1.119 of the local slope in mode 0, which
+signoff/pending lists (doc/failures/counted-gain-at-lock.rst).
 Two bench faults were found on the way and mended without a change to any
 circuit. The phases bench stopped at ss_cold on a sample whose rise fell on
 the start of its window (doc/failures/phases-window-edge.rst), and the model
@@ -534,27 +554,27 @@ vctrl at 4.0 GHz, % of window  ring    25 to 75         57      50 (-7)         
 Cover low GHz                  ring    at most 3.0      1.47    1.44 (-0.03)    0.78    0.76 (-0.01)     2.65    2.59 (-0.06)    yes
 Cover high GHz                 ring    at least 4.0     7.91    7.49 (-0.42)    5.21    4.93 (-0.29)     12.01   11.42 (-0.60)   yes
 Least overlap %                ring    at least 10      86.6    86.8 (+0.2)     83.8    84.1 (+0.3)      88.2    88.4 (+0.2)     yes
-Kvco at lock, mode 0, MHz/V    model                    2875    2714 (-161)     2993    2958 (-35)       2517    2605 (+88)
+Kvco at lock, mode 0, MHz/V    model                    2875    2934 (+59)      3017    2970 (-47)       2735    2605 (-130)
 Phase spacing, least ps        phases  at least 28.25   29.21   29.14 (-0.07)   29.14   28.93 (-0.21)    29.46   29.48 (+0.02)   yes
 Phase spacing, greatest ps     phases  at most 34.25    33.31   33.29 (-0.02)   33.44   33.44 (+0.01)    33.01   33.02 (+0.01)   yes
 Duty cycle, least %            phases  at least 48      48.90   48.72 (-0.18)   48.98   48.66 (-0.32)    49.03   48.94 (-0.09)   yes
 Duty cycle, greatest %         phases  at most 52       51.16   50.94 (-0.23)   51.18   50.82 (-0.35)    51.03   50.95 (-0.08)   yes
-Static phase error ps          pfdcp   at most 25       9.37    not run again   12.22   not run again    7.56    not run again   yes at x1
-Lock phase error ps            loop    at most 25       1.93    not run again   2.40    0.57 (-1.83)     2.67    not run again   yes
-Frequency error ppm            loop    at most 100      23.6    not run again   9.6     6.9 (-2.7)       41.2    not run again   yes
-Reference spur dBc             loop    at most -32      -70.6   not run again   -71.5   -72.4 (-0.9)     -67.1   not run again   yes
-Power mW                       loop    at most 12 (tt)  3.01    not run again   1.97    2.02 (+0.05)     4.89    not run again   yes
-Model error, % of the step     loop    at most 20       0.75    not run again   5.40    4.78 (-0.62)     3.71    not run again   yes
-Model gain ratio               loop    0.95 to 1.05     1.011   not run again   0.992   1.002 (+0.010)   1.052   not run again   no at ff x1
+Static phase error ps          pfdcp   at most 25       9.29    not run again   12.28   not run again    7.48    not run again   yes at x1
+Lock phase error ps            loop    at most 25       1.57    not run again   1.93    0.92 (-1.01)     2.16    not run again   yes
+Frequency error ppm            loop    at most 100      23.6    not run again   7.7     6.3 (-1.4)       38.5    not run again   yes
+Reference spur dBc             loop    at most -32      -64.3   not run again   -64.0   -65.0 (-1.0)     -62.1   not run again   yes
+Power mW                       loop    at most 12 (tt)  3.01    not run again   1.97    2.02 (+0.05)     4.90    not run again   yes
+Model error, % of the step     loop    at most 20       4.21    not run again   7.12    7.36 (+0.24)     7.32    not run again   yes
+Model gain ratio               loop    0.95 to 1.05     1.061   not run again   0.975   0.961 (-0.014)   0.948   not run again   no at tt, ff x1
 Preset count error             preset  at most 1        0.0002  not run         0.0003  0.0003 (0.0000)  0.0002  not run         yes
-Crossover, lowest MHz          model   at least 6       6.38    6.38 (0.00)     6.16    6.16 (0.00)      6.31    6.26 (-0.05)    yes
-Crossover, highest MHz         model   at most 20       10.38   10.38 (0.00)    10.03   10.02 (-0.01)    10.72   10.72 (0.00)    yes
-Phase margin deg               model   at least 55      56.80   56.70 (-0.10)   55.53   55.42 (-0.11)    55.65   55.55 (-0.10)   yes
-Jitter ps                      model   at most 5        2.83    2.63 (-0.20)    2.95    2.80 (-0.15)     2.23    2.10 (-0.13)    yes
-Cold start us                  model   stretch 10       8.27    8.27 (0.00)     8.01    8.27 (+0.26)     8.27    8.27 (0.00)     yes, stretch
+Crossover, lowest MHz          model   at least 6       7.57    7.57 (0.00)     7.46    7.46 (0.00)      7.69    7.69 (0.00)     yes
+Crossover, highest MHz         model   at most 20       13.31   13.31 (0.00)    12.70   12.69 (-0.02)    13.83   13.83 (0.00)    yes
+Phase margin deg               model   at least 55      62.20   62.08 (-0.12)   62.34   62.21 (-0.13)    59.91   59.89 (-0.02)   yes
+Jitter ps                      model   at most 5        2.48    2.46 (-0.01)    2.69    2.58 (-0.11)     1.89    1.86 (-0.03)    yes
+Cold start us                  model   stretch 10       8.78    8.78 (0.00)     8.77    8.78 (+0.01)     8.78    8.78 (0.00)     yes, stretch
 =============================  ======  ===============  ======  ==============  ======  ===============  ======  ==============  ============
 
-The x1 figures come from the whole sign-off run of section 5 (4f19ecd,
+The x1 figures come from the whole sign-off run of section 5 (cb6cb40,
 schematic, and model for the model bench). The x2 figures of the ring,
 phases, preset and model benches and of the loop bench at ss come from the
 same run (doubled wires). The loop bench at tt and ff and the pfdcp bench
@@ -568,22 +588,21 @@ middle half of the window. It is not a row.
 Doubled wires slow the ring by about 5% at the top of its range and 2% at
 the bottom, so 4.0 GHz lands one or two bands higher at each corner and
 vctrl stays in the middle half of the window. The trim measures the gain
-again, so the crossovers move by 0.04 MHz at most. The phase margin loses
-0.09 degrees, because the longer feedback path adds to the loop delay (the
-largest over the modes goes from 63 to 76 ps at tt, 81 to 99 ps at ss and 51
-to 59 ps at ff). These delays include the core's wires between blocks, which
-the delay deck of the earlier run of f365613 left out
-(doc/failures/model-feedback-wires.rst). The jitter falls by 0.1 to 0.2 ps,
-mostly in the ring's part, and the lock times stay within 8.0 to 8.5 us.
-Every row in the table holds at wire scale 2, with the least margin left in
-the phase margin at ss (1.15 degrees) and the duty cycle at ss (0.66%). The
-model gain ratio at ss with doubled wires is 1.017.
+again, so the crossovers move by 0.02 MHz at most. The phase margin loses
+up to 0.13 degrees, because the longer feedback path adds to the loop delay
+(the largest over the modes goes from 63 to 76 ps at tt, 81 to 99 ps at ss
+and 51 to 59 ps at ff). These delays include the core's wires between
+blocks (doc/failures/model-feedback-wires.rst). The jitter falls by up to
+0.11 ps, mostly in the ring's part, and the lock times stay within 8.8 to
+9.0 us. Every row in the table holds at wire scale 2 but the model gain
+ratio, which is listed in signoff/pending, with the least margin left in the
+duty cycle at ss (0.66%).
 
 The model's ring table, measured with doubled wires, lies within 38 ppm of
 the whole core's ring at the loop bench's lock point at every corner, as at
 wire scale 1. The logic's counts start at any phase of the feedback clock,
 so each reads as the bench's count or one more, and where a bracketing
-pair's counts add up to 127 or 128 the logic can keep either band. The model
+pair's 128-cycle counts add up to 255 or 256 the logic can keep either band. The model
 bench therefore gives bandwidth, margin and jitter as the worst over every
 band and code that the logic can end on, and it fails if the model with the
 logic lands outside that set (doc/failures/model-trim-count-phase.rst).
@@ -602,34 +621,35 @@ The model bench gives the jitter after trim at every corner and mode, with
 the crossover that the trim sets, as the worst over every band and code that
 the logic can end on. The following table gives its sources in the worst
 case of each corner (model estimate from device noise of the schematic
-netlists, wire scale 1, whole sign-off run of 4f19ecd). The worst case is ss
-in mode 0 on band 56 with code 32, at 2.95 ps, and
+netlists, wire scale 1, whole sign-off run of cb6cb40). The worst case is ss
+in mode 0 on band 55 with code 33, at 2.69 ps, and
 doc/plots/phase_noise_by_source.png gives its phase noise by source, drawn
 from this run's model bench at ss by scripts/plot_worst_jitter.py.
 
 ================================  ==========  ==========  ==========
 Source (ps rms)                   tt, mode 2  ss, mode 0  ff, mode 2
-                                  band 31     band 56     band 4
+                                  band 30     band 55     band 3
 ================================  ==========  ==========  ==========
-Ring                              2.64        2.55        2.07
-Charge pump, follower and bias    0.54        0.97        0.59
-Filter resistor                   0.85        1.10        0.57
-Reference                         0.12        0.12        0.12
-Reference buffer and PFD          0.07        0.12        0.04
-Retimer                           0.06        0.10        0.03
+Ring                              2.14        2.21        1.67
+Charge pump, follower and bias    0.88        1.06        0.65
+Filter resistor                   0.86        1.10        0.59
+Reference                         0.14        0.13        0.14
+Reference buffer and PFD          0.08        0.13        0.05
+Retimer                           0.06        0.11        0.04
 Converters and phase buffers      0.01        0.02        0.01
-Total                             2.83        2.95        2.23
+Total                             2.48        2.69        1.89
 ================================  ==========  ==========  ==========
 
-The noise budget at tt, mode 0 (section 4, model estimate) gives 2.71 ps
-with its crossover of 8.3 MHz, and doc/plots/noise_budget_sources.png gives
+The noise budget at tt, mode 0 (section 4, model estimate) gives 2.44 ps
+with its crossover of 10.2 MHz, and doc/plots/noise_budget_sources.png gives
 its spectrum. Against the architecture's jitter budget at tt in mode 0, the
-ring gives 2.45 ps against its 1.8 ps share and the filter resistor 0.83 ps
-against 0.6 ps. The pump side (0.79 ps with the reference buffer and PFD),
-the retimer, the converters and buffers and the reference are inside their
+ring gives 2.12 ps against its 1.8 ps share and the filter resistor 0.83 ps
+against 0.6 ps. The pump side (0.85 ps, with the reference buffer and PFD
+0.86 ps) is just over its 0.8 ps share at the higher crossover, and the
+retimer, the converters and buffers and the reference are inside their
 shares. The total is inside the 5 ps limit and the 4 ps stretch at every
 corner and mode, but above the budget's 2.2 ps. The ring would need about
-1.9 times its power to reach its share, which the power budget allows
+1.4 times its power to reach its share, which the power budget allows
 (section 8); this resize is not made.
 
 8. Power
@@ -639,7 +659,7 @@ The following table gives the power of each block at tt, 4.0 GHz, from the
 phases bench (ring, converters and buffers), the divider bench and the loop
 bench's settling run (the pump side), schematic, wire scale 1, in the
 sign-off run of section 5. The whole loop's power is the power row of
-section 5.1, 3.01 mW at tt and 4.89 mW at ff.
+section 5.1, 3.01 mW at tt and 4.90 mW at ff.
 
 ==================================================  ==========  ===========
 Block                                               Power (mW)  Share (mW)
@@ -647,7 +667,7 @@ Block                                               Power (mW)  Share (mW)
 Ring, 4 cells with band loads                       2.09        2.0
 dts and phase buffers, 16 buffers                   0.87        1.5
 Divider and retimer                                 0.006       0.2
-refbuf, pfd, ref_out buffer, pump, follower, bias   0.234       0.5
+refbuf, pfd, ref_out buffer, pump, follower, bias   0.238       0.5
 ==================================================  ==========  ===========
 
 The ring is 4.5% over its 2.0 mW share of the architecture's budget, and
@@ -660,7 +680,7 @@ ring's jitter share (section 7) could take more of that margin.
 -------
 
 The area is given as information only. The logic's comes from the flow
-bench, 201.1 um^2 of standard cells in a routed core of 445.8 um^2
+bench, 200.2 um^2 of standard cells at 45.8% utilisation
 (doc/control_logic.rst, section 7.3). Nothing analog is drawn, so the analog
 blocks' area is an estimate from their fins and capacitors, made by
 scripts/block_area.py from the schematic netlists of the core at nominal
@@ -682,24 +702,24 @@ refbuf         1          4        15      0.04             0.000        0.0    
 pfd            1          62       138     0.41             0.000        0.0           0.00
 charge_pump    1          75       1024    32.72            0.000        0.0           0.00
 follower       1          23       280     1.12             0.020        10.0          3.00
-loop_filter    1          71       709     3.26             5.933        2966.7        19.80
-bias           1          7        224     8.01             0.050        25.0          161.60
-Total                     693      7830    62.32            6.707        3353.3
+loop_filter    1          71       709     3.26             4.354        2177.2        23.03
+bias           1          7        224     8.01             0.050        25.0          168.06
+Total                     693      7830    62.32            5.128        2563.8
 =============  =========  =======  ======  ===============  ===========  ============  ===========
 
-The loop filter's C1 (5.7 pF) takes nearly all of the estimate, about
-2.8e3 um^2 at the assumed density, against about 62 um^2 of devices in all.
+The loop filter's C1 (4.3 pF) takes nearly all of the estimate, about
+2.1e3 um^2 at the assumed density, against about 62 um^2 of devices in all.
 
 10. CPU time
 ------------
 
 The whole sign-off run of section 5 (``.ci/run`` on a clean clone of
-4f19ecd, 8 cores, empty HOME) took 64.6 minutes and 428.5 CPU minutes, as
-CI printed at its end, against the budget of 60 minutes and 400 CPU minutes
-and the aim of 300. The spec check took 54.0 minutes and the four planted
-faults 10.2 minutes after it. Both are over the budget, though under the
-75 minutes allowed for the flow's run, and the specification's aim of
-30 minutes for CI is not met, which signoff/pending lists.
+cb6cb40, 8 cores, empty HOME) took 54.4 minutes and 331.1 CPU minutes, as
+CI printed at its end, within the budget of 60 minutes and 400 CPU minutes
+but above the aim of 300. The spec check took 45.4 minutes and the four
+planted faults 8.7 minutes after it. The specification's aim of 30 minutes
+for CI is not met, which signoff/pending lists. The earlier run of 4f19ecd,
+on a machine that ran other work, took 64.6 minutes and 428.5 CPU minutes.
 
 signoff runs eight bench runs at a time in the order of the rows, so the
 loop bench at ss with doubled wires is dispatched only when twelve of the
@@ -718,60 +738,61 @@ The following table gives, for every bench run of that sign-off run, the
 CPU minutes of its ngspice and Icarus runs (the figure cpu_minutes that the
 bench prints) and its longest chain (chain_cpu_minutes, the largest CPU sum
 over runs that ran one after another). For a fault the chain is its longest
-corner. Wall and start times were not collected for this run. CPU times are
-inflated by the two threads of each core, which the loaded machine shares.
+corner. Wall and start times were not collected for this run. The model bench now
+runs the code-32 pump current over the 30 mismatch samples, about 33 CPU
+seconds a corner.
 
 ==============================  ======  =======
 Bench and corner                CPU     Longest
                                 (min)   chain
 ==============================  ======  =======
-loop, tt                         43.32    35.76
-loop, ss                         40.42    32.82
-loop, ff                         46.24    38.75
-loop, ss, wires x2               38.66    28.83
-ring, tt                         10.08     5.27
-ring, ss                         16.44     8.63
-ring, ff                          6.89     3.67
-ring, tt, wires x2                9.16     4.85
-ring, ss, wires x2               14.89     7.87
-ring, ff, wires x2                6.11     3.24
-phases, tt                        6.25     4.09
-phases, ss                        6.09     3.97
-phases, ff                        6.11     4.00
-phases, tt, wires x2              5.13     3.34
-phases, ss, wires x2              5.27     3.59
-phases, ff, wires x2              5.69     3.83
-divider, tt                       3.61     1.96
-divider, ss                       4.82     2.61
-divider, ff                       2.93     1.51
-pfdcp, tt                        12.00     6.22
-pfdcp, ss                        11.80     6.11
-pfdcp, ff                        12.23     6.41
-preset, tt                        3.57     2.81
-preset, ss                        3.62     2.78
-preset, ff                        3.61     2.81
-preset, ss, wires x2              3.79     2.97
-model, tt                         7.69     4.93
-model, ss                         8.16     4.97
-model, ff                         8.27     4.77
-model, tt, wires x2               7.55     4.47
-model, ss, wires x2               7.17     4.72
-model, ff, wires x2               9.58     5.45
-logic                             1.05     1.05
-flow                              6.39     6.39
-fault, model tt / ss / ff        22.37     4.82
-fault, divider tt / ss / ff      11.27     2.56
-fault, flow bench                 6.98     6.98
-fault, logic bench                1.56     1.56
-Total                            426.8
+loop, tt                         31.60    25.03
+loop, ss                         29.92    23.28
+loop, ff                         33.67    27.11
+loop, ss, wires x2               30.07    22.76
+ring, tt                          7.89     4.15
+ring, ss                         12.81     6.72
+ring, ff                          5.43     2.87
+ring, tt, wires x2                7.86     4.15
+ring, ss, wires x2               12.77     6.72
+ring, ff, wires x2                5.37     2.85
+phases, tt                        4.68     3.04
+phases, ss                        4.62     3.03
+phases, ff                        4.76     3.13
+phases, tt, wires x2              4.33     2.77
+phases, ss, wires x2              4.27     2.87
+phases, ff, wires x2              4.72     3.14
+divider, tt                       3.08     1.63
+divider, ss                       4.03     2.20
+divider, ff                       2.31     1.19
+pfdcp, tt                         7.81     4.08
+pfdcp, ss                         7.71     3.99
+pfdcp, ff                         7.93     4.06
+preset, tt                        3.17     2.55
+preset, ss                        3.21     2.45
+preset, ff                        3.08     2.39
+preset, ss, wires x2              3.07     2.38
+model, tt                         5.72     3.93
+model, ss                         6.12     3.86
+model, ff                         6.06     3.87
+model, tt, wires x2               6.13     3.92
+model, ss, wires x2               6.14     4.01
+model, ff, wires x2               7.03     4.31
+logic                             0.81     0.81
+flow                              5.48     5.48
+fault, model tt / ss / ff        18.65     4.12
+fault, divider tt / ss / ff       9.89     2.32
+fault, flow bench                 6.15     6.15
+fault, logic bench                1.53     1.53
+Total                            329.9
 ==============================  ======  =======
 
-The loop bench's longest chain, its transistor path (band search, bias
-point, ring start, pump-off runs, lock point, first edge and the 32-cycle
-run), took 35.8, 32.8 and 38.8 CPU minutes at tt, ss and ff and 28.8 at ss
-with doubled wires, under the 45 minutes of the plan. The settling run and
-the model's blocks ran beside it. The ring bench at ss
-(16.4 and 14.9 CPU minutes) is over the 8 minutes of the plan, because its
+The loop bench's longest chain, its transistor path (the calibration's band
+search and counts, bias point, ring start, pump-off runs, lock point, first
+edge and the 32-cycle run), took 25.0, 23.3 and 27.1 CPU minutes at tt, ss
+and ff and 22.8 at ss with doubled wires, under the 45 minutes of the plan.
+The settling run and the model's blocks ran beside it. The ring bench at ss
+(12.8 CPU minutes at both wire scales) is over the 8 minutes of the plan, because its
 320 readings alone need about 250 ns of simulated time at the 1 ps step
 (doc/failures/ring-cpu-cut.rst). The circuits of the ring, phases, divider,
 pfdcp and preset benches are plain decks (section 12), and Python runs them

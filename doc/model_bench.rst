@@ -42,8 +42,9 @@ up. The ring has 64 bands, one for each code of band[5:0], so the search
 runs over the codes themselves. The bench measures bands 32 and 63 at the
 middle preset, predicts each mode's pair from them with the period straight
 in the band, and measures more bands until both bands of every pair are
-known. The band whose count lies nearer 64 is kept, and a tie keeps the
-higher band. This is the bench's own band.
+known. The pair is counted again over 128 reference cycles, the band whose
+count lies nearer 128 is kept, and a tie keeps the higher band. This is the
+bench's own band.
 
 The bench counts a window as the whole number of feedback periods in it, as
 a first sample on a feedback edge would. The logic samples its Gray counter
@@ -52,9 +53,10 @@ count or one more, and each window of the search, the pair and the gain
 counts reads either way. The bench therefore also finds every band that the
 logic can keep and every code that each such band's gain counts can give.
 A band that counts exactly 64 can read 65, so the search can also end on
-the band below it. A pair whose counts add up to 127 or 128 (63 and 65, or
-62 and 66) can keep either band, because the logic keeps the lower band of
-such a pair only where its two readings add up to more than 128. Each gain count read one over moves delta by one,
+the band below it. A pair whose 128-cycle counts add up to 255 or 256 (127
+and 129, or 126 and 130) can keep either band, because the logic keeps the
+lower band of such a pair only where its two readings add up to more than
+256. Each gain count read one over moves delta by one,
 and so the code by at most one. A reading that fails the bracket or the
 gain counts is left out, because the logic restarts on it, and a band whose
 gain counts fail at every reading fails the mode.
@@ -279,12 +281,38 @@ of the first cycles after the step from a finished run, without simulating.
 3. Results
 ==========
 
-The bench's figures are given in the following table, one run at each corner
-(``MINOCTA_CORNER=<corner> python3 benches/model.py``, schematic netlists,
-on commit 3f8ebd2, with the filter centred 1.07 times above the 7.7 MHz
-crossover). Each is the worst over modes 0, 1 and 2 and, for the crossover and
-margin, over every end of the trim factors. The figures of its last run on
-the 32-band ring are kept in doc/failures/model-jitter-32-band-ring.rst.
+The bench's figures are given in the following table, from the whole
+sign-off run of cb6cb40 (schematic netlists, the C1/C2 = 40 filter at a
+nominal 10.2 MHz, the band pair counted over 128 cycles, the pump-current
+factor from the bench's own mismatch samples) and, for ss_cold, from the
+bench run at that crossing on 8451ea8. Each is the worst over modes 0, 1
+and 2 and, for the crossover and margin, over every band and code that the
+logic can end on and every end of the trim factors. The counted gain is the
+trim's counted slope over the ring's slope 10 mV either side of lock, the
+mode farthest from 1.
+
+==============  ==================  ============  ======  =========  ========  ==========  ======
+Corner          Crossover (MHz)     Margin (deg)  Jitter  Pump       Counted   Cold start  Relock
+                                                  (ps)    sigma (%)  gain      (us)        (us)
+==============  ==================  ============  ======  =========  ========  ==========  ======
+tt              7.57 to 13.31       62.20         2.48    4.27       1.036     8.78        9.01
+ss              7.46 to 12.70       62.34         2.69    3.52       0.984     8.77        9.01
+ff              7.69 to 13.83       59.91         1.89    5.04       1.075     8.78        9.01
+tt, wires x2    7.57 to 13.31       62.08         2.46    4.27       0.975     8.78        9.01
+ss, wires x2    7.46 to 12.69       62.21         2.58    3.52       0.989     8.78        9.01
+ff, wires x2    7.69 to 13.83       59.89         1.86    5.03       1.043     8.78        9.01
+ss_cold         7.03 to 13.11       62.13         2.56    4.95       1.119     8.78        9.01
+==============  ==================  ============  ======  =========  ========  ==========  ======
+
+The pump sigma equals the pfdcp bench's icp_sigma_pct at every corner of
+that run, since both run the same samples. The counted gain misses its
+0.97 to 1.03 row at tt and ff (doc/failures/counted-gain-at-lock.rst). The
+figures below this point come from earlier runs, on the 65-degree filter,
+and are kept for the history of the vctrl node and the model's agreement.
+
+The figures of the run on commit 3f8ebd2 (filter centred 1.07 times above
+the 7.7 MHz crossover) were these. The figures of its last run on the
+32-band ring are kept in doc/failures/model-jitter-32-band-ring.rst.
 
 =============  ==================  ============  ==========  ==========  ==========  ===========
 Corner         Crossover (MHz)     Margin (deg)  Jitter      Cold start  Relock      Mode change

@@ -210,7 +210,7 @@ Product                         0.702 to 1.279
 ==============================  ====================
 
 The bias keeps the pump within 2% of nominal up to Icp R = 0.362 V, where
-the ss corner's sink current leaves it. At C1/C2 = 19.4 no crossover keeps
+the ff corner's source current leaves it. At C1/C2 = 19.4 no crossover keeps
 56 degrees over that gain spread. The least jitter at each wider ratio is
 given in the following table.
 

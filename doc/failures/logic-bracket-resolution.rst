@@ -42,7 +42,8 @@ extra 128 cycles lengthen the shortest cold start from 8.00 to 8.51 us.
 4. Status
 ---------
 
-The band choice is mended. The loop figures at ss_cold were not obtained in
-this run, because the bench stopped afterwards with an ngspice failure in
-the vctrl AC run of band 48 at pump code 33, so the crossover in mode 1 is
-still to be measured.
+The band choice is mended. The model bench at ss_cold on f1f4cbe stopped
+after the calibration with an ngspice failure in the vctrl AC run of band 48
+at pump code 33, mended since (model-vctrl-ac-operating-point.rst). On
+9b5375c, with the 65-degree filter, the lowest crossover there rose from
+5.21 MHz (mode 1) to 5.99 MHz (mode 0).

@@ -219,3 +219,32 @@ response to the step's vctrl stays 1 to 4% below its static law over the
 first cycles, and the curve's charge, taken at comparisons 0.4 ns apart,
 lies up to 6% below the transistor run's in the third and fourth cycles.
 Both are within the row's limits and are not modelled.
+
+8. Fourth attempt
+-----------------
+
+The loop bench now starts both of its runs from the band and pump code that
+the logic's calibration ends on at the corner, and the settling run's ring
+follows the model's tuning law at 2 mV steps. At the same time the noise
+budget moved the filter to C1/C2 = 40 at a nominal 10.2 MHz. The whole
+sign-off run of cb6cb40 (schematic netlists) gave the following figures.
+
+==========================  ======  ======  ======  ==============
+Figure                      tt      ss      ff      ss, wires x2
+==========================  ======  ======  ======  ==============
+Band, pump code             41, 32  55, 33  19, 33  57, 34
+model_gain_ratio            1.0607  0.9754  0.9481  0.9605
+model_error_pct             4.21    7.12    7.32    7.36
+pump_slope_at_lock          0.9147  0.9232  0.8928  0.9114
+settling_slope_ratio        0.9962  0.9992  0.9985  0.9988
+==========================  ======  ======  ======  ==============
+
+The run of the loop bench at tt on 48a94ee, with the calibrated band and code
+and the former filter, gave 1.0152. The ratio has moved apart at tt and ff
+with the wider filter, whose 92 fF C2 lets vctrl move about 11 mV in a pump
+pulse and whose higher crossover moves more phase in the first four
+cycles. The pump's charge slope fell at the same time, and the model takes
+its pump from that same curve, so the remaining error lies in the first
+cycles' vctrl waveform rather than in the ring's law (settling_slope_ratio
+within 0.4%). The rows model_gain and pump_slope are listed in
+signoff/pending with these figures. No further attempt was made.

@@ -54,3 +54,14 @@ With the bias replica of two filter resistors in series (0.30 V across it at
 tt, the filter resized to 15.21 kohm), the pfdcp bench gave 4.34% at tt,
 3.61% at ss and 5.13% at ff over 30 samples each, about as before, because
 the replica voltage is about the same.
+
+Budget
+------
+
+The trim budget no longer holds the spread as two constants. The factor
+pump_current spans 2.58 sigma of the code-32 current over the mismatch
+samples, which the model bench and the noise budget measure at their own
+corner with the pfdcp bench's decks. The model bench on 8451ea8 (schematic
+netlists, wire scale 1) measured 4.27% at tt, 3.52% at ss, 5.04% at ff and
+4.95% at ss_cold, and the filter with C1/C2 = 40 keeps the crossover and the
+margin's reserve over the wider gain spread (Noise budget, section 3.2).

@@ -48,3 +48,18 @@ The loop has no spare range left. The reference spur, -71 dBc at tt against
 the -32 dBc limit, leaves room for a wider C1/C2 ratio than the 19.4 of the
 65-degree filter, which would return the reserve; that change is not made
 here.
+
+With the C1/C2 = 40 filter
+--------------------------
+
+The loop bench at ff on 8451ea8 (schematic netlists, calibrated code 33,
+83.5 fF of filter C2 at ff) measured the slope at 0.893, under the row's
+0.92. The charge curve gives 0.974 and 0.883 of Icp times the error at
+-20 and +20 ps, against 1.013 and 0.911 with the 266 fF C2 of the 65-degree
+filter. A pump pulse now moves vctrl by about 11 mV, against about 4 mV
+before, which the follower must track on the idle branch. That this is
+the cause has not been shown by a run that changes C2 alone. The row is
+listed in signoff/pending with its figure. The noise budget's pump_slope
+range stays 0.92 to 1.00, so its low gain end is about 3% optimistic at ff.
+The model bench's lowest crossover at ff, 7.69 MHz, lies far enough above
+6 MHz to hold it.

@@ -12,44 +12,47 @@ Minocta is an integer-N charge-pump PLL on ASAP7 FinFETs at 0.7 V that generates
 
 ## Results
 
-The following table gives each row's figures with its run and source. Schematic means the xschem netlists with estimated wire loads (wire_scale 1), doubled wires means wire_scale 2, model estimate means an estimate from device noise (model bench), and model means the loop model after trim. Every figure comes from one whole sign-off run, `.ci/run` on a clean clone of commit 4f19ecd with an empty HOME on 8 cores, except where a make target outside CI is named. In that run 39 of the 40 items of the spec check were met. The model gain ratio at ff, 1.052 against at most 1.05, was not, so the run ended SIGNOFF FAIL; signoff/pending now lists that row with its figure. All four planted faults were caught. The run took 64.6 minutes and 428.5 CPU minutes, over the 60-minute budget and under the 75 minutes allowed for the flow's run (signoff/pending, ci_time). The doubled-wire figures of the loop bench at tt and ff and of the pfdcp bench come from `make wires2` on earlier commits with the same circuits (datasheet section 6 names them). The transistor loop takes over 30 CPU minutes a corner, so the loop bench uses two runs: a settling run from the 250 ps step with the ring and dividers behavioural, and 32 cycles on transistors started in lock from the end state of a pump-off run as long as its slowest node needs. The datasheet (doc/datasheet.rst) has the full tables and the CPU time of each bench.
+The following table gives each row's figures with its run and source. Schematic means the xschem netlists with estimated wire loads (wire_scale 1), doubled wires means wire_scale 2, model estimate means an estimate from device noise (model bench), and model means the loop model after trim. Every figure comes from one whole sign-off run, `.ci/run` on a clean clone of commit cb6cb40 with an empty HOME on 8 cores, except where a make target or another run is named. In that run 38 of the 42 items of the spec check were met, and the four that were not (model_gain, counted_gain, counted_gain_wires2, pump_slope) are listed in signoff/pending with their figures, so the run ended SIGNOFF OPEN. All four planted faults were caught. The run took 54.4 minutes and 331.1 CPU minutes. The doubled-wire figures of the loop bench at tt and ff and of the pfdcp bench come from `make wires2` on earlier commits with the former filter (datasheet section 6 names them). The transistor loop takes over 30 CPU minutes a corner, so the loop bench uses two runs: a settling run from the 250 ps step with the ring and dividers behavioural, and 32 cycles on transistors started in lock from the end state of a pump-off run as long as its slowest node needs. Both start from the band and pump code that the logic's calibration ends on at the corner. The datasheet (doc/datasheet.rst) has the full tables and the CPU time of each bench.
 
 | Row (limit) | Wire scale 1 | Wire scale 2 | Run | Source | Status |
 |---|---|---|---|---|---|
-| Lock at tt, phase error (25 ps) | 1.93 ps | 0.57 ps ss | loop bench, transistor run, tt | schematic, doubled wires | met |
-| Lock at tt, frequency error (100 ppm) | 23.6 ppm | 6.9 ppm ss | loop bench, transistor run, tt | schematic, doubled wires | met |
-| Lock at every corner, phase error (25 ps) | 1.93 ps tt, 2.40 ss, 2.67 ff | 0.57 ps ss | loop bench, transistor run | schematic, doubled wires | met |
-| Lock at every corner, frequency error (100 ppm) | 23.6 ppm tt, 9.6 ss, 41.2 ff | 6.9 ppm ss | loop bench, transistor run | schematic, doubled wires | met |
-| Model agreement (20% of the step) | 0.75% tt, 5.40 ss, 3.71 ff | 4.78% ss | loop bench, model from the transistor run's start | model against schematic, doubled wires | met |
-| Model gain over the first four edges after the step (0.95 to 1.05) | 1.011 tt, 0.992 ss, 1.052 ff | 1.002 ss | loop bench, model from the transistor run's start, with the pump's measured charge curve | model against schematic, doubled wires | not met at ff (pending) |
-| Model slope at lock over the ring's local slope (0.97 to 1.03) | 1.0000 in every mode | 1.0000 in every mode | model bench, every corner | model against schematic, doubled wires | met |
-| Pump charge slope at lock over its DC current (0.92 to 1.00, the trim budget's factor) | 0.948 tt, 0.961 ss, 0.925 ff | 0.952 ss | loop bench, charge curve with the core's feedback path | schematic, doubled wires | met |
-| Preset count error (1 count) | 0.0002 counts tt, 0.0003 ss, 0.0002 ff; time constant 5.3 ns tt, 8.1 ss, 3.4 ff | 0.0003 counts; 8.1 ns ss | preset bench | schematic, doubled wires at ss | met |
-| Settling from a 250 ps step | 1.64 ps tt, 8.60 ss, 2.14 ff after 80 cycles | 10.27 ps ss | loop bench, settling run | schematic, doubled wires, behavioural ring and divider | information |
-| Pull-in from the middle preset and a 250 ps step, whole loop on transistors | within 25 ps after 172 ns; 2.41 ps, 11.6 ppm over the last 16 of 100 cycles | not run | make loop-pullin, tt, on commit 85201a1, 111.8 CPU minutes | schematic | information |
-| Reference spur (-32 dBc) | -70.6 dBc tt, -71.5 ss, -67.1 ff | -72.4 dBc ss | loop bench, transistor run | schematic, doubled wires | met |
-| Power at tt (12 mW, stretch 8 mW) | 3.01 mW, of which the pump side 0.234 mW | 2.02 mW ss | loop bench, transistor run and settling run, tt | schematic, doubled wires | met |
+| Lock at tt, phase error (25 ps) | 1.57 ps | 0.92 ps ss | loop bench, transistor run, tt | schematic, doubled wires | met |
+| Lock at tt, frequency error (100 ppm) | 23.6 ppm | 6.3 ppm ss | loop bench, transistor run, tt | schematic, doubled wires | met |
+| Lock at every corner, phase error (25 ps) | 1.57 ps tt, 1.93 ss, 2.16 ff | 0.92 ps ss | loop bench, transistor run | schematic, doubled wires | met |
+| Lock at every corner, frequency error (100 ppm) | 23.6 ppm tt, 7.7 ss, 38.5 ff | 6.3 ppm ss | loop bench, transistor run | schematic, doubled wires | met |
+| Band and pump code of the loop bench against the model bench's calibration | 41/32 tt, 55/33 ss, 19/33 ff, equal | 57/34 ss, equal | loop bench, model bench | schematic, doubled wires | equal |
+| Model agreement (20% of the step) | 4.21% tt, 7.12 ss, 7.32 ff | 7.36% ss | loop bench, model from the transistor run's start | model against schematic, doubled wires | met |
+| Model gain over the first four edges after the step (0.95 to 1.05) | 1.061 tt, 0.975 ss, 0.948 ff | 0.961 ss | loop bench, model from the transistor run's start, with the pump's measured charge curve | model against schematic, doubled wires | not met at tt and ff (pending) |
+| Model slope at lock over the ring's local slope (0.97 to 1.03) | 1.0000 in every mode | 1.0000 in every mode | model bench, every corner | model against schematic, doubled wires | met, but compared with the table's own points (pending, review_independent_checks) |
+| Trim's counted gain over the ring's slope at lock (0.97 to 1.03) | 1.036 tt, 0.984 ss, 1.075 ff | 0.975 tt, 0.989 ss, 1.043 ff | model bench, worst mode, slope 10 mV either side of lock in a run outside the model's table | schematic, doubled wires | not met at tt and ff (pending) |
+| Pump charge slope at lock over its DC current (0.92 to 1.00, the trim budget's factor) | 0.915 tt, 0.923 ss, 0.893 ff | 0.911 ss | loop bench, charge curve with the core's feedback path, calibrated code | schematic, doubled wires | not met at tt and ff (pending) |
+| Settling run's ring slope at lock over the core ring's | 0.996 tt, 0.999 ss, 0.999 ff | 0.999 ss | loop bench, settling table against a core run 20 mV either side of lock | schematic, doubled wires | information |
+| Preset count error (1 count) | 0.0002 counts tt, 0.0003 ss, 0.0002 ff; time constant 3.2 ns tt, 5.1 ss, 2.0 ff | 0.0003 counts; 5.1 ns ss | preset bench | schematic, doubled wires at ss | met |
+| Settling from a 250 ps step | 1.16 ps tt, 6.86 ss, 2.08 ff after 80 cycles | 8.76 ps ss | loop bench, settling run | schematic, doubled wires, behavioural ring and divider | information |
+| Pull-in from the middle preset and a 250 ps step, whole loop on transistors | within 25 ps after 172 ns; 2.41 ps, 11.6 ppm over the last 16 of 100 cycles | not run | make loop-pullin, tt, on commit 85201a1 with the former filter, 111.8 CPU minutes | schematic | information |
+| Reference spur (-32 dBc) | -64.3 dBc tt, -64.0 ss, -62.1 ff | -65.0 dBc ss | loop bench, transistor run | schematic, doubled wires | met |
+| Power at tt (12 mW, stretch 8 mW) | 3.01 mW, of which the pump side 0.238 mW | 2.02 mW ss | loop bench, transistor run and settling run, tt | schematic, doubled wires | met |
 | Band coverage, low end (3.0 GHz) | 0.78 to 2.65 GHz | 0.76 to 2.59 GHz | ring bench, every corner | schematic, doubled wires | met |
 | Band coverage, high end (4.0 GHz) | 5.21 to 12.01 GHz | 4.93 to 11.42 GHz | ring bench, every corner | schematic, doubled wires | met |
 | Band overlap (10%) | 83.8% ss, 86.6 tt, 88.2 ff | 84.1% ss, 86.8 tt, 88.4 ff | ring bench, every corner | schematic, doubled wires | met |
 | Ring start from common-mode states (0) | 0 | 0 | ring bench, every corner | schematic, doubled wires | met |
 | Divider headroom (5%) | at least 12.5% | not run | divider bench, every corner | schematic | met |
-| Divider wrong-ratio starts (0) | 0 | not run | divider bench, every corner | schematic | met |
+| Divider wrong-ratio starts (0) | 0, from three starts from reset and two phases of each ratio change | not run | divider bench, every corner | schematic | met on the cases run (pending, review_divider_states) |
 | Phase spacing (31.25 +- 3 ps) | 29.14 to 33.44 ps | 28.93 to 33.44 ps | phases bench, every corner, 30 mismatch samples each, each retuned to 4.0 GHz | schematic, doubled wires | met |
 | Duty cycle (48 to 52%) | 48.90 to 51.18% | 48.66 to 50.95% | phases bench, every corner, 30 samples each | schematic, doubled wires | met |
-| Static phase error (25 ps) | 9.37 ps tt, 12.22 ss, 7.56 ff | 11.61 ps tt, 16.27 ss, 10.17 ff before the follower and filter change | pfdcp bench, every corner, 30 mismatch samples each, feedback through the retimer; wire scale 2 from make wires2 on earlier commits | schematic, doubled wires | met |
-| Jitter, 10 kHz to 100 MHz (5 ps, stretch 4 ps) | 2.83 ps tt, 2.95 ss, 2.23 ff | 2.63 ps tt, 2.80 ss, 2.10 ff | model bench, every corner, mode, and band and code the logic can end on, worst case | model estimate from device noise | met |
-| Crossover after trim (6 to 20 MHz) | 6.16 to 10.72 MHz | 6.16 to 10.72 MHz | model bench, every corner, mode, band, code and trim case, with the pump's charge slope in the trim budget | model | met |
-| Phase margin after trim (55 deg) | 56.8 deg tt, 55.5 ss, 55.7 ff | 56.7 deg tt, 55.4 ss, 55.6 ff | model bench, every corner, mode, band, code and trim case, with the whole vctrl node and the feedback delay | model | met |
-| Logic bench failures (0) | 0 of 44 cases |  | logic bench, minocta_ctrl around the real-number model | model with the RTL | met |
+| Static phase error (25 ps) | 9.29 ps tt, 12.28 ss, 7.48 ff | 11.61 ps tt, 16.27 ss, 10.17 ff before the follower and filter change | pfdcp bench, every corner, 30 mismatch samples each, feedback through the retimer; wire scale 2 from make wires2 on earlier commits | schematic, doubled wires | met |
+| Jitter, 10 kHz to 100 MHz (5 ps, stretch 4 ps) | 2.48 ps tt, 2.69 ss, 1.89 ff | 2.46 ps tt, 2.58 ss, 1.86 ff | model bench, every corner, mode, and band and code the logic can end on, worst case | model estimate from device noise | met |
+| Crossover after trim (6 to 20 MHz) | 7.46 to 13.83 MHz | 7.46 to 13.83 MHz | model bench, every corner, mode, band, code and trim case, with the measured pump-current spread | model | met |
+| Phase margin after trim (55 deg) | 62.2 deg tt, 62.3 ss, 59.9 ff | 62.1 deg tt, 62.2 ss, 59.9 ff | model bench, every corner, mode, band, code and trim case, with the whole vctrl node and the feedback delay | model | met |
+| Logic bench failures (0) | 0 of 48 cases |  | logic bench, minocta_ctrl around the real-number model | model with the RTL | met |
 | Unknown outputs after reset (0) | 0 |  | logic bench, Icarus reset test | RTL | met |
-| Cold start, relock, mode change (stretch 10 us) | at most 8.27, 8.50, 8.25 us | at most 8.27, 8.50, 8.25 us | model bench, every corner, longest of the three modes | model with the RTL | stretch met |
-| Crossings of the ranges: slow and cold, fast and hot at low supply, passives against transistors | every row met but the crossover at ss_cold, 5.18 MHz in mode 1 (model bench at ss_cold on aad5ce9) |  | make crossings of a857443, and the model bench at ss_cold on aad5ce9 (datasheet section 5.6) | schematic, model | one row pending |
-| Logic through the stock OpenROAD flow: route violations (0), worst setup and hold slack at the slow and fast corners, 5% derate (0 ns) | 0 violations; setup 0.240 ns slow, 0.244 fast; hold 0.048 ns slow, 0.021 fast |  | flow bench, minocta_ctrl at 250 MHz and a 998 ps feedback clock, 1731 cells, 201.1 um^2, 45.1% utilisation; doc/plots/layout.png | RTL through the kit's stock OpenROAD flow | met |
+| Cold start, relock, mode change (stretch 10 us) | at most 8.78, 9.01, 8.76 us | at most 8.78 us (cold start) | model bench, every corner, longest of the three modes | model with the RTL | stretch met |
+| Crossings of the ranges: slow and cold, fast and hot at low supply, passives against transistors | model bench at ss_cold on 8451ea8: crossover 7.03 to 13.11 MHz, margin 62.1 deg, jitter 2.56 ps, counted gain 1.119 (pending); the other benches from make crossings of a857443 with the former filter |  | model bench at ss_cold, and make crossings of a857443 (datasheet section 5.6) | schematic, model | counted gain pending; the other benches not run on this filter |
+| Logic through the stock OpenROAD flow: route violations (0), worst setup and hold slack at the slow and fast corners, 5% derate (0 ns) | 0 violations; setup 0.240 ns; hold 0.020 ns |  | flow bench, minocta_ctrl at 250 MHz and a 998 ps feedback clock, 1744 cells, 200.2 um^2, 45.8% utilisation; doc/plots/layout.png (an earlier run) | RTL through the kit's stock OpenROAD flow | met |
 
-The phase margin includes the whole vctrl node (mostly the ring's tuning gates, measured at each lock point) and the feedback path's delay. With the pump's charge slope at lock in the gain trim budget the noise budget finds no crossover that keeps the 1-degree reserve over the margin limit at every corner, and its worst case keeps 0.81 degrees (doc/failures/pump-slope-trim.rst); the model bench's least margin is 55.4 degrees at ss with doubled wires. The model's pump gives the net charge per comparison that the loop bench measures with the core's feedback path.
+The trim budget's pump-current factor comes from the code-32 current over the corner's mismatch samples, which the model bench and the noise budget measure themselves (sigma 4.27% tt, 3.52% ss, 5.04% ff, the same as the pfdcp bench's). With that spread the 65-degree filter keeps no crossover with the 1-degree reserve over the margin limit, so the noise budget sweeps C1/C2 and takes 40 at a nominal 10.2 MHz, where the bias replica's headroom caps Icp R (doc/noise_budget.rst). The least margin after trim is 59.9 degrees (ff), and the worst jitter fell from 2.95 to 2.69 ps. The logic counts the band search's bracketing pair over 128 reference cycles, so the nearer band is kept and lock lands near the middle of the control window. The trim still counts the gain between presets 0.18 vdd either side of the middle, whose chord lies up to 7.5% from the ring's slope at lock at the base corners and 12% at the slow and cold crossing (doc/failures/counted-gain-at-lock.rst).
 
-Every row of signoff/minocta.toml but the model gain ratio at ff is met. signoff/pending lists what is still open with its reason: that row, the CI time and the crossover at the slow and cold crossing (outside CI). All four planted faults are written. The fourth writes the Gray crossing's bound in ns in the flow's ps constraints and fails the flow_setup row (-0.153 ns).
+Rows of signoff/minocta.toml that are not met are listed in signoff/pending with their figures, beside the CI time and the design-review findings that have no test yet. The fourth planted fault writes the Gray crossing's bound in ns in the flow's ps constraints and fails the flow_setup row.
 
 ## Set-up and use
 
@@ -63,7 +66,7 @@ The tests, then the whole sign-off:
 
     make setup check
 
-`.ci/run` installs what is missing and runs the second command. The first command was run from a clean clone of a5176d4 with an empty HOME and gave the loop bench's tt figures of the whole sign-off run digit for digit (phase error 1.55 ps, 17.9 ppm, 2.98 mW, model gain 1.035) in 35.5 CPU minutes, and the second is what that sign-off run was. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make loop-pullin` (the whole loop on transistors at tt from the middle preset with the 250 ps step, 100 reference cycles), `make wires2` (the loop bench at tt and ff and the pfdcp bench at every corner with doubled wires, the runs that sign-off leaves out), `make crossings` (each block's shortest bench, ring, phases, divider, pfdcp, preset and model, at the four crossings of the specification's ranges in signoff/crossings.toml, outside CI, about 155 CPU minutes, with a table in build/crossings/table.rst against the rows; `MINOCTA_CORNER=ss_cold python3 benches/ring.py` runs one bench at one crossing), `make area` (fins, capacitance and an area estimate of the analog blocks, datasheet section 9), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/, then the IP top rtl/top/minocta.sv and its connection check), `make logic-clock-load` (the logic's clock load on ref_out and fb_out, spice/logic_clock_load.sp, from a yosys synthesis), `make logic` (the logic bench), `make flow` (minocta_ctrl through the kit's stock OpenROAD flow from `$FLOW_HOME`, about 4 minutes on 3 cores, into build/flow; `make -C flow` runs the flow alone), `make model CORNER=ss` (the model bench), `make preset CORNER=ss` (the preset sequence on transistors) and `make plots` (the lock transient from the loop bench at tt, and the phase noise by source of the worst model-bench corner). `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
+`.ci/run` installs what is missing and runs the second command. The second command is what the whole sign-off run above was. The first was last run on its own from a clean clone of a5176d4, with an earlier filter, in 35.5 CPU minutes. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make loop-pullin` (the whole loop on transistors at tt from the middle preset with the 250 ps step, 100 reference cycles), `make wires2` (the loop bench at tt and ff and the pfdcp bench at every corner with doubled wires, the runs that sign-off leaves out), `make crossings` (each block's shortest bench, ring, phases, divider, pfdcp, preset and model, at the four crossings of the specification's ranges in signoff/crossings.toml, outside CI, about 155 CPU minutes, with a table in build/crossings/table.rst against the rows; `MINOCTA_CORNER=ss_cold python3 benches/ring.py` runs one bench at one crossing), `make area` (fins, capacitance and an area estimate of the analog blocks, datasheet section 9), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/, then the IP top rtl/top/minocta.sv and its connection check), `make logic-clock-load` (the logic's clock load on ref_out and fb_out, spice/logic_clock_load.sp, from a yosys synthesis), `make logic` (the logic bench), `make flow` (minocta_ctrl through the kit's stock OpenROAD flow from `$FLOW_HOME`, about 4 minutes on 3 cores, into build/flow; `make -C flow` runs the flow alone), `make model CORNER=ss` (the model bench), `make preset CORNER=ss` (the preset sequence on transistors) and `make plots` (the lock transient from the loop bench at tt, and the phase noise by source of the worst model-bench corner). `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
 
 ## Layout of the repository
 

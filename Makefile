@@ -2,6 +2,10 @@
 # Makefile   Minocta netlists, benches, budget, plots and sign-off
 # ==============================================================================
 
+# A bench piped through tee must still fail make when the bench fails
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON  ?= python3
 CORNER  ?= tt
 SPICE   := build/spice

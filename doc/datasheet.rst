@@ -476,9 +476,9 @@ corner.
 
 The following table gives each block bench's worst figure at the four
 crossings of the specification's ranges against its row, beside the tt, ss
-and ff figures of the whole sign-off run of f365613 (make crossings of
-a857443, schematic netlists, wire scale 1). Its ring, divider, pfdcp and
-preset runs were made on 08e7e83, whose benches and cells are the same.
+and ff figures of the whole sign-off run of cb6cb40 (make crossings on
+01b31ec, whose circuits, benches and logic are those of cb6cb40, schematic
+netlists, wire scale 1, 141.1 CPU minutes of ngspice).
 
 ==================  ========================  ======  ======  ======  ===================  ===================  ===================  ===================
 Row                 Limit                     tt      ss      ff      ss_cold              ff_hot_low           ss_fast_passives     ff_slow_passives
@@ -490,17 +490,18 @@ phase_spacing       >= 28.25 and <= 34.25 ps  33.31   33.44   29.46   29.07 met 
 duty_cycle          >= 48 and <= 52 %         51.16   51.18   51.03   51.31 met            51.23 met            51.29 met            51.12 met
 divider_headroom    >= 5 %                    12.5    12.5    12.5    12.5 met             12.5 met             12.5 met             12.5 met
 divider_start       <= 0                      0       0       0       0 met                0 met                0 met                0 met
-static_phase_error  <= 25 ps                  9.731   12.79   7.776   12.68 met            10.61 met            13.56 met            12.35 met
-loop_bandwidth      >= 6 and <= 20 MHz        6.359   6.161   6.612   5.247 missed         6.587 met            6.262 met            6.306 met
-phase_margin        >= 55 deg                 57.48   56.28   56.78   56.48 met            56.78 met            56.54 met            55.84 met
-jitter              <= 5 ps                   2.914   2.976   2.207   2.945 met            3.226 met            3.104 met            2.306 met
-jitter_stretch      <= 4 ps                   2.914   2.976   2.207   2.945 met (stretch)  3.226 met (stretch)  3.104 met (stretch)  2.306 met (stretch)
-cold_start          <= 10 us                  8.266   8.01    8.266   8.01 met (stretch)   8.01 met (stretch)   8.266 met (stretch)  8.254 met (stretch)
-relock              <= 10 us                  8.5     8.244   8.5     8.5 met (stretch)    8.5 met (stretch)    8.5 met (stretch)    8.5 met (stretch)
-mode_change         <= 10 us                  8.252   7.996   8.252   7.996 met (stretch)  8.252 met (stretch)  8.252 met (stretch)  8.252 met (stretch)
+static_phase_error  <= 25 ps                  9.291   12.28   7.475   10.99 met            10.58 met            12.55 met            11.64 met
+loop_bandwidth      >= 6 and <= 20 MHz        7.573   7.461   7.691   7.028 met            7.858 met            7.323 met            7.299 met
+phase_margin        >= 55 deg                 62.2    62.34   59.91   62.13 met            60.13 met            59.66 met            60.72 met
+jitter              <= 5 ps                   2.475   2.69    1.889   2.565 met            2.806 met            2.824 met            2.03 met
+jitter_stretch      <= 4 ps                   2.475   2.69    1.889   2.565 met (stretch)  2.806 met (stretch)  2.824 met (stretch)  2.03 met (stretch)
+cold_start          <= 10 us                  8.778   8.766   8.778   8.778 met (stretch)  8.778 met (stretch)  8.778 met (stretch)  8.778 met (stretch)
+relock              <= 10 us                  9.012   9.012   9.012   9.012 met (stretch)  9.012 met (stretch)  9.012 met (stretch)  9.012 met (stretch)
+mode_change         <= 10 us                  8.764   8.764   8.764   8.764 met (stretch)  8.764 met (stretch)  8.764 met (stretch)  8.764 met (stretch)
 ring_start          <= 0                      0       0       0       0 met                0 met                0 met                0 met
 model_slope         >= 0.97 and <= 1.03       1       1       1       1 met                1 met                1 met                1 met
-preset_count        <= 1 counts               0.0002  0.0002  0.0002  0.0002 met           0.0001 met           0.0006 met           0.0002 met
+counted_gain        >= 0.97 and <= 1.03       1.036   0.9841  1.075   1.119 missed         1.034 missed         0.9812 met           1.055 missed
+preset_count        <= 1 counts               0.0002  0.0003  0.0002  0.0002 met           0.0001 met           0.0007 met           0.0002 met
 ==================  ========================  ======  ======  ======  ===================  ===================  ===================  ===================
 
 The crossings are defined in signoff/crossings.toml as given in the
@@ -518,24 +519,21 @@ ff_slow_passives  ff       0.735    -40 C        1.2     1.1
 ================  =======  =======  ===========  ======  ======
 
 The model bench stands for the loop, because the loop bench on transistors
-is not a short bench. Every block works at every crossing. In that table
-every row is met but loop_bandwidth at ss_cold (5.25 MHz in mode 1), where
-the logic kept a band 2.7% off the target and the ring locked 47 mV above
-the middle preset. The table's figures are those of the former filter and
-64-cycle band pair, and only the model bench has been run at a crossing
-since. At ss_cold on 8451ea8 (schematic netlists, the C1/C2 = 40 filter and
-the 128-cycle band pair) it keeps bands 48, 43 and 38, lock lands within
-16 mV of the middle preset, and the crossover after trim is 7.03 to 13.11
-MHz with 62.13 degrees of margin and 2.56 ps of jitter (its vctrl AC run
-needed the fallback of doc/failures/model-vctrl-ac-operating-point.rst).
-The counted gain there is 1.119 of the local slope in mode 0, which
-signoff/pending lists (doc/failures/counted-gain-at-lock.rst).
+is not a short bench. Every block works at every crossing, and every row is
+met there but counted_gain at ss_cold (1.119), ff_hot_low (1.034) and
+ff_slow_passives (1.055), which signoff/pending lists
+(doc/failures/counted-gain-at-lock.rst). The lowest crossover after trim is
+7.03 MHz at ss_cold, where the former filter and 64-cycle band pair gave
+5.25 MHz with the ring locked 47 mV above the middle preset
+(doc/failures/crossing-ss-cold-bandwidth.rst). At ss_cold the model bench's
+vctrl AC run needed the fallback of
+doc/failures/model-vctrl-ac-operating-point.rst.
 Two bench faults were found on the way and mended without a change to any
 circuit. The phases bench stopped at ss_cold on a sample whose rise fell on
 the start of its window (doc/failures/phases-window-edge.rst), and the model
 bench's filter fit stopped at the two hot crossings with fast passives on
-the preset switches' leakage (doc/failures/model-filter-leak-hot.rst). The
-benches took 154.4 CPU minutes of ngspice for the 24 runs.
+the preset switches' leakage (doc/failures/model-filter-leak-hot.rst), both
+in the crossings run of a857443.
 
 6. Doubled wires
 ----------------

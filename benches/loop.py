@@ -822,8 +822,8 @@ def model_parameters(corner, folder, blocks, band, code, vctrl):
 
     # Filter fitted to the whole vctrl node at lock, as the model bench fits it
     name = "vctrl_lock"
-    spice.run(vload.admittance_deck(corner, folder, vctrl, code, name), folder, name)
-    whole, ring = model_bench.whole_load({**lock, "vctrl": vctrl}, folder / f"{name}.dat", f"band {band}")
+    admittance = vload.admittance_run(corner, folder, vctrl, code, name)
+    whole, ring = model_bench.whole_load({**lock, "vctrl": vctrl}, admittance, f"band {band}")
     print(f"* ring on vctrl {ring * 1e15:.2f} fF, whole C2 {whole[2] * 1e15:.2f} fF against "
           f"{blocks['filter'][2] * 1e15:.2f} fF of the filter cell", flush=True)
     params = model_bench.parameter_file(corner, folder, {**blocks, "filter": whole},

@@ -821,6 +821,7 @@ def main():
              f"{worst_here['high'][0] / 1e6:.3f} MHz, margin {worst_here['margin'][0]:.2f} deg, "
              f"jitter {figures[key]['jitter']['total'] * 1e12:.4f} ps")
 
+    counted_ratios = {}
     for mode in calibrated:
         key = own[mode]
         figure, measured, cases = figures[key], figures[key]["measured"], figures[key]["cases"]
@@ -845,8 +846,9 @@ def main():
         print(f"kvco_local_mhz_per_v_mode{mode} = {abs(locks[key[:2]]['kvco']) / 1e6:.1f}")
         print(f"local_to_counted_gain_mode{mode} = {measured['local_gain']:.4f}")
         slope = checked[key[:2]]
+        counted_ratios[mode] = counted_gain_ratio(counts[mode], MODES[mode], slope)
         print(f"kvco_check_mhz_per_v_mode{mode} = {abs(slope) / 1e6:.1f}")
-        print(f"counted_gain_ratio_mode{mode} = {counted_gain_ratio(counts[mode], MODES[mode], slope):.4f}")
+        print(f"counted_gain_ratio_mode{mode} = {counted_ratios[mode]:.4f}")
         print(f"code_rounding_mode{mode} = {measured['rounding']:.4f}")
         print(f"crossover_nominal_mhz_mode{mode} = {cases[0][0] / 1e6:.3f}")
         centre_fc = np.sqrt(NOMINAL_WINDOW[0] * NOMINAL_WINDOW[1])
@@ -869,9 +871,8 @@ def main():
         else:
             print(f"noise_crossing_icp_ua_mode{mode} = {centre * 1e6:.2f}")
 
-    ratios = [counted_gain_ratio(counts[mode], MODES[mode], checked[(mode, band)]) for mode, band in calibrated.items()]
     print(f"counted_gain_ratio_worst{'' if not failures else '_calibrated_modes'} = "
-          f"{measure.farthest_from_one(ratios):.4f}")
+          f"{measure.farthest_from_one(list(counted_ratios.values())):.4f}")
 
     # The bench's own band and code alone, as the bench gave them before
     alone = calibration.worst_cases(own_cases)
@@ -913,7 +914,8 @@ def main():
     for (mode, band), lock in locks.items():
         runs.setdefault(band, []).append(lock["points"])
     params = parameter_file(corner, folder, {**blocks, "filter": loads[own[first]]["filter"]}, runs)
-    slope_ratios(params, calibrated, {mode: locks[(mode, band)] for mode, band in calibrated.items()}, label)
+    slope_ratios(params, calibrated, {mode: locks[(mode, band)]["vctrl"] for mode, band in calibrated.items()},
+                 {mode: checked[(mode, band)] for mode, band in calibrated.items()}, label)
     allowed = {mode: {(band, code) for m, band, code in trims if m == mode} for mode in calibrated}
     # A mode that does not calibrate is a result, not a failed run: its rows
     # lose their figures and fail, and the bench still exits 0
@@ -943,12 +945,16 @@ def worst_plot(folder, corner, mode, figure):
     (folder / "jitter_worst.json").write_text(json.dumps(summary, indent=1))
 
 
-def slope_ratios(params, bands, locks, label=""):
-    """The model's gain at each mode's lock vctrl over the measured local gain."""
+def slope_ratios(params, bands, vctrls, slopes, label=""):
+    """The model's gain at each mode's lock vctrl over the ring's slope there.
+
+    SLOPES come from check_slopes, a span of their own whose points the
+    model's table does not hold.
+    """
     _, ring = modelfile.read(params)
     ratios = {}
     for mode, band in bands.items():
-        ratios[mode] = modelfile.slope_ratio(ring[band], locks[mode]["vctrl"], locks[mode]["kvco"])
+        ratios[mode] = modelfile.slope_ratio(ring[band], vctrls[mode], slopes[mode])
         print(f"model_slope_ratio_mode{mode} = {ratios[mode]:.4f}")
     print(f"model_slope_ratio_worst{label} = {measure.farthest_from_one(list(ratios.values())):.4f}")
 

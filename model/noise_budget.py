@@ -94,7 +94,8 @@ def note(text):
 
 
 def run_all(folder, decks, stop=None):
-    """Run DECKS (name -> text) two at a time, each in FOLDER/name.
+    """Run DECKS (name -> text, or a function of the run's folder and name)
+    two at a time, each in FOLDER/name.
 
     Every run gets its own folder because spice.run rewrites .spiceinit where
     it runs, which a run starting beside it may be reading.
@@ -104,7 +105,8 @@ def run_all(folder, decks, stop=None):
         places[name] = folder / name
         places[name].mkdir(exist_ok=True)
     with pool() as workers:
-        jobs = [workers.submit(spice.run, deck, places[name], name, stop) for name, deck in decks.items()]
+        jobs = [workers.submit(deck, places[name], name) if callable(deck)
+                else workers.submit(spice.run, deck, places[name], name, stop) for name, deck in decks.items()]
         for job in jobs:
             job.result()
     return places
@@ -569,7 +571,7 @@ def vctrl_load(corner, folder, osc, target, code=32):
     stepped = ringsim.stepped(levels[0], list(zip(starts[1:], levels[1:])), LOAD_EDGE)
     saves = [noisesim.ring_node("r0"), noisesim.ring_node("r4")]
     decks = {
-        "vctrl_ac": vload.admittance_deck(corner, folder, vctrl, code, "vctrl_ac"),
+        "vctrl_ac": lambda place, name: vload.admittance_run(corner, place, vctrl, code, name),
         "ring_charge": noisesim.oscillator_deck(corner, folder, band, stepped, stop, [2 * stop], 0.0, KICK_WIDTH,
                                                 noisesim.ring_node("r0"), "ring_charge", saves, sense=True),
         "feedback": vload.feedback_deck(corner, folder, band, vctrl, DIVIDE_FOR[target], "feedback"),

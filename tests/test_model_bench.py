@@ -493,15 +493,39 @@ def test_slope_ratios_print_each_mode_and_the_farthest_from_one(tmp_path, capsys
     modelfile.write(path, scalars(), modelfile.bank_points(levels, table, runs), [])
     # bank() is linear in vctrl, so the law's slope is -0.4 of the middle-preset frequency a volt
     slope = {b: -0.4 * bank(b, 0.35) for b in (42, 30)}
+    vctrls = {0: 0.37, 1: 0.32}
     for order in ((0, 1), (1, 0)):
-        locks = {0: {"vctrl": 0.37, "kvco": slope[42] / 1.02}, 1: {"vctrl": 0.32, "kvco": slope[30] * 1.025}}
-        model.slope_ratios(path, {mode: {0: 42, 1: 30}[mode] for mode in order}, locks)
+        model.slope_ratios(path, {mode: {0: 42, 1: 30}[mode] for mode in order}, vctrls,
+                           {0: slope[42] / 1.02, 1: slope[30] * 1.025})
         printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
         assert float(printed["model_slope_ratio_mode0"]) == pytest.approx(1.02, abs=1e-4)
         assert float(printed["model_slope_ratio_mode1"]) == pytest.approx(1 / 1.025, abs=1e-4)
         assert float(printed["model_slope_ratio_worst"]) == pytest.approx(1 / 1.025, abs=1e-4)
     with pytest.raises(MeasureError):
-        model.slope_ratios(path, {0: 42}, {0: {"vctrl": 0.37, "kvco": 0.0}})
+        model.slope_ratios(path, {0: 42}, {0: 0.37}, {0: 0.0})
+    with pytest.raises(KeyError):
+        model.slope_ratios(path, {0: 42}, {0: 0.37}, {})
+
+
+def test_model_slope_on_a_curved_law_differs_from_one(tmp_path, capsys):
+    # f = f0 exp(-k v): the table holds the lock point and 20 mV either side,
+    # whose inner knot takes the 40 mV chord; the check spans 10 mV either side
+    f0, k, lock, step, check = 8e9, 15.0, 0.37, 0.02, 0.01
+
+    def law(v):
+        return f0 * np.exp(-k * v)
+
+    levels = [0.224, 0.35, 0.476]
+    table = [[law(v) * (1 + 0.03 * b) for v in levels] for b in range(64)]
+    runs = {0: [{v: law(v) for v in (lock - step, lock, lock + step)}]}
+    path = tmp_path / "model.params"
+    modelfile.write(path, scalars(), modelfile.bank_points(levels, table, runs), [])
+    measured = (law(lock + check) - law(lock - check)) / (2 * check)
+    model.slope_ratios(path, {0: 0}, {0: lock}, {0: measured})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = (np.sinh(k * step) / (k * step)) / (np.sinh(k * check) / (k * check))
+    assert expected == pytest.approx(1.0113, abs=1e-4)
+    assert float(printed["model_slope_ratio_mode0"]) == pytest.approx(expected, abs=2e-4)
 
 
 def test_every_band_is_a_code_of_the_model():

@@ -505,3 +505,16 @@ def test_up_side_of_the_pfd():
     assert [noise_budget.up_side(node) for node in
             ["m_up", "xmaster_up.mb", "xout_up.qb", "m_dn", "xmaster_dn.mb", "xreset.rstb", "rst"]] \
         == [True, True, True, False, False, False, False]
+
+
+def test_run_all_calls_a_function_in_its_own_folder_and_passes_its_failure(tmp_path):
+    called = []
+    places = noise_budget.run_all(tmp_path, {"vctrl_ac": lambda place, name: called.append((place, name))})
+    assert called == [(tmp_path / "vctrl_ac", "vctrl_ac")]
+    assert places == {"vctrl_ac": tmp_path / "vctrl_ac"}
+
+    def fails(place, name):
+        raise spice.SimulationError(f"{name} stopped")
+
+    with pytest.raises(spice.SimulationError):
+        noise_budget.run_all(tmp_path, {"vctrl_ac": fails})

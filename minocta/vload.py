@@ -138,7 +138,7 @@ wrdata {name}.dat yre yim
 """
 
 
-def admittance_run(corner, folder, vctrl, code, name, run=spice.run):
+def admittance_run(corner, folder, vctrl, code, name, run=None):
     """Admittance run in FOLDER, again with 1 Tohm shunts where the first stops.
 
     The bias's operating point fails at ss, 0.665 V, -40 C for some codes
@@ -146,6 +146,7 @@ def admittance_run(corner, folder, vctrl, code, name, run=spice.run):
     microamps and 1e-12 S against the filter's 3e-7 S at 10 kHz.
     Returns the data file.
     """
+    run = run or spice.run
     try:
         run(admittance_deck(corner, folder, vctrl, code, name), folder, name)
     except spice.SimulationError:

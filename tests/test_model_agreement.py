@@ -366,7 +366,7 @@ def test_loop_parameter_file_holds_the_band_around_lock(tmp_path, monkeypatch):
         pumps.append((vctrl, code, ring_load))
         return curve
 
-    def admittance_deck(corner, folder, vctrl, code, name):
+    def admittance_deck(corner, folder, vctrl, code, name, shunt=False):
         admittances.append((vctrl, code))
         return name
 

@@ -556,6 +556,13 @@ def figures(data, corner, stop):
     }
 
 
+def settled_error(edges, counted=COUNTED):
+    """Largest |phase error| (ps) over the last COUNTED reference edges of a history."""
+    if len(edges) < counted:
+        raise measure.MeasureError(f"{len(edges)} reference edges, the settled error needs {counted}")
+    return measure.worst_abs([edge["phase_error_ps"] for edge in edges[-counted:]])
+
+
 def settling_deck(corner, folder, name, table, code, vctrl, step, stop, start, ring_load,
                   max_step=SETTLE_STEP):
     """Pump, filter, PFD, bias and reference buffer on transistors, with the
@@ -1225,8 +1232,7 @@ def main():
         result, transistor_edges, lock_start_values = transistor.result()
         measured_slope = slope.result()
 
-    tail = [edge["phase_error_ps"] for edge in settling_edges[-COUNTED:]]
-    print(f"settling_phase_error_ps = {measure.worst_abs(tail):.4f}")
+    print(f"settling_phase_error_ps = {settled_error(settling_edges):.4f}")
     print(f"pump_side_power_mw = {pump_side * 1e3:.4f}")
     table_gain = table_slope(table, settle_vctrl)
     chord = float(np.interp(settle_vctrl, levels[1:], np.diff(freqs) / np.diff(levels)))

@@ -481,6 +481,26 @@ def at_pfd(zeros, nominal_skews):
     return [zero - FB_SKEW + skew for zero, skew in zip(zeros, nominal_skews)]
 
 
+def static_errors(results):
+    """Static phase error of run_sample's RESULTS, the nominal devices' first.
+
+    Every sample's zero-charge offsets are taken to the PFD inputs with the
+    nominal devices' skews (at_pfd).  Returns the nominal offsets a level,
+    the sigma and the largest magnitude over every sample and level, and the
+    seed whose largest magnitude that is.
+    """
+    if len(results) < 2:
+        raise pump.MeasureError("no mismatch sample beside the nominal devices")
+    skews = results[0][2]
+    nominal = at_pfd(results[0][0], skews)
+    spread = np.array([at_pfd(zeros, skews) for zeros, _, _ in results[1:]], dtype=float)
+    if spread.ndim != 2 or not np.all(np.isfinite(spread)):
+        raise pump.MeasureError("a sample's zero-charge offsets are missing or not finite")
+    worst_seed = int(np.argmax(np.max(np.abs(spread), axis=1)))
+    return {"nominal": nominal, "sigma": float(np.std(spread)), "worst_seed": worst_seed,
+            "worst": worst_abs(spread)}
+
+
 def idle_currents(corner, folder, sample):
     """Current into vctrl in each cycle with cp_en low."""
     front, ref, stop = deck(corner, folder, "idle", IDLE_OFFSETS, sample, 0, IDLE_SPACING, IDLE_LEAD)
@@ -530,17 +550,13 @@ def main():
         results = list(pool.map(lambda seed: run_sample(corner, folder, seed, texts, starts), samples))
         idle = idle.result()
 
-    skews = results[0][2]
-    nominal = at_pfd(results[0][0], skews)
-    mismatch = [at_pfd(zeros, skews) for zeros, _, _ in results[1:]]
-    print(f"feedback_skew_ps = {np.mean(skews) * 1e12:.4g}")
-    for level, value in zip(LEVELS, nominal):
+    static = static_errors(results)
+    print(f"feedback_skew_ps = {np.mean(results[0][2]) * 1e12:.4g}")
+    for level, value in zip(LEVELS, static["nominal"]):
         print(f"static_phase_error_nominal_ps_{level} = {value * 1e12:.4g}")
-    worst_seed = max(range(seeds), key=lambda k: worst_abs(mismatch[k]))
-    spread = np.array(mismatch)
-    print(f"static_phase_error_sigma_ps = {np.std(spread) * 1e12:.4g}")
-    print(f"static_phase_error_worst_seed = {worst_seed}")
-    print(f"static_phase_error_ps = {worst_abs(spread) * 1e12:.4g}")
+    print(f"static_phase_error_sigma_ps = {static['sigma'] * 1e12:.4g}")
+    print(f"static_phase_error_worst_seed = {static['worst_seed']}")
+    print(f"static_phase_error_ps = {static['worst'] * 1e12:.4g}")
 
     # code 32 at mid window, sink (up) and source (dn)
     nominal_currents = results[0][1]

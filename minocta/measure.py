@@ -77,6 +77,8 @@ def worst_abs(values):
     values = np.asarray(values, dtype=float)
     if values.size == 0:
         raise MeasureError("no values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
     return float(np.max(np.abs(values)))
 
 

@@ -182,9 +182,12 @@ def read_capacitance(path):
     cap = data.get("cap")
     if cap is None or cap.size != 1:
         raise spice.SimulationError(f"{path}: no capacitance")
-    value = abs(float(cap[0]))
+    # The sense source's current flows into the node, so a capacitance reads
+    # positive. A reading of the other sign comes from a wrong deck and is
+    # not taken as a size.
+    value = float(cap[0])
     if not np.isfinite(value) or value <= 0:
-        raise spice.SimulationError(f"{path}: capacitance {value}")
+        raise spice.SimulationError(f"{path}: capacitance {value:.4g} F is not positive")
     return value
 
 

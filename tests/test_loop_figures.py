@@ -48,6 +48,68 @@ def test_known_phase_frequency_and_power(corner):
     assert result["spur_dbc"] < -60
 
 
+def clock(time, edges, period):
+    """Clock with rising edges at EDGES, extended by PERIOD at both ends."""
+    edges = np.concatenate([[edges[0] - period], edges, [edges[-1] + period]])
+    phase = np.interp(time, edges, np.arange(edges.size))
+    return VDD / 2 * (1 + np.tanh(8 * np.sin(2 * np.pi * phase)))
+
+
+def moving_run(late=-12e-12, stop=80e-9):
+    """Run whose feedback delay, ring frequency and supply current change
+    before and inside the counted window, the last 16 reference cycles.
+
+    The feedback is 30 ps late at the four edges before the window, then
+    3 ps either way, but LATE at 45 ns (12 ps early by default).  The ring
+    runs 1000 ppm fast up to 10 ns, 60 ppm to 47 ns and 100 ppm after,
+    which is 80 ppm over the counted window.  The supply draws 3 mA up to
+    12 ns, 1 mA to 48 ns and 2 mA after, which is 1.5 mA over the window.
+    """
+    time = np.arange(0, stop + 0.5e-12, 1e-12)
+    ref = 1e-9 + 4e-9 * np.arange(20)
+    delays = np.array([30e-12] * 4 + [(-1) ** k * 3e-12 for k in range(16)])
+    delays[11] = late
+    fb = ref + delays
+    frequency = 4e9 * (1 + 1e-6 * np.select([time < 10e-9, time < 47e-9], [1000, 60], 100))
+    cycles = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))])
+    current = np.select([time < 12e-9, time < 48e-9], [-3e-3, -1e-3], -2e-3)
+    return {
+        "time": time,
+        "v(xcore.ref)": clock(time, ref, 4e-9),
+        "v(xcore.fb)": clock(time, fb, 4e-9),
+        "v(ph0)": VDD / 2 * (1 + np.tanh(8 * np.sin(2 * np.pi * (cycles - 0.25)))),
+        "v(vctrl)": np.full_like(time, 0.3),
+        "i(Vdd)": current,
+    }
+
+
+def test_figures_count_the_worst_edge_of_the_last_sixteen_cycles(corner):
+    result = loop.figures(moving_run(), corner, 80e-9)
+    # the 12 ps edge, not the 3 ps ones nor the 30 ps ones before the window
+    assert result["phase_error_ps"] == pytest.approx(12.0, abs=0.2)
+    # 60 and 100 ppm over equal halves, not the 1000 ppm start
+    assert result["freq_error_ppm"] == pytest.approx(80.0, abs=2.0)
+    # 1.5 mA at 0.7 V over the window, where the whole run gives 1.19 mW
+    assert result["power_mw"] == pytest.approx(1.05, rel=2e-3)
+
+
+def test_figures_of_the_moving_run_read_the_late_edge_either_way(corner):
+    assert loop.figures(moving_run(late=12e-12), corner, 80e-9)["phase_error_ps"] == pytest.approx(12.0, abs=0.2)
+    assert loop.figures(moving_run(late=3e-12), corner, 80e-9)["phase_error_ps"] == pytest.approx(3.0, abs=0.2)
+
+
+def test_figures_without_a_supply_current_or_feedback_fail(corner):
+    for name in ("i(Vdd)", "v(xcore.fb)"):
+        data = moving_run()
+        del data[name]
+        with pytest.raises(KeyError):
+            loop.figures(data, corner, 80e-9)
+    data = moving_run()
+    data["i(Vdd)"][40000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.figures(data, corner, 80e-9)
+
+
 def test_feedback_leading_and_lagging_read_the_same_size(corner):
     late = loop.figures(waveforms(fb_delay=20e-12, ppm=0), corner, 80e-9)
     early = loop.figures(waveforms(fb_delay=-20e-12, ppm=0), corner, 80e-9)
@@ -67,6 +129,26 @@ def test_history_leaves_out_a_reference_edge_at_the_end(corner):
     edges = loop.history(waveforms(fb_delay=2e-12, ppm=0, stop=77.0005e-9), corner, 1e-9)
     assert len(edges) == 19
     assert max(abs(edge["phase_error_ps"]) for edge in edges) == pytest.approx(2.0, abs=0.5)
+
+
+def test_settled_error_takes_the_worst_of_the_last_sixteen_edges():
+    # 250 ps step falling away, then 16 edges with one 12 ps among 3 ps ones
+    tail = [(-1) ** k * 3.0 for k in range(16)]
+    tail[9] = -12.0
+    edges = edges_of([250, -120, 60, -30, *tail])
+    assert loop.settled_error(edges) == pytest.approx(12.0)
+    tail[9] = 3.0
+    assert loop.settled_error(edges_of([250, -120, 60, -30, *tail])) == pytest.approx(3.0)
+    assert loop.settled_error(edges_of([*tail[:15], 12.0])) == pytest.approx(12.0)
+
+
+def test_settled_error_of_a_short_or_garbled_history_fails():
+    with pytest.raises(measure.MeasureError):
+        loop.settled_error(edges_of([3.0] * 15))
+    with pytest.raises(measure.MeasureError):
+        loop.settled_error(edges_of([3.0] * 15 + [float("nan")]))
+    with pytest.raises(KeyError):
+        loop.settled_error([{"time_ns": 4.0 * k} for k in range(16)])
 
 
 def test_history_sign(corner):

@@ -63,6 +63,8 @@ def test_worst_abs_either_order():
     assert measure.worst_abs([-7.0, 3.0]) == 7.0
     with pytest.raises(measure.MeasureError):
         measure.worst_abs([])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_abs([3.0, float("nan")])
 
 
 def test_spur_known_modulation():

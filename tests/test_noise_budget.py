@@ -147,7 +147,7 @@ def test_flat_plateau_integrates_to_the_closed_form():
     f = np.logspace(3, 9, 400)
     s_phi = np.full_like(f, 2 * 10 ** (-100 / 10))
     expected = np.sqrt(2e-10 * (1e8 - 1e4)) / (2 * np.pi * 4e9)
-    assert phasenoise.jitter(f, s_phi, 4e9, 1e4, 1e8) == pytest.approx(expected, rel=1e-6)
+    assert phasenoise.jitter(f, s_phi, 4e9, 1e4, 1e8) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_one_over_f_squared_integrates_to_the_closed_form():
@@ -186,6 +186,85 @@ def test_edge_jitter_of_one_node():
     assert sigma == pytest.approx(expected)
     two = phasenoise.edge_jitter([1e-15, 1e-15], [1e10, -1e10], 25.0)
     assert two == pytest.approx(np.sqrt(2) * expected)
+
+
+# ------------------------------------------------------------------------------
+# Budget's sources and their sum
+# ------------------------------------------------------------------------------
+
+CARRIER = 4e9
+ICP = 20e-6
+
+
+def budget_spectra(on_fraction=0.01, c2=1e4, c3=0.0, floor=1e-22, buffer=100e-15):
+    """Spectra of the budget's sources around a 10 MHz loop at 4 GHz.
+
+    The pump's floor is flat over current and has no flicker.  The reference
+    front end and retimer are quiet.
+    """
+    loop = loopmodel.Loop.sized(10e6, ICP, 2.5e9, 16, 4e-9, 20e-12, ratio=40)
+    ring = {"c2": c2, "c3": c3}
+    table = [{"icp": 10e-6, "floor": floor, "flicker": 0.0}, {"icp": 40e-6, "floor": floor, "flicker": 0.0}]
+    edges = {"front": {"sigma": 0.0}, "retimer": {"sigma": 0.0}, "buffer": {"sigma": buffer}}
+    return noise_budget.source_spectra(loop, ring, table, edges, CARRIER, 25.0, on_fraction)
+
+
+def test_ring_part_is_the_free_running_ring_far_above_the_loop():
+    f = noise_budget.SPECTRUM
+    far = f > 1e9
+    spectra = budget_spectra(c2=1e4)
+    assert spectra["ring"][far] == pytest.approx(1e4 / f[far] ** 2, rel=2e-3, abs=0)
+    spectra = budget_spectra(c2=0.0, c3=1e10)
+    assert spectra["ring"][far] == pytest.approx(1e10 / f[far] ** 3, rel=2e-3, abs=0)
+    # the loop takes it out in band
+    assert spectra["ring"][0] < 1e-6 * 1e10 / f[0] ** 3
+
+
+def test_pump_part_is_linear_in_its_on_time():
+    # In band the output takes 2 pi N / Icp radians per ampere of pump noise
+    for on_fraction in (0.01, 0.02, 0.005):
+        pump = budget_spectra(on_fraction=on_fraction)["pump"]
+        assert pump[0] == pytest.approx(1e-22 * on_fraction * (2 * np.pi * 16 / ICP) ** 2, rel=1e-4, abs=0)
+    one, two = budget_spectra(on_fraction=0.01), budget_spectra(on_fraction=0.02)
+    assert two["pump"] == pytest.approx(2 * one["pump"], rel=1e-12, abs=0)
+    assert two["ring"] == pytest.approx(one["ring"], rel=1e-12, abs=0)
+
+
+def test_buffer_jitter_of_a_white_source_has_its_closed_form():
+    jitter = noise_budget.jitters(budget_spectra(buffer=100e-15), CARRIER)
+    low, high = noise_budget.BAND
+    assert jitter["buffers"] == pytest.approx(100e-15 * np.sqrt(2 * (high - low) / CARRIER), rel=1e-4, abs=0)
+
+
+def test_total_jitter_is_the_root_sum_of_squares_of_the_parts():
+    spectra = budget_spectra(floor=4e-22)
+    jitter = noise_budget.jitters(spectra, CARRIER)
+    parts = np.array([jitter[name] for name in spectra])
+    assert np.sort(parts)[-2] > 0.4 * parts.max()
+    assert jitter["total"] == pytest.approx(np.sqrt(np.sum(parts ** 2)), rel=1e-6, abs=0)
+    assert jitter["total"] > 1.05 * parts.max()
+    low_pass = [jitter[name] for name in noise_budget.LOW_PASS]
+    assert jitter["low_pass"] == pytest.approx(np.sqrt(np.sum(np.square(low_pass))), rel=1e-6, abs=0)
+    assert jitter["oscillator"] == pytest.approx(jitter["ring"], rel=1e-12, abs=0)
+    # the sources in the other order give the same sum
+    backwards = noise_budget.jitters(dict(reversed(list(spectra.items()))), CARRIER)
+    assert backwards["total"] == pytest.approx(jitter["total"], rel=1e-12, abs=0)
+
+
+def test_budget_of_a_missing_or_garbled_source_fails():
+    spectra = budget_spectra()
+    del spectra["ring"]
+    with pytest.raises(KeyError):
+        noise_budget.jitters(spectra, CARRIER)
+    spectra = budget_spectra()
+    spectra["pump"] = -spectra["pump"]
+    with pytest.raises(MeasureError):
+        noise_budget.jitters(spectra, CARRIER)
+    spectra["pump"] = np.full_like(spectra["ring"], np.nan)
+    with pytest.raises(MeasureError):
+        noise_budget.jitters(spectra, CARRIER)
+    with pytest.raises(MeasureError):
+        budget_spectra(buffer=-1e-15)
 
 
 # ------------------------------------------------------------------------------
@@ -259,6 +338,51 @@ def test_ring_coefficients_of_flat_sources():
     assert c3 == pytest.approx(0, abs=1e-12 * c2)
 
 
+LAGS = [k * np.pi / 4 for k in range(8)]
+
+
+def lagged_sources(floor=1e-23, flicker=1e-17):
+    """Ring nodes whose noise follows each node's own lag: node k's floor
+    peaks twice a cycle where Gamma = cos(phase - lag) peaks, and its
+    flicker amplitude once a cycle."""
+    phases = np.linspace(0, 2 * np.pi, 32, endpoint=False)
+    floors = np.array([floor * (1 + 0.8 * np.cos(2 * (phases - lag))) for lag in LAGS])
+    flickers = np.array([flicker * (1 + np.cos(phases - lag)) ** 2 for lag in LAGS])
+    return phases, np.cos(phases), floors, flickers
+
+
+def test_ring_coefficients_follow_each_node_lag():
+    # Per node <cos^2 (1 + 0.8 cos 2x)> = 0.7 and <cos (1 + cos)>^2 = 0.25.  A
+    # lag of the other sign leaves odd nodes 0.3, so c2 would fall by 29%,
+    # and only the even nodes' flicker would be left, half of c3.
+    phases, isf, floors, flickers = lagged_sources()
+    q_max = 10e-15
+    scale = 1 / (4 * np.pi ** 2 * q_max ** 2)
+    c2, c3, per_node = phasenoise.ring_coefficients(phases, isf, phases, floors, flickers, LAGS, q_max)
+    assert c2 == pytest.approx(8 * 0.7 * 1e-23 * scale, rel=1e-9)
+    assert c3 == pytest.approx(8 * 0.25 * 1e-17 * scale, rel=1e-9)
+    assert [thermal for thermal, _ in per_node] == pytest.approx([0.7 * 1e-23 * scale] * 8, rel=1e-9)
+    swapped = phasenoise.ring_coefficients(phases, isf, phases, floors, flickers, [-lag for lag in LAGS], q_max)
+    assert swapped[0] == pytest.approx(c2 * 4.0 / 5.6, rel=1e-9)
+    assert swapped[1] == pytest.approx(c3 / 2, rel=1e-9)
+
+
+def test_node_shifts_read_each_node_lag_behind_r0():
+    period = 250e-12
+    time = np.arange(0, 2e-9, 0.25e-12)
+    data = {"time": time}
+    for k, lag in enumerate(LAGS):
+        data[f"v(xclk.r{k})"] = 0.35 * (1 + np.tanh(6 * np.sin(2 * np.pi * time / period - lag)))
+    shifts = noise_budget.node_shifts(data, 1e-9, period, 0.7)
+    assert shifts == pytest.approx(LAGS, abs=np.radians(0.5))
+    del data["v(xclk.r5)"]
+    with pytest.raises(KeyError):
+        noise_budget.node_shifts(data, 1e-9, period, 0.7)
+    data["v(xclk.r5)"] = np.full_like(time, 0.1)
+    with pytest.raises(MeasureError):
+        noise_budget.node_shifts(data, 1e-9, period, 0.7)
+
+
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
@@ -270,6 +394,18 @@ def test_garbled_noise_file_fails():
         noisesim.noise_table(CASES / "noise_three_columns.dat")
     with pytest.raises(spice.SimulationError):
         noisesim.noise_table(CASES / "no_such_file.dat")
+
+
+def test_capacitance_reading_keeps_its_sign(tmp_path):
+    for name, value in (("cap", "1.25e-14"), ("negative", "-1.25e-14"), ("zero", "0"), ("nan", "nan")):
+        (tmp_path / f"{name}.dat").write_text(f" frequency cap\n 1.0e+09 {value}\n")
+    assert noisesim.read_capacitance(tmp_path / "cap.dat") == pytest.approx(12.5e-15, abs=0)
+    for name in ("negative", "zero", "nan"):
+        with pytest.raises(spice.SimulationError, match="not positive"):
+            noisesim.read_capacitance(tmp_path / f"{name}.dat")
+    (tmp_path / "other.dat").write_text(" frequency c\n 1.0e+09 1.25e-14\n")
+    with pytest.raises(spice.SimulationError):
+        noisesim.read_capacitance(tmp_path / "other.dat")
 
 
 def test_spice_values_carry_suffixes():

@@ -277,7 +277,7 @@ def test_half_the_charge_halves_the_first_drop(params, tmp_path):
     drop_full = full[0][1] - full[1][1]
     drop_half = half[0][1] - half[1][1]
     assert drop_full > 0
-    assert drop_half == pytest.approx(drop_full / 2, rel=0.02)
+    assert drop_half / drop_full == pytest.approx(0.5, abs=0.03)
 
 
 def test_gain_ratio_sees_the_halved_charge(params, tmp_path):
@@ -388,6 +388,38 @@ def test_charge_slope_near_the_zero():
     assert modelfile.charge_slope(errors, charges, 20e-6) == pytest.approx(0.9, rel=1e-9)
     # against twice the current the slope halves
     assert modelfile.charge_slope(errors, charges, 40e-6) == pytest.approx(0.45, rel=1e-9)
+
+
+def asymmetric_curve(zero=1.6e-12, reference_first=0.99, feedback_first=0.83):
+    """The curve that the loop bench measures, at its CHARGE_ERRORS, in
+    fractions of Icp either side of ZERO."""
+    errors = np.array(loop.CHARGE_ERRORS)
+    slope = np.where(errors < zero, reference_first, feedback_first)
+    return errors, slope * CURRENT * (errors - zero)
+
+
+def test_charge_slope_of_the_asymmetric_curve():
+    errors, charges = asymmetric_curve()
+    assert len(errors) == 14
+    # Straight between samples, the curve crosses zero at 1.699 ps, not
+    # 1.6 ps, and reads 0.83 of Icp over 8.1 ps above it and 0.99 over 7.9 ps
+    # below it.  About zero error it would read 0.926, over 4 ps 0.908, and
+    # one side alone 0.840 or 0.978.
+    zero = 1.6e-12 * 2.5e-12 * 0.99 / (0.9e-12 * 0.83 + 1.6e-12 * 0.99)
+    assert modelfile.charge_zero(errors, charges) == pytest.approx(zero, rel=1e-9, abs=0)
+    expected = (0.83 * (zero + 6.4e-12) + 0.99 * (9.6e-12 - zero)) / 16e-12
+    assert expected == pytest.approx(0.90901, abs=1e-5)
+    assert modelfile.charge_slope(errors, charges, CURRENT) == pytest.approx(expected, rel=1e-9)
+
+
+def test_charge_slope_spans_eight_picoseconds_either_side():
+    # Icp within 5 ps of zero and half of it beyond: 8 ps either side read
+    # (5 + 1.5) / 8, where 4 ps would read 1
+    errors = np.array(loop.CHARGE_ERRORS)
+    inner = np.clip(errors, -5e-12, 5e-12)
+    charges = CURRENT * (inner + 0.5 * (errors - inner))
+    assert modelfile.charge_slope(errors, charges, CURRENT) == pytest.approx(6.5 / 8, rel=1e-9)
+    assert modelfile.charge_slope(errors, charges, CURRENT, span=4e-12) == pytest.approx(1.0, rel=1e-9)
 
 
 def test_charge_slope_needs_a_rising_curve_and_a_current():

@@ -98,7 +98,8 @@ def test_known_capacitor_gives_its_value():
 def test_ripple_and_leakage_are_taken_out():
     # 20 uA of ripple moves 0.4 fC within a cycle, far more than the 0.5 fC step
     time, current, windows, edges = stepped_capacitor(12e-15, leak=2e-6, ripple=20e-6)
-    assert vload.ring_capacitance(time, current, LEVELS, windows, edges, 80e-12) == pytest.approx(12e-15, rel=0.01)
+    found = vload.ring_capacitance(time, current, LEVELS, windows, edges, 80e-12)
+    assert found == pytest.approx(12e-15, rel=0.02, abs=0)
     # without the leakage correction 2 uS would read about 60% high
     spans = [vload.whole_cycles(edges, start, end - 80e-12) for start, end in windows]
     charges = vload.window_charges(time, current, spans)

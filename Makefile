@@ -12,7 +12,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model crossings decks lint logic logic-clock-load flow area budget plots test signoff check clean
+.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-charge loop-pullin wires2 model crossings decks lint logic logic-clock-load flow area budget plots test signoff check clean
 
 all: netlist test
 
@@ -58,6 +58,12 @@ phases-sensitivity: netlist
 # The transistor run of the loop bench over 64 cycles, outside sign-off
 loop-long: netlist
 	$(BENCH_ENV) $(PYTHON) benches/loop.py --cycles 64 | tee build/$@_$(CORNER).log
+
+# The loop bench's pump charge curve alone, at the calibrated code and lock
+# point, outside sign-off.  C2 (F, a list) replaces the filter's C2 in turn.
+loop-charge: netlist
+	$(BENCH_ENV) $(PYTHON) benches/loop.py --charge $(addprefix --filter-c2 ,$(C2)) \
+		| tee build/$@_$(CORNER)$(if $(WIRE_SCALE),_w$(WIRE_SCALE)).log
 
 # The whole loop on transistors from the middle preset with the phase step,
 # about 100 reference cycles, outside sign-off

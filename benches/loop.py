@@ -1032,6 +1032,41 @@ def pump_charges(corner, folder, vctrl, code, ring_load):
     return errors[order], charges[order]
 
 
+def filter_with_c2(folder, c2):
+    """A copy of the filter parameters in FOLDER with C2 (F) in place of the design's."""
+    text, found = re.subn(r"\bfilter_c2=\S+", f"filter_c2={c2:.6g}", spice.FILTER.read_text(), flags=re.I)
+    if found != 1:
+        raise measure.MeasureError(f"{found} filter_c2 settings in {spice.FILTER}, not one")
+    path = folder / "filter.spice"
+    path.write_text(text)
+    return path
+
+
+def charge_curve(corner, c2_values):
+    """The pump's charge curve alone at the calibrated code and lock point,
+    once with the design's filter or once for each of C2_VALUES (F)."""
+    folder = spice.run_dir("loop_charge")
+    blocks = calibrated_blocks(corner, folder / "model")
+    band, code, counts = calibrated_start(blocks)
+    print_calibration(band, code, counts)
+    vctrl = model_bench.lock_vctrl(blocks["presets"], blocks["curves"], band, MODE)
+    print(f"* band {band}, pump code {code}, vctrl {vctrl:.4f} V for 4.0 GHz between the presets, "
+          f"{blocks['unit'] * code * 1e6:.3f} uA", flush=True)
+    design = spice.FILTER
+    for c2 in c2_values or [None]:
+        run = folder / "charge"
+        if c2 is not None:
+            run = folder / f"charge_c2_{c2 * 1e15:.1f}f"
+            run.mkdir(exist_ok=True)
+            spice.FILTER = filter_with_c2(run, c2)
+            print(f"* filter C2 {c2 * 1e15:.2f} fF in place of the design's", flush=True)
+        try:
+            model_parameters(corner, run, blocks, band, code, vctrl)
+        finally:
+            spice.FILTER = design
+    return 0
+
+
 def compared_edges(edges, stop):
     """Transistor edges as (time, error) pairs, each with its feedback edge inside the run.
 
@@ -1181,6 +1216,10 @@ def main():
     parser.add_argument("--stages", type=pathlib.Path, metavar="FOLDER",
                         help="stages of the first cycles after the step of the loop run in FOLDER, no simulation")
     parser.add_argument("--plot", type=pathlib.Path, help="with --stages, a PNG of them")
+    parser.add_argument("--charge", action="store_true",
+                        help="the pump's charge curve alone at the calibrated code and lock point (make loop-charge)")
+    parser.add_argument("--filter-c2", type=float, action="append", metavar="F",
+                        help="with --charge, the filter's C2 in place of the design's; may be repeated")
     args = parser.parse_args()
     if args.cycles < 2 * COUNTED:
         parser.error(f"the transistor run needs {2 * COUNTED} cycles or more")
@@ -1193,6 +1232,10 @@ def main():
         return 0
     if args.pullin:
         return pullin(args, corner)
+    if args.filter_c2 and not args.charge:
+        parser.error("--filter-c2 needs --charge")
+    if args.charge:
+        return charge_curve(corner, args.filter_c2)
     folder = spice.run_dir("loop")
     record = spice.start_cpu_record(folder)
     step = float(corner.params.get("phase_step_ps", 250)) * 1e-12

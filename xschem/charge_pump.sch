@@ -49,6 +49,8 @@ T {upg = NOR(upb, cp_enb)} 4640 460 0 0 0.2 0.2 {}
 T {upbg = NAND(up, cp_en)} 5240 460 0 0 0.2 0.2 {}
 T {dnbg = NAND(dn, cp_en)} 5840 460 0 0 0.2 0.2 {}
 T {dng = NOR(dnb, cp_enb)} 6440 460 0 0 0.2 0.2 {}
+T {replica node hold} 4400 1720 0 0 0.25 0.25 {}
+T {7 fF: damps the kick on vrep from the branch that switches first, for the charge slope at lock} 4800 1825 0 0 0.15 0.15 {}
 C {lab_pin.sym} 120 300 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 580 300 0 1 {name=l2 lab=vss}
 C {lab_wire.sym} 820 200 0 0 {name=l3 lab=ibias}
@@ -380,6 +382,8 @@ N 4500 420 4740 420 {lab=vss}
 N 4740 420 5340 420 {lab=vss}
 N 5340 420 5940 420 {lab=vss}
 N 5940 420 6540 420 {lab=vss}
+N 4600 1810 4720 1810 {lab=vrep}
+N 4600 1870 4720 1870 {lab=vss}
 C {nfet.sym} 100 300 0 0 {name=N1 model=nmos_lvt nfin=128 l=640n}
 C {nfet.sym} 560 300 0 0 {name=N3 model=nmos_lvt nfin=128 l=640n}
 C {pfet.sym} 560 60 2 1 {name=N5 model=pmos_lvt nfin=128 l=640n}
@@ -440,3 +444,6 @@ C {iopin.sym} 6160 840 0 0 {name=p13 lab=vctrl}
 C {iopin.sym} 4600 840 2 0 {name=p14 lab=vrep}
 C {iopin.sym} -100 0 2 0 {name=p15 lab=vdd}
 C {iopin.sym} -100 420 2 0 {name=p16 lab=vss}
+C {cap.sym} 4720 1840 0 0 {name=C1 value="\{7f*cscale\}"}
+C {lab_pin.sym} 4600 1810 0 0 {name=l95 lab=vrep}
+C {lab_pin.sym} 4600 1870 0 0 {name=l96 lab=vss}

@@ -96,7 +96,8 @@ retimer         11       TSPC flip-flop and output inverter, clocked on tap7
 refbuf          4        Two inverters
 pfd             62       Static flip-flops, reset through a NAND and three
                          inverters (about 40 ps)
-charge_pump     75       Binary lvt legs, slvt steering switches, dummies
+charge_pump     75       Binary lvt legs, slvt steering switches, dummies,
+                         7 fF holding vrep
 follower        23       Complementary input halves, class-A output stage
 loop_filter     81       R, C1, C2; a series gate that takes C1 apart from R
                          during preset; tap switches onto vctrl; a C1 buffer
@@ -244,7 +245,11 @@ The band and code equal the model bench's band_mode0 and icp_code_mode0 at
 every corner and wire scale. The model gain ratio at tt and ff and the pump
 slope at tt, ff and ss with doubled wires are outside their limits, and
 signoff/pending lists them (doc/failures/model-gain-chord.rst, section 8,
-and doc/failures/pump-slope-trim.rst). The spur rose by 6 to 7 dB with the
+and doc/failures/pump-slope-trim.rst). Since that run the charge pump holds
+vrep with 7 fF, and the charge curve alone (``make loop-charge`` on
+8703d43, schematic) gives a pump slope of 0.966 at tt, 0.981 at ss, 0.943 at
+ff and 0.960 at ss with doubled wires. The rest of the loop bench has not
+run on that commit. The spur rose by 6 to 7 dB with the
 smaller C2 of the C1/C2 = 40 filter and stays 30 dB under its limit. The
 settling run is information only, and its table's slope at the lock vctrl
 lies within 0.4% of the core ring's slope 20 mV either side of lock, read in
@@ -338,7 +343,8 @@ and retimer draw 6.53 uW against 6.48 uW. Every phases sample is retuned to 4.0 
 it is measured, which the bench did not do before, so the spacing figures
 moved by up to 0.57 ps (doc/failures/phases-cpu-cut.rst). Static phase
 error is the worst sample: 9.37 ps at tt, 12.22 ps at ss and 7.56 ps at
-ff. With cp_en low the pump leaks at most 0.65 nA (ss). The code-32 current
+ff, and 8.11 ps at ff with the vrep capacitor (``make pfdcp CORNER=ff`` on
+8703d43). With cp_en low the pump leaks at most 0.65 nA (ss). The code-32 current
 spreads 3.6 to 5.1% (one sigma over the samples) against the 3% of the plan
 (doc/failures/pump-current-spread.rst). Each pfdcp deck settles from a short
 supply ramp held by .ic, and every mismatch sample starts from the nominal
@@ -698,11 +704,11 @@ divider        1          112      141     0.41             0.000        0.0    
 retimer        1          11       13      0.04             0.000        0.0           0.00
 refbuf         1          4        15      0.04             0.000        0.0           0.00
 pfd            1          62       138     0.41             0.000        0.0           0.00
-charge_pump    1          75       1024    32.72            0.000        0.0           0.00
+charge_pump    1          75       1024    32.72            0.007        3.5           0.00
 follower       1          23       280     1.12             0.020        10.0          3.00
 loop_filter    1          71       709     3.26             4.354        2177.2        23.03
 bias           1          7        224     8.01             0.050        25.0          168.06
-Total                     693      7830    62.32            5.128        2563.8
+Total                     693      7830    62.32            5.135        2567.3
 =============  =========  =======  ======  ===============  ===========  ============  ===========
 
 The loop filter's C1 (4.3 pF) takes nearly all of the estimate, about

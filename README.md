@@ -25,7 +25,7 @@ The following table gives each row's figures with its run and source. Schematic 
 | Model gain over the first four edges after the step (0.95 to 1.05) | 1.061 tt, 0.975 ss, 0.948 ff | 0.961 ss | loop bench, model from the transistor run's start, with the pump's measured charge curve | model against schematic, doubled wires | not met at tt and ff (pending) |
 | Model slope at lock over the ring's local slope (0.97 to 1.03) | 1.0000 in every mode | 1.0000 in every mode | model bench, every corner | model against schematic, doubled wires | met, but compared with the table's own points (pending, review_independent_checks) |
 | Trim's counted gain over the ring's slope at lock (0.97 to 1.03) | 1.036 tt, 0.984 ss, 1.075 ff | 0.975 tt, 0.989 ss, 1.043 ff | model bench, worst mode, slope 10 mV either side of lock in a run outside the model's table | schematic, doubled wires | not met at tt and ff (pending) |
-| Pump charge slope at lock over its DC current (0.92 to 1.00, the trim budget's factor) | 0.915 tt, 0.923 ss, 0.893 ff | 0.911 ss | loop bench, charge curve with the core's feedback path, calibrated code | schematic, doubled wires | not met at tt and ff (pending) |
+| Pump charge slope at lock over its DC current (0.92 to 1.00, the trim budget's factor) | 0.966 tt, 0.981 ss, 0.943 ff (0.915, 0.923, 0.893 in the whole run of cb6cb40) | 0.960 ss (0.911) | make loop-charge on 8703d43, the loop bench's charge curve with the core's feedback path alone, calibrated code, 7 fF on vrep | schematic, doubled wires | met in those runs, not yet in a whole sign-off run (pending) |
 | Settling run's ring slope at lock over the core ring's | 0.996 tt, 0.999 ss, 0.999 ff | 0.999 ss | loop bench, settling table against a core run 20 mV either side of lock | schematic, doubled wires | information |
 | Preset count error (1 count) | 0.0002 counts tt, 0.0003 ss, 0.0002 ff; time constant 3.2 ns tt, 5.1 ss, 2.0 ff | 0.0003 counts; 5.1 ns ss | preset bench | schematic, doubled wires at ss | met |
 | Settling from a 250 ps step | 1.16 ps tt, 6.86 ss, 2.08 ff after 80 cycles | 8.76 ps ss | loop bench, settling run | schematic, doubled wires, behavioural ring and divider | information |

@@ -153,7 +153,7 @@ def calibrated_blocks(corner, folder):
 
 
 def calibrated_start(blocks, mode=MODE):
-    """Band, pump code and gain counts (low, high, difference) that the
+    """Band, pump code and gain counts (low, middle, high) that the
     logic's calibration in BLOCKS ends on in MODE."""
     calibrated = blocks.get("calibrated", {})
     if mode not in calibrated:
@@ -177,7 +177,7 @@ def check_setting(band, code):
 def print_calibration(band, code, counts):
     print(f"loop_band = {band}")
     print(f"loop_icp_code = {code}")
-    for name, value in zip(("low", "high", "difference"), counts):
+    for name, value in zip(("low", "middle", "high"), counts):
         print(f"loop_gain_count_{name} = {value}")
 
 

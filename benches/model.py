@@ -436,14 +436,13 @@ def check_slopes(corner, folder, kept, locks):
 def counted_gain_ratio(counts, divide, slope):
     """The gain trim's counted slope over the ring's SLOPE at lock.
 
-    COUNTS is (low, high, delta, vdd) of the gain windows.
+    COUNTS is (low, middle, high, vdd) of the gain windows.
     """
-    _, _, delta, vdd = counts
+    low, middle, high, vdd = counts
     if not np.isfinite(slope) or slope >= 0:
         raise measure.MeasureError(f"ring slope {slope} Hz/V is not negative")
-    if delta <= 0:
-        raise measure.MeasureError(f"gain count difference {delta} is not positive")
-    return calibration.counted_slope(delta, divide, vdd) / abs(slope)
+    difference = calibration.local_difference(low, middle, high)
+    return calibration.counted_slope(difference, divide, vdd) / abs(slope)
 
 
 def ring_capacitance(corner, folder, band, vctrl, name):
@@ -511,12 +510,12 @@ def trimmed_loop(mode, counts, icp, unit, kvco, filter_values, delay, pump_facto
     """
     divide = MODES[mode]
     r, c1, c2 = filter_values
-    _, _, delta, vdd = counts
-    code, exact = calibration.pump_code(delta)
-    slope = calibration.counted_slope(delta, divide, vdd)
+    *gain, vdd = counts
+    code, exact = calibration.pump_code(*gain)
+    slope = calibration.counted_slope(calibration.local_difference(*gain), divide, vdd)
     nominal = loopmodel.Loop(icp, abs(kvco), divide, r, c1, c2, 1 / F_REF, delay)
     measured = {"local_gain": abs(kvco) / slope, "rounding": code / exact,
-                "count_error": [delta / (delta + 2), delta / (delta - 2)],
+                "count_error": calibration.count_error(*gain),
                 "pump_current": list(pump_factor)}
     ranges = calibration.factor_ranges(measured)
     cases = [(nominal.crossover(), nominal.phase_margin())]
@@ -627,16 +626,16 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES), ev
     curves = kept_curves(corner, folder, presets, mid, kept, sorted(extra))
     for mode, band in kept.items():
         try:
-            low, high, delta = calibration.gain_counts(curves[band][presets[0]], curves[band][presets[2]],
-                                                       MODES[mode])
+            gain = calibration.gain_counts(*(curves[band][level] for level in presets), MODES[mode])
         except measure.MeasureError as error:
             failures[mode] = str(error)
             note(f"mode {mode}: {error}")
             continue
         calibrated[mode] = band
-        counts[mode] = (low, high, delta, corner.vdd)
-        codes[mode] = calibration.pump_code(delta)[0]
-        note(f"mode {mode}: counts {low} and {high}, difference {delta}, pump code {codes[mode]}")
+        counts[mode] = (*gain, corner.vdd)
+        codes[mode] = calibration.pump_code(*gain)[0]
+        note(f"mode {mode}: counts {gain[0]}, {gain[1]} and {gain[2]}, local difference "
+             f"{calibration.local_difference(*gain):.2f}, pump code {codes[mode]}")
     for mode in list(calibrated) if every_case else []:
         try:
             cases[mode] = logic_cases(curves, presets, mode, reachable[mode], corner.vdd)
@@ -670,15 +669,15 @@ def logic_cases(curves, presets, mode, bands, vdd):
     divide = MODES[mode]
     found = []
     for band in bands:
-        low = calibration.count(curves[band][presets[0]], divide, calibration.GAIN_CYCLES)
-        high = calibration.count(curves[band][presets[2]], divide, calibration.GAIN_CYCLES)
+        low, middle, high = (calibration.count(curves[band][level], divide, calibration.GAIN_CYCLES)
+                             for level in presets)
         try:
-            outcomes, failing = calibration.gain_outcomes(low, high)
+            outcomes, failing = calibration.gain_outcomes(low, middle, high)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"band {band}: {error}") from None
-        for delta, code in outcomes:
-            found.append({"band": band, "code": code, "counts": (low, high, delta, vdd)})
-        note(f"mode {mode}: band {band} counts {low} and {high}, codes "
+        for read, code in outcomes:
+            found.append({"band": band, "code": code, "counts": (*read, vdd)})
+        note(f"mode {mode}: band {band} counts {low}, {middle} and {high}, codes "
              + " ".join(str(code) for code in sorted({code for _, code in outcomes}))
              + (", some readings fail" if failing else ""))
     return found
@@ -840,7 +839,8 @@ def main():
         print(f"ring_vctrl_capacitance_ff_mode{mode} = {loads[key]['ring'] * 1e15:.2f}")
         print(f"feedback_delay_ps_mode{mode} = {loads[key]['delay'] * 1e12:.2f}")
         print(f"icp_code_mode{mode} = {codes[mode]}")
-        print(f"gain_count_difference_mode{mode} = {counts[mode][2]}")
+        print(f"gain_count_difference_mode{mode} = {counts[mode][0] - counts[mode][2]}")
+        print(f"gain_count_local_difference_mode{mode} = {calibration.local_difference(*counts[mode][:3]):.3f}")
         print(f"icp_ua_mode{mode} = {icp * 1e6:.3f}")
         print(f"kvco_local_mhz_per_v_mode{mode} = {abs(locks[key[:2]]['kvco']) / 1e6:.1f}")
         print(f"local_to_counted_gain_mode{mode} = {measured['local_gain']:.4f}")

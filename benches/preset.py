@@ -28,8 +28,8 @@ WINDOW = calibration.GAIN_CYCLES * REF_PERIOD
 # runs once the settle counter reaches 16, and its start sample comes
 # through two falling-edge synchroniser stages.
 SETTLE = 15.5 * REF_PERIOD
-# The pump code's division between the high window and the release
-PUMP_CODE_CYCLES = 15
+# The pump code's slope terms and division between the high window and the release
+PUMP_CODE_CYCLES = 42
 
 # Simulated part of each step.  The rest of a window holds the end value,
 # which preset.window_count accepts only when vctrl has stopped moving.

@@ -10,8 +10,9 @@ counter is sampled on the falling reference edge at whatever phase of the
 feedback clock the window starts, so the logic reads that count or one more
 (readings()).  Every count of the search, the bracketing pair and the gain
 windows is taken either way, and kept_bands() and gain_outcomes() give every
-band and code the logic can end on.  The search counts over SEARCH_CYCLES
-and the bracketing pair again over BRACKET_CYCLES.
+band and code the logic can end on.  The search counts over SEARCH_CYCLES,
+the bracketing pair again over BRACKET_CYCLES, and the gain trim counts the
+kept band over GAIN_CYCLES at the middle, the low and the high preset.
 """
 
 import itertools
@@ -23,8 +24,10 @@ from minocta.measure import MeasureError
 F_REF = 250e6
 SEARCH_CYCLES = 64
 BRACKET_CYCLES = 128
-GAIN_CYCLES = 512
+GAIN_CYCLES = 384
 GAIN_TARGET = 190
+# 16 over the 512-cycle windows the gain target was set for
+GAIN_SCALE = 12
 CODE_LIMITS = (1, 63)
 PRESET_SPAN = 0.36                      # high minus low preset, in vdd
 
@@ -175,45 +178,102 @@ def keep(pair_counts, pair):
     return lower if low_distance < high_distance else upper
 
 
-def gain_counts(f_low_preset, f_high_preset, divide):
-    """Counts over GAIN_CYCLES at the low and high preset, and their difference."""
-    low = count(f_low_preset, divide, GAIN_CYCLES)
-    high = count(f_high_preset, divide, GAIN_CYCLES)
-    if not (high <= GAIN_CYCLES - 1 and low >= GAIN_CYCLES + 1):
+def brackets(low, high):
+    """Whether gain counts LOW and HIGH leave a count of margin either side of the target."""
+    return low >= GAIN_CYCLES + 1 and high <= GAIN_CYCLES - 1
+
+
+def gain_counts(f_low_preset, f_middle_preset, f_high_preset, divide):
+    """Counts over GAIN_CYCLES at the low, middle and high preset."""
+    low, middle, high = (count(f, divide, GAIN_CYCLES) for f in (f_low_preset, f_middle_preset, f_high_preset))
+    if not brackets(low, high):
         raise MeasureError(f"calibration fails: counts {low} and {high} do not bracket {GAIN_CYCLES}")
-    return low, high, low - high
+    return low, middle, high
 
 
-def gain_outcomes(low, high):
-    """(delta, code) of every reading of the low- and high-preset counts
-    LOW and HIGH that calibrates, and whether some readings fail."""
+def slope_terms(low, middle, high):
+    """(delta, denominator) of the gain counts, as the logic forms them.
+
+    delta = low - high is the chord over the presets, and the denominator
+    delta^2 - 4 (low - 2 middle + high) (middle - GAIN_CYCLES) is delta times
+    the slope, in counts over the presets' span, of the parabola through the
+    three counts at the lock point.  Raises where either is not positive.
+    """
+    low, middle, high = whole(low), whole(middle), whole(high)
+    delta = low - high
+    curvature = low - 2 * middle + high
+    offset = middle - GAIN_CYCLES
+    denominator = delta * delta - 4 * curvature * offset
+    if delta <= 0 or denominator <= 0:
+        raise MeasureError(f"gain counts {low}, {middle} and {high} give no positive slope")
+    return delta, denominator
+
+
+def local_difference(low, middle, high):
+    """Count difference over the presets' span at the lock point's slope.
+
+    The counts may be whole, as the logic reads them, or exact.
+    """
+    values = np.asarray([low, middle, high], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise MeasureError(f"gain counts {low}, {middle} and {high} are not counts")
+    low, middle, high = values
+    delta = low - high
+    denominator = delta * delta - 4 * (low - 2 * middle + high) * (middle - GAIN_CYCLES)
+    if delta <= 0 or denominator <= 0:
+        raise MeasureError(f"gain counts {low:g}, {middle:g} and {high:g} give no positive slope")
+    return float(denominator / delta)
+
+
+def exact_counts(frequencies, divide):
+    """Counts over GAIN_CYCLES of oscillators at FREQUENCIES, unrounded."""
+    return [f / divide * GAIN_CYCLES / F_REF for f in frequencies]
+
+
+def gain_outcomes(low, middle, high):
+    """((low, middle, high), code) of every reading of the three gain counts
+    LOW, MIDDLE and HIGH that calibrates, and whether some readings fail."""
     outcomes, failing = set(), False
-    for low_read in readings(low):
-        for high_read in readings(high):
-            if not (high_read <= GAIN_CYCLES - 1 and low_read >= GAIN_CYCLES + 1):
-                failing = True
-                continue
-            delta = low_read - high_read
-            outcomes.add((delta, pump_code(delta)[0]))
+    for low_read, middle_read, high_read in itertools.product(readings(low), readings(middle), readings(high)):
+        if not brackets(low_read, high_read):
+            failing = True
+            continue
+        read = (low_read, middle_read, high_read)
+        outcomes.add((read, pump_code(*read)[0]))
     if not outcomes:
         raise MeasureError(f"calibration fails: counts {low} and {high} do not bracket {GAIN_CYCLES} "
                            "at any reading")
     return sorted(outcomes), failing
 
 
-def pump_code(delta, gain_target=GAIN_TARGET):
-    """icp = round(16 gain_target / delta), clamped to the code range."""
-    if delta <= 0:
-        raise MeasureError(f"gain count difference {delta} is not positive")
-    exact = 16 * gain_target / delta
-    # round half up, as an integer divider with a half-divisor offset does
-    code = int(np.floor(exact + 0.5))
+def pump_code(low, middle, high, gain_target=GAIN_TARGET):
+    """icp = round(GAIN_SCALE gain_target delta / denominator), clamped to the code range."""
+    delta, denominator = slope_terms(low, middle, high)
+    exact = GAIN_SCALE * gain_target * delta / denominator
+    # round half up in integers, as the logic's divider does
+    code = (2 * GAIN_SCALE * gain_target * delta + denominator) // (2 * denominator)
     return min(max(code, CODE_LIMITS[0]), CODE_LIMITS[1]), exact
 
 
-def counted_slope(delta, divide, vdd):
-    """Oscillator gain magnitude in Hz/V that a count difference stands for."""
-    return delta * divide * F_REF / GAIN_CYCLES / (PRESET_SPAN * vdd)
+def count_error(low, middle, high):
+    """Counted over true local difference, each count off by up to one either way.
+
+    Returns the lowest and the highest ratio over every combination.
+    """
+    low, middle, high = whole(low), whole(middle), whole(high)
+    counted = local_difference(low, middle, high)
+    ratios = []
+    for shifts in itertools.product((-1, 0, 1), repeat=3):
+        moved = [value + shift for value, shift in zip((low, middle, high), shifts)]
+        if min(moved) < 0:
+            raise MeasureError(f"gain counts {low}, {middle} and {high} are too small to move by one")
+        ratios.append(counted / local_difference(*moved))
+    return [min(ratios), max(ratios)]
+
+
+def counted_slope(difference, divide, vdd):
+    """Oscillator gain magnitude in Hz/V that a count DIFFERENCE over the presets' span stands for."""
+    return difference * divide * F_REF / GAIN_CYCLES / (PRESET_SPAN * vdd)
 
 
 def factor_ranges(measured):

@@ -725,23 +725,25 @@ def corner_spreads():
 def measured_factors(corner, n, osc, spread):
     """Trim factors that this run measures, for calibration.factor_ranges.
 
-    The local gain is the lock point's slope over the chord between the low
-    and high presets, which the gain counts measure.  The rounding and count
-    steps are those of the counts on the budget's band, and the pump current
-    spans FACTOR_SIGMAS of its mismatch spread SPREAD.
+    The local gain is the lock point's slope over the slope that the gain
+    rule gives from the unrounded counts at the three presets.  The rounding
+    and count steps are those of the counts on the budget's band, and the
+    pump current spans FACTOR_SIGMAS of its mismatch spread SPREAD.
     """
     levels, freqs = osc["curve"]
-    low, _, high = ringsim.presets(corner)
-    if not (min(levels) <= low < high <= max(levels)):
+    presets = ringsim.presets(corner)
+    if not (min(levels) <= presets[0] < presets[2] <= max(levels)):
         raise measure.MeasureError("the tuning curve does not reach both outer presets")
-    f_low, f_high = (float(np.interp(level, levels, freqs)) for level in (low, high))
-    chord = (f_low - f_high) / (calibration.PRESET_SPAN * corner.vdd)
-    if not chord > 0:
-        raise measure.MeasureError(f"the preset chord {chord:.3g} Hz/V does not fall with vctrl")
-    _, _, delta = calibration.gain_counts(f_low, f_high, n)
-    code, exact = calibration.pump_code(delta)
-    return {"local_gain": abs(osc["kvco"]) / chord, "rounding": code / exact,
-            "count_error": [delta / (delta + 2), delta / (delta - 2)],
+    f_low, f_middle, f_high = (float(np.interp(level, levels, freqs)) for level in presets)
+    if not f_low > f_high:
+        raise measure.MeasureError(f"the ring runs at {f_low:.4g} Hz at the low preset and {f_high:.4g} Hz at "
+                                   "the high one, so it does not fall with vctrl")
+    gain = calibration.gain_counts(f_low, f_middle, f_high, n)
+    exact_counts = calibration.exact_counts((f_low, f_middle, f_high), n)
+    counted = calibration.counted_slope(calibration.local_difference(*exact_counts), n, corner.vdd)
+    code, exact = calibration.pump_code(*gain)
+    return {"local_gain": abs(osc["kvco"]) / counted, "rounding": code / exact,
+            "count_error": calibration.count_error(*gain),
             "pump_current": list(pump.current_factor(spread["icp_sigma_pct"]))}
 
 

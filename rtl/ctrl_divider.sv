@@ -2,26 +2,31 @@
 // ctrl_divider.sv   Restoring divider for the pump code
 // =============================================================================
 
-module ctrl_divider (
-    input  logic        clk_ref,
-    input  logic        rst_ref_n,
-    input  logic        start,
-    input  logic [13:0] numerator,
-    input  logic [12:0] denominator,
-    output logic        done,
-    output logic [13:0] quotient
+module ctrl_divider #(
+    parameter int NUMERATOR_WIDTH   = 27,
+    parameter int DENOMINATOR_WIDTH = 28
+) (
+    input  logic                         clk_ref,
+    input  logic                         rst_ref_n,
+    input  logic                         start,
+    input  logic [NUMERATOR_WIDTH-1:0]   numerator,
+    input  logic [DENOMINATOR_WIDTH-1:0] denominator,
+    output logic                         done,
+    output logic [NUMERATOR_WIDTH-1:0]   quotient
 );
 
-    logic [3:0]  steps_left;
-    logic [12:0] remainder;
-    logic [13:0] trial;
-    logic [13:0] divisor;
+    localparam int STEP_BITS = $clog2(NUMERATOR_WIDTH + 1);
+
+    logic [STEP_BITS-1:0]         steps_left;
+    logic [DENOMINATOR_WIDTH-1:0] remainder;
+    logic [DENOMINATOR_WIDTH:0]   trial;
+    logic [DENOMINATOR_WIDTH:0]   divisor;
 
     // One quotient bit a cycle, the dividend shifting out as the quotient shifts in
     //
     // The numerator is taken at start. The denominator is read from the cycle
     // after start until done, so it must be held over that time.
-    assign trial   = {remainder, quotient[13]};
+    assign trial   = {remainder, quotient[NUMERATOR_WIDTH-1]};
     assign divisor = {1'b0, denominator};
 
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
@@ -31,19 +36,19 @@ module ctrl_divider (
             quotient   <= '0;
             done       <= 1'b0;
         end else begin
-            done <= steps_left == 4'd1;
+            done <= steps_left == STEP_BITS'(1);
             if (start) begin
-                steps_left <= 4'd14;
+                steps_left <= STEP_BITS'(NUMERATOR_WIDTH);
                 remainder  <= '0;
                 quotient   <= numerator;
-            end else if (steps_left != 4'd0) begin
-                steps_left <= steps_left - 4'd1;
+            end else if (steps_left != '0) begin
+                steps_left <= steps_left - STEP_BITS'(1);
                 if (trial >= divisor) begin
-                    remainder <= 13'(trial - divisor);
-                    quotient  <= {quotient[12:0], 1'b1};
+                    remainder <= DENOMINATOR_WIDTH'(trial - divisor);
+                    quotient  <= {quotient[NUMERATOR_WIDTH-2:0], 1'b1};
                 end else begin
-                    remainder <= trial[12:0];
-                    quotient  <= {quotient[12:0], 1'b0};
+                    remainder <= trial[DENOMINATOR_WIDTH-1:0];
+                    quotient  <= {quotient[NUMERATOR_WIDTH-2:0], 1'b0};
                 end
             end
         end

@@ -33,13 +33,13 @@ module ctrl_sequencer (
 
     localparam int          SEARCH_WINDOW        = 64;
     localparam int          LOCK_WINDOW          = 64;
-    localparam int          GAIN_CYCLES          = 512;
+    localparam int          GAIN_CYCLES          = 384;
     localparam logic [11:0] TARGET_COUNT         = 12'd64;
     localparam logic [11:0] LOCK_COUNT           = 12'd64;
     localparam int          BRACKET_CYCLES       = 128;
     localparam logic [11:0] BRACKET_COUNT        = 12'd128;
-    localparam logic [11:0] GAIN_COUNT_HIGH_MAX  = 12'd511;
-    localparam logic [11:0] GAIN_COUNT_LOW_MIN   = 12'd513;
+    localparam logic [11:0] GAIN_COUNT_HIGH_MAX  = 12'd383;
+    localparam logic [11:0] GAIN_COUNT_LOW_MIN   = 12'd385;
     localparam logic [4:0]  DIVIDER_RESET_LAST   = 5'd7;
     localparam logic [4:0]  SETTLED              = 5'd16;
     localparam logic [5:0]  START_BAND           = 6'd32;
@@ -56,6 +56,7 @@ module ctrl_sequencer (
         SEARCH,
         BRACKET_LOW,
         BRACKET_HIGH,
+        GAIN_MIDDLE,
         GAIN_LOW,
         GAIN_HIGH,
         PUMP_CODE,
@@ -73,6 +74,8 @@ module ctrl_sequencer (
     logic [5:0]  band_next;
     logic [5:0]  search_bit, search_bit_next;
     logic [11:0] held, held_next;
+    logic [11:0] count_low, count_low_next;
+    logic [11:0] count_high, count_high_next;
     logic [1:0]  restarts, restarts_next;
     logic [1:0]  good_windows, good_windows_next;
     logic [3:0]  track_windows, track_windows_next;
@@ -81,10 +84,13 @@ module ctrl_sequencer (
     logic        cal_fail_next;
     logic        failure;
 
+    logic        slope_start;
+    logic        slope_done;
+    logic [26:0] slope_numerator;
+    logic [26:0] slope_denominator;
     logic        divide_start;
-    logic [13:0] divide_numerator;
     logic        divide_done;
-    logic [13:0] quotient;
+    logic [26:0] quotient;
     logic [5:0]  searched_band;
     logic        last_search_step;
     logic [5:0]  quotient_code;
@@ -100,7 +106,7 @@ module ctrl_sequencer (
 
     always_comb begin
         case (state)
-            SEARCH, BRACKET_LOW, BRACKET_HIGH, GAIN_LOW, GAIN_HIGH, TRACK, LOCKED:
+            SEARCH, BRACKET_LOW, BRACKET_HIGH, GAIN_MIDDLE, GAIN_LOW, GAIN_HIGH, TRACK, LOCKED:
                 window_run = settle == SETTLED;
             default:
                 window_run = 1'b0;
@@ -110,34 +116,55 @@ module ctrl_sequencer (
     always_comb begin
         case (state)
             BRACKET_LOW,
-            BRACKET_HIGH:        window_last = 10'(BRACKET_CYCLES - 1);
-            GAIN_LOW, GAIN_HIGH: window_last = 10'(GAIN_CYCLES - 1);
-            TRACK, LOCKED:       window_last = 10'(LOCK_WINDOW - 1);
-            default:             window_last = 10'(SEARCH_WINDOW - 1);
+            BRACKET_HIGH:  window_last = 10'(BRACKET_CYCLES - 1);
+            GAIN_MIDDLE,
+            GAIN_LOW,
+            GAIN_HIGH:     window_last = 10'(GAIN_CYCLES - 1);
+            TRACK, LOCKED: window_last = 10'(LOCK_WINDOW - 1);
+            default:       window_last = 10'(SEARCH_WINDOW - 1);
         endcase
     end
 
     // ------------------------------------------------------------------------
-    // Pump code, icp = round(16 gain_target / delta)
+    // Pump code, icp = round(12 gain_target delta / (delta^2 - 4 curvature offset))
     // ------------------------------------------------------------------------
 
-    // Numerator 32 gain_target + delta over 2 delta rounds to nearest. The
-    // denominator comes from held, which holds delta while the divider runs.
-    assign divide_numerator = {1'b0, gain_target, 5'd0} + {2'd0, held_next};
+    // The counts l, m and h at the low, middle and high preset (count_low,
+    // held and count_high) give delta = l - h, the curvature l - 2m + h and
+    // the offset m - 384. The parabola through them has the slope
+    // delta - 4 curvature offset / delta at the lock point.
+    ctrl_slope slope (
+        .clk_ref      (clk_ref),
+        .rst_ref_n    (rst_ref_n),
+        .start        (slope_start),
+        .count_low    (count_low),
+        .count_middle (held),
+        .count_high   (count_high),
+        .gain_target  (gain_target),
+        .done         (slope_done),
+        .numerator    (slope_numerator),
+        .denominator  (slope_denominator)
+    );
 
-    ctrl_divider divider (
+    // Numerator 24 gain_target delta plus the denominator, over twice the
+    // denominator, rounds half up. With l above and h under the target the
+    // denominator exceeds delta^2 / 2, so it needs no check of its own.
+    ctrl_divider #(
+        .NUMERATOR_WIDTH   (27),
+        .DENOMINATOR_WIDTH (28)
+    ) divider (
         .clk_ref     (clk_ref),
         .rst_ref_n   (rst_ref_n),
         .start       (divide_start),
-        .numerator   (divide_numerator),
-        .denominator ({held, 1'b0}),
+        .numerator   (slope_numerator),
+        .denominator ({slope_denominator, 1'b0}),
         .done        (divide_done),
         .quotient    (quotient)
     );
 
     assign last_search_step = search_bit[0];
     assign quotient_code    = quotient[5:0];
-    assign quotient_high    = quotient > 14'd63;
+    assign quotient_high    = quotient > 27'd63;
 
     // ------------------------------------------------------------------------
     // Next state
@@ -149,6 +176,8 @@ module ctrl_sequencer (
         band_next          = band;
         search_bit_next    = search_bit;
         held_next          = held;
+        count_low_next     = count_low;
+        count_high_next    = count_high;
         restarts_next      = restarts;
         good_windows_next  = good_windows;
         track_windows_next = track_windows;
@@ -156,6 +185,7 @@ module ctrl_sequencer (
         lock_next          = lock;
         cal_fail_next      = cal_fail;
         failure            = 1'b0;
+        slope_start        = 1'b0;
         divide_start       = 1'b0;
         searched_band      = band;
 
@@ -167,7 +197,7 @@ module ctrl_sequencer (
                         state_next = IDLE;
                     end else if (override_enable) begin
                         band_next  = override_band;
-                        state_next = GAIN_LOW;
+                        state_next = GAIN_MIDDLE;
                     end else begin
                         state_next = SEARCH;
                     end
@@ -211,26 +241,34 @@ module ctrl_sequencer (
                         if (bracket_distance(window_count) > bracket_distance(held))
                             band_next = band - 6'd1;
                         settle_next = '0;
-                        state_next  = GAIN_LOW;
+                        state_next  = GAIN_MIDDLE;
                     end
                 end
             end
 
-            // Gain counts at the low and the high preset
-            GAIN_LOW: begin
+            // Gain counts at the middle, the low and the high preset
+            GAIN_MIDDLE: begin
                 if (window_done) begin
                     held_next   = window_count;
                     settle_next = '0;
-                    state_next  = GAIN_HIGH;
+                    state_next  = GAIN_LOW;
+                end
+            end
+
+            GAIN_LOW: begin
+                if (window_done) begin
+                    count_low_next = window_count;
+                    settle_next    = '0;
+                    state_next     = GAIN_HIGH;
                 end
             end
 
             GAIN_HIGH: begin
                 if (window_done) begin
-                    if (window_count <= GAIN_COUNT_HIGH_MAX && held >= GAIN_COUNT_LOW_MIN) begin
-                        held_next    = held - window_count;
-                        divide_start = 1'b1;
-                        state_next   = PUMP_CODE;
+                    if (window_count <= GAIN_COUNT_HIGH_MAX && count_low >= GAIN_COUNT_LOW_MIN) begin
+                        count_high_next = window_count;
+                        slope_start     = 1'b1;
+                        state_next      = PUMP_CODE;
                     end else begin
                         failure = 1'b1;
                     end
@@ -238,8 +276,9 @@ module ctrl_sequencer (
             end
 
             PUMP_CODE: begin
+                divide_start = slope_done;
                 if (divide_done) begin
-                    if (quotient == 14'd0)
+                    if (quotient == 27'd0)
                         icp_next = 6'd1;
                     else if (quotient_high)
                         icp_next = 6'd63;
@@ -324,6 +363,8 @@ module ctrl_sequencer (
             band          <= START_BAND;
             search_bit    <= START_BAND;
             held          <= '0;
+            count_low     <= '0;
+            count_high    <= '0;
             restarts      <= '0;
             good_windows  <= '0;
             track_windows <= '0;
@@ -340,6 +381,8 @@ module ctrl_sequencer (
             band          <= band_next;
             search_bit    <= search_bit_next;
             held          <= held_next;
+            count_low     <= count_low_next;
+            count_high    <= count_high_next;
             restarts      <= restarts_next;
             good_windows  <= good_windows_next;
             track_windows <= track_windows_next;

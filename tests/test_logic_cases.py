@@ -103,29 +103,40 @@ def test_pair_counts_over_the_search_window_fail():
 # ------------------------------------------------------------------------------
 
 def test_gain_readings_give_every_code():
-    # differences 95, 96 and 97 round to 32, 32 and 31
-    assert calibration.gain_outcomes(573, 477) == ([(95, 32), (96, 32), (97, 31)], False)
+    # At the target in the middle the chord rules: 70 and 71 round to 33 and 32
+    outcomes, failing = calibration.gain_outcomes(420, 384, 349)
+    assert not failing and len(outcomes) == 8
+    assert ((420, 384, 349), 32) in outcomes and ((420, 384, 350), 33) in outcomes
+    assert ((421, 384, 349), 32) in outcomes
+    # 385 in the middle: no curvature at 420 and 350, and 2280 x 71 / 5045 = 32.09 at 420 and 349
+    assert ((420, 385, 350), 33) in outcomes and ((420, 385, 349), 32) in outcomes
+    assert {code for _, code in outcomes} == {32, 33}
 
 
 def test_a_reading_that_fails_calibration_is_left_out():
-    assert calibration.gain_outcomes(512, 417) == ([(95, 32), (96, 32)], True)
+    outcomes, failing = calibration.gain_outcomes(384, 384, 313)
+    assert failing
+    assert outcomes == [((385, 384, 313), 32), ((385, 384, 314), 32), ((385, 385, 313), 30), ((385, 385, 314), 30)]
     with pytest.raises(MeasureError):
-        calibration.gain_outcomes(510, 400)
-    for garbled in ((573.0, 477), (573, None)):
+        calibration.gain_outcomes(383, 384, 300)
+    for garbled in ((420.0, 384, 349), (420, None, 349), (420, 384, "349")):
         with pytest.raises(MeasureError):
             calibration.gain_outcomes(*garbled)
 
 
 def test_logic_cases_list_each_band_and_code(capsys):
     presets = (0.224, 0.35, 0.476)
-    # counts of 573 and 477 in mode 0, 581 and 481 in band 30
-    curves = {31: {presets[0]: 573.5 * 16 * 250e6 / 512, presets[2]: 477.5 * 16 * 250e6 / 512},
-              30: {presets[0]: 581.5 * 16 * 250e6 / 512, presets[2]: 481.5 * 16 * 250e6 / 512}}
+    scale = 16 * 250e6 / 384
+    # counts of 420, 384 and 349 in mode 0 in band 31, 430, 384 and 358 in band 30
+    curves = {31: {presets[0]: 420.5 * scale, presets[1]: 384.5 * scale, presets[2]: 349.5 * scale},
+              30: {presets[0]: 430.5 * scale, presets[1]: 384.5 * scale, presets[2]: 358.5 * scale}}
     cases = model.logic_cases(curves, presets, 0, [30, 31], 0.7)
-    found = {(case["band"], case["code"], case["counts"][2]) for case in cases}
-    assert found == {(30, 31, 99), (30, 30, 100), (30, 30, 101), (31, 32, 95), (31, 32, 96), (31, 31, 97)}
-    assert all(case["counts"][3] == 0.7 for case in cases)
-    curves[30][presets[0]] = 500 * 16 * 250e6 / 512
+    assert len(cases) == 16
+    assert {(case["band"], case["code"]) for case in cases} == {(30, 31), (30, 32), (30, 33), (31, 32), (31, 33)}
+    assert {"band": 30, "code": 31, "counts": (431, 384, 358, 0.7)} in cases
+    assert {"band": 30, "code": 33, "counts": (430, 385, 359, 0.7)} in cases
+    assert {"band": 31, "code": 32, "counts": (420, 384, 349, 0.7)} in cases
+    curves[30][presets[0]] = 380 * scale
     with pytest.raises(MeasureError, match="band 30"):
         model.logic_cases(curves, presets, 0, [30, 31], 0.7)
 

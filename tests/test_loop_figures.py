@@ -415,14 +415,14 @@ def test_ring_start_falls_back_to_uic_when_the_operating_point_fails(corner, tmp
 # Band and pump code of the calibration
 # ------------------------------------------------------------------------------
 
-def calibration(mode=0, band=56, code=33, counts=(560, 467, 93, 0.7)):
+def calibration(mode=0, band=56, code=33, counts=(420, 385, 350, 0.7)):
     return {"calibrated": {mode: band}, "codes": {mode: code}, "counts": {mode: counts}, "failures": {}}
 
 
 def test_calibrated_start_takes_the_band_code_and_counts_of_mode_0():
     assert loop.MODE == 0
-    assert loop.calibrated_start(calibration()) == (56, 33, (560, 467, 93))
-    assert loop.calibrated_start(calibration(band=19, code=34)) == (19, 34, (560, 467, 93))
+    assert loop.calibrated_start(calibration()) == (56, 33, (420, 385, 350))
+    assert loop.calibrated_start(calibration(band=19, code=34)) == (19, 34, (420, 385, 350))
 
 
 def test_calibrated_start_without_the_mode_or_its_code_fails():

@@ -405,7 +405,7 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
     figures = {"phase_error_ps": 1.0, "freq_error_ppm": 2.0, "spur_dbc": -70.0, "power_mw": 1.2}
     presets = (middle - 0.126, middle, middle + 0.126)
     blocks = {"presets": presets, "curves": {BAND: dict(zip(presets, (4.126e9, 4.0e9, 3.874e9)))},
-              "calibrated": {0: BAND}, "codes": {0: CODE}, "counts": {0: (530, 437, 93, 0.7)}, "failures": {}}
+              "calibrated": {0: BAND}, "codes": {0: CODE}, "counts": {0: (398, 384, 328, 0.7)}, "failures": {}}
     # the settling table at 1.00 GHz/V, the core's slope 0.95 GHz/V
     table = ([middle - 0.01, middle + 0.01], [4.01e9, 3.99e9])
     calls = []
@@ -457,7 +457,7 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
         ("slope", BAND, CODE, True),
         ("transistor", BAND, CODE, True, 32)]
     assert (printed["loop_band"], printed["loop_icp_code"]) == (str(BAND), str(CODE))
-    assert [printed[f"loop_gain_count_{name}"] for name in ("low", "high", "difference")] == ["530", "437", "93"]
+    assert [printed[f"loop_gain_count_{name}"] for name in ("low", "middle", "high")] == ["398", "384", "328"]
     assert float(printed["settling_slope_ratio"]) == pytest.approx(1 / 0.95, abs=1e-4)
     assert {name: float(printed[name]) for name in figures} == figures
     assert float(printed["pump_side_power_mw"]) == 0.4
@@ -465,7 +465,7 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
     assert float(printed["cpu_minutes"]) == 4.0 and float(printed["chain_cpu_minutes"]) == 2.5
     # the edge at the end of the run is left out
     recorded = loop.json.loads((tmp_path / "lock_history.json").read_text())
-    assert (recorded["band"], recorded["code"], recorded["gain_counts"]) == (BAND, CODE, [530, 437, 93])
+    assert (recorded["band"], recorded["code"], recorded["gain_counts"]) == (BAND, CODE, [398, 384, 328])
     assert len(recorded["model"]) == 32
     model = [(edge["time_ns"] * 1e-9, edge["phase_error_ps"] * 1e-12) for edge in recorded["model"]]
     compared = loop.compared_edges(transistor, stop)
@@ -474,8 +474,8 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
 
 
 def test_loop_bench_without_a_calibrated_mode_0_fails(tmp_path, monkeypatch):
-    blocks = {"calibrated": {1: 40}, "codes": {1: 32}, "counts": {1: (530, 437, 93, 0.7)},
-              "failures": {0: "calibration fails: counts 520 and 515 do not bracket 512"}}
+    blocks = {"calibrated": {1: 40}, "codes": {1: 32}, "counts": {1: (398, 384, 328, 0.7)},
+              "failures": {0: "calibration fails: counts 390 and 386 do not bracket 384"}}
     monkeypatch.setattr(sys, "argv", ["loop.py"])
     monkeypatch.setattr(loop.spice, "run_dir", lambda name: tmp_path)
     monkeypatch.setattr(loop, "calibrated_blocks", lambda corner, folder: blocks)

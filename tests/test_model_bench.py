@@ -76,34 +76,74 @@ def test_keep_with_garbled_counts_fails():
 
 
 def test_gain_counts_and_code_of_the_contract_example():
-    low, high, delta = calibration.gain_counts(4.25e9, 3.78125e9, 16)
-    assert (low, high, delta) == (544, 484, 60)
-    assert calibration.pump_code(95) == (32, 32.0)
-    assert calibration.pump_code(64) == (48, 47.5)
-    assert calibration.pump_code(delta)[0] == 51
-    assert calibration.pump_code(100)[0] == 30
-    assert calibration.pump_code(2)[0] == 63
-    assert calibration.pump_code(5000)[0] == 1
-    with pytest.raises(MeasureError):
-        calibration.pump_code(0)
+    gain = calibration.gain_counts(4.25e9, 4.0e9, 3.78125e9, 16)
+    assert gain == (408, 384, 363)
+    # delta 45, curvature 3 and offset 0: 12 x 190 x 45 / 2025 = 50.67
+    assert calibration.pump_code(*gain)[0] == 51
+    assert calibration.pump_code(422, 384, 346) == (30, 30.0)
+    assert calibration.pump_code(408, 384, 360) == (48, 47.5)
+    assert calibration.pump_code(385, 384, 383)[0] == 63
+    assert calibration.pump_code(422, 384, 346, gain_target=1)[0] == 1
+    for garbled in ((384, 384, 384), (360, 384, 408), (422, 384.0, 346), (422, None, 346)):
+        with pytest.raises(MeasureError):
+            calibration.pump_code(*garbled)
 
 
 def test_gain_counts_fail_when_the_target_is_not_bracketed():
     with pytest.raises(MeasureError):
-        calibration.gain_counts(4.3e9, 4.01e9, 16)
+        calibration.gain_counts(4.3e9, 4.1e9, 4.01e9, 16)
     with pytest.raises(MeasureError):
-        calibration.gain_counts(3.875e9, 4.125e9, 16)
+        calibration.gain_counts(3.875e9, 4.0e9, 4.125e9, 16)
+
+
+def test_local_difference_is_the_parabola_slope_at_the_lock_point():
+    # Counts 389 - 40 u + 5 u^2 at u = -1, 0 and 1 half-spans: the count
+    # falls to 384 near u = 0.125, where the slope is -38.75 a half-span
+    assert calibration.local_difference(434, 389, 354) == pytest.approx(77.5, rel=1e-12)
+    assert calibration.pump_code(434, 389, 354) == (29, pytest.approx(2280 / 77.5))
+    # With the middle 5 counts slow the lock point is u = -0.125, slope -41.25
+    assert calibration.local_difference(424, 379, 344) == pytest.approx(82.5, rel=1e-12)
+    assert calibration.pump_code(424, 379, 344) == (28, pytest.approx(2280 / 82.5))
+    # A straight law gives the chord, and the middle count at the target the chord too
+    assert calibration.local_difference(434, 394, 354) == pytest.approx(80.0)
+    assert calibration.local_difference(434, 384, 354) == pytest.approx(80.0)
+    # Exact counts of the same law
+    assert calibration.local_difference(434.0, 389.0, 354.0) == pytest.approx(77.5)
+    for garbled in ((354, 389, 434), (434, float("nan"), 354), (434, -1, 354)):
+        with pytest.raises(MeasureError):
+            calibration.local_difference(*garbled)
+
+
+def test_the_bracketed_counts_keep_the_denominator_above_half_the_chord_squared():
+    # The logic has no check of its own on the denominator
+    generator = np.random.default_rng(5)
+    for _ in range(20000):
+        low = int(generator.integers(385, 4096))
+        high = int(generator.integers(0, 384))
+        middle = int(generator.integers(0, 4096))
+        delta, denominator = calibration.slope_terms(low, middle, high)
+        assert 2 * denominator > delta * delta
+    # the shortest chord
+    assert calibration.slope_terms(385, 384, 383) == (2, 4)
+
+
+def test_count_error_moves_each_count_by_one_either_way():
+    # Counted 49.  Truest highest: 409, 385, 358 give 2613 / 51, lowest 407, 384, 360 give 47
+    assert calibration.count_error(408, 384, 359) == [pytest.approx(49 * 51 / 2613), pytest.approx(49 / 47)]
+    for garbled in ((408, 384.5, 359), (408, 384, 0), (359, 384, 408)):
+        with pytest.raises(MeasureError):
+            calibration.count_error(*garbled)
 
 
 def test_counted_slope_holds_icp_kvco_over_n_in_every_mode():
     products = []
     for divide in (16, 14, 12):
         for delta in (40, 64, 100):
-            code = 16 * 128 / delta
+            code = 12 * 128 / delta
             products.append(code * calibration.counted_slope(delta, divide, 0.7) / divide)
     assert np.allclose(products, products[0])
-    # 64 counts of 512 at 0.36 vdd is 4.0 GHz * 64/512 over 0.252 V
-    assert calibration.counted_slope(64, 16, 0.7) == pytest.approx(500e6 / 0.252, rel=1e-9)
+    # 48 counts of 384 at 0.36 vdd is 4.0 GHz * 48/384 over 0.252 V
+    assert calibration.counted_slope(48, 16, 0.7) == pytest.approx(500e6 / 0.252, rel=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -181,12 +221,12 @@ def test_nearer_limit_in_log_terms_both_ways():
 
 
 def test_trimmed_loop_of_a_linear_band_lands_on_the_design_gain():
-    # delta 95 gives code 32 exactly with the reset gain target
-    unit = 20e-6 / 32
-    slope = calibration.counted_slope(95, 16, 0.7)
-    r, c1, c2 = model.loopmodel.filter_values(8e6, 32 * unit, slope, 16)
-    counts = (560, 465, 95, 0.7)
-    nominal, cases, measured, _ = model.trimmed_loop(0, counts, 32 * unit, unit, -slope, (r, c1, c2), 0.0,
+    # delta 76 at the target gives code 30 exactly with the reset gain target
+    unit = 20e-6 / 30
+    slope = calibration.counted_slope(76, 16, 0.7)
+    r, c1, c2 = model.loopmodel.filter_values(8e6, 30 * unit, slope, 16)
+    counts = (422, 384, 346, 0.7)
+    nominal, cases, measured, _ = model.trimmed_loop(0, counts, 30 * unit, unit, -slope, (r, c1, c2), 0.0,
                                                      (0.92, 1.08))
     assert measured["local_gain"] == pytest.approx(1.0)
     assert measured["rounding"] == pytest.approx(1.0)
@@ -195,10 +235,10 @@ def test_trimmed_loop_of_a_linear_band_lands_on_the_design_gain():
     crossovers = [fc for fc, _ in cases]
     assert min(crossovers) < 0.85 * 8e6 and max(crossovers) > 1.18 * 8e6
     # a doubled pump current doubles the gain
-    doubled, _, _, _ = model.trimmed_loop(0, counts, 64 * unit, unit, -slope, (r, c1, c2), 0.0, (0.92, 1.08))
+    doubled, _, _, _ = model.trimmed_loop(0, counts, 60 * unit, unit, -slope, (r, c1, c2), 0.0, (0.92, 1.08))
     assert doubled.crossover() > 1.6 * nominal.crossover()
     # a wider pump spread widens the trim cases, and the nominal loop stays
-    wide, wider, measured, ranges = model.trimmed_loop(0, counts, 32 * unit, unit, -slope, (r, c1, c2), 0.0,
+    wide, wider, measured, ranges = model.trimmed_loop(0, counts, 30 * unit, unit, -slope, (r, c1, c2), 0.0,
                                                        (0.8, 1.2))
     assert measured["pump_current"] == [0.8, 1.2] and ranges["pump_current"] == (0.8, 1.2)
     assert wide.crossover() == pytest.approx(nominal.crossover())
@@ -661,15 +701,18 @@ def test_vctrl_loads_add_the_ring_to_the_admittance_in_each_mode(monkeypatch, tm
 
 
 def test_counted_gain_ratio_is_the_counted_slope_over_the_local_one():
-    counted = 95 * 16 * 250e6 / 512 / (0.36 * 0.7)
-    assert model.counted_gain_ratio((560, 465, 95, 0.7), 16, -counted / 1.25) == pytest.approx(1.25, rel=1e-9)
-    assert model.counted_gain_ratio((560, 465, 95, 0.7), 16, -counted * 1.25) == pytest.approx(0.8, rel=1e-9)
+    counted = 71 * 16 * 250e6 / 384 / (0.36 * 0.7)
+    assert model.counted_gain_ratio((420, 384, 349, 0.7), 16, -counted / 1.25) == pytest.approx(1.25, rel=1e-9)
+    assert model.counted_gain_ratio((420, 384, 349, 0.7), 16, -counted * 1.25) == pytest.approx(0.8, rel=1e-9)
+    # the lock point's slope, 77.5 counts, and not the chord of 80
+    local = 77.5 * 16 * 250e6 / 384 / (0.36 * 0.7)
+    assert model.counted_gain_ratio((434, 389, 354, 0.7), 16, -local) == pytest.approx(1.0, rel=1e-9)
     with pytest.raises(MeasureError):
-        model.counted_gain_ratio((560, 465, 95, 0.7), 16, counted)
+        model.counted_gain_ratio((420, 384, 349, 0.7), 16, counted)
     with pytest.raises(MeasureError):
-        model.counted_gain_ratio((512, 512, 0, 0.7), 16, -counted)
+        model.counted_gain_ratio((384, 384, 384, 0.7), 16, -counted)
     with pytest.raises(MeasureError):
-        model.counted_gain_ratio((560, 465, 95, 0.7), 16, float("nan"))
+        model.counted_gain_ratio((420, 384, 349, 0.7), 16, float("nan"))
 
 
 def test_check_slopes_read_the_local_slope_from_runs_of_their_own(monkeypatch, tmp_path):

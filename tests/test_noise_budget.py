@@ -432,21 +432,35 @@ def spice_presets(corner):
     return [fraction * corner.vdd for fraction in (0.32, 0.50, 0.68)]
 
 
-def test_measured_factors_give_local_gain_against_the_preset_chord():
+def test_measured_factors_give_local_gain_against_the_counted_slope():
     corner = spice.locked_corners()["tt"]
     spread = {"icp_sigma_pct": 4.0}
-    # 2.0 GHz/V over 0.252 V: 4.252 and 3.748 GHz count 544 and 479 of 512 at N = 16
+    # 2.0 GHz/V over 0.252 V: 4.252, 4.0 and 3.748 GHz count 408, 384 and 359 of 384 at N = 16
     factors = noise_budget.measured_factors(corner, 16, oscillator_of(corner, 2.0e9, 2.3e9), spread)
     assert factors["local_gain"] == pytest.approx(1.15)
     assert factors["pump_current"] == [pytest.approx(1 - 0.1032), pytest.approx(1 + 0.1032)]
-    delta = 65
-    assert factors["count_error"] == [pytest.approx(delta / (delta + 2)), pytest.approx(delta / (delta - 2))]
-    assert factors["rounding"] == pytest.approx(47 / (16 * 190 / delta))
+    assert factors["count_error"] == [pytest.approx(49 * 51 / 2613), pytest.approx(49 / 47)]
+    # delta 49 and curvature -1 with the middle on target: 12 x 190 x 49 / 2401
+    assert factors["rounding"] == pytest.approx(47 / (12 * 190 * 49 / 2401))
     # a slope that rises with vctrl fails
     with pytest.raises(MeasureError):
         noise_budget.measured_factors(corner, 16, oscillator_of(corner, -2.0e9, 2.3e9), spread)
     with pytest.raises(MeasureError):
         noise_budget.measured_factors(corner, 16, oscillator_of(corner, 2.0e9, 2.3e9), {"icp_sigma_pct": -1.0})
+
+
+def test_measured_factors_take_the_slope_at_the_lock_point_of_a_curved_law():
+    # Counts 389 - 40 u + 5 u^2 of 384 at the presets: 77.5 counts at the lock point, 80 for the chord
+    corner = spice.locked_corners()["tt"]
+    scale = 16 * 250e6 / 384
+    presets = spice_presets(corner)
+    levels = [0.2, *presets, corner.vdd - 0.2]
+    freqs = [440 * scale, 434 * scale, 389 * scale, 354 * scale, 330 * scale]
+    local = 77.5 * scale / (0.36 * corner.vdd)
+    factors = noise_budget.measured_factors(corner, 16, {"kvco": -local, "curve": (levels, freqs)},
+                                            {"icp_sigma_pct": 4.0})
+    assert factors["local_gain"] == pytest.approx(1.0)
+    assert factors["rounding"] == pytest.approx(29 / (2280 / 77.5))
 
 
 def test_trim_gains_widen_with_the_measured_factors():

@@ -11,8 +11,9 @@ module tb_loop;
   localparam int FAIL_LIMIT    = 20000;
   localparam int WINDOW        = 64;
   localparam int TRACK_WINDOWS = 16;
-  localparam int GAIN_WINDOW   = 512;
+  localparam int GAIN_WINDOW   = 384;
   localparam int TRIM_RESET    = 190;
+  localparam int BY_RULE       = -2;
 
   // Register addresses
   localparam logic [2:0] CTRL     = 3'd0;
@@ -61,8 +62,9 @@ module tb_loop;
   bit   aligned = 1'b0;
   logic forced_fb = 1'b0;
 
-  // Stand-in counts: 64 + slope (band - center) in a search window, and fixed
-  // counts over the gain window at the low and the high preset
+  // Stand-in counts: 64 + slope (band - center) in a window of 64 cycles at
+  // the middle preset, and fixed counts over the gain window at the low and
+  // the high preset
   real stand_in_center;
   real stand_in_slope;
   int  stand_in_low;
@@ -164,8 +166,8 @@ module tb_loop;
     swallow = 1'b0;
     stand_in_center = 40.0;
     stand_in_slope = 0.256;
-    stand_in_low = 560;
-    stand_in_high = 465;
+    stand_in_low = 420;
+    stand_in_high = 349;
     loop.ring.scale = scale;
     loop.ring.park = drive;
     if (drive)
@@ -243,25 +245,39 @@ module tb_loop;
     return loop.ring.scale * loop.ring.tuning(code, v);
   endfunction
 
-  // Every count may read one low or one high, so delta has three candidates
-  task automatic pump_code_allowed(int code, int kept, logic [1:0] mode, int target,
-                                  output bit allowed, output string expected);
-    real low, high, rounded;
-    int floor_low, floor_high, delta, candidate;
+  // Pump code of gain counts l, m and h over the gain window, or -1 where
+  // they do not calibrate
+  function automatic int rule_code(longint low, longint middle, longint high, int target);
+    longint delta, denominator, code;
+    if (low < GAIN_WINDOW + 1 || high > GAIN_WINDOW - 1) return -1;
+    delta = low - high;
+    denominator = delta * delta - 4 * (low - 2 * middle + high) * (middle - GAIN_WINDOW);
+    code = (24 * target * delta + denominator) / (2 * denominator);
+    return code < 1 ? 1 : (code > 63 ? 63 : int'(code));
+  endfunction
+
+  // Every count may read as itself or one more, so the codes of all eight
+  // readings are allowed
+  task automatic codes_allowed(int code, real low, real middle, real high, int target,
+                               output bit allowed, output string expected);
+    int candidate;
     allowed = 1'b0;
-    low  = band_hz(kept, preset_low)  / ratio_of(mode) / fref_hz * real'(GAIN_WINDOW);
-    high = band_hz(kept, preset_high) / ratio_of(mode) / fref_hz * real'(GAIN_WINDOW);
-    floor_low  = int'($floor(low));
-    floor_high = int'($floor(high));
     expected = "";
-    for (int error = -1; error <= 1; error++) begin
-      delta = floor_low - floor_high + error;
-      if (delta <= 0) continue;
-      rounded = $floor(16.0 * target / delta + 0.5);
-      candidate = rounded < 1.0 ? 1 : (rounded > 63.0 ? 63 : int'(rounded));
+    for (int reading = 0; reading < 8; reading++) begin
+      candidate = rule_code(longint'($floor(low)) + reading[2], longint'($floor(middle)) + reading[1],
+                            longint'($floor(high)) + reading[0], target);
+      if (candidate < 0) continue;
       expected = {expected, $sformatf(" %0d", candidate)};
       if (candidate == code) allowed = 1'b1;
     end
+  endtask
+
+  task automatic pump_code_allowed(int code, int kept, logic [1:0] mode, int target,
+                                  output bit allowed, output string expected);
+    real scale;
+    scale = real'(GAIN_WINDOW) / ratio_of(mode) / fref_hz;
+    codes_allowed(code, scale * band_hz(kept, preset_low), scale * band_hz(kept, preset_mid),
+                  scale * band_hz(kept, preset_high), target, allowed, expected);
   endtask
 
   // ----------------------------------------------------------------------------
@@ -389,7 +405,8 @@ module tb_loop;
     cycles(at - cycle);
     if (state == "divider_reset")
       in_state = div_rst;
-    else if (state == "search" || state == "bracket_low" || state == "bracket_high")
+    else if (state == "search" || state == "bracket_low" || state == "bracket_high" ||
+             state == "gain_middle")
       in_state = preset && psel == 2'd1 && !div_rst && !cp_en;
     else if (state == "gain_low")
       in_state = preset && psel == 2'd0;
@@ -607,9 +624,10 @@ module tb_loop;
   // Stand-in with exact counts: bracket choice, gain margins and the pump code
   task automatic case_exact(string name, real center, real slope, int low, int high,
                             int target, int kept, int code);
-    bit locked, failed;
-    string reason;
+    bit locked, failed, allowed;
+    string reason, expected;
     int chosen;
+    real middle;
     start(1.0, 1'b1, 1'b1);
     stand_in_center = center;
     stand_in_slope = slope;
@@ -621,8 +639,13 @@ module tb_loop;
       @(posedge clk_ref);
       if (psel == 2'd0 && preset) chosen = band;
     end
+    allowed = 1'b1;
+    if (code == BY_RULE) begin
+      middle = real'(GAIN_WINDOW) * (64.0 + slope * (real'(chosen) - center)) / 64.0;
+      codes_allowed(icp, real'(low), middle, real'(high), target, allowed, expected);
+    end
     reason = "";
-    if (code < 0) begin
+    if (code == -1) begin
       if (lock_rises != 0)
         reason = "lock with the target outside the gain counts";
       else if (!cal_fail)
@@ -631,7 +654,9 @@ module tb_loop;
       reason = cal_fail ? "cal_fail, no lock" : "no lock";
     else if (kept >= 0 && chosen != kept)
       reason = $sformatf("band %0d kept, not %0d", chosen, kept);
-    else if (icp != code)
+    else if (!allowed)
+      reason = $sformatf("icp %0d in band %0d, rule gives%s", icp, chosen, expected);
+    else if (code != BY_RULE && icp != code)
       reason = $sformatf("icp %0d, not %0d", icp, code);
     else if (lock_cycle - release_cycle < 4 * WINDOW)
       reason = $sformatf("lock %0d cycles after the release, before four windows",
@@ -645,7 +670,7 @@ module tb_loop;
     real center, slope;
     slope = 64.0 * (ratio_high - ratio_low);
     center = real'(lower) + (1.0 - ratio_low) / (ratio_high - ratio_low);
-    case_exact(name, center, slope, 560, 465, TRIM_RESET, kept, 32);
+    case_exact(name, center, slope, 420, 349, TRIM_RESET, kept, BY_RULE);
   endtask
 
   // One dropped feedback edge at every cycle of a window must clear lock
@@ -681,7 +706,7 @@ module tb_loop;
   // ----------------------------------------------------------------------------
 
   // Write cycles inside each state, taken from the mode 0 lock run
-  int search_at, bracket_low_at, bracket_high_at, gain_low_at, gain_high_at;
+  int search_at, bracket_low_at, bracket_high_at, gain_middle_at, gain_low_at, gain_high_at;
   int pump_code_at, track_at, locked_at;
 
   // A hung case ends the run without a total, which the runner counts as a failure
@@ -696,11 +721,13 @@ module tb_loop;
 
     // Lock in every mode, pump code against the rule
     case_mode_lock(2'd0, TRIM_RESET);
-    // Each bracket window takes 145 cycles (16 settle, 1 start, 128 counted),
-    // so the two bracket states lie 169 and 24 cycles before the low preset
+    // Each bracket window takes 146 cycles (16 settle, 1 start, 128 counted,
+    // 1 to act) and the middle gain window 402, so the two bracket states lie
+    // 571 and 426 cycles before the low preset
     search_at       = band_changes > 1 ? band_change_cycle[1] + 8 : -1;
-    bracket_low_at  = psel_low_cycle - 169;
-    bracket_high_at = psel_low_cycle - 24;
+    bracket_low_at  = psel_low_cycle - 571;
+    bracket_high_at = psel_low_cycle - 426;
+    gain_middle_at  = psel_low_cycle - 100;
     gain_low_at     = psel_low_cycle + 300;
     gain_high_at    = psel_high_cycle + 300;
     pump_code_at    = pump_code_cycle + 2;
@@ -724,6 +751,7 @@ module tb_loop;
     case_mode_write("search", search_at, 2'd2);
     case_mode_write("bracket_low", bracket_low_at, 2'd1);
     case_mode_write("bracket_high", bracket_high_at, 2'd2);
+    case_mode_write("gain_middle", gain_middle_at, 2'd1);
     case_mode_write("gain_low", gain_low_at, 2'd2);
     case_mode_write("gain_high", gain_high_at, 2'd1);
     case_mode_write("pump_code", pump_code_at, 2'd2);
@@ -747,17 +775,27 @@ module tb_loop;
 
     // Exact counts from the stand-in oscillator
     // Columns: center, slope, low and high gain counts, TRIM, band and icp
-    // expected (-1 band: not checked, -1 icp: cal_fail expected)
-    case_exact("bracket_tie_keeps_higher", 40.5,    2.0,   560,  465,  TRIM_RESET, 41, 32);
-    case_exact("bracket_nearer_lower",     40.25,   4.0,   560,  465,  TRIM_RESET, 40, 32);
-    case_exact("bracket_nearer_upper",     40.75,   4.0,   560,  465,  TRIM_RESET, 41, 32);
-    case_exact("pump_code_exact",          40.0,    0.256, 560,  465,  TRIM_RESET, -1, 32);
-    case_exact("pump_code_rounds_up",      40.0,    0.256, 544,  480,  TRIM_RESET, -1, 48);
-    case_exact("pump_code_clamp_high",     40.0,    0.256, 522,  502,  255,        -1, 63);
-    case_exact("pump_code_clamp_low",      40.0,    0.256, 562,  462,  1,          -1, 1);
-    case_exact("gain_margin_met",          40.0,    0.256, 513,  511,  1,          -1, 8);
-    case_exact("gain_margin_low_short",    40.0,    0.256, 512,  468,  TRIM_RESET, -1, -1);
-    case_exact("gain_margin_high_short",   40.0,    0.256, 556,  512,  TRIM_RESET, -1, -1);
+    // expected (-1 band: not checked, -1 icp: cal_fail expected, BY_RULE
+    // icp: the rule at any reading). The middle gain count is
+    // 384 + 6 slope (band - center), so the bracket cases count 390, 378
+    // and 390 there.
+    case_exact("bracket_tie_keeps_higher", 40.5,    2.0,   420,  349,  TRIM_RESET, 41, 31);
+    case_exact("bracket_nearer_lower",     40.25,   4.0,   420,  349,  TRIM_RESET, 40, 30);
+    case_exact("bracket_nearer_upper",     40.75,   4.0,   420,  349,  TRIM_RESET, 41, 31);
+    case_exact("pump_code_exact",          40.0,    4.0,   422,  346,  TRIM_RESET, 40, 30);
+    case_exact("pump_code_rounds_up",      40.0,    4.0,   408,  360,  TRIM_RESET, 40, 48);
+    case_exact("pump_code_clamp_high",     40.0,    4.0,   392,  376,  255,        40, 63);
+    case_exact("pump_code_clamp_low",      40.0,    4.0,   422,  346,  1,          40, 1);
+    case_exact("gain_margin_met",          40.0,    4.0,   385,  383,  1,          40, 6);
+    case_exact("gain_margin_low_short",    40.0,    4.0,   384,  340,  TRIM_RESET, -1, -1);
+    case_exact("gain_margin_high_short",   40.0,    4.0,   428,  384,  TRIM_RESET, -1, -1);
+
+    // Slope at the lock point: delta 64 and curvature 16 with the middle count
+    // 6 over (390) and 6 under (378) the target, and curvature -16 under it.
+    // The chord alone gives 36, and a correction of the wrong sign 33 and 39.
+    case_exact("gain_local_fast_middle",   39.75,   4.0,   430,  366,  TRIM_RESET, 40, 39);
+    case_exact("gain_local_slow_middle",   40.25,   4.0,   418,  354,  TRIM_RESET, 40, 33);
+    case_exact("gain_local_concave",       40.25,   4.0,   402,  338,  TRIM_RESET, 40, 39);
 
     // Pairs that only the bracket window tells apart: the slow and cold
     // crossing in mode 1 (63 and 65 over 64 cycles, 127 and 131 over 128),

@@ -12,8 +12,8 @@
 .param low_at=6.000000e-08
 .param high_at=1.620000e-07
 .param middle_at=2.640000e-07
-.param release_at=3.240000e-07
-.param stop=3.440000e-07
+.param release_at=4.320000e-07
+.param stop=4.520000e-07
 
 * Each change is a tanh edge of 30 ps 10-90%, because ASAP7 runs can fail
 * just after a breakpoint of a PWL source

@@ -53,7 +53,7 @@ cal_fail          out        Calibration failed after three restarts
 ================  =========  ====================================================
 
 The IP top rtl/top/minocta.sv connects these ports to the core. Its clock
-load on the core is 174 flip-flop clock pins on clk_ref and 25 on clk_fb
+load on the core is 285 flip-flop clock pins on clk_ref and 25 on clk_fb
 (spice/logic_clock_load.sp).
 
 3. Registers
@@ -125,31 +125,61 @@ gain measurement and lock detection run as usual.
 4.3 Gain measurement and pump code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The kept band is counted over 512 reference cycles at the low preset
-(count_low) and at the high preset (count_high). The target over 512 cycles
-is 512. Calibration succeeds only if count_high is at most 511 and
-count_low is at least 513, which leaves one count of margin at each end.
+The kept band is counted over 384 reference cycles three times: at the
+middle preset (count_middle), which the bracketing pair has already left on,
+then at the low preset (count_low) and at the high preset (count_high). The
+target over 384 cycles is 384. Calibration succeeds only if count_high is at
+most 383 and count_low is at least 385, which leaves one count of margin at
+each end.
 
 The presets are fixed fractions of vdd, so their spacing is known and the
-difference delta = count_low - count_high is proportional to the band's gain.
-Because the counts are of feedback cycles, delta already includes the divide
-ratio, and one rule holds Icp Kvco / N in every mode:
+counts trace the band's tuning curve at three points a half-span apart.
+Because the counts are of feedback cycles, they already include the divide
+ratio. The loop's gain follows the ring's slope where it locks, which can
+lie tens of millivolts from the middle preset, and the chord between the
+outer presets differs from that slope by several percent where the ring's
+gain changes with vctrl. The logic therefore takes the slope of the parabola
+through the three counts at the lock point. With
 
-    icp = round(16 x gain_target / delta), limited to 1 ... 63
+    delta     = count_low - count_high
+    curvature = count_low - 2 x count_middle + count_high
+    offset    = count_middle - 384
 
-With the reset gain_target of 190 and delta = 95, the count difference of
-the tt lock band in mode 0, this gives 32, the middle of the code range, so
-code rounding stays within 1.6%. A restoring divider
-computes (32 x gain_target + delta) / (2 x delta) in 14 cycles, which rounds
-halves up.
+the lock point lies 2 x offset / delta half-spans above the middle preset to
+first order, and the parabola's slope there, in counts over the span of the
+outer presets, is delta_local = delta - 4 x curvature x offset / delta. One
+rule then holds Icp Kvco / N in every mode:
+
+    icp = round(12 x gain_target x delta / (delta^2 - 4 x curvature x offset)),
+    limited to 1 ... 63
+
+The factor 12 is 16 x 384 / 512, so that gain_target keeps the meaning it had
+with windows of 512 cycles. With the reset gain_target of 190 a local
+difference of 71.25 counts gives 32, the middle of the code range, so code
+rounding stays within 1.6%.
+
+A serial unit (rtl/ctrl_slope.sv) forms the denominator
+delta^2 - 4 x curvature x offset and the numerator 24 x gain_target x delta
+plus the denominator by Horner's rule, one bit of delta, offset and
+gain_target a cycle over 13 cycles, in place of three multipliers. A
+restoring divider of 27 quotient bits (rtl/ctrl_divider.sv) then divides the
+numerator by twice the denominator in 27 cycles, which rounds halves up.
+Both are exact for every count the windows can read. The bracket check
+keeps the denominator above delta^2 / 2, so it is never zero or negative and
+needs no check of its own: with count_low - 384 = a and 384 - count_high = b,
+both at least 1, the curvature term can lower delta^2 by at most
+(a - b)^2 / 2, which is less than (a + b)^2 / 2.
 
 The loop-gain budget allows the count error of the gain measurement only
-0.97 to 1.03. Each count can be off by almost one, so delta can be off by up
-to 2 counts. The ring's lock bands span about 18% between the presets, which
-gives a delta of 92 to 101 counts over 512 cycles at tt and ss in every mode
-(model bench), where 2 counts are at most 2.2%. A band that spanned only the
-8% minimum of the oscillator plan would give about 41 counts and a 5% error,
-so the window must grow to 1024 cycles if the ring's gain falls that far.
+0.97 to 1.03. Each count can be off by almost one, which moves delta_local
+by about 2 counts. The ring's lock bands span about 18% between the presets,
+which gives delta_local of 65 to 74 counts over 384 cycles at tt and ff in
+every mode (model bench on 1d79309), where 2 counts are 2.7 to 3.1%, at the
+edge of the budget. The model bench takes the count error of each case from
+its own counts, every count moved by one either way, and widens the budget
+where it reaches further. A band that spanned only the 8% minimum of the
+oscillator plan would give about 31 counts and a 6.5% error, so the windows
+must grow if the ring's gain falls that far.
 
 4.4 Lock and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -186,9 +216,10 @@ IDLE            32      0      1, middle      a register write
 SEARCH          trial   0      1, middle      the sixth window is counted
 BRACKET_LOW     lower   0      1, middle      its window is counted
 BRACKET_HIGH    upper   0      1, middle      its window is counted
+GAIN_MIDDLE     kept    0      1, middle      its window is counted
 GAIN_LOW        kept    0      1, low         its window is counted
 GAIN_HIGH       kept    0      1, high        its window is counted
-PUMP_CODE       kept    0      1, middle      the divider is done
+PUMP_CODE       kept    0      1, middle      the slope unit and the divider are done
 TRACK           kept    1      0, middle      lock, or the 16th window without it
 LOCKED          kept    1      0, middle      a window that does not count 64
 FAILED          last    0      1, middle      a register write
@@ -210,29 +241,33 @@ Reset synchroniser             2       0.01
 Divider reset                  8       0.03
 Band search, 6 windows         492     1.97
 Bracketing pair, 2 windows     292     1.17
-Gain, 2 windows                1060    4.24
-Pump code                      15      0.06
+Gain, 3 windows                1206    4.82
+Pump code                      42      0.17
 Four lock windows              258     1.03
-Total, reset release to lock   2127    8.51
+Total, reset release to lock   2300    9.20
 =============================  ======  ==========
 
-The shortest time from reset release to lock is therefore 8.5 us, inside the
-specification's stretch limit of 10 us for cold start. The two gain windows
-take 4.2 us of it, and the bracketing pair 1.2 us.
+The pump code takes 13 cycles of the slope unit, one to start the divider,
+27 of division and one to act on the quotient. The shortest time from reset
+release to lock is therefore 9.2 us, inside the specification's stretch
+limit of 10 us for cold start. The three gain windows take 4.8 us of it, and
+the bracketing pair 1.2 us.
 
 The following table gives the times of the model with the logic on the tt
 parameter file of the tests (tests/cases/model_tt.params), from
-model/run_model.py in each mode on f1f4cbe. A cold start in mode 1 or 2
-includes the MODE write four cycles after the reset release. In modes 0 and
-2 one lock window after the release does not yet count 64, so lock comes a
-window (0.26 us) later than in the step table.
+model/run_model.py in each mode on 1d79309. A cold start in mode 1 or 2
+includes the MODE write four cycles after the reset release. Where one lock
+window after the release does not yet count 64, lock comes a window
+(0.26 us) later than in the step table. That parameter file holds the ring
+of an earlier, slower-tuning design, so its lock bands take pump codes near
+63.
 
 ====  ===============  ===========  ================  =========
 Mode  Cold start (us)  Relock (us)  Mode change (us)  Next mode
 ====  ===============  ===========  ================  =========
-0     8.766            9.012        8.508             1
-1     8.522            8.756        8.764             2
-2     8.778            9.012        8.764             0
+0     9.458            9.704        9.200             1
+1     9.214            9.448        9.456             2
+2     9.214            9.704        9.456             0
 ====  ===============  ===========  ================  =========
 
 6. Verification
@@ -263,7 +298,7 @@ Target midway between the two most widely spaced bands     nearer band kept, loc
 Target near either band of the widest step                 nearer band kept, lock         band_near_lower,
                                                                                           band_near_upper
 Target at the top edge of the fastest band                 lock, or cal_fail if outside   top_edge_inside, top_edge_outside
-MODE write in every sequencer state                        sequence restarts              mode_write_* (11 cases)
+MODE write in every sequencer state                        sequence restarts              mode_write_* (12 cases)
 Stopped feedback clock                                     count zero, lock lost          stopped_feedback
 Counts stuck at 63 and at 65                               no lock, cal_fail after 3      stuck_63, stuck_65
 Calibration that cannot succeed                            cal_fail, no lock              calibration_impossible,
@@ -283,15 +318,25 @@ and cold crossing, distances under one 64-cycle count      the higher band      
 apart either way) and a tie at 128                                                        bracket_fine_nearer_upper,
                                                                                           bracket_tie_128_keeps_higher
 Pump code exact, rounded, limited at 63 and at 1           icp by the rule                pump_code_*
-Gain counts at 513/511 and one count short at each end     lock, or cal_fail              gain_margin_*
+Gain counts at 385/383 and one count short at each end     lock, or cal_fail              gain_margin_*
+Middle count 6 over and 6 under the target, with either    icp of the lock point's        gain_local_fast_middle,
+sign of curvature                                          slope, not the chord's         gain_local_slow_middle,
+                                                                                          gain_local_concave
 One feedback edge dropped at each cycle of a window        lock lost                      windows_gapless
 Lock while cal_fail is set, lock with vctrl off window     never                          assert_*
 =========================================================  =============================  ================================
 
 The planted fault tests/faults/logic_window_short.patch shortens the
 lock-detect window to 63 cycles, so the feedback counts 63 in every window in
-lock. With it applied to a copy of the repository at f1f4cbe, the loop bench
-failed 39 of its 48 cases, every case that expects lock among them.
+lock. With it applied to a copy of the repository at 1d79309, the loop bench
+failed 43 of its 52 cases, every case that expects lock among them.
+
+The gain_local cases give delta 64 and curvature 16 (-16 in the concave
+case), with the middle count at 390 or 378. The rule gives 39, 33 and 39,
+where the chord alone gives 36 and a correction of the wrong sign 33, 39 and
+33. With the sign of the correction swapped in ctrl_slope on a copy of
+1d79309, the loop bench failed 10 cases, the three gain_local cases among
+them.
 
 7. Layout flow
 --------------
@@ -345,33 +390,37 @@ setup and hold slack to a report of its own (flow/corner_report.tcl).
 ~~~~~~~~~~
 
 The following table gives the result of the flow bench on the logic with
-the 128-cycle band pair (``make flow`` on f8557f8, RTL through the stock
-flow, slack after extraction of the routed layout). The flow bench of the
-whole sign-off run of cb6cb40 gave the same worst setup and hold slack.
+the three gain windows and the serial slope unit (``make flow`` on 1d79309,
+RTL through the stock flow, slack after extraction of the routed layout).
 
 =============================  ==========
 Figure                         Value
 =============================  ==========
-Standard cells, fill aside     1744
-Registers                      199
-Cell area                      200.2 um^2
+Standard cells, fill aside     3277
+Registers                      310
+Cell area                      370.9 um^2
 Core area                      not read in this run
-Utilisation                    45.8%
+Utilisation                    44.0%
 Detailed-route violations      0
 Setup slack, slow              0.240 ns
-Setup slack, fast              0.245 ns
-Hold slack, slow               0.047 ns
-Hold slack, fast               0.020 ns
-Run time                       3.1 min
-CPU time                       5.5 min
+Setup slack, fast              0.244 ns
+Hold slack, slow               0.049 ns
+Hold slack, fast               0.022 ns
+Run time                       5.7 min
+CPU time                       10.9 min
 =============================  ==========
 
 The worst setup slack at the slow corner is that of the reset's 250 ps bound,
-with the feedback counter's carry chain 1 ps behind it. Every register is a
+with the feedback counter's carry chain 6 ps behind it. Every register is a
 flip-flop with asynchronous set and reset (DFFASRHQNx1_ASAP7_75t_R), the kit's
 only one with a reset, so the cell count includes a tie cell on each unused
-set input, 201 tie cells in all. It also holds 156 tap cells and 85 buffers of
-timing repair. The routed layout is drawn in doc/plots/layout.png
+set input, 312 tie cells in all. It also holds 268 tap cells and 108 buffers
+of timing repair. The logic with the two 512-cycle gain windows and a 14-bit
+divider (``make flow`` on f8557f8) held 199 registers in 200.2 um^2, so the
+gain rule at the lock point adds 111 registers and 171 um^2. Its slope
+unit and the 27-bit divider take 121 of the registers. Three multipliers in
+place of the slope unit gave 406 um^2 against 267 um^2 for the serial unit
+in a yosys synthesis at the kit's slow corner. The routed layout is drawn in doc/plots/layout.png
 (scripts/plot_layout.py).
 
 7.4 Planted fault

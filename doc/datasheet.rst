@@ -44,7 +44,7 @@ div_rst         in         Divider reset, high while preset
 div_sel[1:0]    in         Ratio: 00 16, 01 14, 10 12
 ph[7:0]         out        Phases, ph(k) at 45k degrees, 10 fF load each
 vctrl           inout      Control voltage, for observation
-ref_out         out        Reference to the logic's clk_ref, 81.5 fF load
+ref_out         out        Reference to the logic's clk_ref, 132.9 fF load
 fb_out          out        Retimed feedback to the logic's clk_fb, 12.6 fF load
 vdd, vss        supply     0.7 V plus or minus 5%
 ==============  =========  ===================================================
@@ -52,9 +52,11 @@ vdd, vss        supply     0.7 V plus or minus 5%
 ref_out and fb_out each come through a phase buffer of their own, so the
 PFD's inputs see only that buffer's first stage. Their loads are the clock
 pins of minocta_ctrl's flip-flops and 1 fF of route times wire_scale. A
-yosys synthesis of rtl/ maps 174 flip-flops to clk_ref and 25 to clk_fb,
+yosys synthesis of rtl/ maps 285 flip-flops to clk_ref and 25 to clk_fb,
 each a DFFASRHQNx1 with 0.463 fF on its clock pin in the ASAP7 RVT TT
-Liberty. The loads in the table are at wire_scale 1.
+Liberty. The loads in the table are at wire_scale 1. The pfdcp, divider and
+loop figures of this datasheet were run with the 174 flip-flops (81.5 fF) of
+the logic before its gain trim took three windows.
 spice/logic_clock_load.sp holds them (written by ``make logic-clock-load``),
 and the loop, divider and pfdcp benches carry them. The IP top
 rtl/top/minocta.sv joins minocta_ctrl and the core, whose black box
@@ -678,8 +680,8 @@ ring's jitter share (section 7) could take more of that margin.
 -------
 
 The area is given as information only. The logic's comes from the flow
-bench, 200.2 um^2 of standard cells at 45.8% utilisation
-(doc/control_logic.rst, section 7.3). Nothing analog is drawn, so the analog
+bench, 370.9 um^2 of standard cells at 44.0% utilisation (``make flow`` on
+1d79309, doc/control_logic.rst, section 7.3). Nothing analog is drawn, so the analog
 blocks' area is an estimate from their fins and capacitors, made by
 scripts/block_area.py from the schematic netlists of the core at nominal
 passives. Each fin takes one 27 nm fin pitch by twice its gate length plus a

@@ -56,18 +56,24 @@ A band that counts exactly 64 can read 65, so the search can also end on
 the band below it. A pair whose 128-cycle counts add up to 255 or 256 (127
 and 129, or 126 and 130) can keep either band, because the logic keeps the
 lower band of such a pair only where its two readings add up to more than
-256. Each gain count read one over moves delta by one,
-and so the code by at most one. A reading that fails the bracket or the
-gain counts is left out, because the logic restarts on it, and a band whose
-gain counts fail at every reading fails the mode.
+256. Each of the three gain counts is read as itself or one over, eight
+readings in all, and each reading is a case with its own code. A reading
+that fails the bracket or the gain counts is left out, because the logic
+restarts on it, and a band whose gain counts fail at every reading fails
+the mode.
 
-Every band that the logic can keep is run at the low and high preset. The
-counts of the bench's own band over 512 reference cycles give the
-difference delta and the pump code
-icp = round(16 gain_target / delta), clamped to 1 to 63, with gain_target
-= 190. A mode calibrates only if the low-preset count is at least 513 and
-the high-preset count at most 511, and a search that ends on band 0 with
-band 0 still too fast fails it, as in the logic. Where a mode does not, the bench goes on
+Every band that the logic can keep is run at the low and high preset, and
+its middle-preset run gives the third count. The counts l, m and h of the
+bench's own band over 384 reference cycles give delta = l - h and the pump
+code icp = round(12 gain_target delta / (delta^2 - 4 (l - 2m + h)(m - 384))),
+clamped to 1 to 63, with gain_target = 190, the rule of the logic (Control
+logic, section 4.3). A mode calibrates only if the low-preset count is at
+least 385 and the high-preset count at most 383, and a search that ends on
+band 0 with band 0 still too fast fails it, as in the logic. The counted
+slope of counted_gain is the rule's local difference
+(delta^2 - 4 (l - 2m + h)(m - 384)) / delta, and the count error of each
+case is that difference against the one of its counts each moved by one
+either way. Where a mode does not, the bench goes on
 with the other modes and prints their figures, but it leaves out
 ``bandwidth_mhz`` and ``phase_margin_deg``, names the jitter
 ``jitter_calibrated_modes_ps``. Those rows then fail for the missing

@@ -22,7 +22,9 @@ The figures in section 3 are estimates from device noise of the schematic
 netlists at tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
 ``model/budget.json`` (``make budget`` with the code of commit 56a5e03,
 643 CPU seconds of ngspice, 371 s on two workers). That run wrote the present
-``model/filter.spice``.
+``model/filter.spice``. It took the local gain and count error from the trim
+of two 512-cycle windows, and the budget has not been run again with the
+three-window rule of the logic (Control logic, section 4.3).
 
 2. Method
 =========
@@ -141,8 +143,8 @@ model bench (Model bench, section 2):
 
 - the pump current over the 30 mismatch samples of the pfdcp bench's code-32
   current runs (same cells, seeds and settling), 2.58 sigma either side,
-- the local gain, the lock point's slope over the chord between the low and
-  high presets that the gain counts measure,
+- the local gain, the lock point's slope over the slope that the gain rule
+  gives from the unrounded counts at the three presets,
 - rounding and count error from the counts of the budget's band.
 
 The pump's charge slope at lock (0.92 to 1.00) is the loop bench's and

@@ -49,12 +49,57 @@ known from a 128-cycle count to about 0.8%, about 10 mV.
    ratio at ss_cold from 1.31 (mode 1, band 44) to 1.12 (mode 0) and the
    lowest crossover there from 5.21 to 5.99 MHz.
 
+2. The trim counts the kept band over 384 reference cycles at the middle,
+   the low and the high preset and takes the slope of the parabola through
+   the three counts at the lock point that the middle count gives
+   (Control logic, section 4.3). The middle count places the lock point to
+   first order, which the 128-cycle bracketing pair already keeps within
+   about 16 mV of the middle, and the curvature of the three counts carries
+   the chord's slope there. A serial unit forms the rule's numerator and
+   denominator and one 27-bit division sets the code, so the logic grows
+   from 199 to 310 registers and from 200.2 to 370.9 um^2, and its clock
+   load on ref_out from 174 to 285 flip-flop clock pins. The shortest cold
+   start grows from 8.5 to 9.2 us.
+
+   The model bench on 1d79309 (``make model``, schematic netlists, wire
+   scale 1) gave the following ratios, against 1.036 at tt and 1.075 at ff
+   in the whole sign-off run of cb6cb40.
+
+   =========  ======  ======  ======  ======
+   Corner     Mode 0  Mode 1  Mode 2  Worst
+   =========  ======  ======  ======  ======
+   tt         1.0036  0.9932  1.0021  0.9932
+   ff         1.0049  0.9919  1.0160  1.0160
+   =========  ======  ======  ======  ======
+
+   The same runs gave the following figures of the loop and of the model
+   with the logic.
+
+   ==========================  ==============  ==============
+   Figure                      tt              ff
+   ==========================  ==============  ==============
+   Pump codes, modes 0 1 2     33, 32, 31      33, 34, 35
+   Crossover, worst case       7.52-13.39 MHz  7.61-13.99 MHz
+   Phase margin, worst case    62.17 deg       59.85 deg
+   Jitter, worst mode          2.4754 ps       1.8554 ps
+   Cold start                  9.214 us        9.470 us
+   Relock                      9.448 us        9.704 us
+   Mode change                 9.200 us        9.456 us
+   ==========================  ==============  ==============
+
+   The ss corner, the corners with doubled wires and the crossings were not
+   run with this rule. The rule applied to the ring tables and check slopes
+   of the whole sign-off run of cb6cb40 gives the figures of the two runs
+   above to the fourth digit, and 0.9873 at ss and 0.9837 at ss with doubled
+   wires (worst mode). These two are estimates from that run's tables, not
+   runs. Over every reading of the three counts the ratio spans 0.9675 to
+   1.0280 there.
+
 4. Status
 ---------
 
-Not mended. A count fine enough for a span around the lock point needs a
-clock faster than the divider output: the prescaler's output, at an eighth
-of the ring's period in mode 0, would give eight times the counts in the same
-window. That is a new port of the core and a new clock domain of the logic.
-The row counted_gain is listed in signoff/pending with its figures. The trim
-budget keeps local_gain at 0.90 to 1.10, widened to the measured values.
+Met at tt and ff in the model bench runs of attempt 2. The row stays in
+signoff/pending until a whole sign-off run and the crossings measure it at
+every corner. The noise budget (model/budget.json) still holds the local gain
+and count error of the two-window trim, and the trim budget keeps local_gain
+at 0.90 to 1.10.

@@ -33,7 +33,9 @@ PRESET_SPAN = 0.36                      # high minus low preset, in vdd
 
 # Trim factors as (low, high), multiplying the loop gain
 TRIM_FACTORS = {
-    "local_gain":   (0.90, 1.10),
+    # The trim counts the slope at the lock point, held to the counted_gain
+    # row; the model bench widens it with the ratio it measures
+    "local_gain":   (0.97, 1.03),
     # The code-32 pump current over mismatch samples, 2.58 sigma either
     # side; the model bench widens it with the sigma it measures
     "pump_current": (0.92, 1.08),

@@ -153,15 +153,15 @@ def test_counted_slope_holds_icp_kvco_over_n_in_every_mode():
 def test_gain_cases_span_the_budgeted_product():
     ranges = calibration.factor_ranges({})
     cases = calibration.gain_cases(ranges)
-    assert cases[0] == pytest.approx(0.9 * 0.92 * 0.985 * 0.97 * 0.92)
-    assert cases[-1] == pytest.approx(1.1 * 1.08 * 1.015 * 1.03 * 1.00)
-    assert 0.72 < cases[0] < 0.74 and 1.24 < cases[-1] < 1.25
+    assert cases[0] == pytest.approx(0.97 * 0.92 * 0.985 * 0.97 * 0.92)
+    assert cases[-1] == pytest.approx(1.03 * 1.08 * 1.015 * 1.03 * 1.00)
+    assert 0.78 < cases[0] < 0.79 and 1.16 < cases[-1] < 1.17
 
 
 def test_a_measured_factor_outside_the_budget_widens_its_range():
     ranges = calibration.factor_ranges({"rounding": 0.976, "local_gain": [1.0, 1.2]})
     assert ranges["rounding"] == (0.976, 1.015)
-    assert ranges["local_gain"] == (0.9, 1.2)
+    assert ranges["local_gain"] == (0.97, 1.2)
     with pytest.raises(MeasureError):
         calibration.factor_ranges({"count_error": -1.0})
 
@@ -174,8 +174,8 @@ def test_pump_factor_of_a_known_sigma_widens_the_budget():
     assert ranges["pump_current"] == (pytest.approx(0.871), pytest.approx(1.129))
     assert calibration.factor_ranges({"pump_current": [high, low]})["pump_current"] == ranges["pump_current"]
     cases = calibration.gain_cases(ranges)
-    assert cases[0] == pytest.approx(0.9 * 0.871 * 0.985 * 0.97 * 0.92)
-    assert cases[-1] == pytest.approx(1.1 * 1.129 * 1.015 * 1.03 * 1.00)
+    assert cases[0] == pytest.approx(0.97 * 0.871 * 0.985 * 0.97 * 0.92)
+    assert cases[-1] == pytest.approx(1.03 * 1.129 * 1.015 * 1.03 * 1.00)
     # 2% sigma stays inside the budget's 0.92 to 1.08
     narrow = pump.current_factor(2.0)
     assert narrow == (pytest.approx(0.9484), pytest.approx(1.0516))
@@ -233,7 +233,7 @@ def test_trimmed_loop_of_a_linear_band_lands_on_the_design_gain():
     # no sampling lag at t_ref = 4 ns is left out, so the crossover moves a little
     assert nominal.crossover() == pytest.approx(8e6, rel=0.05)
     crossovers = [fc for fc, _ in cases]
-    assert min(crossovers) < 0.85 * 8e6 and max(crossovers) > 1.18 * 8e6
+    assert min(crossovers) < 0.85 * 8e6 and max(crossovers) > 1.12 * 8e6
     # a doubled pump current doubles the gain
     doubled, _, _, _ = model.trimmed_loop(0, counts, 60 * unit, unit, -slope, (r, c1, c2), 0.0, (0.92, 1.08))
     assert doubled.crossover() > 1.6 * nominal.crossover()

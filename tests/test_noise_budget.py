@@ -601,10 +601,10 @@ def test_measured_factors_take_the_slope_at_the_lock_point_of_a_curved_law():
 
 def test_trim_gains_widen_with_the_measured_factors():
     plain = noise_budget.trim_gains({})
-    assert plain == (pytest.approx(0.9 * 0.92 * 0.985 * 0.97 * 0.92), 1.0,
-                     pytest.approx(1.1 * 1.08 * 1.015 * 1.03))
+    assert plain == (pytest.approx(0.97 * 0.92 * 0.985 * 0.97 * 0.92), 1.0,
+                     pytest.approx(1.03 * 1.08 * 1.015 * 1.03))
     wide = noise_budget.trim_gains({"local_gain": 1.15, "pump_current": [0.88, 1.12]})
-    assert wide == (pytest.approx(0.9 * 0.88 * 0.985 * 0.97 * 0.92), 1.0,
+    assert wide == (pytest.approx(0.97 * 0.88 * 0.985 * 0.97 * 0.92), 1.0,
                     pytest.approx(1.15 * 1.12 * 1.015 * 1.03))
     with pytest.raises(MeasureError):
         noise_budget.trim_gains({"pump_mirrors": 1.0})

@@ -162,7 +162,7 @@ vdd / 0.7 V times 20 uA over rscale, the current that the bias intends.
 ==========================================  ==============  ==================================
 Factor                                      Budget          Value in this run
 ==========================================  ==============  ==================================
-Local gain against the counted slope        0.90 to 1.10    local gain / counted slope
+Local gain against the counted slope        0.97 to 1.03    local gain / counted slope
 Code-32 pump current over mismatch          0.92 to 1.08    1 +- 2.58 sigma of the samples
 Code rounding                               0.985 to 1.015  code / unrounded code
 Count error                                 0.97 to 1.03    delta / (delta +- 2)

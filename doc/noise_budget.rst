@@ -20,11 +20,11 @@ the loop filter and bias read, ``model/budget.json``, and the two plots in
 
 The figures in section 3 are estimates from device noise of the schematic
 netlists at tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
-``model/budget.json`` (``make budget`` with the code of commit 56a5e03,
-643 CPU seconds of ngspice, 371 s on two workers). That run wrote the present
+``model/budget.json`` (``make budget`` with the code of commit 271dab6,
+831 CPU seconds of ngspice, 484 s on two workers). That run wrote the present
 ``model/filter.spice``. It took the local gain and count error from the trim
-of two 512-cycle windows, and the budget has not been run again with the
-three-window rule of the logic (Control logic, section 4.3).
+of three 384-cycle windows at the lock point, the rule of the logic (Control
+logic, section 4.3).
 
 2. Method
 =========
@@ -184,45 +184,48 @@ r0 capacitance, q_max           41.9 fF, 29.3 fC       ring_cap
 Gamma rms, Gamma mean           0.796, 0.126           ring_plain, ring_kicked
 Free-running L(1 MHz)           -81.4 dBc/Hz           ring_kicked, held00 to held31
 Free-running 1/f^3 corner       32 kHz                 held00 to held31
-Pump current (code 32)          19.97 uA               pump_20u_up, pump_20u_dn
-Pump noise floor                8.50 pA/rtHz           pump_20u_noise
+Pump current (code 32)          20.15 uA               pump_20u_up, pump_20u_dn
+Pump noise floor                8.56 pA/rtHz           pump_20u_noise
 Pump on-time in lock            44.5 ps                front_end
 Front end's delay               40.5 ps                front_end
 Feedback delay (to tap7)        59.0 ps (39.1 ps)      feedback
 Ring's capacitance on vctrl     12.61 fF               ring_charge
-Switches, pump and follower     1.47 fF                vctrl_ac
+Switches, pump and follower     1.49 fF                vctrl_ac
 ==============================  =====================  =======================================
 
 3.2 Crossover
 -------------
 
 The following table gives the measured trim factors. The code-32 current's
-sigma is 4.34% sinking and 3.68% sourcing, so the pump factor spans 0.888
-to 1.112, and the loop gain after trim 0.702 to 1.279 of nominal.
+sigma is 4.27% sinking and 3.59% sourcing, so the pump factor spans 0.890
+to 1.110, and the loop gain after trim 0.757 to 1.196 of nominal. The local
+gain's budget is the counted_gain row's 0.97 to 1.03, since the trim counts
+the band's slope at the lock point; a measured ratio outside it widens it.
 
 ==============================  ====================
 Factor                          Range
 ==============================  ====================
-Local gain                      0.90 to 1.10 (0.966)
-Pump current                    0.888 to 1.112
+Local gain                      0.97 to 1.03 (1.004)
+Pump current                    0.890 to 1.110
 Code rounding                   0.985 to 1.015
-Count error                     0.97 to 1.03
+Count error                     0.968 to 1.030
 Pump charge slope               0.92 to 1.00
-Product                         0.702 to 1.279
+Product                         0.757 to 1.196
 ==============================  ====================
 
 The bias keeps the pump within 2% of nominal up to Icp R = 0.362 V, where
-the ff corner's source current leaves it. At C1/C2 = 19.4 no crossover keeps
-56 degrees over that gain spread. The least jitter at each wider ratio is
-given in the following table.
+the ff corner's source current leaves it. The least jitter at each ratio
+that keeps 56 degrees over that gain spread is given in the following table
+(the 65-degree filter, C1/C2 = 19.4, keeps it only up to 8.6 MHz).
 
 =====  ============  ======  ================  =============  ==========
 C1/C2  Crossover     Centre  Worst crossover   Worst margin   Jitter
 =====  ============  ======  ================  =============  ==========
-25     10.0 MHz      1.18    7.06 to 12.87     56.03 deg      2.517 ps
-30     10.1 MHz      1.30    7.13 to 12.99     56.63 deg      2.481 ps
-35     10.2 MHz      1.30    7.20 to 13.11     58.32 deg      2.454 ps
-40     10.2 MHz      1.30    7.19 to 13.10     59.78 deg      2.437 ps
+19.4   8.6 MHz       1.04    6.51 to 10.42     56.03 deg      2.678 ps
+25     10.1 MHz      1.22    7.65 to 12.22     56.09 deg      2.510 ps
+30     10.1 MHz      1.30    7.65 to 12.21     57.29 deg      2.481 ps
+35     10.2 MHz      1.30    7.73 to 12.31     58.95 deg      2.454 ps
+40     10.2 MHz      1.30    7.73 to 12.30     60.38 deg      2.437 ps
 =====  ============  ======  ================  =============  ==========
 
 Every ratio reaches the replica's ceiling near 10.2 MHz, and the wider ratio
@@ -239,8 +242,8 @@ Crossover fc                    10.2 MHz
 Filter centre fm, k             13.26 MHz, 1.30
 C1/C2                           40
 Phase margin, nominal           63.96 degrees
-Phase margin, worst case        59.78 degrees
-Crossover, worst case           7.19 to 13.10 MHz
+Phase margin, worst case        60.38 degrees
+Crossover, worst case           7.73 to 12.30 MHz
 R                               18.03 kohm
 C1, C2                          4.262 pF, 106.6 fF
 Zero, pole                      2.07 MHz, 84.9 MHz

@@ -2,7 +2,9 @@
 # ==============================================================================
 # divider.py   Divider headroom, start and ratio-change bench
 # ==============================================================================
+import collections
 import concurrent.futures
+import itertools
 import math
 import pathlib
 import sys
@@ -40,6 +42,16 @@ CHAINS = {
     14: (0.50, [(12, "in"), (14, "out"), (16, "in"), (14, "out")]),
     12: (0.75, [(16, "in"), (12, "out"), (14, "in"), (12, "out")]),
 }
+
+# Held starts and ratio changes.  Each run starts with ck2 high and the input
+# clock low, and the clock rises FIRST_EDGE periods into each input cycle.
+# The run passes the state with ck2 low one cycle later, and ends in a state
+# with ck2 low after HELD_CYCLES, when every level has settled.  A ratio
+# change moves the selects half a period after a rising clock edge.
+HELD_CYCLES     = 3
+FIRST_EDGE      = 0.1
+CHANGE_AT       = 0.6                                     # of its input cycle
+CLEAN           = 0.15                                    # of vdd, from a rail
 
 # Retimer clock: ring phases (45 degrees each) after the divider's clock phase
 RETIMER_PHASES  = 7
@@ -122,6 +134,187 @@ def edge_position(output_edges, time, period):
     if before.size == 0:
         raise measure.MeasureError("no output edge before the event")
     return float((time - before[-1]) / period)
+
+
+def verdict(steps_by_ratio, outcomes):
+    """Sweep points that divide correctly in every ratio, and the count of
+    starts and ratio changes that do not divide correctly.
+
+    STEPS_BY_RATIO maps each ratio to a pass or fail at each HEADROOM_PCT
+    point; OUTCOMES holds one pass or fail for each start and change.
+    """
+    if sorted(steps_by_ratio) != sorted(RATIOS):
+        raise measure.MeasureError(f"headroom results for ratios {sorted(steps_by_ratio)}, "
+                                   f"not {sorted(RATIOS)}")
+    passed = np.ones(len(HEADROOM_PCT), dtype=bool)
+    for ratio in RATIOS:
+        steps = list(steps_by_ratio[ratio])
+        if len(steps) != len(HEADROOM_PCT) or not all(isinstance(s, (bool, np.bool_)) for s in steps):
+            raise measure.MeasureError(f"ratio {ratio}: garbled headroom results {steps}")
+        passed &= np.array(steps, dtype=bool)
+    outcomes = list(outcomes)
+    if not outcomes or not all(isinstance(ok, (bool, np.bool_)) for ok in outcomes):
+        raise measure.MeasureError("no start or change results, or garbled ones")
+    return passed, sum(1 for ok in outcomes if not ok)
+
+
+# ------------------------------------------------------------------------------
+# Held states
+# ------------------------------------------------------------------------------
+
+# A state at a low input clock: the divide-by-2 output, the counter outputs
+# o1 to o4 and the select latch outputs (a, b)
+State = collections.namedtuple("State", "ck2 counter latch")
+
+# Input cycles from a state: input and output edges from its start, the state
+# they end in (None when a level is not settled) and their length
+Step = collections.namedtuple("Step", "clock output end length")
+
+
+def state_name(state):
+    counter = "".join(str(bit) for bit in state.counter)
+    return f"ck2 {state.ck2}, counter {counter}, select latch {state.latch[0]}{state.latch[1]}"
+
+
+def latch_levels(ratio):
+    """Select latch outputs (a, b) for a ratio's select levels."""
+    sel1, sel0 = RATIOS[ratio]
+    return (int(sel1 or sel0), int(not sel1))
+
+
+def latch_open(counter):
+    """The select latches follow sel at the terminal count (y and o3 high)."""
+    return bool(not counter[0] and counter[2])
+
+
+def flop_inputs(counter, latch):
+    """Inputs of the four counter flops, as the divider's gates form them."""
+    o1, o2, o3, o4 = counter
+    a, b = latch
+    i1 = not ((not o3 and a) or (o4 and (b or not a)))
+    i3 = o2 and not (o1 and o3)
+    return (int(i1), o1, int(i3), o3)
+
+
+def held_states(ratio):
+    """Every state of the divider with RATIO selected.  An open latch holds
+    nothing of its own, so it has one state there."""
+    states = []
+    for ck2 in (0, 1):
+        for counter in itertools.product((0, 1), repeat=4):
+            latches = [latch_levels(ratio)] if latch_open(counter) else itertools.product((0, 1), repeat=2)
+            states += [State(ck2, counter, tuple(latch)) for latch in latches]
+    return states
+
+
+def held_levels(state):
+    """Levels of the .ic nodes in STATE.  Each flop holds its bit on q while
+    its clock is low and on y while it is high; x then can only have fallen."""
+    inputs = flop_inputs(state.counter, state.latch)
+    levels = {"pre_q": state.ck2, "pre_x": 1 - state.ck2, "pre_y": 1}
+    for index, (bit, data) in enumerate(zip(state.counter, inputs), 1):
+        if state.ck2:
+            x, y = bit & (1 - data), 1 - bit
+        else:
+            x, y = 1 - data, 1
+        levels.update({f"x{index}": x, f"y{index}": y, f"q{index}": bit})
+    levels["m_a"], levels["m_b"] = 1 - state.latch[0], 1 - state.latch[1]
+    return levels
+
+
+# Nodes read where a run passes a state and at its end: the state's bits, the
+# counter flops' first stages, which must have settled to their inputs, and
+# the latch enable and the divider output, which the logic fixes
+END_NODES = ["v(xd.ck2)", "v(xd.o1)", "v(xd.o2)", "v(xd.o3)", "v(xd.o4)",
+             "v(xd.xflop1.x)", "v(xd.xflop2.x)", "v(xd.xflop3.x)", "v(xd.xflop4.x)",
+             "v(xd.a)", "v(xd.b)", "v(xd.sen)", "v(y)"]
+
+
+def end_state(levels, vdd, ratio):
+    """State from the END_NODES levels of a run with RATIO selected, or None
+    when a level lies between the rails."""
+    levels = list(levels)
+    if len(levels) != len(END_NODES) or not all(np.isfinite(levels)):
+        raise measure.MeasureError(f"garbled levels {levels}")
+    bits = []
+    for value in levels:
+        if abs(value - vdd / 2) < (0.5 - CLEAN) * vdd:
+            return None
+        bits.append(int(value > vdd / 2))
+    ck2, o1, o2, o3, o4 = bits[:5]
+    a, b, sen, y = bits[9:]
+    counter = (o1, o2, o3, o4)
+    if sen != latch_open(counter) or y == o1:
+        raise measure.MeasureError(f"levels {bits} disagree with the divider's logic")
+    latch = latch_levels(ratio) if sen else (a, b)
+    return State(ck2, counter, latch)
+
+
+def trajectory(first, table, start):
+    """Input and output edges from the start of FIRST, which is followed by
+    the steps of TABLE (state -> Step), until the divider has gone twice
+    round the cycle it ends in and given four output edges after START.
+
+    Returns the edges and the time of the last step's end, or None for the
+    end time when a step ends unsettled or in a state without a step.
+    """
+    clock, output, seen = [], [], {}
+    step, count, offset, stop_at = first, 0, 0.0, None
+    limit = 2 * len(table) + 5 * max(RATIOS)
+    while True:
+        clock += list(np.asarray(step.clock) + offset)
+        output += list(np.asarray(step.output) + offset)
+        offset += step.length
+        count += 1
+        if step.end is None or step.end not in table:
+            return np.array(clock), np.array(output), None
+        if stop_at is None:
+            if step.end in seen:
+                stop_at = 2 * count - seen[step.end]
+            else:
+                seen[step.end] = count
+        later = sum(1 for edge in output if edge > start)
+        if (stop_at is not None and count >= stop_at and later >= 4) or count >= limit:
+            break
+        step = table[step.end]
+    return np.array(clock), np.array(output), offset
+
+
+def start_passes(first, table, ratio, start):
+    """True when the trajectory from FIRST divides by RATIO from the second
+    output edge after START on."""
+    clock, output, stop = trajectory(first, table, start)
+    if stop is None:
+        return False
+    return event_passes(clock, output, start, stop, ratio)
+
+
+def cycle_changes(table, ratio, period):
+    """Held runs that change the ratio in each input cycle of RATIO's counting
+    cycle, reached from the reset state, as (state, cycle of the change,
+    input cycles after the output edge).  Each run starts in the state with
+    ck2 high that leads to a state of the cycle, and changes the ratio in its
+    first or its second input cycle."""
+    state = State(0, (1, 0, 1, 0), latch_levels(ratio))
+    order, seen = [], {}
+    while state not in seen:
+        seen[state] = len(order)
+        order.append(state)
+        if state not in table or table[state].end is None:
+            raise measure.MeasureError(f"ratio {ratio}: no settled step from {state_name(state)}")
+        state = table[state].end
+    cycle = order[seen[state]:]
+    edges = [(index, edge) for index, held in enumerate(cycle) for edge in table[held].output]
+    if 2 * len(cycle) != ratio or len(edges) != 1:
+        raise measure.MeasureError(f"ratio {ratio}: counting cycle of {len(cycle)} steps "
+                                   f"with {len(edges)} output edges")
+    index, edge = edges[0]
+    edge_cycle = 2 * index + int(edge // period)
+    runs = []
+    for index, held in enumerate(cycle):
+        for change in (0, 1):
+            runs.append((held._replace(ck2=1), change, (2 * index - 1 + change - edge_cycle) % ratio))
+    return runs
 
 
 # ------------------------------------------------------------------------------
@@ -248,6 +441,98 @@ def chain_deck(corner, folder, ratio, frequency):
     return name, filled("chain", params, {"chain_selects.spice": selects}), end * period, events
 
 
+def held_deck(folder, name, frequency, runs):
+    """Deck NAME that runs HELD_CYCLES input cycles from each state of RUNS, a
+    list of (state, ratio before, ratio after, input cycle of the change)."""
+    period = 1 / frequency
+    passed, stop = period, HELD_CYCLES * period
+    lines = []
+    for index, (state, before, after, change) in enumerate(runs):
+        values = dict(held_levels(state))
+        values.update({"sel1_from": RATIOS[before][0], "sel0_from": RATIOS[before][1],
+                       "sel1_to": RATIOS[after][0], "sel0_to": RATIOS[after][1],
+                       "change": f"{(change + CHANGE_AT) * period:.6e}"})
+        lines += [f"alterparam {key}={value}" for key, value in values.items()]
+        lines += ["reset", f"tran 1p {stop:.6e} 0 {spice.MAX_STEP}", "let last = length(time) - 1",
+                  "let end = time[last]"]
+        for number, vector in enumerate(END_NODES):
+            lines += [f"meas tran pass{number} find {vector} at={passed:.6e}",
+                      f"let end{number} = {vector}[last]"]
+        lines.append(f"echo held {index} $&end "
+                     + " ".join(f"$&pass{number}" for number in range(len(END_NODES))) + " "
+                     + " ".join(f"$&end{number}" for number in range(len(END_NODES))))
+        lines += ["wrdata $data v(clk) v(y)", "destroy all"]
+        if index == 0:
+            lines.append("set appendwrite")
+    runs_file = stimulus(folder, f"{name}_runs.spice", lines)
+    params = {"period": f"{period:.6e}", "high": f"{period / 2 - EDGE:.6e}",
+              "first": f"{FIRST_EDGE * period:.6e}"}
+    values = {"edge": f"{EDGE:g}", **params}
+    return deck.fill(DECKS / "start.cir", values, {"drive.sp": DRIVE, "start_runs.spice": runs_file})
+
+
+def read_blocks(path, count):
+    """The COUNT blocks of a data file to which each run appended its own."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise spice.SimulationError(f"no data file {path}")
+    blocks, names, rows = [], None, []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            if names is not None:
+                blocks.append((names, rows))
+            names, rows = words, []
+            continue
+        if names is None or len(values) != len(names):
+            raise spice.SimulationError(f"{path}: garbled row {line!r}")
+        rows.append(values)
+    if names is not None:
+        blocks.append((names, rows))
+    if len(blocks) != count or any(len(rows) < 2 for _, rows in blocks):
+        raise spice.SimulationError(f"{path}: {len(blocks)} runs of data, not {count}")
+    return [{key: column for key, column in zip(names, np.array(rows).T)} for names, rows in blocks]
+
+
+def read_ends(log, count):
+    """End time, then the END_NODES levels where each of COUNT runs passes a
+    state and at its end, from the "held" lines of LOG."""
+    ends = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 2 * len(END_NODES) + 3 and words[0] == "held":
+            try:
+                ends[int(words[1])] = [float(word) for word in words[2:]]
+            except ValueError:
+                raise spice.SimulationError(f"garbled end line {line!r}") from None
+    if sorted(ends) != list(range(count)):
+        raise spice.SimulationError(f"levels of {len(ends)} runs, not {count}")
+    return [ends[index] for index in range(count)]
+
+
+def held_steps(data, ends, period, vdd, runs):
+    """For each of RUNS, the state with ck2 low that it passes, its whole
+    Step and the Step from that state on."""
+    results = []
+    count = len(END_NODES)
+    for block, end, (_, before, after, _) in zip(data, ends, runs):
+        if end[0] < HELD_CYCLES * period * (1 - 1e-5):
+            raise spice.SimulationError(f"a held run stopped at {end[0]:.4g} s")
+        t = block["time"]
+        clock = measure.crossings(t, block["v(clk)"], vdd / 2, "rise")
+        output = measure.crossings(t, block["v(y)"], vdd / 2, "rise")
+        final = end_state(end[1 + count:], vdd, after)
+        whole = Step(clock, output, final, HELD_CYCLES * period)
+        rest = Step(clock[clock > period] - period, output[output > period] - period, final,
+                    (HELD_CYCLES - 1) * period)
+        results.append((end_state(end[1:1 + count], vdd, before), whole, rest))
+    return results
+
+
 def retimer_deck():
     """Mode 0 at 4 GHz with the retimer clocked RETIMER_PHASES phases later."""
     period = 1 / RETIMER_HZ
@@ -316,6 +601,39 @@ def _next(edges, time):
 # Main
 # ------------------------------------------------------------------------------
 
+def run_all(jobs, folder):
+    """Run the (name, deck text, end time) JOBS, JOBS at a time, and return
+    the wall seconds of each."""
+    def timed(job):
+        begin = time.perf_counter()
+        spice.run(job[1], folder, job[0], job[2])
+        return time.perf_counter() - begin
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(timed, jobs))
+
+
+def held_jobs(folder, prefix, frequency, runs):
+    """RUNS split over JOBS decks, as (name, text, None, runs of the deck)."""
+    jobs = []
+    for part in range(JOBS):
+        share = runs[part::JOBS]
+        if share:
+            name = f"{prefix}_{part}"
+            jobs.append((name, held_deck(folder, name, frequency, share), None, share))
+    return jobs
+
+
+def held_results(folder, jobs, period, vdd):
+    """held_steps of every run of the held JOBS, in the order of their runs."""
+    results = []
+    for name, _, _, runs in jobs:
+        data = read_blocks(folder / f"{name}.dat", len(runs))
+        ends = read_ends((folder / f"{name}.log").read_text(errors="replace"), len(runs))
+        results += held_steps(data, ends, period, vdd, runs)
+    return results
+
+
 def main():
     corner = spice.corner_from_env()
     folder = spice.run_dir("divider")
@@ -324,33 +642,31 @@ def main():
     f_fast = fastest_hz(corner, folder)
     vdd = corner.vdd
     half = vdd / 2
+    period = 1 / (f_fast * TEST_MARGIN)
 
     # Decks
-    jobs = []
+    sweeps = []
     for ratio in RATIOS:
         name, text, end, boundaries = headroom_deck(corner, folder, ratio, f_fast)
-        jobs.append(("headroom", ratio, name, text, end, boundaries))
+        sweeps.append(("headroom", ratio, name, text, end, boundaries))
     for ratio in RATIOS:
         name, text, end, events = chain_deck(corner, folder, ratio, f_fast * TEST_MARGIN)
-        jobs.append(("chain", ratio, name, text, end, events))
+        sweeps.append(("chain", ratio, name, text, end, events))
     name, text, end = retimer_deck()
-    jobs.append(("retimer", 16, name, text, end, None))
+    sweeps.append(("retimer", 16, name, text, end, None))
+    starts = [(state, ratio, ratio, 0) for ratio in RATIOS for state in held_states(ratio) if state.ck2]
+    start_jobs = held_jobs(folder, "starts", f_fast * TEST_MARGIN, starts)
 
-    # Runs, JOBS at a time
-    def timed(job):
-        begin = time.perf_counter()
-        spice.run(job[3], folder, job[2], job[4])
-        return time.perf_counter() - begin
+    # Held starts first, as they are the longest runs
+    for path in folder.glob("starts_*.dat"):
+        path.unlink()
+    jobs = [job[:3] for job in start_jobs] + [(job[2], job[3], job[4]) for job in sweeps]
+    seconds = run_all(jobs, folder)
+    log = [f"{job[0]}: {second:.1f} s" for job, second in zip(jobs, seconds)]
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        seconds = list(pool.map(timed, jobs))
-
-    # Headroom steps and event checks
-    passed = np.ones(len(HEADROOM_PCT), dtype=bool)
-    wrong = 0
-    log = [f"{job[2]}: {second:.1f} s" for job, second in zip(jobs, seconds)]
-    period = 1 / (f_fast * TEST_MARGIN)
-    for kind, ratio, name, _, _, detail in jobs:
+    # Headroom steps and the chains' events
+    steps_by_ratio, outcomes, chain_starts = {}, [], 0
+    for kind, ratio, name, _, _, detail in sweeps:
         if kind == "retimer":
             continue
         data = spice.read_data(folder / f"{name}.dat")
@@ -359,21 +675,76 @@ def main():
         out = measure.crossings(t, data["v(y)"], half, "rise")
         if kind == "headroom":
             steps = steps_passed(clk, out, detail, ratio)
-            passed &= np.array(steps)
+            steps_by_ratio[ratio] = steps
             log.append(f"{name}: " + " ".join(f"{p:g}%={'ok' if s else 'FAIL'}"
                                               for p, s in zip(HEADROOM_PCT, steps)))
             continue
         for label, moment, stop, expected in detail:
             ok = event_passes(clk, out, moment, stop, expected)
-            if not ok:
-                wrong += 1
+            outcomes.append(ok)
+            if label.startswith("start"):
+                chain_starts += 1
             where = "" if label.startswith("start") else \
                 f" at {edge_position(out, moment, period):.2f} input periods"
             log.append(f"{name}: {label}{where}: {'ok' if ok else 'WRONG'}")
+    chain_changes = len(outcomes) - chain_starts
+
+    # Starts from every state, followed over the steps of their ratio.  A
+    # state with ck2 low starts where the run from ck2 high passes it.
+    tables = {ratio: {} for ratio in RATIOS}
+    firsts = {ratio: {} for ratio in RATIOS}
+    for (state, ratio, _, _), (passing, whole, rest) in zip([run for job in start_jobs for run in job[3]],
+                                                            held_results(folder, start_jobs, period, vdd)):
+        firsts[ratio][state] = whole
+        if passing == state._replace(ck2=0):
+            tables[ratio][passing] = firsts[ratio][passing] = rest
+    start_count = wrong_starts = 0
+    for ratio in RATIOS:
+        for state in held_states(ratio):
+            start_count += 1
+            ok = state in firsts[ratio] and start_passes(firsts[ratio][state], tables[ratio], ratio, 0.0)
+            outcomes.append(ok)
+            if not ok:
+                wrong_starts += 1
+                note = "" if state in firsts[ratio] else " (no run passes it)"
+                log.append(f"ratio {ratio} from {state_name(state)}{note}: WRONG")
+    log.append(f"held starts: {start_count}, {wrong_starts} wrong")
+
+    # Ratio changes in every input cycle of each counting cycle
+    changes, labels, broken = [], {}, 0
+    for old in RATIOS:
+        try:
+            cycle = cycle_changes(tables[old], old, period)
+        except measure.MeasureError as error:
+            broken += old * (len(RATIOS) - 1)
+            log.append(f"no ratio changes from {old}: {error}: WRONG")
+            continue
+        for new in RATIOS:
+            for state, change, phase in cycle:
+                if new != old:
+                    changes.append((state, old, new, change))
+                    labels[changes[-1]] = f"{old}->{new} in input cycle {phase} after the output edge"
+    outcomes += [False] * broken
+    wrong_changes = broken
+    if changes:
+        for path in folder.glob("changes_*.dat"):
+            path.unlink()
+        change_jobs = held_jobs(folder, "changes", f_fast * TEST_MARGIN, changes)
+        seconds = run_all([job[:3] for job in change_jobs], folder)
+        log += [f"{job[0]}: {second:.1f} s" for job, second in zip(change_jobs, seconds)]
+        ordered = [run for job in change_jobs for run in job[3]]
+        for run, (_, whole, _) in zip(ordered, held_results(folder, change_jobs, period, vdd)):
+            ok = start_passes(whole, tables[run[2]], run[2], (run[3] + CHANGE_AT) * period)
+            outcomes.append(ok)
+            if not ok:
+                wrong_changes += 1
+                log.append(f"{labels[run]}: WRONG")
+    log.append(f"ratio changes: {len(changes) + broken}, {wrong_changes} wrong")
     (folder / "divider_events.txt").write_text("\n".join(log) + "\n")
     print("\n".join(log), file=sys.stderr)
 
     # Figures
+    passed, wrong = verdict(steps_by_ratio, outcomes)
     figures = retimer_figures(spice.read_data(folder / "retimer.dat"), vdd)
     print(f"fastest_band_ghz = {f_fast / 1e9:.4f}")
     # A divider that fails at the lowest point has no headroom figure, and
@@ -383,6 +754,8 @@ def main():
     except measure.MeasureError as error:
         print(f"no headroom figure: {error}", file=sys.stderr)
     print(f"wrong_ratio_starts = {wrong}")
+    print(f"start_cases = {chain_starts + start_count}")
+    print(f"change_cases = {chain_changes + len(changes) + broken}")
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
     spice.print_cpu(record)

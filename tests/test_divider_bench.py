@@ -141,6 +141,256 @@ def test_edge_position():
         bench.edge_position(outputs, -1e-9, PERIOD)
 
 
+def test_verdict_takes_the_worst_ratio_at_each_point():
+    steps = {ratio: [True] * 6 for ratio in bench.RATIOS}
+    steps[14] = [True, True, True, False, True, True]
+    passed, wrong = bench.verdict(steps, [True, False, True, False, True])
+    assert passed.tolist() == [True, True, True, False, True, True]
+    assert bench.headroom(bench.HEADROOM_PCT, passed) == 5.0
+    assert wrong == 2
+
+
+def test_verdict_in_either_order():
+    first = {16: [True, True, False, True, True, True], 14: [True] * 6,
+             12: [True, True, True, True, False, True]}
+    second = {12: first[12], 14: first[14], 16: first[16]}
+    for steps in (first, second):
+        passed, wrong = bench.verdict(steps, [True])
+        assert bench.headroom(bench.HEADROOM_PCT, passed) == 2.5
+        assert wrong == 0
+
+
+@pytest.mark.parametrize("steps, outcomes", [
+    ({16: [True] * 6, 14: [True] * 6}, [True]),
+    ({16: [True] * 6, 14: [True] * 6, 12: [True] * 5}, [True]),
+    ({16: [True] * 6, 14: [True] * 6, 12: [True] * 5 + [None]}, [True]),
+    ({16: [True] * 6, 14: [True] * 6, 12: [1] * 6}, [True]),
+    ({16: [True] * 6, 14: [True] * 6, 12: [True] * 6}, []),
+    ({16: [True] * 6, 14: [True] * 6, 12: [True] * 6}, [True, "ok"]),
+])
+def test_verdict_missing_or_garbled(steps, outcomes):
+    with pytest.raises(MeasureError):
+        bench.verdict(steps, outcomes)
+
+
+# ------------------------------------------------------------------------------
+# Held states
+# ------------------------------------------------------------------------------
+
+def counting_cycle(latch):
+    """Counter states from the reset state under LATCH, until one repeats."""
+    counter, seen = (1, 0, 1, 0), []
+    while counter not in seen:
+        seen.append(counter)
+        inputs = bench.flop_inputs(counter, latch)
+        counter = tuple(1 - bit for bit in inputs)
+    return seen[seen.index(counter):]
+
+
+def test_latch_levels_of_each_ratio():
+    assert {ratio: bench.latch_levels(ratio) for ratio in bench.RATIOS} == \
+        {16: (0, 1), 14: (1, 1), 12: (1, 0)}
+
+
+def test_counter_cycle_of_each_ratio():
+    # The flops invert, so a counter bit takes the inverse of its input
+    for ratio in bench.RATIOS:
+        assert 2 * len(counting_cycle(bench.latch_levels(ratio))) == ratio
+    assert counting_cycle((0, 0)) == counting_cycle((0, 1))
+
+
+def test_every_state_once():
+    for ratio in bench.RATIOS:
+        states = bench.held_states(ratio)
+        assert len(states) == len(set(states)) == 104
+        assert sum(1 for state in states if state.latch == (0, 0)) == 24
+    assert bench.State(1, (0, 1, 1, 0), (0, 0)) not in bench.held_states(16)
+
+
+def test_held_levels_follow_the_clock():
+    # With ck2 high a flop holds its bit on y, and x has fallen where the
+    # input is high
+    high = bench.held_levels(bench.State(1, (1, 1, 0, 1), (0, 1)))
+    assert (high["pre_q"], high["pre_x"], high["pre_y"]) == (1, 0, 1)
+    assert (high["x1"], high["y1"], high["q1"]) == (1, 0, 1)
+    assert (high["x2"], high["y2"], high["q2"]) == (0, 0, 1)
+    assert (high["x3"], high["y3"], high["q3"]) == (0, 1, 0)
+    assert (high["x4"], high["y4"], high["q4"]) == (1, 0, 1)
+    low = bench.held_levels(bench.State(0, (1, 0, 0, 1), (1, 0)))
+    assert (low["x2"], low["y2"], low["q2"]) == (0, 1, 0)
+    assert (low["x4"], low["y4"], low["q4"]) == (1, 1, 1)
+    assert (low["m_a"], low["m_b"]) == (0, 1)
+
+
+VDD = 0.7
+
+
+def levels(ck2, counter, x, latch, sen, y):
+    bits = [ck2, *counter, *x, *latch, sen, y]
+    return [VDD * bit for bit in bits]
+
+
+def test_end_state_known_levels():
+    closed = levels(1, (1, 0, 1, 1), (0, 0, 1, 0), (1, 0), 0, 0)
+    assert bench.end_state(closed, VDD, 16) == bench.State(1, (1, 0, 1, 1), (1, 0))
+    # An open latch takes the levels of the selected ratio
+    opened = levels(0, (0, 1, 1, 0), (0, 0, 1, 0), (1, 0), 1, 1)
+    assert bench.end_state(opened, VDD, 14) == bench.State(0, (0, 1, 1, 0), (1, 1))
+
+
+def test_end_state_between_rails():
+    values = levels(1, (1, 0, 1, 1), (0, 0, 1, 0), (1, 0), 0, 0)
+    values[6] = 0.3
+    assert bench.end_state(values, VDD, 16) is None
+
+
+@pytest.mark.parametrize("values", [
+    levels(1, (1, 0, 1, 1), (0, 0, 1, 0), (1, 0), 1, 0),
+    levels(1, (1, 0, 1, 1), (0, 0, 1, 0), (1, 0), 0, 1),
+    levels(1, (1, 0, 1, 1), (0, 0, 1, 0), (1, 0), 0, 0)[:-1],
+    levels(1, (1, 0, 1, 1), (0, 0, 1, 0), (1, 0), 0, 0)[:-1] + [np.nan],
+])
+def test_end_state_garbled(values):
+    with pytest.raises(MeasureError):
+        bench.end_state(values, VDD, 16)
+
+
+def ring(ratio, length=2 * PERIOD):
+    """Table of RATIO / 2 steps of two input cycles, with an output edge
+    in the first; states are plain numbers."""
+    count = ratio // 2
+    return {state: bench.Step(np.array([0.1, 1.1]) * PERIOD,
+                              np.array([0.6 * PERIOD]) if state == 0 else np.array([]),
+                              (state + 1) % count, length) for state in range(count)}
+
+
+def test_trajectory_of_a_clean_start():
+    table = ring(14)
+    first = bench.Step(np.array([0.1, 1.1, 2.1]) * PERIOD, np.array([]), 3, 3 * PERIOD)
+    assert bench.start_passes(first, table, 14, 0.0)
+    assert not bench.start_passes(first, table, 16, 0.0)
+    clock, output, stop = bench.trajectory(first, table, 0.0)
+    assert np.all(np.diff(clock) > 0) and output.size >= 4
+    assert stop == pytest.approx(3 * PERIOD + 2 * PERIOD * (len(clock) - 3) / 2)
+
+
+def test_trajectory_allows_two_cycles_to_settle():
+    table = ring(12)
+    # A wrong cycle of 4 inputs, then a cycle of 10, then the cycle of 12
+    table["a"] = bench.Step(np.array([0.1, 1.1]) * PERIOD, np.array([0.6 * PERIOD]), "b", 2 * PERIOD)
+    table["b"] = bench.Step(np.array([0.1, 1.1]) * PERIOD, np.array([]), 1, 2 * PERIOD)
+    assert bench.start_passes(table["a"], table, 12, 0.0)
+    # One more output edge leaves a third wrong cycle
+    table["c"] = bench.Step(np.array([0.1, 1.1]) * PERIOD, np.array([0.6 * PERIOD]), "a", 2 * PERIOD)
+    assert not bench.start_passes(table["c"], table, 12, 0.0)
+
+
+def test_trajectory_goes_twice_round_the_cycle():
+    # Four cycles of 12 inputs, then one of 8 where the cycle closes
+    table = {state: bench.Step(np.array([0.1, 1.1]) * PERIOD,
+                               np.array([0.6 * PERIOD]) if state in (3, 9, 15, 21) else np.array([]),
+                               (state + 1) % 22, 2 * PERIOD) for state in range(22)}
+    assert not bench.start_passes(table[0], table, 12, 0.0)
+
+
+def test_trajectory_fails_unsettled_lost_or_stopped():
+    table = ring(16)
+    unsettled = bench.Step(np.array([0.1]) * PERIOD, np.array([]), None, PERIOD)
+    lost = bench.Step(np.array([0.1]) * PERIOD, np.array([]), "nowhere", PERIOD)
+    assert not bench.start_passes(unsettled, table, 16, 0.0)
+    assert not bench.start_passes(lost, table, 16, 0.0)
+    stopped = {0: bench.Step(np.array([0.1, 1.1]) * PERIOD, np.array([]), 0, 2 * PERIOD)}
+    assert not bench.start_passes(stopped[0], stopped, 16, 0.0)
+
+
+def state_ring(ratio):
+    """ring() with States: counters numbered in binary, the latch of RATIO."""
+    count = ratio // 2
+    states = [bench.State(0, tuple(int(bit) for bit in f"{k + 1:04b}"), bench.latch_levels(ratio))
+              for k in range(count)]
+    table = {}
+    for k, step in ring(ratio).items():
+        table[states[k]] = step._replace(end=states[step.end])
+    return table, states
+
+
+def test_cycle_changes_cover_every_input_cycle():
+    table, states = state_ring(16)
+    # The reset state leads into the cycle
+    reset = bench.State(0, (1, 0, 1, 0), bench.latch_levels(16))
+    table[reset] = table[states[3]]
+    runs = bench.cycle_changes(table, 16, PERIOD)
+    assert sorted(phase for _, _, phase in runs) == list(range(16))
+    assert all(state.ck2 == 1 for state, _, _ in runs)
+    # The cycle in which the output rises is phase 0: the second cycle of the
+    # run that leads to the state with the output edge
+    assert (states[0]._replace(ck2=1), 1, 0) in runs
+
+
+def test_cycle_changes_of_a_wrong_cycle_fail():
+    table, states = state_ring(12)
+    reset = bench.State(0, (1, 0, 1, 0), bench.latch_levels(16))
+    table[reset] = table[states[0]]
+    with pytest.raises(MeasureError):
+        bench.cycle_changes(table, 16, PERIOD)
+    with pytest.raises(MeasureError):
+        bench.cycle_changes({}, 16, PERIOD)
+
+
+def test_held_deck_chains_its_runs(tmp_path):
+    runs = [(bench.State(1, (0, 1, 0, 1), (0, 0)), 16, 16, 0),
+            (bench.State(1, (1, 1, 1, 0), (1, 1)), 14, 12, 1)]
+    text = bench.held_deck(tmp_path, "held", 8e9, runs)
+    assert ".param period=1.250000e-10\n" in text and ".param first=1.250000e-11\n" in text
+    assert ".include held_runs.spice\n" in text
+    lines = (tmp_path / "held_runs.spice").read_text().splitlines()
+    assert lines.count("reset") == 2 and lines.count("tran 1p 3.750000e-10 0 1p") == 2
+    second = lines[lines.index("destroy all") + 2:]
+    assert "alterparam sel1_from=0" in second and "alterparam sel0_from=1" in second
+    assert "alterparam sel1_to=1" in second and "alterparam sel0_to=0" in second
+    assert "alterparam change=2.000000e-10" in second and "alterparam m_a=0" in second
+    assert any(line.startswith("echo held 1 $&end $&pass0") for line in second)
+
+
+def test_read_blocks_and_ends(tmp_path):
+    path = tmp_path / "held.dat"
+    path.write_text(" time v(clk) v(y)\n 0 0 0.7\n 1e-12 0.1 0.7\n"
+                    " time v(clk) v(y)\n 0 0 0\n 1e-12 0.2 0\n 2e-12 0.3 0\n")
+    blocks = bench.read_blocks(path, 2)
+    assert [block["v(clk)"].tolist() for block in blocks] == [[0, 0.1], [0, 0.2, 0.3]]
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_blocks(path, 3)
+    path.write_text(" time v(clk) v(y)\n 0 0 0.7\n 1e-12 0.1\n")
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_blocks(path, 1)
+    count = 2 * len(bench.END_NODES)
+    log = "Note: noise\nheld 1 3e-10 " + " 0.7" * count + "\nheld 0 3e-10" + " 0" * count + "\n"
+    ends = bench.read_ends(log, 2)
+    assert ends[0][1] == 0 and ends[1][1] == 0.7
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_ends(log, 3)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_ends(log.replace("held 0 3e-10 0", "held 0 3e-10 x"), 2)
+
+
+def test_held_steps_split_at_the_passed_state():
+    time = np.linspace(0, 3 * PERIOD, 301)
+    clock = ramp(time, np.array([0.1, 1.1, 2.1]) * PERIOD, np.array([0.6, 1.6, 2.6]) * PERIOD, 10e-12)
+    output = ramp(time, [1.5 * PERIOD], [4 * PERIOD], 10e-12)
+    passed = levels(0, (0, 1, 1, 0), (1, 0, 0, 0), (0, 1), 1, 1)
+    final = levels(0, (1, 1, 0, 0), (0, 0, 1, 1), (0, 1), 0, 0)
+    runs = [(bench.State(1, (0, 1, 1, 0), (0, 1)), 16, 16, 0)]
+    block = {"time": time, "v(clk)": clock, "v(y)": output}
+    [(state, whole, rest)] = bench.held_steps([block], [[3 * PERIOD] + passed + final], PERIOD, VDD, runs)
+    assert state == bench.State(0, (0, 1, 1, 0), (0, 1))
+    assert whole.end == rest.end == bench.State(0, (1, 1, 0, 0), (0, 1))
+    assert whole.clock.size == 3 and rest.clock.size == 2
+    assert rest.output[0] == pytest.approx(0.5 * PERIOD + 5e-12)
+    assert (whole.length, rest.length) == (3 * PERIOD, 2 * PERIOD)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.held_steps([block], [[2 * PERIOD] + passed + final], PERIOD, VDD, runs)
+
+
 # ------------------------------------------------------------------------------
 # Retimer margins and power
 # ------------------------------------------------------------------------------

@@ -25,20 +25,20 @@ T {terminal count select, minimum: a half-rate cycle of slack} 1680 1475 0 0 0.1
 T {terminal count select, minimum: a half-rate cycle of slack} 1680 1575 0 0 0.15 0.15 {}
 T {terminal count select, minimum: a half-rate cycle of slack} 1680 1675 0 0 0.15 0.15 {}
 T {terminal count select, minimum: a half-rate cycle of slack} 1680 1775 0 0 0.15 0.15 {}
-T {self-correction} 2300 1380 0 0 0.25 0.25 {}
-T {self-correction, minimum: a half-rate cycle of slack} 2560 1575 0 0 0.15 0.15 {}
-T {self-correction, minimum: a half-rate cycle of slack} 2560 1675 0 0 0.15 0.15 {}
-T {self-correction, minimum: a half-rate cycle of slack} 2560 1775 0 0 0.15 0.15 {}
+T {self-correction} 2740 1380 0 0 0.25 0.25 {}
 T {self-correction, minimum: a half-rate cycle of slack} 3000 1575 0 0 0.15 0.15 {}
+T {self-correction, minimum: a half-rate cycle of slack} 3000 1675 0 0 0.15 0.15 {}
+T {self-correction, minimum: a half-rate cycle of slack} 3000 1775 0 0 0.15 0.15 {}
 T {self-correction, minimum: a half-rate cycle of slack} 3440 1575 0 0 0.15 0.15 {}
-T {self-correction, minimum: a half-rate cycle of slack} 3440 1675 0 0 0.15 0.15 {}
-T {self-correction, minimum: a half-rate cycle of slack} 3440 1775 0 0 0.15 0.15 {}
 T {self-correction, minimum: a half-rate cycle of slack} 3880 1575 0 0 0.15 0.15 {}
-T {minimum: a half-rate cycle of slack} 4320 1575 0 0 0.15 0.15 {}
-T {minimum: a half-rate cycle of slack} 4320 1675 0 0 0.15 0.15 {}
-T {output driver} 4860 1380 0 0 0.25 0.25 {}
-T {3 fins: retimer, latch enable and 1 fF of wire} 5120 1575 0 0 0.15 0.15 {}
-T {3 fins: retimer, latch enable and 1 fF of wire} 5120 1675 0 0 0.15 0.15 {}
+T {self-correction, minimum: a half-rate cycle of slack} 3880 1675 0 0 0.15 0.15 {}
+T {self-correction, minimum: a half-rate cycle of slack} 3880 1775 0 0 0.15 0.15 {}
+T {self-correction, minimum: a half-rate cycle of slack} 4320 1575 0 0 0.15 0.15 {}
+T {minimum: a half-rate cycle of slack} 4760 1575 0 0 0.15 0.15 {}
+T {minimum: a half-rate cycle of slack} 4760 1675 0 0 0.15 0.15 {}
+T {output driver} 5300 1380 0 0 0.25 0.25 {}
+T {3 fins: retimer, latch enable and 1 fF of wire} 5560 1575 0 0 0.15 0.15 {}
+T {3 fins: retimer, latch enable and 1 fF of wire} 5560 1675 0 0 0.15 0.15 {}
 T {count select} 100 2100 0 0 0.25 0.25 {}
 T {minimum, static input} 360 2195 0 0 0.15 0.15 {}
 T {minimum, static input} 360 2295 0 0 0.15 0.15 {}
@@ -54,6 +54,10 @@ T {minimum, changes once a cycle} 2520 2395 0 0 0.15 0.15 {}
 T {minimum, changes once a cycle} 2960 2295 0 0 0.15 0.15 {}
 T {minimum, changes once a cycle} 2960 2395 0 0 0.15 0.15 {}
 T {count select latches} 100 2820 0 0 0.25 0.25 {}
+T {spare code as 16, minimum: static} 2560 1575 0 0 0.15 0.15 {}
+T {spare code as 16, minimum: static} 2560 1775 0 0 0.15 0.15 {}
+T {1 fin: static} 1280 2295 0 0 0.15 0.15 {}
+T {1 fin: static} 1280 2395 0 0 0.15 0.15 {}
 C {lab_pin.sym} 60 580 0 1 {name=l1 lab=clk}
 C {lab_pin.sym} 260 140 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 260 240 0 1 {name=l3 lab=vss}
@@ -101,29 +105,29 @@ C {lab_wire.sym} 1680 1630 0 0 {name=l44 lab=i1}
 C {lab_wire.sym} 1140 1520 0 0 {name=l45 lab=i1_p}
 C {lab_wire.sym} 1140 1720 0 0 {name=l46 lab=i1_n1}
 C {lab_wire.sym} 1580 1720 0 0 {name=l47 lab=i1_n2}
-C {lab_pin.sym} 2460 1580 0 1 {name=l48 lab=vdd}
-C {lab_pin.sym} 2460 1680 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 2460 1780 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 2900 1580 0 1 {name=l51 lab=vdd}
-C {lab_wire.sym} 2460 1720 0 0 {name=l52 lab=g1_n}
-C {lab_pin.sym} 2380 1580 0 0 {name=l53 lab=o1}
-C {lab_pin.sym} 2420 1780 0 0 {name=l54 lab=o3}
-C {lab_pin.sym} 2860 1580 0 0 {name=l55 lab=o3}
-C {lab_pin.sym} 3340 1580 0 1 {name=l56 lab=vdd}
-C {lab_pin.sym} 3340 1680 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 3340 1780 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 3780 1580 0 1 {name=l59 lab=vdd}
-C {lab_wire.sym} 3340 1720 0 0 {name=l60 lab=g2_n}
-C {lab_pin.sym} 3260 1580 0 0 {name=l61 lab=o2}
-C {lab_pin.sym} 3740 1580 0 0 {name=l62 lab=g1}
-C {lab_wire.sym} 2960 1630 0 0 {name=l63 lab=g1}
-C {lab_pin.sym} 4220 1580 0 1 {name=l64 lab=vdd}
-C {lab_pin.sym} 4220 1680 0 1 {name=l65 lab=vss}
-C {lab_wire.sym} 4280 1630 0 0 {name=l66 lab=i3}
-C {lab_wire.sym} 3840 1630 0 0 {name=l67 lab=g2}
-C {lab_pin.sym} 5020 1580 0 1 {name=l68 lab=vdd}
-C {lab_pin.sym} 5020 1680 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 4860 1630 0 0 {name=l70 lab=o1}
+C {lab_pin.sym} 2900 1580 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 2900 1680 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 2900 1780 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 3340 1580 0 1 {name=l51 lab=vdd}
+C {lab_wire.sym} 2900 1720 0 0 {name=l52 lab=g1_n}
+C {lab_pin.sym} 2820 1580 0 0 {name=l53 lab=o1}
+C {lab_pin.sym} 2860 1780 0 0 {name=l54 lab=o3}
+C {lab_pin.sym} 3300 1580 0 0 {name=l55 lab=o3}
+C {lab_pin.sym} 3780 1580 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 3780 1680 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 3780 1780 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 4220 1580 0 1 {name=l59 lab=vdd}
+C {lab_wire.sym} 3780 1720 0 0 {name=l60 lab=g2_n}
+C {lab_pin.sym} 3700 1580 0 0 {name=l61 lab=o2}
+C {lab_pin.sym} 4180 1580 0 0 {name=l62 lab=g1}
+C {lab_wire.sym} 3400 1630 0 0 {name=l63 lab=g1}
+C {lab_pin.sym} 4660 1580 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 4660 1680 0 1 {name=l65 lab=vss}
+C {lab_wire.sym} 4720 1630 0 0 {name=l66 lab=i3}
+C {lab_wire.sym} 4280 1630 0 0 {name=l67 lab=g2}
+C {lab_pin.sym} 5460 1580 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 5460 1680 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 5300 1630 0 0 {name=l70 lab=o1}
 C {lab_pin.sym} 0 2160 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 0 2680 0 0 {name=l72 lab=vss}
 C {lab_pin.sym} 60 2740 0 1 {name=l73 lab=sel1}
@@ -162,6 +166,17 @@ C {lab_pin.sym} 1120 3100 0 0 {name=l105 lab=sel1}
 C {lab_pin.sym} 1120 3140 0 0 {name=l106 lab=sen}
 C {lab_pin.sym} 1120 3180 0 0 {name=l107 lab=sen_b}
 C {lab_pin.sym} 1520 3140 0 1 {name=l108 lab=b}
+C {lab_pin.sym} 1580 1550 0 1 {name=l109 lab=i1_pb}
+C {lab_pin.sym} 2460 1610 0 1 {name=l110 lab=i1_pb}
+C {lab_pin.sym} 2460 1580 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 2420 1580 0 0 {name=l112 lab=a_b}
+C {lab_pin.sym} 2460 1750 0 1 {name=l113 lab=i1_n2}
+C {lab_pin.sym} 2460 1780 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 2420 1780 0 0 {name=l115 lab=a_b}
+C {lab_pin.sym} 1060 2350 0 0 {name=l116 lab=a}
+C {lab_pin.sym} 1160 2300 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 1160 2400 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 1240 2350 0 1 {name=l119 lab=a_b}
 N 0 0 2000 0 {lab=vdd}
 N 0 520 2000 520 {lab=vss}
 N 0 580 60 580 {lab=clk}
@@ -208,8 +223,8 @@ N 2100 980 2300 980 {lab=o3}
 N 2300 980 2300 940 {lab=o3}
 N 2300 940 2600 940 {lab=o3}
 N 2800 980 2920 980 {lab=o4}
-N 0 1440 5260 1440 {lab=vdd}
-N 0 1960 5260 1960 {lab=vss}
+N 0 1440 5700 1440 {lab=vdd}
+N 0 1960 5700 1960 {lab=vss}
 N 260 1550 260 1440 {lab=vdd}
 N 260 1610 260 1630 {lab=q3}
 N 260 1630 260 1650 {lab=q3}
@@ -229,7 +244,6 @@ N 1140 1730 1140 1750 {lab=i1_n1}
 N 1140 1810 1140 1960 {lab=vss}
 N 1580 1450 1580 1440 {lab=vdd}
 N 1580 1510 1580 1530 {lab=i1_p}
-N 1580 1530 1580 1550 {lab=i1_p}
 N 1580 1610 1580 1630 {lab=i1}
 N 1580 1630 1580 1650 {lab=i1}
 N 1580 1710 1580 1730 {lab=i1_n2}
@@ -243,55 +257,55 @@ N 260 1630 1020 1630 {lab=q3}
 N 1140 1530 1580 1530 {lab=i1_p}
 N 1140 1630 1580 1630 {lab=i1}
 N 1580 1630 1680 1630 {lab=i1}
-N 2460 1550 2460 1440 {lab=vdd}
-N 2460 1610 2460 1630 {lab=g1}
-N 2460 1630 2460 1650 {lab=g1}
-N 2460 1710 2460 1730 {lab=g1_n}
-N 2460 1730 2460 1750 {lab=g1_n}
-N 2460 1810 2460 1960 {lab=vss}
 N 2900 1550 2900 1440 {lab=vdd}
 N 2900 1610 2900 1630 {lab=g1}
-N 2460 1630 2900 1630 {lab=g1}
-N 2380 1580 2420 1580 {lab=o1}
-N 2380 1680 2420 1680 {lab=o1}
-N 2380 1580 2380 1630 {lab=o1}
-N 2380 1630 2380 1680 {lab=o1}
+N 2900 1630 2900 1650 {lab=g1}
+N 2900 1710 2900 1730 {lab=g1_n}
+N 2900 1730 2900 1750 {lab=g1_n}
+N 2900 1810 2900 1960 {lab=vss}
 N 3340 1550 3340 1440 {lab=vdd}
-N 3340 1610 3340 1630 {lab=g2}
-N 3340 1630 3340 1650 {lab=g2}
-N 3340 1710 3340 1730 {lab=g2_n}
-N 3340 1730 3340 1750 {lab=g2_n}
-N 3340 1810 3340 1960 {lab=vss}
+N 3340 1610 3340 1630 {lab=g1}
+N 2900 1630 3340 1630 {lab=g1}
+N 2820 1580 2860 1580 {lab=o1}
+N 2820 1680 2860 1680 {lab=o1}
+N 2820 1580 2820 1630 {lab=o1}
+N 2820 1630 2820 1680 {lab=o1}
 N 3780 1550 3780 1440 {lab=vdd}
 N 3780 1610 3780 1630 {lab=g2}
-N 3340 1630 3780 1630 {lab=g2}
-N 3260 1580 3300 1580 {lab=o2}
-N 3260 1680 3300 1680 {lab=o2}
-N 3260 1580 3260 1630 {lab=o2}
-N 3260 1630 3260 1680 {lab=o2}
-N 2900 1630 3220 1630 {lab=g1}
-N 3220 1630 3220 1780 {lab=g1}
-N 3220 1780 3300 1780 {lab=g1}
+N 3780 1630 3780 1650 {lab=g2}
+N 3780 1710 3780 1730 {lab=g2_n}
+N 3780 1730 3780 1750 {lab=g2_n}
+N 3780 1810 3780 1960 {lab=vss}
 N 4220 1550 4220 1440 {lab=vdd}
-N 4220 1610 4220 1630 {lab=i3}
-N 4220 1630 4220 1650 {lab=i3}
-N 4220 1710 4220 1960 {lab=vss}
-N 4140 1580 4180 1580 {lab=g2}
-N 4140 1680 4180 1680 {lab=g2}
-N 4140 1580 4140 1630 {lab=g2}
-N 4140 1630 4140 1680 {lab=g2}
-N 4220 1630 4320 1630 {lab=i3}
-N 3780 1630 4140 1630 {lab=g2}
-N 5020 1550 5020 1440 {lab=vdd}
-N 5020 1610 5020 1630 {lab=y}
-N 5020 1630 5020 1650 {lab=y}
-N 5020 1710 5020 1960 {lab=vss}
-N 4940 1580 4980 1580 {lab=o1}
-N 4940 1680 4980 1680 {lab=o1}
-N 4940 1580 4940 1630 {lab=o1}
-N 4940 1630 4940 1680 {lab=o1}
-N 4860 1630 4940 1630 {lab=o1}
-N 5020 1630 5160 1630 {lab=y}
+N 4220 1610 4220 1630 {lab=g2}
+N 3780 1630 4220 1630 {lab=g2}
+N 3700 1580 3740 1580 {lab=o2}
+N 3700 1680 3740 1680 {lab=o2}
+N 3700 1580 3700 1630 {lab=o2}
+N 3700 1630 3700 1680 {lab=o2}
+N 3340 1630 3660 1630 {lab=g1}
+N 3660 1630 3660 1780 {lab=g1}
+N 3660 1780 3740 1780 {lab=g1}
+N 4660 1550 4660 1440 {lab=vdd}
+N 4660 1610 4660 1630 {lab=i3}
+N 4660 1630 4660 1650 {lab=i3}
+N 4660 1710 4660 1960 {lab=vss}
+N 4580 1580 4620 1580 {lab=g2}
+N 4580 1680 4620 1680 {lab=g2}
+N 4580 1580 4580 1630 {lab=g2}
+N 4580 1630 4580 1680 {lab=g2}
+N 4660 1630 4760 1630 {lab=i3}
+N 4220 1630 4580 1630 {lab=g2}
+N 5460 1550 5460 1440 {lab=vdd}
+N 5460 1610 5460 1630 {lab=y}
+N 5460 1630 5460 1650 {lab=y}
+N 5460 1710 5460 1960 {lab=vss}
+N 5380 1580 5420 1580 {lab=o1}
+N 5380 1680 5420 1680 {lab=o1}
+N 5380 1580 5380 1630 {lab=o1}
+N 5380 1630 5380 1680 {lab=o1}
+N 5300 1630 5380 1630 {lab=o1}
+N 5460 1630 5600 1630 {lab=y}
 N 0 2160 3120 2160 {lab=vdd}
 N 0 2680 3120 2680 {lab=vss}
 N 0 2740 60 2740 {lab=sel1}
@@ -353,6 +367,19 @@ N 1120 3100 1200 3100 {lab=sel1}
 N 1120 3140 1200 3140 {lab=sen}
 N 1120 3180 1200 3180 {lab=sen_b}
 N 1400 3140 1520 3140 {lab=b}
+N 1580 1530 2460 1530 {lab=i1_p}
+N 2460 1530 2460 1550 {lab=i1_p}
+N 2460 1810 2460 1960 {lab=vss}
+N 1160 2270 1160 2160 {lab=vdd}
+N 1160 2330 1160 2350 {lab=a_b}
+N 1160 2350 1160 2370 {lab=a_b}
+N 1160 2430 1160 2680 {lab=vss}
+N 1100 2300 1120 2300 {lab=a}
+N 1100 2400 1120 2400 {lab=a}
+N 1100 2300 1100 2350 {lab=a}
+N 1100 2350 1100 2400 {lab=a}
+N 1060 2350 1100 2350 {lab=a}
+N 1160 2350 1240 2350 {lab=a_b}
 C {pfet.sym} 240 140 2 1 {name=N1 model=pmos_lvt nfin=1 l=20n}
 C {nfet.sym} 240 240 0 0 {name=N2 model=nmos_lvt nfin=1 l=20n}
 C {divider_prescaler.sym} 1200 260 0 0 {name=Xprescaler}
@@ -370,18 +397,18 @@ C {nfet.sym} 1120 1680 0 0 {name=N9 model=nmos_lvt nfin=1 l=20n}
 C {nfet.sym} 1120 1780 0 0 {name=N10 model=nmos_lvt nfin=1 l=20n}
 C {nfet.sym} 1560 1680 0 0 {name=N11 model=nmos_lvt nfin=1 l=20n}
 C {nfet.sym} 1560 1780 0 0 {name=N12 model=nmos_lvt nfin=1 l=20n}
-C {pfet.sym} 2440 1580 2 1 {name=N13 model=pmos_lvt nfin=1 l=20n}
-C {pfet.sym} 2880 1580 2 1 {name=N14 model=pmos_lvt nfin=1 l=20n}
-C {nfet.sym} 2440 1680 0 0 {name=N15 model=nmos_lvt nfin=1 l=20n}
-C {nfet.sym} 2440 1780 0 0 {name=N16 model=nmos_lvt nfin=1 l=20n}
-C {pfet.sym} 3320 1580 2 1 {name=N17 model=pmos_lvt nfin=1 l=20n}
-C {pfet.sym} 3760 1580 2 1 {name=N18 model=pmos_lvt nfin=1 l=20n}
-C {nfet.sym} 3320 1680 0 0 {name=N19 model=nmos_lvt nfin=1 l=20n}
-C {nfet.sym} 3320 1780 0 0 {name=N20 model=nmos_lvt nfin=1 l=20n}
-C {pfet.sym} 4200 1580 2 1 {name=N21 model=pmos_lvt nfin=1 l=20n}
-C {nfet.sym} 4200 1680 0 0 {name=N22 model=nmos_lvt nfin=1 l=20n}
-C {pfet.sym} 5000 1580 2 1 {name=N23 model=pmos_lvt nfin=3 l=20n}
-C {nfet.sym} 5000 1680 0 0 {name=N24 model=nmos_lvt nfin=3 l=20n}
+C {pfet.sym} 2880 1580 2 1 {name=N13 model=pmos_lvt nfin=1 l=20n}
+C {pfet.sym} 3320 1580 2 1 {name=N14 model=pmos_lvt nfin=1 l=20n}
+C {nfet.sym} 2880 1680 0 0 {name=N15 model=nmos_lvt nfin=1 l=20n}
+C {nfet.sym} 2880 1780 0 0 {name=N16 model=nmos_lvt nfin=1 l=20n}
+C {pfet.sym} 3760 1580 2 1 {name=N17 model=pmos_lvt nfin=1 l=20n}
+C {pfet.sym} 4200 1580 2 1 {name=N18 model=pmos_lvt nfin=1 l=20n}
+C {nfet.sym} 3760 1680 0 0 {name=N19 model=nmos_lvt nfin=1 l=20n}
+C {nfet.sym} 3760 1780 0 0 {name=N20 model=nmos_lvt nfin=1 l=20n}
+C {pfet.sym} 4640 1580 2 1 {name=N21 model=pmos_lvt nfin=1 l=20n}
+C {nfet.sym} 4640 1680 0 0 {name=N22 model=nmos_lvt nfin=1 l=20n}
+C {pfet.sym} 5440 1580 2 1 {name=N23 model=pmos_lvt nfin=3 l=20n}
+C {nfet.sym} 5440 1680 0 0 {name=N24 model=nmos_lvt nfin=3 l=20n}
 C {pfet.sym} 240 2200 2 1 {name=N25 model=pmos_rvt nfin=1 l=20n}
 C {pfet.sym} 240 2300 2 1 {name=N26 model=pmos_rvt nfin=1 l=20n}
 C {nfet.sym} 240 2400 0 0 {name=N27 model=nmos_rvt nfin=1 l=20n}
@@ -396,10 +423,14 @@ C {pfet.sym} 2840 2300 2 1 {name=N35 model=pmos_lvt nfin=1 l=20n}
 C {nfet.sym} 2840 2400 0 0 {name=N36 model=nmos_lvt nfin=1 l=20n}
 C {divider_latch.sym} 600 3140 0 0 {name=Xlatch_a}
 C {divider_latch.sym} 1300 3140 0 0 {name=Xlatch_b}
+C {pfet.sym} 2440 1580 2 1 {name=N37 model=pmos_lvt nfin=1 l=20n}
+C {nfet.sym} 2440 1780 0 0 {name=N38 model=nmos_lvt nfin=1 l=20n}
+C {pfet.sym} 1140 2300 2 1 {name=N39 model=pmos_lvt nfin=1 l=20n}
+C {nfet.sym} 1140 2400 0 0 {name=N40 model=nmos_lvt nfin=1 l=20n}
 C {ipin.sym} 0 580 0 0 {name=p1 lab=clk}
 C {ipin.sym} 0 190 0 0 {name=p2 lab=rst}
 C {ipin.sym} 0 2740 0 0 {name=p3 lab=sel1}
 C {ipin.sym} 0 2350 0 0 {name=p4 lab=sel0}
-C {opin.sym} 5160 1630 0 0 {name=p5 lab=y}
+C {opin.sym} 5600 1630 0 0 {name=p5 lab=y}
 C {iopin.sym} 0 0 2 0 {name=p6 lab=vdd}
 C {iopin.sym} 0 520 2 0 {name=p7 lab=vss}

@@ -43,12 +43,14 @@ CHAINS = {
     12: (0.75, [(16, "in"), (12, "out"), (14, "in"), (12, "out")]),
 }
 
-# Held starts and ratio changes.  Each run starts with ck2 high and the input
-# clock low, and the clock rises FIRST_EDGE periods into each input cycle.
-# The run passes the state with ck2 low one cycle later, and ends in a state
-# with ck2 low after HELD_CYCLES, when every level has settled.  A ratio
-# change moves the selects half a period after a rising clock edge.
+# Held starts and ratio changes.  Each run holds a state with ck2 high and
+# the input clock stopped low, then runs HELD_CYCLES input cycles, the clock
+# rising FIRST_EDGE periods into each.  It passes the state with ck2 low one
+# cycle in, and ends in a state with ck2 low when every level has settled.
+# A ratio change moves the selects half a period after a rising clock edge.
 HELD_CYCLES     = 3
+HOLD            = 40e-12                                  # s, clock stopped
+FIRST_HOLD      = 200e-12                                 # s, from zero volts
 FIRST_EDGE      = 0.1
 CHANGE_AT       = 0.6                                     # of its input cycle
 CLEAN           = 0.15                                    # of vdd, from a rail
@@ -441,70 +443,64 @@ def chain_deck(corner, folder, ratio, frequency):
     return name, filled("chain", params, {"chain_selects.spice": selects}), end * period, events
 
 
-def held_deck(folder, name, frequency, runs):
-    """Deck NAME that runs HELD_CYCLES input cycles from each state of RUNS, a
-    list of (state, ratio before, ratio after, input cycle of the change)."""
+def held_times(period, count):
+    """Start of the free run of each of COUNT held runs, and the end of the last."""
+    starts, time = [], 0.0
+    for index in range(count):
+        time += FIRST_HOLD if index == 0 else HOLD
+        starts.append(time)
+        time += HELD_CYCLES * period
+    return starts, time
+
+
+def held_deck(folder, name, frequency, vdd, runs):
+    """Deck NAME that holds each state of RUNS, a list of (state, ratio
+    before, ratio after, input cycle of the change), and runs HELD_CYCLES
+    input cycles from it.  Returns the deck, the start of each free run and
+    the end of the last."""
     period = 1 / frequency
-    passed, stop = period, HELD_CYCLES * period
-    lines = []
-    for index, (state, before, after, change) in enumerate(runs):
-        values = dict(held_levels(state))
-        values.update({"sel1_from": RATIOS[before][0], "sel0_from": RATIOS[before][1],
-                       "sel1_to": RATIOS[after][0], "sel0_to": RATIOS[after][1],
-                       "change": f"{(change + CHANGE_AT) * period:.6e}"})
-        lines += [f"alterparam {key}={value}" for key, value in values.items()]
-        lines += ["reset", f"tran 1p {stop:.6e} 0 {spice.MAX_STEP}", "let last = length(time) - 1",
-                  "let end = time[last]"]
-        for number, vector in enumerate(END_NODES):
-            lines += [f"meas tran pass{number} find {vector} at={passed:.6e}",
-                      f"let end{number} = {vector}[last]"]
-        lines.append(f"echo held {index} $&end "
-                     + " ".join(f"$&pass{number}" for number in range(len(END_NODES))) + " "
-                     + " ".join(f"$&end{number}" for number in range(len(END_NODES))))
-        lines += ["wrdata $data v(clk) v(y)", "destroy all"]
-        if index == 0:
-            lines.append("set appendwrite")
-    runs_file = stimulus(folder, f"{name}_runs.spice", lines)
-    params = {"period": f"{period:.6e}", "high": f"{period / 2 - EDGE:.6e}",
-              "first": f"{FIRST_EDGE * period:.6e}"}
-    values = {"edge": f"{EDGE:g}", **params}
-    return deck.fill(DECKS / "start.cir", values, {"drive.sp": DRIVE, "start_runs.spice": runs_file})
+    starts, stop = held_times(period, len(runs))
+    levels = {key: [] for key in held_levels(runs[0][0])}
+    clock, hold, sel1, sel0, reads = [(0.0, 0.0)], [], [], [], []
+    for index, ((state, before, after, change), start) in enumerate(zip(runs, starts)):
+        held = start - (FIRST_HOLD if index == 0 else HOLD)
+        for key, level in held_levels(state).items():
+            levels[key].append((held, level))
+        hold += [(held, 1), (start - EDGE, 0)]
+        moment = start + (change + CHANGE_AT) * period
+        sel1 += [(held, RATIOS[before][0]), (moment, RATIOS[after][0])]
+        sel0 += [(held, RATIOS[before][1]), (moment, RATIOS[after][1])]
+        for cycle in range(HELD_CYCLES):
+            rise = start + (cycle + FIRST_EDGE) * period
+            clock += [(rise, 0.0), (rise + EDGE, vdd), (rise + period / 2, vdd),
+                      (rise + period / 2 + EDGE, 0.0)]
+        for mark, moment in (("p", start + period), ("e", start + HELD_CYCLES * period)):
+            reads += [f"meas tran {mark}{index}_{number} find {vector} at={moment:.6e}"
+                      for number, vector in enumerate(END_NODES)]
+        reads.append(f"echo held {index} " + " ".join(f"$&{mark}{index}_{number}" for mark in "pe"
+                                                      for number in range(len(END_NODES))))
 
+    def source(name, nodes, changes, scale):
+        return f"{name} {nodes} 0 {pwl(level_points(changes[1:], scale, changes[0][1]))}"
 
-def read_blocks(path, count):
-    """The COUNT blocks of a data file to which each run appended its own."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise spice.SimulationError(f"no data file {path}")
-    blocks, names, rows = [], None, []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            if names is not None:
-                blocks.append((names, rows))
-            names, rows = words, []
-            continue
-        if names is None or len(values) != len(names):
-            raise spice.SimulationError(f"{path}: garbled row {line!r}")
-        rows.append(values)
-    if names is not None:
-        blocks.append((names, rows))
-    if len(blocks) != count or any(len(rows) < 2 for _, rows in blocks):
-        raise spice.SimulationError(f"{path}: {len(blocks)} runs of data, not {count}")
-    return [{key: column for key, column in zip(names, np.array(rows).T)} for names, rows in blocks]
+    sources = [f"vsrc src 0 {pwl(clock)}", source("vhold", "hold", hold, 1),
+               source("vsel1", "sel1", sel1, vdd), source("vsel0", "sel0", sel0, vdd)]
+    sources += [source(f"vl_{key}", f"l_{key}", changes, vdd) for key, changes in levels.items()]
+    files = {"start_sources.spice": stimulus(folder, f"{name}_sources.spice", sources),
+             "start_reads.spice": stimulus(folder, f"{name}_reads.spice", reads)}
+    # One edge past the last read, which a rounded stop time would cut off
+    params = {"max_step": spice.MAX_STEP, "stop": f"{stop + EDGE:.6e}"}
+    text = deck.fill(DECKS / "start.cir", params, {"drive.sp": DRIVE, **files})
+    return text, starts, stop + EDGE
 
 
 def read_ends(log, count):
-    """End time, then the END_NODES levels where each of COUNT runs passes a
-    state and at its end, from the "held" lines of LOG."""
+    """The END_NODES levels where each of COUNT runs passes a state and at its
+    end, from the "held" lines of LOG."""
     ends = {}
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 2 * len(END_NODES) + 3 and words[0] == "held":
+        if len(words) == 2 * len(END_NODES) + 2 and words[0] == "held":
             try:
                 ends[int(words[1])] = [float(word) for word in words[2:]]
             except ValueError:
@@ -514,22 +510,25 @@ def read_ends(log, count):
     return [ends[index] for index in range(count)]
 
 
-def held_steps(data, ends, period, vdd, runs):
-    """For each of RUNS, the state with ck2 low that it passes, its whole
-    Step and the Step from that state on."""
-    results = []
+def held_steps(data, ends, starts, period, vdd, runs):
+    """For each of RUNS, from its free run at STARTS, the state with ck2 low
+    that it passes, its whole Step and the Step from that state on."""
+    t = data["time"]
+    clock = measure.crossings(t, data["v(clk)"], vdd / 2, "rise")
+    output = measure.crossings(t, data["v(y)"], vdd / 2, "rise")
+    length = HELD_CYCLES * period
+    if t[-1] < starts[-1] + length * (1 - 1e-5):
+        raise spice.SimulationError(f"the held runs stopped at {t[-1]:.4g} s")
     count = len(END_NODES)
-    for block, end, (_, before, after, _) in zip(data, ends, runs):
-        if end[0] < HELD_CYCLES * period * (1 - 1e-5):
-            raise spice.SimulationError(f"a held run stopped at {end[0]:.4g} s")
-        t = block["time"]
-        clock = measure.crossings(t, block["v(clk)"], vdd / 2, "rise")
-        output = measure.crossings(t, block["v(y)"], vdd / 2, "rise")
-        final = end_state(end[1 + count:], vdd, after)
-        whole = Step(clock, output, final, HELD_CYCLES * period)
-        rest = Step(clock[clock > period] - period, output[output > period] - period, final,
-                    (HELD_CYCLES - 1) * period)
-        results.append((end_state(end[1:1 + count], vdd, before), whole, rest))
+    results = []
+    for end, start, (_, before, after, _) in zip(ends, starts, runs):
+        rises, outputs = (edges[(edges > start) & (edges <= start + length)] - start
+                          for edges in (clock, output))
+        final = end_state(end[count:], vdd, after)
+        whole = Step(rises, outputs, final, length)
+        rest = Step(rises[rises > period] - period, outputs[outputs > period] - period, final,
+                    length - period)
+        results.append((end_state(end[:count], vdd, before), whole, rest))
     return results
 
 
@@ -613,24 +612,26 @@ def run_all(jobs, folder):
         return list(pool.map(timed, jobs))
 
 
-def held_jobs(folder, prefix, frequency, runs):
-    """RUNS split over JOBS decks, as (name, text, None, runs of the deck)."""
+def held_jobs(folder, prefix, frequency, vdd, runs):
+    """RUNS split over JOBS decks, as (name, text, end, runs of the deck, start
+    of each free run)."""
     jobs = []
     for part in range(JOBS):
         share = runs[part::JOBS]
         if share:
             name = f"{prefix}_{part}"
-            jobs.append((name, held_deck(folder, name, frequency, share), None, share))
+            text, starts, stop = held_deck(folder, name, frequency, vdd, share)
+            jobs.append((name, text, stop, share, starts))
     return jobs
 
 
 def held_results(folder, jobs, period, vdd):
     """held_steps of every run of the held JOBS, in the order of their runs."""
     results = []
-    for name, _, _, runs in jobs:
-        data = read_blocks(folder / f"{name}.dat", len(runs))
+    for name, _, _, runs, starts in jobs:
+        data = spice.read_data(folder / f"{name}.dat")
         ends = read_ends((folder / f"{name}.log").read_text(errors="replace"), len(runs))
-        results += held_steps(data, ends, period, vdd, runs)
+        results += held_steps(data, ends, starts, period, vdd, runs)
     return results
 
 
@@ -655,11 +656,9 @@ def main():
     name, text, end = retimer_deck()
     sweeps.append(("retimer", 16, name, text, end, None))
     starts = [(state, ratio, ratio, 0) for ratio in RATIOS for state in held_states(ratio) if state.ck2]
-    start_jobs = held_jobs(folder, "starts", f_fast * TEST_MARGIN, starts)
+    start_jobs = held_jobs(folder, "starts", f_fast * TEST_MARGIN, vdd, starts)
 
     # Held starts first, as they are the longest runs
-    for path in folder.glob("starts_*.dat"):
-        path.unlink()
     jobs = [job[:3] for job in start_jobs] + [(job[2], job[3], job[4]) for job in sweeps]
     seconds = run_all(jobs, folder)
     log = [f"{job[0]}: {second:.1f} s" for job, second in zip(jobs, seconds)]
@@ -727,9 +726,7 @@ def main():
     outcomes += [False] * broken
     wrong_changes = broken
     if changes:
-        for path in folder.glob("changes_*.dat"):
-            path.unlink()
-        change_jobs = held_jobs(folder, "changes", f_fast * TEST_MARGIN, changes)
+        change_jobs = held_jobs(folder, "changes", f_fast * TEST_MARGIN, vdd, changes)
         seconds = run_all([job[:3] for job in change_jobs], folder)
         log += [f"{job[0]}: {second:.1f} s" for job, second in zip(change_jobs, seconds)]
         ordered = [run for job in change_jobs for run in job[3]]

@@ -337,58 +337,88 @@ def test_cycle_changes_of_a_wrong_cycle_fail():
         bench.cycle_changes({}, 16, PERIOD)
 
 
-def test_held_deck_chains_its_runs(tmp_path):
+def test_held_times():
+    starts, stop = bench.held_times(PERIOD, 3)
+    hold, first = bench.HOLD, bench.FIRST_HOLD
+    length = bench.HELD_CYCLES * PERIOD
+    assert starts == pytest.approx([first, first + length + hold, first + 2 * (length + hold)])
+    assert stop == pytest.approx(starts[-1] + length)
+
+
+def pwl_sources(path):
+    """Name -> (time, value) pairs of each PWL source in the file at PATH."""
+    words = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("+"):
+            words[name] += line[1:].replace(")", " ").split()
+        else:
+            name = line.split()[0]
+            words[name] = []
+    return {name: list(zip(map(float, values[::2]), map(float, values[1::2])))
+            for name, values in words.items()}
+
+
+def level_at(points, time):
+    times, values = zip(*points)
+    return float(np.interp(time, times, values))
+
+
+def test_held_deck_holds_then_runs(tmp_path):
     runs = [(bench.State(1, (0, 1, 0, 1), (0, 0)), 16, 16, 0),
             (bench.State(1, (1, 1, 1, 0), (1, 1)), 14, 12, 1)]
-    text = bench.held_deck(tmp_path, "held", 8e9, runs)
-    assert ".param period=1.250000e-10\n" in text and ".param first=1.250000e-11\n" in text
-    assert ".include held_runs.spice\n" in text
-    lines = (tmp_path / "held_runs.spice").read_text().splitlines()
-    assert lines.count("reset") == 2 and lines.count("tran 1p 3.750000e-10 0 1p") == 2
-    second = lines[lines.index("destroy all") + 2:]
-    assert "alterparam sel1_from=0" in second and "alterparam sel0_from=1" in second
-    assert "alterparam sel1_to=1" in second and "alterparam sel0_to=0" in second
-    assert "alterparam change=2.000000e-10" in second and "alterparam m_a=0" in second
-    assert any(line.startswith("echo held 1 $&end $&pass0") for line in second)
+    text, starts, stop = bench.held_deck(tmp_path, "held", 1 / PERIOD, VDD, runs)
+    assert f".param stop={stop:.6e}\n" in text and ".include held_sources.spice\n" in text
+    assert stop == pytest.approx(starts[-1] + bench.HELD_CYCLES * PERIOD + bench.EDGE)
+    sources = pwl_sources(tmp_path / "held_sources.spice")
+    second = starts[1]
+    # Held, clock low, until the second run starts; sel moves in its second cycle
+    assert level_at(sources["vhold"], second - bench.HOLD / 2) == 1
+    assert level_at(sources["vhold"], second) == 0
+    assert level_at(sources["vsrc"], second - 1e-12) == 0
+    assert level_at(sources["vsrc"], second + 0.4 * PERIOD) == VDD
+    assert level_at(sources["vsrc"], second + 0.9 * PERIOD) == 0
+    assert level_at(sources["vsel0"], second + 1.5 * PERIOD) == VDD
+    assert level_at(sources["vsel0"], second + 1.8 * PERIOD) == 0
+    assert level_at(sources["vsel1"], second + 1.8 * PERIOD) == VDD
+    assert level_at(sources["vl_m_a"], second - 1e-12) == 0
+    assert level_at(sources["vl_m_a"], starts[0] - 1e-12) == VDD
+    reads = (tmp_path / "held_reads.spice").read_text().splitlines()
+    assert f"meas tran p1_0 find v(xd.ck2) at={second + PERIOD:.6e}" in reads
+    assert f"meas tran e1_12 find v(y) at={second + 3 * PERIOD:.6e}" in reads
+    assert sum(line.startswith("echo held ") for line in reads) == 2
 
 
-def test_read_blocks_and_ends(tmp_path):
-    path = tmp_path / "held.dat"
-    path.write_text(" time v(clk) v(y)\n 0 0 0.7\n 1e-12 0.1 0.7\n"
-                    " time v(clk) v(y)\n 0 0 0\n 1e-12 0.2 0\n 2e-12 0.3 0\n")
-    blocks = bench.read_blocks(path, 2)
-    assert [block["v(clk)"].tolist() for block in blocks] == [[0, 0.1], [0, 0.2, 0.3]]
-    with pytest.raises(bench.spice.SimulationError):
-        bench.read_blocks(path, 3)
-    path.write_text(" time v(clk) v(y)\n 0 0 0.7\n 1e-12 0.1\n")
-    with pytest.raises(bench.spice.SimulationError):
-        bench.read_blocks(path, 1)
+def test_read_ends():
     count = 2 * len(bench.END_NODES)
-    log = "Note: noise\nheld 1 3e-10 " + " 0.7" * count + "\nheld 0 3e-10" + " 0" * count + "\n"
+    log = "Note: noise\nheld 1" + " 0.7" * count + "\nheld 0" + " 0" * count + "\n"
     ends = bench.read_ends(log, 2)
-    assert ends[0][1] == 0 and ends[1][1] == 0.7
+    assert ends[0][0] == 0 and ends[1][0] == 0.7
     with pytest.raises(bench.spice.SimulationError):
         bench.read_ends(log, 3)
     with pytest.raises(bench.spice.SimulationError):
-        bench.read_ends(log.replace("held 0 3e-10 0", "held 0 3e-10 x"), 2)
+        bench.read_ends(log.replace("held 0 0", "held 0 $&p0_0"), 2)
 
 
 def test_held_steps_split_at_the_passed_state():
-    time = np.linspace(0, 3 * PERIOD, 301)
-    clock = ramp(time, np.array([0.1, 1.1, 2.1]) * PERIOD, np.array([0.6, 1.6, 2.6]) * PERIOD, 10e-12)
-    output = ramp(time, [1.5 * PERIOD], [4 * PERIOD], 10e-12)
+    start = 200e-12
+    time = np.linspace(0, start + 3 * PERIOD, 501)
+    rises = start + np.array([0.1, 1.1, 2.1]) * PERIOD
+    clock = ramp(time, rises, rises + PERIOD / 2, 10e-12)
+    # An output edge in the hold, which does not count, and one in the run
+    output = ramp(time, [50e-12, start + 1.5 * PERIOD], [100e-12, start + 4 * PERIOD], 10e-12)
     passed = levels(0, (0, 1, 1, 0), (1, 0, 0, 0), (0, 1), 1, 1)
     final = levels(0, (1, 1, 0, 0), (0, 0, 1, 1), (0, 1), 0, 0)
     runs = [(bench.State(1, (0, 1, 1, 0), (0, 1)), 16, 16, 0)]
-    block = {"time": time, "v(clk)": clock, "v(y)": output}
-    [(state, whole, rest)] = bench.held_steps([block], [[3 * PERIOD] + passed + final], PERIOD, VDD, runs)
+    data = {"time": time, "v(clk)": clock, "v(y)": output}
+    [(state, whole, rest)] = bench.held_steps(data, [passed + final], [start], PERIOD, VDD, runs)
     assert state == bench.State(0, (0, 1, 1, 0), (0, 1))
     assert whole.end == rest.end == bench.State(0, (1, 1, 0, 0), (0, 1))
     assert whole.clock.size == 3 and rest.clock.size == 2
-    assert rest.output[0] == pytest.approx(0.5 * PERIOD + 5e-12)
-    assert (whole.length, rest.length) == (3 * PERIOD, 2 * PERIOD)
+    assert whole.output.tolist() == pytest.approx([1.5 * PERIOD + 5e-12])
+    assert rest.output.tolist() == pytest.approx([0.5 * PERIOD + 5e-12])
+    assert (whole.length, rest.length) == pytest.approx((3 * PERIOD, 2 * PERIOD))
     with pytest.raises(bench.spice.SimulationError):
-        bench.held_steps([block], [[2 * PERIOD] + passed + final], PERIOD, VDD, runs)
+        bench.held_steps(data, [passed + final], [start + PERIOD], PERIOD, VDD, runs)
 
 
 # ------------------------------------------------------------------------------

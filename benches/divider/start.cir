@@ -9,38 +9,10 @@
 * Settings
 * ------------------------------------------------------------------------------
 
-* clock period, its high time (half the period less one edge) and first edge
-.param period=1.204813e-10
-.param high=4.824067e-11
-.param first=1.204813e-11
-.param edge=12p
-
-* select levels before and after the change time (16: 0 0, 14: 0 1, 12: 1 0)
-.param change=7.228881e-11
-.param sel1_from=0
-.param sel0_from=0
-.param sel1_to=0
-.param sel0_to=0
-
-* held levels (0 or 1) of the divide-by-2, the four counter flops and the
-* select latches' storage nodes
-.param pre_q=1
-.param pre_x=0
-.param pre_y=1
-.param x1=0
-.param y1=1
-.param q1=0
-.param x2=1
-.param y2=0
-.param q2=1
-.param x3=0
-.param y3=1
-.param q3=0
-.param x4=1
-.param y4=0
-.param q4=1
-.param m_a=1
-.param m_b=1
+* hold conductance, end of the last run and maximum step
+.param hold_g=0.01
+.param stop=5.734440e-10
+.param max_step=1p
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -52,11 +24,9 @@ vss  vss   0 0
 vdiv vddiv 0 {vdd}
 vret vdret 0 {vdd}
 
-* clock from low, rst low, ratio change
-vsrc  src  0 pulse(0 {vdd} {first} {edge} {edge} {high} {period})
-vrst  rst  0 0
-vsel1 sel1 0 pwl(0 {vdd*sel1_from} {change} {vdd*sel1_from} {change+edge} {vdd*sel1_to})
-vsel0 sel0 0 pwl(0 {vdd*sel0_from} {change} {vdd*sel0_from} {change+edge} {vdd*sel0_to})
+* clock, selects, hold windows and held levels of each run; rst stays low
+.include start_sources.spice
+vrst rst 0 0
 
 * driver, divider and the retimer input
 xdrive src clk vdd vss divider_drive
@@ -65,17 +35,26 @@ xd     clk rst sel1 sel0 y vddiv vss divider
 cy     y 0 {1f*wire_scale}
 xdload y vdret vss divider_retimer_input
 
-* Held while the operating point is found, then free.  Without uic, so every
-* other node starts from the operating point of the held state.  Some held
-* states at ff (-40 C) find no operating point at the default gmin of 1e-12;
-* ten times that moved the end levels of two such runs by 14 uV at most.
-.option gmin=1e-11
-.ic v(xd.ck2)={vdd*pre_q} v(xd.xprescaler.x)={vdd*pre_x} v(xd.xprescaler.y)={vdd*pre_y}
-.ic v(xd.xflop1.x)={vdd*x1} v(xd.xflop1.y)={vdd*y1} v(xd.o1)={vdd*q1}
-.ic v(xd.xflop2.x)={vdd*x2} v(xd.xflop2.y)={vdd*y2} v(xd.o2)={vdd*q2}
-.ic v(xd.xflop3.x)={vdd*x3} v(xd.xflop3.y)={vdd*y3} v(xd.o3)={vdd*q3}
-.ic v(xd.xflop4.x)={vdd*x4} v(xd.xflop4.y)={vdd*y4} v(xd.o4)={vdd*q4}
-.ic v(xd.xlatch_a.m)={vdd*m_a} v(xd.xlatch_b.m)={vdd*m_b}
+* While hold is high each storage node is pulled to its level, with the clock
+* stopped low, and every other node settles to that state.  hold is zero
+* while the clock runs, so the sources then carry no current.
+bpre_q 0 xd.ck2          i={hold_g}*v(hold)*(v(l_pre_q)-v(xd.ck2))
+bpre_x 0 xd.xprescaler.x i={hold_g}*v(hold)*(v(l_pre_x)-v(xd.xprescaler.x))
+bpre_y 0 xd.xprescaler.y i={hold_g}*v(hold)*(v(l_pre_y)-v(xd.xprescaler.y))
+bx1    0 xd.xflop1.x     i={hold_g}*v(hold)*(v(l_x1)-v(xd.xflop1.x))
+by1    0 xd.xflop1.y     i={hold_g}*v(hold)*(v(l_y1)-v(xd.xflop1.y))
+bq1    0 xd.o1           i={hold_g}*v(hold)*(v(l_q1)-v(xd.o1))
+bx2    0 xd.xflop2.x     i={hold_g}*v(hold)*(v(l_x2)-v(xd.xflop2.x))
+by2    0 xd.xflop2.y     i={hold_g}*v(hold)*(v(l_y2)-v(xd.xflop2.y))
+bq2    0 xd.o2           i={hold_g}*v(hold)*(v(l_q2)-v(xd.o2))
+bx3    0 xd.xflop3.x     i={hold_g}*v(hold)*(v(l_x3)-v(xd.xflop3.x))
+by3    0 xd.xflop3.y     i={hold_g}*v(hold)*(v(l_y3)-v(xd.xflop3.y))
+bq3    0 xd.o3           i={hold_g}*v(hold)*(v(l_q3)-v(xd.o3))
+bx4    0 xd.xflop4.x     i={hold_g}*v(hold)*(v(l_x4)-v(xd.xflop4.x))
+by4    0 xd.xflop4.y     i={hold_g}*v(hold)*(v(l_y4)-v(xd.xflop4.y))
+bq4    0 xd.o4           i={hold_g}*v(hold)*(v(l_q4)-v(xd.o4))
+bm_a   0 xd.xlatch_a.m   i={hold_g}*v(hold)*(v(l_m_a)-v(xd.xlatch_a.m))
+bm_b   0 xd.xlatch_b.m   i={hold_g}*v(hold)*(v(l_m_b)-v(xd.xlatch_b.m))
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -83,12 +62,15 @@ xdload y vdret vss divider_retimer_input
 
 .save v(clk) v(y) v(xd.ck2) v(xd.o1) v(xd.o2) v(xd.o3) v(xd.o4) v(xd.a) v(xd.b) v(xd.sen)
 + v(xd.xflop1.x) v(xd.xflop2.x) v(xd.xflop3.x) v(xd.xflop4.x)
+.tran 1p {stop} 0 {max_step} uic
 .control
 if $?data = 0
   set data = start.dat
 end
 set wr_singlescale
 set wr_vecnames
-.include start_runs.spice
+run
+.include start_reads.spice
+wrdata $data v(clk) v(y)
 .endc
 .end

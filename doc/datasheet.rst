@@ -90,8 +90,9 @@ dts             12       Input inverters (8/16 fins) into a cross-coupled
                          pair (8/8), output inverter 9/24 with a dummy
 phase_buffer    8        Four inverters, non-inverting, 4/4 fins first stage
                          and 32/28 fins last stage
-divider         112      TSPC divide-by-2, then a self-correcting TSPC
-                         Johnson counter by 8, 7 or 6 with latched select
+divider         116      TSPC divide-by-2, then a self-correcting TSPC
+                         Johnson counter by 8, 7 or 6 with latched select,
+                         whose spare code counts by 8
 retimer         11       TSPC flip-flop and output inverter, clocked on tap7
 refbuf          4        Two inverters
 pfd             62       Static flip-flops, reset through a NAND and three
@@ -317,6 +318,8 @@ Figure                               Value               Run                  Li
 ===================================  ==================  ===================  =============
 Divider headroom                     at least 12.5%      divider, tt ss ff    at least 5%
 Divider wrong-ratio starts           0                   divider, tt ss ff    0
+Divider starts run                   315                 divider, tt ss ff
+Divider ratio changes run            96                  divider, tt ss ff
 Fastest band, fast window end        7.90, 5.21, 12.01   divider, tt ss ff
                                      GHz
 Retimer setup, tap7                  49.9 to 65.9%       divider, tt ss ff    at least 25%
@@ -328,6 +331,36 @@ Duty cycle, doubled wires            48.66 to 50.95%     phases, tt ss ff     48
 Static phase error, 30 samples       7.56 to 12.22 ps    pfdcp, tt ss ff      at most 25
 Code-32 pump current sigma           3.6 to 5.1%         pfdcp, tt ss ff
 ===================================  ==================  ===================  =============
+
+The divider rows come from ``make divider`` at tt, ss and ff on 940c0f3
+(schematic netlists, wire scale 1), whose bench starts from every state. Its headroom, fastest band and retimer figures are those of
+the sign-off run.
+
+The divider bench starts the divider from every state of its divide-by-2,
+counter and select latches in each ratio, 104 states a ratio because an
+open latch has only one, and changes the ratio in every input cycle of each
+counting cycle, 84 changes in all, at the fastest band plus 5%. Each run
+holds its state for 40 ps with the clock stopped low, by sources that pull
+the storage nodes of the flops and latches to their levels, so every other
+node settles to that state from where the run before left it. The sources
+then carry no current, and the run goes on for three input cycles from ck2
+high. All runs of a deck form one transient. An operating point held by .ic
+did not converge for many states at ff
+(doc/failures/divider-held-operating-point.rst). A start with ck2 low is the state that the run from
+the same counter and latches passes one cycle in. The bench follows each
+start over the runs of the states that it reaches, until the divider has
+gone twice round the cycle it ends in. A start's later cycles thus come
+from runs that each begin from their own held state, and no start runs
+two output cycles in one piece, which would take about ten times the CPU
+time. The chains run from the releases of rst in one piece. A run must end with every level it
+reads within 15% of vdd of a rail, and a start fails unless the divider
+counts the ratio from the second output edge after the start on. A ratio
+change starts from a state of the counting cycle and moves the selects half
+a period after a rising clock edge. The 315 starts include the bench's
+three releases of rst, and the 96 changes the twelve changes of its
+chains. The first runs found that the select latches' spare code stopped
+the divider, and it now counts as ratio 16
+(doc/failures/divider-spare-select-code.rst).
 
 The divider sweep stops at 12.5% above the fastest band, so its figure is a
 lower bound. The divider bench's retimer drives the fb_out buffer with the
@@ -694,7 +727,7 @@ Cell           Instances  Devices  Fins    Device area um2  C (pF)       C area 
 ring_cell      4          88       1968    6.64             0.703        351.6         0.00
 dts            8          96       1248    3.64             0.000        0.0           0.00
 phase_buffer   18         144      2070    6.04             0.000        0.0           0.00
-divider        1          112      141     0.41             0.000        0.0           0.00
+divider        1          116      145     0.42             0.000        0.0           0.00
 retimer        1          11       13      0.04             0.000        0.0           0.00
 refbuf         1          4        15      0.04             0.000        0.0           0.00
 pfd            1          62       138     0.41             0.000        0.0           0.00
@@ -702,7 +735,7 @@ charge_pump    1          75       1024    32.72            0.000        0.0    
 follower       1          23       280     1.12             0.020        10.0          3.00
 loop_filter    1          71       709     3.26             4.354        2177.2        23.03
 bias           1          7        224     8.01             0.050        25.0          168.06
-Total                     693      7830    62.32            5.128        2563.8
+Total                     697      7834    62.33            5.128        2563.8
 =============  =========  =======  ======  ===============  ===========  ============  ===========
 
 The loop filter's C1 (4.3 pF) takes nearly all of the estimate, about
@@ -889,16 +922,23 @@ benches/divider/headroom.cir  divider.py, headroom_deck       sel1, sel0, releas
 benches/divider/chain.cir     divider.py, chain_deck          period, high, release, stop, and the ratio
                                                               changes in chain_selects.spice
 benches/divider/retimer.cir   divider.py, retimer_deck        period, high, delay, release, stop
+benches/divider/start.cir     divider.py, held_deck           period, high, first, and the runs in
+                                                              start_runs.spice, each with its held
+                                                              levels, selects and change time
 benches/preset/preset.cir     preset.py, preset_deck          low_at, high_at, middle_at, release_at,
                                                               stop, width, step
 benches/preset/source.cir     minocta/preset.py, source_deck  nothing (the model bench runs it too)
 ============================  ==============================  ==========================================
 
-The three divider decks include the clock driver and loads of
+The four divider decks include the clock driver and loads of
 benches/divider/drive.sp. The clock steps and ratio changes that the decks
 include by default, headroom_clock.spice and chain_selects.spice under
 benches/divider, are those of ratio 16 at tt in the sign-off run of
-297b07d, so headroom.cir and chain.cir run that case by hand.
+297b07d, so headroom.cir and chain.cir run that case by hand. The runs of
+start.cir are ngspice commands inside its .control section, each run an
+alterparam of every held level, a reset and a tran, and the deck's own
+start_runs.spice runs ratio 16 at tt from ck2 high, counter 0101 and the
+spare select code.
 
 The decks give ngspice the circuits, sources and analyses of the sign-off
 run of 297b07d. ngspice substitutes a braced value one unit in the last

@@ -403,8 +403,15 @@ and 28 are not yet covered, and signoff/pending lists them.
      - divider_start ran three starts from reset and two phases of each
        ratio change, not every state and phase.
      - major
-     - Starts from every state and ratio changes at every phase.
-     - Not yet covered (signoff/pending, review_divider_states).
+     - Starts from every state of the divide-by-2, counter and select
+       latches in each ratio, each held on the storage nodes with the clock
+       stopped, and ratio changes in every input cycle of each counting
+       cycle, at the fastest band plus 5%. The first runs found the latches'
+       spare code stopping the divider, and it now counts as ratio 16
+       (doc/failures/divider-spare-select-code.rst).
+     - Divider bench: start_cases and change_cases beside
+       wrong_ratio_starts (row divider_start) at every corner;
+       tests/test_divider_bench.py.
    * - 26
      - model_slope compared the model's slope with the chord that its own
        table holds, so it read 1.0000 by construction, and two figures of
@@ -441,4 +448,6 @@ and 28 are not yet covered, and signoff/pending lists them.
      - A test with a known answer for each.
      - Not yet covered (signoff/pending, review_measure_tests), except the
        unknown trim factor name, which now fails in
-       tests/test_model_bench.py.
+       tests/test_model_bench.py, and the divider's pass decision, whose
+       tests in tests/test_divider_bench.py fail one ratio at one sweep
+       point (|= for &=) and give missing and garbled results.

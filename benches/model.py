@@ -436,14 +436,13 @@ def check_slopes(corner, folder, kept, locks):
 def counted_gain_ratio(counts, divide, slope):
     """The gain trim's counted slope over the ring's SLOPE at lock.
 
-    COUNTS is (low, high, delta, vdd) of the gain windows.
+    COUNTS is (low, middle, high, vdd) of the gain windows.
     """
-    _, _, delta, vdd = counts
+    low, middle, high, vdd = counts
     if not np.isfinite(slope) or slope >= 0:
         raise measure.MeasureError(f"ring slope {slope} Hz/V is not negative")
-    if delta <= 0:
-        raise measure.MeasureError(f"gain count difference {delta} is not positive")
-    return calibration.counted_slope(delta, divide, vdd) / abs(slope)
+    difference = calibration.local_difference(low, middle, high)
+    return calibration.counted_slope(difference, divide, vdd) / abs(slope)
 
 
 def ring_capacitance(corner, folder, band, vctrl, name):
@@ -511,12 +510,12 @@ def trimmed_loop(mode, counts, icp, unit, kvco, filter_values, delay, pump_facto
     """
     divide = MODES[mode]
     r, c1, c2 = filter_values
-    _, _, delta, vdd = counts
-    code, exact = calibration.pump_code(delta)
-    slope = calibration.counted_slope(delta, divide, vdd)
+    *gain, vdd = counts
+    code, exact = calibration.pump_code(*gain)
+    slope = calibration.counted_slope(calibration.local_difference(*gain), divide, vdd)
     nominal = loopmodel.Loop(icp, abs(kvco), divide, r, c1, c2, 1 / F_REF, delay)
     measured = {"local_gain": abs(kvco) / slope, "rounding": code / exact,
-                "count_error": [delta / (delta + 2), delta / (delta - 2)],
+                "count_error": calibration.count_error(*gain),
                 "pump_current": list(pump_factor)}
     ranges = calibration.factor_ranges(measured)
     cases = [(nominal.crossover(), nominal.phase_margin())]
@@ -627,16 +626,16 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES), ev
     curves = kept_curves(corner, folder, presets, mid, kept, sorted(extra))
     for mode, band in kept.items():
         try:
-            low, high, delta = calibration.gain_counts(curves[band][presets[0]], curves[band][presets[2]],
-                                                       MODES[mode])
+            gain = calibration.gain_counts(*(curves[band][level] for level in presets), MODES[mode])
         except measure.MeasureError as error:
             failures[mode] = str(error)
             note(f"mode {mode}: {error}")
             continue
         calibrated[mode] = band
-        counts[mode] = (low, high, delta, corner.vdd)
-        codes[mode] = calibration.pump_code(delta)[0]
-        note(f"mode {mode}: counts {low} and {high}, difference {delta}, pump code {codes[mode]}")
+        counts[mode] = (*gain, corner.vdd)
+        codes[mode] = calibration.pump_code(*gain)[0]
+        note(f"mode {mode}: counts {gain[0]}, {gain[1]} and {gain[2]}, local difference "
+             f"{calibration.local_difference(*gain):.2f}, pump code {codes[mode]}")
     for mode in list(calibrated) if every_case else []:
         try:
             cases[mode] = logic_cases(curves, presets, mode, reachable[mode], corner.vdd)
@@ -670,15 +669,15 @@ def logic_cases(curves, presets, mode, bands, vdd):
     divide = MODES[mode]
     found = []
     for band in bands:
-        low = calibration.count(curves[band][presets[0]], divide, calibration.GAIN_CYCLES)
-        high = calibration.count(curves[band][presets[2]], divide, calibration.GAIN_CYCLES)
+        low, middle, high = (calibration.count(curves[band][level], divide, calibration.GAIN_CYCLES)
+                             for level in presets)
         try:
-            outcomes, failing = calibration.gain_outcomes(low, high)
+            outcomes, failing = calibration.gain_outcomes(low, middle, high)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"band {band}: {error}") from None
-        for delta, code in outcomes:
-            found.append({"band": band, "code": code, "counts": (low, high, delta, vdd)})
-        note(f"mode {mode}: band {band} counts {low} and {high}, codes "
+        for read, code in outcomes:
+            found.append({"band": band, "code": code, "counts": (*read, vdd)})
+        note(f"mode {mode}: band {band} counts {low}, {middle} and {high}, codes "
              + " ".join(str(code) for code in sorted({code for _, code in outcomes}))
              + (", some readings fail" if failing else ""))
     return found
@@ -821,6 +820,7 @@ def main():
              f"{worst_here['high'][0] / 1e6:.3f} MHz, margin {worst_here['margin'][0]:.2f} deg, "
              f"jitter {figures[key]['jitter']['total'] * 1e12:.4f} ps")
 
+    counted_ratios = {}
     for mode in calibrated:
         key = own[mode]
         figure, measured, cases = figures[key], figures[key]["measured"], figures[key]["cases"]
@@ -840,13 +840,15 @@ def main():
         print(f"ring_vctrl_capacitance_ff_mode{mode} = {loads[key]['ring'] * 1e15:.2f}")
         print(f"feedback_delay_ps_mode{mode} = {loads[key]['delay'] * 1e12:.2f}")
         print(f"icp_code_mode{mode} = {codes[mode]}")
-        print(f"gain_count_difference_mode{mode} = {counts[mode][2]}")
+        print(f"gain_count_difference_mode{mode} = {counts[mode][0] - counts[mode][2]}")
+        print(f"gain_count_local_difference_mode{mode} = {calibration.local_difference(*counts[mode][:3]):.3f}")
         print(f"icp_ua_mode{mode} = {icp * 1e6:.3f}")
         print(f"kvco_local_mhz_per_v_mode{mode} = {abs(locks[key[:2]]['kvco']) / 1e6:.1f}")
         print(f"local_to_counted_gain_mode{mode} = {measured['local_gain']:.4f}")
         slope = checked[key[:2]]
+        counted_ratios[mode] = counted_gain_ratio(counts[mode], MODES[mode], slope)
         print(f"kvco_check_mhz_per_v_mode{mode} = {abs(slope) / 1e6:.1f}")
-        print(f"counted_gain_ratio_mode{mode} = {counted_gain_ratio(counts[mode], MODES[mode], slope):.4f}")
+        print(f"counted_gain_ratio_mode{mode} = {counted_ratios[mode]:.4f}")
         print(f"code_rounding_mode{mode} = {measured['rounding']:.4f}")
         print(f"crossover_nominal_mhz_mode{mode} = {cases[0][0] / 1e6:.3f}")
         centre_fc = np.sqrt(NOMINAL_WINDOW[0] * NOMINAL_WINDOW[1])
@@ -869,9 +871,8 @@ def main():
         else:
             print(f"noise_crossing_icp_ua_mode{mode} = {centre * 1e6:.2f}")
 
-    ratios = [counted_gain_ratio(counts[mode], MODES[mode], checked[(mode, band)]) for mode, band in calibrated.items()]
     print(f"counted_gain_ratio_worst{'' if not failures else '_calibrated_modes'} = "
-          f"{measure.farthest_from_one(ratios):.4f}")
+          f"{measure.farthest_from_one(list(counted_ratios.values())):.4f}")
 
     # The bench's own band and code alone, as the bench gave them before
     alone = calibration.worst_cases(own_cases)
@@ -913,7 +914,8 @@ def main():
     for (mode, band), lock in locks.items():
         runs.setdefault(band, []).append(lock["points"])
     params = parameter_file(corner, folder, {**blocks, "filter": loads[own[first]]["filter"]}, runs)
-    slope_ratios(params, calibrated, {mode: locks[(mode, band)] for mode, band in calibrated.items()}, label)
+    slope_ratios(params, calibrated, {mode: locks[(mode, band)]["vctrl"] for mode, band in calibrated.items()},
+                 {mode: checked[(mode, band)] for mode, band in calibrated.items()}, label)
     allowed = {mode: {(band, code) for m, band, code in trims if m == mode} for mode in calibrated}
     # A mode that does not calibrate is a result, not a failed run: its rows
     # lose their figures and fail, and the bench still exits 0
@@ -943,12 +945,16 @@ def worst_plot(folder, corner, mode, figure):
     (folder / "jitter_worst.json").write_text(json.dumps(summary, indent=1))
 
 
-def slope_ratios(params, bands, locks, label=""):
-    """The model's gain at each mode's lock vctrl over the measured local gain."""
+def slope_ratios(params, bands, vctrls, slopes, label=""):
+    """The model's gain at each mode's lock vctrl over the ring's slope there.
+
+    SLOPES come from check_slopes, a span of their own whose points the
+    model's table does not hold.
+    """
     _, ring = modelfile.read(params)
     ratios = {}
     for mode, band in bands.items():
-        ratios[mode] = modelfile.slope_ratio(ring[band], locks[mode]["vctrl"], locks[mode]["kvco"])
+        ratios[mode] = modelfile.slope_ratio(ring[band], vctrls[mode], slopes[mode])
         print(f"model_slope_ratio_mode{mode} = {ratios[mode]:.4f}")
     print(f"model_slope_ratio_worst{label} = {measure.farthest_from_one(list(ratios.values())):.4f}")
 

@@ -44,7 +44,7 @@ div_rst         in         Divider reset, high while preset
 div_sel[1:0]    in         Ratio: 00 16, 01 14, 10 12
 ph[7:0]         out        Phases, ph(k) at 45k degrees, 10 fF load each
 vctrl           inout      Control voltage, for observation
-ref_out         out        Reference to the logic's clk_ref, 81.5 fF load
+ref_out         out        Reference to the logic's clk_ref, 132.9 fF load
 fb_out          out        Retimed feedback to the logic's clk_fb, 12.6 fF load
 vdd, vss        supply     0.7 V plus or minus 5%
 ==============  =========  ===================================================
@@ -52,9 +52,11 @@ vdd, vss        supply     0.7 V plus or minus 5%
 ref_out and fb_out each come through a phase buffer of their own, so the
 PFD's inputs see only that buffer's first stage. Their loads are the clock
 pins of minocta_ctrl's flip-flops and 1 fF of route times wire_scale. A
-yosys synthesis of rtl/ maps 174 flip-flops to clk_ref and 25 to clk_fb,
+yosys synthesis of rtl/ maps 285 flip-flops to clk_ref and 25 to clk_fb,
 each a DFFASRHQNx1 with 0.463 fF on its clock pin in the ASAP7 RVT TT
-Liberty. The loads in the table are at wire_scale 1.
+Liberty. The loads in the table are at wire_scale 1. The pfdcp, divider and
+loop figures of this datasheet were run with the 174 flip-flops (81.5 fF) of
+the logic before its gain trim took three windows.
 spice/logic_clock_load.sp holds them (written by ``make logic-clock-load``),
 and the loop, divider and pfdcp benches carry them. The IP top
 rtl/top/minocta.sv joins minocta_ctrl and the core, whose black box
@@ -97,7 +99,8 @@ retimer         11       TSPC flip-flop and output inverter, clocked on tap7
 refbuf          4        Two inverters
 pfd             62       Static flip-flops, reset through a NAND and three
                          inverters (about 40 ps)
-charge_pump     75       Binary lvt legs, slvt steering switches, dummies
+charge_pump     75       Binary lvt legs, slvt steering switches, dummies,
+                         7 fF holding vrep
 follower        23       Complementary input halves, class-A output stage
 loop_filter     81       R, C1, C2; a series gate that takes C1 apart from R
                          during preset; tap switches onto vctrl; a C1 buffer
@@ -245,7 +248,11 @@ The band and code equal the model bench's band_mode0 and icp_code_mode0 at
 every corner and wire scale. The model gain ratio at tt and ff and the pump
 slope at tt, ff and ss with doubled wires are outside their limits, and
 signoff/pending lists them (doc/failures/model-gain-chord.rst, section 8,
-and doc/failures/pump-slope-trim.rst). The spur rose by 6 to 7 dB with the
+and doc/failures/pump-slope-trim.rst). Since that run the charge pump holds
+vrep with 7 fF, and the charge curve alone (``make loop-charge`` on
+8703d43, schematic) gives a pump slope of 0.966 at tt, 0.981 at ss, 0.943 at
+ff and 0.960 at ss with doubled wires. The rest of the loop bench has not
+run on that commit. The spur rose by 6 to 7 dB with the
 smaller C2 of the C1/C2 = 40 filter and stays 30 dB under its limit. The
 settling run is information only, and its table's slope at the lock vctrl
 lies within 0.4% of the core ring's slope 20 mV either side of lock, read in
@@ -371,7 +378,8 @@ and retimer draw 6.53 uW against 6.48 uW. Every phases sample is retuned to 4.0 
 it is measured, which the bench did not do before, so the spacing figures
 moved by up to 0.57 ps (doc/failures/phases-cpu-cut.rst). Static phase
 error is the worst sample: 9.37 ps at tt, 12.22 ps at ss and 7.56 ps at
-ff. With cp_en low the pump leaks at most 0.65 nA (ss). The code-32 current
+ff, and 8.11 ps at ff with the vrep capacitor (``make pfdcp CORNER=ff`` on
+8703d43). With cp_en low the pump leaks at most 0.65 nA (ss). The code-32 current
 spreads 3.6 to 5.1% (one sigma over the samples) against the 3% of the plan
 (doc/failures/pump-current-spread.rst). Each pfdcp deck settles from a short
 supply ramp held by .ic, and every mismatch sample starts from the nominal
@@ -711,8 +719,8 @@ ring's jitter share (section 7) could take more of that margin.
 -------
 
 The area is given as information only. The logic's comes from the flow
-bench, 200.2 um^2 of standard cells at 45.8% utilisation
-(doc/control_logic.rst, section 7.3). Nothing analog is drawn, so the analog
+bench, 370.9 um^2 of standard cells at 44.0% utilisation (``make flow`` on
+1d79309, doc/control_logic.rst, section 7.3). Nothing analog is drawn, so the analog
 blocks' area is an estimate from their fins and capacitors, made by
 scripts/block_area.py from the schematic netlists of the core at nominal
 passives. Each fin takes one 27 nm fin pitch by twice its gate length plus a
@@ -731,11 +739,11 @@ divider        1          116      145     0.42             0.000        0.0    
 retimer        1          11       13      0.04             0.000        0.0           0.00
 refbuf         1          4        15      0.04             0.000        0.0           0.00
 pfd            1          62       138     0.41             0.000        0.0           0.00
-charge_pump    1          75       1024    32.72            0.000        0.0           0.00
+charge_pump    1          75       1024    32.72            0.007        3.5           0.00
 follower       1          23       280     1.12             0.020        10.0          3.00
 loop_filter    1          71       709     3.26             4.354        2177.2        23.03
 bias           1          7        224     8.01             0.050        25.0          168.06
-Total                     697      7834    62.33            5.128        2563.8
+Total                     697      7834    62.33            5.135        2567.3
 =============  =========  =======  ======  ===============  ===========  ============  ===========
 
 The loop filter's C1 (4.3 pF) takes nearly all of the estimate, about

@@ -339,9 +339,11 @@ Static phase error, 30 samples       7.56 to 12.22 ps    pfdcp, tt ss ff      at
 Code-32 pump current sigma           3.6 to 5.1%         pfdcp, tt ss ff
 ===================================  ==================  ===================  =============
 
-The divider rows come from ``make divider`` at tt, ss and ff on 940c0f3
-(schematic netlists, wire scale 1), whose bench starts from every state. Its headroom, fastest band and retimer figures are those of
-the sign-off run.
+The divider rows come from ``make divider`` at tt, ss and ff on 3b85cf9
+(schematic netlists, wire scale 1, 6.9, 9.0 and 5.5 CPU minutes), whose
+bench starts from every state. No start or change counted a wrong ratio at
+any corner. Its headroom, fastest band and retimer figures are those of the
+sign-off run.
 
 The divider bench starts the divider from every state of its divide-by-2,
 counter and select latches in each ratio, 104 states a ratio because an

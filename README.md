@@ -37,7 +37,7 @@ The following table gives each row's figures with its run and source. Schematic 
 | Band overlap (10%) | 83.8% ss, 86.6 tt, 88.2 ff | 84.1% ss, 86.8 tt, 88.4 ff | ring bench, every corner | schematic, doubled wires | met |
 | Ring start from common-mode states (0) | 0 | 0 | ring bench, every corner | schematic, doubled wires | met |
 | Divider headroom (5%) | at least 12.5% | not run | divider bench, every corner | schematic | met |
-| Divider wrong-ratio starts (0) | 0, from 315 starts (every state of each ratio and three releases of rst) and 96 ratio changes (every input cycle of each ratio) | not run | divider bench, every corner, `make divider` on 940c0f3 | schematic | met |
+| Divider wrong-ratio starts (0) | 0, from 315 starts (every state of each ratio and three releases of rst) and 96 ratio changes (every input cycle of each ratio) | not run | divider bench, every corner, `make divider` on 3b85cf9 | schematic | met |
 | Phase spacing (31.25 +- 3 ps) | 29.14 to 33.44 ps | 28.93 to 33.44 ps | phases bench, every corner, 30 mismatch samples each, each retuned to 4.0 GHz | schematic, doubled wires | met |
 | Duty cycle (48 to 52%) | 48.90 to 51.18% | 48.66 to 50.95% | phases bench, every corner, 30 samples each | schematic, doubled wires | met |
 | Static phase error (25 ps) | 9.29 ps tt, 12.28 ss, 7.48 ff | 11.61 ps tt, 16.27 ss, 10.17 ff before the follower and filter change | pfdcp bench, every corner, 30 mismatch samples each, feedback through the retimer; wire scale 2 from make wires2 on earlier commits | schematic, doubled wires | met |

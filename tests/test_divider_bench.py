@@ -141,6 +141,286 @@ def test_edge_position():
         bench.edge_position(outputs, -1e-9, PERIOD)
 
 
+def test_verdict_takes_the_worst_ratio_at_each_point():
+    steps = {ratio: [True] * 6 for ratio in bench.RATIOS}
+    steps[14] = [True, True, True, False, True, True]
+    passed, wrong = bench.verdict(steps, [True, False, True, False, True])
+    assert passed.tolist() == [True, True, True, False, True, True]
+    assert bench.headroom(bench.HEADROOM_PCT, passed) == 5.0
+    assert wrong == 2
+
+
+def test_verdict_in_either_order():
+    first = {16: [True, True, False, True, True, True], 14: [True] * 6,
+             12: [True, True, True, True, False, True]}
+    second = {12: first[12], 14: first[14], 16: first[16]}
+    for steps in (first, second):
+        passed, wrong = bench.verdict(steps, [True])
+        assert bench.headroom(bench.HEADROOM_PCT, passed) == 2.5
+        assert wrong == 0
+
+
+@pytest.mark.parametrize("steps, outcomes", [
+    ({16: [True] * 6, 14: [True] * 6}, [True]),
+    ({16: [True] * 6, 14: [True] * 6, 12: [True] * 5}, [True]),
+    ({16: [True] * 6, 14: [True] * 6, 12: [True] * 5 + [None]}, [True]),
+    ({16: [True] * 6, 14: [True] * 6, 12: [1] * 6}, [True]),
+    ({16: [True] * 6, 14: [True] * 6, 12: [True] * 6}, []),
+    ({16: [True] * 6, 14: [True] * 6, 12: [True] * 6}, [True, "ok"]),
+])
+def test_verdict_missing_or_garbled(steps, outcomes):
+    with pytest.raises(MeasureError):
+        bench.verdict(steps, outcomes)
+
+
+# ------------------------------------------------------------------------------
+# Held states
+# ------------------------------------------------------------------------------
+
+def counting_cycle(latch):
+    """Counter states from the reset state under LATCH, until one repeats."""
+    counter, seen = (1, 0, 1, 0), []
+    while counter not in seen:
+        seen.append(counter)
+        inputs = bench.flop_inputs(counter, latch)
+        counter = tuple(1 - bit for bit in inputs)
+    return seen[seen.index(counter):]
+
+
+def test_latch_levels_of_each_ratio():
+    assert {ratio: bench.latch_levels(ratio) for ratio in bench.RATIOS} == \
+        {16: (0, 1), 14: (1, 1), 12: (1, 0)}
+
+
+def test_counter_cycle_of_each_ratio():
+    # The flops invert, so a counter bit takes the inverse of its input
+    for ratio in bench.RATIOS:
+        assert 2 * len(counting_cycle(bench.latch_levels(ratio))) == ratio
+    assert counting_cycle((0, 0)) == counting_cycle((0, 1))
+
+
+def test_every_state_once():
+    for ratio in bench.RATIOS:
+        states = bench.held_states(ratio)
+        assert len(states) == len(set(states)) == 104
+        assert sum(1 for state in states if state.latch == (0, 0)) == 24
+    assert bench.State(1, (0, 1, 1, 0), (0, 0)) not in bench.held_states(16)
+
+
+def test_held_levels_follow_the_clock():
+    # With ck2 high a flop holds its bit on y, and x has fallen where the
+    # input is high
+    high = bench.held_levels(bench.State(1, (1, 1, 0, 1), (0, 1)))
+    assert (high["pre_q"], high["pre_x"], high["pre_y"]) == (1, 0, 1)
+    assert (high["x1"], high["y1"], high["q1"]) == (1, 0, 1)
+    assert (high["x2"], high["y2"], high["q2"]) == (0, 0, 1)
+    assert (high["x3"], high["y3"], high["q3"]) == (0, 1, 0)
+    assert (high["x4"], high["y4"], high["q4"]) == (1, 0, 1)
+    low = bench.held_levels(bench.State(0, (1, 0, 0, 1), (1, 0)))
+    assert (low["x2"], low["y2"], low["q2"]) == (0, 1, 0)
+    assert (low["x4"], low["y4"], low["q4"]) == (1, 1, 1)
+    assert (low["m_a"], low["m_b"]) == (0, 1)
+
+
+VDD = 0.7
+
+
+def levels(ck2, counter, x, latch, sen, y):
+    bits = [ck2, *counter, *x, *latch, sen, y]
+    return [VDD * bit for bit in bits]
+
+
+def test_end_state_known_levels():
+    closed = levels(1, (1, 0, 1, 1), (0, 0, 1, 0), (1, 0), 0, 0)
+    assert bench.end_state(closed, VDD, 16) == bench.State(1, (1, 0, 1, 1), (1, 0))
+    # An open latch takes the levels of the selected ratio
+    opened = levels(0, (0, 1, 1, 0), (0, 0, 1, 0), (1, 0), 1, 1)
+    assert bench.end_state(opened, VDD, 14) == bench.State(0, (0, 1, 1, 0), (1, 1))
+
+
+def test_end_state_between_rails():
+    values = levels(1, (1, 0, 1, 1), (0, 0, 1, 0), (1, 0), 0, 0)
+    values[6] = 0.3
+    assert bench.end_state(values, VDD, 16) is None
+
+
+@pytest.mark.parametrize("values", [
+    levels(1, (1, 0, 1, 1), (0, 0, 1, 0), (1, 0), 1, 0),
+    levels(1, (1, 0, 1, 1), (0, 0, 1, 0), (1, 0), 0, 1),
+    levels(1, (1, 0, 1, 1), (0, 0, 1, 0), (1, 0), 0, 0)[:-1],
+    levels(1, (1, 0, 1, 1), (0, 0, 1, 0), (1, 0), 0, 0)[:-1] + [np.nan],
+])
+def test_end_state_garbled(values):
+    with pytest.raises(MeasureError):
+        bench.end_state(values, VDD, 16)
+
+
+def ring(ratio, length=2 * PERIOD):
+    """Table of RATIO / 2 steps of two input cycles, with an output edge
+    in the first; states are plain numbers."""
+    count = ratio // 2
+    return {state: bench.Step(np.array([0.1, 1.1]) * PERIOD,
+                              np.array([0.6 * PERIOD]) if state == 0 else np.array([]),
+                              (state + 1) % count, length) for state in range(count)}
+
+
+def test_trajectory_of_a_clean_start():
+    table = ring(14)
+    first = bench.Step(np.array([0.1, 1.1, 2.1]) * PERIOD, np.array([]), 3, 3 * PERIOD)
+    assert bench.start_passes(first, table, 14, 0.0)
+    assert not bench.start_passes(first, table, 16, 0.0)
+    clock, output, stop = bench.trajectory(first, table, 0.0)
+    assert np.all(np.diff(clock) > 0) and output.size >= 4
+    assert stop == pytest.approx(3 * PERIOD + 2 * PERIOD * (len(clock) - 3) / 2)
+
+
+def test_trajectory_allows_two_cycles_to_settle():
+    table = ring(12)
+    # A wrong cycle of 4 inputs, then a cycle of 10, then the cycle of 12
+    table["a"] = bench.Step(np.array([0.1, 1.1]) * PERIOD, np.array([0.6 * PERIOD]), "b", 2 * PERIOD)
+    table["b"] = bench.Step(np.array([0.1, 1.1]) * PERIOD, np.array([]), 1, 2 * PERIOD)
+    assert bench.start_passes(table["a"], table, 12, 0.0)
+    # One more output edge leaves a third wrong cycle
+    table["c"] = bench.Step(np.array([0.1, 1.1]) * PERIOD, np.array([0.6 * PERIOD]), "a", 2 * PERIOD)
+    assert not bench.start_passes(table["c"], table, 12, 0.0)
+
+
+def test_trajectory_goes_twice_round_the_cycle():
+    # Four cycles of 12 inputs, then one of 8 where the cycle closes
+    table = {state: bench.Step(np.array([0.1, 1.1]) * PERIOD,
+                               np.array([0.6 * PERIOD]) if state in (3, 9, 15, 21) else np.array([]),
+                               (state + 1) % 22, 2 * PERIOD) for state in range(22)}
+    assert not bench.start_passes(table[0], table, 12, 0.0)
+
+
+def test_trajectory_fails_unsettled_lost_or_stopped():
+    table = ring(16)
+    unsettled = bench.Step(np.array([0.1]) * PERIOD, np.array([]), None, PERIOD)
+    lost = bench.Step(np.array([0.1]) * PERIOD, np.array([]), "nowhere", PERIOD)
+    assert not bench.start_passes(unsettled, table, 16, 0.0)
+    assert not bench.start_passes(lost, table, 16, 0.0)
+    stopped = {0: bench.Step(np.array([0.1, 1.1]) * PERIOD, np.array([]), 0, 2 * PERIOD)}
+    assert not bench.start_passes(stopped[0], stopped, 16, 0.0)
+
+
+def state_ring(ratio):
+    """ring() with States: counters numbered in binary, the latch of RATIO."""
+    count = ratio // 2
+    states = [bench.State(0, tuple(int(bit) for bit in f"{k + 1:04b}"), bench.latch_levels(ratio))
+              for k in range(count)]
+    table = {}
+    for k, step in ring(ratio).items():
+        table[states[k]] = step._replace(end=states[step.end])
+    return table, states
+
+
+def test_cycle_changes_cover_every_input_cycle():
+    table, states = state_ring(16)
+    # The reset state leads into the cycle
+    reset = bench.State(0, (1, 0, 1, 0), bench.latch_levels(16))
+    table[reset] = table[states[3]]
+    runs = bench.cycle_changes(table, 16, PERIOD)
+    assert sorted(phase for _, _, phase in runs) == list(range(16))
+    assert all(state.ck2 == 1 for state, _, _ in runs)
+    # The cycle in which the output rises is phase 0: the second cycle of the
+    # run that leads to the state with the output edge
+    assert (states[0]._replace(ck2=1), 1, 0) in runs
+
+
+def test_cycle_changes_of_a_wrong_cycle_fail():
+    table, states = state_ring(12)
+    reset = bench.State(0, (1, 0, 1, 0), bench.latch_levels(16))
+    table[reset] = table[states[0]]
+    with pytest.raises(MeasureError):
+        bench.cycle_changes(table, 16, PERIOD)
+    with pytest.raises(MeasureError):
+        bench.cycle_changes({}, 16, PERIOD)
+
+
+def test_held_times():
+    starts, stop = bench.held_times(PERIOD, 3)
+    hold, first = bench.HOLD, bench.FIRST_HOLD
+    length = bench.HELD_CYCLES * PERIOD
+    assert starts == pytest.approx([first, first + length + hold, first + 2 * (length + hold)])
+    assert stop == pytest.approx(starts[-1] + length)
+
+
+def pwl_sources(path):
+    """Name -> (time, value) pairs of each PWL source in the file at PATH."""
+    words = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("+"):
+            words[name] += line[1:].replace(")", " ").split()
+        else:
+            name = line.split()[0]
+            words[name] = []
+    return {name: list(zip(map(float, values[::2]), map(float, values[1::2])))
+            for name, values in words.items()}
+
+
+def level_at(points, time):
+    times, values = zip(*points)
+    return float(np.interp(time, times, values))
+
+
+def test_held_deck_holds_then_runs(tmp_path):
+    runs = [(bench.State(1, (0, 1, 0, 1), (0, 0)), 16, 16, 0),
+            (bench.State(1, (1, 1, 1, 0), (1, 1)), 14, 12, 1)]
+    text, starts, stop = bench.held_deck(tmp_path, "held", 1 / PERIOD, VDD, runs)
+    assert f".param stop={stop:.6e}\n" in text and ".include held_sources.spice\n" in text
+    assert stop == pytest.approx(starts[-1] + bench.HELD_CYCLES * PERIOD + bench.EDGE)
+    sources = pwl_sources(tmp_path / "held_sources.spice")
+    second = starts[1]
+    # Held, clock low, until the second run starts; sel moves in its second cycle
+    assert level_at(sources["vhold"], second - bench.HOLD / 2) == 1
+    assert level_at(sources["vhold"], second) == 0
+    assert level_at(sources["vsrc"], second - 1e-12) == 0
+    assert level_at(sources["vsrc"], second + 0.4 * PERIOD) == VDD
+    assert level_at(sources["vsrc"], second + 0.9 * PERIOD) == 0
+    assert level_at(sources["vsel0"], second + 1.5 * PERIOD) == VDD
+    assert level_at(sources["vsel0"], second + 1.8 * PERIOD) == 0
+    assert level_at(sources["vsel1"], second + 1.8 * PERIOD) == VDD
+    assert level_at(sources["vl_m_a"], second - 1e-12) == 0
+    assert level_at(sources["vl_m_a"], starts[0] - 1e-12) == VDD
+    reads = (tmp_path / "held_reads.spice").read_text().splitlines()
+    assert f"meas tran p1_0 find v(xd.ck2) at={second + PERIOD:.6e}" in reads
+    assert f"meas tran e1_12 find v(y) at={second + 3 * PERIOD:.6e}" in reads
+    assert sum(line.startswith("echo held ") for line in reads) == 2
+
+
+def test_read_ends():
+    count = 2 * len(bench.END_NODES)
+    log = "Note: noise\nheld 1" + " 0.7" * count + "\nheld 0" + " 0" * count + "\n"
+    ends = bench.read_ends(log, 2)
+    assert ends[0][0] == 0 and ends[1][0] == 0.7
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_ends(log, 3)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_ends(log.replace("held 0 0", "held 0 $&p0_0"), 2)
+
+
+def test_held_steps_split_at_the_passed_state():
+    start = 200e-12
+    time = np.linspace(0, start + 3 * PERIOD, 501)
+    rises = start + np.array([0.1, 1.1, 2.1]) * PERIOD
+    clock = ramp(time, rises, rises + PERIOD / 2, 10e-12)
+    # An output edge in the hold, which does not count, and one in the run
+    output = ramp(time, [50e-12, start + 1.5 * PERIOD], [100e-12, start + 4 * PERIOD], 10e-12)
+    passed = levels(0, (0, 1, 1, 0), (1, 0, 0, 0), (0, 1), 1, 1)
+    final = levels(0, (1, 1, 0, 0), (0, 0, 1, 1), (0, 1), 0, 0)
+    runs = [(bench.State(1, (0, 1, 1, 0), (0, 1)), 16, 16, 0)]
+    data = {"time": time, "v(clk)": clock, "v(y)": output}
+    [(state, whole, rest)] = bench.held_steps(data, [passed + final], [start], PERIOD, VDD, runs)
+    assert state == bench.State(0, (0, 1, 1, 0), (0, 1))
+    assert whole.end == rest.end == bench.State(0, (1, 1, 0, 0), (0, 1))
+    assert whole.clock.size == 3 and rest.clock.size == 2
+    assert whole.output.tolist() == pytest.approx([1.5 * PERIOD + 5e-12])
+    assert rest.output.tolist() == pytest.approx([0.5 * PERIOD + 5e-12])
+    assert (whole.length, rest.length) == pytest.approx((3 * PERIOD, 2 * PERIOD))
+    with pytest.raises(bench.spice.SimulationError):
+        bench.held_steps(data, [passed + final], [start + PERIOD], PERIOD, VDD, runs)
+
+
 # ------------------------------------------------------------------------------
 # Retimer margins and power
 # ------------------------------------------------------------------------------

@@ -12,7 +12,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model crossings decks lint logic logic-clock-load flow area budget plots test signoff check clean
+.PHONY: all setup netlist ring phases preset monitor phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model crossings decks lint logic logic-clock-load flow area budget plots test signoff check clean
 
 all: netlist test
 
@@ -40,7 +40,7 @@ $(SPICE)/.stamp: $(LEAVES) $(UPPERS) xschem/xschemrc $(wildcard xschem/*.sym xsc
 
 BENCH_ENV = MINOCTA_CORNER=$(CORNER) $(if $(WIRE_SCALE),MINOCTA_WIRE_SCALE=$(WIRE_SCALE))
 
-ring phases divider pfdcp preset loop model: netlist
+ring phases divider pfdcp preset monitor loop model: netlist
 	$(BENCH_ENV) $(PYTHON) benches/$@.py | tee build/$@_$(CORNER).log
 
 # corner.spice and .spiceinit in build/decks/CORNER, to run a deck of benches/ by hand,

@@ -211,7 +211,7 @@ Vpsel0 psel0 0 0
 {codes}
 Xpump up upb dn dnb cp_en icp5 icp4 icp3 icp2 icp1 icp0 ibias vctrl vrep vdd 0 charge_pump
 Xfollower vctrl vrep ibias_follower vdd 0 follower
-Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vdd 0 bias
+Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vtrack_hi vtrack_lo vdd 0 bias
 Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd 0 loop_filter
 .control
 op
@@ -590,7 +590,7 @@ Xpfd ref fb up upb dn dnb vdd vss pfd
 Xref_out ref ref_out vdd vss phase_buffer
 Xpump up upb dn dnb cp_en icp5 icp4 icp3 icp2 icp1 icp0 ibias vctrl vrep vdd vss charge_pump
 Xfollower vctrl vrep ibias_follower vdd vss follower
-Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vdd vss bias
+Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vtrack_hi vtrack_lo vdd vss bias
 Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd vss loop_filter
 .ends
 Vdd vdd 0 {vdd:g}

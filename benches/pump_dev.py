@@ -34,7 +34,7 @@ def static_block(vdd, up, dn, enable):
     """Bias, follower and pump with static switch inputs; vctrl from vc."""
     return f"""vsup vdd 0 {vdd}
 vss vss 0 0
-xb ib vp2 vp1 vp0 ibf vdd vss bias
+xb ib vp2 vp1 vp0 ibf vth vtl vdd vss bias
 xf vctrl vrep ibf vdd vss follower
 vup up 0 {vdd if up else 0}
 vupb upb 0 {0 if up else vdd}
@@ -237,7 +237,7 @@ def check_preset(corner, folder):
         deck = f"""* preset hold, level {level}
 {header(folder, corner)}vsup vdd 0 {vdd}
 vss vss 0 0
-xb ib vp2 vp1 vp0 ibf vdd vss bias
+xb ib vp2 vp1 vp0 ibf vth vtl vdd vss bias
 rib ib vss 10k
 ribf ibf vss 10k
 vpr preset 0 {vdd}
@@ -263,7 +263,7 @@ print v(vctrl) v(vp{level})
         deck = f"""* preset open, vctrl {label}
 {header(folder, corner)}vsup vdd 0 {vdd}
 vss vss 0 0
-xb ib vp2 vp1 vp0 ibf vdd vss bias
+xb ib vp2 vp1 vp0 ibf vth vtl vdd vss bias
 rib ib vss 10k
 ribf ibf vss 10k
 vpr preset 0 0

@@ -219,7 +219,7 @@ def pump_deck(corner, folder, vctrl, filter_r, up, dn, analysis, name, code=PUMP
         _sense("vctrl", "vctrl", vctrl),
         f"Xcp up upb dn dnb vdd {bits} ib vctrl vrep vdd 0 charge_pump",
         "Xf vctrl vrep ibf vdd 0 follower",
-        "Xb ib vp2 vp1 vp0 ibf vdd 0 bias",
+        "Xb ib vp2 vp1 vp0 ibf vth vtl vdd 0 bias",
     ]
     for net in ("up", "upb", "dn", "dnb", "ib", "ibf", "vrep"):
         lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale}}")

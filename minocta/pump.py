@@ -430,7 +430,7 @@ def front_end(tag, vctrl, vdd, suffix="", enable="vdd", code=(1, 0, 0, 0, 0, 0),
         f"xcp_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} {enable} {bits} ib_{tag} vctrl_{tag} vrep_{tag} "
         f"{supply['charge_pump']} vss charge_pump{s}",
         f"xf_{tag} vctrl_{tag} vrep_{tag} ibf_{tag} {supply['follower']} vss follower{s}",
-        f"xb_{tag} ib_{tag} vp2_{tag} vp1_{tag} vp0_{tag} ibf_{tag} {supply['bias']} vss bias{s}",
+        f"xb_{tag} ib_{tag} vp2_{tag} vp1_{tag} vp0_{tag} ibf_{tag} vth_{tag} vtl_{tag} {supply['bias']} vss bias{s}",
     ]
     for net in nets:
         lines.append(f"cw_{net}_{tag} {net}_{tag} vss {{1f*wire_scale}}")

@@ -29,7 +29,7 @@ FILTER = ROOT / "model" / "filter.spice"
 
 # Leaf cells in netlist order, then the levels above them
 LEAVES = ["ring_cell", "dts", "phase_buffer", "divider", "retimer", "refbuf",
-          "pfd", "charge_pump", "follower", "loop_filter", "bias"]
+          "pfd", "charge_pump", "follower", "loop_filter", "bias", "vctrl_monitor"]
 UPPER = ["ring", "clockgen", "core", "logic_clock_load"]
 
 # One maximum step for the ring, the blocks that feed the model and the loop.

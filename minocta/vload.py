@@ -92,7 +92,8 @@ def code_bits(code):
 
 
 # The wires that spice/core.sp places between blocks on each deck's nets
-ADMITTANCE_WIRES = ("ibias", "vrep", "ibias_follower", "vpreset2", "vpreset1", "vpreset0")
+ADMITTANCE_WIRES = ("ibias", "vrep", "ibias_follower", "vpreset2", "vpreset1", "vpreset0", "vtrack_hi",
+                    "vtrack_lo")
 FEEDBACK_WIRES = tuple(f"tap{k}" for k in range(8)) + ("divided", "fb", "up", "upb", "dn", "dnb")
 
 
@@ -122,7 +123,7 @@ Vpsel1 psel1 0 0
 Vpsel0 psel0 0 0
 Xpump up upb dn dnb cp_en icp5 icp4 icp3 icp2 icp1 icp0 ibias vctrl vrep vdd 0 charge_pump
 Xfollower vctrl vrep ibias_follower vdd 0 follower
-Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vdd 0 bias
+Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vtrack_hi vtrack_lo vdd 0 bias
 Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd 0 loop_filter
 {core_wires(ADMITTANCE_WIRES)}
 {".option rshunt=1e12" if shunt else ""}

@@ -14,7 +14,7 @@ Xpfd ref fb up upb dn dnb vdd vss pfd
 * Pump, follower, bias and filter
 Xpump up upb dn dnb cp_en icp5 icp4 icp3 icp2 icp1 icp0 ibias vctrl vrep vdd vss charge_pump
 Xfollower vctrl vrep ibias_follower vdd vss follower
-Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vdd vss bias
+Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vtrack_hi vtrack_lo vdd vss bias
 Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd vss loop_filter
 
 * Oscillator and phases

@@ -88,7 +88,8 @@ def check(text):
 def test_bias_and_ring_ports():
     assert {"bias", "ring_cell", "ring", "clockgen", "core", "charge_pump"} <= set(PORTS)
     bits = [f"band{bit}" for bit in reversed(range(ringsim.BAND_BITS))]
-    assert PORTS["bias"] == ["ibias", "vpreset2", "vpreset1", "vpreset0", "ibias_follower", "vdd", "vss"]
+    assert PORTS["bias"] == ["ibias", "vpreset2", "vpreset1", "vpreset0", "ibias_follower", "vtrack_hi", "vtrack_lo",
+                             "vdd", "vss"]
     assert PORTS["ring_cell"] == ["inp", "inn", "outp", "outn", "vctrl", *bits, "vdd", "vss"]
     assert PORTS["ring"][:7] == ["vctrl", *bits]
     assert PORTS["clockgen"][:7] == ["vctrl", *bits]

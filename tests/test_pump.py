@@ -618,7 +618,7 @@ def test_icp_decks_hold_sink_and_source(tmp_path):
     text = pfdcp.expanded(pfdcp.filled("icp_settle.cir", {**settings, **pfdcp.state_settings(
         pfdcp.ICP_STEP, pfdcp.ICP_TIME)}, {pfdcp.SAMPLE: sample}))
     assert text.startswith("* ") and "vdd vdd 0 {vdd}\n" in text and "Bvdd" not in text
-    assert "xb_up ib_up vp2_up vp1_up vp0_up ibf_up vdd vss bias_sample" in text
+    assert "xb_up ib_up vp2_up vp1_up vp0_up ibf_up vth_up vtl_up vdd vss bias_sample" in text
     assert "xcp_up vdd vss vss vdd vdd vdd vss vss vss vss vss ib_up" in text
     assert "xcp_dn vss vdd vdd vss vdd vdd vss vss vss vss vss ib_dn" in text
     assert "vc_up vctrl_up 0 {vctrl}" in text and "vc_dn vctrl_dn 0 {vctrl}" in text

@@ -27,11 +27,14 @@ C {lab_wire.sym} 1200 200 0 0 {name=l5 lab=gate}
 T {current outputs} 1660 -40 0 0 0.25 0.25 {}
 T {20 uA to the pump reference, twice N1} 1708 120 0 0 0.15 0.15 {}
 T {10 uA to the follower} 2008 120 0 0 0.15 0.15 {}
-T {preset ladder} 2460 -40 0 0 0.25 0.25 {}
+T {preset and tracking ladder} 2460 -40 0 0 0.25 0.25 {}
 T {top 0.32 of vdd} 2510 114 0 0 0.15 0.15 {}
-T {0.68 to 0.50 of vdd} 2510 234 0 0 0.15 0.15 {}
-T {0.50 to 0.32 of vdd} 2510 354 0 0 0.15 0.15 {}
-T {bottom 0.32 of vdd} 2510 474 0 0 0.15 0.15 {}
+T {0.68 to 0.62 of vdd} 2510 234 0 0 0.15 0.15 {}
+T {0.62 to 0.50 of vdd} 2510 354 0 0 0.15 0.15 {}
+T {0.50 to 0.38 of vdd} 2510 474 0 0 0.15 0.15 {}
+T {0.38 to 0.32 of vdd} 2510 594 0 0 0.15 0.15 {}
+T {bottom 0.32 of vdd} 2510 714 0 0 0.15 0.15 {}
+T {tracking taps split the middle resistors, so the presets and their source resistance are unchanged} 2510 790 0 0 0.15 0.15 {}
 C {lab_pin.sym} 500 80 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 800 80 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 1100 80 0 1 {name=l8 lab=vdd}
@@ -81,14 +84,22 @@ N 2000 300 2200 300 {lab=ibias_follower}
 N 2500 70 2500 0 {lab=vdd}
 N 2500 130 2500 160 {lab=vpreset2}
 N 2500 160 2500 190 {lab=vpreset2}
-N 2500 250 2500 280 {lab=vpreset1}
-N 2500 280 2500 310 {lab=vpreset1}
-N 2500 370 2500 400 {lab=vpreset0}
-N 2500 400 2500 430 {lab=vpreset0}
-N 2500 490 2500 600 {lab=vss}
+N 2500 250 2500 280 {lab=vtrack_hi}
+N 2500 280 2500 310 {lab=vtrack_hi}
+N 2500 370 2500 400 {lab=vpreset1}
+N 2500 400 2500 430 {lab=vpreset1}
+N 2500 490 2500 520 {lab=vtrack_lo}
+N 2500 520 2500 550 {lab=vtrack_lo}
+N 2500 610 2500 640 {lab=vpreset0}
+N 2500 640 2500 670 {lab=vpreset0}
+N 2500 730 2500 760 {lab=vss}
+N 2400 760 2500 760 {lab=vss}
+N 2400 600 2400 760 {lab=vss}
 N 2500 160 2700 160 {lab=vpreset2}
-N 2500 280 2700 280 {lab=vpreset1}
-N 2500 400 2700 400 {lab=vpreset0}
+N 2500 280 2700 280 {lab=vtrack_hi}
+N 2500 400 2700 400 {lab=vpreset1}
+N 2500 520 2700 520 {lab=vtrack_lo}
+N 2500 640 2700 640 {lab=vpreset0}
 N 20 0 100 0 {lab=vdd}
 N 100 0 500 0 {lab=vdd}
 N 500 0 800 0 {lab=vdd}
@@ -100,16 +111,18 @@ N 2000 0 2500 0 {lab=vdd}
 N 20 600 100 600 {lab=vss}
 N 100 600 650 600 {lab=vss}
 N 650 600 1100 600 {lab=vss}
-N 1100 600 2500 600 {lab=vss}
+N 1100 600 2400 600 {lab=vss}
 N 500 50 500 0 {lab=vdd}
 N 800 50 800 0 {lab=vdd}
 N 1100 50 1100 0 {lab=vdd}
 N 1700 50 1700 0 {lab=vdd}
 N 2000 50 2000 0 {lab=vdd}
 C {res.sym} 2500 100 0 0 {name=R1 value="\{ladder_r*0.32*rscale\}"}
-C {res.sym} 2500 220 0 0 {name=R2 value="\{ladder_r*0.18*rscale\}"}
-C {res.sym} 2500 340 0 0 {name=R3 value="\{ladder_r*0.18*rscale\}"}
-C {res.sym} 2500 460 0 0 {name=R4 value="\{ladder_r*0.32*rscale\}"}
+C {res.sym} 2500 220 0 0 {name=R2 value="\{ladder_r*0.06*rscale\}"}
+C {res.sym} 2500 340 0 0 {name=R9 value="\{ladder_r*0.12*rscale\}"}
+C {res.sym} 2500 460 0 0 {name=R3 value="\{ladder_r*0.12*rscale\}"}
+C {res.sym} 2500 580 0 0 {name=R10 value="\{ladder_r*0.06*rscale\}"}
+C {res.sym} 2500 700 0 0 {name=R4 value="\{ladder_r*0.32*rscale\}"}
 C {res.sym} 100 150 0 0 {name=R5 value="\{set_r*(1-cp_fraction)*rscale\}"}
 C {res.sym} 100 450 0 0 {name=R6 value="\{set_r*cp_fraction*rscale\}"}
 C {res.sym} 1100 470 0 0 {name=R7 value="\{filter_r*2*rscale\}"}
@@ -124,8 +137,10 @@ C {pfet.sym} 1680 80 2 1 {name=N6 model=pmos_lvt nfin=64 l=1u}
 C {pfet.sym} 1980 80 2 1 {name=N7 model=pmos_lvt nfin=32 l=1u}
 C {opin.sym} 2200 400 0 0 {name=p1 lab=ibias}
 C {opin.sym} 2700 160 0 0 {name=p2 lab=vpreset2}
-C {opin.sym} 2700 280 0 0 {name=p3 lab=vpreset1}
-C {opin.sym} 2700 400 0 0 {name=p4 lab=vpreset0}
+C {opin.sym} 2700 400 0 0 {name=p3 lab=vpreset1}
+C {opin.sym} 2700 640 0 0 {name=p4 lab=vpreset0}
 C {opin.sym} 2200 300 0 0 {name=p5 lab=ibias_follower}
+C {opin.sym} 2700 280 0 0 {name=p8 lab=vtrack_hi}
+C {opin.sym} 2700 520 0 0 {name=p9 lab=vtrack_lo}
 C {iopin.sym} 20 0 2 0 {name=p6 lab=vdd}
 C {iopin.sym} 20 600 2 0 {name=p7 lab=vss}

@@ -31,7 +31,7 @@ xcp_low up_low upb_low dn_low dnb_low vdd vdd vss vss vss vss vss ib_low vctrl_l
 xcp_low up_low upb_low dn_low dnb_low vss vdd vss vss vss vss vss ib_low vctrl_low vrep_low vdd vss charge_pump_sample
 .endif
 xf_low vctrl_low vrep_low ibf_low vdd vss follower_sample
-xb_low ib_low vp2_low vp1_low vp0_low ibf_low vdd vss bias_sample
+xb_low ib_low vp2_low vp1_low vp0_low ibf_low vth_low vtl_low vdd vss bias_sample
 cw_ref_low ref_low vss {1f*wire_scale}
 cw_fb_low fb_low vss {1f*wire_scale}
 cw_up_low up_low vss {1f*wire_scale}
@@ -60,7 +60,7 @@ xcp_mid up_mid upb_mid dn_mid dnb_mid vdd vdd vss vss vss vss vss ib_mid vctrl_m
 xcp_mid up_mid upb_mid dn_mid dnb_mid vss vdd vss vss vss vss vss ib_mid vctrl_mid vrep_mid vdd vss charge_pump_sample
 .endif
 xf_mid vctrl_mid vrep_mid ibf_mid vdd vss follower_sample
-xb_mid ib_mid vp2_mid vp1_mid vp0_mid ibf_mid vdd vss bias_sample
+xb_mid ib_mid vp2_mid vp1_mid vp0_mid ibf_mid vth_mid vtl_mid vdd vss bias_sample
 cw_ref_mid ref_mid vss {1f*wire_scale}
 cw_fb_mid fb_mid vss {1f*wire_scale}
 cw_up_mid up_mid vss {1f*wire_scale}
@@ -89,7 +89,7 @@ xcp_high up_high upb_high dn_high dnb_high vdd vdd vss vss vss vss vss ib_high v
 xcp_high up_high upb_high dn_high dnb_high vss vdd vss vss vss vss vss ib_high vctrl_high vrep_high vdd vss charge_pump_sample
 .endif
 xf_high vctrl_high vrep_high ibf_high vdd vss follower_sample
-xb_high ib_high vp2_high vp1_high vp0_high ibf_high vdd vss bias_sample
+xb_high ib_high vp2_high vp1_high vp0_high ibf_high vth_high vtl_high vdd vss bias_sample
 cw_ref_high ref_high vss {1f*wire_scale}
 cw_fb_high fb_high vss {1f*wire_scale}
 cw_up_high up_high vss {1f*wire_scale}

@@ -60,7 +60,7 @@ Vband5 band5 0 {vdd}
 
 Xpump     up upb dn dnb cp_en icp5 icp4 icp3 icp2 icp1 icp0 ibias vctrl vrep vdd 0 charge_pump
 Xfollower vctrl vrep ibias_follower vdd 0 follower
-Xbias     ibias vpreset2 vpreset1 vpreset0 ibias_follower vdd 0 bias
+Xbias     ibias vpreset2 vpreset1 vpreset0 ibias_follower vtrack_hi vtrack_lo vdd 0 bias
 Xfilter   vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd 0 loop_filter
 
 * Four ring cells held static carry the tuning gates on vctrl; a running
@@ -78,6 +78,8 @@ Cwire_ibias_follower ibias_follower 0 {1f*wire_scale}
 Cwire_vpreset2       vpreset2       0 {1f*wire_scale}
 Cwire_vpreset1       vpreset1       0 {1f*wire_scale}
 Cwire_vpreset0       vpreset0       0 {1f*wire_scale}
+Cwire_vtrack_hi      vtrack_hi      0 {1f*wire_scale}
+Cwire_vtrack_lo      vtrack_lo      0 {1f*wire_scale}
 Cwire_preset         preset         0 {1f*wire_scale}
 Cwire_psel1          psel1          0 {1f*wire_scale}
 Cwire_psel0          psel0          0 {1f*wire_scale}

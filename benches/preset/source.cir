@@ -15,7 +15,7 @@ Vpsel1  psel1   0 0
 Vpsel0  psel0   0 {vdd}
 
 * bias with the pump and follower as resistors
-Xbias     ibias vp2 vp1 vp0 ibias_follower vdd 0 bias
+Xbias     ibias vp2 vp1 vp0 ibias_follower vth vtl vdd 0 bias
 Rpump     ibias 0 5k
 Rfollower ibias_follower 0 10k
 

@@ -186,6 +186,18 @@ def preset_levels(bias, vdd):
     return levels
 
 
+def track_levels(bias, presets):
+    """Low and high level of the tracking band from the bias outputs."""
+    try:
+        levels = tuple(float(bias[f"v({name})"]) for name in ("vtrack_low", "vtrack_high"))
+    except KeyError as error:
+        raise measure.MeasureError(f"bias point gave no {error.args[0]}") from None
+    if not presets[0] < levels[0] < presets[1] < levels[1] < presets[2]:
+        raise measure.MeasureError("tracking levels " + " ".join(f"{v:.4g}" for v in levels)
+                                   + " V do not lie inside the presets either side of the middle")
+    return levels
+
+
 def unit_current(table):
     """Pump current per code, a least-squares line through the origin."""
     codes = np.array([row["code"] for row in table], dtype=float)
@@ -596,6 +608,7 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES), ev
     common.mkdir(exist_ok=True)
     code_table, bias = pump_currents(corner, common, corner.vdd / 2, PUMP_CODES, filter_r, noise=noise)
     presets = preset_levels(bias, corner.vdd)
+    track = track_levels(bias, presets)
     unit = unit_current(code_table)
     note("presets " + " ".join(f"{v:.4f}" for v in presets) + f" V, pump {unit * 1e6:.4f} uA per code")
     spice.run(filter_deck(corner, common, presets, "filter"), common, "filter")
@@ -655,7 +668,7 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES), ev
     front = front_end(corner, common, lock_vctrl(presets, curves, kept[first], first), icp32, filter_r)
     note(f"pump on-time {front['on_time'] * 1e12:.1f} ps, front end delay {front['delay'] * 1e12:.1f} ps, "
          f"offset {front['offset'] * 1e12:.2f} ps")
-    return {"common": common, "filter_r": filter_r, "code_table": code_table, "presets": presets,
+    return {"common": common, "filter_r": filter_r, "code_table": code_table, "presets": presets, "track": track,
             "unit": unit, "filter": filter_values, "mid": mid, "kept": kept, "curves": curves,
             "codes": codes, "counts": counts, "calibrated": calibrated, "failures": failures,
             "front": front, "cases": cases}
@@ -704,7 +717,8 @@ def parameter_file(corner, folder, blocks, runs=None):
                "filter_c1": filter_values[1], "filter_c2": filter_values[2], "icp_unit_a": blocks["unit"],
                "pump_offset_s": front["offset"], "pfd_reset_s": front["on_time"],
                "preset_low_v": presets[0], "preset_mid_v": presets[1], "preset_high_v": presets[2],
-               "preset_r_ohm": into_vctrl, "preset_c1_r_ohm": into_c1}
+               "preset_r_ohm": into_vctrl, "preset_c1_r_ohm": into_c1,
+               "track_low_v": blocks["track"][0], "track_high_v": blocks["track"][1]}
     notes = [f"Minocta model parameters, corner {corner.name}, wire scale {corner.wire_scale:g}, "
              "written by benches/model.py",
              "filter values at this corner fitted to the admittance at vctrl; pump_offset_s is the",

@@ -50,18 +50,21 @@ psel[1:0]         out        Preset: 0 low (0.32 vdd), 1 middle, 2 high (0.68 vd
 cp_en             out        Pump enable
 lock              out        Lock detected
 cal_fail          out        Calibration failed after three restarts
+vc_low            in         vctrl_monitor: vctrl under the tracking band
+vc_high           in         vctrl_monitor: vctrl over the tracking band
+mon_clk           out        vctrl_monitor clock, one pulse a lock window
 ================  =========  ====================================================
 
 The IP top rtl/top/minocta.sv connects these ports to the core. Its clock
-load on the core is 174 flip-flop clock pins on clk_ref and 25 on clk_fb
+load on the core is 194 flip-flop clock pins on clk_ref and 25 on clk_fb
 (spice/logic_clock_load.sp).
 
 3. Registers
 ------------
 
 The register port is synchronous to clk_ref. The following table lists the
-registers. Read data is a multiplexer of registered values, and addresses 5 to
-7 read as zero.
+registers. Read data is a multiplexer of registered values, and addresses 6
+and 7 read as zero.
 
 =======  ========  ==========  =======  ============================================
 Address  Register  Bits        Reset    Function
@@ -77,12 +80,19 @@ Address  Register  Bits        Reset    Function
 4        STATUS    [14]        0        cal_fail (read only)
 4        STATUS    [13:8]      32       band (read only)
 4        STATUS    [5:0]       32       icp (read only)
+5        TRACK     [8]         1        Band tracking in lock enabled
+5        TRACK     [10]        0        A reading stayed outside after a step,
+                                        tracking stopped (read only)
+5        TRACK     [9]         0        A step was needed past band 0 or 63
+                                        (read only)
+5        TRACK     [7:0]       0        Band steps since lock, held at 255
+                                        (read only)
 =======  ========  ==========  =======  ============================================
 
 A write of 3 to MODE is stored as 0. Any write to CTRL, MODE, BAND_OVR or
 TRIM restarts the sequence, clears cal_fail and the restart count, and drives
-div_sel from the new MODE at once. Writes to STATUS and to addresses 5 to 7
-are ignored.
+div_sel from the new MODE at once. A write to TRACK changes only its enable
+and does not restart. Writes to STATUS and to addresses 6 and 7 are ignored.
 
 4. Sequence
 -----------
@@ -171,6 +181,34 @@ part therefore makes four attempts in all. Lock is never declared while cal_fail
 is set, and cal_fail clears only on reset or on a write to CTRL, MODE,
 BAND_OVR or TRIM.
 
+4.5 Band tracking
+~~~~~~~~~~~~~~~~~
+
+At its lock band the ring runs 18 to 30% slower at 125 C than at -40 C, and a
+band reaches about 9% either side of its lock point inside the control window,
+so a part calibrated at one end of the temperature range would otherwise lose
+lock at the other. In LOCKED the logic therefore reads vctrl_monitor once a
+lock window and steps the band toward the middle of the window when vctrl
+lies outside the tracking band. mon_clk rises on the falling clk_ref edge in
+the middle of each lock window, half a reference period from the pump's
+pulses, and the comparators' outputs pass two flip-flops before the window's
+end reads them. A reading over the band (vc_high) means that vctrl is slowing
+a band that is too fast, so the band steps down by one, and a reading under
+it (vc_low) steps the band up. The step is taken on the clock edge that ends
+the window, so the window that follows absorbs its transient and every window
+still counts 64.
+
+After a step the monitor is ignored for three windows (0.77 us), many times
+the settling of vctrl at the new band. The tracking band is wider than the
+vctrl move of one band step, so a reading taken after that time lies inside
+it. A reading still outside means the monitor is stuck, and tracking stops
+with TRACK bit 10 set rather than walk the band out of the loop's reach. A
+step past band 0 or 63 is not taken and sets TRACK bit 9. Tracking runs only
+in LOCKED, with TRACK enable set and BAND_OVR disabled, and the step count
+and both status bits clear when lock is declared. mon_clk stays low while
+tracking is off, so the monitor draws no current and puts no kickback on
+vctrl during calibration.
+
 5. States
 ---------
 
@@ -190,7 +228,8 @@ GAIN_LOW        kept    0      1, low         its window is counted
 GAIN_HIGH       kept    0      1, high        its window is counted
 PUMP_CODE       kept    0      1, middle      the divider is done
 TRACK           kept    1      0, middle      lock, or the 16th window without it
-LOCKED          kept    1      0, middle      a window that does not count 64
+LOCKED          kept,   1      0, middle      a window that does not count 64
+                tracked
 FAILED          last    0      1, middle      a register write
 ==============  ======  =====  =============  ==========================================
 
@@ -284,6 +323,16 @@ apart either way) and a tie at 128                                              
                                                                                           bracket_tie_128_keeps_higher
 Pump code exact, rounded, limited at 63 and at 1           icp by the rule                pump_code_*
 Gain counts at 513/511 and one count short at each end     lock, or cal_fail              gain_margin_*
+Ring 10% slower and 10% faster over 120 us in lock         lock held, band steps by one   track_drift_slower,
+                                                           toward the window's middle     track_drift_faster
+Monitor held high or held low in lock                      one step, stuck bit, no        track_monitor_stuck_high,
+                                                           restart                        track_monitor_stuck_low
+Lock in band 63 with the monitor reading low               no step, end bit, lock held    track_top_end
+TRACK disabled and enabled again during a drift            no step while disabled, no     track_write
+                                                           restart
+One low reading at a window's end                          one step on the next edge,     track_window_end
+                                                           lock held
+Band override with the monitor held high                   no step                        track_off_in_override
 One feedback edge dropped at each cycle of a window        lock lost                      windows_gapless
 Lock while cal_fail is set, lock with vctrl off window     never                          assert_*
 =========================================================  =============================  ================================

@@ -9,7 +9,8 @@ from minocta.measure import MeasureError
 CODES = 64
 POINTS = 16                             # vctrl points a band, as model/ring.sv holds them
 SCALARS = ("vdd", "fref_hz", "filter_r", "filter_c1", "filter_c2", "icp_unit_a", "pump_offset_s",
-           "pfd_reset_s", "preset_low_v", "preset_mid_v", "preset_high_v", "preset_r_ohm", "preset_c1_r_ohm")
+           "pfd_reset_s", "preset_low_v", "preset_mid_v", "preset_high_v", "preset_r_ohm", "preset_c1_r_ohm",
+           "track_low_v", "track_high_v")
 
 
 # ------------------------------------------------------------------------------

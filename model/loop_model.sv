@@ -24,6 +24,9 @@ module loop_model (
   real  current;
   logic tap0;
   logic clk_fb;
+  logic mon_clk;
+  logic vc_low;
+  logic vc_high;
 
   // Feedback clock as the logic sees it, a net the testbench may force
   wire  clk_fb_logic = clk_fb;
@@ -56,6 +59,13 @@ module loop_model (
     .vctrl   (vctrl)
   );
 
+  vctrl_monitor_model monitor (
+    .vctrl   (vctrl),
+    .mon_clk (mon_clk),
+    .low     (vc_low),
+    .high    (vc_high)
+  );
+
   minocta_ctrl ctrl (
     .clk_ref   (clk_ref),
     .rst_n     (rst_n),
@@ -72,7 +82,10 @@ module loop_model (
     .psel      (psel),
     .cp_en     (cp_en),
     .lock      (lock),
-    .cal_fail  (cal_fail)
+    .cal_fail  (cal_fail),
+    .vc_low    (vc_low),
+    .vc_high   (vc_high),
+    .mon_clk   (mon_clk)
   );
 
   loop_checks checks (

@@ -28,7 +28,7 @@ sys.path.insert(0, str(ROOT))
 from minocta import measure  # noqa: E402
 
 # Package first, the blocks, then the loop that holds them
-BLOCK_FILES = ["model_params.sv", "ring.sv", "divider.sv", "pfd_pump.sv", "loop_filter.sv"]
+BLOCK_FILES = ["model_params.sv", "ring.sv", "divider.sv", "pfd_pump.sv", "loop_filter.sv", "vctrl_monitor.sv"]
 LOOP_FILES = ["loop_checks.sv", "loop_model.sv"]
 FIGURES = ("cold_start_us", "relock_us", "mode_change_us")
 RUN_SECONDS = 600

@@ -17,13 +17,17 @@ module ctrl_registers (
     input  logic        cal_fail,
     input  logic [5:0]  band,
     input  logic [5:0]  icp,
+    input  logic [7:0]  track_steps,
+    input  logic        track_end,
+    input  logic        track_stuck,
 
     output logic        restart,
     output logic        enable,
     output logic [1:0]  mode,
     output logic        override_enable,
     output logic [5:0]  override_band,
-    output logic [7:0]  gain_target
+    output logic [7:0]  gain_target,
+    output logic        track_enable
 );
 
     localparam logic [2:0] ADDR_CTRL     = 3'd0;
@@ -31,10 +35,12 @@ module ctrl_registers (
     localparam logic [2:0] ADDR_BAND_OVR = 3'd2;
     localparam logic [2:0] ADDR_TRIM     = 3'd3;
     localparam logic [2:0] ADDR_STATUS   = 3'd4;
+    localparam logic [2:0] ADDR_TRACK    = 3'd5;
 
     logic restart_bit;
 
-    // Any write to CTRL, MODE, BAND_OVR or TRIM restarts the sequence
+    // Any write to CTRL, MODE, BAND_OVR or TRIM restarts the sequence, a
+    // write to TRACK does not
     assign restart = reg_we && (reg_addr == ADDR_CTRL || reg_addr == ADDR_MODE ||
                                 reg_addr == ADDR_BAND_OVR || reg_addr == ADDR_TRIM);
 
@@ -47,6 +53,7 @@ module ctrl_registers (
             override_enable <= 1'b0;
             override_band   <= 6'd0;
             gain_target     <= 8'd190;
+            track_enable    <= 1'b1;
         end else begin
             restart_bit <= 1'b0;
             if (reg_we) begin
@@ -61,6 +68,7 @@ module ctrl_registers (
                         override_band   <= reg_wdata[5:0];
                     end
                     ADDR_TRIM:     gain_target <= reg_wdata[7:0];
+                    ADDR_TRACK:    track_enable <= reg_wdata[8];
                     default:       ;
                 endcase
             end
@@ -75,6 +83,7 @@ module ctrl_registers (
             ADDR_BAND_OVR: reg_rdata = {9'd0, override_enable, override_band};
             ADDR_TRIM:     reg_rdata = {8'd0, gain_target};
             ADDR_STATUS:   reg_rdata = {lock, cal_fail, band, 2'd0, icp};
+            ADDR_TRACK:    reg_rdata = {5'd0, track_stuck, track_end, track_enable, track_steps};
             default:       reg_rdata = 16'd0;
         endcase
     end

@@ -1,5 +1,5 @@
 // =============================================================================
-// ctrl_sequencer.sv   Band search, gain trim, lock detect and watchdog
+// ctrl_sequencer.sv   Band search, gain trim, lock detect and band tracking
 // =============================================================================
 
 module ctrl_sequencer (
@@ -11,9 +11,18 @@ module ctrl_sequencer (
     input  logic        override_enable,
     input  logic [5:0]  override_band,
     input  logic [7:0]  gain_target,
+    input  logic        track_enable,
 
     input  logic        window_done,
+    input  logic        window_middle,
     input  logic [11:0] window_count,
+
+    input  logic        vc_low,
+    input  logic        vc_high,
+    output logic        monitor_strobe,
+    output logic [7:0]  track_steps,
+    output logic        track_end,
+    output logic        track_stuck,
     output logic        window_run,
     output logic [9:0]  window_last,
 
@@ -45,6 +54,7 @@ module ctrl_sequencer (
     localparam logic [5:0]  START_BAND           = 6'd32;
     localparam logic [5:0]  START_ICP            = 6'd32;
     localparam logic [1:0]  MAX_RESTARTS         = 2'd3;
+    localparam logic [1:0]  TRACK_HOLD           = 2'd3;
 
     localparam logic [1:0]  PRESET_LOW           = 2'd0;
     localparam logic [1:0]  PRESET_MIDDLE        = 2'd1;
@@ -80,6 +90,13 @@ module ctrl_sequencer (
     logic        lock_next;
     logic        cal_fail_next;
     logic        failure;
+
+    logic [1:0]  track_hold, track_hold_next;
+    logic        track_after, track_after_next;
+    logic [7:0]  track_steps_next;
+    logic        track_end_next;
+    logic        track_stuck_next;
+    logic        tracking;
 
     logic        divide_start;
     logic [13:0] divide_numerator;
@@ -135,6 +152,17 @@ module ctrl_sequencer (
         .quotient    (quotient)
     );
 
+    // ------------------------------------------------------------------------
+    // Band tracking
+    // ------------------------------------------------------------------------
+
+    // The monitor is read once a lock window. A step waits TRACK_HOLD windows
+    // for vctrl to settle at the new band, and a reading still outside after
+    // that means the monitor is stuck, so tracking stops rather than walking
+    // the band out of the loop's reach.
+    assign tracking       = track_enable && !override_enable && !track_stuck;
+    assign monitor_strobe = state == LOCKED && tracking && window_middle;
+
     assign last_search_step = search_bit[0];
     assign quotient_code    = quotient[5:0];
     assign quotient_high    = quotient > 14'd63;
@@ -152,6 +180,11 @@ module ctrl_sequencer (
         restarts_next      = restarts;
         good_windows_next  = good_windows;
         track_windows_next = track_windows;
+        track_hold_next    = track_hold;
+        track_after_next   = track_after;
+        track_steps_next   = track_steps;
+        track_end_next     = track_end;
+        track_stuck_next   = track_stuck;
         icp_next           = icp;
         lock_next          = lock;
         cal_fail_next      = cal_fail;
@@ -257,9 +290,14 @@ module ctrl_sequencer (
                 if (window_done) begin
                     track_windows_next = track_windows + 4'd1;
                     if (window_count == LOCK_COUNT && good_windows == 2'd3 && !cal_fail) begin
-                        lock_next     = 1'b1;
-                        restarts_next = '0;
-                        state_next    = LOCKED;
+                        lock_next        = 1'b1;
+                        restarts_next    = '0;
+                        track_hold_next  = '0;
+                        track_after_next = 1'b0;
+                        track_steps_next = '0;
+                        track_end_next   = 1'b0;
+                        track_stuck_next = 1'b0;
+                        state_next       = LOCKED;
                     end else begin
                         if (window_count == LOCK_COUNT)
                             good_windows_next = good_windows + 2'd1;
@@ -279,6 +317,22 @@ module ctrl_sequencer (
                     band_next       = START_BAND;
                     search_bit_next = START_BAND;
                     state_next      = DIVIDER_RESET;
+                end else if (window_done && tracking) begin
+                    if (track_hold != 2'd0) begin
+                        track_hold_next = track_hold - 2'd1;
+                    end else if (vc_low == vc_high) begin
+                        track_after_next = 1'b0;
+                    end else if (track_after) begin
+                        track_stuck_next = 1'b1;
+                    end else if ((vc_high && band == 6'd0) || (vc_low && band == 6'd63)) begin
+                        track_end_next = 1'b1;
+                    end else begin
+                        // vctrl high slows the ring, so the band is too fast
+                        band_next        = vc_high ? band - 6'd1 : band + 6'd1;
+                        track_steps_next = (track_steps == 8'hff) ? track_steps : track_steps + 8'd1;
+                        track_hold_next  = TRACK_HOLD;
+                        track_after_next = 1'b1;
+                    end
                 end
             end
 
@@ -327,6 +381,11 @@ module ctrl_sequencer (
             restarts      <= '0;
             good_windows  <= '0;
             track_windows <= '0;
+            track_hold    <= '0;
+            track_after   <= 1'b0;
+            track_steps   <= '0;
+            track_end     <= 1'b0;
+            track_stuck   <= 1'b0;
             icp           <= START_ICP;
             lock          <= 1'b0;
             cal_fail      <= 1'b0;
@@ -343,6 +402,11 @@ module ctrl_sequencer (
             restarts      <= restarts_next;
             good_windows  <= good_windows_next;
             track_windows <= track_windows_next;
+            track_hold    <= track_hold_next;
+            track_after   <= track_after_next;
+            track_steps   <= track_steps_next;
+            track_end     <= track_end_next;
+            track_stuck   <= track_stuck_next;
             icp           <= icp_next;
             lock          <= lock_next;
             cal_fail      <= cal_fail_next;

@@ -9,6 +9,7 @@ module ctrl_window (
     input  logic [9:0]  last_cycle,
     input  logic [11:0] sample,
     output logic        done,
+    output logic        middle,
     output logic [11:0] count
 );
 
@@ -25,9 +26,11 @@ module ctrl_window (
             cycle        <= '0;
             start_sample <= '0;
             done         <= 1'b0;
+            middle       <= 1'b0;
             count        <= '0;
         end else begin
-            done <= 1'b0;
+            done   <= 1'b0;
+            middle <= run && active && cycle == (last_cycle >> 1);
             if (!run) begin
                 active <= 1'b0;
                 cycle  <= '0;

@@ -20,7 +20,11 @@ module minocta_ctrl (
     output logic [1:0]  psel,
     output logic        cp_en,
     output logic        lock,
-    output logic        cal_fail
+    output logic        cal_fail,
+
+    input  logic        vc_low,
+    input  logic        vc_high,
+    output logic        mon_clk
 );
 
     logic        rst_ref_n;
@@ -33,10 +37,18 @@ module minocta_ctrl (
     logic        override_enable;
     logic [5:0]  override_band;
     logic [7:0]  gain_target;
+    logic        track_enable;
+    logic [7:0]  track_steps;
+    logic        track_end;
+    logic        track_stuck;
+    logic        monitor_strobe;
+    logic [1:0]  low_sync;
+    logic [1:0]  high_sync;
 
     logic        window_run;
     logic [9:0]  window_last;
     logic        window_done;
+    logic        window_middle;
     logic [11:0] window_count;
 
     // Resets, one synchroniser for each clock
@@ -73,8 +85,31 @@ module minocta_ctrl (
         .last_cycle (window_last),
         .sample     (sample),
         .done       (window_done),
+        .middle     (window_middle),
         .count      (window_count)
     );
+
+    // Monitor clock on the falling reference edge, half a reference period
+    // from the pump's pulses, so the comparators' kickback settles before the
+    // next comparison
+    always_ff @(negedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n)
+            mon_clk <= 1'b0;
+        else
+            mon_clk <= monitor_strobe;
+    end
+
+    // The comparators decide within a reference cycle of mon_clk; the
+    // synchronisers cover a decision that hangs on a small input
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            low_sync  <= '0;
+            high_sync <= '0;
+        end else begin
+            low_sync  <= {low_sync[0], vc_low};
+            high_sync <= {high_sync[0], vc_high};
+        end
+    end
 
     // Sequencer and registers
     ctrl_sequencer sequencer (
@@ -85,8 +120,16 @@ module minocta_ctrl (
         .override_enable (override_enable),
         .override_band   (override_band),
         .gain_target     (gain_target),
+        .track_enable    (track_enable),
         .window_done     (window_done),
+        .window_middle   (window_middle),
         .window_count    (window_count),
+        .vc_low          (low_sync[1]),
+        .vc_high         (high_sync[1]),
+        .monitor_strobe  (monitor_strobe),
+        .track_steps     (track_steps),
+        .track_end       (track_end),
+        .track_stuck     (track_stuck),
         .window_run      (window_run),
         .window_last     (window_last),
         .band            (band),
@@ -110,12 +153,16 @@ module minocta_ctrl (
         .cal_fail        (cal_fail),
         .band            (band),
         .icp             (icp),
+        .track_steps     (track_steps),
+        .track_end       (track_end),
+        .track_stuck     (track_stuck),
         .restart         (restart),
         .enable          (enable),
         .mode            (div_sel),
         .override_enable (override_enable),
         .override_band   (override_band),
-        .gain_target     (gain_target)
+        .gain_target     (gain_target),
+        .track_enable    (track_enable)
     );
 
 endmodule

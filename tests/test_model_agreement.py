@@ -342,8 +342,8 @@ def test_model_runs_from_the_transistor_start(linear, tmp_path, monkeypatch):
 
 def test_loop_parameter_file_holds_the_band_around_lock(tmp_path, monkeypatch):
     presets = (0.224, 0.35, 0.476)
-    blocks = {"presets": presets, "curves": {BAND: {0.224: 4.3e9, 0.35: 4.0e9, 0.476: 3.8e9}},
-              "codes": {0: 33}, "filter": (15e3, 6e-12, 300e-15), "unit": 0.625e-6}
+    blocks = {"presets": presets, "track": (0.259, 0.441),
+              "curves": {BAND: {0.224: 4.3e9, 0.35: 4.0e9, 0.476: 3.8e9}}, "codes": {0: 33}, "filter": (15e3, 6e-12, 300e-15), "unit": 0.625e-6}
     whole = (15e3, 6e-12, 313e-15)
     runs, files, loads, pumps, admittances = [], [], [], [], []
     curve = ([-40e-12, 0.0, 2e-12, 40e-12], [-0.8e-15, -0.04e-15, 0.0, 0.76e-15])

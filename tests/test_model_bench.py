@@ -413,7 +413,7 @@ def test_blocks_and_parameter_file_hold_an_extra_band(monkeypatch, tmp_path):
     calls, fronts = [], []
     monkeypatch.setattr(model, "stepped_run", fake_bank(calls))
     table = [{"code": code, "icp": code * 0.625e-6} for code in model.PUMP_CODES]
-    bias = {"v(vp0)": 0.224, "v(vp1)": 0.35, "v(vp2)": 0.476}
+    bias = {"v(vp0)": 0.224, "v(vp1)": 0.35, "v(vp2)": 0.476, "v(vtrack_low)": 0.259, "v(vtrack_high)": 0.441}
     monkeypatch.setattr(model, "pump_currents", lambda *args, **kwargs: (table, bias))
     freq = np.geomspace(1e4, 1e10, 61)
     s = 2j * np.pi * freq
@@ -447,6 +447,7 @@ def test_blocks_and_parameter_file_hold_an_extra_band(monkeypatch, tmp_path):
     assert values["filter_c1"] == pytest.approx(1.698e-12, rel=1e-3)
     assert values["preset_r_ohm"] == pytest.approx(14e3)
     assert values["preset_c1_r_ohm"] == pytest.approx(350.0, rel=1e-4)
+    assert (values["track_low_v"], values["track_high_v"]) == pytest.approx((0.259, 0.441))
     assert [v for v, _ in ring[20]] == pytest.approx([0.224, 0.35, 0.476])
     assert [f for _, f in ring[20]] == pytest.approx([bank(20, v) for v in (0.224, 0.35, 0.476)], rel=1e-6)
     every = next(line for line in path.read_text().splitlines() if "measured at every level" in line)
@@ -546,7 +547,8 @@ def test_bank_fit_rejects_missing_or_bad_points():
 def scalars():
     return {"vdd": 0.7, "fref_hz": 250e6, "filter_r": 37.47e3, "filter_c1": 1.698e-12, "filter_c2": 87.5e-15,
             "icp_unit_a": 0.625e-6, "pump_offset_s": 2e-12, "pfd_reset_s": 44e-12, "preset_low_v": 0.224,
-            "preset_mid_v": 0.35, "preset_high_v": 0.476, "preset_r_ohm": 14.0e3, "preset_c1_r_ohm": 350.0}
+            "preset_mid_v": 0.35, "preset_high_v": 0.476, "preset_r_ohm": 14.0e3, "preset_c1_r_ohm": 350.0,
+            "track_low_v": 0.259, "track_high_v": 0.441}
 
 
 def test_parameter_file_reads_back(tmp_path):
@@ -720,3 +722,19 @@ def test_check_slopes_read_the_local_slope_from_runs_of_their_own(monkeypatch, t
     monkeypatch.setattr(model, "stepped_run", lambda *args, **options: ([3.9e9, 4.1e9], {}))
     with pytest.raises(MeasureError):
         model.check_slopes(corner, tmp_path, {(0, 41): 41}, locks)
+
+
+@pytest.mark.parametrize("bias", [
+    {"v(vtrack_low)": 0.259},
+    {"v(vtrack_low)": 0.441, "v(vtrack_high)": 0.259},
+    {"v(vtrack_low)": 0.20, "v(vtrack_high)": 0.441},
+    {"v(vtrack_low)": 0.259, "v(vtrack_high)": 0.50},
+])
+def test_track_levels_missing_swapped_or_outside_the_presets_fail(bias):
+    with pytest.raises(MeasureError):
+        model.track_levels(bias, (0.224, 0.35, 0.476))
+
+
+def test_track_levels_read_in_order():
+    assert model.track_levels({"v(vtrack_low)": 0.259, "v(vtrack_high)": 0.441},
+                              (0.224, 0.35, 0.476)) == pytest.approx((0.259, 0.441))

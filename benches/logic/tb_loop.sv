@@ -20,6 +20,7 @@ module tb_loop;
   localparam logic [2:0] BAND_OVR = 3'd2;
   localparam logic [2:0] TRIM     = 3'd3;
   localparam logic [2:0] STATUS   = 3'd4;
+  localparam logic [2:0] TRACK    = 3'd5;
 
   // ----------------------------------------------------------------------------
   // Loop and reference
@@ -111,8 +112,10 @@ module tb_loop;
   int band_changes;
   int band_change_cycle [0:15];
   int psel_low_cycle, psel_high_cycle, pump_code_cycle, release_cycle, lock_cycle;
+  int lock_falls;
 
   always @(posedge clk_ref) cycle++;
+  always @(negedge lock) if (rst_n) lock_falls++;
   always @(posedge div_rst) if (rst_n) starts++;
   always @(posedge lock) begin
     lock_rises++;
@@ -168,6 +171,7 @@ module tb_loop;
     stand_in_high = 465;
     loop.ring.scale = scale;
     loop.ring.park = drive;
+    loop.monitor.stuck = 0;
     if (drive)
       force loop.clk_fb_logic = forced_fb;
     else
@@ -177,6 +181,7 @@ module tb_loop;
     cycle = 0;
     starts = 1;
     lock_rises = 0;
+    lock_falls = 0;
     band_changes = 0;
     psel_low_cycle = -1;
     psel_high_cycle = -1;
@@ -194,6 +199,14 @@ module tb_loop;
     reg_wdata = data;
     @(negedge clk_ref);
     reg_we = 1'b0;
+    reg_addr = STATUS;
+  endtask
+
+  task automatic read(logic [2:0] address, output logic [15:0] data);
+    @(negedge clk_ref);
+    reg_addr = address;
+    #1;
+    data = reg_rdata;
     reg_addr = STATUS;
   endtask
 
@@ -677,6 +690,203 @@ module tb_loop;
   endtask
 
   // ----------------------------------------------------------------------------
+  // Band tracking in lock
+  // ----------------------------------------------------------------------------
+
+  // The ring's frequency moved from its present scale to TARGET_SCALE over MICROSECONDS
+  // in steps of one microsecond, as the die's temperature moves it
+  task automatic drift(real target_scale, int microseconds);
+    real first;
+    first = loop.ring.scale;
+    for (int k = 1; k <= microseconds; k++) begin
+      cycles(250);
+      loop.ring.scale = first + (target_scale - first) * k / microseconds;
+    end
+  endtask
+
+  task automatic track_fields(output int steps, output bit enabled, output bit at_end, output bit stuck);
+    logic [15:0] data;
+    read(TRACK, data);
+    steps   = data[7:0];
+    enabled = data[8];
+    at_end  = data[9];
+    stuck   = data[10];
+  endtask
+
+  // Drift to TARGET_SCALE of the ring's scale in lock: lock held, each step counted
+  task automatic case_track_drift(string name, real target_scale, int microseconds);
+    bit locked, failed, enabled, at_end, stuck;
+    string reason;
+    int first_band, steps, starts_before;
+    start(1.0);
+    settle(LOCK_LIMIT, locked, failed);
+    if (!locked) begin
+      result(name, 1'b0, "no lock first_band the drift");
+      return;
+    end
+    first_band = band;
+    starts_before = starts;
+    drift(target_scale, microseconds);
+    cycles(8 * WINDOW);
+    track_fields(steps, enabled, at_end, stuck);
+    reason = "";
+    if (lock_falls != 0 || starts != starts_before)
+      reason = $sformatf("lock lost %0d times, %0d restarts", lock_falls, starts - starts_before);
+    else if (steps < 2)
+      reason = $sformatf("%0d band steps", steps);
+    else if (target_scale < 1.0 && band != first_band + steps)
+      reason = $sformatf("band %0d after %0d steps up from %0d", band, steps, first_band);
+    else if (target_scale > 1.0 && band != first_band - steps)
+      reason = $sformatf("band %0d after %0d steps down from %0d", band, steps, first_band);
+    else if (!enabled || at_end || stuck)
+      reason = $sformatf("TRACK enable %0d, end %0d, stuck %0d", enabled, at_end, stuck);
+    else if (loop.vctrl < loop.monitor.level_low || loop.vctrl > loop.monitor.level_high)
+      reason = $sformatf("vctrl %0.4f V outside the tracking band", loop.vctrl);
+    $display("* %s: %0d steps, band %0d to %0d, vctrl %0.4f V", name, steps, first_band, band, loop.vctrl);
+    result(name, reason == "", reason);
+  endtask
+
+  // A monitor held at one side: one step, then the stuck bit and no more
+  task automatic case_track_stuck(string name, int side);
+    bit locked, failed, enabled, at_end, stuck;
+    string reason;
+    int first_band, steps, starts_before;
+    start(1.0);
+    settle(LOCK_LIMIT, locked, failed);
+    if (!locked) begin
+      result(name, 1'b0, "no lock first_band the fault");
+      return;
+    end
+    first_band = band;
+    starts_before = starts;
+    loop.monitor.stuck = side;
+    cycles(40 * WINDOW);
+    track_fields(steps, enabled, at_end, stuck);
+    loop.monitor.stuck = 0;
+    reason = "";
+    if (lock_falls != 0 || starts != starts_before)
+      reason = $sformatf("lock lost %0d times, %0d restarts", lock_falls, starts - starts_before);
+    else if (steps != 1 || band != (side == 2 ? first_band - 1 : first_band + 1))
+      reason = $sformatf("%0d steps, band %0d from %0d", steps, band, first_band);
+    else if (!stuck || at_end)
+      reason = $sformatf("TRACK stuck %0d, end %0d", stuck, at_end);
+    result(name, reason == "", reason);
+  endtask
+
+  // Lock in band 63 with the monitor reading low: no step, the end bit set
+  task automatic case_track_top_end();
+    bit locked, failed, enabled, at_end, stuck;
+    string reason;
+    int steps;
+    start(16.0 * fref_hz / (0.999 * loop.ring.tuning(63, preset_mid)));
+    settle(LOCK_LIMIT, locked, failed);
+    if (!locked || band != 6'd63) begin
+      result("track_top_end", 1'b0, $sformatf("no lock in band 63 (band %0d)", band));
+      return;
+    end
+    loop.monitor.stuck = 1;
+    cycles(12 * WINDOW);
+    track_fields(steps, enabled, at_end, stuck);
+    loop.monitor.stuck = 0;
+    reason = "";
+    if (lock_falls != 0)
+      reason = "lock lost";
+    else if (band != 6'd63 || steps != 0)
+      reason = $sformatf("band %0d after %0d steps", band, steps);
+    else if (!at_end || stuck)
+      reason = $sformatf("TRACK end %0d, stuck %0d", at_end, stuck);
+    result("track_top_end", reason == "", reason);
+  endtask
+
+  // TRACK written while the ring drifts: no restart, no step while disabled
+  task automatic case_track_write();
+    bit locked, failed, enabled, at_end, stuck;
+    string reason;
+    int starts_before, steps_before, steps_off, steps;
+    start(1.0);
+    settle(LOCK_LIMIT, locked, failed);
+    if (!locked) begin
+      result("track_write", 1'b0, "no lock first_band the drift");
+      return;
+    end
+    starts_before = starts;
+    drift(0.97, 30);
+    write(TRACK, 16'h0000);
+    track_fields(steps_before, enabled, at_end, stuck);
+    drift(0.95, 20);
+    track_fields(steps_off, enabled, at_end, stuck);
+    write(TRACK, 16'h0100);
+    drift(0.92, 30);
+    cycles(8 * WINDOW);
+    track_fields(steps, enabled, at_end, stuck);
+    reason = "";
+    if (lock_falls != 0 || starts != starts_before)
+      reason = $sformatf("lock lost %0d times, %0d restarts", lock_falls, starts - starts_before);
+    else if (steps_off != steps_before)
+      reason = $sformatf("%0d steps while disabled", steps_off - steps_before);
+    else if (steps <= steps_off || !enabled)
+      reason = $sformatf("no step after enable (%0d, enable %0d)", steps, enabled);
+    result("track_write", reason == "", reason);
+  endtask
+
+  // One reading low at a window's end: one step there, the next windows count 64
+  task automatic case_track_window_end();
+    bit locked, failed, enabled, at_end, stuck;
+    string reason;
+    int first_band, steps, changed_at, done_at;
+    start(1.0);
+    settle(LOCK_LIMIT, locked, failed);
+    if (!locked) begin
+      result("track_window_end", 1'b0, "no lock first_band the step");
+      return;
+    end
+    first_band = band;
+    @(posedge loop.ctrl.window_done);
+    loop.monitor.stuck = 1;
+    @(posedge loop.ctrl.window_done);
+    done_at = cycle;
+    loop.monitor.stuck = 0;
+    // Sampled after the edge's register updates
+    while (band == first_band && cycle < done_at + 4) begin
+      @(posedge clk_ref);
+      #1;
+    end
+    changed_at = cycle;
+    cycles(24 * WINDOW);
+    track_fields(steps, enabled, at_end, stuck);
+    reason = "";
+    if (lock_falls != 0)
+      reason = "lock lost after the step";
+    else if (steps != 1 || band != first_band + 1)
+      reason = $sformatf("%0d steps, band %0d from %0d", steps, band, first_band);
+    else if (changed_at - done_at > 1)
+      reason = $sformatf("band changed %0d cycles after the window's end", changed_at - done_at);
+    else if (stuck || at_end)
+      reason = $sformatf("TRACK stuck %0d, end %0d", stuck, at_end);
+    result("track_window_end", reason == "", reason);
+  endtask
+
+  // Band override: the monitor is not read
+  task automatic case_track_override();
+    bit locked, failed, enabled, at_end, stuck;
+    string reason;
+    int steps;
+    start(1.0);
+    write(BAND_OVR, 16'h0040 | 16'd39);
+    settle(LOCK_LIMIT, locked, failed);
+    loop.monitor.stuck = 2;
+    cycles(12 * WINDOW);
+    track_fields(steps, enabled, at_end, stuck);
+    loop.monitor.stuck = 0;
+    reason = "";
+    if (!locked)
+      reason = "no lock in band 39";
+    else if (band != 6'd39 || steps != 0 || stuck)
+      reason = $sformatf("band %0d, %0d steps, stuck %0d", band, steps, stuck);
+    result("track_off_in_override", reason == "", reason);
+  endtask
+
+  // ----------------------------------------------------------------------------
   // Run
   // ----------------------------------------------------------------------------
 
@@ -769,6 +979,16 @@ module tb_loop;
     case_pair("bracket_fine_nearer_lower",     40, 63.25 / 64.0,  65.65 / 64.0,  40);
     case_pair("bracket_fine_nearer_upper",     40, 61.95 / 64.0,  65.1 / 64.0,   41);
     case_pair("bracket_tie_128_keeps_higher",  40, 62.5 / 64.0,   65.5 / 64.0,   41);
+
+    // Band tracking
+    case_track_drift("track_drift_slower", 0.90, 120);
+    case_track_drift("track_drift_faster", 1.10, 120);
+    case_track_stuck("track_monitor_stuck_high", 2);
+    case_track_stuck("track_monitor_stuck_low", 1);
+    case_track_top_end();
+    case_track_write();
+    case_track_window_end();
+    case_track_override();
 
     // Windows and assertions
     case_gapless();

@@ -23,9 +23,14 @@ module tb_reset;
     wire         cp_en;
     wire         lock;
     wire         cal_fail;
+    wire         mon_clk;
+
+    // Comparator outputs of the monitor, unknown until its first decision
+    logic        vc_low  = 1'bx;
+    logic        vc_high = 1'bx;
 
     // Bits found unknown at any check, direct outputs and each read address
-    logic [20:0] direct_unknown   = '0;
+    logic [21:0] direct_unknown   = '0;
     logic [15:0] register_unknown [8];
 
     // Reference at 250 MHz, feedback unrelated to it
@@ -48,12 +53,15 @@ module tb_reset;
         .psel      (psel),
         .cp_en     (cp_en),
         .lock      (lock),
-        .cal_fail  (cal_fail)
+        .cal_fail  (cal_fail),
+        .vc_low    (vc_low),
+        .vc_high   (vc_high),
+        .mon_clk   (mon_clk)
     );
 
-    function automatic logic [20:0] unknown_direct(input logic [20:0] value);
-        logic [20:0] flags;
-        for (int index = 0; index < 21; index++)
+    function automatic logic [21:0] unknown_direct(input logic [21:0] value);
+        logic [21:0] flags;
+        for (int index = 0; index < 22; index++)
             flags[index] = value[index] === 1'bx || value[index] === 1'bz;
         return flags;
     endfunction
@@ -67,7 +75,7 @@ module tb_reset;
 
     task automatic check_outputs;
         direct_unknown |= unknown_direct({band, icp, div_sel, div_rst, preset, psel,
-                                          cp_en, lock, cal_fail});
+                                          cp_en, lock, cal_fail, mon_clk});
         for (int address = 0; address < 8; address++) begin
             reg_addr = 3'(address);
             #0.1;

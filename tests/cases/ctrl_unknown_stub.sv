@@ -18,7 +18,12 @@ module minocta_ctrl (
     output logic [1:0]  psel,
     output logic        cp_en,
     output logic        lock,
-    output logic        cal_fail
+    output logic        cal_fail,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic        vc_low,
+    input  logic        vc_high,
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic        mon_clk
 );
 
     // Band unknown, lock floating, three floating bits at address 2 only
@@ -31,6 +36,7 @@ module minocta_ctrl (
     assign cp_en    = 1'b0;
     assign lock     = 1'bz;
     assign cal_fail = 1'b0;
+    assign mon_clk  = 1'b0;
 
     always_comb begin
         if (reg_addr == 3'd2)

@@ -189,7 +189,7 @@ def preset_levels(bias, vdd):
 def track_levels(bias, presets):
     """Low and high level of the tracking band from the bias outputs."""
     try:
-        levels = tuple(float(bias[f"v({name})"]) for name in ("vtrack_low", "vtrack_high"))
+        levels = tuple(float(bias[f"v({name})"]) for name in ("vtrack_lo", "vtrack_hi"))
     except KeyError as error:
         raise measure.MeasureError(f"bias point gave no {error.args[0]}") from None
     if not presets[0] < levels[0] < presets[1] < levels[1] < presets[2]:

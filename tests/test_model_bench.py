@@ -413,7 +413,7 @@ def test_blocks_and_parameter_file_hold_an_extra_band(monkeypatch, tmp_path):
     calls, fronts = [], []
     monkeypatch.setattr(model, "stepped_run", fake_bank(calls))
     table = [{"code": code, "icp": code * 0.625e-6} for code in model.PUMP_CODES]
-    bias = {"v(vp0)": 0.224, "v(vp1)": 0.35, "v(vp2)": 0.476, "v(vtrack_low)": 0.259, "v(vtrack_high)": 0.441}
+    bias = {"v(vp0)": 0.224, "v(vp1)": 0.35, "v(vp2)": 0.476, "v(vtrack_lo)": 0.259, "v(vtrack_hi)": 0.441}
     monkeypatch.setattr(model, "pump_currents", lambda *args, **kwargs: (table, bias))
     freq = np.geomspace(1e4, 1e10, 61)
     s = 2j * np.pi * freq
@@ -725,10 +725,10 @@ def test_check_slopes_read_the_local_slope_from_runs_of_their_own(monkeypatch, t
 
 
 @pytest.mark.parametrize("bias", [
-    {"v(vtrack_low)": 0.259},
-    {"v(vtrack_low)": 0.441, "v(vtrack_high)": 0.259},
-    {"v(vtrack_low)": 0.20, "v(vtrack_high)": 0.441},
-    {"v(vtrack_low)": 0.259, "v(vtrack_high)": 0.50},
+    {"v(vtrack_lo)": 0.259},
+    {"v(vtrack_lo)": 0.441, "v(vtrack_hi)": 0.259},
+    {"v(vtrack_lo)": 0.20, "v(vtrack_hi)": 0.441},
+    {"v(vtrack_lo)": 0.259, "v(vtrack_hi)": 0.50},
 ])
 def test_track_levels_missing_swapped_or_outside_the_presets_fail(bias):
     with pytest.raises(MeasureError):
@@ -736,5 +736,5 @@ def test_track_levels_missing_swapped_or_outside_the_presets_fail(bias):
 
 
 def test_track_levels_read_in_order():
-    assert model.track_levels({"v(vtrack_low)": 0.259, "v(vtrack_high)": 0.441},
+    assert model.track_levels({"v(vtrack_lo)": 0.259, "v(vtrack_hi)": 0.441},
                               (0.224, 0.35, 0.476)) == pytest.approx((0.259, 0.441))

@@ -938,6 +938,14 @@ def main():
     for mode, reason in failures.items():
         print(f"mode {mode} does not calibrate: {reason}", file=sys.stderr)
 
+    # Temperature drift on the mode's own filter, delay and pump spread, at wire scale 1
+    if corner.wire_scale == 1 and TEMPERATURE_MODE in calibrated:
+        key = own[TEMPERATURE_MODE]
+        temperature_drift(corner, folder, presets, params,
+                          {"unit": unit, "filter": loads[key]["filter"],
+                           "delay": front["delay"] + loads[key]["delay"], "pump_factor": pump_factor,
+                           "vdd": corner.vdd})
+
     # The model runs follow the ngspice runs one after another
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench = resource.getrusage(resource.RUSAGE_SELF)
@@ -948,6 +956,143 @@ def main():
     print(f"chain_cpu_minutes = {spice_chain + model_seconds / 60:.2f}")
     note(f"wall {time.time() - started:.0f} s")
     return status
+
+
+# ------------------------------------------------------------------------------
+# Ring drift over temperature
+# ------------------------------------------------------------------------------
+
+TEMPERATURE_ENDS = (-40.0, 125.0)
+TEMPERATURE_MODE = 0
+RAMP_US = 1000
+
+
+def end_corner(corner, temp):
+    """CORNER's process and supply at temperature TEMP."""
+    tag = f"m{-temp:g}c" if temp < 0 else f"p{temp:g}c"
+    return spice.Corner(f"{corner.name}_{tag}", corner.process, corner.vdd, temp, corner.params)
+
+
+def temperature_tables(corner, folder, presets, params):
+    """Parameter files with the ring table at each end of the temperature range.
+
+    The scalars are those of PARAMS at the corner.  Each end counts the band
+    search of TEMPERATURE_MODE; the bands between the two ends' pairs, which
+    tracking passes through, are measured at the middle preset at both ends,
+    and the pairs' bands and the one midway at every preset.
+    """
+    scalars, _ = modelfile.read(params)
+    ends = {temp: end_corner(corner, temp) for temp in TEMPERATURE_ENDS}
+    places, mids, pairs = {}, {}, {}
+    for temp, end in ends.items():
+        places[temp] = folder / f"temperature_{end.name}"
+        places[temp].mkdir(exist_ok=True)
+        mids[temp], found = search_bands(end, places[temp], presets, modes=(TEMPERATURE_MODE,))
+        if found[TEMPERATURE_MODE] is None:
+            raise measure.MeasureError(f"{end.name}: mode {TEMPERATURE_MODE} finds no band pair")
+        pairs[temp] = found[TEMPERATURE_MODE]
+    lower = min(pair[0] for pair in pairs.values())
+    upper = max(pair[1] for pair in pairs.values())
+    spanned = set(range(max(lower - 1, 0), min(upper + 1, ringsim.BANDS - 1) + 1, 2)) | {lower, upper}
+    curved = {lower, upper, (lower + upper) // 2} | {band for pair in pairs.values() for band in pair}
+    files = {}
+    for temp, end in ends.items():
+        missing = sorted((spanned | curved) - set(mids[temp]))
+        jobs = [(stepped_run, (end, places[temp], f"mid_b{band:02d}", band, [presets[1]],
+                               0.9 * predicted(mids[temp], band))) for band in missing]
+        for band, (freqs, _) in zip(missing, parallel(jobs)):
+            mids[temp][band] = freqs[0]
+        curves = kept_curves(end, places[temp], presets, mids[temp], {}, sorted(curved))
+        measured_bands = {b: {presets[1]: f} for b, f in mids[temp].items()}
+        for band, curve in curves.items():
+            measured_bands[band].update(curve)
+        table, _ = modelfile.fit_bank(measured_bands, list(presets), presets[1], ringsim.BANDS)
+        files[temp] = folder / f"model_{end.name}.params"
+        notes = [f"Minocta model parameters, {end.name}: the scalars of corner {corner.name} and the ring at "
+                 f"{temp:g} C, written by benches/model.py",
+                 "bands measured at the middle preset: " + " ".join(str(b) for b in sorted(mids[temp])),
+                 "bands measured at every level: " + " ".join(str(b) for b in sorted(curves))]
+        modelfile.write(files[temp], scalars, modelfile.bank_points(list(presets), table), notes)
+        note(f"{end.name}: mode {TEMPERATURE_MODE} pair {pairs[temp]}, ring table in {files[temp]}")
+    return files
+
+
+def drift_run(files, start, folder):
+    """The model calibrated at temperature START, drifted to the other end and back."""
+    other = next(temp for temp in files if temp != start)
+    place = folder / f"drift_from_{'cold' if start < 0 else 'hot'}"
+    result = subprocess.run([sys.executable, str(RUN_MODEL), "temperature", "--params", str(files[start]),
+                             "--hot", str(files[other]), "--mode", str(TEMPERATURE_MODE),
+                             "--ramp-us", str(RAMP_US), "--folder", str(place)],
+                            capture_output=True, text=True, check=False)
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "run_model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"temperature run from {start:g} C failed, see {place / 'run_model.log'}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            figures[words[0]] = float(words[2])
+    return figures
+
+
+def end_loops(files, start, figures, loop_inputs):
+    """(crossover, margin) cases at each end of one drift run, on the code
+    that the calibration at START set.
+
+    LOOP_INPUTS holds unit, filter, delay, pump_factor and vdd.
+    """
+    other = next(temp for temp in files if temp != start)
+    _, start_ring = modelfile.read(files[start])
+    band, code = int(figures["band_start"]), int(figures["icp_start"])
+    presets = loop_inputs["presets"]
+    divide = MODES[TEMPERATURE_MODE]
+    volts, freqs = zip(*start_ring[band])
+    low, high = (calibration.count(float(modelfile.tuning(volts, freqs, presets[k])), divide,
+                                   calibration.GAIN_CYCLES) for k in (0, 2))
+    outcomes, _ = calibration.gain_outcomes(low, high)
+    deltas = [delta for delta, found in outcomes if found == code]
+    if not deltas:
+        raise measure.MeasureError(f"code {code} at {start:g} C is none of the calibration's {outcomes}")
+    counts = (low, high, deltas[0], loop_inputs["vdd"])
+    cases = []
+    for end, temp in (("start", start), ("far", other), ("back", start)):
+        _, ring = modelfile.read(files[temp])
+        end_band, vctrl = int(figures[f"band_{end}"]), figures[f"vctrl_{end}"]
+        volts, freqs = zip(*ring[end_band])
+        kvco = float(modelfile.tuning_slope(volts, freqs, vctrl))
+        _, found, _, _ = trimmed_loop(TEMPERATURE_MODE, counts, loop_inputs["unit"] * code, loop_inputs["unit"], kvco,
+                                      loop_inputs["filter"], loop_inputs["delay"], loop_inputs["pump_factor"])
+        cases += [((start, end), fc, pm) for fc, pm in found]
+    return cases
+
+
+def temperature_drift(corner, folder, presets, params, loop_inputs):
+    """Band tracking while the ring drifts over the temperature range, and the
+    loop after trim at both ends."""
+    place = folder / "temperature"
+    place.mkdir(exist_ok=True)
+    files = temperature_tables(corner, place, presets, params)
+    starts = list(files)
+    runs = dict(zip(starts, parallel([(drift_run, (files, start, place)) for start in starts])))
+    cases = []
+    for start, figures in runs.items():
+        label = "cold" if start < 0 else "hot"
+        for name in ("band_start", "band_far", "band_back", "steps_far", "steps_back"):
+            print(f"temperature_{label}_start_{name} = {int(figures[name])}")
+        print(f"temperature_{label}_start_phase_excursion_ps = {figures['phase_excursion_ps']:.2f}")
+        cases += end_loops(files, start, figures, {**loop_inputs, "presets": presets})
+    for name in ("windows_off", "restarts", "lock_losses", "track_end", "track_stuck", "assertions"):
+        print(f"temperature_{name} = {int(sum(figures[name] for figures in runs.values()))}")
+    print(f"temperature_steps = {int(sum(figures['steps_back'] for figures in runs.values()))}")
+    print(f"temperature_phase_excursion_ps = {max(f['phase_excursion_ps'] for f in runs.values()):.2f}")
+    worst = calibration.worst_cases(cases)
+    bandwidth, side = calibration.nearer_limit(worst["low"][0], worst["high"][0], FC_LIMITS)
+    note(f"temperature ends: crossover {worst['low'][0] / 1e6:.3f} to {worst['high'][0] / 1e6:.3f} MHz, "
+         f"margin {worst['margin'][0]:.2f} deg at {worst['margin'][1]}, {side} end nearer its limit")
+    print(f"temperature_bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    print(f"temperature_phase_margin_deg = {worst['margin'][0]:.2f}")
 
 
 def worst_plot(folder, corner, mode, figure):

@@ -15,26 +15,36 @@ module ring_model #(
   localparam int BANDS  = 64;
   localparam int POINTS = 16;
 
-  real volts [0:BANDS*POINTS-1];
-  real table_hz [0:BANDS*POINTS-1];
-  real slopes [0:BANDS*POINTS-1];
-  int  count [0:BANDS-1];
+  // Table 0 from +params, table 1 from +params_hot when given
+  localparam int TABLES = 2;
+
+  real volts [0:TABLES*BANDS*POINTS-1];
+  real table_hz [0:TABLES*BANDS*POINTS-1];
+  real slopes [0:TABLES*BANDS*POINTS-1];
+  int  count [0:TABLES*BANDS-1];
+  bit  two_tables = 1'b0;
 
   // Testbench controls: frequency factor, a pending phase retard in cycles,
   // and a halt for runs that drive the feedback clock from the testbench.
   // PARKED holds the ring from time zero, so a testbench can start it later.
+  // heat moves the ring from table 0 (0.0) to table 1 (1.0).
   real scale = 1.0;
+  real heat = 0.0;
   real kick_cycles = 0.0;
   bit  park = PARKED;
 
   real frequency_hz;
+  logic [5:0] held_band = 6'bxxxxxx;
+  real held_vctrl, held_scale, held_heat;
 
-  task automatic load();
+  task automatic load(string file, int which);
     int fd, items, status, code;
     string line, key;
     real v, f;
-    for (int b = 0; b < BANDS; b++) count[b] = 0;
-    fd = open();
+    for (int b = which * BANDS; b < (which + 1) * BANDS; b++) count[b] = 0;
+    fd = $fopen(file, "r");
+    if (fd == 0)
+      $fatal(1, "ring: cannot open %s", file);
     while (!$feof(fd)) begin
       line = "";
       status = $fgets(line, fd);
@@ -42,6 +52,7 @@ module ring_model #(
       if (items >= 1 && key == "ring") begin
         if (items != 4 || code < 0 || code >= BANDS || f <= 0.0)
           $fatal(1, "ring: garbled table line: %s", line);
+        code = code + which * BANDS;
         if (count[code] >= POINTS)
           $fatal(1, "ring: band %0d has more than %0d points", code, POINTS);
         volts[code*POINTS + count[code]] = v;
@@ -52,7 +63,7 @@ module ring_model #(
     $fclose(fd);
 
     // Every band at its own rising vctrl points
-    for (int b = 0; b < BANDS; b++) begin
+    for (int b = which * BANDS; b < (which + 1) * BANDS; b++) begin
       if (count[b] < 2)
         $fatal(1, "ring: band %0d has fewer than two vctrl points", b);
       for (int k = 1; k < count[b]; k++)
@@ -117,9 +128,10 @@ module ring_model #(
   endfunction
 
   // Cubic between the points of a band, held at its end frequencies
-  function automatic real tuning(int code, real v);
+  function automatic real tuning_in(int which, int code, real v);
     int base, k;
     real h, t, f0, f1;
+    code = code + which * BANDS;
     base = code * POINTS;
     if (v <= volts[base])
       return table_hz[base];
@@ -135,17 +147,35 @@ module ring_model #(
          + (3.0*t*t - 2.0*t*t*t) * f1 + (t*t*t - t*t) * h * slopes[base + k + 1];
   endfunction
 
+  function automatic real tuning(int code, real v);
+    if (!two_tables)
+      return tuning_in(0, code, v);
+    return (1.0 - heat) * tuning_in(0, code, v) + heat * tuning_in(1, code, v);
+  endfunction
+
   // Frequency taken at every edge, so the phase advances by f dt each half cycle
   initial begin
     real wait_s;
-    load();
+    string hot;
+    load(path(), 0);
+    if ($value$plusargs("params_hot=%s", hot)) begin
+      load(hot, 1);
+      two_tables = 1'b1;
+    end
     tap0 = 1'b0;
     forever begin
       if (park) begin
         tap0 = 1'b0;
         wait (!park);
       end
-      frequency_hz = scale * tuning(band, vctrl);
+      // The cubic is evaluated again only when its inputs move
+      if (band !== held_band || vctrl != held_vctrl || scale != held_scale || heat != held_heat) begin
+        held_band = band;
+        held_vctrl = vctrl;
+        held_scale = scale;
+        held_heat = heat;
+        frequency_hz = scale * tuning(band, vctrl);
+      end
       wait_s = 0.5 / frequency_hz + kick_cycles / frequency_hz;
       kick_cycles = 0.0;
       #(wait_s * 1.0e12) tap0 = ~tap0;

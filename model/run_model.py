@@ -9,6 +9,11 @@ reset release to lock, with the mode written in the first cycles.  Relock runs
 from a kick of four feedback cycles to lock again, and mode change from the
 MODE write to lock in the next mode.
 
+The command "temperature" calibrates on the ring table of --params, moves
+the ring to the table of --hot over --ramp-us and back, and prints the band,
+vctrl and band steps at each end with the windows that miscounted, the
+restarts and the feedback phase excursion.
+
 The command "step" runs the blocks without the logic from a given start, with
 band, pump code and divide ratio fixed and the pump enabled, and prints the
 phase error at every reference edge after a phase step.
@@ -118,6 +123,63 @@ def parse_times(text):
 
 
 # ------------------------------------------------------------------------------
+# Ring drift between two tables
+# ------------------------------------------------------------------------------
+
+TEMPERATURE_COUNTS = ("icp_start", "band_start", "steps_start", "band_far", "steps_far", "band_back", "steps_back",
+                      "windows_off", "restarts", "lock_losses", "track_end", "track_stuck", "assertions")
+TEMPERATURE_VALUES = ("vctrl_start", "vctrl_far", "vctrl_back", "phase_excursion_ps")
+
+
+def parse_temperature(text):
+    """Figures of the temperature bench, each once, counts whole and not negative."""
+    failed = re.search(r"^temperature bench failed: (.*)$", text, re.MULTILINE)
+    if failed:
+        raise ModelError(f"temperature bench: {failed.group(1)}")
+    if not re.search(r"^temperature bench done$", text, re.MULTILINE):
+        raise ModelError("the temperature bench did not finish")
+    figures = {}
+    for name in TEMPERATURE_COUNTS + TEMPERATURE_VALUES:
+        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ModelError(f"{name} appears {len(found)} times in the temperature bench output")
+        try:
+            value = int(found[0]) if name in TEMPERATURE_COUNTS else float(found[0])
+        except ValueError:
+            raise ModelError(f"{name} is garbled: {found[0]}") from None
+        if name in TEMPERATURE_COUNTS and value < 0:
+            raise ModelError(f"{name} is negative: {found[0]}")
+        figures[name] = value
+    return figures
+
+
+def temperature_main(argv):
+    parser = argparse.ArgumentParser(description="Ring drift between two tables")
+    parser.add_argument("--params", required=True, type=pathlib.Path)
+    parser.add_argument("--hot", required=True, type=pathlib.Path)
+    parser.add_argument("--mode", type=int, choices=(0, 1, 2), default=0)
+    parser.add_argument("--ramp-us", type=int, default=1000)
+    parser.add_argument("--hold-us", type=int, default=20)
+    parser.add_argument("--folder", required=True, type=pathlib.Path)
+    args = parser.parse_args(argv)
+    for path in (args.params, args.hot):
+        if not path.is_file():
+            raise ModelError(f"parameter file {path} is missing")
+    if args.ramp_us <= 0 or args.hold_us <= 0:
+        raise ModelError("ramp and hold must be positive")
+    args.folder.mkdir(parents=True, exist_ok=True)
+    program = args.folder / "temperature.vvp"
+    compile_bench(MODEL / "temperature_bench.sv", "temperature_bench", program, args.folder / "temperature_compile.log")
+    text = run_bench(program, [f"+params={args.params.resolve()}", f"+params_hot={args.hot.resolve()}",
+                               f"+mode={args.mode}", f"+ramp_us={args.ramp_us}", f"+hold_us={args.hold_us}"],
+                     args.folder / "temperature.log")
+    figures = parse_temperature(text)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Phase step from a given start
 # ------------------------------------------------------------------------------
 
@@ -214,6 +276,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["step"]:
         return step_main(argv[1:])
+    if argv[:1] == ["temperature"]:
+        return temperature_main(argv[1:])
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--params", required=True, type=pathlib.Path)
     parser.add_argument("--mode", type=int, choices=(0, 1, 2), default=0)

@@ -21,6 +21,12 @@ module temperature_bench;
 
   loop_model loop (.*);
 
+  // vctrl refreshed every 250 ps in place of 100 ps between pump events, which
+  // halves the run time of the millisecond drifts; on the test tables a
+  // 100 us drift gave the same bands, steps and windows and a feedback phase
+  // excursion 0.15% apart
+  defparam loop.filter.STEP_S = 250e-12;
+
   real fref_hz, period_ps;
   int  ramp_us, hold_us;
 

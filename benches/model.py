@@ -1049,13 +1049,13 @@ def end_loops(files, start, figures, loop_inputs):
     presets = loop_inputs["presets"]
     divide = MODES[TEMPERATURE_MODE]
     volts, freqs = zip(*start_ring[band])
-    low, high = (calibration.count(float(modelfile.tuning(volts, freqs, presets[k])), divide,
-                                   calibration.GAIN_CYCLES) for k in (0, 2))
-    outcomes, _ = calibration.gain_outcomes(low, high)
-    deltas = [delta for delta, found in outcomes if found == code]
-    if not deltas:
-        raise measure.MeasureError(f"code {code} at {start:g} C is none of the calibration's {outcomes}")
-    counts = (low, high, deltas[0], loop_inputs["vdd"])
+    levels = (calibration.count(float(modelfile.tuning(volts, freqs, level)), divide, calibration.GAIN_CYCLES)
+              for level in presets)
+    outcomes, _ = calibration.gain_outcomes(*levels)
+    reads = sorted(read for read, found in outcomes if found == code)
+    if not reads:
+        raise measure.MeasureError(f"code {code} at {start:g} C is none of the calibration's {sorted(outcomes)}")
+    counts = (*reads[0], loop_inputs["vdd"])
     cases = []
     for end, temp in (("start", start), ("far", other), ("back", start)):
         _, ring = modelfile.read(files[temp])

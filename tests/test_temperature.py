@@ -86,10 +86,9 @@ def test_end_loops_take_each_end_from_its_own_table(tmp_path):
     inputs = {"unit": 0.625e-6, "filter": (18e3, 4.3e-12, 92e-15), "delay": 60e-12,
               "pump_factor": (0.9, 1.1), "vdd": 0.7, "presets": presets}
     band = 42
-    low, high = (model.calibration.count(bank(band, presets[k], 1.0), 16, model.calibration.GAIN_CYCLES)
-                 for k in (0, 2))
-    delta = low - high
-    code = model.calibration.pump_code(delta)[0]
+    counts = [model.calibration.count(bank(band, level, 1.0), 16, model.calibration.GAIN_CYCLES)
+              for level in presets]
+    code = model.calibration.pump_code(*counts)[0]
     figures = {"band_start": band, "icp_start": code, "vctrl_start": 0.37, "band_far": 50, "vctrl_far": 0.30,
                "band_back": 43, "vctrl_back": 0.40}
     cases = model.end_loops(files, -40.0, figures, inputs)
@@ -97,7 +96,9 @@ def test_end_loops_take_each_end_from_its_own_table(tmp_path):
     # The far end's gain is 0.8 of the cold law's at band 50
     far = [(fc, pm) for label, fc, pm in cases if label == (-40.0, "far")]
     kvco = -0.4 * 0.8 / (500e-12 - 6e-12 * 50)
-    expected = model.trimmed_loop(0, (low, high, delta, 0.7), inputs["unit"] * code, inputs["unit"], kvco,
+    # the first reading that gives the code, as the bench takes it
+    read = sorted(found for found, value in model.calibration.gain_outcomes(*counts)[0] if value == code)[0]
+    expected = model.trimmed_loop(0, (*read, 0.7), inputs["unit"] * code, inputs["unit"], kvco,
                                   inputs["filter"], inputs["delay"], inputs["pump_factor"])[1]
     assert np.array(far) == pytest.approx(np.array(expected), rel=1e-6)
     assert len(cases) == 3 * len(expected)

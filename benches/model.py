@@ -186,6 +186,18 @@ def preset_levels(bias, vdd):
     return levels
 
 
+def track_levels(bias, presets):
+    """Low and high level of the tracking band from the bias outputs."""
+    try:
+        levels = tuple(float(bias[f"v({name})"]) for name in ("vtrack_lo", "vtrack_hi"))
+    except KeyError as error:
+        raise measure.MeasureError(f"bias point gave no {error.args[0]}") from None
+    if not presets[0] < levels[0] < presets[1] < levels[1] < presets[2]:
+        raise measure.MeasureError("tracking levels " + " ".join(f"{v:.4g}" for v in levels)
+                                   + " V do not lie inside the presets either side of the middle")
+    return levels
+
+
 def unit_current(table):
     """Pump current per code, a least-squares line through the origin."""
     codes = np.array([row["code"] for row in table], dtype=float)
@@ -436,14 +448,13 @@ def check_slopes(corner, folder, kept, locks):
 def counted_gain_ratio(counts, divide, slope):
     """The gain trim's counted slope over the ring's SLOPE at lock.
 
-    COUNTS is (low, high, delta, vdd) of the gain windows.
+    COUNTS is (low, middle, high, vdd) of the gain windows.
     """
-    _, _, delta, vdd = counts
+    low, middle, high, vdd = counts
     if not np.isfinite(slope) or slope >= 0:
         raise measure.MeasureError(f"ring slope {slope} Hz/V is not negative")
-    if delta <= 0:
-        raise measure.MeasureError(f"gain count difference {delta} is not positive")
-    return calibration.counted_slope(delta, divide, vdd) / abs(slope)
+    difference = calibration.local_difference(low, middle, high)
+    return calibration.counted_slope(difference, divide, vdd) / abs(slope)
 
 
 def ring_capacitance(corner, folder, band, vctrl, name):
@@ -511,12 +522,12 @@ def trimmed_loop(mode, counts, icp, unit, kvco, filter_values, delay, pump_facto
     """
     divide = MODES[mode]
     r, c1, c2 = filter_values
-    _, _, delta, vdd = counts
-    code, exact = calibration.pump_code(delta)
-    slope = calibration.counted_slope(delta, divide, vdd)
+    *gain, vdd = counts
+    code, exact = calibration.pump_code(*gain)
+    slope = calibration.counted_slope(calibration.local_difference(*gain), divide, vdd)
     nominal = loopmodel.Loop(icp, abs(kvco), divide, r, c1, c2, 1 / F_REF, delay)
     measured = {"local_gain": abs(kvco) / slope, "rounding": code / exact,
-                "count_error": [delta / (delta + 2), delta / (delta - 2)],
+                "count_error": calibration.count_error(*gain),
                 "pump_current": list(pump_factor)}
     ranges = calibration.factor_ranges(measured)
     cases = [(nominal.crossover(), nominal.phase_margin())]
@@ -596,6 +607,7 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES), ev
     common.mkdir(exist_ok=True)
     code_table, bias = pump_currents(corner, common, corner.vdd / 2, PUMP_CODES, filter_r, noise=noise)
     presets = preset_levels(bias, corner.vdd)
+    track = track_levels(bias, presets)
     unit = unit_current(code_table)
     note("presets " + " ".join(f"{v:.4f}" for v in presets) + f" V, pump {unit * 1e6:.4f} uA per code")
     spice.run(filter_deck(corner, common, presets, "filter"), common, "filter")
@@ -627,16 +639,16 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES), ev
     curves = kept_curves(corner, folder, presets, mid, kept, sorted(extra))
     for mode, band in kept.items():
         try:
-            low, high, delta = calibration.gain_counts(curves[band][presets[0]], curves[band][presets[2]],
-                                                       MODES[mode])
+            gain = calibration.gain_counts(*(curves[band][level] for level in presets), MODES[mode])
         except measure.MeasureError as error:
             failures[mode] = str(error)
             note(f"mode {mode}: {error}")
             continue
         calibrated[mode] = band
-        counts[mode] = (low, high, delta, corner.vdd)
-        codes[mode] = calibration.pump_code(delta)[0]
-        note(f"mode {mode}: counts {low} and {high}, difference {delta}, pump code {codes[mode]}")
+        counts[mode] = (*gain, corner.vdd)
+        codes[mode] = calibration.pump_code(*gain)[0]
+        note(f"mode {mode}: counts {gain[0]}, {gain[1]} and {gain[2]}, local difference "
+             f"{calibration.local_difference(*gain):.2f}, pump code {codes[mode]}")
     for mode in list(calibrated) if every_case else []:
         try:
             cases[mode] = logic_cases(curves, presets, mode, reachable[mode], corner.vdd)
@@ -655,7 +667,7 @@ def measured_blocks(corner, folder, noise=True, bands=(), modes=tuple(MODES), ev
     front = front_end(corner, common, lock_vctrl(presets, curves, kept[first], first), icp32, filter_r)
     note(f"pump on-time {front['on_time'] * 1e12:.1f} ps, front end delay {front['delay'] * 1e12:.1f} ps, "
          f"offset {front['offset'] * 1e12:.2f} ps")
-    return {"common": common, "filter_r": filter_r, "code_table": code_table, "presets": presets,
+    return {"common": common, "filter_r": filter_r, "code_table": code_table, "presets": presets, "track": track,
             "unit": unit, "filter": filter_values, "mid": mid, "kept": kept, "curves": curves,
             "codes": codes, "counts": counts, "calibrated": calibrated, "failures": failures,
             "front": front, "cases": cases}
@@ -670,15 +682,15 @@ def logic_cases(curves, presets, mode, bands, vdd):
     divide = MODES[mode]
     found = []
     for band in bands:
-        low = calibration.count(curves[band][presets[0]], divide, calibration.GAIN_CYCLES)
-        high = calibration.count(curves[band][presets[2]], divide, calibration.GAIN_CYCLES)
+        low, middle, high = (calibration.count(curves[band][level], divide, calibration.GAIN_CYCLES)
+                             for level in presets)
         try:
-            outcomes, failing = calibration.gain_outcomes(low, high)
+            outcomes, failing = calibration.gain_outcomes(low, middle, high)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"band {band}: {error}") from None
-        for delta, code in outcomes:
-            found.append({"band": band, "code": code, "counts": (low, high, delta, vdd)})
-        note(f"mode {mode}: band {band} counts {low} and {high}, codes "
+        for read, code in outcomes:
+            found.append({"band": band, "code": code, "counts": (*read, vdd)})
+        note(f"mode {mode}: band {band} counts {low}, {middle} and {high}, codes "
              + " ".join(str(code) for code in sorted({code for _, code in outcomes}))
              + (", some readings fail" if failing else ""))
     return found
@@ -704,7 +716,8 @@ def parameter_file(corner, folder, blocks, runs=None):
                "filter_c1": filter_values[1], "filter_c2": filter_values[2], "icp_unit_a": blocks["unit"],
                "pump_offset_s": front["offset"], "pfd_reset_s": front["on_time"],
                "preset_low_v": presets[0], "preset_mid_v": presets[1], "preset_high_v": presets[2],
-               "preset_r_ohm": into_vctrl, "preset_c1_r_ohm": into_c1}
+               "preset_r_ohm": into_vctrl, "preset_c1_r_ohm": into_c1,
+               "track_low_v": blocks["track"][0], "track_high_v": blocks["track"][1]}
     notes = [f"Minocta model parameters, corner {corner.name}, wire scale {corner.wire_scale:g}, "
              "written by benches/model.py",
              "filter values at this corner fitted to the admittance at vctrl; pump_offset_s is the",
@@ -821,6 +834,7 @@ def main():
              f"{worst_here['high'][0] / 1e6:.3f} MHz, margin {worst_here['margin'][0]:.2f} deg, "
              f"jitter {figures[key]['jitter']['total'] * 1e12:.4f} ps")
 
+    counted_ratios = {}
     for mode in calibrated:
         key = own[mode]
         figure, measured, cases = figures[key], figures[key]["measured"], figures[key]["cases"]
@@ -840,13 +854,15 @@ def main():
         print(f"ring_vctrl_capacitance_ff_mode{mode} = {loads[key]['ring'] * 1e15:.2f}")
         print(f"feedback_delay_ps_mode{mode} = {loads[key]['delay'] * 1e12:.2f}")
         print(f"icp_code_mode{mode} = {codes[mode]}")
-        print(f"gain_count_difference_mode{mode} = {counts[mode][2]}")
+        print(f"gain_count_difference_mode{mode} = {counts[mode][0] - counts[mode][2]}")
+        print(f"gain_count_local_difference_mode{mode} = {calibration.local_difference(*counts[mode][:3]):.3f}")
         print(f"icp_ua_mode{mode} = {icp * 1e6:.3f}")
         print(f"kvco_local_mhz_per_v_mode{mode} = {abs(locks[key[:2]]['kvco']) / 1e6:.1f}")
         print(f"local_to_counted_gain_mode{mode} = {measured['local_gain']:.4f}")
         slope = checked[key[:2]]
+        counted_ratios[mode] = counted_gain_ratio(counts[mode], MODES[mode], slope)
         print(f"kvco_check_mhz_per_v_mode{mode} = {abs(slope) / 1e6:.1f}")
-        print(f"counted_gain_ratio_mode{mode} = {counted_gain_ratio(counts[mode], MODES[mode], slope):.4f}")
+        print(f"counted_gain_ratio_mode{mode} = {counted_ratios[mode]:.4f}")
         print(f"code_rounding_mode{mode} = {measured['rounding']:.4f}")
         print(f"crossover_nominal_mhz_mode{mode} = {cases[0][0] / 1e6:.3f}")
         centre_fc = np.sqrt(NOMINAL_WINDOW[0] * NOMINAL_WINDOW[1])
@@ -869,9 +885,8 @@ def main():
         else:
             print(f"noise_crossing_icp_ua_mode{mode} = {centre * 1e6:.2f}")
 
-    ratios = [counted_gain_ratio(counts[mode], MODES[mode], checked[(mode, band)]) for mode, band in calibrated.items()]
     print(f"counted_gain_ratio_worst{'' if not failures else '_calibrated_modes'} = "
-          f"{measure.farthest_from_one(ratios):.4f}")
+          f"{measure.farthest_from_one(list(counted_ratios.values())):.4f}")
 
     # The bench's own band and code alone, as the bench gave them before
     alone = calibration.worst_cases(own_cases)
@@ -913,7 +928,8 @@ def main():
     for (mode, band), lock in locks.items():
         runs.setdefault(band, []).append(lock["points"])
     params = parameter_file(corner, folder, {**blocks, "filter": loads[own[first]]["filter"]}, runs)
-    slope_ratios(params, calibrated, {mode: locks[(mode, band)] for mode, band in calibrated.items()}, label)
+    slope_ratios(params, calibrated, {mode: locks[(mode, band)]["vctrl"] for mode, band in calibrated.items()},
+                 {mode: checked[(mode, band)] for mode, band in calibrated.items()}, label)
     allowed = {mode: {(band, code) for m, band, code in trims if m == mode} for mode in calibrated}
     # A mode that does not calibrate is a result, not a failed run: its rows
     # lose their figures and fail, and the bench still exits 0
@@ -921,6 +937,14 @@ def main():
     status = run_model(params, allowed)
     for mode, reason in failures.items():
         print(f"mode {mode} does not calibrate: {reason}", file=sys.stderr)
+
+    # Temperature drift on the mode's own filter, delay and pump spread, at wire scale 1
+    if corner.wire_scale == 1 and TEMPERATURE_MODE in calibrated:
+        key = own[TEMPERATURE_MODE]
+        temperature_drift(corner, folder, presets, params,
+                          {"unit": unit, "filter": loads[key]["filter"],
+                           "delay": front["delay"] + loads[key]["delay"], "pump_factor": pump_factor,
+                           "vdd": corner.vdd})
 
     # The model runs follow the ngspice runs one after another
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -934,6 +958,143 @@ def main():
     return status
 
 
+# ------------------------------------------------------------------------------
+# Ring drift over temperature
+# ------------------------------------------------------------------------------
+
+TEMPERATURE_ENDS = (-40.0, 125.0)
+TEMPERATURE_MODE = 0
+RAMP_US = 1000
+
+
+def end_corner(corner, temp):
+    """CORNER's process and supply at temperature TEMP."""
+    tag = f"m{-temp:g}c" if temp < 0 else f"p{temp:g}c"
+    return spice.Corner(f"{corner.name}_{tag}", corner.process, corner.vdd, temp, corner.params)
+
+
+def temperature_tables(corner, folder, presets, params):
+    """Parameter files with the ring table at each end of the temperature range.
+
+    The scalars are those of PARAMS at the corner.  Each end counts the band
+    search of TEMPERATURE_MODE; the bands between the two ends' pairs, which
+    tracking passes through, are measured at the middle preset at both ends,
+    and the pairs' bands and the one midway at every preset.
+    """
+    scalars, _ = modelfile.read(params)
+    ends = {temp: end_corner(corner, temp) for temp in TEMPERATURE_ENDS}
+    places, mids, pairs = {}, {}, {}
+    for temp, end in ends.items():
+        places[temp] = folder / f"temperature_{end.name}"
+        places[temp].mkdir(exist_ok=True)
+        mids[temp], found = search_bands(end, places[temp], presets, modes=(TEMPERATURE_MODE,))
+        if found[TEMPERATURE_MODE] is None:
+            raise measure.MeasureError(f"{end.name}: mode {TEMPERATURE_MODE} finds no band pair")
+        pairs[temp] = found[TEMPERATURE_MODE]
+    lower = min(pair[0] for pair in pairs.values())
+    upper = max(pair[1] for pair in pairs.values())
+    spanned = set(range(max(lower - 1, 0), min(upper + 1, ringsim.BANDS - 1) + 1, 2)) | {lower, upper}
+    curved = {lower, upper, (lower + upper) // 2} | {band for pair in pairs.values() for band in pair}
+    files = {}
+    for temp, end in ends.items():
+        missing = sorted((spanned | curved) - set(mids[temp]))
+        jobs = [(stepped_run, (end, places[temp], f"mid_b{band:02d}", band, [presets[1]],
+                               0.9 * predicted(mids[temp], band))) for band in missing]
+        for band, (freqs, _) in zip(missing, parallel(jobs)):
+            mids[temp][band] = freqs[0]
+        curves = kept_curves(end, places[temp], presets, mids[temp], {}, sorted(curved))
+        measured_bands = {b: {presets[1]: f} for b, f in mids[temp].items()}
+        for band, curve in curves.items():
+            measured_bands[band].update(curve)
+        table, _ = modelfile.fit_bank(measured_bands, list(presets), presets[1], ringsim.BANDS)
+        files[temp] = folder / f"model_{end.name}.params"
+        notes = [f"Minocta model parameters, {end.name}: the scalars of corner {corner.name} and the ring at "
+                 f"{temp:g} C, written by benches/model.py",
+                 "bands measured at the middle preset: " + " ".join(str(b) for b in sorted(mids[temp])),
+                 "bands measured at every level: " + " ".join(str(b) for b in sorted(curves))]
+        modelfile.write(files[temp], scalars, modelfile.bank_points(list(presets), table), notes)
+        note(f"{end.name}: mode {TEMPERATURE_MODE} pair {pairs[temp]}, ring table in {files[temp]}")
+    return files
+
+
+def drift_run(files, start, folder):
+    """The model calibrated at temperature START, drifted to the other end and back."""
+    other = next(temp for temp in files if temp != start)
+    place = folder / f"drift_from_{'cold' if start < 0 else 'hot'}"
+    result = subprocess.run([sys.executable, str(RUN_MODEL), "temperature", "--params", str(files[start]),
+                             "--hot", str(files[other]), "--mode", str(TEMPERATURE_MODE),
+                             "--ramp-us", str(RAMP_US), "--folder", str(place)],
+                            capture_output=True, text=True, check=False)
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "run_model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"temperature run from {start:g} C failed, see {place / 'run_model.log'}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            figures[words[0]] = float(words[2])
+    return figures
+
+
+def end_loops(files, start, figures, loop_inputs):
+    """(crossover, margin) cases at each end of one drift run, on the code
+    that the calibration at START set.
+
+    LOOP_INPUTS holds unit, filter, delay, pump_factor and vdd.
+    """
+    other = next(temp for temp in files if temp != start)
+    _, start_ring = modelfile.read(files[start])
+    band, code = int(figures["band_start"]), int(figures["icp_start"])
+    presets = loop_inputs["presets"]
+    divide = MODES[TEMPERATURE_MODE]
+    volts, freqs = zip(*start_ring[band])
+    levels = (calibration.count(float(modelfile.tuning(volts, freqs, level)), divide, calibration.GAIN_CYCLES)
+              for level in presets)
+    outcomes, _ = calibration.gain_outcomes(*levels)
+    reads = sorted(read for read, found in outcomes if found == code)
+    if not reads:
+        raise measure.MeasureError(f"code {code} at {start:g} C is none of the calibration's {sorted(outcomes)}")
+    counts = (*reads[0], loop_inputs["vdd"])
+    cases = []
+    for end, temp in (("start", start), ("far", other), ("back", start)):
+        _, ring = modelfile.read(files[temp])
+        end_band, vctrl = int(figures[f"band_{end}"]), figures[f"vctrl_{end}"]
+        volts, freqs = zip(*ring[end_band])
+        kvco = float(modelfile.tuning_slope(volts, freqs, vctrl))
+        _, found, _, _ = trimmed_loop(TEMPERATURE_MODE, counts, loop_inputs["unit"] * code, loop_inputs["unit"], kvco,
+                                      loop_inputs["filter"], loop_inputs["delay"], loop_inputs["pump_factor"])
+        cases += [((start, end), fc, pm) for fc, pm in found]
+    return cases
+
+
+def temperature_drift(corner, folder, presets, params, loop_inputs):
+    """Band tracking while the ring drifts over the temperature range, and the
+    loop after trim at both ends."""
+    place = folder / "temperature"
+    place.mkdir(exist_ok=True)
+    files = temperature_tables(corner, place, presets, params)
+    starts = list(files)
+    runs = dict(zip(starts, parallel([(drift_run, (files, start, place)) for start in starts])))
+    cases = []
+    for start, figures in runs.items():
+        label = "cold" if start < 0 else "hot"
+        for name in ("band_start", "band_far", "band_back", "steps_far", "steps_back"):
+            print(f"temperature_{label}_start_{name} = {int(figures[name])}")
+        print(f"temperature_{label}_start_phase_excursion_ps = {figures['phase_excursion_ps']:.2f}")
+        cases += end_loops(files, start, figures, {**loop_inputs, "presets": presets})
+    for name in ("windows_off", "restarts", "lock_losses", "track_end", "track_stuck", "assertions"):
+        print(f"temperature_{name} = {int(sum(figures[name] for figures in runs.values()))}")
+    print(f"temperature_steps = {int(sum(figures['steps_back'] for figures in runs.values()))}")
+    print(f"temperature_phase_excursion_ps = {max(f['phase_excursion_ps'] for f in runs.values()):.2f}")
+    worst = calibration.worst_cases(cases)
+    bandwidth, side = calibration.nearer_limit(worst["low"][0], worst["high"][0], FC_LIMITS)
+    note(f"temperature ends: crossover {worst['low'][0] / 1e6:.3f} to {worst['high'][0] / 1e6:.3f} MHz, "
+         f"margin {worst['margin'][0]:.2f} deg at {worst['margin'][1]}, {side} end nearer its limit")
+    print(f"temperature_bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    print(f"temperature_phase_margin_deg = {worst['margin'][0]:.2f}")
+
+
 def worst_plot(folder, corner, mode, figure):
     """Phase noise by source in the worst mode, and its jitter, in FOLDER."""
     result = {"spectra": figure["spectra"], "jitter": figure["jitter"], "fc": figure["nominal"][0]}
@@ -943,12 +1104,16 @@ def worst_plot(folder, corner, mode, figure):
     (folder / "jitter_worst.json").write_text(json.dumps(summary, indent=1))
 
 
-def slope_ratios(params, bands, locks, label=""):
-    """The model's gain at each mode's lock vctrl over the measured local gain."""
+def slope_ratios(params, bands, vctrls, slopes, label=""):
+    """The model's gain at each mode's lock vctrl over the ring's slope there.
+
+    SLOPES come from check_slopes, a span of their own whose points the
+    model's table does not hold.
+    """
     _, ring = modelfile.read(params)
     ratios = {}
     for mode, band in bands.items():
-        ratios[mode] = modelfile.slope_ratio(ring[band], locks[mode]["vctrl"], locks[mode]["kvco"])
+        ratios[mode] = modelfile.slope_ratio(ring[band], vctrls[mode], slopes[mode])
         print(f"model_slope_ratio_mode{mode} = {ratios[mode]:.4f}")
     print(f"model_slope_ratio_worst{label} = {measure.farthest_from_one(list(ratios.values())):.4f}")
 

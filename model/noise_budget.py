@@ -94,7 +94,8 @@ def note(text):
 
 
 def run_all(folder, decks, stop=None):
-    """Run DECKS (name -> text) two at a time, each in FOLDER/name.
+    """Run DECKS (name -> text, or a function of the run's folder and name)
+    two at a time, each in FOLDER/name.
 
     Every run gets its own folder because spice.run rewrites .spiceinit where
     it runs, which a run starting beside it may be reading.
@@ -104,7 +105,8 @@ def run_all(folder, decks, stop=None):
         places[name] = folder / name
         places[name].mkdir(exist_ok=True)
     with pool() as workers:
-        jobs = [workers.submit(spice.run, deck, places[name], name, stop) for name, deck in decks.items()]
+        jobs = [workers.submit(deck, places[name], name) if callable(deck)
+                else workers.submit(spice.run, deck, places[name], name, stop) for name, deck in decks.items()]
         for job in jobs:
             job.result()
     return places
@@ -569,7 +571,7 @@ def vctrl_load(corner, folder, osc, target, code=32):
     stepped = ringsim.stepped(levels[0], list(zip(starts[1:], levels[1:])), LOAD_EDGE)
     saves = [noisesim.ring_node("r0"), noisesim.ring_node("r4")]
     decks = {
-        "vctrl_ac": vload.admittance_deck(corner, folder, vctrl, code, "vctrl_ac"),
+        "vctrl_ac": lambda place, name: vload.admittance_run(corner, place, vctrl, code, name),
         "ring_charge": noisesim.oscillator_deck(corner, folder, band, stepped, stop, [2 * stop], 0.0, KICK_WIDTH,
                                                 noisesim.ring_node("r0"), "ring_charge", saves, sense=True),
         "feedback": vload.feedback_deck(corner, folder, band, vctrl, DIVIDE_FOR[target], "feedback"),
@@ -725,23 +727,25 @@ def corner_spreads():
 def measured_factors(corner, n, osc, spread):
     """Trim factors that this run measures, for calibration.factor_ranges.
 
-    The local gain is the lock point's slope over the chord between the low
-    and high presets, which the gain counts measure.  The rounding and count
-    steps are those of the counts on the budget's band, and the pump current
-    spans FACTOR_SIGMAS of its mismatch spread SPREAD.
+    The local gain is the lock point's slope over the slope that the gain
+    rule gives from the unrounded counts at the three presets.  The rounding
+    and count steps are those of the counts on the budget's band, and the
+    pump current spans FACTOR_SIGMAS of its mismatch spread SPREAD.
     """
     levels, freqs = osc["curve"]
-    low, _, high = ringsim.presets(corner)
-    if not (min(levels) <= low < high <= max(levels)):
+    presets = ringsim.presets(corner)
+    if not (min(levels) <= presets[0] < presets[2] <= max(levels)):
         raise measure.MeasureError("the tuning curve does not reach both outer presets")
-    f_low, f_high = (float(np.interp(level, levels, freqs)) for level in (low, high))
-    chord = (f_low - f_high) / (calibration.PRESET_SPAN * corner.vdd)
-    if not chord > 0:
-        raise measure.MeasureError(f"the preset chord {chord:.3g} Hz/V does not fall with vctrl")
-    _, _, delta = calibration.gain_counts(f_low, f_high, n)
-    code, exact = calibration.pump_code(delta)
-    return {"local_gain": abs(osc["kvco"]) / chord, "rounding": code / exact,
-            "count_error": [delta / (delta + 2), delta / (delta - 2)],
+    f_low, f_middle, f_high = (float(np.interp(level, levels, freqs)) for level in presets)
+    if not f_low > f_high:
+        raise measure.MeasureError(f"the ring runs at {f_low:.4g} Hz at the low preset and {f_high:.4g} Hz at "
+                                   "the high one, so it does not fall with vctrl")
+    gain = calibration.gain_counts(f_low, f_middle, f_high, n)
+    exact_counts = calibration.exact_counts((f_low, f_middle, f_high), n)
+    counted = calibration.counted_slope(calibration.local_difference(*exact_counts), n, corner.vdd)
+    code, exact = calibration.pump_code(*gain)
+    return {"local_gain": abs(osc["kvco"]) / counted, "rounding": code / exact,
+            "count_error": calibration.count_error(*gain),
             "pump_current": list(pump.current_factor(spread["icp_sigma_pct"]))}
 
 

@@ -25,7 +25,7 @@ The following table gives each row's figures with its run and source. Schematic 
 | Model gain over the first four edges after the step (0.95 to 1.05) | 1.061 tt, 0.975 ss, 0.948 ff | 0.961 ss | loop bench, model from the transistor run's start, with the pump's measured charge curve | model against schematic, doubled wires | not met at tt and ff (pending) |
 | Model slope at lock over the ring's local slope (0.97 to 1.03) | 1.0000 in every mode | 1.0000 in every mode | model bench, every corner | model against schematic, doubled wires | met, but compared with the table's own points (pending, review_independent_checks) |
 | Trim's counted gain over the ring's slope at lock (0.97 to 1.03) | 1.036 tt, 0.984 ss, 1.075 ff | 0.975 tt, 0.989 ss, 1.043 ff | model bench, worst mode, slope 10 mV either side of lock in a run outside the model's table | schematic, doubled wires | not met at tt and ff (pending) |
-| Pump charge slope at lock over its DC current (0.92 to 1.00, the trim budget's factor) | 0.915 tt, 0.923 ss, 0.893 ff | 0.911 ss | loop bench, charge curve with the core's feedback path, calibrated code | schematic, doubled wires | not met at tt and ff (pending) |
+| Pump charge slope at lock over its DC current (0.92 to 1.00, the trim budget's factor) | 0.966 tt, 0.981 ss, 0.943 ff (0.915, 0.923, 0.893 in the whole run of cb6cb40) | 0.960 ss (0.911) | make loop-charge on 8703d43, the loop bench's charge curve with the core's feedback path alone, calibrated code, 7 fF on vrep | schematic, doubled wires | met in those runs, not yet in a whole sign-off run (pending) |
 | Settling run's ring slope at lock over the core ring's | 0.996 tt, 0.999 ss, 0.999 ff | 0.999 ss | loop bench, settling table against a core run 20 mV either side of lock | schematic, doubled wires | information |
 | Preset count error (1 count) | 0.0002 counts tt, 0.0003 ss, 0.0002 ff; time constant 3.2 ns tt, 5.1 ss, 2.0 ff | 0.0003 counts; 5.1 ns ss | preset bench | schematic, doubled wires at ss | met |
 | Settling from a 250 ps step | 1.16 ps tt, 6.86 ss, 2.08 ff after 80 cycles | 8.76 ps ss | loop bench, settling run | schematic, doubled wires, behavioural ring and divider | information |
@@ -66,7 +66,7 @@ The tests, then the whole sign-off:
 
     make setup check
 
-`.ci/run` installs what is missing and runs the second command. The second command is what the whole sign-off run above was. The first was last run on its own from a clean clone of a5176d4, with an earlier filter, in 35.5 CPU minutes. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make loop-pullin` (the whole loop on transistors at tt from the middle preset with the 250 ps step, 100 reference cycles), `make wires2` (the loop bench at tt and ff and the pfdcp bench at every corner with doubled wires, the runs that sign-off leaves out), `make crossings` (each block's shortest bench, ring, phases, divider, pfdcp, preset and model, at the four crossings of the specification's ranges in signoff/crossings.toml, outside CI, about 155 CPU minutes, with a table in build/crossings/table.rst against the rows; `MINOCTA_CORNER=ss_cold python3 benches/ring.py` runs one bench at one crossing), `make area` (fins, capacitance and an area estimate of the analog blocks, datasheet section 9), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/, then the IP top rtl/top/minocta.sv and its connection check), `make logic-clock-load` (the logic's clock load on ref_out and fb_out, spice/logic_clock_load.sp, from a yosys synthesis), `make logic` (the logic bench), `make flow` (minocta_ctrl through the kit's stock OpenROAD flow from `$FLOW_HOME`, about 4 minutes on 3 cores, into build/flow; `make -C flow` runs the flow alone), `make model CORNER=ss` (the model bench), `make preset CORNER=ss` (the preset sequence on transistors) and `make plots` (the lock transient from the loop bench at tt, and the phase noise by source of the worst model-bench corner). `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
+`.ci/run` installs what is missing and runs the second command. The second command is what the whole sign-off run above was. The first was last run on its own from a clean clone of a5176d4, with an earlier filter, in 35.5 CPU minutes. Other targets: `make netlist`, `make ring|phases|divider|pfdcp|loop CORNER=ss WIRE_SCALE=2`, `make loop-long` (the loop bench with 64 transistor cycles), `make loop-charge CORNER=ff` (the loop bench's pump charge curve alone at the calibrated code and lock point, about 3 CPU minutes; `C2="92.5e-15 266e-15"` runs it once for each filter C2 in place of the design's), `make loop-pullin` (the whole loop on transistors at tt from the middle preset with the 250 ps step, 100 reference cycles), `make wires2` (the loop bench at tt and ff and the pfdcp bench at every corner with doubled wires, the runs that sign-off leaves out), `make crossings` (each block's shortest bench, ring, phases, divider, pfdcp, preset and model, at the four crossings of the specification's ranges in signoff/crossings.toml, outside CI, about 155 CPU minutes, with a table in build/crossings/table.rst against the rows; `MINOCTA_CORNER=ss_cold python3 benches/ring.py` runs one bench at one crossing), `make area` (fins, capacitance and an area estimate of the analog blocks, datasheet section 9), `make budget` (noise budget, writes model/filter.spice and the plots), `make lint` (Verilator on rtl/, then the IP top rtl/top/minocta.sv and its connection check), `make logic-clock-load` (the logic's clock load on ref_out and fb_out, spice/logic_clock_load.sp, from a yosys synthesis), `make logic` (the logic bench), `make flow` (minocta_ctrl through the kit's stock OpenROAD flow from `$FLOW_HOME`, about 4 minutes on 3 cores, into build/flow; `make -C flow` runs the flow alone), `make model CORNER=ss` (the model bench), `make preset CORNER=ss` (the preset sequence on transistors) and `make plots` (the lock transient from the loop bench at tt, and the phase noise by source of the worst model-bench corner). `python3 model/run_model.py --params FILE` gives the model's cold-start, relock and mode-change times.
 
 ## Layout of the repository
 

@@ -128,9 +128,16 @@ DRIFT_PERIODS = 4
 KLU = True
 SAVE = True
 
+# mon_clk as the logic drives it: a flip-flop on the falling reference
+# edge, 40 ps after it, with 30 ps edges (10-90%); the synchronisers'
+# inputs load vc_low and vc_high with a flip-flop's D pin and its wire
+MONITOR_DELAY = 40e-12
+MONITOR_EDGE = 30e-12 / 2.197
+MONITOR_LOAD = "1f"
+
 # Nodes that the deck's own sources drive, never restarted by .ic
 DRIVEN = {"vdd", "refsrc", "cp_en", "preset", "psel1", "psel0", "div_rst", "div_sel1",
-          "div_sel0"} | {f"band{bit}" for bit in range(ringsim.BAND_BITS)} | {f"icp{bit}" for bit in range(6)}
+          "div_sel0", "mon_clk"} | {f"band{bit}" for bit in range(ringsim.BAND_BITS)} | {f"icp{bit}" for bit in range(6)}
 
 
 # ------------------------------------------------------------------------------
@@ -248,7 +255,7 @@ def reference_source(vdd, first_edge):
 
 def core_deck(corner, folder, name, band, code, stop, initial, restart=False, release=True,
               pump_on=True, ref_edge=None, snapshot=False, tail=SNAPSHOT_TAIL, klu=KLU,
-              save=SAVE, hold=None):
+              save=SAVE, hold=None, monitor=None):
     """Deck of the whole core on transistors.
 
     INITIAL holds node voltages for .ic. A first run starts from them with
@@ -259,7 +266,10 @@ def core_deck(corner, folder, name, band, code, stop, initial, restart=False, re
     reference held low. SNAPSHOT stores only the last TAIL seconds and
     writes every vector of them to NAME.raw (binary); other runs keep only
     the vectors they write (SAVE).  KLU selects the KLU solver.  HOLD, if
-    given, holds vctrl at that level from the core's port.
+    given, holds vctrl at that level from the core's port.  MONITOR, if
+    given, is the time at which mon_clk rises for one reference period, as
+    the logic clocks the vctrl monitor once a lock window; otherwise mon_clk
+    stays low.
     """
     vdd = corner.vdd
     bits = []
@@ -274,6 +284,11 @@ def core_deck(corner, folder, name, band, code, stop, initial, restart=False, re
     else:
         reference = reference_source(vdd, ref_edge)
     step = f"0.5*(1+tanh((time-{RELEASE:.3e})/10p))"
+    if monitor is None:
+        strobe = "Vmon_clk mon_clk 0 0"
+    else:
+        strobe = (f"Bmon_clk mon_clk 0 v={vdd / 2:g}*(tanh((time-{monitor:.6e})/{MONITOR_EDGE:.3e})"
+                  f"-tanh((time-{monitor + REF_PERIOD:.6e})/{MONITOR_EDGE:.3e}))")
     pump = f"{vdd if pump_on and release else 0:g}*{step}"
     divider = f"{vdd:g}*(1-{step})" if release else f"{vdd:g}"
     entries = [f"v({node})={value:.7g}" for node, value in initial.items()]
@@ -301,9 +316,12 @@ Vpsel0 psel0 0 0
 Bdiv_rst div_rst 0 v={divider}
 Vdiv_sel1 div_sel1 0 0
 Vdiv_sel0 div_sel0 0 0
+{strobe}
 Xcore ref_in band5 band4 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 cp_en
-+ preset psel1 psel0 div_rst div_sel1 div_sel0 {phases} vctrl ref_out fb_out vdd 0 core
++ preset psel1 psel0 div_rst div_sel1 div_sel0 mon_clk {phases} vc_low vc_high vctrl ref_out fb_out vdd 0 core
 {loads}
+Cvc_low vc_low 0 {MONITOR_LOAD}
+Cvc_high vc_high 0 {MONITOR_LOAD}
 Xlogic_ref ref_out 0 logic_ref_load
 Xlogic_fb fb_out 0 logic_fb_load
 {"" if hold is None else f"Vhold vctrl 0 {hold:.6f}"}
@@ -599,6 +617,10 @@ Xpump up upb dn dnb cp_en icp5 icp4 icp3 icp2 icp1 icp0 ibias vctrl vrep vdd vss
 Xfollower vctrl vrep ibias_follower vdd vss follower
 Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vtrack_hi vtrack_lo vdd vss bias
 Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd vss loop_filter
+* the monitor between comparisons, mon_clk low: its sampling switches load vctrl
+Xmonitor vctrl vtrack_lo vtrack_hi vss vc_low vc_high vdd vss vctrl_monitor
+Cvc_low vc_low vss {MONITOR_LOAD}
+Cvc_high vc_high vss {MONITOR_LOAD}
 .ends
 Vdd vdd 0 {vdd:g}
 {reference_source(vdd, FB_START + step)}
@@ -727,6 +749,19 @@ def lock_start(corner, folder, band, code, levels, freqs, vctrl, start):
     return lock_point(corner, folder, band, code, levels, freqs, state, found)
 
 
+def monitor_strobe(ref_edge, cycles, counted=COUNTED):
+    """Rise of mon_clk in a run of CYCLES reference cycles from REF_EDGE.
+
+    The logic raises mon_clk on a falling edge of its reference clock in
+    the middle of a lock window; the run places it on the falling edge in
+    the middle of its counted last COUNTED cycles, so the phase error,
+    spur and power figures include one comparison and its kickback.
+    """
+    if cycles < counted or counted < 2:
+        raise ValueError(f"{cycles} cycles hold no counted window of {counted}")
+    return ref_edge + (cycles - counted // 2 + 0.5) * REF_PERIOD + MONITOR_DELAY
+
+
 def transistor_run(corner, folder, band, code, locked, cycles):
     """Whole loop on transistors from the lock point LOCKED (lock_start),
     with the reference SMALL_STEP after the first feedback edge."""
@@ -735,8 +770,10 @@ def transistor_run(corner, folder, band, code, locked, cycles):
     stop = ref_edge + cycles * REF_PERIOD
     print(f"* first feedback edge {fb_first * 1e9:.4f} ns, reference "
           f"{SMALL_STEP * 1e12:.0f} ps later", flush=True)
+    strobe = monitor_strobe(ref_edge, cycles)
+    print(f"* monitor clocked at {strobe * 1e9:.4f} ns, inside the counted window", flush=True)
     deck = core_deck(corner, folder, "loop", band, code, stop, state, restart=True,
-                     ref_edge=ref_edge - buffer_delay)
+                     ref_edge=ref_edge - buffer_delay, monitor=strobe)
     spice.run(deck, folder, "loop", end_time=stop, timeout=3 * 3600, urgent=True)
     data = spice.read_data(folder / "loop.dat")
     start = {"band": band, "code": code, "divide": DIVIDE, "vctrl": state["vctrl"],

@@ -54,7 +54,7 @@ def test_core_ports_from_spice():
     ports = core_ports()
     assert ports[0] == "ref_in" and ports[-2:] == ["vdd", "vss"]
     assert ports[-5:-2] == ["vctrl", "ref_out", "fb_out"]
-    assert len(ports) == 33
+    assert len(ports) == 36
 
 
 def test_top_is_connected(netlist):

@@ -29,6 +29,9 @@ module minocta (
     logic       preset;
     logic [1:0] psel;
     logic       cp_en;
+    logic       mon_clk;
+    logic       vc_low;
+    logic       vc_high;
 
     // Control logic, clocked by the core's buffered reference and feedback
     minocta_ctrl ctrl (
@@ -47,7 +50,10 @@ module minocta (
         .psel      (psel),
         .cp_en     (cp_en),
         .lock      (lock),
-        .cal_fail  (cal_fail)
+        .cal_fail  (cal_fail),
+        .vc_low    (vc_low),
+        .vc_high   (vc_high),
+        .mon_clk   (mon_clk)
     );
 
     // Analog core
@@ -72,6 +78,7 @@ module minocta (
         .div_rst  (div_rst),
         .div_sel1 (div_sel[1]),
         .div_sel0 (div_sel[0]),
+        .mon_clk  (mon_clk),
         .ph0      (ph[0]),
         .ph1      (ph[1]),
         .ph2      (ph[2]),
@@ -80,6 +87,8 @@ module minocta (
         .ph5      (ph[5]),
         .ph6      (ph[6]),
         .ph7      (ph[7]),
+        .vc_low   (vc_low),
+        .vc_high  (vc_high),
         .vctrl    (vctrl),
         .ref_out  (clk_ref),
         .fb_out   (clk_fb),

@@ -139,9 +139,13 @@ def test_table_counts_every_failure(tmp_path):
     shutil.copytree(CASES / "ss_cold", tmp_path / "ss_cold")
     base = crossings.base_figures(CASES / "values.csv", rows)
     text, bad = crossings.table(rows, ["ss_cold"], tmp_path, base)
-    # two missed model rows, the counted-gain row whose figure the case's log
-    # predates, and every row of the five benches that did not run
-    assert bad == 3 + sum(row.bench != "model" for row in rows)
+    # two missed model rows, the counted-gain row and four temperature rows
+    # whose figures the case's log predates, and every row of the benches
+    # that did not run
+    temperature = [row for row in rows if row.name.startswith("temperature_")]
+    assert len(temperature) == 4
+    assert bad == 3 + len(temperature) + sum(row.bench != "model" for row in rows)
+    assert "temperature_windows" in text
     assert "21.5 missed" in text and "not run" in text
 
 

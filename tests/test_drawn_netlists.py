@@ -39,6 +39,7 @@ DRAWN = [
     "charge_pump",
     "pfd",
     "divider",
+    "vctrl_monitor",
 ]
 
 # Cells drawn from sub-cells, with the inner nets a bench probes by name.
@@ -51,6 +52,7 @@ HIERARCHICAL = {
     "loop_filter": ["vr", "vz", "vsel", "presetb", "psel1b", "psel0b", "ba", "nb", "pb"]
                    + [f"en{tap}{side}" for tap in range(3) for side in ("", "b")],
     "pfd": ["q_up", "q_dn", "x_up", "x_dn"],
+    "vctrl_monitor": ["clk_1", "clk_2", "clk_3", "clk_late"],
 }
 
 

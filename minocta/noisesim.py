@@ -222,14 +222,14 @@ def pump_deck(corner, folder, vctrl, filter_r, up, dn, analysis, name, code=PUMP
         _sense("vctrl", "vctrl", vctrl),
         f"Xcp up upb dn dnb vdd {bits} ib vctrl vrep vdd 0 charge_pump",
         "Xf vctrl vrep ibf vdd 0 follower",
-        "Xb ib vp2 vp1 vp0 ibf vth vtl vdd 0 bias",
+        "Xb ib vp2 vp1 vp0 ibf vtrack_hi vtrack_lo vdd 0 bias",
     ]
     for net in ("up", "upb", "dn", "dnb", "ib", "ibf", "vrep"):
         lines.append(f"Cw_{net} {net} 0 {{1f*wire_scale}}")
     control = ["set wr_singlescale", "set wr_vecnames"]
     if analysis == "op":
         control += ["op", "let current = i(Vsense_vctrl)", f"wrdata {name}.dat current",
-                    f"wrdata {name}_bias.dat v(vp0) v(vp1) v(vp2)"]
+                    f"wrdata {name}_bias.dat v(vp0) v(vp1) v(vp2) v(vtrack_lo) v(vtrack_hi)"]
     elif analysis == "noise":
         control.append(_noise_control("vctrl", 1, f"{name}.dat"))
     else:

@@ -124,6 +124,12 @@ def corner():
     return spice.locked_corners()["tt"]
 
 
+def test_bias_point_writes_the_presets_and_tracking_taps(corner, tmp_path):
+    text = noisesim.pump_deck(corner, tmp_path, 0.35, 53e3, True, False, "op", "up")
+    assert "Xb ib vp2 vp1 vp0 ibf vtrack_hi vtrack_lo vdd 0 bias" in text
+    assert "wrdata up_bias.dat v(vp0) v(vp1) v(vp2) v(vtrack_lo) v(vtrack_hi)" in text
+
+
 def test_block_decks(corner, tmp_path):
     check(noisesim.pump_deck(corner, tmp_path, 0.35, 53e3, True, False, "op", "up"))
     check(noisesim.pump_deck(corner, tmp_path, 0.35, 53e3, True, True, "noise", "both"))

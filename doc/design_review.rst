@@ -347,8 +347,8 @@ following table.
 The loop with the repairs of findings 17 to 21 was reviewed as built, from
 its netlists, benches, logic, model, noise budget, datasheet and pending list,
 with the project's own loop model and a clean-clone CI run beside it. The
-seven faults it found are listed in the following table. Findings 22, 25, 26
-and 28 are not yet covered, and signoff/pending lists them.
+seven faults it found are listed in the following table, each with the
+runs and tests that now cover it.
 
 .. list-table::
    :header-rows: 1
@@ -365,9 +365,22 @@ and 28 are not yet covered, and signoff/pending lists them.
        its lock point inside the window, so a part calibrated at one end of
        the temperature range loses lock at the other and restarts.
      - major
-     - A vctrl_monitor cell and band tracking in lock (architecture
-       sections 3 and 6).
-     - Not yet covered (signoff/pending, review_temperature).
+     - A vctrl_monitor cell compares vctrl with the bias ladder's
+       tracking taps (0.38 and 0.62 vdd) once a lock window, and in LOCKED
+       the logic steps the band by one toward the middle when vctrl stays
+       outside them, counting the steps in TRACK.
+     - vctrl monitor bench (make monitor at tt, ss and ff): offset over 30
+       mismatch samples against the band's allowance, kickback and supply
+       current (Datasheet, section on temperature tracking). Loop bench:
+       the monitor clocked once in the counted window of every transistor
+       run, so the lock, spur and power rows include it. Logic bench cases
+       track_drift_slower, track_drift_faster, track_monitor_stuck_high,
+       track_monitor_stuck_low, track_write, track_window_end,
+       track_top_end and track_off_in_override. Model bench rows
+       temperature_windows, temperature_restarts, temperature_bandwidth and
+       temperature_phase_margin at tt, ss and ff (tests/test_temperature.py).
+       One band step on transistors at tt (make loop-band-step,
+       tests/test_band_step.py).
    * - 23
      - The trim budget held the pump current to about 3% sigma as two
        constants, while the pfdcp bench measures 3.6 to 5.1%, which at the
@@ -417,11 +430,17 @@ and 28 are not yet covered, and signoff/pending lists them.
        table holds, so it read 1.0000 by construction, and two figures of
        the README and datasheet disagreed with the run they named.
      - major
-     - A slope from a run outside the table, and every figure from the one
-       named run.
-     - Not yet covered (signoff/pending, review_independent_checks). The
-       model bench's check_slopes run, 10 mV either side of lock, is outside
-       the table and serves the counted_gain row already.
+     - model_slope divides the model's slope at lock by the ring's slope
+       10 mV either side of lock from the check_slopes run, whose points
+       the model's table does not hold. The README and datasheet take their
+       figures from the one sign-off run that they name.
+     - Model bench: model_slope at every corner, mode and wire scale.
+       tests/test_model_bench.py:
+       test_model_slope_on_a_curved_law_differs_from_one (a table without
+       the check's points reads 1.0113 on a known curved law, so a ratio
+       taken from the table's own points, which reads 1, fails it) and
+       test_slope_ratios_print_each_mode_and_the_farthest_from_one (the
+       farthest ratio from 1 is printed, not the first or the nearest).
    * - 27
      - The trim counted the chord between presets 126 mV either side of the
        middle and chose the band on 64-cycle counts, so at ss_cold the logic
@@ -431,23 +450,48 @@ and 28 are not yet covered, and signoff/pending lists them.
      - major
      - The bracketing pair is counted over 128 reference cycles, so the
        nearer band is kept and lock lands within about 16 mV of the middle.
-       The counted gain over a span around the lock point is not built: the
-       counts cannot resolve it within the cold-start time
-       (doc/failures/counted-gain-at-lock.rst).
+       The trim then counts three 384-cycle windows at the presets either
+       side of the middle, fits their parabola, and sets the code from its
+       slope at the lock point that the middle count gives (GAIN_MIDDLE,
+       GAIN_LOW and GAIN_HIGH states of the sequencer, rtl/ctrl_slope.sv;
+       doc/failures/counted-gain-at-lock.rst). The trim budget's local
+       gain factor is the counted_gain row's 0.97 to 1.03.
      - Logic bench cases bracket_slow_cold_keeps_lower,
        bracket_fine_nearer_lower, bracket_fine_nearer_upper and
        bracket_tie_128_keeps_higher; the model bench's kept bands at
        ss_cold; the row counted_gain (the trim's counted slope over the
-       ring's slope at lock from a run outside the model's table), listed
-       in signoff/pending; loop_bandwidth and phase_margin at the four
-       crossings.
+       ring's slope at lock from a run outside the model's table) at every
+       corner, mode and wire scale; loop_bandwidth and phase_margin at the
+       four crossings (make crossings); tests/test_model_bench.py and
+       tests/test_noise_budget.py on the slope of a curved law at the lock
+       point.
    * - 28
      - Six measurements that print signed-off figures had tests that a
        factor of 2, a swapped sign or a best for a worst passes.
      - major
-     - A test with a known answer for each.
-     - Not yet covered (signoff/pending, review_measure_tests), except the
-       unknown trim factor name, which now fails in
-       tests/test_model_bench.py, and the divider's pass decision, whose
-       tests in tests/test_divider_bench.py fail one ratio at one sweep
-       point (|= for &=) and give missing and garbled results.
+     - A test with a known answer for each, and the measurements moved
+       into functions of their own where they were inline.
+     - Each mutation of the finding was applied to a copy of the project,
+       and the test named beside it failed. Loop bench:
+       test_figures_count_the_worst_edge_of_the_last_sixteen_cycles
+       (tests/test_loop_figures.py) fails for the best edge for the worst,
+       the window from the run's start and power over the whole run. Pump
+       charge slope: test_charge_slope_of_the_asymmetric_curve
+       (tests/test_pump_charge.py) fails for the slope about zero, a 4 ps
+       span and one side only. Noise budget (tests/test_noise_budget.py):
+       test_ring_part_is_the_free_running_ring_far_above_the_loop fails for
+       the ring term doubled, test_pump_part_is_linear_in_its_on_time for
+       the on-time dropped, and
+       test_total_jitter_is_the_root_sum_of_squares_of_the_parts for the
+       largest source as the total. pfdcp bench:
+       test_static_error_takes_the_worst_sample_in_a_later_seed
+       (tests/test_pfdcp_figures.py) fails for min for max. Divider bench:
+       test_verdict_takes_the_worst_ratio_at_each_point
+       (tests/test_divider_bench.py) fails for \|= for &=. Ring noise:
+       test_ring_coefficients_follow_each_node_lag fails for the lag's sign
+       in the ring coefficients, and
+       test_node_shifts_read_each_node_lag_behind_r0 for the lag read the
+       wrong way. A negative capacitance reading fails in
+       test_capacitance_reading_keeps_its_sign and an unknown trim factor
+       name in test_an_unknown_factor_name_fails
+       (tests/test_model_bench.py); these two were not run as mutations.

@@ -492,6 +492,7 @@ runs and tests that now cover it.
        in the ring coefficients, and
        test_node_shifts_read_each_node_lag_behind_r0 for the lag read the
        wrong way. A negative capacitance reading fails in
-       test_capacitance_reading_keeps_its_sign and an unknown trim factor
+       test_capacitance_reading_keeps_its_sign (tests/test_noise_budget.py)
+       and an unknown trim factor
        name in test_an_unknown_factor_name_fails
        (tests/test_model_bench.py); these two were not run as mutations.

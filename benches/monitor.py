@@ -21,11 +21,11 @@ DECKS = ROOT / "benches" / "monitor"
 TARGET = 4.0e9
 DIVIDE = 16
 REF_PERIOD = 1 / calibration.F_REF
-# One comparison in each 64-cycle lock window, clocked by the reference
-# clock's high phase
+# The logic raises mon_clk on a falling reference edge in the middle of a
+# 64-cycle lock window and holds it for one reference period
 LOCK_CYCLES = 64
 WINDOW = LOCK_CYCLES * REF_PERIOD
-CLOCK_HIGH = REF_PERIOD / 2
+CLOCK_HIGH = REF_PERIOD
 EDGE = 30e-12
 WIDTH = EDGE / 2.197
 
@@ -35,12 +35,15 @@ TRACK_HIGH = 0.62
 WINDOW_MARGIN = 0.20
 TAP_TOLERANCE = 1e-3
 
-# Trip search: a bisection of SEARCH_STEPS comparisons over the tap
-# plus or minus SEARCH_SPAN, each from its own operating point
-SEARCH_SPAN = 0.032
-SEARCH_STEPS = 6
+# Trip search: a bisection of SEARCH_STEPS comparisons over the tap plus
+# or minus SEARCH_SPAN, each from its own operating point, 0.25 mV apart
+# at the end
+SEARCH_SPAN = 0.064
+SEARCH_STEPS = 9
 SEARCH_CLOCK = 50e-12
 SEARCH_STOP = 400e-12
+# echo in the search deck keeps six digits
+LEVEL_TOLERANCE = 2e-6
 SEED_BASE = 7100
 SIDES = ("low", "high")
 
@@ -53,6 +56,10 @@ QUIET = 0.2e-9
 # The tanh clock edge starts to move nodes 50 ps before its middle
 LEAD = 3 * EDGE
 
+# The first synchroniser flop samples vc_low and vc_high on the rising
+# reference edge half a period after mon_clk rises
+DECISION_LIMIT = REF_PERIOD / 2
+
 # Step moves: the neighbour band read from the band edge inward
 MOVE_LEVELS = (0.0, 0.02, 0.04, 0.06, 0.08)
 
@@ -61,13 +68,6 @@ MOVE_LEVELS = (0.0, 0.02, 0.04, 0.06, 0.08)
 STEPS = ("2p", spice.MAX_STEP)
 WORKERS = 2
 
-# Node states with clk low and both outputs deasserted, in vdd.  Given as
-# .nodeset they save the gmin stepping that each operating point needs
-# otherwise, most of a search step's time.
-PRECHARGED = {"clk_1": 1, "clk_2": 0, "clk_3": 1, "clk_late": 0, "eval_b": 1, "eval_s": 0, "eval": 0,
-              "sample_s": 1, "sample": 1, "sample_b": 0}
-PRECHARGED_SIDE = {"tail": 1, "pair_p": 1, "pair_n": 1, "out_p": 1, "out_n": 1, "won_p": 0, "won_n": 0,
-                   "state": 0, "state_b": 1, "state_s": 1, "state_b_s": 1}
 # The bias cell's own nodes, from its operating point in bias.cir
 BIAS_NODES = ("vset", "vr", "gate", "oa", "tail")
 
@@ -115,6 +115,59 @@ def trip_level(bracket, start):
     if bottom <= start[0] + width / 2 or top >= start[1] - width / 2:
         raise measure.MeasureError(f"trip at the end of the search range {start}")
     return (bottom + top) / 2
+
+
+def search_records(text, side):
+    """Level, output and time reached of each comparison of SIDE in a search log."""
+    if side not in SIDES:
+        raise measure.MeasureError(f"no comparator {side!r}")
+    records = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] != ["search", side]:
+            continue
+        try:
+            level, output, reached = (float(word) for word in words[2:])
+        except ValueError:
+            raise measure.MeasureError(f"garbled search line: {line.strip()}") from None
+        records.append((level, output, reached))
+    return records
+
+
+def search_taps(text):
+    """The low and high tap voltages that a search log prints once each."""
+    taps = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["tap"]:
+            continue
+        if len(words) != 3 or words[1] not in SIDES or words[1] in taps:
+            raise measure.MeasureError(f"garbled or repeated tap line: {line.strip()}")
+        try:
+            taps[words[1]] = float(words[2])
+        except ValueError:
+            raise measure.MeasureError(f"garbled tap line: {line.strip()}") from None
+    if set(taps) != set(SIDES):
+        raise measure.MeasureError("a tap voltage is missing from the search log")
+    return taps
+
+
+def replay(records, side, start, vdd, stop):
+    """Trip of SIDE from the comparisons a search deck ran, each checked.
+
+    Every level must be the middle of the bracket that the outputs before
+    it leave, and every run must reach STOP.
+    """
+    if len(records) != SEARCH_STEPS:
+        raise measure.MeasureError(f"{len(records)} {side} comparisons, {SEARCH_STEPS} expected")
+    bracket = start
+    for level, output, reached in records:
+        if abs(level - sum(bracket) / 2) > LEVEL_TOLERANCE:
+            raise measure.MeasureError(f"{side} comparison at {level} V, not in the middle of {bracket}")
+        if reached < stop - 1e-12:
+            raise measure.MeasureError(f"{side} comparison at {level} V stopped at {reached:.4g} s")
+        bracket = narrowed(bracket, above_trip(side, output, vdd))
+    return trip_level(bracket, start)
 
 
 def worst(values):
@@ -211,91 +264,63 @@ def decision_delay(time_points, clock, output, vdd, edge):
     return float(edges[0] - clocks[0])
 
 
+def misses(offset, room, slack, samples, delay):
+    """Each figure outside its limit, as text: the worst offset against the
+    allowance, each sample's band slack and the decision delay."""
+    slack = np.asarray(slack, dtype=float)
+    if slack.shape != (len(samples),) or not np.all(np.isfinite(slack)):
+        raise measure.MeasureError("one slack a sample")
+    if not all(np.isfinite(value) for value in (offset, room, delay)) or room <= 0 or delay <= 0:
+        raise measure.MeasureError("offset, allowance or delay missing")
+    found = []
+    if abs(offset) >= room:
+        found.append(f"worst offset {abs(offset) * 1e3:.2f} mV over the {room * 1e3:.1f} mV allowance")
+    for index in np.flatnonzero(slack <= 0):
+        found.append(f"{samples[index]}: band {slack[index] * 1e3:.1f} mV short of a step move or the window")
+    if delay >= DECISION_LIMIT:
+        found.append(f"decision delay {delay * 1e12:.1f} ps over {DECISION_LIMIT * 1e12:.0f} ps")
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Trip search
 # ------------------------------------------------------------------------------
 
 def sample_cells(corner, seed, text):
-    """Name and text of one monitor copy; SEED None is the nominal cell."""
+    """Name of one monitor sample and its cells as vctrl_monitor_sample;
+    SEED None is the nominal cell."""
     if seed is None:
         name, rng, sigma = "nominal", np.random.default_rng(SEED_BASE), 0.0
     else:
         name, rng, sigma = f"seed{seed}", np.random.default_rng(SEED_BASE + seed), float(corner["sigma_vt_1fin"])
-    return name, pump.with_mismatch(text, name, rng, sigma)
+    return name, pump.with_mismatch(text, "sample", rng, sigma)
 
 
-def nodesets(tag, vdd, levels, bias):
-    """.nodeset of one copy with clk low.
+def search_range(vdd, side):
+    centre = (TRACK_LOW if side == "low" else TRACK_HIGH) * vdd
+    return centre - SEARCH_SPAN, centre + SEARCH_SPAN
 
-    LEVELS maps (side, hold net) to volts and BIAS the bias cell's nodes
-    and outputs to volts.
-    """
-    instance = f"xmonitor_{tag}"
-    values = {f"{instance}.{net}": PRECHARGED[net] * vdd for net in PRECHARGED}
+
+def search_params(vdd, bias, step):
+    params = {}
     for side in SIDES:
-        for net, fraction in PRECHARGED_SIDE.items():
-            values[f"{instance}.x{side}.{net}"] = fraction * vdd
-        for net in ("hold_p", "hold_n"):
-            values[f"{instance}.x{side}.{net}"] = levels[(side, net)]
-    values.update({f"low_{tag}": 0.0, f"high_{tag}": 0.0})
-    values.update({f"xbias_{tag}.{node}": bias[node] for node in BIAS_NODES})
-    values.update({f"ibias_{tag}": bias["ibias"], f"ibf_{tag}": bias["ibias_follower"]})
-    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
+        bottom, top = search_range(vdd, side)
+        params[f"{side}_bottom"] = f"{bottom:.6g}"
+        params[f"{side}_top"] = f"{top:.6g}"
+    params.update({"steps": SEARCH_STEPS, "level": f"{TRACK_LOW * vdd:.6g}", "clock_at": f"{SEARCH_CLOCK:.6e}",
+                   "stop": f"{SEARCH_STOP:.6e}", "width": f"{WIDTH:.4e}", "step": step})
+    params.update({f"bias_{node}": f"{bias[node]:.6g}" for node in BIAS_NODES})
+    params.update({"bias_ibias": f"{bias['ibias']:.6g}", "bias_follower": f"{bias['ibias_follower']:.6g}"})
+    return params
 
 
-def copy_lines(name, side, level, vdd, bias, read_at, tap_at):
-    """One monitor copy at vctrl LEVEL with its bias, filter and decision."""
-    tag = f"{name}_{side}"
-    low, high = TRACK_LOW * vdd, TRACK_HIGH * vdd
-    holds = {("low", "hold_p"): low, ("low", "hold_n"): level, ("high", "hold_p"): level, ("high", "hold_n"): high}
-    tap = "lo" if side == "low" else "hi"
-    wires = [f"{net}_{tag}" for net in ("vctrl", "lo", "hi", "low", "high", "ibias", "ibf")]
-    lines = [f"* {name}, {side} trip",
-             f"Vlevel_{tag} level_{tag} 0 {level:.7g}",
-             f"Rlevel_{tag} level_{tag} vctrl_{tag} 1meg",
-             f"Rfilter_{tag} vctrl_{tag} vz_{tag} {{filter_r*rscale}}",
-             f"C1_{tag} vz_{tag} 0 {{filter_c1*cscale}}",
-             f"C2_{tag} vctrl_{tag} 0 {{filter_c2*cscale}}",
-             f"Xbias_{tag} ibias_{tag} vp2_{tag} vp1_{tag} vp0_{tag} ibf_{tag} hi_{tag} lo_{tag} vdd 0 bias",
-             f"Rpump_{tag} ibias_{tag} 0 5k",
-             f"Rfollower_{tag} ibf_{tag} 0 10k",
-             f"Xmonitor_{tag} vctrl_{tag} lo_{tag} hi_{tag} clk low_{tag} high_{tag} vdd 0 vctrl_monitor_{name}"]
-    lines += [f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in wires]
-    lines += [nodesets(tag, vdd, holds, bias),
-              f".meas tran decision find v({side}_{tag}) at={read_at:.6e}",
-              f".meas tran tap find v({tap}_{tag}) at={tap_at:.6e}"]
-    return "\n".join(lines)
-
-
-def search_deck(corner, folder, cells, sample, side, level, bias, step, name):
-    """Deck of one comparison of SIDE of SAMPLE at vctrl LEVEL."""
-    path = pathlib.Path(folder) / f"{name}_copy.spice"
-    path.write_text(f"* {name}\n.include {cells.name}\n"
-                    + copy_lines(sample, side, level, corner.vdd, bias, SEARCH_STOP - 10e-12, 0.0) + "\n")
-    params = {"clock_at": f"{SEARCH_CLOCK:.6e}", "stop": f"{SEARCH_STOP:.6e}", "width": f"{WIDTH:.4e}",
-              "step": step}
-    return deck.fill(DECKS / "search.cir", params, {"copy.spice": path.name})
-
-
-def run_step(corner, folder, cells, sample, side, level, bias, name):
-    """Output and tap of one comparison, at the longest time step that runs."""
-    for step in STEPS:
-        try:
-            text = spice.run(search_deck(corner, folder, cells, sample, side, level, bias, step, name), folder,
-                             f"{name}_{step}", end_time=SEARCH_STOP)
-            break
-        except spice.SimulationError as error:
-            if step == STEPS[-1]:
-                raise
-            note(f"{name} at a {step} step failed ({error}); again shorter")
-    found = spice.measures(text)
-    if "decision" not in found or "tap" not in found:
-        raise measure.MeasureError(f"{name}: no decision of {sample}, {side}")
-    return found["decision"], found["tap"]
+def search_deck(vdd, cells, bias, step):
+    """Deck of the bisection of both comparators of the sample in CELLS."""
+    return deck.fill(DECKS / "search.cir", search_params(vdd, bias, step), {"sample.spice": pathlib.Path(cells).name})
 
 
 def bias_point(corner, folder):
-    """Operating point of the bias cell as the search copies load it."""
+    """Operating point of the bias cell as the search deck loads it."""
     spice.run(deck.fill(DECKS / "bias.cir"), folder, "bias", end_time=2e-12)
     data = spice.read_data(pathlib.Path(folder) / "bias.dat")
     point = {node: float(data[f"v(xbias.{node})"][0]) for node in BIAS_NODES}
@@ -304,24 +329,25 @@ def bias_point(corner, folder):
 
 
 def search_sample(corner, folder, seed, text, bias):
-    """Trips and taps of one monitor, nominal for SEED None, both sides.
+    """Trips and taps of one monitor sample, nominal for SEED None.
 
-    Each run holds one copy: two copies in a deck share their time steps,
-    and their operating point fails at ff where each alone converges.
+    Each deck holds one sample: two in a deck share their time steps, and
+    their operating point fails at ff where each alone converges.
     """
     name, cells = sample_cells(corner, seed, text)
     path = pathlib.Path(folder) / f"{name}_cells.spice"
     path.write_text(cells)
-    trips, taps = {}, {}
-    for side in SIDES:
-        centre = (TRACK_LOW if side == "low" else TRACK_HIGH) * corner.vdd
-        start = (centre - SEARCH_SPAN, centre + SEARCH_SPAN)
-        bracket = start
-        for number in range(SEARCH_STEPS):
-            output, taps[(name, side)] = run_step(corner, folder, path, name, side, sum(bracket) / 2, bias,
-                                                  f"{name}_{side}{number}")
-            bracket = narrowed(bracket, above_trip(side, output, corner.vdd))
-        trips[(name, side)] = trip_level(bracket, start)
+    for step in STEPS:
+        try:
+            log = spice.run(search_deck(corner.vdd, path, bias, step), folder, f"{name}_search_{step}")
+            break
+        except spice.SimulationError as error:
+            if step == STEPS[-1]:
+                raise
+            note(f"{name} search at a {step} step failed ({error}); again shorter")
+    taps = search_taps(log)
+    trips = {side: replay(search_records(log, side), side, search_range(corner.vdd, side), corner.vdd, SEARCH_STOP)
+             for side in SIDES}
     return name, trips, taps
 
 
@@ -364,9 +390,7 @@ def window_figures(corner, data, case):
     supply, static = supply_current(time_points, data["i(Vmonitor)"], WINDOW_CLOCK, WINDOW_READ, WINDOW)
     delays = {side: decision_delay(time_points, data["v(clk)"], data[f"v({side})"], corner.vdd, edge)
               for side, edge in edges.items()}
-    taps = (data["v(vtrack_lo)"][0], data["v(vtrack_hi)"][0])
-    return {"peak": peak, "final": final, "area": area, "supply": supply, "static": static, "delays": delays,
-            "taps": taps}
+    return {"peak": peak, "final": final, "area": area, "supply": supply, "static": static, "delays": delays}
 
 
 # ------------------------------------------------------------------------------
@@ -426,36 +450,34 @@ def main():
         raise ValueError("mismatch_seeds must be one or more")
     note(f"corner {corner.name}, wire scale {corner.wire_scale:g}, {seeds} samples, runs in {folder}")
 
-    def ring_and_windows():
-        step = band_step(corner, folder)
-        return step, {case: window_run(corner, folder, case) for case in window_cases(corner.vdd)}
-
     text = pump.cell_text(["vctrl_monitor"])["vctrl_monitor"]
     bias = bias_point(corner, folder)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as workers:
-        ring = workers.submit(ring_and_windows)
+        ring = workers.submit(band_step, corner, folder)
+        runs = {case: workers.submit(window_run, corner, folder, case) for case in window_cases(corner.vdd)}
         searches = [workers.submit(search_sample, corner, folder, seed, text, bias)
                     for seed in [None, *range(seeds)]]
         names, trips, taps = [], {}, {}
         for search in searches:
-            name, found_trips, found_taps = search.result()
+            name, trips[name], taps[name] = search.result()
             names.append(name)
-            trips.update(found_trips)
-            taps.update(found_taps)
-        (band, moves, slope), windows = ring.result()
+        windows = {case: run.result() for case, run in runs.items()}
+        band, moves, slope = ring.result()
+    samples = names[1:]
 
     # Taps and trips
     window = (WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN)
-    tap_low = float(np.mean([taps[(name, "low")] for name in names]))
-    tap_high = float(np.mean([taps[(name, "high")] for name in names]))
+    tap_low = float(np.mean([taps[name]["low"] for name in names]))
+    tap_high = float(np.mean([taps[name]["high"] for name in names]))
     for value, fraction in ((tap_low, TRACK_LOW), (tap_high, TRACK_HIGH)):
         if abs(value - fraction * corner.vdd) > TAP_TOLERANCE:
             raise measure.MeasureError(f"tap at {value:.4f} V, not {fraction} of vdd")
-    offsets = {side: np.array([trips[(name, side)] - taps[(name, side)] for name in names[1:]]) for side in SIDES}
+    offsets = {side: np.array([trips[name][side] - taps[name][side] for name in samples]) for side in SIDES}
     move = max(moves)
     room = allowance(tap_low, tap_high, move, window)
-    slack = margins([trips[(n, "low")] for n in names[1:]], [trips[(n, "high")] for n in names[1:]], move, window)
-    seed, offset = worst(np.concatenate([offsets["low"], offsets["high"]]))
+    slack = margins([trips[name]["low"] for name in samples], [trips[name]["high"] for name in samples], move,
+                    window)
+    _, offset = worst(np.concatenate([offsets["low"], offsets["high"]]))
 
     print(f"tracking_low_v = {tap_low:.4f}")
     print(f"tracking_high_v = {tap_high:.4f}")
@@ -465,9 +487,10 @@ def main():
     print(f"step_move_high_mv = {moves[1] * 1e3:.1f}")
     print(f"kvco_max_ghz_per_v = {slope / 1e9:.3f}")
     for side in SIDES:
-        nominal = trips[("nominal", side)] - taps[("nominal", side)]
+        nominal = trips["nominal"][side] - taps["nominal"][side]
         index, value = worst(offsets[side])
         print(f"offset_{side}_nominal_mv = {nominal * 1e3:+.2f}")
+        print(f"offset_{side}_mean_mv = {np.mean(offsets[side]) * 1e3:+.2f}")
         print(f"offset_{side}_sigma_mv = {np.std(offsets[side]) * 1e3:.2f}")
         print(f"offset_{side}_worst_mv = {value * 1e3:+.2f}")
         print(f"offset_{side}_worst_seed = {index}")
@@ -482,20 +505,28 @@ def main():
         note(f"{case}: kickback {figures['peak'] * 1e3:.3f} mV peak, {figures['final'] * 1e3:+.4f} mV after, "
              f"area {figures['area'] * 1e15:+.2f} mV ps, supply {figures['supply'] * 1e9:.2f} nA, "
              + ", ".join(f"{side} {edge * 1e12:.1f} ps" for side, edge in figures["delays"].items()))
-    kick_case = max(found, key=lambda case: found[case]["peak"])
-    area_case = max(found, key=lambda case: abs(found[case]["area"]))
-    supply = max(figures["supply"] for figures in found.values())
-    print(f"kickback_mv = {found[kick_case]['peak'] * 1e3:.4f}")
-    print(f"kickback_residual_mv = {max(abs(f['final']) for f in found.values()) * 1e3:.4f}")
-    print(f"kickback_area_mv_ps = {abs(found[area_case]['area']) * 1e15:.3f}")
-    print(f"kickback_phase_ps = {slope * abs(found[area_case]['area']) / TARGET * 1e12:.4f}")
+    peak = max(f["peak"] for f in found.values())
+    residual = max(abs(f["final"]) for f in found.values())
+    area = max(abs(f["area"]) for f in found.values())
+    supply = max(f["supply"] for f in found.values())
+    delay = max(d for f in found.values() for d in f["delays"].values())
+    print(f"kickback_mv = {peak * 1e3:.4f}")
+    print(f"kickback_residual_mv = {residual * 1e3:.4f}")
+    print(f"kickback_area_mv_ps = {area * 1e15:.3f}")
+    print(f"kickback_phase_fs = {slope * area / TARGET * 1e15:.3f}")
+    print(f"kickback_residual_fs_per_cycle = {slope * residual * REF_PERIOD / TARGET * 1e15:.4f}")
     print(f"static_na = {max(f['static'] for f in found.values()) * 1e9:.2f}")
     print(f"supply_ua = {supply * 1e6:.5f}")
     print(f"power_uw = {supply * corner.vdd * 1e6:.5f}")
-    print(f"decision_delay_ps = {max(d for f in found.values() for d in f['delays'].values()) * 1e12:.1f}")
+    print(f"decision_delay_ps = {delay * 1e12:.1f}")
+    print(f"decision_limit_ps = {DECISION_LIMIT * 1e12:.0f}")
+    found = misses(offset, room, slack, samples, delay)
+    for miss in found:
+        print(f"miss: {miss}")
+    print(f"misses = {len(found)}")
     spice.print_cpu(record)
     note(f"wall {time.time() - started:.0f} s")
-    return 0
+    return 1 if found else 0
 
 
 if __name__ == "__main__":

@@ -56,7 +56,7 @@ def test_bisection_finds_a_known_trip(side, trip):
 
 
 @pytest.mark.parametrize("side", bench.SIDES)
-@pytest.mark.parametrize("trip", [0.20, 0.33])
+@pytest.mark.parametrize("trip", [0.19, 0.335])
 def test_a_trip_outside_the_search_fails(side, trip):
     with pytest.raises(measure.MeasureError):
         bisect(side, trip, (0.266 - bench.SEARCH_SPAN, 0.266 + bench.SEARCH_SPAN))
@@ -136,6 +136,28 @@ def test_margins_of_each_sample():
     assert slack == pytest.approx([0.066, 0.030, 0.015])
     with pytest.raises(measure.MeasureError):
         bench.margins([0.266], [0.434, 0.44], 0.045, window)
+
+
+def test_misses_list_each_figure_outside_its_limit():
+    samples = ["seed0", "seed1", "seed2"]
+    assert bench.misses(0.010, 0.061, [0.05, 0.04, 0.06], samples, 120e-12) == []
+    # offset over the allowance, either sign
+    assert len(bench.misses(-0.07, 0.061, [0.05, 0.04, 0.06], samples, 120e-12)) == 1
+    assert len(bench.misses(0.07, 0.061, [0.05, 0.04, 0.06], samples, 120e-12)) == 1
+    # a short band names its sample, in either order
+    assert "seed1" in bench.misses(0.01, 0.061, [0.05, -0.002, 0.06], samples, 120e-12)[0]
+    assert "seed0" in bench.misses(0.01, 0.061, [-0.002, 0.05, 0.06], samples, 120e-12)[0]
+    assert len(bench.misses(0.01, 0.061, [0.05, 0.04, 0.06], samples, 2.1e-9)) == 1
+    assert bench.misses(0.01, 0.061, [0.05, 0.04, 0.06], samples, 1.9e-9) == []
+
+
+def test_misses_refuse_missing_figures():
+    with pytest.raises(measure.MeasureError):
+        bench.misses(0.01, 0.061, [0.05, 0.04], ["seed0", "seed1", "seed2"], 120e-12)
+    with pytest.raises(measure.MeasureError):
+        bench.misses(float("nan"), 0.061, [0.05], ["seed0"], 120e-12)
+    with pytest.raises(measure.MeasureError):
+        bench.misses(0.01, 0.061, [0.05], ["seed0"], 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -222,7 +244,7 @@ def test_window_deck_takes_every_setting(case):
     level, low_start, high_start, edges = bench.window_cases(VDD)[case]
     assert f".param level={level:.6g}\n" in text
     assert f".param low_start={low_start}\n" in text and f".param high_start={high_start}\n" in text
-    assert ".param clock_high=2.000000e-09\n" in text
+    assert ".param clock_high=4.000000e-09\n" in text
     # each case toggles the outputs that it times
     for side, edge in edges.items():
         start = low_start if side == "low" else high_start
@@ -236,26 +258,95 @@ def test_cases_lie_inside_and_outside_the_band():
     assert cases["over"][0] == pytest.approx(bench.TRACK_HIGH * VDD + bench.OVERDRIVE)
 
 
-def test_search_deck_copies(tmp_path):
-    corner = spice.locked_corners()["tt"]
-    cells = tmp_path / "samples.spice"
-    cells.write_text("* cells\n")
-    levels = {("nominal", "low"): 0.26, ("seed0", "high"): 0.44}
-    bias = {("seed0", "high"): {node: 0.3 for node in bench.BIAS_NODES}}
-    text = bench.search_deck(corner, tmp_path, cells, levels, bias, "2p", "step")
-    copies = (tmp_path / "step_copies.spice").read_text()
-    assert ".include step_copies.spice\n" in text and ".param step=2p\n" in text
-    assert "Vlevel_nominal_low level_nominal_low 0 0.26\n" in copies
-    assert "Vlevel_seed0_high level_seed0_high 0 0.44\n" in copies
-    assert ("Xmonitor_seed0_high vctrl_seed0_high lo_seed0_high hi_seed0_high clk low_seed0_high high_seed0_high "
-            "vdd 0 vctrl_monitor_seed0") in copies
-    # low reads its output and its tap, high its own
-    assert ".meas tran out0 find v(low_nominal_low)" in copies and ".meas tran tap0 find v(lo_nominal_low)" in copies
-    assert ".meas tran out1 find v(high_seed0_high)" in copies and ".meas tran tap1 find v(hi_seed0_high)" in copies
-    # the copy without a bias operating point measures it, the other takes it
-    assert ".meas tran bias0_gate find v(xbias_nominal_low.gate) at=0" in copies
-    assert "bias1_" not in copies and "v(xbias_seed0_high.gate)=0.3" in copies
-    assert "v(xmonitor_seed0_high.xhigh.hold_p)=0.44" in copies
+BIAS = {"vset": 0.3606, "vr": 0.3575, "gate": 0.2685, "oa": 0.3305, "tail": 0.187, "ibias": 0.1035,
+        "ibias_follower": 0.1036}
+
+
+def test_search_deck_takes_every_setting(tmp_path):
+    cells = tmp_path / "seed4_cells.spice"
+    text = bench.search_deck(0.665, cells, BIAS, "1p")
+    assert ".include seed4_cells.spice\n" in text and ".include sample.spice" not in text
+    # each side centred on its tap at this supply
+    assert ".param low_bottom=0.1887\n" in text and ".param low_top=0.3167\n" in text
+    assert ".param high_bottom=0.3483\n" in text and ".param high_top=0.4763\n" in text
+    assert f".param steps={bench.SEARCH_STEPS}\n" in text and ".param step=1p\n" in text
+    assert ".param bias_gate=0.2685\n" in text and ".param bias_follower=0.1036\n" in text
+    assert ".param bias_ibias=0.1035\n" in text
+
+
+def search_log(trips, taps=(0.266, 0.434), inverted=(), stop=None):
+    """A search log as the deck prints it for comparators that trip at TRIPS.
+
+    A side in INVERTED has its output swapped, and STOP is the time each
+    run reaches.
+    """
+    stop = bench.SEARCH_STOP if stop is None else stop
+    lines = [f"tap low {taps[0]:g}", f"tap high {taps[1]:g}", "Reset re-loads circuit"]
+    for side in bench.SIDES:
+        bottom, top = bench.search_range(VDD, side)
+        for _ in range(bench.SEARCH_STEPS):
+            level = (bottom + top) / 2
+            asserted = level < trips[side] if side == "low" else level > trips[side]
+            output = VDD if asserted != (side in inverted) else 1.05e-7
+            lines.append(f"search {side} {level:g} {output:g} {stop:g}")
+            # the deck's own rule: low asserted keeps the upper half, high asserted the lower
+            if (output > VDD / 2) == (side == "low"):
+                bottom = level
+            else:
+                top = level
+    return "\n".join(lines) + "\n"
+
+
+def replayed(text, side):
+    return bench.replay(bench.search_records(text, side), side, bench.search_range(VDD, side), VDD,
+                        bench.SEARCH_STOP)
+
+
+@pytest.mark.parametrize("trips", [{"low": 0.2573, "high": 0.4216}, {"low": 0.2791, "high": 0.4402}])
+def test_search_log_gives_known_trips(trips):
+    text = search_log(trips)
+    resolution = 2 * bench.SEARCH_SPAN / 2 ** bench.SEARCH_STEPS
+    for side in bench.SIDES:
+        assert abs(replayed(text, side) - trips[side]) <= resolution / 2 + 2e-6
+    assert bench.search_taps(text) == {"low": 0.266, "high": 0.434}
+
+
+@pytest.mark.parametrize("side", bench.SIDES)
+def test_search_log_with_a_swapped_output_fails(side):
+    # a comparator of the wrong sense drives the bisection to an end of its range
+    with pytest.raises(measure.MeasureError):
+        replayed(search_log({"low": 0.2573, "high": 0.4216}, inverted=(side,)), side)
+
+
+def test_search_log_read_otherwise_than_the_deck_fails():
+    # an output flipped in the log leaves the later levels off the bench's bisection
+    lines = search_log({"low": 0.2573, "high": 0.4216}).splitlines()
+    first = next(number for number, line in enumerate(lines) if line.startswith("search low"))
+    words = lines[first].split()
+    words[3] = "1.05e-07" if float(words[3]) > VDD / 2 else "0.7"
+    lines[first] = " ".join(words)
+    with pytest.raises(measure.MeasureError):
+        replayed("\n".join(lines), "low")
+
+
+def test_search_log_garbled_or_short_fails():
+    text = search_log({"low": 0.2573, "high": 0.4216})
+    lines = text.splitlines()
+    last_low = max(number for number, line in enumerate(lines) if line.startswith("search low"))
+    with pytest.raises(measure.MeasureError):
+        replayed("\n".join(lines[:last_low] + lines[last_low + 1:]), "low")
+    with pytest.raises(measure.MeasureError):
+        bench.search_records(text.replace("search low 0.266", "search low 0.266 nan?", 1), "low")
+    with pytest.raises(measure.MeasureError):
+        bench.search_records(text, "middle")
+    with pytest.raises(measure.MeasureError):
+        replayed(search_log({"low": 0.2573, "high": 0.4216}, stop=2.1e-10), "high")
+    with pytest.raises(measure.MeasureError):
+        bench.search_taps(text.replace("tap high 0.434\n", ""))
+    with pytest.raises(measure.MeasureError):
+        bench.search_taps(text.replace("tap high 0.434", "tap high"))
+    with pytest.raises(measure.MeasureError):
+        bench.search_taps(text + "tap low 0.27\n")
 
 
 def test_samples_draw_fixed_shifts():
@@ -263,9 +354,10 @@ def test_samples_draw_fixed_shifts():
             "N2 b a vss vss nmos_lvt nfin=1 l=20n\n.ends\n")
     corner = spice.locked_corners()["tt"]
     name, nominal = bench.sample_cells(corner, None, text)
-    assert name == "nominal" and ".subckt vctrl_monitor_nominal" in nominal
+    assert name == "nominal" and ".subckt vctrl_monitor_sample" in nominal
     assert nominal.count("delvtrand=0.000000e+00") == 2
     name, first = bench.sample_cells(corner, 3, text)
-    assert name == "seed3" and ".subckt vctrl_monitor_seed3" in first
+    assert name == "seed3" and ".subckt vctrl_monitor_sample" in first
+    assert first.count("delvtrand=") == 2 and "delvtrand=0.000000e+00" not in first
     assert first == bench.sample_cells(corner, 3, text)[1]
     assert first != bench.sample_cells(corner, 4, text)[1]

@@ -4,8 +4,7 @@
 * ==============================================================================
 .include corner.spice
 
-* The bench writes sample.spice with the sample's cells, named
-* vctrl_monitor_sample
+* The bench points this at one sample's cells, named vctrl_monitor_sample
 .include sample.spice
 
 * ------------------------------------------------------------------------------
@@ -13,11 +12,11 @@
 * ------------------------------------------------------------------------------
 
 * Each side is searched from its tap less the span to its tap plus the span
-.param low_bottom=0.234
-.param low_top=0.298
-.param high_bottom=0.402
-.param high_top=0.466
-.param steps=6
+.param low_bottom=0.202
+.param low_top=0.33
+.param high_bottom=0.37
+.param high_top=0.498
+.param steps=9
 
 * vctrl of a run; the control section steps it
 .param level=0.266
@@ -115,6 +114,10 @@ Cwire_vpreset0       vpreset0       0 {1f*wire_scale}
 * takes longer than a comparison.  Each step prints its level, the output at
 * the end of the run and the time reached; the bench replays the bisection
 * from these lines and checks every level.
+* At ff and -40 C some levels need more than the default 100 Newton
+* iterations from the .nodeset, and gmin and source stepping fail after them
+.options itl1=1000
+
 .tran {step} {stop} 0 {step}
 .control
 op

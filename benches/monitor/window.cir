@@ -13,10 +13,10 @@
 .param low_start=1
 .param high_start=1
 
-* clk is the reference clock's high phase, once a window
+* clk is mon_clk, high for one reference period once a lock window
 .param clock_at=1.000000e-09
-.param clock_high=2.000000e-09
-.param stop=1.100000e-08
+.param clock_high=4.000000e-09
+.param stop=1.300000e-08
 .param width=1.3655e-11
 .param step=2p
 

@@ -746,7 +746,7 @@ module tb_loop;
     start(1.0);
     settle(LOCK_LIMIT, locked, failed);
     if (!locked) begin
-      result(name, 1'b0, "no lock first_band the drift");
+      result(name, 1'b0, "no lock before the drift");
       return;
     end
     first_band = band;
@@ -831,7 +831,7 @@ module tb_loop;
     start(1.0);
     settle(LOCK_LIMIT, locked, failed);
     if (!locked) begin
-      result("track_write", 1'b0, "no lock first_band the drift");
+      result("track_write", 1'b0, "no lock before the drift");
       return;
     end
     starts_before = starts;
@@ -862,7 +862,7 @@ module tb_loop;
     start(1.0);
     settle(LOCK_LIMIT, locked, failed);
     if (!locked) begin
-      result("track_window_end", 1'b0, "no lock first_band the step");
+      result("track_window_end", 1'b0, "no lock before the step");
       return;
     end
     first_band = band;

@@ -779,7 +779,7 @@ module tb_loop;
     start(1.0);
     settle(LOCK_LIMIT, locked, failed);
     if (!locked) begin
-      result(name, 1'b0, "no lock first_band the fault");
+      result(name, 1'b0, "no lock before the fault");
       return;
     end
     first_band = band;

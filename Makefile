@@ -12,7 +12,7 @@ SPICE   := build/spice
 LEAVES  := $(wildcard xschem/*.sch)
 UPPERS  := $(wildcard spice/*.sp)
 
-.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin wires2 model crossings decks lint logic logic-clock-load flow area budget plots test signoff check clean
+.PHONY: all setup netlist ring phases preset phases-sensitivity divider pfdcp loop loop-long loop-pullin loop-band-step wires2 model crossings decks lint logic logic-clock-load flow area budget plots test signoff check clean
 
 all: netlist test
 
@@ -66,6 +66,14 @@ loop-pullin: netlist
 	MINOCTA_CORNER=tt $(PYTHON) benches/loop.py --pullin --cycles 100 > build/loop-pullin_tt.log
 	cat build/loop-pullin_tt.log
 	$(PYTHON) scripts/plot_lock.py --pullin build/runs/loop_pullin/tt/pullin_history.json doc/plots/lock_pullin.png
+
+# The whole core on transistors locked on the band beside the calibrated one,
+# stepped back to it after one lock window and run for six more, about 1.8 us
+# at tt, outside sign-off
+loop-band-step: netlist
+	mkdir -p build
+	MINOCTA_CORNER=tt $(PYTHON) benches/loop.py --band-step > build/loop-band-step_tt.log
+	cat build/loop-band-step_tt.log
 
 # Doubled wires where sign-off has no run: the loop bench at tt and ff and the
 # pfdcp bench at every corner, about 100 CPU minutes in all

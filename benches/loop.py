@@ -1179,12 +1179,289 @@ def plot_stages(found, title, path):
     pyplot.close(figure)
 
 
+# ------------------------------------------------------------------------------
+# One band step in lock
+# ------------------------------------------------------------------------------
+
+TRACKING_BAND = (0.38, 0.62)            # vctrl_monitor taps, fractions of vdd
+LOCK_WINDOW = 64
+# The step comes on the reference edge that follows one whole window in lock,
+# counted from the first falling reference edge, so the window that ends at
+# the step is counted too
+STEP_CYCLE = LOCK_WINDOW + 1
+STEP_WINDOWS = 6
+RECOVERY_LIMIT = 10e-12
+OUTPUT_EDGES = round(TARGET * REF_PERIOD)
+STEP_VECTORS = ("v(ph0)", "v(xcore.ref)", "v(xcore.fb)", "v(ref_out)", "v(fb_out)", "v(vctrl)")
+# Hang guard of the 1.8 us run, about four times its length on a loaded machine
+STEP_TIMEOUT = 24 * 3600
+
+
+def neighbour_curves(corner, folder, blocks, band):
+    """Frequency of the bands either side of BAND at the three presets."""
+    levels = list(blocks["presets"])
+    curves, jobs = {}, []
+    for neighbour in (band - 1, band + 1):
+        if not 0 <= neighbour < ringsim.BANDS:
+            continue
+        if neighbour in blocks["curves"]:
+            curves[neighbour] = blocks["curves"][neighbour]
+            continue
+        guess = 0.85 * model_bench.predicted(blocks["mid"], neighbour)
+        jobs.append((neighbour, (model_bench.stepped_run,
+                                 (corner, folder, f"curve_b{neighbour:02d}", neighbour, levels, guess))))
+    for (neighbour, _), (freqs, _) in zip(jobs, model_bench.parallel([job for _, job in jobs])):
+        curves[neighbour] = dict(zip(levels, freqs))
+        print(f"* band {neighbour:2d} GHz: " + " ".join(f"{f / 1e9:.4f}" for f in freqs), flush=True)
+    return curves
+
+
+def tracking_start(presets, curves, band, vdd, mode=MODE):
+    """The neighbour of BAND whose lock vctrl lies nearest an edge of the
+    tracking band, its lock vctrl and BAND's.
+
+    A step from the neighbour back to BAND must move vctrl toward the middle
+    of the control window.
+    """
+    edges = [fraction * vdd for fraction in TRACKING_BAND]
+    middle = model_bench.lock_vctrl(presets, curves, band, mode)
+    found = []
+    for neighbour in (band - 1, band + 1):
+        if neighbour not in curves:
+            continue
+        try:
+            vctrl = model_bench.lock_vctrl(presets, curves, neighbour, mode)
+        except measure.MeasureError:
+            continue
+        found.append((min(abs(vctrl - edge) for edge in edges), neighbour, vctrl))
+    if not found:
+        raise measure.MeasureError(f"no band beside band {band} locks between the presets")
+    _, neighbour, vctrl = min(found)
+    if abs(vctrl - vdd / 2) <= abs(middle - vdd / 2):
+        raise measure.MeasureError(f"a step from band {neighbour} ({vctrl:.4f} V) to band {band} "
+                                   f"({middle:.4f} V) does not move vctrl toward the middle")
+    return neighbour, vctrl, middle
+
+
+def band_step_deck(corner, folder, name, band, target, code, stop, state, ref_edge, step):
+    """Restart deck of the whole core from STATE at BAND, with the band bits
+    moving to TARGET at STEP and the vectors written to NAME.raw.
+
+    The raw file keeps double-precision time, where wrdata's six digits
+    would round the edges of a 1.8 us run to a picosecond.
+    """
+    deck = core_deck(corner, folder, name, band, code, stop, state, restart=True, ref_edge=ref_edge)
+    vdd = corner.vdd
+    vectors = " ".join(STEP_VECTORS)
+    swaps = []
+    for bit, (before, after) in enumerate(zip(ringsim.band_bits(band), ringsim.band_bits(target))):
+        source = ringsim.stepped_source(f"band{bit}", f"band{bit}", [(0.0, vdd * before), (step, vdd * after)])
+        swaps.append((f"Vband{bit} band{bit} 0 {vdd if before else 0:g}\n", source + "\n"))
+    swaps.append((".save v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) vdd#branch\n", f".save {vectors}\n"))
+    swaps.append((f"wrdata {name}.dat v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) i(Vdd)\n",
+                  f"set filetype=binary\nwrite {name}.raw {vectors}\n"))
+    for old, new in swaps:
+        if deck.count(old) != 1:
+            raise ValueError(f"core deck without the line {old.strip()!r}")
+        deck = deck.replace(old, new)
+    return deck
+
+
+def band_step_run(corner, folder, band, target, code, locked, windows=STEP_WINDOWS):
+    """Whole core on transistors from the lock point LOCKED (lock_start) at
+    BAND, stepped to TARGET after STEP_CYCLE reference cycles and run for
+    WINDOWS lock windows after it.
+
+    The reference's first edge meets the first feedback edge.  Returns the
+    vectors, the first reference edge, the step and the stop time.
+    """
+    state, fb_first, buffer_delay, _ = locked
+    step = fb_first + STEP_CYCLE * REF_PERIOD
+    stop = step + windows * LOCK_WINDOW * REF_PERIOD
+    name = "band_step"
+    print(f"* band {band} to {target} at {step * 1e9:.3f} ns, run to {stop * 1e9:.3f} ns", flush=True)
+    deck = band_step_deck(corner, folder, name, band, target, code, stop, state, fb_first - buffer_delay, step)
+    spice.run(deck, folder, name, timeout=STEP_TIMEOUT, urgent=True)
+    return read_raw(folder / f"{name}.raw"), fb_first, step, stop
+
+
+def edge_offsets(reference, edges, per_cycle=1):
+    """Time of each reference edge's own edge of EDGES, less the reference edge.
+
+    The first reference edge takes the nearest edge and every later one the
+    edge PER_CYCLE further on.  A slipped or added cycle therefore shows as
+    a jump of a whole period, where pairing each with its nearest edge would
+    hide it.
+    """
+    if isinstance(per_cycle, bool) or not isinstance(per_cycle, (int, np.integer)) or per_cycle < 1:
+        raise measure.MeasureError(f"{per_cycle!r} edges a reference cycle")
+    reference = np.asarray(reference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    for name, values in (("reference", reference), ("counted", edges)):
+        if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"no finite {name} edges")
+        if np.any(np.diff(values) <= 0):
+            raise measure.MeasureError(f"{name} edges do not rise in time")
+    index = int(np.argmin(np.abs(edges - reference[0]))) + per_cycle * np.arange(reference.size)
+    if index[-1] >= edges.size:
+        raise measure.MeasureError(f"{edges.size} edges for {reference.size} reference cycles "
+                                   f"of {per_cycle}")
+    return edges[index] - reference
+
+
+def step_excursion(times, offsets, step, baseline_edges=COUNTED):
+    """Edge offsets against their mean before STEP.
+
+    The baseline is the mean of OFFSETS over the BASELINE_EDGES reference
+    edges (TIMES) before the one at STEP.  Returns the baseline, its spread
+    (peak to peak), the largest departure from it from the step on, signed,
+    and that edge's time after the step.
+    """
+    times = np.asarray(times, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if times.shape != offsets.shape or times.ndim != 1:
+        raise measure.MeasureError("edge times and offsets differ in length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(offsets))):
+        raise measure.MeasureError("an edge time or offset is not finite")
+    after = times >= step - REF_PERIOD / 2
+    before = offsets[~after][-baseline_edges:]
+    if before.size < baseline_edges or not np.any(after):
+        raise measure.MeasureError(f"{before.size} edges before the step and {np.sum(after)} after it, "
+                                   f"{baseline_edges} and one needed")
+    baseline = float(np.mean(before))
+    departure = offsets[after] - baseline
+    peak = int(np.argmax(np.abs(departure)))
+    return {"baseline": baseline, "spread": float(np.ptp(before)), "peak": float(departure[peak]),
+            "peak_time": float(times[after][peak] - step)}
+
+
+def recovery_time(times, offsets, step, baseline, limit=RECOVERY_LIMIT):
+    """Time from STEP to the reference edge from which every offset stays
+    within LIMIT of BASELINE; None if the last edge lies outside."""
+    times = np.asarray(times, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if times.shape != offsets.shape or not np.all(np.isfinite(offsets)) or not np.isfinite(baseline):
+        raise measure.MeasureError("garbled edge offsets or baseline")
+    after = times >= step - REF_PERIOD / 2
+    if not np.any(after):
+        raise measure.MeasureError("no reference edge after the step")
+    outside = np.nonzero(np.abs(offsets[after] - baseline) > limit)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == np.sum(after) - 1:
+        return None
+    return float(times[after][outside[-1] + 1] - step)
+
+
+def window_counts(samples, edges, step, before=1, after=STEP_WINDOWS, window=LOCK_WINDOW):
+    """Feedback EDGES counted between sampling edges WINDOW apart, as the
+    logic counts them.
+
+    SAMPLES are the falling reference edges.  The windows end at the last
+    one before STEP and every WINDOW after it: BEFORE windows up to it and
+    AFTER windows from it.
+    """
+    samples = np.asarray(samples, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    for name, values in (("sampling", samples), ("feedback", edges)):
+        if values.ndim != 1 or not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise measure.MeasureError(f"garbled {name} edges")
+    last = int(np.searchsorted(samples, step)) - 1
+    bounds = last + window * np.arange(-before, after + 1)
+    if last < 0 or bounds[0] < 0 or bounds[-1] >= samples.size:
+        raise measure.MeasureError(f"{samples.size} sampling edges do not hold {before} windows before "
+                                   f"the step and {after} after it")
+    return [int(count) for count in np.diff(np.searchsorted(edges, samples[bounds], side="right"))]
+
+
+def band_step_figures(data, vdd, first_edge, step, stop, windows=STEP_WINDOWS):
+    """Feedback and ph0 edges against the reference, their excursions after
+    STEP, and the lock windows' counts, of a band step run.
+
+    Returns the figures and the history of every reference edge.
+    """
+    time = data["time"]
+    if time[-1] < stop - 1e-12:
+        raise measure.MeasureError(f"run ends at {time[-1]:.6e} s, before {stop:.6e} s")
+    ref = measure.crossings(time, data["v(xcore.ref)"], vdd / 2, "rise")
+    ref = ref[(ref >= first_edge - REF_PERIOD / 4) & (ref <= stop - REF_PERIOD / 2)]
+    feedback = edge_offsets(ref, measure.crossings(time, data["v(xcore.fb)"], vdd / 2, "rise"))
+    output = edge_offsets(ref, measure.crossings(time, data["v(ph0)"], vdd / 2, "rise"), OUTPUT_EDGES)
+    counts = window_counts(measure.crossings(time, data["v(ref_out)"], vdd / 2, "fall"),
+                           measure.crossings(time, data["v(fb_out)"], vdd / 2, "rise"), step, after=windows)
+    vctrl = np.interp(ref, time, data["v(vctrl)"])
+    before = ref < step - REF_PERIOD / 2
+    found = {"counts": counts, "vctrl_before": float(np.mean(vctrl[before][-COUNTED:])),
+             "vctrl_after": float(np.mean(vctrl[-COUNTED:]))}
+    for name, offsets in (("fb", feedback), ("ph0", output)):
+        excursion = step_excursion(ref, offsets, step)
+        found[name] = {**excursion, "recovery": recovery_time(ref, offsets, step, excursion["baseline"])}
+    history = [{"time_ns": t * 1e9, "fb_after_ref_ps": f * 1e12, "ph0_after_ref_ps": p * 1e12, "vctrl_v": v}
+               for t, f, p, v in zip(ref, feedback, output, vctrl)]
+    return found, history
+
+
+def band_step(corner):
+    folder = spice.run_dir("loop_band_step")
+    record = spice.start_cpu_record(folder)
+    vdd = corner.vdd
+
+    # Calibrated band, and the neighbour that locks nearest a tracking edge
+    blocks = calibrated_blocks(corner, folder / "model")
+    band, code, counts = calibrated_start(blocks)
+    print_calibration(band, code, counts)
+    presets = list(blocks["presets"])
+    curves = {band: blocks["curves"][band], **neighbour_curves(corner, folder / "model", blocks, band)}
+    start_band, vctrl, middle = tracking_start(presets, curves, band, vdd)
+    low, high = (fraction * vdd for fraction in TRACKING_BAND)
+    print(f"* band {band} locks at {middle:.4f} V and band {start_band} at {vctrl:.4f} V, "
+          f"tracking band {low:.3f} to {high:.3f} V", flush=True)
+    print(f"band_step_from = {start_band}")
+    print(f"band_step_to = {band}")
+
+    # Lock at the neighbour, then one step back
+    freqs = [curves[start_band][v] for v in presets]
+    start = bias_point(corner, folder, vctrl, code)
+    locked = lock_start(corner, folder, start_band, code, presets, freqs, vctrl, start)
+    print(f"band_step_lock_vctrl_v = {locked[0]['vctrl']:.5f}", flush=True)
+    data, first_edge, step, stop = band_step_run(corner, folder, start_band, band, code, locked)
+    found, edges = band_step_figures(data, vdd, first_edge, step, stop)
+    recorded = {"corner": corner.name, "from": start_band, "to": band, "code": code,
+                "step_ns": step * 1e9, "counts": found["counts"], "edges": edges}
+    (folder / "band_step_history.json").write_text(json.dumps(recorded, indent=1))
+
+    print(f"band_step_vctrl_before_v = {found['vctrl_before']:.5f}")
+    print(f"band_step_vctrl_after_v = {found['vctrl_after']:.5f}")
+    misses = []
+    for name in ("fb", "ph0"):
+        figures = found[name]
+        print(f"band_step_{name}_baseline_ps = {figures['baseline'] * 1e12:.3f}")
+        print(f"band_step_{name}_baseline_spread_ps = {figures['spread'] * 1e12:.3f}")
+        print(f"band_step_{name}_excursion_ps = {figures['peak'] * 1e12:.3f}")
+        print(f"band_step_{name}_peak_ns = {figures['peak_time'] * 1e9:.2f}")
+        if figures["recovery"] is None:
+            misses.append(f"{name} does not return within {RECOVERY_LIMIT * 1e12:.0f} ps of its baseline")
+        else:
+            print(f"band_step_{name}_recovery_ns = {figures['recovery'] * 1e9:.2f}")
+    print("band_step_window_counts = " + " ".join(str(count) for count in found["counts"]))
+    wrong = sum(count != LOCK_WINDOW for count in found["counts"])
+    print(f"band_step_windows_not_{LOCK_WINDOW} = {wrong}")
+    if wrong:
+        misses.append(f"{wrong} windows do not count {LOCK_WINDOW}")
+    for miss in misses:
+        print(f"* miss: {miss}")
+    spice.print_cpu(record)
+    return 1 if misses else 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES,
                         help="reference cycles of the transistor run (make loop-long: 64)")
     parser.add_argument("--pullin", action="store_true",
                         help="one transistor run from the middle preset with the phase step (make loop-pullin)")
+    parser.add_argument("--band-step", action="store_true",
+                        help="one transistor run in lock with a band step toward the middle (make loop-band-step)")
     parser.add_argument("--stages", type=pathlib.Path, metavar="FOLDER",
                         help="stages of the first cycles after the step of the loop run in FOLDER, no simulation")
     parser.add_argument("--plot", type=pathlib.Path, help="with --stages, a PNG of them")
@@ -1200,6 +1477,8 @@ def main():
         return 0
     if args.pullin:
         return pullin(args, corner)
+    if args.band_step:
+        return band_step(corner)
     folder = spice.run_dir("loop")
     record = spice.start_cpu_record(folder)
     step = float(corner.params.get("phase_step_ps", 250)) * 1e-12

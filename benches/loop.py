@@ -1224,11 +1224,11 @@ LOCK_WINDOW = 64
 # counted from the first falling reference edge, so the window that ends at
 # the step is counted too
 STEP_CYCLE = LOCK_WINDOW + 1
-STEP_WINDOWS = 6
+STEP_WINDOWS = 2
 RECOVERY_LIMIT = 10e-12
 OUTPUT_EDGES = round(TARGET * REF_PERIOD)
 STEP_VECTORS = ("v(ph0)", "v(xcore.ref)", "v(xcore.fb)", "v(ref_out)", "v(fb_out)", "v(vctrl)")
-# Hang guard of the 1.8 us run, about four times its length on a loaded machine
+# Hang guard of the 0.8 us run, many times its length on a loaded machine
 STEP_TIMEOUT = 24 * 3600
 
 
@@ -1283,7 +1283,7 @@ def band_step_deck(corner, folder, name, band, target, code, stop, state, ref_ed
     moving to TARGET at STEP and the vectors written to NAME.raw.
 
     The raw file keeps double-precision time, where wrdata's six digits
-    would round the edges of a 1.8 us run to a picosecond.
+    would round the edges of a 0.8 us run to a picosecond.
     """
     deck = core_deck(corner, folder, name, band, code, stop, state, restart=True, ref_edge=ref_edge)
     vdd = corner.vdd

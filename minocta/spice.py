@@ -135,6 +135,8 @@ def includes(folder, corner):
     """Header and cell include lines for a deck in FOLDER."""
     if "SIGNOFF_HEADER" in os.environ:
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        if corner.temp != float(os.environ.get("SIGNOFF_TEMP", corner.temp)):
+            header = retempered(header, folder, corner.temp)
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         cells = [netlist]
     else:
@@ -149,6 +151,23 @@ def includes(folder, corner):
     lines += [f".include {c}" for c in cells]
     lines += [f".include {u}" for u in uppers if u.exists()]
     return "\n".join(lines) + "\n"
+
+
+def retempered(header, folder, temp):
+    """Copy of the sign-off HEADER in FOLDER with its one .temp line at TEMP.
+
+    A bench that runs its corner's process and supply at another
+    temperature (the model bench's temperature ends) needs it, because the
+    sign-off header fixes the corner's own temperature.
+    """
+    lines = pathlib.Path(header).read_text().splitlines()
+    found = [k for k, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(found) != 1:
+        raise SimulationError(f"{header} holds {len(found)} .temp lines, one expected")
+    lines[found[0]] = f".temp {temp:g}"
+    path = pathlib.Path(folder) / f"header_{temp:g}c.spice"
+    write_once(path, "\n".join(lines) + "\n")
+    return path
 
 
 def corner_file(folder, corner):

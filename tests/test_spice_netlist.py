@@ -71,3 +71,39 @@ def test_write_once_from_parallel_threads(tmp_path):
             pass
     assert target.read_text() == "set num_threads=1\n"
     assert [p.name for p in tmp_path.iterdir()] == [".spiceinit"]
+
+
+# ------------------------------------------------------------------------------
+# Sign-off header at another temperature
+# ------------------------------------------------------------------------------
+
+def signoff_env(monkeypatch, tmp_path, header_text):
+    header = tmp_path / "signoff_header.spice"
+    header.write_text(header_text)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    return header
+
+
+def test_signoff_header_moves_to_the_corner_temperature(monkeypatch, tmp_path):
+    header = signoff_env(monkeypatch, tmp_path, "* tt\n.include models.pm\n.temp 25\n.param vdd=0.7\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    own = spice.Corner("tt", "tt", 0.7, 25, {})
+    assert f".include {header}\n" in spice.includes(folder, own)
+    cold = spice.Corner("tt_m40c", "tt", 0.7, -40, {})
+    text = spice.includes(folder, cold)
+    moved = folder / "header_-40c.spice"
+    assert f".include {moved}\n" in text and f".include {header}\n" not in text
+    assert moved.read_text() == "* tt\n.include models.pm\n.temp -40\n.param vdd=0.7\n"
+    hot = spice.includes(folder, spice.Corner("tt_p125c", "tt", 0.7, 125, {}))
+    assert ".temp 125\n" in (folder / "header_125c.spice").read_text() and "header_125c" in hot
+
+
+@pytest.mark.parametrize("text", ["* tt\n.param vdd=0.7\n", "* tt\n.temp 25\n.temp 27\n"])
+def test_signoff_header_without_one_temperature_line_fails(monkeypatch, tmp_path, text):
+    signoff_env(monkeypatch, tmp_path, text)
+    with pytest.raises(spice.SimulationError):
+        spice.includes(tmp_path, spice.Corner("tt_m40c", "tt", 0.7, -40, {}))

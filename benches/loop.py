@@ -103,9 +103,12 @@ RING_STAGE = re.compile(r"^xcore\.xclockgen\.r\d$")
 # each gate, between two devices held off while the pump is disabled), which
 # move by leakage alone over tens of ns to microseconds (the dng gate's at
 # 0.5 mV/ns at tt after 25 ns) and reach the ring only through vctrl and the
-# ring nodes, which count; the enable gates drive them at the release
-STORAGE = re.compile(r"^xcore\.(xdivider|xretimer|xpfd)\.|\.bank[np]\d+$|^xcore\.xfilter\.xenable\d\.k[ab]$"
-                     r"|^xcore\.xpump\.x(upg|upbg|dnbg|dng)\.stack$")
+# ring nodes, which count; the enable gates drive them at the release.
+# The vctrl monitor's nodes are left out too: with mon_clk low its clock
+# stacks settle by leakage (eval_s at 64 uV/ns after 44 ns at tt), and it
+# reaches the loop only through its sampling switches on vctrl, which counts
+STORAGE = re.compile(r"^xcore\.(xdivider|xretimer|xpfd|xmonitor)\.|\.bank[np]\d+$"
+                     r"|^xcore\.xfilter\.xenable\d\.k[ab]$|^xcore\.xpump\.x(upg|upbg|dnbg|dng)\.stack$")
 RELEASE = 0.5e-9
 FREQUENCY_RUN = 2.5e-9
 # The first-edge run must put the ring within this of 4.0 GHz (ppm).  A run

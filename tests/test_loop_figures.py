@@ -364,10 +364,11 @@ def test_lock_point_corrects_a_divider_offset_a_bounded_number_of_times(monkeypa
     assert ring.runs == ["lock_point1", "first_edge"]
 
 
-def test_slowest_node_leaves_out_the_held_divider_pfd_and_floating_plates():
+def test_slowest_node_leaves_out_the_held_divider_pfd_monitor_and_floating_plates():
     drift = {"xcore.xdivider.f2_s3": 1e-3, "xcore.xpfd.s1_dn": 5e-4, "xcore.xretimer.s2": 4e-4,
              "xcore.xpump.xdng.stack": 1e-3, "xcore.xpump.gp5": 1e-6,
              "xcore.xclockgen.xring.xstage1.bankn5": 3e-4, "xcore.xfilter.xenable1.ka": 2e-4,
+             "xcore.xmonitor.eval_s": 7e-5, "xcore.xmonitor.xlow.hold_n": 2e-5,
              "vctrl": -6e-6, "xcore.vrep": -5e-6, "xcore.xfilter.vz": 1e-7}
     swing = dict.fromkeys(drift, 0.0)
     node, rate = loop.slowest_node(drift, 2e-9, swing)

@@ -578,6 +578,64 @@ bench's filter fit stopped at the two hot crossings with fast passives on
 the preset switches' leakage (doc/failures/model-filter-leak-hot.rst), both
 in the crossings run of a857443.
 
+5.7 Temperature tracking
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+The part is calibrated once and then runs while its die moves across -40 to
+125 C. At its lock band and the middle preset the ring runs 18 to 30%
+slower at 125 C than at -40 C, while a band reaches only about 9% either
+side of its lock point inside the control window. In LOCKED the logic
+therefore clocks the vctrl monitor once a lock window (mon_clk, one
+reference period from a falling reference edge in the middle of the
+window). When vctrl lay under vtrack_lo (0.38 vdd) or over vtrack_hi (0.62
+vdd) at that comparison, the logic steps the band by one toward the middle
+of the control window at the window's end and counts the step in TRACK. A
+step at band 0 or 63 is not taken and sets TRACK's end bit. After a step
+the logic waits three windows for vctrl to settle, and a monitor that
+still reads outside the band at the comparison after them sets the stuck
+bit, which stops the steps. Tracking is off during calibration and band override, and
+TRACK.enable turns it off.
+
+The vctrl monitor's figures are given in the following table (make monitor
+on 813e70c, schematic netlists, 30 mismatch samples; doc/vctrl_monitor.rst
+has the whole table). The allowance is the room that the worst offset may
+take before the band is no wider than vctrl's move for one band step or
+reaches the control window's end.
+
+===================================  ========  ========  ========
+Figure                               tt        ss        ff
+===================================  ========  ========  ========
+Tracking band (V)                    0.266 to  0.253 to  0.279 to
+                                     0.434     0.412     0.456
+vctrl move of one band step (mV)     45.2      37.9      35.7
+Offset sigma, worse side (mV)        5.77      5.87      5.72
+Worst offset of 30 samples (mV)      10.62     11.38     10.62
+Offset allowance (mV)                61.4      52.7      70.3
+Kickback on vctrl, peak (mV)         0.170     0.128     0.231
+Output phase of the kickback (fs)    10.4      10.7      8.0
+Supply current, one a window (uA)    0.034     0.067     0.037
+Decision delay (ps)                  123.5     162.2     95.5
+===================================  ========  ========  ========
+
+The monitor's power is under 0.05 uW at every corner, a negligible share
+of the 12 mW budget. Its kickback lies far under the loop's own ripple, and
+the transistor loop runs of the sign-off run clock it once in their counted
+window, so the lock, spur and power rows include it. Between comparisons
+its two 20 fF hold capacitors load vctrl, and the filter's capacitor is
+sized with them (doc/failures/monitor-vctrl-load.rst).
+
+TEMPERATURE_TABLE
+
+One band step in lock was run on transistors at tt (make loop-band-step on
+54333f2, schematic netlists, a core without the monitor, 167.9 CPU minutes).
+The whole core was locked on band 42 at 0.412 V, the neighbour of the
+calibrated band 41 whose lock point lies nearest the tracking band's high
+edge, and the band was stepped to 41 after one counted lock window. vctrl
+moved to 0.369 V. The feedback and ph0 edges moved by at most 381 ps
+against the reference, 32 ns after the step, and came back within 10 ps of
+their place before the step 276 ns after it. The window that ended at the
+step and the two after it each counted 64, so no window miscounted.
+
 6. Doubled wires
 ----------------
 

@@ -65,11 +65,44 @@ def fit_filter(freq, admittance):
     start = np.log([1 / (2 * np.pi * corner * (total - high)), total - high, high, leak])
     fit = least_squares(residual, start, xtol=1e-12, ftol=1e-12)
     if np.max(np.abs(residual(fit.x))) > 0.02:
-        raise measure.MeasureError("admittance does not fit R with C1 and C2 within 2%")
-    r, c1, c2, leak = (float(v) for v in np.exp(fit.x))
+        r, c1, c2, leak = held_fit(omega, admittance, fit.x)
+    else:
+        r, c1, c2, leak = (float(v) for v in np.exp(fit.x))
     if leak > omega[0] * (c1 + c2):
         raise measure.MeasureError(f"filter leaks {leak:.3g} S, a corner above {freq[0]:.3g} Hz")
     return r, c1, c2
+
+
+def held_fit(omega, admittance, plain):
+    """R, C1, C2 and leak with a switched hold capacitor on the node.
+
+    The vctrl monitor's sampling switches put its hold capacitors on vctrl
+    through their on-resistance, a series Rh-Ch branch whose pole lies far
+    above the loop.  Below it the branch is part of C2, which is returned
+    with it.  PLAIN is the fit without the branch, the start of this one.
+    """
+    def model(logs):
+        r, c1, c2, leak, rh, ch = np.exp(logs)
+        s = 1j * omega
+        return leak + s * c2 + s * c1 / (1 + s * r * c1) + s * ch / (1 + s * rh * ch)
+
+    def residual(logs):
+        error = (model(logs) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    r, c1, c2, leak = np.exp(plain)
+    starts = [np.log([r, c1, c2 * fraction, leak, 1 / (2 * np.pi * 1e9 * c2 * (1 - fraction)),
+                      c2 * (1 - fraction)]) for fraction in (0.7, 0.5)]
+    fits = [least_squares(residual, start, xtol=1e-12, ftol=1e-12) for start in starts]
+    fit = min(fits, key=lambda found: np.max(np.abs(residual(found.x))))
+    if np.max(np.abs(residual(fit.x))) > 0.02:
+        raise measure.MeasureError("admittance does not fit R with C1 and C2 within 2%, "
+                                   "with or without a held capacitor")
+    r, c1, c2, leak, rh, ch = (float(v) for v in np.exp(fit.x))
+    if 1 / (rh * ch) < 10 / (r * c2):
+        raise measure.MeasureError(f"held capacitor's pole at {1 / (2 * np.pi * rh * ch):.3g} Hz is not "
+                                   "far above the filter's")
+    return r, c1, c2 + ch, leak
 
 
 def whole_filter(freq, admittance, ring):
@@ -93,7 +126,7 @@ def code_bits(code):
 
 # The wires that spice/core.sp places between blocks on each deck's nets
 ADMITTANCE_WIRES = ("ibias", "vrep", "ibias_follower", "vpreset2", "vpreset1", "vpreset0", "vtrack_hi",
-                    "vtrack_lo")
+                    "vtrack_lo", "vc_low", "vc_high")
 FEEDBACK_WIRES = tuple(f"tap{k}" for k in range(8)) + ("divided", "fb", "up", "upb", "dn", "dnb")
 
 
@@ -108,7 +141,7 @@ def admittance_deck(corner, folder, vctrl, code, name, shunt=False):
     """
     vdd = corner.vdd
     bits = "\n".join(f"Vicp{5 - k} icp{5 - k} 0 {vdd if bit else 0:g}" for k, bit in enumerate(code_bits(code)))
-    return f"""* vctrl admittance: filter, idle pump, follower and bias
+    return f"""* vctrl admittance: filter, idle pump, follower, bias and monitor
 {spice.includes(folder, corner)}
 Vdd vdd 0 {vdd:g}
 Vt vctrl 0 dc {vctrl:.6g} ac 1
@@ -125,6 +158,9 @@ Xpump up upb dn dnb cp_en icp5 icp4 icp3 icp2 icp1 icp0 ibias vctrl vrep vdd 0 c
 Xfollower vctrl vrep ibias_follower vdd 0 follower
 Xbias ibias vpreset2 vpreset1 vpreset0 ibias_follower vtrack_hi vtrack_lo vdd 0 bias
 Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd 0 loop_filter
+* the monitor between comparisons: its sampling switches hold vctrl on its
+* hold capacitors, mon_clk low
+Xmonitor vctrl vtrack_lo vtrack_hi 0 vc_low vc_high vdd 0 vctrl_monitor
 {core_wires(ADMITTANCE_WIRES)}
 {".option rshunt=1e12" if shunt else ""}
 .control

@@ -199,3 +199,9 @@ def test_loop_and_pump_bench_decks(corner, tmp_path):
     check(preset.source_deck())
     pump_dev = load_bench("pump_dev")
     check(pump_dev.static_block(corner.vdd, True, False, "vdd"))
+
+
+def test_vctrl_admittance_holds_the_monitor_between_comparisons(corner, tmp_path):
+    # the monitor's sampling switches and hold capacitors load vctrl in lock
+    text = vload.admittance_deck(corner, tmp_path, 0.35, 32, "vctrl")
+    assert "Xmonitor vctrl vtrack_lo vtrack_hi 0 vc_low vc_high vdd 0 vctrl_monitor" in text

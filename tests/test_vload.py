@@ -35,6 +35,27 @@ def test_whole_fit_recovers_the_extra_capacitance():
     assert doubled[2] - alone[2] == pytest.approx(26.3e-15, rel=0.02)
 
 
+def held(freq, rh, ch):
+    s = 2j * np.pi * freq
+    return s * ch / (1 + s * rh * ch)
+
+
+def test_held_capacitor_counts_in_c2_below_its_switch_pole():
+    # the monitor's two 20 fF hold capacitors behind 4 kohm of switch, whose
+    # pole at 1 GHz bends the admittance past the plain fit's 2%
+    ac = filter_admittance(FREQ) + held(FREQ, 4e3, 40e-15)
+    assert vload.fit_filter(FREQ, ac) == pytest.approx((R, C1, C2 + 40e-15), rel=0.01)
+    # the same capacitor half as large is counted half as large
+    smaller = vload.fit_filter(FREQ, filter_admittance(FREQ) + held(FREQ, 8e3, 20e-15))
+    assert smaller[2] == pytest.approx(C2 + 20e-15, rel=0.01)
+
+
+def test_held_capacitor_whose_pole_meets_the_filter_fails():
+    # a switch so slow that the hold branch moves with the loop is no C2
+    with pytest.raises(MeasureError):
+        vload.fit_filter(FREQ, filter_admittance(FREQ) + held(FREQ, 30e3, 300e-15))
+
+
 def test_fit_holds_a_hot_leak_and_rejects_a_large_one():
     # 16 nS across the filter, as the ff_hot_low crossing shows, is 4% of
     # the admittance at 10 kHz

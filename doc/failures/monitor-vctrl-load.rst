@@ -1,0 +1,39 @@
+Monitor's hold capacitors outside the measured vctrl load
+=========================================================
+
+What failed
+-----------
+
+The first loop bench runs with the vctrl monitor in the core (make loop at
+tt, ss and ff and at ss with doubled wires, on 62a4f37, schematic netlists)
+read model_gain_ratio 1.306 at tt, 0.997 at ss, 1.098 at ff and 1.088 at ss
+with doubled wires, against 0.95 to 1.05. Before the monitor the same row
+read 1.061, 0.975, 0.948 and 0.961. Lock, spur and power stayed met (phase
+error 0.99 to 1.74 ps, spur -65.2 dBc or less) and pump_slope read 0.964,
+0.981, 0.943 and 0.960.
+
+Cause
+-----
+
+Between comparisons the monitor's sampling switches are closed, so both
+comparators' 20 fF hold capacitors sit on vctrl, 40 fF beside the filter's
+92.5 fF. The noise budget sized the filter's capacitor from the vctrl
+admittance of the filter, idle pump, follower and bias alone, and the model
+bench measured its whole C2 the same way. The loop on transistors therefore
+ran with about 38% more C2 than the model and the budget held.
+
+Fix
+---
+
+The vctrl admittance deck (minocta/vload.py) holds the monitor with
+mon_clk low, so the budget sizes the filter's capacitor from the whole
+node and the model bench takes the monitor's load into C2. The switches'
+on-resistance puts the hold capacitors' pole near 1 GHz, which bent the
+admittance past the R, C1 and C2 fit's 2% (the first budget run with the
+monitor stopped there). The fit therefore takes a series switch and hold
+capacitor beside the filter when the plain fit misses, and counts the
+capacitor in C2 when its pole lies at least ten times above the filter's.
+At tt the node's C2 read 135.1 fF with the former 92.45 fF filter
+capacitor. The noise budget
+was run again (make budget), which wrote the filter file that the
+sign-off run uses.

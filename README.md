@@ -7,7 +7,8 @@ Minocta is an integer-N charge-pump PLL on ASAP7 FinFETs at 0.7 V that generates
                       ▲                     cp_en, icp[5:0]  │ follower   preset, psel   ▲ band[5:0]      │ tap0, tap7
                       │                          bias ─ ibias, vpreset[2:0]               │                ▼
                       └──── retimer (tap7) ◄──── divider ÷12/14/16 (div_rst, div_sel) ◄──────────────── tap0
- minocta_ctrl (ref, fb): sequencer, band search, gain trim, lock detect, registers ─► band, icp, div_sel, div_rst, preset, psel, cp_en
+ vctrl_monitor (vctrl against bias vtrack_lo, vtrack_hi on mon_clk) ─► vc_low, vc_high
+ minocta_ctrl (ref, fb): sequencer, band search, gain trim, lock detect, band tracking, registers ─► band, icp, div_sel, div_rst, preset, psel, cp_en, mon_clk
 ```
 
 ## Results
@@ -52,7 +53,7 @@ The following table gives each row's figures with its run and source. Schematic 
 
 The trim budget's pump-current factor comes from the code-32 current over the corner's mismatch samples, which the model bench and the noise budget measure themselves (sigma 4.27% tt, 3.52% ss, 5.04% ff, the same as the pfdcp bench's). With that spread the 65-degree filter keeps no crossover with the 1-degree reserve over the margin limit, so the noise budget sweeps C1/C2 and takes 40 at a nominal 10.2 MHz, where the bias replica's headroom caps Icp R (doc/noise_budget.rst). The least margin after trim is 59.9 degrees (ff), and the worst jitter fell from 2.95 to 2.69 ps. The logic counts the band search's bracketing pair over 128 reference cycles, so the nearer band is kept and lock lands near the middle of the control window. The trim still counts the gain between presets 0.18 vdd either side of the middle, whose chord lies up to 7.5% from the ring's slope at lock at the base corners and 12% at the slow and cold crossing (doc/failures/counted-gain-at-lock.rst).
 
-Rows of signoff/minocta.toml that are not met are listed in signoff/pending with their figures, beside the CI time and the design-review findings that have no test yet. The fourth planted fault writes the Gray crossing's bound in ns in the flow's ps constraints and fails the flow_setup row.
+Rows of signoff/minocta.toml that are not met are listed in signoff/pending with their figures, beside the CI time. The fourth planted fault writes the Gray crossing's bound in ns in the flow's ps constraints and fails the flow_setup row.
 
 ## Set-up and use
 

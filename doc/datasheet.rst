@@ -139,7 +139,7 @@ Kvco                   -2.88 GHz/V     tt, slope at the lock vctrl
 Icp                    20 uA           code 32
 R                      18.03 kohm      times rscale
 C1                     4.262 pF        times cscale
-C2                     92.5 fF         times cscale, 106.6 fF with the node
+C2                     51.3 fF         times cscale, 106.6 fF with the node
 C1/C2                  40
 Crossover              10.2 MHz        nominal loop gain
 Largest phase lead     13.26 MHz       1.30 times the crossover

@@ -20,8 +20,8 @@ the loop filter and bias read, ``model/budget.json``, and the two plots in
 
 The figures in section 3 are estimates from device noise of the schematic
 netlists at tt (0.70 V, 25 C, wire scale 1), mode 0, from the run recorded in
-``model/budget.json`` (``make budget`` with the code of commit 271dab6,
-831 CPU seconds of ngspice, 484 s on two workers). That run wrote the present
+``model/budget.json`` (``make budget`` with the code of commit ae216b4,
+727 CPU seconds of ngspice, 420 s on two workers). That run wrote the present
 ``model/filter.spice``. It took the local gain and count error from the trim
 of three 384-cycle windows at the lock point, the rule of the logic (Control
 logic, section 4.3).
@@ -190,7 +190,7 @@ Pump on-time in lock            44.5 ps                front_end
 Front end's delay               40.5 ps                front_end
 Feedback delay (to tap7)        59.0 ps (39.1 ps)      feedback
 Ring's capacitance on vctrl     12.61 fF               ring_charge
-Switches, pump and follower     1.49 fF                vctrl_ac
+Monitor, switches, pump etc.    42.66 fF               vctrl_ac
 ==============================  =====================  =======================================
 
 3.2 Crossover
@@ -233,7 +233,9 @@ keeps more margin there, so C1/C2 = 40 at 10.2 MHz is taken. The jitter of
 the oscillator's sources equals that of the low-pass group at 24.8 MHz, so a
 pump with more headroom at a higher Icp R would lower the jitter further.
 The following table gives the loop. C2 is the whole capacitance of the vctrl
-node, of which the filter's capacitor is 92.5 fF.
+node, of which the filter's capacitor is 51.3 fF. The vctrl monitor's two
+20 fF hold capacitors, on vctrl through its sampling switches between
+comparisons, take most of the rest (doc/failures/monitor-vctrl-load.rst).
 
 ==============================  ====================
 Figure                          Value

@@ -99,7 +99,10 @@ def held_fit(omega, admittance, plain):
         raise measure.MeasureError("admittance does not fit R with C1 and C2 within 2%, "
                                    "with or without a held capacitor")
     r, c1, c2, leak, rh, ch = (float(v) for v in np.exp(fit.x))
-    if 1 / (rh * ch) < 10 / (r * c2):
+    # The filter's own pole is R against the whole C2, the held part
+    # included, where the loop gain is already about 20 dB down.  Five times
+    # above it the branch's phase is under 0.2 rad, a few % of C2.
+    if 1 / (rh * ch) < 5 / (r * (c2 + ch)):
         raise measure.MeasureError(f"held capacitor's pole at {1 / (2 * np.pi * rh * ch):.3g} Hz is not "
                                    "far above the filter's")
     return r, c1, c2 + ch, leak

@@ -49,6 +49,8 @@ The following table gives each row's figures with its run and source. Schematic 
 | Unknown outputs after reset (0) | 0 |  | logic bench, Icarus reset test | RTL | met |
 | Cold start, relock, mode change (stretch 10 us) | at most 8.78, 9.01, 8.76 us | at most 8.78 us (cold start) | model bench, every corner, longest of the three modes | model with the RTL | stretch met |
 | Crossings of the ranges: slow and cold, fast and hot at low supply, passives against transistors | every row met at every crossing but counted_gain (1.119 ss_cold, 1.034 ff_hot_low, 1.055 ff_slow_passives); lowest crossover 7.03 MHz at ss_cold |  | make crossings on 01b31ec, 141.1 CPU minutes (datasheet section 5.6) | schematic, model | counted gain pending |
+| vctrl monitor: worst offset of 30 mismatch samples against its allowance (the tracking band beyond one band step's move and inside the control window) | 10.6 mV of 61.4 tt, 11.4 of 52.7 ss, 10.6 of 70.3 ff; kickback 0.17 to 0.23 mV peak, 8 to 11 fs of output phase; 0.03 to 0.07 uA | not run | make monitor at tt, ss and ff on 813e70c (doc/vctrl_monitor.rst) | schematic | no miss |
+| Band step in lock on transistors: windows that do not count 64, phase excursion at ph0 | 0 of 3 windows; 381 ps, back within 10 ps after 276 ns | not run | make loop-band-step, tt, on 54333f2, band 42 to 41, core without the monitor, 167.9 CPU minutes | schematic | no window miscounted |
 | Logic through the stock OpenROAD flow: route violations (0), worst setup and hold slack at the slow and fast corners, 5% derate (0 ns) | 0 violations; setup 0.240 ns; hold 0.020 ns |  | flow bench, minocta_ctrl at 250 MHz and a 998 ps feedback clock, 1744 cells, 200.2 um^2, 45.8% utilisation; doc/plots/layout.png (an earlier run) | RTL through the kit's stock OpenROAD flow | met |
 
 The trim budget's pump-current factor comes from the code-32 current over the corner's mismatch samples, which the model bench and the noise budget measure themselves (sigma 4.27% tt, 3.52% ss, 5.04% ff, the same as the pfdcp bench's). With that spread the 65-degree filter keeps no crossover with the 1-degree reserve over the margin limit, so the noise budget sweeps C1/C2 and takes 40 at a nominal 10.2 MHz, where the bias replica's headroom caps Icp R (doc/noise_budget.rst). The least margin after trim is 59.9 degrees (ff), and the worst jitter fell from 2.95 to 2.69 ps. The logic counts the band search's bracketing pair over 128 reference cycles, so the nearer band is kept and lock lands near the middle of the control window. The trim still counts the gain between presets 0.18 vdd either side of the middle, whose chord lies up to 7.5% from the ring's slope at lock at the base corners and 12% at the slow and cold crossing (doc/failures/counted-gain-at-lock.rst).

@@ -137,6 +137,26 @@ def core_wires(nets):
     return "\n".join(f"Cwire_{net} {net} 0 {{1f*wire_scale}}" for net in nets)
 
 
+# The monitor's nodes with mon_clk low, in vdd: its latches hold either
+# state, and the operating point fails at ff without a start on one
+MONITOR_CLOCK = {"clk_1": 1, "clk_2": 0, "clk_3": 1, "clk_late": 0, "eval_b": 1, "eval_s": 0, "eval": 0,
+                 "sample_s": 1, "sample": 1, "sample_b": 0}
+MONITOR_SIDE = {"tail": 1, "pair_p": 1, "pair_n": 1, "out_p": 1, "out_n": 1, "won_p": 0, "won_n": 0,
+                "state": 0, "state_b": 1, "state_s": 1, "state_b_s": 1}
+MONITOR_TAPS = (0.38, 0.62)
+
+
+def monitor_nodeset(vdd, vctrl):
+    """.nodeset of the monitor between comparisons, both outputs low."""
+    values = {f"xmonitor.{net}": level * vdd for net, level in MONITOR_CLOCK.items()}
+    for side in ("low", "high"):
+        values.update({f"xmonitor.x{side}.{net}": level * vdd for net, level in MONITOR_SIDE.items()})
+    low, high = (tap * vdd for tap in MONITOR_TAPS)
+    values.update({"xmonitor.xlow.hold_p": low, "xmonitor.xlow.hold_n": vctrl,
+                   "xmonitor.xhigh.hold_p": vctrl, "xmonitor.xhigh.hold_n": high, "vc_low": 0.0, "vc_high": 0.0})
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
+
+
 def admittance_deck(corner, folder, vctrl, code, name, shunt=False):
     """vctrl held by an AC source, the pump idle in lock at CODE.
 
@@ -164,6 +184,7 @@ Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd 0 loop_filter
 * the monitor between comparisons: its sampling switches hold vctrl on its
 * hold capacitors, mon_clk low
 Xmonitor vctrl vtrack_lo vtrack_hi 0 vc_low vc_high vdd 0 vctrl_monitor
+{monitor_nodeset(vdd, vctrl)}
 {core_wires(ADMITTANCE_WIRES)}
 {".option rshunt=1e12" if shunt else ""}
 .control

@@ -13,7 +13,7 @@ Minocta is an integer-N charge-pump PLL on ASAP7 FinFETs at 0.7 V that generates
 
 ## Results
 
-The following table gives each row's figures with its run and source. Schematic means the xschem netlists with estimated wire loads (wire_scale 1), doubled wires means wire_scale 2, model estimate means an estimate from device noise (model bench), and model means the loop model after trim. Every figure comes from one whole sign-off run, `.ci/run` on a clean clone of commit cb6cb40 with an empty HOME on 8 cores, except where a make target or another run is named. In that run 38 of the 42 items of the spec check were met, and the four that were not (model_gain, counted_gain, counted_gain_wires2, pump_slope) are listed in signoff/pending with their figures, so the run ended SIGNOFF OPEN. All four planted faults were caught. The run took 54.4 minutes and 331.1 CPU minutes. The doubled-wire figures of the loop bench at tt and ff and of the pfdcp bench come from `make wires2` on earlier commits with the former filter (datasheet section 6 names them). The transistor loop takes over 30 CPU minutes a corner, so the loop bench uses two runs: a settling run from the 250 ps step with the ring and dividers behavioural, and 32 cycles on transistors started in lock from the end state of a pump-off run as long as its slowest node needs. Both start from the band and pump code that the logic's calibration ends on at the corner. The datasheet (doc/datasheet.rst) has the full tables and the CPU time of each bench.
+The following table gives each row's figures with its run and source. Schematic means the xschem netlists with estimated wire loads (wire_scale 1), doubled wires means wire_scale 2, model estimate means an estimate from device noise (model bench), and model means the loop model after trim. Every figure comes from one whole sign-off run, `.ci/run` on a clean clone of commit cb6cb40 with an empty HOME on 8 cores, except where a make target or another run is named. Since that run the core gained the vctrl monitor and band tracking, the divider's spare select code counts, the pump has 7 fF on vrep, the trim counts the slope at the lock point, and the filter's capacitor is sized with the monitor's hold capacitors on vctrl (51.3 fF). The whole sign-off run of ae216b4 on a clean clone did not finish its rows: the loop and model benches stopped on the monitor's load (a fit criterion and the model bench's cell list, mended in the commit after it), so no whole run of the present design exists yet, and the rows that it would refresh keep the figures of cb6cb40. In that run 38 of the 42 items of the spec check were met, and the four that were not (model_gain, counted_gain, counted_gain_wires2, pump_slope) are listed in signoff/pending with their figures, so the run ended SIGNOFF OPEN. All four planted faults were caught. The run took 54.4 minutes and 331.1 CPU minutes. The doubled-wire figures of the loop bench at tt and ff and of the pfdcp bench come from `make wires2` on earlier commits with the former filter (datasheet section 6 names them). The transistor loop takes over 30 CPU minutes a corner, so the loop bench uses two runs: a settling run from the 250 ps step with the ring and dividers behavioural, and 32 cycles on transistors started in lock from the end state of a pump-off run as long as its slowest node needs. Both start from the band and pump code that the logic's calibration ends on at the corner. The datasheet (doc/datasheet.rst) has the full tables and the CPU time of each bench.
 
 | Row (limit) | Wire scale 1 | Wire scale 2 | Run | Source | Status |
 |---|---|---|---|---|---|
@@ -23,10 +23,10 @@ The following table gives each row's figures with its run and source. Schematic 
 | Lock at every corner, frequency error (100 ppm) | 23.6 ppm tt, 7.7 ss, 38.5 ff | 6.3 ppm ss | loop bench, transistor run | schematic, doubled wires | met |
 | Band and pump code of the loop bench against the model bench's calibration | 41/32 tt, 55/33 ss, 19/33 ff, equal | 57/34 ss, equal | loop bench, model bench | schematic, doubled wires | equal |
 | Model agreement (20% of the step) | 4.21% tt, 7.12 ss, 7.32 ff | 7.36% ss | loop bench, model from the transistor run's start | model against schematic, doubled wires | met |
-| Model gain over the first four edges after the step (0.95 to 1.05) | 1.061 tt, 0.975 ss, 0.948 ff | 0.961 ss | loop bench, model from the transistor run's start, with the pump's measured charge curve | model against schematic, doubled wires | not met at tt and ff (pending) |
-| Model slope at lock over the ring's local slope (0.97 to 1.03) | 1.0000 in every mode | 1.0000 in every mode | model bench, every corner | model against schematic, doubled wires | met, but compared with the table's own points (pending, review_independent_checks) |
-| Trim's counted gain over the ring's slope at lock (0.97 to 1.03) | 1.036 tt, 0.984 ss, 1.075 ff | 0.975 tt, 0.989 ss, 1.043 ff | model bench, worst mode, slope 10 mV either side of lock in a run outside the model's table | schematic, doubled wires | not met at tt and ff (pending) |
-| Pump charge slope at lock over its DC current (0.92 to 1.00, the trim budget's factor) | 0.966 tt, 0.981 ss, 0.943 ff (0.915, 0.923, 0.893 in the whole run of cb6cb40) | 0.960 ss (0.911) | make loop-charge on 8703d43, the loop bench's charge curve with the core's feedback path alone, calibrated code, 7 fF on vrep | schematic, doubled wires | met in those runs, not yet in a whole sign-off run (pending) |
+| Model gain over the first four edges after the step (0.95 to 1.05) | 1.306 tt, 0.997 ss, 1.098 ff (1.061, 0.975, 0.948 in the run of cb6cb40) | 1.088 ss | make loop at every corner on 62a4f37, whose model left out the monitor's 40 fF on vctrl (doc/failures/monitor-vctrl-load.rst) | model against schematic, doubled wires | not met (pending) |
+| Model slope at lock over the ring's slope 10 mV either side in a run outside the model's table (0.97 to 1.03) | 1.0007 tt, 0.9965 ss, 0.9991 ff, worst mode | | model bench, every corner, signoff run on a clean clone of ad45ad1, filter capacitor 92.45 fF before the monitor's load was counted | model against schematic | met |
+| Trim's counted gain over the ring's slope at lock (0.97 to 1.03) | 0.9932 tt, 0.9873 ss, 1.0160 ff | 0.9964 tt, 0.9837 ss, 1.0088 ff | model bench, worst mode, three 384-cycle windows and the slope at the lock point, signoff run on a clean clone of ad45ad1, filter capacitor 92.45 fF before the monitor's load was counted | schematic, doubled wires | met |
+| Pump charge slope at lock over its DC current (0.92 to 1.00, the trim budget's factor) | 0.964 tt, 0.981 ss, 0.943 ff | 0.960 ss | make loop at every corner on 62a4f37 (with the monitor, filter capacitor 92.45 fF), calibrated code | schematic, doubled wires | met in those runs |
 | Settling run's ring slope at lock over the core ring's | 0.996 tt, 0.999 ss, 0.999 ff | 0.999 ss | loop bench, settling table against a core run 20 mV either side of lock | schematic, doubled wires | information |
 | Preset count error (1 count) | 0.0002 counts tt, 0.0003 ss, 0.0002 ff; time constant 3.2 ns tt, 5.1 ss, 2.0 ff | 0.0003 counts; 5.1 ns ss | preset bench | schematic, doubled wires at ss | met |
 | Settling from a 250 ps step | 1.16 ps tt, 6.86 ss, 2.08 ff after 80 cycles | 8.76 ps ss | loop bench, settling run | schematic, doubled wires, behavioural ring and divider | information |
@@ -49,6 +49,8 @@ The following table gives each row's figures with its run and source. Schematic 
 | Unknown outputs after reset (0) | 0 |  | logic bench, Icarus reset test | RTL | met |
 | Cold start, relock, mode change (stretch 10 us) | at most 8.78, 9.01, 8.76 us | at most 8.78 us (cold start) | model bench, every corner, longest of the three modes | model with the RTL | stretch met |
 | Crossings of the ranges: slow and cold, fast and hot at low supply, passives against transistors | every row met at every crossing but counted_gain (1.119 ss_cold, 1.034 ff_hot_low, 1.055 ff_slow_passives); lowest crossover 7.03 MHz at ss_cold |  | make crossings on 01b31ec, 141.1 CPU minutes (datasheet section 5.6) | schematic, model | counted gain pending |
+| Temperature tracking: lock windows that do not count 64 and restarts while the model, calibrated at -40 or 125 C, drifts to the other end over 1 ms and back (0) | 0 windows, 0 restarts at tt; 31 band steps, feedback phase excursion 427 ps | | model bench with the logic at tt, mode 0, under sign-off's corner variables on 8ab5850 (ss and ff: see the datasheet's temperature tracking section) | model with the RTL, ring tables from schematic runs at -40 and 125 C | met at tt |
+| Crossover and phase margin after trim at the temperature ends (6 to 20 MHz, 55 deg) | 6.22 MHz, 62.6 deg at tt | | the same run | model | met at tt |
 | vctrl monitor: worst offset of 30 mismatch samples against its allowance (the tracking band beyond one band step's move and inside the control window) | 10.6 mV of 61.4 tt, 11.4 of 52.7 ss, 10.6 of 70.3 ff; kickback 0.17 to 0.23 mV peak, 8 to 11 fs of output phase; 0.03 to 0.07 uA | not run | make monitor at tt, ss and ff on 813e70c (doc/vctrl_monitor.rst) | schematic | no miss |
 | Band step in lock on transistors: windows that do not count 64, phase excursion at ph0 | 0 of 3 windows; 381 ps, back within 10 ps after 276 ns | not run | make loop-band-step, tt, on 54333f2, band 42 to 41, core without the monitor, 167.9 CPU minutes | schematic | no window miscounted |
 | Logic through the stock OpenROAD flow: route violations (0), worst setup and hold slack at the slow and fast corners, 5% derate (0 ns) | 0 violations; setup 0.240 ns; hold 0.020 ns |  | flow bench, minocta_ctrl at 250 MHz and a 998 ps feedback clock, 1744 cells, 200.2 um^2, 45.8% utilisation; doc/plots/layout.png (an earlier run) | RTL through the kit's stock OpenROAD flow | met |

@@ -205,3 +205,11 @@ def test_vctrl_admittance_holds_the_monitor_between_comparisons(corner, tmp_path
     # the monitor's sampling switches and hold capacitors load vctrl in lock
     text = vload.admittance_deck(corner, tmp_path, 0.35, 32, "vctrl")
     assert "Xmonitor vctrl vtrack_lo vtrack_hi 0 vc_low vc_high vdd 0 vctrl_monitor" in text
+
+
+def test_monitor_starts_precharged_with_its_holds_at_the_taps_and_vctrl():
+    text = vload.monitor_nodeset(0.7, 0.35)
+    assert text.startswith(".nodeset ")
+    assert "v(xmonitor.xlow.hold_p)=0.266" in text and "v(xmonitor.xhigh.hold_n)=0.434" in text
+    assert "v(xmonitor.xlow.hold_n)=0.35" in text and "v(xmonitor.xhigh.hold_p)=0.35" in text
+    assert "v(xmonitor.xlow.state)=0 " in text and "v(xmonitor.xhigh.state_b)=0.7" in text

@@ -37,3 +37,19 @@ At tt the node's C2 read 135.1 fF with the former 92.45 fF filter
 capacitor. The noise budget
 was run again (make budget), which wrote the filter file that the
 sign-off run uses.
+
+Second failure
+--------------
+
+The clean-clone sign-off run of ae216b4 stopped the loop and model benches
+at every corner. The model bench's cell list in signoff/minocta.toml did not
+hold the monitor, so its admittance deck had no vctrl_monitor subcircuit.
+The loop bench's fit found the hold capacitors' pole at 930 MHz at tt and
+620 MHz at ss, under ten times the filter's pole taken with C2 alone. The
+cell list now holds the monitor, and the pole is judged against five times
+the filter's pole with the whole C2, where the branch's phase is under
+0.2 rad. The fit then reads 94.0 fF at tt, 102.9 fF at ss and 85.1 fF at ff
+from that run's admittance data. A model bench run at ff then stopped on the
+admittance deck's operating point, where the monitor's latches can hold
+either state, and the deck now starts the monitor from its precharged state
+(.nodeset).

@@ -186,6 +186,8 @@ Xfilter vctrl preset psel1 psel0 vpreset2 vpreset1 vpreset0 vdd 0 loop_filter
 Xmonitor vctrl vtrack_lo vtrack_hi 0 vc_low vc_high vdd 0 vctrl_monitor
 {monitor_nodeset(vdd, vctrl)}
 {core_wires(ADMITTANCE_WIRES)}
+* the monitor's latches take more Newton iterations at ff than the default
+.option itl1=1000
 {".option rshunt=1e12" if shunt else ""}
 .control
 set wr_singlescale

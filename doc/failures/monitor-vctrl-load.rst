@@ -52,4 +52,9 @@ the filter's pole with the whole C2, where the branch's phase is under
 from that run's admittance data. A model bench run at ff then stopped on the
 admittance deck's operating point, where the monitor's latches can hold
 either state, and the deck now starts the monitor from its precharged state
-(.nodeset).
+(.nodeset). A later case at ff (mode 2, band 2, code 34) still stopped with
+the pump's bias nodes unsolved. With 1000 Newton iterations for the
+operating point in place of the default 100 (.option itl1) the same deck
+solved, as the monitor bench's own search deck had needed at ff
+(doc/failures/monitor-search-operating-point.rst), and the admittance deck
+now carries that option.

@@ -624,7 +624,26 @@ window, so the lock, spur and power rows include it. Between comparisons
 its two 20 fF hold capacitors load vctrl, and the filter's capacitor is
 sized with them (doc/failures/monitor-vctrl-load.rst).
 
-TEMPERATURE_TABLE
+The model through temperature is given in the following table (model
+bench runs of make model on e367c2c at ss, on 22d95ed at ff, and at tt on e367c2c under sign-off's corner variables, ring tables from schematic runs of
+the corner's process and supply at -40 C and 125 C, mode 0). The model
+calibrates on one end's table, the ring moves to the other end's table over
+1 ms and back, and the run is repeated from the other end.
+
+=======================================  ========  ========  ========
+Figure                                   tt        ss        ff
+=======================================  ========  ========  ========
+Band pair kept at -40 C                  35/36     48/49     19/20
+Band pair kept at 125 C                  45/46     55/56     34/35
+Band steps from -40 C, out and back      16        11        24
+Band steps from 125 C, out and back      15        11        24
+Feedback phase excursion (ps)            426.64    446.00    322.03
+Windows not counting 64                  0         0         0
+Restarts                                 0         0         0
+TRACK end bit set                        0         0         0
+Crossover at the ends, worst (MHz)       6.221     6.477     7.151
+Phase margin at the ends, least (deg)    62.58     62.70     59.24
+=======================================  ========  ========  ========
 
 One band step in lock was run on transistors at tt (make loop-band-step on
 54333f2, schematic netlists, a core without the monitor, 167.9 CPU minutes).

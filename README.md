@@ -49,8 +49,8 @@ The following table gives each row's figures with its run and source. Schematic 
 | Unknown outputs after reset (0) | 0 |  | logic bench, Icarus reset test | RTL | met |
 | Cold start, relock, mode change (stretch 10 us) | at most 8.78, 9.01, 8.76 us | at most 8.78 us (cold start) | model bench, every corner, longest of the three modes | model with the RTL | stretch met |
 | Crossings of the ranges: slow and cold, fast and hot at low supply, passives against transistors | every row met at every crossing but counted_gain (1.119 ss_cold, 1.034 ff_hot_low, 1.055 ff_slow_passives); lowest crossover 7.03 MHz at ss_cold |  | make crossings on 01b31ec, 141.1 CPU minutes (datasheet section 5.6) | schematic, model | counted gain pending |
-| Temperature tracking: lock windows that do not count 64 and restarts while the model, calibrated at -40 or 125 C, drifts to the other end over 1 ms and back (0) | 0 windows and 0 restarts at tt and ss; 31 band steps at tt and 22 at ss, feedback phase excursion 427 ps tt, 446 ss | | model bench with the logic, mode 0, on e367c2c: tt under sign-off's corner variables, ss by make model; ff in the datasheet's temperature tracking section | model with the RTL, ring tables from schematic runs at -40 and 125 C | met at tt and ss |
-| Crossover and phase margin after trim at the temperature ends (6 to 20 MHz, 55 deg) | 6.22 MHz tt, 6.48 ss; 62.6 deg tt, 62.7 ss | | the same runs | model | met at tt and ss |
+| Temperature tracking: lock windows that do not count 64 and restarts while the model, calibrated at -40 or 125 C, drifts to the other end over 1 ms and back (0) | 0 windows and 0 restarts at tt, ss and ff; 31, 22 and 48 band steps, feedback phase excursion 427, 446 and 322 ps | | model bench with the logic, mode 0: tt on e367c2c under sign-off's corner variables, ss by make model on e367c2c, ff by make model on 22d95ed | model with the RTL, ring tables from schematic runs at -40 and 125 C | met |
+| Crossover and phase margin after trim at the temperature ends (6 to 20 MHz, 55 deg) | 6.22 MHz tt, 6.48 ss, 7.15 ff; 62.6 deg tt, 62.7 ss, 59.2 ff | | the same runs | model | met |
 | vctrl monitor: worst offset of 30 mismatch samples against its allowance (the tracking band beyond one band step's move and inside the control window) | 10.6 mV of 61.4 tt, 11.4 of 52.7 ss, 10.6 of 70.3 ff; kickback 0.17 to 0.23 mV peak, 8 to 11 fs of output phase; 0.03 to 0.07 uA | not run | make monitor at tt, ss and ff on 813e70c (doc/vctrl_monitor.rst) | schematic | no miss |
 | Band step in lock on transistors: windows that do not count 64, phase excursion at ph0 | 0 of 3 windows; 381 ps, back within 10 ps after 276 ns | not run | make loop-band-step, tt, on 54333f2, band 42 to 41, core without the monitor, 167.9 CPU minutes | schematic | no window miscounted |
 | Logic through the stock OpenROAD flow: route violations (0), worst setup and hold slack at the slow and fast corners, 5% derate (0 ns) | 0 violations; setup 0.240 ns; hold 0.020 ns |  | flow bench, minocta_ctrl at 250 MHz and a 998 ps feedback clock, 1744 cells, 200.2 um^2, 45.8% utilisation; doc/plots/layout.png (an earlier run) | RTL through the kit's stock OpenROAD flow | met |

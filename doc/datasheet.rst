@@ -619,8 +619,8 @@ Decision delay (ps)                  123.5     162.2     95.5
 
 The monitor's power is under 0.05 uW at every corner, a negligible share
 of the 12 mW budget. Its kickback lies far under the loop's own ripple, and
-the transistor loop runs of the sign-off run clock it once in their counted
-window, so the lock, spur and power rows include it. Between comparisons
+the loop bench's transistor runs clock it once in their counted window, so
+the lock, spur and power rows include it. Between comparisons
 its two 20 fF hold capacitors load vctrl, and the filter's capacitor is
 sized with them (doc/failures/monitor-vctrl-load.rst).
 

@@ -58,3 +58,12 @@ operating point in place of the default 100 (.option itl1) the same deck
 solved, as the monitor bench's own search deck had needed at ff
 (doc/failures/monitor-search-operating-point.rst), and the admittance deck
 now carries that option.
+
+Result
+------
+
+The refit did not bring model_gain back. make loop at tt on e367c2c, with
+the monitor counted in C2, read model_gain_ratio 1.367 (phase error 1.70
+ps, 6.8 ppm, spur -80.6 dBc, 3.02 mW, pump_slope 0.942). The monitor's load
+is therefore not the whole cause of the change from 1.061, and the cause is
+open (signoff/pending, model_gain).

@@ -23,7 +23,7 @@ The following table gives each row's figures with its run and source. Schematic 
 | Lock at every corner, frequency error (100 ppm) | 23.6 ppm tt, 7.7 ss, 38.5 ff | 6.3 ppm ss | loop bench, transistor run | schematic, doubled wires | met |
 | Band and pump code of the loop bench against the model bench's calibration | 41/32 tt, 55/33 ss, 19/33 ff, equal | 57/34 ss, equal | loop bench, model bench | schematic, doubled wires | equal |
 | Model agreement (20% of the step) | 4.21% tt, 7.12 ss, 7.32 ff | 7.36% ss | loop bench, model from the transistor run's start | model against schematic, doubled wires | met |
-| Model gain over the first four edges after the step (0.95 to 1.05) | 1.306 tt, 0.997 ss, 1.098 ff (1.061, 0.975, 0.948 in the run of cb6cb40) | 1.088 ss | make loop at every corner on 62a4f37, whose model left out the monitor's 40 fF on vctrl (doc/failures/monitor-vctrl-load.rst) | model against schematic, doubled wires | not met (pending) |
+| Model gain over the first four edges after the step (0.95 to 1.05) | 1.367 tt after the refit (make loop on e367c2c); 1.306 tt, 0.997 ss, 1.098 ff before it (make loop on 62a4f37); 1.061, 0.975, 0.948 in the run of cb6cb40 | 1.088 ss (62a4f37) | make loop, cause open (doc/failures/monitor-vctrl-load.rst) | model against schematic, doubled wires | not met (pending) |
 | Model slope at lock over the ring's slope 10 mV either side in a run outside the model's table (0.97 to 1.03) | 1.0007 tt, 0.9965 ss, 0.9991 ff, worst mode | | model bench, every corner, signoff run on a clean clone of ad45ad1, filter capacitor 92.45 fF before the monitor's load was counted | model against schematic | met |
 | Trim's counted gain over the ring's slope at lock (0.97 to 1.03) | 0.9932 tt, 0.9873 ss, 1.0160 ff | 0.9964 tt, 0.9837 ss, 1.0088 ff | model bench, worst mode, three 384-cycle windows and the slope at the lock point, signoff run on a clean clone of ad45ad1, filter capacitor 92.45 fF before the monitor's load was counted | schematic, doubled wires | met |
 | Pump charge slope at lock over its DC current (0.92 to 1.00, the trim budget's factor) | 0.964 tt, 0.981 ss, 0.943 ff | 0.960 ss | make loop at every corner on 62a4f37 (with the monitor, filter capacitor 92.45 fF), calibrated code | schematic, doubled wires | met in those runs |

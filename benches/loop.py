@@ -1258,7 +1258,7 @@ def plot_stages(found, title, path):
 # One band step in lock
 # ------------------------------------------------------------------------------
 
-TRACKING_BAND = (0.38, 0.62)            # vctrl_monitor taps, fractions of vdd
+TRACKING_BAND = vload.MONITOR_TAPS
 LOCK_WINDOW = 64
 # The step comes on the reference edge that follows one whole window in lock,
 # counted from the first falling reference edge, so the window that ends at

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from minocta import calibration, deck, measure, pump, ringsim, spice  # noqa: E402
+from minocta import calibration, deck, measure, pump, ringsim, spice, vload  # noqa: E402
 
 DECKS = ROOT / "benches" / "monitor"
 
@@ -30,8 +30,7 @@ EDGE = 30e-12
 WIDTH = EDGE / 2.197
 
 # Tracking band taps of the bias ladder, in vdd, and the control window
-TRACK_LOW = 0.38
-TRACK_HIGH = 0.62
+TRACK_LOW, TRACK_HIGH = vload.MONITOR_TAPS
 WINDOW_MARGIN = 0.20
 TAP_TOLERANCE = 1e-3
 

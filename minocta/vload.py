@@ -143,6 +143,7 @@ MONITOR_CLOCK = {"clk_1": 1, "clk_2": 0, "clk_3": 1, "clk_late": 0, "eval_b": 1,
                  "sample_s": 1, "sample": 1, "sample_b": 0}
 MONITOR_SIDE = {"tail": 1, "pair_p": 1, "pair_n": 1, "out_p": 1, "out_n": 1, "won_p": 0, "won_n": 0,
                 "state": 0, "state_b": 1, "state_s": 1, "state_b_s": 1}
+# The bias ladder's tracking taps, vtrack_lo and vtrack_hi, in vdd
 MONITOR_TAPS = (0.38, 0.62)
 
 

@@ -131,6 +131,13 @@ DRIFT_PERIODS = 4
 KLU = True
 SAVE = True
 
+# Nodes that sit at vctrl's level in a settled state and hold charge: C1 and
+# the monitor's hold capacitors, whose switches are closed between
+# comparisons.  A move of vctrl that left the hold capacitors behind would
+# share their 40 fF with vctrl's C2 at the restart and pull vctrl back by
+# about a quarter of the move for a few nanoseconds.
+VCTRL_STORES = ("vctrl", "xcore.xfilter.vz") + tuple(f"xcore.{node}" for node in vload.MONITOR_VCTRL_HOLDS)
+
 # mon_clk as the logic drives it: a flip-flop on the falling reference
 # edge, 40 ps after it, with 30 ps edges (10-90%); the synchronisers'
 # inputs load vc_low and vc_high with a flip-flop's D pin and its wire
@@ -362,7 +369,7 @@ def settled_state(corner, folder, band, code, vctrl, start):
     """
     ring_start = {"r0": corner.vdd, "r4": 0.0, "r2": corner.vdd, "r6": 0.0}
     initial = {f"xcore.xclockgen.xring.{node}": value for node, value in ring_start.items()}
-    initial.update({"vctrl": vctrl, "xcore.xfilter.vz": vctrl})
+    initial.update(dict.fromkeys(VCTRL_STORES, vctrl))
     initial.update(start)
     # An operating point with the given nodes held starts every inner node
     # settled. It does not converge at every corner (ff), and a start from
@@ -380,7 +387,7 @@ def settled_state(corner, folder, band, code, vctrl, start):
                   flush=True)
     vectors = read_raw(folder / f"{name}.raw")
     initial = restart_state({key: values[-1] for key, values in vectors.items()})
-    initial["xcore.xfilter.vz"] = vctrl
+    initial.update(dict.fromkeys(VCTRL_STORES, vctrl))
     length, stop, before = RING_START, PUMP_OFF_FIRST, None
     for extension in range(PUMP_OFF_EXTENSIONS + 1):
         name = "pump_off" if extension == 0 else f"pump_off{extension}"
@@ -498,10 +505,14 @@ def restart_state(vectors):
 
 
 def moved(state, shift):
-    """STATE with vctrl and C1 moved together by SHIFT volts."""
+    """STATE with vctrl and every node of VCTRL_STORES moved together by
+    SHIFT volts."""
+    missing = [node for node in VCTRL_STORES if node not in state]
+    if missing:
+        raise measure.MeasureError(f"the state holds no {', '.join(missing)} to move with vctrl")
     state = dict(state)
-    state["vctrl"] += shift
-    state["xcore.xfilter.vz"] += shift
+    for node in VCTRL_STORES:
+        state[node] += shift
     return state
 
 
@@ -607,7 +618,8 @@ def settling_deck(corner, folder, name, table, code, vctrl, step, stop, start, r
     sharpness = 2.197 / (2 * np.pi / REF_PERIOD * 30e-12)
     enable = f"0.5*(1+tanh((time-{FB_START - REF_PERIOD / 4:.6e})/50p))"
     codes = code_sources(vdd, code)
-    initial = f"v(vctrl)={vctrl:.5f} v(xcore.xfilter.vz)={vctrl:.5f} v(theta)=0"
+    # C1 and the monitor's hold capacitors start at vctrl, as in a settled state
+    initial = "".join(f"v({node})={vctrl:.5f} " for node in VCTRL_STORES) + "v(theta)=0"
     initial += "".join(f" v({node})={value:.6g}" for node, value in start.items())
     release = f"0.5*(1+tanh((time-{SETTLE_RELEASE:.3e})/10p))"
     return f"""* Minocta loop settling run, behavioural oscillator and dividers

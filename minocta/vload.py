@@ -145,6 +145,11 @@ MONITOR_SIDE = {"tail": 1, "pair_p": 1, "pair_n": 1, "out_p": 1, "out_n": 1, "wo
                 "state": 0, "state_b": 1, "state_s": 1, "state_b_s": 1}
 # The bias ladder's tracking taps, vtrack_lo and vtrack_hi, in vdd
 MONITOR_TAPS = (0.38, 0.62)
+# The hold capacitors that sample vctrl: the low comparator takes vctrl on
+# its inn pin and the high one on its inp pin (spice/core.sp, vctrl_monitor).
+# Between comparisons their switches are closed, so they sit at vctrl, and a
+# restart that moves vctrl moves them with it.
+MONITOR_VCTRL_HOLDS = ("xmonitor.xlow.hold_n", "xmonitor.xhigh.hold_p")
 
 
 def monitor_nodeset(vdd, vctrl):
@@ -153,8 +158,8 @@ def monitor_nodeset(vdd, vctrl):
     for side in ("low", "high"):
         values.update({f"xmonitor.x{side}.{net}": level * vdd for net, level in MONITOR_SIDE.items()})
     low, high = (tap * vdd for tap in MONITOR_TAPS)
-    values.update({"xmonitor.xlow.hold_p": low, "xmonitor.xlow.hold_n": vctrl,
-                   "xmonitor.xhigh.hold_p": vctrl, "xmonitor.xhigh.hold_n": high, "vc_low": 0.0, "vc_high": 0.0})
+    values.update({"xmonitor.xlow.hold_p": low, "xmonitor.xhigh.hold_n": high, "vc_low": 0.0, "vc_high": 0.0})
+    values.update(dict.fromkeys(MONITOR_VCTRL_HOLDS, vctrl))
     return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
 
 

@@ -8,10 +8,11 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from minocta import measure, spice  # noqa: E402
+from minocta import measure, spice, vload  # noqa: E402
 
 VDD = 0.7
 
@@ -184,13 +185,46 @@ def test_restart_state_without_vctrl_fails():
         loop.restart_state({"v(xcore.ibias)": 0.105, "v(xcore.xfilter.vz)": 0.29})
 
 
-def test_vctrl_and_c1_move_together():
-    state = {"vctrl": 0.293, "xcore.xfilter.vz": 0.2931, "xcore.ibias": 0.105}
+HOLDS = {"xcore.xmonitor.xlow.hold_n": 0.2929, "xcore.xmonitor.xhigh.hold_p": 0.2928}
+
+
+def test_vctrl_c1_and_the_monitor_holds_move_together():
+    state = {"vctrl": 0.293, "xcore.xfilter.vz": 0.2931, "xcore.ibias": 0.105,
+             "xcore.xmonitor.xlow.hold_p": 0.266, **HOLDS}
     shifted = loop.moved(state, -0.004)
     assert shifted["vctrl"] == pytest.approx(0.289)
     assert shifted["xcore.xfilter.vz"] == pytest.approx(0.2891)
+    assert shifted["xcore.xmonitor.xlow.hold_n"] == pytest.approx(0.2889)
+    assert shifted["xcore.xmonitor.xhigh.hold_p"] == pytest.approx(0.2888)
     assert shifted["xcore.ibias"] == 0.105
+    assert shifted["xcore.xmonitor.xlow.hold_p"] == 0.266     # the tap's side stays
     assert state["vctrl"] == 0.293
+
+
+def test_a_move_without_the_monitor_holds_fails():
+    with pytest.raises(measure.MeasureError, match="hold_p"):
+        loop.moved({"vctrl": 0.293, "xcore.xfilter.vz": 0.2931, "xcore.xmonitor.xlow.hold_n": 0.293},
+                   0.002)
+
+
+def test_the_monitor_holds_are_the_drawn_comparators_vctrl_plates():
+    """The low comparator takes vctrl on inn and the high one on inp, and
+    each pin's sampling switch charges the named hold capacitor."""
+    text = (ROOT / "tests" / "cases" / "netlists" / "vctrl_monitor.sp").read_text()
+    pins = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("Xlow", "Xhigh") and fields[-1] == "vctrl_monitor_comparator":
+            pins[fields[0].lower()] = {"inp": fields[1], "inn": fields[2]}
+    switched = {}
+    body = text.split(".subckt vctrl_monitor_comparator")[1]
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) > 4 and fields[0].startswith("N") and fields[1] in ("inp", "inn"):
+            switched.setdefault(fields[1], set()).add(fields[3])
+    on_vctrl = {f"xmonitor.{instance}.{hold}" for instance, sides in pins.items()
+                for pin, net in sides.items() if net == "vctrl" for hold in switched[pin]}
+    assert on_vctrl == set(vload.MONITOR_VCTRL_HOLDS)
 
 
 def test_released_frequency_counts_only_after_release(corner):
@@ -341,7 +375,7 @@ def lock_point_with(monkeypatch, ring, curve_gain):
     monkeypatch.setattr(loop, "first_edges", ring.first_edges)
     levels = [0.2, 0.3, 0.4]
     freqs = [4.0e9 - curve_gain * (v - 0.3) for v in levels]
-    state = {"vctrl": ring.settled, "xcore.xfilter.vz": ring.settled + 1e-4}
+    state = {"vctrl": ring.settled, "xcore.xfilter.vz": ring.settled + 1e-4, **dict.fromkeys(HOLDS, ring.settled)}
     return loop.lock_point(None, None, 41, 33, levels, freqs, state, ring.found)
 
 
@@ -672,7 +706,7 @@ def test_local_slope_straddles_the_lock_point_off_the_path(monkeypatch):
         return float(curved_law(state["vctrl"]))
 
     monkeypatch.setattr(loop, "restart_frequency", restart_frequency)
-    state = {"vctrl": LOCK, "xcore.xfilter.vz": LOCK + 1e-4, "xcore.ibias": 0.1}
+    state = {"vctrl": LOCK, "xcore.xfilter.vz": LOCK + 1e-4, "xcore.ibias": 0.1, **dict.fromkeys(HOLDS, LOCK)}
     slope = loop.local_slope(None, None, 56, 33, state, span=0.01)
     assert runs == [("slope_low", 56, 33, 0.351, 0.3511, False), ("slope_high", 56, 33, 0.371, 0.3711, False)]
     assert slope / curved_slope(LOCK) == pytest.approx(1.0, abs=1e-3)

@@ -34,6 +34,25 @@ DIVIDE_SELECT = {16: (0, 0), 14: (0, 1), 12: (1, 0)}
 # Filter fit
 # ------------------------------------------------------------------------------
 
+def filter_admittance(logs, omega):
+    """Admittance at OMEGA of a leak, C2 and a series R-C1 branch, from the
+    logs of (R, C1, C2, leak), with a series Rh-Ch branch beside them when
+    LOGS holds (Rh, Ch) as well."""
+    r, c1, c2, leak, *held = np.exp(logs)
+    s = 1j * omega
+    admittance = leak + s * c2 + s * c1 / (1 + s * r * c1)
+    if held:
+        rh, ch = held
+        admittance = admittance + s * ch / (1 + s * rh * ch)
+    return admittance
+
+
+def fit_residual(logs, omega, admittance):
+    """filter_admittance's error at each point, relative to the measured."""
+    error = (filter_admittance(logs, omega) - admittance) / np.abs(admittance)
+    return np.concatenate([error.real, error.imag])
+
+
 def fit_filter(freq, admittance):
     """R, C1, C2 of a series R-C1 branch with C2 across it, from its admittance.
 
@@ -51,20 +70,10 @@ def fit_filter(freq, admittance):
     if total <= 0 or high <= 0 or high >= total:
         raise measure.MeasureError("admittance is not that of the loop filter")
     corner = freq[np.argmax(admittance.real > 0.5 * admittance.real.max())]
-
-    def model(logs):
-        r, c1, c2, leak = np.exp(logs)
-        s = 1j * omega
-        return leak + s * c2 + s * c1 / (1 + s * r * c1)
-
-    def residual(logs):
-        error = (model(logs) - admittance) / np.abs(admittance)
-        return np.concatenate([error.real, error.imag])
-
     leak = max(float(admittance.real[0]), 1e-3 * omega[0] * total)
     start = np.log([1 / (2 * np.pi * corner * (total - high)), total - high, high, leak])
-    fit = least_squares(residual, start, xtol=1e-12, ftol=1e-12)
-    if np.max(np.abs(residual(fit.x))) > 0.02:
+    fit = least_squares(fit_residual, start, args=(omega, admittance), xtol=1e-12, ftol=1e-12)
+    if np.max(np.abs(fit_residual(fit.x, omega, admittance))) > 0.02:
         r, c1, c2, leak = held_fit(omega, admittance, fit.x)
     else:
         r, c1, c2, leak = (float(v) for v in np.exp(fit.x))
@@ -81,21 +90,14 @@ def held_fit(omega, admittance, plain):
     above the loop.  Below it the branch is part of C2, which is returned
     with it.  PLAIN is the fit without the branch, the start of this one.
     """
-    def model(logs):
-        r, c1, c2, leak, rh, ch = np.exp(logs)
-        s = 1j * omega
-        return leak + s * c2 + s * c1 / (1 + s * r * c1) + s * ch / (1 + s * rh * ch)
-
-    def residual(logs):
-        error = (model(logs) - admittance) / np.abs(admittance)
-        return np.concatenate([error.real, error.imag])
-
     r, c1, c2, leak = np.exp(plain)
     starts = [np.log([r, c1, c2 * fraction, leak, 1 / (2 * np.pi * 1e9 * c2 * (1 - fraction)),
                       c2 * (1 - fraction)]) for fraction in (0.7, 0.5)]
-    fits = [least_squares(residual, start, xtol=1e-12, ftol=1e-12) for start in starts]
-    fit = min(fits, key=lambda found: np.max(np.abs(residual(found.x))))
-    if np.max(np.abs(residual(fit.x))) > 0.02:
+    fits = [least_squares(fit_residual, start, args=(omega, admittance), xtol=1e-12, ftol=1e-12)
+            for start in starts]
+    worst = [np.max(np.abs(fit_residual(found.x, omega, admittance))) for found in fits]
+    fit = fits[int(np.argmin(worst))]
+    if min(worst) > 0.02:
         raise measure.MeasureError("admittance does not fit R with C1 and C2 within 2%, "
                                    "with or without a held capacitor")
     r, c1, c2, leak, rh, ch = (float(v) for v in np.exp(fit.x))

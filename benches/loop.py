@@ -53,10 +53,16 @@ SMALL_STEP = 20e-12
 LOCK_LIMIT = 25e-12                     # the lock rows' phase error
 FB_START = 4e-9
 SETTLE_RELEASE = 3e-9
-# The settling run's maximum step.  The ring, the blocks that feed the model
-# and the transistor run keep spice.MAX_STEP (1 ps), so that a step error
-# does not show as model error; the settling run has no transistor ring and
-# is not compared with the model edge by edge.  Against the 1 ps run its
+# Maximum step of the whole core on transistors (pump-off, restarts and the
+# transistor run).  Against spice.MAX_STEP (1 ps), make loop at tt on
+# 499814c moved the transistor run's phase error at its first twelve
+# reference edges by at most 0.25 ps (of the 20 ps step) and the model's gain
+# ratio on its own start from 0.996 to 0.988, at 0.71 of the CPU
+# (doc/failures/loop-cpu-cut.rst, section 6).  The blocks that feed the
+# model keep spice.MAX_STEP.
+CORE_STEP = "2p"
+# The settling run's maximum step.  The settling run has no transistor ring
+# and is not compared with the model edge by edge.  Against the 1 ps run its
 # phase error at every reference edge moved by at most 0.09 ps at ss with
 # doubled wires and 0.17 ps at tt (vctrl within 3 and 10 uV), a nearly
 # constant offset of the 250 ps step's tail, at about half the CPU
@@ -304,7 +310,7 @@ def core_deck(corner, folder, name, band, code, stop, initial, restart=False, re
     entries = [f"v({node})={value:.7g}" for node, value in initial.items()]
     initial = "\n+ ".join(" ".join(entries[k:k + 6]) for k in range(0, len(entries), 6))
     first = f"{stop - tail:.6e}" if snapshot else "0"
-    analysis = f".tran {spice.MAX_STEP} {stop:.6e} {first} {spice.MAX_STEP}"
+    analysis = f".tran {CORE_STEP} {stop:.6e} {first} {CORE_STEP}"
     analysis += "" if restart else " uic"
     # A snapshot keeps every vector over its tail; other runs keep only the
     # vectors they write
@@ -365,7 +371,8 @@ def settled_state(corner, folder, band, code, vctrl, start):
     devices are left out; a restart solves them from the rest.
 
     Returns the state, the ring frequency over the last tail, the pump-off
-    length and the slowest node with its drift rate (V/s).
+    length, the slowest node with its drift rate (V/s) and vctrl's mean
+    over C1 (c2_offset).
     """
     ring_start = {"r0": corner.vdd, "r4": 0.0, "r2": corner.vdd, "r6": 0.0}
     initial = {f"xcore.xclockgen.xring.{node}": value for node, value in ring_start.items()}
@@ -408,7 +415,23 @@ def settled_state(corner, folder, band, code, vctrl, start):
         before = (drift, spacing)
     else:
         print(f"* pump-off run: {slowest} still drifts after {PUMP_OFF_EXTENSIONS} extensions", flush=True)
-    return initial, frequency, length, (slowest, rate)
+    return initial, frequency, length, (slowest, rate), c2_offset(vectors, corner.vdd)
+
+
+def c2_offset(vectors, vdd, periods=DRIFT_PERIODS):
+    """vctrl's mean over the last PERIODS whole ring periods of a run's tail,
+    less C1's, in V.
+
+    The ring's switching ripples vctrl by a few tenths of a millivolt each
+    period, so the state's vctrl at one instant is not the level of the
+    filter's C2; the model, which has no ripple, starts at C1 plus this.
+    """
+    time = vectors["time"]
+    edges = measure.crossings(time, vectors["v(ph0)"], vdd / 2, "rise")
+    if edges.size < periods + 1:
+        raise measure.MeasureError(f"{edges.size} ring edges in the tail, {periods + 1} needed for vctrl's mean")
+    window = (edges[-1 - periods], edges[-1])
+    return float(measure.window_mean(time, vectors["v(vctrl)"] - vectors["v(xcore.xfilter.vz)"], *window))
 
 
 def slowest_node(drift, spacing, swing):
@@ -756,12 +779,15 @@ def lock_start(corner, folder, band, code, levels, freqs, vctrl, start):
     The pump-off run starts at VCTRL with the bias point START, and the
     ring's frequency is read from its tail.
     """
-    state, found, length, (slowest, rate) = settled_state(corner, folder, band, code, vctrl, start)
+    state, found, length, (slowest, rate), offset = settled_state(corner, folder, band, code, vctrl, start)
     print(f"pump_off_ns = {length * 1e9:.1f}")
     print(f"pump_off_drift_uv_per_ns = {abs(rate) * 1e-3:.4f}")
     print(f"* pump-off run of {length * 1e9:.1f} ns: vctrl {state['vctrl']:.5f} V, "
           f"ring at {found / 1e9:.5f} GHz", flush=True)
-    return lock_point(corner, folder, band, code, levels, freqs, state, found)
+    print(f"* vctrl's mean {offset * 1e6:+.1f} uV from C1 over the tail's last {DRIFT_PERIODS} ring periods, "
+          f"{(state['vctrl'] - state['xcore.xfilter.vz'] - offset) * 1e3:+.3f} mV of ring ripple at its end",
+          flush=True)
+    return lock_point(corner, folder, band, code, levels, freqs, state, found) + (offset,)
 
 
 def monitor_strobe(ref_edge, cycles, counted=COUNTED):
@@ -780,7 +806,7 @@ def monitor_strobe(ref_edge, cycles, counted=COUNTED):
 def transistor_run(corner, folder, band, code, locked, cycles):
     """Whole loop on transistors from the lock point LOCKED (lock_start),
     with the reference SMALL_STEP after the first feedback edge."""
-    state, fb_first, buffer_delay, frequency = locked
+    state, fb_first, buffer_delay, frequency, offset = locked
     ref_edge = fb_first + SMALL_STEP
     stop = ref_edge + cycles * REF_PERIOD
     print(f"* first feedback edge {fb_first * 1e9:.4f} ns, reference "
@@ -791,7 +817,9 @@ def transistor_run(corner, folder, band, code, locked, cycles):
                      ref_edge=ref_edge - buffer_delay, monitor=strobe)
     spice.run(deck, folder, "loop", end_time=stop, timeout=3 * 3600, urgent=True)
     data = spice.read_data(folder / "loop.dat")
-    start = {"band": band, "code": code, "divide": DIVIDE, "vctrl": state["vctrl"],
+    # The model's vctrl is the level of C2, C1 plus the tail's mean offset,
+    # without the ring's ripple at the restart's instant
+    start = {"band": band, "code": code, "divide": DIVIDE, "vctrl": state["xcore.xfilter.vz"] + offset,
              "c1": state["xcore.xfilter.vz"], "frequency": frequency, "stop": stop}
     return figures(data, corner, stop), history(data, corner, ref_edge), start
 
@@ -803,7 +831,7 @@ def pullin_run(corner, folder, band, code, middle, start, cycles, step):
     sequencer leaves the loop after calibration, and the reference then
     arrives STEP after the first feedback edge.
     """
-    state, _, length, (slowest, rate) = settled_state(corner, folder, band, code, middle, start)
+    state, _, length, (slowest, rate), _ = settled_state(corner, folder, band, code, middle, start)
     print(f"pump_off_ns = {length * 1e9:.1f}")
     print(f"pump_off_drift_uv_per_ns = {abs(rate) * 1e-3:.4f}")
     fb_first, buffer_delay, frequency = first_edges(corner, folder, band, code, state)
@@ -1362,7 +1390,7 @@ def band_step_run(corner, folder, band, target, code, locked, windows=STEP_WINDO
     The reference's first edge meets the first feedback edge.  Returns the
     vectors, the first reference edge, the step and the stop time.
     """
-    state, fb_first, buffer_delay, _ = locked
+    state, fb_first, buffer_delay, _, _ = locked
     step = fb_first + STEP_CYCLE * REF_PERIOD
     stop = step + windows * LOCK_WINDOW * REF_PERIOD
     name = "band_step"

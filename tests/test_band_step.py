@@ -226,7 +226,7 @@ def test_band_step_deck_steps_every_changed_bit_at_the_step(corner, tmp_path):
         assert f"{(after - before) * VDD:+g}" in line and f"{STEP:.6e}" in line
     vectors = " ".join(loop.STEP_VECTORS)
     assert f".save {vectors}\n" in deck and f"write band_step.raw {vectors}\n" in deck
-    assert ".tran 1p 1.800000e-06 0 1p\n" in deck
+    assert f".tran {loop.CORE_STEP} 1.800000e-06 0 {loop.CORE_STEP}\n" in deck
 
 
 def test_band_step_deck_without_its_core_lines_fails(corner, tmp_path, monkeypatch):

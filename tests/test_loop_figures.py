@@ -201,6 +201,31 @@ def test_vctrl_c1_and_the_monitor_holds_move_together():
     assert state["vctrl"] == 0.293
 
 
+def ripple_tail(offset, ripple, periods=6):
+    """A tail of whole 4 GHz periods: C1 flat, vctrl OFFSET above it with a
+    RIPPLE-volt swing at the ring's frequency, ending at a crest."""
+    time = np.arange(0, periods / 4e9 + 0.5e-12, 0.25e-12)
+    c1 = np.full(time.size, 0.3712)
+    vctrl = c1 + offset + ripple * np.cos(2 * np.pi * 4e9 * time)
+    return {"time": time, "v(ph0)": square(time, 4e9, 0.1e-12), "v(vctrl)": vctrl, "v(xcore.xfilter.vz)": c1}
+
+
+@pytest.mark.parametrize("offset", [2e-6, -40e-6])
+def test_c2_offset_is_the_mean_without_the_ripple(offset):
+    tail = ripple_tail(offset, 0.2e-3)
+    assert tail["v(vctrl)"][-1] - tail["v(xcore.xfilter.vz)"][-1] == pytest.approx(offset + 0.2e-3, abs=1e-7)
+    assert loop.c2_offset(tail, VDD) == pytest.approx(offset, abs=2e-6)
+
+
+def test_c2_offset_needs_ring_periods():
+    tail = ripple_tail(1e-6, 0.2e-3, periods=6)
+    short = {name: values[:1500] for name, values in tail.items()}       # under two periods
+    with pytest.raises(measure.MeasureError):
+        loop.c2_offset(short, VDD)
+    with pytest.raises(KeyError):
+        loop.c2_offset({k: v for k, v in tail.items() if k != "v(xcore.xfilter.vz)"}, VDD)
+
+
 def test_a_move_without_the_monitor_holds_fails():
     with pytest.raises(measure.MeasureError, match="hold_p"):
         loop.moved({"vctrl": 0.293, "xcore.xfilter.vz": 0.2931, "xcore.xmonitor.xlow.hold_n": 0.293},
@@ -495,10 +520,10 @@ def test_core_deck_keeps_only_the_written_vectors_except_in_a_snapshot(corner, t
     run = loop.core_deck(corner, tmp_path, "loop", 41, 33, 1e-8, {"vctrl": 0.3}, restart=True)
     assert ".options klu" in run
     assert ".save v(ph0) v(xcore.ref) v(xcore.fb) v(vctrl) vdd#branch" in run
-    assert ".tran 1p 1.000000e-08 0 1p\n" in run
+    assert f".tran {loop.CORE_STEP} 1.000000e-08 0 {loop.CORE_STEP}\n" in run
     snapshot = loop.pump_off_deck(corner, tmp_path, "pump_off", 41, 33, 2e-8, {"vctrl": 0.3}, restart=False)
     assert ".save" not in snapshot
-    assert f".tran 1p 2.000000e-08 {2e-8 - loop.DRIFT_TAIL:.6e} 1p uic" in snapshot
+    assert f".tran {loop.CORE_STEP} 2.000000e-08 {2e-8 - loop.DRIFT_TAIL:.6e} {loop.CORE_STEP} uic" in snapshot
     assert "set filetype=binary\nwrite pump_off.raw" in snapshot
 
 

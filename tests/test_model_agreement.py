@@ -417,7 +417,7 @@ def test_loop_bench_prints_its_figures_and_the_model_error(linear, tmp_path, mon
 
     def lock_start(corner, folder, band, code, levels, freqs, vctrl, start_):
         calls.append(("lock", band, code, tuple(levels), tuple(freqs), vctrl))
-        return lock_state, 4.7e-9, 12e-12, 4e9
+        return lock_state, 4.7e-9, 12e-12, 4e9, 2e-6
 
     def side_runs(corner, folder, blocks_, band, code, vctrl, step):
         calls.append(("side", blocks_ is blocks, band, code, vctrl, step))

@@ -58,7 +58,7 @@ SETTLE_RELEASE = 3e-9
 # 499814c moved the transistor run's phase error at its first twelve
 # reference edges by at most 0.25 ps (of the 20 ps step) and the model's gain
 # ratio on its own start from 0.996 to 0.988, at 0.71 of the CPU
-# (doc/failures/loop-cpu-cut.rst, section 6).  The blocks that feed the
+# (doc/failures/loop-cpu-cut.rst, section 7).  The blocks that feed the
 # model keep spice.MAX_STEP.
 CORE_STEP = "2p"
 # The settling run's maximum step.  The settling run has no transistor ring

@@ -231,3 +231,40 @@ which. Every lock figure stays well inside its row.
 * The 32-cycle run still repeats the first 0.9 ns of the first-edge run.
 * At ff the whole loop bench ran only in the whole sign-off run (datasheet
   section 5.1).
+
+7. A 2 ps step for the core on transistors
+------------------------------------------
+
+The whole sign-off run of 4159893 took 75.6 minutes and 500.6 CPU minutes,
+over the 60 minutes and 400 CPU minutes of the plan. The four loop benches
+(tt, ss, ff and ss with doubled wires) were its longest chains, each with a
+32-cycle transistor run of about 30 CPU minutes (1782 CPU seconds at tt in
+the run of ae216b4). The core's decks (pump-off, restarts, the transistor
+run) now take a 2 ps maximum step (``CORE_STEP`` in benches/loop.py); the
+blocks that feed the model keep 1 ps. make loop at tt was run on 499814c
+twice on the same loaded machine, once at each step (schematic netlists):
+
+===================================  ==========  ==========
+Figure (tt)                          1 ps        2 ps
+===================================  ==========  ==========
+Phase error at reference edge 1      15.889 ps   15.790 ps
+Phase error at reference edge 4      5.746 ps    5.503 ps
+Phase error at reference edge 11     -0.898 ps   -0.983 ps
+phase_error_ps                       1.1482      1.1964
+freq_error_ppm                       22.26       23.66
+spur_dbc                             -64.38      -63.87
+power_mw                             3.0207      3.0215
+lock_local_slope_mhz_per_v           -2894.8     -2895.4
+model_gain_ratio, model from C1      0.9958      0.9879
+model_error_pct, model from C1       2.44        2.49
+cpu_minutes                          39.94       28.39
+chain_cpu_minutes                    30.74       19.16
+===================================  ==========  ==========
+
+The model rows are those of the model started at C1 plus vctrl's mean
+offset (doc/failures/loop-monitor-hold-restart.rst), run again from each
+run's parameter file and transistor start. The transistor run's phase
+error moved by at most 0.25 ps at the first twelve reference edges, and
+the model's gain ratio against it by 0.8%. The pump-off run at 2 ps took
+16 ns to settle against 11 ns at 1 ps, as its drift fell just under the
+tolerance at 11 ns in the one and just over it in the other.

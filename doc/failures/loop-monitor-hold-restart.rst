@@ -39,7 +39,30 @@ each restart, fails when the state lacks one of them, and starts the
 settling run's hold capacitors at vctrl. A test ties the hold capacitors'
 names to the drawn monitor's netlist.
 
-Result
-------
+With the fix, make loop at tt on 499814c (schematic netlists) read the
+core's slope at lock as 2894.8 MHz/V against the table's 2883.5
+(settling_slope_ratio 0.9961), and the lock point landed within 4 ppm of
+4.0 GHz on the first move. model_gain_ratio then read 0.8978, and 1.1055 in
+a second run at a 2 ps step, so a second cause remained.
 
-RESULT_PLACEHOLDER
+Second cause
+------------
+
+The model started at the state's vctrl, the value at the restart's
+instant. The ring's switching ripples vctrl by about 0.2 to 0.24 mV each
+period, while C1 behind R is smooth, and over the pump-off run's last four
+ring periods vctrl's mean lay within 2 uV of C1. The two runs' starts
+caught the ripple at +0.20 mV and -0.24 mV from C1, and the model, which
+has no ripple, took each as a real vctrl step through R, so the model's
+phase error moved by up to 3 ps at the fourth reference edge between the
+two runs while the transistor runs' moved by 0.25 ps.
+
+Second fix
+----------
+
+The pump-off run's tail gives vctrl's mean less C1 over its last four ring
+periods (``c2_offset`` in benches/loop.py), and the model starts at C1 plus
+that offset. The transistor restarts keep the state's own values. The
+model was run again from each run's parameter file and transistor start
+with the new start: model_gain_ratio 0.9958 and model_error_pct 2.44% at
+1 ps, 0.9879 and 2.49% at 2 ps, against 0.95 to 1.05 and 20%.

@@ -248,3 +248,15 @@ its pump from that same curve, so the remaining error lies in the first
 cycles' vctrl waveform rather than in the ring's law (settling_slope_ratio
 within 0.4%). The rows model_gain and pump_slope are listed in
 signoff/pending with these figures. No further attempt was made.
+
+9. Cause of the later excess
+----------------------------
+
+With the vctrl monitor in the core the ratio rose to 1.37 at tt. Its causes
+were the loop bench's own: its restarts moved vctrl and C1 but not the
+monitor's hold capacitors, and the model started at the restart's
+instantaneous vctrl, which carries the ring's ripple of about 0.2 mV
+(doc/failures/loop-monitor-hold-restart.rst). The second of these was
+there before the monitor too, and would have moved the ratios of the
+tables above by an amount set by where each run's start caught the ripple;
+those runs were not repeated.

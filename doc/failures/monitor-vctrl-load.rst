@@ -65,5 +65,7 @@ Result
 The refit did not bring model_gain back. make loop at tt on e367c2c, with
 the monitor counted in C2, read model_gain_ratio 1.367 (phase error 1.70
 ps, 6.8 ppm, spur -80.6 dBc, 3.02 mW, pump_slope 0.942). The monitor's load
-is therefore not the whole cause of the change from 1.061, and the cause is
-open (signoff/pending, model_gain).
+is therefore not the whole cause of the change from 1.061. The rest lay in
+the loop bench, which left the hold capacitors behind when it moved vctrl
+on a restart and started the model at an instant of the ring's ripple on
+vctrl (doc/failures/loop-monitor-hold-restart.rst).

@@ -53,13 +53,15 @@ SMALL_STEP = 20e-12
 LOCK_LIMIT = 25e-12                     # the lock rows' phase error
 FB_START = 4e-9
 SETTLE_RELEASE = 3e-9
-# Maximum step of the whole core on transistors (pump-off, restarts and the
-# transistor run).  Against spice.MAX_STEP (1 ps), make loop at tt on
-# 499814c moved the transistor run's phase error at its first twelve
-# reference edges by at most 0.25 ps (of the 20 ps step) and the model's gain
-# ratio on its own start from 0.996 to 0.988, at 0.71 of the CPU
-# (doc/failures/loop-cpu-cut.rst, section 7).  The blocks that feed the
-# model keep spice.MAX_STEP.
+# Maximum step of the whole core on transistors in its restarts (lock point,
+# first edges, slope and the transistor run).  Against spice.MAX_STEP (1 ps),
+# make loop at tt on 499814c moved the transistor run's phase error at its
+# first twelve reference edges by at most 0.25 ps (of the 20 ps step) and
+# the model's gain ratio on its own start from 0.996 to 0.988, at 0.71 of
+# the CPU (doc/failures/loop-cpu-cut.rst, section 7).  The pump-off runs
+# keep spice.MAX_STEP: at 2 ps the ring stages' cycle means wander by 5 to
+# 8 uV/ns at ss, over DRIFT_TOLERANCE, so the drift never settles.  The
+# blocks that feed the model keep spice.MAX_STEP too.
 CORE_STEP = "2p"
 # The settling run's maximum step.  The settling run has no transistor ring
 # and is not compared with the model edge by edge.  Against the 1 ps run its
@@ -310,7 +312,8 @@ def core_deck(corner, folder, name, band, code, stop, initial, restart=False, re
     entries = [f"v({node})={value:.7g}" for node, value in initial.items()]
     initial = "\n+ ".join(" ".join(entries[k:k + 6]) for k in range(0, len(entries), 6))
     first = f"{stop - tail:.6e}" if snapshot else "0"
-    analysis = f".tran {CORE_STEP} {stop:.6e} {first} {CORE_STEP}"
+    step_size = spice.MAX_STEP if snapshot else CORE_STEP
+    analysis = f".tran {step_size} {stop:.6e} {first} {step_size}"
     analysis += "" if restart else " uic"
     # A snapshot keeps every vector over its tail; other runs keep only the
     # vectors they write

@@ -523,7 +523,7 @@ def test_core_deck_keeps_only_the_written_vectors_except_in_a_snapshot(corner, t
     assert f".tran {loop.CORE_STEP} 1.000000e-08 0 {loop.CORE_STEP}\n" in run
     snapshot = loop.pump_off_deck(corner, tmp_path, "pump_off", 41, 33, 2e-8, {"vctrl": 0.3}, restart=False)
     assert ".save" not in snapshot
-    assert f".tran {loop.CORE_STEP} 2.000000e-08 {2e-8 - loop.DRIFT_TAIL:.6e} {loop.CORE_STEP} uic" in snapshot
+    assert f".tran {spice.MAX_STEP} 2.000000e-08 {2e-8 - loop.DRIFT_TAIL:.6e} {spice.MAX_STEP} uic" in snapshot
     assert "set filetype=binary\nwrite pump_off.raw" in snapshot
 
 

@@ -268,3 +268,11 @@ error moved by at most 0.25 ps at the first twelve reference edges, and
 the model's gain ratio against it by 0.8%. The pump-off run at 2 ps took
 16 ns to settle against 11 ns at 1 ps, as its drift fell just under the
 tolerance at 11 ns in the one and just over it in the other.
+
+The first runs at ss and at ss with doubled wires with every core deck at
+2 ps (on 45e5f8f) did not settle their pump-off runs: a ring stage's mean
+over four ring periods wandered by 5 to 8 uV/ns either way from one
+extension to the next, over the 2 uV/ns tolerance, where at 1 ps it falls
+under it. The pump-off runs, which give the state every restart starts
+from, therefore keep the 1 ps step, and the restarts and the transistor
+run take 2 ps.

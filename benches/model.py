@@ -964,7 +964,15 @@ def main():
 
 TEMPERATURE_ENDS = (-40.0, 125.0)
 TEMPERATURE_MODE = 0
-RAMP_US = 1000
+# The ring moves from one end's table to the other's over RAMP_US and back.
+# A die does not cross 165 C in a millisecond, so any ramp this short is
+# faster than the die, and a faster one is a harder test of the tracking: it
+# leaves fewer lock windows for each band step.  At 250 us against 1000 us
+# the tracking at tt and at the four crossings gave no window off and no
+# restart, with the same band steps (run_model.py temperature on the tables
+# of the model bench at tt on 88b1b46 and of make crossings on 499814c), at
+# about 0.4 of the Icarus time.
+RAMP_US = 250
 
 
 def end_corner(corner, temp):

@@ -103,6 +103,10 @@ DRIFT_TOLERANCE = 2e3
 # tail under QUIET_SWING, V) and the ring's stage outputs (slowest_node)
 QUIET_SWING = 0.05
 RING_STAGE = re.compile(r"^xcore\.xclockgen\.r\d$")
+# The ring stages' outputs (in vdd) that the ring start holds at its first
+# point, so the ring starts from one state of its oscillation
+RING_KICK = {"xcore.xclockgen.r0": 1.0, "xcore.xclockgen.r4": 0.0, "xcore.xclockgen.r2": 1.0,
+             "xcore.xclockgen.r6": 0.0}
 # Nodes left out of the drift: the divider, retimer and PFD, held in reset
 # or idle, whose state the release and the first edges start over (the
 # first-edge run reads their timing from the same state); the floating
@@ -377,8 +381,7 @@ def settled_state(corner, folder, band, code, vctrl, start):
     length, the slowest node with its drift rate (V/s) and vctrl's mean
     over C1 (c2_offset).
     """
-    ring_start = {"r0": corner.vdd, "r4": 0.0, "r2": corner.vdd, "r6": 0.0}
-    initial = {f"xcore.xclockgen.xring.{node}": value for node, value in ring_start.items()}
+    initial = {node: level * corner.vdd for node, level in RING_KICK.items()}
     initial.update(dict.fromkeys(VCTRL_STORES, vctrl))
     initial.update(start)
     # An operating point with the given nodes held starts every inner node

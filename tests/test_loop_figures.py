@@ -226,6 +226,17 @@ def test_c2_offset_needs_ring_periods():
         loop.c2_offset({k: v for k, v in tail.items() if k != "v(xcore.xfilter.vz)"}, VDD)
 
 
+def test_the_ring_kick_names_the_core_ring_stages():
+    """The kick's nodes are ring stage outputs of the core (spice/clockgen.sp
+    names them r0 to r7 on Xring), each pair complementary."""
+    clockgen = (ROOT / "spice" / "clockgen.sp").read_text()
+    ring = next(line.split() for line in clockgen.splitlines() if line.startswith("Xring "))
+    for node, level in loop.RING_KICK.items():
+        assert loop.RING_STAGE.match(node) and node.rsplit(".", 1)[1] in ring
+    assert loop.RING_KICK["xcore.xclockgen.r0"] != loop.RING_KICK["xcore.xclockgen.r4"]
+    assert loop.RING_KICK["xcore.xclockgen.r2"] != loop.RING_KICK["xcore.xclockgen.r6"]
+
+
 def test_a_move_without_the_monitor_holds_fails():
     with pytest.raises(measure.MeasureError, match="hold_p"):
         loop.moved({"vctrl": 0.293, "xcore.xfilter.vz": 0.2931, "xcore.xmonitor.xlow.hold_n": 0.293},

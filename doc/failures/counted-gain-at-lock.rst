@@ -103,3 +103,34 @@ signoff/pending until a whole sign-off run and the crossings measure it at
 every corner. The noise budget (model/budget.json) still holds the local gain
 and count error of the two-window trim, and the trim budget keeps local_gain
 at 0.90 to 1.10.
+
+5. Crossings with the three-window trim
+---------------------------------------
+
+make crossings on 499814c (schematic netlists, wire scale 1; the circuits,
+logic and model bench are those of the later commits) gave the following
+ratios. Every other row was met at every crossing (datasheet section 5.6).
+
+================  ======  ======  ======  ======
+Crossing          Mode 0  Mode 1  Mode 2  Worst
+================  ======  ======  ======  ======
+ss_cold           1.0807  1.0381  1.0715  1.0807
+ff_hot_low                                0.9952
+ss_fast_passives                          0.9856
+ff_slow_passives                          1.011
+================  ======  ======  ======  ======
+
+At ss_cold, mode 0, band 48 runs at 4.4756, 4.0365 and 3.7694 GHz at the
+three presets, whose counts over 384 reference cycles are 429.66, 387.50
+and 361.86, read as 429, 387 and 361. The parabola through the exact counts
+gives a count difference of 64.38 over the presets' span at the lock point,
+and through the whole counts 65.18, against the ring's local slope of
+2612 MHz/V. So about 7% of the 8% comes from the parabola itself, whose
+slope at a point 16 mV from the middle misses the ring's by the curve's
+third-order part over the 0.24 V between the presets, and about 1% from
+the counts' truncation. A narrower span between the side presets would cut
+the first with the square of the span and raise the second in proportion
+to its inverse; the presets serve the cold start and the band search as
+well, so this was not tried. The row stays open at ss_cold
+(signoff/pending, crossings_final).
+

@@ -212,6 +212,16 @@ module tb_loop;
     reg_addr = STATUS;
   endtask
 
+  // Starts at scale 1 and waits for lock; without it the case NAME fails
+  // with "no lock before the WHAT"
+  task automatic locked_start(string name, string what, output bit locked);
+    bit failed;
+    start(1.0);
+    settle(LOCK_LIMIT, locked, failed);
+    if (!locked)
+      result(name, 1'b0, {"no lock before the ", what});
+  endtask
+
   // Waits for lock or cal_fail, whichever comes first
   task automatic settle(int limit, output bit locked, output bit failed);
     int waited = 0;
@@ -492,12 +502,8 @@ module tb_loop;
     bit locked, failed;
     string reason;
     int taken, limit, starts_before;
-    start(1.0);
-    settle(LOCK_LIMIT, locked, failed);
-    if (!locked) begin
-      result(name, 1'b0, "no lock before the change");
-      return;
-    end
+    locked_start(name, "change", locked);
+    if (!locked) return;
     // Taken over at a feedback edge, held high, so no edge is added or lost
     @(posedge loop.clk_fb);
     forced_fb = 1'b1;
@@ -530,12 +536,8 @@ module tb_loop;
     bit locked, failed;
     string reason;
     int taken;
-    start(1.0);
-    settle(LOCK_LIMIT, locked, failed);
-    if (!locked) begin
-      result("phase_kick", 1'b0, "no lock before the kick");
-      return;
-    end
+    locked_start("phase_kick", "kick", locked);
+    if (!locked) return;
     // Four feedback cycles, more than the loop can win back in one window
     loop.ring.kick_cycles = 4.0 * ratio_of(div_sel);
     lock_lost(2 * WINDOW + 8, taken);
@@ -743,12 +745,8 @@ module tb_loop;
     bit locked, failed, enabled, at_end, stuck;
     string reason;
     int first_band, steps, starts_before;
-    start(1.0);
-    settle(LOCK_LIMIT, locked, failed);
-    if (!locked) begin
-      result(name, 1'b0, "no lock before the drift");
-      return;
-    end
+    locked_start(name, "drift", locked);
+    if (!locked) return;
     first_band = band;
     starts_before = starts;
     drift(target_scale, microseconds);
@@ -776,12 +774,8 @@ module tb_loop;
     bit locked, failed, enabled, at_end, stuck;
     string reason;
     int first_band, steps, starts_before;
-    start(1.0);
-    settle(LOCK_LIMIT, locked, failed);
-    if (!locked) begin
-      result(name, 1'b0, "no lock before the fault");
-      return;
-    end
+    locked_start(name, "fault", locked);
+    if (!locked) return;
     first_band = band;
     starts_before = starts;
     loop.monitor.stuck = side;
@@ -828,12 +822,8 @@ module tb_loop;
     bit locked, failed, enabled, at_end, stuck;
     string reason;
     int starts_before, steps_before, steps_off, steps;
-    start(1.0);
-    settle(LOCK_LIMIT, locked, failed);
-    if (!locked) begin
-      result("track_write", 1'b0, "no lock before the drift");
-      return;
-    end
+    locked_start("track_write", "drift", locked);
+    if (!locked) return;
     starts_before = starts;
     drift(0.97, 30);
     write(TRACK, 16'h0000);
@@ -859,12 +849,8 @@ module tb_loop;
     bit locked, failed, enabled, at_end, stuck;
     string reason;
     int first_band, steps, changed_at, done_at;
-    start(1.0);
-    settle(LOCK_LIMIT, locked, failed);
-    if (!locked) begin
-      result("track_window_end", 1'b0, "no lock before the step");
-      return;
-    end
+    locked_start("track_window_end", "step", locked);
+    if (!locked) return;
     first_band = band;
     @(posedge loop.ctrl.window_done);
     loop.monitor.stuck = 1;

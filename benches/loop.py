@@ -60,8 +60,10 @@ SETTLE_RELEASE = 3e-9
 # the model's gain ratio on its own start from 0.996 to 0.988, at 0.71 of
 # the CPU (doc/failures/loop-cpu-cut.rst, section 7).  The pump-off runs
 # keep spice.MAX_STEP: at 2 ps the ring stages' cycle means wander by 5 to
-# 8 uV/ns at ss, over DRIFT_TOLERANCE, so the drift never settles.  The
-# blocks that feed the model keep spice.MAX_STEP too.
+# 8 uV/ns at ss, over DRIFT_TOLERANCE, so the drift never settles.  At ff
+# a restart stopped on the time step at 2 ps, and run_core runs such a
+# restart again at spice.MAX_STEP.  The blocks that feed the model keep
+# spice.MAX_STEP too.
 CORE_STEP = "2p"
 # The settling run's maximum step.  The settling run has no transistor ring
 # and is not compared with the model edge by edge.  Against the 1 ps run its
@@ -545,6 +547,23 @@ def moved(state, shift):
     return state
 
 
+CORE_TRAN = re.compile(rf"^\.tran {CORE_STEP} (\S+) (\S+) {CORE_STEP}", re.MULTILINE)
+
+
+def run_core(deck, folder, name, **options):
+    """spice.run of a core deck at CORE_STEP; a run that stops (the ASAP7
+    models can stop on the time step at 2 ps, as the restarts did at ff) is
+    run again under the same name at spice.MAX_STEP."""
+    try:
+        spice.run(deck, folder, name, **options)
+    except spice.SimulationError as error:
+        again, count = CORE_TRAN.subn(rf".tran {spice.MAX_STEP} \1 \2 {spice.MAX_STEP}", deck)
+        if count != 1:
+            raise
+        print(f"* {name} at a {CORE_STEP} step failed ({error}); again at {spice.MAX_STEP}", flush=True)
+        spice.run(again, folder, name, **options)
+
+
 def restart_frequency(corner, folder, band, code, state, name, urgent=True):
     """Ring frequency from STATE, pump off and divider held, in Hz.
 
@@ -553,7 +572,7 @@ def restart_frequency(corner, folder, band, code, state, name, urgent=True):
     """
     deck = core_deck(corner, folder, name, band, code, FREQUENCY_RUN, state, restart=True,
                      release=False, pump_on=False)
-    spice.run(deck, folder, name, end_time=FREQUENCY_RUN, urgent=urgent)
+    run_core(deck, folder, name, end_time=FREQUENCY_RUN, urgent=urgent)
     data = spice.read_data(folder / f"{name}.dat")
     out = measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2, "rise")
     return measure.mean_frequency(out)
@@ -575,7 +594,7 @@ def first_edges(corner, folder, band, code, state, name="first_edge"):
     """
     deck = core_deck(corner, folder, name, band, code, FIRST_EDGE_SEARCH, state, restart=True,
                      pump_on=False, ref_edge=REFERENCE_PROBE)
-    spice.run(deck, folder, name, end_time=FIRST_EDGE_SEARCH, urgent=True)
+    run_core(deck, folder, name, end_time=FIRST_EDGE_SEARCH, urgent=True)
     data = spice.read_data(folder / f"{name}.dat")
     edges = measure.crossings(data["time"], data["v(xcore.fb)"], corner.vdd / 2, "rise")
     edges = edges[edges > RELEASE]
@@ -821,7 +840,7 @@ def transistor_run(corner, folder, band, code, locked, cycles):
     print(f"* monitor clocked at {strobe * 1e9:.4f} ns, inside the counted window", flush=True)
     deck = core_deck(corner, folder, "loop", band, code, stop, state, restart=True,
                      ref_edge=ref_edge - buffer_delay, monitor=strobe)
-    spice.run(deck, folder, "loop", end_time=stop, timeout=3 * 3600, urgent=True)
+    run_core(deck, folder, "loop", end_time=stop, timeout=3 * 3600, urgent=True)
     data = spice.read_data(folder / "loop.dat")
     # The model's vctrl is the level of C2, C1 plus the tail's mean offset,
     # without the ring's ripple at the restart's instant
@@ -847,7 +866,7 @@ def pullin_run(corner, folder, band, code, middle, start, cycles, step):
     stop = ref_edge + cycles * REF_PERIOD
     deck = core_deck(corner, folder, "pullin", band, code, stop, state, restart=True,
                      ref_edge=ref_edge - buffer_delay)
-    spice.run(deck, folder, "pullin", end_time=stop, timeout=12 * 3600, urgent=True)
+    run_core(deck, folder, "pullin", end_time=stop, timeout=12 * 3600, urgent=True)
     data = spice.read_data(folder / "pullin.dat")
     return figures(data, corner, stop), history(data, corner, ref_edge), frequency
 
@@ -1402,7 +1421,7 @@ def band_step_run(corner, folder, band, target, code, locked, windows=STEP_WINDO
     name = "band_step"
     print(f"* band {band} to {target} at {step * 1e9:.3f} ns, run to {stop * 1e9:.3f} ns", flush=True)
     deck = band_step_deck(corner, folder, name, band, target, code, stop, state, fb_first - buffer_delay, step)
-    spice.run(deck, folder, name, timeout=STEP_TIMEOUT, urgent=True)
+    run_core(deck, folder, name, timeout=STEP_TIMEOUT, urgent=True)
     return read_raw(folder / f"{name}.raw"), fb_first, step, stop
 
 

@@ -782,3 +782,28 @@ def test_side_runs_settle_on_the_parameter_file_law(corner, tmp_path, monkeypatc
     assert loop.table_slope(table, LOCK) / curved_slope(LOCK) == pytest.approx(1.0, abs=0.01)
     assert vctrl == pytest.approx(loop.table_lock(table)) and calls["bias"] == (vctrl, 33, "bias_point_settling")
     assert found == (params, table, vctrl, ["edges"], 0.2e-3)
+
+
+def test_a_core_run_that_stops_on_the_step_runs_again_at_the_fine_step(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name, **options):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spice.SimulationError("Timestep too small")
+    monkeypatch.setattr(loop.spice, "run", run)
+    deck = f"* core\n.options klu\n.tran {loop.CORE_STEP} 1.000000e-08 0 {loop.CORE_STEP}\n.end\n"
+    loop.run_core(deck, tmp_path, "first_edge", urgent=True)
+    assert len(decks) == 2
+    assert f"\n.tran {spice.MAX_STEP} 1.000000e-08 0 {spice.MAX_STEP}\n" in decks[1]
+    assert loop.CORE_STEP != spice.MAX_STEP
+
+
+def test_a_core_run_that_stops_twice_or_without_the_core_step_fails(monkeypatch, tmp_path):
+    def run(deck, folder, name, **options):
+        raise spice.SimulationError("Timestep too small")
+    monkeypatch.setattr(loop.spice, "run", run)
+    with pytest.raises(spice.SimulationError):
+        loop.run_core(f".tran {loop.CORE_STEP} 1e-08 0 {loop.CORE_STEP}\n", tmp_path, "loop")
+    with pytest.raises(spice.SimulationError):
+        loop.run_core(".tran 1p 1e-08 0 1p\n", tmp_path, "loop")

@@ -276,3 +276,9 @@ extension to the next, over the 2 uV/ns tolerance, where at 1 ps it falls
 under it. The pump-off runs, which give the state every restart starts
 from, therefore keep the 1 ps step, and the restarts and the transistor
 run take 2 ps.
+
+At ff the first restart from the settled state (the lock point's frequency
+run) stopped at 2 ps on the time step 6.6 ps after its start ("timestep too
+small", node ref_in, make loop at ff on 78daad2). A restart that stops is
+now run again under the same name at 1 ps (``run_core``), so a corner where
+the coarser step fails keeps the former step and its CPU.

@@ -211,7 +211,14 @@ pump-off run then goes on with vctrl free until no node outside the held
 divider, PFD and switched-off stacks drifts faster than 2 uV/ns, averaged
 over whole ring periods. The ring's frequency is read from the tail of that
 run, one frequency run and the first-edge run find the lock point, and
-vctrl and C1 are moved there together before the release. The settling run
+vctrl, C1 and the monitor's two hold capacitors are moved there together
+before the release (doc/failures/loop-monitor-hold-restart.rst). The
+pump-off runs take a 1 ps maximum step; the restarts from their end state
+and the transistor run take 2 ps, and a restart that stops on that step
+runs again at 1 ps, as the restarts at ff do (doc/failures/loop-cpu-cut.rst,
+section 7). The model compared with the transistor run starts at C1 plus
+vctrl's mean over C1 in the pump-off run's last ring periods, not at the
+restart's instant, which carries the ring's ripple of about 0.2 mV. The settling run
 and the model's block measurements run beside the transistor run, and the
 model then runs from the transistor run's own start with the same phase
 step, so that the two responses are compared edge by edge
@@ -849,7 +856,7 @@ transistor path, which runs at normal priority, and the loop bench's
 settling run and model blocks, which run at niceness 19 beside it. The
 maximum step is 1 ps, which the ASAP7 models need
 (doc/failures/tool-asap7-timestep.rst), except in the loop's settling run
-(2 ps). Each cut is described in its own note: doc/failures/loop-cpu-cut.rst,
+and the loop's restarts of the core (2 ps, with a fall-back to 1 ps). Each cut is described in its own note: doc/failures/loop-cpu-cut.rst,
 ring-cpu-cut.rst, phases-cpu-cut.rst and pfdcp-cpu-cut.rst.
 
 The following table gives, for every bench run of that sign-off run, the

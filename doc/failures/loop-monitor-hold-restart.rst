@@ -66,3 +66,25 @@ that offset. The transistor restarts keep the state's own values. The
 model was run again from each run's parameter file and transistor start
 with the new start: model_gain_ratio 0.9958 and model_error_pct 2.44% at
 1 ps, 0.9879 and 2.49% at 2 ps, against 0.95 to 1.05 and 20%.
+
+Runs with both fixes
+--------------------
+
+The loop bench was then run whole at each corner (make loop, schematic
+netlists; ss and ss with doubled wires on 45e5f8f with every core deck at
+2 ps, tt on 78daad2 and ff on f664071 with the pump-off runs at 1 ps, where
+every restart at ff fell back to 1 ps):
+
+==========================  ======  ======  ======  ==============
+Figure                      tt      ss      ff      ss, wires x2
+==========================  ======  ======  ======  ==============
+model_gain_ratio            0.9896  0.9888  1.0088  0.9812
+model_error_pct             3.20    6.22    2.48    6.61
+settling_slope_ratio        0.9981  0.9997  0.9980  1.0001
+phase_error_ps              1.28    1.47    1.96    1.25
+freq_error_ppm              17.5    7.9     35.2    6.8
+spur_dbc                    -64.8   -64.2   -62.2   -64.8
+==========================  ======  ======  ======  ==============
+
+The row model_gain is met at every corner and with doubled wires in these
+runs, and is no longer listed in signoff/pending.

@@ -766,20 +766,26 @@ def settling_run(corner, folder, table, code, vctrl, step, start, ring_load):
 def lock_point(corner, folder, band, code, levels, freqs, state, found):
     """STATE with vctrl and C1 moved to the lock point, and its first edges.
 
-    FOUND is the ring's frequency in STATE.  The first move follows the
-    band's tuning curve, and a short frequency run there gives the secant.
-    The first-edge run at the move along the secant checks the frequency
-    with the divider running; while that misses 4.0 GHz by more than
-    LOCK_POINT_TOLERANCE the move is corrected with the secant's slope, at
-    most LOCK_POINT_CORRECTIONS times.
+    FOUND is the ring's frequency in STATE from the pump-off run, whose step
+    (spice.MAX_STEP) differs from the restarts' (CORE_STEP) and moves the
+    ring's frequency by a few hundred ppm at ss.  So a short frequency run
+    restarted from STATE gives the base at the restarts' step; the first
+    move follows the band's tuning curve from it, and a second frequency
+    run there gives the secant.  The first-edge run at the move along the
+    secant checks the frequency with the divider running; while that misses
+    4.0 GHz by more than LOCK_POINT_TOLERANCE the move is corrected with the
+    secant's slope, at most LOCK_POINT_CORRECTIONS times.
     """
     settled = state["vctrl"]
     slope = float(np.interp(settled, levels[1:], np.diff(freqs) / np.diff(levels)))
-    shift = (TARGET - found) / slope
+    base = restart_frequency(corner, folder, band, code, state, "lock_point0")
+    print(f"* ring at {base / 1e9:.6f} GHz restarted at a {CORE_STEP} step, {found / 1e9:.6f} GHz in the "
+          f"pump-off run at {spice.MAX_STEP}", flush=True)
+    shift = (TARGET - base) / slope
     again = restart_frequency(corner, folder, band, code, moved(state, shift), "lock_point1")
-    if again == found:
+    if again == base:
         raise measure.MeasureError("vctrl shift did not move the ring")
-    per_hz = shift / (again - found)
+    per_hz = shift / (again - base)
     shift += (TARGET - again) * per_hz
     for correction in range(LOCK_POINT_CORRECTIONS + 1):
         name = "first_edge" if correction == 0 else f"first_edge{correction}"

@@ -389,13 +389,14 @@ def test_read_raw_short_file_fails(tmp_path):
 class LinearRing:
     """Ring frequency straight in vctrl, a divider that loads it by OFFSET Hz."""
 
-    def __init__(self, found, gain, offset):
+    def __init__(self, found, gain, offset, step_offset=0.0):
         self.found, self.gain, self.offset = found, gain, offset
+        self.step_offset = step_offset          # restarts' frequency less the pump-off run's
         self.settled = 0.30
         self.runs = []
 
     def frequency(self, state):
-        return self.found + self.gain * (state["vctrl"] - self.settled)
+        return self.found + self.step_offset + self.gain * (state["vctrl"] - self.settled)
 
     def restart_frequency(self, corner, folder, band, code, state, name, urgent=True):
         self.runs.append(name)
@@ -418,7 +419,7 @@ def lock_point_with(monkeypatch, ring, curve_gain):
 def test_lock_point_lands_within_tolerance_in_one_first_edge_run(monkeypatch):
     ring = LinearRing(4.008e9, -1.5e9, 0.0)
     state, fb_first, delay, frequency = lock_point_with(monkeypatch, ring, 1.2e9)
-    assert ring.runs == ["lock_point1", "first_edge"]
+    assert ring.runs == ["lock_point0", "lock_point1", "first_edge"]
     assert measure.ppm_error(frequency, loop.TARGET) < 1
     assert state["xcore.xfilter.vz"] - state["vctrl"] == pytest.approx(1e-4)
 
@@ -426,12 +427,12 @@ def test_lock_point_lands_within_tolerance_in_one_first_edge_run(monkeypatch):
 def test_lock_point_corrects_a_divider_offset_a_bounded_number_of_times(monkeypatch):
     ring = LinearRing(4.008e9, -1.5e9, 400e3)               # 100 ppm with the divider running
     _, _, _, frequency = lock_point_with(monkeypatch, ring, 1.2e9)
-    assert ring.runs == ["lock_point1", "first_edge", "first_edge1"]
+    assert ring.runs == ["lock_point0", "lock_point1", "first_edge", "first_edge1"]
     assert measure.ppm_error(frequency, loop.TARGET) < loop.LOCK_POINT_TOLERANCE
     ring = LinearRing(4.008e9, -1.5e9, 400e3)
     monkeypatch.setattr(loop, "LOCK_POINT_CORRECTIONS", 0)
     lock_point_with(monkeypatch, ring, 1.2e9)
-    assert ring.runs == ["lock_point1", "first_edge"]
+    assert ring.runs == ["lock_point0", "lock_point1", "first_edge"]
 
 
 def test_slowest_node_leaves_out_the_held_divider_pfd_monitor_and_floating_plates():
@@ -807,3 +808,13 @@ def test_a_core_run_that_stops_twice_or_without_the_core_step_fails(monkeypatch,
         loop.run_core(f".tran {loop.CORE_STEP} 1e-08 0 {loop.CORE_STEP}\n", tmp_path, "loop")
     with pytest.raises(spice.SimulationError):
         loop.run_core(".tran 1p 1e-08 0 1p\n", tmp_path, "loop")
+
+
+def test_lock_point_takes_its_base_from_a_restart_at_the_restarts_step(monkeypatch):
+    """The pump-off run reads the ring 1.6 MHz above the restarts (its finer
+    step); the secant from restarts alone still lands within tolerance."""
+    ring = LinearRing(3.99942e9, -3.0e9, -2e3, step_offset=-1.6e6)
+    state, _, _, frequency = lock_point_with(monkeypatch, ring, 3.1e9)
+    assert ring.runs[:2] == ["lock_point0", "lock_point1"]
+    assert measure.ppm_error(frequency, loop.TARGET) < loop.LOCK_POINT_TOLERANCE
+    assert state["vctrl"] < ring.settled        # up in frequency is down in vctrl

@@ -282,3 +282,15 @@ run) stopped at 2 ps on the time step 6.6 ps after its start ("timestep too
 small", node ref_in, make loop at ff on 78daad2). A restart that stops is
 now run again under the same name at 1 ps (``run_core``), so a corner where
 the coarser step fails keeps the former step and its CPU.
+
+The whole sign-off run of 773cdaa then missed the lock rows at ss (27.1 ps,
+212 ppm) and at ss with doubled wires (91.8 ps, 750 ppm). There the ring
+ran about 400 ppm slower in the restarts at 2 ps than in the pump-off run
+at 1 ps (3.99778 GHz against 3.99942 GHz, vctrl moved by 0.19 mV between
+them), and the lock point's secant took its base frequency from the
+pump-off run and its second point from a restart: its slope came out with
+the wrong sign, the corrections moved vctrl away from lock, and the
+transistor run started 2146 ppm off 4.0 GHz. The lock point now takes its
+base from a restart of the settled state at the restarts' step
+(``lock_point0``), so every frequency of the secant comes from runs at one
+step, at the cost of one 2.5 ns restart.

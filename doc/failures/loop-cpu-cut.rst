@@ -294,3 +294,8 @@ transistor run started 2146 ppm off 4.0 GHz. The lock point now takes its
 base from a restart of the settled state at the restarts' step
 (``lock_point0``), so every frequency of the secant comes from runs at one
 step, at the cost of one 2.5 ns restart.
+make loop at ss on 6fc9883 (schematic netlists) found the restart at
+3.998286 GHz against 3.999420 GHz in the pump-off run, landed the lock
+point at 3.999996 GHz on the first move, and gave a phase error of 1.50 ps,
+8.1 ppm, model_gain_ratio 0.9888 and model_error_pct 6.23% in 32.5 CPU
+minutes.

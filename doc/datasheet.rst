@@ -185,14 +185,16 @@ gives its figures.
 5. Results
 ----------
 
-Every figure in this section comes from one whole sign-off run: ``.ci/run``
-on a clean clone of commit cb6cb40, with an empty HOME on 8 cores, in which
-38 of the 42 items of the spec check were met. The model gain ratio, the
-counted gain at lock (both wire scales) and the pump slope were not, and
-signoff/pending lists them with their figures. The ring, phases and divider
-benches' circuits did not change from the run of 4f19ecd and their figures
-are the same; the pfdcp, preset, loop and model figures moved with the
-noise budget's new filter (section 4) and the 128-cycle band pair. Figures
+The loop figures of section 5.1 and the temperature figures of section 5.7
+come from the whole sign-off run of 6fc9883 (``.ci/run`` on a clean clone,
+empty HOME, 8 cores), in which all 46 items of the spec check were met; the
+README gives every row's figure from that run. The other tables of this
+section keep the whole sign-off run of cb6cb40, in which 38 of the 42 items
+were met, or the run that each names; they were not redrawn from the run of
+6fc9883. Since cb6cb40 the core gained the vctrl monitor and band tracking,
+the trim counts the slope at the lock point, and the filter's capacitor is
+sized with the monitor's hold capacitors, so the pfdcp, preset and model
+figures of those tables are of the earlier design. Figures
 from a make target outside CI name that target. The loop bench uses the
 two-run form at every corner, because the whole loop on transistors takes
 over 30 CPU minutes a corner (doc/failures/loop-cpu-time.rst). Both runs
@@ -234,42 +236,40 @@ The closed-loop figures of the loop bench are given in the following table
 Figure                        tt        ss        ff        ss, wires x2    Limit
 ============================  ========  ========  ========  ==============  =======
 Band for 4.0 GHz              41        55        19        57
-Pump code                     32        33        33        34
-Pump-off run ns               16.0      11.0      26.7      16.0
-Slowest drift at end uV/ns    0.21      1.59      1.94      1.33
-Settling run, phase error ps  1.16      6.86      2.08      8.76
-Settling table slope ratio    0.996     0.999     0.999     0.999
+Pump code                     33        33        33        34
+Pump-off run ns               24.4      26.4      21.8      26.4
+Slowest drift at end uV/ns    1.73      1.41      1.50      1.46
+Settling run, phase error ps  1.36      5.66      2.12      7.63
+Settling table slope ratio    0.998     1.000     0.998     1.010
 Lock vctrl, ring curve V      0.3715    0.3286    0.3661    0.3232
 Ring on vctrl at lock fF      12.67     9.79      15.94     9.68
-Transistor run, phase err ps  1.57      1.93      2.16      0.92            25
-Frequency error ppm           23.6      7.7       38.5      6.3             100
-Reference spur dBc            -64.3     -64.0     -62.1     -65.0           -32
-Power mW                      3.01      1.97      4.90      2.02            12 (tt)
-Pump side power mW            0.238     0.183     0.330     0.185
-Pump slope at lock            0.915     0.923     0.893     0.911           0.92 to 1.00
-Model error, % of the step    4.21      7.12      7.32      7.36            20
-Model gain ratio              1.061     0.975     0.948     0.961           0.95 to 1.05
+Transistor run, phase err ps  1.32      1.50      1.96      1.36            25
+Frequency error ppm           18.0      8.1       35.3      5.5             100
+Reference spur dBc            -64.6     -64.1     -62.2     -65.0           -32
+Power mW                      3.02      1.98      4.91      2.03            12 (tt)
+Pump side power mW            0.246     0.190     0.338     0.191
+Pump slope at lock            0.942     0.956     0.923     0.936           0.92 to 1.00
+Model error, % of the step    3.12      6.23      2.46      6.49            20
+Model gain ratio              0.989     0.989     1.009     0.984           0.95 to 1.05
 ============================  ========  ========  ========  ==============  =======
 
-The band and code equal the model bench's band_mode0 and icp_code_mode0 at
-every corner and wire scale. The model gain ratio at tt and ff and the pump
-slope at tt, ff and ss with doubled wires are outside their limits, and
-signoff/pending lists them (doc/failures/model-gain-chord.rst, section 8,
-and doc/failures/pump-slope-trim.rst). Since that run the charge pump holds
-vrep with 7 fF, and the charge curve alone (``make loop-charge`` on
-8703d43, schematic) gives a pump slope of 0.966 at tt, 0.981 at ss, 0.943 at
-ff and 0.960 at ss with doubled wires. The rest of the loop bench has not
-run on that commit. The spur rose by 6 to 7 dB with the
-smaller C2 of the C1/C2 = 40 filter and stays 30 dB under its limit. The
-settling run is information only, and its table's slope at the lock vctrl
-lies within 0.4% of the core ring's slope 20 mV either side of lock, read in
-a run of the transistor path. The model error stays under its 20% limit at
+The table comes from the whole sign-off run of 6fc9883 (schematic, the
+last column doubled wires). The band and code equal the model bench's
+band_mode0 and icp_code_mode0 at every corner and wire scale, and every row
+is met. The model gain ratio, which read 1.37 at tt with the vctrl monitor
+in the core, came back after two faults of the bench were mended: its
+restarts left the monitor's hold capacitors behind when they moved vctrl,
+and the model started at an instant of the ring's ripple on vctrl
+(doc/failures/loop-monitor-hold-restart.rst). The spur stays about 30 dB
+under its limit. The settling run is information only, and its table's
+slope at the lock vctrl lies within 1% of the core ring's slope 20 mV
+either side of lock, read in two restarts of the transistor path. The model error stays under its 20% limit at
 every corner. The model's ring follows a monotone cubic through each band's
 points, with the lock run's points in the loop's band, and its filter is
 fitted to the whole vctrl node at lock. Its pump gives the net charge of one
 comparison that the loop bench measures at 14 phase errors with the core's
-feedback path into the loop filter (zero charge at 1.29 ps at tt, and 0.85
-of Icp times a +20 ps error). The pump side's power is the supply power of
+feedback path into the loop filter (zero charge at 1.50 ps at tt, and 0.845
+of Icp times a +20 ps error, in the run of 6fc9883). The pump side's power is the supply power of
 the settling run's transistor blocks (reference buffer, PFD, ref_out
 buffer, pump, follower, bias and filter) over its last 8 reference cycles,
 and the pump slope is the charge curve's slope within 8 ps of its zero over
@@ -277,7 +277,8 @@ the DC current (doc/failures/pump-slope-trim.rst).
 The lock transient at
 tt (vctrl and phase error at each reference edge of both runs, with the
 model's phase error from the same start) is in doc/plots/lock_transient.png,
-drawn from this run by scripts/plot_lock.py.
+drawn by scripts/plot_lock.py from the whole sign-off run of cb6cb40, before
+the vctrl monitor; it was not drawn again from the run of 6fc9883.
 
 ``make loop-pullin`` ran the whole loop on transistors at tt for 100
 reference cycles on the design of 85201a1, from the middle preset (0.350 V,
@@ -526,33 +527,38 @@ corner.
 
 The following table gives each block bench's worst figure at the four
 crossings of the specification's ranges against its row, beside the tt, ss
-and ff figures of the whole sign-off run of cb6cb40 (make crossings on
-01b31ec, whose circuits, benches and logic are those of cb6cb40, schematic
-netlists, wire scale 1, 141.1 CPU minutes of ngspice).
+and ff figures of the whole sign-off run of 6fc9883 (make crossings on
+499814c, whose circuits, logic and block benches are those of 6fc9883 but
+for the temperature ramp of the model bench, 1 ms there against 250 us;
+schematic netlists, wire scale 1, 202.2 CPU minutes of ngspice).
 
-==================  ========================  ======  ======  ======  ===================  ===================  ===================  ===================
-Row                 Limit                     tt      ss      ff      ss_cold              ff_hot_low           ss_fast_passives     ff_slow_passives
-==================  ========================  ======  ======  ======  ===================  ===================  ===================  ===================
-range_low           <= 3 GHz                  1.468   0.7766  2.65    1.227 met            1.562 met            0.9115 met           2.3 met
-range_high          >= 4 GHz                  7.906   5.211   12.01   6.24 met             8.556 met            5.606 met            11.3 met
-band_overlap        >= 10 %                   86.63   83.75   88.17   85.6 met             84.56 met            84.36 met            87.71 met
-phase_spacing       >= 28.25 and <= 34.25 ps  33.31   33.44   29.46   29.07 met            33.35 met            29.07 met            29.36 met
-duty_cycle          >= 48 and <= 52 %         51.16   51.18   51.03   51.31 met            51.23 met            51.29 met            51.12 met
-divider_headroom    >= 5 %                    12.5    12.5    12.5    12.5 met             12.5 met             12.5 met             12.5 met
-divider_start       <= 0                      0       0       0       0 met                0 met                0 met                0 met
-static_phase_error  <= 25 ps                  9.291   12.28   7.475   10.99 met            10.58 met            12.55 met            11.64 met
-loop_bandwidth      >= 6 and <= 20 MHz        7.573   7.461   7.691   7.028 met            7.858 met            7.323 met            7.299 met
-phase_margin        >= 55 deg                 62.2    62.34   59.91   62.13 met            60.13 met            59.66 met            60.72 met
-jitter              <= 5 ps                   2.475   2.69    1.889   2.565 met            2.806 met            2.824 met            2.03 met
-jitter_stretch      <= 4 ps                   2.475   2.69    1.889   2.565 met (stretch)  2.806 met (stretch)  2.824 met (stretch)  2.03 met (stretch)
-cold_start          <= 10 us                  8.778   8.766   8.778   8.778 met (stretch)  8.778 met (stretch)  8.778 met (stretch)  8.778 met (stretch)
-relock              <= 10 us                  9.012   9.012   9.012   9.012 met (stretch)  9.012 met (stretch)  9.012 met (stretch)  9.012 met (stretch)
-mode_change         <= 10 us                  8.764   8.764   8.764   8.764 met (stretch)  8.764 met (stretch)  8.764 met (stretch)  8.764 met (stretch)
-ring_start          <= 0                      0       0       0       0 met                0 met                0 met                0 met
-model_slope         >= 0.97 and <= 1.03       1       1       1       1 met                1 met                1 met                1 met
-counted_gain        >= 0.97 and <= 1.03       1.036   0.9841  1.075   1.119 missed         1.034 missed         0.9812 met           1.055 missed
-preset_count        <= 1 counts               0.0002  0.0003  0.0002  0.0002 met           0.0001 met           0.0007 met           0.0002 met
-==================  ========================  ======  ======  ======  ===================  ===================  ===================  ===================
+========================  ========================  ======  ======  ======  ===================  ===================  ===================  ===================
+Row                       Limit                     tt      ss      ff      ss_cold              ff_hot_low           ss_fast_passives     ff_slow_passives
+========================  ========================  ======  ======  ======  ===================  ===================  ===================  ===================
+range_low                 <= 3 GHz                  1.468   0.7766  2.65    1.227 met            1.562 met            0.9115 met           2.3 met
+range_high                >= 4 GHz                  7.906   5.211   12.01   6.24 met             8.556 met            5.606 met            11.3 met
+band_overlap              >= 10 %                   86.63   83.75   88.17   85.6 met             84.56 met            84.36 met            87.71 met
+phase_spacing             >= 28.25 and <= 34.25 ps  33.31   33.44   29.46   29.07 met            33.35 met            29.07 met            29.36 met
+duty_cycle                >= 48 and <= 52 %         51.16   51.18   51.03   51.31 met            51.23 met            51.29 met            51.12 met
+divider_headroom          >= 5 %                    12.5    12.5    12.5    12.5 met             12.5 met             12.5 met             12.5 met
+divider_start             <= 0                      0       0       0       0 met                0 met                0 met                0 met
+static_phase_error        <= 25 ps                  8.684   12.47   8.108   11.2 met             9.782 met            12.96 met            11.3 met
+loop_bandwidth            >= 6 and <= 20 MHz        8.066   7.938   8.136   7.173 met            8.313 met            7.791 met            7.728 met
+phase_margin              >= 55 deg                 62.77   63.11   60.4    62.81 met            60.58 met            60.24 met            61.48 met
+jitter                    <= 5 ps                   2.475   2.69    1.856   2.533 met            2.807 met            2.824 met            1.999 met
+jitter_stretch            <= 4 ps                   2.475   2.69    1.856   2.533 met (stretch)  2.807 met (stretch)  2.824 met (stretch)  1.999 met (stretch)
+cold_start                <= 10 us                  9.214   9.214   9.47    9.47 met (stretch)   9.214 met (stretch)  9.47 met (stretch)   9.214 met (stretch)
+relock                    <= 10 us                  9.448   9.704   9.704   9.704 met (stretch)  9.448 met (stretch)  9.448 met (stretch)  9.448 met (stretch)
+mode_change               <= 10 us                  9.2     9.456   9.456   9.456 met (stretch)  9.2 met (stretch)    9.2 met (stretch)    9.2 met (stretch)
+ring_start                <= 0                      0       0       0       0 met                0 met                0 met                0 met
+temperature_windows       <= 0                      0       0       0       0 met                0 met                0 met                0 met
+temperature_restarts      <= 0                      0       0       0       0 met                0 met                0 met                0 met
+temperature_bandwidth     >= 6 and <= 20 MHz        6.221   6.477   7.151   6.237 met            6.3 met              6.337 met            6.481 met
+temperature_phase_margin  >= 55 deg                 62.58   62.7    59.24   62.12 met            57.69 met            57.96 met            61.28 met
+model_slope               >= 0.97 and <= 1.03       1.001   0.9965  0.9991  0.9954 met           1.002 met            0.9979 met           1.001 met
+counted_gain              >= 0.97 and <= 1.03       0.9932  0.9873  1.016   1.081 missed         0.9952 met           0.9856 met           1.011 met
+preset_count              <= 1 counts               0.0002  0.0002  0.0001  0.0001 met           0.0001 met           0.0006 met           0.0001 met
+========================  ========================  ======  ======  ======  ===================  ===================  ===================  ===================
 
 The crossings are defined in signoff/crossings.toml as given in the
 following table. Each takes its wire scale, mismatch samples and phase step
@@ -570,14 +576,20 @@ ff_slow_passives  ff       0.735    -40 C        1.2     1.1
 
 The model bench stands for the loop, because the loop bench on transistors
 is not a short bench. Every block works at every crossing, and every row is
-met there but counted_gain at ss_cold (1.119), ff_hot_low (1.034) and
-ff_slow_passives (1.055), which signoff/pending lists
-(doc/failures/counted-gain-at-lock.rst). The lowest crossover after trim is
-7.03 MHz at ss_cold, where the former filter and 64-cycle band pair gave
-5.25 MHz with the ring locked 47 mV above the middle preset
-(doc/failures/crossing-ss-cold-bandwidth.rst). At ss_cold the model bench's
-vctrl AC run needed the fallback of
-doc/failures/model-vctrl-ac-operating-point.rst.
+met there but counted_gain at ss_cold (1.081, mode 0), which signoff/pending
+lists (doc/failures/counted-gain-at-lock.rst, section 5): the parabola
+through the three gain counts misses the ring's slope at lock by about 7%
+there, and the counts' truncation adds about 1%. The loop rows at ss_cold
+hold with it (crossover 7.17 to 12.47 MHz, margin 62.8 degrees). The
+tracking at the four crossings was run again over a 250 us ramp from the
+same tables (run_model.py temperature), with no window off and no restart
+and the same band steps. The lowest crossover after trim is 7.17 MHz at
+ss_cold, where the former filter and 64-cycle band pair gave 5.25 MHz with
+the ring locked 47 mV above the middle preset
+(doc/failures/crossing-ss-cold-bandwidth.rst). In an earlier crossings run
+the model bench's vctrl AC run at ss_cold needed the fallback of
+doc/failures/model-vctrl-ac-operating-point.rst; the run of 499814c printed
+no fallback.
 Two bench faults were found on the way and mended without a change to any
 circuit. The phases bench stopped at ss_cold on a sample whose rise fell on
 the start of its window (doc/failures/phases-window-edge.rst), and the model
@@ -631,11 +643,14 @@ the lock, spur and power rows include it. Between comparisons
 its two 20 fF hold capacitors load vctrl, and the filter's capacitor is
 sized with them (doc/failures/monitor-vctrl-load.rst).
 
-The model through temperature is given in the following table (model
-bench runs of make model on e367c2c at ss, on 22d95ed at ff, and at tt on e367c2c under sign-off's corner variables, ring tables from schematic runs of
-the corner's process and supply at -40 C and 125 C, mode 0). The model
+The model through temperature is given in the following table (the model
+bench in the whole sign-off run of 6fc9883, ring tables from schematic runs
+of the corner's process and supply at -40 C and 125 C, mode 0). The model
 calibrates on one end's table, the ring moves to the other end's table over
-1 ms and back, and the run is repeated from the other end.
+250 us and back, and the run is repeated from the other end. Over 1 ms
+(model bench runs on e367c2c and 22d95ed) the band pairs, band steps,
+crossovers and margins were the same and the excursion was 426.64, 446.00
+and 322.03 ps.
 
 =======================================  ========  ========  ========
 Figure                                   tt        ss        ff
@@ -644,7 +659,7 @@ Band pair kept at -40 C                  35/36     48/49     19/20
 Band pair kept at 125 C                  45/46     55/56     34/35
 Band steps from -40 C, out and back      16        11        24
 Band steps from 125 C, out and back      15        11        24
-Feedback phase excursion (ps)            426.64    446.00    322.03
+Feedback phase excursion (ps)            423.78    443.58    319.00
 Windows not counting 64                  0         0         0
 Restarts                                 0         0         0
 TRACK end bit set                        0         0         0
@@ -838,13 +853,19 @@ The loop filter's C1 (4.3 pF) takes nearly all of the estimate, about
 10. CPU time
 ------------
 
-The whole sign-off run of section 5 (``.ci/run`` on a clean clone of
-cb6cb40, 8 cores, empty HOME) took 54.4 minutes and 331.1 CPU minutes, as
-CI printed at its end, within the budget of 60 minutes and 400 CPU minutes
-but above the aim of 300. The spec check took 45.4 minutes and the four
-planted faults 8.7 minutes after it. The specification's aim of 30 minutes
-for CI is not met, which signoff/pending lists. The earlier run of 4f19ecd,
-on a machine that ran other work, took 64.6 minutes and 428.5 CPU minutes.
+The whole sign-off run of 6fc9883 (``.ci/run`` on a clean clone, 8 cores,
+empty HOME) ended SIGNOFF PASS and took 78.1 minutes and 519.7 CPU minutes,
+as CI printed at its end: the spec check 58.7 minutes and the four planted
+faults 19.0 minutes after it. That is over the plan's 60 minutes and 400
+CPU minutes, and signoff/pending lists it (ci_time). During its first 25
+minutes the machine also ran one loop bench at ss outside it, whose load
+is in these times. The run of 4159893 took 75.6 minutes and 500.6 CPU
+minutes; since then the loop's restarts take a 2 ps step and the
+temperature drift a 250 us ramp (section 5.7), but at ff every restart
+stops on the 2 ps step and runs again at 1 ps, so the loop bench at ff cost
+more than before (53.0 CPU minutes). The run of cb6cb40, before the vctrl
+monitor, the divider's every-state starts and the temperature runs, took
+54.4 minutes and 331.1 CPU minutes.
 
 signoff runs eight bench runs at a time in the order of the rows, so the
 loop bench at ss with doubled wires is dispatched only when twelve of the
@@ -859,67 +880,67 @@ maximum step is 1 ps, which the ASAP7 models need
 and the loop's restarts of the core (2 ps, with a fall-back to 1 ps). Each cut is described in its own note: doc/failures/loop-cpu-cut.rst,
 ring-cpu-cut.rst, phases-cpu-cut.rst and pfdcp-cpu-cut.rst.
 
-The following table gives, for every bench run of that sign-off run, the
-CPU minutes of its ngspice and Icarus runs (the figure cpu_minutes that the
-bench prints) and its longest chain (chain_cpu_minutes, the largest CPU sum
-over runs that ran one after another). For a fault the chain is its longest
-corner. Wall and start times were not collected for this run. The model bench now
-runs the code-32 pump current over the 30 mismatch samples, about 33 CPU
-seconds a corner.
+The following table gives, for every bench run of the sign-off run of
+6fc9883, the CPU minutes of its ngspice and Icarus runs (the figure
+cpu_minutes that the bench prints) and its longest chain
+(chain_cpu_minutes, the largest CPU sum over runs that ran one after
+another). For a fault the chain is its longest corner. Wall and start
+times of each bench were not collected for this run.
 
 ==============================  ======  =======
 Bench and corner                CPU     Longest
                                 (min)   chain
 ==============================  ======  =======
-loop, tt                         31.60    25.03
-loop, ss                         29.92    23.28
-loop, ff                         33.67    27.11
-loop, ss, wires x2               30.07    22.76
-ring, tt                          7.89     4.15
-ring, ss                         12.81     6.72
-ring, ff                          5.43     2.87
-ring, tt, wires x2                7.86     4.15
-ring, ss, wires x2               12.77     6.72
-ring, ff, wires x2                5.37     2.85
-phases, tt                        4.68     3.04
-phases, ss                        4.62     3.03
-phases, ff                        4.76     3.13
-phases, tt, wires x2              4.33     2.77
-phases, ss, wires x2              4.27     2.87
-phases, ff, wires x2              4.72     3.14
-divider, tt                       3.08     1.63
-divider, ss                       4.03     2.20
-divider, ff                       2.31     1.19
-pfdcp, tt                         7.81     4.08
-pfdcp, ss                         7.71     3.99
-pfdcp, ff                         7.93     4.06
-preset, tt                        3.17     2.55
-preset, ss                        3.21     2.45
-preset, ff                        3.08     2.39
-preset, ss, wires x2              3.07     2.38
-model, tt                         5.72     3.93
-model, ss                         6.12     3.86
-model, ff                         6.06     3.87
-model, tt, wires x2               6.13     3.92
-model, ss, wires x2               6.14     4.01
-model, ff, wires x2               7.03     4.31
-logic                             0.81     0.81
-flow                              5.48     5.48
-fault, model tt / ss / ff        18.65     4.12
-fault, divider tt / ss / ff       9.89     2.32
-fault, flow bench                 6.15     6.15
-fault, logic bench                1.53     1.53
-Total                            329.9
+loop, tt                         38.60    27.17
+loop, ss                         37.81    26.03
+loop, ff                         53.02    42.05
+loop, ss, wires x2               38.61    27.47
+ring, tt                          9.17     4.82
+ring, ss                         16.29     8.55
+ring, ff                          6.34     3.36
+ring, tt, wires x2               10.93     5.80
+ring, ss, wires x2               16.19     8.52
+ring, ff, wires x2                7.41     3.96
+phases, tt                        5.41     3.54
+phases, ss                        5.40     3.63
+phases, ff                        6.44     4.18
+phases, tt, wires x2              4.75     3.05
+phases, ss, wires x2              5.02     3.26
+phases, ff, wires x2              5.45     3.62
+divider, tt                       7.57     3.87
+divider, ss                      10.20     5.42
+divider, ff                       6.24     3.17
+pfdcp, tt                        11.93     6.27
+pfdcp, ss                        11.60     5.97
+pfdcp, ff                        12.06     6.27
+preset, tt                        4.54     3.85
+preset, ss                        5.26     4.21
+preset, ff                        5.16     4.24
+preset, ss, wires x2              5.24     4.26
+model, tt                        15.09    14.94
+model, ss                        16.16    15.58
+model, ff                        16.07    15.67
+model, tt, wires x2               7.72     4.81
+model, ss, wires x2               7.56     4.96
+model, ff, wires x2               8.90     5.36
+logic                             1.80     1.80
+flow                             15.76    15.76
+fault, model ff / ss / tt        44.98    15.16
+fault, divider ff / ss / tt      21.82     5.03
+fault, flow bench                13.35    13.35
+fault, logic bench                1.95     1.95
+Total                            517.8
 ==============================  ======  =======
 
 The loop bench's longest chain, its transistor path (the calibration's band
 search and counts, bias point, ring start, pump-off runs, lock point, first
-edge and the 32-cycle run), took 25.0, 23.3 and 27.1 CPU minutes at tt, ss
-and ff and 22.8 at ss with doubled wires, under the 45 minutes of the plan.
-The settling run and the model's blocks ran beside it. The ring bench at ss
-(12.8 CPU minutes at both wire scales) is over the 8 minutes of the plan, because its
-320 readings alone need about 250 ns of simulated time at the 1 ps step
-(doc/failures/ring-cpu-cut.rst). The circuits of the ring, phases, divider,
+edge and the 32-cycle run), took 27.2, 26.0 and 42.1 CPU minutes at tt, ss
+and ff and 27.5 at ss with doubled wires, under the 45 minutes of the plan.
+The settling run and the model's blocks ran beside it at niceness 19, and
+on the loaded machine they finished after the transistor path. The ring
+bench at ss (16.3 CPU minutes at both wire scales) is over the 8 minutes of
+the plan, because its 320 readings alone need about 250 ns of simulated
+time at the 1 ps step (doc/failures/ring-cpu-cut.rst). The circuits of the ring, phases, divider,
 pfdcp and preset benches are plain decks (section 12), and Python runs them
 because each bench passes values from one run to the next (band and vctrl
 searches, the lock point, the retune of each sample).

@@ -93,8 +93,10 @@ The eleven faults of the first review are listed in the following table.
        (finding 20). With the flow bench, the model bench with doubled wires
        and the fourth fault, the run of 297b07d took 60.9 minutes and 398.2
        CPU minutes, and the run of 4f19ecd, with the charge-slope runs and
-       the ff fallbacks, 64.6 minutes and 428.5 CPU minutes, over the budget
-       (signoff/pending).
+       the ff fallbacks, 64.6 minutes and 428.5 CPU minutes, and the run of
+       6fc9883, with the vctrl monitor, every-state divider starts and the
+       temperature runs, 78.1 minutes and 519.7 CPU minutes, over the budget
+       (signoff/pending, ci_time).
    * - 7
      - Ten transistor cycles cannot give the lock rows after a 250 ps step.
      - major

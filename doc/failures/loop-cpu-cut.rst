@@ -285,9 +285,10 @@ the coarser step fails keeps the former step and its CPU.
 
 The whole sign-off run of 773cdaa then missed the lock rows at ss (27.1 ps,
 212 ppm) and at ss with doubled wires (91.8 ps, 750 ppm). There the ring
-ran about 400 ppm slower in the restarts at 2 ps than in the pump-off run
-at 1 ps (3.99778 GHz against 3.99942 GHz, vctrl moved by 0.19 mV between
-them), and the lock point's secant took its base frequency from the
+runs slower in the restarts at 2 ps than in the pump-off run at 1 ps (284
+ppm at the same state in make loop at ss on 6fc9883 below; in the run of
+773cdaa the first restart, with vctrl 0.19 mV higher, read 3.99778 GHz
+against 3.99942 GHz), and the lock point's secant took its base frequency from the
 pump-off run and its second point from a restart: its slope came out with
 the wrong sign, the corrections moved vctrl away from lock, and the
 transistor run started 2146 ppm off 4.0 GHz. The lock point now takes its

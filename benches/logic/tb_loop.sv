@@ -499,7 +499,7 @@ module tb_loop;
 
   // Feedback clock replaced after lock: a constant error or a stop
   task automatic case_after_lock(string name, real ratio);
-    bit locked, failed;
+    bit locked;
     string reason;
     int taken, limit, starts_before;
     locked_start(name, "change", locked);
@@ -742,7 +742,7 @@ module tb_loop;
 
   // Drift to TARGET_SCALE of the ring's scale in lock: lock held, each step counted
   task automatic case_track_drift(string name, real target_scale, int microseconds);
-    bit locked, failed, enabled, at_end, stuck;
+    bit locked, enabled, at_end, stuck;
     string reason;
     int first_band, steps, starts_before;
     locked_start(name, "drift", locked);
@@ -771,7 +771,7 @@ module tb_loop;
 
   // A monitor held at one side: one step, then the stuck bit and no more
   task automatic case_track_stuck(string name, int side);
-    bit locked, failed, enabled, at_end, stuck;
+    bit locked, enabled, at_end, stuck;
     string reason;
     int first_band, steps, starts_before;
     locked_start(name, "fault", locked);
@@ -819,7 +819,7 @@ module tb_loop;
 
   // TRACK written while the ring drifts: no restart, no step while disabled
   task automatic case_track_write();
-    bit locked, failed, enabled, at_end, stuck;
+    bit locked, enabled, at_end, stuck;
     string reason;
     int starts_before, steps_before, steps_off, steps;
     locked_start("track_write", "drift", locked);
@@ -846,7 +846,7 @@ module tb_loop;
 
   // One reading low at a window's end: one step there, the next windows count 64
   task automatic case_track_window_end();
-    bit locked, failed, enabled, at_end, stuck;
+    bit locked, enabled, at_end, stuck;
     string reason;
     int first_band, steps, changed_at, done_at;
     locked_start("track_window_end", "step", locked);
